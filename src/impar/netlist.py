@@ -1,0 +1,128 @@
+"""Netlists of the blocks: xschem netlisting and the one DUT switch of every bench.
+
+A bench includes its device under test as `{DUT}`; `dut_file(block, variant)`
+returns the file to include.  Variants:
+
+  sch      the xschem schematic netlist (what is signed off)
+  rtc      the schematic with the intended res_xhigh_po tempco applied
+           (the combined library ignores it, see docs/port-notes.md)
+  ext      the RC-extracted layout (written by the layout flow)
+  fault:<name>   a planted fault made from the schematic netlist by faults.py
+
+Every variant defines the same .subckt name and pin order as the schematic.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .ngspice import BUILD, ROOT, NgspiceError, pdk_root
+
+BLOCKS = ROOT / "blocks"
+
+# Intended temperature coefficients of the res_xhigh_po body (kit model card, tnom 25 C;
+# applied here about ngspice's tnom of 27 C, a 2-K shift of the reference point).
+RES_TC1, RES_TC2 = -2.47e-3, 2.7e-6
+
+
+class NetlistError(RuntimeError):
+    pass
+
+
+def schematic(block: str) -> Path:
+    path = BLOCKS / block / f"{block}.sch"
+    if not path.is_file():
+        raise NetlistError(f"{path}: schematic not found")
+    return path
+
+
+def xschem_netlist(block: str, lvs: bool = False) -> Path:
+    """Netlist blocks/<block>/<block>.sch as a subcircuit (cached on the .sch time)."""
+    sch = schematic(block)
+    out_dir = BUILD / ("lvs" if lvs else "netlist")
+    out_dir.mkdir(parents=True, exist_ok=True)
+    out = out_dir / f"{block}.spice"
+    if out.is_file() and out.stat().st_mtime > sch.stat().st_mtime:
+        return out
+    rc = pdk_root() / "sky130A/libs.tech/xschem/xschemrc"
+    tcl = "set top_is_subckt 1" + ("; set lvs_netlist 1" if lvs else "")
+    tmp = out_dir / f".{block}.tmp"
+    tmp.mkdir(exist_ok=True)
+    proc = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl", tcl,
+                           "-o", str(tmp), str(sch)], capture_output=True, text=True, cwd=tmp)
+    produced = tmp / f"{block}.spice"
+    if proc.returncode != 0 or not produced.is_file():
+        msg = (proc.stderr or proc.stdout).strip().splitlines()[-1:] or ["no netlist written"]
+        raise NetlistError(f"{sch}: xschem netlisting failed: {msg[0]}")
+    text = produced.read_text()
+    if f".subckt {block} " not in text:
+        raise NetlistError(f"{sch}: netlist has no '.subckt {block}' line")
+    # The netlist ends in .end: strip it so benches can .include it.
+    text = re.sub(r"^\.end\s*$", "", text, flags=re.M)
+    out.write_text(text)
+    shutil.rmtree(tmp, ignore_errors=True)
+    return out
+
+
+def join_continuations(text: str) -> list[str]:
+    lines: list[str] = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def instances(text: str) -> list[str]:
+    return [l for l in join_continuations(text) if l[:1] in "XxMmRrCcQqDd"]
+
+
+_RES = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__res_xhigh_po_(\d)p(\d+)\s+(.*)$")
+
+
+def apply_res_tempco(text: str) -> str:
+    """Replace every res_xhigh_po_<w> instance by a resistor of the kit's nominal
+    value (sheet, head and corner parameters of the library) carrying the intended
+    tc1/tc2 as instance parameters, which ngspice does honour."""
+    out = []
+    for line in join_continuations(text):
+        m = _RES.match(line)
+        if not m:
+            out.append(line)
+            continue
+        name, a, b, _sub, wi, wf, params = m.groups()
+        w = float(f"{wi}.{wf}")
+        L = re.search(r"\bL=(\S+)", params, re.I).group(1)
+        mult = re.search(r"\bm=(\S+)", params)
+        mult = mult.group(1) if mult else "1"
+        weff = f"({w}-0.056+2*sw_polycd)"
+        value = (f"{{(sw_sky130_fd_pr__res_xhigh_po_rs*({L}-0.0592)/{weff}"
+                 f"+2*188.2/({weff}+1.41)*sw_poly_head_res)/({mult})}}")
+        out.append(f"R{name[1:]} {a} {b} r={value} tc1={RES_TC1} tc2={RES_TC2}")
+    return "\n".join(out) + "\n"
+
+
+def dut_file(block: str, variant: str = "sch") -> Path:
+    """The file a bench includes for `variant` of `block` (see module doc)."""
+    dut_dir = BUILD / "dut"
+    dut_dir.mkdir(parents=True, exist_ok=True)
+    if variant == "sch":
+        return xschem_netlist(block)
+    if variant == "rtc":
+        out = dut_dir / f"{block}_rtc.spice"
+        out.write_text(apply_res_tempco(xschem_netlist(block).read_text()))
+        return out
+    if variant == "ext":
+        ext = BUILD / "layout" / f"{block}_rc.spice"
+        if not ext.is_file():
+            raise NetlistError(f"{ext}: extracted netlist not found (run 'make layout extract' first)")
+        return ext
+    if variant.startswith("fault:"):
+        from .faults import make_fault
+
+        return make_fault(block, variant.split(":", 1)[1])
+    raise NetlistError(f"unknown DUT variant '{variant}' (sch, rtc, ext, fault:<name>)")

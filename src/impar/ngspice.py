@@ -1,0 +1,200 @@
+"""Shared ngspice runner.
+
+A bench is a deck whose .control block prints result records as lines
+
+    @r key=value key=value ...
+
+(one record per loop iteration: a temperature, a supply, a Monte Carlo seed)
+and may write vectors with `wrdata`.  The runner writes the deck with the
+combined SKY130 library for the requested corner, runs `ngspice -b` once
+(the library is loaded once per process; loops over temperature, supply and
+seed stay inside ngspice: `setseed N` + `reset`), and turns the records into
+Python values.  Any failure raises NgspiceError with one line naming the deck.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+BUILD = ROOT / "build"
+
+CORNERS = ("tt", "ss", "ff", "sf", "fs", "ll", "hh", "hl", "lh", "mc")
+
+
+class NgspiceError(RuntimeError):
+    """One-line failure of a deck: what went wrong and where."""
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise NgspiceError("PDK_ROOT is not set: export PDK_ROOT=/path/to/pdk (the folder holding sky130A)")
+    lib = Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not lib.is_file():
+        raise NgspiceError(f"PDK_ROOT={root}: {lib} not found (is sky130A installed there?)")
+    return Path(root)
+
+
+def lib_line(corner: str) -> str:
+    """`.lib` line of the combined library; `corner` is a section such as tt, ss_mm or mc.
+
+    `mc_mm` is the `mc` section (process variation) with mismatch switched on as
+    well, so one seed draws both (the library has no such section of its own)."""
+    base = corner.removesuffix("_mm")
+    if base not in CORNERS:
+        raise NgspiceError(f"unknown corner '{corner}' (known: {', '.join(CORNERS)}, each with _mm)")
+    lib = pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if corner == "mc_mm":
+        return f".lib {lib} mc\n.param MC_MM_SWITCH=1"
+    return f".lib {lib} {corner}"
+
+
+CASES = ROOT / "tests" / "cases"
+
+
+def fill(case: str, **values) -> str:
+    """Text of bench tests/cases/<case> with its {KEY} fields filled in.
+
+    Keys are upper case; a field left unfilled is an error, not a silent blank."""
+    path = CASES / case
+    if not path.is_file():
+        raise NgspiceError(f"{path}: bench not found")
+    text = path.read_text()
+    for k, v in values.items():
+        text = text.replace("{" + k.upper() + "}", str(v))
+    left = sorted(set(re.findall(r"\{([A-Z][A-Z0-9_]*)\}", text)) - {"WORK"})
+    if left:
+        raise NgspiceError(f"{path}: fields not filled: {', '.join(left)}")
+    return text
+
+
+# Lines of an ngspice log that mean the run cannot be trusted.
+_FATAL = re.compile(
+    r"(^Error\b|^ERROR\b|\berror:|Fatal|fatal error|no such vector|"
+    r"could not find a valid modelname|unknown subckt|Unknown device type|"
+    r"is not a valid|Timestep too small|singular matrix|"
+    r"doAnalyses: iteration limit reached|simulation\(s\) aborted|"
+    r"measure .* failed|out of interval|Syntax error|undefined)",
+    re.IGNORECASE | re.MULTILINE,
+)
+# Harmless lines that the pattern above would catch.
+_BENIGN = re.compile(r"(Warning|warning|Note:|binning|pre_osdi)")
+
+_RECORD = re.compile(r"^@r\s+(.*)$", re.MULTILINE)
+
+
+def _value(text: str):
+    try:
+        return float(text)
+    except ValueError:
+        return text
+
+
+@dataclass
+class Result:
+    deck: Path
+    log: str
+    records: list[dict] = field(default_factory=list)
+    seconds: float = 0.0
+
+    def one(self, key: str) -> float:
+        """The single numeric value of `key` (raises if absent or not a number)."""
+        vals = self.all(key)
+        if len(vals) != 1:
+            raise NgspiceError(f"{self.deck.name}: expected one '{key}', found {len(vals)}")
+        return vals[0]
+
+    def all(self, key: str) -> list[float]:
+        vals = [r[key] for r in self.records if key in r]
+        if not vals:
+            raise NgspiceError(f"{self.deck.name}: measurement '{key}' missing from the ngspice output")
+        bad = [v for v in vals if not isinstance(v, float)]
+        if bad:
+            raise NgspiceError(f"{self.deck.name}: measurement '{key}' is not a number ({bad[0]!r})")
+        return vals
+
+    def wrdata(self, name: str):
+        """Columns of a `wrdata <name>` file written next to the deck (numpy array)."""
+        import numpy as np
+
+        path = self.deck.with_name(name)
+        if not path.is_file():
+            raise NgspiceError(f"{self.deck.name}: wrdata file {name} was not written")
+        data = np.loadtxt(path, ndmin=2)
+        if data.size == 0:
+            raise NgspiceError(f"{self.deck.name}: wrdata file {name} is empty")
+        return data
+
+
+def run(deck: str, name: str, workdir: Path | None = None, timeout: float = 3600) -> Result:
+    """Write `deck` to workdir/name.spice, run ngspice in batch, parse its @r records.
+
+    The deck's text may contain `{LIB:<corner>}` placeholders, replaced by the
+    combined library's .lib line, and `{WORK}`, replaced by the run folder.
+    """
+    workdir = Path(workdir or BUILD / "sim")
+    workdir.mkdir(parents=True, exist_ok=True)
+    path = workdir / f"{name}.spice"
+    text = re.sub(r"\{LIB:([a-z_]+)\}", lambda m: lib_line(m.group(1)), deck)
+    text = text.replace("{WORK}", str(workdir))
+    path.write_text(text)
+    if shutil.which("ngspice") is None:
+        raise NgspiceError("ngspice is not on PATH")
+    t0 = time.time()
+    try:
+        proc = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise NgspiceError(f"{path}: ngspice timed out after {timeout:.0f} s") from None
+    log = proc.stdout + proc.stderr
+    (workdir / f"{name}.log").write_text(log)
+    res = Result(path, log, seconds=time.time() - t0)
+    for line in log.splitlines():
+        if _FATAL.search(line) and not _BENIGN.search(line):
+            raise NgspiceError(f"{path}: ngspice: {line.strip()}")
+    if proc.returncode != 0:
+        tail = [l for l in log.splitlines() if l.strip()][-1:] or ["(no output)"]
+        raise NgspiceError(f"{path}: ngspice exit {proc.returncode}: {tail[0].strip()}")
+    for m in _RECORD.finditer(log):
+        rec = {}
+        for item in m.group(1).split():
+            if "=" not in item:
+                continue
+            k, v = item.split("=", 1)
+            rec[k] = _value(v)
+        res.records.append(rec)
+    return res
+
+
+def nproc() -> int:
+    return max(1, int(os.environ.get("IMPAR_JOBS", os.cpu_count() or 1)))
+
+
+def run_many(jobs: list[tuple[str, str]], workdir: Path | None = None, label: str = "sim",
+             progress: bool = True) -> list[Result]:
+    """Run independent (deck, name) jobs in parallel, up to nproc processes.
+
+    Results come back in the order of `jobs`; the first failure is raised."""
+    done = 0
+    out: list[Result | None] = [None] * len(jobs)
+
+    def work(i):
+        return i, run(jobs[i][0], jobs[i][1], workdir)
+
+    with ThreadPoolExecutor(max_workers=min(nproc(), len(jobs) or 1)) as pool:
+        for i, r in pool.map(work, range(len(jobs))):
+            out[i] = r
+            done += 1
+            if progress:
+                print(f"\r[{label}] {done}/{len(jobs)} decks", end="", file=sys.stderr, flush=True)
+    if progress and jobs:
+        print(file=sys.stderr)
+    return out  # type: ignore[return-value]

@@ -1,0 +1,25 @@
+* bandgap Monte Carlo bench: one library load, samples by setseed + reset.
+* Each sample powers up on a 10 us ramp and reports VREF at TSTOP and whether
+* it started (VREF above half its nominal at the end).
+{LIB:{CORNER}}
+.include {DUT}
+* 1 Tohm from every node to ground: keeps the res_xhigh_po model out of false
+* DC solutions (seen: +-4e15 V on a resistor chain at VDD = 0); 1 pA at 1 V.
+.option rshunt=1e12
+.param vfin={VDD}
+VDD vdd 0 pwl(0 0 10u {vfin})
+XDUT vdd 0 vref bandgap
+.control
+let s = {SEED0}
+while s <= {SEED1}
+  setseed $&s
+  reset
+  option temp={TEMP}
+  tran 0.2u {TSTOP}
+  let vend = v(vref)[length(v(vref))-1]
+  let vmid = v(vref)[length(v(vref))-21]
+  echo "@r seed=$&s vref=$&vend vref_prev=$&vmid"
+  let s = s + 1
+end
+.endc
+.end

@@ -1,0 +1,23 @@
+* bandgap start-up bench: VDD ramps from 0 in TRISE; time until VREF stays
+* within +-1 % of its settled (DC) value; the time is taken from the waveform
+* by impar.bandgap so that a circuit that never starts still gives a figure.
+{LIB:{CORNER}}
+.include {DUT}
+* 1 Tohm from every node to ground: keeps the res_xhigh_po model out of false
+* DC solutions (seen: +-4e15 V on a resistor chain at VDD = 0); 1 pA at 1 V.
+.option rshunt=1e12
+.param vfin=3.3 trise=10u
+VDD vdd 0 pwl(0 0 {trise} {vfin})
+XDUT vdd 0 vref bandgap
+.control
+option temp={TEMP}
+foreach v {VDDS}
+  alterparam vfin=$v
+  alterparam trise={TRISE}
+  reset
+  option temp={TEMP}
+  tran {TSTEP} {TSTOP}
+  wrdata {WORK}/{TAG}_start_$v v(vref) v(vdd)
+end
+.endc
+.end

@@ -1,0 +1,19 @@
+* bandgap supply bench: VREF and supply current against VDD at one temperature.
+* After a 10-us start-up to 3.3 V the supply moves slowly (1 V/ms, far below the
+* loop's bandwidth, so each instant is a DC point): down to 1.8 V, then up to 5.5 V.
+* The rising part is the supply sweep.  Filled by impar.bandgap: CORNER, DUT, TEMP.
+{LIB:{CORNER}}
+.include {DUT}
+* 1 Tohm from every node to ground (see bandgap_temp.spice).
+.option rshunt=1e12
+VDD vdd 0 pwl(0 0 10u 3.3 100u 3.3 1.6m 1.8 5.3m 5.5)
+XDUT vdd 0 vref bandgap
+.control
+option temp={TEMP}
+tran 2u 5.3m
+meas tran vtran find v(vref) at=99u
+echo "@r vtran=$&vtran"
+linearize
+wrdata {WORK}/{TAG}_supply v(vdd) v(vref) i(VDD)
+.endc
+.end

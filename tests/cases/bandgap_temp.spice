@@ -1,0 +1,27 @@
+* bandgap temperature bench: VREF from -40 to 125 C at each supply.
+* Each point is a start-up transient (10-us ramp, read at 60 us): DC analyses
+* of this circuit were seen to land on false or unstable solutions (VREF 1.42 V,
+* VREF = VDD, -555 V) that the transient never reaches.
+* Filled by impar.bandgap: CORNER, DUT, VDDS, TEMPS.
+{LIB:{CORNER}}
+.include {DUT}
+* 1 Tohm from every node to ground: keeps the res_xhigh_po model out of false
+* solutions (seen: +-4e15 V on a resistor chain at VDD = 0); 1 pA at 1 V.
+.option rshunt=1e12
+.param vfin=3.3
+VDD vdd 0 pwl(0 0 10u {vfin})
+XDUT vdd 0 vref bandgap
+.control
+foreach v {VDDS}
+  alterparam vfin=$v
+  reset
+  foreach t {TEMPS}
+    option temp=$t
+    tran 0.2u 60u
+    meas tran vr59 find v(vref) at=59u
+    meas tran vr50 find v(vref) at=50u
+    echo "@r vdd=$v temp=$t vref=$&vr59 vref_early=$&vr50"
+  end
+end
+.endc
+.end
