@@ -10,12 +10,14 @@
 VDD vdd 0 pwl(0 0 10u {vfin})
 XDUT vdd 0 vref bandgap
 .control
+* uic: start from all nodes at 0 V with VDD = 0, as at power-up, and skip the
+* initial operating point (seen to iterate without end at ss -25 C).
 let s = {SEED0}
 while s <= {SEED1}
   setseed $&s
   reset
   option temp={TEMP}
-  tran 0.2u {TSTOP}
+  tran 0.2u {TSTOP} uic
   let vend = v(vref)[length(v(vref))-1]
   let vmid = v(vref)[length(v(vref))-21]
   echo "@r seed=$&s vref=$&vend vref_prev=$&vmid"

@@ -10,13 +10,15 @@
 VDD vdd 0 pwl(0 0 {trise} {vfin})
 XDUT vdd 0 vref bandgap
 .control
+* uic: start from all nodes at 0 V with VDD = 0, as at power-up, and skip the
+* initial operating point (seen to iterate without end at ss -25 C).
 option temp={TEMP}
 foreach v {VDDS}
   alterparam vfin=$v
   alterparam trise={TRISE}
   reset
   option temp={TEMP}
-  tran {TSTEP} {TSTOP}
+  tran {TSTEP} {TSTOP} uic
   wrdata {WORK}/{TAG}_start_$v v(vref) v(vdd)
 end
 .endc

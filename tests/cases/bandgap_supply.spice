@@ -9,8 +9,10 @@
 VDD vdd 0 pwl(0 0 10u 3.3 100u 3.3 1.6m 1.8 5.3m 5.5)
 XDUT vdd 0 vref bandgap
 .control
+* uic: start from all nodes at 0 V with VDD = 0, as at power-up, and skip the
+* initial operating point (seen to iterate without end at ss -25 C).
 option temp={TEMP}
-tran 2u 5.3m
+tran 2u 5.3m uic
 meas tran vtran find v(vref) at=99u
 echo "@r vtran=$&vtran"
 linearize

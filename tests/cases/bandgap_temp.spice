@@ -12,12 +12,14 @@
 VDD vdd 0 pwl(0 0 10u {vfin})
 XDUT vdd 0 vref bandgap
 .control
+* uic: start from all nodes at 0 V with VDD = 0, as at power-up, and skip the
+* initial operating point (seen to iterate without end at ss -25 C).
 foreach v {VDDS}
   alterparam vfin=$v
   reset
   foreach t {TEMPS}
     option temp=$t
-    tran 0.2u 60u
+    tran 0.2u 60u uic
     meas tran vr59 find v(vref) at=59u
     meas tran vr50 find v(vref) at=50u
     echo "@r vdd=$v temp=$t vref=$&vr59 vref_early=$&vr50"

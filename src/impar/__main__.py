@@ -1,0 +1,71 @@
+"""Command line: python -m impar <command>.
+
+  char     characterise blocks and check them against spec/ (main job of `make`)
+  check    re-print the spec tables from the last results
+  hand     hand analysis (kit data measured by the runner) and port-note figures
+  mc       Monte Carlo sigma of the bandgap (fixed seeds)
+  yield    low-voltage yield against supply (make yield)
+  bench-runner   in-process MC loop against one process per sample
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+
+from .netlist import NetlistError
+from .ngspice import NgspiceError
+from .spec import SpecError
+
+
+def main(argv=None) -> int:
+    p = argparse.ArgumentParser(prog="impar")
+    sub = p.add_subparsers(dest="cmd", required=True)
+    c = sub.add_parser("char", help="characterise and check")
+    c.add_argument("--block", default="all", choices=["all", "bandgap", "ldo"])
+    c.add_argument("--full", action="store_true", help="all corners (sf fs hl lh, 3 temperatures)")
+    c.add_argument("--dut", default="sch", help="sch, rtc, ext or fault:<name>")
+    c.add_argument("--mc", type=int, default=40, help="Monte Carlo samples (0 skips)")
+    c.add_argument("--plots", action="store_true", help="write plots and the results report")
+    k = sub.add_parser("check", help="print the spec tables of saved results")
+    k.add_argument("--block", default="all", choices=["all", "bandgap", "ldo"])
+    k.add_argument("--dut", default="sch")
+    sub.add_parser("hand", help="hand analysis")
+    y = sub.add_parser("yield", help="yield against supply")
+    y.add_argument("--samples", type=int, default=500)
+    b = sub.add_parser("bench-runner", help="runner micro-benchmark")
+    b.add_argument("--samples", type=int, default=16)
+    args = p.parse_args(argv)
+    t0 = time.time()
+    try:
+        if args.cmd == "char":
+            from .flow import characterise
+
+            ok = characterise(args.block, args.dut, full=args.full, mc=args.mc, plots=args.plots)
+        elif args.cmd == "check":
+            from .flow import check_saved
+
+            ok = check_saved(args.block, args.dut)
+        elif args.cmd == "hand":
+            from .hand import main as hand_main
+
+            ok = hand_main()
+        elif args.cmd == "yield":
+            from .flow import yield_sweep
+
+            ok = yield_sweep(args.samples)
+        elif args.cmd == "bench-runner":
+            from .benchrunner import main as br
+
+            ok = br(args.samples)
+        else:
+            ok = False
+    except (NgspiceError, NetlistError, SpecError, FileNotFoundError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    print(f"[{args.cmd}] {time.time() - t0:.0f} s", file=sys.stderr)
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,113 @@
+"""The main job: characterise each block, hold it against spec/, report.
+
+Results go to build/results/<block>_<dut>.json; the spec table is printed.
+"""
+from __future__ import annotations
+
+import importlib.util
+import sys
+
+import numpy as np
+
+from . import bandgap, results, spec
+from .ngspice import BUILD
+
+MC_SEEDS_START = 1          # fixed seeds: sample N always draws seed N
+YIELD_VDD, YIELD_TEMP = 2.5, -40
+
+
+def vref_nominal() -> float:
+    """Centre of the yield window: the nominal stated in spec/bandgap.csv."""
+    row = {r.key: r for r in spec.load("bandgap")}["vref_nom_v"]
+    return (row.active_min + row.active_max) / 2
+
+
+def bandgap_figures(dut: str = "sch", full: bool = False, mc: int = 40, plots: bool = False):
+    conds = bandgap.characterise(bandgap.FULL_CONDITIONS if full else bandgap.CI_CONDITIONS,
+                                 dut=dut, tag=f"bg_{dut.replace(':', '_')}")
+    figs = bandgap.figures(conds)
+    extra = {}
+    if mc:
+        seeds = range(MC_SEEDS_START, MC_SEEDS_START + mc)
+        tag = f"bgmc_{dut.replace(':', '_')}"
+        data = bandgap.monte_carlo(seeds, vdd=3.3, temp=27, dut=dut, tag=tag)
+        ok = bandgap.sample_passes(data, vref_nominal(), window=0.5)   # started at all
+        v = data[ok, 1]
+        sigma = float(np.std(v, ddof=1) / np.mean(v) * 100) if len(v) > 2 else float("inf")
+        figs["mc_sigma_pct"] = [(f"mc_mm 27C 3.3V n={len(v)}", sigma)]
+        extra["mc"] = data.tolist()
+        ydata = bandgap.monte_carlo(seeds, vdd=YIELD_VDD, temp=YIELD_TEMP, dut=dut, tag=tag + "_y")
+        passes = bandgap.sample_passes(ydata, vref_nominal())
+        figs["yield_pct"] = [(f"mc_mm {YIELD_TEMP}C {YIELD_VDD}V n={len(ydata)}",
+                              float(passes.mean() * 100))]
+        extra["yield"] = ydata.tolist()
+    if plots:
+        from . import plots as pl
+
+        pl.bandgap_plots(conds, extra, vref_nominal(), dut)
+    return figs, extra, conds
+
+
+def _print(block: str, dut: str, figs: dict) -> bool:
+    verdicts = spec.check(spec.load(block), figs)
+    print()
+    print(spec.table(verdicts, title=f"== {block} ({dut}) against spec/{block}.csv =="))
+    return spec.passed(verdicts)
+
+
+def _ldo_available() -> bool:
+    return importlib.util.find_spec("impar.ldo") is not None and (BUILD.parent / "blocks/ldo/ldo.sch").is_file()
+
+
+def characterise(block: str = "all", dut: str = "sch", full: bool = False, mc: int = 40,
+                 plots: bool = False) -> bool:
+    ok = True
+    name = dut.replace(":", "_")
+    if block in ("all", "bandgap"):
+        figs, extra, _ = bandgap_figures(dut, full, mc, plots)
+        results.save(f"bandgap_{name}", figs, extra)
+        ok &= _print("bandgap", dut, figs)
+    if block in ("all", "ldo"):
+        if _ldo_available():
+            from . import ldo
+
+            figs, extra = ldo.figures(dut=dut, full=full, mc=mc, plots=plots)
+            results.save(f"ldo_{name}", figs, extra)
+            ok &= _print("ldo", dut, figs)
+        elif block == "ldo":
+            print("ldo: block not built yet (blocks/ldo/ldo.sch missing)", file=sys.stderr)
+            ok = False
+    return ok
+
+
+def check_saved(block: str = "all", dut: str = "sch") -> bool:
+    ok = True
+    for b in (["bandgap", "ldo"] if block == "all" else [block]):
+        try:
+            figs, _ = results.load(f"{b}_{dut.replace(':', '_')}")
+        except FileNotFoundError as e:
+            if block == "all" and b == "ldo" and not _ldo_available():
+                continue
+            raise e
+        ok &= _print(b, dut, figs)
+    return ok
+
+
+def yield_sweep(samples: int = 500) -> bool:
+    """Yield against supply, 2.0 to 3.3 V in 100 mV steps, at -40 C (make yield)."""
+    from . import plots as pl
+
+    nominal = vref_nominal()
+    vdds = np.round(np.arange(2.0, 3.3001, 0.1), 2)
+    seeds = range(MC_SEEDS_START, MC_SEEDS_START + samples)
+    rows = []
+    for i, v in enumerate(vdds):
+        print(f"[yield] supply {v:.1f} V ({i + 1}/{len(vdds)})", file=sys.stderr)
+        data = bandgap.monte_carlo(seeds, vdd=float(v), temp=YIELD_TEMP, tag="yield")
+        rows.append((float(v), float(bandgap.sample_passes(data, nominal).mean() * 100)))
+    results.save("bandgap_yield", {"yield_vs_vdd": [(f"{v:.1f}V", y) for v, y in rows]},
+                 {"samples": samples, "temp": YIELD_TEMP})
+    pl.yield_plot(rows, samples)
+    for v, y in rows:
+        print(f"  VDD {v:.1f} V: yield {y:.1f} %")
+    return True

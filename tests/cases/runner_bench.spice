@@ -1,0 +1,17 @@
+* runner micro-benchmark: the bandgap's operating point, one sample per seed.
+{LIB:tt_mm}
+.include {DUT}
+.option rshunt=1e12
+VDD vdd 0 3.3
+XDUT vdd 0 vref bandgap
+.control
+let s = {SEED0}
+while s <= {SEED1}
+  setseed $&s
+  reset
+  op
+  echo "@r seed=$&s vref=$&v(vref)"
+  let s = s + 1
+end
+.endc
+.end
