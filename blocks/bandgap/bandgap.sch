@@ -128,163 +128,163 @@ C {sky130_fd_pr/res_xhigh_po_2p85.sym} 300 1300 0 0 {name=R1_3 L=18.6 model=res_
 C {devices/lab_pin.sym} 300 1270 0 0 {name=l93 sig_type=std_logic lab=r1_3}
 C {devices/lab_pin.sym} 300 1330 0 0 {name=l94 sig_type=std_logic lab=e2}
 C {devices/lab_pin.sym} 280 1300 0 0 {name=l95 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 0 1500 0 0 {name=R2_0 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 0 1500 0 0 {name=R2_0 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1470 0 0 {name=l96 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 0 1530 0 0 {name=l97 sig_type=std_logic lab=r2_1}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l98 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 100 1500 0 0 {name=R2_1 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 100 1500 0 0 {name=R2_1 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 1470 0 0 {name=l99 sig_type=std_logic lab=r2_1}
 C {devices/lab_pin.sym} 100 1530 0 0 {name=l100 sig_type=std_logic lab=r2_2}
 C {devices/lab_pin.sym} 80 1500 0 0 {name=l101 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 200 1500 0 0 {name=R2_2 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 200 1500 0 0 {name=R2_2 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 1470 0 0 {name=l102 sig_type=std_logic lab=r2_2}
 C {devices/lab_pin.sym} 200 1530 0 0 {name=l103 sig_type=std_logic lab=r2_3}
 C {devices/lab_pin.sym} 180 1500 0 0 {name=l104 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 300 1500 0 0 {name=R2_3 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 300 1500 0 0 {name=R2_3 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 1470 0 0 {name=l105 sig_type=std_logic lab=r2_3}
 C {devices/lab_pin.sym} 300 1530 0 0 {name=l106 sig_type=std_logic lab=r2_4}
 C {devices/lab_pin.sym} 280 1500 0 0 {name=l107 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 400 1500 0 0 {name=R2_4 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 400 1500 0 0 {name=R2_4 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1470 0 0 {name=l108 sig_type=std_logic lab=r2_4}
 C {devices/lab_pin.sym} 400 1530 0 0 {name=l109 sig_type=std_logic lab=r2_5}
 C {devices/lab_pin.sym} 380 1500 0 0 {name=l110 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 500 1500 0 0 {name=R2_5 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 500 1500 0 0 {name=R2_5 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 1470 0 0 {name=l111 sig_type=std_logic lab=r2_5}
 C {devices/lab_pin.sym} 500 1530 0 0 {name=l112 sig_type=std_logic lab=r2_6}
 C {devices/lab_pin.sym} 480 1500 0 0 {name=l113 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 600 1500 0 0 {name=R2_6 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 600 1500 0 0 {name=R2_6 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 1470 0 0 {name=l114 sig_type=std_logic lab=r2_6}
 C {devices/lab_pin.sym} 600 1530 0 0 {name=l115 sig_type=std_logic lab=r2_7}
 C {devices/lab_pin.sym} 580 1500 0 0 {name=l116 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 700 1500 0 0 {name=R2_7 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 700 1500 0 0 {name=R2_7 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 1470 0 0 {name=l117 sig_type=std_logic lab=r2_7}
 C {devices/lab_pin.sym} 700 1530 0 0 {name=l118 sig_type=std_logic lab=r2_8}
 C {devices/lab_pin.sym} 680 1500 0 0 {name=l119 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 800 1500 0 0 {name=R2_8 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 800 1500 0 0 {name=R2_8 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 1470 0 0 {name=l120 sig_type=std_logic lab=r2_8}
 C {devices/lab_pin.sym} 800 1530 0 0 {name=l121 sig_type=std_logic lab=r2_9}
 C {devices/lab_pin.sym} 780 1500 0 0 {name=l122 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 900 1500 0 0 {name=R2_9 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 900 1500 0 0 {name=R2_9 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 1470 0 0 {name=l123 sig_type=std_logic lab=r2_9}
 C {devices/lab_pin.sym} 900 1530 0 0 {name=l124 sig_type=std_logic lab=r2_10}
 C {devices/lab_pin.sym} 880 1500 0 0 {name=l125 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 0 1600 0 0 {name=R2_10 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 0 1600 0 0 {name=R2_10 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1570 0 0 {name=l126 sig_type=std_logic lab=r2_10}
 C {devices/lab_pin.sym} 0 1630 0 0 {name=l127 sig_type=std_logic lab=r2_11}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l128 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 100 1600 0 0 {name=R2_11 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 100 1600 0 0 {name=R2_11 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 1570 0 0 {name=l129 sig_type=std_logic lab=r2_11}
 C {devices/lab_pin.sym} 100 1630 0 0 {name=l130 sig_type=std_logic lab=r2_12}
 C {devices/lab_pin.sym} 80 1600 0 0 {name=l131 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 200 1600 0 0 {name=R2_12 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 200 1600 0 0 {name=R2_12 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 1570 0 0 {name=l132 sig_type=std_logic lab=r2_12}
 C {devices/lab_pin.sym} 200 1630 0 0 {name=l133 sig_type=std_logic lab=r2_13}
 C {devices/lab_pin.sym} 180 1600 0 0 {name=l134 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 300 1600 0 0 {name=R2_13 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 300 1600 0 0 {name=R2_13 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 1570 0 0 {name=l135 sig_type=std_logic lab=r2_13}
 C {devices/lab_pin.sym} 300 1630 0 0 {name=l136 sig_type=std_logic lab=r2_14}
 C {devices/lab_pin.sym} 280 1600 0 0 {name=l137 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 400 1600 0 0 {name=R2_14 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 400 1600 0 0 {name=R2_14 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1570 0 0 {name=l138 sig_type=std_logic lab=r2_14}
 C {devices/lab_pin.sym} 400 1630 0 0 {name=l139 sig_type=std_logic lab=r2_15}
 C {devices/lab_pin.sym} 380 1600 0 0 {name=l140 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 500 1600 0 0 {name=R2_15 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 500 1600 0 0 {name=R2_15 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 1570 0 0 {name=l141 sig_type=std_logic lab=r2_15}
 C {devices/lab_pin.sym} 500 1630 0 0 {name=l142 sig_type=std_logic lab=r2_16}
 C {devices/lab_pin.sym} 480 1600 0 0 {name=l143 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 600 1600 0 0 {name=R2_16 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 600 1600 0 0 {name=R2_16 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 1570 0 0 {name=l144 sig_type=std_logic lab=r2_16}
 C {devices/lab_pin.sym} 600 1630 0 0 {name=l145 sig_type=std_logic lab=r2_17}
 C {devices/lab_pin.sym} 580 1600 0 0 {name=l146 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 700 1600 0 0 {name=R2_17 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 700 1600 0 0 {name=R2_17 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 1570 0 0 {name=l147 sig_type=std_logic lab=r2_17}
 C {devices/lab_pin.sym} 700 1630 0 0 {name=l148 sig_type=std_logic lab=r2_18}
 C {devices/lab_pin.sym} 680 1600 0 0 {name=l149 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 800 1600 0 0 {name=R2_18 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 800 1600 0 0 {name=R2_18 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 1570 0 0 {name=l150 sig_type=std_logic lab=r2_18}
 C {devices/lab_pin.sym} 800 1630 0 0 {name=l151 sig_type=std_logic lab=r2_19}
 C {devices/lab_pin.sym} 780 1600 0 0 {name=l152 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 900 1600 0 0 {name=R2_19 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 900 1600 0 0 {name=R2_19 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 1570 0 0 {name=l153 sig_type=std_logic lab=r2_19}
 C {devices/lab_pin.sym} 900 1630 0 0 {name=l154 sig_type=std_logic lab=r2_20}
 C {devices/lab_pin.sym} 880 1600 0 0 {name=l155 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 0 1700 0 0 {name=R2_20 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 0 1700 0 0 {name=R2_20 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1670 0 0 {name=l156 sig_type=std_logic lab=r2_20}
 C {devices/lab_pin.sym} 0 1730 0 0 {name=l157 sig_type=std_logic lab=r2_21}
 C {devices/lab_pin.sym} -20 1700 0 0 {name=l158 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 100 1700 0 0 {name=R2_21 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 100 1700 0 0 {name=R2_21 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 1670 0 0 {name=l159 sig_type=std_logic lab=r2_21}
 C {devices/lab_pin.sym} 100 1730 0 0 {name=l160 sig_type=std_logic lab=r2_22}
 C {devices/lab_pin.sym} 80 1700 0 0 {name=l161 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 200 1700 0 0 {name=R2_22 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 200 1700 0 0 {name=R2_22 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 1670 0 0 {name=l162 sig_type=std_logic lab=r2_22}
 C {devices/lab_pin.sym} 200 1730 0 0 {name=l163 sig_type=std_logic lab=r2_23}
 C {devices/lab_pin.sym} 180 1700 0 0 {name=l164 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 300 1700 0 0 {name=R2_23 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 300 1700 0 0 {name=R2_23 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 1670 0 0 {name=l165 sig_type=std_logic lab=r2_23}
 C {devices/lab_pin.sym} 300 1730 0 0 {name=l166 sig_type=std_logic lab=r2_24}
 C {devices/lab_pin.sym} 280 1700 0 0 {name=l167 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 400 1700 0 0 {name=R2_24 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 400 1700 0 0 {name=R2_24 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1670 0 0 {name=l168 sig_type=std_logic lab=r2_24}
 C {devices/lab_pin.sym} 400 1730 0 0 {name=l169 sig_type=std_logic lab=r2_25}
 C {devices/lab_pin.sym} 380 1700 0 0 {name=l170 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 500 1700 0 0 {name=R2_25 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 500 1700 0 0 {name=R2_25 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 1670 0 0 {name=l171 sig_type=std_logic lab=r2_25}
 C {devices/lab_pin.sym} 500 1730 0 0 {name=l172 sig_type=std_logic lab=r2_26}
 C {devices/lab_pin.sym} 480 1700 0 0 {name=l173 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 600 1700 0 0 {name=R2_26 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 600 1700 0 0 {name=R2_26 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 1670 0 0 {name=l174 sig_type=std_logic lab=r2_26}
 C {devices/lab_pin.sym} 600 1730 0 0 {name=l175 sig_type=std_logic lab=r2_27}
 C {devices/lab_pin.sym} 580 1700 0 0 {name=l176 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 700 1700 0 0 {name=R2_27 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 700 1700 0 0 {name=R2_27 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 1670 0 0 {name=l177 sig_type=std_logic lab=r2_27}
 C {devices/lab_pin.sym} 700 1730 0 0 {name=l178 sig_type=std_logic lab=r2_28}
 C {devices/lab_pin.sym} 680 1700 0 0 {name=l179 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 800 1700 0 0 {name=R2_28 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 800 1700 0 0 {name=R2_28 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 1670 0 0 {name=l180 sig_type=std_logic lab=r2_28}
 C {devices/lab_pin.sym} 800 1730 0 0 {name=l181 sig_type=std_logic lab=r2_29}
 C {devices/lab_pin.sym} 780 1700 0 0 {name=l182 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 900 1700 0 0 {name=R2_29 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 900 1700 0 0 {name=R2_29 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 1670 0 0 {name=l183 sig_type=std_logic lab=r2_29}
 C {devices/lab_pin.sym} 900 1730 0 0 {name=l184 sig_type=std_logic lab=r2_30}
 C {devices/lab_pin.sym} 880 1700 0 0 {name=l185 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 0 1800 0 0 {name=R2_30 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 0 1800 0 0 {name=R2_30 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1770 0 0 {name=l186 sig_type=std_logic lab=r2_30}
 C {devices/lab_pin.sym} 0 1830 0 0 {name=l187 sig_type=std_logic lab=r2_31}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l188 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 100 1800 0 0 {name=R2_31 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 100 1800 0 0 {name=R2_31 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 1770 0 0 {name=l189 sig_type=std_logic lab=r2_31}
 C {devices/lab_pin.sym} 100 1830 0 0 {name=l190 sig_type=std_logic lab=r2_32}
 C {devices/lab_pin.sym} 80 1800 0 0 {name=l191 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 200 1800 0 0 {name=R2_32 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 200 1800 0 0 {name=R2_32 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 1770 0 0 {name=l192 sig_type=std_logic lab=r2_32}
 C {devices/lab_pin.sym} 200 1830 0 0 {name=l193 sig_type=std_logic lab=r2_33}
 C {devices/lab_pin.sym} 180 1800 0 0 {name=l194 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 300 1800 0 0 {name=R2_33 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 300 1800 0 0 {name=R2_33 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 1770 0 0 {name=l195 sig_type=std_logic lab=r2_33}
 C {devices/lab_pin.sym} 300 1830 0 0 {name=l196 sig_type=std_logic lab=r2_34}
 C {devices/lab_pin.sym} 280 1800 0 0 {name=l197 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 400 1800 0 0 {name=R2_34 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 400 1800 0 0 {name=R2_34 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1770 0 0 {name=l198 sig_type=std_logic lab=r2_34}
 C {devices/lab_pin.sym} 400 1830 0 0 {name=l199 sig_type=std_logic lab=r2_35}
 C {devices/lab_pin.sym} 380 1800 0 0 {name=l200 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 500 1800 0 0 {name=R2_35 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 500 1800 0 0 {name=R2_35 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 1770 0 0 {name=l201 sig_type=std_logic lab=r2_35}
 C {devices/lab_pin.sym} 500 1830 0 0 {name=l202 sig_type=std_logic lab=r2_36}
 C {devices/lab_pin.sym} 480 1800 0 0 {name=l203 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 600 1800 0 0 {name=R2_36 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 600 1800 0 0 {name=R2_36 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 1770 0 0 {name=l204 sig_type=std_logic lab=r2_36}
 C {devices/lab_pin.sym} 600 1830 0 0 {name=l205 sig_type=std_logic lab=r2_37}
 C {devices/lab_pin.sym} 580 1800 0 0 {name=l206 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 700 1800 0 0 {name=R2_37 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 700 1800 0 0 {name=R2_37 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 1770 0 0 {name=l207 sig_type=std_logic lab=r2_37}
 C {devices/lab_pin.sym} 700 1830 0 0 {name=l208 sig_type=std_logic lab=r2_38}
 C {devices/lab_pin.sym} 680 1800 0 0 {name=l209 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 800 1800 0 0 {name=R2_38 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 800 1800 0 0 {name=R2_38 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 1770 0 0 {name=l210 sig_type=std_logic lab=r2_38}
 C {devices/lab_pin.sym} 800 1830 0 0 {name=l211 sig_type=std_logic lab=r2_39}
 C {devices/lab_pin.sym} 780 1800 0 0 {name=l212 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 900 1800 0 0 {name=R2_39 L=18.72 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 900 1800 0 0 {name=R2_39 L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 1770 0 0 {name=l213 sig_type=std_logic lab=r2_39}
 C {devices/lab_pin.sym} 900 1830 0 0 {name=l214 sig_type=std_logic lab=e3}
 C {devices/lab_pin.sym} 880 1800 0 0 {name=l215 sig_type=std_logic lab=VSS}

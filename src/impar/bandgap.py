@@ -43,6 +43,7 @@ class Condition:
     start: dict = field(default_factory=dict)         # vdd -> (t, vref)
     slow_start: dict = field(default_factory=dict)    # vdd -> (t, vref)
     dc_ok: bool = True
+    settled: bool = True
 
     @property
     def label(self) -> str:
@@ -72,10 +73,17 @@ class Condition:
         bad = np.where(~ok & (v <= 5.5 + 1e-9))[0]
         return float(v[bad[-1] + 1]) if len(bad) else float(v[0])
 
-    def tstart_us(self, vdd: float, curves=None) -> float:
-        """Time from the ramp's start after which VREF stays within 1 % of its DC value."""
+    def tstart_us(self, vdd: float, curves=None, nominal: float | None = None) -> float:
+        """Time from the ramp's start after which VREF stays within 1 % of its DC value.
+
+        A run whose settled value is more than 5 % off the nominal never started
+        properly: its start-up time is infinite, not the time it took to settle
+        somewhere else (a circuit stuck at 0 V would otherwise 'settle' at once)."""
         t, v = (curves or self.start)[vdd]
         final = self.vref_at(vdd)
+        if nominal is not None and (abs(final - nominal) > 0.05 * nominal or
+                                    abs(v[-1] - nominal) > 0.05 * nominal):
+            return math.inf
         out = np.abs(v - final) > 0.01 * final
         if not out.any():
             return 0.0
@@ -83,9 +91,15 @@ class Condition:
         return float(t[min(last + 1, len(t) - 1)] * 1e6)
 
 
+BENCHES = ("temp", "supply", "ac", "start", "slow")
+
+
 def characterise(conditions=CI_CONDITIONS, dut: str = "sch", tag: str = "bg",
-                 slow_ramp: bool = True) -> list[Condition]:
-    """Run the DC, AC and start-up benches at each condition."""
+                 benches=BENCHES) -> list[Condition]:
+    """Run the benches (temperature, supply, PSRR, start-up, slow start-up) at each condition.
+
+    A subset of benches gives the rows they measure; the others stay NOT MEASURED."""
+    slow_ramp = "slow" in benches
     dut_path = dut_file("bandgap", dut)
     work = BUILD / "sim" / tag
     jobs, keys = [], []
@@ -93,11 +107,14 @@ def characterise(conditions=CI_CONDITIONS, dut: str = "sch", tag: str = "bg",
     for corner, temp in conditions:
         name = f"{tag}_{corner}_{temp:g}".replace("-", "m")
         common = dict(corner=corner, dut=dut_path, temp=temp, vdds=vdds, tag=name)
-        jobs.append((fill("bandgap_temp.spice", **common, temps=TEMPS), name + "_temp"))
-        jobs.append((fill("bandgap_supply.spice", **common), name + "_supply"))
-        jobs.append((fill("bandgap_ac.spice", **{**common, "vdds": "2.5 5.5"}), name + "_ac"))
-        jobs.append((fill("bandgap_start.spice", **{**common, "vdds": "2.5 5.5"},
-                          trise=f"{T_RISE:g}", tstop=f"{T_STOP:g}", tstep="0.1u"), name + "_start"))
+        if "temp" in benches:
+            jobs.append((fill("bandgap_temp.spice", **common, temps=TEMPS), name + "_temp"))
+        jobs.append((fill("bandgap_supply.spice", **common), name + "_supply"))   # always: the DC reference
+        if "ac" in benches:
+            jobs.append((fill("bandgap_ac.spice", **{**common, "vdds": "2.5 5.5"}), name + "_ac"))
+        if "start" in benches:
+            jobs.append((fill("bandgap_start.spice", **{**common, "vdds": "2.5 5.5"},
+                              trise=f"{T_RISE:g}", tstop=f"{T_STOP:g}", tstep="0.1u"), name + "_start"))
         if slow_ramp:
             jobs.append((fill("bandgap_start.spice", **{**common, "vdds": "2.5 5.5", "tag": name + "_slow"},
                               trise="1m", tstop="1.1m", tstep="1u"), name + "_slow"))
@@ -112,22 +129,30 @@ def characterise(conditions=CI_CONDITIONS, dut: str = "sch", tag: str = "bg",
         rising = d[:, 0] >= T_SWEEP_START
         c.supply = (d[rising, 1], d[rising, 3], d[rising, 5])
         c.dc_ok = abs(sup.one("vtran") - c.vref_at(3.3)) <= DC_CHECK_V
-        tr = by_name[name + "_temp"]
-        for v in VDDS:
-            rows = [(r["temp"], r["vref"], r["vref_early"]) for r in tr.records if r.get("vdd") == v]
-            if not rows:
-                raise NgspiceError(f"{tr.deck.name}: no temperature points at VDD {v} V")
-            t, vr, early = np.array(rows).T
-            c.temp_curves[v] = (t, vr)
-            c.settled = getattr(c, "settled", True) and bool(np.all(np.abs(vr - early) < 1e-3))
-        ac = by_name[name + "_ac"]
-        for rec in ac.records:
-            c.psrr_1k[rec["vdd"]] = -rec["psrr_1k_db"]
+        if "temp" in benches:
+            tr = by_name[name + "_temp"]
+            for v in VDDS:
+                rows = [(r["temp"], r["vref"], r["vref_early"]) for r in tr.records if r.get("vdd") == v]
+                if not rows:
+                    raise NgspiceError(f"{tr.deck.name}: no temperature points at VDD {v} V")
+                t, vr, early = np.array(rows).T
+                c.temp_curves[v] = (t, vr)
+                c.settled &= bool(np.all(np.abs(vr - early) < 1e-3))
+        if "ac" in benches:
+            ac = by_name[name + "_ac"]
+            for rec in ac.records:
+                # the AC analysis linearises about its own DC solution: it must be the real one
+                if c.dc_ok and abs(rec["vref_op"] - c.vref_at(rec["vdd"])) > DC_CHECK_V:
+                    raise NgspiceError(f"{ac.deck.name}: operating point VREF {rec['vref_op']:.4f} V at "
+                                       f"{rec['vdd']} V is not the settled {c.vref_at(rec['vdd']):.4f} V "
+                                       "(false DC solution)")
+                c.psrr_1k[rec["vdd"]] = -rec["psrr_1k_db"]
+                d = ac.wrdata(f"{name}_psrr_{rec['vdd']:g}")
+                c.psrr[rec["vdd"]] = (d[:, 0], d[:, 1])
         for v in (2.5, 5.5):
-            d = ac.wrdata(f"{name}_psrr_{v:g}")
-            c.psrr[v] = (d[:, 0], d[:, 1])
-            d = by_name[name + "_start"].wrdata(f"{name}_start_{v:g}")
-            c.start[v] = (d[:, 0], d[:, 1])
+            if "start" in benches:
+                d = by_name[name + "_start"].wrdata(f"{name}_start_{v:g}")
+                c.start[v] = (d[:, 0], d[:, 1])
             if slow_ramp:
                 d = by_name[name + "_slow"].wrdata(f"{name}_slow_start_{v:g}")
                 c.slow_start[v] = (d[:, 0], d[:, 1])
@@ -135,7 +160,7 @@ def characterise(conditions=CI_CONDITIONS, dut: str = "sch", tag: str = "bg",
     return out
 
 
-def figures(conds: list[Condition]) -> dict[str, list[tuple[str, float]]]:
+def figures(conds: list[Condition], nominal: float) -> dict[str, list[tuple[str, float]]]:
     """Spec figures per condition: key -> [(label, value), ...].
 
     Rows that depend on a DC solution that disagreed with the start-up
@@ -149,18 +174,21 @@ def figures(conds: list[Condition]) -> dict[str, list[tuple[str, float]]]:
         if c.dc_ok:
             for v in VDDS:
                 add("vref_v", f"{c.label} {v:g}V", c.vref_at(v))
-                add("tc_ppm", f"{c.corner} {v:g}V", c.tc_ppm(v))
             if (c.corner, c.temp) == ("tt", 27):
                 add("vref_nom_v", f"{c.label} 3.3V", c.vref_at(3.3))
             add("vref_5v5_v", f"{c.label} 5.5V", c.vref_at(5.5))
             add("vdd_min_v", c.label, c.vdd_min())
             add("iq_ua", f"{c.label} 5.5V", c.iq_ua(5.5))
             add("line_mv_per_v", c.label, c.line_mv_per_v())
-            for v in (2.5, 5.5):
-                add("tstart_us", f"{c.label} {v:g}V", c.tstart_us(v))
-                if c.slow_start:
-                    add("tstart_us", f"{c.label} {v:g}V 1ms-ramp(settled by end)",
-                        0.0 if c.tstart_us(v, c.slow_start) < 1100 else math.inf)
+        for v in sorted(c.temp_curves):
+            add("tc_ppm", f"{c.corner} {v:g}V", c.tc_ppm(v) if c.settled else math.inf)
+        for v in (2.5, 5.5):
+            if v in c.start:
+                add("tstart_us", f"{c.label} {v:g}V", c.tstart_us(v, nominal=nominal) if c.dc_ok else math.inf)
+            if v in c.slow_start:
+                # slow (1 ms) ramp: only whether it leaves the zero-current state
+                add("tstart_us", f"{c.label} {v:g}V 1ms-ramp started",
+                    0.0 if c.dc_ok and c.tstart_us(v, c.slow_start, nominal) < 1100 else math.inf)
         for v, db in sorted(c.psrr_1k.items()):
             add("psrr_1k_db", f"{c.label} {v:g}V", db)
     # TC is a property of the process corner over the whole range: keep one per corner/supply

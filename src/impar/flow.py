@@ -25,7 +25,7 @@ def vref_nominal() -> float:
 def bandgap_figures(dut: str = "sch", full: bool = False, mc: int = 40, plots: bool = False):
     conds = bandgap.characterise(bandgap.FULL_CONDITIONS if full else bandgap.CI_CONDITIONS,
                                  dut=dut, tag=f"bg_{dut.replace(':', '_')}")
-    figs = bandgap.figures(conds)
+    figs = bandgap.figures(conds, vref_nominal())
     extra = {}
     if mc:
         seeds = range(MC_SEEDS_START, MC_SEEDS_START + mc)

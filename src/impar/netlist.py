@@ -126,3 +126,26 @@ def dut_file(block: str, variant: str = "sch") -> Path:
 
         return make_fault(block, variant.split(":", 1)[1])
     raise NetlistError(f"unknown DUT variant '{variant}' (sch, rtc, ext, fault:<name>)")
+
+
+def device_params(block: str, inst: str) -> dict:
+    """W, L, m (and model) of one instance of the schematic netlist: sizes live
+    in the schematic, the hand analysis and benches read them from here."""
+    for line in instances(xschem_netlist(block).read_text()):
+        words = line.split()
+        if words[0] == inst:
+            out = {"model": next((w for w in words if w.startswith("sky130_fd_pr__")), "")}
+            for w in words:
+                if "=" in w:
+                    k, v = w.split("=", 1)
+                    try:
+                        out[k.lower()] = float(v)
+                    except ValueError:
+                        pass
+            out.setdefault("m", 1.0)
+            return out
+    raise NetlistError(f"{block}: instance {inst} not in the schematic netlist")
+
+
+def count_instances(block: str, prefix: str) -> int:
+    return sum(1 for l in instances(xschem_netlist(block).read_text()) if l.split()[0].startswith(prefix))

@@ -1,4 +1,6 @@
 * bandgap PSRR bench: small signal on VDD, VREF response, 10 Hz to 10 MHz.
+* The AC analysis linearises about a DC solution; impar.bandgap checks that
+* solution (printed as vref_op) against the settled transient value.
 {LIB:{CORNER}}
 .include {DUT}
 * 1 Tohm from every node to ground: keeps the res_xhigh_po model out of false
@@ -11,9 +13,10 @@ option temp={TEMP}
 foreach v {VDDS}
   alter VDD dc=$v
   op
+  let vop = v(vref)
   ac dec 20 10 10meg
   meas ac psr1k find vdb(vref) at=1e3
-  echo "@r vdd=$v psrr_1k_db=$&psr1k"
+  echo "@r vdd=$v psrr_1k_db=$&psr1k vref_op=$&vop"
   wrdata {WORK}/{TAG}_psrr_$v vdb(vref)
 end
 .endc

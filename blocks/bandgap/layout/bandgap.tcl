@@ -1,0 +1,276 @@
+# bandgap.tcl -- draws the IMPAR bandgap layout (cell `bandgap`, pins VDD VSS VREF).
+#
+# Run by `make layout` (see mk/layout.mk) as
+#   cd blocks/bandgap/layout/mag && BG_NETLIST=<xschem LVS netlist> BG_GEOM=<out> \
+#     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../bandgap.tcl
+# Device sizes (W, L, m, resistor L, unit counts) come from the LVS netlist;
+# the arrangement (which device sits where) is the table below.
+
+set srcdir [file dirname [file normalize [info script]]]
+source $srcdir/bglib.tcl
+source $srcdir/bgblocks.tcl
+snap internal
+drc off
+bg::read_netlist $env(BG_NETLIST)
+
+# ------------------------------------------------------------------ arrangement table
+# MOS blocks: rows top to bottom.  {cc2 A B C}: the devices' fingers in two
+# rows, ABC CBA ABC ... then the mirror image (common centroid in x and y);
+# {abba A B ...}: pairs A B interdigitated ABBA in one row; {row A B}: each
+# device's fingers side by side.
+set MOS {
+    bg_core    p {{cc2 M1 M2 M3} {row M0 M4}}
+    bg_opamp_p p {{cc2 MP1 MP2}}
+    bg_start_p p {{row MS2A MS2B MS2C}}
+    bg_start_n n {{row MS3 MS1}}
+    bg_opamp_n n {{abba MN1A MN2A MN1B MN2B} {row MCSA} {row MCSB}}
+}
+# PNP core (common centroid, Q1 in the middle of the 8 Q2), surrounded by a
+# full ring of dummies; "D" = dummy inside the core.
+set PNP_CORE {
+    {Q2 Q2 Q2 D }
+    {Q2 Q1 Q2 Q3}
+    {Q2 Q2 Q2 D }
+}
+# Resistors: one row per unit of the PTAT resistor R1, the R1 unit in the
+# middle of its row between the R2 units (interdigitated), a dummy at each end.
+set RES_PTAT R1
+set RES_OUT  R2
+set CAP CC
+set CAP_NX 5
+
+# ------------------------------------------------------------------ expansion
+proc m_of {d} { return [expr {int([bg::d $d m])}] }
+proc expand_rows {spec} {
+    set rows {}
+    foreach item $spec {
+        set kind [lindex $item 0]; set ds [lrange $item 1 end]
+        switch -- $kind {
+            row { set r {}; foreach d $ds { for {set k 0} {$k < [m_of $d]} {incr k} { lappend r $d } }; lappend rows $r }
+            cc2 {
+                set m [m_of [lindex $ds 0]]
+                foreach d $ds { if {[m_of $d] != $m} { error "cc2: $ds need equal m" } }
+                set seq {}
+                for {set k 0} {$k < $m} {incr k} {
+                    if {$k % 2 == 0} { lappend seq {*}$ds } else { lappend seq {*}[lreverse $ds] }
+                }
+                set half [expr {[llength $seq] / 2}]
+                set r0 [lrange $seq 0 [expr {$half-1}]]
+                set ok [expr {$m % 2 == 0}]
+                foreach d $ds { if {[llength [lsearch -all $r0 $d]] * 2 != $m} { set ok 0 } }
+                if {$ok} { lappend rows $r0 [lreverse $r0] } else { lappend rows $seq }
+            }
+            abba {
+                set r {}
+                foreach {a b} $ds {
+                    set m [m_of $a]
+                    if {[m_of $b] != $m} { error "abba: $a $b need equal m" }
+                    for {set k 0} {$k < $m} {incr k} {
+                        if {$k % 2 == 0} { lappend r $a $b } else { lappend r $b $a }
+                    }
+                }
+                lappend rows $r
+            }
+            default { error "unknown row kind $kind" }
+        }
+    }
+    return $rows
+}
+
+# resistor units of a chain, in chain order: {inst nodeA nodeB L}
+proc chain {prefix} {
+    set us {}
+    foreach d $bg::devnames {
+        if {[regexp "^${prefix}(_\\d+)?\$" $d]} {
+            if {![string match *res_xhigh_po_2p85 [bg::d $d model]]} { error "$d is not a res_xhigh_po_2p85" }
+            if {[m_of $d] != 1} { error "$d: m>1 not drawn" }
+            lassign [bg::d $d nets] a b s
+            if {$s ne "VSS"} { error "$d: substrate terminal $s, not VSS" }
+            lappend us [list $d $a $b [bg::d $d L]]
+        }
+    }
+    # order: follow the chain from its end that no other unit shares
+    set cnt {}
+    foreach u $us { dict incr cnt [lindex $u 1]; dict incr cnt [lindex $u 2] }
+    return $us
+}
+set R1 [chain $RES_PTAT]
+set R2 [chain $RES_OUT]
+set nrow [llength $R1]
+if {$nrow < 1} { error "no $RES_PTAT units" }
+set per [expr {int(ceil([llength $R2] / double($nrow)))}]
+set LD [lindex $R2 0 3]
+set RROWS {}
+set j 0
+for {set r 0} {$r < $nrow} {incr r} {
+    set mine [lrange $R2 $j [expr {$j + $per - 1}]]
+    incr j $per
+    # orient units so that consecutive units of the chain share a side
+    set o {}
+    set flip 0
+    foreach u $mine {
+        lassign $u inst a b L
+        if {$flip} { lappend o [list $inst $b $a $L] } else { lappend o [list $inst $a $b $L] }
+        set flip [expr {!$flip}]
+    }
+    set h [expr {[llength $o] / 2}]
+    set row [list [list RD_${r}_L VSS VSS $LD]]
+    lappend row {*}[lrange $o 0 [expr {$h-1}]]
+    lappend row [lindex $R1 $r]
+    lappend row {*}[lrange $o $h end]
+    lappend row [list RD_${r}_R VSS VSS $LD]
+    lappend RROWS $row
+}
+
+# PNP grid with its dummy ring; instance names and emitter nets
+set qcount {}
+foreach row $PNP_CORE { foreach e $row { if {$e ne "D"} { dict incr qcount $e } } }
+dict for {q n} $qcount {
+    if {[m_of $q] != $n} { error "PNP_CORE has $n x $q, the netlist has m=[m_of $q]: update the table" }
+    lassign [bg::d $q nets] c b e
+    if {$c ne "VSS" || $b ne "VSS"} { error "$q: collector/base not VSS" }
+}
+set ncc [llength [lindex $PNP_CORE 0]]
+set GRID {}; set GNAMES {}
+set idx {}
+set dn 0
+for {set r -1} {$r <= [llength $PNP_CORE]} {incr r} {
+    set gr {}; set gn {}
+    for {set c -1} {$c <= $ncc} {incr c} {
+        set e D
+        if {$r >= 0 && $r < [llength $PNP_CORE] && $c >= 0 && $c < $ncc} { set e [lindex $PNP_CORE $r $c] }
+        if {$e eq "D"} {
+            lappend gr -; lappend gn QD_[expr {$r+1}]_[expr {$c+1}]
+        } else {
+            lappend gr [lindex [bg::d $e nets] 2]
+            dict incr idx $e
+            lappend gn ${e}_[expr {[dict get $idx $e] - 1}]
+        }
+    }
+    lappend GRID $gr; lappend GNAMES $gn
+}
+
+# ------------------------------------------------------------------ net pre-pass
+set MOSROWS {}
+foreach {cell type spec} $MOS {
+    set rows [expand_rows $spec]
+    dict set MOSROWS $cell $rows
+    set r 0
+    foreach row $rows {
+        lassign [bg::mos_row_nets $row] tn bn
+        foreach n $tn { bg::note_net $n $cell:$r:t }
+        foreach n $bn { bg::note_net $n $cell:$r:b }
+        incr r
+    }
+}
+set r 0
+foreach row $RROWS {
+    foreach u $row { lassign $u inst a b; bg::note_net $a bg_res:$r:t; bg::note_net $b bg_res:$r:b }
+    incr r
+}
+foreach row $GRID { foreach e $row { if {$e ne "-"} { bg::note_net $e bg_pnp } } }
+foreach n [bg::d $CAP nets] { bg::note_net $n bg_cap }
+
+# ------------------------------------------------------------------ blocks
+foreach {cell type spec} $MOS { bg::mos_block $cell $type [dict get $MOSROWS $cell] R }
+bg::res_block bg_res $RROWS L
+bg::pnp_block bg_pnp $GRID $GNAMES L
+set cm [m_of $CAP]
+if {$cm % $CAP_NX} { error "CC m=$cm is not a multiple of CAP_NX=$CAP_NX" }
+bg::cap_block bg_cap $CAP $CAP_NX [expr {$cm / $CAP_NX}] L
+
+# ------------------------------------------------------------------ top: two columns and a bus
+set LEFT  {bg_core bg_opamp_p bg_start_p bg_start_n bg_opamp_n}
+set RIGHT {bg_res bg_pnp bg_cap}
+set GAPB 600
+load bandgap
+set nets {}
+foreach cell [concat $LEFT $RIGHT] { foreach p $bg::ports($cell) { lappend nets [lindex $p 0] } }
+set nets [lsort -unique $nets]
+# PTAT pair (e1, m) side by side in the middle of the bus
+set order [list VDD VREF]
+foreach n $nets { if {$n ni {VDD VSS VREF e1 m e2}} { lappend order $n } }
+lappend order e1 m e2 VSS
+set TX {}
+set x 800
+foreach n $order {
+    if {$n ni $nets} { error "bus: net $n has no port" }
+    dict set TX $n $x
+    incr x 320
+}
+set XR [expr {$x + 480}]
+set PY {}
+proc addport {net y} { global PY; dict lappend PY $net $y }
+set y 0
+set origin {}
+foreach cell $LEFT {
+    lassign $bg::info($cell,bbox) bx0 by0 bx1 by1
+    set ox [expr {0 - $bg::info($cell,edge)}]
+    set oy [expr {$y - $by1}]
+    bg::place $cell ${cell}_0 $ox $oy
+    dict set origin $cell [list $ox $oy]
+    foreach p $bg::ports($cell) {
+        lassign $p net py
+        set ya [expr {$oy + $py}]
+        set xt [dict get $TX $net]
+        bg::hwire metal2 0 [expr {$xt + 40}] $ya [bg::trackw $net]
+        bg::via2 $xt $ya
+        addport $net $ya
+    }
+    set y [expr {$oy + $by0 - $GAPB}]
+}
+set y 0
+foreach cell $RIGHT {
+    lassign $bg::info($cell,bbox) bx0 by0 bx1 by1
+    set ox [expr {$XR - $bg::info($cell,edge)}]
+    set oy [expr {$y - $by1}]
+    bg::place $cell ${cell}_0 $ox $oy
+    dict set origin $cell [list $ox $oy]
+    foreach p $bg::ports($cell) {
+        lassign $p net py
+        set ya [expr {$oy + $py}]
+        set xt [dict get $TX $net]
+        set xs [expr {$XR - 300}]
+        bg::hwire metal2 $xs $XR $ya [bg::trackw $net]
+        bg::via2 $xs $ya
+        bg::via3 $xs $ya
+        bg::hwire metal4 [expr {$xt - 40}] $xs $ya 80
+        bg::via3 $xt $ya
+        addport $net $ya
+    }
+    set y [expr {$oy + $by0 - $GAPB}]
+}
+set PINS {VDD 1 VSS 2 VREF 3}
+dict for {net x} $TX {
+    set ys [lsort -integer [dict get $PY $net]]
+    set w [expr {$net in {VDD VSS} ? 200 : 120}]
+    set ytop [expr {[lindex $ys end] + 200}]
+    bg::vwire metal3 $x [expr {[lindex $ys 0] - 200}] $ytop $w
+    if {[dict exists $PINS $net]} {
+        box [expr {$x - $w/2}] [expr {$ytop - 200}] [expr {$x + $w - $w/2}] $ytop
+        label $net c metal3
+        port make [dict get $PINS $net]
+    }
+}
+property blocktype top
+
+# ------------------------------------------------------------------ geometry record (faults, report)
+if {[info exists env(BG_GEOM)]} {
+    set f [open $env(BG_GEOM) w]
+    puts $f "# written by bandgap.tcl: coordinates (internal units) used by the fault scripts"
+    dict for {cell o} $origin { puts $f "set origin($cell) {$o}" }
+    dict for {net x} $TX { puts $f "set trunk($net) {$x [lsort -integer [dict get $PY $net]]}" }
+    foreach k [array names bg::info] {
+        if {[string match bg_res,unit,* $k]} { puts $f "set unit([lindex [split $k ,] 2]) {$bg::info($k)}" }
+    }
+    foreach cell $LEFT { puts $f "set bbox($cell) {$bg::info($cell,bbox)}" }
+    foreach cell $RIGHT { puts $f "set bbox($cell) {$bg::info($cell,bbox)}" }
+    # first finger of each MOS device: {cell inst ox oy}
+    close $f
+}
+
+# ------------------------------------------------------------------ save (named cells only)
+set save [concat $bg::made $LEFT $RIGHT bandgap]
+eval writeall force $save
+puts "BG_SAVED [llength $save] cells"
+quit -noprompt

@@ -1,0 +1,356 @@
+# bgblocks.tcl -- sub-block builders (MOS rows, resistor array, PNP array, MIM array).
+# Internal units throughout (200 = 1 um).  See bglib.tcl for the routing scheme.
+
+namespace eval bg {
+    variable RW   120   ;# guard-ring / rung band width (0.6 um)
+    variable EDGE 300   ;# ring inner edge to the first diffusion (1.5 um)
+    variable GAP  480   ;# diffusion to diffusion between fingers (2.4 um, tap column inside)
+    variable TP   180   ;# track pitch (0.9 um)
+    variable D0   200   ;# diffusion / gate contact to the nearest track (1.0 um)
+    variable CM   160   ;# rung to the nearest track centre (0.8 um)
+    variable NWM  120   ;# n-well beyond the n-tap ring (0.6 um)
+    variable SP   200   ;# end-to-end space of two segments on one track (1 um)
+    variable info       ;# info(cell,key): data for the top level, faults, ring check
+}
+
+# ------------------------------------------------------------------ helpers
+proc bg::draw_tracks {packed ybase dir cell ch} {
+    # dir = -1: track 0 at ybase, then downwards; +1: upwards.
+    # Returns dict net -> y of its track (one segment per net per channel).
+    variable TP
+    variable ports
+    set ymap {}
+    foreach seg $packed {
+        lassign $seg net x0 x1 t
+        set y [expr {$ybase + $dir * $t * $TP}]
+        bg::hwire metal2 $x0 $x1 $y [bg::trackw $net]
+        dict set ymap $net $y
+        if {[bg::is_global $net $ch]} { lappend ports($cell) [list $net $y] }
+    }
+    return $ymap
+}
+proc bg::stub {x ya yb} { bg::vwire metal1 $x $ya $yb 60 }
+
+# Channel pins of a MOS row: gate pins (top channel) and S/D pins (bottom).
+proc bg::mos_row_nets {row} {
+    set top {}; set bot {}
+    foreach f $row {
+        lassign [bg::d $f nets] dn gn sn bn
+        lappend top $gn; lappend bot $sn $dn
+    }
+    return [list $top $bot]
+}
+
+# ------------------------------------------------------------------ MOS block
+# rows: top to bottom, each a list of device names (one entry per finger).
+# type: p (n-well, n-tap ring, body VDD) or n (p-tap ring, body VSS).
+proc bg::mos_block {cell type rows pside} {
+    variable RW; variable EDGE; variable GAP; variable TP; variable D0; variable CM
+    variable NWM; variable SP; variable geo; variable ports; variable side; variable info
+    set side($cell) $pside
+    set ports($cell) {}
+    set kind [expr {$type eq "p" ? "pmos" : "nmos"}]
+    set bnet [expr {$type eq "p" ? "VDD" : "VSS"}]
+    set nr [llength $rows]
+    # ---- horizontal placement
+    set xmax 0
+    set R {}
+    foreach row $rows {
+        set x [expr {$RW + $EDGE}]
+        set fs {}
+        foreach f $row {
+            if {[bg::d $f model] ne "sky130_fd_pr__[expr {$type eq {p} ? {pfet} : {nfet}}]_g5v0d10v5"} {
+                error "mos_block $cell: $f is [bg::d $f model], not a $kind"
+            }
+            lassign [bg::d $f nets] dn gn sn bn
+            if {$bn ne $bnet} { error "mos_block $cell: body of $f is $bn, ring is $bnet" }
+            set c [bg::devcell $kind [bg::d $f W] [bg::d $f L]]
+            lassign $geo($c,diff) dx0 dy0 dx1 dy1
+            set ox [expr {$x - $dx0}]
+            lappend fs [list $f $c $ox [expr {$ox + $geo($c,sdl)}] [expr {$ox + $geo($c,sdr)}] \
+                            [expr {$ox + ($dx0 + $dx1)/2}] [expr {$ox + $dx1}]]
+            set x [expr {$ox + $dx1 + $GAP}]
+        }
+        set xmax [expr {max($xmax, $x - $GAP)}]
+        lappend R $fs
+    }
+    set rx1 [expr {$xmax + $EDGE + $RW}]
+    if {$type eq "p"} { set e0 [expr {-$NWM}]; set e1 [expr {$rx1 + $NWM}] } else { set e0 0; set e1 $rx1 }
+    set edge [expr {$pside eq "R" ? $e1 : $e0}]
+    # ---- channels (track packing)
+    set PK {}
+    for {set r 0} {$r < $nr} {incr r} {
+        set tp {}; set bp {}
+        foreach fi [lindex $R $r] {
+            lassign $fi f c ox sl sr gx
+            lassign [bg::d $f nets] dn gn sn bn
+            lappend tp [list $gn $gx]
+            lappend bp [list $sn $sl] [list $dn $sr]
+        }
+        set tk [bg::pack [bg::channel_ivs $tp $cell:$r:t $pside $edge] $SP]
+        set bk [bg::pack [bg::channel_ivs $bp $cell:$r:b $pside $edge] $SP]
+        lappend PK [list $tk $bk]
+    }
+    # ---- vertical placement and drawing (bottom row first)
+    load $cell
+    set y 0
+    set rungs [list 0]
+    set devs {}
+    for {set r [expr {$nr-1}]} {$r >= 0} {incr r -1} {
+        set fs [lindex $R $r]
+        lassign [lindex $PK $r] tk bk
+        lassign $tk tsegs nt
+        lassign $bk bsegs nb
+        set nb [expr {max($nb,1)}]; set nt [expr {max($nt,1)}]
+        set ylo [expr {$y + $RW}]
+        set yb [expr {$ylo + $CM + ($nb-1)*$TP + $D0}]
+        set hmax 0
+        foreach fi $fs {
+            set c [lindex $fi 1]
+            set hmax [expr {max($hmax, $geo($c,gtop) - [lindex $geo($c,diff) 1])}]
+        }
+        set ytop0 [expr {$yb + $hmax + $D0}]
+        set ymid [expr {$ytop0 + ($nt-1)*$TP + $CM}]
+        # tracks
+        set bmap [bg::draw_tracks $bsegs [expr {$yb - $D0}] -1 $cell $cell:$r:b]
+        set tmap [bg::draw_tracks $tsegs $ytop0 1 $cell $cell:$r:t]
+        # devices, stubs, vias
+        set k 0
+        foreach fi $fs {
+            lassign $fi f c ox sl sr gx dxr
+            lassign [bg::d $f nets] dn gn sn bn
+            set oy [expr {$yb - [lindex $geo($c,diff) 1]}]
+            bg::place $c ${f}_$k $ox $oy
+            lappend devs ${f}_$k
+            incr k
+            foreach {net xs} [list $sn $sl $dn $sr] {
+                set yt [dict get $bmap $net]
+                bg::stub $xs [expr {$yt - 32}] [expr {$yb + 60}]
+                bg::via1 $xs $yt
+            }
+            set yt [dict get $tmap $gn]
+            bg::stub $gx [expr {$oy + $geo($c,gtop) - 40}] [expr {$yt + 32}]
+            bg::via1 $gx $yt
+        }
+        # tap columns between fingers, rung to rung
+        for {set i 0} {$i < [llength $fs] - 1} {incr i} {
+            set xc [expr {[lindex $fs $i 6] + $GAP/2}]
+            bg::tapband [expr {$type eq "p" ? "n" : "p"}] [expr {$xc-60}] [expr {$ylo - 60}] [expr {$xc+60}] [expr {$ymid + 60}]
+        }
+        set y $ymid
+        lappend rungs $y
+    }
+    set ytop [expr {$y + $RW}]
+    set tt [expr {$type eq "p" ? "n" : "p"}]
+    foreach yr $rungs { bg::tapband $tt 0 $yr $rx1 [expr {$yr + $RW}] }
+    bg::ring $tt 0 0 $rx1 $ytop $RW
+    if {$type eq "p"} { bg::rect nwell [expr {-$NWM}] [expr {-$NWM}] [expr {$rx1+$NWM}] [expr {$ytop+$NWM}] }
+    # ring supply pads on the port side, one per rung
+    set xp [expr {$pside eq "R" ? $rx1 - $RW/2 : $RW/2}]
+    foreach yr $rungs { bg::ringpad $xp [expr {$yr + $RW/2}] $edge $bnet $cell }
+    set info($cell,edge) $edge
+    set info($cell,bbox) [list [expr {$type eq "p" ? -$NWM : 0}] [expr {$type eq "p" ? -$NWM : 0}] \
+                              [expr {$type eq "p" ? $rx1+$NWM : $rx1}] [expr {$type eq "p" ? $ytop+$NWM : $ytop}]]
+    set info($cell,fingers) $R
+    property ring "0 0 $rx1 $ytop $RW $tt mv"
+    property devices $devs
+    property blocktype mos$type
+}
+
+# ------------------------------------------------------------------ resistor array
+# rows: top to bottom; a unit is {inst topnet botnet L}; dummies have inst RD*.
+proc bg::res_block {cell rows pside} {
+    variable RW; variable EDGE; variable TP; variable D0; variable CM; variable SP
+    variable geo; variable ports; variable side; variable info
+    set side($cell) $pside
+    set ports($cell) {}
+    set RGAP 240
+    set nr [llength $rows]
+    set xmax 0
+    set R {}
+    foreach row $rows {
+        set x [expr {$RW + $EDGE}]
+        set us {}
+        foreach un $row {
+            lassign $un inst tn bn L
+            set c [bg::devcell res $L]
+            lassign $geo($c,bbox) bx0 by0 bx1 by1
+            set ox [expr {$x - $bx0}]
+            lappend us [list $inst $c $ox $tn $bn]
+            set x [expr {$ox + $bx1 + $RGAP}]
+        }
+        set xmax [expr {max($xmax, $x - $RGAP)}]
+        lappend R $us
+    }
+    set rx1 [expr {$xmax + $EDGE + $RW}]
+    set edge [expr {$pside eq "R" ? $rx1 : 0}]
+    load $cell
+    set y 0
+    set rungs [list 0]
+    set devs {}
+    set rowinfo {}
+    for {set r [expr {$nr-1}]} {$r >= 0} {incr r -1} {
+        set us [lindex $R $r]
+        set tp {}; set bp {}
+        foreach u $us { lassign $u inst c ox tn bn; lappend tp [list $tn $ox]; lappend bp [list $bn $ox] }
+        lassign [bg::pack [bg::channel_ivs $tp $cell:$r:t $pside $edge] $SP] tsegs nt
+        lassign [bg::pack [bg::channel_ivs $bp $cell:$r:b $pside $edge] $SP] bsegs nb
+        set nb [expr {max($nb,1)}]; set nt [expr {max($nt,1)}]
+        set ylo [expr {$y + $RW}]
+        set yb [expr {$ylo + $CM + ($nb-1)*$TP + $D0}]
+        # common origin: lowest bottom head at yb
+        set lo 1e9; set hi -1e9
+        foreach u $us { set c [lindex $u 1]; set lo [expr {min($lo, [lindex $geo($c,bot) 0])}] }
+        set oy [expr {$yb - $lo}]
+        foreach u $us { set c [lindex $u 1]; set hi [expr {max($hi, $oy + [lindex $geo($c,top) 1])}] }
+        set ytop0 [expr {$hi + $D0}]
+        set ymid [expr {$ytop0 + ($nt-1)*$TP + $CM}]
+        set bmap [bg::draw_tracks $bsegs [expr {$yb - $D0}] -1 $cell $cell:$r:b]
+        set tmap [bg::draw_tracks $tsegs $ytop0 1 $cell $cell:$r:t]
+        set names {}
+        foreach u $us {
+            lassign $u inst c ox tn bn
+            bg::place $c $inst $ox $oy
+            lappend devs $inst; lappend names $inst
+            set yt [dict get $tmap $tn]
+            bg::stub $ox [expr {$oy + [lindex $geo($c,top) 1] - 60}] [expr {$yt + 32}]
+            bg::via1 $ox $yt
+            set yt [dict get $bmap $bn]
+            bg::stub $ox [expr {$yt - 32}] [expr {$oy + [lindex $geo($c,bot) 0] + 60}]
+            bg::via1 $ox $yt
+            set info($cell,unit,$inst) [list $ox [expr {$oy + [lindex $geo($c,top) 0]}] [expr {$oy + [lindex $geo($c,bot) 1]}]]
+        }
+        lappend rowinfo $names
+        set y $ymid
+        lappend rungs $y
+    }
+    set ytop [expr {$y + $RW}]
+    foreach yr $rungs { bg::tapband p 0 $yr $rx1 [expr {$yr + $RW}] 1 }
+    bg::ring p 0 0 $rx1 $ytop $RW 1
+    set xp [expr {$pside eq "R" ? $rx1 - $RW/2 : $RW/2}]
+    foreach yr $rungs { bg::ringpad $xp [expr {$yr + $RW/2}] $edge VSS $cell }
+    set info($cell,edge) $edge
+    set info($cell,bbox) [list 0 0 $rx1 $ytop]
+    property ring "0 0 $rx1 $ytop $RW p lv"
+    property devices $devs
+    property resrows $rowinfo
+    property blocktype res
+}
+
+# ------------------------------------------------------------------ PNP array
+# grid: rows top to bottom; an entry is the emitter net of an active device,
+# or "-" for a dummy (emitter, base and collector all tied to the ring, VSS).
+proc bg::pnp_block {cell grid names pside} {
+    variable RW; variable PNP; variable ports; variable side; variable info
+    set side($cell) $pside
+    set ports($cell) {}
+    set P 1288           ;# kit array step (6.44 um): the collector taps abut
+    set S 1340           ;# cell size (6.7 um)
+    set G 240            ;# guard ring to the array (1.2 um)
+    set nr [llength $grid]; set nc [llength [lindex $grid 0]]
+    set x0 [expr {$RW + $G}]; set y0 [expr {$RW + $G}]
+    set rx1 [expr {$x0 + ($nc-1)*$P + $S + $G + $RW}]
+    set ry1 [expr {$y0 + ($nr-1)*$P + $S + $G + $RW}]
+    set edge [expr {$pside eq "R" ? $rx1 : 0}]
+    load $cell
+    set devs {}
+    set slots {510 670 830}
+    for {set r 0} {$r < $nr} {incr r} {
+        set rowi [expr {$nr - 1 - $r}]     ;# grid is given top to bottom
+        set oy [expr {$y0 + $rowi*$P}]
+        set row [lindex $grid $r]
+        set nrow [lindex $names $r]
+        set rightmost {}
+        for {set c 0} {$c < $nc} {incr c} {
+            set ox [expr {$x0 + $c*$P}]
+            set net [lindex $row $c]
+            set inst [lindex $nrow $c]
+            bg::place $PNP $inst $ox $oy
+            lappend devs $inst
+            # base to collector (li), on every device
+            bg::rect locali [expr {$ox+600}] [expr {$oy+1140}] [expr {$ox+740}] [expr {$oy+1230}]
+            if {$net eq "-"} {
+                # dummy: emitter to base (li)
+                bg::rect locali [expr {$ox+600}] [expr {$oy+1000}] [expr {$ox+740}] [expr {$oy+1090}]
+            } else {
+                dict set rightmost $net [expr {$ox + 670}]
+                lappend pins($r) [list $net [expr {$ox+670}]]
+            }
+            # collector rings of the outer devices tied to the guard ring (li)
+            if {$rowi == 0} { bg::rect locali [expr {$ox+600}] [expr {$RW-20}] [expr {$ox+740}] [expr {$oy+100}] }
+            if {$rowi == $nr-1} { bg::rect locali [expr {$ox+600}] [expr {$oy+1240}] [expr {$ox+740}] [expr {$ry1-$RW+20}] }
+        }
+        # emitter tracks over the row
+        set k 0
+        foreach net [lsort [dict keys $rightmost]] {
+            set yt [expr {$oy + [lindex $slots $k]}]
+            incr k
+            set xr [dict get $rightmost $net]
+            set xl [expr {1e9}]
+            foreach p $pins($r) { lassign $p n x; if {$n eq $net} { set xl [expr {min($xl,$x)}]; bg::via1 $x $yt } }
+            if {$pside eq "L"} { bg::hwire metal2 $edge [expr {$xr+60}] $yt 60 } else { bg::hwire metal2 [expr {$xl-60}] $edge $yt 60 }
+            lappend ports($cell) [list $net $yt]
+        }
+    }
+    bg::ring p 0 0 $rx1 $ry1 $RW 1
+    set xp [expr {$pside eq "R" ? $rx1 - $RW/2 : $RW/2}]
+    foreach yr [list 0 [expr {$ry1 - $RW}]] { bg::ringpad $xp [expr {$yr + $RW/2}] $edge VSS $cell }
+    set info($cell,edge) $edge
+    set info($cell,bbox) [list 0 0 $rx1 $ry1]
+    property ring "0 0 $rx1 $ry1 $RW p lv"
+    property devices $devs
+    property pnpgrid "$x0 $y0 $P $nr $nc"
+    property blocktype pnp
+}
+
+# ------------------------------------------------------------------ MIM array
+# nx x ny units of the capacitor `cdev` (W L from the netlist); bottom plates
+# (metal3) abut into one sheet = `bnet`; top plates (metal4) strapped = `tnet`.
+proc bg::cap_block {cell cdev nx ny pside} {
+    variable geo; variable ports; variable side; variable info
+    set side($cell) $pside
+    set ports($cell) {}
+    lassign [bg::d $cdev nets] tnet bnet
+    set c [bg::devcell cap [bg::d $cdev W] [bg::d $cdev L]]
+    lassign $geo($c,m3) mx0 my0 mx1 my1
+    lassign $geo($c,top) tx0 ty0 tx1 ty1
+    set px [expr {$mx1 - $mx0}]; set py [expr {$my1 - $my0}]
+    set x0 600; set y0 600
+    load $cell
+    set devs {}
+    for {set r 0} {$r < $ny} {incr r} {
+        for {set k 0} {$k < $nx} {incr k} {
+            set ox [expr {$x0 + $k*$px - $mx0}]
+            set oy [expr {$y0 + $r*$py - $my0}]
+            bg::place $c C_${r}_$k $ox $oy
+            lappend devs C_${r}_$k
+            set tcx [expr {$ox + ($tx0+$tx1)/2}]
+            if {$r < $ny-1} {
+                bg::vwire metal4 $tcx [expr {$oy + $ty1 - 100}] [expr {$oy + $py + $ty0 + 100}] 400
+            } else {
+                bg::vwire metal4 $tcx [expr {$oy + $ty1 - 100}] [expr {$y0 + $ny*$py + 500}] 400
+            }
+        }
+    }
+    set sx1 [expr {$x0 + $nx*$px}]
+    set sy1 [expr {$y0 + $ny*$py}]
+    # top-plate bus above the sheet, down to metal2 at the port edge
+    set yb [expr {$sy1 + 400}]
+    bg::hwire metal4 [expr {$x0 + 200}] [expr {$sx1 - 200}] $yb 400
+    set xv [expr {$x0 + 200}]
+    bg::via3 $xv $yb
+    bg::via2 $xv $yb
+    bg::hwire metal2 [expr {$pside eq "L" ? 0 : $sx1+600}] $xv $yb 60
+    lappend ports($cell) [list $tnet $yb]
+    # bottom sheet to metal2: a metal3 tab out of the sheet's lower left corner
+    set yv [expr {$y0 + 200}]
+    bg::rect metal3 [expr {$x0 - 400}] [expr {$yv - 100}] $x0 [expr {$yv + 100}]
+    bg::via2 [expr {$x0 - 300}] $yv
+    bg::hwire metal2 0 [expr {$x0 - 300}] $yv 100
+    lappend ports($cell) [list $bnet $yv]
+    set edge [expr {$pside eq "R" ? $sx1 + 600 : 0}]
+    set info($cell,edge) $edge
+    set info($cell,bbox) [list 0 0 [expr {$sx1 + 600}] [expr {$yb + 400}]]
+    property devices $devs
+    property blocktype cap
+}

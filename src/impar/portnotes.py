@@ -1,0 +1,46 @@
+"""Renders docs/port-notes.md from its template with the hand analysis's numbers."""
+from __future__ import annotations
+
+from .ngspice import ROOT
+
+TEMPLATE = ROOT / "docs" / "port-notes.tmpl.md"
+OUT = ROOT / "docs" / "port-notes.md"
+
+
+def values(h: dict) -> dict:
+    p, b, r, o, hd, iq = h["pnp"], h["balance"], h["resistors"], h["offset"], h["headroom"], h["iq"]
+    f = p["fit_ptat"]
+    v = {
+        "vbe27": f["vbe27"], "vbe_slope": f["slope_mv_per_k"], "vbe_curv": f["curv_uv_per_k2"],
+        "vg0": f["vg0"], "eta": f["eta"], "i0": p["i0_ua"], "n": p["n"],
+        "dvbe27": p["dvbe27_mv"], "dvbe27_th": p["dvbe27_theory_mv"], "dvbe_err": p["dvbe_err_pct"],
+        "r1_units": r["r1_units"], "r2_units": r["r2_units"], "r1_l": r["r1_unit_l"], "r2_l": r["r2_unit_l"],
+        "r1": r["r1_kohm"], "r2": r["r2_kohm"], "r_area": r["r1_area_um2"] + r["r2_area_um2"],
+        "i_lib_m40": r["branch_ua_lib"][0], "i_lib_27": r["branch_ua_lib"][1], "i_lib_125": r["branch_ua_lib"][2],
+        "i_tc_m40": r["branch_ua_res_tempco"][0], "i_tc_27": r["branch_ua_res_tempco"][1],
+        "i_tc_125": r["branch_ua_res_tempco"][2], "rf_m40": r["r_factor"][0], "rf_125": r["r_factor"][2],
+        "k_lib": b["k_min_tc_library"], "k_res": b["k_min_tc_res_tempco"], "k_sch": b["k_schematic"],
+        "tc_sch_lib": b["tc_schematic_library"], "tc_sch_res": b["tc_schematic_res_tempco"],
+        "k_gap": abs(b["k_min_tc_library"] / b["k_min_tc_res_tempco"] - 1) * 100,
+        "vref27": b["vref27_schematic"], "vdd_min": hd["worst_vdd_min"], "vref_out": hd["vref_plus_vsd_out"],
+        "iq_core": iq["core_total_ua"], "ibranch": iq["branch_ua"], "im0": iq["m0_ua"], "itail": iq["tail_ua"],
+        "chain_min": h["startup"]["chain_ua_range"][0], "chain_max": h["startup"]["chain_ua_range"][1],
+        "psrr_dc": h["psrr"]["psrr_dc_db"], "sigma_mv": o["sigma_vref_mv"], "sigma_pct": o["sigma_vref_pct"],
+        "yield_sigmas": 3.0 / o["sigma_vref_pct"] if o["sigma_vref_pct"] else float("inf"),
+        "seeds": 40, "s_dp": o["pair_sigma_mv"]["dp"], "s_dn": o["pair_sigma_mv"]["dn"],
+        "s_dm": o["pair_sigma_mv"]["dm"], "s_dq": o["pair_sigma_mv"]["dq"], "s_dr": o["res_unit_pair_sigma_pct"],
+        "gm_p": o["gm_us"]["pair"], "gm_n": o["gm_us"]["load"], "gm_m": o["gm_us"]["mirror"],
+    }
+    v["terms"] = ", ".join(f"{k} {x:.2f} mV" for k, x in o["terms_mv"].items())
+    v["term_rows"] = "\n".join(f"| {k} | {x:.2f} |" for k, x in o["terms_mv"].items())
+    v["ratio_rows"] = "\n".join(f"| {e['n']} | {e['k']:.3f} | {e['offset_gain']:.2f} | {e['dvbe_mv']:.1f} | {e['array']} |"
+                                for e in h["emitter_ratio"])
+    v["head_rows"] = "\n".join(f"| {c} | {x['vsg_pair_cold']:.3f} | {x['vdd_min_amp']:.2f} |"
+                               for c, x in hd["corners"].items())
+    return v
+
+
+def render(h: dict):
+    text = TEMPLATE.read_text().format(**values(h))
+    OUT.write_text(text)
+    return OUT

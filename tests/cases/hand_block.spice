@@ -1,0 +1,20 @@
+* hand analysis: the bandgap's own operating point (after a start-up transient)
+* at a corner and temperature, and the small-signal parameters of its devices.
+{LIB:{CORNER}}
+.include {DUT}
+.option rshunt=1e12
+VDD vdd 0 pwl(0 0 10u {VDD})
+XDUT vdd 0 vref bandgap
+.control
+option temp={TEMP}
+tran 0.2u 60u uic
+let n = length(v(vref)) - 1
+let vr = v(vref)[n]
+let vr2 = v(vref)[n-20]
+let idd = i(VDD)[n]
+echo "@r vref=$&vr vref_early=$&vr2 idd=$&idd"
+* small-signal parameters of the devices at the last (settled) time point
+* one line per device: @r dev=<name> id=... gm=... gds=...
+{PROBES}
+.endc
+.end
