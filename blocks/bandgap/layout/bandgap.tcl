@@ -234,6 +234,7 @@ foreach cell $RIGHT {
         bg::hwire metal2 $xs $XR $ya [bg::trackw $net]
         bg::via2 $xs $ya
         bg::via3 $xs $ya
+        bg::rect metal3 [expr {$xs-70}] [expr {$ya-38}] [expr {$xs+70}] [expr {$ya+38}]  ;# lone metal3 island: met3.6 area
         bg::hwire metal4 [expr {$xt - 40}] $xs $ya 80
         bg::via3 $xt $ya
         addport $net $ya

@@ -135,14 +135,14 @@ proc bg::mos_block {cell type rows pside} {
         # tap columns between fingers, rung to rung
         for {set i 0} {$i < [llength $fs] - 1} {incr i} {
             set xc [expr {[lindex $fs $i 6] + $GAP/2}]
-            bg::tapband [expr {$type eq "p" ? "n" : "p"}] [expr {$xc-60}] [expr {$ylo - 60}] [expr {$xc+60}] [expr {$ymid + 60}]
+            bg::tapband [expr {$type eq "p" ? "n" : "p"}] [expr {$xc-60}] [expr {$ylo - 60}] [expr {$xc+60}] [expr {$ymid + 60}] 0 160
         }
         set y $ymid
         lappend rungs $y
     }
     set ytop [expr {$y + $RW}]
     set tt [expr {$type eq "p" ? "n" : "p"}]
-    foreach yr $rungs { bg::tapband $tt 0 $yr $rx1 [expr {$yr + $RW}] }
+    foreach yr $rungs { bg::tapband $tt 0 $yr $rx1 [expr {$yr + $RW}] 0 [expr {$RW + 100}] }
     bg::ring $tt 0 0 $rx1 $ytop $RW
     if {$type eq "p"} { bg::rect nwell [expr {-$NWM}] [expr {-$NWM}] [expr {$rx1+$NWM}] [expr {$ytop+$NWM}] }
     # ring supply pads on the port side, one per rung
@@ -225,7 +225,7 @@ proc bg::res_block {cell rows pside} {
         lappend rungs $y
     }
     set ytop [expr {$y + $RW}]
-    foreach yr $rungs { bg::tapband p 0 $yr $rx1 [expr {$yr + $RW}] 1 }
+    foreach yr $rungs { bg::tapband p 0 $yr $rx1 [expr {$yr + $RW}] 1 [expr {$RW + 100}] }
     bg::ring p 0 0 $rx1 $ytop $RW 1
     set xp [expr {$pside eq "R" ? $rx1 - $RW/2 : $RW/2}]
     foreach yr $rungs { bg::ringpad $xp [expr {$yr + $RW/2}] $edge VSS $cell }
@@ -314,7 +314,9 @@ proc bg::cap_block {cell cdev nx ny pside} {
     set c [bg::devcell cap [bg::d $cdev W] [bg::d $cdev L]]
     lassign $geo($c,m3) mx0 my0 mx1 my1
     lassign $geo($c,top) tx0 ty0 tx1 ty1
-    set px [expr {$mx1 - $mx0}]; set py [expr {$my1 - $my0}]
+    # pitch: metal3 plates abut in x; in y the MiM plates need 0.84 um (capm.2a),
+    # so rows sit 1 um apart and the metal3 gap between them is filled
+    set px [expr {$mx1 - $mx0}]; set py [expr {max($my1 - $my0, $ty1 - $ty0 + 400)}]
     set x0 600; set y0 600
     load $cell
     set devs {}
@@ -333,13 +335,17 @@ proc bg::cap_block {cell cdev nx ny pside} {
         }
     }
     set sx1 [expr {$x0 + $nx*$px}]
-    set sy1 [expr {$y0 + $ny*$py}]
+    set sy1 [expr {$y0 + ($ny-1)*$py + $my1 - $my0}]
+    for {set r 0} {$r < $ny-1} {incr r} {
+        bg::rect metal3 $x0 [expr {$y0 + $r*$py + $my1 - $my0 - 20}] $sx1 [expr {$y0 + ($r+1)*$py + 20}]
+    }
     # top-plate bus above the sheet, down to metal2 at the port edge
     set yb [expr {$sy1 + 400}]
     bg::hwire metal4 [expr {$x0 + 200}] [expr {$sx1 - 200}] $yb 400
     set xv [expr {$x0 + 200}]
     bg::via3 $xv $yb
     bg::via2 $xv $yb
+    bg::sq metal3 $xv $yb 52
     bg::hwire metal2 [expr {$pside eq "L" ? 0 : $sx1+600}] $xv $yb 60
     lappend ports($cell) [list $tnet $yb]
     # bottom sheet to metal2: a metal3 tab out of the sheet's lower left corner

@@ -41,10 +41,12 @@ proc bg::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 proc bg::sq {layer x y half} { bg::rect $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}] }
-proc bg::via1 {x y} { bg::sq m2contact $x $y 32 }
-proc bg::via2 {x y} { bg::sq m3contact $x $y 40 }
-proc bg::via3 {x y} { bg::sq via3 $x $y 40 }
-proc bg::mcon {x y} { bg::sq viali $x $y 30 }
+# Magic draws a via as its contact area (via1 >= 0.26, via2 >= 0.28,
+# via3 >= 0.32, mcon = 0.17 um); the metals around it need their own margin.
+proc bg::via1 {x y} { bg::sq metal1 $x $y 36; bg::sq metal2 $x $y 36; bg::sq m2contact $x $y 26 }
+proc bg::via2 {x y} { bg::sq metal2 $x $y 38; bg::sq metal3 $x $y 38; bg::sq m3contact $x $y 28 }
+proc bg::via3 {x y} { bg::sq metal3 $x $y 40; bg::sq metal4 $x $y 40; bg::sq via3 $x $y 32 }
+proc bg::mcon {x y} { bg::sq locali $x $y 30; bg::sq metal1 $x $y 30; bg::sq viali $x $y 17 }
 # horizontal / vertical wires of width w (internal units) between two points
 proc bg::hwire {layer x1 x2 y w} { set h [expr {$w/2}]; bg::rect $layer $x1 [expr {$y-$h}] $x2 [expr {$y+$w-$h}] }
 proc bg::vwire {layer x y1 y2 w} { set h [expr {$w/2}]; bg::rect $layer [expr {$x-$h}] $y1 [expr {$x+$w-$h}] $y2 }
@@ -257,28 +259,29 @@ proc bg::trackw {net} { return [expr {$net in {VDD VSS} ? 100 : 60}] }
 
 # ---------------------------------------------------------------- rings
 # Tap band (tap diffusion + licon + li) of a rectangle; `t` = p (p-tap) or n.
-proc bg::tapband {t x1 y1 x2 y2 {lv 0}} {
+proc bg::tapband {t x1 y1 x2 y2 {lv 0} {inset 40}} {
     if {$lv} { set tap [expr {$t eq "p" ? "psubdiff" : "nsubdiff"}]
                set con [expr {$t eq "p" ? "psubdiffcont" : "nsubdiffcont"}]
     } else {   set tap [expr {$t eq "p" ? "mvpsubdiff" : "mvnsubdiff"}]
                set con [expr {$t eq "p" ? "mvpsubdiffcont" : "mvnsubdiffcont"}] }
     bg::rect $tap $x1 $y1 $x2 $y2
     bg::rect locali $x1 $y1 $x2 $y2
-    # contact stripe along the long direction, 0.17 wide, inset 0.2 um at the ends
+    # contact stripe along the long direction, 0.17 wide, `inset` short of the
+    # ends (bands that cross or meet keep their contact arrays apart: licon.2)
     if {[expr {$x2-$x1}] >= [expr {$y2-$y1}]} {
         set yc [expr {($y1+$y2)/2}]
-        bg::rect $con [expr {$x1+40}] [expr {$yc-17}] [expr {$x2-40}] [expr {$yc+17}]
+        bg::rect $con [expr {$x1+$inset}] [expr {$yc-17}] [expr {$x2-$inset}] [expr {$yc+17}]
     } else {
         set xc [expr {($x1+$x2)/2}]
-        bg::rect $con [expr {$xc-17}] [expr {$y1+40}] [expr {$xc+17}] [expr {$y2-40}]
+        bg::rect $con [expr {$xc-17}] [expr {$y1+$inset}] [expr {$xc+17}] [expr {$y2-$inset}]
     }
 }
 # Closed ring: outer rectangle, band width w.
 proc bg::ring {t x1 y1 x2 y2 w {lv 0}} {
     bg::tapband $t $x1 $y1 $x2 [expr {$y1+$w}] $lv
     bg::tapband $t $x1 [expr {$y2-$w}] $x2 $y2 $lv
-    bg::tapband $t $x1 $y1 [expr {$x1+$w}] $y2 $lv
-    bg::tapband $t [expr {$x2-$w}] $y1 $x2 $y2 $lv
+    bg::tapband $t $x1 $y1 [expr {$x1+$w}] $y2 $lv [expr {$w+100}]
+    bg::tapband $t [expr {$x2-$w}] $y1 $x2 $y2 $lv [expr {$w+100}]
 }
 # Supply pad on a ring band at (x, y): mcon + via1, and an m2 line to the edge.
 proc bg::ringpad {x y edge net cell} {

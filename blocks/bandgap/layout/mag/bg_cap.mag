@@ -1,126 +1,153 @@
 magic
 tech sky130A
-timestamp 1797389226
+timestamp 1797389303
 << checkpaint >>
-rect -330 -330 11860 9090
+rect -330 -330 11860 9450
 << metal2 >>
-rect 0 8645 380 8675
-rect 0 420 150 425
-rect 0 380 130 420
-rect 0 375 150 380
+rect 381 9035 419 9039
+rect 0 9034 419 9035
+rect 0 9006 386 9034
+rect 414 9006 419 9034
+rect 0 9005 419 9006
+rect 381 9001 419 9005
+rect 0 419 150 425
+rect 0 414 169 419
+rect 0 386 136 414
+rect 164 386 169 414
+rect 0 381 169 386
+rect 0 375 150 381
 << via2 >>
-rect 380 8640 420 8680
-rect 130 380 170 420
+rect 386 9006 414 9034
+rect 136 386 164 414
 << metal3 >>
-rect 100 420 300 450
-rect 100 380 130 420
-rect 170 380 300 420
-rect 100 350 300 380
+rect 374 9036 426 9046
+rect 374 9004 384 9036
+rect 416 9004 426 9036
+rect 374 8994 426 9004
+rect 300 6650 11230 6790
+rect 300 4490 11230 4630
+rect 300 2330 11230 2470
+rect 100 414 300 450
+rect 100 386 136 414
+rect 164 386 300 414
+rect 100 350 300 386
 << via3 >>
-rect 380 8640 420 8680
+rect 384 9034 416 9036
+rect 384 9006 386 9034
+rect 386 9006 414 9034
+rect 414 9006 416 9034
+rect 384 9004 416 9006
 << metal4 >>
-rect 400 8680 11130 8760
-rect 420 8640 11130 8680
-rect 400 8560 11130 8640
-rect 1220 8370 1420 8560
-rect 3406 8370 3606 8560
-rect 5592 8370 5792 8560
-rect 7778 8370 7978 8560
-rect 9964 8370 10164 8560
-rect 1220 6330 1420 6510
-rect 3406 6330 3606 6510
-rect 5592 6330 5792 6510
-rect 7778 6330 7978 6510
-rect 9964 6330 10164 6510
-rect 1220 4290 1420 4470
-rect 3406 4290 3606 4470
-rect 5592 4290 5792 4470
-rect 7778 4290 7978 4470
-rect 9964 4290 10164 4470
-rect 1220 2250 1420 2430
-rect 3406 2250 3606 2430
-rect 5592 2250 5792 2430
-rect 7778 2250 7978 2430
-rect 9964 2250 10164 2430
+rect 1220 9120 1420 9190
+rect 3406 9120 3606 9190
+rect 5592 9120 5792 9190
+rect 7778 9120 7978 9190
+rect 9964 9120 10164 9190
+rect 400 9040 11130 9120
+rect 380 9036 11130 9040
+rect 380 9004 384 9036
+rect 416 9004 11130 9036
+rect 380 9000 11130 9004
+rect 400 8920 11130 9000
+rect 1220 8730 1420 8920
+rect 3406 8730 3606 8920
+rect 5592 8730 5792 8920
+rect 7778 8730 7978 8920
+rect 9964 8730 10164 8920
+rect 1220 6570 1420 6870
+rect 3406 6570 3606 6870
+rect 5592 6570 5792 6870
+rect 7778 6570 7978 6870
+rect 9964 6570 10164 6870
+rect 1220 4410 1420 4710
+rect 3406 4410 3606 4710
+rect 5592 4410 5792 4710
+rect 7778 4410 7978 4710
+rect 9964 4410 10164 4710
+rect 1220 2250 1420 2550
+rect 3406 2250 3606 2550
+rect 5592 2250 5792 2550
+rect 7778 2250 7978 2550
+rect 9964 2250 10164 2550
 use bg_mim_w20_l20  C_0_0
-timestamp 1797389226
+timestamp 1797389303
 transform 1 0 1393 0 1 1320
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_0_1
-timestamp 1797389226
+timestamp 1797389303
 transform 1 0 3579 0 1 1320
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_0_2
-timestamp 1797389226
+timestamp 1797389303
 transform 1 0 5765 0 1 1320
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_0_3
-timestamp 1797389226
+timestamp 1797389303
 transform 1 0 7951 0 1 1320
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_0_4
-timestamp 1797389226
+timestamp 1797389303
 transform 1 0 10137 0 1 1320
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_1_0
-timestamp 1797389226
-transform 1 0 1393 0 1 3360
+timestamp 1797389303
+transform 1 0 1393 0 1 3480
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_1_1
-timestamp 1797389226
-transform 1 0 3579 0 1 3360
+timestamp 1797389303
+transform 1 0 3579 0 1 3480
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_1_2
-timestamp 1797389226
-transform 1 0 5765 0 1 3360
+timestamp 1797389303
+transform 1 0 5765 0 1 3480
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_1_3
-timestamp 1797389226
-transform 1 0 7951 0 1 3360
+timestamp 1797389303
+transform 1 0 7951 0 1 3480
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_1_4
-timestamp 1797389226
-transform 1 0 10137 0 1 3360
+timestamp 1797389303
+transform 1 0 10137 0 1 3480
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_2_0
-timestamp 1797389226
-transform 1 0 1393 0 1 5400
+timestamp 1797389303
+transform 1 0 1393 0 1 5640
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_2_1
-timestamp 1797389226
-transform 1 0 3579 0 1 5400
+timestamp 1797389303
+transform 1 0 3579 0 1 5640
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_2_2
-timestamp 1797389226
-transform 1 0 5765 0 1 5400
+timestamp 1797389303
+transform 1 0 5765 0 1 5640
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_2_3
-timestamp 1797389226
-transform 1 0 7951 0 1 5400
+timestamp 1797389303
+transform 1 0 7951 0 1 5640
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_2_4
-timestamp 1797389226
-transform 1 0 10137 0 1 5400
+timestamp 1797389303
+transform 1 0 10137 0 1 5640
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_3_0
-timestamp 1797389226
-transform 1 0 1393 0 1 7440
+timestamp 1797389303
+transform 1 0 1393 0 1 7800
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_3_1
-timestamp 1797389226
-transform 1 0 3579 0 1 7440
+timestamp 1797389303
+transform 1 0 3579 0 1 7800
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_3_2
-timestamp 1797389226
-transform 1 0 5765 0 1 7440
+timestamp 1797389303
+transform 1 0 5765 0 1 7800
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_3_3
-timestamp 1797389226
-transform 1 0 7951 0 1 7440
+timestamp 1797389303
+transform 1 0 7951 0 1 7800
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_3_4
-timestamp 1797389226
-transform 1 0 10137 0 1 7440
+timestamp 1797389303
+transform 1 0 10137 0 1 7800
 box -1093 -1020 1093 1020
 << properties >>
 string blocktype cap

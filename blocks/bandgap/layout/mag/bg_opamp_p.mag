@@ -1,397 +1,605 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797389226
+timestamp 1797389303
 << checkpaint >>
 rect -876 -482 28812 13667
 << nwell >>
 rect -120 -120 28056 13174
 << mvnsubdiff >>
-rect 0 13014 27936 13054
-rect 0 13011 43 13014
-rect 77 13011 27859 13014
-rect 27893 13011 27936 13014
+rect 0 13011 27936 13054
 rect 0 12977 40 13011
 rect 27896 12977 27936 13011
-rect 0 6544 43 12977
-rect 77 12954 27859 12977
-rect 77 12934 4759 12954
-rect 77 6587 120 12934
-rect 4716 6587 4759 12934
-rect 77 6567 4759 6587
-rect 4793 12934 9355 12954
-rect 4793 6587 4836 12934
-rect 9312 6587 9355 12934
-rect 4793 6567 9355 6587
-rect 9389 12934 13951 12954
-rect 9389 6587 9432 12934
-rect 13908 6587 13951 12934
-rect 9389 6567 13951 6587
-rect 13985 12934 18547 12954
-rect 13985 6587 14028 12934
-rect 18504 6587 18547 12934
-rect 13985 6567 18547 6587
-rect 18581 12934 23143 12954
-rect 18581 6587 18624 12934
-rect 23100 6587 23143 12934
-rect 18581 6567 23143 6587
-rect 23177 12934 27859 12954
-rect 23177 6587 23220 12934
-rect 27816 6587 27859 12934
-rect 23177 6567 27859 6587
-rect 77 6544 27859 6567
-rect 27893 6544 27936 12977
-rect 0 6510 40 6544
-rect 27896 6510 27936 6544
-rect 0 77 43 6510
-rect 77 6487 27859 6510
-rect 77 6467 4759 6487
-rect 77 120 120 6467
-rect 4716 120 4759 6467
-rect 77 100 4759 120
-rect 4793 6467 9355 6487
-rect 4793 120 4836 6467
-rect 9312 120 9355 6467
-rect 4793 100 9355 120
-rect 9389 6467 13951 6487
-rect 9389 120 9432 6467
-rect 13908 120 13951 6467
-rect 9389 100 13951 120
-rect 13985 6467 18547 6487
-rect 13985 120 14028 6467
-rect 18504 120 18547 6467
-rect 13985 100 18547 120
-rect 18581 6467 23143 6487
-rect 18581 120 18624 6467
-rect 23100 120 23143 6467
-rect 18581 100 23143 120
-rect 23177 6467 27859 6487
-rect 23177 120 23220 6467
-rect 27816 120 27859 6467
-rect 23177 100 27859 120
-rect 77 77 27859 100
-rect 27893 77 27936 6510
+rect 0 12934 27936 12977
+rect 0 12834 120 12934
+rect 0 220 43 12834
+rect 77 6587 120 12834
+rect 4716 12834 4836 12934
+rect 4716 6687 4759 12834
+rect 4793 6687 4836 12834
+rect 4716 6587 4836 6687
+rect 9312 12834 9432 12934
+rect 9312 6687 9355 12834
+rect 9389 6687 9432 12834
+rect 9312 6587 9432 6687
+rect 13908 12834 14028 12934
+rect 13908 6687 13951 12834
+rect 13985 6687 14028 12834
+rect 13908 6587 14028 6687
+rect 18504 12834 18624 12934
+rect 18504 6687 18547 12834
+rect 18581 6687 18624 12834
+rect 18504 6587 18624 6687
+rect 23100 12834 23220 12934
+rect 23100 6687 23143 12834
+rect 23177 6687 23220 12834
+rect 23100 6587 23220 6687
+rect 27816 12834 27936 12934
+rect 27816 6587 27859 12834
+rect 77 6544 27859 6587
+rect 77 6510 220 6544
+rect 27716 6510 27859 6544
+rect 77 6467 27859 6510
+rect 77 220 120 6467
+rect 0 120 120 220
+rect 4716 6367 4836 6467
+rect 4716 220 4759 6367
+rect 4793 220 4836 6367
+rect 4716 120 4836 220
+rect 9312 6367 9432 6467
+rect 9312 220 9355 6367
+rect 9389 220 9432 6367
+rect 9312 120 9432 220
+rect 13908 6367 14028 6467
+rect 13908 220 13951 6367
+rect 13985 220 14028 6367
+rect 13908 120 14028 220
+rect 18504 6367 18624 6467
+rect 18504 220 18547 6367
+rect 18581 220 18624 6367
+rect 18504 120 18624 220
+rect 23100 6367 23220 6467
+rect 23100 220 23143 6367
+rect 23177 220 23220 6367
+rect 23100 120 23220 220
+rect 27816 220 27859 6467
+rect 27893 220 27936 12834
+rect 27816 120 27936 220
+rect 0 77 27936 120
 rect 0 43 40 77
 rect 27896 43 27936 77
-rect 0 40 43 43
-rect 77 40 27859 43
-rect 27893 40 27936 43
-rect 0 0 27936 40
+rect 0 0 27936 43
 << mvnsubdiffcont >>
-rect 43 13011 77 13014
-rect 27859 13011 27893 13014
 rect 40 12977 27896 13011
-rect 43 6544 77 12977
-rect 4759 6567 4793 12954
-rect 9355 6567 9389 12954
-rect 13951 6567 13985 12954
-rect 18547 6567 18581 12954
-rect 23143 6567 23177 12954
-rect 27859 6544 27893 12977
-rect 40 6510 27896 6544
-rect 43 77 77 6510
-rect 4759 100 4793 6487
-rect 9355 100 9389 6487
-rect 13951 100 13985 6487
-rect 18547 100 18581 6487
-rect 23143 100 23177 6487
-rect 27859 77 27893 6510
+rect 43 220 77 12834
+rect 4759 6687 4793 12834
+rect 9355 6687 9389 12834
+rect 13951 6687 13985 12834
+rect 18547 6687 18581 12834
+rect 23143 6687 23177 12834
+rect 220 6510 27716 6544
+rect 4759 220 4793 6367
+rect 9355 220 9389 6367
+rect 13951 220 13985 6367
+rect 18547 220 18581 6367
+rect 23143 220 23177 6367
+rect 27859 220 27893 12834
 rect 40 43 27896 77
-rect 43 40 77 43
-rect 27859 40 27893 43
 << locali >>
-rect 0 13024 27936 13054
-rect 0 13014 27846 13024
-rect 0 13011 43 13014
-rect 77 13011 27846 13014
+rect 0 13011 27936 13054
 rect 0 12977 40 13011
-rect 0 6544 43 12977
-rect 77 12964 27846 12977
-rect 27906 12964 27936 13024
-rect 77 12954 27859 12964
-rect 77 12934 4759 12954
-rect 77 6587 120 12934
-rect 4716 6587 4759 12934
-rect 77 6567 4759 6587
-rect 4793 12934 9355 12954
-rect 4793 6587 4836 12934
-rect 9312 6587 9355 12934
-rect 4793 6567 9355 6587
-rect 9389 12934 13951 12954
-rect 9389 6587 9432 12934
-rect 13908 6587 13951 12934
-rect 9389 6567 13951 6587
-rect 13985 12934 18547 12954
-rect 13985 6587 14028 12934
-rect 18504 6587 18547 12934
-rect 13985 6567 18547 6587
-rect 18581 12934 23143 12954
-rect 18581 6587 18624 12934
-rect 23100 6587 23143 12934
-rect 18581 6567 23143 6587
-rect 23177 12934 27859 12954
-rect 23177 6587 23220 12934
-rect 27816 6587 27859 12934
-rect 23177 6567 27859 6587
-rect 77 6557 27859 6567
-rect 27893 6557 27936 12964
-rect 77 6544 27846 6557
-rect 0 6510 40 6544
-rect 0 77 43 6510
-rect 77 6497 27846 6510
-rect 27906 6497 27936 6557
-rect 77 6487 27859 6497
-rect 77 6467 4759 6487
-rect 77 120 120 6467
-rect 4716 120 4759 6467
-rect 77 100 4759 120
-rect 4793 6467 9355 6487
-rect 4793 120 4836 6467
-rect 9312 120 9355 6467
-rect 4793 100 9355 120
-rect 9389 6467 13951 6487
-rect 9389 120 9432 6467
-rect 13908 120 13951 6467
-rect 9389 100 13951 120
-rect 13985 6467 18547 6487
-rect 13985 120 14028 6467
-rect 18504 120 18547 6467
-rect 13985 100 18547 120
-rect 18581 6467 23143 6487
-rect 18581 120 18624 6467
-rect 23100 120 23143 6467
-rect 18581 100 23143 120
-rect 23177 6467 27859 6487
-rect 23177 120 23220 6467
-rect 27816 120 27859 6467
-rect 23177 100 27859 120
-rect 77 90 27859 100
-rect 27893 90 27936 6497
-rect 77 77 27846 90
+rect 27896 12977 27936 13011
+rect 0 12934 27936 12977
+rect 0 12834 120 12934
+rect 0 220 43 12834
+rect 77 6587 120 12834
+rect 4716 12834 4836 12934
+rect 4716 6687 4759 12834
+rect 4793 6687 4836 12834
+rect 4716 6587 4836 6687
+rect 9312 12834 9432 12934
+rect 9312 6687 9355 12834
+rect 9389 6687 9432 12834
+rect 9312 6587 9432 6687
+rect 13908 12834 14028 12934
+rect 13908 6687 13951 12834
+rect 13985 6687 14028 12834
+rect 13908 6587 14028 6687
+rect 18504 12834 18624 12934
+rect 18504 6687 18547 12834
+rect 18581 6687 18624 12834
+rect 18504 6587 18624 6687
+rect 23100 12834 23220 12934
+rect 23100 6687 23143 12834
+rect 23177 6687 23220 12834
+rect 23100 6587 23220 6687
+rect 27816 12834 27936 12934
+rect 27816 6587 27859 12834
+rect 77 6544 27859 6587
+rect 77 6510 220 6544
+rect 27716 6510 27859 6544
+rect 77 6467 27859 6510
+rect 77 220 120 6467
+rect 0 120 120 220
+rect 4716 6367 4836 6467
+rect 4716 220 4759 6367
+rect 4793 220 4836 6367
+rect 4716 120 4836 220
+rect 9312 6367 9432 6467
+rect 9312 220 9355 6367
+rect 9389 220 9432 6367
+rect 9312 120 9432 220
+rect 13908 6367 14028 6467
+rect 13908 220 13951 6367
+rect 13985 220 14028 6367
+rect 13908 120 14028 220
+rect 18504 6367 18624 6467
+rect 18504 220 18547 6367
+rect 18581 220 18624 6367
+rect 18504 120 18624 220
+rect 23100 6367 23220 6467
+rect 23100 220 23143 6367
+rect 23177 220 23220 6367
+rect 23100 120 23220 220
+rect 27816 220 27859 6467
+rect 27893 220 27936 12834
+rect 27816 120 27936 220
+rect 0 77 27936 120
 rect 0 43 40 77
-rect 0 40 43 43
-rect 77 40 27846 43
-rect 0 30 27846 40
-rect 27906 30 27936 90
-rect 0 0 27936 30
+rect 27896 43 27936 77
+rect 0 0 27936 43
 << viali >>
-rect 27846 13014 27906 13024
-rect 27846 13011 27859 13014
-rect 27859 13011 27893 13014
-rect 27893 13011 27906 13014
-rect 27846 12977 27896 13011
-rect 27896 12977 27906 13011
-rect 27846 12964 27859 12977
-rect 27859 12964 27893 12977
-rect 27893 12964 27906 12977
-rect 27846 6544 27859 6557
-rect 27859 6544 27893 6557
-rect 27893 6544 27906 6557
-rect 27846 6510 27896 6544
-rect 27896 6510 27906 6544
-rect 27846 6497 27859 6510
-rect 27859 6497 27893 6510
-rect 27893 6497 27906 6510
-rect 27846 77 27859 90
-rect 27859 77 27893 90
-rect 27893 77 27906 90
-rect 27846 43 27896 77
-rect 27896 43 27906 77
-rect 27846 40 27859 43
-rect 27859 40 27893 43
-rect 27893 40 27906 43
-rect 27846 30 27906 40
+rect 27859 12977 27893 13011
+rect 27859 6510 27893 6544
+rect 27859 43 27893 77
 << metal1 >>
-rect 2448 12354 2508 12562
-rect 7044 12354 7104 12742
-rect 11640 12354 11700 12742
-rect 16236 12354 16296 12562
-rect 20832 12354 20892 12562
-rect 25428 12354 25488 12742
-rect 399 7139 459 7367
-rect 4497 6959 4557 7367
-rect 4995 7139 5055 7367
-rect 9093 6779 9153 7367
-rect 9591 7139 9651 7367
-rect 13689 6779 13749 7367
-rect 14187 7139 14247 7367
-rect 18285 6959 18345 7367
-rect 18783 7139 18843 7367
-rect 22881 6959 22941 7367
-rect 23379 7139 23439 7367
-rect 27477 6779 27537 7367
-rect 2448 5887 2508 6095
-rect 7044 5887 7104 6275
-rect 11640 5887 11700 6275
-rect 16236 5887 16296 6095
-rect 20832 5887 20892 6095
-rect 25428 5887 25488 6275
-rect 399 672 459 900
-rect 4497 492 4557 900
-rect 4995 672 5055 900
-rect 9093 312 9153 900
-rect 9591 672 9651 900
-rect 13689 312 13749 900
-rect 14187 672 14247 900
-rect 18285 492 18345 900
-rect 18783 672 18843 900
-rect 22881 492 22941 900
-rect 23379 672 23439 900
-rect 27477 312 27537 900
+rect 27840 13020 27912 13030
+rect 27840 12968 27850 13020
+rect 27902 12968 27912 13020
+rect 27840 12958 27912 12968
+rect 7038 12800 7110 12810
+rect 7038 12748 7048 12800
+rect 7100 12748 7110 12800
+rect 7038 12738 7110 12748
+rect 11634 12800 11706 12810
+rect 11634 12748 11644 12800
+rect 11696 12748 11706 12800
+rect 11634 12738 11706 12748
+rect 25422 12800 25494 12810
+rect 25422 12748 25432 12800
+rect 25484 12748 25494 12800
+rect 25422 12738 25494 12748
+rect 2442 12620 2514 12630
+rect 2442 12568 2452 12620
+rect 2504 12568 2514 12620
+rect 2442 12558 2514 12568
+rect 2448 12354 2508 12558
+rect 7044 12354 7104 12738
+rect 11640 12354 11700 12738
+rect 16230 12620 16302 12630
+rect 16230 12568 16240 12620
+rect 16292 12568 16302 12620
+rect 16230 12558 16302 12568
+rect 20826 12620 20898 12630
+rect 20826 12568 20836 12620
+rect 20888 12568 20898 12620
+rect 20826 12558 20898 12568
+rect 16236 12354 16296 12558
+rect 20832 12354 20892 12558
+rect 25428 12354 25488 12738
+rect 399 7143 459 7367
+rect 393 7133 465 7143
+rect 393 7081 403 7133
+rect 455 7081 465 7133
+rect 393 7071 465 7081
+rect 4497 6963 4557 7367
+rect 4995 7143 5055 7367
+rect 4989 7133 5061 7143
+rect 4989 7081 4999 7133
+rect 5051 7081 5061 7133
+rect 4989 7071 5061 7081
+rect 4491 6953 4563 6963
+rect 4491 6901 4501 6953
+rect 4553 6901 4563 6953
+rect 4491 6891 4563 6901
+rect 9093 6783 9153 7367
+rect 9591 7143 9651 7367
+rect 9585 7133 9657 7143
+rect 9585 7081 9595 7133
+rect 9647 7081 9657 7133
+rect 9585 7071 9657 7081
+rect 13689 6783 13749 7367
+rect 14187 7143 14247 7367
+rect 14181 7133 14253 7143
+rect 14181 7081 14191 7133
+rect 14243 7081 14253 7133
+rect 14181 7071 14253 7081
+rect 18285 6963 18345 7367
+rect 18783 7143 18843 7367
+rect 18777 7133 18849 7143
+rect 18777 7081 18787 7133
+rect 18839 7081 18849 7133
+rect 18777 7071 18849 7081
+rect 22881 6963 22941 7367
+rect 23379 7143 23439 7367
+rect 23373 7133 23445 7143
+rect 23373 7081 23383 7133
+rect 23435 7081 23445 7133
+rect 23373 7071 23445 7081
+rect 18279 6953 18351 6963
+rect 18279 6901 18289 6953
+rect 18341 6901 18351 6953
+rect 18279 6891 18351 6901
+rect 22875 6953 22947 6963
+rect 22875 6901 22885 6953
+rect 22937 6901 22947 6953
+rect 22875 6891 22947 6901
+rect 27477 6783 27537 7367
+rect 9087 6773 9159 6783
+rect 9087 6721 9097 6773
+rect 9149 6721 9159 6773
+rect 9087 6711 9159 6721
+rect 13683 6773 13755 6783
+rect 13683 6721 13693 6773
+rect 13745 6721 13755 6773
+rect 13683 6711 13755 6721
+rect 27471 6773 27543 6783
+rect 27471 6721 27481 6773
+rect 27533 6721 27543 6773
+rect 27471 6711 27543 6721
+rect 27840 6553 27912 6563
+rect 27840 6501 27850 6553
+rect 27902 6501 27912 6553
+rect 27840 6491 27912 6501
+rect 7038 6333 7110 6343
+rect 7038 6281 7048 6333
+rect 7100 6281 7110 6333
+rect 7038 6271 7110 6281
+rect 11634 6333 11706 6343
+rect 11634 6281 11644 6333
+rect 11696 6281 11706 6333
+rect 11634 6271 11706 6281
+rect 25422 6333 25494 6343
+rect 25422 6281 25432 6333
+rect 25484 6281 25494 6333
+rect 25422 6271 25494 6281
+rect 2442 6153 2514 6163
+rect 2442 6101 2452 6153
+rect 2504 6101 2514 6153
+rect 2442 6091 2514 6101
+rect 2448 5887 2508 6091
+rect 7044 5887 7104 6271
+rect 11640 5887 11700 6271
+rect 16230 6153 16302 6163
+rect 16230 6101 16240 6153
+rect 16292 6101 16302 6153
+rect 16230 6091 16302 6101
+rect 20826 6153 20898 6163
+rect 20826 6101 20836 6153
+rect 20888 6101 20898 6153
+rect 20826 6091 20898 6101
+rect 16236 5887 16296 6091
+rect 20832 5887 20892 6091
+rect 25428 5887 25488 6271
+rect 399 676 459 900
+rect 393 666 465 676
+rect 393 614 403 666
+rect 455 614 465 666
+rect 393 604 465 614
+rect 4497 496 4557 900
+rect 4995 676 5055 900
+rect 4989 666 5061 676
+rect 4989 614 4999 666
+rect 5051 614 5061 666
+rect 4989 604 5061 614
+rect 4491 486 4563 496
+rect 4491 434 4501 486
+rect 4553 434 4563 486
+rect 4491 424 4563 434
+rect 9093 316 9153 900
+rect 9591 676 9651 900
+rect 9585 666 9657 676
+rect 9585 614 9595 666
+rect 9647 614 9657 666
+rect 9585 604 9657 614
+rect 13689 316 13749 900
+rect 14187 676 14247 900
+rect 14181 666 14253 676
+rect 14181 614 14191 666
+rect 14243 614 14253 666
+rect 14181 604 14253 614
+rect 18285 496 18345 900
+rect 18783 676 18843 900
+rect 18777 666 18849 676
+rect 18777 614 18787 666
+rect 18839 614 18849 666
+rect 18777 604 18849 614
+rect 22881 496 22941 900
+rect 23379 676 23439 900
+rect 23373 666 23445 676
+rect 23373 614 23383 666
+rect 23435 614 23445 666
+rect 23373 604 23445 614
+rect 18279 486 18351 496
+rect 18279 434 18289 486
+rect 18341 434 18351 486
+rect 18279 424 18351 434
+rect 22875 486 22947 496
+rect 22875 434 22885 486
+rect 22937 434 22947 486
+rect 22875 424 22947 434
+rect 27477 316 27537 900
+rect 9087 306 9159 316
+rect 9087 254 9097 306
+rect 9149 254 9159 306
+rect 9087 244 9159 254
+rect 13683 306 13755 316
+rect 13683 254 13693 306
+rect 13745 254 13755 306
+rect 13683 244 13755 254
+rect 27471 306 27543 316
+rect 27471 254 27481 306
+rect 27533 254 27543 306
+rect 27471 244 27543 254
+rect 27840 86 27912 96
+rect 27840 34 27850 86
+rect 27902 34 27912 86
+rect 27840 24 27912 34
 << via1 >>
-rect 27844 13024 27908 13026
-rect 27844 12964 27846 13024
-rect 27846 12964 27906 13024
-rect 27906 12964 27908 13024
-rect 27844 12962 27908 12964
-rect 7042 12742 7106 12806
-rect 11638 12742 11702 12806
-rect 25426 12742 25490 12806
-rect 2446 12562 2510 12626
-rect 16234 12562 16298 12626
-rect 20830 12562 20894 12626
-rect 397 7075 461 7139
-rect 4993 7075 5057 7139
-rect 4495 6895 4559 6959
-rect 9589 7075 9653 7139
-rect 14185 7075 14249 7139
-rect 18781 7075 18845 7139
-rect 23377 7075 23441 7139
-rect 18283 6895 18347 6959
-rect 22879 6895 22943 6959
-rect 9091 6715 9155 6779
-rect 13687 6715 13751 6779
-rect 27475 6715 27539 6779
-rect 27844 6557 27908 6559
-rect 27844 6497 27846 6557
-rect 27846 6497 27906 6557
-rect 27906 6497 27908 6557
-rect 27844 6495 27908 6497
-rect 7042 6275 7106 6339
-rect 11638 6275 11702 6339
-rect 25426 6275 25490 6339
-rect 2446 6095 2510 6159
-rect 16234 6095 16298 6159
-rect 20830 6095 20894 6159
-rect 397 608 461 672
-rect 4993 608 5057 672
-rect 4495 428 4559 492
-rect 9589 608 9653 672
-rect 14185 608 14249 672
-rect 18781 608 18845 672
-rect 23377 608 23441 672
-rect 18283 428 18347 492
-rect 22879 428 22943 492
-rect 9091 248 9155 312
-rect 13687 248 13751 312
-rect 27475 248 27539 312
-rect 27844 90 27908 92
-rect 27844 30 27846 90
-rect 27846 30 27906 90
-rect 27906 30 27908 90
-rect 27844 28 27908 30
+rect 27850 13011 27902 13020
+rect 27850 12977 27859 13011
+rect 27859 12977 27893 13011
+rect 27893 12977 27902 13011
+rect 27850 12968 27902 12977
+rect 7048 12748 7100 12800
+rect 11644 12748 11696 12800
+rect 25432 12748 25484 12800
+rect 2452 12568 2504 12620
+rect 16240 12568 16292 12620
+rect 20836 12568 20888 12620
+rect 403 7081 455 7133
+rect 4999 7081 5051 7133
+rect 4501 6901 4553 6953
+rect 9595 7081 9647 7133
+rect 14191 7081 14243 7133
+rect 18787 7081 18839 7133
+rect 23383 7081 23435 7133
+rect 18289 6901 18341 6953
+rect 22885 6901 22937 6953
+rect 9097 6721 9149 6773
+rect 13693 6721 13745 6773
+rect 27481 6721 27533 6773
+rect 27850 6544 27902 6553
+rect 27850 6510 27859 6544
+rect 27859 6510 27893 6544
+rect 27893 6510 27902 6544
+rect 27850 6501 27902 6510
+rect 7048 6281 7100 6333
+rect 11644 6281 11696 6333
+rect 25432 6281 25484 6333
+rect 2452 6101 2504 6153
+rect 16240 6101 16292 6153
+rect 20836 6101 20888 6153
+rect 403 614 455 666
+rect 4999 614 5051 666
+rect 4501 434 4553 486
+rect 9595 614 9647 666
+rect 14191 614 14243 666
+rect 18787 614 18839 666
+rect 23383 614 23435 666
+rect 18289 434 18341 486
+rect 22885 434 22937 486
+rect 9097 254 9149 306
+rect 13693 254 13745 306
+rect 27481 254 27533 306
+rect 27850 77 27902 86
+rect 27850 43 27859 77
+rect 27859 43 27893 77
+rect 27893 43 27902 77
+rect 27850 34 27902 43
 << metal2 >>
-rect 27876 13026 28056 13044
-rect 27908 12962 28056 13026
-rect 27876 12944 28056 12962
-rect 7014 12744 7042 12804
-rect 7106 12744 11638 12804
-rect 11702 12744 25426 12804
-rect 25490 12744 28056 12804
-rect 2418 12564 2446 12624
-rect 2510 12564 16234 12624
-rect 16298 12564 20830 12624
-rect 20894 12564 28056 12624
-rect 369 7077 397 7137
-rect 461 7077 4993 7137
-rect 5057 7077 9589 7137
-rect 9653 7077 14185 7137
-rect 14249 7077 18781 7137
-rect 18845 7077 23377 7137
-rect 23441 7077 28056 7137
-rect 4467 6897 4495 6957
-rect 4559 6897 18283 6957
-rect 18347 6897 22879 6957
-rect 22943 6897 28056 6957
-rect 9063 6717 9091 6777
-rect 9155 6717 13687 6777
-rect 13751 6717 27475 6777
-rect 27539 6717 28056 6777
-rect 27876 6559 28056 6577
-rect 27908 6495 28056 6559
-rect 27876 6477 28056 6495
-rect 7014 6277 7042 6337
-rect 7106 6277 11638 6337
-rect 11702 6277 25426 6337
-rect 25490 6277 28056 6337
-rect 2418 6097 2446 6157
-rect 2510 6097 16234 6157
-rect 16298 6097 20830 6157
-rect 20894 6097 28056 6157
-rect 369 610 397 670
-rect 461 610 4993 670
-rect 5057 610 9589 670
-rect 9653 610 14185 670
-rect 14249 610 18781 670
-rect 18845 610 23377 670
-rect 23441 610 28056 670
-rect 4467 430 4495 490
-rect 4559 430 18283 490
-rect 18347 430 22879 490
-rect 22943 430 28056 490
-rect 9063 250 9091 310
-rect 9155 250 13687 310
-rect 13751 250 27475 310
-rect 27539 250 28056 310
-rect 27876 92 28056 110
-rect 27908 28 28056 92
-rect 27876 10 28056 28
+rect 27876 13030 28056 13044
+rect 27840 13020 28056 13030
+rect 27840 12968 27850 13020
+rect 27902 12968 28056 13020
+rect 27840 12958 28056 12968
+rect 27876 12944 28056 12958
+rect 7038 12804 7110 12810
+rect 11634 12804 11706 12810
+rect 25422 12804 25494 12810
+rect 7014 12800 28056 12804
+rect 7014 12748 7048 12800
+rect 7100 12748 11644 12800
+rect 11696 12748 25432 12800
+rect 25484 12748 28056 12800
+rect 7014 12744 28056 12748
+rect 7038 12738 7110 12744
+rect 11634 12738 11706 12744
+rect 25422 12738 25494 12744
+rect 2442 12624 2514 12630
+rect 16230 12624 16302 12630
+rect 20826 12624 20898 12630
+rect 2418 12620 28056 12624
+rect 2418 12568 2452 12620
+rect 2504 12568 16240 12620
+rect 16292 12568 20836 12620
+rect 20888 12568 28056 12620
+rect 2418 12564 28056 12568
+rect 2442 12558 2514 12564
+rect 16230 12558 16302 12564
+rect 20826 12558 20898 12564
+rect 393 7137 465 7143
+rect 4989 7137 5061 7143
+rect 9585 7137 9657 7143
+rect 14181 7137 14253 7143
+rect 18777 7137 18849 7143
+rect 23373 7137 23445 7143
+rect 369 7133 28056 7137
+rect 369 7081 403 7133
+rect 455 7081 4999 7133
+rect 5051 7081 9595 7133
+rect 9647 7081 14191 7133
+rect 14243 7081 18787 7133
+rect 18839 7081 23383 7133
+rect 23435 7081 28056 7133
+rect 369 7077 28056 7081
+rect 393 7071 465 7077
+rect 4989 7071 5061 7077
+rect 9585 7071 9657 7077
+rect 14181 7071 14253 7077
+rect 18777 7071 18849 7077
+rect 23373 7071 23445 7077
+rect 4491 6957 4563 6963
+rect 18279 6957 18351 6963
+rect 22875 6957 22947 6963
+rect 4467 6953 28056 6957
+rect 4467 6901 4501 6953
+rect 4553 6901 18289 6953
+rect 18341 6901 22885 6953
+rect 22937 6901 28056 6953
+rect 4467 6897 28056 6901
+rect 4491 6891 4563 6897
+rect 18279 6891 18351 6897
+rect 22875 6891 22947 6897
+rect 9087 6777 9159 6783
+rect 13683 6777 13755 6783
+rect 27471 6777 27543 6783
+rect 9063 6773 28056 6777
+rect 9063 6721 9097 6773
+rect 9149 6721 13693 6773
+rect 13745 6721 27481 6773
+rect 27533 6721 28056 6773
+rect 9063 6717 28056 6721
+rect 9087 6711 9159 6717
+rect 13683 6711 13755 6717
+rect 27471 6711 27543 6717
+rect 27876 6563 28056 6577
+rect 27840 6553 28056 6563
+rect 27840 6501 27850 6553
+rect 27902 6501 28056 6553
+rect 27840 6491 28056 6501
+rect 27876 6477 28056 6491
+rect 7038 6337 7110 6343
+rect 11634 6337 11706 6343
+rect 25422 6337 25494 6343
+rect 7014 6333 28056 6337
+rect 7014 6281 7048 6333
+rect 7100 6281 11644 6333
+rect 11696 6281 25432 6333
+rect 25484 6281 28056 6333
+rect 7014 6277 28056 6281
+rect 7038 6271 7110 6277
+rect 11634 6271 11706 6277
+rect 25422 6271 25494 6277
+rect 2442 6157 2514 6163
+rect 16230 6157 16302 6163
+rect 20826 6157 20898 6163
+rect 2418 6153 28056 6157
+rect 2418 6101 2452 6153
+rect 2504 6101 16240 6153
+rect 16292 6101 20836 6153
+rect 20888 6101 28056 6153
+rect 2418 6097 28056 6101
+rect 2442 6091 2514 6097
+rect 16230 6091 16302 6097
+rect 20826 6091 20898 6097
+rect 393 670 465 676
+rect 4989 670 5061 676
+rect 9585 670 9657 676
+rect 14181 670 14253 676
+rect 18777 670 18849 676
+rect 23373 670 23445 676
+rect 369 666 28056 670
+rect 369 614 403 666
+rect 455 614 4999 666
+rect 5051 614 9595 666
+rect 9647 614 14191 666
+rect 14243 614 18787 666
+rect 18839 614 23383 666
+rect 23435 614 28056 666
+rect 369 610 28056 614
+rect 393 604 465 610
+rect 4989 604 5061 610
+rect 9585 604 9657 610
+rect 14181 604 14253 610
+rect 18777 604 18849 610
+rect 23373 604 23445 610
+rect 4491 490 4563 496
+rect 18279 490 18351 496
+rect 22875 490 22947 496
+rect 4467 486 28056 490
+rect 4467 434 4501 486
+rect 4553 434 18289 486
+rect 18341 434 22885 486
+rect 22937 434 28056 486
+rect 4467 430 28056 434
+rect 4491 424 4563 430
+rect 18279 424 18351 430
+rect 22875 424 22947 430
+rect 9087 310 9159 316
+rect 13683 310 13755 316
+rect 27471 310 27543 316
+rect 9063 306 28056 310
+rect 9063 254 9097 306
+rect 9149 254 13693 306
+rect 13745 254 27481 306
+rect 27533 254 28056 306
+rect 9063 250 28056 254
+rect 9087 244 9159 250
+rect 13683 244 13755 250
+rect 27471 244 27543 250
+rect 27876 96 28056 110
+rect 27840 86 28056 96
+rect 27840 34 27850 86
+rect 27902 34 28056 86
+rect 27840 24 28056 34
+rect 27876 10 28056 24
 use bg_pfet_w25_l20  MP1_0
-timestamp 1797389226
+timestamp 1797389303
 transform 1 0 2478 0 1 9843
 box -2094 -2598 2094 2564
 use bg_pfet_w25_l20  MP1_1
-timestamp 1797389226
+timestamp 1797389303
 transform 1 0 7074 0 1 3376
 box -2094 -2598 2094 2564
 use bg_pfet_w25_l20  MP1_2
-timestamp 1797389226
+timestamp 1797389303
 transform 1 0 11670 0 1 3376
 box -2094 -2598 2094 2564
 use bg_pfet_w25_l20  MP1_3
-timestamp 1797389226
+timestamp 1797389303
 transform 1 0 16266 0 1 9843
 box -2094 -2598 2094 2564
 use bg_pfet_w25_l20  MP1_4
-timestamp 1797389226
+timestamp 1797389303
 transform 1 0 20862 0 1 9843
 box -2094 -2598 2094 2564
 use bg_pfet_w25_l20  MP1_5
-timestamp 1797389226
+timestamp 1797389303
 transform 1 0 25458 0 1 3376
 box -2094 -2598 2094 2564
 use bg_pfet_w25_l20  MP2_0
-timestamp 1797389226
+timestamp 1797389303
 transform 1 0 2478 0 1 3376
 box -2094 -2598 2094 2564
 use bg_pfet_w25_l20  MP2_1
-timestamp 1797389226
+timestamp 1797389303
 transform 1 0 7074 0 1 9843
 box -2094 -2598 2094 2564
 use bg_pfet_w25_l20  MP2_2
-timestamp 1797389226
+timestamp 1797389303
 transform 1 0 11670 0 1 9843
 box -2094 -2598 2094 2564
 use bg_pfet_w25_l20  MP2_3
-timestamp 1797389226
+timestamp 1797389303
 transform 1 0 16266 0 1 3376
 box -2094 -2598 2094 2564
 use bg_pfet_w25_l20  MP2_4
-timestamp 1797389226
+timestamp 1797389303
 transform 1 0 20862 0 1 3376
 box -2094 -2598 2094 2564
 use bg_pfet_w25_l20  MP2_5
-timestamp 1797389226
+timestamp 1797389303
 transform 1 0 25458 0 1 9843
 box -2094 -2598 2094 2564
 << properties >>

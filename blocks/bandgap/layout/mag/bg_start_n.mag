@@ -1,144 +1,168 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797389226
+timestamp 1797389303
 << checkpaint >>
 rect -840 2568 2196 6368
 rect -840 -266 2992 2568
 << mvpsubdiff >>
-rect 0 5718 2152 5758
-rect 0 5715 43 5718
-rect 77 5715 2075 5718
-rect 2109 5715 2152 5718
+rect 0 5715 2152 5758
 rect 0 5681 40 5715
 rect 2112 5681 2152 5715
-rect 0 77 43 5681
-rect 77 5658 2075 5681
-rect 77 5638 1159 5658
-rect 77 120 120 5638
-rect 1116 120 1159 5638
-rect 77 100 1159 120
-rect 1193 5638 2075 5658
-rect 1193 120 1236 5638
-rect 2032 120 2075 5638
-rect 1193 100 2075 120
-rect 77 77 2075 100
-rect 2109 77 2152 5681
+rect 0 5638 2152 5681
+rect 0 5538 120 5638
+rect 0 220 43 5538
+rect 77 220 120 5538
+rect 0 120 120 220
+rect 1116 5538 1236 5638
+rect 1116 220 1159 5538
+rect 1193 220 1236 5538
+rect 1116 120 1236 220
+rect 2032 5538 2152 5638
+rect 2032 220 2075 5538
+rect 2109 220 2152 5538
+rect 2032 120 2152 220
+rect 0 77 2152 120
 rect 0 43 40 77
 rect 2112 43 2152 77
-rect 0 40 43 43
-rect 77 40 2075 43
-rect 2109 40 2152 43
-rect 0 0 2152 40
+rect 0 0 2152 43
 << mvpsubdiffcont >>
-rect 43 5715 77 5718
-rect 2075 5715 2109 5718
 rect 40 5681 2112 5715
-rect 43 77 77 5681
-rect 1159 100 1193 5658
-rect 2075 77 2109 5681
+rect 43 220 77 5538
+rect 1159 220 1193 5538
+rect 2075 220 2109 5538
 rect 40 43 2112 77
-rect 43 40 77 43
-rect 2075 40 2109 43
 << locali >>
-rect 0 5728 2152 5758
-rect 0 5718 2062 5728
-rect 0 5715 43 5718
-rect 77 5715 2062 5718
+rect 0 5715 2152 5758
 rect 0 5681 40 5715
-rect 0 77 43 5681
-rect 77 5668 2062 5681
-rect 2122 5668 2152 5728
-rect 77 5658 2075 5668
-rect 77 5638 1159 5658
-rect 77 120 120 5638
-rect 1116 120 1159 5638
-rect 77 100 1159 120
-rect 1193 5638 2075 5658
-rect 1193 120 1236 5638
-rect 2032 120 2075 5638
-rect 1193 100 2075 120
-rect 77 90 2075 100
-rect 2109 90 2152 5668
-rect 77 77 2062 90
+rect 2112 5681 2152 5715
+rect 0 5638 2152 5681
+rect 0 5538 120 5638
+rect 0 220 43 5538
+rect 77 220 120 5538
+rect 0 120 120 220
+rect 1116 5538 1236 5638
+rect 1116 220 1159 5538
+rect 1193 220 1236 5538
+rect 1116 120 1236 220
+rect 2032 5538 2152 5638
+rect 2032 220 2075 5538
+rect 2109 220 2152 5538
+rect 2032 120 2152 220
+rect 0 77 2152 120
 rect 0 43 40 77
-rect 0 40 43 43
-rect 77 40 2062 43
-rect 0 30 2062 40
-rect 2122 30 2152 90
-rect 0 0 2152 30
+rect 2112 43 2152 77
+rect 0 0 2152 43
 << viali >>
-rect 2062 5718 2122 5728
-rect 2062 5715 2075 5718
-rect 2075 5715 2109 5718
-rect 2109 5715 2122 5718
-rect 2062 5681 2112 5715
-rect 2112 5681 2122 5715
-rect 2062 5668 2075 5681
-rect 2075 5668 2109 5681
-rect 2109 5668 2122 5681
-rect 2062 77 2075 90
-rect 2075 77 2109 90
-rect 2109 77 2122 90
-rect 2062 43 2112 77
-rect 2112 43 2122 77
-rect 2062 40 2075 43
-rect 2075 40 2109 43
-rect 2109 40 2122 43
-rect 2062 30 2122 40
+rect 2075 5681 2109 5715
+rect 2075 43 2109 77
 << metal1 >>
-rect 648 5058 708 5266
-rect 1544 1258 1604 5446
-rect 399 852 459 1080
-rect 897 672 957 1080
-rect 1395 492 1455 1080
-rect 1693 312 1753 1080
+rect 2056 5724 2128 5734
+rect 2056 5672 2066 5724
+rect 2118 5672 2128 5724
+rect 2056 5662 2128 5672
+rect 1538 5504 1610 5514
+rect 1538 5452 1548 5504
+rect 1600 5452 1610 5504
+rect 1538 5442 1610 5452
+rect 642 5324 714 5334
+rect 642 5272 652 5324
+rect 704 5272 714 5324
+rect 642 5262 714 5272
+rect 648 5058 708 5262
+rect 1544 1258 1604 5442
+rect 399 856 459 1080
+rect 393 846 465 856
+rect 393 794 403 846
+rect 455 794 465 846
+rect 393 784 465 794
+rect 897 676 957 1080
+rect 891 666 963 676
+rect 891 614 901 666
+rect 953 614 963 666
+rect 891 604 963 614
+rect 1395 496 1455 1080
+rect 1389 486 1461 496
+rect 1389 434 1399 486
+rect 1451 434 1461 486
+rect 1389 424 1461 434
+rect 1693 316 1753 1080
+rect 1687 306 1759 316
+rect 1687 254 1697 306
+rect 1749 254 1759 306
+rect 1687 244 1759 254
+rect 2056 86 2128 96
+rect 2056 34 2066 86
+rect 2118 34 2128 86
+rect 2056 24 2128 34
 << via1 >>
-rect 2060 5728 2124 5730
-rect 2060 5668 2062 5728
-rect 2062 5668 2122 5728
-rect 2122 5668 2124 5728
-rect 2060 5666 2124 5668
-rect 1542 5446 1606 5510
-rect 646 5266 710 5330
-rect 397 788 461 852
-rect 895 608 959 672
-rect 1393 428 1457 492
-rect 1691 248 1755 312
-rect 2060 90 2124 92
-rect 2060 30 2062 90
-rect 2062 30 2122 90
-rect 2122 30 2124 90
-rect 2060 28 2124 30
+rect 2066 5715 2118 5724
+rect 2066 5681 2075 5715
+rect 2075 5681 2109 5715
+rect 2109 5681 2118 5715
+rect 2066 5672 2118 5681
+rect 1548 5452 1600 5504
+rect 652 5272 704 5324
+rect 403 794 455 846
+rect 901 614 953 666
+rect 1399 434 1451 486
+rect 1697 254 1749 306
+rect 2066 77 2118 86
+rect 2066 43 2075 77
+rect 2075 43 2109 77
+rect 2109 43 2118 77
+rect 2066 34 2118 43
 << metal2 >>
-rect 2092 5730 2152 5748
-rect 2124 5666 2152 5730
-rect 2092 5648 2152 5666
-rect 1514 5448 1542 5508
-rect 1606 5448 2152 5508
-rect 618 5268 646 5328
-rect 710 5268 2152 5328
-rect 369 852 2152 870
-rect 369 788 397 852
-rect 461 788 2152 852
-rect 369 770 2152 788
-rect 867 610 895 670
-rect 959 610 2152 670
-rect 1365 430 1393 490
-rect 1457 430 2152 490
-rect 1663 312 2152 330
-rect 1663 248 1691 312
-rect 1755 248 2152 312
-rect 1663 230 2152 248
-rect 2092 92 2152 110
-rect 2124 28 2152 92
-rect 2092 10 2152 28
+rect 2092 5734 2152 5748
+rect 2056 5724 2152 5734
+rect 2056 5672 2066 5724
+rect 2118 5672 2152 5724
+rect 2056 5662 2152 5672
+rect 2092 5648 2152 5662
+rect 1538 5508 1610 5514
+rect 1514 5504 2152 5508
+rect 1514 5452 1548 5504
+rect 1600 5452 2152 5504
+rect 1514 5448 2152 5452
+rect 1538 5442 1610 5448
+rect 642 5328 714 5334
+rect 618 5324 2152 5328
+rect 618 5272 652 5324
+rect 704 5272 2152 5324
+rect 618 5268 2152 5272
+rect 642 5262 714 5268
+rect 369 846 2152 870
+rect 369 794 403 846
+rect 455 794 2152 846
+rect 369 770 2152 794
+rect 891 670 963 676
+rect 867 666 2152 670
+rect 867 614 901 666
+rect 953 614 2152 666
+rect 867 610 2152 614
+rect 891 604 963 610
+rect 1389 490 1461 496
+rect 1365 486 2152 490
+rect 1365 434 1399 486
+rect 1451 434 2152 486
+rect 1365 430 2152 434
+rect 1389 424 1461 430
+rect 1663 306 2152 330
+rect 1663 254 1697 306
+rect 1749 254 2152 306
+rect 1663 230 2152 254
+rect 2092 96 2152 110
+rect 2056 86 2152 96
+rect 2056 34 2066 86
+rect 2118 34 2152 86
+rect 2056 24 2152 34
+rect 2092 10 2152 24
 use bg_nfet_w1_l1  MS1_1
-timestamp 1797389226
+timestamp 1797389303
 transform 1 0 1574 0 1 1151
 box -158 -157 158 157
 use bg_nfet_w20_l2  MS3_0
-timestamp 1797389226
+timestamp 1797389303
 transform 1 0 678 0 1 3051
 box -258 -2057 258 2057
 << properties >>

@@ -1,0 +1,136 @@
+# ringcheck.tcl -- guard ring and dummy check of the bandgap layout.
+#
+# For every sub-block cell:
+#   * the guard ring recorded in the cell (property `ring`: x0 y0 x1 y1 width
+#     tap-type) must be closed: each of its four sides is walked along its
+#     centre line with `select chunk`, once on the tap diffusion and once on
+#     local interconnect; a gap is reported with its position;
+#   * every device instance of the cell (property `devices`) lies inside the
+#     ring's inner edge;
+# and for the PNP array every position of the outer ring of the grid holds a
+# dummy (QD_*) whose emitter is tied to its base (li across the emitter-base
+# gap), for the resistor array every row starts and ends with a dummy (RD_*).
+# Prints "BG_RING_PROBLEM <text>" for each problem and "BG_RING_CHECKED n";
+# exits 1 when something is missing.  Run with the .mag folder as working
+# directory (or env BG_MAG); nothing is saved.
+
+if {[info exists env(BG_MAG)]} { addpath $env(BG_MAG) }
+snap internal
+drc off
+set BLOCKS {bg_core bg_opamp_p bg_start_p bg_start_n bg_opamp_n bg_res bg_pnp}
+set problems {}
+proc problem {msg} { global problems; lappend problems $msg; puts "BG_RING_PROBLEM $msg" }
+proc um {i} { return [format %.2f [expr {$i / 200.0}]] }
+
+# first uncovered point of layer T on a line along a band (a sixth of its
+# width in from its edge `o`, clear of the contact stripe in its middle), or "".
+proc gap_on {T x0 y0 x1 y1 o} {
+    set vert [expr {($y1 - $y0) > ($x1 - $x0)}]
+    if {$vert} {
+        set q [expr {($x1 - $x0) / 6}]
+        set c [expr {$o eq "lo" ? $x0 + $q : $x1 - $q}]; set s $y0; set e $y1
+    } else {
+        set q [expr {($y1 - $y0) / 6}]
+        set c [expr {$o eq "lo" ? $y0 + $q : $y1 - $q}]; set s $x0; set e $x1
+    }
+    set p $s
+    while {$p < $e} {
+        if {$vert} { box $c $p $c $p } else { box $p $c $p $c }
+        select clear
+        select chunk $T
+        if {[lindex [what -list] 0] eq {}} { return $p }
+        lassign [select bbox] a b cc d
+        set n [expr {$vert ? $d : $cc}]
+        if {$n <= $p} { return $p }
+        set p $n
+    }
+    return ""
+}
+
+proc inst_bbox {inst} {
+    select clear
+    if {[catch {select cell $inst}]} { return {} }
+    if {[llength [select list]] == 0 && [catch {box values}]} { return {} }
+    return [box values]
+}
+
+set checked 0
+foreach cell $BLOCKS {
+    if {[catch {load $cell} err]} { problem "$cell: cannot load ($err)"; continue }
+    incr checked
+    set ring [property ring]
+    if {$ring eq ""} { problem "$cell: no guard ring recorded"; continue }
+    lassign $ring x0 y0 x1 y1 w t kind
+    if {$kind eq "lv"} { set T [expr {$t eq "p" ? "psubdiff" : "nsubdiff"}] } else { set T [expr {$t eq "p" ? "mvpsubdiff" : "mvnsubdiff"}] }
+    set sides [list bottom [list $x0 $y0 $x1 [expr {$y0+$w}] lo] top [list $x0 [expr {$y1-$w}] $x1 $y1 hi] \
+                    left [list $x0 $y0 [expr {$x0+$w}] $y1 lo] right [list [expr {$x1-$w}] $y0 $x1 $y1 hi]]
+    foreach {name r} $sides {
+        foreach L [list $T locali] {
+            set g [gap_on $L {*}$r]
+            if {$g ne ""} {
+                lassign $r a b c d
+                set where [expr {$name in {left right} ? "y=[um $g] um" : "x=[um $g] um"}]
+                problem "$cell: guard ring ($T ring) open: $name side has no $L at $where"
+                break
+            }
+        }
+    }
+    # devices inside the ring
+    set devs [property devices]
+    if {$devs eq ""} { problem "$cell: no devices recorded" }
+    foreach inst $devs {
+        set bb [inst_bbox $inst]
+        if {$bb eq ""} { problem "$cell: device $inst missing"; continue }
+        lassign $bb a b c d
+        if {$a < $x0 + $w || $b < $y0 + $w || $c > $x1 - $w || $d > $y1 - $w} {
+            problem "$cell: device $inst not inside its guard ring"
+        }
+    }
+    # PNP array: complete ring of tied dummies
+    set grid [property pnpgrid]
+    if {$cell eq "bg_pnp"} {
+        if {$grid eq ""} { problem "bg_pnp: no grid recorded"; continue }
+        lassign $grid gx gy P nr nc
+        array unset at
+        foreach inst $devs {
+            set bb [inst_bbox $inst]
+            if {$bb ne ""} { set at([lindex $bb 0],[lindex $bb 1]) $inst }
+        }
+        for {set r 0} {$r < $nr} {incr r} {
+            for {set c 0} {$c < $nc} {incr c} {
+                if {!($r == 0 || $c == 0 || $r == $nr-1 || $c == $nc-1)} continue
+                set ox [expr {$gx + $c*$P}]; set oy [expr {$gy + $r*$P}]
+                if {![info exists at($ox,$oy)]} { problem "bg_pnp: dummy ring: no PNP at row $r column $c"; continue }
+                set inst $at($ox,$oy)
+                if {![string match QD_* $inst]} { problem "bg_pnp: dummy ring: $inst at row $r column $c is not a dummy"; continue }
+                box [expr {$ox+660}] [expr {$oy+1030}] [expr {$ox+680}] [expr {$oy+1070}]
+                select clear
+                select area locali
+                if {[lindex [what -list] 0] eq {}} { problem "bg_pnp: dummy $inst: emitter not tied to base" }
+            }
+        }
+    }
+    # resistor rows: a dummy at both ends
+    if {$cell eq "bg_res"} {
+        set rows [property resrows]
+        if {$rows eq ""} { problem "bg_res: no rows recorded" }
+        set k 0
+        foreach row $rows {
+            set xs {}
+            foreach inst $row {
+                set bb [inst_bbox $inst]
+                if {$bb eq ""} { problem "bg_res: row $k: $inst missing"; continue }
+                lappend xs [list $inst [lindex $bb 0]]
+            }
+            set xs [lsort -integer -index 1 $xs]
+            if {[llength $xs] < 3} { problem "bg_res: row $k has [llength $xs] units"; incr k; continue }
+            foreach {end e} [list left [lindex $xs 0 0] right [lindex $xs end 0]] {
+                if {![string match RD_* $e]} { problem "bg_res: row $k: no end dummy on the $end ($e is at the end)" }
+            }
+            incr k
+        }
+    }
+}
+puts "BG_RING_CHECKED $checked"
+if {[llength $problems]} { exit 1 }
+exit 0
