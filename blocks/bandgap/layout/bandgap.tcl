@@ -254,6 +254,8 @@ dict for {net x} $TX {
     }
 }
 property blocktype top
+# trunks: x and the port heights of each net (used by the fault scripts)
+dict for {net x} $TX { property trunk_$net "$x [lsort -integer [dict get $PY $net]]" }
 
 # ------------------------------------------------------------------ geometry record (faults, report)
 if {[info exists env(BG_GEOM)]} {

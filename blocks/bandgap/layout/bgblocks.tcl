@@ -96,6 +96,7 @@ proc bg::mos_block {cell type rows pside} {
     set y 0
     set rungs [list 0]
     set devs {}
+    set k 0    ;# finger number, unique in the block
     for {set r [expr {$nr-1}]} {$r >= 0} {incr r -1} {
         set fs [lindex $R $r]
         lassign [lindex $PK $r] tk bk
@@ -115,7 +116,6 @@ proc bg::mos_block {cell type rows pside} {
         set bmap [bg::draw_tracks $bsegs [expr {$yb - $D0}] -1 $cell $cell:$r:b]
         set tmap [bg::draw_tracks $tsegs $ytop0 1 $cell $cell:$r:t]
         # devices, stubs, vias
-        set k 0
         foreach fi $fs {
             lassign $fi f c ox sl sr gx dxr
             lassign [bg::d $f nets] dn gn sn bn

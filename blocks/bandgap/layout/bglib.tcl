@@ -134,10 +134,16 @@ proc bg::parse_geo {name kind} {
     set f [open $name.mag]; set txt [read $f]; close $f
     set layer ""
     array set R {}
+    # file units: lambda (2 internal units) scaled by "magscale n d"
+    set f 2.0
+    if {[regexp {magscale (\d+) (\d+)} $txt -> ms1 ms2]} { set f [expr {2.0 * $ms1 / $ms2}] }
     foreach line [split $txt \n] {
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c e]} {
-            if {$layer ne "checkpaint"} { lappend R($layer) [list $a $b $c $e] }
+            if {$layer ne "checkpaint"} {
+                lappend R($layer) [list [expr {int(round($a*$f))}] [expr {int(round($b*$f))}] \
+                                        [expr {int(round($c*$f))}] [expr {int(round($e*$f))}]]
+            }
         }
     }
     # bounding box

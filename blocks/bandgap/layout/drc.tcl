@@ -2,6 +2,7 @@
 # errors inside every sub-cell are counted too.  Prints "BG_DRC_RULE n why",
 # up to 3 "BG_DRC_AT x0 y0 x1 y1 why" (internal units, 5 nm) per rule, and
 # "BG_DRC_COUNT n".  Nothing is saved.  env: BG_CELL (default bandgap).
+if {[info exists env(BG_MAG)]} { addpath $env(BG_MAG) }
 set cell [expr {[info exists env(BG_CELL)] ? $env(BG_CELL) : "bandgap"}]
 drc off
 load $cell

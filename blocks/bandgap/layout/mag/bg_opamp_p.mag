@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797389303
+timestamp 1797389536
 << checkpaint >>
 rect -876 -482 28812 13667
 << nwell >>
@@ -554,56 +554,56 @@ rect 27840 34 27850 86
 rect 27902 34 28056 86
 rect 27840 24 28056 34
 rect 27876 10 28056 24
-use bg_pfet_w25_l20  MP1_0
-timestamp 1797389303
-transform 1 0 2478 0 1 9843
-box -2094 -2598 2094 2564
 use bg_pfet_w25_l20  MP1_1
-timestamp 1797389303
+timestamp 1797389536
 transform 1 0 7074 0 1 3376
 box -2094 -2598 2094 2564
 use bg_pfet_w25_l20  MP1_2
-timestamp 1797389303
+timestamp 1797389536
 transform 1 0 11670 0 1 3376
 box -2094 -2598 2094 2564
-use bg_pfet_w25_l20  MP1_3
-timestamp 1797389303
-transform 1 0 16266 0 1 9843
-box -2094 -2598 2094 2564
-use bg_pfet_w25_l20  MP1_4
-timestamp 1797389303
-transform 1 0 20862 0 1 9843
-box -2094 -2598 2094 2564
 use bg_pfet_w25_l20  MP1_5
-timestamp 1797389303
+timestamp 1797389536
 transform 1 0 25458 0 1 3376
 box -2094 -2598 2094 2564
+use bg_pfet_w25_l20  MP1_6
+timestamp 1797389536
+transform 1 0 2478 0 1 9843
+box -2094 -2598 2094 2564
+use bg_pfet_w25_l20  MP1_9
+timestamp 1797389536
+transform 1 0 16266 0 1 9843
+box -2094 -2598 2094 2564
+use bg_pfet_w25_l20  MP1_10
+timestamp 1797389536
+transform 1 0 20862 0 1 9843
+box -2094 -2598 2094 2564
 use bg_pfet_w25_l20  MP2_0
-timestamp 1797389303
+timestamp 1797389536
 transform 1 0 2478 0 1 3376
 box -2094 -2598 2094 2564
-use bg_pfet_w25_l20  MP2_1
-timestamp 1797389303
-transform 1 0 7074 0 1 9843
-box -2094 -2598 2094 2564
-use bg_pfet_w25_l20  MP2_2
-timestamp 1797389303
-transform 1 0 11670 0 1 9843
-box -2094 -2598 2094 2564
 use bg_pfet_w25_l20  MP2_3
-timestamp 1797389303
+timestamp 1797389536
 transform 1 0 16266 0 1 3376
 box -2094 -2598 2094 2564
 use bg_pfet_w25_l20  MP2_4
-timestamp 1797389303
+timestamp 1797389536
 transform 1 0 20862 0 1 3376
 box -2094 -2598 2094 2564
-use bg_pfet_w25_l20  MP2_5
-timestamp 1797389303
+use bg_pfet_w25_l20  MP2_7
+timestamp 1797389536
+transform 1 0 7074 0 1 9843
+box -2094 -2598 2094 2564
+use bg_pfet_w25_l20  MP2_8
+timestamp 1797389536
+transform 1 0 11670 0 1 9843
+box -2094 -2598 2094 2564
+use bg_pfet_w25_l20  MP2_11
+timestamp 1797389536
 transform 1 0 25458 0 1 9843
 box -2094 -2598 2094 2564
 << properties >>
 string blocktype mosp
-string devices MP2_0 MP1_1 MP1_2 MP2_3 MP2_4 MP1_5 MP1_0 MP2_1 MP2_2 MP1_3 MP1_4 MP2_5
+string devices MP2_0 MP1_1 MP1_2 MP2_3 MP2_4 MP1_5 MP1_6 MP2_7 MP2_8 MP1_9 MP1_10 MP2_11
 string ring 0 0 27936 13054 120 n mv
 << end >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797389303
+timestamp 1797389536
 << nwell >>
 rect -594 -1298 594 1264
 << mvpmos >>

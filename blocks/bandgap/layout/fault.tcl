@@ -1,0 +1,87 @@
+# fault.tcl -- plants one layout fault in a COPY of the generated cells.
+# Run with the copy's folder as working directory; env BG_FAULT names the
+# fault; only the edited cell (or a new device cell) is saved, into that folder.
+#   r1_short      metal1 strapped across every unit of the PTAT resistor R1   -> LVS
+#   well_spacing  start-up p block moved up: its n-well 1 um from the
+#                 op-amp's (HV n-well spacing is 2 um, nwell.8)              -> DRC
+#   no_guard_ring guard ring of the start-up n block removed                 -> ring check
+#   missized      one finger of M2 (core mirror) redrawn 1 um wider          -> LVS property
+#   open_net      trunk of e1 (M1 drain to Q1 and MP2) cut below the core    -> LVS
+set srcdir [file dirname [file normalize [info script]]]
+source $srcdir/bglib.tcl
+snap internal
+drc off
+set f $env(BG_FAULT)
+switch -- $f {
+    r1_short {
+        load bg_res
+        set n 0
+        foreach inst [property devices] {
+            if {![regexp {^R1(_\d+)?$} $inst]} continue
+            select cell $inst
+            lassign [box values] a b c d
+            set xc [expr {($a + $c) / 2}]
+            bg::rect metal1 [expr {$xc - 100}] [expr {$b + 100}] [expr {$xc + 100}] [expr {$d - 100}]
+            incr n
+        }
+        if {$n == 0} { error "r1_short: no R1 unit found" }
+        writeall force bg_res
+    }
+    well_spacing {
+        load bandgap
+        select cell bg_opamp_p_0
+        set above [lindex [box values] 1]
+        select cell bg_start_p_0
+        set top [lindex [box values] 3]
+        # cell boxes are the n-wells of these blocks: leave 1.0 um between them
+        move n [expr {$above - $top - 200}]
+        writeall force bandgap
+    }
+    no_guard_ring {
+        load bg_start_n
+        lassign [property ring] x0 y0 x1 y1 w
+        foreach r [list [list $x0 $y0 $x1 [expr {$y0+$w}]] [list $x0 [expr {$y1-$w}] $x1 $y1] \
+                        [list $x0 $y0 [expr {$x0+$w}] $y1] [list [expr {$x1-$w}] $y0 $x1 $y1]] {
+            box {*}$r
+            erase mvpsubdiffcont
+            erase mvpsubdiff
+            erase viali
+            erase locali
+        }
+        writeall force bg_start_n
+    }
+    missized {
+        # the cell of the first M2 finger, from bg_core.mag's use lines
+        set fh [open bg_core.mag]; set txt [read $fh]; close $fh
+        load bg_core
+        set inst [lindex [lsearch -all -inline -regexp [property devices] {^M2_}] 0]
+        if {![regexp "use (\\S+) +$inst\\y" $txt -> oc]} { error "missized: no use line for $inst" }
+        regexp {_w([0-9p]+)_l([0-9p]+)$} $oc -> w l
+        set w [string map {p .} $w]; set l [string map {p .} $l]
+        bg::parse_geo $oc pmos
+        set nc [bg::devcell pmos [expr {$w + 1}] $l]
+        load bg_core
+        select cell $inst
+        lassign [box values] a b c d
+        lassign $bg::geo($oc,bbox) bx0 by0
+        set ox [expr {$a - $bx0}]; set oy [expr {$b - $by0}]
+        set oy2 [expr {$oy + [lindex $bg::geo($oc,diff) 1] - [lindex $bg::geo($nc,diff) 1]}]
+        delete
+        bg::place $nc $inst $ox $oy2
+        writeall force bg_core
+        puts "BG_FAULT_INFO $inst $oc -> $nc"
+    }
+    open_net {
+        load bandgap
+        lassign [property trunk_e1] x y0 y1
+        set ys [lrange [property trunk_e1] 1 end]
+        set hi [lindex $ys end]; set lo [lindex $ys end-1]
+        set ym [expr {($hi + $lo) / 2}]
+        box [expr {$x - 200}] [expr {$ym - 100}] [expr {$x + 200}] [expr {$ym + 100}]
+        erase metal3
+        writeall force bandgap
+    }
+    default { error "unknown fault $f" }
+}
+puts "BG_FAULT_DONE $f"
+quit -noprompt

@@ -1,0 +1,515 @@
+"""Layout of the bandgap: generation, DRC, LVS, RC extraction, ring check, faults.
+
+Every step is a Magic (or netgen, KLayout) batch run of a script in
+blocks/bandgap/layout/; this module runs them, parses what they print and
+times them.  Entry points (call them from Python or `python3 -c`):
+
+  build()            regenerate the .mag cells from the Tcl sources (and the GDS in build/)
+  drc()              full-deck DRC (drc(full)) -> number of errors
+  lvs()              netgen LVS against the xschem LVS netlist -> (ok, report path)
+  extract()          R+C extraction -> build/layout/bandgap_rc.spice
+  ringcheck()        guard rings closed, PNP dummy ring, resistor end dummies -> problems
+  make_fault(name)   copy of the layout with one planted fault (FAULTS) -> its folder
+  png()              docs/img/bandgap_layout.png
+  report()           all of the above, timed, into docs/layout-report.md
+
+Dummies.  The layout has dummy devices the schematic does not (a ring of
+PNPs, two resistors per row), each with all terminals on VSS.  netgen keeps
+such shorted devices, so the LVS reference is the xschem netlist plus one
+line per dummy, all pins VSS; the dummies are read from the layout (instances
+QD_* in bg_pnp, RD_* in bg_res) and each is compared like any other device:
+a dummy wired to anything but VSS fails LVS.  Nothing is waived.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+from .ngspice import BUILD, ROOT, pdk_root
+
+LAYOUT = ROOT / "blocks" / "bandgap" / "layout"
+MAG = LAYOUT / "mag"
+OUT = BUILD / "layout"
+PNG = ROOT / "docs" / "img" / "bandgap_layout.png"
+REPORT = ROOT / "docs" / "layout-report.md"
+RC_SPICE = OUT / "bandgap_rc.spice"
+PINS = ("VDD", "VSS", "VREF")
+
+# planted fault -> the check that must catch it
+FAULTS = {
+    "r1_short": "lvs",         # metal1 across every unit of R1 (PTAT resistor)
+    "well_spacing": "drc",     # start-up n-well 1 um from the op-amp's (rule: 2 um)
+    "no_guard_ring": "ring",   # guard ring of the start-up n block removed
+    "missized": "lvs",         # one finger of M2 drawn 1 um wider (property error)
+    "open_net": "lvs",         # trunk of e1 cut below the core mirror
+}
+
+TIMES: dict[str, float] = {}
+
+
+class LayoutError(RuntimeError):
+    """A layout step could not run (not: a check that found errors)."""
+
+
+def _magicrc() -> Path:
+    return pdk_root() / "sky130A/libs.tech/magic/sky130A.magicrc"
+
+
+def _magic(script: str, cwd: Path, env: dict | None = None, timeout: float = 900,
+           what: str = "") -> tuple[subprocess.CompletedProcess, float]:
+    if shutil.which("magic") is None:
+        raise LayoutError("magic is not on PATH")
+    cwd.mkdir(parents=True, exist_ok=True)
+    e = dict(os.environ)
+    e.update(env or {})
+    t0 = time.time()
+    try:
+        p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(_magicrc()),
+                            str(LAYOUT / script)], cwd=cwd, env=e, capture_output=True,
+                           text=True, timeout=timeout, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise LayoutError(f"magic {script} timed out after {timeout:.0f} s") from None
+    dt = time.time() - t0
+    log = cwd / f"{Path(script).stem}.log"
+    log.write_text(p.stdout + p.stderr)
+    if what:
+        TIMES[what] = dt
+    return p, dt
+
+
+def _tail_error(p: subprocess.CompletedProcess) -> str:
+    lines = [l for l in (p.stdout + p.stderr).splitlines()
+             if re.search(r"error|invalid|can't|while executing", l, re.I)]
+    return lines[0].strip() if lines else "(no message)"
+
+
+def lvs_netlist() -> Path:
+    from .netlist import xschem_netlist
+
+    return xschem_netlist("bandgap", lvs=True)
+
+
+# ------------------------------------------------------------------ build
+def build() -> Path:
+    """Regenerate blocks/bandgap/layout/mag/*.mag from the Tcl sources and
+    the schematic's LVS netlist; write build/layout/bandgap.gds."""
+    net = lvs_netlist()
+    MAG.mkdir(parents=True, exist_ok=True)
+    for f in MAG.glob("*.mag"):          # `load X` would read a stale X.mag
+        f.unlink()
+    OUT.mkdir(parents=True, exist_ok=True)
+    p, _ = _magic("bandgap.tcl", MAG, {"BG_NETLIST": str(net), "BG_GEOM": str(OUT / "bandgap_geom.tcl")},
+                  what="generate")
+    if "BG_SAVED" not in p.stdout or not (MAG / "bandgap.mag").is_file():
+        raise LayoutError(f"layout generation failed: {_tail_error(p)} (see {MAG}/bandgap.log)")
+    (MAG / "bandgap.log").rename(OUT / "generate.log")
+    gds()
+    return MAG / "bandgap.mag"
+
+
+def gds(mag_dir: Path = MAG, out: Path = OUT / "bandgap.gds") -> Path:
+    work = OUT / "gds"
+    p, _ = _magic("gds.tcl", work, {"BG_GDS": str(out), "BG_MAG": str(mag_dir)}, what="gds")
+    if not out.is_file():
+        raise LayoutError(f"GDS not written: {_tail_error(p)}")
+    return out
+
+
+# ------------------------------------------------------------------ DRC
+def drc_details(mag_dir: Path = MAG, tag: str = "clean") -> dict:
+    """Full-deck DRC of the flattened layout: {'count', 'rules': {why: n}, 'at': [...], 'seconds'}."""
+    work = OUT / "drc" / tag
+    p, dt = _magic("drc.tcl", work, {"BG_MAG": str(mag_dir)}, what=f"drc_{tag}")
+    m = re.search(r"^BG_DRC_COUNT (\d+)", p.stdout, re.M)
+    if not m:
+        raise LayoutError(f"DRC did not run: {_tail_error(p)} (see {work}/drc.log)")
+    rules = {why: int(n) for n, why in re.findall(r"^BG_DRC_RULE (\d+) (.*)$", p.stdout, re.M)}
+    at = re.findall(r"^BG_DRC_AT (.*)$", p.stdout, re.M)
+    res = {"count": int(m.group(1)), "rules": rules, "at": at, "seconds": dt}
+    (work / "drc.json").write_text(json.dumps(res, indent=1))
+    return res
+
+
+def drc(mag_dir: Path = MAG, tag: str = "clean") -> int:
+    """Number of DRC errors (drc(full), counted from `drc listall why`)."""
+    return drc_details(mag_dir, tag)["count"]
+
+
+# ------------------------------------------------------------------ LVS
+def _dummies(mag_dir: Path) -> list[str]:
+    """Reference lines for the layout's dummy devices (all pins VSS)."""
+    lines = []
+    pnp = (mag_dir / "bg_pnp.mag").read_text()
+    for cell, inst in re.findall(r"^use (\S+) +(QD_\S+)", pnp, re.M):
+        if "pnp_05v5_W3p40L3p40" not in cell:
+            raise LayoutError(f"dummy {inst} is a {cell}, not a pnp_05v5_W3p40L3p40")
+        lines.append(f"XD{inst} VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40")
+    res = (mag_dir / "bg_res.mag").read_text()
+    for cell, inst in re.findall(r"^use (\S+) +(RD_\S+)", res, re.M):
+        dev = (mag_dir / f"{cell}.mag").read_text()
+        gen = re.search(r"^string gencell (\S+)", dev, re.M).group(1)
+        L = re.search(r"^string parameters .*?\bl (\S+)", dev, re.M).group(1)
+        lines.append(f"XD{inst} VSS VSS VSS {gen} L={L} mult=1 m=1")
+    return lines
+
+
+def reference(mag_dir: Path = MAG, out: Path | None = None) -> Path:
+    """The xschem LVS netlist with the layout's dummies declared (see module doc)."""
+    text = lvs_netlist().read_text()
+    d = _dummies(mag_dir)
+    block = ["* layout dummies: every pin on VSS (read from the layout by impar.layout)"] + d
+    text, n = re.subn(r"^\.ends\b", "\n".join(block) + "\n.ends", text, count=1, flags=re.M)
+    if n != 1:
+        raise LayoutError("LVS netlist has no .ends")
+    out = out or OUT / "lvs" / "bandgap_ref.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
+
+
+def lvs_extract(mag_dir: Path = MAG, tag: str = "clean") -> Path:
+    work = OUT / "lvs" / tag
+    out = work / "bandgap_lay.spice"
+    if out.exists():
+        out.unlink()
+    p, _ = _magic("extract_lvs.tcl", work, {"BG_MAG": str(mag_dir), "BG_OUT": str(out)}, what=f"lvs_extract_{tag}")
+    if not out.is_file():
+        raise LayoutError(f"LVS extraction failed: {_tail_error(p)} (see {work})")
+    return out
+
+
+def parse_lvs(text: str, lay: str) -> list[str]:
+    """Problems in a netgen report (empty = pass)."""
+    bad = []
+    if "Final result: Circuits match uniquely." not in text:
+        bad.append("circuits do not match uniquely")
+    if "Property errors were found" in text:
+        bad.append("property errors")
+    if re.search(r"do not match", text, re.I):
+        bad.append("netlists do not match")
+    if re.search(r"Pin mismatch|pins? .* (?:do not|don't) match|\(no matching pin\)", text, re.I):
+        bad.append("pins do not match")
+    boxes = set(re.findall(r"cell (\S+) is a placeholder, treated as a black box", text))
+    own = sorted(b for b in boxes if not b.startswith("sky130_fd_pr__"))
+    if own:
+        bad.append("black-boxed cells: " + ", ".join(own))
+    head = re.search(r"^\.subckt bandgap (.*)$", lay, re.M)
+    if not head or tuple(head.group(1).split()) != PINS:
+        bad.append(f"layout subckt pins {head.group(1).split() if head else None}, expected {list(PINS)}")
+    hier = sorted({m for m in re.findall(r"^X\S*\s.*?\s(\S+)(?:\s+\S+=\S+)*\s*$", lay, re.M)
+                   if not m.startswith("sky130_fd_pr__")})
+    if hier:
+        bad.append("layout netlist instantiates cells: " + ", ".join(hier))
+    return bad
+
+
+def lvs(mag_dir: Path = MAG, tag: str = "clean") -> tuple[bool, Path]:
+    """netgen LVS of the layout against the xschem LVS netlist; (ok, report path)."""
+    if shutil.which("netgen") is None:
+        raise LayoutError("netgen is not on PATH")
+    lay = lvs_extract(mag_dir, tag)
+    work = lay.parent
+    ref = reference(mag_dir, work / "bandgap_ref.spice")
+    rep = work / "lvs_report.txt"
+    if rep.exists():
+        rep.unlink()
+    setup = pdk_root() / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
+    t0 = time.time()
+    p = subprocess.run(["netgen", "-batch", "lvs", f"{lay} bandgap", f"{ref} bandgap", str(setup), str(rep)],
+                       cwd=work, capture_output=True, text=True, timeout=900, stdin=subprocess.DEVNULL)
+    TIMES[f"lvs_netgen_{tag}"] = time.time() - t0
+    (work / "netgen.log").write_text(p.stdout + p.stderr)
+    if not rep.is_file():
+        raise LayoutError(f"netgen wrote no report (see {work}/netgen.log)")
+    problems = parse_lvs(rep.read_text() + p.stdout, lay.read_text())
+    (work / "lvs_problems.txt").write_text("\n".join(problems) + "\n")
+    return (not problems, rep)
+
+
+# ------------------------------------------------------------------ RC extraction
+def extract(mag_dir: Path = MAG, out: Path = RC_SPICE) -> Path:
+    """R+C extraction (own Magic process) -> spice file defining
+    `.subckt bandgap VDD VSS VREF`, includable by the benches."""
+    work = OUT / "rc"
+    if work.exists():
+        shutil.rmtree(work)
+    p, _ = _magic("extract_rc.tcl", work, {"BG_MAG": str(mag_dir), "BG_OUT": str(out)}, what="rc_extract")
+    if not out.is_file():
+        raise LayoutError(f"RC extraction failed: {_tail_error(p)} (see {work})")
+    text = out.read_text()
+    text = re.sub(r"^\.end\s*$", "", text, flags=re.M)      # includable
+    out.write_text(text)
+    head = re.search(r"^\.subckt bandgap (.*)$", text, re.M)
+    if not head or tuple(head.group(1).split()) != PINS:
+        raise LayoutError(f"{out}: no '.subckt bandgap VDD VSS VREF' line")
+    return out
+
+
+def rc_stats(path: Path = RC_SPICE) -> dict:
+    lines = path.read_text().splitlines()
+    return {k: sum(1 for l in lines if l[:1] == k) for k in "RCX"}
+
+
+def rc_vref(path: Path = RC_SPICE, corner: str = "tt", vdd: float = 3.3, temp: float = 27) -> float:
+    """VREF of a netlist after a 10-us supply ramp (transient, uic, read at 59 us)."""
+    from .ngspice import run
+
+    deck = f"""* bandgap post-layout start-up check
+{{LIB:{corner}}}
+.include {path}
+.option rshunt=1e12
+.option temp={temp}
+VDD vdd 0 pwl(0 0 10u {vdd})
+XDUT vdd 0 vref bandgap
+.control
+tran 0.2u 60u uic
+meas tran vr find v(vref) at=59u
+echo "@r vref=$&vr"
+.endc
+.end
+"""
+    t0 = time.time()
+    r = run(deck, f"layout_vref_{Path(path).stem}", workdir=OUT / "sim")
+    TIMES[f"sim_{Path(path).stem}"] = time.time() - t0
+    return r.one("vref")
+
+
+# ------------------------------------------------------------------ ring check
+def ringcheck(mag_dir: Path = MAG, tag: str = "clean") -> list[str]:
+    """Closed guard rings, full PNP dummy ring, resistor end dummies -> problems."""
+    work = OUT / "ring" / tag
+    p, _ = _magic("ringcheck.tcl", work, {"BG_MAG": str(mag_dir)}, what=f"ring_{tag}")
+    probs = re.findall(r"^BG_RING_PROBLEM (.*)$", p.stdout, re.M)
+    if "BG_RING_CHECKED" not in p.stdout:
+        raise LayoutError(f"ring check did not run: {_tail_error(p)}")
+    if p.returncode != 0 and not probs:
+        probs = [f"ring check exited {p.returncode}"]
+    if p.returncode == 0 and probs:
+        raise LayoutError("ring check printed problems but exited 0")
+    return probs
+
+
+# ------------------------------------------------------------------ faults
+def make_fault(name: str) -> Path:
+    """A copy of the generated cells under build/layout/faults/<name>/ with the
+    fault planted by fault.tcl; returns that folder."""
+    if name not in FAULTS:
+        raise LayoutError(f"unknown fault '{name}' (known: {', '.join(FAULTS)})")
+    if not (MAG / "bandgap.mag").is_file():
+        raise LayoutError(f"{MAG}/bandgap.mag missing: run build() (make layout) first")
+    d = OUT / "faults" / name
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    for f in MAG.glob("*.mag"):
+        shutil.copy2(f, d / f.name)
+    p, _ = _magic("fault.tcl", d, {"BG_FAULT": name}, what=f"fault_{name}")
+    if f"BG_FAULT_DONE {name}" not in p.stdout:
+        raise LayoutError(f"fault {name} not planted: {_tail_error(p)} (see {d}/fault.log)")
+    return d
+
+
+def check_fault(name: str) -> dict:
+    """Plant `name` and run the check that must catch it: {'caught', 'detail'}."""
+    d = make_fault(name)
+    kind = FAULTS[name]
+    if kind == "drc":
+        r = drc_details(d, tag=name)
+        return {"caught": r["count"] > 0, "detail": r}
+    if kind == "ring":
+        probs = ringcheck(d, tag=name)
+        return {"caught": bool(probs), "detail": probs}
+    ok, rep = lvs(d, tag=name)
+    probs = (rep.parent / "lvs_problems.txt").read_text().split("\n")
+    return {"caught": not ok, "detail": [p for p in probs if p], "report": str(rep)}
+
+
+# ------------------------------------------------------------------ picture
+def png(gds_path: Path = OUT / "bandgap.gds", out: Path = PNG) -> Path:
+    if shutil.which("klayout") is None:
+        raise LayoutError("klayout is not on PATH")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    lyp = pdk_root() / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    t0 = time.time()
+    p = subprocess.run(["klayout", "-zz", "-r", str(LAYOUT / "render.py"), "-rd", f"gds={gds_path}",
+                        "-rd", f"png={out}", "-rd", f"lyp={lyp if lyp.is_file() else ''}", "-rd", "box=",
+                        "-rd", "width=1600", "-rd", "height=1200"], capture_output=True, text=True,
+                       timeout=300, stdin=subprocess.DEVNULL)
+    TIMES["png"] = time.time() - t0
+    if not out.is_file():
+        raise LayoutError(f"klayout wrote no PNG: {(p.stdout + p.stderr).strip()[-200:]}")
+    return out
+
+
+def pdk_modified() -> list[str]:
+    """Files under $PDK_ROOT/sky130A newer than 1971 (the kit ships with 1970 stamps)."""
+    p = subprocess.run(["find", str(pdk_root() / "sky130A"), "-newermt", "1971-01-01", "-type", "f"],
+                       capture_output=True, text=True)
+    return [l for l in p.stdout.splitlines() if l]
+
+
+# ------------------------------------------------------------------ report
+def _size() -> tuple[float, float]:
+    text = (MAG / "bandgap.mag").read_text()
+    # bounding box from the top cell's own paint and its uses' boxes
+    xs, ys = [], []
+    for a, b, c, d in re.findall(r"^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)", text, re.M):
+        xs += [int(a), int(c)]; ys += [int(b), int(d)]
+    for a, b, c, d in re.findall(r"^box (-?\d+) (-?\d+) (-?\d+) (-?\d+)", text, re.M):
+        pass
+    scale = 0.005 if "magscale 1 2" in text else 0.01
+    return ((max(xs) - min(xs)) * scale, (max(ys) - min(ys)) * scale) if xs else (0.0, 0.0)
+
+
+def device_summary() -> list[tuple[str, str]]:
+    """Devices per sub-block from the generated cells."""
+    out = []
+    for cell in ("bg_core", "bg_opamp_p", "bg_start_p", "bg_start_n", "bg_opamp_n", "bg_res", "bg_pnp", "bg_cap"):
+        text = (MAG / f"{cell}.mag").read_text()
+        uses = re.findall(r"^use (\S+) +(\S+)", text, re.M)
+        out.append((cell, f"{len(uses)} device instances"))
+    return out
+
+
+def report(faults: bool = True, sim: bool = True) -> Path:
+    """Run the whole layout sign-off and write docs/layout-report.md."""
+    TIMES.clear()
+    t0 = time.time()
+    build()
+    d = drc_details()
+    ok, rep = lvs()
+    lvs_probs = (rep.parent / "lvs_problems.txt").read_text().strip()
+    rep_text = rep.read_text()
+    merged = re.findall(r"^Number of devices: *(\d+).*\|Number of devices: *(\d+)", rep_text, re.M)
+    rc = extract()
+    st = rc_stats(rc)
+    ring = ringcheck()
+    vref = rc_vref(rc) if sim else None
+    vref_sch = rc_vref(lvs_netlist().parent.parent / "netlist" / "bandgap.spice") if sim and \
+        (BUILD / "netlist" / "bandgap.spice").is_file() else None
+    fres = {n: check_fault(n) for n in FAULTS} if faults else {}
+    try:
+        png()
+        pic = True
+    except LayoutError:
+        pic = False
+    total = time.time() - t0
+    lay = (OUT / "lvs" / "clean" / "bandgap_lay.spice").read_text()
+    ndev = sum(1 for l in lay.splitlines() if l.startswith("X"))
+    ndum = len(_dummies(MAG))
+    L = []
+    L.append("# Bandgap layout report")
+    L.append("")
+    L.append("Generated by `make layout-report` (src/impar/layout.py); do not edit by hand.")
+    L.append("")
+    L.append("## What is drawn")
+    L.append("")
+    L.append("Cell `bandgap` (blocks/bandgap/layout/mag/), drawn by blocks/bandgap/layout/bandgap.tcl "
+             "from the kit's device generators (`magic::gencell sky130::...`) and the generator's own "
+             "rings, stubs, tracks and bus.  Sizes come from the xschem LVS netlist.")
+    L.append("")
+    L.append("| sub-block | cell | content |")
+    L.append("|---|---|---|")
+    desc = {
+        "bg_core": "core mirror M1/M2/M3 (2 rows, ABC-CBA and its mirror image: common centroid), M0, M4; n-tap ring, rungs and tap columns",
+        "bg_opamp_p": "input pair MP1/MP2 (2 rows ABBAAB / BAABBA: common centroid); n-tap ring",
+        "bg_start_p": "start-up MS2A-C; n-tap ring",
+        "bg_start_n": "start-up MS3, MS1; p-tap ring",
+        "bg_opamp_n": "loads MN1A/MN2A, MN1B/MN2B interdigitated ABBA; MCSA, MCSB rows; p-tap ring",
+        "bg_res": "R1 (PTAT) one unit per row in the middle of the R2 units, a dummy at each row end; p-tap ring",
+        "bg_pnp": "Q1 centred in the 8 Q2 (common centroid), Q3 beside, complete ring of dummies (emitter-base-collector tied); p-tap ring",
+        "bg_cap": "CC: MiM units, bottom plates one metal3 sheet (VSS), top plates strapped on metal4 (o1)",
+    }
+    for cell, n in device_summary():
+        L.append(f"| {desc[cell].split(';')[0]} | `{cell}` | {n}; {desc[cell].split(';', 1)[1].strip() if ';' in desc[cell] else ''} |")
+    w, h = _size()
+    L.append("")
+    L.append(f"Size about {w:.0f} x {h:.0f} um.  Pins VDD, VSS, VREF are labels on their metal3 trunks.  "
+             f"Extracted: {ndev} devices, of which {ndum} dummies.")
+    L.append("")
+    L.append("## Sign-off")
+    L.append("")
+    L.append("| check | result | time |")
+    L.append("|---|---|---|")
+    L.append(f"| DRC, drc(full), flattened, `drc listall why` | {d['count']} errors | {d['seconds']:.1f} s |")
+    lvs_t = TIMES.get('lvs_extract_clean', 0) + TIMES.get('lvs_netgen_clean', 0)
+    L.append(f"| LVS, netgen + sky130A_setup.tcl vs xschem LVS netlist | "
+             f"{'Circuits match uniquely, no property errors, pins match' if ok else 'FAIL: ' + lvs_probs} | {lvs_t:.1f} s |")
+    L.append(f"| Ring and dummy check | {'all rings closed, dummy ring and end dummies present' if not ring else '; '.join(ring)} | {TIMES.get('ring_clean', 0):.1f} s |")
+    L.append(f"| RC extraction -> build/layout/bandgap_rc.spice | {st['X']} devices, {st['R']} R, {st['C']} C | {TIMES.get('rc_extract', 0):.1f} s |")
+    if vref is not None:
+        L.append(f"| Extracted netlist, tt 27 C 3.3 V, start-up transient | VREF = {vref:.4f} V"
+                 + (f" (schematic {vref_sch:.4f} V)" if vref_sch else "") + f" | {TIMES.get('sim_bandgap_rc', 0):.1f} s |")
+    L.append(f"| Layout generation (Tcl, gencells) | {len(list(MAG.glob('*.mag')))} cells | {TIMES.get('generate', 0):.1f} s |")
+    if merged:
+        L.append("")
+        L.append(f"netgen, after merging parallel/series devices: {merged[-1][0]} vs {merged[-1][1]} devices.")
+    if fres:
+        L.append("")
+        L.append("## Planted faults (each on a copy under build/layout/faults/)")
+        L.append("")
+        L.append("| fault | must fail | caught | what the check said |")
+        L.append("|---|---|---|---|")
+        for n, r in fres.items():
+            det = r["detail"]
+            if isinstance(det, dict):
+                det = ", ".join(f"{k} ({v})" for k, v in det["rules"].items())
+            elif isinstance(det, list):
+                det = "; ".join(det)
+            L.append(f"| {n} | {FAULTS[n]} | {'yes' if r['caught'] else 'NO'} | {det} |")
+    L.append("")
+    L.append(f"Total time of this report: {total:.0f} s.")
+    if pic:
+        L.append("")
+        L.append("![bandgap layout](img/bandgap_layout.png)")
+    L.append("")
+    REPORT.write_text("\n".join(L) + "\n")
+    (OUT / "times.json").write_text(json.dumps(TIMES, indent=1))
+    return REPORT
+
+
+def main(argv: list[str] | None = None) -> int:
+    """`python3 -c 'from impar.layout import main; main()' <step>` for the make targets."""
+    import sys
+
+    argv = sys.argv[1:] if argv is None else argv
+    step = argv[0] if argv else "layout"
+    if step == "layout":
+        build(); print(f"layout: {MAG}/bandgap.mag, {OUT}/bandgap.gds ({TIMES['generate']:.1f} s)"); return 0
+    if step == "drc":
+        r = drc_details()
+        for why, n in r["rules"].items():
+            print(f"  {n:5d}  {why}")
+        print(f"DRC: {r['count']} errors ({r['seconds']:.1f} s)")
+        return 0 if r["count"] == 0 else 1
+    if step == "lvs":
+        ok, rep = lvs()
+        print(f"LVS: {'match' if ok else 'FAIL'} ({rep})")
+        if not ok:
+            print((rep.parent / "lvs_problems.txt").read_text())
+        return 0 if ok else 1
+    if step == "extract":
+        out = extract(); print(f"RC: {out} {rc_stats(out)} ({TIMES['rc_extract']:.1f} s)"); return 0
+    if step == "ringcheck":
+        probs = ringcheck()
+        for p in probs:
+            print("  " + p)
+        print(f"ring check: {'ok' if not probs else str(len(probs)) + ' problems'}")
+        return 0 if not probs else 1
+    if step == "layout-faults":
+        bad = 0
+        for n in FAULTS:
+            r = check_fault(n)
+            print(f"fault {n:14s} -> {FAULTS[n]:5s}: {'caught' if r['caught'] else 'NOT CAUGHT'}")
+            bad += not r["caught"]
+        return 1 if bad else 0
+    if step == "png":
+        print(png()); return 0
+    if step == "report":
+        print(report()); return 0
+    raise SystemExit(f"unknown step {step}")
