@@ -108,8 +108,28 @@ def build() -> Path:
     if "BG_SAVED" not in p.stdout or not (MAG / "bandgap.mag").is_file():
         raise LayoutError(f"layout generation failed: {_tail_error(p)} (see {MAG}/bandgap.log)")
     (MAG / "bandgap.log").rename(OUT / "generate.log")
+    _stable_timestamps()
     gds()
     return MAG / "bandgap.mag"
+
+
+STAMP = 1700000000
+
+
+def _stable_timestamps() -> None:
+    """Give every generated cell (and every use of one) the same timestamp, so
+    that regenerating an unchanged layout leaves the committed files unchanged.
+    (Magic only compares a use's stamp with its cell's; the kit's PNP keeps its own.)"""
+    for f in MAG.glob("*.mag"):
+        text = f.read_text()
+        out, lines, use_kit = [], text.splitlines(), False
+        for line in lines:
+            if line.startswith("use "):
+                use_kit = not line.split()[1].startswith("bg_")
+            if line.startswith("timestamp ") and not use_kit:
+                line = f"timestamp {STAMP}"
+            out.append(line)
+        f.write_text("\n".join(out) + "\n")
 
 
 def gds(mag_dir: Path = MAG, out: Path = OUT / "bandgap.gds") -> Path:

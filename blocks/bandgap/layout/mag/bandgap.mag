@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797389536
+timestamp 1700000000
 << checkpaint >>
 rect -43224 -13841 1260 1260
 rect -29436 -27735 1260 -13841
@@ -1596,35 +1596,35 @@ rect 6592 -51436 7028 -51372
 rect 7092 -51436 7100 -51372
 rect 6520 -51444 7100 -51436
 use bg_cap  bg_cap_0
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 7360 0 1 -52204
 box 0 600 22460 18380
 use bg_core  bg_core_0
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 -41844 0 1 -12461
 box -120 -120 41844 12461
 use bg_opamp_n  bg_opamp_n_0
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 -37128 0 1 -44338
 box 0 0 37128 8754
 use bg_opamp_p  bg_opamp_p_0
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 -28056 0 1 -26355
 box -120 -120 28056 13174
 use bg_pnp  bg_pnp_0
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 7360 0 1 -33164
 box 0 0 8500 7212
 use bg_res  bg_res_0
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 7360 0 1 -25352
 box 0 0 11130 25352
 use bg_start_n  bg_start_n_0
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 -2152 0 1 -34984
 box 0 0 2152 5758
 use bg_start_p  bg_start_p_0
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 -14268 0 1 -28506
 box -120 -120 14268 1431
 << labels >>

@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1797389536
+timestamp 1700000000
 << checkpaint >>
 rect -330 -330 11860 9450
 << metal2 >>
@@ -70,83 +70,83 @@ rect 5592 2250 5792 2550
 rect 7778 2250 7978 2550
 rect 9964 2250 10164 2550
 use bg_mim_w20_l20  C_0_0
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 1393 0 1 1320
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_0_1
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 3579 0 1 1320
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_0_2
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 5765 0 1 1320
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_0_3
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 7951 0 1 1320
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_0_4
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 10137 0 1 1320
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_1_0
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 1393 0 1 3480
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_1_1
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 3579 0 1 3480
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_1_2
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 5765 0 1 3480
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_1_3
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 7951 0 1 3480
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_1_4
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 10137 0 1 3480
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_2_0
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 1393 0 1 5640
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_2_1
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 3579 0 1 5640
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_2_2
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 5765 0 1 5640
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_2_3
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 7951 0 1 5640
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_2_4
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 10137 0 1 5640
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_3_0
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 1393 0 1 7800
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_3_1
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 3579 0 1 7800
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_3_2
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 5765 0 1 7800
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_3_3
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 7951 0 1 7800
 box -1093 -1020 1093 1020
 use bg_mim_w20_l20  C_3_4
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 10137 0 1 7800
 box -1093 -1020 1093 1020
 << properties >>

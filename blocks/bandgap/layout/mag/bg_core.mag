@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797389536
+timestamp 1700000000
 << checkpaint >>
 rect -876 5785 42600 13134
 rect -876 4600 2832 5785
@@ -837,83 +837,83 @@ rect 41690 34 41844 86
 rect 41628 24 41844 34
 rect 41664 10 41844 24
 use bg_pfet_w24_l5  M0_0
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 978 0 1 3276
 box -594 -2498 594 2464
 use bg_pfet_w8_l20  M1_4
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 11670 0 1 7943
 box -2094 -898 2094 864
 use bg_pfet_w8_l20  M1_5
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 16266 0 1 7943
 box -2094 -898 2094 864
 use bg_pfet_w8_l20  M1_10
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 39246 0 1 7943
 box -2094 -898 2094 864
 use bg_pfet_w8_l20  M1_11
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 2478 0 1 11010
 box -2094 -898 2094 864
 use bg_pfet_w8_l20  M1_16
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 25458 0 1 11010
 box -2094 -898 2094 864
 use bg_pfet_w8_l20  M1_17
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 30054 0 1 11010
 box -2094 -898 2094 864
 use bg_pfet_w8_l20  M2_3
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 7074 0 1 7943
 box -2094 -898 2094 864
 use bg_pfet_w8_l20  M2_6
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 20862 0 1 7943
 box -2094 -898 2094 864
 use bg_pfet_w8_l20  M2_9
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 34650 0 1 7943
 box -2094 -898 2094 864
 use bg_pfet_w8_l20  M2_12
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 7074 0 1 11010
 box -2094 -898 2094 864
 use bg_pfet_w8_l20  M2_15
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 20862 0 1 11010
 box -2094 -898 2094 864
 use bg_pfet_w8_l20  M2_18
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 34650 0 1 11010
 box -2094 -898 2094 864
 use bg_pfet_w8_l20  M3_2
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 2478 0 1 7943
 box -2094 -898 2094 864
 use bg_pfet_w8_l20  M3_7
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 25458 0 1 7943
 box -2094 -898 2094 864
 use bg_pfet_w8_l20  M3_8
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 30054 0 1 7943
 box -2094 -898 2094 864
 use bg_pfet_w8_l20  M3_13
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 11670 0 1 11010
 box -2094 -898 2094 864
 use bg_pfet_w8_l20  M3_14
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 16266 0 1 11010
 box -2094 -898 2094 864
 use bg_pfet_w8_l20  M3_19
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 39246 0 1 11010
 box -2094 -898 2094 864
 use bg_pfet_w12_l5  M4_1
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 2574 0 1 2076
 box -594 -1298 594 1264
 << properties >>

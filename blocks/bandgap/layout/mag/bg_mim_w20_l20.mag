@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797389536
+timestamp 1700000000
 << metal3 >>
 rect -2186 2012 2186 2040
 rect -2186 -2012 2102 2012

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797389536
+timestamp 1700000000
 << mvnmos >>
 rect -100 -131 100 69
 << mvndiff >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797389536
+timestamp 1700000000
 << mvnmos >>
 rect -2000 -831 2000 769
 << mvndiff >>

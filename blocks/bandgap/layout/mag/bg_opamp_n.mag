@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797389536
+timestamp 1700000000
 << checkpaint >>
 rect -840 -626 37968 9544
 << mvpsubdiff >>
@@ -987,99 +987,99 @@ rect 37094 34 37128 86
 rect 37032 24 37128 34
 rect 37068 10 37128 24
 use bg_nfet_w8_l20  MCSA_8
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 2478 0 1 4189
 box -2058 -857 2058 857
 use bg_nfet_w8_l20  MCSA_9
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 7074 0 1 4189
 box -2058 -857 2058 857
 use bg_nfet_w8_l20  MCSA_10
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 11670 0 1 4189
 box -2058 -857 2058 857
 use bg_nfet_w8_l20  MCSA_11
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 16266 0 1 4189
 box -2058 -857 2058 857
 use bg_nfet_w8_l20  MCSA_12
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 20862 0 1 4189
 box -2058 -857 2058 857
 use bg_nfet_w8_l20  MCSA_13
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 25458 0 1 4189
 box -2058 -857 2058 857
 use bg_nfet_w8_l20  MCSA_14
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 30054 0 1 4189
 box -2058 -857 2058 857
 use bg_nfet_w8_l20  MCSA_15
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 34650 0 1 4189
 box -2058 -857 2058 857
 use bg_nfet_w8_l20  MCSB_0
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 2478 0 1 1491
 box -2058 -857 2058 857
 use bg_nfet_w8_l20  MCSB_1
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 7074 0 1 1491
 box -2058 -857 2058 857
 use bg_nfet_w8_l20  MCSB_2
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 11670 0 1 1491
 box -2058 -857 2058 857
 use bg_nfet_w8_l20  MCSB_3
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 16266 0 1 1491
 box -2058 -857 2058 857
 use bg_nfet_w8_l20  MCSB_4
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 20862 0 1 1491
 box -2058 -857 2058 857
 use bg_nfet_w8_l20  MCSB_5
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 25458 0 1 1491
 box -2058 -857 2058 857
 use bg_nfet_w8_l20  MCSB_6
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 30054 0 1 1491
 box -2058 -857 2058 857
 use bg_nfet_w8_l20  MCSB_7
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 34650 0 1 1491
 box -2058 -857 2058 857
 use bg_nfet_w8_l20  MN1A_16
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 2478 0 1 7427
 box -2058 -857 2058 857
 use bg_nfet_w8_l20  MN1A_19
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 16266 0 1 7427
 box -2058 -857 2058 857
 use bg_nfet_w8_l20  MN1B_20
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 20862 0 1 7427
 box -2058 -857 2058 857
 use bg_nfet_w8_l20  MN1B_23
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 34650 0 1 7427
 box -2058 -857 2058 857
 use bg_nfet_w8_l20  MN2A_17
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 7074 0 1 7427
 box -2058 -857 2058 857
 use bg_nfet_w8_l20  MN2A_18
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 11670 0 1 7427
 box -2058 -857 2058 857
 use bg_nfet_w8_l20  MN2B_21
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 25458 0 1 7427
 box -2058 -857 2058 857
 use bg_nfet_w8_l20  MN2B_22
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 30054 0 1 7427
 box -2058 -857 2058 857
 << properties >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797389536
+timestamp 1700000000
 << checkpaint >>
 rect -876 -482 28812 13667
 << nwell >>
@@ -555,51 +555,51 @@ rect 27902 34 28056 86
 rect 27840 24 28056 34
 rect 27876 10 28056 24
 use bg_pfet_w25_l20  MP1_1
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 7074 0 1 3376
 box -2094 -2598 2094 2564
 use bg_pfet_w25_l20  MP1_2
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 11670 0 1 3376
 box -2094 -2598 2094 2564
 use bg_pfet_w25_l20  MP1_5
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 25458 0 1 3376
 box -2094 -2598 2094 2564
 use bg_pfet_w25_l20  MP1_6
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 2478 0 1 9843
 box -2094 -2598 2094 2564
 use bg_pfet_w25_l20  MP1_9
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 16266 0 1 9843
 box -2094 -2598 2094 2564
 use bg_pfet_w25_l20  MP1_10
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 20862 0 1 9843
 box -2094 -2598 2094 2564
 use bg_pfet_w25_l20  MP2_0
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 2478 0 1 3376
 box -2094 -2598 2094 2564
 use bg_pfet_w25_l20  MP2_3
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 16266 0 1 3376
 box -2094 -2598 2094 2564
 use bg_pfet_w25_l20  MP2_4
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 20862 0 1 3376
 box -2094 -2598 2094 2564
 use bg_pfet_w25_l20  MP2_7
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 7074 0 1 9843
 box -2094 -2598 2094 2564
 use bg_pfet_w25_l20  MP2_8
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 11670 0 1 9843
 box -2094 -2598 2094 2564
 use bg_pfet_w25_l20  MP2_11
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 25458 0 1 9843
 box -2094 -2598 2094 2564
 << properties >>

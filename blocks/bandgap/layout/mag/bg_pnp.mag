@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797389536
+timestamp 1700000000
 << checkpaint >>
 rect -900 -900 9400 8112
 << psubdiff >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797389536
+timestamp 1700000000
 << checkpaint >>
 rect -840 -252 11970 25784
 << psubdiff >>
@@ -1251,211 +1251,211 @@ rect 86 34 96 86
 rect 0 24 96 34
 rect 0 10 60 24
 use bg_rxh2p85_l18p6  R1_0
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 5565 0 1 22228
 box -285 -2276 285 2276
 use bg_rxh2p85_l18p6  R1_1
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 5565 0 1 15920
 box -285 -2276 285 2276
 use bg_rxh2p85_l18p6  R1_2
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 5565 0 1 9612
 box -285 -2276 285 2276
 use bg_rxh2p85_l18p6  R1_3
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 5565 0 1 3304
 box -285 -2276 285 2276
 use bg_rxh2p85_l18p8  R2_0
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 1515 0 1 22228
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_1
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 2325 0 1 22228
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_2
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 3135 0 1 22228
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_3
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 3945 0 1 22228
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_4
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 4755 0 1 22228
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_5
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 6375 0 1 22228
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_6
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 7185 0 1 22228
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_7
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 7995 0 1 22228
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_8
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 8805 0 1 22228
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_9
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 9615 0 1 22228
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_10
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 1515 0 1 15920
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_11
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 2325 0 1 15920
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_12
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 3135 0 1 15920
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_13
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 3945 0 1 15920
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_14
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 4755 0 1 15920
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_15
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 6375 0 1 15920
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_16
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 7185 0 1 15920
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_17
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 7995 0 1 15920
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_18
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 8805 0 1 15920
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_19
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 9615 0 1 15920
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_20
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 1515 0 1 9612
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_21
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 2325 0 1 9612
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_22
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 3135 0 1 9612
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_23
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 3945 0 1 9612
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_24
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 4755 0 1 9612
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_25
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 6375 0 1 9612
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_26
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 7185 0 1 9612
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_27
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 7995 0 1 9612
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_28
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 8805 0 1 9612
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_29
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 9615 0 1 9612
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_30
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 1515 0 1 3304
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_31
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 2325 0 1 3304
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_32
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 3135 0 1 3304
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_33
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 3945 0 1 3304
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_34
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 4755 0 1 3304
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_35
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 6375 0 1 3304
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_36
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 7185 0 1 3304
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_37
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 7995 0 1 3304
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_38
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 8805 0 1 3304
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_39
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 9615 0 1 3304
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  RD_0_L
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 705 0 1 22228
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  RD_0_R
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 10425 0 1 22228
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  RD_1_L
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 705 0 1 15920
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  RD_1_R
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 10425 0 1 15920
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  RD_2_L
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 705 0 1 9612
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  RD_2_R
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 10425 0 1 9612
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  RD_3_L
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 705 0 1 3304
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  RD_3_R
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 10425 0 1 3304
 box -285 -2296 285 2296
 << properties >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797389536
+timestamp 1700000000
 << checkpaint >>
 rect -840 2568 2196 6368
 rect -840 -266 2992 2568
@@ -158,11 +158,11 @@ rect 2118 34 2152 86
 rect 2056 24 2152 34
 rect 2092 10 2152 24
 use bg_nfet_w1_l1  MS1_1
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 1574 0 1 1151
 box -158 -157 158 157
 use bg_nfet_w20_l2  MS3_0
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 678 0 1 3051
 box -258 -2057 258 2057
 << properties >>

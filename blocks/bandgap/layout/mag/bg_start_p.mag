@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797389536
+timestamp 1700000000
 << checkpaint >>
 rect -876 -662 15024 2104
 << nwell >>
@@ -188,15 +188,15 @@ rect 14114 34 14268 86
 rect 14052 24 14268 34
 rect 14088 10 14268 24
 use bg_pfet_w0p42_l20  MS2A_0
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 2478 0 1 738
 box -2094 -140 2094 106
 use bg_pfet_w0p42_l20  MS2B_1
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 7074 0 1 738
 box -2094 -140 2094 106
 use bg_pfet_w0p42_l20  MS2C_2
-timestamp 1797389536
+timestamp 1700000000
 transform 1 0 11670 0 1 738
 box -2094 -140 2094 106
 << properties >>
