@@ -1,0 +1,102 @@
+"""Bandgap layout sign-off (issue 5): the clean layout passes DRC, LVS, the
+ring/dummy check and extracts to a netlist that starts up near 1.2 V; each
+planted layout fault fails the check meant to catch it."""
+from __future__ import annotations
+
+import re
+import shutil
+import time
+
+import pytest
+
+from impar import layout as L
+
+TOOLS = ("magic", "netgen", "ngspice")
+pytestmark = pytest.mark.skipif(any(shutil.which(t) is None for t in TOOLS),
+                                reason="magic/netgen/ngspice not installed")
+
+
+@pytest.fixture(scope="module")
+def built():
+    t0 = time.time()
+    L.build()
+    return time.time() - t0
+
+
+def test_generation_is_reproducible(built):
+    """The generator is deterministic: the cells it writes are byte-stable."""
+    before = {f.name: f.read_bytes() for f in L.MAG.glob("*.mag")}
+    L.build()
+    after = {f.name: f.read_bytes() for f in L.MAG.glob("*.mag")}
+    assert before == after
+    assert {"bandgap.mag", "bg_core.mag", "bg_pnp.mag", "bg_res.mag", "bg_cap.mag"} <= set(after)
+
+
+def test_drc_clean(built):
+    r = L.drc_details()
+    assert r["count"] == 0, f"DRC errors: {r['rules']} at {r['at'][:5]}"
+
+
+def test_lvs_clean(built):
+    ok, rep = L.lvs()
+    problems = (rep.parent / "lvs_problems.txt").read_text()
+    assert ok, f"LVS: {problems} (see {rep})"
+    text = rep.read_text()
+    assert "Circuits match uniquely." in text
+    assert "Property errors were found" not in text
+    assert "Cell pin lists are equivalent." in text
+
+
+def test_lvs_reference_declares_only_vss_dummies(built):
+    dummies = L._dummies(L.MAG)
+    assert len([d for d in dummies if "pnp" in d]) >= 16          # a full ring around the core
+    assert len([d for d in dummies if "res_xhigh" in d]) >= 2
+    assert all(d.split()[1:4] == ["VSS", "VSS", "VSS"] for d in dummies)
+
+
+def test_ringcheck_clean(built):
+    assert L.ringcheck() == []
+
+
+def test_rc_extraction(built):
+    out = L.extract()
+    text = out.read_text()
+    assert re.search(r"^\.subckt bandgap VDD VSS VREF\s*$", text, re.M)
+    st = L.rc_stats(out)
+    assert st["R"] > 0 and st["C"] > 0 and st["X"] > 100
+    assert not re.search(r"^\.end\s*$", text, re.M)
+
+
+def test_rc_netlist_starts_up(built):
+    """The extracted netlist through the benches' DUT switch: VREF near 1.2 V."""
+    from impar.netlist import dut_file
+
+    out = L.extract()
+    assert dut_file("bandgap", "ext") == out
+    vref = L.rc_vref(out)
+    assert 1.15 < vref < 1.26, vref
+
+
+@pytest.mark.parametrize("name", list(L.FAULTS))
+def test_fault_is_caught(built, name):
+    r = L.check_fault(name)
+    assert r["caught"], f"fault {name} passed {L.FAULTS[name]}: {r['detail']}"
+    det = r["detail"]
+    if name == "well_spacing":
+        assert any("nwell.8" in why for why in det["rules"]), det["rules"]
+    if name == "missized":
+        assert det == ["property errors"], det
+    if name == "no_guard_ring":
+        assert all("bg_start_n" in p for p in det), det
+    if name in ("r1_short", "open_net"):
+        assert "netlists do not match" in det, det
+
+
+def test_faults_leave_the_layout_alone(built):
+    """Faults are planted on copies: the generated cells still pass."""
+    assert L.drc() == 0
+    assert L.lvs()[0]
+
+
+def test_pdk_untouched():
+    assert L.pdk_modified() == []
