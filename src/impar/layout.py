@@ -375,14 +375,19 @@ def pdk_modified() -> list[str]:
 
 # ------------------------------------------------------------------ report
 def _size() -> tuple[float, float]:
+    """Width and height (um) of the top cell: its paint and its uses' boxes."""
     text = (MAG / "bandgap.mag").read_text()
-    # bounding box from the top cell's own paint and its uses' boxes
+    paint = re.sub(r"<< checkpaint >>\n(rect .*\n)*", "", text)
     xs, ys = [], []
-    for a, b, c, d in re.findall(r"^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)", text, re.M):
+    for a, b, c, d in re.findall(r"^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)", paint, re.M):
         xs += [int(a), int(c)]; ys += [int(b), int(d)]
-    for a, b, c, d in re.findall(r"^box (-?\d+) (-?\d+) (-?\d+) (-?\d+)", text, re.M):
-        pass
-    scale = 0.005 if "magscale 1 2" in text else 0.01
+    for t, bx in re.findall(r"^transform ([-\d ]+)\nbox ([-\d ]+)$", text, re.M):
+        a, b, c, d, e, f = map(int, t.split())
+        x0, y0, x1, y1 = map(int, bx.split())
+        for x, y in ((x0, y0), (x1, y1)):
+            xs.append(a * x + b * y + c); ys.append(d * x + e * y + f)
+    m = re.search(r"^magscale (\d+) (\d+)", text, re.M)
+    scale = 0.01 * (int(m.group(1)) / int(m.group(2)) if m else 1)
     return ((max(xs) - min(xs)) * scale, (max(ys) - min(ys)) * scale) if xs else (0.0, 0.0)
 
 
@@ -392,7 +397,7 @@ def device_summary() -> list[tuple[str, str]]:
     for cell in ("bg_core", "bg_opamp_p", "bg_start_p", "bg_start_n", "bg_opamp_n", "bg_res", "bg_pnp", "bg_cap"):
         text = (MAG / f"{cell}.mag").read_text()
         uses = re.findall(r"^use (\S+) +(\S+)", text, re.M)
-        out.append((cell, f"{len(uses)} device instances"))
+        out.append((cell, str(len(uses))))
     return out
 
 
@@ -433,20 +438,20 @@ def report(faults: bool = True, sim: bool = True) -> Path:
              "from the kit's device generators (`magic::gencell sky130::...`) and the generator's own "
              "rings, stubs, tracks and bus.  Sizes come from the xschem LVS netlist.")
     L.append("")
-    L.append("| sub-block | cell | content |")
+    L.append("| cell | content | instances |")
     L.append("|---|---|---|")
     desc = {
-        "bg_core": "core mirror M1/M2/M3 (2 rows, ABC-CBA and its mirror image: common centroid), M0, M4; n-tap ring, rungs and tap columns",
-        "bg_opamp_p": "input pair MP1/MP2 (2 rows ABBAAB / BAABBA: common centroid); n-tap ring",
+        "bg_core": "core mirror M1/M2/M3: two rows, ABC CBA ABC and its mirror image (common centroid in x and y); n-tap ring with rungs and tap columns",
+        "bg_opamp_p": "input pair MP1/MP2: rows ABBAAB / BAABBA (common centroid); M0 and M4 at the row starts; n-tap ring",
         "bg_start_p": "start-up MS2A-C; n-tap ring",
         "bg_start_n": "start-up MS3, MS1; p-tap ring",
-        "bg_opamp_n": "loads MN1A/MN2A, MN1B/MN2B interdigitated ABBA; MCSA, MCSB rows; p-tap ring",
-        "bg_res": "R1 (PTAT) one unit per row in the middle of the R2 units, a dummy at each row end; p-tap ring",
-        "bg_pnp": "Q1 centred in the 8 Q2 (common centroid), Q3 beside, complete ring of dummies (emitter-base-collector tied); p-tap ring",
-        "bg_cap": "CC: MiM units, bottom plates one metal3 sheet (VSS), top plates strapped on metal4 (o1)",
+        "bg_opamp_n": "loads MN1A/MN2A and MN1B/MN2B interdigitated ABBA; MCSA row; MCSB row; p-tap ring",
+        "bg_res": "one R1 (PTAT) unit per row between the R2 units (interdigitated), a dummy at each row end; p-tap ring",
+        "bg_pnp": "Q1 in the middle of the 8 Q2 (common centroid), Q3 beside; complete ring of dummies (emitter, base, collector tied to VSS); metal1 collector straps; p-tap ring",
+        "bg_cap": "CC: MiM units; bottom plates one metal3 sheet (VSS), top plates strapped on metal4 (o1)",
     }
     for cell, n in device_summary():
-        L.append(f"| {desc[cell].split(';')[0]} | `{cell}` | {n}; {desc[cell].split(';', 1)[1].strip() if ';' in desc[cell] else ''} |")
+        L.append(f"| `{cell}` | {desc[cell]} | {n} |")
     w, h = _size()
     L.append("")
     L.append(f"Size about {w:.0f} x {h:.0f} um.  Pins VDD, VSS, VREF are labels on their metal3 trunks.  "

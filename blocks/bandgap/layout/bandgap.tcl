@@ -17,10 +17,13 @@ bg::read_netlist $env(BG_NETLIST)
 # MOS blocks: rows top to bottom.  {cc2 A B C}: the devices' fingers in two
 # rows, ABC CBA ABC ... then the mirror image (common centroid in x and y);
 # {abba A B ...}: pairs A B interdigitated ABBA in one row; {row A B}: each
-# device's fingers side by side.
+# device's fingers side by side; {pre A B}: A's fingers at the left end of the
+# first row so far, B's of the second (same width: the centroids stay put).
+# M0 (mirror diode) and M4 (tail source) sit beside the tall input pair,
+# where their rows have room, in the n-well of the op-amp's p block.
 set MOS {
-    bg_core    p {{cc2 M1 M2 M3} {row M0 M4}}
-    bg_opamp_p p {{cc2 MP1 MP2}}
+    bg_core    p {{cc2 M1 M2 M3}}
+    bg_opamp_p p {{cc2 MP1 MP2} {pre M0 M4}}
     bg_start_p p {{row MS2A MS2B MS2C}}
     bg_start_n n {{row MS3 MS1}}
     bg_opamp_n n {{abba MN1A MN2A MN1B MN2B} {row MCSA} {row MCSB}}
@@ -70,6 +73,15 @@ proc expand_rows {spec} {
                     }
                 }
                 lappend rows $r
+            }
+            pre {
+                set k 0
+                foreach d $ds {
+                    set add {}
+                    for {set j 0} {$j < [m_of $d]} {incr j} { lappend add $d }
+                    lset rows $k [concat $add [lindex $rows $k]]
+                    incr k
+                }
             }
             default { error "unknown row kind $kind" }
         }

@@ -295,6 +295,22 @@ proc bg::pnp_block {cell grid names pside} {
     bg::ring p 0 0 $rx1 $ry1 $RW 1
     set xp [expr {$pside eq "R" ? $rx1 - $RW/2 : $RW/2}]
     foreach yr [list 0 [expr {$ry1 - $RW}]] { bg::ringpad $xp [expr {$yr + $RW/2}] $edge VSS $cell }
+    # Collector (= base, VSS) return on metal1: a strap along each collector band
+    # shared by two rows (li of the abutted rings), mcon every half cell, tied to
+    # the guard ring on both sides and to a VSS port.  Without it the emitter
+    # currents return through li rings and lift the bases unequally (mV of VREF).
+    for {set r 1} {$r < $nr} {incr r} {
+        set ys [expr {$y0 + $r*$P + 24}]
+        bg::hwire metal1 [expr {$RW/2 - 30}] [expr {$rx1 - $RW/2 + 30}] $ys 60
+        for {set c 0} {$c < $nc} {incr c} {
+            foreach dx {200 1100} { bg::mcon [expr {$x0 + $c*$P + $dx}] $ys }
+        }
+        bg::mcon [expr {$RW/2}] $ys
+        bg::mcon [expr {$rx1 - $RW/2}] $ys
+        bg::via1 $xp $ys
+        bg::hwire metal2 $xp $edge $ys 100
+        lappend ports($cell) [list VSS $ys]
+    }
     set info($cell,edge) $edge
     set info($cell,bbox) [list 0 0 $rx1 $ry1]
     property ring "0 0 $rx1 $ry1 $RW p lv"

@@ -18,6 +18,9 @@ extract all
 ext2sim labels on
 ext2sim
 extresist tolerance 10
+# VSS is the substrate/tap mesh (about 11800 resistors on its own): left lumped.
+# Measured: VREF moves 0.06 mV with it, the deck runs 3x slower.
+extresist ignore VSS
 extresist all
 ext2spice lvs
 ext2spice cthresh 0

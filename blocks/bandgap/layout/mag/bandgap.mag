@@ -3,11 +3,11 @@ tech sky130A
 magscale 1 2
 timestamp 1700000000
 << checkpaint >>
-rect -43224 -13841 1260 1260
-rect -29436 -27735 1260 -13841
-rect -15648 -29886 1260 -27735
-rect -3412 -34324 1260 -29886
-rect -38388 -45598 1260 -34324
+rect -43224 -7754 1260 1260
+rect -31032 -22548 1260 -7754
+rect -15648 -24699 1260 -22548
+rect -3412 -29137 1260 -24699
+rect -38388 -40411 1260 -29137
 rect 6100 -26612 19750 1260
 rect 6100 -32564 17120 -26612
 rect 6100 -52864 31080 -32564
@@ -128,12 +128,6 @@ rect 7022 -6396 7032 -6340
 rect 7088 -6396 7360 -6340
 rect 7022 -6406 7360 -6396
 rect 7060 -6418 7360 -6406
-rect 2682 -6504 2758 -6496
-rect 0 -6506 2760 -6504
-rect 0 -6562 2692 -6506
-rect 2748 -6562 2760 -6506
-rect 0 -6564 2760 -6562
-rect 2682 -6572 2758 -6564
 rect 7060 -6730 7360 -6718
 rect 7022 -6740 7360 -6730
 rect 7022 -6796 7032 -6740
@@ -146,44 +140,46 @@ rect 7022 -6976 7032 -6920
 rect 7088 -6976 7360 -6920
 rect 7022 -6978 7360 -6976
 rect 7022 -6986 7098 -6978
-rect 0 -11793 840 -11771
-rect 0 -11849 772 -11793
-rect 828 -11849 840 -11793
-rect 0 -11871 840 -11849
+rect 0 -7246 840 -7224
+rect 0 -7302 772 -7246
+rect 828 -7302 840 -7246
+rect 0 -7324 840 -7302
+rect 5562 -7464 5638 -7456
+rect 0 -7466 5640 -7464
+rect 0 -7522 5572 -7466
+rect 5628 -7522 5640 -7466
+rect 0 -7524 5640 -7522
+rect 5562 -7532 5638 -7524
+rect 5882 -7644 5958 -7636
+rect 0 -7646 5960 -7644
+rect 0 -7702 5892 -7646
+rect 5948 -7702 5960 -7646
+rect 0 -7704 5960 -7702
+rect 5882 -7712 5958 -7704
+rect 2682 -7824 2758 -7816
+rect 0 -7826 2760 -7824
+rect 0 -7882 2692 -7826
+rect 2748 -7882 2760 -7826
+rect 0 -7884 2760 -7882
+rect 2682 -7892 2758 -7884
 rect 7022 -11886 7098 -11878
 rect 7022 -11888 7360 -11886
 rect 7022 -11944 7032 -11888
 rect 7088 -11944 7360 -11888
 rect 7022 -11946 7360 -11944
 rect 7022 -11954 7098 -11946
-rect 2682 -11971 2758 -11963
-rect 0 -11973 2760 -11971
-rect 0 -12029 2692 -11973
-rect 2748 -12029 2760 -11973
-rect 0 -12031 2760 -12029
-rect 2682 -12039 2758 -12031
 rect 7060 -12058 7360 -12046
 rect 7022 -12068 7360 -12058
 rect 7022 -12124 7032 -12068
 rect 7088 -12124 7360 -12068
 rect 7022 -12134 7360 -12124
-rect 5242 -12151 5318 -12143
 rect 7060 -12146 7360 -12134
-rect 0 -12153 5320 -12151
-rect 0 -12209 5252 -12153
-rect 5308 -12209 5320 -12153
-rect 0 -12211 5320 -12209
-rect 5242 -12219 5318 -12211
 rect 7022 -12246 7098 -12238
 rect 7022 -12248 7360 -12246
 rect 7022 -12304 7032 -12248
 rect 7088 -12304 7360 -12248
 rect 7022 -12306 7360 -12304
 rect 7022 -12314 7098 -12306
-rect 0 -12373 840 -12351
-rect 0 -12429 772 -12373
-rect 828 -12429 840 -12373
-rect 0 -12451 840 -12429
 rect 7022 -12426 7098 -12418
 rect 7022 -12428 7360 -12426
 rect 7022 -12484 7032 -12428
@@ -206,24 +202,58 @@ rect 7060 -13218 7360 -13206
 rect 7022 -13228 7360 -13218
 rect 7022 -13284 7032 -13228
 rect 7088 -13284 7360 -13228
+rect 0 -13313 840 -13291
 rect 7022 -13294 7360 -13284
 rect 7060 -13306 7360 -13294
-rect 0 -13333 840 -13311
-rect 0 -13389 772 -13333
-rect 828 -13389 840 -13333
-rect 0 -13411 840 -13389
-rect 5562 -13551 5638 -13543
-rect 0 -13553 5640 -13551
-rect 0 -13609 5572 -13553
-rect 5628 -13609 5640 -13553
-rect 0 -13611 5640 -13609
-rect 5562 -13619 5638 -13611
-rect 5882 -13731 5958 -13723
-rect 0 -13733 5960 -13731
-rect 0 -13789 5892 -13733
-rect 5948 -13789 5960 -13733
-rect 0 -13791 5960 -13789
-rect 5882 -13799 5958 -13791
+rect 0 -13369 772 -13313
+rect 828 -13369 840 -13313
+rect 0 -13391 840 -13369
+rect 2682 -13491 2758 -13483
+rect 0 -13493 2760 -13491
+rect 0 -13549 2692 -13493
+rect 2748 -13549 2760 -13493
+rect 0 -13551 2760 -13549
+rect 2682 -13559 2758 -13551
+rect 5242 -13671 5318 -13663
+rect 0 -13673 5320 -13671
+rect 0 -13729 5252 -13673
+rect 5308 -13729 5320 -13673
+rect 0 -13731 5320 -13729
+rect 5242 -13739 5318 -13731
+rect 2362 -13851 2438 -13843
+rect 0 -13853 2440 -13851
+rect 0 -13909 2372 -13853
+rect 2428 -13909 2440 -13853
+rect 0 -13911 2440 -13909
+rect 2362 -13919 2438 -13911
+rect 2042 -14031 2118 -14023
+rect 0 -14033 2120 -14031
+rect 0 -14089 2052 -14033
+rect 2108 -14089 2120 -14033
+rect 0 -14091 2120 -14089
+rect 2042 -14099 2118 -14091
+rect 0 -14253 840 -14231
+rect 0 -14309 772 -14253
+rect 828 -14309 840 -14253
+rect 0 -14331 840 -14309
+rect 5882 -14471 5958 -14463
+rect 0 -14473 5960 -14471
+rect 0 -14529 5892 -14473
+rect 5948 -14529 5960 -14473
+rect 0 -14531 5960 -14529
+rect 5882 -14539 5958 -14531
+rect 5562 -14651 5638 -14643
+rect 0 -14653 5640 -14651
+rect 0 -14709 5572 -14653
+rect 5628 -14709 5640 -14653
+rect 0 -14711 5640 -14709
+rect 5562 -14719 5638 -14711
+rect 2682 -14831 2758 -14823
+rect 0 -14833 2760 -14831
+rect 0 -14889 2692 -14833
+rect 2748 -14889 2760 -14833
+rect 0 -14891 2760 -14889
+rect 2682 -14899 2758 -14891
 rect 7022 -18194 7098 -18186
 rect 7022 -18196 7360 -18194
 rect 7022 -18252 7032 -18196
@@ -254,54 +284,84 @@ rect 7022 -19012 7032 -18956
 rect 7088 -19012 7360 -18956
 rect 7022 -19022 7360 -19012
 rect 7060 -19034 7360 -19022
-rect 5242 -19218 5318 -19210
-rect 0 -19220 5320 -19218
-rect 0 -19276 5252 -19220
-rect 5308 -19276 5320 -19220
-rect 0 -19278 5320 -19276
-rect 5242 -19286 5318 -19278
 rect 7022 -19354 7098 -19346
 rect 7022 -19356 7360 -19354
-rect 2362 -19398 2438 -19390
-rect 0 -19400 2440 -19398
-rect 0 -19456 2372 -19400
-rect 2428 -19456 2440 -19400
 rect 7022 -19412 7032 -19356
 rect 7088 -19412 7360 -19356
 rect 7022 -19414 7360 -19412
 rect 7022 -19422 7098 -19414
-rect 0 -19458 2440 -19456
-rect 2362 -19466 2438 -19458
 rect 7060 -19526 7360 -19514
 rect 7022 -19536 7360 -19526
-rect 2042 -19578 2118 -19570
-rect 0 -19580 2120 -19578
-rect 0 -19636 2052 -19580
-rect 2108 -19636 2120 -19580
 rect 7022 -19592 7032 -19536
 rect 7088 -19592 7360 -19536
 rect 7022 -19602 7360 -19592
 rect 7060 -19614 7360 -19602
-rect 0 -19638 2120 -19636
-rect 2042 -19646 2118 -19638
-rect 0 -19800 840 -19778
-rect 0 -19856 772 -19800
-rect 828 -19856 840 -19800
-rect 0 -19878 840 -19856
-rect 5882 -20018 5958 -20010
-rect 0 -20020 5960 -20018
-rect 0 -20076 5892 -20020
-rect 5948 -20076 5960 -20020
-rect 0 -20078 5960 -20076
-rect 5882 -20086 5958 -20078
-rect 5562 -20198 5638 -20190
-rect 0 -20200 5640 -20198
-rect 0 -20256 5572 -20200
-rect 5628 -20256 5640 -20200
-rect 0 -20258 5640 -20256
-rect 5562 -20266 5638 -20258
+rect 0 -20320 840 -20298
+rect 0 -20376 772 -20320
+rect 828 -20376 840 -20320
+rect 0 -20398 840 -20376
+rect 5242 -20498 5318 -20490
+rect 0 -20500 5320 -20498
+rect 0 -20556 5252 -20500
+rect 5308 -20556 5320 -20500
+rect 0 -20558 5320 -20556
+rect 5242 -20566 5318 -20558
+rect 2042 -20678 2118 -20670
+rect 0 -20680 2120 -20678
+rect 0 -20736 2052 -20680
+rect 2108 -20736 2120 -20680
+rect 0 -20738 2120 -20736
+rect 2042 -20746 2118 -20738
+rect 2362 -20858 2438 -20850
+rect 0 -20860 2440 -20858
+rect 0 -20916 2372 -20860
+rect 2428 -20916 2440 -20860
+rect 0 -20918 2440 -20916
+rect 2362 -20926 2438 -20918
+rect 0 -21080 840 -21058
+rect 0 -21136 772 -21080
+rect 828 -21136 840 -21080
+rect 0 -21158 840 -21136
+rect 0 -22040 840 -22018
+rect 0 -22096 772 -22040
+rect 828 -22096 840 -22040
+rect 0 -22118 840 -22096
+rect 0 -22260 6600 -22238
+rect 0 -22316 6532 -22260
+rect 6588 -22316 6600 -22260
+rect 0 -22338 6600 -22316
+rect 0 -22831 840 -22809
+rect 0 -22887 772 -22831
+rect 828 -22887 840 -22831
+rect 0 -22909 840 -22887
+rect 4922 -23009 4998 -23001
+rect 0 -23011 5000 -23009
+rect 0 -23067 4932 -23011
+rect 4988 -23067 5000 -23011
+rect 0 -23069 5000 -23067
+rect 4922 -23077 4998 -23069
+rect 0 -23231 840 -23209
+rect 0 -23287 772 -23231
+rect 828 -23287 840 -23231
+rect 0 -23309 840 -23287
+rect 0 -24071 6600 -24049
+rect 0 -24127 6532 -24071
+rect 6588 -24127 6600 -24071
+rect 0 -24149 6600 -24127
+rect 4922 -24289 4998 -24281
+rect 0 -24291 5000 -24289
+rect 0 -24347 4932 -24291
+rect 4988 -24347 5000 -24291
+rect 0 -24349 5000 -24347
+rect 4922 -24357 4998 -24349
+rect 2042 -24469 2118 -24461
+rect 0 -24471 2120 -24469
+rect 0 -24527 2052 -24471
+rect 2108 -24527 2120 -24471
+rect 0 -24529 2120 -24527
 rect 7022 -24502 7098 -24494
 rect 7022 -24504 7360 -24502
+rect 2042 -24537 2118 -24529
 rect 7022 -24560 7032 -24504
 rect 7088 -24560 7360 -24504
 rect 7022 -24562 7360 -24560
@@ -330,210 +390,174 @@ rect 7022 -25320 7032 -25264
 rect 7088 -25320 7360 -25264
 rect 7022 -25330 7360 -25320
 rect 7060 -25342 7360 -25330
-rect 5242 -25685 5318 -25677
-rect 0 -25687 5320 -25685
-rect 0 -25743 5252 -25687
-rect 5308 -25743 5320 -25687
-rect 0 -25745 5320 -25743
-rect 5242 -25753 5318 -25745
-rect 2042 -25865 2118 -25857
-rect 0 -25867 2120 -25865
-rect 0 -25923 2052 -25867
-rect 2108 -25923 2120 -25867
-rect 0 -25925 2120 -25923
-rect 2042 -25933 2118 -25925
 rect 7060 -25974 7360 -25962
 rect 7022 -25984 7360 -25974
-rect 2362 -26045 2438 -26037
 rect 7022 -26040 7032 -25984
 rect 7088 -26040 7360 -25984
-rect 0 -26047 2440 -26045
-rect 0 -26103 2372 -26047
-rect 2428 -26103 2440 -26047
 rect 7022 -26050 7360 -26040
 rect 7060 -26062 7360 -26050
-rect 0 -26105 2440 -26103
-rect 2362 -26113 2438 -26105
-rect 0 -26267 840 -26245
-rect 0 -26323 772 -26267
-rect 828 -26323 840 -26267
-rect 0 -26345 840 -26323
-rect 0 -27227 840 -27205
-rect 0 -27283 772 -27227
-rect 828 -27283 840 -27227
-rect 0 -27305 840 -27283
-rect 0 -27447 6600 -27425
-rect 0 -27503 6532 -27447
-rect 6588 -27503 6600 -27447
-rect 0 -27525 6600 -27503
-rect 0 -28018 840 -27996
-rect 0 -28074 772 -28018
-rect 828 -28074 840 -28018
-rect 0 -28096 840 -28074
-rect 4922 -28196 4998 -28188
-rect 0 -28198 5000 -28196
-rect 0 -28254 4932 -28198
-rect 4988 -28254 5000 -28198
-rect 0 -28256 5000 -28254
-rect 4922 -28264 4998 -28256
-rect 0 -28418 840 -28396
-rect 0 -28474 772 -28418
-rect 828 -28474 840 -28418
+rect 7060 -27590 7360 -27578
+rect 7022 -27600 7360 -27590
+rect 7022 -27656 7032 -27600
+rect 7088 -27656 7360 -27600
+rect 7022 -27666 7360 -27656
+rect 7060 -27678 7360 -27666
 rect 7022 -28400 7098 -28392
 rect 7022 -28402 7360 -28400
 rect 7022 -28458 7032 -28402
 rect 7088 -28458 7360 -28402
 rect 7022 -28460 7360 -28458
 rect 7022 -28468 7098 -28460
-rect 0 -28496 840 -28474
-rect 0 -29258 6600 -29236
-rect 0 -29314 6532 -29258
-rect 6588 -29314 6600 -29258
-rect 0 -29336 6600 -29314
+rect 7060 -28878 7360 -28866
+rect 7022 -28888 7360 -28878
+rect 0 -28949 6600 -28927
+rect 0 -29005 6532 -28949
+rect 6588 -29005 6600 -28949
+rect 7022 -28944 7032 -28888
+rect 7088 -28944 7360 -28888
+rect 7022 -28954 7360 -28944
+rect 7060 -28966 7360 -28954
+rect 0 -29027 6600 -29005
+rect 4922 -29127 4998 -29119
+rect 0 -29129 5000 -29127
+rect 0 -29185 4932 -29129
+rect 4988 -29185 5000 -29129
+rect 0 -29187 5000 -29185
+rect 4922 -29195 4998 -29187
+rect 2362 -29307 2438 -29299
+rect 0 -29309 2440 -29307
+rect 0 -29365 2372 -29309
+rect 2428 -29365 2440 -29309
+rect 0 -29367 2440 -29365
+rect 2362 -29375 2438 -29367
 rect 7022 -29368 7098 -29360
 rect 7022 -29370 7360 -29368
 rect 7022 -29426 7032 -29370
 rect 7088 -29426 7360 -29370
 rect 7022 -29428 7360 -29426
 rect 7022 -29436 7098 -29428
-rect 4922 -29476 4998 -29468
-rect 0 -29478 5000 -29476
-rect 0 -29534 4932 -29478
-rect 4988 -29534 5000 -29478
-rect 0 -29536 5000 -29534
+rect 0 -29489 840 -29467
+rect 0 -29545 772 -29489
+rect 828 -29545 840 -29489
+rect 0 -29567 840 -29545
 rect 7022 -29528 7098 -29520
 rect 7022 -29530 7360 -29528
-rect 4922 -29544 4998 -29536
 rect 7022 -29586 7032 -29530
 rect 7088 -29586 7360 -29530
 rect 7022 -29588 7360 -29586
 rect 7022 -29596 7098 -29588
-rect 2042 -29656 2118 -29648
-rect 0 -29658 2120 -29656
-rect 0 -29714 2052 -29658
-rect 2108 -29714 2120 -29658
-rect 0 -29716 2120 -29714
+rect 0 -29709 6600 -29687
+rect 0 -29765 6532 -29709
+rect 6588 -29765 6600 -29709
 rect 7022 -29688 7098 -29680
 rect 7022 -29690 7360 -29688
-rect 2042 -29724 2118 -29716
 rect 7022 -29746 7032 -29690
 rect 7088 -29746 7360 -29690
 rect 7022 -29748 7360 -29746
 rect 7022 -29756 7098 -29748
+rect 0 -29787 6600 -29765
+rect 7060 -30166 7360 -30154
+rect 7022 -30176 7360 -30166
+rect 7022 -30232 7032 -30176
+rect 7088 -30232 7360 -30176
+rect 7022 -30242 7360 -30232
+rect 7060 -30254 7360 -30242
+rect 0 -30429 6600 -30407
+rect 0 -30485 6532 -30429
+rect 6588 -30485 6600 -30429
+rect 0 -30507 6600 -30485
+rect 2042 -30647 2118 -30639
+rect 0 -30649 2120 -30647
+rect 0 -30705 2052 -30649
+rect 2108 -30705 2120 -30649
+rect 0 -30707 2120 -30705
+rect 2042 -30715 2118 -30707
 rect 7022 -30976 7098 -30968
 rect 7022 -30978 7360 -30976
 rect 7022 -31034 7032 -30978
 rect 7088 -31034 7360 -30978
 rect 7022 -31036 7360 -31034
 rect 7022 -31044 7098 -31036
+rect 7060 -31454 7360 -31442
+rect 7022 -31464 7360 -31454
+rect 7022 -31520 7032 -31464
+rect 7088 -31520 7360 -31464
+rect 7022 -31530 7360 -31520
+rect 7060 -31542 7360 -31530
+rect 2362 -32905 2438 -32897
+rect 0 -32907 2440 -32905
+rect 0 -32963 2372 -32907
+rect 2428 -32963 2440 -32907
+rect 0 -32965 2440 -32963
+rect 2362 -32973 2438 -32965
 rect 7060 -33066 7360 -33054
 rect 7022 -33076 7360 -33066
 rect 7022 -33132 7032 -33076
 rect 7088 -33132 7360 -33076
 rect 7022 -33142 7360 -33132
 rect 7060 -33154 7360 -33142
-rect 0 -34136 6600 -34114
-rect 0 -34192 6532 -34136
-rect 6588 -34192 6600 -34136
-rect 0 -34214 6600 -34192
+rect 2042 -33265 2118 -33257
+rect 0 -33267 2120 -33265
+rect 0 -33323 2052 -33267
+rect 2108 -33323 2120 -33267
+rect 0 -33325 2120 -33323
+rect 2042 -33333 2118 -33325
+rect 0 -33447 6600 -33425
+rect 0 -33503 6532 -33447
+rect 6588 -33503 6600 -33447
+rect 0 -33525 6600 -33503
+rect 0 -33667 6600 -33645
+rect 0 -33723 6532 -33667
+rect 6588 -33723 6600 -33667
+rect 0 -33745 6600 -33723
+rect 2362 -33885 2438 -33877
+rect 0 -33887 2440 -33885
+rect 0 -33943 2372 -33887
+rect 2428 -33943 2440 -33887
+rect 0 -33945 2440 -33943
+rect 2362 -33953 2438 -33945
 rect 7022 -34134 7098 -34126
 rect 7022 -34136 7360 -34134
 rect 7022 -34192 7032 -34136
 rect 7088 -34192 7360 -34136
 rect 7022 -34194 7360 -34192
 rect 7022 -34202 7098 -34194
-rect 4922 -34314 4998 -34306
-rect 0 -34316 5000 -34314
-rect 0 -34372 4932 -34316
-rect 4988 -34372 5000 -34316
-rect 0 -34374 5000 -34372
-rect 4922 -34382 4998 -34374
-rect 2362 -34494 2438 -34486
-rect 0 -34496 2440 -34494
-rect 0 -34552 2372 -34496
-rect 2428 -34552 2440 -34496
-rect 0 -34554 2440 -34552
-rect 2362 -34562 2438 -34554
-rect 0 -34676 840 -34654
-rect 0 -34732 772 -34676
-rect 828 -34732 840 -34676
-rect 0 -34754 840 -34732
-rect 0 -34896 6600 -34874
-rect 0 -34952 6532 -34896
-rect 6588 -34952 6600 -34896
-rect 0 -34974 6600 -34952
-rect 0 -35616 6600 -35594
-rect 0 -35672 6532 -35616
-rect 6588 -35672 6600 -35616
-rect 0 -35694 6600 -35672
-rect 2042 -35834 2118 -35826
-rect 0 -35836 2120 -35834
-rect 0 -35892 2052 -35836
-rect 2108 -35892 2120 -35836
-rect 0 -35894 2120 -35892
-rect 2042 -35902 2118 -35894
-rect 2362 -38092 2438 -38084
-rect 0 -38094 2440 -38092
-rect 0 -38150 2372 -38094
-rect 2428 -38150 2440 -38094
-rect 0 -38152 2440 -38150
-rect 2362 -38160 2438 -38152
-rect 2042 -38452 2118 -38444
-rect 0 -38454 2120 -38452
-rect 0 -38510 2052 -38454
-rect 2108 -38510 2120 -38454
-rect 0 -38512 2120 -38510
-rect 2042 -38520 2118 -38512
-rect 0 -38634 6600 -38612
-rect 0 -38690 6532 -38634
-rect 6588 -38690 6600 -38634
-rect 0 -38712 6600 -38690
-rect 0 -38854 6600 -38832
-rect 0 -38910 6532 -38854
-rect 6588 -38910 6600 -38854
-rect 0 -38932 6600 -38910
-rect 2362 -39072 2438 -39064
-rect 0 -39074 2440 -39072
-rect 0 -39130 2372 -39074
-rect 2428 -39130 2440 -39074
-rect 0 -39132 2440 -39130
-rect 2362 -39140 2438 -39132
-rect 1722 -41150 1798 -41142
-rect 0 -41152 1800 -41150
-rect 0 -41208 1732 -41152
-rect 1788 -41208 1800 -41152
-rect 0 -41210 1800 -41208
-rect 1722 -41218 1798 -41210
-rect 2682 -41330 2758 -41322
-rect 0 -41332 2760 -41330
-rect 0 -41388 2692 -41332
-rect 2748 -41388 2760 -41332
-rect 0 -41390 2760 -41388
-rect 2682 -41398 2758 -41390
-rect 0 -41552 6600 -41530
-rect 0 -41608 6532 -41552
-rect 6588 -41608 6600 -41552
-rect 0 -41630 6600 -41608
-rect 2362 -41770 2438 -41762
-rect 0 -41772 2440 -41770
-rect 0 -41828 2372 -41772
-rect 2428 -41828 2440 -41772
-rect 0 -41830 2440 -41828
-rect 2362 -41838 2438 -41830
-rect 0 -43850 6600 -43828
-rect 0 -43906 6532 -43850
-rect 6588 -43906 6600 -43850
-rect 0 -43928 6600 -43906
-rect 1722 -44028 1798 -44020
-rect 0 -44030 1800 -44028
-rect 0 -44086 1732 -44030
-rect 1788 -44086 1800 -44030
-rect 0 -44088 1800 -44086
-rect 1722 -44096 1798 -44088
-rect 0 -44250 6600 -44228
-rect 0 -44306 6532 -44250
-rect 6588 -44306 6600 -44250
-rect 0 -44328 6600 -44306
+rect 1722 -35963 1798 -35955
+rect 0 -35965 1800 -35963
+rect 0 -36021 1732 -35965
+rect 1788 -36021 1800 -35965
+rect 0 -36023 1800 -36021
+rect 1722 -36031 1798 -36023
+rect 2682 -36143 2758 -36135
+rect 0 -36145 2760 -36143
+rect 0 -36201 2692 -36145
+rect 2748 -36201 2760 -36145
+rect 0 -36203 2760 -36201
+rect 2682 -36211 2758 -36203
+rect 0 -36365 6600 -36343
+rect 0 -36421 6532 -36365
+rect 6588 -36421 6600 -36365
+rect 0 -36443 6600 -36421
+rect 2362 -36583 2438 -36575
+rect 0 -36585 2440 -36583
+rect 0 -36641 2372 -36585
+rect 2428 -36641 2440 -36585
+rect 0 -36643 2440 -36641
+rect 2362 -36651 2438 -36643
+rect 0 -38663 6600 -38641
+rect 0 -38719 6532 -38663
+rect 6588 -38719 6600 -38663
+rect 0 -38741 6600 -38719
+rect 1722 -38841 1798 -38833
+rect 0 -38843 1800 -38841
+rect 0 -38899 1732 -38843
+rect 1788 -38899 1800 -38843
+rect 0 -38901 1800 -38899
+rect 1722 -38909 1798 -38901
+rect 0 -39063 6600 -39041
+rect 0 -39119 6532 -39063
+rect 6588 -39119 6600 -39063
+rect 0 -39141 6600 -39119
 rect 7060 -51366 7360 -51354
 rect 7022 -51376 7360 -51366
 rect 7022 -51432 7032 -51376
@@ -562,80 +586,84 @@ rect 5572 -6122 5628 -6066
 rect 7032 -6176 7088 -6120
 rect 772 -6342 828 -6286
 rect 7032 -6396 7088 -6340
-rect 2692 -6562 2748 -6506
 rect 7032 -6796 7088 -6740
 rect 7032 -6976 7088 -6920
-rect 772 -11849 828 -11793
+rect 772 -7302 828 -7246
+rect 5572 -7522 5628 -7466
+rect 5892 -7702 5948 -7646
+rect 2692 -7882 2748 -7826
 rect 7032 -11944 7088 -11888
-rect 2692 -12029 2748 -11973
 rect 7032 -12124 7088 -12068
-rect 5252 -12209 5308 -12153
 rect 7032 -12304 7088 -12248
-rect 772 -12429 828 -12373
 rect 7032 -12484 7088 -12428
 rect 7032 -12704 7088 -12648
 rect 7032 -13104 7088 -13048
 rect 7032 -13284 7088 -13228
-rect 772 -13389 828 -13333
-rect 5572 -13609 5628 -13553
-rect 5892 -13789 5948 -13733
+rect 772 -13369 828 -13313
+rect 2692 -13549 2748 -13493
+rect 5252 -13729 5308 -13673
+rect 2372 -13909 2428 -13853
+rect 2052 -14089 2108 -14033
+rect 772 -14309 828 -14253
+rect 5892 -14529 5948 -14473
+rect 5572 -14709 5628 -14653
+rect 2692 -14889 2748 -14833
 rect 7032 -18252 7088 -18196
 rect 7032 -18432 7088 -18376
 rect 7032 -18612 7088 -18556
 rect 7032 -18792 7088 -18736
 rect 7032 -19012 7088 -18956
-rect 5252 -19276 5308 -19220
-rect 2372 -19456 2428 -19400
 rect 7032 -19412 7088 -19356
-rect 2052 -19636 2108 -19580
 rect 7032 -19592 7088 -19536
-rect 772 -19856 828 -19800
-rect 5892 -20076 5948 -20020
-rect 5572 -20256 5628 -20200
+rect 772 -20376 828 -20320
+rect 5252 -20556 5308 -20500
+rect 2052 -20736 2108 -20680
+rect 2372 -20916 2428 -20860
+rect 772 -21136 828 -21080
+rect 772 -22096 828 -22040
+rect 6532 -22316 6588 -22260
+rect 772 -22887 828 -22831
+rect 4932 -23067 4988 -23011
+rect 772 -23287 828 -23231
+rect 6532 -24127 6588 -24071
+rect 4932 -24347 4988 -24291
+rect 2052 -24527 2108 -24471
 rect 7032 -24560 7088 -24504
 rect 7032 -24740 7088 -24684
 rect 7032 -24920 7088 -24864
 rect 7032 -25100 7088 -25044
 rect 7032 -25320 7088 -25264
-rect 5252 -25743 5308 -25687
-rect 2052 -25923 2108 -25867
 rect 7032 -26040 7088 -25984
-rect 2372 -26103 2428 -26047
-rect 772 -26323 828 -26267
-rect 772 -27283 828 -27227
-rect 6532 -27503 6588 -27447
-rect 772 -28074 828 -28018
-rect 4932 -28254 4988 -28198
-rect 772 -28474 828 -28418
+rect 7032 -27656 7088 -27600
 rect 7032 -28458 7088 -28402
-rect 6532 -29314 6588 -29258
+rect 6532 -29005 6588 -28949
+rect 7032 -28944 7088 -28888
+rect 4932 -29185 4988 -29129
+rect 2372 -29365 2428 -29309
 rect 7032 -29426 7088 -29370
-rect 4932 -29534 4988 -29478
+rect 772 -29545 828 -29489
 rect 7032 -29586 7088 -29530
-rect 2052 -29714 2108 -29658
+rect 6532 -29765 6588 -29709
 rect 7032 -29746 7088 -29690
+rect 7032 -30232 7088 -30176
+rect 6532 -30485 6588 -30429
+rect 2052 -30705 2108 -30649
 rect 7032 -31034 7088 -30978
+rect 7032 -31520 7088 -31464
+rect 2372 -32963 2428 -32907
 rect 7032 -33132 7088 -33076
-rect 6532 -34192 6588 -34136
+rect 2052 -33323 2108 -33267
+rect 6532 -33503 6588 -33447
+rect 6532 -33723 6588 -33667
+rect 2372 -33943 2428 -33887
 rect 7032 -34192 7088 -34136
-rect 4932 -34372 4988 -34316
-rect 2372 -34552 2428 -34496
-rect 772 -34732 828 -34676
-rect 6532 -34952 6588 -34896
-rect 6532 -35672 6588 -35616
-rect 2052 -35892 2108 -35836
-rect 2372 -38150 2428 -38094
-rect 2052 -38510 2108 -38454
-rect 6532 -38690 6588 -38634
-rect 6532 -38910 6588 -38854
-rect 2372 -39130 2428 -39074
-rect 1732 -41208 1788 -41152
-rect 2692 -41388 2748 -41332
-rect 6532 -41608 6588 -41552
-rect 2372 -41828 2428 -41772
-rect 6532 -43906 6588 -43850
-rect 1732 -44086 1788 -44030
-rect 6532 -44306 6588 -44250
+rect 1732 -36021 1788 -35965
+rect 2692 -36201 2748 -36145
+rect 6532 -36421 6588 -36365
+rect 2372 -36641 2428 -36585
+rect 6532 -38719 6588 -38663
+rect 1732 -38899 1788 -38843
+rect 6532 -39119 6588 -39063
 rect 7032 -51432 7088 -51376
 << metal3 >>
 rect 700 -152 900 20
@@ -660,7 +688,7 @@ rect 828 -5582 900 -5526
 rect 700 -6286 900 -5582
 rect 700 -6342 772 -6286
 rect 828 -6342 900 -6286
-rect 700 -11793 900 -6342
+rect 700 -7246 900 -6342
 rect 1060 -2999 1180 -2827
 rect 1060 -3055 1092 -2999
 rect 1148 -3055 1180 -2999
@@ -674,86 +702,16 @@ rect 1060 -6348 1180 -6180
 rect 2660 -3439 2780 -428
 rect 2660 -3495 2692 -3439
 rect 2748 -3495 2780 -3439
-rect 700 -11849 772 -11793
-rect 828 -11849 900 -11793
-rect 700 -12373 900 -11849
-rect 700 -12429 772 -12373
-rect 828 -12429 900 -12373
-rect 700 -13333 900 -12429
-rect 700 -13389 772 -13333
-rect 828 -13389 900 -13333
-rect 700 -19800 900 -13389
-rect 2660 -6506 2780 -3495
-rect 2660 -6562 2692 -6506
-rect 2748 -6562 2780 -6506
-rect 2660 -11973 2780 -6562
-rect 2660 -12029 2692 -11973
-rect 2748 -12029 2780 -11973
-rect 2340 -19400 2460 -19228
-rect 700 -19856 772 -19800
-rect 828 -19856 900 -19800
-rect 700 -26267 900 -19856
-rect 2020 -19580 2140 -19408
-rect 2020 -19636 2052 -19580
-rect 2108 -19636 2140 -19580
-rect 700 -26323 772 -26267
-rect 828 -26323 900 -26267
-rect 700 -27227 900 -26323
-rect 700 -27283 772 -27227
-rect 828 -27283 900 -27227
-rect 700 -28018 900 -27283
-rect 700 -28074 772 -28018
-rect 828 -28074 900 -28018
-rect 700 -28418 900 -28074
-rect 700 -28474 772 -28418
-rect 828 -28474 900 -28418
-rect 700 -34676 900 -28474
-rect 1380 -24500 1500 -24332
-rect 1380 -24564 1408 -24500
-rect 1472 -24564 1500 -24500
-rect 1380 -29366 1500 -24564
-rect 1380 -29430 1408 -29366
-rect 1472 -29430 1500 -29366
-rect 1380 -29598 1500 -29430
-rect 2020 -25867 2140 -19636
-rect 2020 -25923 2052 -25867
-rect 2108 -25923 2140 -25867
-rect 700 -34732 772 -34676
-rect 828 -34732 900 -34676
-rect 700 -34904 900 -34732
-rect 2020 -29658 2140 -25923
-rect 2020 -29714 2052 -29658
-rect 2108 -29714 2140 -29658
-rect 2020 -35836 2140 -29714
-rect 2020 -35892 2052 -35836
-rect 2108 -35892 2140 -35836
-rect 2020 -38454 2140 -35892
-rect 2020 -38510 2052 -38454
-rect 2108 -38510 2140 -38454
-rect 2020 -38682 2140 -38510
-rect 2340 -19456 2372 -19400
-rect 2428 -19456 2460 -19400
-rect 2340 -26047 2460 -19456
-rect 2340 -26103 2372 -26047
-rect 2428 -26103 2460 -26047
-rect 2340 -34132 2460 -26103
-rect 2340 -34196 2368 -34132
-rect 2432 -34196 2460 -34132
-rect 2340 -34496 2460 -34196
-rect 2340 -34552 2372 -34496
-rect 2428 -34552 2460 -34496
-rect 2340 -38094 2460 -34552
-rect 2340 -38150 2372 -38094
-rect 2428 -38150 2460 -38094
-rect 2340 -39074 2460 -38150
-rect 2340 -39130 2372 -39074
-rect 2428 -39130 2460 -39074
-rect 1700 -41152 1820 -40980
-rect 1700 -41208 1732 -41152
-rect 1788 -41208 1820 -41152
-rect 1700 -44030 1820 -41208
-rect 2340 -41772 2460 -39130
-rect 2660 -41332 2780 -12029
+rect 700 -7302 772 -7246
+rect 828 -7302 900 -7246
+rect 700 -13313 900 -7302
+rect 700 -13369 772 -13313
+rect 828 -13369 900 -13313
+rect 700 -14253 900 -13369
+rect 2660 -7826 2780 -3495
+rect 2660 -7882 2692 -7826
+rect 2748 -7882 2780 -7826
+rect 2660 -13493 2780 -7882
 rect 2980 -428 3100 -260
 rect 2980 -492 3008 -428
 rect 3072 -492 3100 -428
@@ -785,6 +743,79 @@ rect 2980 -12656 3100 -12488
 rect 3300 -6916 3420 -6748
 rect 3300 -6980 3328 -6916
 rect 3392 -6980 3420 -6916
+rect 2660 -13549 2692 -13493
+rect 2748 -13549 2780 -13493
+rect 2340 -13853 2460 -13681
+rect 700 -14309 772 -14253
+rect 828 -14309 900 -14253
+rect 700 -20320 900 -14309
+rect 700 -20376 772 -20320
+rect 828 -20376 900 -20320
+rect 700 -21080 900 -20376
+rect 700 -21136 772 -21080
+rect 828 -21136 900 -21080
+rect 700 -22040 900 -21136
+rect 700 -22096 772 -22040
+rect 828 -22096 900 -22040
+rect 700 -22831 900 -22096
+rect 700 -22887 772 -22831
+rect 828 -22887 900 -22831
+rect 700 -23231 900 -22887
+rect 700 -23287 772 -23231
+rect 828 -23287 900 -23231
+rect 700 -29489 900 -23287
+rect 2020 -14033 2140 -13861
+rect 2020 -14089 2052 -14033
+rect 2108 -14089 2140 -14033
+rect 2020 -20680 2140 -14089
+rect 2020 -20736 2052 -20680
+rect 2108 -20736 2140 -20680
+rect 700 -29545 772 -29489
+rect 828 -29545 900 -29489
+rect 700 -29717 900 -29545
+rect 1380 -24500 1500 -24332
+rect 1380 -24564 1408 -24500
+rect 1472 -24564 1500 -24500
+rect 1380 -29366 1500 -24564
+rect 1380 -29430 1408 -29366
+rect 1472 -29430 1500 -29366
+rect 1380 -29598 1500 -29430
+rect 2020 -24471 2140 -20736
+rect 2020 -24527 2052 -24471
+rect 2108 -24527 2140 -24471
+rect 2020 -30649 2140 -24527
+rect 2020 -30705 2052 -30649
+rect 2108 -30705 2140 -30649
+rect 2020 -33267 2140 -30705
+rect 2020 -33323 2052 -33267
+rect 2108 -33323 2140 -33267
+rect 2020 -33495 2140 -33323
+rect 2340 -13909 2372 -13853
+rect 2428 -13909 2460 -13853
+rect 2340 -20860 2460 -13909
+rect 2340 -20916 2372 -20860
+rect 2428 -20916 2460 -20860
+rect 2340 -29309 2460 -20916
+rect 2340 -29365 2372 -29309
+rect 2428 -29365 2460 -29309
+rect 2340 -32907 2460 -29365
+rect 2340 -32963 2372 -32907
+rect 2428 -32963 2460 -32907
+rect 2340 -33887 2460 -32963
+rect 2340 -33943 2372 -33887
+rect 2428 -33943 2460 -33887
+rect 2340 -34132 2460 -33943
+rect 2340 -34196 2368 -34132
+rect 2432 -34196 2460 -34132
+rect 1700 -35965 1820 -35793
+rect 1700 -36021 1732 -35965
+rect 1788 -36021 1820 -35965
+rect 1700 -38843 1820 -36021
+rect 2340 -36585 2460 -34196
+rect 2660 -14833 2780 -13549
+rect 2660 -14889 2692 -14833
+rect 2748 -14889 2780 -14833
+rect 2660 -36145 2780 -14889
 rect 3300 -18192 3420 -6980
 rect 3940 -11884 4060 -5640
 rect 3940 -11948 3968 -11884
@@ -793,6 +824,9 @@ rect 3940 -12116 4060 -11948
 rect 5540 -6066 5660 -2695
 rect 5540 -6122 5572 -6066
 rect 5628 -6122 5660 -6066
+rect 5540 -7466 5660 -6122
+rect 5540 -7522 5572 -7466
+rect 5628 -7522 5660 -7466
 rect 4260 -12244 4380 -12076
 rect 4260 -12308 4288 -12244
 rect 4352 -12308 4380 -12244
@@ -806,9 +840,9 @@ rect 3620 -24860 3740 -13108
 rect 4260 -18552 4380 -12308
 rect 4260 -18616 4288 -18552
 rect 4352 -18616 4380 -18552
-rect 5220 -12153 5340 -11981
-rect 5220 -12209 5252 -12153
-rect 5308 -12209 5340 -12153
+rect 5220 -13673 5340 -13501
+rect 5220 -13729 5252 -13673
+rect 5308 -13729 5340 -13673
 rect 4260 -18784 4380 -18616
 rect 4580 -18732 4700 -18564
 rect 3620 -24924 3648 -24860
@@ -817,22 +851,13 @@ rect 3620 -25092 3740 -24924
 rect 4580 -18796 4608 -18732
 rect 4672 -18796 4700 -18732
 rect 4580 -25040 4700 -18796
-rect 4580 -25104 4608 -25040
-rect 4672 -25104 4700 -25040
-rect 4580 -25272 4700 -25104
-rect 5220 -19220 5340 -12209
-rect 5220 -19276 5252 -19220
-rect 5308 -19276 5340 -19220
-rect 5220 -25687 5340 -19276
-rect 5220 -25743 5252 -25687
-rect 5308 -25743 5340 -25687
-rect 5220 -25915 5340 -25743
-rect 5540 -13553 5660 -6122
-rect 5540 -13609 5572 -13553
-rect 5628 -13609 5660 -13553
-rect 5540 -20200 5660 -13609
-rect 5540 -20256 5572 -20200
-rect 5628 -20256 5660 -20200
+rect 5220 -20500 5340 -13729
+rect 5220 -20556 5252 -20500
+rect 5308 -20556 5340 -20500
+rect 5220 -20728 5340 -20556
+rect 5540 -14653 5660 -7522
+rect 5540 -14709 5572 -14653
+rect 5628 -14709 5660 -14653
 rect 5860 -2819 5980 -2647
 rect 5860 -2875 5892 -2819
 rect 5948 -2875 5980 -2819
@@ -841,10 +866,13 @@ rect 5860 -5936 5892 -5886
 rect 5948 -5936 5980 -5886
 rect 5860 -6000 5888 -5936
 rect 5952 -6000 5980 -5936
-rect 5860 -13733 5980 -6000
-rect 5860 -13789 5892 -13733
-rect 5948 -13789 5980 -13733
-rect 5860 -20020 5980 -13789
+rect 5860 -7646 5980 -6000
+rect 5860 -7702 5892 -7646
+rect 5948 -7702 5980 -7646
+rect 5860 -14473 5980 -7702
+rect 5860 -14529 5892 -14473
+rect 5948 -14529 5980 -14473
+rect 5860 -14701 5980 -14529
 rect 6460 -5756 6660 -672
 rect 6990 -608 7130 -602
 rect 6990 -672 7028 -608
@@ -947,6 +975,20 @@ rect 7020 -13116 7100 -13114
 rect 7020 -13218 7100 -13216
 rect 6460 -13288 6528 -13224
 rect 6592 -13288 6660 -13224
+rect 4580 -25104 4608 -25040
+rect 4672 -25104 4700 -25040
+rect 4580 -25272 4700 -25104
+rect 4900 -23011 5020 -22839
+rect 4900 -23067 4932 -23011
+rect 4988 -23067 5020 -23011
+rect 4900 -24291 5020 -23067
+rect 4900 -24347 4932 -24291
+rect 4988 -24347 5020 -24291
+rect 4900 -29129 5020 -24347
+rect 4900 -29185 4932 -29129
+rect 4988 -29185 5020 -29129
+rect 4900 -29357 5020 -29185
+rect 5540 -29686 5660 -14709
 rect 6460 -18372 6660 -13288
 rect 6990 -13224 7130 -13218
 rect 6990 -13288 7028 -13224
@@ -983,23 +1025,12 @@ rect 7020 -18804 7100 -18802
 rect 7020 -18946 7100 -18944
 rect 6460 -19016 6528 -18952
 rect 6592 -19016 6660 -18952
-rect 5860 -20076 5892 -20020
-rect 5948 -20076 5980 -20020
-rect 5860 -20248 5980 -20076
-rect 6180 -19352 6300 -19184
-rect 6180 -19416 6208 -19352
-rect 6272 -19416 6300 -19352
-rect 4900 -28198 5020 -28026
-rect 4900 -28254 4932 -28198
-rect 4988 -28254 5020 -28198
-rect 4900 -29478 5020 -28254
-rect 4900 -29534 4932 -29478
-rect 4988 -29534 5020 -29478
-rect 4900 -34316 5020 -29534
-rect 5540 -29686 5660 -20256
 rect 5540 -29750 5568 -29686
 rect 5632 -29750 5660 -29686
 rect 5540 -29918 5660 -29750
+rect 6180 -19352 6300 -19184
+rect 6180 -19416 6208 -19352
+rect 6272 -19416 6300 -19352
 rect 6180 -28398 6300 -19416
 rect 6180 -28462 6208 -28398
 rect 6272 -28462 6300 -28398
@@ -1025,12 +1056,18 @@ rect 7020 -19424 7100 -19422
 rect 7020 -19526 7100 -19524
 rect 6460 -19596 6528 -19532
 rect 6592 -19596 6660 -19532
-rect 6460 -24680 6660 -19596
+rect 6460 -22260 6660 -19596
 rect 6990 -19532 7130 -19526
 rect 6990 -19596 7028 -19532
 rect 7092 -19596 7130 -19532
 rect 6990 -19602 7130 -19596
 rect 7020 -19604 7100 -19602
+rect 6460 -22316 6532 -22260
+rect 6588 -22316 6660 -22260
+rect 6460 -24071 6660 -22316
+rect 6460 -24127 6532 -24071
+rect 6588 -24127 6660 -24071
+rect 6460 -24680 6660 -24127
 rect 7020 -24494 7100 -24492
 rect 6990 -24500 7130 -24494
 rect 6990 -24564 7028 -24500
@@ -1070,27 +1107,39 @@ rect 7020 -25332 7100 -25330
 rect 7020 -25974 7100 -25972
 rect 6460 -26044 6528 -25980
 rect 6592 -26044 6660 -25980
-rect 6460 -27447 6660 -26044
+rect 6460 -27596 6660 -26044
 rect 6990 -25980 7130 -25974
 rect 6990 -26044 7028 -25980
 rect 7092 -26044 7130 -25980
 rect 6990 -26050 7130 -26044
 rect 7020 -26052 7100 -26050
-rect 6460 -27503 6532 -27447
-rect 6588 -27503 6660 -27447
-rect 6460 -29258 6660 -27503
+rect 7020 -27590 7100 -27588
+rect 6460 -27660 6528 -27596
+rect 6592 -27660 6660 -27596
+rect 6460 -28884 6660 -27660
+rect 6990 -27596 7130 -27590
+rect 6990 -27660 7028 -27596
+rect 7092 -27660 7130 -27596
+rect 6990 -27666 7130 -27660
+rect 7020 -27668 7100 -27666
 rect 7020 -28392 7100 -28390
 rect 6990 -28398 7130 -28392
 rect 6990 -28462 7028 -28398
 rect 7092 -28462 7130 -28398
 rect 6990 -28468 7130 -28462
 rect 7020 -28470 7100 -28468
-rect 6460 -29314 6532 -29258
-rect 6588 -29314 6660 -29258
-rect 4900 -34372 4932 -34316
-rect 4988 -34372 5020 -34316
-rect 4900 -34544 5020 -34372
-rect 6460 -33072 6660 -29314
+rect 7020 -28878 7100 -28876
+rect 6460 -28948 6528 -28884
+rect 6592 -28948 6660 -28884
+rect 6460 -28949 6660 -28948
+rect 6460 -29005 6532 -28949
+rect 6588 -29005 6660 -28949
+rect 6990 -28884 7130 -28878
+rect 6990 -28948 7028 -28884
+rect 7092 -28948 7130 -28884
+rect 6990 -28954 7130 -28948
+rect 7020 -28956 7100 -28954
+rect 6460 -29709 6660 -29005
 rect 7020 -29360 7100 -29358
 rect 6990 -29366 7130 -29360
 rect 6990 -29430 7028 -29366
@@ -1104,65 +1153,80 @@ rect 7092 -29590 7130 -29526
 rect 6990 -29596 7130 -29590
 rect 7020 -29598 7100 -29596
 rect 7020 -29680 7100 -29678
+rect 6460 -29765 6532 -29709
+rect 6588 -29765 6660 -29709
 rect 6990 -29686 7130 -29680
 rect 6990 -29750 7028 -29686
 rect 7092 -29750 7130 -29686
 rect 6990 -29756 7130 -29750
 rect 7020 -29758 7100 -29756
+rect 6460 -30172 6660 -29765
+rect 7020 -30166 7100 -30164
+rect 6460 -30236 6528 -30172
+rect 6592 -30236 6660 -30172
+rect 6460 -30429 6660 -30236
+rect 6990 -30172 7130 -30166
+rect 6990 -30236 7028 -30172
+rect 7092 -30236 7130 -30172
+rect 6990 -30242 7130 -30236
+rect 7020 -30244 7100 -30242
+rect 6460 -30485 6532 -30429
+rect 6588 -30485 6660 -30429
+rect 2660 -36201 2692 -36145
+rect 2748 -36201 2780 -36145
+rect 2660 -36373 2780 -36201
+rect 6460 -31460 6660 -30485
 rect 7020 -30968 7100 -30966
 rect 6990 -30974 7130 -30968
 rect 6990 -31038 7028 -30974
 rect 7092 -31038 7130 -30974
 rect 6990 -31044 7130 -31038
 rect 7020 -31046 7100 -31044
+rect 7020 -31454 7100 -31452
+rect 6460 -31524 6528 -31460
+rect 6592 -31524 6660 -31460
+rect 6460 -33072 6660 -31524
+rect 6990 -31460 7130 -31454
+rect 6990 -31524 7028 -31460
+rect 7092 -31524 7130 -31460
+rect 6990 -31530 7130 -31524
+rect 7020 -31532 7100 -31530
 rect 7020 -33066 7100 -33064
 rect 6460 -33136 6528 -33072
 rect 6592 -33136 6660 -33072
-rect 6460 -34136 6660 -33136
+rect 6460 -33447 6660 -33136
 rect 6990 -33072 7130 -33066
 rect 6990 -33136 7028 -33072
 rect 7092 -33136 7130 -33072
 rect 6990 -33142 7130 -33136
 rect 7020 -33144 7100 -33142
+rect 6460 -33503 6532 -33447
+rect 6588 -33503 6660 -33447
+rect 6460 -33667 6660 -33503
+rect 6460 -33723 6532 -33667
+rect 6588 -33723 6660 -33667
+rect 6460 -36365 6660 -33723
 rect 7020 -34126 7100 -34124
-rect 6460 -34192 6532 -34136
-rect 6588 -34192 6660 -34136
-rect 2660 -41388 2692 -41332
-rect 2748 -41388 2780 -41332
-rect 2660 -41560 2780 -41388
-rect 6460 -34896 6660 -34192
 rect 6990 -34132 7130 -34126
 rect 6990 -34196 7028 -34132
 rect 7092 -34196 7130 -34132
 rect 6990 -34202 7130 -34196
 rect 7020 -34204 7100 -34202
-rect 6460 -34952 6532 -34896
-rect 6588 -34952 6660 -34896
-rect 6460 -35616 6660 -34952
-rect 6460 -35672 6532 -35616
-rect 6588 -35672 6660 -35616
-rect 6460 -38634 6660 -35672
-rect 6460 -38690 6532 -38634
-rect 6588 -38690 6660 -38634
-rect 6460 -38854 6660 -38690
-rect 6460 -38910 6532 -38854
-rect 6588 -38910 6660 -38854
-rect 6460 -41552 6660 -38910
-rect 2340 -41828 2372 -41772
-rect 2428 -41828 2460 -41772
-rect 2340 -42000 2460 -41828
-rect 6460 -41608 6532 -41552
-rect 6588 -41608 6660 -41552
-rect 1700 -44086 1732 -44030
-rect 1788 -44086 1820 -44030
-rect 1700 -44258 1820 -44086
-rect 6460 -43850 6660 -41608
-rect 6460 -43906 6532 -43850
-rect 6588 -43906 6660 -43850
-rect 6460 -44250 6660 -43906
-rect 6460 -44306 6532 -44250
-rect 6588 -44306 6660 -44250
-rect 6460 -51372 6660 -44306
+rect 2340 -36641 2372 -36585
+rect 2428 -36641 2460 -36585
+rect 2340 -36813 2460 -36641
+rect 6460 -36421 6532 -36365
+rect 6588 -36421 6660 -36365
+rect 1700 -38899 1732 -38843
+rect 1788 -38899 1820 -38843
+rect 1700 -39071 1820 -38899
+rect 6460 -38663 6660 -36421
+rect 6460 -38719 6532 -38663
+rect 6588 -38719 6660 -38663
+rect 6460 -39063 6660 -38719
+rect 6460 -39119 6532 -39063
+rect 6588 -39119 6660 -39063
+rect 6460 -51372 6660 -39119
 rect 7020 -51366 7100 -51364
 rect 6460 -51436 6528 -51372
 rect 6592 -51436 6660 -51372
@@ -1175,9 +1239,6 @@ rect 7020 -51444 7100 -51442
 << via3 >>
 rect 6528 -92 6592 -28
 rect 1088 -6180 1152 -6116
-rect 1408 -24564 1472 -24500
-rect 1408 -29430 1472 -29366
-rect 2368 -34196 2432 -34132
 rect 3008 -492 3072 -428
 rect 7028 -32 7092 -28
 rect 7028 -88 7032 -32
@@ -1193,6 +1254,9 @@ rect 6528 -672 6592 -608
 rect 3968 -5640 4032 -5576
 rect 3008 -12488 3072 -12424
 rect 3328 -6980 3392 -6916
+rect 1408 -24564 1472 -24500
+rect 1408 -29430 1472 -29366
+rect 2368 -34196 2432 -34132
 rect 3968 -11948 4032 -11884
 rect 4288 -12308 4352 -12244
 rect 3328 -18256 3392 -18192
@@ -1200,7 +1264,6 @@ rect 3648 -13108 3712 -13044
 rect 4288 -18616 4352 -18552
 rect 3648 -24924 3712 -24860
 rect 4608 -18796 4672 -18732
-rect 4608 -25104 4672 -25040
 rect 5888 -5942 5892 -5936
 rect 5892 -5942 5948 -5936
 rect 5948 -5942 5952 -5936
@@ -1281,6 +1344,7 @@ rect 7032 -13104 7088 -13048
 rect 7088 -13104 7092 -13048
 rect 7028 -13108 7092 -13104
 rect 6528 -13288 6592 -13224
+rect 4608 -25104 4672 -25040
 rect 7028 -13228 7092 -13224
 rect 7028 -13284 7032 -13228
 rect 7032 -13284 7088 -13228
@@ -1308,8 +1372,8 @@ rect 7032 -18792 7088 -18736
 rect 7088 -18792 7092 -18736
 rect 7028 -18796 7092 -18792
 rect 6528 -19016 6592 -18952
-rect 6208 -19416 6272 -19352
 rect 5568 -29750 5632 -29686
+rect 6208 -19416 6272 -19352
 rect 6208 -28462 6272 -28398
 rect 6208 -29590 6272 -29526
 rect 6208 -31038 6272 -30974
@@ -1362,11 +1426,23 @@ rect 7028 -26040 7032 -25984
 rect 7032 -26040 7088 -25984
 rect 7088 -26040 7092 -25984
 rect 7028 -26044 7092 -26040
+rect 6528 -27660 6592 -27596
+rect 7028 -27600 7092 -27596
+rect 7028 -27656 7032 -27600
+rect 7032 -27656 7088 -27600
+rect 7088 -27656 7092 -27600
+rect 7028 -27660 7092 -27656
 rect 7028 -28402 7092 -28398
 rect 7028 -28458 7032 -28402
 rect 7032 -28458 7088 -28402
 rect 7088 -28458 7092 -28402
 rect 7028 -28462 7092 -28458
+rect 6528 -28948 6592 -28884
+rect 7028 -28888 7092 -28884
+rect 7028 -28944 7032 -28888
+rect 7032 -28944 7088 -28888
+rect 7088 -28944 7092 -28888
+rect 7028 -28948 7092 -28944
 rect 7028 -29370 7092 -29366
 rect 7028 -29426 7032 -29370
 rect 7032 -29426 7088 -29370
@@ -1382,11 +1458,23 @@ rect 7028 -29746 7032 -29690
 rect 7032 -29746 7088 -29690
 rect 7088 -29746 7092 -29690
 rect 7028 -29750 7092 -29746
+rect 6528 -30236 6592 -30172
+rect 7028 -30176 7092 -30172
+rect 7028 -30232 7032 -30176
+rect 7032 -30232 7088 -30176
+rect 7088 -30232 7092 -30176
+rect 7028 -30236 7092 -30232
 rect 7028 -30978 7092 -30974
 rect 7028 -31034 7032 -30978
 rect 7032 -31034 7088 -30978
 rect 7088 -31034 7092 -30978
 rect 7028 -31038 7092 -31034
+rect 6528 -31524 6592 -31460
+rect 7028 -31464 7092 -31460
+rect 7028 -31520 7032 -31464
+rect 7032 -31520 7088 -31464
+rect 7088 -31520 7092 -31464
+rect 7028 -31524 7092 -31520
 rect 6528 -33136 6592 -33072
 rect 7028 -33076 7092 -33072
 rect 7028 -33132 7032 -33076
@@ -1555,11 +1643,21 @@ rect 6520 -26044 6528 -25980
 rect 6592 -26044 7028 -25980
 rect 7092 -26044 7100 -25980
 rect 6520 -26052 7100 -26044
+rect 6520 -27596 7100 -27588
+rect 6520 -27660 6528 -27596
+rect 6592 -27660 7028 -27596
+rect 7092 -27660 7100 -27596
+rect 6520 -27668 7100 -27660
 rect 6200 -28398 7100 -28390
 rect 6200 -28462 6208 -28398
 rect 6272 -28462 7028 -28398
 rect 7092 -28462 7100 -28398
 rect 6200 -28470 7100 -28462
+rect 6520 -28884 7100 -28876
+rect 6520 -28948 6528 -28884
+rect 6592 -28948 7028 -28884
+rect 7092 -28948 7100 -28884
+rect 6520 -28956 7100 -28948
 rect 1400 -29366 7100 -29358
 rect 1400 -29430 1408 -29366
 rect 1472 -29430 7028 -29366
@@ -1575,11 +1673,21 @@ rect 5560 -29750 5568 -29686
 rect 5632 -29750 7028 -29686
 rect 7092 -29750 7100 -29686
 rect 5560 -29758 7100 -29750
+rect 6520 -30172 7100 -30164
+rect 6520 -30236 6528 -30172
+rect 6592 -30236 7028 -30172
+rect 7092 -30236 7100 -30172
+rect 6520 -30244 7100 -30236
 rect 6200 -30974 7100 -30966
 rect 6200 -31038 6208 -30974
 rect 6272 -31038 7028 -30974
 rect 7092 -31038 7100 -30974
 rect 6200 -31046 7100 -31038
+rect 6520 -31460 7100 -31452
+rect 6520 -31524 6528 -31460
+rect 6592 -31524 7028 -31460
+rect 7092 -31524 7100 -31460
+rect 6520 -31532 7100 -31524
 rect 6520 -33072 7100 -33064
 rect 6520 -33136 6528 -33072
 rect 6592 -33136 7028 -33072
@@ -1601,16 +1709,16 @@ transform 1 0 7360 0 1 -52204
 box 0 600 22460 18380
 use bg_core  bg_core_0
 timestamp 1700000000
-transform 1 0 -41844 0 1 -12461
-box -120 -120 41844 12461
+transform 1 0 -41844 0 1 -6374
+box -120 -120 41844 6374
 use bg_opamp_n  bg_opamp_n_0
 timestamp 1700000000
-transform 1 0 -37128 0 1 -44338
+transform 1 0 -37128 0 1 -39151
 box 0 0 37128 8754
 use bg_opamp_p  bg_opamp_p_0
 timestamp 1700000000
-transform 1 0 -28056 0 1 -26355
-box -120 -120 28056 13174
+transform 1 0 -29652 0 1 -21168
+box -120 -120 29652 14074
 use bg_pnp  bg_pnp_0
 timestamp 1700000000
 transform 1 0 7360 0 1 -33164
@@ -1621,11 +1729,11 @@ transform 1 0 7360 0 1 -25352
 box 0 0 11130 25352
 use bg_start_n  bg_start_n_0
 timestamp 1700000000
-transform 1 0 -2152 0 1 -34984
+transform 1 0 -2152 0 1 -29797
 box 0 0 2152 5758
 use bg_start_p  bg_start_p_0
 timestamp 1700000000
-transform 1 0 -14268 0 1 -28506
+transform 1 0 -14268 0 1 -23319
 box -120 -120 14268 1431
 << labels >>
 rlabel metal3 700 -180 900 20 0 VDD
@@ -1636,23 +1744,23 @@ rlabel metal3 6460 -60 6660 140 0 VSS
 port 2 nsew
 << properties >>
 string blocktype top
-string trunk_e1 5600 -29718 -20228 -13581 -6094 -2667
+string trunk_e1 5600 -29718 -14681 -7494 -6094 -2667
 string trunk_e2 6240 -31006 -29558 -28430 -19384
 string trunk_e3 1440 -29398 -24532
-string trunk_m 5920 -20048 -13761 -5968 -5914 -2847
-string trunk_ncs 1760 -44058 -41180
-string trunk_nd 2080 -38482 -35864 -29686 -25895 -19608
-string trunk_o1 2400 -41800 -39102 -38122 -34524 -34164 -26075 -19428
-string trunk_pg 2720 -41360 -12001 -6534 -3467 -400
+string trunk_m 5920 -14501 -7674 -5968 -5914 -2847
+string trunk_ncs 1760 -38871 -35993
+string trunk_nd 2080 -33295 -30677 -24499 -20708 -14061
+string trunk_o1 2400 -36613 -34164 -33915 -32935 -29337 -20888 -13881
+string trunk_pg 2720 -36173 -14861 -13521 -7854 -3467 -400
 string trunk_r1_1 3040 -12456 -460
 string trunk_r1_2 3360 -18224 -6948
 string trunk_r1_3 3680 -24892 -13076
 string trunk_r2_10 4000 -11916 -5608
 string trunk_r2_20 4320 -18584 -12276
 string trunk_r2_30 4640 -25072 -18764
-string trunk_s 4960 -34344 -29506 -28226
-string trunk_tail 5280 -25715 -19248 -12181
-string trunk_VDD 800 -34704 -28446 -28046 -27255 -26295 -19828 -13361 -12401 -11821 -6314 -5554 -3247 -2487 -180
+string trunk_s 4960 -29157 -24319 -23039
+string trunk_tail 5280 -20528 -13701
+string trunk_VDD 800 -29517 -23259 -22859 -22068 -21108 -20348 -14281 -13341 -7274 -6314 -5554 -3247 -2487 -180
 string trunk_VREF 1120 -6148 -5734 -3027
-string trunk_VSS 6560 -51404 -44278 -43878 -41580 -38882 -38662 -35644 -34924 -34164 -33104 -29286 -27475 -26012 -25292 -24712 -19564 -18984 -18404 -13256 -12676 -12096 -6768 -6368 -5788 -640 -60
+string trunk_VSS 6560 -51404 -39091 -38691 -36393 -33695 -33475 -33104 -31492 -30457 -30204 -29737 -28977 -28916 -27628 -26012 -25292 -24712 -24099 -22288 -19564 -18984 -18404 -13256 -12676 -12096 -6768 -6368 -5788 -640 -60
 << end >>

@@ -53,6 +53,54 @@ rect 3536 6512 3676 6602
 rect 4824 6512 4964 6602
 rect 6112 6512 6252 6602
 rect 7400 6512 7540 6602
+rect 530 5553 590 5566
+rect 530 5519 543 5553
+rect 577 5519 590 5553
+rect 530 5506 590 5519
+rect 1430 5553 1490 5566
+rect 1430 5519 1443 5553
+rect 1477 5519 1490 5553
+rect 1430 5506 1490 5519
+rect 1818 5553 1878 5566
+rect 1818 5519 1831 5553
+rect 1865 5519 1878 5553
+rect 1818 5506 1878 5519
+rect 2718 5553 2778 5566
+rect 2718 5519 2731 5553
+rect 2765 5519 2778 5553
+rect 2718 5506 2778 5519
+rect 3106 5553 3166 5566
+rect 3106 5519 3119 5553
+rect 3153 5519 3166 5553
+rect 3106 5506 3166 5519
+rect 4006 5553 4066 5566
+rect 4006 5519 4019 5553
+rect 4053 5519 4066 5553
+rect 4006 5506 4066 5519
+rect 4394 5553 4454 5566
+rect 4394 5519 4407 5553
+rect 4441 5519 4454 5553
+rect 4394 5506 4454 5519
+rect 5294 5553 5354 5566
+rect 5294 5519 5307 5553
+rect 5341 5519 5354 5553
+rect 5294 5506 5354 5519
+rect 5682 5553 5742 5566
+rect 5682 5519 5695 5553
+rect 5729 5519 5742 5553
+rect 5682 5506 5742 5519
+rect 6582 5553 6642 5566
+rect 6582 5519 6595 5553
+rect 6629 5519 6642 5553
+rect 6582 5506 6642 5519
+rect 6970 5553 7030 5566
+rect 6970 5519 6983 5553
+rect 7017 5519 7030 5553
+rect 6970 5506 7030 5519
+rect 7870 5553 7930 5566
+rect 7870 5519 7883 5553
+rect 7917 5519 7930 5553
+rect 7870 5506 7930 5519
 rect 960 5364 1100 5454
 rect 2248 5364 2388 5454
 rect 3536 5364 3676 5454
@@ -62,6 +110,54 @@ rect 7400 5364 7540 5454
 rect 960 5224 1100 5314
 rect 6112 5224 6252 5314
 rect 7400 5224 7540 5314
+rect 530 4265 590 4278
+rect 530 4231 543 4265
+rect 577 4231 590 4265
+rect 530 4218 590 4231
+rect 1430 4265 1490 4278
+rect 1430 4231 1443 4265
+rect 1477 4231 1490 4265
+rect 1430 4218 1490 4231
+rect 1818 4265 1878 4278
+rect 1818 4231 1831 4265
+rect 1865 4231 1878 4265
+rect 1818 4218 1878 4231
+rect 2718 4265 2778 4278
+rect 2718 4231 2731 4265
+rect 2765 4231 2778 4265
+rect 2718 4218 2778 4231
+rect 3106 4265 3166 4278
+rect 3106 4231 3119 4265
+rect 3153 4231 3166 4265
+rect 3106 4218 3166 4231
+rect 4006 4265 4066 4278
+rect 4006 4231 4019 4265
+rect 4053 4231 4066 4265
+rect 4006 4218 4066 4231
+rect 4394 4265 4454 4278
+rect 4394 4231 4407 4265
+rect 4441 4231 4454 4265
+rect 4394 4218 4454 4231
+rect 5294 4265 5354 4278
+rect 5294 4231 5307 4265
+rect 5341 4231 5354 4265
+rect 5294 4218 5354 4231
+rect 5682 4265 5742 4278
+rect 5682 4231 5695 4265
+rect 5729 4231 5742 4265
+rect 5682 4218 5742 4231
+rect 6582 4265 6642 4278
+rect 6582 4231 6595 4265
+rect 6629 4231 6642 4265
+rect 6582 4218 6642 4231
+rect 6970 4265 7030 4278
+rect 6970 4231 6983 4265
+rect 7017 4231 7030 4265
+rect 6970 4218 7030 4231
+rect 7870 4265 7930 4278
+rect 7870 4231 7883 4265
+rect 7917 4231 7930 4265
+rect 7870 4218 7930 4231
 rect 960 4076 1100 4166
 rect 2248 4076 2388 4166
 rect 3536 4076 3676 4166
@@ -70,6 +166,54 @@ rect 6112 4076 6252 4166
 rect 7400 4076 7540 4166
 rect 960 3936 1100 4026
 rect 7400 3936 7540 4026
+rect 530 2977 590 2990
+rect 530 2943 543 2977
+rect 577 2943 590 2977
+rect 530 2930 590 2943
+rect 1430 2977 1490 2990
+rect 1430 2943 1443 2977
+rect 1477 2943 1490 2977
+rect 1430 2930 1490 2943
+rect 1818 2977 1878 2990
+rect 1818 2943 1831 2977
+rect 1865 2943 1878 2977
+rect 1818 2930 1878 2943
+rect 2718 2977 2778 2990
+rect 2718 2943 2731 2977
+rect 2765 2943 2778 2977
+rect 2718 2930 2778 2943
+rect 3106 2977 3166 2990
+rect 3106 2943 3119 2977
+rect 3153 2943 3166 2977
+rect 3106 2930 3166 2943
+rect 4006 2977 4066 2990
+rect 4006 2943 4019 2977
+rect 4053 2943 4066 2977
+rect 4006 2930 4066 2943
+rect 4394 2977 4454 2990
+rect 4394 2943 4407 2977
+rect 4441 2943 4454 2977
+rect 4394 2930 4454 2943
+rect 5294 2977 5354 2990
+rect 5294 2943 5307 2977
+rect 5341 2943 5354 2977
+rect 5294 2930 5354 2943
+rect 5682 2977 5742 2990
+rect 5682 2943 5695 2977
+rect 5729 2943 5742 2977
+rect 5682 2930 5742 2943
+rect 6582 2977 6642 2990
+rect 6582 2943 6595 2977
+rect 6629 2943 6642 2977
+rect 6582 2930 6642 2943
+rect 6970 2977 7030 2990
+rect 6970 2943 6983 2977
+rect 7017 2943 7030 2977
+rect 6970 2930 7030 2943
+rect 7870 2977 7930 2990
+rect 7870 2943 7883 2977
+rect 7917 2943 7930 2977
+rect 7870 2930 7930 2943
 rect 960 2788 1100 2878
 rect 2248 2788 2388 2878
 rect 3536 2788 3676 2878
@@ -79,6 +223,54 @@ rect 7400 2788 7540 2878
 rect 960 2648 1100 2738
 rect 6112 2648 6252 2738
 rect 7400 2648 7540 2738
+rect 530 1689 590 1702
+rect 530 1655 543 1689
+rect 577 1655 590 1689
+rect 530 1642 590 1655
+rect 1430 1689 1490 1702
+rect 1430 1655 1443 1689
+rect 1477 1655 1490 1689
+rect 1430 1642 1490 1655
+rect 1818 1689 1878 1702
+rect 1818 1655 1831 1689
+rect 1865 1655 1878 1689
+rect 1818 1642 1878 1655
+rect 2718 1689 2778 1702
+rect 2718 1655 2731 1689
+rect 2765 1655 2778 1689
+rect 2718 1642 2778 1655
+rect 3106 1689 3166 1702
+rect 3106 1655 3119 1689
+rect 3153 1655 3166 1689
+rect 3106 1642 3166 1655
+rect 4006 1689 4066 1702
+rect 4006 1655 4019 1689
+rect 4053 1655 4066 1689
+rect 4006 1642 4066 1655
+rect 4394 1689 4454 1702
+rect 4394 1655 4407 1689
+rect 4441 1655 4454 1689
+rect 4394 1642 4454 1655
+rect 5294 1689 5354 1702
+rect 5294 1655 5307 1689
+rect 5341 1655 5354 1689
+rect 5294 1642 5354 1655
+rect 5682 1689 5742 1702
+rect 5682 1655 5695 1689
+rect 5729 1655 5742 1689
+rect 5682 1642 5742 1655
+rect 6582 1689 6642 1702
+rect 6582 1655 6595 1689
+rect 6629 1655 6642 1689
+rect 6582 1642 6642 1655
+rect 6970 1689 7030 1702
+rect 6970 1655 6983 1689
+rect 7017 1655 7030 1689
+rect 6970 1642 7030 1655
+rect 7870 1689 7930 1702
+rect 7870 1655 7883 1689
+rect 7917 1655 7930 1689
+rect 7870 1642 7930 1655
 rect 960 1500 1100 1590
 rect 2248 1500 2388 1590
 rect 3536 1500 3676 1590
@@ -107,12 +299,89 @@ rect 8460 43 8500 77
 rect 0 0 8500 43
 << viali >>
 rect 43 7135 77 7169
+rect 43 5519 77 5553
+rect 43 4231 77 4265
+rect 43 2943 77 2977
+rect 43 1655 77 1689
+rect 543 5519 577 5553
+rect 1443 5519 1477 5553
+rect 1831 5519 1865 5553
+rect 2731 5519 2765 5553
+rect 3119 5519 3153 5553
+rect 4019 5519 4053 5553
+rect 4407 5519 4441 5553
+rect 5307 5519 5341 5553
+rect 5695 5519 5729 5553
+rect 6595 5519 6629 5553
+rect 6983 5519 7017 5553
+rect 7883 5519 7917 5553
+rect 543 4231 577 4265
+rect 1443 4231 1477 4265
+rect 1831 4231 1865 4265
+rect 2731 4231 2765 4265
+rect 3119 4231 3153 4265
+rect 4019 4231 4053 4265
+rect 4407 4231 4441 4265
+rect 5307 4231 5341 4265
+rect 5695 4231 5729 4265
+rect 6595 4231 6629 4265
+rect 6983 4231 7017 4265
+rect 7883 4231 7917 4265
+rect 543 2943 577 2977
+rect 1443 2943 1477 2977
+rect 1831 2943 1865 2977
+rect 2731 2943 2765 2977
+rect 3119 2943 3153 2977
+rect 4019 2943 4053 2977
+rect 4407 2943 4441 2977
+rect 5307 2943 5341 2977
+rect 5695 2943 5729 2977
+rect 6595 2943 6629 2977
+rect 6983 2943 7017 2977
+rect 7883 2943 7917 2977
+rect 543 1655 577 1689
+rect 1443 1655 1477 1689
+rect 1831 1655 1865 1689
+rect 2731 1655 2765 1689
+rect 3119 1655 3153 1689
+rect 4019 1655 4053 1689
+rect 4407 1655 4441 1689
+rect 5307 1655 5341 1689
+rect 5695 1655 5729 1689
+rect 6595 1655 6629 1689
+rect 6983 1655 7017 1689
+rect 7883 1655 7917 1689
+rect 8423 5519 8457 5553
+rect 8423 4231 8457 4265
+rect 8423 2943 8457 2977
+rect 8423 1655 8457 1689
 rect 43 43 77 77
 << metal1 >>
 rect 24 7178 96 7188
 rect 24 7126 34 7178
 rect 86 7126 96 7178
 rect 24 7116 96 7126
+rect 24 5566 96 5572
+rect 24 5562 8470 5566
+rect 24 5510 34 5562
+rect 86 5553 8470 5562
+rect 86 5519 543 5553
+rect 577 5519 1443 5553
+rect 1477 5519 1831 5553
+rect 1865 5519 2731 5553
+rect 2765 5519 3119 5553
+rect 3153 5519 4019 5553
+rect 4053 5519 4407 5553
+rect 4441 5519 5307 5553
+rect 5341 5519 5695 5553
+rect 5729 5519 6595 5553
+rect 6629 5519 6983 5553
+rect 7017 5519 7883 5553
+rect 7917 5519 8423 5553
+rect 8457 5519 8470 5553
+rect 86 5510 8470 5519
+rect 24 5506 8470 5510
+rect 24 5500 96 5506
 rect 2282 4760 2354 4770
 rect 2282 4708 2292 4760
 rect 2344 4708 2354 4760
@@ -125,6 +394,27 @@ rect 4858 4760 4930 4770
 rect 4858 4708 4868 4760
 rect 4920 4708 4930 4760
 rect 4858 4698 4930 4708
+rect 24 4278 96 4284
+rect 24 4274 8470 4278
+rect 24 4222 34 4274
+rect 86 4265 8470 4274
+rect 86 4231 543 4265
+rect 577 4231 1443 4265
+rect 1477 4231 1831 4265
+rect 1865 4231 2731 4265
+rect 2765 4231 3119 4265
+rect 3153 4231 4019 4265
+rect 4053 4231 4407 4265
+rect 4441 4231 5307 4265
+rect 5341 4231 5695 4265
+rect 5729 4231 6595 4265
+rect 6629 4231 6983 4265
+rect 7017 4231 7883 4265
+rect 7917 4231 8423 4265
+rect 8457 4231 8470 4265
+rect 86 4222 8470 4231
+rect 24 4218 8470 4222
+rect 24 4212 96 4218
 rect 6146 3792 6218 3802
 rect 6146 3740 6156 3792
 rect 6208 3740 6218 3792
@@ -141,6 +431,27 @@ rect 3570 3472 3642 3482
 rect 3570 3420 3580 3472
 rect 3632 3420 3642 3472
 rect 3570 3410 3642 3420
+rect 24 2990 96 2996
+rect 24 2986 8470 2990
+rect 24 2934 34 2986
+rect 86 2977 8470 2986
+rect 86 2943 543 2977
+rect 577 2943 1443 2977
+rect 1477 2943 1831 2977
+rect 1865 2943 2731 2977
+rect 2765 2943 3119 2977
+rect 3153 2943 4019 2977
+rect 4053 2943 4407 2977
+rect 4441 2943 5307 2977
+rect 5341 2943 5695 2977
+rect 5729 2943 6595 2977
+rect 6629 2943 6983 2977
+rect 7017 2943 7883 2977
+rect 7917 2943 8423 2977
+rect 8457 2943 8470 2977
+rect 86 2934 8470 2943
+rect 24 2930 8470 2934
+rect 24 2924 96 2930
 rect 2282 2184 2354 2194
 rect 2282 2132 2292 2184
 rect 2344 2132 2354 2184
@@ -153,6 +464,27 @@ rect 4858 2184 4930 2194
 rect 4858 2132 4868 2184
 rect 4920 2132 4930 2184
 rect 4858 2122 4930 2132
+rect 24 1702 96 1708
+rect 24 1698 8470 1702
+rect 24 1646 34 1698
+rect 86 1689 8470 1698
+rect 86 1655 543 1689
+rect 577 1655 1443 1689
+rect 1477 1655 1831 1689
+rect 1865 1655 2731 1689
+rect 2765 1655 3119 1689
+rect 3153 1655 4019 1689
+rect 4053 1655 4407 1689
+rect 4441 1655 5307 1689
+rect 5341 1655 5695 1689
+rect 5729 1655 6595 1689
+rect 6629 1655 6983 1689
+rect 7017 1655 7883 1689
+rect 7917 1655 8423 1689
+rect 8457 1655 8470 1689
+rect 86 1646 8470 1655
+rect 24 1642 8470 1646
+rect 24 1636 96 1642
 rect 24 86 96 96
 rect 24 34 34 86
 rect 86 34 96 86
@@ -163,16 +495,36 @@ rect 34 7135 43 7169
 rect 43 7135 77 7169
 rect 77 7135 86 7169
 rect 34 7126 86 7135
+rect 34 5553 86 5562
+rect 34 5519 43 5553
+rect 43 5519 77 5553
+rect 77 5519 86 5553
+rect 34 5510 86 5519
 rect 2292 4708 2344 4760
 rect 3580 4708 3632 4760
 rect 4868 4708 4920 4760
+rect 34 4265 86 4274
+rect 34 4231 43 4265
+rect 43 4231 77 4265
+rect 77 4231 86 4265
+rect 34 4222 86 4231
 rect 6156 3740 6208 3792
 rect 2292 3580 2344 3632
 rect 4868 3580 4920 3632
 rect 3580 3420 3632 3472
+rect 34 2977 86 2986
+rect 34 2943 43 2977
+rect 43 2943 77 2977
+rect 77 2943 86 2977
+rect 34 2934 86 2943
 rect 2292 2132 2344 2184
 rect 3580 2132 3632 2184
 rect 4868 2132 4920 2184
+rect 34 1689 86 1698
+rect 34 1655 43 1689
+rect 43 1655 77 1689
+rect 77 1655 86 1689
+rect 34 1646 86 1655
 rect 34 77 86 86
 rect 34 43 43 77
 rect 43 43 77 77
@@ -185,6 +537,12 @@ rect 0 7126 34 7178
 rect 86 7126 96 7178
 rect 0 7116 96 7126
 rect 0 7102 60 7116
+rect 0 5572 60 5586
+rect 0 5562 96 5572
+rect 0 5510 34 5562
+rect 86 5510 96 5562
+rect 0 5500 96 5510
+rect 0 5486 60 5500
 rect 2282 4764 2354 4770
 rect 3570 4764 3642 4770
 rect 4858 4764 4930 4770
@@ -197,6 +555,12 @@ rect 0 4704 4954 4708
 rect 2282 4698 2354 4704
 rect 3570 4698 3642 4704
 rect 4858 4698 4930 4704
+rect 0 4284 60 4298
+rect 0 4274 96 4284
+rect 0 4222 34 4274
+rect 86 4222 96 4274
+rect 0 4212 96 4222
+rect 0 4198 60 4212
 rect 6146 3796 6218 3802
 rect 0 3792 6242 3796
 rect 0 3740 6156 3792
@@ -218,6 +582,12 @@ rect 0 3420 3580 3472
 rect 3632 3420 3666 3472
 rect 0 3416 3666 3420
 rect 3570 3410 3642 3416
+rect 0 2996 60 3010
+rect 0 2986 96 2996
+rect 0 2934 34 2986
+rect 86 2934 96 2986
+rect 0 2924 96 2934
+rect 0 2910 60 2924
 rect 2282 2188 2354 2194
 rect 3570 2188 3642 2194
 rect 4858 2188 4930 2194
@@ -230,6 +600,12 @@ rect 0 2128 4954 2132
 rect 2282 2122 2354 2128
 rect 3570 2122 3642 2128
 rect 4858 2122 4930 2128
+rect 0 1708 60 1722
+rect 0 1698 96 1708
+rect 0 1646 34 1698
+rect 86 1646 96 1698
+rect 0 1636 96 1646
+rect 0 1622 60 1636
 rect 0 96 60 110
 rect 0 86 96 96
 rect 0 34 34 86
