@@ -25,7 +25,8 @@ T_STOP = 150e-6         # start-up window simulated
 T_MC = 100e-6           # MC samples are read at the start-up limit
 DC_CHECK_V = 2e-3       # slow-ramp supply sweep must agree with the start-up transient
 T_SWEEP_START = 1.6e-3  # the supply bench's rising ramp (1.8 -> 5.5 V) starts here
-TEMPS = " ".join(str(t) for t in range(-40, 126, 5))
+# 10-C steps and the 125-C end point: the box TC needs the extremes, the curve is smooth
+TEMPS = " ".join(str(t) for t in list(range(-40, 121, 10)) + [125])
 
 
 def label(corner: str, temp: float) -> str:
@@ -44,6 +45,7 @@ class Condition:
     slow_start: dict = field(default_factory=dict)    # vdd -> (t, vref)
     dc_ok: bool = True
     settled: bool = True
+    vtran: float = math.nan       # VREF after the 10-us start-up at 3.3 V
 
     @property
     def label(self) -> str:
@@ -128,7 +130,8 @@ def characterise(conditions=CI_CONDITIONS, dut: str = "sch", tag: str = "bg",
         d = sup.wrdata(f"{name}_supply")
         rising = d[:, 0] >= T_SWEEP_START
         c.supply = (d[rising, 1], d[rising, 3], d[rising, 5])
-        c.dc_ok = abs(sup.one("vtran") - c.vref_at(3.3)) <= DC_CHECK_V
+        c.vtran = sup.one("vtran")
+        c.dc_ok = abs(c.vtran - c.vref_at(3.3)) <= DC_CHECK_V
         if "temp" in benches:
             tr = by_name[name + "_temp"]
             for v in VDDS:
@@ -140,10 +143,11 @@ def characterise(conditions=CI_CONDITIONS, dut: str = "sch", tag: str = "bg",
                 c.settled &= bool(np.all(np.abs(vr - early) < 1e-3))
         if "ac" in benches:
             ac = by_name[name + "_ac"]
-            for rec in ac.records:
+            vop = {r["vdd"]: r["vref_op"] for r in ac.records if "vref_op" in r}
+            for rec in (r for r in ac.records if "psrr_1k_db" in r):
                 # the AC analysis linearises about its own DC solution: it must be the real one
-                if c.dc_ok and abs(rec["vref_op"] - c.vref_at(rec["vdd"])) > DC_CHECK_V:
-                    raise NgspiceError(f"{ac.deck.name}: operating point VREF {rec['vref_op']:.4f} V at "
+                if c.dc_ok and abs(vop[rec["vdd"]] - c.vref_at(rec["vdd"])) > DC_CHECK_V:
+                    raise NgspiceError(f"{ac.deck.name}: operating point VREF {vop[rec['vdd']]:.4f} V at "
                                        f"{rec['vdd']} V is not the settled {c.vref_at(rec['vdd']):.4f} V "
                                        "(false DC solution)")
                 c.psrr_1k[rec["vdd"]] = -rec["psrr_1k_db"]
@@ -180,6 +184,10 @@ def figures(conds: list[Condition], nominal: float) -> dict[str, list[tuple[str,
             add("vdd_min_v", c.label, c.vdd_min())
             add("iq_ua", f"{c.label} 5.5V", c.iq_ua(5.5))
             add("line_mv_per_v", c.label, c.line_mv_per_v())
+        else:
+            # the slow supply sweep and the start-up disagree: no single settled state.
+            # Report what the start-up reached, which is a measurement, not a guess.
+            add("vref_v", f"{c.label} 3.3V start-up (sweep disagrees)", c.vtran)
         for v in sorted(c.temp_curves):
             add("tc_ppm", f"{c.corner} {v:g}V", c.tc_ppm(v) if c.settled else math.inf)
         for v in (2.5, 5.5):

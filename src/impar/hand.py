@@ -81,15 +81,15 @@ def box_tc(t_c, v) -> float:
 
 def resistor_values(model: str, lengths: list[float]) -> dict:
     """Resistance of one unit of each length, measured with the kit model (tt, 27 C)."""
-    lines = [fill("hand_res.spice", model=model, ls=" ".join(f"{l:g}" for l in lengths))]
-    r = run(lines[0], "hand_res")
-    return {rec["l"]: rec["r"] for rec in r.records}
+    r = run(fill("hand_res.spice", model=model, ls=" ".join(f"{l:g}" for l in lengths)), "hand_res")
+    vals = {rec["l"]: rec["r"] for rec in r.records}
+    return {l: vals[float(f"{l:g}")] for l in lengths}
 
 
 def _unit_length_for(r_target: float, model: str, l_now: float, r_now: float) -> float:
     """Unit length giving r_target, from the kit's R(L) measured at two lengths."""
-    l2 = l_now * 1.1
-    r2 = resistor_values(model, [l2])[l2]
+    l2 = round(l_now * 1.1, 3)
+    r2 = next(iter(resistor_values(model, [l2]).values()))
     return float(l_now + (r_target - r_now) * (l2 - l_now) / (r2 - r_now))
 
 

@@ -13,10 +13,10 @@ option temp={TEMP}
 foreach v {VDDS}
   alter VDD dc=$v
   op
-  let vop = v(vref)
+  echo "@r vdd=$v vref_op=$&v(vref)"
   ac dec 20 10 10meg
   meas ac psr1k find vdb(vref) at=1e3
-  echo "@r vdd=$v psrr_1k_db=$&psr1k vref_op=$&vop"
+  echo "@r vdd=$v psrr_1k_db=$&psr1k"
   wrdata {WORK}/{TAG}_psrr_$v vdb(vref)
 end
 .endc

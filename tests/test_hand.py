@@ -1,0 +1,52 @@
+"""Hand analysis: its kit-derived numbers against simulation of the kit."""
+import numpy as np
+import pytest
+import sympy as sp
+
+from impar import hand
+
+
+@pytest.fixture(scope="module")
+def h():
+    return hand.analyse(progress=False)
+
+
+def test_dvbe_against_kit_pair(h):
+    """dVBE = (kT/q) ln N agrees with the simulated kit pair within 2 %."""
+    assert abs(h["pnp"]["dvbe_err_pct"]) < 2.0
+
+
+def test_solved_ratio_zeroes_the_slope():
+    k_expr, syms, vref = hand.balance_symbolic()
+    VG0, VBE0, eta, N, k, q, T0 = syms
+    T = sp.Symbol("T", positive=True)
+    vals = {VG0: 1.11, VBE0: 0.68, eta: 5.0, N: 8, k: hand.K_B, q: hand.Q_E, T0: hand.T0}
+    slope = sp.diff(vref, T).subs(sp.Symbol("K", positive=True), k_expr).subs(vals).subs(T, hand.T0)
+    assert abs(float(slope)) < 1e-12
+
+
+def test_solved_ratio_zeroes_the_simulated_slope(h):
+    """With the kit's own VBE(T), K_zero_slope leaves under 5 % of VBE's slope at 27 C."""
+    slope = h["balance"]["slope_at_k_sym_uv_per_k"]
+    assert abs(slope) < 0.05 * abs(h["pnp"]["fit_ptat"]["slope_mv_per_k"] * 1e3)
+
+
+def test_schematic_ratio_follows_the_analysis(h):
+    """The schematic's effective K lies between the two models' optima (the chosen compromise)."""
+    b = h["balance"]
+    lo, hi = sorted([b["k_min_tc_library"], b["k_min_tc_res_tempco"]])
+    assert lo <= b["k_effective_schematic"] <= hi
+
+
+def test_offset_budget_meets_target(h):
+    assert h["offset"]["sigma_vref_pct"] < hand.SIGMA_TARGET_PCT
+
+
+def test_headroom_at_2v5(h):
+    assert h["headroom"]["worst_vdd_min"] < 2.5
+
+
+def test_vbe_fit_is_physical(h):
+    f = h["pnp"]["fit_ptat"]
+    assert 1.0 < f["vg0"] < 1.3 and f["phys_fit_resid_mv"] < 1.0
+    assert -2.2 < f["slope_mv_per_k"] < -1.5
