@@ -49,8 +49,8 @@ proc gap_on {T x0 y0 x1 y1 o} {
 
 proc inst_bbox {inst} {
     select clear
-    if {[catch {select cell $inst}]} { return {} }
-    if {[llength [select list]] == 0 && [catch {box values}]} { return {} }
+    # `select cell` returns the instance's name when it exists
+    if {[catch {select cell $inst} got] || $got ne $inst} { return {} }
     return [box values]
 }
 
@@ -100,7 +100,7 @@ foreach cell $BLOCKS {
             for {set c 0} {$c < $nc} {incr c} {
                 if {!($r == 0 || $c == 0 || $r == $nr-1 || $c == $nc-1)} continue
                 set ox [expr {$gx + $c*$P}]; set oy [expr {$gy + $r*$P}]
-                if {![info exists at($ox,$oy)]} { problem "bg_pnp: dummy ring: no PNP at row $r column $c"; continue }
+                if {![info exists at($ox,$oy)]} { problem "bg_pnp: dummy ring: no PNP at row $r column $c (rows counted from the bottom)"; continue }
                 set inst $at($ox,$oy)
                 if {![string match QD_* $inst]} { problem "bg_pnp: dummy ring: $inst at row $r column $c is not a dummy"; continue }
                 box [expr {$ox+660}] [expr {$oy+1030}] [expr {$ox+680}] [expr {$oy+1070}]
@@ -119,13 +119,13 @@ foreach cell $BLOCKS {
             set xs {}
             foreach inst $row {
                 set bb [inst_bbox $inst]
-                if {$bb eq ""} { problem "bg_res: row $k: $inst missing"; continue }
+                if {$bb eq ""} { problem "bg_res: row $k (from the bottom): $inst missing"; continue }
                 lappend xs [list $inst [lindex $bb 0]]
             }
             set xs [lsort -integer -index 1 $xs]
             if {[llength $xs] < 3} { problem "bg_res: row $k has [llength $xs] units"; incr k; continue }
             foreach {end e} [list left [lindex $xs 0 0] right [lindex $xs end 0]] {
-                if {![string match RD_* $e]} { problem "bg_res: row $k: no end dummy on the $end ($e is at the end)" }
+                if {![string match RD_* $e]} { problem "bg_res: row $k (from the bottom): no end dummy on the $end ($e is at the end)" }
             }
             incr k
         }
