@@ -64,9 +64,18 @@ def characterise(block: str = "all", dut: str = "sch", full: bool = False, mc: i
     ok = True
     name = dut.replace(":", "_")
     if block in ("all", "bandgap"):
+        import time
+
+        t0 = time.time()
         figs, extra, _ = bandgap_figures(dut, full, mc, plots)
         results.save(f"bandgap_{name}", figs, extra)
         ok &= _print("bandgap", dut, figs)
+        if plots:
+            from . import report
+
+            report.bandgap_report(figs, extra, dut, time.time() - t0)
+            if dut == "sch" and not full:
+                report.update_readme("bandgap", figs)
     if block in ("all", "ldo"):
         if _ldo_available():
             from . import ldo

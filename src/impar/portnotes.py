@@ -29,6 +29,9 @@ def values(h: dict) -> dict:
         "yield_sigmas": 3.0 / o["sigma_vref_pct"] if o["sigma_vref_pct"] else float("inf"),
         "seeds": 40, "s_dp": o["pair_sigma_mv"]["dp"], "s_dn": o["pair_sigma_mv"]["dn"],
         "s_dm": o["pair_sigma_mv"]["dm"], "s_dq": o["pair_sigma_mv"]["dq"], "s_dr": o["res_unit_pair_sigma_pct"],
+        "mirror_err": b["mirror_ratio_error_pct"], "k_eff": b["k_effective_schematic"],
+        "r2_l_hand": b["r2_unit_l_for_chosen_k"], "tc_min_lib": b["tc_min_library"],
+        "tc_min_res": b["tc_min_res_tempco"],
         "gm_p": o["gm_us"]["pair"], "gm_n": o["gm_us"]["load"], "gm_m": o["gm_us"]["mirror"],
     }
     v["terms"] = ", ".join(f"{k} {x:.2f} mV" for k, x in o["terms_mv"].items())

@@ -26,14 +26,31 @@ Thesis = ../shared/references/000_c9c02ce4a5fe4b3d.txt, cited by line.
 | supply 2.5-5.5 V | confirmed | | amplifier headroom needs VBE(-40 C) + Vsg(pair, -40 C) + 0.2 V = {vdd_min:.2f} V worst corner, below 2.5 V |
 | Iq <= 20 uA | confirmed (design target 15 uA at 5.5 V) | | core {iq_core:.2f} uA at 27 C (3 branches of {ibranch:.2f} uA, M0 {im0:.2f} uA, tail {itail:.2f} uA) plus the start-up chain, at most {chain_max:.2f} uA |
 | TC <= 50 ppm/C | confirmed | | hand box TC {tc_sch_lib:.1f} (library) / {tc_sch_res:.1f} (intended tempco) ppm/C at the chosen ratio; the two models' optima differ by {k_gap:.1f} %, which alone costs about half the budget: the design target of 25 ppm/C is not reachable in both models at once without curvature correction (open) |
-| line regulation <= 2 mV/V | confirmed | | mirrors referenced to VDD by M0; output conductance of M3 alone gives about {psrr_dc:.0f} dB |
-| PSRR >= 40 dB at 1 kHz | confirmed | | DC estimate {psrr_dc:.0f} dB from gds(M3) (R2 + re3); the amplifier's dominant pole sets where it rolls off |
+| line regulation <= 2 mV/V | confirmed | | M1, M2 and M3 see the same change of Vsd with VDD, so the loop, which holds M1 and M2 at dVBE/R1, cancels M3's change too; what is left is the mismatch of their output conductances |
+| PSRR >= 40 dB at 1 kHz | confirmed | | without the loop, M3's output conductance alone would give {psrr_dc:.0f} dB (gds3 (R2 + re3)); the gate of the mirror follows VDD through M0, and the loop adds its gain at 1 kHz on top |
 | start-up <= 100 us | confirmed | | |
 | MC sigma <= 1 % | confirmed (design target 0.6 %) | | hand sigma {sigma_mv:.2f} mV = {sigma_pct:.2f} % from measured pair sigmas (offset gain K = {k_sch:.2f}): {terms} |
 | yield >= 95 % at 2.5 V, -40 C | confirmed | | +-3 % is {yield_sigmas:.1f} hand sigmas |
 
 No active limit differs from the brief except where spec/ says so with its reason; after
 this milestone the table is fixed (tests/test_spec.py).
+
+## Where simulation moved the design
+
+- **Effective ratio.** M3's drain sits at VREF and M1's at VBE1, so M3 carries
+  {mirror_err:+.2f} % of M1's current (its gds times the Vsd difference): the effective K is
+  {k_eff:.3f} for a resistor ratio of {k_sch:.3f}. The hand analysis now includes this term
+  (`mirror_ratio_error_pct`).
+- **Supply dependence of the TC.** At 5.5 V the simulated TC is about 7 ppm/C worse at the
+  hot end than at 2.5 V (a drop of about 1.6 mV at 125 C that the hand model of VBE and dVBE
+  does not have). The R2 unit length was set from simulation to balance the worst TC of
+  the library model (worst at 5.5 V) against the intended-tempco model (worst at 2.5 V):
+  the hand analysis's compromise alone (R2 unit {r2_l_hand:.3f} um) leaves the tempco model
+  at about 45 ppm/C at 2.5 V; the schematic uses {r2_l:g} um, about 42 ppm/C worst in both.
+- **Curvature.** The hand fit gives eta = {eta:.2f} for pnp_05v5 (a PTAT-biased VBE bends
+  more than the textbook eta of about 4), so even the best ratio in one model leaves
+  {tc_min_lib:.0f} ppm/C (library) and {tc_min_res:.0f} ppm/C (tempco); the design target of
+  25 ppm/C at the worst corner would need curvature correction in both models at once.
 
 ## Emitter ratio
 
