@@ -1,6 +1,7 @@
 """Renders docs/port-notes.md from its template with the hand analysis's numbers."""
 from __future__ import annotations
 
+from .flow import vref_nominal
 from .ngspice import ROOT
 
 TEMPLATE = ROOT / "docs" / "port-notes.tmpl.md"
@@ -29,6 +30,8 @@ def values(h: dict) -> dict:
         "yield_sigmas": 3.0 / o["sigma_vref_pct"] if o["sigma_vref_pct"] else float("inf"),
         "seeds": 40, "s_dp": o["pair_sigma_mv"]["dp"], "s_dn": o["pair_sigma_mv"]["dn"],
         "s_dm": o["pair_sigma_mv"]["dm"], "s_dq": o["pair_sigma_mv"]["dq"], "s_dr": o["res_unit_pair_sigma_pct"],
+        "tc_eff_lib": b["tc_effective_library"], "tc_eff_res": b["tc_effective_res_tempco"],
+        "vref_nom": vref_nominal(),
         "mirror_err": b["mirror_ratio_error_pct"], "k_eff": b["k_effective_schematic"],
         "r2_l_hand": b["r2_unit_l_for_chosen_k"], "tc_min_lib": b["tc_min_library"],
         "tc_min_res": b["tc_min_res_tempco"],

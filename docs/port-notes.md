@@ -12,8 +12,8 @@ Thesis = ../shared/references/000_c9c02ce4a5fe4b3d.txt, cited by line.
 | oxide | thick-oxide 2.5-V MOS, minimum L 0.25 um (Table 4.9, 1696) | nfet/pfet_g5v0d10v5, minimum L 0.5 um, longest binned L 20 um | no device at minimum length: the matched devices use L = 20 um |
 | CTAT element | PMOS diode M14 (VREF_7) or a PNP (VREF_8) (1656) | pnp_05v5_W3p40L3p40, the kit's fixed vertical PNP (only two sizes exist) | VBE(27 C) = 0.680 V, -1.83 mV/K, curvature -0.64 uV/K^2 at 1.01 uA (fitted VG0 = 1.111 V, eta = 5.54) |
 | PTAT generator | self-cascode MOS pair at minimum L (1656, Table 4.9), which the thesis's own silicon blames for the +12 % dose shift (3403, 3411, 3415) and whose bias gives only -27 dB PSR (1820) | dVBE of a 1:8 pnp_05v5 pair across R1, forced by an error amplifier; mirrors referenced to VDD through a diode (M0) | dVBE = 54.04 mV at 27 C against kT/q ln8 = 53.43 mV (+1.15 %); no MOS threshold difference in the PTAT term, so the thesis's dominant dose mechanism (parasitic edge devices of a minimum-L self-cascode) is removed from it |
-| resistors | R_PTAT about 100 kOhm for 357 nA (1660) | res_xhigh_po_2p85 units: R1 = 4 x L 18.6 um (53.4 kOhm), R2 = 40 x L 18.72 um (537.9 kOhm), 2346 um^2 of resistor | ratios of like units cancel the tempco, but the branch current does not: 0.79 / 1.02 / 1.35 uA at -40/27/125 C in the library, 0.67 / 1.02 / 1.73 uA with the intended tempco (R(T)/R(27) = 1.178 / 0.784) |
-| resistor tempco | (not an issue in the thesis) | the combined library ignores res_xhigh_po's tc1/tc2 under ngspice (kit notes) | the VBE3 slope shifts by Vt*d ln(1/R)/dT: the best ratio is K = 10.136 in the library and K = 9.749 with the intended tempco; the design takes K = 10.064 so that both pass (hand box TC 24.9 / 46.8 ppm/C). Benches run both: `rtc` applies tc1 = -2.47e-3, tc2 = 2.7e-6 as instance parameters of a plain resistor of the kit's nominal value (sheet, head and corner parameters kept) |
+| resistors | R_PTAT about 100 kOhm for 357 nA (1660) | res_xhigh_po_2p85 units: R1 = 4 x L 18.6 um (53.4 kOhm), R2 = 40 x L 18.8 um (540.2 kOhm), 2355 um^2 of resistor | ratios of like units cancel the tempco, but the branch current does not: 0.79 / 1.02 / 1.35 uA at -40/27/125 C in the library, 0.67 / 1.02 / 1.73 uA with the intended tempco (R(T)/R(27) = 1.178 / 0.784) |
+| resistor tempco | (not an issue in the thesis) | the combined library ignores res_xhigh_po's tc1/tc2 under ngspice (kit notes) | the VBE3 slope shifts by Vt*d ln(1/R)/dT: the best ratio is K = 10.136 in the library and K = 9.749 with the intended tempco; the design's resistor ratio 10.107 gives an effective K = 9.942 (see below), hand box TC 36.7 / 30.2 ppm/C in the two models. Benches run both: `rtc` applies tc1 = -2.47e-3, tc2 = 2.7e-6 as instance parameters of a plain resistor of the kit's nominal value (sheet, head and corner parameters kept) |
 | temperature range | -40 to 125 C (1727) | -40 to 125 C | same; box-method TC over 165 K |
 | regulator | VREF_9: zero-VTH NMOS pass device, 1 mA (1711) | PMOS pass (pfet_g5v0d10v5) capless LDO, 1.8 V, 0-5 mA, 100 pF cap_mim_m3_1 on chip | see the LDO section (docs/ldo-results.md) |
 | start-up | (self-biased current source, 1656-1660) | weak pull-up chain, release by the amplifier's load current, source follower into the amplifier output | chain current 0.18 to 2.39 uA over corners and 2.5-5.5 V; never injects when running (S held low by MS3) |
@@ -22,18 +22,35 @@ Thesis = ../shared/references/000_c9c02ce4a5fe4b3d.txt, cited by line.
 
 | row | brief | decision | reason from the analysis |
 |---|---|---|---|
-| VREF | near 1.2 V | held to 1.17-1.25 V; nominal 1.210 V (+-10 mV) stated for the +-3 % yield window | the zero-TC point of pnp_05v5 at 1.01 uA is VBE + K dVBE = 1.227 V (hand); corners move it by a few mV; the window leaves 3 sigma of the hand mismatch estimate |
+| VREF | near 1.2 V | held to 1.17-1.25 V; nominal 1.220 V (+-10 mV) stated for the +-3 % yield window | the zero-TC point of pnp_05v5 at 1.01 uA is VBE + K dVBE = 1.230 V (hand); corners move it by a few mV; the window leaves 3 sigma of the hand mismatch estimate |
 | supply 2.5-5.5 V | confirmed | | amplifier headroom needs VBE(-40 C) + Vsg(pair, -40 C) + 0.2 V = 2.20 V worst corner, below 2.5 V |
 | Iq <= 20 uA | confirmed (design target 15 uA at 5.5 V) | | core 6.14 uA at 27 C (3 branches of 1.02 uA, M0 2.04 uA, tail 1.03 uA) plus the start-up chain, at most 2.39 uA |
-| TC <= 50 ppm/C | confirmed | | hand box TC 24.9 (library) / 46.8 (intended tempco) ppm/C at the chosen ratio; the two models' optima differ by 4.0 %, which alone costs about half the budget: the design target of 25 ppm/C is not reachable in both models at once without curvature correction (open) |
-| line regulation <= 2 mV/V | confirmed | | mirrors referenced to VDD by M0; output conductance of M3 alone gives about 35 dB |
-| PSRR >= 40 dB at 1 kHz | confirmed | | DC estimate 35 dB from gds(M3) (R2 + re3); the amplifier's dominant pole sets where it rolls off |
+| TC <= 50 ppm/C | confirmed | | hand box TC 36.7 (library) / 30.2 (intended tempco) ppm/C at the design's effective ratio; the two models' optima differ by 4.0 %, which alone costs about half the budget: the design target of 25 ppm/C is not reachable in both models at once without curvature correction (open) |
+| line regulation <= 2 mV/V | confirmed | | M1, M2 and M3 see the same change of Vsd with VDD, so the loop, which holds M1 and M2 at dVBE/R1, cancels M3's change too; what is left is the mismatch of their output conductances |
+| PSRR >= 40 dB at 1 kHz | confirmed | | without the loop, M3's output conductance alone would give 35 dB (gds3 (R2 + re3)); the gate of the mirror follows VDD through M0, and the loop adds its gain at 1 kHz on top |
 | start-up <= 100 us | confirmed | | |
-| MC sigma <= 1 % | confirmed (design target 0.6 %) | | hand sigma 6.19 mV = 0.50 % from measured pair sigmas (offset gain K = 10.06): amplifier pair 3.76 mV, amplifier load 2.91 mV, mirror M1/M2 1.75 mV, mirror M3 3.16 mV, pnp Q1/Q2 0.81 mV, R2/R1 ratio 1.39 mV |
-| yield >= 95 % at 2.5 V, -40 C | confirmed | | +-3 % is 6.0 hand sigmas |
+| MC sigma <= 1 % | confirmed (design target 0.6 %) | | hand sigma 6.21 mV = 0.51 % from measured pair sigmas (offset gain K = 10.11): amplifier pair 3.78 mV, amplifier load 2.93 mV, mirror M1/M2 1.75 mV, mirror M3 3.17 mV, pnp Q1/Q2 0.81 mV, R2/R1 ratio 1.40 mV |
+| yield >= 95 % at 2.5 V, -40 C | confirmed | | +-3 % is 5.9 hand sigmas |
 
 No active limit differs from the brief except where spec/ says so with its reason; after
 this milestone the table is fixed (tests/test_spec.py).
+
+## Where simulation moved the design
+
+- **Effective ratio.** M3's drain sits at VREF and M1's at VBE1, so M3 carries
+  -1.63 % of M1's current (its gds times the Vsd difference): the effective K is
+  9.942 for a resistor ratio of 10.107. The hand analysis now includes this term
+  (`mirror_ratio_error_pct`).
+- **Supply dependence of the TC.** At 5.5 V the simulated TC is about 7 ppm/C worse at the
+  hot end than at 2.5 V (a drop of about 1.6 mV at 125 C that the hand model of VBE and dVBE
+  does not have). The R2 unit length was set from simulation to balance the worst TC of
+  the library model (worst at 5.5 V) against the intended-tempco model (worst at 2.5 V):
+  the hand analysis's compromise alone (R2 unit 18.855 um) leaves the tempco model
+  at about 45 ppm/C at 2.5 V; the schematic uses 18.8 um, about 42 ppm/C worst in both.
+- **Curvature.** The hand fit gives eta = 5.54 for pnp_05v5 (a PTAT-biased VBE bends
+  more than the textbook eta of about 4), so even the best ratio in one model leaves
+  19 ppm/C (library) and 12 ppm/C (tempco); the design target of
+  25 ppm/C at the worst corner would need curvature correction in both models at once.
 
 ## Emitter ratio
 
@@ -57,13 +74,13 @@ unit resistor 0.69 %; gm pair/load/mirror 9.51/7.04/11.76 uS.
 
 | contribution | sigma of VREF (mV) |
 |---|---|
-| amplifier pair | 3.76 |
-| amplifier load | 2.91 |
+| amplifier pair | 3.78 |
+| amplifier load | 2.93 |
 | mirror M1/M2 | 1.75 |
-| mirror M3 | 3.16 |
+| mirror M3 | 3.17 |
 | pnp Q1/Q2 | 0.81 |
-| R2/R1 ratio | 1.39 |
-| total (rss) | 6.19 (0.50 %) |
+| R2/R1 ratio | 1.40 |
+| total (rss) | 6.21 (0.51 %) |
 
 ## Headroom at 2.5 V
 
