@@ -1,0 +1,21 @@
+* Verilog-A model of the bandgap (OpenVAF -> OSDI) at the points the fit is
+* checked on: each temperature and supply, VREF after a 10-us start-up ramp.
+.param vfin=3.3
+VDD vdd 0 pwl(0 0 10u {vfin})
+NBG vdd 0 vref bgfit
+{MODEL}
+.control
+pre_osdi {OSDI}
+foreach v {VDDS}
+  alterparam vfin=$v
+  reset
+  foreach t {TEMPS}
+    option temp=$t
+    tran 0.5u 60u
+    meas tran vr find v(vref) at=59u
+    meas tran ii find i(VDD) at=59u
+    echo "@r vdd=$v temp=$t vref=$&vr idd=$&ii"
+  end
+end
+.endc
+.end
