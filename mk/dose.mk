@@ -10,7 +10,7 @@ DOSE_PY = $(PYTHON) -c 'import sys; from impar.dose import main; sys.exit(main(s
 dose: $(STAMP)         ## dose sensitivity, full: sweeps at tt27/ss125/ff-40, per-device tables, pre/post-layout, LDO; writes docs/dose-report.md
 	$(DOSE_PY) --full
 
-dose-short: $(STAMP)   ## dose sensitivity, CI short form (report from the short sweeps)
+dose-short: $(STAMP)   ## dose sensitivity, CI short form (report to build/dose/dose-report-short.md)
 	$(DOSE_PY)
 
 dose-report: $(STAMP)  ## re-write docs/dose-report.md and the plots from the last full run

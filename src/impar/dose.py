@@ -381,6 +381,22 @@ class Set:
                 out[name] = (v[True] - v[False]) / (2 * DEV_STEP)
         return out
 
+    def device_asym(self, node: str = "vref") -> dict:
+        """name -> (nonlinearity, settled): |dV(+s) + dV(-s)| / |dV(+s) - dV(-s)| of the
+        central difference (0 = linear), and whether both points settled."""
+        v0 = self.nominal(node)
+        by = {}
+        for r in self.rows:
+            if r[0].startswith("dev:"):
+                ok = all(abs(r[3][k] - r[4][k]) <= SETTLE_V for k in r[3])
+                by.setdefault(r[0][4:], {})[r[1] > 0] = (r[3][node] - v0, ok)
+        out = {}
+        for name, v in by.items():
+            if True in v and False in v:
+                (a, oka), (b, okb) = v[True], v[False]
+                out[name] = (abs(a + b) / abs(a - b) if a != b else 0.0, oka and okb)
+        return out
+
     def device_leak(self, node: str = "vref") -> dict:
         v0 = self.nominal(node)
         return {r[0][8:]: r[3][node] - v0 for r in self.rows if r[0].startswith("devleak:")}
@@ -513,7 +529,7 @@ def _sweep_table(sets: list[Set], g: str, xlabel: str, xfmt, node: str = "vref")
     return lines
 
 
-def plots(sets: list[Set], meta: dict) -> list[Path]:
+def plots(sets: list[Set], meta: dict, IMG: Path = IMG) -> list[Path]:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -651,7 +667,7 @@ THESIS_FIGURES = [
     ("PNP base current increase (rad-hard process)", "factor 3", 1001),
 ]
 
-PAIRS = [("XM1", "XM2"), ("XMP1", "XMP2"), ("XMN1A", "XMN2A"), ("XMN1B", "XMN2B"), ("XM0", "XM3")]
+PAIRS = [("XM1", "XM2"), ("XM3", "XM2"), ("XMP1", "XMP2"), ("XMN1A", "XMN2A"), ("XMN1B", "XMN2B")]
 
 
 def write_report(sets: list[Set], meta: dict, path: Path = REPORT) -> Path:
@@ -794,14 +810,20 @@ def write_report(sets: list[Set], meta: dict, path: Path = REPORT) -> Path:
           f"the {bg_sch[0].label} value. Start-up devices ({', '.join(STARTUP)}) are outside the signal path once "
           "running.")
         w("")
-        w("| device | type | W/L x m (um) | " + " | ".join(f"{s.label} mV/100 mV" for s in bg_sch) + " | " +
-          " | ".join(f"{s.label} leak mV" for s in bg_sch if s.device_leak()) + " |")
-        w("|---|---|---|" + "---|" * (len(bg_sch) + sum(1 for s in bg_sch if s.device_leak())))
+        w(f"Nonlinearity: \\|dV(+{DEV_STEP * 1e3:g} mV) + dV(-{DEV_STEP * 1e3:g} mV)\\| / \\|dV(+) - dV(-)\\| at "
+          f"{bg_sch[0].label} (0 = linear over the step); `*` marks a value from an unsettled point.")
+        w("")
+        cols = (["device", "type", "W/L x m (um)"] + [f"{s.label} mV/100 mV" for s in bg_sch]
+                + [f"{s.label} leak mV" for s in bg_sch if s.device_leak()] + ["nonlinearity"])
+        w("| " + " | ".join(cols) + " |")
+        w("|" + "---|" * len(cols))
         sens0 = bg_sch[0].device_sens()
         geo = meta.get("geometry", {})
         for n in sorted(sens0, key=lambda k: -abs(sens0[k])):
-            cells = [f"{s.device_sens().get(n, math.nan) * 100:+.3f}" for s in bg_sch]
+            cells = [f"{s.device_sens().get(n, math.nan) * 100:+.3f}"
+                     + ("" if s.device_asym().get(n, (0, True))[1] else "*") for s in bg_sch]
             cells += [f"{s.device_leak().get(n, math.nan) * 1e3:+.4f}" for s in bg_sch if s.device_leak()]
+            cells.append(f"{bg_sch[0].device_asym().get(n, (math.nan, True))[0]:.3f}")
             g = geo.get(n, {})
             w(f"| {n} | {g.get('kind', '?')} | {g.get('w', 0):g}/{g.get('l', 0):g} x {g.get('m', 1):g} | "
               + " | ".join(cells) + " |")
@@ -953,6 +975,10 @@ def main(argv=None) -> int:
     except (NgspiceError, NetlistError) as e:
         print(f"dose: {e}", file=sys.stderr)
         return 1
-    plots(sets, meta)
-    print(f"dose: report {write_report(sets, meta)}")
+    if args.full:
+        plots(sets, meta)
+        print(f"dose: report {write_report(sets, meta)}")
+    else:   # the short form never overwrites the committed report
+        plots(sets, meta, OUT / "img")
+        print(f"dose: short-form report {write_report(sets, meta, OUT / 'dose-report-short.md')}")
     return 0
