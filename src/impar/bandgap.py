@@ -217,8 +217,8 @@ def monte_carlo(seeds: range, vdd: float = 3.3, temp: float = 27, corner: str = 
     """VREF of each seed after a 10-us start-up ramp; rows of (seed, vref, vref 4 us earlier)."""
     dut_path = dut_file("bandgap", dut)
     seeds = list(seeds)
-    # contiguous blocks of seeds, a few per core, so progress shows and cores stay busy
-    n = chunks or max(1, min(len(seeds), nproc() * 2))
+    # contiguous blocks of seeds, one per core (each block loads the library once)
+    n = chunks or max(1, min(len(seeds), nproc()))
     size = math.ceil(len(seeds) / n)
     blocks = [seeds[i:i + size] for i in range(0, len(seeds), size)]
     decks = []
