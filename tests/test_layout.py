@@ -77,6 +77,16 @@ def test_rc_netlist_starts_up(built):
     assert 1.15 < vref < 1.26, vref
 
 
+def test_rc_netlist_runs_the_startup_bench(built):
+    """The project's own start-up bench runs on the extracted netlist at both
+    supply ends without a stalled time step (negative capacitances dropped)."""
+    out = L.extract()
+    caps = [l.split()[3] for l in out.read_text().splitlines() if l.startswith("C")]
+    assert caps and not [c for c in caps if c.startswith("-")]
+    v = L.rc_startup(out, timeout=300)
+    assert all(1.15 < x < 1.26 for x in v.values()), v
+
+
 @pytest.mark.parametrize("name", list(L.FAULTS))
 def test_fault_is_caught(built, name):
     r = L.check_fault(name)

@@ -263,11 +263,35 @@ def extract(mag_dir: Path = MAG, out: Path = RC_SPICE) -> Path:
         raise LayoutError(f"RC extraction failed: {_tail_error(p)} (see {work})")
     text = out.read_text()
     text = re.sub(r"^\.end\s*$", "", text, flags=re.M)      # includable
+    text, dropped = drop_negative_caps(text)
     out.write_text(text)
+    TIMES["rc_negative_caps"] = len(dropped)
     head = re.search(r"^\.subckt bandgap (.*)$", text, re.M)
     if not head or tuple(head.group(1).split()) != PINS:
         raise LayoutError(f"{out}: no '.subckt bandgap VDD VSS VREF' line")
     return out
+
+
+def drop_negative_caps(text: str) -> tuple[str, list[str]]:
+    """Remove capacitors of negative value from an extracted netlist.
+
+    Magic's extresist, splitting a net into sub-nodes, can hand a sub-node more
+    coupling than area capacitance: seen once here, -20 fF from a node of Q1's
+    emitter to VSS.  Such an element is not physical, and with it ngspice
+    stalls (time step collapses at 138 us of the 2.5 V start-up bench).  The
+    dropped elements are listed in a comment at the top of the netlist."""
+    keep, dropped = [], []
+    for line in text.splitlines():
+        m = re.match(r"^C\S+\s+\S+\s+\S+\s+(-[\d.eE+-]+)([afpnu]?)\s*$", line)
+        if m:
+            dropped.append(line)
+            continue
+        keep.append(line)
+    if dropped:
+        note = ["* impar.layout: dropped negative (non-physical) capacitances of extresist:"]
+        note += ["*   " + d for d in dropped]
+        keep = keep[:1] + note + keep[1:]
+    return "\n".join(keep) + "\n", dropped
 
 
 def rc_stats(path: Path = RC_SPICE) -> dict:
@@ -297,6 +321,27 @@ echo "@r vref=$&vr"
     r = run(deck, f"layout_vref_{Path(path).stem}", workdir=OUT / "sim")
     TIMES[f"sim_{Path(path).stem}"] = time.time() - t0
     return r.one("vref")
+
+
+def rc_startup(path: Path = RC_SPICE, corner: str = "tt", temp: float = 27, vdds: str = "2.5 5.5",
+               timeout: float = 600) -> dict[float, float]:
+    """The project's start-up bench (tests/cases/bandgap_start.spice, 10-us ramp,
+    150 us) on a netlist: {vdd: VREF at the end}.  Raises if ngspice fails or
+    runs past `timeout` (a stalled time step)."""
+    from .ngspice import fill, run
+
+    work = OUT / "sim"
+    tag = f"layout_start_{Path(path).stem}"
+    deck = fill("bandgap_start.spice", corner=corner, dut=path, temp=temp, vdds=vdds, tag=tag,
+                trise="10u", tstop="150u", tstep="0.1u")
+    t0 = time.time()
+    r = run(deck, tag, workdir=work, timeout=timeout)
+    TIMES[f"start_{Path(path).stem}"] = time.time() - t0
+    out = {}
+    for v in vdds.split():
+        d = r.wrdata(f"{tag}_start_{float(v):g}")
+        out[float(v)] = float(d[-1, 1])
+    return out
 
 
 # ------------------------------------------------------------------ ring check
@@ -401,7 +446,21 @@ def device_summary() -> list[tuple[str, str]]:
     return out
 
 
-def report(faults: bool = True, sim: bool = True) -> Path:
+def bench_compare(conds=(("tt", 27),)) -> dict:
+    """The project's bandgap benches on the schematic and on the RC netlist:
+    {dut: (VREF at 3.3 V, min and max of VREF over temperature at 3.3 V, seconds)}."""
+    from . import bandgap
+
+    out = {}
+    for dut in ("sch", "ext"):
+        t0 = time.time()
+        c = bandgap.characterise(list(conds), dut=dut, tag=f"layout_{dut}")[0]
+        _, vr = c.temp_curves[3.3]
+        out[dut] = (c.vref_at(3.3), float(min(vr)), float(max(vr)), time.time() - t0)
+    return out
+
+
+def report(faults: bool = True, sim: bool = True, benches: bool = True) -> Path:
     """Run the whole layout sign-off and write docs/layout-report.md."""
     TIMES.clear()
     t0 = time.time()
@@ -415,6 +474,8 @@ def report(faults: bool = True, sim: bool = True) -> Path:
     st = rc_stats(rc)
     ring = ringcheck()
     vref = rc_vref(rc) if sim else None
+    start = rc_startup(rc) if sim else None
+    bc = bench_compare() if sim and benches else None
     vref_sch = rc_vref(lvs_netlist().parent.parent / "netlist" / "bandgap.spice") if sim and \
         (BUILD / "netlist" / "bandgap.spice").is_file() else None
     fres = {n: check_fault(n) for n in FAULTS} if faults else {}
@@ -470,7 +531,19 @@ def report(faults: bool = True, sim: bool = True) -> Path:
     if vref is not None:
         L.append(f"| Extracted netlist, tt 27 C 3.3 V, start-up transient | VREF = {vref:.4f} V"
                  + (f" (schematic {vref_sch:.4f} V)" if vref_sch else "") + f" | {TIMES.get('sim_bandgap_rc', 0):.1f} s |")
+    if start:
+        L.append(f"| Extracted netlist, project start-up bench (tt 27 C, 10-us ramp, 150 us) | "
+                 + ", ".join(f"VREF {v:.4f} V at {k:g} V" for k, v in start.items())
+                 + f" | {TIMES.get('start_bandgap_rc', 0):.1f} s |")
     L.append(f"| Layout generation (Tcl, gencells) | {len(list(MAG.glob('*.mag')))} cells | {TIMES.get('generate', 0):.1f} s |")
+    if bc:
+        L.append("")
+        L.append("The project's bandgap benches (impar.bandgap.characterise, tt 27 C) through the DUT switch:")
+        L.append("")
+        L.append("| DUT | VREF at 3.3 V | VREF over -40..125 C at 3.3 V | time |")
+        L.append("|---|---|---|---|")
+        for dut, (v, lo, hi, t) in bc.items():
+            L.append(f"| {dut} | {v:.4f} V | {lo:.4f} .. {hi:.4f} V ({(hi - lo) * 1e3:.1f} mV) | {t:.0f} s |")
     if merged:
         L.append("")
         L.append(f"netgen, after merging parallel/series devices: {merged[-1][0]} vs {merged[-1][1]} devices.")
@@ -487,6 +560,26 @@ def report(faults: bool = True, sim: bool = True) -> Path:
             elif isinstance(det, list):
                 det = "; ".join(det)
             L.append(f"| {n} | {FAULTS[n]} | {'yes' if r['caught'] else 'NO'} | {det} |")
+    L.append("")
+    L.append("## Notes")
+    L.append("")
+    L.append("- Dummies: netgen keeps devices whose pins are all on one net, so the LVS reference is the "
+             "xschem netlist plus one line per layout dummy (instances QD_* and RD_*), every pin on VSS. "
+             "A dummy wired to anything else fails LVS.")
+    L.append("- netgen merges the series resistor units before comparing L, with a 1 % tolerance: one R1 "
+             "unit off by 1 um is caught (1.3 %), one R2 unit off by 1 um of 40 is not (0.13 %).")
+    L.append("- RC netlist: the VSS net (substrate and tap mesh, about 11800 resistors) is left lumped "
+             "(`extresist ignore VSS`); with it VREF moved by 0.06 mV and the decks ran 3x slower. "
+             f"Negative capacitances from extresist are dropped ({TIMES.get('rc_negative_caps', 0):.0f} this run; "
+             "listed at the top of the netlist): with one of -20 fF ngspice stalled at 138 us of the "
+             "2.5 V start-up bench.")
+    L.append("- PTAT path: e1 (M1 drain, Q1, MP2 gate) and m (M2 drain, R1, MP1 gate) run on neighbouring "
+             "trunks of the bus with the same layers and vias; R1's four units sit one per row in the "
+             "middle of the R2 units.  The extracted VREF sits about 1.5 mV below the schematic's; it is "
+             "the wiring resistance (measured: with every parasitic resistor shorted the RC netlist gives "
+             "1.2208 V, the LVS netlist 1.2209 V; e2's routing alone, in series with R1, -0.5 mV; the e1 "
+             "path to Q1 +0.6 mV).")
+    L.append("- The MiM array sits beside the other blocks, not over them.")
     L.append("")
     L.append(f"Total time of this report: {total:.0f} s.")
     if pic:

@@ -23,12 +23,20 @@ Size about 359 x 259 um.  Pins VDD, VSS, VREF are labels on their metal3 trunks.
 
 | check | result | time |
 |---|---|---|
-| DRC, drc(full), flattened, `drc listall why` | 0 errors | 1.7 s |
-| LVS, netgen + sky130A_setup.tcl vs xschem LVS netlist | Circuits match uniquely, no property errors, pins match | 0.5 s |
-| Ring and dummy check | all rings closed, dummy ring and end dummies present | 1.0 s |
-| RC extraction -> build/layout/bandgap_rc.spice | 163 devices, 917 R, 776 C | 1.5 s |
-| Extracted netlist, tt 27 C 3.3 V, start-up transient | VREF = 1.2194 V (schematic 1.2209 V) | 6.2 s |
-| Layout generation (Tcl, gencells) | 20 cells | 1.1 s |
+| DRC, drc(full), flattened, `drc listall why` | 0 errors | 1.1 s |
+| LVS, netgen + sky130A_setup.tcl vs xschem LVS netlist | Circuits match uniquely, no property errors, pins match | 0.4 s |
+| Ring and dummy check | all rings closed, dummy ring and end dummies present | 0.3 s |
+| RC extraction -> build/layout/bandgap_rc.spice | 163 devices, 917 R, 775 C | 1.2 s |
+| Extracted netlist, tt 27 C 3.3 V, start-up transient | VREF = 1.2194 V (schematic 1.2209 V) | 4.6 s |
+| Extracted netlist, project start-up bench (tt 27 C, 10-us ramp, 150 us) | VREF 1.2192 V at 2.5 V, VREF 1.2186 V at 5.5 V | 11.0 s |
+| Layout generation (Tcl, gencells) | 20 cells | 0.8 s |
+
+The project's bandgap benches (impar.bandgap.characterise, tt 27 C) through the DUT switch:
+
+| DUT | VREF at 3.3 V | VREF over -40..125 C at 3.3 V | time |
+|---|---|---|---|
+| sch | 1.2202 V | 1.2139 .. 1.2210 V (7.1 mV) | 73 s |
+| ext | 1.2188 V | 1.2120 .. 1.2196 V (7.7 mV) | 121 s |
 
 netgen, after merging parallel/series devices: 26 vs 26 devices.
 
@@ -42,7 +50,15 @@ netgen, after merging parallel/series devices: 26 vs 26 devices.
 | missized | lvs | yes | property errors |
 | open_net | lvs | yes | circuits do not match uniquely; netlists do not match |
 
-Total time of this report: 25 s.
+## Notes
+
+- Dummies: netgen keeps devices whose pins are all on one net, so the LVS reference is the xschem netlist plus one line per layout dummy (instances QD_* and RD_*), every pin on VSS. A dummy wired to anything else fails LVS.
+- netgen merges the series resistor units before comparing L, with a 1 % tolerance: one R1 unit off by 1 um is caught (1.3 %), one R2 unit off by 1 um of 40 is not (0.13 %).
+- RC netlist: the VSS net (substrate and tap mesh, about 11800 resistors) is left lumped (`extresist ignore VSS`); with it VREF moved by 0.06 mV and the decks ran 3x slower. Negative capacitances from extresist are dropped (1 this run; listed at the top of the netlist): with one of -20 fF ngspice stalled at 138 us of the 2.5 V start-up bench.
+- PTAT path: e1 (M1 drain, Q1, MP2 gate) and m (M2 drain, R1, MP1 gate) run on neighbouring trunks of the bus with the same layers and vias; R1's four units sit one per row in the middle of the R2 units.  The extracted VREF sits about 1.5 mV below the schematic's; it is the wiring resistance (measured: with every parasitic resistor shorted the RC netlist gives 1.2208 V, the LVS netlist 1.2209 V; e2's routing alone, in series with R1, -0.5 mV; the e1 path to Q1 +0.6 mV).
+- The MiM array sits beside the other blocks, not over them.
+
+Total time of this report: 225 s.
 
 ![bandgap layout](img/bandgap_layout.png)
 
