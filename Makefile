@@ -17,11 +17,11 @@ $(STAMP): pyproject.toml
 
 deps: $(STAMP)   ## install the Python packages
 
-char: $(STAMP)   ## typical corners: characterise, check against spec/, plots and report
-	$(PYTHON) -m impar char --plots
+char: $(STAMP)   ## typical corners, pre- and post-layout: characterise, check against spec/, plots, reports
+	$(PYTHON) -m impar char --plots --post
 
 full: $(STAMP)   ## all corners (adds sf fs hl lh at -40/27/125 C) and 200 MC samples
-	$(PYTHON) -m impar char --full --mc 200 --plots
+	$(PYTHON) -m impar char --full --mc 200 --plots --post
 
 check: $(STAMP)  ## re-print the spec tables of the last run
 	$(PYTHON) -m impar check

@@ -27,6 +27,7 @@ def main(argv=None) -> int:
     c.add_argument("--dut", default="sch", help="sch, rtc, ext or fault:<name>")
     c.add_argument("--mc", type=int, default=40, help="Monte Carlo samples (0 skips)")
     c.add_argument("--plots", action="store_true", help="write plots and the results report")
+    c.add_argument("--post", action="store_true", help="also the extracted layout (post-layout), side by side")
     k = sub.add_parser("check", help="print the spec tables of saved results")
     k.add_argument("--block", default="all", choices=["all", "bandgap", "ldo"])
     k.add_argument("--dut", default="sch")
@@ -41,7 +42,7 @@ def main(argv=None) -> int:
         if args.cmd == "char":
             from .flow import characterise
 
-            ok = characterise(args.block, args.dut, full=args.full, mc=args.mc, plots=args.plots)
+            ok = characterise(args.block, args.dut, full=args.full, mc=args.mc, plots=args.plots, post=args.post)
         elif args.cmd == "check":
             from .flow import check_saved
 

@@ -59,8 +59,34 @@ def _ldo_available() -> bool:
     return importlib.util.find_spec("impar.ldo") is not None and (BUILD.parent / "blocks/ldo/ldo.sch").is_file()
 
 
+POST_MC = 20     # short fixed-seed MC on the extracted netlist
+
+
+def ensure_extracted() -> None:
+    """The RC-extracted bandgap (build/layout/bandgap_rc.spice), rebuilt when older than the cells."""
+    from . import layout
+
+    rc = layout.RC_SPICE
+    newest = max(p.stat().st_mtime for p in layout.MAG.glob("*.mag"))
+    if not rc.is_file() or rc.stat().st_mtime < newest:
+        layout.extract()
+
+
+def layout_summary() -> dict:
+    """Sign-off figures of the layout for the reports: size, DRC errors, LVS, ring check."""
+    from . import layout
+
+    w, h = layout._size()
+    ok, rep = layout.lvs()
+    d = {"width_um": w, "height_um": h, "area_um2": w * h, "drc_errors": layout.drc(),
+         "lvs": "match" if ok else f"FAIL ({rep})", "ringcheck": layout.ringcheck() or "clean"}
+    (BUILD / "results").mkdir(parents=True, exist_ok=True)
+    (BUILD / "results" / "bandgap_layout.json").write_text(__import__("json").dumps(d, indent=1))
+    return d
+
+
 def characterise(block: str = "all", dut: str = "sch", full: bool = False, mc: int = 40,
-                 plots: bool = False) -> bool:
+                 plots: bool = False, post: bool = False) -> bool:
     ok = True
     name = dut.replace(":", "_")
     if block in ("all", "bandgap"):
@@ -76,6 +102,19 @@ def characterise(block: str = "all", dut: str = "sch", full: bool = False, mc: i
             report.bandgap_report(figs, extra, dut, time.time() - t0)
             if dut == "sch" and not full:
                 report.update_readme("bandgap", figs)
+        if post:
+            ensure_extracted()
+            lay = layout_summary()
+            print(f"layout: {lay['width_um']:.0f} x {lay['height_um']:.0f} um, DRC errors {lay['drc_errors']}, "
+                  f"LVS {lay['lvs']}, ring check {lay['ringcheck']}")
+            efigs, eextra, _ = bandgap_figures("ext", full, min(mc, POST_MC), plots)
+            results.save("bandgap_ext", efigs, eextra)
+            ok &= _print("bandgap", "ext", efigs)
+            rows = spec.load("bandgap")
+            print()
+            print(spec.side_by_side(spec.check(rows, figs), spec.check(rows, efigs),
+                                    "== bandgap: pre-layout (sch) beside post-layout (ext), worst case =="))
+            ok &= lay["drc_errors"] == 0 and lay["lvs"] == "match" and lay["ringcheck"] == "clean"
     if block in ("all", "ldo"):
         if _ldo_available():
             from . import ldo

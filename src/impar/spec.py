@@ -183,3 +183,18 @@ def markdown(verdicts: list[Verdict]) -> str:
 
 def passed(verdicts: list[Verdict]) -> bool:
     return all(v.status == "PASS" for v in verdicts)
+
+
+def side_by_side(pre: list[Verdict], post: list[Verdict], title: str = "") -> str:
+    """parameter | brief | active | pre worst (status) | post worst (status)."""
+    head = ["parameter", "unit", "brief", "active", "pre-layout worst", "post-layout worst"]
+    rows = []
+    for a, b in zip(pre, post):
+        rows.append([a.row.parameter[:48], a.row.unit, a.row.brief, a.row.active,
+                     f"{_fmt(a.worst)} {a.status}", f"{_fmt(b.worst)} {b.status}"])
+    widths = [max(len(str(r[i])) for r in rows + [head]) for i in range(len(head))]
+    lines = [title] if title else []
+    lines.append(" | ".join(h.ljust(w) for h, w in zip(head, widths)))
+    lines.append("-+-".join("-" * w for w in widths))
+    lines += [" | ".join(str(c).ljust(w) for c, w in zip(r, widths)) for r in rows]
+    return "\n".join(lines)
