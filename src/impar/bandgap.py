@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .ngspice import BUILD, NgspiceError, fill, nproc, run_many
+from .ngspice import BUILD, NgspiceError, fill, nodeset_from_raw, nproc, run_many
 from .netlist import dut_file
 
 CI_CONDITIONS = [("tt", 27), ("ss", 125), ("ff", -40)]
@@ -113,7 +113,7 @@ def characterise(conditions=CI_CONDITIONS, dut: str = "sch", tag: str = "bg",
             jobs.append((fill("bandgap_temp.spice", **common, temps=TEMPS), name + "_temp"))
         jobs.append((fill("bandgap_supply.spice", **common), name + "_supply"))   # always: the DC reference
         if "ac" in benches:
-            jobs.append((fill("bandgap_ac.spice", **{**common, "vdds": "2.5 5.5"}), name + "_ac"))
+            jobs.append((fill("bandgap_settle.spice", **{**common, "vdds": "2.5 5.5"}), name + "_settle"))
         if "start" in benches:
             jobs.append((fill("bandgap_start.spice", **{**common, "vdds": "2.5 5.5"},
                               trise=f"{T_RISE:g}", tstop=f"{T_STOP:g}", tstep="0.1u"), name + "_start"))
@@ -122,6 +122,15 @@ def characterise(conditions=CI_CONDITIONS, dut: str = "sch", tag: str = "bg",
                               trise="1m", tstop="1.1m", tstep="1u"), name + "_slow"))
         keys.append((corner, temp, name))
     results = run_many(jobs, work, label=f"bandgap {dut}")
+    if "ac" in benches:
+        # second phase: PSRR from the settled states of the first
+        ac_jobs = []
+        for corner, temp, name in keys:
+            for v in (2.5, 5.5):
+                ns = nodeset_from_raw(work / f"{name}_settle_{v:g}", work / f"{name}_nodeset_{v:g}.inc")
+                ac_jobs.append((fill("bandgap_ac.spice", corner=corner, dut=dut_path, temp=temp, vdd=f"{v:g}",
+                                     tag=name, nodeset=ns), f"{name}_ac_{v:g}"))
+        results += run_many(ac_jobs, work, label=f"bandgap {dut} PSRR")
     by_name = {r.deck.stem: r for r in results}
     out = []
     for corner, temp, name in keys:
@@ -141,8 +150,7 @@ def characterise(conditions=CI_CONDITIONS, dut: str = "sch", tag: str = "bg",
                 t, vr, early = np.array(rows).T
                 c.temp_curves[v] = (t, vr)
                 c.settled &= bool(np.all(np.abs(vr - early) < 1e-3))
-        if "ac" in benches:
-            ac = by_name[name + "_ac"]
+        for ac in [by_name[f"{name}_ac_{v:g}"] for v in (2.5, 5.5)] if "ac" in benches else []:
             vop = {r["vdd"]: r["vref_op"] for r in ac.records if "vref_op" in r}
             for rec in (r for r in ac.records if "psrr_1k_db" in r):
                 # the AC analysis linearises about its own DC solution: it must be the real one

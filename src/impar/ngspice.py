@@ -198,3 +198,24 @@ def run_many(jobs: list[tuple[str, str]], workdir: Path | None = None, label: st
     if progress and jobs:
         print(file=sys.stderr)
     return out  # type: ignore[return-value]
+
+
+def nodeset_from_raw(raw: Path, out: Path) -> Path:
+    """.nodeset lines for every node voltage at the last point of an ASCII raw file
+    (written by `write` with filetype=ascii), so a later operating point starts
+    from a known, settled state."""
+    if not raw.is_file():
+        raise NgspiceError(f"{raw}: raw file not written")
+    text = raw.read_text()
+    if "Values:\n" not in text:
+        raise NgspiceError(f"{raw}: not an ASCII raw file")
+    head, data = text.split("Values:\n", 1)
+    nv = int(re.search(r"No. Variables: (\d+)", head).group(1))
+    names = re.findall(r"^\t\d+\t(\S+)\t(\S+)", head.split("\nVariables:\n")[1], re.M)
+    last = data.split()[-nv:]
+    lines = [f".nodeset {n}={float(v):.6g}" for (n, kind), v in zip(names, last)
+             if kind == "voltage" and "#" not in n]
+    if not lines:
+        raise NgspiceError(f"{raw}: no node voltages found")
+    out.write_text("\n".join(lines) + "\n")
+    return out

@@ -1,23 +1,21 @@
 * bandgap PSRR bench: small signal on VDD, VREF response, 10 Hz to 10 MHz.
-* The AC analysis linearises about a DC solution; impar.bandgap checks that
-* solution (printed as vref_op) against the settled transient value.
+* The AC analysis linearises about a DC solution; it starts from the settled
+* start-up state (.nodeset from bandgap_settle.spice), and impar.bandgap checks
+* the solution (vref_op) against the settled transient value.
 {LIB:{CORNER}}
 .include {DUT}
-* 1 Tohm from every node to ground: keeps the res_xhigh_po model out of false
-* DC solutions (seen: +-4e15 V on a resistor chain at VDD = 0); 1 pA at 1 V.
+* 1 Tohm from every node to ground (see bandgap_temp.spice).
 .option rshunt=1e12
-VDD vdd 0 dc 3.3 ac 1
+VDD vdd 0 dc {VDD} ac 1
 XDUT vdd 0 vref bandgap
+.include {NODESET}
 .control
 option temp={TEMP}
-foreach v {VDDS}
-  alter VDD dc=$v
-  op
-  echo "@r vdd=$v vref_op=$&v(vref)"
-  ac dec 20 10 10meg
-  meas ac psr1k find vdb(vref) at=1e3
-  echo "@r vdd=$v psrr_1k_db=$&psr1k"
-  wrdata {WORK}/{TAG}_psrr_$v vdb(vref)
-end
+op
+echo "@r vdd={VDD} vref_op=$&v(vref)"
+ac dec 20 10 10meg
+meas ac psr1k find vdb(vref) at=1e3
+echo "@r vdd={VDD} psrr_1k_db=$&psr1k"
+wrdata {WORK}/{TAG}_psrr_{VDD} vdb(vref)
 .endc
 .end

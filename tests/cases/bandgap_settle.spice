@@ -1,0 +1,22 @@
+* bandgap settle bench: the powered-up state at each supply, written whole
+* (every node voltage) so that an AC bench can start its operating point from
+* it (.nodeset): a plain `op` of the extracted netlist was seen to give VREF = 9.5 V.
+{LIB:{CORNER}}
+.include {DUT}
+* 1 Tohm from every node to ground (see bandgap_temp.spice).
+.option rshunt=1e12
+.param vfin=3.3
+VDD vdd 0 pwl(0 0 10u {vfin})
+XDUT vdd 0 vref bandgap
+.control
+set filetype=ascii
+foreach v {VDDS}
+  alterparam vfin=$v
+  reset
+  option temp={TEMP}
+  * uic: start from 0 V as at power-up; keep only the last microsecond
+  tran 0.2u 60u 59u uic
+  write {WORK}/{TAG}_settle_$v
+end
+.endc
+.end
