@@ -1,0 +1,26 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -60 80 -60 {}
+L 4 80 -60 80 60 {}
+L 4 80 60 -80 60 {}
+L 4 -80 60 -80 -60 {}
+L 4 -100 -40 -80 -40 {}
+L 4 -100 0 -80 0 {}
+L 4 80 0 100 0 {}
+L 4 0 60 0 80 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=VIN dir=inout}
+B 5 -102.5 -2.5 -97.5 2.5 {name=VREF dir=in}
+B 5 97.5 -2.5 102.5 2.5 {name=VOUT dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
+T {VIN} -75 -45 0 0 0.2 0.2 {}
+T {VREF} -75 -5 0 0 0.2 0.2 {}
+T {VOUT} 40 -5 0 0 0.2 0.2 {}
+T {VSS} -12 40 0 0 0.2 0.2 {}
+T {ldo 1.8 V} -40 -55 0 0 0.25 0.25 {}
+T {@name} -80 -80 0 0 0.2 0.2 {}
