@@ -183,7 +183,9 @@ def make_dut(block: str = "bandgap", variant: str = "sch") -> Dut:
                            per_device=variant == "sch")
     OUT.mkdir(parents=True, exist_ok=True)
     dst = OUT / f"{block}_{variant}_dose.spice"
-    dst.write_text(f"* {block} ({variant}) with the dose model of impar.dose, made from {src}\n" + text)
+    text = f"* {block} ({variant}) with the dose model of impar.dose, made from {src}\n" + text
+    if not dst.is_file() or dst.read_text() != text:   # unchanged copies keep their time (deck reuse)
+        dst.write_text(text)
     return Dut(block, variant, dst, devs, src)
 
 
@@ -403,10 +405,13 @@ class Set:
 
 
 def characterise(full: bool = False, conditions=CONDITIONS, variants=("sch", "ext", "ldo"),
-                 progress: bool = True, tag: str = "dose", only: dict | None = None) -> list[Set]:
+                 progress: bool = True, tag: str = "dose", only: dict | None = None,
+                 reuse: bool = False) -> list[Set]:
     """Run every sweep for every variant available (ext only if the extracted netlist
     exists, ldo only if blocks/ldo/ldo.sch exists) at every condition (or at only[variant]
-    for the variants named there); all decks in one parallel pool."""
+    for the variants named there); all decks in one parallel pool.  With `reuse`, a deck
+    whose text (and included netlists) is unchanged since a complete earlier run is read
+    back from its log instead of run again."""
     duts = {}
     if "sch" in variants:
         duts["sch"] = [make_dut("bandgap", "sch")]
@@ -443,7 +448,13 @@ def characterise(full: bool = False, conditions=CONDITIONS, variants=("sch", "ex
             jobs.append((deck, f"{tag}_{s.variant}_{s.corner}{s.temp:g}_{ci // POINTS_PER_DECK}"))
             index.append((si, chunk, nodes))
     t0 = time.time()
-    results = run_many(jobs, OUT / "sim", label=tag, progress=progress)
+    results: list = [_cached(deck, name) if reuse else None for deck, name in jobs]
+    todo = [i for i, r in enumerate(results) if r is None]
+    if progress and len(todo) < len(jobs):
+        print(f"[dose] {len(jobs) - len(todo)} of {len(jobs)} decks unchanged since their last run: reused",
+              file=sys.stderr)
+    for i, r in zip(todo, run_many([jobs[i] for i in todo], OUT / "sim", label=tag, progress=progress)):
+        results[i] = r
     for (si, chunk, nodes), r in zip(index, results):
         s = plan[si][0]
         s.seconds += r.seconds
@@ -458,6 +469,35 @@ def characterise(full: bool = False, conditions=CONDITIONS, variants=("sch", "ex
         print(f"[dose] {len(jobs)} decks, {sum(len(p[1]) for p in plan)} points in {time.time() - t0:.0f} s",
               file=sys.stderr)
     return sets
+
+
+@dataclass
+class _Logged:
+    deck: Path
+    records: list
+    seconds: float = 0.0
+
+
+def _cached(deck: str, name: str) -> _Logged | None:
+    """Records of an earlier complete run of exactly this deck, or None."""
+    from .ngspice import _RECORD, _value, lib_line
+
+    path, log = OUT / "sim" / f"{name}.spice", OUT / "sim" / f"{name}.log"
+    if not (path.is_file() and log.is_file()) or log.stat().st_mtime < path.stat().st_mtime:
+        return None
+    text = re.sub(r"\{LIB:([a-z_]+)\}", lambda m: lib_line(m.group(1)), deck).replace("{WORK}", str(OUT / "sim"))
+    if text != path.read_text():
+        return None
+    for inc in re.findall(r"^\.include\s+(\S+)", text, re.M):   # netlists newer than the log: rerun
+        if not Path(inc).is_file() or Path(inc).stat().st_mtime > log.stat().st_mtime:
+            return None
+    want = len(re.findall(r'^echo "@r i=', text, re.M))
+    recs = []
+    for m in _RECORD.finditer(log.read_text()):
+        recs.append({k: _value(v) for k, v in (it.split("=", 1) for it in m.group(1).split() if "=" in it)})
+    if len([r for r in recs if "i" in r]) != want:
+        return None
+    return _Logged(path, recs)
 
 
 # ------------------------------------------------------------------ figures
@@ -503,7 +543,7 @@ def _fmt_mv(dv: float, ok: bool = True) -> str:
 
 
 def _pct(dv: float, v0: float) -> str:
-    return f"{dv / v0 * 100:+.3f}"
+    return f"{dv / v0 * 100:+.4f}"
 
 
 def _find(sets, variant, corner=None, temp=None):
@@ -670,6 +710,19 @@ THESIS_FIGURES = [
 PAIRS = [("XM1", "XM2"), ("XM3", "XM2"), ("XMP1", "XMP2"), ("XMN1A", "XMN2A"), ("XMN1B", "XMN2B")]
 
 
+def pnpx_x3(beta: dict) -> float:
+    """pnpx that adds twice the base current of one unit at 1 uA (base current x3)."""
+    return 2 * beta["ib"] / 1e-6
+
+
+def pnp_interp(s: Set, x: float) -> float:
+    """dVREF at pnpx = x, interpolated on log(pnpx) between swept points (nan outside)."""
+    pts = sorted((px, dv) for px, dv, _ in s.group("pnp"))
+    if not pts or not pts[0][0] <= x <= pts[-1][0]:
+        return math.nan
+    return float(np.interp(math.log(x), [math.log(p) for p, _ in pts], [d for _, d in pts]))
+
+
 def write_report(sets: list[Set], meta: dict, path: Path = REPORT) -> Path:
     L: list[str] = []
     w = L.append
@@ -678,7 +731,7 @@ def write_report(sets: list[Set], meta: dict, path: Path = REPORT) -> Path:
     ldo = _find(sets, "ldo")
     w("# Bandgap dose sensitivity (issue 6)")
     w("")
-    w(f"Generated by `make dose` (`python -m impar dose --full`) from src/impar/dose.py; "
+    w(f"Generated by `make dose` (impar.dose.main --full) from src/impar/dose.py; "
       f"{meta.get('points', '?')} transient points in {meta.get('seconds', 0):.0f} s. "
       "Do not edit by hand. **This bench predicts sensitivity to a stated model; it does not claim a dose, "
       "and the thesis figures below are for comparison only, never a limit or a pass criterion.**")
@@ -708,7 +761,8 @@ def write_report(sets: list[Set], meta: dict, path: Path = REPORT) -> Path:
     w(f"| PNP excess base current | emitter-to-base current per unit, n = 2: I = pnpx x m x 1 uA x "
       f"exp((VEB - VBE1(T)) / 2Vt), VBE1 = 0.680 V - 1.92 mV/K (T - 27 C) | pnpx 0.01 to 1 (fraction of one unit's "
       f"collector current at 1 uA) | base current x3 {_cite(1001)}, worse at low current {_cite(1003)}; "
-      f"with the kit PNP's beta = {b27:.1f} at 1 uA (tt 27 C) a x3 base current is pnpx = {2 / b27:.3f} |"
+      f"with the kit PNP's beta = {b27:.1f} at 1 uA (tt 27 C) a x3 base current is pnpx = "
+      f"{pnpx_x3(beta['tt27']):.3f} |"
       if b27 else "| PNP excess base current | (beta not measured) | | |")
     w("")
     w("Not modelled: mobility degradation, subthreshold-slope change, inter-device (field) leakage, resistor "
@@ -718,7 +772,9 @@ def write_report(sets: list[Set], meta: dict, path: Path = REPORT) -> Path:
     w("")
     w("Conditions: VDD = 3.3 V, start-up transient from 0 V (10-us ramp, `uic`), VREF read at "
       f"{T_READ * 1e6:g} us; a point is marked `*` if VREF moved more than {SETTLE_V * 1e3:g} mV since "
-      f"{T_EARLY * 1e6:g} us (not settled). Corners: " + ", ".join(f"{c} {t:g} C" for c, t in CONDITIONS) + ".")
+      f"{T_EARLY * 1e6:g} us (not settled). Resolution of the reading: a few uV (run-to-run transient "
+      "noise of the start-up solution; changes of that size are zero). Corners: "
+      + ", ".join(f"{c} {t:g} C" for c, t in CONDITIONS) + ".")
     w("")
     # ---- key figures
     w("## Key sensitivities")
@@ -743,7 +799,21 @@ def write_report(sets: list[Set], meta: dict, path: Path = REPORT) -> Path:
         d = {x: dv for x, dv, _ in s.group("pnp")}
         cells.append(f"{d[0.1] * 1e3:+.2f}" if 0.1 in d else "")
     w("| dVREF at pnpx = 0.1 (mV) | " + " | ".join(cells) + " |")
+    cells = []
+    for s in bg_sch + bg_ext:
+        b = beta.get(f"{s.corner}{s.temp:g}")
+        cells.append(f"{pnp_interp(s, pnpx_x3(b)) * 1e3:+.1f} (pnpx {pnpx_x3(b):.3f})" if b else "")
+    w("| dVREF with the PNP base current x3 (mV) | " + " | ".join(cells) + " |")
     w("")
+    lo = {g: min([x for s in bg_sch + bg_ext for x, dv, ok in s.group(g) if not ok or abs(dv) > 0.1 * s.nominal()],
+                 default=math.nan) for g in ("leak_n", "leak_np")}
+    if any(math.isfinite(v) for v in lo.values()):
+        w(f"Leakage is linear in its level (x10 per decade) up to 1 nA/um; from {lo['leak_np']:.0e} A/um (nfets "
+          f"and pfets) or {lo['leak_n']:.0e} A/um (nfets alone) on, VREF no longer settles or moves by more than "
+          "10 %: the loop has lost regulation, a failure "
+          "rather than a sensitivity. The per-device leakage column below shows why: the op-amp input pair "
+          "(XMP1/XMP2, 150 um each) leaks in proportion to its width into high-impedance nodes.")
+        w("")
     if bg_sch and bg_sch[0].device_sens():
         s0 = bg_sch[0]
         sens = s0.device_sens()
@@ -924,6 +994,14 @@ def write_report(sets: list[Set], meta: dict, path: Path = REPORT) -> Path:
           f"{d.get(-0.2, math.nan) * 1e3:+.3f} mV; dVth,p = +-100 mV gives {dp.get(0.1, math.nan) * 1e3:+.3f} / "
           f"{dp.get(-0.1, math.nan) * 1e3:+.3f} mV (VREF {s.nominal():.4f} V).")
         w("")
+    if bg_sch and beta.get("tt27"):
+        s = bg_sch[0]
+        x3 = pnpx_x3(beta["tt27"])
+        w(f"With the PNP base current x3 {_cite(1001)} (pnpx {x3:.3f} at {s.label}): "
+          f"{pnp_interp(s, x3) * 1e3:+.1f} mV ({pnp_interp(s, x3) / s.nominal() * 100:+.2f} %). Table 2.1's "
+          f"thick-oxide leakage at 500 krad {_cite(985)} per um of width: 10 nA / 0.8 um = 12.5 nA/um (0.8/0.24) "
+          f"and 0.9 nA / 10 um = 0.09 nA/um (10/1), which brackets the 1e-10 to 1e-8 A/um rows above.")
+    w("")
     w("## Open")
     w("")
     w("- A dose-to-shift mapping for sky130's g5v0d10v5 devices (no irradiated data of this kit here): the bench "
@@ -945,9 +1023,11 @@ def write_report(sets: list[Set], meta: dict, path: Path = REPORT) -> Path:
 
 
 # ------------------------------------------------------------------ entry points
-def run_all(full: bool = True, progress: bool = True, conditions=CONDITIONS) -> tuple[list[Set], dict]:
+def run_all(full: bool = True, progress: bool = True, conditions=CONDITIONS, reuse: bool = True,
+            variants=("sch", "ext", "ldo")) -> tuple[list[Set], dict]:
     t0 = time.time()
-    sets = characterise(full=full, conditions=conditions, progress=progress, tag="dose_full" if full else "dose_short")
+    sets = characterise(full=full, conditions=conditions, progress=progress, tag="dose" if full else "dose_short",
+                        reuse=reuse, variants=variants)
     meta = {"full": full, "points": sum(len(s.rows) for s in sets), "seconds": time.time() - t0,
             "beta": {f"{c}{t:g}": pnp_beta(c, t) for c, t in conditions},
             "geometry": {d.name: {"kind": d.kind, "w": d.w, "l": d.l, "m": d.m}
