@@ -97,7 +97,7 @@ RES = [
 # cap_mim_m3_1: (name, top c0, bottom c1, W, L, MF)
 CAPS = [
     ("CS", "vrf", "VSS", 20, 20, 3),    # soft start, tau = RS * CS ~ 3 us
-    ("CC", "X", "VOUT", 20, 20, 5),     # Miller compensation (the planted fault halves it)
+    ("CC", "X", "VOUT", 20, 20, 4),     # Miller compensation (the planted fault halves it)
     ("CBN", "vbn", "VSS", 20, 20, 2),   # holds the common-gate biases still
     ("CTR", "VIN", "a2", 20, 20, 1),
     ("CBP", "VIN", "vbp", 20, 20, 2),

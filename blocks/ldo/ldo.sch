@@ -385,7 +385,7 @@ C {devices/lab_pin.sym} 880 1800 0 0 {name=l290 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2200 0 0 {name=CS model=cap_mim_m3_1 W=20 L=20 MF=3 spiceprefix=X}
 C {devices/lab_pin.sym} 0 2170 0 0 {name=l291 sig_type=std_logic lab=vrf}
 C {devices/lab_pin.sym} 0 2230 0 0 {name=l292 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2200 0 0 {name=CC model=cap_mim_m3_1 W=20 L=20 MF=5 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2200 0 0 {name=CC model=cap_mim_m3_1 W=20 L=20 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 200 2170 0 0 {name=l293 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 200 2230 0 0 {name=l294 sig_type=std_logic lab=VOUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2200 0 0 {name=CBN model=cap_mim_m3_1 W=20 L=20 MF=2 spiceprefix=X}

@@ -11,6 +11,15 @@ import re
 from .ngspice import BUILD
 from .netlist import NetlistError, join_continuations, xschem_netlist
 
+def _halve_mf(line: str) -> str:
+    """cap_mim_m3_1 with an even multiplier MF (and m) -> half of it (ldo fault cc_half)."""
+    mf = int(re.search(r"\bMF=(\d+)\b", line).group(1))
+    if mf % 2:
+        return line   # make_fault then reports that the edit changed nothing
+    line = re.sub(r"\bMF=\d+\b", f"MF={mf // 2}", line)
+    return re.sub(r"\bm=\d+\b", f"m={mf // 2}", line)
+
+
 # block -> fault -> (instance name, edit, what it should break)
 FAULTS = {
     "bandgap": {
@@ -21,7 +30,12 @@ FAULTS = {
         "m3half": ("XM3", lambda l: re.sub(r"\bW=8\b", "W=4", l),
                    "output mirror M3 at half width -> Vref window and TC"),
     },
-    "ldo": {},
+    "ldo": {
+        "cc_half": ("XCC", lambda l: _halve_mf(l),
+                    "Miller compensation capacitor CC at half its value -> phase margin"),
+        "pass_tenth": ("XMP", lambda l: re.sub(r"\bW=50\b", "W=5", l),
+                       "pass device at a tenth of its width -> dropout"),
+    },
 }
 
 
