@@ -11,15 +11,6 @@ import re
 from .ngspice import BUILD
 from .netlist import NetlistError, join_continuations, xschem_netlist
 
-def _halve_mf(line: str) -> str:
-    """cap_mim_m3_1 with an even multiplier MF (and m) -> half of it (ldo fault cc_half)."""
-    mf = int(re.search(r"\bMF=(\d+)\b", line).group(1))
-    if mf % 2:
-        return line   # make_fault then reports that the edit changed nothing
-    line = re.sub(r"\bMF=\d+\b", f"MF={mf // 2}", line)
-    return re.sub(r"\bm=\d+\b", f"m={mf // 2}", line)
-
-
 # block -> fault -> (instance name, edit, what it should break)
 FAULTS = {
     "bandgap": {
@@ -31,7 +22,8 @@ FAULTS = {
                    "output mirror M3 at half width -> Vref window and TC"),
     },
     "ldo": {
-        "cc_half": ("XCC", lambda l: _halve_mf(l),
+        "cc_half": ("XCC", lambda l: re.sub(r"\bm=(\d+)\b", lambda k: f"m={int(k.group(1)) // 2}",
+                                            re.sub(r"\bMF=(\d+)\b", lambda k: f"MF={int(k.group(1)) // 2}", l)),
                     "Miller compensation capacitor CC at half its value -> phase margin"),
         "pass_tenth": ("XMP", lambda l: re.sub(r"\bW=50\b", "W=5", l),
                        "pass device at a tenth of its width -> dropout"),
