@@ -33,6 +33,7 @@ write_report().
 """
 from __future__ import annotations
 
+import hashlib
 import json
 import math
 import re
@@ -43,7 +44,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .netlist import NetlistError, dut_file, join_continuations, xschem_netlist
+from .netlist import NetlistError, join_continuations, schematic, xschem_netlist
 from .ngspice import BUILD, ROOT, NgspiceError, fill, run, run_many
 
 OUT = BUILD / "dose"
@@ -67,6 +68,8 @@ VBE1_27, VBE1_TC = 0.680, -1.92e-3   # one W3p40 unit at 1 uA (docs kit-notes)
 DEV_STEP = 0.02            # per-device sensitivity: central difference +-20 mV
 DEV_LEAK = 1e-9            # per-device leakage level for the per-device leakage table (A/um)
 POINTS_PER_DECK = 24       # one library load (~4.5 s) per deck, ~1 s per point
+LDO_POINTS_PER_DECK = 8    # the LDO deck is several times slower per point
+LDO_LEAK_MAX = 1e-8        # LDO leakage sweep stops here (the bandgap fails above it)
 
 # Devices of the bandgap that only act during start-up (not in the signal path once running).
 STARTUP = ("XMS1", "XMS2A", "XMS2B", "XMS2C", "XMS3")
@@ -182,9 +185,13 @@ def make_dut(block: str = "bandgap", variant: str = "sch") -> Dut:
     text, devs = transform(src.read_text(), prefix="" if block == "bandgap" else block + "_",
                            per_device=variant == "sch")
     OUT.mkdir(parents=True, exist_ok=True)
-    dst = OUT / f"{block}_{variant}_dose.spice"
     text = f"* {block} ({variant}) with the dose model of impar.dose, made from {src}\n" + text
-    if not dst.is_file() or dst.read_text() != text:   # unchanged copies keep their time (deck reuse)
+    # Named by content: a deck keeps pointing at the netlist it was written for even if
+    # the block changes while a run is in flight (seen: the LDO schematic changed
+    # mid-run and half the decks met a copy with new devices), and an unchanged deck
+    # text means unchanged netlists (deck reuse).
+    dst = OUT / f"{block}_{variant}_dose_{hashlib.sha256(text.encode()).hexdigest()[:10]}.spice"
+    if not dst.is_file():
         dst.write_text(text)
     return Dut(block, variant, dst, devs, src)
 
@@ -328,6 +335,11 @@ def sweep_points(full: bool, devices: list[Device] | None = None, ldo: list[Devi
     N, P = (N_FULL, P_FULL) if full else (N_SHORT, P_SHORT)
     NP = [(n, p) for n in NP_N for p in NP_P if n or p] if full else NP_SHORT
     LEAK, PNPX = (LEAK_FULL, PNP_FULL) if full else (LEAK_SHORT, PNP_SHORT)
+    if ldo is not None and full:
+        # The LDO deck is several times slower per point: a coarser grid, and no leakage
+        # beyond the level where the bandgap feeding it has already lost regulation.
+        NP = NP_SHORT + [(-100 * MV, -100 * MV), (-100 * MV, 100 * MV)]
+        LEAK = [lv for lv in LEAK_FULL if lv <= LDO_LEAK_MAX]
     pts = [("nom", 0.0, {})]
     pts += [("n", n, {"dvthn": n}) for n in N if n]
     pts += [("p", p, {"dvthp": p}) for p in P if p]
@@ -428,7 +440,9 @@ def characterise(full: bool = False, conditions=CONDITIONS, variants=("sch", "ex
         elif is_ldo and full:
             devs = mos(dl[1].devices)
         for corner, temp in (only or {}).get(var, conditions):
-            pts = sweep_points(full, devs, ldo=dl[1].devices if is_ldo else None)
+            # LDO per-device points at tt 27 C only (cost)
+            d = devs if not is_ldo or (corner, temp) == ("tt", 27) else None
+            pts = sweep_points(full, d, ldo=dl[1].devices if is_ldo else None)
             plan.append((Set(var, corner, temp), pts, dl, is_ldo))
     # Build every deck, run them in one pool, then split the records back.
     jobs, index = [], []
@@ -436,8 +450,9 @@ def characterise(full: bool = False, conditions=CONDITIONS, variants=("sch", "ex
         nodes, t = (("vout", "vref"), (LDO_T_STOP, LDO_T_READ, LDO_T_EARLY)) if is_ldo else \
             (("vref",), (T_STOP, T_READ, T_EARLY))
         params = param_block(dl)
-        for ci in range(0, len(pts), POINTS_PER_DECK):
-            chunk = pts[ci:ci + POINTS_PER_DECK]
+        per = LDO_POINTS_PER_DECK if is_ldo else POINTS_PER_DECK
+        for ci in range(0, len(pts), per):
+            chunk = pts[ci:ci + per]
             body = control([p[2] for p in chunk], s.temp, nodes, *t)
             common = dict(corner=s.corner, params=params, rshunt=f"{RSHUNT:g}", vdd=VDD, temp=s.temp,
                           points=body, tstop=f"{t[0]:g}", tread=f"{t[1]:g}", tearly=f"{t[2]:g}")
@@ -445,7 +460,7 @@ def characterise(full: bool = False, conditions=CONDITIONS, variants=("sch", "ex
                 deck = fill("dose_ldo.spice", bg=dl[0].path, dut=dl[1].path, iload=LDO_LOAD, **common)
             else:
                 deck = fill("dose_bg.spice", dut=dl[0].path, **common)
-            jobs.append((deck, f"{tag}_{s.variant}_{s.corner}{s.temp:g}_{ci // POINTS_PER_DECK}"))
+            jobs.append((deck, f"{tag}_{s.variant}_{s.corner}{s.temp:g}_{ci // per}"))
             index.append((si, chunk, nodes))
     t0 = time.time()
     results: list = [_cached(deck, name) if reuse else None for deck, name in jobs]
@@ -488,8 +503,8 @@ def _cached(deck: str, name: str) -> _Logged | None:
     text = re.sub(r"\{LIB:([a-z_]+)\}", lambda m: lib_line(m.group(1)), deck).replace("{WORK}", str(OUT / "sim"))
     if text != path.read_text():
         return None
-    for inc in re.findall(r"^\.include\s+(\S+)", text, re.M):   # netlists newer than the log: rerun
-        if not Path(inc).is_file() or Path(inc).stat().st_mtime > log.stat().st_mtime:
+    for inc in re.findall(r"^\.include\s+(\S+)", text, re.M):   # content-named copies: present = same
+        if not Path(inc).is_file():
             return None
     want = len(re.findall(r'^echo "@r i=', text, re.M))
     recs = []
@@ -607,12 +622,14 @@ def plots(sets: list[Set], meta: dict, IMG: Path = IMG) -> list[Path]:
                 ax.semilogx([p[0] for p in pts], [p[1] * 1e3 for p in pts], style[s.variant], marker=mk, ms=3,
                             color=colors.get(s.corner, "k"),
                             label=f"{s.label} {'nfet' if g == 'leak_n' else 'nfet+pfet'}")
+                bad = [p for p in pts if not p[2]]
+                ax.plot([p[0] for p in bad], [p[1] * 1e3 for p in bad], "x", ms=9, color="k")
     ax.set_xlabel("drain leakage level (A per um of width)")
     ax.set_ylabel("dVREF (mV)")
     ax.set_yscale("symlog", linthresh=0.1)
     ax.grid(alpha=0.3, which="both")
     ax.legend(fontsize=6, ncol=2)
-    ax.set_title("Bandgap VREF against drain-source leakage (circles nfet only, squares nfet+pfet)")
+    ax.set_title("VREF against drain leakage (o nfet, s nfet+pfet, x not settled)", fontsize=10)
     fig.tight_layout()
     p = IMG / "dose_leak.png"
     fig.savefig(p, dpi=110)
@@ -736,6 +753,10 @@ def write_report(sets: list[Set], meta: dict, path: Path = REPORT) -> Path:
       "Do not edit by hand. **This bench predicts sensitivity to a stated model; it does not claim a dose, "
       "and the thesis figures below are for comparison only, never a limit or a pass criterion.**")
     w("")
+    src = [meta[k] for k in ("sch_source", "ext_source", "ldo_source") if k in meta]
+    if src:
+        w("Made from: " + "; ".join(f"{d['path']} (sha256 {d['sha256']}, {d['mtime']}, {d['git']})" for d in src) + ".")
+        w("")
     w("Thesis: `/work/shared/references/" + THESIS + "`, cited as [file:line].")
     w("")
     w("## Model")
@@ -814,6 +835,30 @@ def write_report(sets: list[Set], meta: dict, path: Path = REPORT) -> Path:
           "rather than a sensitivity. The per-device leakage column below shows why: the op-amp input pair "
           "(XMP1/XMP2, 150 um each) leaks in proportion to its width into high-impedance nodes.")
         w("")
+    allbg = bg_sch + bg_ext
+    if allbg:
+        vmax = max((abs(dv) for s in allbg for g in ("n", "p", "np") for _, dv, _ in s.group(g)), default=math.nan)
+        w("In short:")
+        w("")
+        w(f"- Uniform per-type threshold shifts (dVth,n to -200 mV, dVth,p +-100 mV, alone or together) move VREF by "
+          f"at most {vmax * 1e3:.3f} mV at any corner, schematic or extracted.")
+        s = allbg[0]
+        d = {x: dv for x, dv, _ in s.group("leak_n")}
+        if 1e-9 in d:
+            w(f"- Drain leakage moves VREF linearly with its level: {d[1e-9] * 1e3:+.2f} mV at 1 nA/um on every nfet "
+              f"({s.label}), x10 per decade, until regulation is lost (above).")
+        b = beta.get(f"{s.corner}{s.temp:g}")
+        if b:
+            x3 = pnpx_x3(b)
+            w(f"- The PNP excess base current is the largest uniform effect: {pnp_interp(s, x3) * 1e3:+.1f} mV "
+              f"({pnp_interp(s, x3) / s.nominal() * 100:+.1f} %) for a base current x3 ({s.label}).")
+        if s.device_sens():
+            dd = s.device_sens()
+            w(f"- A shift on ONE device is what moves VREF: up to {max(abs(v) for v in dd.values()) * 100:.0f} mV per "
+              f"100 mV (the op-amp input pair XMP1/XMP2, then the mirror XM1-XM3 and the nfet load), i.e. about "
+              f"{abs(dd.get('XMP1', 0) - dd.get('XMP2', 0)) / 2:.1f} mV of VREF per mV of shift difference "
+              "inside the input pair.")
+        w("")
     if bg_sch and bg_sch[0].device_sens():
         s0 = bg_sch[0]
         sens = s0.device_sens()
@@ -825,7 +870,8 @@ def write_report(sets: list[Set], meta: dict, path: Path = REPORT) -> Path:
         sn = sum(v for n, v in sens.items() if geo.get(n, {}).get("kind") == "n")
         sp = sum(v for n, v in sens.items() if geo.get(n, {}).get("kind") == "p")
         w(f"Uniform shifts nearly cancel: the per-device sensitivities of the nfets sum to {sn * 100:+.3f} mV "
-          f"per 100 mV (pfets {sp * 100:+.3f}), against single-device values up to "
+          f"per 100 mV (pfets {sp * 100:+.3f}; the residue is the curvature of the +-{DEV_STEP * 1e3:g}-mV "
+          f"differences), against single-device values up to "
           f"{max(abs(v) for v in sens.values()) * 100:.0f} mV per 100 mV: the matched pairs take equal shifts "
           "and the loop rejects them. What matters for this topology is a DIFFERENCE of shift between matched "
           "devices (different bias during irradiation, different geometry or layout), see the pair table.")
@@ -1034,8 +1080,24 @@ def run_all(full: bool = True, progress: bool = True, conditions=CONDITIONS, reu
                          for d in make_dut("bandgap", "sch").devices}}
     if EXT.is_file():
         meta["ext_mos"] = len(mos(make_dut("bandgap", "ext").devices))
+        meta["ext_source"] = _source_info(EXT)
+    meta["sch_source"] = _source_info(schematic("bandgap"))
+    if LDO_SCH.is_file():
+        meta["ldo_source"] = _source_info(LDO_SCH)
     save(sets, OUT / ("full.json" if full else "short.json"), meta)
     return sets, meta
+
+
+def _source_info(path: Path) -> dict:
+    """What a report was made from: file, content hash, time, and whether git tracks it."""
+    import subprocess
+
+    tracked = subprocess.run(["git", "ls-files", "--error-unmatch", str(path)], cwd=ROOT,
+                             capture_output=True).returncode == 0
+    dirty = tracked and subprocess.run(["git", "diff", "--quiet", "HEAD", "--", str(path)], cwd=ROOT).returncode != 0
+    return {"path": str(path.relative_to(ROOT)), "sha256": hashlib.sha256(path.read_bytes()).hexdigest()[:12],
+            "mtime": time.strftime("%Y-%m-%d %H:%M", time.localtime(path.stat().st_mtime)),
+            "git": "untracked" if not tracked else ("modified" if dirty else "committed")}
 
 
 def main(argv=None) -> int:
