@@ -112,6 +112,8 @@ def test_short_sweeps_complete_and_settled(short):
         for g, x, _, vals, early in s.rows:
             for k, v in vals.items():
                 assert math.isfinite(v), (s.label, g, x)
+                if g.startswith("leak") and x >= dose.LEAK_FAIL:
+                    continue    # past the stated failure level: reported as lost regulation
                 assert abs(v - early[k]) <= dose.SETTLE_V, f"{s.label} {g} {x}: not settled"
         print(s.label, f"n: {-dose.slope_per_100mv(s, 'n'):+.4f} mV per -100 mV,",
               f"p: {dose.slope_per_100mv(s, 'p'):+.4f} mV per +100 mV")

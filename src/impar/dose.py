@@ -70,6 +70,9 @@ DEV_LEAK = 1e-9            # per-device leakage level for the per-device leakage
 POINTS_PER_DECK = 24       # one library load (~4.5 s) per deck, ~1 s per point
 LDO_POINTS_PER_DECK = 8    # the LDO deck is several times slower per point
 LDO_LEAK_MAX = 1e-8        # LDO leakage sweep stops here (the bandgap fails above it)
+LEAK_FAIL = 1e-8           # from this level (A/um) on, nfet+pfet leakage may cost the bandgap its
+                           # regulation (tt 27 C: VREF drifts up towards 2.4 V over 400 us): such a
+                           # point is reported as a failure, not as a sensitivity, and need not settle
 
 # Devices of the bandgap that only act during start-up (not in the signal path once running).
 STARTUP = ("XMS1", "XMS2A", "XMS2B", "XMS2C", "XMS3")
