@@ -18,7 +18,7 @@ Topology (see docs/ldo-results.md and src/impar/ldo_hand.py for the numbers):
     pulls S down and MCN sinks many times its 2-uA bias from the pass gate, an
     overshoot pushes S2 up and MCP lifts the gate;
   * bias: VREF on a source follower MB0 over RB sets about 1 uA, mirrored;
-  * divider: res_xhigh_po_1p41 units, 11 above FB and 23 below (VOUT = 34/23 VREF);
+  * divider: res_xhigh_po_5p73 units, 11 above FB and 23 below (VOUT = 34/23 VREF);
   * output capacitor: cap_mim_m3_1, 56 x (30 um x 30 um) = 101.8 pF by 2.0 fF/um^2.
 """
 from __future__ import annotations
@@ -91,8 +91,11 @@ RES = [
     ("RBN", "0p35", "rbn", "VSS", 73, 1),
     ("RBP", "0p35", "VIN", "rbp", 44, 1),
     ("RSW", "0p35", "m", "VSS", 105, 7),
-    ("R1", "1p41", "VOUT", "FB", 1.7, 11),
-    ("R2", "1p41", "FB", "VSS", 1.7, 23),
+    # divider units 5.73 um wide (L 7.1 gives the 1p41 L 1.7 unit's 2.6 kOhm): 17x the
+    # area of the first 1p41 units, since their mismatch set 0.34 % of the 0.36 % MC
+    # sigma of VOUT/VREF (mc_ratio_sigma_pct)
+    ("R1", "5p73", "VOUT", "FB", 7.1, 11),
+    ("R2", "5p73", "FB", "VSS", 7.1, 23),
 ]
 # cap_mim_m3_1: (name, top c0, bottom c1, W, L, MF)
 CAPS = [

@@ -246,139 +246,139 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1100 1200 0 0 {name=RSW_6 L=105 model=res
 C {devices/lab_pin.sym} 1100 1170 0 0 {name=l186 sig_type=std_logic lab=rsw_6}
 C {devices/lab_pin.sym} 1100 1230 0 0 {name=l187 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1080 1200 0 0 {name=l188 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 0 1400 0 0 {name=R1_0 L=1.7 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 0 1400 0 0 {name=R1_0 L=7.1 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1370 0 0 {name=l189 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 0 1430 0 0 {name=l190 sig_type=std_logic lab=r1_1}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l191 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 100 1400 0 0 {name=R1_1 L=1.7 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 100 1400 0 0 {name=R1_1 L=7.1 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 1370 0 0 {name=l192 sig_type=std_logic lab=r1_1}
 C {devices/lab_pin.sym} 100 1430 0 0 {name=l193 sig_type=std_logic lab=r1_2}
 C {devices/lab_pin.sym} 80 1400 0 0 {name=l194 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 200 1400 0 0 {name=R1_2 L=1.7 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 200 1400 0 0 {name=R1_2 L=7.1 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 1370 0 0 {name=l195 sig_type=std_logic lab=r1_2}
 C {devices/lab_pin.sym} 200 1430 0 0 {name=l196 sig_type=std_logic lab=r1_3}
 C {devices/lab_pin.sym} 180 1400 0 0 {name=l197 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 300 1400 0 0 {name=R1_3 L=1.7 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 300 1400 0 0 {name=R1_3 L=7.1 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 1370 0 0 {name=l198 sig_type=std_logic lab=r1_3}
 C {devices/lab_pin.sym} 300 1430 0 0 {name=l199 sig_type=std_logic lab=r1_4}
 C {devices/lab_pin.sym} 280 1400 0 0 {name=l200 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 400 1400 0 0 {name=R1_4 L=1.7 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 400 1400 0 0 {name=R1_4 L=7.1 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1370 0 0 {name=l201 sig_type=std_logic lab=r1_4}
 C {devices/lab_pin.sym} 400 1430 0 0 {name=l202 sig_type=std_logic lab=r1_5}
 C {devices/lab_pin.sym} 380 1400 0 0 {name=l203 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 500 1400 0 0 {name=R1_5 L=1.7 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 500 1400 0 0 {name=R1_5 L=7.1 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 1370 0 0 {name=l204 sig_type=std_logic lab=r1_5}
 C {devices/lab_pin.sym} 500 1430 0 0 {name=l205 sig_type=std_logic lab=r1_6}
 C {devices/lab_pin.sym} 480 1400 0 0 {name=l206 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 600 1400 0 0 {name=R1_6 L=1.7 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 600 1400 0 0 {name=R1_6 L=7.1 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 1370 0 0 {name=l207 sig_type=std_logic lab=r1_6}
 C {devices/lab_pin.sym} 600 1430 0 0 {name=l208 sig_type=std_logic lab=r1_7}
 C {devices/lab_pin.sym} 580 1400 0 0 {name=l209 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 700 1400 0 0 {name=R1_7 L=1.7 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 700 1400 0 0 {name=R1_7 L=7.1 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 1370 0 0 {name=l210 sig_type=std_logic lab=r1_7}
 C {devices/lab_pin.sym} 700 1430 0 0 {name=l211 sig_type=std_logic lab=r1_8}
 C {devices/lab_pin.sym} 680 1400 0 0 {name=l212 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 800 1400 0 0 {name=R1_8 L=1.7 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 800 1400 0 0 {name=R1_8 L=7.1 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 1370 0 0 {name=l213 sig_type=std_logic lab=r1_8}
 C {devices/lab_pin.sym} 800 1430 0 0 {name=l214 sig_type=std_logic lab=r1_9}
 C {devices/lab_pin.sym} 780 1400 0 0 {name=l215 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 900 1400 0 0 {name=R1_9 L=1.7 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 900 1400 0 0 {name=R1_9 L=7.1 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 1370 0 0 {name=l216 sig_type=std_logic lab=r1_9}
 C {devices/lab_pin.sym} 900 1430 0 0 {name=l217 sig_type=std_logic lab=r1_10}
 C {devices/lab_pin.sym} 880 1400 0 0 {name=l218 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1000 1400 0 0 {name=R1_10 L=1.7 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1000 1400 0 0 {name=R1_10 L=7.1 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 1370 0 0 {name=l219 sig_type=std_logic lab=r1_10}
 C {devices/lab_pin.sym} 1000 1430 0 0 {name=l220 sig_type=std_logic lab=FB}
 C {devices/lab_pin.sym} 980 1400 0 0 {name=l221 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1100 1400 0 0 {name=R2_0 L=1.7 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1100 1400 0 0 {name=R2_0 L=7.1 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1100 1370 0 0 {name=l222 sig_type=std_logic lab=FB}
 C {devices/lab_pin.sym} 1100 1430 0 0 {name=l223 sig_type=std_logic lab=r2_1}
 C {devices/lab_pin.sym} 1080 1400 0 0 {name=l224 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 0 1600 0 0 {name=R2_1 L=1.7 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 0 1600 0 0 {name=R2_1 L=7.1 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1570 0 0 {name=l225 sig_type=std_logic lab=r2_1}
 C {devices/lab_pin.sym} 0 1630 0 0 {name=l226 sig_type=std_logic lab=r2_2}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l227 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 100 1600 0 0 {name=R2_2 L=1.7 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 100 1600 0 0 {name=R2_2 L=7.1 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 1570 0 0 {name=l228 sig_type=std_logic lab=r2_2}
 C {devices/lab_pin.sym} 100 1630 0 0 {name=l229 sig_type=std_logic lab=r2_3}
 C {devices/lab_pin.sym} 80 1600 0 0 {name=l230 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 200 1600 0 0 {name=R2_3 L=1.7 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 200 1600 0 0 {name=R2_3 L=7.1 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 1570 0 0 {name=l231 sig_type=std_logic lab=r2_3}
 C {devices/lab_pin.sym} 200 1630 0 0 {name=l232 sig_type=std_logic lab=r2_4}
 C {devices/lab_pin.sym} 180 1600 0 0 {name=l233 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 300 1600 0 0 {name=R2_4 L=1.7 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 300 1600 0 0 {name=R2_4 L=7.1 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 1570 0 0 {name=l234 sig_type=std_logic lab=r2_4}
 C {devices/lab_pin.sym} 300 1630 0 0 {name=l235 sig_type=std_logic lab=r2_5}
 C {devices/lab_pin.sym} 280 1600 0 0 {name=l236 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 400 1600 0 0 {name=R2_5 L=1.7 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 400 1600 0 0 {name=R2_5 L=7.1 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1570 0 0 {name=l237 sig_type=std_logic lab=r2_5}
 C {devices/lab_pin.sym} 400 1630 0 0 {name=l238 sig_type=std_logic lab=r2_6}
 C {devices/lab_pin.sym} 380 1600 0 0 {name=l239 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 500 1600 0 0 {name=R2_6 L=1.7 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 500 1600 0 0 {name=R2_6 L=7.1 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 1570 0 0 {name=l240 sig_type=std_logic lab=r2_6}
 C {devices/lab_pin.sym} 500 1630 0 0 {name=l241 sig_type=std_logic lab=r2_7}
 C {devices/lab_pin.sym} 480 1600 0 0 {name=l242 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 600 1600 0 0 {name=R2_7 L=1.7 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 600 1600 0 0 {name=R2_7 L=7.1 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 1570 0 0 {name=l243 sig_type=std_logic lab=r2_7}
 C {devices/lab_pin.sym} 600 1630 0 0 {name=l244 sig_type=std_logic lab=r2_8}
 C {devices/lab_pin.sym} 580 1600 0 0 {name=l245 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 700 1600 0 0 {name=R2_8 L=1.7 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 700 1600 0 0 {name=R2_8 L=7.1 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 1570 0 0 {name=l246 sig_type=std_logic lab=r2_8}
 C {devices/lab_pin.sym} 700 1630 0 0 {name=l247 sig_type=std_logic lab=r2_9}
 C {devices/lab_pin.sym} 680 1600 0 0 {name=l248 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 800 1600 0 0 {name=R2_9 L=1.7 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 800 1600 0 0 {name=R2_9 L=7.1 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 1570 0 0 {name=l249 sig_type=std_logic lab=r2_9}
 C {devices/lab_pin.sym} 800 1630 0 0 {name=l250 sig_type=std_logic lab=r2_10}
 C {devices/lab_pin.sym} 780 1600 0 0 {name=l251 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 900 1600 0 0 {name=R2_10 L=1.7 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 900 1600 0 0 {name=R2_10 L=7.1 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 1570 0 0 {name=l252 sig_type=std_logic lab=r2_10}
 C {devices/lab_pin.sym} 900 1630 0 0 {name=l253 sig_type=std_logic lab=r2_11}
 C {devices/lab_pin.sym} 880 1600 0 0 {name=l254 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1000 1600 0 0 {name=R2_11 L=1.7 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1000 1600 0 0 {name=R2_11 L=7.1 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 1570 0 0 {name=l255 sig_type=std_logic lab=r2_11}
 C {devices/lab_pin.sym} 1000 1630 0 0 {name=l256 sig_type=std_logic lab=r2_12}
 C {devices/lab_pin.sym} 980 1600 0 0 {name=l257 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1100 1600 0 0 {name=R2_12 L=1.7 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1100 1600 0 0 {name=R2_12 L=7.1 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1100 1570 0 0 {name=l258 sig_type=std_logic lab=r2_12}
 C {devices/lab_pin.sym} 1100 1630 0 0 {name=l259 sig_type=std_logic lab=r2_13}
 C {devices/lab_pin.sym} 1080 1600 0 0 {name=l260 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 0 1800 0 0 {name=R2_13 L=1.7 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 0 1800 0 0 {name=R2_13 L=7.1 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1770 0 0 {name=l261 sig_type=std_logic lab=r2_13}
 C {devices/lab_pin.sym} 0 1830 0 0 {name=l262 sig_type=std_logic lab=r2_14}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l263 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 100 1800 0 0 {name=R2_14 L=1.7 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 100 1800 0 0 {name=R2_14 L=7.1 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 1770 0 0 {name=l264 sig_type=std_logic lab=r2_14}
 C {devices/lab_pin.sym} 100 1830 0 0 {name=l265 sig_type=std_logic lab=r2_15}
 C {devices/lab_pin.sym} 80 1800 0 0 {name=l266 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 200 1800 0 0 {name=R2_15 L=1.7 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 200 1800 0 0 {name=R2_15 L=7.1 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 1770 0 0 {name=l267 sig_type=std_logic lab=r2_15}
 C {devices/lab_pin.sym} 200 1830 0 0 {name=l268 sig_type=std_logic lab=r2_16}
 C {devices/lab_pin.sym} 180 1800 0 0 {name=l269 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 300 1800 0 0 {name=R2_16 L=1.7 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 300 1800 0 0 {name=R2_16 L=7.1 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 1770 0 0 {name=l270 sig_type=std_logic lab=r2_16}
 C {devices/lab_pin.sym} 300 1830 0 0 {name=l271 sig_type=std_logic lab=r2_17}
 C {devices/lab_pin.sym} 280 1800 0 0 {name=l272 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 400 1800 0 0 {name=R2_17 L=1.7 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 400 1800 0 0 {name=R2_17 L=7.1 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1770 0 0 {name=l273 sig_type=std_logic lab=r2_17}
 C {devices/lab_pin.sym} 400 1830 0 0 {name=l274 sig_type=std_logic lab=r2_18}
 C {devices/lab_pin.sym} 380 1800 0 0 {name=l275 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 500 1800 0 0 {name=R2_18 L=1.7 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 500 1800 0 0 {name=R2_18 L=7.1 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 1770 0 0 {name=l276 sig_type=std_logic lab=r2_18}
 C {devices/lab_pin.sym} 500 1830 0 0 {name=l277 sig_type=std_logic lab=r2_19}
 C {devices/lab_pin.sym} 480 1800 0 0 {name=l278 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 600 1800 0 0 {name=R2_19 L=1.7 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 600 1800 0 0 {name=R2_19 L=7.1 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 1770 0 0 {name=l279 sig_type=std_logic lab=r2_19}
 C {devices/lab_pin.sym} 600 1830 0 0 {name=l280 sig_type=std_logic lab=r2_20}
 C {devices/lab_pin.sym} 580 1800 0 0 {name=l281 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 700 1800 0 0 {name=R2_20 L=1.7 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 700 1800 0 0 {name=R2_20 L=7.1 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 1770 0 0 {name=l282 sig_type=std_logic lab=r2_20}
 C {devices/lab_pin.sym} 700 1830 0 0 {name=l283 sig_type=std_logic lab=r2_21}
 C {devices/lab_pin.sym} 680 1800 0 0 {name=l284 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 800 1800 0 0 {name=R2_21 L=1.7 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 800 1800 0 0 {name=R2_21 L=7.1 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 1770 0 0 {name=l285 sig_type=std_logic lab=r2_21}
 C {devices/lab_pin.sym} 800 1830 0 0 {name=l286 sig_type=std_logic lab=r2_22}
 C {devices/lab_pin.sym} 780 1800 0 0 {name=l287 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 900 1800 0 0 {name=R2_22 L=1.7 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 900 1800 0 0 {name=R2_22 L=7.1 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 1770 0 0 {name=l288 sig_type=std_logic lab=r2_22}
 C {devices/lab_pin.sym} 900 1830 0 0 {name=l289 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 880 1800 0 0 {name=l290 sig_type=std_logic lab=VSS}

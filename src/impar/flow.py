@@ -122,6 +122,10 @@ def characterise(block: str = "all", dut: str = "sch", full: bool = False, mc: i
             figs, extra = ldo.figures(dut=dut, full=full, mc=mc, plots=plots)
             results.save(f"ldo_{name}", figs, extra)
             ok &= _print("ldo", dut, figs)
+            if plots and dut == "sch" and not full:
+                from . import report
+
+                report.update_readme("ldo", figs)
         elif block == "ldo":
             print("ldo: block not built yet (blocks/ldo/ldo.sch missing)", file=sys.stderr)
             ok = False

@@ -618,7 +618,7 @@ def write_report(conds, figs, hand, probe, mc, dut="sch"):
     L.append(f"- pass device pfet_g5v0d10v5 W = {sz['W_pass']:g} um, L = {sz['L_pass']:g} um; "
              f"output capacitor {sz['Cout'] * 1e12:.1f} pF of cap_mim_m3_1 (kit rule); "
              f"Miller capacitor CC {sz['Cc'] * 1e12:.2f} pF; divider {sz['n_r1']}+{sz['n_r2']} units of "
-             f"res_xhigh_po_1p41 L = {sz['L_r']:g} um (beta = {hand['beta']:.4f}).")
+             f"{sz['r_model'].replace('sky130_fd_pr__', '')} L = {sz['L_r']:g} um (beta = {hand['beta']:.4f}).")
     L.append(f"- error amplifier: one NMOS-input stage (W = {sz['W_in']:g} / L = {sz['L_in']:g} um) with a PMOS "
              f"mirror, output on the pass gate; tail adaptive: a 1/{1 / sz['adaptive_ratio']:.0f} copy of the "
              f"pass current is added, so gm1 rises with load (PM at light load, speed at full load).")

@@ -54,9 +54,11 @@ def sizes() -> dict:
         p = {k: v for k, v in (x.split("=", 1) for x in t if "=" in x)}
         cout += cap(p)
     L_unit = float(re.search(r"\bL=(\S+)", " ".join(r1[0])).group(1))
+    r_model = next(x for x in r1[0] if x.startswith("sky130_fd_pr__res_xhigh_po_"))
     return {"W_pass": float(mp["W"]) * float(mp["m"]), "L_pass": float(mp["L"]),
             "W_in": float(ma["W"]) * float(ma["m"]), "L_in": float(ma["L"]),
             "Cc": cap(cc), "Cout": cout, "n_r1": len(r1), "n_r2": len(r2), "L_r": L_unit,
+            "r_model": r_model,
             "adaptive_ratio": (float(msn["W"]) * float(msn["m"]) / float(msn["L"])) /
                               (float(mp["W"]) * float(mp["m"]) / float(mp["L"])),
             "tail_W": float(mp_tail["W"]) * float(mp_tail["m"]), "tail_L": float(mp_tail["L"])}
@@ -80,7 +82,7 @@ Vb0 vb0 0 1.218
 Vbd bd 0 2.5
 XB0 bd vb0 rb0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 m=1
 XRB0 rb0 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=62 mult=1 m=1
-* divider: {NR} units of res_xhigh_po_1p41 L={LR} in series across 1.8 V
+* divider: {NR} units of {RMODEL} L={LR} in series across 1.8 V
 {DIVIDER}
 .control
 option temp={TEMP}
@@ -112,11 +114,11 @@ def _deck(corner, temp, sz, tag, vg_list):
     for i in range(n):
         a = f"d{i}"
         b = "0" if i == n - 1 else f"d{i + 1}"
-        div.append(f"XRD{i} {a} {b} 0 sky130_fd_pr__res_xhigh_po_1p41 L={sz['L_r']:g} mult=1 m=1")
+        div.append(f"XRD{i} {a} {b} 0 {sz['r_model']} L={sz['L_r']:g} mult=1 m=1")
     return (_DECK.replace("{CORNER}", corner).replace("{TEMP}", f"{temp:g}")
             .replace("{WP}", f"{sz['W_pass']:g}").replace("{LP}", f"{sz['L_pass']:g}")
             .replace("{WN}", f"{sz['W_in']:g}").replace("{LN}", f"{sz['L_in']:g}")
-            .replace("{NR}", str(n)).replace("{LR}", f"{sz['L_r']:g}")
+            .replace("{NR}", str(n)).replace("{RMODEL}", sz["r_model"]).replace("{LR}", f"{sz['L_r']:g}")
             .replace("{DIVIDER}", "\n".join(div)).replace("{TAG}", tag)
             .replace("{VG_LIST}", " ".join(f"{v:.4f}" for v in vg_list)))
 

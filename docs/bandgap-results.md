@@ -6,7 +6,7 @@ every figure below is measured. CI short form: tt 27 C, ss 125 C, ff -40 C;
 
 | parameter | unit | brief | active | measured (condition: value) | worst margin | status |
 |---|---|---|---|---|---|---|
-| Output voltage | V | (added) | 1.17 .. 1.25 | tt 27C 2.5V: 1.22<br>tt 27C 3.3V: 1.22<br>tt 27C 5.5V: 1.22<br>ss 125C 2.5V: 1.213<br>ss 125C 3.3V: 1.214<br>ss 125C 5.5V: 1.212<br>ff -40C 2.5V: 1.218<br>ff -40C 3.3V: 1.218<br>ff -40C 5.5V: 1.218 | 0.02976 | **PASS** |
+| Output voltage | V | = 1.2 | 1.17 .. 1.25 | tt 27C 2.5V: 1.22<br>tt 27C 3.3V: 1.22<br>tt 27C 5.5V: 1.22<br>ss 125C 2.5V: 1.213<br>ss 125C 3.3V: 1.214<br>ss 125C 5.5V: 1.212<br>ff -40C 2.5V: 1.218<br>ff -40C 3.3V: 1.218<br>ff -40C 5.5V: 1.218 | 0.02976 | **PASS** |
 | Nominal output voltage (centre of the yield window) | V | (added) | 1.21 .. 1.23 | tt 27C 3.3V: 1.22 | 0.009757 | **PASS** |
 | Lowest supply with VREF within 1 % of its 3.3-V value | V | <= 2.5 | <= 2.5 | tt 27C: 1.8<br>ss 125C: 1.8<br>ff -40C: 1.82 | 0.68 | **PASS** |
 | Output voltage at the top of the supply range | V | 1.17 .. 1.25 | 1.17 .. 1.25 | tt 27C 5.5V: 1.22<br>ss 125C 5.5V: 1.212<br>ff -40C 5.5V: 1.218 | 0.03029 | **PASS** |
@@ -32,4 +32,4 @@ Low-voltage yield: 40 samples at 2.5 V, -40 C; VREF spread 1203.1 to 1234.9 mV.
 
 ![Monte Carlo](img/bandgap_mc_hist.png)
 
-Run time of this characterisation: 529 s.
+Run time of this characterisation: 143 s.
