@@ -175,7 +175,9 @@ def run(deck: str, name: str, workdir: Path | None = None, timeout: float = 3600
 
 
 def nproc() -> int:
-    return max(1, int(os.environ.get("IMPAR_JOBS", os.cpu_count() or 1)))
+    # the cores this process may run on (a CI container or taskset may give fewer than cpu_count)
+    cores = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
+    return max(1, int(os.environ.get("IMPAR_JOBS", cores)))
 
 
 def run_many(jobs: list[tuple[str, str]], workdir: Path | None = None, label: str = "sim",
