@@ -4,7 +4,7 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/src:$(PYTHONPATH)
 STAMP := build/.deps
 
-.PHONY: all deps char full test hand yield bench-runner check help clean
+.PHONY: all deps char full test hand yield bench-runner check handover datasheet help clean
 all: char
 
 help:            ## list the targets
@@ -34,6 +34,12 @@ yield: $(STAMP)  ## 500-sample yield against supply, 2.0-3.3 V
 
 bench-runner: $(STAMP) ## MC samples/s: in-process loop against one process per sample
 	$(PYTHON) -m impar bench-runner
+
+handover: $(STAMP) ## hand-over views: LEF (Magic), Verilog-A model (OpenVAF), top-level bench, datasheets
+	$(PYTHON) -m impar handover
+
+datasheet: $(STAMP) ## re-write docs/datasheet-*.md from the last results
+	$(PYTHON) -m impar datasheet
 
 test: $(STAMP)   ## the CI check (pytest; benches, planted faults, spec checks)
 	$(PYTHON) -m pytest -x -q --durations=15

@@ -63,3 +63,21 @@ def test_planted_fault_fails_its_row(fault, benches, row):
 
 def test_every_fault_is_tested():
     assert {f for f, _, _ in FAULT_CASES} == set(FAULTS["bandgap"])
+
+
+def test_datasheet_prints_the_measured_figures(bg_sch, tmp_path):
+    """The datasheet generator prints the checker's worst figure and status for every
+    row; a datasheet with one figure changed is caught."""
+    from impar import datasheet
+
+    figs, extra, _ = bg_sch
+    path = datasheet.build("bandgap", figs=figs, extra=extra, path=tmp_path / "ds.md")
+    assert datasheet.verify(path, "bandgap", figs) == []
+    text = path.read_text()
+    assert "## Pins" in text and "## Monte Carlo and yield" in text and "| aspect |" in text
+    tq = next(v for v in spec.check(spec.load("bandgap"), figs) if v.row.key == "iq_ua")
+    line = next(l for l in text.splitlines() if l.startswith(f"| {tq.row.parameter} |"))
+    bad = text.replace(line, line.replace(f"| {datasheet._f(tq.worst)} |", f"| {datasheet._f(tq.worst * 0.5)} |", 1))
+    assert bad != text
+    (tmp_path / "bad.md").write_text(bad)
+    assert datasheet.verify(tmp_path / "bad.md", "bandgap", figs)

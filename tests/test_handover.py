@@ -28,3 +28,25 @@ def test_symbol_pins_match_layout_ports():
                                          (layout.MAG / "bandgap.mag").read_text(), __import__("re").M))
     assert set(sym) == ports
     assert sym["VREF"] == "out" and sym["VDD"] == "inout" and sym["VSS"] == "inout"
+
+
+def test_top_bench_bandgap_feeds_ldo():
+    """tests/cases/top_bg_ldo.sch places both symbols; its figures meet both tables."""
+    from impar import spec
+
+    top = handover.top_bench()
+    print(top)
+    bg = {v.row.key: v for v in spec.check(spec.load("bandgap"), {"vref_v": [("top", top["vref_v"])]})}
+    ld = {v.row.key: v for v in spec.check(spec.load("ldo"), {
+        "vout_v": [("top 0mA", top["vout_0ma_v"]), ("top 5mA", top["vout_5ma_v"])],
+        "dip_mv": [("top", top["dip_mv"])]})}
+    assert bg["vref_v"].status == "PASS"
+    assert ld["vout_v"].status == "PASS" and ld["dip_mv"].status == "PASS"
+    assert 10 < top["iq_total_ua"] < 70     # bandgap + LDO at no load, both running
+
+
+def test_ldo_symbol_pins_match_its_subckt():
+    head = [l for l in xschem_netlist("ldo").read_text().splitlines() if l.startswith(".subckt ldo")][0]
+    sym = handover.symbol_pins(BLOCKS / "ldo" / "ldo.sym")
+    assert list(sym) == head.split()[2:]
+    assert sym["VREF"] == "in"

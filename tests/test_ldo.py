@@ -94,3 +94,14 @@ def test_monte_carlo_vout_runs(mc_data):
     assert np.all((v > 1.7) & (v < 1.9)), v
     sigma = float(np.std(v, ddof=1))
     assert math.isfinite(sigma) and sigma > 1e-5, "MC samples identical: seeds not applied"
+
+
+def test_datasheet_prints_the_measured_figures(ci_conditions, mc_data, tmp_path):
+    from impar import datasheet
+
+    figs = _figures(ci_conditions, mc_data)
+    path = datasheet.build("ldo", figs=figs, extra={"mc": mc_data.tolist()}, path=tmp_path / "ds.md")
+    assert datasheet.verify(path, "ldo", figs) == []
+    # the same datasheet held against other figures (the pass device at a tenth) disagrees
+    other = {**figs, "dropout_mv": [("tt 27C 5mA", 999.0)]}
+    assert datasheet.verify(path, "ldo", other)

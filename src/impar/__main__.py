@@ -6,6 +6,8 @@
   mc       Monte Carlo sigma of the bandgap (fixed seeds)
   yield    low-voltage yield against supply (make yield)
   bench-runner   in-process MC loop against one process per sample
+  handover LEF, Verilog-A model, top-level bench, datasheets (make handover)
+  datasheet      re-write the datasheets from the last results
 """
 from __future__ import annotations
 
@@ -36,6 +38,8 @@ def main(argv=None) -> int:
     y.add_argument("--samples", type=int, default=500)
     b = sub.add_parser("bench-runner", help="runner micro-benchmark")
     b.add_argument("--samples", type=int, default=16)
+    sub.add_parser("handover", help="LEF, Verilog-A model, top-level bench, datasheets")
+    sub.add_parser("datasheet", help="re-write docs/datasheet-<block>.md from the last results")
     args = p.parse_args(argv)
     t0 = time.time()
     try:
@@ -59,6 +63,16 @@ def main(argv=None) -> int:
             from .benchrunner import main as br
 
             ok = br(args.samples)
+        elif args.cmd == "handover":
+            from .handover import build_all
+
+            ok = build_all()
+        elif args.cmd == "datasheet":
+            from .datasheet import build
+
+            for block in ("bandgap", "ldo"):
+                print(f"wrote {build(block)}")
+            ok = True
         else:
             ok = False
     except (NgspiceError, NetlistError, SpecError, FileNotFoundError) as e:

@@ -129,6 +129,12 @@ def characterise(block: str = "all", dut: str = "sch", full: bool = False, mc: i
         elif block == "ldo":
             print("ldo: block not built yet (blocks/ldo/ldo.sch missing)", file=sys.stderr)
             ok = False
+    if plots and dut == "sch" and not full:
+        from . import datasheet
+
+        for b in ("bandgap", "ldo"):
+            if (results.RESULTS / f"{b}_sch.json").is_file():
+                print(f"datasheet: {datasheet.build(b)}")
     return ok
 
 

@@ -38,3 +38,64 @@ def read_lef(path: Path) -> dict:
 def symbol_pins(sym: Path) -> dict:
     """Pin names and directions of an xschem symbol."""
     return dict(re.findall(r"^B 5 .*\{name=([^\s}]+) dir=([^\s}]+)", sym.read_text(), re.M))
+
+
+# ------------------------------------------------------------------ top-level bench
+TOP_SCH = Path(__file__).resolve().parents[2] / "tests" / "cases" / "top_bg_ldo.sch"
+TOP_STEP_US = 40.0      # the load step's start in top_bg_ldo.sch (ILOAD pwl)
+
+
+def top_bench(sch: Path = TOP_SCH) -> dict:
+    """Netlist the top-level xschem bench (bandgap symbol feeding the LDO symbol) and run
+    it; figures from its waveform: VREF and VOUT before the step, the dip, VOUT at 5 mA,
+    the supply current at no load."""
+    import numpy as np
+
+    from .netlist import xschem_bench
+    from .ngspice import NgspiceError, run
+
+    deck = xschem_bench(sch)
+    res = run(deck.read_text(), sch.stem, OUT / "top")
+    w = res.wrdata("top_bg_ldo_wave")          # t vref t vout t i(VIN)
+    t, vref, vout, ivin = w[:, 0] * 1e6, w[:, 1], w[:, 3], w[:, 5]
+    step = TOP_STEP_US
+    if t[-1] < step + 25:
+        raise NgspiceError(f"{deck}: transient ended at {t[-1]:.1f} us, before the load step had settled")
+    pre = (t > step - 5) & (t < step)
+    after = (t >= step) & (t < step + 10)
+    late = t > t[-1] - 3
+    v0 = float(np.mean(vout[pre]))
+    return {"vref_v": float(np.mean(vref[pre])), "vout_0ma_v": v0,
+            "dip_mv": float((v0 - vout[after].min()) * 1e3), "vout_5ma_v": float(np.mean(vout[late])),
+            "iq_total_ua": float(-np.mean(ivin[pre]) * 1e6)}
+
+
+def build_all() -> bool:
+    """`make handover`: LEF, Verilog-A model (fitted, compiled, checked), top-level bench,
+    datasheets.  Characterises first if there are no results to build from."""
+    import json
+
+    import numpy as np
+
+    from . import datasheet, flow, results, vamodel
+
+    p = lef()
+    d = read_lef(p)
+    print(f"LEF  {p}: macro {d['macro']}, {d['size'][0]:.2f} x {d['size'][1]:.2f} um, pins {sorted(d['pins'])}")
+    pts, conds = vamodel.transistor_points()
+    fit = vamodel.fit(pts, conds)
+    card = BUILD / "va" / "bandgap_fit.spice"
+    card.parent.mkdir(parents=True, exist_ok=True)
+    card.write_text(vamodel.model_card(fit) + "\n")
+    va = vamodel.check(fit)
+    ref = {(v, t): y for v, t, y in pts}
+    err = max(abs(y - ref[(v, t)]) / ref[(v, t)] * 100 for v, t, y, _ in va)
+    print(f"VA   {vamodel.compile_osdi()} with {card}: max |VA - transistor| {err:.3f} % over {len(va)} points")
+    top = top_bench()
+    results.save("top_bench", {k: [("tt 27C 3.3V", v)] for k, v in top.items()})
+    print("TOP  tests/cases/top_bg_ldo.sch: " + ", ".join(f"{k} {v:.4g}" for k, v in top.items()))
+    for block in ("bandgap", "ldo"):
+        if not (results.RESULTS / f"{block}_sch.json").is_file():
+            flow.characterise(block, plots=True, post=block == "bandgap")
+        print(f"DS   {datasheet.build(block)}")
+    return err < 0.2

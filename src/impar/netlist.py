@@ -67,6 +67,22 @@ def xschem_netlist(block: str, lvs: bool = False) -> Path:
     return out
 
 
+def xschem_bench(sch: Path) -> Path:
+    """Netlist a top-level xschem bench (blocks/ on the symbol path, so a bench places
+    {bandgap/bandgap.sym} and xschem netlists the block below it) into build/benches/."""
+    out_dir = BUILD / "benches"
+    out_dir.mkdir(parents=True, exist_ok=True)
+    rc = pdk_root() / "sky130A/libs.tech/xschem/xschemrc"
+    proc = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc),
+                           "--tcl", f"append XSCHEM_LIBRARY_PATH :{BLOCKS}", "-o", str(out_dir), str(sch)],
+                          capture_output=True, text=True, cwd=out_dir)
+    out = out_dir / f"{sch.stem}.spice"
+    if proc.returncode != 0 or not out.is_file() or out.stat().st_mtime < sch.stat().st_mtime:
+        msg = (proc.stderr or proc.stdout).strip().splitlines()[-1:] or ["no netlist written"]
+        raise NetlistError(f"{sch}: xschem netlisting failed: {msg[0]}")
+    return out
+
+
 def join_continuations(text: str) -> list[str]:
     lines: list[str] = []
     for line in text.splitlines():
