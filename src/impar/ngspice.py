@@ -88,6 +88,8 @@ _FATAL = re.compile(
 # Harmless lines that the pattern above would catch.
 _BENIGN = re.compile(r"(Warning|warning|Note:|binning|pre_osdi)")
 
+SPICEINIT = "* written by impar.ngspice.run: one OpenMP thread per ngspice process\nset num_threads=1\n"
+
 _RECORD = re.compile(r"^@r\s+(.*)$", re.MULTILINE)
 
 
@@ -143,6 +145,13 @@ def run(deck: str, name: str, workdir: Path | None = None, timeout: float = 3600
     workdir = Path(workdir or BUILD / "sim")
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / f"{name}.spice"
+    # ngspice runs 2 OpenMP threads per process by default (its spinit); with one process
+    # per core that oversubscribes the machine and the threads' spin-waits made parallel
+    # Monte Carlo up to 50x slower here.  One thread per process: parallelism comes from
+    # run_many.  ngspice reads .spiceinit from its working folder.
+    init = workdir / ".spiceinit"
+    if not init.is_file() or "num_threads=1" not in init.read_text():
+        init.write_text(SPICEINIT)
     text = re.sub(r"\{LIB:([a-z_]+)\}", lambda m: lib_line(m.group(1)), deck)
     text = text.replace("{WORK}", str(workdir))
     path.write_text(text)
