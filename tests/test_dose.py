@@ -26,6 +26,9 @@ def _pnp_lines(text):
 
 
 def _sources():
+    from impar.flow import ensure_extracted
+
+    ensure_extracted()          # post-layout too, on a clean clone (the layout tests run later)
     out = {"sch": xschem_netlist("bandgap")}
     if dose.EXT.is_file():
         out["ext"] = dose.EXT
@@ -65,6 +68,7 @@ def test_transform_inserts_one_source_per_gate(variant):
 
 @pytest.fixture(scope="module")
 def short():
+    _sources()
     t0 = time.time()
     only = {"ext": [("tt", 27)]}
     sets = dose.characterise(full=False, variants=("sch", "ext"), only=only, progress=False, tag="dose_ci")
