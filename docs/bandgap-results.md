@@ -32,4 +32,8 @@ Low-voltage yield: 40 samples at 2.5 V, -40 C; VREF spread 1203.1 to 1234.9 mV.
 
 ![Monte Carlo](img/bandgap_mc_hist.png)
 
-Run time of this characterisation: 143 s.
+Yield against supply (`make yield`, 500 samples):
+
+![yield](img/bandgap_yield_vs_vdd.png)
+
+Run time of this characterisation: 83 s.

@@ -26,12 +26,12 @@ Brief = the figure the brief asked for; active = the limit held (spec/bandgap.cs
 | Nominal output voltage (centre of the yield window) | V | (added) | 1.21 .. 1.23 | 1.22 | 0.009757 | PASS | 1.219 | PASS |
 | Lowest supply with VREF within 1 % of its 3.3-V value | V | <= 2.5 | <= 2.5 | 1.82 | 0.68 | PASS | 1.82 | PASS |
 | Output voltage at the top of the supply range | V | 1.17 .. 1.25 | 1.17 .. 1.25 | 1.22 | 0.03029 | PASS | 1.218 | PASS |
-| Quiescent current | uA | <= 20 | <= 20 | 9.064 | 10.94 | PASS | 9.03 | PASS |
-| Temperature coefficient, box method | ppm/C | <= 50 | <= 50 | 42.4 | 7.597 | PASS | 45.39 | PASS |
-| Line regulation | mV/V | <= 2 | <= 2 | 0.4615 | 1.538 | PASS | 0.4573 | PASS |
+| Quiescent current | uA | <= 20 | <= 20 | 9.064 | 10.94 | PASS | 9.029 | PASS |
+| Temperature coefficient, box method | ppm/C | <= 50 | <= 50 | 42.4 | 7.597 | PASS | 45.54 | PASS |
+| Line regulation | mV/V | <= 2 | <= 2 | 0.4615 | 1.538 | PASS | 0.4572 | PASS |
 | Power-supply rejection at 1 kHz | dB | >= 40 | >= 40 | 45.81 | 5.81 | PASS | 46.19 | PASS |
 | Start-up time to within 1 % of the settled VREF | us | <= 100 | <= 100 | 24.82 | 75.18 | PASS | 26.79 | PASS |
-| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | 0.6989 | 0.3011 | PASS | 0.6983 | PASS |
+| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | 0.6989 | 0.3011 | PASS | 0.6984 | PASS |
 | Low-voltage yield (start-up and VREF within +-3 % of nominal) | % | >= 95 | >= 95 | 100 | 5 | PASS | 100 | PASS |
 
 ### Measured at each condition (pre-layout)
@@ -54,16 +54,16 @@ Brief = the figure the brief asked for; active = the limit held (spec/bandgap.cs
 
 | parameter | unit | brief | active | measured (condition: value) | worst margin | status |
 |---|---|---|---|---|---|---|
-| Output voltage | V | = 1.2 | 1.17 .. 1.25 | tt 27C 2.5V: 1.218<br>tt 27C 3.3V: 1.219<br>tt 27C 5.5V: 1.218<br>ss 125C 2.5V: 1.211<br>ss 125C 3.3V: 1.212<br>ss 125C 5.5V: 1.21<br>ff -40C 2.5V: 1.217<br>ff -40C 3.3V: 1.217<br>ff -40C 5.5V: 1.217 | 0.03123 | **PASS** |
-| Nominal output voltage (centre of the yield window) | V | (added) | 1.21 .. 1.23 | tt 27C 3.3V: 1.219 | 0.008772 | **PASS** |
+| Output voltage | V | = 1.2 | 1.17 .. 1.25 | tt 27C 2.5V: 1.218<br>tt 27C 3.3V: 1.219<br>tt 27C 5.5V: 1.218<br>ss 125C 2.5V: 1.211<br>ss 125C 3.3V: 1.212<br>ss 125C 5.5V: 1.21<br>ff -40C 2.5V: 1.216<br>ff -40C 3.3V: 1.217<br>ff -40C 5.5V: 1.217 | 0.03128 | **PASS** |
+| Nominal output voltage (centre of the yield window) | V | (added) | 1.21 .. 1.23 | tt 27C 3.3V: 1.219 | 0.008722 | **PASS** |
 | Lowest supply with VREF within 1 % of its 3.3-V value | V | <= 2.5 | <= 2.5 | tt 27C: 1.8<br>ss 125C: 1.8<br>ff -40C: 1.82 | 0.68 | **PASS** |
-| Output voltage at the top of the supply range | V | 1.17 .. 1.25 | 1.17 .. 1.25 | tt 27C 5.5V: 1.218<br>ss 125C 5.5V: 1.21<br>ff -40C 5.5V: 1.217 | 0.03176 | **PASS** |
-| Quiescent current | uA | <= 20 | <= 20 | tt 27C 5.5V: 7.608<br>ss 125C 5.5V: 9.03<br>ff -40C 5.5V: 7.03 | 10.97 | **PASS** |
-| Temperature coefficient, box method | ppm/C | <= 50 | <= 50 | tt 2.5V: 38.28<br>tt 3.3V: 38.12<br>tt 5.5V: 45.11<br>ss 2.5V: 38.56<br>ss 3.3V: 38.4<br>ss 5.5V: 45.39<br>ff 2.5V: 37.95<br>ff 3.3V: 37.84<br>ff 5.5V: 44.83 | 4.611 | **PASS** |
-| Line regulation | mV/V | <= 2 | <= 2 | tt 27C: 0.06082<br>ss 125C: 0.4573<br>ff -40C: 0.1296 | 1.543 | **PASS** |
+| Output voltage at the top of the supply range | V | 1.17 .. 1.25 | 1.17 .. 1.25 | tt 27C 5.5V: 1.218<br>ss 125C 5.5V: 1.21<br>ff -40C 5.5V: 1.217 | 0.03181 | **PASS** |
+| Quiescent current | uA | <= 20 | <= 20 | tt 27C 5.5V: 7.607<br>ss 125C 5.5V: 9.029<br>ff -40C 5.5V: 7.029 | 10.97 | **PASS** |
+| Temperature coefficient, box method | ppm/C | <= 50 | <= 50 | tt 2.5V: 38.43<br>tt 3.3V: 38.22<br>tt 5.5V: 45.26<br>ss 2.5V: 38.71<br>ss 3.3V: 38.51<br>ss 5.5V: 45.54<br>ff 2.5V: 38.1<br>ff 3.3V: 37.94<br>ff 5.5V: 44.98 | 4.46 | **PASS** |
+| Line regulation | mV/V | <= 2 | <= 2 | tt 27C: 0.06079<br>ss 125C: 0.4572<br>ff -40C: 0.1296 | 1.543 | **PASS** |
 | Power-supply rejection at 1 kHz | dB | >= 40 | >= 40 | tt 27C 2.5V: 46.68<br>tt 27C 5.5V: 49.77<br>ss 125C 2.5V: 47.42<br>ss 125C 5.5V: 46.74<br>ff -40C 2.5V: 46.19<br>ff -40C 5.5V: 50.81 | 6.19 | **PASS** |
 | Start-up time to within 1 % of the settled VREF | us | <= 100 | <= 100 | tt 27C 2.5V: 21.51<br>tt 27C 2.5V 1ms-ramp started: 0<br>tt 27C 5.5V: 24.5<br>tt 27C 5.5V 1ms-ramp started: 0<br>ss 125C 2.5V: 20.98<br>ss 125C 2.5V 1ms-ramp started: 0<br>ss 125C 5.5V: 22.93<br>ss 125C 5.5V 1ms-ramp started: 0<br>ff -40C 2.5V: 21.64<br>ff -40C 2.5V 1ms-ramp started: 0<br>ff -40C 5.5V: 26.79<br>ff -40C 5.5V 1ms-ramp started: 0 | 73.21 | **PASS** |
-| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | mc_mm 27C 3.3V n=20: 0.6983 | 0.3017 | **PASS** |
+| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | mc_mm 27C 3.3V n=20: 0.6984 | 0.3016 | **PASS** |
 | Low-voltage yield (start-up and VREF within +-3 % of nominal) | % | >= 95 | >= 95 | mc_mm -40C 2.5V n=20: 100 | 5 | **PASS** |
 
 ## Monte Carlo and yield
