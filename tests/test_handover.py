@@ -42,7 +42,9 @@ def test_top_bench_bandgap_feeds_ldo():
         "dip_mv": [("top", top["dip_mv"])]})}
     assert bg["vref_v"].status == "PASS"
     assert ld["vout_v"].status == "PASS" and ld["dip_mv"].status == "PASS"
-    assert 10 < top["iq_total_ua"] < 70     # bandgap + LDO at no load, both running
+    rows = {r.key: r for r in spec.load("bandgap")}, {r.key: r for r in spec.load("ldo")}
+    # both blocks running (the bandgap alone draws 7-9 uA), within the sum of their Iq limits
+    assert 10 < top["iq_total_ua"] <= rows[0]["iq_ua"].active_max + rows[1]["iq_ua"].active_max
 
 
 def test_ldo_symbol_pins_match_its_subckt():

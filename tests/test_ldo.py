@@ -102,6 +102,6 @@ def test_datasheet_prints_the_measured_figures(ci_conditions, mc_data, tmp_path)
     figs = _figures(ci_conditions, mc_data)
     path = datasheet.build("ldo", figs=figs, extra={"mc": mc_data.tolist()}, path=tmp_path / "ds.md")
     assert datasheet.verify(path, "ldo", figs) == []
-    # the same datasheet held against other figures (the pass device at a tenth) disagrees
+    # the same datasheet held against a planted figure (dropout far over its limit) disagrees
     other = {**figs, "dropout_mv": [("tt 27C 5mA", 999.0)]}
     assert datasheet.verify(path, "ldo", other)

@@ -1,5 +1,4 @@
 """Verilog-A model of the bandgap against the transistor-level circuit."""
-import numpy as np
 import pytest
 
 from impar import vamodel
@@ -16,12 +15,9 @@ def fitted():
 
 def test_model_within_0p2_percent(fitted):
     pts, _, p = fitted
-    va = vamodel.check(p)
-    ref = {(v, t): y for v, t, y in pts}
-    err = np.array([abs(y - ref[(v, t)]) / ref[(v, t)] * 100 for v, t, y, _ in va])
-    print(f"max |VA - transistor| = {err.max():.3f} % over {len(err)} points")
-    assert len(err) == len(pts)
-    assert err.max() < 0.2
+    err = vamodel.max_error_pct(pts, vamodel.check(p))
+    print(f"max |VA - transistor| = {err:.3f} % over {len(pts)} points")
+    assert err < 0.2
 
 
 def test_model_supply_current(fitted):
@@ -35,7 +31,4 @@ def test_model_supply_current(fitted):
 def test_bad_fit_is_caught(fitted):
     """The check can fail: a model 1 % off is refused."""
     pts, _, p = fitted
-    va = vamodel.check({**p, "vr0": p["vr0"] * 1.01})
-    ref = {(v, t): y for v, t, y in pts}
-    err = max(abs(y - ref[(v, t)]) / ref[(v, t)] * 100 for v, t, y, _ in va)
-    assert err > 0.2
+    assert vamodel.max_error_pct(pts, vamodel.check({**p, "vr0": p["vr0"] * 1.01})) > 0.2

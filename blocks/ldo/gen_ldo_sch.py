@@ -10,13 +10,12 @@ Topology (see docs/ldo-results.md and src/impar/ldo_hand.py for the numbers):
   * pass device MP: pfet_g5v0d10v5, source VIN, drain VOUT, gate X;
   * error amplifier: NMOS pair (MA1 on FB, MA2 on VREF), PMOS mirror load, output = X
     (one gain stage; its output node is the pass gate);
-  * current-buffer ("Ahuja") compensation, push-pull: CF from VOUT into the source S of a
-    common-gate NMOS MCN whose drain is X, and CF2 from VOUT into the source S2 of a
-    common-gate PMOS MCP whose drain is X.  Small signal, they feed s*C*vout into X
-    without the right-half-plane zero of a Miller capacitor and split the poles by
-    CF/Cgate; large signal, they are the transient-enhancement path: an output dip
-    pulls S down and MCN sinks many times its 2-uA bias from the pass gate, an
-    overshoot pushes S2 up and MCP lifts the gate;
+  * adaptive tail: MSN copies a small fraction of the pass current into the tail;
+  * Miller compensation CC from X to VOUT (the planted fault halves it);
+  * transient enhancement, class B and idle in small signal: CD1 couples a fast fall of
+    VOUT into the common-gate MD1, which turns MPX and the mirror MQ1/MQ2 on to pull X
+    down; CD2, MU1, MUX and MW1/MW2 mirror this for an overshoot and lift X;
+  * power-up hold-off MSW/MXU/MTU: X stays at VIN until the bias current exists;
   * bias: VREF on a source follower MB0 over RB sets about 1 uA, mirrored;
   * divider: res_xhigh_po_5p73 units, 11 above FB and 23 below (VOUT = 34/23 VREF);
   * output capacitor: cap_mim_m3_1, 56 x (30 um x 30 um) = 101.8 pF by 2.0 fF/um^2.

@@ -69,10 +69,10 @@ DEV_STEP = 0.02            # per-device sensitivity: central difference +-20 mV
 DEV_LEAK = 1e-9            # per-device leakage level for the per-device leakage table (A/um)
 POINTS_PER_DECK = 24       # one library load (~4.5 s) per deck, ~1 s per point
 LDO_POINTS_PER_DECK = 8    # the LDO deck is several times slower per point
-LDO_LEAK_MAX = 1e-8        # LDO leakage sweep stops here (the bandgap fails above it)
 LEAK_FAIL = 1e-8           # from this level (A/um) on, nfet+pfet leakage may cost the bandgap its
                            # regulation (tt 27 C: VREF drifts up towards 2.4 V over 400 us): such a
                            # point is reported as a failure, not as a sensitivity, and need not settle
+LDO_LEAK_MAX = LEAK_FAIL   # the LDO's leakage sweep stops where its bandgap fails
 
 # Devices of the bandgap that only act during start-up (not in the signal path once running).
 STARTUP = ("XMS1", "XMS2A", "XMS2B", "XMS2C", "XMS3")

@@ -42,7 +42,14 @@ def symbol_pins(sym: Path) -> dict:
 
 # ------------------------------------------------------------------ top-level bench
 TOP_SCH = Path(__file__).resolve().parents[2] / "tests" / "cases" / "top_bg_ldo.sch"
-TOP_STEP_US = 40.0      # the load step's start in top_bg_ldo.sch (ILOAD pwl)
+
+
+def _step_us(netlist: str) -> float:
+    """Start of the load step: the second time point of ILOAD's pwl in the bench."""
+    m = re.search(r"^ILOAD\s+\S+\s+\S+\s+pwl\(\s*\S+\s+\S+\s+(\S+?)u\s", netlist, re.M | re.I)
+    if not m:
+        raise ValueError("top_bg_ldo.sch: no 'ILOAD ... pwl(0 0 <t>u ...)' load step found")
+    return float(m.group(1))
 
 
 def top_bench(sch: Path = TOP_SCH) -> dict:
@@ -55,10 +62,11 @@ def top_bench(sch: Path = TOP_SCH) -> dict:
     from .ngspice import NgspiceError, run
 
     deck = xschem_bench(sch)
-    res = run(deck.read_text(), sch.stem, OUT / "top")
+    text = deck.read_text()
+    res = run(text, sch.stem, OUT / "top")
     w = res.wrdata("top_bg_ldo_wave")          # t vref t vout t i(VIN)
     t, vref, vout, ivin = w[:, 0] * 1e6, w[:, 1], w[:, 3], w[:, 5]
-    step = TOP_STEP_US
+    step = _step_us(text)
     if t[-1] < step + 25:
         raise NgspiceError(f"{deck}: transient ended at {t[-1]:.1f} us, before the load step had settled")
     pre = (t > step - 5) & (t < step)
@@ -73,10 +81,6 @@ def top_bench(sch: Path = TOP_SCH) -> dict:
 def build_all() -> bool:
     """`make handover`: LEF, Verilog-A model (fitted, compiled, checked), top-level bench,
     datasheets.  Characterises first if there are no results to build from."""
-    import json
-
-    import numpy as np
-
     from . import datasheet, flow, results, vamodel
 
     p = lef()
@@ -87,10 +91,8 @@ def build_all() -> bool:
     card = BUILD / "va" / "bandgap_fit.spice"
     card.parent.mkdir(parents=True, exist_ok=True)
     card.write_text(vamodel.model_card(fit) + "\n")
-    va = vamodel.check(fit)
-    ref = {(v, t): y for v, t, y in pts}
-    err = max(abs(y - ref[(v, t)]) / ref[(v, t)] * 100 for v, t, y, _ in va)
-    print(f"VA   {vamodel.compile_osdi()} with {card}: max |VA - transistor| {err:.3f} % over {len(va)} points")
+    err = vamodel.max_error_pct(pts, vamodel.check(fit))
+    print(f"VA   {vamodel.compile_osdi()} with {card}: max |VA - transistor| {err:.3f} % over {len(pts)} points")
     top = top_bench()
     results.save("top_bench", {k: [("tt 27C 3.3V", v)] for k, v in top.items()})
     print("TOP  tests/cases/top_bg_ldo.sch: " + ", ".join(f"{k} {v:.4g}" for k, v in top.items()))

@@ -150,8 +150,10 @@ def run(deck: str, name: str, workdir: Path | None = None, timeout: float = 3600
     # Monte Carlo up to 50x slower here.  One thread per process: parallelism comes from
     # run_many.  ngspice reads .spiceinit from its working folder.
     init = workdir / ".spiceinit"
-    if not init.is_file() or "num_threads=1" not in init.read_text():
+    if not init.is_file():
         init.write_text(SPICEINIT)
+    elif "num_threads=1" not in init.read_text():
+        init.write_text(init.read_text() + SPICEINIT)
     text = re.sub(r"\{LIB:([a-z_]+)\}", lambda m: lib_line(m.group(1)), deck)
     text = text.replace("{WORK}", str(workdir))
     path.write_text(text)

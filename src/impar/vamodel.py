@@ -74,3 +74,13 @@ def check(p: dict):
     r = run(fill("bandgap_va.spice", model=model_card(p), osdi=osdi,
                  vdds=" ".join(f"{v:g}" for v in VDDS), temps=TEMPS), "bandgap_va", BUILD / "va")
     return np.array([(x["vdd"], x["temp"], x["vref"], -x["idd"]) for x in r.records])
+
+
+def max_error_pct(pts, va) -> float:
+    """Largest |VREF(model) - VREF(transistor)| in % of the transistor's, over the grid;
+    inf when the model misses a grid point."""
+    ref = {(v, t): y for v, t, y in pts}
+    got = {(v, t): y for v, t, y, _ in va}
+    if set(got) != set(ref):
+        return float("inf")
+    return max(abs(got[k] - ref[k]) / ref[k] * 100 for k in ref)
