@@ -54,6 +54,7 @@ REPORT = DOCS / "dose-report.md"
 EXT = BUILD / "layout" / "bandgap_rc.spice"
 LDO_SCH = ROOT / "blocks" / "ldo" / "ldo.sch"
 THESIS = "000_c9c02ce4a5fe4b3d.txt"
+THESIS_PATH = "../shared/references/" + THESIS     # repository-relative: reports never print a machine path
 
 CONDITIONS = [("tt", 27), ("ss", 125), ("ff", -40)]
 VDD = 3.3
@@ -760,7 +761,7 @@ def write_report(sets: list[Set], meta: dict, path: Path = REPORT) -> Path:
     if src:
         w("Made from: " + "; ".join(f"{d['path']} (sha256 {d['sha256']}, {d['mtime']}, {d['git']})" for d in src) + ".")
         w("")
-    w("Thesis: `/work/shared/references/" + THESIS + "`, cited as [file:line].")
+    w("Thesis: `" + THESIS_PATH + "` (path from the repository root), cited as [file:line].")
     w("")
     w("## Model")
     w("")

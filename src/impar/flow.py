@@ -80,8 +80,7 @@ def layout_summary() -> dict:
     ok, rep = layout.lvs()
     d = {"width_um": w, "height_um": h, "area_um2": w * h, "drc_errors": layout.drc(),
          "lvs": "match" if ok else f"FAIL ({rep})", "ringcheck": layout.ringcheck() or "clean"}
-    (BUILD / "results").mkdir(parents=True, exist_ok=True)
-    (BUILD / "results" / "bandgap_layout.json").write_text(__import__("json").dumps(d, indent=1))
+    results.save_plain("bandgap_layout", d)     # also kept in docs/data/ for the datasheet
     return d
 
 

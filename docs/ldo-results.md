@@ -4,7 +4,7 @@ Written by `impar.ldo.write_report` from the last characterisation (`make char` 
 
 ## Block
 
-Capless 1.8-V LDO for a 2.5-5.5 V rail, fed by the bandgap's VREF (after the thesis's VREF_9 regulator, /work/shared/references/000_c9c02ce4a5fe4b3d.txt lines 1709-1724; silicon near lines 3131 and 3263). Schematic `blocks/ldo/ldo.sch` (drawn by `blocks/ldo/gen_ldo_sch.py`), symbol `blocks/ldo/ldo.sym`, ports VIN VREF VOUT VSS.
+Capless 1.8-V LDO for a 2.5-5.5 V rail, fed by the bandgap's VREF (after the thesis's VREF_9 regulator, ../shared/references/000_c9c02ce4a5fe4b3d.txt lines 1709-1724; silicon near lines 3131 and 3263). Schematic `blocks/ldo/ldo.sch` (drawn by `blocks/ldo/gen_ldo_sch.py`), symbol `blocks/ldo/ldo.sym`, ports VIN VREF VOUT VSS.
 
 - pass device pfet_g5v0d10v5 W = 600 um, L = 0.5 um; output capacitor 101.8 pF of cap_mim_m3_1 (kit rule); Miller capacitor CC 3.25 pF; divider 11+23 units of res_xhigh_po_5p73 L = 7.1 um (beta = 0.6765).
 - error amplifier: one NMOS-input stage (W = 20 / L = 2 um) with a PMOS mirror, output on the pass gate; tail adaptive: a 1/300 copy of the pass current is added, so gm1 rises with load (PM at light load, speed at full load).
