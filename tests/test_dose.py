@@ -29,19 +29,18 @@ def _sources():
     from impar.flow import ensure_extracted
 
     ensure_extracted()          # post-layout too, on a clean clone (the layout tests run later)
-    out = {"sch": xschem_netlist("bandgap")}
-    if dose.EXT.is_file():
-        out["ext"] = dose.EXT
-    if dose.LDO_SCH.is_file():
-        out["ldo"] = xschem_netlist("ldo")
-    return out
+    if not dose.EXT.is_file():
+        pytest.fail(f"{dose.EXT.relative_to(dose.ROOT)} missing after extraction: the dose bench needs the "
+                    "extracted bandgap (make extract)", pytrace=False)
+    if not dose.LDO_SCH.is_file():
+        pytest.fail(f"{dose.LDO_SCH.relative_to(dose.ROOT)} missing: the dose bench needs the LDO schematic",
+                    pytrace=False)
+    return {"sch": xschem_netlist("bandgap"), "ext": dose.EXT, "ldo": xschem_netlist("ldo")}
 
 
 @pytest.mark.parametrize("variant", ["sch", "ext", "ldo"])
 def test_transform_inserts_one_source_per_gate(variant):
-    src = _sources().get(variant)
-    if src is None:
-        pytest.skip(f"{variant} netlist not present")
+    src = _sources()[variant]
     text = src.read_text()
     digest = hashlib.sha256(text.encode()).hexdigest()
     new, devs = dose.transform(text, per_device=variant != "ext")
@@ -85,8 +84,7 @@ def _set(sets, variant, corner="tt", temp=27):
 @pytest.mark.parametrize("variant", ["sch", "ext"])
 def test_zero_model_reproduces_nominal_vref(short, variant):
     sets, plain = short
-    if variant not in plain:
-        pytest.skip("extracted netlist not present")
+    assert variant in plain, f"the short dose sweeps ran no {variant} set"
     v0 = _set(sets, variant).nominal()
     print(f"{variant}: transformed (all 0) {v0:.9f} V, untransformed {plain[variant]:.9f} V")
     assert abs(v0 - plain[variant]) < 1e-6

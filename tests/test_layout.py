@@ -12,12 +12,14 @@ import pytest
 from impar import layout as L
 
 TOOLS = ("magic", "netgen", "ngspice")
-pytestmark = pytest.mark.skipif(any(shutil.which(t) is None for t in TOOLS),
-                                reason="magic/netgen/ngspice not installed")
 
 
 @pytest.fixture(scope="module")
 def built():
+    # layout sign-off is part of CI: missing tools fail it, they never skip it
+    missing = [t for t in TOOLS if shutil.which(t) is None]
+    if missing:
+        pytest.fail(f"layout sign-off needs {', '.join(missing)} on PATH (not found)", pytrace=False)
     t0 = time.time()
     L.build()
     return time.time() - t0
