@@ -97,7 +97,8 @@ def publish(name: str, data: dict | None = None) -> Path | None:
     if path.is_file():
         lacks = poorer(data, json.loads(path.read_text()))
         if lacks:
-            print(f"kept {path.relative_to(ROOT)}: this run's {name} is poorer ({'; '.join(lacks)})")
+            shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+            print(f"kept {shown}: this run's {name} is poorer ({'; '.join(lacks)})")
             return None
     return _write(path, data)
 
