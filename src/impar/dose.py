@@ -61,6 +61,8 @@ VDD = 3.3
 T_STOP, T_READ, T_EARLY = 80e-6, 80e-6, 69e-6     # bandgap start-up transient (read at t_stop)
 LDO_T_STOP, LDO_T_READ, LDO_T_EARLY = 120e-6, 120e-6, 100e-6
 LDO_LOAD = 1e-3
+T_MAX = 0.2e-6             # largest time step of every dose transient (explicit TMAX, halving-checked
+                           # by tests/test_bench_audit.py)
 SETTLE_V = 0.5e-3          # |V(TREAD) - V(TEARLY)| above this: point flagged unsettled
 T_RAMP = 10e-6             # supply ramp of the decks; the Vth shifts ramp in with it
 RSHUNT = 1e12              # .option rshunt of the dose decks (see transform)
@@ -220,7 +222,7 @@ def _split(var: str, key: str) -> str:
 
 
 def control(points: list[dict], temp: float, nodes: tuple[str, ...], t_stop: float, t_read: float,
-            t_early: float) -> str:
+            t_early: float, t_max: float = T_MAX) -> str:
     """Body of the .control block: one transient per point, parameters set by
     alterparam (every parameter changed since the previous point, so each point
     stands alone), `reset` to rebuild the circuit, records '@r i=<n> ...'."""
@@ -233,8 +235,8 @@ def control(points: list[dict], temp: float, nodes: tuple[str, ...], t_stop: flo
                 lines.append(f"alterparam {k}={v:.9g}")
         cur = {k: v for k, v in pt.items() if v != 0}
         lines.append("reset")
-        lines.append(f"option temp={temp:g}")
-        lines.append(f"tran 0.2u {t_stop:g} uic")
+        lines.append(f"option temp={temp:g}")       # reset returns ngspice to 27 C: set it again
+        lines.append(f"tran 0.2u {t_stop:g} 0 {t_max:g} uic")
         rec = [f"i={i}"]
         for j, node in enumerate(nodes):
             # the last time point (t_stop): `meas` rounds to 6 digits, a vector element does not

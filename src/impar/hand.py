@@ -29,6 +29,7 @@ T_MIN, T_MAX = -40.0, 125.0
 RES_TC1, RES_TC2, RES_TNOM = -2.47e-3, 2.7e-6, 25.0   # intended res_xhigh_po tempco (kit model card)
 SIGMA_TARGET_PCT = 0.6           # design target for MC 1-sigma of VREF (spec: 1 %)
 PAIR_SEEDS = 40
+T_MAX_BLOCK = 0.2e-6             # largest time step of hand_block's start-up transient (explicit)
 
 
 def vt(t_kelvin):
@@ -180,7 +181,7 @@ def analyse(progress: bool = True) -> dict:
         f'echo "@r dev={n} ' + " ".join(f"{q}=$&@m.xdut.{n}.msky130_fd_pr__{k}_g5v0d10v5[{q}]"
                                          for q in ("id", "gm", "gds")) + '"' for n, k in dev_names.items())
     blk = run(fill("hand_block.spice", corner="tt", dut=dut_file("bandgap"), vdd=3.3, temp=27,
-                   probes=probes), "hand_block")
+                   probes=probes, tmax=f"{T_MAX_BLOCK:g}"), "hand_block")
     opv = {r["dev"]: r for r in blk.records if "dev" in r}
     if abs(blk.one("vref_early") - blk.one("vref")) > 1e-3:
         raise RuntimeError("hand_block: the bandgap had not settled at the end of its start-up")

@@ -39,6 +39,7 @@ PNG = ROOT / "docs" / "img" / "bandgap_layout.png"
 REPORT = ROOT / "docs" / "layout-report.md"
 RC_SPICE = OUT / "bandgap_rc.spice"
 PINS = ("VDD", "VSS", "VREF")
+T_MAX_VREF = 0.2e-6     # largest time step of rc_vref's start-up transient (as the temperature bench)
 
 # planted fault -> the check that must catch it
 FAULTS = {
@@ -311,7 +312,7 @@ def rc_vref(path: Path = RC_SPICE, corner: str = "tt", vdd: float = 3.3, temp: f
 VDD vdd 0 pwl(0 0 10u {vdd})
 XDUT vdd 0 vref bandgap
 .control
-tran 0.2u 60u uic
+tran 0.2u 60u 0 {T_MAX_VREF:g} uic
 meas tran vr find v(vref) at=59u
 echo "@r vref=$&vr"
 .endc
@@ -328,12 +329,13 @@ def rc_startup(path: Path = RC_SPICE, corner: str = "tt", temp: float = 27, vdds
     """The project's start-up bench (tests/cases/bandgap_start.spice, 10-us ramp,
     150 us) on a netlist: {vdd: VREF at the end}.  Raises if ngspice fails or
     runs past `timeout` (a stalled time step)."""
+    from .bandgap import TMAX
     from .ngspice import fill, run
 
     work = OUT / "sim"
     tag = f"layout_start_{Path(path).stem}"
     deck = fill("bandgap_start.spice", corner=corner, dut=path, temp=temp, vdds=vdds, tag=tag,
-                trise="10u", tstop="150u", tstep="0.1u")
+                trise="10u", tstop="150u", tstep="0.1u", tmax=f"{TMAX['start']:g}")
     t0 = time.time()
     r = run(deck, tag, workdir=work, timeout=timeout)
     TIMES[f"start_{Path(path).stem}"] = time.time() - t0

@@ -30,7 +30,12 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs", "ll", "hh", "hl", "lh", "mc")
 
 
 class NgspiceError(RuntimeError):
-    """One-line failure of a deck: what went wrong and where."""
+    """One-line failure of a deck: what went wrong and where.  `result` holds what the
+    run did produce (its records and wrdata files) when ngspice ran at all."""
+
+    def __init__(self, msg: str, result: "Result | None" = None):
+        super().__init__(msg)
+        self.result = result
 
 
 def pdk_root() -> Path:
@@ -106,6 +111,7 @@ class Result:
     log: str
     records: list[dict] = field(default_factory=list)
     seconds: float = 0.0
+    error: str | None = None      # set by run_many(keep_going=True) when the deck failed
 
     def one(self, key: str) -> float:
         """The single numeric value of `key` (raises if absent or not a number)."""
@@ -168,12 +174,7 @@ def run(deck: str, name: str, workdir: Path | None = None, timeout: float = 3600
     log = proc.stdout + proc.stderr
     (workdir / f"{name}.log").write_text(log)
     res = Result(path, log, seconds=time.time() - t0)
-    for line in log.splitlines():
-        if _FATAL.search(line) and not _BENIGN.search(line):
-            raise NgspiceError(f"{path}: ngspice: {line.strip()}")
-    if proc.returncode != 0:
-        tail = [l for l in log.splitlines() if l.strip()][-1:] or ["(no output)"]
-        raise NgspiceError(f"{path}: ngspice exit {proc.returncode}: {tail[0].strip()}")
+    # records first: a failed run still hands what it measured to a caller that asks
     for m in _RECORD.finditer(log):
         rec = {}
         for item in m.group(1).split():
@@ -182,6 +183,12 @@ def run(deck: str, name: str, workdir: Path | None = None, timeout: float = 3600
             k, v = item.split("=", 1)
             rec[k] = _value(v)
         res.records.append(rec)
+    for line in log.splitlines():
+        if _FATAL.search(line) and not _BENIGN.search(line):
+            raise NgspiceError(f"{path}: ngspice: {line.strip()}", res)
+    if proc.returncode != 0:
+        tail = [l for l in log.splitlines() if l.strip()][-1:] or ["(no output)"]
+        raise NgspiceError(f"{path}: ngspice exit {proc.returncode}: {tail[0].strip()}", res)
     return res
 
 
@@ -192,15 +199,24 @@ def nproc() -> int:
 
 
 def run_many(jobs: list[tuple[str, str]], workdir: Path | None = None, label: str = "sim",
-             progress: bool = True) -> list[Result]:
+             progress: bool = True, keep_going: bool = False) -> list[Result]:
     """Run independent (deck, name) jobs in parallel, up to nproc processes.
 
-    Results come back in the order of `jobs`; the first failure is raised."""
+    Results come back in the order of `jobs`; the first failure is raised, or with
+    keep_going every deck runs and a failed one comes back with `.error` set (and
+    whatever records it printed), so one bad deck cannot take the others with it."""
     done = 0
     out: list[Result | None] = [None] * len(jobs)
 
     def work(i):
-        return i, run(jobs[i][0], jobs[i][1], workdir)
+        try:
+            return i, run(jobs[i][0], jobs[i][1], workdir)
+        except NgspiceError as e:
+            if not keep_going:
+                raise
+            res = e.result or Result(Path(workdir or BUILD / "sim") / f"{jobs[i][1]}.spice", "")
+            res.error = str(e)
+            return i, res
 
     with ThreadPoolExecutor(max_workers=min(nproc(), len(jobs) or 1)) as pool:
         for i, r in pool.map(work, range(len(jobs))):

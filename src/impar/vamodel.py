@@ -35,7 +35,7 @@ def transistor_points():
     """VREF at each (VDD, T) of the grid, Iq against T and VDD, start-up and PSRR (tt)."""
     dut = dut_file("bandgap")
     jobs = [(fill("bandgap_temp.spice", corner="tt", dut=dut, vdds=" ".join(f"{v:g}" for v in VDDS),
-                  temps=TEMPS, tag="va_t"), "va_temp")]
+                  temps=TEMPS, tag="va_t", tmax=f"{bandgap.TMAX['temp']:g}"), "va_temp")]
     conds = (bandgap.characterise([("tt", 27)], tag="va", benches=("supply", "ac", "start"))
              + bandgap.characterise([("tt", -40), ("tt", 125)], tag="va", benches=("supply",)))
     temp = run_many(jobs, label="va fit", progress=False)[0]
@@ -69,10 +69,13 @@ def model_card(p: dict) -> str:
     return ".model bgfit bandgap_va " + " ".join(f"{k}={v:.6g}" for k, v in p.items())
 
 
-def check(p: dict):
+T_MAX = 0.5e-6      # largest time step of the model's transient (explicit, halving-checked)
+
+
+def check(p: dict, step: float = 1.0, temps: str = TEMPS):
     osdi = compile_osdi()
-    r = run(fill("bandgap_va.spice", model=model_card(p), osdi=osdi,
-                 vdds=" ".join(f"{v:g}" for v in VDDS), temps=TEMPS), "bandgap_va", BUILD / "va")
+    r = run(fill("bandgap_va.spice", model=model_card(p), osdi=osdi, tmax=f"{T_MAX * step:g}",
+                 vdds=" ".join(f"{v:g}" for v in VDDS), temps=temps), "bandgap_va", BUILD / "va")
     return np.array([(x["vdd"], x["temp"], x["vref"], -x["idd"]) for x in r.records])
 
 

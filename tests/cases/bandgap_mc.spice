@@ -17,10 +17,12 @@ while s <= {SEED1}
   setseed $&s
   reset
   option temp={TEMP}
-  tran 0.2u {TSTOP} uic
+  tran 0.2u {TSTOP} 0 {TMAX} uic
   let vend = v(vref)[length(v(vref))-1]
-  let vmid = v(vref)[length(v(vref))-21]
-  echo "@r seed=$&s vref=$&vend vref_prev=$&vmid"
+  * 4 us before the end, by time (a point count would follow the step)
+  meas tran vmid find v(vref) at={TEARLY}
+  let idd = i(VDD)[length(time)-1]
+  echo "@r seed=$&s vref=$&vend vref_prev=$&vmid idd=$&idd"
   let s = s + 1
 end
 .endc

@@ -15,8 +15,11 @@ foreach v {VDDS}
   reset
   option temp={TEMP}
   * uic: start from 0 V as at power-up; keep only the last microsecond
-  tran 0.2u 60u 59u uic
+  tran 0.2u 60u 59u {TMAX} uic
   write {WORK}/{TAG}_settle_$v
+  let vr = v(vref)[length(time)-1]
+  let idd = i(VDD)[length(time)-1]
+  echo "@r vdd=$v vref_settled=$&vr idd=$&idd"
 end
 .endc
 .end

@@ -18,8 +18,10 @@ foreach v {VDDS}
   alterparam trise={TRISE}
   reset
   option temp={TEMP}
-  tran {TSTEP} {TSTOP} uic
+  tran {TSTEP} {TSTOP} 0 {TMAX} uic
   wrdata {WORK}/{TAG}_start_$v v(vref) v(vdd)
+  let idd = i(VDD)[length(time)-1]
+  echo "@r vdd=$v idd=$&idd"
 end
 .endc
 .end

@@ -12,7 +12,7 @@ XDUT vdd 0 vref bandgap
 * uic: start from all nodes at 0 V with VDD = 0, as at power-up, and skip the
 * initial operating point (seen to iterate without end at ss -25 C).
 option temp={TEMP}
-tran 2u 5.3m uic
+tran 2u 5.3m 0 {TMAX} uic
 meas tran vtran find v(vref) at=99u
 echo "@r vtran=$&vtran"
 linearize

@@ -18,11 +18,15 @@ foreach v {VDDS}
   alterparam vfin=$v
   reset
   foreach t {TEMPS}
+    * reset returns ngspice to 27 C: the temperature is set at every point
     option temp=$t
-    tran 0.2u 60u uic
+    * TMAX: the largest time step, explicit (docs/bench-audit-bandgap.md)
+    tran 0.2u 60u 0 {TMAX} uic
     meas tran vr59 find v(vref) at=59u
     meas tran vr50 find v(vref) at=50u
-    echo "@r vdd=$v temp=$t vref=$&vr59 vref_early=$&vr50"
+    * the supply current (about PTAT) shows the temperature really applied
+    meas tran idd find i(VDD) at=59u
+    echo "@r vdd=$v temp=$t vref=$&vr59 vref_early=$&vr50 idd=$&idd"
   end
 end
 .endc

@@ -10,8 +10,9 @@ foreach v {VDDS}
   alterparam vfin=$v
   reset
   foreach t {TEMPS}
+    * reset returns ngspice to 27 C: the temperature is set at every point
     option temp=$t
-    tran 0.5u 60u
+    tran 0.5u 60u 0 {TMAX}
     meas tran vr find v(vref) at=59u
     meas tran ii find i(VDD) at=59u
     echo "@r vdd=$v temp=$t vref=$&vr idd=$&ii"

@@ -7,10 +7,11 @@ VDD vdd 0 pwl(0 0 10u {VDD})
 XDUT vdd 0 vref bandgap
 .control
 option temp={TEMP}
-tran 0.2u 60u uic
+tran 0.2u 60u 0 {TMAX} uic
 let n = length(v(vref)) - 1
 let vr = v(vref)[n]
-let vr2 = v(vref)[n-20]
+* 4 us before the end, by time (a point count would follow the step)
+meas tran vr2 find v(vref) at=56u
 let idd = i(VDD)[n]
 echo "@r vref=$&vr vref_early=$&vr2 idd=$&idd"
 * small-signal parameters of the devices at the last (settled) time point

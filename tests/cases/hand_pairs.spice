@@ -32,6 +32,8 @@ let s = 1
 while s <= {SEEDS}
   setseed $&s
   reset
+  * reset returns ngspice to 27 C; this bench is at 27 C by design: say so
+  option temp=27
   op
   let dp = v(p1) - v(p2)
   let dn = v(n1) - v(n2)

@@ -9,6 +9,8 @@ let s = {SEED0}
 while s <= {SEED1}
   setseed $&s
   reset
+  * reset returns ngspice to 27 C; this bench is at 27 C by design: say so
+  option temp=27
   op
   echo "@r seed=$&s vref=$&v(vref)"
   let s = s + 1
