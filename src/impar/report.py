@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import re
 import time
+from pathlib import Path
 
 import numpy as np
 
@@ -61,3 +62,59 @@ def update_readme(block: str, figs: dict):
     pat = re.compile(rf"<!-- status:{block} -->.*?<!-- /status:{block} -->", re.S)
     if pat.search(text):
         README.write_text(pat.sub(lambda m: block_text, text))
+
+
+# ------------------------------------------------------------------ never a poorer report
+PLACEHOLDER = "_"          # a section body that is only an italic note says nothing was measured
+KEPT_NOTE = "_Kept from the previous report: not recomputed by the run that wrote this file._"
+
+
+def _sections(text: str) -> list[tuple[str, str]]:
+    """[(heading line, body)] split at '## ' headings; the text before the first is ('', body)."""
+    parts = re.split(r"^(## .*)$", text, flags=re.M)
+    out = [("", parts[0])]
+    out += [(parts[i], parts[i + 1]) for i in range(1, len(parts), 2)]
+    return out
+
+
+def _empty(body: str) -> bool:
+    lines = [l.strip() for l in body.splitlines() if l.strip() and l.strip() != KEPT_NOTE]
+    return not lines or all(l.startswith(PLACEHOLDER) and l.endswith("_") for l in lines)
+
+
+def keep_sections(old: str, new: str) -> tuple[str, list[str]]:
+    """`new` with every '## ' section that it has only as a placeholder taken from `old`
+    (marked as kept).  A generator writes every section, a placeholder where it has nothing,
+    so a renamed or dropped heading is never resurrected.  Returns the text and the
+    titles kept."""
+    old_s = dict(_sections(old))
+    new_s = _sections(new)
+    kept = []
+    merged = []
+    for h, body in new_s:
+        if h and _empty(body) and h in old_s and not _empty(old_s[h]):
+            body = _mark(old_s[h])
+            kept.append(h[3:])
+        merged.append((h, body))
+    return "".join(h + b for h, b in merged), kept
+
+
+def _mark(body: str) -> str:
+    if KEPT_NOTE in body:
+        return body
+    return "\n\n" + KEPT_NOTE + "\n\n" + body.lstrip("\n")
+
+
+def write_keeping(path: Path, text: str) -> Path:
+    """Write a generated report, keeping from the file it replaces every '## ' section
+    that this run has only as a placeholder (an italic line such as '_no layout yet_').
+    Written whole or not at all."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    if path.is_file():
+        text, kept = keep_sections(path.read_text(), text)
+        for title in kept:
+            print(f"{path.name}: kept section '{title}' from the previous file (not recomputed in this run)")
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text(text)
+    tmp.replace(path)
+    return path
