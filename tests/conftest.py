@@ -72,7 +72,8 @@ class _FigureRecorder:
                 # saved apart from make's build/results/<block>_<dut>.json: a CI form of a
                 # block never overwrites a richer characterisation
                 results.save(f"{block}_{dut}", figs, folder=unmet.RUN_RESULTS)
-                MEASURED[(block, dut)] = unmet.Measured(figs, f"this pytest session ({fixturedef.baseid}::{name})")
+                defined = fixturedef.baseid if fixturedef.baseid.endswith(".py") else f"{fixturedef.baseid}/conftest.py"
+                MEASURED[(block, dut)] = unmet.Measured(figs, f"this pytest session ({defined}::{name})")
         return value
 
 
