@@ -50,6 +50,7 @@ FIGURE_FIXTURES = {
 MEASURED: dict = {}          # (block, dut) -> unmet.Measured, this session only
 _PROBLEMS: list = []
 _OUTCOMES: list = []
+_PROBLEMS_SEEN: list = []     # notes from recording (printed, not failing)
 
 
 def pytest_sessionstart(session):
@@ -68,7 +69,12 @@ class _FigureRecorder:
         file = fixturedef.baseid.rsplit("/", 1)[-1]
         for (name, where), (block, dut, make) in FIGURE_FIXTURES.items():
             if fixturedef.argname == name and where in (None, file):
-                figs = make(value)
+                try:
+                    figs = make(value)
+                except Exception as e:      # a changed fixture must not fail its own tests here;
+                    _PROBLEMS_SEEN.append(f"figures of fixture {name} not recorded ({type(e).__name__}: {e}); "
+                                          f"their targets show as not measured: update FIGURE_FIXTURES")
+                    continue                # its targets say 'not measured' and the summary says why
                 # saved apart from make's build/results/<block>_<dut>.json: a CI form of a
                 # block never overwrites a richer characterisation
                 results.save(f"{block}_{dut}", figs, folder=unmet.RUN_RESULTS)
@@ -106,5 +112,7 @@ def pytest_terminal_summary(terminalreporter, exitstatus, config):
         if missing:
             tr.write_line("not characterised in this session (their rows say 'not measured'): "
                           + ", ".join(f"{b} {d}" for b, d in missing))
+    for note in _PROBLEMS_SEEN:
+        tr.write_line(f"note: {note}", yellow=True)
     for p in _PROBLEMS:
         tr.write_line(f"FAILED list check: {p}", red=True, bold=True)
