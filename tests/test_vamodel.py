@@ -32,3 +32,20 @@ def test_bad_fit_is_caught(fitted):
     """The check can fail: a model 1 % off is refused."""
     pts, _, p = fitted
     assert vamodel.max_error_pct(pts, vamodel.check({**p, "vr0": p["vr0"] * 1.01})) > 0.2
+
+
+def test_model_bench_applies_temperature_and_converged_step(fitted):
+    """bandgap_va.spice resets at each supply and sets the temperature at each point:
+    the model's VREF and supply current at -40 and 125 C differ from 27 C at every
+    supply (bench audit, issue 15).  Its transient at half the TMAX moves VREF < 2 mV."""
+    _, _, p = fitted
+    va = vamodel.check(p, temps="-40 27 125")
+    for v in vamodel.VDDS:
+        at = {t: (vr, i) for vv, t, vr, i in va if vv == v}
+        for t in (-40, 125):
+            assert abs(at[t][1] - at[27][1]) > 0.005 * abs(at[27][1]), f"{v} V {t} C: idd as at 27 C"
+            assert at[t][0] != at[27][0], f"{v} V {t} C: VREF as at 27 C"
+    half = vamodel.check(p, step=0.5, temps="-40 27 125")
+    moved = abs(half[:, 2] - va[:, 2]).max()
+    print(f"VA model: VREF moved {moved * 1e6:.2f} uV at half TMAX ({vamodel.T_MAX * 1e6:g} us)")
+    assert moved <= 2e-3

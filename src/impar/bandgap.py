@@ -170,7 +170,8 @@ def characterise(conditions=CI_CONDITIONS, dut="sch", tag: str = "bg",
             jobs.append((fill("bandgap_temp.spice", **common, vdds=tvdds, temps=temps, tmax=tm["temp"]),
                          name + "_temp"))
         # always: the DC reference
-        jobs.append((fill("bandgap_supply.spice", **common, tmax=tm["supply"]), name + "_supply"))
+        jobs.append((fill("bandgap_supply.spice", **common, tmax=tm["supply"], tmax_start=tm["start"]),
+                     name + "_supply"))
         if "ac" in benches:
             jobs.append((fill("bandgap_settle.spice", **common, vdds="2.5 5.5", tmax=tm["settle"]),
                          name + "_settle"))

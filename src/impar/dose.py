@@ -266,7 +266,7 @@ class Point:
 
 def run_points(points: list[dict], corner: str = "tt", temp: float = 27, duts: list[Dut] | None = None,
                tag: str = "dose", progress: bool = False, chunk: int = POINTS_PER_DECK,
-               ldo: bool = False) -> list[Point]:
+               ldo: bool = False, t_max: float = T_MAX) -> list[Point]:
     """VREF (bandgap deck) or VOUT and VREF (LDO deck) for every parameter set of `points`.
 
     Points are split into decks of `chunk` (one library load each) run in parallel."""
@@ -280,7 +280,7 @@ def run_points(points: list[dict], corner: str = "tt", temp: float = 27, duts: l
     jobs = []
     chunks = [points[i:i + chunk] for i in range(0, len(points), chunk)]
     for ci, pts in enumerate(chunks):
-        body = control(pts, temp, nodes, *t)
+        body = control(pts, temp, nodes, *t, t_max=t_max)
         common = dict(corner=corner, params=params, rshunt=f"{RSHUNT:g}", vdd=VDD, temp=temp, points=body,
                       tstop=f"{t[0]:g}", tread=f"{t[1]:g}", tearly=f"{t[2]:g}")
         if ldo:

@@ -12,9 +12,13 @@ XDUT vdd 0 vref bandgap
 * uic: start from all nodes at 0 V with VDD = 0, as at power-up, and skip the
 * initial operating point (seen to iterate without end at ss -25 C).
 option temp={TEMP}
-tran 2u 5.3m 0 {TMAX} uic
+* the start-up to 3.3 V on its own, at the start-up bench's step: VREF at 99 us is the
+* reference the sweep must agree with (the sweep's 2-us step is for the slow ramp; on a
+* 10-us ramp it was seen to leave a foreign netlist wandering by 5 mV)
+tran 0.1u 100u 0 {TMAX_START} uic
 meas tran vtran find v(vref) at=99u
 echo "@r vtran=$&vtran"
+tran 2u 5.3m 0 {TMAX} uic
 linearize
 wrdata {WORK}/{TAG}_supply v(vdd) v(vref) i(VDD)
 .endc

@@ -1,0 +1,233 @@
+"""Characterise a netlist nobody here wrote (issue 10, part 2).
+
+The benches instantiate a block by this project's subckt name and pin order
+(`XDUT vdd 0 vref bandgap`; the LDO benches `ldo VIN VREF VOUT VSS`).  A foreign
+netlist is wrapped, never edited: a copy goes to build/dut/ with a wrapper subckt
+of our name and pin order that places the foreign cell and maps its pins.
+
+Pin map (--pins), comma-separated A=B items, names case-insensitive:
+  OURPIN=theirpin   our pin (VDD, VSS, VREF for the bandgap) is their pin
+  theirpin=OURPIN   a pin of theirs our benches do not drive (an enable) is tied
+                    to one of our pins, e.g. EN=vdd
+Our pins not named map to their pin of the same name.  Every pin of their cell must
+end up connected; anything else is a one-line error naming the file and the pin.
+"""
+from __future__ import annotations
+
+import hashlib
+import math
+import re
+import sys
+from pathlib import Path
+
+from .ngspice import BUILD
+from .netlist import NetlistError, join_continuations, xschem_netlist
+
+DUT_DIR = BUILD / "dut"
+RESULTS_DIR = BUILD / "results" / "foreign"
+
+
+def block_pins(block: str) -> tuple[str, ...]:
+    """Our pin order of `block`, read from its own schematic netlist (the benches follow it)."""
+    for line in xschem_netlist(block).read_text().splitlines():
+        w = line.split()
+        if len(w) > 2 and w[0].lower() == ".subckt" and w[1] == block:
+            return tuple(x.upper() for x in w[2:] if "=" not in x)
+    raise NetlistError(f"{block}: no '.subckt {block}' line in its schematic netlist")
+
+
+def subckts(text: str) -> dict[str, list[str]]:
+    """name -> pins of every .subckt in a netlist (parameters after the pins dropped)."""
+    out = {}
+    for line in join_continuations(text):
+        w = line.split()
+        if len(w) >= 2 and w[0].lower() == ".subckt":
+            pins = []
+            for x in w[2:]:
+                if "=" in x or x.lower() in ("params:", "param:"):
+                    break
+                pins.append(x)
+            out[w[1]] = pins
+    return out
+
+
+def _instantiated(text: str) -> set[str]:
+    """Subckt names placed by some X line (the last non-parameter word of the line)."""
+    used = set()
+    for line in join_continuations(text):
+        w = line.split()
+        if w and w[0][:1] in "Xx":
+            words = [x for x in w[1:] if "=" not in x]
+            if words:
+                used.add(words[-1].lower())
+    return used
+
+
+def parse_pins(spec: str | None, where: str) -> dict[str, str]:
+    """'VDD=avdd,VSS=gnd,EN=vdd' -> {'VDD': 'avdd', ...} (left side upper case)."""
+    out: dict[str, str] = {}
+    if not spec:
+        return out
+    for item in spec.split(","):
+        item = item.strip()
+        if not item:
+            continue
+        if item.count("=") != 1 or not all(p.strip() for p in item.split("=")):
+            raise NetlistError(f"{where}: --pins item '{item}' is not NAME=NAME")
+        a, b = (p.strip() for p in item.split("="))
+        if a.upper() in out:
+            raise NetlistError(f"{where}: --pins names {a} twice")
+        out[a.upper()] = b
+    return out
+
+
+def pin_map(ours: tuple[str, ...], theirs: list[str], pins: dict[str, str], where: str) -> list[str]:
+    """The net (one of our pins, lower case) on each of their pins, in their order."""
+    their_upper = {p.upper(): p for p in theirs}
+    if len(their_upper) != len(theirs):
+        raise NetlistError(f"{where}: pins {' '.join(theirs)} repeat a name")
+    conn: dict[str, str] = {}       # their pin (upper) -> our net
+    for a, b in pins.items():
+        if a in ours:
+            if b.upper() not in their_upper:
+                raise NetlistError(f"{where}: --pins {a}={b}: the cell has no pin {b} (pins: {' '.join(theirs)})")
+            if b.upper() in conn:
+                raise NetlistError(f"{where}: their pin {b} is given twice in --pins")
+            conn[b.upper()] = a.lower()
+        elif a in their_upper:
+            if b.upper() not in ours:
+                raise NetlistError(f"{where}: --pins {a}={b}: {b} is not one of our pins ({', '.join(ours)})")
+            if a in conn:
+                raise NetlistError(f"{where}: their pin {a} is given twice in --pins")
+            conn[a] = b.lower()
+        else:
+            raise NetlistError(f"{where}: --pins {a}={b}: {a} is neither our pin ({', '.join(ours)}) "
+                               f"nor a pin of the cell ({' '.join(theirs)})")
+    for our in ours:
+        if our.lower() in conn.values():
+            continue
+        if our in their_upper and our not in conn:
+            conn[our] = our.lower()
+        else:
+            raise NetlistError(f"{where}: our pin {our} is not connected: give --pins {our}=<pin> "
+                               f"(cell pins: {' '.join(theirs)})")
+    open_ = [p for p in theirs if p.upper() not in conn]
+    if open_:
+        raise NetlistError(f"{where}: pin(s) {' '.join(open_)} of the cell not connected: tie each to one of "
+                           f"our pins, e.g. --pins {open_[0]}={ours[0].lower()}")
+    return [conn[p.upper()] for p in theirs]
+
+
+def wrap(block: str, netlist: Path, subckt: str | None = None, pins: str | None = None) -> Path:
+    """A copy of `netlist` plus a wrapper `.subckt <block> <our pins>` placing its cell;
+    written once per content to build/dut/foreign_<block>_<hash>.spice."""
+    netlist = Path(netlist)
+    where = str(netlist)
+    if not netlist.is_file():
+        raise NetlistError(f"{where}: netlist not found")
+    text = netlist.read_text(errors="replace")
+    if re.search(r"^\s*\.control\b", text, re.M | re.I):
+        raise NetlistError(f"{where}: has a .control block: give the cell's netlist (subcircuits) only")
+    cells = subckts(text)
+    if not cells:
+        raise NetlistError(f"{where}: no .subckt in the file")
+    by_lower = {n.lower(): n for n in cells}
+    if subckt:
+        if subckt.lower() not in by_lower:
+            raise NetlistError(f"{where}: no subckt '{subckt}' (found: {' '.join(cells)})")
+        name = by_lower[subckt.lower()]
+    else:
+        top = [n for n in cells if n.lower() not in _instantiated(text)]
+        if len(top) != 1:
+            raise NetlistError(f"{where}: {len(top)} top-level subckts ({' '.join(top) or 'none'}): "
+                               "name one with --subckt")
+        name = top[0]
+    ours = block_pins(block)
+    nets = pin_map(ours, cells[name], parse_pins(pins, where), where)
+    body = []
+    for line in text.splitlines():
+        s = line.strip().lower()
+        if s == ".end" or s.startswith(".end "):
+            continue                                    # the bench ends the deck, not the cell
+        # relative .include/.lib paths stay relative to the original file
+        m = re.match(r"^(\s*\.(?:include|lib)\s+)(['\"]?)([^'\"\s]+)(['\"]?)(.*)$", line, re.I)
+        if m and not Path(m.group(3)).is_absolute():
+            line = f"{m.group(1)}{(netlist.parent / m.group(3)).resolve()}{m.group(5)}"
+        body.append(line)
+    text = "\n".join(body) + "\n"
+    inner = name
+    if name.lower() == block.lower():
+        # their cell has our block's name: rename it in the copy, the wrapper takes the name
+        inner = f"{name}_foreign"
+        text = re.sub(rf"^(\s*\.subckt\s+){re.escape(name)}\b", rf"\g<1>{inner}", text, flags=re.M | re.I)
+        text = re.sub(rf"^(\s*\.ends\s+){re.escape(name)}\b", rf"\g<1>{inner}", text, flags=re.M | re.I)
+    head = [f"* impar.foreign: {netlist.name}, cell {name}, wrapped as '{block}' with this project's pin order",
+            "* " + ", ".join(f"{p}={n}" for p, n in zip(cells[name], nets))]
+    wrapper = [f".subckt {block} {' '.join(ours)}",
+               f"Xforeign {' '.join(nets)} {inner}",
+               f".ends {block}"]
+    out_text = "\n".join(head) + "\n" + text + "\n".join(wrapper) + "\n"
+    digest = hashlib.sha256(out_text.encode()).hexdigest()[:10]
+    DUT_DIR.mkdir(parents=True, exist_ok=True)
+    out = DUT_DIR / f"foreign_{block}_{digest}.spice"
+    if not out.is_file():
+        out.write_text(out_text)
+    return out
+
+
+# ------------------------------------------------------------------ bandgap
+def bandgap_figures(dut: Path, nominal: float | None = None, mc: int = 40, full: bool = False,
+                    tag: str = "foreign_bg", progress: bool = True):
+    """Every bandgap bench on a wrapped netlist: (figures, conditions, nominal, note).
+
+    The nominal is the netlist's own settled VREF (tt 27 C, 3.3 V) unless given.
+    MC failures are reported in their rows, never raised."""
+    import numpy as np
+
+    from . import bandgap
+    from .ngspice import NgspiceError
+
+    conds = bandgap.characterise(bandgap.FULL_CONDITIONS if full else bandgap.CI_CONDITIONS, dut=dut, tag=tag)
+    note = None
+    if nominal is None:
+        nominal, note = bandgap.own_nominal(conds)
+    figs = bandgap.figures(conds, nominal)
+    if mc:
+        seeds = range(1, 1 + mc)
+        try:
+            data = bandgap.monte_carlo(seeds, vdd=3.3, temp=27, dut=dut, tag=tag + "_mc", progress=progress)
+            ok = bandgap.sample_passes(data, nominal, window=bandgap.START_WINDOW)    # started at all
+            v = data[ok, 1]
+            sigma = float(np.std(v, ddof=1) / np.mean(v) * 100) if len(v) > 2 else math.nan
+            lab = f"mc_mm 27C 3.3V n={len(v)}" + ("" if len(v) > 2 else f": {len(v)} of {mc} samples started")
+            figs["mc_sigma_pct"] = [(lab, sigma)]
+        except NgspiceError as e:
+            figs["mc_sigma_pct"] = [(f"mc_mm 27C 3.3V: {e}", math.nan)]
+        try:
+            yd = bandgap.monte_carlo(seeds, vdd=2.5, temp=-40, dut=dut, tag=tag + "_y", progress=progress)
+            figs["yield_pct"] = [(f"mc_mm -40C 2.5V n={len(yd)}",
+                                  float(bandgap.sample_passes(yd, nominal).mean() * 100))]
+        except NgspiceError as e:
+            figs["yield_pct"] = [(f"mc_mm -40C 2.5V: {e}", math.nan)]
+    return figs, conds, nominal, note
+
+
+def char(block: str, netlist: str, subckt: str | None = None, pins: str | None = None,
+         nominal: float | None = None, mc: int = 40, full: bool = False) -> bool:
+    """python -m impar char --block BLOCK --netlist FILE ...: print the spec table."""
+    from . import results, spec
+
+    if block != "bandgap":
+        raise NetlistError(f"--netlist: only --block bandgap is characterised so far (asked: {block})")
+    dut = wrap(block, Path(netlist), subckt, pins)
+    print(f"{netlist}: wrapped as {dut.relative_to(BUILD.parent)}", file=sys.stderr)
+    figs, _, nom, note = bandgap_figures(dut, nominal, mc, full)
+    src = "given" if nominal is not None else "the netlist's own settled VREF, tt 27 C 3.3 V"
+    print(f"nominal VREF: {nom:.4f} V ({src})" if math.isfinite(nom) else f"nominal VREF: {note}")
+    verdicts = spec.check(spec.load(block), figs)
+    print()
+    print(spec.table(verdicts, title=f"== {block} ({Path(netlist).name}) against spec/{block}.csv =="))
+    # its own folder: build/results/<block>_<dut>.json is this project's design only
+    results.save(f"{block}_{Path(netlist).stem}", figs, {"nominal": nom, "netlist": str(netlist)},
+                 folder=RESULTS_DIR)
+    return spec.passed(verdicts)
