@@ -1,6 +1,9 @@
 """Command line: python -m impar <command>.
 
-  char     characterise blocks and check them against spec/ (main job of `make`)
+  char     characterise blocks and check them against spec/ (main job of `make`);
+           with --netlist FILE, a netlist nobody here wrote (impar.foreign):
+           char --block bandgap --netlist FILE [--subckt NAME]
+                [--pins VDD=...,VSS=...,VREF=...,EN=vdd] [--nominal 1.2]
   check    re-print the spec tables from the last results
   hand     hand analysis (kit data measured by the runner) and port-note figures
   mc       Monte Carlo sigma of the bandgap (fixed seeds)
@@ -30,6 +33,10 @@ def main(argv=None) -> int:
     c.add_argument("--mc", type=int, default=40, help="Monte Carlo samples (0 skips)")
     c.add_argument("--plots", action="store_true", help="write plots and the results report")
     c.add_argument("--post", action="store_true", help="also the extracted layout (post-layout), side by side")
+    c.add_argument("--netlist", help="characterise this netlist instead of the project's block")
+    c.add_argument("--subckt", help="the cell in --netlist (default: its one top-level subckt)")
+    c.add_argument("--pins", help="OURPIN=theirpin or theirpin=OURPIN items, e.g. VDD=avdd,VSS=gnd,VREF=vbg,EN=vdd")
+    c.add_argument("--nominal", type=float, help="nominal VREF (default: the netlist's own settled VREF, tt 27 C 3.3 V)")
     k = sub.add_parser("check", help="print the spec tables of saved results")
     k.add_argument("--block", default="all", choices=["all", "bandgap", "ldo"])
     k.add_argument("--dut", default="sch")
@@ -43,7 +50,15 @@ def main(argv=None) -> int:
     args = p.parse_args(argv)
     t0 = time.time()
     try:
-        if args.cmd == "char":
+        if args.cmd == "char" and args.netlist:
+            from .foreign import char
+
+            if args.block == "all":
+                raise NetlistError(f"{args.netlist}: give --block bandgap (or ldo) with --netlist")
+            if args.dut != "sch" or args.post or args.plots:
+                raise NetlistError(f"{args.netlist}: --dut, --post and --plots are for this project's blocks")
+            ok = char(args.block, args.netlist, args.subckt, args.pins, args.nominal, mc=args.mc, full=args.full)
+        elif args.cmd == "char":
             from .flow import characterise
 
             ok = characterise(args.block, args.dut, full=args.full, mc=args.mc, plots=args.plots, post=args.post)
