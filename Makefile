@@ -13,7 +13,7 @@ help:            ## list the targets
 $(STAMP): pyproject.toml
 	@mkdir -p build
 	$(PYTHON) -m pip install -q -e . 2>&1 | grep -v "^WARNING: Running pip as" || true
-	@$(PYTHON) -c "import numpy, scipy, sympy, pandas, matplotlib, pytest" && touch $@
+	@$(PYTHON) -c "import numpy, scipy, sympy, pandas, matplotlib, pytest, cairosvg" && touch $@
 
 deps: $(STAMP)   ## install the Python packages
 

@@ -40,15 +40,19 @@ def schematic(block: str) -> Path:
 
 
 def xschem_netlist(block: str, lvs: bool = False) -> Path:
-    """Netlist blocks/<block>/<block>.sch as a subcircuit (cached on the .sch time)."""
+    """Netlist blocks/<block>/<block>.sch as a subcircuit (cached on the newest .sch/.sym
+    of the block's folder, so a sub-block edit re-netlists; sub-block symbols are placed
+    as {<block>/<name>.sym} with blocks/ on the symbol path)."""
     sch = schematic(block)
     out_dir = BUILD / ("lvs" if lvs else "netlist")
     out_dir.mkdir(parents=True, exist_ok=True)
     out = out_dir / f"{block}.spice"
-    if out.is_file() and out.stat().st_mtime > sch.stat().st_mtime:
+    newest = max(p.stat().st_mtime for p in [sch, *sch.parent.glob("*.sch"), *sch.parent.glob("*.sym")])
+    if out.is_file() and out.stat().st_mtime > newest:
         return out
     rc = pdk_root() / "sky130A/libs.tech/xschem/xschemrc"
-    tcl = "set top_is_subckt 1" + ("; set lvs_netlist 1" if lvs else "")
+    tcl = (f"set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :{BLOCKS}"
+           + ("; set lvs_netlist 1" if lvs else ""))
     tmp = out_dir / f".{block}.tmp"
     tmp.mkdir(exist_ok=True)
     proc = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl", tcl,

@@ -1,0 +1,150 @@
+"""The LDO schematic (blocks/ldo/*.sch) as xschem netlists it: hierarchy, device counts,
+no dangling or unnamed net, the layout dummies tied as the layout will tie them.
+
+The sizes themselves are signed off by comparing with the lead designer's reference
+netlist in netgen (see the issue-15 note); this test guards the drawing: a wire that
+misses a pin, a unit array that lost a unit, a dummy that was left floating."""
+from __future__ import annotations
+
+import re
+from collections import Counter, defaultdict
+
+import pytest
+
+from impar.netlist import join_continuations, xschem_netlist
+
+TOP_PORTS = ["VIN", "VREF", "VOUT", "VSS"]
+SUB_BLOCKS = {"ldo_bias", "ldo_ea", "ldo_holdoff", "ldo_pass", "ldo_div"}
+NFET, PFET = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+R035, R573 = "sky130_fd_pr__res_xhigh_po_0p35", "sky130_fd_pr__res_xhigh_po_5p73"
+# model -> (instances, sum of m), dummies included (2 per kind)
+COUNTS = {NFET: (13, 34), PFET: (13, 58), MIM: (4, 75), R035: (11, 11), R573: (36, 36)}
+
+
+def parse(text: str) -> dict:
+    """subckt name -> {"ports": [...], "inst": [(name, nodes, master, params)]}"""
+    subs, cur = {}, None
+    for line in join_continuations(text):
+        w = line.split()
+        if not w or w[0].startswith("*"):
+            continue
+        if w[0].lower() == ".subckt":
+            cur = subs[w[1]] = {"ports": w[2:], "inst": []}
+        elif w[0].lower() == ".ends":
+            cur = None
+        elif cur is not None and w[0][0] in "Xx":
+            k = next((i for i, t in enumerate(w) if "=" in t), len(w))
+            params = dict(re.findall(r"(\w+)=('[^']*'|\S+)", " ".join(w[k:])))
+            cur["inst"].append((w[0], w[1:k - 1], w[k - 1], params))
+    return subs
+
+
+def flatten(subs: dict, cell: str = "ldo", path: str = "", nets: dict | None = None) -> list:
+    """Flat device list [(path name, nodes, model, params)] with global net names."""
+    nets = nets if nets is not None else {p: p for p in subs[cell]["ports"]}
+    out = []
+    for name, nodes, master, params in subs[cell]["inst"]:
+        glob = [nets.get(n, f"{path}{n}") for n in nodes]
+        if master in subs:
+            inner = dict(zip(subs[master]["ports"], glob))
+            out += flatten(subs, master, f"{path}{name}.", inner)
+        else:
+            out.append((path + name, glob, master, params))
+    return out
+
+
+@pytest.fixture(scope="module")
+def sim():
+    return parse(xschem_netlist("ldo").read_text())
+
+
+@pytest.fixture(scope="module")
+def lvs():
+    return parse(xschem_netlist("ldo", lvs=True).read_text())
+
+
+def dev(subs, cell, name):
+    hits = [i for i in subs[cell]["inst"] if i[0] == name]
+    assert len(hits) == 1, f"{cell}: {name} found {len(hits)} times"
+    return hits[0]
+
+
+def test_top_is_hierarchical(sim):
+    top = sim["ldo"]
+    assert top["ports"] == TOP_PORTS, "benches and tests/cases/top_bg_ldo.sch need .subckt ldo VIN VREF VOUT VSS"
+    masters = Counter(m for _n, _nodes, m, _p in top["inst"])
+    assert {m for m in masters if m in sim} == SUB_BLOCKS and all(masters[b] == 1 for b in SUB_BLOCKS)
+    bare = sorted(n for n, _nodes, m, _p in top["inst"] if m not in sim)
+    assert bare == ["XCCN", "XCCP"], f"the top sheet places bare devices: {bare}"
+    ccn, ccp = dev(sim, "ldo", "XCCN"), dev(sim, "ldo", "XCCP")
+    assert ccn[1] == ["s6", "VOUT"] and ccn[2] == MIM, "CCN: VOUT -> s6 (dip path)"
+    assert ccp[1] == ["s4", "VOUT"] and ccp[2] == MIM, "CCP: VOUT -> s4 (overshoot path)"
+
+
+def test_device_counts_and_multipliers(sim):
+    flat = flatten(sim)
+    got = defaultdict(lambda: [0, 0])
+    for name, _nodes, model, p in flat:
+        got[model][0] += 1
+        got[model][1] += int(p.get("m", 1))
+        assert p.get("m") is not None, f"{name}: no m= in the netlist"
+        mult = p.get("mult", p.get("MF"))
+        assert mult == p["m"], f"{name}: m={p['m']} but mult/MF={mult} (m multiplies, mult does not)"
+    assert {k: tuple(v) for k, v in got.items()} == COUNTS
+
+
+def test_no_dangling_or_unnamed_net(sim):
+    for cell, body in sim.items():
+        for name, nodes, _m, _p in body["inst"]:
+            bad = [n for n in nodes if re.fullmatch(r"net\d+", n)]
+            assert not bad, f"{cell}/{name}: unnamed net {bad} (a wire that joins nothing named)"
+    use = Counter(n for _name, nodes, _m, _p in flatten(sim) for n in nodes)
+    dangling = sorted(n for n, k in use.items() if k < 2 and n not in TOP_PORTS)
+    assert not dangling, f"nets with a single connection: {dangling}"
+    assert all(use[p] >= 1 for p in TOP_PORTS)
+
+
+def test_divider_chain(sim):
+    """R1: 11 units VOUT -> FB, R2: 23 units FB -> VSS, each unit a two-terminal link."""
+    units = [(n, nodes) for n, nodes, m, _p in flatten(sim) if m == R573 and "DUM" not in n]
+    adj = defaultdict(list)
+    for _n, (a, b, body) in units:
+        assert body == "VSS"
+        adj[a].append(b)
+        adj[b].append(a)
+
+    def hops(start, stop):
+        seen, front, k = {start}, [start], 0
+        while stop not in seen:
+            front = [y for x in front for y in adj[x] if y not in seen]
+            assert front, f"divider: no path {start} -> {stop}"
+            seen.update(front)
+            k += 1
+        return k
+
+    assert all(len(v) <= 2 for n, v in adj.items() if n not in ("FB",)), "the divider branches"
+    assert (hops("VOUT", "FB"), hops("FB", "VSS")) == (11, 23)
+
+
+def test_dummies_tied_off(sim):
+    ma1 = dev(sim, "ldo_ea", "XMA1")
+    for d in ("XMA_DUM1", "XMA_DUM2"):
+        _n, nodes, model, p = dev(sim, "ldo_ea", d)
+        assert model == NFET and nodes == ["VSS"] * 4
+        assert (p["W"], p["L"], p["m"]) == (ma1[3]["W"], ma1[3]["L"], "1")
+    for d in ("XMP_DUM1", "XMP_DUM2"):
+        _n, nodes, model, p = dev(sim, "ldo_pass", d)
+        assert model == PFET and nodes == ["VIN"] * 4
+        assert (float(p["W"]), float(p["L"]), p["m"]) == (50, 0.5, "1")
+    unit = next(i for i in sim["ldo_div"]["inst"] if i[0].startswith("XR1["))
+    for d in ("XR_DUM1", "XR_DUM2"):
+        _n, nodes, model, p = dev(sim, "ldo_div", d)
+        assert model == unit[2] and nodes == ["VSS"] * 3 and p["L"] == unit[3]["L"]
+
+
+def test_lvs_form_matches(sim, lvs):
+    """The LVS netlist (what netgen compares) has the same devices, nodes and m."""
+    def key(flat):
+        return sorted((n, tuple(nodes), m, p.get("W"), p.get("L"), p["m"]) for n, nodes, m, p in flat)
+    assert key(flatten(lvs)) == key(flatten(sim))
