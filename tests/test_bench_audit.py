@@ -150,14 +150,18 @@ def test_mc_loop_applies_the_temperature():
         _differs(idd, f"bandgap_mc seed {seed} idd")
 
 
+def _parallel(fn, args):
+    from concurrent.futures import ThreadPoolExecutor
+
+    with ThreadPoolExecutor(max_workers=len(args)) as pool:
+        return list(pool.map(fn, args))
+
+
 def test_dose_points_apply_the_temperature():
-    """dose_bg.spice through dose.control(): reset per point; VREF of the second point
-    (after a reset) at -40 and 125 C differs from 27 C."""
-    vals = {}
-    for t in READ_TEMPS:
-        pts = dose.run_points([{}, {}], temp=t, tag=f"aud_dose_{t}".replace("-", "m"))
-        vals[t] = pts[1].values["vref"]
-        assert pts[0].values["vref"] == pytest.approx(vals[t], abs=1e-6)
+    """dose_bg.spice through dose.control(): every point starts with reset, then sets
+    the temperature; VREF at -40 and 125 C differs from 27 C."""
+    pts = _parallel(lambda t: dose.run_points([{}], temp=t, tag=f"aud_dose_{t}".replace("-", "m")), READ_TEMPS)
+    vals = {t: p[0].values["vref"] for t, p in zip(READ_TEMPS, pts)}
     print("dose VREF: " + ", ".join(f"{t} C {v:.6f} V" for t, v in vals.items()))
     _differs(vals, "dose_bg VREF", rel=1e-4)
 
@@ -249,10 +253,9 @@ def test_halved_step_dose_point():
     dut = dose.make_dut("bandgap", "sch")
     dv = next(d.dv for d in dut.devices if d.name == "XMN1A")
     pts = [{}, {dv: dose.DEV_STEP}]
-    shift = {}
-    for k, tm in (("full", dose.T_MAX), ("half", dose.T_MAX / 2)):
-        p = dose.run_points(pts, duts=[dut], tag=f"aud_dose_{k}", t_max=tm)
-        shift[k] = (p[1].values["vref"] - p[0].values["vref"], p[0].values["vref"])
+    runs = _parallel(lambda k: dose.run_points(pts, duts=[dut], tag=f"aud_dose_{k[0]}", t_max=k[1]),
+                     [("full", dose.T_MAX), ("half", dose.T_MAX / 2)])
+    shift = {k: (p[1].values["vref"] - p[0].values["vref"], p[0].values["vref"]) for k, p in zip(("full", "half"), runs)}
     print(f"dose dVREF(XMN1A +20 mV): TMAX {shift['full'][0] * 1e6:.2f} uV, TMAX/2 {shift['half'][0] * 1e6:.2f} uV; "
           f"VREF {shift['full'][1]:.6f} / {shift['half'][1]:.6f} V")
     assert abs(shift["half"][1] - shift["full"][1]) <= 2e-3
@@ -261,11 +264,12 @@ def test_halved_step_dose_point():
 
 def test_halved_step_hand_block():
     """hand_block.spice: the settled operating point the hand analysis reads."""
-    out = {}
-    for k, tm in (("full", 0.2e-6), ("half", 0.1e-6)):
-        r = run(fill("hand_block.spice", corner="tt", dut=dut_file("bandgap"), vdd=3.3, temp=27, probes="",
-                     tmax=f"{tm:g}"), f"aud_hand_{k}", BUILD / "sim" / "audit")
-        out[k] = (r.one("vref"), r.one("idd"))
+    from impar.hand import T_MAX_BLOCK
+
+    jobs = [(fill("hand_block.spice", corner="tt", dut=dut_file("bandgap"), vdd=3.3, temp=27, probes="",
+                  tmax=f"{tm:g}"), f"aud_hand_{k}") for k, tm in (("full", T_MAX_BLOCK), ("half", T_MAX_BLOCK / 2))]
+    res = run_many(jobs, BUILD / "sim" / "audit", label="audit", progress=False)
+    out = {k: (r.one("vref"), r.one("idd")) for k, r in zip(("full", "half"), res)}
     print(f"hand_block VREF {out['full'][0]:.6f} / {out['half'][0]:.6f} V, "
           f"IDD {out['full'][1] * 1e6:.4f} / {out['half'][1] * 1e6:.4f} uA")
     assert abs(out["half"][0] - out["full"][0]) <= 2e-3

@@ -45,6 +45,18 @@ it tags nothing), `dose`
 (full dose-sensitivity sweeps), and the layout targets `layout drc lvs extract ringcheck
 layout-faults layout-report`.
 
+Someone else's bandgap on our benches (every bench, the spec table printed, a figure that
+cannot be measured reported with its reason):
+
+```sh
+python -m impar char --block bandgap --netlist FILE [--subckt NAME] \
+       [--pins VDD=avdd,VSS=gnd,VREF=vbg,EN=vdd] [--nominal 1.2] [--mc 40]
+```
+
+`--pins` maps our pins to theirs (`VDD=avdd`) and ties a pin of theirs that our benches do
+not drive to one of ours (`EN=vdd`); the nominal is the netlist's own settled VREF (tt 27 C,
+3.3 V) unless given. The bench audit (reset/temperature, time step): docs/bench-audit-bandgap.md.
+
 `make test` takes 17 to 19 minutes on 2 cores (measured: clean clone, `taskset -c 0,1`,
 1014 to 1137 s of pytest) and about 12 on 8.
 
