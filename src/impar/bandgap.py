@@ -203,6 +203,13 @@ def characterise(conditions=CI_CONDITIONS, dut="sch", tag: str = "bg",
     return out
 
 
+def _fresh(res, file: str) -> bool:
+    """The file was written by this run of the deck, not left by an earlier one (a failed
+    deck leaves the old file in place)."""
+    p = res.deck.with_name(file)
+    return p.is_file() and res.deck.is_file() and p.stat().st_mtime >= res.deck.stat().st_mtime
+
+
 def _read_supply(c: Condition, sup, name: str) -> None:
     if sup.error:
         c.errors["supply"] = f"supply sweep failed ({_first_line(sup.error)})"
@@ -236,6 +243,9 @@ def _read_temp(c: Condition, tr, vdds, want: int) -> None:
 
 
 def _read_start(c: Condition, into: dict, key: str, res, file: str, v: float, t_stop: float) -> None:
+    if not _fresh(res, file):
+        c.errors[key] = _first_line(res.error or f"{res.deck.name}: {file} not written")
+        return
     try:
         d = res.wrdata(file)
     except NgspiceError as e:
@@ -256,6 +266,8 @@ def _psrr(conds, keys, by_name, dut_path, work) -> None:
         settle = by_name[name + "_settle"]
         for v in (2.5, 5.5):
             try:
+                if not _fresh(settle, f"{name}_settle_{v:g}"):
+                    raise NgspiceError(f"{settle.deck.name}: settled state at {v:g} V not written")
                 ns = nodeset_from_raw(work / f"{name}_settle_{v:g}", work / f"{name}_nodeset_{v:g}.inc")
             except NgspiceError as e:
                 c.errors[f"ac {v:g}"] = f"no settled state for PSRR ({_first_line(settle.error or str(e))})"
