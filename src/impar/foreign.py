@@ -202,13 +202,13 @@ def bandgap_figures(dut: Path, nominal: float | None = None, mc: int = 40, full:
             lab = f"mc_mm 27C 3.3V n={len(v)}" + ("" if len(v) > 2 else f": {len(v)} of {mc} samples started")
             figs["mc_sigma_pct"] = [(lab, sigma)]
         except NgspiceError as e:
-            figs["mc_sigma_pct"] = [(f"mc_mm 27C 3.3V: {e}", math.nan)]
+            figs["mc_sigma_pct"] = [(f"mc_mm 27C 3.3V: {bandgap._first_line(str(e))}", math.nan)]
         try:
             yd = bandgap.monte_carlo(seeds, vdd=2.5, temp=-40, dut=dut, tag=tag + "_y", progress=progress)
             figs["yield_pct"] = [(f"mc_mm -40C 2.5V n={len(yd)}",
                                   float(bandgap.sample_passes(yd, nominal).mean() * 100))]
         except NgspiceError as e:
-            figs["yield_pct"] = [(f"mc_mm -40C 2.5V: {e}", math.nan)]
+            figs["yield_pct"] = [(f"mc_mm -40C 2.5V: {bandgap._first_line(str(e))}", math.nan)]
     return figs, conds, nominal, note
 
 

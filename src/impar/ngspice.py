@@ -183,9 +183,15 @@ def run(deck: str, name: str, workdir: Path | None = None, timeout: float = 3600
             k, v = item.split("=", 1)
             rec[k] = _value(v)
         res.records.append(rec)
-    for line in log.splitlines():
+    lines = log.splitlines()
+    for i, line in enumerate(lines):
         if _FATAL.search(line) and not _BENIGN.search(line):
-            raise NgspiceError(f"{path}: ngspice: {line.strip()}", res)
+            msg = line.strip()
+            if msg.startswith("Error on line") and i + 2 < len(lines):
+                # ngspice puts the offending line, then the cause, under this header
+                inst = (lines[i + 1].split() or ["?"])[0]
+                msg = f"{msg.rstrip(':')}: {inst}: {lines[i + 2].strip()}"
+            raise NgspiceError(f"{path}: ngspice: {msg}", res)
     if proc.returncode != 0:
         tail = [l for l in log.splitlines() if l.strip()][-1:] or ["(no output)"]
         raise NgspiceError(f"{path}: ngspice exit {proc.returncode}: {tail[0].strip()}", res)
