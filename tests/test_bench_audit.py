@@ -105,47 +105,54 @@ def _differs(vals: dict, what: str, rel: float = 0.005):
         assert abs(vals[t] - vals[27]) > rel * abs(vals[27]), f"{what}: {t} C reads {vals[t]:.6g}, as at 27 C"
 
 
-def test_temp_bench_applies_each_temperature_after_reset():
+@pytest.fixture(scope="module")
+def readback():
+    """Every reset-looping bench at tt, -40 / 27 / 125 C, in one parallel pool (CI cost):
+    bench -> temp -> Result.  The temperature bench loops over the three itself."""
+    dut = dut_file("bandgap")
+    tm = {k: f"{v:g}" for k, v in bandgap.TMAX.items()}
+    decks = {"temp": [(None, fill("bandgap_temp.spice", corner="tt", dut=dut, vdds="2.5 5.5", tag="aud_temp",
+                                  temps=" ".join(map(str, READ_TEMPS)), tmax=tm["temp"]))]}
+    per_temp = {
+        "settle": ("bandgap_settle.spice", dict(vdds="2.5 5.5", tmax=tm["settle"])),
+        "start": ("bandgap_start.spice", dict(vdds="2.5 5.5", tmax=tm["start"], trise="10u", tstop="40u",
+                                              tstep="0.1u")),
+        # two samples: the second follows the first sample's reset as well as its own
+        "mc": ("bandgap_mc.spice", dict(vdd=3.3, seed0=1, seed1=2, tstop="40u", tearly="36u", tmax=tm["mc"])),
+    }
+    for key, (case, kw) in per_temp.items():
+        decks[key] = [(t, fill(case, corner="tt", dut=dut, temp=t, tag=f"aud_{key}_{t}".replace("-", "m"), **kw))
+                      for t in READ_TEMPS]
+    jobs = [(d, f"aud_{k}_{t}".replace("-", "m")) for k, lst in decks.items() for t, d in lst]
+    res = iter(run_many(jobs, BUILD / "sim" / "audit", label="audit", progress=False))
+    return {k: {t: next(res) for t, _ in lst} for k, lst in decks.items()}
+
+
+def test_temp_bench_applies_each_temperature_after_reset(readback):
     """bandgap_temp.spice: reset at each supply, temperature set at each point; the
     supply current (about PTAT) at -40 and 125 C differs from 27 C at both supplies
     (the second supply is after a reset)."""
-    r = run(fill("bandgap_temp.spice", corner="tt", dut=dut_file("bandgap"), vdds="2.5 5.5", tag="aud_temp",
-                 temps=" ".join(map(str, READ_TEMPS)), tmax=f"{bandgap.TMAX['temp']:g}"),
-            "aud_temp", BUILD / "sim" / "audit")
+    r = readback["temp"][None]
     for v in (2.5, 5.5):
         idd = {int(x["temp"]): x["idd"] for x in r.records if x.get("vdd") == v}
         print(f"temp bench {v} V: idd " + ", ".join(f"{t} C {i * 1e6:.3f} uA" for t, i in idd.items()))
         _differs(idd, f"bandgap_temp {v} V idd")
 
 
-def _three(case: str, **kw):
-    jobs = []
-    for t in READ_TEMPS:
-        name = f"aud_{case[:-6]}_{t}".replace("-", "m")
-        jobs.append((fill(case, corner="tt", dut=dut_file("bandgap"), temp=t, tag=name, **kw), name))
-    return dict(zip(READ_TEMPS, run_many(jobs, BUILD / "sim" / "audit", label="audit", progress=False)))
-
-
-@pytest.mark.parametrize("case", ["bandgap_settle.spice", "bandgap_start.spice"])
-def test_supply_loop_benches_apply_the_temperature(case):
+@pytest.mark.parametrize("bench", ["settle", "start"])
+def test_supply_loop_benches_apply_the_temperature(readback, bench):
     """Benches that loop over the supply with reset: each supply's settled supply
     current at -40 and 125 C differs from 27 C."""
-    extra = {"tmax": f"{bandgap.TMAX['settle' if 'settle' in case else 'start']:g}", "vdds": "2.5 5.5"}
-    if "start" in case:
-        extra.update(trise="10u", tstop="40u", tstep="0.1u")
-    res = _three(case, **extra)
     for v in (2.5, 5.5):
-        idd = {t: next(x["idd"] for x in r.records if x.get("vdd") == v) for t, r in res.items()}
-        print(f"{case} {v} V: idd " + ", ".join(f"{t} C {i * 1e6:.3f} uA" for t, i in idd.items()))
-        _differs(idd, f"{case} {v} V idd")
+        idd = {t: next(x["idd"] for x in r.records if x.get("vdd") == v) for t, r in readback[bench].items()}
+        print(f"bandgap_{bench} {v} V: idd " + ", ".join(f"{t} C {i * 1e6:.3f} uA" for t, i in idd.items()))
+        _differs(idd, f"bandgap_{bench} {v} V idd")
 
 
-def test_mc_loop_applies_the_temperature():
-    """bandgap_mc.spice: setseed + reset per sample; the second sample is after a reset."""
-    res = _three("bandgap_mc.spice", vdd=3.3, seed0=1, seed1=2, tstop="40u", tearly="36u",
-                 tmax=f"{bandgap.TMAX['mc']:g}")
+def test_mc_loop_applies_the_temperature(readback):
+    """bandgap_mc.spice: setseed + reset + option temp per sample."""
     for seed in (1, 2):
-        idd = {t: next(x["idd"] for x in r.records if x.get("seed") == seed) for t, r in res.items()}
+        idd = {t: next(x["idd"] for x in r.records if x.get("seed") == seed) for t, r in readback["mc"].items()}
         print(f"MC seed {seed}: idd " + ", ".join(f"{t} C {i * 1e6:.3f} uA" for t, i in idd.items()))
         _differs(idd, f"bandgap_mc seed {seed} idd")
 
