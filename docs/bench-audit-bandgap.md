@@ -87,7 +87,22 @@ cost extra. Worst conditions, taken from the full-step CI run:
 
 ## Cost in CI
 
-On 3 jobs, with other ngspice work running: the halving tests 100 s (start/supply/PSRR 28 s,
-TC 29 s, MC 10 s, dose 19 s, hand_block 14 s), the temperature read-backs about 55 s, the
-static checks under 1 s. The settle bench's larger step saves about 6 s a deck on every
-characterisation.
+Measured on 2 cores (`taskset -c 6,7`, `IMPAR_JOBS=2`) on a machine that other ngspice runs
+kept busy. The full-step figures come from the session's `bg_sch` fixture, which the suite
+runs anyway.
+
+| tests | wall time |
+|---|---|
+| temperature read-back (10 decks in one pool) | 42 s |
+| dose read-back | 7 s |
+| halving: start-up, supply, PSRR | 52 s |
+| halving: TC | 43 s |
+| halving: MC | 22 s |
+| halving: dose | 20 s |
+| halving: hand_block | 16 s |
+| static checks | < 1 s |
+
+That is about 3.5 min in all.
+
+The settle bench's larger step saves about 6 s of CPU per deck, on every characterisation
+that runs it.
