@@ -7,6 +7,8 @@
 * The load is applied after power-up (a current sink on a dead output would pull
 * it below ground) and 1 V/ms is slow next to every time constant of the loop, so
 * each point is a DC point; impar.ldo checks that the up and down ramps agree.
+* `reset` returns ngspice to 27 C: the temperature is set again after it (the
+* thermometer, a kit PNP at 1 uA, shows the temperature the devices saw).
 {LIB:{CORNER}}
 .include {BG}
 .include {DUT}
@@ -17,12 +19,16 @@ VBG vin vbg dc 0
 XBG vbg 0 vref bandgap
 XLDO vin vref vout 0 ldo
 IL vout 0 pwl(0 0 20u 0 21u {il} 7m {il})
+ITH 0 th dc 1u
+XQTH 0 0 th sky130_fd_pr__pnp_05v5_W3p40L3p40
 .control
-option temp={TEMP}
 foreach il {LOADS}
   alterparam il=$il
   reset
-  tran 2u 6.8m uic
+  option temp={TEMP}
+  tran 2u 6.8m 0 {TMAX} uic
+  meas tran vth find v(th) at=1m
+  echo "@r il=$il vth=$&vth"
   wrdata {WORK}/{TAG}_dc_$il v(vin) v(vout) i(VIN) i(VBG) v(vref)
 end
 .endc

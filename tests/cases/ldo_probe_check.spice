@@ -12,7 +12,7 @@ G2 a 0 0 c {gm2}
 R2 a 0 {r2}
 C2 a 0 {c2}
 RB b 0 {rb}
-Vi b a dc 0 ac 1
+Vi b a dc 0 ac 0
 Ii 0 b dc 0 ac 0
 .control
 {PROBE}

@@ -2,6 +2,8 @@
 * in TRISE (uic: every node at 0 V, as at power-up), no load and full load.
 * impar.ldo takes from the waveform the time for VOUT to stay within 1 % of its
 * final value and the peaks of VOUT and of the pass device's |VGS| and |VDS|.
+* Each run: alterparam + reset, then the temperature again (reset returns 27 C);
+* the thermometer (kit PNP at 1 uA) shows the temperature the devices saw.
 {LIB:{CORNER}}
 .include {BG}
 .include {DUT}
@@ -13,8 +15,9 @@ XBG vbg 0 vref bandgap
 XLDO vin vref vout 0 ldo
 * resistive load: a resistor draws nothing from a dead output, as a real load
 RL vout 0 {rl}
+ITH 0 th dc 1u
+XQTH 0 0 th sky130_fd_pr__pnp_05v5_W3p40L3p40
 .control
-option temp={TEMP}
 * runs: (supply, load resistor) pairs, e.g. 5.5 V unloaded (largest overshoot) and
 * 2.5 V with 5 mA (least headroom)
 {RUNS}
