@@ -1,9 +1,9 @@
-# Schematic pictures (issue 15): every sheet of blocks/ldo and the bandgap sheet drawn
+# Schematic pictures (issue 15): every sheet of blocks/ldo and blocks/bandgap drawn
 # headless by xschem (SVG of the sheet's area) and cairosvg (PNG on white) into
 # docs/img/<sheet>_sch.png, which the datasheets pick up.  See src/impar/schematics.py.
 # `make` (char) builds the missing or outdated ones first.
 vpath %.sch blocks/ldo blocks/bandgap
-SCH_SHEETS := $(wildcard blocks/ldo/*.sch) blocks/bandgap/bandgap.sch
+SCH_SHEETS := $(wildcard blocks/ldo/*.sch blocks/bandgap/*.sch)
 SCH_PNGS   := $(patsubst %.sch,docs/img/%_sch.png,$(notdir $(SCH_SHEETS)))
 SCH_SYMS   := $(wildcard blocks/ldo/*.sym blocks/bandgap/*.sym)
 

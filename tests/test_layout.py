@@ -49,11 +49,23 @@ def test_lvs_clean(built):
     assert "Cell pin lists are equivalent." in text
 
 
-def test_lvs_reference_declares_only_vss_dummies(built):
-    dummies = L._dummies(L.MAG)
-    assert len([d for d in dummies if "pnp" in d]) >= 16          # a full ring around the core
-    assert len([d for d in dummies if "res_xhigh" in d]) >= 2
-    assert all(d.split()[1:4] == ["VSS", "VSS", "VSS"] for d in dummies)
+def test_lvs_reference_is_the_schematic_alone(built):
+    """netgen's reference is the xschem LVS netlist as netlisted (nothing appended): its
+    dummies are the schematic's own QD / RD arrays, every pin on VSS, as many as the
+    layout draws."""
+    from impar.flat import flatten
+
+    ref = L.lvs_netlist()
+    dummies = [i for i in flatten(ref.read_text(), "bandgap") if L.DUMMY.match(i.name.rsplit(".", 1)[-1].upper())]
+    assert all(set(i.nodes) == {"vss"} for i in dummies), [i.name for i in dummies if set(i.nodes) != {"vss"}]
+    pnp = (L.MAG / "bg_pnp.mag").read_text()
+    res = (L.MAG / "bg_res.mag").read_text()
+    n_qd = len(re.findall(r"^use \S+ +QD_", pnp, re.M))
+    n_rd = len(re.findall(r"^use \S+ +RD_", res, re.M))
+    assert n_qd >= 16 and n_rd >= 2                                   # a full ring, both row ends
+    assert sum("pnp" in i.model for i in dummies) == n_qd
+    assert sum("res_xhigh" in i.model for i in dummies) == n_rd
+    assert not hasattr(L, "reference") and not hasattr(L, "_dummies")
 
 
 def test_ringcheck_clean(built):
@@ -102,6 +114,9 @@ def test_fault_is_caught(built, name):
         assert all("bg_start_n" in p for p in det), det
     if name in ("r1_short", "open_net"):
         assert "netlists do not match" in det, det
+    if name == "dummy_pnp_removed":
+        assert r["by"] == {"lvs": True, "ring": True}, det
+        assert "lvs: property errors" in det, det              # 29 PNPs against the schematic's 30
 
 
 def test_faults_leave_the_layout_alone(built):

@@ -94,15 +94,24 @@ def _unit_length_for(r_target: float, model: str, l_now: float, r_now: float) ->
     return float(l_now + (r_target - r_now) * (l2 - l_now) / (r2 - r_now))
 
 
+def instance_paths(block: str) -> dict[str, str]:
+    """Leaf instance name (lower case) -> its hierarchical path in the block's netlist
+    (ngspice's form, e.g. xm1 -> xmir.xm1), for @m.xdut.<path>... device probes."""
+    from .flat import flatten
+    from .netlist import xschem_netlist
+
+    return {i.name.rsplit(".", 1)[-1]: i.name for i in flatten(xschem_netlist(block).read_text(), block)}
+
+
 # ------------------------------------------------------------------ analysis
 def analyse(progress: bool = True) -> dict:
     out: dict = {}
     q1 = device_params("bandgap", "XQ1")
     q2 = device_params("bandgap", "XQ2")
     n_ratio = int(round(q2["m"] / q1["m"]))
-    r1u = device_params("bandgap", "XR1_0")
-    r2u = device_params("bandgap", "XR2_0")
-    n_r1, n_r2 = count_instances("bandgap", "XR1_"), count_instances("bandgap", "XR2_")
+    r1u = device_params("bandgap", "XR1[0]")
+    r2u = device_params("bandgap", "XR2[0]")
+    n_r1, n_r2 = count_instances("bandgap", "XR1["), count_instances("bandgap", "XR2[")
     rmodel = r1u["model"].replace("sky130_fd_pr__", "")
     rvals = resistor_values(rmodel, [r1u["l"], r2u["l"]])
     r1 = n_r1 * rvals[r1u["l"]]
@@ -177,8 +186,9 @@ def analyse(progress: bool = True) -> dict:
             "mirror": device_params("bandgap", "XM1")}
     dev_names = {"xmp1": "pfet", "xmn1a": "nfet", "xm1": "pfet", "xm3": "pfet", "xm4": "pfet", "xm0": "pfet",
                  "xmcsa": "nfet"}
+    path = instance_paths("bandgap")       # xm1 -> xmir.xm1 (the sub-block it sits in)
     probes = "\n".join(
-        f'echo "@r dev={n} ' + " ".join(f"{q}=$&@m.xdut.{n}.msky130_fd_pr__{k}_g5v0d10v5[{q}]"
+        f'echo "@r dev={n} ' + " ".join(f"{q}=$&@m.xdut.{path[n]}.msky130_fd_pr__{k}_g5v0d10v5[{q}]"
                                          for q in ("id", "gm", "gds")) + '"' for n, k in dev_names.items())
     blk = run(fill("hand_block.spice", corner="tt", dut=dut_file("bandgap"), vdd=3.3, temp=27,
                    probes=probes, tmax=f"{T_MAX_BLOCK:g}"), "hand_block")

@@ -13,12 +13,11 @@ times them.  Entry points (call them from Python or `python3 -c`):
   png()              docs/img/bandgap_layout.png
   report()           all of the above, timed, into docs/layout-report.md
 
-Dummies.  The layout has dummy devices the schematic does not (a ring of
-PNPs, two resistors per row), each with all terminals on VSS.  netgen keeps
-such shorted devices, so the LVS reference is the xschem netlist plus one
-line per dummy, all pins VSS; the dummies are read from the layout (instances
-QD_* in bg_pnp, RD_* in bg_res) and each is compared like any other device:
-a dummy wired to anything but VSS fails LVS.  Nothing is waived.
+Dummies.  The layout's dummy devices (a ring of PNPs, a resistor at each row
+end, every terminal on VSS) are drawn in the schematic too (bandgap_core: QD[19:0],
+RD[7:0]), so netgen compares the extraction with the xschem LVS netlist exactly as
+xschem writes it, nothing appended: a missing dummy, or one wired to anything but
+VSS, fails LVS.  Nothing is waived.
 """
 from __future__ import annotations
 
@@ -48,6 +47,7 @@ FAULTS = {
     "no_guard_ring": "ring",   # guard ring of the start-up n block removed
     "missized": "lvs",         # one finger of M2 drawn 1 um wider (property error)
     "open_net": "lvs",         # trunk of e1 cut below the core mirror
+    "dummy_pnp_removed": "lvs ring",   # one dummy of the PNP ring deleted: both must fail
 }
 
 TIMES: dict[str, float] = {}
@@ -95,11 +95,48 @@ def lvs_netlist() -> Path:
     return xschem_netlist("bandgap", lvs=True)
 
 
+DUMMY = re.compile(r"^X(QD|RD)\[\d+\]$")     # the schematic's dummy arrays (bandgap_core)
+
+
+def generator_netlist(out: Path | None = None) -> Path:
+    """The hierarchical LVS netlist flattened for the layout generator (bandgap.tcl):
+    one line per kit device, named by its leaf instance (XR1[3] -> XR1_3), nets by their
+    top-level name or their leaf name inside the sub-block (xea.n1 -> n1, r1[2] -> r1_2).
+    The dummies are left out: the generator draws its own (PNP ring, resistor row ends),
+    and LVS compares them with the schematic's QD / RD arrays."""
+    from .flat import flatten
+
+    text = lvs_netlist().read_text()
+    pins = {p.lower(): p for p in PINS}
+    models = {m.lower(): m for m in re.findall(r"sky130_fd_pr__\w+", text)}    # flatten lower-cases
+
+    def net(n: str) -> str:
+        leaf = n.rsplit(".", 1)[-1]
+        return pins.get(leaf, re.sub(r"\[(\d+)\]", r"_\1", leaf))
+
+    lines, seen = [], set()
+    for i in flatten(text, "bandgap"):
+        leaf = i.name.rsplit(".", 1)[-1].upper()
+        if DUMMY.match(leaf):
+            continue
+        name = re.sub(r"\[(\d+)\]", r"_\1", leaf)
+        if name in seen:
+            raise LayoutError(f"two devices named {name} in the flattened netlist")
+        seen.add(name)
+        params = " ".join(f"{k}={v}" for k, v in i.params.items())
+        lines.append(f"{name} {' '.join(net(n) for n in i.nodes)} {models.get(i.model, i.model)} {params}")
+    out = out or OUT / "bandgap_generator.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("* bandgap, flattened for blocks/bandgap/layout/bandgap.tcl (impar.layout)\n"
+                   + "\n".join(lines) + "\n")
+    return out
+
+
 # ------------------------------------------------------------------ build
 def build() -> Path:
     """Regenerate blocks/bandgap/layout/mag/*.mag from the Tcl sources and
-    the schematic's LVS netlist; write build/layout/bandgap.gds."""
-    net = lvs_netlist()
+    the schematic's LVS netlist (flattened); write build/layout/bandgap.gds."""
+    net = generator_netlist()
     MAG.mkdir(parents=True, exist_ok=True)
     for f in MAG.glob("*.mag"):          # `load X` would read a stale X.mag
         f.unlink()
@@ -162,35 +199,12 @@ def drc(mag_dir: Path = MAG, tag: str = "clean") -> int:
 
 
 # ------------------------------------------------------------------ LVS
-def _dummies(mag_dir: Path) -> list[str]:
-    """Reference lines for the layout's dummy devices (all pins VSS)."""
-    lines = []
-    pnp = (mag_dir / "bg_pnp.mag").read_text()
-    for cell, inst in re.findall(r"^use (\S+) +(QD_\S+)", pnp, re.M):
-        if "pnp_05v5_W3p40L3p40" not in cell:
-            raise LayoutError(f"dummy {inst} is a {cell}, not a pnp_05v5_W3p40L3p40")
-        lines.append(f"XD{inst} VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40")
-    res = (mag_dir / "bg_res.mag").read_text()
-    for cell, inst in re.findall(r"^use (\S+) +(RD_\S+)", res, re.M):
-        dev = (mag_dir / f"{cell}.mag").read_text()
-        gen = re.search(r"^string gencell (\S+)", dev, re.M).group(1)
-        L = re.search(r"^string parameters .*?\bl (\S+)", dev, re.M).group(1)
-        lines.append(f"XD{inst} VSS VSS VSS {gen} L={L} mult=1 m=1")
-    return lines
+def schematic_dummies() -> int:
+    """Dummy devices (QD[..], RD[..]) in the schematic's LVS netlist."""
+    from .flat import flatten
 
-
-def reference(mag_dir: Path = MAG, out: Path | None = None) -> Path:
-    """The xschem LVS netlist with the layout's dummies declared (see module doc)."""
-    text = lvs_netlist().read_text()
-    d = _dummies(mag_dir)
-    block = ["* layout dummies: every pin on VSS (read from the layout by impar.layout)"] + d
-    text, n = re.subn(r"^\.ends\b", "\n".join(block) + "\n.ends", text, count=1, flags=re.M)
-    if n != 1:
-        raise LayoutError("LVS netlist has no .ends")
-    out = out or OUT / "lvs" / "bandgap_ref.spice"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    return out
+    return sum(1 for i in flatten(lvs_netlist().read_text(), "bandgap")
+               if DUMMY.match(i.name.rsplit(".", 1)[-1].upper()))
 
 
 def lvs_extract(mag_dir: Path = MAG, tag: str = "clean") -> Path:
@@ -235,7 +249,7 @@ def lvs(mag_dir: Path = MAG, tag: str = "clean") -> tuple[bool, Path]:
         raise LayoutError("netgen is not on PATH")
     lay = lvs_extract(mag_dir, tag)
     work = lay.parent
-    ref = reference(mag_dir, work / "bandgap_ref.spice")
+    ref = lvs_netlist()             # the schematic as xschem netlists it, nothing appended
     rep = work / "lvs_report.txt"
     if rep.exists():
         rep.unlink()
@@ -385,6 +399,18 @@ def check_fault(name: str) -> dict:
     """Plant `name` and run the check that must catch it: {'caught', 'detail'}."""
     d = make_fault(name)
     kind = FAULTS[name]
+    if " " in kind:                      # several checks, each must catch it
+        parts = {}
+        for k in kind.split():
+            parts[k] = _check(d, name, k)
+        return {"caught": all(r["caught"] for r in parts.values()),
+                "detail": [f"{k}: {p}" for k, r in parts.items()
+                           for p in (r["detail"] if isinstance(r["detail"], list) else [str(r["detail"])])],
+                "by": {k: r["caught"] for k, r in parts.items()}}
+    return _check(d, name, kind)
+
+
+def _check(d: Path, name: str, kind: str) -> dict:
     if kind == "drc":
         r = drc_details(d, tag=name)
         return {"caught": r["count"] > 0, "detail": r}
@@ -489,7 +515,7 @@ def report(faults: bool = True, sim: bool = True, benches: bool = True) -> Path:
     total = time.time() - t0
     lay = (OUT / "lvs" / "clean" / "bandgap_lay.spice").read_text()
     ndev = sum(1 for l in lay.splitlines() if l.startswith("X"))
-    ndum = len(_dummies(MAG))
+    ndum = schematic_dummies()
     L = []
     L.append("# Bandgap layout report")
     L.append("")
@@ -565,9 +591,9 @@ def report(faults: bool = True, sim: bool = True, benches: bool = True) -> Path:
     L.append("")
     L.append("## Notes")
     L.append("")
-    L.append("- Dummies: netgen keeps devices whose pins are all on one net, so the LVS reference is the "
-             "xschem netlist plus one line per layout dummy (instances QD_* and RD_*), every pin on VSS. "
-             "A dummy wired to anything else fails LVS.")
+    L.append("- Dummies: drawn in the schematic (bandgap_core: QD[19:0], RD[7:0], every pin on VSS), so the "
+             "LVS reference is the xschem LVS netlist as netlisted, nothing appended; a dummy missing from the "
+             "layout or wired to anything but VSS fails LVS (planted fault `dummy_pnp_removed`).")
     L.append("- netgen merges the series resistor units before comparing L, with a 1 % tolerance: one R1 "
              "unit off by 1 um is caught (1.3 %), one R2 unit off by 1 um of 40 is not (0.13 %).")
     L.append("- RC netlist: the VSS net (substrate and tap mesh, about 11800 resistors) is left lumped "

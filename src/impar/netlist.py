@@ -98,7 +98,7 @@ def join_continuations(text: str) -> list[str]:
 
 
 def instances(text: str) -> list[str]:
-    return [l for l in join_continuations(text) if l[:1] in "XxMmRrCcQqDd"]
+    return [l for l in join_continuations(text) if l[:1] and l[:1] in "XxMmRrCcQqDd"]
 
 
 _RES = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__res_xhigh_po_(\d)p(\d+)\s+(.*)$")

@@ -7,6 +7,7 @@
 #   no_guard_ring guard ring of the start-up n block removed                 -> ring check
 #   missized      one finger of M2 (core mirror) redrawn 1 um wider          -> LVS property
 #   open_net      trunk of e1 (M1 drain to Q1 and MP2) cut below the core    -> LVS
+#   dummy_pnp_removed  one dummy of the PNP ring (corner QD_0_0) deleted      -> LVS and ring check
 set srcdir [file dirname [file normalize [info script]]]
 source $srcdir/bglib.tcl
 snap internal
@@ -80,6 +81,15 @@ switch -- $f {
         box [expr {$x - 200}] [expr {$ym - 100}] [expr {$x + 200}] [expr {$ym + 100}]
         erase metal3
         writeall force bandgap
+    }
+    dummy_pnp_removed {
+        load bg_pnp
+        if {[lsearch -exact [property devices] QD_0_0] < 0} {
+            error "dummy_pnp_removed: no dummy QD_0_0 in bg_pnp"
+        }
+        select cell QD_0_0
+        delete
+        writeall force bg_pnp
     }
     default { error "unknown fault $f" }
 }

@@ -26,20 +26,20 @@ rect 2682 -370 2758 -362
 rect 0 -372 2760 -370
 rect 0 -428 2692 -372
 rect 2748 -428 2760 -372
+rect 7060 -422 7360 -410
 rect 0 -430 2760 -428
-rect 7022 -430 7098 -422
 rect 2682 -438 2758 -430
-rect 7022 -432 7360 -430
+rect 7022 -432 7360 -422
 rect 7022 -488 7032 -432
 rect 7088 -488 7360 -432
-rect 7022 -490 7360 -488
-rect 7022 -498 7098 -490
-rect 7060 -602 7360 -590
-rect 7022 -612 7360 -602
+rect 7022 -498 7360 -488
+rect 7060 -510 7360 -498
+rect 7022 -610 7098 -602
+rect 7022 -612 7360 -610
 rect 7022 -668 7032 -612
 rect 7088 -668 7360 -612
-rect 7022 -678 7360 -668
-rect 7060 -690 7360 -678
+rect 7022 -670 7360 -668
+rect 7022 -678 7098 -670
 rect 0 -2459 840 -2437
 rect 0 -2515 772 -2459
 rect 828 -2515 840 -2459
@@ -75,25 +75,25 @@ rect 2682 -3505 2758 -3497
 rect 0 -5526 840 -5504
 rect 0 -5582 772 -5526
 rect 828 -5582 840 -5526
+rect 7060 -5570 7360 -5558
 rect 0 -5604 840 -5582
-rect 7022 -5578 7098 -5570
-rect 7022 -5580 7360 -5578
+rect 7022 -5580 7360 -5570
 rect 7022 -5636 7032 -5580
 rect 7088 -5636 7360 -5580
-rect 7022 -5638 7360 -5636
-rect 7022 -5646 7098 -5638
+rect 7022 -5646 7360 -5636
+rect 7060 -5658 7360 -5646
 rect 1082 -5704 1158 -5696
 rect 0 -5706 1160 -5704
 rect 0 -5762 1092 -5706
 rect 1148 -5762 1160 -5706
-rect 7060 -5750 7360 -5738
 rect 0 -5764 1160 -5762
-rect 7022 -5760 7360 -5750
+rect 7022 -5758 7098 -5750
+rect 7022 -5760 7360 -5758
 rect 1082 -5772 1158 -5764
 rect 7022 -5816 7032 -5760
 rect 7088 -5816 7360 -5760
-rect 7022 -5826 7360 -5816
-rect 7060 -5838 7360 -5826
+rect 7022 -5818 7360 -5816
+rect 7022 -5826 7098 -5818
 rect 5882 -5884 5958 -5876
 rect 0 -5886 5960 -5884
 rect 0 -5942 5892 -5886
@@ -128,18 +128,18 @@ rect 7022 -6396 7032 -6340
 rect 7088 -6396 7360 -6340
 rect 7022 -6406 7360 -6396
 rect 7060 -6418 7360 -6406
-rect 7060 -6730 7360 -6718
-rect 7022 -6740 7360 -6730
+rect 7022 -6738 7098 -6730
+rect 7022 -6740 7360 -6738
 rect 7022 -6796 7032 -6740
 rect 7088 -6796 7360 -6740
-rect 7022 -6806 7360 -6796
-rect 7060 -6818 7360 -6806
-rect 7022 -6918 7098 -6910
-rect 7022 -6920 7360 -6918
+rect 7022 -6798 7360 -6796
+rect 7022 -6806 7098 -6798
+rect 7060 -6910 7360 -6898
+rect 7022 -6920 7360 -6910
 rect 7022 -6976 7032 -6920
 rect 7088 -6976 7360 -6920
-rect 7022 -6978 7360 -6976
-rect 7022 -6986 7098 -6978
+rect 7022 -6986 7360 -6976
+rect 7060 -6998 7360 -6986
 rect 0 -7246 840 -7224
 rect 0 -7302 772 -7246
 rect 828 -7302 840 -7246
@@ -366,18 +366,18 @@ rect 7022 -24560 7032 -24504
 rect 7088 -24560 7360 -24504
 rect 7022 -24562 7360 -24560
 rect 7022 -24570 7098 -24562
-rect 7060 -24674 7360 -24662
-rect 7022 -24684 7360 -24674
+rect 7022 -24682 7098 -24674
+rect 7022 -24684 7360 -24682
 rect 7022 -24740 7032 -24684
 rect 7088 -24740 7360 -24684
-rect 7022 -24750 7360 -24740
-rect 7060 -24762 7360 -24750
-rect 7022 -24862 7098 -24854
-rect 7022 -24864 7360 -24862
+rect 7022 -24742 7360 -24740
+rect 7022 -24750 7098 -24742
+rect 7060 -24854 7360 -24842
+rect 7022 -24864 7360 -24854
 rect 7022 -24920 7032 -24864
 rect 7088 -24920 7360 -24864
-rect 7022 -24922 7360 -24920
-rect 7022 -24930 7098 -24922
+rect 7022 -24930 7360 -24920
+rect 7060 -24942 7360 -24930
 rect 7022 -25042 7098 -25034
 rect 7022 -25044 7360 -25042
 rect 7022 -25100 7032 -25044
@@ -700,6 +700,13 @@ rect 1060 -6180 1088 -6116
 rect 1152 -6180 1180 -6116
 rect 1060 -6348 1180 -6180
 rect 2660 -3439 2780 -428
+rect 6460 -428 6660 -92
+rect 6990 -28 7130 -22
+rect 6990 -92 7028 -28
+rect 7092 -92 7130 -28
+rect 6990 -98 7130 -92
+rect 7020 -100 7100 -98
+rect 7020 -422 7100 -420
 rect 2660 -3495 2692 -3439
 rect 2748 -3495 2780 -3439
 rect 700 -7302 772 -7246
@@ -709,40 +716,15 @@ rect 700 -13369 772 -13313
 rect 828 -13369 900 -13313
 rect 700 -14253 900 -13369
 rect 2660 -7826 2780 -3495
+rect 3620 -608 3740 -440
+rect 3620 -672 3648 -608
+rect 3712 -672 3740 -608
 rect 2660 -7882 2692 -7826
 rect 2748 -7882 2780 -7826
 rect 2660 -13493 2780 -7882
-rect 2980 -428 3100 -260
-rect 2980 -492 3008 -428
-rect 3072 -492 3100 -428
-rect 2980 -12424 3100 -492
-rect 6460 -608 6660 -92
-rect 6990 -28 7130 -22
-rect 6990 -92 7028 -28
-rect 7092 -92 7130 -28
-rect 6990 -98 7130 -92
-rect 7020 -100 7100 -98
-rect 7020 -422 7100 -420
-rect 6990 -428 7130 -422
-rect 6990 -492 7028 -428
-rect 7092 -492 7130 -428
-rect 6990 -498 7130 -492
-rect 7020 -500 7100 -498
-rect 7020 -602 7100 -600
-rect 6460 -672 6528 -608
-rect 6592 -672 6660 -608
-rect 5540 -2639 5660 -2467
-rect 5540 -2695 5572 -2639
-rect 5628 -2695 5660 -2639
-rect 3940 -5576 4060 -5408
-rect 3940 -5640 3968 -5576
-rect 4032 -5640 4060 -5576
-rect 2980 -12488 3008 -12424
-rect 3072 -12488 3100 -12424
-rect 2980 -12656 3100 -12488
-rect 3300 -6916 3420 -6748
-rect 3300 -6980 3328 -6916
-rect 3392 -6980 3420 -6916
+rect 3300 -6736 3420 -6568
+rect 3300 -6800 3328 -6736
+rect 3392 -6800 3420 -6736
 rect 2660 -13549 2692 -13493
 rect 2748 -13549 2780 -13493
 rect 2340 -13853 2460 -13681
@@ -816,41 +798,50 @@ rect 2660 -14833 2780 -13549
 rect 2660 -14889 2692 -14833
 rect 2748 -14889 2780 -14833
 rect 2660 -36145 2780 -14889
-rect 3300 -18192 3420 -6980
-rect 3940 -11884 4060 -5640
-rect 3940 -11948 3968 -11884
-rect 4032 -11948 4060 -11884
-rect 3940 -12116 4060 -11948
+rect 2980 -13044 3100 -12876
+rect 2980 -13108 3008 -13044
+rect 3072 -13108 3100 -13044
+rect 2980 -25040 3100 -13108
+rect 3300 -18732 3420 -6800
+rect 3620 -11884 3740 -672
+rect 6460 -492 6528 -428
+rect 6592 -492 6660 -428
+rect 5540 -2639 5660 -2467
+rect 5540 -2695 5572 -2639
+rect 5628 -2695 5660 -2639
+rect 3620 -11948 3648 -11884
+rect 3712 -11948 3740 -11884
+rect 3620 -12116 3740 -11948
+rect 4260 -5936 4380 -5768
+rect 4260 -6000 4288 -5936
+rect 4352 -6000 4380 -5936
+rect 3300 -18796 3328 -18732
+rect 3392 -18796 3420 -18732
+rect 3940 -12244 4060 -12076
+rect 3940 -12308 3968 -12244
+rect 4032 -12308 4060 -12244
+rect 3940 -18552 4060 -12308
+rect 4260 -12424 4380 -6000
+rect 4260 -12488 4288 -12424
+rect 4352 -12488 4380 -12424
+rect 4260 -12656 4380 -12488
 rect 5540 -6066 5660 -2695
 rect 5540 -6122 5572 -6066
 rect 5628 -6122 5660 -6066
 rect 5540 -7466 5660 -6122
 rect 5540 -7522 5572 -7466
 rect 5628 -7522 5660 -7466
-rect 4260 -12244 4380 -12076
-rect 4260 -12308 4288 -12244
-rect 4352 -12308 4380 -12244
-rect 3300 -18256 3328 -18192
-rect 3392 -18256 3420 -18192
-rect 3300 -18424 3420 -18256
-rect 3620 -13044 3740 -12876
-rect 3620 -13108 3648 -13044
-rect 3712 -13108 3740 -13044
-rect 3620 -24860 3740 -13108
-rect 4260 -18552 4380 -12308
-rect 4260 -18616 4288 -18552
-rect 4352 -18616 4380 -18552
 rect 5220 -13673 5340 -13501
 rect 5220 -13729 5252 -13673
 rect 5308 -13729 5340 -13673
-rect 4260 -18784 4380 -18616
-rect 4580 -18732 4700 -18564
-rect 3620 -24924 3648 -24860
-rect 3712 -24924 3740 -24860
-rect 3620 -25092 3740 -24924
-rect 4580 -18796 4608 -18732
-rect 4672 -18796 4700 -18732
-rect 4580 -25040 4700 -18796
+rect 3940 -18616 3968 -18552
+rect 4032 -18616 4060 -18552
+rect 3940 -18784 4060 -18616
+rect 4580 -18192 4700 -18024
+rect 4580 -18256 4608 -18192
+rect 4672 -18256 4700 -18192
+rect 3300 -18964 3420 -18796
+rect 4580 -24680 4700 -18256
 rect 5220 -20500 5340 -13729
 rect 5220 -20556 5252 -20500
 rect 5308 -20556 5340 -20500
@@ -861,34 +852,41 @@ rect 5628 -14709 5660 -14653
 rect 5860 -2819 5980 -2647
 rect 5860 -2875 5892 -2819
 rect 5948 -2875 5980 -2819
-rect 5860 -5886 5980 -2875
-rect 5860 -5936 5892 -5886
-rect 5948 -5936 5980 -5886
-rect 5860 -6000 5888 -5936
-rect 5952 -6000 5980 -5936
-rect 5860 -7646 5980 -6000
+rect 5860 -5756 5980 -2875
+rect 5860 -5820 5888 -5756
+rect 5952 -5820 5980 -5756
+rect 5860 -5886 5980 -5820
+rect 5860 -5942 5892 -5886
+rect 5948 -5942 5980 -5886
+rect 5860 -7646 5980 -5942
 rect 5860 -7702 5892 -7646
 rect 5948 -7702 5980 -7646
 rect 5860 -14473 5980 -7702
 rect 5860 -14529 5892 -14473
 rect 5948 -14529 5980 -14473
 rect 5860 -14701 5980 -14529
-rect 6460 -5756 6660 -672
+rect 6460 -5576 6660 -492
+rect 6990 -428 7130 -422
+rect 6990 -492 7028 -428
+rect 7092 -492 7130 -428
+rect 6990 -498 7130 -492
+rect 7020 -500 7100 -498
+rect 7020 -602 7100 -600
 rect 6990 -608 7130 -602
 rect 6990 -672 7028 -608
 rect 7092 -672 7130 -608
 rect 6990 -678 7130 -672
 rect 7020 -680 7100 -678
 rect 7020 -5570 7100 -5568
+rect 6460 -5640 6528 -5576
+rect 6592 -5640 6660 -5576
+rect 6460 -6336 6660 -5640
 rect 6990 -5576 7130 -5570
 rect 6990 -5640 7028 -5576
 rect 7092 -5640 7130 -5576
 rect 6990 -5646 7130 -5640
 rect 7020 -5648 7100 -5646
 rect 7020 -5750 7100 -5748
-rect 6460 -5820 6528 -5756
-rect 6592 -5820 6660 -5756
-rect 6460 -6336 6660 -5820
 rect 6990 -5756 7130 -5750
 rect 6990 -5820 7028 -5756
 rect 7092 -5820 7130 -5756
@@ -909,22 +907,22 @@ rect 7020 -6188 7100 -6186
 rect 7020 -6330 7100 -6328
 rect 6460 -6400 6528 -6336
 rect 6592 -6400 6660 -6336
-rect 6460 -6736 6660 -6400
+rect 6460 -6916 6660 -6400
 rect 6990 -6336 7130 -6330
 rect 6990 -6400 7028 -6336
 rect 7092 -6400 7130 -6336
 rect 6990 -6406 7130 -6400
 rect 7020 -6408 7100 -6406
 rect 7020 -6730 7100 -6728
-rect 6460 -6800 6528 -6736
-rect 6592 -6800 6660 -6736
-rect 6460 -12064 6660 -6800
 rect 6990 -6736 7130 -6730
 rect 6990 -6800 7028 -6736
 rect 7092 -6800 7130 -6736
 rect 6990 -6806 7130 -6800
 rect 7020 -6808 7100 -6806
 rect 7020 -6910 7100 -6908
+rect 6460 -6980 6528 -6916
+rect 6592 -6980 6660 -6916
+rect 6460 -12064 6660 -6980
 rect 6990 -6916 7130 -6910
 rect 6990 -6980 7028 -6916
 rect 7092 -6980 7130 -6916
@@ -975,15 +973,18 @@ rect 7020 -13116 7100 -13114
 rect 7020 -13218 7100 -13216
 rect 6460 -13288 6528 -13224
 rect 6592 -13288 6660 -13224
-rect 4580 -25104 4608 -25040
-rect 4672 -25104 4700 -25040
-rect 4580 -25272 4700 -25104
+rect 4580 -24744 4608 -24680
+rect 4672 -24744 4700 -24680
+rect 4580 -24912 4700 -24744
 rect 4900 -23011 5020 -22839
 rect 4900 -23067 4932 -23011
 rect 4988 -23067 5020 -23011
 rect 4900 -24291 5020 -23067
 rect 4900 -24347 4932 -24291
 rect 4988 -24347 5020 -24291
+rect 2980 -25104 3008 -25040
+rect 3072 -25104 3100 -25040
+rect 2980 -25272 3100 -25104
 rect 4900 -29129 5020 -24347
 rect 4900 -29185 4932 -29129
 rect 4988 -29185 5020 -29129
@@ -1067,7 +1068,7 @@ rect 6588 -22316 6660 -22260
 rect 6460 -24071 6660 -22316
 rect 6460 -24127 6532 -24071
 rect 6588 -24127 6660 -24071
-rect 6460 -24680 6660 -24127
+rect 6460 -24860 6660 -24127
 rect 7020 -24494 7100 -24492
 rect 6990 -24500 7130 -24494
 rect 6990 -24564 7028 -24500
@@ -1075,15 +1076,15 @@ rect 7092 -24564 7130 -24500
 rect 6990 -24570 7130 -24564
 rect 7020 -24572 7100 -24570
 rect 7020 -24674 7100 -24672
-rect 6460 -24744 6528 -24680
-rect 6592 -24744 6660 -24680
-rect 6460 -25260 6660 -24744
 rect 6990 -24680 7130 -24674
 rect 6990 -24744 7028 -24680
 rect 7092 -24744 7130 -24680
 rect 6990 -24750 7130 -24744
 rect 7020 -24752 7100 -24750
 rect 7020 -24854 7100 -24852
+rect 6460 -24924 6528 -24860
+rect 6592 -24924 6660 -24860
+rect 6460 -25260 6660 -24924
 rect 6990 -24860 7130 -24854
 rect 6990 -24924 7028 -24860
 rect 7092 -24924 7130 -24860
@@ -1239,46 +1240,42 @@ rect 7020 -51444 7100 -51442
 << via3 >>
 rect 6528 -92 6592 -28
 rect 1088 -6180 1152 -6116
-rect 3008 -492 3072 -428
 rect 7028 -32 7092 -28
 rect 7028 -88 7032 -32
 rect 7032 -88 7088 -32
 rect 7088 -88 7092 -32
 rect 7028 -92 7092 -88
+rect 3648 -672 3712 -608
+rect 3328 -6800 3392 -6736
+rect 1408 -24564 1472 -24500
+rect 1408 -29430 1472 -29366
+rect 2368 -34196 2432 -34132
+rect 3008 -13108 3072 -13044
+rect 6528 -492 6592 -428
+rect 3648 -11948 3712 -11884
+rect 4288 -6000 4352 -5936
+rect 3328 -18796 3392 -18732
+rect 3968 -12308 4032 -12244
+rect 4288 -12488 4352 -12424
+rect 3968 -18616 4032 -18552
+rect 4608 -18256 4672 -18192
+rect 5888 -5820 5952 -5756
 rect 7028 -432 7092 -428
 rect 7028 -488 7032 -432
 rect 7032 -488 7088 -432
 rect 7088 -488 7092 -432
 rect 7028 -492 7092 -488
-rect 6528 -672 6592 -608
-rect 3968 -5640 4032 -5576
-rect 3008 -12488 3072 -12424
-rect 3328 -6980 3392 -6916
-rect 1408 -24564 1472 -24500
-rect 1408 -29430 1472 -29366
-rect 2368 -34196 2432 -34132
-rect 3968 -11948 4032 -11884
-rect 4288 -12308 4352 -12244
-rect 3328 -18256 3392 -18192
-rect 3648 -13108 3712 -13044
-rect 4288 -18616 4352 -18552
-rect 3648 -24924 3712 -24860
-rect 4608 -18796 4672 -18732
-rect 5888 -5942 5892 -5936
-rect 5892 -5942 5948 -5936
-rect 5948 -5942 5952 -5936
-rect 5888 -6000 5952 -5942
 rect 7028 -612 7092 -608
 rect 7028 -668 7032 -612
 rect 7032 -668 7088 -612
 rect 7088 -668 7092 -612
 rect 7028 -672 7092 -668
+rect 6528 -5640 6592 -5576
 rect 7028 -5580 7092 -5576
 rect 7028 -5636 7032 -5580
 rect 7032 -5636 7088 -5580
 rect 7088 -5636 7092 -5580
 rect 7028 -5640 7092 -5636
-rect 6528 -5820 6592 -5756
 rect 7028 -5760 7092 -5756
 rect 7028 -5816 7032 -5760
 rect 7032 -5816 7088 -5760
@@ -1300,12 +1297,12 @@ rect 7028 -6396 7032 -6340
 rect 7032 -6396 7088 -6340
 rect 7088 -6396 7092 -6340
 rect 7028 -6400 7092 -6396
-rect 6528 -6800 6592 -6736
 rect 7028 -6740 7092 -6736
 rect 7028 -6796 7032 -6740
 rect 7032 -6796 7088 -6740
 rect 7088 -6796 7092 -6740
 rect 7028 -6800 7092 -6796
+rect 6528 -6980 6592 -6916
 rect 7028 -6920 7092 -6916
 rect 7028 -6976 7032 -6920
 rect 7032 -6976 7088 -6920
@@ -1344,7 +1341,8 @@ rect 7032 -13104 7088 -13048
 rect 7088 -13104 7092 -13048
 rect 7028 -13108 7092 -13104
 rect 6528 -13288 6592 -13224
-rect 4608 -25104 4672 -25040
+rect 4608 -24744 4672 -24680
+rect 3008 -25104 3072 -25040
 rect 7028 -13228 7092 -13224
 rect 7028 -13284 7032 -13228
 rect 7032 -13284 7088 -13228
@@ -1398,12 +1396,12 @@ rect 7028 -24560 7032 -24504
 rect 7032 -24560 7088 -24504
 rect 7088 -24560 7092 -24504
 rect 7028 -24564 7092 -24560
-rect 6528 -24744 6592 -24680
 rect 7028 -24684 7092 -24680
 rect 7028 -24740 7032 -24684
 rect 7032 -24740 7088 -24684
 rect 7088 -24740 7092 -24684
 rect 7028 -24744 7092 -24740
+rect 6528 -24924 6592 -24860
 rect 7028 -24864 7092 -24860
 rect 7028 -24920 7032 -24864
 rect 7032 -24920 7088 -24864
@@ -1498,31 +1496,31 @@ rect 6520 -92 6528 -28
 rect 6592 -92 7028 -28
 rect 7092 -92 7100 -28
 rect 6520 -100 7100 -92
-rect 3000 -428 7100 -420
-rect 3000 -492 3008 -428
-rect 3072 -492 7028 -428
+rect 6520 -428 7100 -420
+rect 6520 -492 6528 -428
+rect 6592 -492 7028 -428
 rect 7092 -492 7100 -428
-rect 3000 -500 7100 -492
-rect 6520 -608 7100 -600
-rect 6520 -672 6528 -608
-rect 6592 -672 7028 -608
+rect 6520 -500 7100 -492
+rect 3640 -608 7100 -600
+rect 3640 -672 3648 -608
+rect 3712 -672 7028 -608
 rect 7092 -672 7100 -608
-rect 6520 -680 7100 -672
-rect 3960 -5576 7100 -5568
-rect 3960 -5640 3968 -5576
-rect 4032 -5640 7028 -5576
+rect 3640 -680 7100 -672
+rect 6520 -5576 7100 -5568
+rect 6520 -5640 6528 -5576
+rect 6592 -5640 7028 -5576
 rect 7092 -5640 7100 -5576
-rect 3960 -5648 7100 -5640
-rect 6520 -5756 7100 -5748
-rect 6520 -5820 6528 -5756
-rect 6592 -5820 7028 -5756
+rect 6520 -5648 7100 -5640
+rect 5880 -5756 7100 -5748
+rect 5880 -5820 5888 -5756
+rect 5952 -5820 7028 -5756
 rect 7092 -5820 7100 -5756
-rect 6520 -5828 7100 -5820
-rect 5880 -5936 7100 -5928
-rect 5880 -6000 5888 -5936
-rect 5952 -6000 7028 -5936
+rect 5880 -5828 7100 -5820
+rect 4280 -5936 7100 -5928
+rect 4280 -6000 4288 -5936
+rect 4352 -6000 7028 -5936
 rect 7092 -6000 7100 -5936
-rect 5880 -6008 7100 -6000
+rect 4280 -6008 7100 -6000
 rect 1080 -6116 7100 -6108
 rect 1080 -6180 1088 -6116
 rect 1152 -6180 7028 -6116
@@ -1533,71 +1531,71 @@ rect 6520 -6400 6528 -6336
 rect 6592 -6400 7028 -6336
 rect 7092 -6400 7100 -6336
 rect 6520 -6408 7100 -6400
-rect 6520 -6736 7100 -6728
-rect 6520 -6800 6528 -6736
-rect 6592 -6800 7028 -6736
+rect 3320 -6736 7100 -6728
+rect 3320 -6800 3328 -6736
+rect 3392 -6800 7028 -6736
 rect 7092 -6800 7100 -6736
-rect 6520 -6808 7100 -6800
-rect 3320 -6916 7100 -6908
-rect 3320 -6980 3328 -6916
-rect 3392 -6980 7028 -6916
+rect 3320 -6808 7100 -6800
+rect 6520 -6916 7100 -6908
+rect 6520 -6980 6528 -6916
+rect 6592 -6980 7028 -6916
 rect 7092 -6980 7100 -6916
-rect 3320 -6988 7100 -6980
-rect 3960 -11884 7100 -11876
-rect 3960 -11948 3968 -11884
-rect 4032 -11948 7028 -11884
+rect 6520 -6988 7100 -6980
+rect 3640 -11884 7100 -11876
+rect 3640 -11948 3648 -11884
+rect 3712 -11948 7028 -11884
 rect 7092 -11948 7100 -11884
-rect 3960 -11956 7100 -11948
+rect 3640 -11956 7100 -11948
 rect 6520 -12064 7100 -12056
 rect 6520 -12128 6528 -12064
 rect 6592 -12128 7028 -12064
 rect 7092 -12128 7100 -12064
 rect 6520 -12136 7100 -12128
-rect 4280 -12244 7100 -12236
-rect 4280 -12308 4288 -12244
-rect 4352 -12308 7028 -12244
+rect 3960 -12244 7100 -12236
+rect 3960 -12308 3968 -12244
+rect 4032 -12308 7028 -12244
 rect 7092 -12308 7100 -12244
-rect 4280 -12316 7100 -12308
-rect 3000 -12424 7100 -12416
-rect 3000 -12488 3008 -12424
-rect 3072 -12488 7028 -12424
+rect 3960 -12316 7100 -12308
+rect 4280 -12424 7100 -12416
+rect 4280 -12488 4288 -12424
+rect 4352 -12488 7028 -12424
 rect 7092 -12488 7100 -12424
-rect 3000 -12496 7100 -12488
+rect 4280 -12496 7100 -12488
 rect 6520 -12644 7100 -12636
 rect 6520 -12708 6528 -12644
 rect 6592 -12708 7028 -12644
 rect 7092 -12708 7100 -12644
 rect 6520 -12716 7100 -12708
-rect 3640 -13044 7100 -13036
-rect 3640 -13108 3648 -13044
-rect 3712 -13108 7028 -13044
+rect 3000 -13044 7100 -13036
+rect 3000 -13108 3008 -13044
+rect 3072 -13108 7028 -13044
 rect 7092 -13108 7100 -13044
-rect 3640 -13116 7100 -13108
+rect 3000 -13116 7100 -13108
 rect 6520 -13224 7100 -13216
 rect 6520 -13288 6528 -13224
 rect 6592 -13288 7028 -13224
 rect 7092 -13288 7100 -13224
 rect 6520 -13296 7100 -13288
-rect 3320 -18192 7100 -18184
-rect 3320 -18256 3328 -18192
-rect 3392 -18256 7028 -18192
+rect 4600 -18192 7100 -18184
+rect 4600 -18256 4608 -18192
+rect 4672 -18256 7028 -18192
 rect 7092 -18256 7100 -18192
-rect 3320 -18264 7100 -18256
+rect 4600 -18264 7100 -18256
 rect 6520 -18372 7100 -18364
 rect 6520 -18436 6528 -18372
 rect 6592 -18436 7028 -18372
 rect 7092 -18436 7100 -18372
 rect 6520 -18444 7100 -18436
-rect 4280 -18552 7100 -18544
-rect 4280 -18616 4288 -18552
-rect 4352 -18616 7028 -18552
+rect 3960 -18552 7100 -18544
+rect 3960 -18616 3968 -18552
+rect 4032 -18616 7028 -18552
 rect 7092 -18616 7100 -18552
-rect 4280 -18624 7100 -18616
-rect 4600 -18732 7100 -18724
-rect 4600 -18796 4608 -18732
-rect 4672 -18796 7028 -18732
+rect 3960 -18624 7100 -18616
+rect 3320 -18732 7100 -18724
+rect 3320 -18796 3328 -18732
+rect 3392 -18796 7028 -18732
 rect 7092 -18796 7100 -18732
-rect 4600 -18804 7100 -18796
+rect 3320 -18804 7100 -18796
 rect 6520 -18952 7100 -18944
 rect 6520 -19016 6528 -18952
 rect 6592 -19016 7028 -18952
@@ -1618,21 +1616,21 @@ rect 1400 -24564 1408 -24500
 rect 1472 -24564 7028 -24500
 rect 7092 -24564 7100 -24500
 rect 1400 -24572 7100 -24564
-rect 6520 -24680 7100 -24672
-rect 6520 -24744 6528 -24680
-rect 6592 -24744 7028 -24680
+rect 4600 -24680 7100 -24672
+rect 4600 -24744 4608 -24680
+rect 4672 -24744 7028 -24680
 rect 7092 -24744 7100 -24680
-rect 6520 -24752 7100 -24744
-rect 3640 -24860 7100 -24852
-rect 3640 -24924 3648 -24860
-rect 3712 -24924 7028 -24860
+rect 4600 -24752 7100 -24744
+rect 6520 -24860 7100 -24852
+rect 6520 -24924 6528 -24860
+rect 6592 -24924 7028 -24860
 rect 7092 -24924 7100 -24860
-rect 3640 -24932 7100 -24924
-rect 4600 -25040 7100 -25032
-rect 4600 -25104 4608 -25040
-rect 4672 -25104 7028 -25040
+rect 6520 -24932 7100 -24924
+rect 3000 -25040 7100 -25032
+rect 3000 -25104 3008 -25040
+rect 3072 -25104 7028 -25040
 rect 7092 -25104 7100 -25040
-rect 4600 -25112 7100 -25104
+rect 3000 -25112 7100 -25104
 rect 6520 -25260 7100 -25252
 rect 6520 -25324 6528 -25260
 rect 6592 -25324 7028 -25260
@@ -1747,20 +1745,20 @@ string blocktype top
 string trunk_e1 5600 -29718 -14681 -7494 -6094 -2667
 string trunk_e2 6240 -31006 -29558 -28430 -19384
 string trunk_e3 1440 -29398 -24532
-string trunk_m 5920 -14501 -7674 -5968 -5914 -2847
+string trunk_m 5920 -14501 -7674 -5914 -5788 -2847
 string trunk_ncs 1760 -38871 -35993
 string trunk_nd 2080 -33295 -30677 -24499 -20708 -14061
 string trunk_o1 2400 -36613 -34164 -33915 -32935 -29337 -20888 -13881
 string trunk_pg 2720 -36173 -14861 -13521 -7854 -3467 -400
-string trunk_r1_1 3040 -12456 -460
-string trunk_r1_2 3360 -18224 -6948
-string trunk_r1_3 3680 -24892 -13076
-string trunk_r2_10 4000 -11916 -5608
-string trunk_r2_20 4320 -18584 -12276
-string trunk_r2_30 4640 -25072 -18764
+string trunk_r1_0 3040 -25072 -13076
+string trunk_r1_1 3360 -18764 -6768
+string trunk_r1_2 3680 -11916 -640
+string trunk_r2_9 4640 -24712 -18224
+string trunk_r2_19 4000 -18584 -12276
+string trunk_r2_29 4320 -12456 -5968
 string trunk_s 4960 -29157 -24319 -23039
 string trunk_tail 5280 -20528 -13701
 string trunk_VDD 800 -29517 -23259 -22859 -22068 -21108 -20348 -14281 -13341 -7274 -6314 -5554 -3247 -2487 -180
 string trunk_VREF 1120 -6148 -5734 -3027
-string trunk_VSS 6560 -51404 -39091 -38691 -36393 -33695 -33475 -33104 -31492 -30457 -30204 -29737 -28977 -28916 -27628 -26012 -25292 -24712 -24099 -22288 -19564 -18984 -18404 -13256 -12676 -12096 -6768 -6368 -5788 -640 -60
+string trunk_VSS 6560 -51404 -39091 -38691 -36393 -33695 -33475 -33104 -31492 -30457 -30204 -29737 -28977 -28916 -27628 -26012 -25292 -24892 -24099 -22288 -19564 -18984 -18404 -13256 -12676 -12096 -6948 -6368 -5608 -460 -60
 << end >>

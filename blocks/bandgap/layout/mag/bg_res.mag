@@ -117,92 +117,92 @@ rect 6339 25098 6411 25108
 rect 6339 25046 6349 25098
 rect 6401 25046 6411 25098
 rect 6339 25036 6411 25046
-rect 669 24738 741 24748
-rect 669 24686 679 24738
-rect 731 24686 741 24738
-rect 669 24676 741 24686
-rect 675 24452 735 24676
+rect 669 24918 741 24928
+rect 669 24866 679 24918
+rect 731 24866 741 24918
+rect 669 24856 741 24866
+rect 675 24452 735 24856
 rect 1485 24452 1545 25036
 rect 2295 24452 2355 25036
 rect 3105 24452 3165 25036
 rect 3915 24452 3975 25036
 rect 4725 24452 4785 25036
-rect 5529 24918 5601 24928
-rect 5529 24866 5539 24918
-rect 5591 24866 5601 24918
-rect 5529 24856 5601 24866
-rect 5535 24432 5595 24856
+rect 5529 24738 5601 24748
+rect 5529 24686 5539 24738
+rect 5591 24686 5601 24738
+rect 5529 24676 5601 24686
+rect 5535 24432 5595 24676
 rect 6345 24452 6405 25036
-rect 7149 24918 7221 24928
-rect 7149 24866 7159 24918
-rect 7211 24866 7221 24918
-rect 7149 24856 7221 24866
-rect 7959 24918 8031 24928
-rect 7959 24866 7969 24918
-rect 8021 24866 8031 24918
-rect 7959 24856 8031 24866
-rect 8769 24918 8841 24928
-rect 8769 24866 8779 24918
-rect 8831 24866 8841 24918
-rect 8769 24856 8841 24866
-rect 9579 24918 9651 24928
-rect 9579 24866 9589 24918
-rect 9641 24866 9651 24918
-rect 9579 24856 9651 24866
-rect 7155 24452 7215 24856
-rect 7965 24452 8025 24856
-rect 8775 24452 8835 24856
-rect 9585 24452 9645 24856
-rect 10389 24738 10461 24748
-rect 10389 24686 10399 24738
-rect 10451 24686 10461 24738
-rect 10389 24676 10461 24686
-rect 10395 24452 10455 24676
-rect 675 19600 735 20004
-rect 669 19590 741 19600
-rect 669 19538 679 19590
-rect 731 19538 741 19590
-rect 669 19528 741 19538
+rect 10389 24918 10461 24928
+rect 10389 24866 10399 24918
+rect 10451 24866 10461 24918
+rect 10389 24856 10461 24866
+rect 7149 24738 7221 24748
+rect 7149 24686 7159 24738
+rect 7211 24686 7221 24738
+rect 7149 24676 7221 24686
+rect 7959 24738 8031 24748
+rect 7959 24686 7969 24738
+rect 8021 24686 8031 24738
+rect 7959 24676 8031 24686
+rect 8769 24738 8841 24748
+rect 8769 24686 8779 24738
+rect 8831 24686 8841 24738
+rect 8769 24676 8841 24686
+rect 9579 24738 9651 24748
+rect 9579 24686 9589 24738
+rect 9641 24686 9651 24738
+rect 9579 24676 9651 24686
+rect 7155 24452 7215 24676
+rect 7965 24452 8025 24676
+rect 8775 24452 8835 24676
+rect 9585 24452 9645 24676
+rect 10395 24452 10455 24856
+rect 675 19780 735 20004
+rect 669 19770 741 19780
+rect 669 19718 679 19770
+rect 731 19718 741 19770
+rect 669 19708 741 19718
 rect 1485 19240 1545 20004
 rect 2295 19240 2355 20004
 rect 3105 19240 3165 20004
 rect 3915 19240 3975 20004
 rect 4725 19240 4785 20004
-rect 5535 19420 5595 20024
-rect 6345 19420 6405 20004
-rect 7155 19420 7215 20004
-rect 7965 19420 8025 20004
-rect 8775 19420 8835 20004
-rect 9585 19780 9645 20004
-rect 9579 19770 9651 19780
-rect 9579 19718 9589 19770
-rect 9641 19718 9651 19770
-rect 9579 19708 9651 19718
-rect 10395 19600 10455 20004
-rect 10389 19590 10461 19600
-rect 10389 19538 10399 19590
-rect 10451 19538 10461 19590
-rect 10389 19528 10461 19538
-rect 5529 19410 5601 19420
-rect 5529 19358 5539 19410
-rect 5591 19358 5601 19410
-rect 5529 19348 5601 19358
-rect 6339 19410 6411 19420
-rect 6339 19358 6349 19410
-rect 6401 19358 6411 19410
-rect 6339 19348 6411 19358
-rect 7149 19410 7221 19420
-rect 7149 19358 7159 19410
-rect 7211 19358 7221 19410
-rect 7149 19348 7221 19358
-rect 7959 19410 8031 19420
-rect 7959 19358 7969 19410
-rect 8021 19358 8031 19410
-rect 7959 19348 8031 19358
-rect 8769 19410 8841 19420
-rect 8769 19358 8779 19410
-rect 8831 19358 8841 19410
-rect 8769 19348 8841 19358
+rect 5535 19600 5595 20024
+rect 6345 19600 6405 20004
+rect 7155 19600 7215 20004
+rect 7965 19600 8025 20004
+rect 8775 19600 8835 20004
+rect 5529 19590 5601 19600
+rect 5529 19538 5539 19590
+rect 5591 19538 5601 19590
+rect 5529 19528 5601 19538
+rect 6339 19590 6411 19600
+rect 6339 19538 6349 19590
+rect 6401 19538 6411 19590
+rect 6339 19528 6411 19538
+rect 7149 19590 7221 19600
+rect 7149 19538 7159 19590
+rect 7211 19538 7221 19590
+rect 7149 19528 7221 19538
+rect 7959 19590 8031 19600
+rect 7959 19538 7969 19590
+rect 8021 19538 8031 19590
+rect 7959 19528 8031 19538
+rect 8769 19590 8841 19600
+rect 8769 19538 8779 19590
+rect 8831 19538 8841 19590
+rect 8769 19528 8841 19538
+rect 9585 19420 9645 20004
+rect 10395 19780 10455 20004
+rect 10389 19770 10461 19780
+rect 10389 19718 10399 19770
+rect 10451 19718 10461 19770
+rect 10389 19708 10461 19718
+rect 9579 19410 9651 19420
+rect 9579 19358 9589 19410
+rect 9641 19358 9651 19410
+rect 9579 19348 9651 19358
 rect 1479 19230 1551 19240
 rect 1479 19178 1489 19230
 rect 1541 19178 1551 19230
@@ -251,82 +251,66 @@ rect 6339 18790 6411 18800
 rect 6339 18738 6349 18790
 rect 6401 18738 6411 18790
 rect 6339 18728 6411 18738
-rect 669 18610 741 18620
-rect 669 18558 679 18610
-rect 731 18558 741 18610
-rect 669 18548 741 18558
-rect 675 18144 735 18548
+rect 669 18430 741 18440
+rect 669 18378 679 18430
+rect 731 18378 741 18430
+rect 669 18368 741 18378
+rect 675 18144 735 18368
 rect 1485 18144 1545 18728
 rect 2295 18144 2355 18728
 rect 3105 18144 3165 18728
 rect 3915 18144 3975 18728
 rect 4725 18144 4785 18728
-rect 5529 18430 5601 18440
-rect 5529 18378 5539 18430
-rect 5591 18378 5601 18430
-rect 5529 18368 5601 18378
-rect 5535 18124 5595 18368
+rect 5529 18610 5601 18620
+rect 5529 18558 5539 18610
+rect 5591 18558 5601 18610
+rect 5529 18548 5601 18558
+rect 5535 18124 5595 18548
 rect 6345 18144 6405 18728
-rect 10389 18610 10461 18620
-rect 10389 18558 10399 18610
-rect 10451 18558 10461 18610
-rect 10389 18548 10461 18558
-rect 7149 18430 7221 18440
-rect 7149 18378 7159 18430
-rect 7211 18378 7221 18430
-rect 7149 18368 7221 18378
-rect 7959 18430 8031 18440
-rect 7959 18378 7969 18430
-rect 8021 18378 8031 18430
-rect 7959 18368 8031 18378
-rect 8769 18430 8841 18440
-rect 8769 18378 8779 18430
-rect 8831 18378 8841 18430
-rect 8769 18368 8841 18378
-rect 9579 18430 9651 18440
-rect 9579 18378 9589 18430
-rect 9641 18378 9651 18430
-rect 9579 18368 9651 18378
-rect 7155 18144 7215 18368
-rect 7965 18144 8025 18368
-rect 8775 18144 8835 18368
-rect 9585 18144 9645 18368
-rect 10395 18144 10455 18548
+rect 7149 18610 7221 18620
+rect 7149 18558 7159 18610
+rect 7211 18558 7221 18610
+rect 7149 18548 7221 18558
+rect 7959 18610 8031 18620
+rect 7959 18558 7969 18610
+rect 8021 18558 8031 18610
+rect 7959 18548 8031 18558
+rect 8769 18610 8841 18620
+rect 8769 18558 8779 18610
+rect 8831 18558 8841 18610
+rect 8769 18548 8841 18558
+rect 9579 18610 9651 18620
+rect 9579 18558 9589 18610
+rect 9641 18558 9651 18610
+rect 9579 18548 9651 18558
+rect 7155 18144 7215 18548
+rect 7965 18144 8025 18548
+rect 8775 18144 8835 18548
+rect 9585 18144 9645 18548
+rect 10389 18430 10461 18440
+rect 10389 18378 10399 18430
+rect 10451 18378 10461 18430
+rect 10389 18368 10461 18378
+rect 10395 18144 10455 18368
 rect 675 13292 735 13696
-rect 1485 13472 1545 13696
-rect 2295 13472 2355 13696
-rect 3105 13472 3165 13696
-rect 3915 13472 3975 13696
-rect 4725 13472 4785 13696
-rect 1479 13462 1551 13472
-rect 1479 13410 1489 13462
-rect 1541 13410 1551 13462
-rect 1479 13400 1551 13410
-rect 2289 13462 2361 13472
-rect 2289 13410 2299 13462
-rect 2351 13410 2361 13462
-rect 2289 13400 2361 13410
-rect 3099 13462 3171 13472
-rect 3099 13410 3109 13462
-rect 3161 13410 3171 13462
-rect 3099 13400 3171 13410
-rect 3909 13462 3981 13472
-rect 3909 13410 3919 13462
-rect 3971 13410 3981 13462
-rect 3909 13400 3981 13410
-rect 4719 13462 4791 13472
-rect 4719 13410 4729 13462
-rect 4781 13410 4791 13462
-rect 4719 13400 4791 13410
 rect 669 13282 741 13292
 rect 669 13230 679 13282
 rect 731 13230 741 13282
 rect 669 13220 741 13230
-rect 5535 12932 5595 13716
+rect 1485 12932 1545 13696
+rect 2295 12932 2355 13696
+rect 3105 12932 3165 13696
+rect 3915 12932 3975 13696
+rect 4725 12932 4785 13696
+rect 5535 13472 5595 13716
 rect 6345 13472 6405 13696
 rect 7155 13472 7215 13696
 rect 7965 13472 8025 13696
 rect 8775 13472 8835 13696
+rect 5529 13462 5601 13472
+rect 5529 13410 5539 13462
+rect 5591 13410 5601 13462
+rect 5529 13400 5601 13410
 rect 6339 13462 6411 13472
 rect 6339 13410 6349 13462
 rect 6401 13410 6411 13462
@@ -353,10 +337,26 @@ rect 9579 13102 9651 13112
 rect 9579 13050 9589 13102
 rect 9641 13050 9651 13102
 rect 9579 13040 9651 13050
-rect 5529 12922 5601 12932
-rect 5529 12870 5539 12922
-rect 5591 12870 5601 12922
-rect 5529 12860 5601 12870
+rect 1479 12922 1551 12932
+rect 1479 12870 1489 12922
+rect 1541 12870 1551 12922
+rect 1479 12860 1551 12870
+rect 2289 12922 2361 12932
+rect 2289 12870 2299 12922
+rect 2351 12870 2361 12922
+rect 2289 12860 2361 12870
+rect 3099 12922 3171 12932
+rect 3099 12870 3109 12922
+rect 3161 12870 3171 12922
+rect 3099 12860 3171 12870
+rect 3909 12922 3981 12932
+rect 3909 12870 3919 12922
+rect 3971 12870 3981 12922
+rect 3909 12860 3981 12870
+rect 4719 12922 4791 12932
+rect 4719 12870 4729 12922
+rect 4781 12870 4791 12922
+rect 4719 12860 4791 12870
 rect 24 12702 96 12712
 rect 24 12650 34 12702
 rect 86 12650 96 12702
@@ -436,31 +436,6 @@ rect 2295 6804 2355 7388
 rect 3105 6804 3165 7388
 rect 3915 6804 3975 7388
 rect 4725 6804 4785 7388
-rect 5535 7164 5595 7408
-rect 6345 7164 6405 7388
-rect 7155 7164 7215 7388
-rect 7965 7164 8025 7388
-rect 8775 7164 8835 7388
-rect 5529 7154 5601 7164
-rect 5529 7102 5539 7154
-rect 5591 7102 5601 7154
-rect 5529 7092 5601 7102
-rect 6339 7154 6411 7164
-rect 6339 7102 6349 7154
-rect 6401 7102 6411 7154
-rect 6339 7092 6411 7102
-rect 7149 7154 7221 7164
-rect 7149 7102 7159 7154
-rect 7211 7102 7221 7154
-rect 7149 7092 7221 7102
-rect 7959 7154 8031 7164
-rect 7959 7102 7969 7154
-rect 8021 7102 8031 7154
-rect 7959 7092 8031 7102
-rect 8769 7154 8841 7164
-rect 8769 7102 8779 7154
-rect 8831 7102 8841 7154
-rect 8769 7092 8841 7102
 rect 1479 6794 1551 6804
 rect 1479 6742 1489 6794
 rect 1541 6742 1551 6794
@@ -481,16 +456,41 @@ rect 4719 6794 4791 6804
 rect 4719 6742 4729 6794
 rect 4781 6742 4791 6794
 rect 4719 6732 4791 6742
-rect 9585 6624 9645 7388
+rect 5535 6624 5595 7408
+rect 6345 6804 6405 7388
+rect 7155 6804 7215 7388
+rect 7965 6804 8025 7388
+rect 8775 6804 8835 7388
+rect 9585 7164 9645 7388
+rect 9579 7154 9651 7164
+rect 9579 7102 9589 7154
+rect 9641 7102 9651 7154
+rect 9579 7092 9651 7102
 rect 10395 6984 10455 7388
 rect 10389 6974 10461 6984
 rect 10389 6922 10399 6974
 rect 10451 6922 10461 6974
 rect 10389 6912 10461 6922
-rect 9579 6614 9651 6624
-rect 9579 6562 9589 6614
-rect 9641 6562 9651 6614
-rect 9579 6552 9651 6562
+rect 6339 6794 6411 6804
+rect 6339 6742 6349 6794
+rect 6401 6742 6411 6794
+rect 6339 6732 6411 6742
+rect 7149 6794 7221 6804
+rect 7149 6742 7159 6794
+rect 7211 6742 7221 6794
+rect 7149 6732 7221 6742
+rect 7959 6794 8031 6804
+rect 7959 6742 7969 6794
+rect 8021 6742 8031 6794
+rect 7959 6732 8031 6742
+rect 8769 6794 8841 6804
+rect 8769 6742 8779 6794
+rect 8831 6742 8841 6794
+rect 8769 6732 8841 6742
+rect 5529 6614 5601 6624
+rect 5529 6562 5539 6614
+rect 5591 6562 5601 6614
+rect 5529 6552 5601 6562
 rect 24 6394 96 6404
 rect 24 6342 34 6394
 rect 86 6342 96 6394
@@ -560,71 +560,71 @@ rect 10389 5762 10399 5814
 rect 10451 5762 10461 5814
 rect 10389 5752 10461 5762
 rect 10395 5528 10455 5752
-rect 675 676 735 1080
-rect 669 666 741 676
-rect 669 614 679 666
-rect 731 614 741 666
-rect 669 604 741 614
-rect 1485 316 1545 1080
-rect 2295 316 2355 1080
-rect 3105 316 3165 1080
-rect 3915 316 3975 1080
-rect 4725 316 4785 1080
-rect 5535 496 5595 1100
-rect 6345 496 6405 1080
-rect 7155 496 7215 1080
-rect 7965 496 8025 1080
-rect 8775 496 8835 1080
+rect 675 496 735 1080
+rect 1485 676 1545 1080
+rect 2295 676 2355 1080
+rect 3105 676 3165 1080
+rect 3915 676 3975 1080
+rect 4725 676 4785 1080
+rect 1479 666 1551 676
+rect 1479 614 1489 666
+rect 1541 614 1551 666
+rect 1479 604 1551 614
+rect 2289 666 2361 676
+rect 2289 614 2299 666
+rect 2351 614 2361 666
+rect 2289 604 2361 614
+rect 3099 666 3171 676
+rect 3099 614 3109 666
+rect 3161 614 3171 666
+rect 3099 604 3171 614
+rect 3909 666 3981 676
+rect 3909 614 3919 666
+rect 3971 614 3981 666
+rect 3909 604 3981 614
+rect 4719 666 4791 676
+rect 4719 614 4729 666
+rect 4781 614 4791 666
+rect 4719 604 4791 614
+rect 669 486 741 496
+rect 669 434 679 486
+rect 731 434 741 486
+rect 669 424 741 434
+rect 5535 316 5595 1100
+rect 6345 676 6405 1080
+rect 7155 676 7215 1080
+rect 7965 676 8025 1080
+rect 8775 676 8835 1080
 rect 9585 856 9645 1080
 rect 9579 846 9651 856
 rect 9579 794 9589 846
 rect 9641 794 9651 846
 rect 9579 784 9651 794
-rect 10395 676 10455 1080
-rect 10389 666 10461 676
-rect 10389 614 10399 666
-rect 10451 614 10461 666
-rect 10389 604 10461 614
-rect 5529 486 5601 496
-rect 5529 434 5539 486
-rect 5591 434 5601 486
-rect 5529 424 5601 434
-rect 6339 486 6411 496
-rect 6339 434 6349 486
-rect 6401 434 6411 486
-rect 6339 424 6411 434
-rect 7149 486 7221 496
-rect 7149 434 7159 486
-rect 7211 434 7221 486
-rect 7149 424 7221 434
-rect 7959 486 8031 496
-rect 7959 434 7969 486
-rect 8021 434 8031 486
-rect 7959 424 8031 434
-rect 8769 486 8841 496
-rect 8769 434 8779 486
-rect 8831 434 8841 486
-rect 8769 424 8841 434
-rect 1479 306 1551 316
-rect 1479 254 1489 306
-rect 1541 254 1551 306
-rect 1479 244 1551 254
-rect 2289 306 2361 316
-rect 2289 254 2299 306
-rect 2351 254 2361 306
-rect 2289 244 2361 254
-rect 3099 306 3171 316
-rect 3099 254 3109 306
-rect 3161 254 3171 306
-rect 3099 244 3171 254
-rect 3909 306 3981 316
-rect 3909 254 3919 306
-rect 3971 254 3981 306
-rect 3909 244 3981 254
-rect 4719 306 4791 316
-rect 4719 254 4729 306
-rect 4781 254 4791 306
-rect 4719 244 4791 254
+rect 6339 666 6411 676
+rect 6339 614 6349 666
+rect 6401 614 6411 666
+rect 6339 604 6411 614
+rect 7149 666 7221 676
+rect 7149 614 7159 666
+rect 7211 614 7221 666
+rect 7149 604 7221 614
+rect 7959 666 8031 676
+rect 7959 614 7969 666
+rect 8021 614 8031 666
+rect 7959 604 8031 614
+rect 8769 666 8841 676
+rect 8769 614 8779 666
+rect 8831 614 8841 666
+rect 8769 604 8841 614
+rect 10395 496 10455 1080
+rect 10389 486 10461 496
+rect 10389 434 10399 486
+rect 10451 434 10461 486
+rect 10389 424 10461 434
+rect 5529 306 5601 316
+rect 5529 254 5539 306
+rect 5591 254 5601 306
+rect 5529 244 5601 254
 rect 24 86 96 96
 rect 24 34 34 86
 rect 86 34 96 86
@@ -641,21 +641,21 @@ rect 3109 25046 3161 25098
 rect 3919 25046 3971 25098
 rect 4729 25046 4781 25098
 rect 6349 25046 6401 25098
-rect 679 24686 731 24738
-rect 5539 24866 5591 24918
-rect 7159 24866 7211 24918
-rect 7969 24866 8021 24918
-rect 8779 24866 8831 24918
-rect 9589 24866 9641 24918
-rect 10399 24686 10451 24738
-rect 679 19538 731 19590
-rect 9589 19718 9641 19770
-rect 10399 19538 10451 19590
-rect 5539 19358 5591 19410
-rect 6349 19358 6401 19410
-rect 7159 19358 7211 19410
-rect 7969 19358 8021 19410
-rect 8779 19358 8831 19410
+rect 679 24866 731 24918
+rect 5539 24686 5591 24738
+rect 10399 24866 10451 24918
+rect 7159 24686 7211 24738
+rect 7969 24686 8021 24738
+rect 8779 24686 8831 24738
+rect 9589 24686 9641 24738
+rect 679 19718 731 19770
+rect 5539 19538 5591 19590
+rect 6349 19538 6401 19590
+rect 7159 19538 7211 19590
+rect 7969 19538 8021 19590
+rect 8779 19538 8831 19590
+rect 10399 19718 10451 19770
+rect 9589 19358 9641 19410
 rect 1489 19178 1541 19230
 rect 2299 19178 2351 19230
 rect 3109 19178 3161 19230
@@ -672,26 +672,26 @@ rect 3109 18738 3161 18790
 rect 3919 18738 3971 18790
 rect 4729 18738 4781 18790
 rect 6349 18738 6401 18790
-rect 679 18558 731 18610
-rect 5539 18378 5591 18430
-rect 10399 18558 10451 18610
-rect 7159 18378 7211 18430
-rect 7969 18378 8021 18430
-rect 8779 18378 8831 18430
-rect 9589 18378 9641 18430
-rect 1489 13410 1541 13462
-rect 2299 13410 2351 13462
-rect 3109 13410 3161 13462
-rect 3919 13410 3971 13462
-rect 4729 13410 4781 13462
+rect 679 18378 731 18430
+rect 5539 18558 5591 18610
+rect 7159 18558 7211 18610
+rect 7969 18558 8021 18610
+rect 8779 18558 8831 18610
+rect 9589 18558 9641 18610
+rect 10399 18378 10451 18430
 rect 679 13230 731 13282
+rect 5539 13410 5591 13462
 rect 6349 13410 6401 13462
 rect 7159 13410 7211 13462
 rect 7969 13410 8021 13462
 rect 8779 13410 8831 13462
 rect 10399 13230 10451 13282
 rect 9589 13050 9641 13102
-rect 5539 12870 5591 12922
+rect 1489 12870 1541 12922
+rect 2299 12870 2351 12922
+rect 3109 12870 3161 12922
+rect 3919 12870 3971 12922
+rect 4729 12870 4781 12922
 rect 34 12693 86 12702
 rect 34 12659 43 12693
 rect 43 12659 77 12693
@@ -711,18 +711,18 @@ rect 8779 12250 8831 12302
 rect 9589 12250 9641 12302
 rect 10399 12070 10451 12122
 rect 679 6922 731 6974
-rect 5539 7102 5591 7154
-rect 6349 7102 6401 7154
-rect 7159 7102 7211 7154
-rect 7969 7102 8021 7154
-rect 8779 7102 8831 7154
 rect 1489 6742 1541 6794
 rect 2299 6742 2351 6794
 rect 3109 6742 3161 6794
 rect 3919 6742 3971 6794
 rect 4729 6742 4781 6794
+rect 9589 7102 9641 7154
 rect 10399 6922 10451 6974
-rect 9589 6562 9641 6614
+rect 6349 6742 6401 6794
+rect 7159 6742 7211 6794
+rect 7969 6742 8021 6794
+rect 8779 6742 8831 6794
+rect 5539 6562 5591 6614
 rect 34 6385 86 6394
 rect 34 6351 43 6385
 rect 43 6351 77 6385
@@ -741,19 +741,19 @@ rect 7969 5942 8021 5994
 rect 8779 5942 8831 5994
 rect 9589 5942 9641 5994
 rect 10399 5762 10451 5814
-rect 679 614 731 666
+rect 1489 614 1541 666
+rect 2299 614 2351 666
+rect 3109 614 3161 666
+rect 3919 614 3971 666
+rect 4729 614 4781 666
+rect 679 434 731 486
 rect 9589 794 9641 846
-rect 10399 614 10451 666
-rect 5539 434 5591 486
-rect 6349 434 6401 486
-rect 7159 434 7211 486
-rect 7969 434 8021 486
-rect 8779 434 8831 486
-rect 1489 254 1541 306
-rect 2299 254 2351 306
-rect 3109 254 3161 306
-rect 3919 254 3971 306
-rect 4729 254 4781 306
+rect 6349 614 6401 666
+rect 7159 614 7211 666
+rect 7969 614 8021 666
+rect 8779 614 8831 666
+rect 10399 434 10451 486
+rect 5539 254 5591 306
 rect 34 77 86 86
 rect 34 43 43 77
 rect 43 43 77 77
@@ -793,70 +793,70 @@ rect 3099 25036 3171 25042
 rect 3909 25036 3981 25042
 rect 4719 25036 4791 25042
 rect 6339 25036 6411 25042
-rect 5529 24922 5601 24928
-rect 7149 24922 7221 24928
-rect 7959 24922 8031 24928
-rect 8769 24922 8841 24928
-rect 9579 24922 9651 24928
-rect 0 24918 5625 24922
-rect 0 24866 5539 24918
-rect 5591 24866 5625 24918
-rect 0 24862 5625 24866
-rect 7125 24918 8055 24922
-rect 7125 24866 7159 24918
-rect 7211 24866 7969 24918
-rect 8021 24866 8055 24918
-rect 7125 24862 8055 24866
-rect 8745 24918 9675 24922
-rect 8745 24866 8779 24918
-rect 8831 24866 9589 24918
-rect 9641 24866 9675 24918
-rect 8745 24862 9675 24866
-rect 5529 24856 5601 24862
-rect 7149 24856 7221 24862
-rect 7959 24856 8031 24862
-rect 8769 24856 8841 24862
-rect 9579 24856 9651 24862
-rect 0 24738 10485 24762
-rect 0 24686 679 24738
-rect 731 24686 10399 24738
-rect 10451 24686 10485 24738
-rect 0 24662 10485 24686
-rect 9579 19774 9651 19780
-rect 0 19770 9675 19774
-rect 0 19718 9589 19770
-rect 9641 19718 9675 19770
-rect 0 19714 9675 19718
-rect 9579 19708 9651 19714
-rect 0 19590 10485 19614
-rect 0 19538 679 19590
-rect 731 19538 10399 19590
-rect 10451 19538 10485 19590
-rect 0 19514 10485 19538
-rect 5529 19414 5601 19420
-rect 6339 19414 6411 19420
-rect 7149 19414 7221 19420
-rect 7959 19414 8031 19420
-rect 8769 19414 8841 19420
-rect 0 19410 5625 19414
-rect 0 19358 5539 19410
-rect 5591 19358 5625 19410
-rect 0 19354 5625 19358
-rect 6315 19410 7245 19414
-rect 6315 19358 6349 19410
-rect 6401 19358 7159 19410
-rect 7211 19358 7245 19410
-rect 6315 19354 7245 19358
-rect 7935 19410 8865 19414
-rect 7935 19358 7969 19410
-rect 8021 19358 8779 19410
-rect 8831 19358 8865 19410
-rect 7935 19354 8865 19358
-rect 5529 19348 5601 19354
-rect 6339 19348 6411 19354
-rect 7149 19348 7221 19354
-rect 7959 19348 8031 19354
-rect 8769 19348 8841 19354
+rect 0 24918 10485 24942
+rect 0 24866 679 24918
+rect 731 24866 10399 24918
+rect 10451 24866 10485 24918
+rect 0 24842 10485 24866
+rect 5529 24742 5601 24748
+rect 7149 24742 7221 24748
+rect 7959 24742 8031 24748
+rect 8769 24742 8841 24748
+rect 9579 24742 9651 24748
+rect 0 24738 5625 24742
+rect 0 24686 5539 24738
+rect 5591 24686 5625 24738
+rect 0 24682 5625 24686
+rect 7125 24738 8055 24742
+rect 7125 24686 7159 24738
+rect 7211 24686 7969 24738
+rect 8021 24686 8055 24738
+rect 7125 24682 8055 24686
+rect 8745 24738 9675 24742
+rect 8745 24686 8779 24738
+rect 8831 24686 9589 24738
+rect 9641 24686 9675 24738
+rect 8745 24682 9675 24686
+rect 5529 24676 5601 24682
+rect 7149 24676 7221 24682
+rect 7959 24676 8031 24682
+rect 8769 24676 8841 24682
+rect 9579 24676 9651 24682
+rect 0 19770 10485 19794
+rect 0 19718 679 19770
+rect 731 19718 10399 19770
+rect 10451 19718 10485 19770
+rect 0 19694 10485 19718
+rect 5529 19594 5601 19600
+rect 6339 19594 6411 19600
+rect 7149 19594 7221 19600
+rect 7959 19594 8031 19600
+rect 8769 19594 8841 19600
+rect 0 19590 5625 19594
+rect 0 19538 5539 19590
+rect 5591 19538 5625 19590
+rect 0 19534 5625 19538
+rect 6315 19590 7245 19594
+rect 6315 19538 6349 19590
+rect 6401 19538 7159 19590
+rect 7211 19538 7245 19590
+rect 6315 19534 7245 19538
+rect 7935 19590 8865 19594
+rect 7935 19538 7969 19590
+rect 8021 19538 8779 19590
+rect 8831 19538 8865 19590
+rect 7935 19534 8865 19538
+rect 5529 19528 5601 19534
+rect 6339 19528 6411 19534
+rect 7149 19528 7221 19534
+rect 7959 19528 8031 19534
+rect 8769 19528 8841 19534
+rect 9579 19414 9651 19420
+rect 0 19410 9675 19414
+rect 0 19358 9589 19410
+rect 9641 19358 9675 19410
+rect 0 19354 9675 19358
+rect 9579 19348 9651 19354
 rect 1479 19234 1551 19240
 rect 2289 19234 2361 19240
 rect 3099 19234 3171 19240
@@ -914,58 +914,44 @@ rect 3099 18728 3171 18734
 rect 3909 18728 3981 18734
 rect 4719 18728 4791 18734
 rect 6339 18728 6411 18734
-rect 0 18610 10485 18634
-rect 0 18558 679 18610
-rect 731 18558 10399 18610
-rect 10451 18558 10485 18610
-rect 0 18534 10485 18558
-rect 5529 18434 5601 18440
-rect 7149 18434 7221 18440
-rect 7959 18434 8031 18440
-rect 8769 18434 8841 18440
-rect 9579 18434 9651 18440
-rect 0 18430 5625 18434
-rect 0 18378 5539 18430
-rect 5591 18378 5625 18430
-rect 0 18374 5625 18378
-rect 7125 18430 8055 18434
-rect 7125 18378 7159 18430
-rect 7211 18378 7969 18430
-rect 8021 18378 8055 18430
-rect 7125 18374 8055 18378
-rect 8745 18430 9675 18434
-rect 8745 18378 8779 18430
-rect 8831 18378 9589 18430
-rect 9641 18378 9675 18430
-rect 8745 18374 9675 18378
-rect 5529 18368 5601 18374
-rect 7149 18368 7221 18374
-rect 7959 18368 8031 18374
-rect 8769 18368 8841 18374
-rect 9579 18368 9651 18374
-rect 1479 13466 1551 13472
-rect 2289 13466 2361 13472
-rect 3099 13466 3171 13472
-rect 3909 13466 3981 13472
-rect 4719 13466 4791 13472
+rect 5529 18614 5601 18620
+rect 7149 18614 7221 18620
+rect 7959 18614 8031 18620
+rect 8769 18614 8841 18620
+rect 9579 18614 9651 18620
+rect 0 18610 5625 18614
+rect 0 18558 5539 18610
+rect 5591 18558 5625 18610
+rect 0 18554 5625 18558
+rect 7125 18610 8055 18614
+rect 7125 18558 7159 18610
+rect 7211 18558 7969 18610
+rect 8021 18558 8055 18610
+rect 7125 18554 8055 18558
+rect 8745 18610 9675 18614
+rect 8745 18558 8779 18610
+rect 8831 18558 9589 18610
+rect 9641 18558 9675 18610
+rect 8745 18554 9675 18558
+rect 5529 18548 5601 18554
+rect 7149 18548 7221 18554
+rect 7959 18548 8031 18554
+rect 8769 18548 8841 18554
+rect 9579 18548 9651 18554
+rect 0 18430 10485 18454
+rect 0 18378 679 18430
+rect 731 18378 10399 18430
+rect 10451 18378 10485 18430
+rect 0 18354 10485 18378
+rect 5529 13466 5601 13472
 rect 6339 13466 6411 13472
 rect 7149 13466 7221 13472
 rect 7959 13466 8031 13472
 rect 8769 13466 8841 13472
-rect 0 13462 1575 13466
-rect 0 13410 1489 13462
-rect 1541 13410 1575 13462
-rect 0 13406 1575 13410
-rect 2265 13462 3195 13466
-rect 2265 13410 2299 13462
-rect 2351 13410 3109 13462
-rect 3161 13410 3195 13462
-rect 2265 13406 3195 13410
-rect 3885 13462 4815 13466
-rect 3885 13410 3919 13462
-rect 3971 13410 4729 13462
-rect 4781 13410 4815 13462
-rect 3885 13406 4815 13410
+rect 0 13462 5625 13466
+rect 0 13410 5539 13462
+rect 5591 13410 5625 13462
+rect 0 13406 5625 13410
 rect 6315 13462 7245 13466
 rect 6315 13410 6349 13462
 rect 6401 13410 7159 13462
@@ -976,11 +962,7 @@ rect 7935 13410 7969 13462
 rect 8021 13410 8779 13462
 rect 8831 13410 8865 13462
 rect 7935 13406 8865 13410
-rect 1479 13400 1551 13406
-rect 2289 13400 2361 13406
-rect 3099 13400 3171 13406
-rect 3909 13400 3981 13406
-rect 4719 13400 4791 13406
+rect 5529 13400 5601 13406
 rect 6339 13400 6411 13406
 rect 7149 13400 7221 13406
 rect 7959 13400 8031 13406
@@ -996,12 +978,30 @@ rect 0 13050 9589 13102
 rect 9641 13050 9675 13102
 rect 0 13046 9675 13050
 rect 9579 13040 9651 13046
-rect 5529 12926 5601 12932
-rect 0 12922 5625 12926
-rect 0 12870 5539 12922
-rect 5591 12870 5625 12922
-rect 0 12866 5625 12870
-rect 5529 12860 5601 12866
+rect 1479 12926 1551 12932
+rect 2289 12926 2361 12932
+rect 3099 12926 3171 12932
+rect 3909 12926 3981 12932
+rect 4719 12926 4791 12932
+rect 0 12922 1575 12926
+rect 0 12870 1489 12922
+rect 1541 12870 1575 12922
+rect 0 12866 1575 12870
+rect 2265 12922 3195 12926
+rect 2265 12870 2299 12922
+rect 2351 12870 3109 12922
+rect 3161 12870 3195 12922
+rect 2265 12866 3195 12870
+rect 3885 12922 4815 12926
+rect 3885 12870 3919 12922
+rect 3971 12870 4729 12922
+rect 4781 12870 4815 12922
+rect 3885 12866 4815 12870
+rect 1479 12860 1551 12866
+rect 2289 12860 2361 12866
+rect 3099 12860 3171 12866
+rect 3909 12860 3981 12866
+rect 4719 12860 4791 12866
 rect 0 12712 60 12726
 rect 0 12702 96 12712
 rect 0 12650 34 12702
@@ -1064,30 +1064,12 @@ rect 0 12070 679 12122
 rect 731 12070 10399 12122
 rect 10451 12070 10485 12122
 rect 0 12046 10485 12070
-rect 5529 7158 5601 7164
-rect 6339 7158 6411 7164
-rect 7149 7158 7221 7164
-rect 7959 7158 8031 7164
-rect 8769 7158 8841 7164
-rect 0 7154 5625 7158
-rect 0 7102 5539 7154
-rect 5591 7102 5625 7154
-rect 0 7098 5625 7102
-rect 6315 7154 7245 7158
-rect 6315 7102 6349 7154
-rect 6401 7102 7159 7154
-rect 7211 7102 7245 7154
-rect 6315 7098 7245 7102
-rect 7935 7154 8865 7158
-rect 7935 7102 7969 7154
-rect 8021 7102 8779 7154
-rect 8831 7102 8865 7154
-rect 7935 7098 8865 7102
-rect 5529 7092 5601 7098
-rect 6339 7092 6411 7098
-rect 7149 7092 7221 7098
-rect 7959 7092 8031 7098
-rect 8769 7092 8841 7098
+rect 9579 7158 9651 7164
+rect 0 7154 9675 7158
+rect 0 7102 9589 7154
+rect 9641 7102 9675 7154
+rect 0 7098 9675 7102
+rect 9579 7092 9651 7098
 rect 0 6974 10485 6998
 rect 0 6922 679 6974
 rect 731 6922 10399 6974
@@ -1098,6 +1080,10 @@ rect 2289 6798 2361 6804
 rect 3099 6798 3171 6804
 rect 3909 6798 3981 6804
 rect 4719 6798 4791 6804
+rect 6339 6798 6411 6804
+rect 7149 6798 7221 6804
+rect 7959 6798 8031 6804
+rect 8769 6798 8841 6804
 rect 0 6794 1575 6798
 rect 0 6742 1489 6794
 rect 1541 6742 1575 6794
@@ -1112,17 +1098,31 @@ rect 3885 6742 3919 6794
 rect 3971 6742 4729 6794
 rect 4781 6742 4815 6794
 rect 3885 6738 4815 6742
+rect 6315 6794 7245 6798
+rect 6315 6742 6349 6794
+rect 6401 6742 7159 6794
+rect 7211 6742 7245 6794
+rect 6315 6738 7245 6742
+rect 7935 6794 8865 6798
+rect 7935 6742 7969 6794
+rect 8021 6742 8779 6794
+rect 8831 6742 8865 6794
+rect 7935 6738 8865 6742
 rect 1479 6732 1551 6738
 rect 2289 6732 2361 6738
 rect 3099 6732 3171 6738
 rect 3909 6732 3981 6738
 rect 4719 6732 4791 6738
-rect 9579 6618 9651 6624
-rect 0 6614 9675 6618
-rect 0 6562 9589 6614
-rect 9641 6562 9675 6614
-rect 0 6558 9675 6562
-rect 9579 6552 9651 6558
+rect 6339 6732 6411 6738
+rect 7149 6732 7221 6738
+rect 7959 6732 8031 6738
+rect 8769 6732 8841 6738
+rect 5529 6618 5601 6624
+rect 0 6614 5625 6618
+rect 0 6562 5539 6614
+rect 5591 6562 5625 6614
+rect 0 6558 5625 6562
+rect 5529 6552 5601 6558
 rect 0 6404 60 6418
 rect 0 6394 96 6404
 rect 0 6342 34 6394
@@ -1191,59 +1191,59 @@ rect 0 794 9589 846
 rect 9641 794 9675 846
 rect 0 790 9675 794
 rect 9579 784 9651 790
-rect 0 666 10485 690
-rect 0 614 679 666
-rect 731 614 10399 666
-rect 10451 614 10485 666
-rect 0 590 10485 614
-rect 5529 490 5601 496
-rect 6339 490 6411 496
-rect 7149 490 7221 496
-rect 7959 490 8031 496
-rect 8769 490 8841 496
-rect 0 486 5625 490
-rect 0 434 5539 486
-rect 5591 434 5625 486
-rect 0 430 5625 434
-rect 6315 486 7245 490
-rect 6315 434 6349 486
-rect 6401 434 7159 486
-rect 7211 434 7245 486
-rect 6315 430 7245 434
-rect 7935 486 8865 490
-rect 7935 434 7969 486
-rect 8021 434 8779 486
-rect 8831 434 8865 486
-rect 7935 430 8865 434
-rect 5529 424 5601 430
-rect 6339 424 6411 430
-rect 7149 424 7221 430
-rect 7959 424 8031 430
-rect 8769 424 8841 430
-rect 1479 310 1551 316
-rect 2289 310 2361 316
-rect 3099 310 3171 316
-rect 3909 310 3981 316
-rect 4719 310 4791 316
-rect 0 306 1575 310
-rect 0 254 1489 306
-rect 1541 254 1575 306
-rect 0 250 1575 254
-rect 2265 306 3195 310
-rect 2265 254 2299 306
-rect 2351 254 3109 306
-rect 3161 254 3195 306
-rect 2265 250 3195 254
-rect 3885 306 4815 310
-rect 3885 254 3919 306
-rect 3971 254 4729 306
-rect 4781 254 4815 306
-rect 3885 250 4815 254
-rect 1479 244 1551 250
-rect 2289 244 2361 250
-rect 3099 244 3171 250
-rect 3909 244 3981 250
-rect 4719 244 4791 250
+rect 1479 670 1551 676
+rect 2289 670 2361 676
+rect 3099 670 3171 676
+rect 3909 670 3981 676
+rect 4719 670 4791 676
+rect 6339 670 6411 676
+rect 7149 670 7221 676
+rect 7959 670 8031 676
+rect 8769 670 8841 676
+rect 0 666 1575 670
+rect 0 614 1489 666
+rect 1541 614 1575 666
+rect 0 610 1575 614
+rect 2265 666 3195 670
+rect 2265 614 2299 666
+rect 2351 614 3109 666
+rect 3161 614 3195 666
+rect 2265 610 3195 614
+rect 3885 666 4815 670
+rect 3885 614 3919 666
+rect 3971 614 4729 666
+rect 4781 614 4815 666
+rect 3885 610 4815 614
+rect 6315 666 7245 670
+rect 6315 614 6349 666
+rect 6401 614 7159 666
+rect 7211 614 7245 666
+rect 6315 610 7245 614
+rect 7935 666 8865 670
+rect 7935 614 7969 666
+rect 8021 614 8779 666
+rect 8831 614 8865 666
+rect 7935 610 8865 614
+rect 1479 604 1551 610
+rect 2289 604 2361 610
+rect 3099 604 3171 610
+rect 3909 604 3981 610
+rect 4719 604 4791 610
+rect 6339 604 6411 610
+rect 7149 604 7221 610
+rect 7959 604 8031 610
+rect 8769 604 8841 610
+rect 0 486 10485 510
+rect 0 434 679 486
+rect 731 434 10399 486
+rect 10451 434 10485 486
+rect 0 410 10485 434
+rect 5529 310 5601 316
+rect 0 306 5625 310
+rect 0 254 5539 306
+rect 5591 254 5625 306
+rect 0 250 5625 254
+rect 5529 244 5601 250
 rect 0 96 60 110
 rect 0 86 96 96
 rect 0 34 34 86
@@ -1252,179 +1252,179 @@ rect 0 24 96 34
 rect 0 10 60 24
 use bg_rxh2p85_l18p6  R1_0
 timestamp 1700000000
-transform 1 0 5565 0 1 22228
+transform 1 0 5565 0 1 3304
 box -285 -2276 285 2276
 use bg_rxh2p85_l18p6  R1_1
 timestamp 1700000000
-transform 1 0 5565 0 1 15920
+transform 1 0 5565 0 1 9612
 box -285 -2276 285 2276
 use bg_rxh2p85_l18p6  R1_2
 timestamp 1700000000
-transform 1 0 5565 0 1 9612
+transform 1 0 5565 0 1 15920
 box -285 -2276 285 2276
 use bg_rxh2p85_l18p6  R1_3
 timestamp 1700000000
-transform 1 0 5565 0 1 3304
+transform 1 0 5565 0 1 22228
 box -285 -2276 285 2276
 use bg_rxh2p85_l18p8  R2_0
 timestamp 1700000000
-transform 1 0 1515 0 1 22228
+transform 1 0 9615 0 1 3304
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_1
 timestamp 1700000000
-transform 1 0 2325 0 1 22228
+transform 1 0 8805 0 1 3304
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_2
 timestamp 1700000000
-transform 1 0 3135 0 1 22228
+transform 1 0 7995 0 1 3304
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_3
 timestamp 1700000000
-transform 1 0 3945 0 1 22228
+transform 1 0 7185 0 1 3304
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_4
 timestamp 1700000000
-transform 1 0 4755 0 1 22228
+transform 1 0 6375 0 1 3304
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_5
 timestamp 1700000000
-transform 1 0 6375 0 1 22228
+transform 1 0 4755 0 1 3304
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_6
 timestamp 1700000000
-transform 1 0 7185 0 1 22228
+transform 1 0 3945 0 1 3304
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_7
 timestamp 1700000000
-transform 1 0 7995 0 1 22228
+transform 1 0 3135 0 1 3304
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_8
 timestamp 1700000000
-transform 1 0 8805 0 1 22228
+transform 1 0 2325 0 1 3304
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_9
 timestamp 1700000000
-transform 1 0 9615 0 1 22228
+transform 1 0 1515 0 1 3304
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_10
 timestamp 1700000000
-transform 1 0 1515 0 1 15920
+transform 1 0 9615 0 1 9612
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_11
 timestamp 1700000000
-transform 1 0 2325 0 1 15920
+transform 1 0 8805 0 1 9612
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_12
 timestamp 1700000000
-transform 1 0 3135 0 1 15920
+transform 1 0 7995 0 1 9612
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_13
 timestamp 1700000000
-transform 1 0 3945 0 1 15920
+transform 1 0 7185 0 1 9612
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_14
 timestamp 1700000000
-transform 1 0 4755 0 1 15920
+transform 1 0 6375 0 1 9612
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_15
 timestamp 1700000000
-transform 1 0 6375 0 1 15920
+transform 1 0 4755 0 1 9612
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_16
 timestamp 1700000000
-transform 1 0 7185 0 1 15920
+transform 1 0 3945 0 1 9612
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_17
 timestamp 1700000000
-transform 1 0 7995 0 1 15920
+transform 1 0 3135 0 1 9612
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_18
 timestamp 1700000000
-transform 1 0 8805 0 1 15920
+transform 1 0 2325 0 1 9612
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_19
 timestamp 1700000000
-transform 1 0 9615 0 1 15920
+transform 1 0 1515 0 1 9612
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_20
 timestamp 1700000000
-transform 1 0 1515 0 1 9612
+transform 1 0 9615 0 1 15920
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_21
 timestamp 1700000000
-transform 1 0 2325 0 1 9612
+transform 1 0 8805 0 1 15920
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_22
 timestamp 1700000000
-transform 1 0 3135 0 1 9612
+transform 1 0 7995 0 1 15920
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_23
 timestamp 1700000000
-transform 1 0 3945 0 1 9612
+transform 1 0 7185 0 1 15920
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_24
 timestamp 1700000000
-transform 1 0 4755 0 1 9612
+transform 1 0 6375 0 1 15920
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_25
 timestamp 1700000000
-transform 1 0 6375 0 1 9612
+transform 1 0 4755 0 1 15920
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_26
 timestamp 1700000000
-transform 1 0 7185 0 1 9612
+transform 1 0 3945 0 1 15920
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_27
 timestamp 1700000000
-transform 1 0 7995 0 1 9612
+transform 1 0 3135 0 1 15920
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_28
 timestamp 1700000000
-transform 1 0 8805 0 1 9612
+transform 1 0 2325 0 1 15920
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_29
 timestamp 1700000000
-transform 1 0 9615 0 1 9612
+transform 1 0 1515 0 1 15920
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_30
 timestamp 1700000000
-transform 1 0 1515 0 1 3304
+transform 1 0 9615 0 1 22228
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_31
 timestamp 1700000000
-transform 1 0 2325 0 1 3304
+transform 1 0 8805 0 1 22228
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_32
 timestamp 1700000000
-transform 1 0 3135 0 1 3304
+transform 1 0 7995 0 1 22228
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_33
 timestamp 1700000000
-transform 1 0 3945 0 1 3304
+transform 1 0 7185 0 1 22228
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_34
 timestamp 1700000000
-transform 1 0 4755 0 1 3304
+transform 1 0 6375 0 1 22228
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_35
 timestamp 1700000000
-transform 1 0 6375 0 1 3304
+transform 1 0 4755 0 1 22228
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_36
 timestamp 1700000000
-transform 1 0 7185 0 1 3304
+transform 1 0 3945 0 1 22228
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_37
 timestamp 1700000000
-transform 1 0 7995 0 1 3304
+transform 1 0 3135 0 1 22228
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_38
 timestamp 1700000000
-transform 1 0 8805 0 1 3304
+transform 1 0 2325 0 1 22228
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  R2_39
 timestamp 1700000000
-transform 1 0 9615 0 1 3304
+transform 1 0 1515 0 1 22228
 box -285 -2296 285 2296
 use bg_rxh2p85_l18p8  RD_0_L
 timestamp 1700000000
@@ -1460,7 +1460,7 @@ transform 1 0 10425 0 1 3304
 box -285 -2296 285 2296
 << properties >>
 string blocktype res
-string devices RD_3_L R2_30 R2_31 R2_32 R2_33 R2_34 R1_3 R2_35 R2_36 R2_37 R2_38 R2_39 RD_3_R RD_2_L R2_20 R2_21 R2_22 R2_23 R2_24 R1_2 R2_25 R2_26 R2_27 R2_28 R2_29 RD_2_R RD_1_L R2_10 R2_11 R2_12 R2_13 R2_14 R1_1 R2_15 R2_16 R2_17 R2_18 R2_19 RD_1_R RD_0_L R2_0 R2_1 R2_2 R2_3 R2_4 R1_0 R2_5 R2_6 R2_7 R2_8 R2_9 RD_0_R
-string resrows {RD_3_L R2_30 R2_31 R2_32 R2_33 R2_34 R1_3 R2_35 R2_36 R2_37 R2_38 R2_39 RD_3_R} {RD_2_L R2_20 R2_21 R2_22 R2_23 R2_24 R1_2 R2_25 R2_26 R2_27 R2_28 R2_29 RD_2_R} {RD_1_L R2_10 R2_11 R2_12 R2_13 R2_14 R1_1 R2_15 R2_16 R2_17 R2_18 R2_19 RD_1_R} {RD_0_L R2_0 R2_1 R2_2 R2_3 R2_4 R1_0 R2_5 R2_6 R2_7 R2_8 R2_9 RD_0_R}
+string devices RD_3_L R2_9 R2_8 R2_7 R2_6 R2_5 R1_0 R2_4 R2_3 R2_2 R2_1 R2_0 RD_3_R RD_2_L R2_19 R2_18 R2_17 R2_16 R2_15 R1_1 R2_14 R2_13 R2_12 R2_11 R2_10 RD_2_R RD_1_L R2_29 R2_28 R2_27 R2_26 R2_25 R1_2 R2_24 R2_23 R2_22 R2_21 R2_20 RD_1_R RD_0_L R2_39 R2_38 R2_37 R2_36 R2_35 R1_3 R2_34 R2_33 R2_32 R2_31 R2_30 RD_0_R
+string resrows {RD_3_L R2_9 R2_8 R2_7 R2_6 R2_5 R1_0 R2_4 R2_3 R2_2 R2_1 R2_0 RD_3_R} {RD_2_L R2_19 R2_18 R2_17 R2_16 R2_15 R1_1 R2_14 R2_13 R2_12 R2_11 R2_10 RD_2_R} {RD_1_L R2_29 R2_28 R2_27 R2_26 R2_25 R1_2 R2_24 R2_23 R2_22 R2_21 R2_20 RD_1_R} {RD_0_L R2_39 R2_38 R2_37 R2_36 R2_35 R1_3 R2_34 R2_33 R2_32 R2_31 R2_30 RD_0_R}
 string ring 0 0 11130 25352 120 p lv
 << end >>

@@ -1,0 +1,76 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {bandgap_core: PNP pair 1 : 8 (Q1, Q2), PTAT resistor R1, output resistor R2, Q3} -300 -560 0 0 0.5 0.5 {}
+T {VREF = VBE(Q3) + (R2/R1) dVBE, dVBE = VBE(Q1) - VBE(Q2) = (kT/q) ln 8.
+R1[3:0]: 4 units, m -> e2;  R2[39:0]: 40 units, VREF -> e3;
+res_xhigh_po_2p85, L = 18.6 / 18.8 um; one vector instance per string,
+the bus labels on its ends chain the units in series.} -300 -500 0 0 0.3 0.3 {}
+T {Dummies as in the layout (blocks/bandgap/layout):
+QD[19:0]: the PNP ring around the 3x4 core (18) and the two free
+core sites (2): emitter, base and collector on VSS.
+RD[7:0]: one dummy unit (L 18.8) at each end of the
+four resistor rows: both ends and body on VSS.} 780 -500 0 0 0.3 0.3 {}
+C {devices/ipin.sym} 0 -380 0 0 {name=p1 lab=e1}
+C {devices/ipin.sym} 300 -380 0 0 {name=p2 lab=m}
+C {devices/iopin.sym} 600 -380 0 0 {name=p3 lab=VREF}
+C {devices/iopin.sym} -300 400 0 1 {name=p4 lab=VSS}
+C {sky130_fd_pr/pnp_05v5.sym} -20 200 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+N 0 -380 0 170 {}
+C {sky130_fd_pr/pnp_05v5.sym} 280 200 0 0 {name=Q2 model=pnp_05v5_W3p40L3p40 m=8 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 580 200 0 0 {name=Q3 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 300 -150 0 0 {name=R1[3:0] L=18.6 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 600 -150 0 0 {name=R2[39:0] L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 -180 0 0 {name=l5 sig_type=std_logic lab=m,r1[2:0]}
+C {devices/lab_pin.sym} 300 -120 0 0 {name=l6 sig_type=std_logic lab=r1[2:0],e2}
+N 280 -150 250 -150 {}
+C {devices/lab_pin.sym} 250 -150 0 0 {name=l7 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 600 -180 0 0 {name=l8 sig_type=std_logic lab=VREF,r2[38:0]}
+C {devices/lab_pin.sym} 600 -120 0 0 {name=l9 sig_type=std_logic lab=r2[38:0],e3}
+N 580 -150 550 -150 {}
+C {devices/lab_pin.sym} 550 -150 0 0 {name=l10 sig_type=std_logic lab=VSS}
+N 300 -380 300 -240 {}
+C {devices/lab_pin.sym} 300 -240 0 0 {name=l11 sig_type=std_logic lab=m}
+N 600 -380 600 -240 {}
+C {devices/lab_pin.sym} 600 -240 0 0 {name=l12 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 300 100 0 0 {name=l13 sig_type=std_logic lab=e2}
+N 300 100 300 170 {}
+C {devices/lab_pin.sym} 600 100 0 0 {name=l14 sig_type=std_logic lab=e3}
+N 600 100 600 170 {}
+N -40 200 -70 200 {}
+N -70 200 -70 400 {}
+N 0 230 0 400 {}
+N 260 200 230 200 {}
+N 230 200 230 400 {}
+N 300 230 300 400 {}
+N 560 200 530 200 {}
+N 530 200 530 400 {}
+N 600 230 600 400 {}
+C {sky130_fd_pr/pnp_05v5.sym} 880 200 0 0 {name=QD[19:0] model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+N 900 170 900 130 {}
+N 900 130 830 130 {}
+N 830 130 830 200 {}
+N 860 200 830 200 {}
+N 830 200 830 400 {}
+N 900 230 900 400 {}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1200 200 0 0 {name=RD[7:0] L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+N 1200 170 1200 130 {}
+N 1200 130 1150 130 {}
+N 1150 130 1150 200 {}
+N 1180 200 1150 200 {}
+N 1150 200 1150 400 {}
+N 1200 230 1200 400 {}
+N -300 400 -70 400 {}
+N -70 400 0 400 {}
+N 0 400 230 400 {}
+N 230 400 300 400 {}
+N 300 400 530 400 {}
+N 530 400 600 400 {}
+N 600 400 830 400 {}
+N 830 400 900 400 {}
+N 900 400 1150 400 {}
+N 1150 400 1200 400 {}
+N 1200 400 1300 400 {}

@@ -1,0 +1,110 @@
+"""The bandgap schematic (blocks/bandgap/*.sch) as xschem netlists it: the hierarchy the
+benches and the layout rely on, device counts, no dangling or unnamed net, the layout's
+dummies drawn and tied off.  Equality with the v1 flat circuit plus its layout dummies was
+shown once with netgen (docs/layout-report.md, issue 11); this test guards the drawing."""
+from __future__ import annotations
+
+import re
+from collections import Counter, defaultdict
+
+import pytest
+
+from impar import flat
+from impar.netlist import xschem_netlist
+
+SUB_BLOCKS = {"bandgap_ea", "bandgap_core", "bandgap_mirror", "bandgap_start"}
+NFET, PFET = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"
+PNP, RES, MIM = "sky130_fd_pr__pnp_05v5_w3p40l3p40", "sky130_fd_pr__res_xhigh_po_2p85", "sky130_fd_pr__cap_mim_m3_1"
+# model -> (instances, sum of m), dummies included
+COUNTS = {PFET: (10, 35), NFET: (8, 26), PNP: (23, 30), RES: (52, 52), MIM: (1, 20)}
+
+
+@pytest.fixture(scope="module")
+def sim():
+    return xschem_netlist("bandgap").read_text()
+
+
+@pytest.fixture(scope="module")
+def lvs():
+    return xschem_netlist("bandgap", lvs=True).read_text()
+
+
+def test_top_is_hierarchical(sim):
+    subs = flat.subckts(sim)
+    top = subs["bandgap"]
+    assert top.ports == ["vdd", "vss", "vref"], "every bench instantiates bandgap VDD VSS VREF"
+    masters = Counter(l.split()[-1].lower() for l in top.body if l[:1] in "xX" and "=" not in l.split()[-1])
+    assert {m for m in masters if m in subs} == SUB_BLOCKS and all(masters[b] == 1 for b in SUB_BLOCKS)
+    bare = [i for i in flat.flatten(sim, "bandgap") if "." not in i.name]
+    assert [(i.name, i.model, i.nodes) for i in bare] == [("xcc", MIM, ["o1", "vss"])], \
+        "the top sheet places only the compensation capacitor besides the sub-blocks"
+
+
+def test_device_counts_and_multipliers(sim):
+    got = defaultdict(lambda: [0, 0])
+    for i in flat.flatten(sim, "bandgap"):
+        p = {k.lower(): v for k, v in i.params.items()}
+        got[i.model][0] += 1
+        got[i.model][1] += int(p["m"])
+        mult = p.get("mult", p.get("mf"))
+        assert mult == p["m"], f"{i.name}: m={p['m']} but mult/MF={mult} (m multiplies, mult does not)"
+    assert {k: tuple(v) for k, v in got.items()} == COUNTS
+
+
+def test_no_dangling_or_unnamed_net(sim):
+    insts = flat.flatten(sim, "bandgap")
+    bad = [(i.name, n) for i in insts for n in i.nodes if re.search(r"(^|\.)net\d+$", n)]
+    assert not bad, f"unnamed nets (a wire that joins nothing named): {bad}"
+    use = Counter(n for i in insts for n in i.nodes)
+    dangling = sorted(n for n, k in use.items() if k < 2)
+    assert not dangling, f"nets with a single connection: {dangling}"
+
+
+def test_loop_nets(sim):
+    """The nets the loop-gain probe and the benches name: pg joins the output stage's
+    drain to the mirror gates (the probe's break), e1/m are the amplifier's inputs."""
+    by = {i.name: i for i in flat.flatten(sim, "bandgap")}
+    assert by["xea.xmcsa"].nodes[0] == "pg" and by["xmir.xm0"].nodes[:2] == ["pg", "pg"]
+    assert all(by[f"xmir.{m}"].nodes[1] == "pg" for m in ("xm1", "xm2", "xm3", "xm4"))
+    assert by["xea.xmp2"].nodes[1] == "e1" and by["xea.xmp1"].nodes[1] == "m"
+    assert by["xcore.xq1"].nodes[2] == "e1" and by["xmir.xm3"].nodes[0] == "vref"
+
+
+def test_resistor_strings(sim):
+    """R1: 4 units m -> e2, R2: 40 units VREF -> e3, each a two-terminal link in series."""
+    insts = [i for i in flat.flatten(sim, "bandgap") if i.model == RES and "xrd[" not in i.name]
+    adj = defaultdict(list)
+    for i in insts:
+        a, b, body = i.nodes
+        assert body == "vss"
+        adj[a].append(b)
+        adj[b].append(a)
+
+    def hops(start, stop):
+        seen, front, k = {start}, [start], 0
+        while stop not in seen:
+            front = [y for x in front for y in adj[x] if y not in seen]
+            assert front, f"no resistor path {start} -> {stop}"
+            seen.update(front)
+            k += 1
+        return k
+
+    assert all(len(v) <= 2 for v in adj.values()), "a resistor string branches"
+    assert (hops("m", "xcore.e2"), hops("vref", "xcore.e3")) == (4, 40)
+
+
+def test_dummies_tied_off(sim):
+    insts = flat.flatten(sim, "bandgap")
+    qd = [i for i in insts if i.name.startswith("xcore.xqd[")]
+    rd = [i for i in insts if i.name.startswith("xcore.xrd[")]
+    assert len(qd) == 20 and len(rd) == 8
+    assert all(i.nodes == ["vss"] * 3 and i.params["m"] == "1" for i in qd + rd)
+    assert {i.params["L"] for i in rd} == {next(i for i in insts if i.name == "xcore.xr2[0]").params["L"]}
+
+
+def test_lvs_form_matches(sim, lvs):
+    """The LVS netlist (what netgen compares) has the same devices, nodes and m."""
+    def key(text):
+        return sorted((i.name, tuple(i.nodes), i.model, i.params.get("W"), i.params.get("L"), i.params["m"])
+                      for i in flat.flatten(text, "bandgap"))
+    assert key(lvs) == key(sim)
