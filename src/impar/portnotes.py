@@ -47,6 +47,15 @@ def values(h: dict) -> dict:
 
 
 def render(h: dict):
-    text = TEMPLATE.read_text().format(**values(h))
+    import json
+
+    from .ngspice import BUILD
+    from .vthref_hand import analyse as vthref_analyse, portnote_values
+
+    vals = values(h)
+    vt = h.get("vthref") or vthref_analyse()      # the threshold-difference reference (issue 13)
+    (BUILD / "vthref_hand.json").write_text(json.dumps(vt, indent=1, default=float))
+    vals.update(portnote_values(vt))
+    text = TEMPLATE.read_text().format(**vals)
     OUT.write_text(text)
     return OUT

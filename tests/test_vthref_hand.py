@@ -1,0 +1,58 @@
+"""vthref hand analysis (issue 13): its kit-derived numbers hold the design's claims."""
+import numpy as np
+import pytest
+
+from impar import vthref_hand as vh
+
+
+@pytest.fixture(scope="module")
+def h():
+    return vh.analyse(progress=False)
+
+
+def test_nvt_length_range_ends_at_the_last_bin(h):
+    """The kit notes' nvt L range: 0.9 um simulates, 0.91 um finds no model bin."""
+    assert "0.9" in h["kit"]["corners"]["tt"]["nvt"]
+    assert h["kit"]["nvt_l_probe"]["0.91"] == "no model bin"
+
+
+def test_threshold_difference_is_ctat(h):
+    """g5v0d10v5 minus nvt: about 0.75 V, falling with T (the PTAT term is needed)."""
+    d = h["kit"]["dvth"]["g5 L8 - nvt L0.9"]
+    assert 0.6 < d["27"] < 0.9 and d["slope_mv_per_k"] < -0.1
+
+
+def test_chosen_w1_lies_between_the_two_models_optima(h):
+    b = h["balance"]
+    lo, hi = sorted([b["w1_best_library"], b["w1_best_res_tempco"]])
+    assert lo <= b["w1"] <= hi
+
+
+def test_tc_balance_meets_the_target_in_both_models(h):
+    worst = max(x["tc_ppm"] for k, x in h["corners"].items() if k != "temps")
+    assert worst <= 100, f"hand TC {worst:.0f} ppm/C"
+
+
+def test_offset_budget_under_half_a_percent(h):
+    assert h["offset"]["sigma_total_pct"] < 0.5
+
+
+def test_headroom_at_3v0(h):
+    assert h["headroom"]["worst_vdd_min"] < vh.VDD_MIN
+
+
+def test_startup_release_and_current(h):
+    hd = h["headroom"]
+    assert hd["release_ratio_min"] > 3          # MS2 wins over the chain once running
+    assert h["iq"]["total_rtc_hot_ua"] < 5      # design target 5 uA
+
+
+def test_dose_sensitivity_is_the_threshold_difference(h):
+    s = h["sens"]
+    assert s["dvref_dvth_m1"] > 0.7 and s["dvref_dvth_nvt"] < -0.7
+
+
+def test_res_factor_matches_the_model_card():
+    assert vh.res_factor(27) == pytest.approx(1.0)
+    assert vh.res_factor(125) < 0.8 < 1.1 < vh.res_factor(-40)
+    assert vh.box_tc(np.array([-40, 27, 125]), np.array([1.0, 1.0, 1.0])) == 0

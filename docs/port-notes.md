@@ -91,3 +91,172 @@ unit resistor 0.69 %; gm pair/load/mirror 9.51/7.04/11.76 uS.
 | tt | 1.156 | 2.16 |
 
 The output branch needs VREF + about 0.3 V = 1.53 V.
+
+## vthref: a threshold-difference reference for the 3.3 V rail (issue 13)
+
+Numbers from `src/impar/vthref_hand.py` (kit data measured with the runner, decks
+`tests/cases/vthref_hand_*.spice`). The block has no bipolar: its reference is the
+threshold difference between a thick-oxide NMOS (nfet_g5v0d10v5) and the native-like
+nfet_03v3_nvt, which share the 11.6 nm gate oxide (toxe of both model cards) and differ in
+channel doping.
+
+### Kit facts measured
+
+BSIM4 VTH at VDS 0.1 V, W 10 um, tt:
+
+| device | L (um) | VTH -40 C (V) | VTH 27 C (V) | VTH 125 C (V) | slope (mV/K) |
+|---|---|---|---|---|---|
+| nvt | 0.5 | -0.094 | -0.183 | -0.312 | -1.32 |
+| nvt | 0.6 | 0.023 | -0.052 | -0.161 | -1.12 |
+| nvt | 0.7 | 0.102 | 0.036 | -0.061 | -0.98 |
+| nvt | 0.8 | 0.102 | 0.036 | -0.061 | -0.98 |
+| nvt | 0.9 | 0.102 | 0.036 | -0.061 | -0.98 |
+| g5 | 0.5 | 0.915 | 0.837 | 0.724 | -1.16 |
+| g5 | 1 | 0.896 | 0.815 | 0.696 | -1.21 |
+| g5 | 2 | 0.880 | 0.798 | 0.677 | -1.23 |
+| g5 | 4 | 0.886 | 0.800 | 0.674 | -1.29 |
+| g5 | 8 | 0.882 | 0.793 | 0.663 | -1.33 |
+| g5 | 20 | 0.881 | 0.792 | 0.662 | -1.33 |
+
+- The nvt device is binned for L from 0.5 to 0.908 um only (L = 0.91 um: no model bin); W from 0.42 um.
+  The model has two L bins: from 0.6 to 0.908 um VTH does not depend on L at all
+  (-0.1 mV per um between 0.8 and 0.9: one bin, no L term), and the 0.5 um bin
+  lies 219 mV lower (a roll-off, not the reverse short-channel rise the thesis
+  saw on its core devices, line 1523). So the model cannot tell how L 0.9 reacts to the
+  poly CD; L 0.9, the longest, is at least the farthest from the roll-off.
+- The difference g5v0d10v5 (L 8) minus nvt (L 0.9) is 0.757 V at 27 C and moves
+  -0.34 mV/K: a threshold difference alone is CTAT here and needs a PTAT
+  term of about the same size.
+- A single nvt at L 0.9 has a large DIBL: as a source follower under a PMOS diode (its
+  drain following VDD) it moved VREF by about 30 mV/V in the first prototype.
+
+### Topology and why
+
+VREF = VGS(M1, g5v0d10v5 diode at I) - VGS(M2, nvt follower at I), I = VREF / R:
+
+- **M2 is a stack of 8 nvt devices** (W 40, L 0.9 um each, gates common):
+  the long-channel nvt device the kit does not bin. A stack of 2, 4, 8 cut the line
+  sensitivity from about 30 to 8, 5 and 3 mV/V in the prototypes; an nvt cascode on top
+  (W 80, L 0.5 um, gate on n1: its VTH is below zero at L 0.5, so it holds the
+  stack's top a little above n1 without a bias) takes the rest: the stack's top against
+  its drain gives 0.24 mV/V at VREF.
+- **M1** (W 4.6, L 8 um) is diode-connected; the nvt stack's gates sit on its
+  drain n1, so VREF is n1 minus the stack's VGS.
+- **One current I = 0.50 uA per branch** through R = 8 x res_xhigh_po_0p35,
+  L 27.41 um (1.62 MOhm, 77 um^2), returned into M1 by a PMOS mirror
+  (W 4, L 16 um) whose diode is the stack's drain. The loop's gain at the
+  operating point is about 1/(gm1 R), well below one: one stable running state, plus the
+  zero-current state that the start-up leaves.
+- **PTAT term.** Both devices run in moderate inversion at I; their overdrive difference
+  is PTAT and is set by the W/L ratio of M1 to the stack. The price: VREF depends on I,
+  dVREF/dlnI = 35.3 mV. Weak inversion of both (where that term is (n1 - n2) Vt, a
+  few mV) needs W/L in the hundreds for the stack at these currents, which the nvt's L
+  range does not give; a self-cascode PTAT generator (VREF_5's, line 1587) was tried and
+  had the same current sensitivity at its zero-TC point.
+- **The resistor tempco therefore matters to first order.** The combined library ignores
+  res_xhigh_po's tempco (kit notes), so I = VREF/R is flat in the library and rises with
+  T by the intended tempco (1.62 MOhm at 27 C, about 17 % more at -40 C and 24 %
+  less at 125 C). W1 = 3.75 um gives the least TC in the library, 5.6 um
+  with the tempco; the design takes W1 = 4.6 um, the least worst of the two (grid
+  below). Every bench runs both netlists (`sch` and `rtc`).
+- **No PMOS cascode.** The mirror's output current changes by 1.74 %/V with VDD
+  (MP2's drain on n1); times dVREF/dlnI that is small beside the stack's term. Hand
+  estimate of the line sensitivity: 0.85 mV/V, a DC supply rejection of
+  61 dB.
+- **Start-up**: a chain of four pfet_g5v0d10v5 (W 0.42, L 20, gates at 0) pulls the
+  start-up node up; MS1 (NMOS from VDD into n1, gate on that node) injects until n1
+  rises; MS2 (NMOS, gate on n1) then holds the node low and MS1 off (VGS = -n1). Chain
+  current 0.22 to 0.68 uA over corners, temperatures and 3.0-3.6 V; MS2
+  can sink at least 5 times that once running.
+- **Supply current**: 1.68 uA worst (two branches and the chain), 1.96 uA
+  with the resistor's intended tempco at 125 C (the branch current follows 1/R).
+
+### TC balance
+
+Core at ideal currents, box TC over -40 to 125 C (ppm/C) against W1, tt:
+
+| W1 (um) | library R | intended R tempco | VREF 27 C (V) |
+|---|---|---|---|
+| 2.5 | 124 | 303 | 0.8616 |
+| 3 | 72 | 232 | 0.8444 |
+| 3.5 | 27 | 167 | 0.8303 |
+| 4 | 27 | 115 | 0.8190 |
+| 4.5 | 55 | 70 | 0.8096 |
+| 5 | 84 | 33 | 0.8017 |
+| 5.5 | 105 | 7 | 0.7943 |
+| 6 | 124 | 19 | 0.7877 |
+| 6.5 | 142 | 40 | 0.7819 |
+| 7 | 158 | 61 | 0.7766 |
+| 7.5 | 176 | 81 | 0.7724 |
+| 8 | 191 | 101 | 0.7685 |
+
+At W1 = 4.6 um, per corner and resistor model:
+
+| corner, model | VREF 27 C (V) | box TC (ppm/C) |
+|---|---|---|
+| tt lib | 0.8079 | 61 |
+| tt rtc | 0.8079 | 62 |
+| ss lib | 0.8020 | 60 |
+| ss rtc | 0.8020 | 65 |
+| ff lib | 0.8139 | 61 |
+| ff rtc | 0.8139 | 60 |
+
+Worst 65 ppm/C, VREF 0.7954 to 0.8193 V over corners,
+temperatures and both models (before mismatch). The curvature (VREF is concave in T)
+is what is left at the best W1: first order only, as every thesis reference (line 1344).
+
+### Offset budget
+
+Monte Carlo of the kit models (40 fixed seeds, the core at ideal currents and the
+mirror pair apart):
+
+| contribution | sigma of VREF (mV) |
+|---|---|
+| M1 and nvt stack (VTH, beta) | 1.42 |
+| PMOS mirror (dI/I times dVREF/dlnI) | 0.46 |
+| mismatch total (rss) | 1.50 |
+| process (mc section, mismatch off) | 0.17 |
+| total | 1.51 (0.19 %) |
+
+The mirror pair's current sigma is 1.30 %. The sizes keep the total well under
+1 %, so no trim is planned (VREF_4 had a 5-bit trim, line 1562).
+
+### Headroom at 3.0 V
+
+| corner | T (C) | VSG of MP1 (V) | stack top (V) | VDD for branch 2 (V) | n1 (V) | vdsat MP2 (V) | VDD for branch 1 (V) |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | 1.420 | 1.142 | 2.66 | 0.976 | 0.248 | 1.32 |
+| tt | 27 | 1.348 | 1.208 | 2.66 | 0.905 | 0.295 | 1.30 |
+| tt | 125 | 1.239 | 1.309 | 2.65 | 0.798 | 0.356 | 1.25 |
+| ss | -40 | 1.463 | 1.119 | 2.68 | 0.997 | 0.251 | 1.35 |
+| ss | 27 | 1.391 | 1.181 | 2.67 | 0.926 | 0.298 | 1.32 |
+| ss | 125 | 1.283 | 1.272 | 2.65 | 0.820 | 0.360 | 1.28 |
+| ff | -40 | 1.377 | 1.166 | 2.64 | 0.955 | 0.245 | 1.30 |
+| ff | 27 | 1.305 | 1.238 | 2.64 | 0.883 | 0.292 | 1.27 |
+| ff | 125 | 1.195 | 1.349 | 2.64 | 0.776 | 0.352 | 1.23 |
+
+Branch 2 needs VSG(MP1) + the stack's top + 0.1 V for the cascode; branch 1 needs n1 plus
+MP2's saturation voltage and 0.1 V. Worst: 2.68 V, below the 3.0 V floor.
+
+### Ratings at 3.6 V
+
+The nvt device is a 3.3-V device. Its highest terminal is the cascode's drain under the
+PMOS diode, VDD - VSG(MP1): at most 2.41 V at 3.6 V over the corners (hand);
+its gates sit on n1 (about 1 V) and its sources and body at VREF or ground. The spec row
+measures the largest voltage across any nvt terminal pair in the block at 3.6 V. Every
+other device is a g5v0d10v5 (5 V gate, 10.5 V drain).
+
+### Dose: what the thesis's VTH0 references carry over
+
+A threshold difference IS the reference here: dVREF/dVTH = +0.88 for a shift of M1
+(g5v0d10v5) and -0.87 for a shift of the nvt stack (gate-series sources, 27 C). A
+common shift of both moves VREF by only +0.004 V per V; a shift of one type
+against the other reaches VREF almost one to one.
+
+| thesis | what it did | here |
+|---|---|---|
+| VREF_3 (line 1494) | VGS of one long NMOS (L 8 um, line 1523) plus a resistor-scaled PTAT voltage; silicon TC 412 ppm/C over -40 to 80 C (line 2769); +-1 % under dose (line 3355) | carries over: one device's VGS, long channel for matching. Not: the PTAT voltage here is an overdrive difference, not a ratio of resistors; and our VTH is a difference of two types, so a dose shift of one type moves VREF about 1:1 |
+| VREF_4 (line 1536) | current-mode sum I = VGS/R2 + PTAT, output on R3, 5-bit trim (line 1562); silicon 313 ppm/C (line 2869); its PTAT voltage moved 9 % under dose (line 3287), VREF +15 % (line 3345), blamed on unequal edge leakage of a 2:10 pair | not used: a current sum needs two resistor ratios and a mirror per term; its dose lesson carries over: the stack and M1 are wide single fingers with no ratioed pair, and the dose bench applies shifts to each type separately |
+| VREF_5 (line 1585) | VGS + two self-cascode PTAT voltages, minimum L for the largest VTH; silicon 396 ppm/C (line 2904) | tried as the PTAT generator (current sensitivity no better at its zero-TC point); its series composite idea carries over as the nvt stack, used for the opposite reason (length, not VTH) |
+| VREF_6 (line 1627) | resistorless: a triode MOS as R (line 1629), TC set by that device's mobility and VTH (line 1635); silicon 220 ppm/C (line 2977) | considered to escape the res_xhigh_po tempco defect: an nvt in triode for about 1 MOhm needs W/L near 1/200, hundreds of nvt in series (L <= 0.9 um); not used |
+| all (line 1652) | 1.2-V core devices at minimum or moderate L | thick oxide (11.6 nm) on both devices, 3.3 V rail; the thesis's thick-oxide data were its bandgaps (VREF_7/8) |

@@ -79,3 +79,137 @@ unit resistor {s_dr:.2f} %; gm pair/load/mirror {gm_p:.2f}/{gm_n:.2f}/{gm_m:.2f}
 {head_rows}
 
 The output branch needs VREF + about 0.3 V = {vref_out:.2f} V.
+
+## vthref: a threshold-difference reference for the 3.3 V rail (issue 13)
+
+Numbers from `src/impar/vthref_hand.py` (kit data measured with the runner, decks
+`tests/cases/vthref_hand_*.spice`). The block has no bipolar: its reference is the
+threshold difference between a thick-oxide NMOS (nfet_g5v0d10v5) and the native-like
+nfet_03v3_nvt, which share the 11.6 nm gate oxide (toxe of both model cards) and differ in
+channel doping.
+
+### Kit facts measured
+
+BSIM4 VTH at VDS 0.1 V, W 10 um, tt:
+
+| device | L (um) | VTH -40 C (V) | VTH 27 C (V) | VTH 125 C (V) | slope (mV/K) |
+|---|---|---|---|---|---|
+{vt_vth_rows}
+
+- The nvt device is binned for L from 0.5 to 0.908 um only ({vt_probe}); W from 0.42 um.
+  The model has two L bins: from 0.6 to 0.908 um VTH does not depend on L at all
+  ({vt_dldl:.1f} mV per um between 0.8 and 0.9: one bin, no L term), and the 0.5 um bin
+  lies {vt_l59:.0f} mV lower (a roll-off, not the reverse short-channel rise the thesis
+  saw on its core devices, line 1523). So the model cannot tell how L 0.9 reacts to the
+  poly CD; L 0.9, the longest, is at least the farthest from the roll-off.
+- The difference g5v0d10v5 (L 8) minus nvt (L 0.9) is {vt_dvth27:.3f} V at 27 C and moves
+  {vt_dvth_slope:+.2f} mV/K: a threshold difference alone is CTAT here and needs a PTAT
+  term of about the same size.
+- A single nvt at L 0.9 has a large DIBL: as a source follower under a PMOS diode (its
+  drain following VDD) it moved VREF by about 30 mV/V in the first prototype.
+
+### Topology and why
+
+VREF = VGS(M1, g5v0d10v5 diode at I) - VGS(M2, nvt follower at I), I = VREF / R:
+
+- **M2 is a stack of {vt_n} nvt devices** (W {vt_w2:g}, L {vt_l2:g} um each, gates common):
+  the long-channel nvt device the kit does not bin. A stack of 2, 4, 8 cut the line
+  sensitivity from about 30 to 8, 5 and 3 mV/V in the prototypes; an nvt cascode on top
+  (W {vt_wc:g}, L {vt_lc:g} um, gate on n1: its VTH is below zero at L 0.5, so it holds the
+  stack's top a little above n1 without a bias) takes the rest: the stack's top against
+  its drain gives {vt_dibl:.2f} mV/V at VREF.
+- **M1** (W {vt_w1:g}, L {vt_l1:g} um) is diode-connected; the nvt stack's gates sit on its
+  drain n1, so VREF is n1 minus the stack's VGS.
+- **One current I = {vt_ib:.2f} uA per branch** through R = {vt_ru} x res_xhigh_po_0p35,
+  L {vt_rl:g} um ({vt_rtot:.2f} MOhm, {vt_rarea:.0f} um^2), returned into M1 by a PMOS mirror
+  (W {vt_wp:g}, L {vt_lp:g} um) whose diode is the stack's drain. The loop's gain at the
+  operating point is about 1/(gm1 R), well below one: one stable running state, plus the
+  zero-current state that the start-up leaves.
+- **PTAT term.** Both devices run in moderate inversion at I; their overdrive difference
+  is PTAT and is set by the W/L ratio of M1 to the stack. The price: VREF depends on I,
+  dVREF/dlnI = {vt_s:.1f} mV. Weak inversion of both (where that term is (n1 - n2) Vt, a
+  few mV) needs W/L in the hundreds for the stack at these currents, which the nvt's L
+  range does not give; a self-cascode PTAT generator (VREF_5's, line 1587) was tried and
+  had the same current sensitivity at its zero-TC point.
+- **The resistor tempco therefore matters to first order.** The combined library ignores
+  res_xhigh_po's tempco (kit notes), so I = VREF/R is flat in the library and rises with
+  T by the intended tempco ({vt_rtot:.2f} MOhm at 27 C, about 17 % more at -40 C and 24 %
+  less at 125 C). W1 = {vt_w1_lib:g} um gives the least TC in the library, {vt_w1_rtc:g} um
+  with the tempco; the design takes W1 = {vt_w1:g} um, the least worst of the two (grid
+  below). Every bench runs both netlists (`sch` and `rtc`).
+- **No PMOS cascode.** The mirror's output current changes by {vt_lam:.2f} %/V with VDD
+  (MP2's drain on n1); times dVREF/dlnI that is small beside the stack's term. Hand
+  estimate of the line sensitivity: {vt_dvdd:.2f} mV/V, a DC supply rejection of
+  {vt_psrr:.0f} dB.
+- **Start-up**: a chain of four pfet_g5v0d10v5 (W 0.42, L 20, gates at 0) pulls the
+  start-up node up; MS1 (NMOS from VDD into n1, gate on that node) injects until n1
+  rises; MS2 (NMOS, gate on n1) then holds the node low and MS1 off (VGS = -n1). Chain
+  current {vt_ch_lo:.2f} to {vt_ch_hi:.2f} uA over corners, temperatures and 3.0-3.6 V; MS2
+  can sink at least {vt_rel:.0f} times that once running.
+- **Supply current**: {vt_iq:.2f} uA worst (two branches and the chain), {vt_iq_hot:.2f} uA
+  with the resistor's intended tempco at 125 C (the branch current follows 1/R).
+
+### TC balance
+
+Core at ideal currents, box TC over -40 to 125 C (ppm/C) against W1, tt:
+
+| W1 (um) | library R | intended R tempco | VREF 27 C (V) |
+|---|---|---|---|
+{vt_grid_rows}
+
+At W1 = {vt_w1:g} um, per corner and resistor model:
+
+| corner, model | VREF 27 C (V) | box TC (ppm/C) |
+|---|---|---|
+{vt_tc_rows}
+
+Worst {vt_tc_worst:.0f} ppm/C, VREF {vt_vref_lo:.4f} to {vt_vref_hi:.4f} V over corners,
+temperatures and both models (before mismatch). The curvature (VREF is concave in T)
+is what is left at the best W1: first order only, as every thesis reference (line 1344).
+
+### Offset budget
+
+Monte Carlo of the kit models ({vt_seeds} fixed seeds, the core at ideal currents and the
+mirror pair apart):
+
+| contribution | sigma of VREF (mV) |
+|---|---|
+{vt_term_rows}
+| mismatch total (rss) | {vt_sig_mm:.2f} |
+| process (mc section, mismatch off) | {vt_sig_pr:.2f} |
+| total | {vt_sig:.2f} ({vt_sig_pct:.2f} %) |
+
+The mirror pair's current sigma is {vt_mir_pct:.2f} %. The sizes keep the total well under
+1 %, so no trim is planned (VREF_4 had a 5-bit trim, line 1562).
+
+### Headroom at 3.0 V
+
+| corner | T (C) | VSG of MP1 (V) | stack top (V) | VDD for branch 2 (V) | n1 (V) | vdsat MP2 (V) | VDD for branch 1 (V) |
+|---|---|---|---|---|---|---|---|
+{vt_head_rows}
+
+Branch 2 needs VSG(MP1) + the stack's top + 0.1 V for the cascode; branch 1 needs n1 plus
+MP2's saturation voltage and 0.1 V. Worst: {vt_vddmin:.2f} V, below the 3.0 V floor.
+
+### Ratings at 3.6 V
+
+The nvt device is a 3.3-V device. Its highest terminal is the cascode's drain under the
+PMOS diode, VDD - VSG(MP1): at most {vt_nvtmax:.2f} V at 3.6 V over the corners (hand);
+its gates sit on n1 (about 1 V) and its sources and body at VREF or ground. The spec row
+measures the largest voltage across any nvt terminal pair in the block at 3.6 V. Every
+other device is a g5v0d10v5 (5 V gate, 10.5 V drain).
+
+### Dose: what the thesis's VTH0 references carry over
+
+A threshold difference IS the reference here: dVREF/dVTH = {vt_d1:+.2f} for a shift of M1
+(g5v0d10v5) and {vt_d2:+.2f} for a shift of the nvt stack (gate-series sources, 27 C). A
+common shift of both moves VREF by only {vt_dsum:+.3f} V per V; a shift of one type
+against the other reaches VREF almost one to one.
+
+| thesis | what it did | here |
+|---|---|---|
+| VREF_3 (line 1494) | VGS of one long NMOS (L 8 um, line 1523) plus a resistor-scaled PTAT voltage; silicon TC 412 ppm/C over -40 to 80 C (line 2769); +-1 % under dose (line 3355) | carries over: one device's VGS, long channel for matching. Not: the PTAT voltage here is an overdrive difference, not a ratio of resistors; and our VTH is a difference of two types, so a dose shift of one type moves VREF about 1:1 |
+| VREF_4 (line 1536) | current-mode sum I = VGS/R2 + PTAT, output on R3, 5-bit trim (line 1562); silicon 313 ppm/C (line 2869); its PTAT voltage moved 9 % under dose (line 3287), VREF +15 % (line 3345), blamed on unequal edge leakage of a 2:10 pair | not used: a current sum needs two resistor ratios and a mirror per term; its dose lesson carries over: the stack and M1 are wide single fingers with no ratioed pair, and the dose bench applies shifts to each type separately |
+| VREF_5 (line 1585) | VGS + two self-cascode PTAT voltages, minimum L for the largest VTH; silicon 396 ppm/C (line 2904) | tried as the PTAT generator (current sensitivity no better at its zero-TC point); its series composite idea carries over as the nvt stack, used for the opposite reason (length, not VTH) |
+| VREF_6 (line 1627) | resistorless: a triode MOS as R (line 1629), TC set by that device's mobility and VTH (line 1635); silicon 220 ppm/C (line 2977) | considered to escape the res_xhigh_po tempco defect: an nvt in triode for about 1 MOhm needs W/L near 1/200, hundreds of nvt in series (L <= 0.9 um); not used |
+| all (line 1652) | 1.2-V core devices at minimum or moderate L | thick oxide (11.6 nm) on both devices, 3.3 V rail; the thesis's thick-oxide data were its bandgaps (VREF_7/8) |
