@@ -10,7 +10,7 @@ from impar import spec
 FIXED = json.loads((Path(__file__).parent / "fixtures" / "spec_fixed.json").read_text())
 
 
-@pytest.mark.parametrize("block", ["bandgap", "ldo"])
+@pytest.mark.parametrize("block", ["bandgap", "ldo", "vthref"])
 def test_table_is_fixed(block, capsys):
     rows = {r.key: r for r in spec.load(block)}
     for key, fixed in FIXED[block].items():
