@@ -56,3 +56,40 @@ def test_res_factor_matches_the_model_card():
     assert vh.res_factor(27) == pytest.approx(1.0)
     assert vh.res_factor(125) < 0.8 < 1.1 < vh.res_factor(-40)
     assert vh.box_tc(np.array([-40, 27, 125]), np.array([1.0, 1.0, 1.0])) == 0
+
+
+def test_schematic_carries_the_hand_sizes(h):
+    """Sizes live in the schematic; they must be the ones the analysis chose."""
+    from impar.flat import flatten
+    from impar.netlist import xschem_netlist
+
+    inst = {i.name: i for i in flatten(xschem_netlist("vthref").read_text(), "vthref")}
+    p = lambda n, k: float(inst[n].params[k])          # noqa: E731
+    d = vh.DESIGN
+    assert p("xcore.xm1", "W") == pytest.approx(h["balance"]["w1"]) and p("xcore.xm1", "L") == d["m1_l"]
+    stack = [i for n, i in inst.items() if n.startswith("xcore.xm2_")]
+    assert len(stack) == d["nvt"]["n"]
+    assert all(float(i.params["W"]) == d["nvt"]["w"] and float(i.params["L"]) == d["nvt"]["l"] for i in stack)
+    assert p("xcore.xmt", "W") == d["casc"]["w"] and p("xcore.xmt", "L") == d["casc"]["l"]
+    assert p("xmir.xmp1", "W") == d["mirror"]["w"] and p("xmir.xmp2", "L") == d["mirror"]["l"]
+    units = [i for n, i in inst.items() if n.startswith("xres.xr") and not n.startswith("xres.xrd")]
+    assert len(units) == h["resistor"]["units"]
+    assert all(float(i.params["L"]) == pytest.approx(h["resistor"]["unit_l"], abs=0.01) for i in units)
+
+
+def test_dummies_tied_off_and_pictures_drawn():
+    from pathlib import Path
+
+    from impar.flat import flatten
+    from impar.netlist import xschem_netlist
+
+    import re
+
+    dummies = [i for i in flatten(xschem_netlist("vthref").read_text(), "vthref")
+               if re.fullmatch(r"x(mpd|m1d|mnd|rd)\d", i.name.split(".")[-1])]
+    assert len(dummies) == 8
+    for i in dummies:
+        assert len(set(i.nodes)) == 1, (i.name, i.nodes)
+    root = Path(__file__).resolve().parents[1]
+    for sch in (root / "blocks" / "vthref").glob("*.sch"):
+        assert (root / "docs" / "img" / f"{sch.stem}_sch.png").is_file(), sch.name

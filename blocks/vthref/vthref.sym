@@ -1,0 +1,25 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -60 80 -60 {}
+L 4 80 -60 80 60 {}
+L 4 80 60 -80 60 {}
+L 4 -80 60 -80 -60 {}
+L 4 0 -80 0 -60 {}
+L 4 0 60 0 80 {}
+L 4 80 0 100 0 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
+B 5 97.5 -2.5 102.5 2.5 {name=VREF dir=out}
+T {VDD} 5 -55 0 0 0.2 0.2 {}
+T {VSS} 5 40 0 0 0.2 0.2 {}
+T {VREF} 75 -6 0 1 0.2 0.2 {}
+T {@symname} -70 -20 0 0 0.25 0.25 {}
+T {@name} -70 -90 0 0 0.2 0.2 {}
+T {0.81 V threshold-difference ref., 3.0-3.6 V} -70 5 0 0 0.15 0.15 {}
