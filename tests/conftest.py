@@ -46,6 +46,7 @@ FIGURE_FIXTURES = {
     ("bg_sch", None): ("bandgap", "sch", lambda v: v[0]),
     ("bg_ext", "test_postlayout.py"): ("bandgap", "ext", lambda v: v[0]),
     ("ci_conditions", "test_ldo.py"): ("ldo", "sch", _ldo_figures),
+    ("vt_sch", "test_vthref.py"): ("vthref", "sch", lambda v: v[0]),
 }
 MEASURED: dict = {}          # (block, dut) -> unmet.Measured, this session only
 _PROBLEMS: list = []
