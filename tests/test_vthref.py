@@ -167,3 +167,15 @@ def test_fault_netlists_differ_from_the_schematic():
     sch = xschem_netlist("vthref").read_text()
     for name in FAULT_RUNS:
         assert vthref.make_fault(name).read_text() != sch
+
+
+def test_datasheet_reads_back_the_measured_figures(vt_sch, tmp_path):
+    """The datasheet built from this run's figures prints the checker's worst and status
+    for every row (nothing typed), and sets the block beside the bandgap."""
+    from impar import datasheet
+
+    figs, extra, _ = vt_sch
+    path = datasheet.build("vthref", figs=figs, extra=extra, path=tmp_path / "ds.md")
+    assert datasheet.verify(path, "vthref", figs) == []
+    text = path.read_text()
+    assert "## Which reference for which rail and dose" in text and "VREF_6" in text

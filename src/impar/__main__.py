@@ -2,7 +2,7 @@
 
   char     characterise blocks and check them against spec/ (main job of `make`);
            with --netlist FILE, a netlist nobody here wrote (impar.foreign):
-           char --block bandgap --netlist FILE [--subckt NAME]
+           char --block bandgap|vthref --netlist FILE [--subckt NAME]
                 [--pins VDD=...,VSS=...,VREF=...,EN=vdd] [--nominal 1.2]
   check    re-print the spec tables from the last results
   hand     hand analysis (kit data measured by the runner) and port-note figures
@@ -27,7 +27,7 @@ def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="impar")
     sub = p.add_subparsers(dest="cmd", required=True)
     c = sub.add_parser("char", help="characterise and check")
-    c.add_argument("--block", default="all", choices=["all", "bandgap", "ldo"])
+    c.add_argument("--block", default="all", choices=["all", "bandgap", "ldo", "vthref"])
     c.add_argument("--full", action="store_true", help="all corners (sf fs hl lh, 3 temperatures)")
     c.add_argument("--dut", default="sch", help="sch, rtc, ext or fault:<name>")
     c.add_argument("--mc", type=int, default=40, help="Monte Carlo samples (0 skips)")
@@ -38,7 +38,7 @@ def main(argv=None) -> int:
     c.add_argument("--pins", help="OURPIN=theirpin or theirpin=OURPIN items, e.g. VDD=avdd,VSS=gnd,VREF=vbg,EN=vdd")
     c.add_argument("--nominal", type=float, help="nominal VREF (default: the netlist's own settled VREF, tt 27 C 3.3 V)")
     k = sub.add_parser("check", help="print the spec tables of saved results")
-    k.add_argument("--block", default="all", choices=["all", "bandgap", "ldo"])
+    k.add_argument("--block", default="all", choices=["all", "bandgap", "ldo", "vthref"])
     k.add_argument("--dut", default="sch")
     sub.add_parser("hand", help="hand analysis")
     y = sub.add_parser("yield", help="yield against supply")
@@ -85,7 +85,7 @@ def main(argv=None) -> int:
         elif args.cmd == "datasheet":
             from .datasheet import build
 
-            for block in ("bandgap", "ldo"):
+            for block in ("bandgap", "ldo", "vthref"):
                 print(f"wrote {build(block)}")
             ok = True
         else:

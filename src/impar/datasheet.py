@@ -28,6 +28,9 @@ PINS = {
     "ldo": [("VIN", "supply (inout)", "2.5 to 5.5 V"), ("VSS", "ground (inout)", "0 V"),
             ("VREF", "input", "from the bandgap's VREF"),
             ("VOUT", "output (inout)", "1.8 V, 0 to 5 mA, 100 pF on chip: no external capacitor")],
+    "vthref": [("VDD", "supply (inout)", "3.0 to 3.6 V (3.3 V +-10 %)"), ("VSS", "ground (inout)", "0 V"),
+               ("VREF", "output", "about 0.81 V; the source of the nvt stack over 1.6 MOhm (tens of kOhm): "
+                "load with a gate only")],
 }
 DESCRIPTION = {
     "bandgap": ("Thick-oxide (g5v0d10v5) bandgap reference for a 2.5-5.5 V rail: VBE of a pnp_05v5 plus "
@@ -38,8 +41,14 @@ DESCRIPTION = {
             "NMOS-input error stage with adaptive tail bias, Miller compensation and a class-B transient-"
             "enhancement path for fast load steps; fed by the bandgap. Port of the thesis's VREF_9 "
             "(../shared/references/000_c9c02ce4a5fe4b3d.txt, line 1709)."),
+    "vthref": ("Threshold-difference reference for the 3.3 V rail, no bipolar: VREF = VGS of a thick-oxide "
+               "NMOS (g5v0d10v5) diode minus VGS of a stack of eight nfet_03v3_nvt devices at one current "
+               "I = VREF/R, returned by a PMOS mirror; an nvt cascode holds the stack's top; a weak start-up "
+               "chain that the running block releases. Issue 13; what carries over from the thesis's VTH0 "
+               "references VREF_3..VREF_6 (../shared/references/000_c9c02ce4a5fe4b3d.txt, line 1494) is in "
+               "the last section."),
 }
-SYMBOL = {"bandgap": "blocks/bandgap/bandgap.sym", "ldo": "blocks/ldo/ldo.sym"}
+SYMBOL = {"bandgap": "blocks/bandgap/bandgap.sym", "ldo": "blocks/ldo/ldo.sym", "vthref": "blocks/vthref/vthref.sym"}
 
 
 def _load(name):
@@ -49,11 +58,11 @@ def _load(name):
         return None, None
 
 
-def _port_table() -> str:
+def _port_table(head: str = "aspect") -> str:
     p = DOCS / "port-notes.md"
     if not p.is_file():
         return f"{PLACEHOLDER}port notes not generated (run `make hand`)_"
-    m = re.search(r"(\| aspect \|.*?)\n\n", p.read_text(), re.S)
+    m = re.search(rf"(\| {head} \|.*?)(\n\n|\n?$)", p.read_text(), re.S)
     return m.group(1) if m else "_difference table not found in docs/port-notes.md_"
 
 
@@ -126,6 +135,12 @@ def build(block: str, figs: dict | None = None, ext: dict | None = None, extra: 
         y = [r[1] for r in extra["yield"]]
         out.append(f"- Start-up yield run, 2.5 V, -40 C, 10-us ramp: VREF {_stats(y, 'V')}; "
                    f"yield {figs.get('yield_pct', [('', float('nan'))])[0][1]:.4g} %.")
+    if block == "vthref" and extra.get("mc"):
+        out.append(f"- VREF, mc_mm (process and mismatch), 27 C, 3.3 V, fixed seeds: "
+                   f"{_stats([r[1] for r in extra['mc']], 'V')}.")
+    if block == "vthref" and extra.get("yield"):
+        out.append(f"- Low-voltage yield run, 3.0 V, -40 C, 10-us ramp: VREF {_stats([r[1] for r in extra['yield']], 'V')}; "
+                   f"yield {figs.get('yield_pct', [('', float('nan'))])[0][1]:.4g} %.")
     if block == "ldo" and extra.get("mc"):
         out.append(f"- VOUT, mc_mm (process and mismatch, bandgap included), 27 C, 3.3 V, 0 mA: "
                    f"{_stats([r[1] for r in extra['mc']], 'V')}.")
@@ -152,8 +167,10 @@ def build(block: str, figs: dict | None = None, ext: dict | None = None, extra: 
             out += [f"![{block} layout](img/{png.name})", ""]
     else:
         out += [f"{PLACEHOLDER}no layout of this block yet_", ""]
-    top = results.best("top_bench")
-    if top:
+    top = results.best("top_bench") if block != "vthref" else None
+    if block == "vthref":
+        out += ["## Which reference for which rail and dose (measured)", ""] + _choice(figs) + [""]
+    elif top:
         t = top["figures"]
         out += ["## Bandgap feeding the LDO (top-level bench)", "",
                 "tests/cases/top_bg_ldo.sch, both symbols together, tt 27 C, VIN 0 -> 3.3 V in 10 us, "
@@ -162,11 +179,64 @@ def build(block: str, figs: dict | None = None, ext: dict | None = None, extra: 
     else:
         out += ["## Bandgap feeding the LDO (top-level bench)", "",
                 f"{PLACEHOLDER}top-level bench not run yet (`make handover`)_", ""]
+    if block == "vthref":
+        out += ["## Differences from the thesis's VTH0 references", "", _port_table("thesis"), ""]
     if block == "bandgap":
         out += ["## Dose sensitivity (model, not a dose claim)", ""] + _dose_summary() + [""]
-    out += ["## Differences from the thesis circuit", "", _port_table(), ""]
+    if block != "vthref":
+        out += ["## Differences from the thesis circuit", "", _port_table(), ""]
     path = path or DOCS / f"datasheet-{block}.md"
     return write_keeping(path, "\n".join(out))
+
+
+def _choice(figs: dict) -> list[str]:
+    """vthref beside the bandgap: the same figures from both blocks' last results (CI
+    corners), the supply range each is specified for, and their first-order dose terms."""
+    import json
+
+    from .unmet import RUN_RESULTS
+
+    bg, _ = _load("bandgap_sch")
+    src = "build/results/bandgap_sch.json"
+    if bg is None and (RUN_RESULTS / "bandgap_sch.json").is_file():
+        bg, _ = results.load("bandgap_sch", RUN_RESULTS)          # the last pytest session's CI form
+        src = "the last pytest session's CI form"
+    if bg is None:
+        return [f"{PLACEHOLDER}no bandgap results to compare with (run `make`)_"]
+    keys = [("vref_nom_v", "VREF, tt 27 C 3.3 V (V)"), ("iq_ua", "supply current, worst (uA)"),
+            ("tc_ppm", "box TC -40..125 C, worst (ppm/C)"), ("line_mv_per_v", "line regulation, worst (mV/V)"),
+            ("psrr_1k_db", "PSRR at 1 kHz, worst (dB)"), ("mc_sigma_pct", "MC 1-sigma before trim (%)"),
+            ("vdd_min_v", "lowest supply holding VREF within 1 %, worst (V; vthref's sweep starts at 2.4 V)")]
+    out = [f"Both blocks' worst over their CI corners (bandgap: {src}).", "",
+           "| figure | vthref | bandgap |", "|---|---|---|"]
+    for key, name in keys:
+        cells = []
+        for f, blk in ((figs, "vthref"), (bg, "bandgap")):
+            row = {r.key: r for r in spec.load(blk)}.get(key)
+            vals = f.get(key)
+            if not vals or row is None:
+                cells.append("-")
+                continue
+            v = {x.row.key: x for x in spec.check([row], {key: vals})}[key]
+            cells.append(_f(v.worst))
+        out.append(f"| {name} | {cells[0]} | {cells[1]} |")
+    rows = {b: {r.key: r for r in spec.load(b)} for b in ("vthref", "bandgap")}
+    out += ["", f"Supply: vthref is specified for VDD up to 3.6 V (spec/vthref.csv: the nvt device is a 3.3-V "
+            f"device), the bandgap from {rows['bandgap']['vdd_min_v'].active_max:g} V up to 5.5 V "
+            "(spec/bandgap.csv). On a 5-V rail, or below 3.0 V, only the bandgap applies."]
+    hj = ROOT / "build" / "vthref_hand.json"
+    if hj.is_file():
+        s = json.loads(hj.read_text())["sens"]
+        out += ["", f"Dose, first order: vthref's VREF moves {s['dvref_dvth_m1']:+.2f} V per V of threshold "
+                f"shift of its g5v0d10v5 device and {s['dvref_dvth_nvt']:+.2f} V per V of its nfet_03v3_nvt "
+                "stack (hand analysis, gate-series sources): a threshold difference is the reference, so a "
+                "shift of one device type against the other reaches VREF almost one to one, while a common "
+                f"shift cancels to {s['dvref_dvth_m1'] + s['dvref_dvth_nvt']:+.3f}. The bandgap's dose "
+                "sensitivities are in [dose-report.md](dose-report.md). Where dose matters, prefer the bandgap "
+                "until a dose bench of vthref (issue 13, open) measures the two types' shifts."]
+    else:
+        out += ["", f"{PLACEHOLDER}dose sensitivity of vthref: run `make hand`_"]
+    return out
 
 
 def read_spec_table(path: Path) -> dict:

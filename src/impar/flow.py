@@ -128,10 +128,22 @@ def characterise(block: str = "all", dut: str = "sch", full: bool = False, mc: i
         elif block == "ldo":
             print("ldo: block not built yet (blocks/ldo/ldo.sch missing)", file=sys.stderr)
             ok = False
+    if block in ("all", "vthref"):
+        from . import vthref
+
+        figs, extra, conds = vthref.block_figures(dut, full, mc)
+        results.save(f"vthref_{name}", figs, extra)
+        ok &= _print("vthref", dut, figs)
+        if plots:
+            vthref.plots(conds, extra, dut)
+            if dut == "sch" and not full:
+                from . import report
+
+                report.update_readme("vthref", figs)
     if plots and dut == "sch" and not full:
         from . import datasheet
 
-        for b in ("bandgap", "ldo"):
+        for b in ("bandgap", "ldo", "vthref"):
             if (results.RESULTS / f"{b}_sch.json").is_file():
                 print(f"datasheet: {datasheet.build(b)}")
     return ok
@@ -139,7 +151,7 @@ def characterise(block: str = "all", dut: str = "sch", full: bool = False, mc: i
 
 def check_saved(block: str = "all", dut: str = "sch") -> bool:
     ok = True
-    for b in (["bandgap", "ldo"] if block == "all" else [block]):
+    for b in (["bandgap", "ldo", "vthref"] if block == "all" else [block]):
         try:
             figs, _ = results.load(f"{b}_{dut.replace(':', '_')}")
         except FileNotFoundError as e:

@@ -212,16 +212,40 @@ def bandgap_figures(dut: Path, nominal: float | None = None, mc: int = 40, full:
     return figs, conds, nominal, note
 
 
+def vthref_figures(dut: Path, nominal: float | None = None, mc: int = 40, full: bool = False,
+                   tag: str = "foreign_vt"):
+    """vthref's benches (3.0-3.6 V) on a wrapped netlist: (figures, nominal, note).  The
+    nominal is the netlist's own settled VREF at tt 27 C, 3.3 V unless given; the MC and
+    yield rows run against it (their failures are reported in the rows)."""
+    from . import vthref
+
+    conds = None
+    note = None
+    if nominal is None:
+        conds = vthref.characterise([("tt", 27)], dut=dut, tag=tag + "_nom", benches=())
+        c = conds[0]
+        if c.supply is None:
+            nominal, note = math.nan, f"no nominal: {c.errors.get('supply', 'no supply sweep')}"
+        else:
+            nominal = c.vref_at(vthref.VDD_NOM)
+    figs, _, _ = vthref.block_figures(dut, full=full, mc=mc, tag=tag,
+                                      nominal_v=nominal if math.isfinite(nominal) else None)
+    return figs, nominal, note
+
+
 def char(block: str, netlist: str, subckt: str | None = None, pins: str | None = None,
          nominal: float | None = None, mc: int = 40, full: bool = False) -> bool:
     """python -m impar char --block BLOCK --netlist FILE ...: print the spec table."""
     from . import results, spec
 
-    if block != "bandgap":
-        raise NetlistError(f"--netlist: only --block bandgap is characterised so far (asked: {block})")
+    if block not in ("bandgap", "vthref"):
+        raise NetlistError(f"--netlist: only --block bandgap or vthref is characterised so far (asked: {block})")
     dut = wrap(block, Path(netlist), subckt, pins)
     print(f"{netlist}: wrapped as {dut.relative_to(BUILD.parent)}", file=sys.stderr)
-    figs, _, nom, note = bandgap_figures(dut, nominal, mc, full)
+    if block == "vthref":
+        figs, nom, note = vthref_figures(dut, nominal, mc, full)
+    else:
+        figs, _, nom, note = bandgap_figures(dut, nominal, mc, full)
     src = "given" if nominal is not None else "the netlist's own settled VREF, tt 27 C 3.3 V"
     print(f"nominal VREF: {nom:.4f} V ({src})" if math.isfinite(nom) else f"nominal VREF: {note}")
     verdicts = spec.check(spec.load(block), figs)

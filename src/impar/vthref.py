@@ -530,3 +530,69 @@ def make_fault(name: str) -> Path:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")
     return out
+
+
+# ---------------------------------------------------------------- plots
+def plots(conds: list[Condition], extra: dict, dut="sch") -> list[Path]:
+    """docs/img/vthref_{vref_temp,vref_supply,psrr,start,mc}.png (sch only; other variants get a suffix)."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    from .ngspice import ROOT
+
+    img = ROOT / "docs" / "img"
+    img.mkdir(parents=True, exist_ok=True)
+    sfx = "" if dut == "sch" else "_" + str(dut).replace(":", "_").replace("/", "_")[-30:]
+    out = []
+
+    def save(fig, name):
+        fig.tight_layout()
+        fig.savefig(img / f"vthref_{name}{sfx}.png", dpi=110)
+        plt.close(fig)
+        out.append(img / f"vthref_{name}{sfx}.png")
+
+    fig, ax = plt.subplots(figsize=(6, 4))
+    for c in conds:
+        if VDD_NOM in c.temp_curves:
+            t, v = c.temp_curves[VDD_NOM]
+            ax.plot(t, v * 1e3, label=f"{c.corner} (TC {c.tc_ppm(VDD_NOM):.0f} ppm/C)")
+    ax.set(xlabel="temperature (C)", ylabel="VREF (mV)", title="vthref VREF against temperature, VDD 3.3 V")
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=8)
+    save(fig, "vref_temp")
+    fig, ax = plt.subplots(figsize=(6, 4))
+    for c in conds:
+        if c.supply is not None:
+            ax.plot(c.supply[0], c.supply[1] * 1e3, label=c.label)
+    ax.axvspan(VDD_LO, VDD_HI, color="g", alpha=0.06, label="supply range")
+    ax.set(xlabel="VDD (V)", ylabel="VREF (mV)", title="vthref VREF against supply (1 V/ms ramp)")
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=8)
+    save(fig, "vref_supply")
+    fig, ax = plt.subplots(figsize=(6, 4))
+    for c in conds:
+        for v, (f, db) in c.psrr.items():
+            ax.semilogx(f, db, label=f"{c.label} {v:g} V")
+    ax.set(xlabel="frequency (Hz)", ylabel="VREF / VDD (dB)", title="vthref supply rejection")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=7)
+    save(fig, "psrr")
+    fig, ax = plt.subplots(figsize=(6, 4))
+    for c in conds:
+        for v, (t, vr) in c.start.items():
+            ax.plot(t * 1e6, vr * 1e3, label=f"{c.label} {v:g} V")
+    ax.set(xlabel="time (us)", ylabel="VREF (mV)", title="vthref start-up, supply ramp 0 -> VDD in 10 us")
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=7)
+    save(fig, "start")
+    if extra.get("mc"):
+        fig, ax = plt.subplots(figsize=(6, 4))
+        ax.hist([r[1] * 1e3 for r in extra["mc"]], bins=12, alpha=0.7, label="27 C, 3.3 V")
+        if extra.get("yield"):
+            ax.hist([r[1] * 1e3 for r in extra["yield"]], bins=12, alpha=0.5, label="-40 C, 3.0 V")
+        ax.set(xlabel="VREF (mV)", ylabel="samples", title="vthref Monte Carlo (mc_mm, fixed seeds)")
+        ax.legend(fontsize=8)
+        save(fig, "mc")
+    return out
