@@ -158,7 +158,8 @@ def test_release_writes_spec_tables_when_nothing_is_open(tmp_path, monkeypatch):
     targets = _targets(tmp_path, TWO)
     bg = {**_passing("bandgap"), "tc_ppm": [("planted", 20.0)]}
     measured = {("bandgap", "sch"): Measured(bg, "planted sch"), ("bandgap", "ext"): Measured(bg, "planted ext"),
-                ("ldo", "sch"): Measured({**_passing("ldo"), "pm_deg": [("planted", 60.0)]}, "planted")}
+                ("ldo", "sch"): Measured({**_passing("ldo"), "pm_deg": [("planted", 60.0)]}, "planted"),
+                ("vthref", "sch"): Measured(_passing("vthref"), "planted")}
     monkeypatch.setattr(unmet, "load_targets", lambda path=None: targets)
     monkeypatch.setattr(unmet, "saved", lambda: measured)
     out = tmp_path / "release.md"
