@@ -179,3 +179,14 @@ def test_datasheet_reads_back_the_measured_figures(vt_sch, tmp_path):
     assert datasheet.verify(path, "vthref", figs) == []
     text = path.read_text()
     assert "## Which reference for which rail and dose" in text and "VREF_6" in text
+
+
+def test_foreign_netlist_wraps_into_vthrefs_pin_order(tmp_path):
+    """char --block vthref --netlist: a foreign cell wrapped into VDD VSS VREF (the benches' order)."""
+    from impar import foreign
+
+    p = tmp_path / "their.spice"
+    p.write_text(".subckt theirref avdd agnd out\nR1 avdd out 1k\nR2 out agnd 1k\n.ends\n")
+    out = foreign.wrap("vthref", p, pins="VDD=avdd,VSS=agnd,VREF=out").read_text()
+    assert foreign.block_pins("vthref") == ("VDD", "VSS", "VREF")
+    assert ".subckt vthref VDD VSS VREF" in out and "Xforeign vdd vss vref theirref" in out
