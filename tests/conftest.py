@@ -44,6 +44,7 @@ def _ldo_figures(conds):
 # renamed here too, or its figures show as "not measured" in the printed list.
 FIGURE_FIXTURES = {
     ("bg_sch", None): ("bandgap", "sch", lambda v: v[0]),
+    ("bg_rtc", None): ("bandgap", "rtc", lambda v: v[0]),
     ("bg_ext", "test_postlayout.py"): ("bandgap", "ext", lambda v: v[0]),
     ("ci_conditions", "test_ldo.py"): ("ldo", "sch", _ldo_figures),
     ("vt_sch", "test_vthref.py"): ("vthref", "sch", lambda v: v[0]),

@@ -1,4 +1,7 @@
 """Bandgap against spec/bandgap.csv: schematic, resistor-tempco variant, planted faults."""
+import math
+
+import numpy as np
 import pytest
 
 from impar import bandgap, spec
@@ -44,25 +47,94 @@ def test_mc_uses_fixed_seeds(bg_sch):
     assert [r[1] for r in first] == pytest.approx(list(again[:, 1]), abs=1e-6)
 
 
-# Each planted fault must make its named row fail; the benches it needs run at tt, 27 C.
+# Each planted fault must make its row fail for its own reason: the row's own figure is
+# measured and outside its limit (not a NaN left by another bench).  Each case runs only
+# the benches that row needs (the supply sweep always runs: it is the DC reference), at
+# the fewest conditions that show the fault.
+TT, FF_COLD = [("tt", 27)], [("ff", -40)]
 FAULT_CASES = [
-    ("ratio1", ("supply",), "vref_v"),
-    ("nostart", ("supply", "start"), "tstart_us"),
-    ("m3half", ("supply",), "vref_v"),
+    # fault, benches, conditions, extra characterise arguments, row
+    ("ratio1", ("supply",), TT, {}, "vref_v"),
+    ("m3half", ("supply",), TT, {}, "vref_v"),
+    ("r2_unit_short", ("supply",), TT, {}, "vref_nom_v"),
+    ("startup_stuck", ("supply",), TT, {}, "vref_5v5_v"),
+    ("m0_wide", ("supply",), TT, {}, "iq_ua"),
+    ("q3_double", ("temp",), TT, {"temp_vdds": (3.3,)}, "tc_ppm"),
+    ("cc_to_vdd", ("ac",), TT, {}, "psrr_1k_db"),
+    ("cc_half", ("loop",), TT, {}, "loop_pm_deg"),
+    ("load_x4", ("loop",), TT, {}, "loop_gm_db"),
+    ("startup_relax", ("start",), FF_COLD, {}, "ring_mv"),
+    ("nostart", ("start",), TT, {}, "tstart_us"),
 ]
+# Monte Carlo rows: fixed seeds, only the run the row needs
+MC_FAULT_CASES = [("pair_small", "sigma", 10, "mc_sigma_pct"), ("pair_narrow", "yield", 10, "yield_pct")]
+# rows without a planted circuit fault yet (see docs/bandgap-results.md, issue 11)
+NO_FAULT_YET = {"vdd_min_v", "line_mv_per_v"}
 
 
-@pytest.mark.parametrize("fault,benches,row", FAULT_CASES)
-def test_planted_fault_fails_its_row(fault, benches, row):
+def _own_reason(v, row):
+    """The row fails on a figure of its own that was measured and lies outside its limit
+    (an infinite start-up time is such a figure); NaN entries beside it may remain."""
+    assert v[row].status == "FAIL", (row, v[row].status, v[row].values)
+    bad = [x for _, x in v[row].values if not math.isnan(x) and v[row].row.margin(x) < 0]
+    assert bad, f"{row} failed without a measured figure outside its limit: {v[row].values}"
+
+
+@pytest.mark.parametrize("fault,benches,conds,kw,row", FAULT_CASES, ids=[c[0] for c in FAULT_CASES])
+def test_planted_fault_fails_its_row(fault, benches, conds, kw, row):
     assert fault in FAULTS["bandgap"]
-    conds = bandgap.characterise([("tt", 27)], dut=f"fault:{fault}", tag=f"bgf_{fault}", benches=benches)
-    v = _verdicts(bandgap.figures(conds, vref_nominal()))
+    cs = bandgap.characterise(conds, dut=f"fault:{fault}", tag=f"bgf_{fault}", benches=benches, **kw)
+    v = _verdicts(bandgap.figures(cs, vref_nominal()))
     print(fault, row, v[row].status, v[row].values)
-    assert v[row].status == "FAIL"
+    _own_reason(v, row)
 
 
-def test_every_fault_is_tested():
-    assert {f for f, _, _ in FAULT_CASES} == set(FAULTS["bandgap"])
+@pytest.mark.parametrize("fault,which,n,row", MC_FAULT_CASES, ids=[c[0] for c in MC_FAULT_CASES])
+def test_planted_fault_fails_its_mc_row(fault, which, n, row):
+    from impar.flow import mc_figures
+
+    figs, _ = mc_figures(f"fault:{fault}", n, which=(which,), progress=False)
+    v = _verdicts(figs)
+    print(fault, row, v[row].status, v[row].values)
+    _own_reason(v, row)
+
+
+def test_every_fault_is_tested_and_every_row_has_one():
+    cases = [c[0] for c in FAULT_CASES] + [c[0] for c in MC_FAULT_CASES]
+    assert sorted(cases) == sorted(FAULTS["bandgap"])
+    rows = {c[-1] for c in FAULT_CASES} | {c[-1] for c in MC_FAULT_CASES}
+    assert rows | NO_FAULT_YET == {r.key for r in spec.load("bandgap")}
+
+
+def test_loop_probe_breaks_only_the_mirror_gate():
+    """The probe netlist moves exactly the output stage's drain (bandgap_ea's pg port)
+    to lga; the probe sources join lga and pg; nothing else changes."""
+    from impar import flat
+    from impar.netlist import dut_file
+
+    path, b = bandgap.probe_netlist(dut_file("bandgap", "sch"))
+    assert b == "pg"
+    insts = flat.flatten(path.read_text(), "bandgap")
+    on_lga = sorted(i.name for i in insts if "lga" in i.nodes)
+    assert on_lga == ["vlg", "xea.xmcsa"], on_lga
+    good = {i.name: i.nodes for i in flat.flatten(dut_file("bandgap", "sch").read_text(), "bandgap")}
+    changed = sorted(n for n, nodes in ((i.name, i.nodes) for i in insts) if n in good and good[n] != nodes)
+    assert changed == ["xea.xmcsa"]
+
+
+def test_loop_margins_of_a_known_loop():
+    """loop_margins on a two-pole loop with known PM/GM (an analytic loop gain)."""
+    f = np.logspace(0, 9, 1801)
+    s = 2j * np.pi * f
+    a0, p1, p2, p3 = 1e4, 10.0, 1e6, 3e6
+    t = a0 / ((1 + s / (2 * np.pi * p1)) * (1 + s / (2 * np.pi * p2)) * (1 + s / (2 * np.pi * p3)))
+    db, ph = 20 * np.log10(abs(t)), np.unwrap(np.angle(t)) * 180 / np.pi
+    m = bandgap.loop_margins(f, db, ph)
+    ugf = f[np.argmin(abs(db))]
+    pm = 180 + ph[np.argmin(abs(db))]
+    assert m["ugf"] == pytest.approx(ugf, rel=0.01) and m["pm"] == pytest.approx(pm, abs=0.5)
+    k = np.argmin(abs(ph + 180))
+    assert m["gm"] == pytest.approx(-db[k], abs=0.2)
 
 
 def test_datasheet_prints_the_measured_figures(bg_sch, tmp_path):

@@ -101,6 +101,20 @@ def test_rc_netlist_runs_the_startup_bench(built):
     assert all(1.15 < x < 1.26 for x in v.values()), v
 
 
+def test_loop_probe_on_the_extracted_netlist(built):
+    """The bandgap's loop-gain probe finds the mirror gate in the flat RC netlist: every
+    finger of the output stage (MCSA, W8/L20, m=8) and nothing else moves to lga."""
+    from impar import bandgap
+    from impar.netlist import device_params
+
+    path, b = bandgap.probe_netlist(L.extract())
+    moved = [l for l in path.read_text().splitlines() if l.startswith("X") and " lga " in f" {l} "]
+    mcsa = device_params("bandgap", "XMCSA")
+    assert len(moved) == int(mcsa["m"]), moved
+    assert all("nfet_g5v0d10v5" in l and "w=8" in l and "l=20" in l for l in moved), moved
+    assert f"Vlg {b} lga dc 0 ac 0" in path.read_text()
+
+
 @pytest.mark.parametrize("name", list(L.FAULTS))
 def test_fault_is_caught(built, name):
     r = L.check_fault(name)

@@ -13,8 +13,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .ngspice import BUILD, NgspiceError, fill, nodeset_from_raw, nproc, run_many
-from .netlist import dut_file
+from . import flat
+from .ngspice import BUILD, CASES, NgspiceError, fill, nodeset_from_raw, nproc, run_many
+from .netlist import NetlistError, dut_file, join_continuations
 
 CI_CONDITIONS = [("tt", 27), ("ss", 125), ("ff", -40)]
 FULL_CONDITIONS = CI_CONDITIONS + [(p, t) for p in ("tt", "ss", "ff", "sf", "fs", "hl", "lh")
@@ -38,6 +39,10 @@ START_WINDOW = 0.2      # VREF within +-20 % of the nominal is a started referen
                         # regulated one; 0 V, VDD or a half-started state is not
 SETTLE_V = 1e-3         # a TC-sweep point has settled when VREF moved < 1 mV from 50 to 59 us
 DUT_PINS = ("VDD", "VSS", "VREF")   # pin order every bandgap bench instantiates (XDUT vdd 0 vref bandgap)
+LOOP_VDDS = (2.5, 5.5)  # loop gain at both supply ends
+PROBE_F = (1.0, 1e9, 20)            # loop-gain sweep: from, to (Hz), points per decade
+RING_WINDOW = {"start": 30e-6, "slow": 50e-6}    # end of each start-up transient where VREF must be still
+                        # (the 1-ms ramp: VREF lags the 5.5-V/ms ramp by about 2.4 mV and settles within 20 us)
 
 
 def label(corner: str, temp: float) -> str:
@@ -66,6 +71,8 @@ class Condition:
     supply: tuple | None = None                       # (vdd, vref, idd)
     psrr: dict = field(default_factory=dict)          # vdd -> (f, dB)
     psrr_1k: dict = field(default_factory=dict)       # vdd -> dB (positive)
+    loop: dict = field(default_factory=dict)          # vdd -> {"pm", "gm", "ugf", "dc_db"}
+    loop_curve: dict = field(default_factory=dict)    # vdd -> (f, dB, degrees)
     start: dict = field(default_factory=dict)         # vdd -> (t, vref)
     slow_start: dict = field(default_factory=dict)    # vdd -> (t, vref)
     dc_ok: bool = True
@@ -99,6 +106,12 @@ class Condition:
 
     def line_mv_per_v(self) -> float:
         return abs(self.vref_at(5.5) - self.vref_at(2.5)) / 3.0 * 1e3
+
+    def line_slope_mv_per_v(self, span: float = 0.5, lo: float = 2.5, hi: float = 5.5) -> float:
+        """Steepest |dVREF/dVDD| over any `span`-wide window of lo..hi (mV/V): the end-point
+        line regulation can hide a kink in between."""
+        v0 = np.arange(lo, hi - span + 1e-9, 0.01)
+        return float(np.max(np.abs([self.vref_at(x + span) - self.vref_at(x) for x in v0])) / span * 1e3)
 
     def vdd_min(self) -> float:
         """Lowest supply from which VREF stays within 1 % of its 3.3-V value up to 5.5 V;
@@ -140,7 +153,7 @@ class Condition:
         return self.start_time(vdd, curves, nominal)[0]
 
 
-BENCHES = ("temp", "supply", "ac", "start", "slow")
+BENCHES = ("temp", "supply", "ac", "loop", "start", "slow")
 
 
 def _first_line(msg: str) -> str:
@@ -172,7 +185,7 @@ def characterise(conditions=CI_CONDITIONS, dut="sch", tag: str = "bg",
         # always: the DC reference
         jobs.append((fill("bandgap_supply.spice", **common, tmax=tm["supply"], tmax_start=tm["start"]),
                      name + "_supply"))
-        if "ac" in benches:
+        if "ac" in benches or "loop" in benches:
             jobs.append((fill("bandgap_settle.spice", **common, vdds="2.5 5.5", tmax=tm["settle"]),
                          name + "_settle"))
         if "start" in benches:
@@ -198,8 +211,8 @@ def characterise(conditions=CI_CONDITIONS, dut="sch", tag: str = "bg",
                 _read_start(c, c.slow_start, f"slow {v:g}", by_name[name + "_slow"], f"{name}_slow_start_{v:g}",
                             v, 1.1e-3)
         out.append(c)
-    if "ac" in benches:
-        _psrr(out, keys, by_name, dut_path, work)
+    if "ac" in benches or "loop" in benches:
+        _small_signal(out, keys, by_name, dut_path, work, benches)
     return out
 
 
@@ -258,9 +271,15 @@ def _read_start(c: Condition, into: dict, key: str, res, file: str, v: float, t_
     into[v] = (d[:, 0], d[:, 1])
 
 
-def _psrr(conds, keys, by_name, dut_path, work) -> None:
-    """Second phase: PSRR from the settled states of the first.  The AC analysis
-    linearises about its own DC solution, which must be the settled one."""
+def _small_signal(conds, keys, by_name, dut_path, work, benches) -> None:
+    """Second phase: PSRR and loop gain from the settled states of the first.  An AC
+    analysis linearises about its own DC solution, which must be the settled one."""
+    probe, probe_why = None, None
+    if "loop" in benches:
+        try:
+            probe = probe_netlist(dut_path)
+        except NetlistError as e:
+            probe_why = f"no loop-gain probe: {e}"
     ac_jobs, where = [], []
     for c, (corner, temp, name) in zip(conds, keys):
         settle = by_name[name + "_settle"]
@@ -270,26 +289,170 @@ def _psrr(conds, keys, by_name, dut_path, work) -> None:
                     raise NgspiceError(f"{settle.deck.name}: settled state at {v:g} V not written")
                 ns = nodeset_from_raw(work / f"{name}_settle_{v:g}", work / f"{name}_nodeset_{v:g}.inc")
             except NgspiceError as e:
-                c.errors[f"ac {v:g}"] = f"no settled state for PSRR ({_first_line(settle.error or str(e))})"
+                for kind in ("ac", "loop"):
+                    if kind in benches:
+                        c.errors[f"{kind} {v:g}"] = f"no settled state ({_first_line(settle.error or str(e))})"
                 continue
-            ac_jobs.append((fill("bandgap_ac.spice", corner=corner, dut=dut_path, temp=temp, vdd=f"{v:g}",
-                                 tag=name, nodeset=ns), f"{name}_ac_{v:g}"))
-            where.append((c, name, v))
-    for (c, name, v), ac in zip(where, run_many(ac_jobs, work, label="bandgap PSRR", keep_going=True)):
-        key = f"ac {v:g}"
+            if "ac" in benches:
+                ac_jobs.append((fill("bandgap_ac.spice", corner=corner, dut=dut_path, temp=temp, vdd=f"{v:g}",
+                                     tag=name, nodeset=ns), f"{name}_ac_{v:g}"))
+                where.append(("ac", c, name, v))
+            if "loop" in benches and v in LOOP_VDDS:
+                if probe is None:
+                    c.errors[f"loop {v:g}"] = probe_why
+                    continue
+                path, b = probe
+                tag = f"{name}_loop_{v:g}"
+                ac_jobs.append((fill("bandgap_loop.spice", corner=corner, dut=path, temp=temp, vdd=f"{v:g}",
+                                     nodeset=ns, probe=probe_control(tag, b)), tag))
+                where.append(("loop", c, name, v))
+    for (kind, c, name, v), ac in zip(where, run_many(ac_jobs, work, label="bandgap AC", keep_going=True)):
+        key = f"{kind} {v:g}"
         vop = [r["vref_op"] for r in ac.records if "vref_op" in r]
-        db = [r["psrr_1k_db"] for r in ac.records if "psrr_1k_db" in r]
-        if ac.error or not vop or not db:
-            c.errors[key] = _first_line(ac.error or f"{ac.deck.name}: no PSRR record")
+        want = "psrr_1k_db" if kind == "ac" else "dc_db"
+        got = [r[want] for r in ac.records if want in r]
+        if ac.error or not vop or not got:
+            c.errors[key] = _first_line(ac.error or f"{ac.deck.name}: no {kind} record")
             continue
         settled = c.vref_at(v) if c.supply is not None and c.dc_ok else None
         if settled is not None and abs(vop[0] - settled) > DC_CHECK_V:
             c.errors[key] = (f"operating point VREF {vop[0]:.4f} V is not the settled {settled:.4f} V "
                              "(false DC solution)")
             continue
-        c.psrr_1k[v] = -db[0]
-        d = ac.wrdata(f"{name}_psrr_{v:g}")
-        c.psrr[v] = (d[:, 0], d[:, 1])
+        if kind == "ac":
+            c.psrr_1k[v] = -got[0]
+            d = ac.wrdata(f"{name}_psrr_{v:g}")
+            c.psrr[v] = (d[:, 0], d[:, 1])
+        else:
+            d = ac.wrdata(f"{name}_loop_{v:g}_lg")
+            f, db, ph = d[:, 0], d[:, 1], np.unwrap(np.radians(d[:, 3])) * 180 / np.pi
+            ph = ph - 360 * round(ph[0] / 360)          # continuous from about 0 at low frequency
+            c.loop_curve[v] = (f, db, ph)
+            c.loop[v] = loop_margins(f, db, ph)
+
+
+# ---------------------------------------------------------------- loop-gain probe
+def probe_netlist(path: Path) -> tuple[Path, str]:
+    """Copy of a bandgap netlist with its own loop opened for AC at the mirror gate pg:
+    the output stage's drain moves to a new node lga, and inside `bandgap` a 0-V source
+    Vlg from the pg net to lga and a 0-A source Ilg into the pg net carry the Tian probe.
+    Returns (path, the pg-side node).  Same subckt name and pins, so it is a DUT like any.
+
+    Hierarchical netlist (schematic, rtc, faults): the top-level instance of bandgap_ea
+    gets lga on its pg port.  Flat netlist (RC-extracted): nets are the clusters of nodes
+    joined by parasitic resistors; pg is the gate net of the diode-connected PMOS on VDD
+    (M0), and every NMOS with its drain on it (the output stage's fingers) moves to lga,
+    the source sitting at the first finger's former drain node."""
+    path = Path(path)
+    text = path.read_text()
+    subs = flat.subckts(text)
+    if "bandgap" not in subs:
+        raise NetlistError(f"{path.name}: no subckt bandgap")
+    lines = join_continuations(text)
+    out, cur, b, moved = [], None, None, 0
+    if "bandgap_ea" in subs:
+        k = subs["bandgap_ea"].ports.index("pg") if "pg" in subs["bandgap_ea"].ports else -1
+        if k < 0:
+            raise NetlistError(f"{path.name}: bandgap_ea has no port pg")
+        for line in lines:
+            w = line.split()
+            if w and w[0].lower() == ".subckt":
+                cur = w[1].lower()
+            elif w and w[0].lower() == ".ends" and cur == "bandgap":
+                out += ["* loop-gain probe at pg (impar.bandgap.probe_netlist)",
+                        f"Vlg {b} lga dc 0 ac 0", f"Ilg 0 {b} dc 0 ac 0"]
+                cur = None
+            elif cur == "bandgap" and w and w[-1].lower() == "bandgap_ea":
+                b = w[1 + k]
+                w[1 + k] = "lga"
+                line = " ".join(w)
+                moved += 1
+            out.append(line)
+    else:
+        b, out, moved = _probe_flat(lines, subs["bandgap"])
+    if moved == 0 or b is None:
+        raise NetlistError(f"{path.name}: no output stage driving the mirror gate pg found")
+    dst = BUILD / "dut" / f"{path.stem}_loop.spice"
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text("\n".join(out) + "\n")
+    return dst, b
+
+
+def _probe_flat(lines: list[str], top) -> tuple[str | None, list[str], int]:
+    parent: dict[str, str] = {}
+
+    def find(x):
+        parent.setdefault(x, x)
+        while parent[x] != x:
+            parent[x] = parent[parent[x]]
+            x = parent[x]
+        return x
+
+    devs, cur = [], None
+    for i, line in enumerate(lines):
+        w = line.split()
+        if not w:
+            continue
+        if w[0].lower() == ".subckt":
+            cur = w[1].lower()
+        elif w[0].lower() == ".ends":
+            cur = None
+        elif cur == "bandgap" and w[0][0] in "Rr" and len(w) >= 4:
+            parent[find(w[1])] = find(w[2])
+        elif cur == "bandgap" and w[0][0] in "Xx":
+            k = next((j for j, x in enumerate(w) if x.lower().startswith("sky130_fd_pr__")), 0)
+            if k == 5:
+                devs.append((i, w[5].lower(), w[1:5]))
+    vdd = find("VDD")
+    diode = [n for _i, m, n in devs if "pfet" in m and find(n[0]) == find(n[1]) and find(n[2]) == vdd]
+    gates = {find(n[1]) for n in diode}
+    if len(gates) != 1:
+        raise NetlistError(f"flat netlist: {len(gates)} diode-connected PMOS gate nets on VDD (expected the mirror's one)")
+    pg = gates.pop()
+    drivers = [(i, n) for i, m, n in devs if "nfet" in m and find(n[0]) == pg]
+    out = list(lines)
+    b = drivers[0][1][0] if drivers else None
+    for i, _n in drivers:
+        w = out[i].split()
+        w[1] = "lga"
+        out[i] = " ".join(w)
+    ends = max(j for j, l in enumerate(out) if l.split()[:1] and l.split()[0].lower() == ".ends")
+    out[ends:ends] = ["* loop-gain probe at pg (impar.bandgap.probe_netlist)",
+                      f"Vlg {b} lga dc 0 ac 0", f"Ilg 0 {b} dc 0 ac 0"]
+    return b, out, len(drivers)
+
+
+def probe_control(tag: str, b: str) -> str:
+    """Control lines of the Tian probe at the break lga (driver side) -> b (mirror side)."""
+    text = (CASES / "ldo_probe.ctl").read_text()
+    lo, hi, pts = PROBE_F
+    for k, val in (("{PTS}", str(pts)), ("{FSTART}", f"{lo:g}"), ("{FSTOP}", f"{hi:g}"), ("{TAG}", tag),
+                   ("{V}", "v.xdut.vlg"), ("{I}", "i.xdut.ilg"), ("{A}", "xdut.lga"), ("{B}", f"xdut.{b}")):
+        text = text.replace(k, val)
+    return text
+
+
+def loop_margins(f: np.ndarray, db: np.ndarray, ph: np.ndarray) -> dict:
+    """Unity-gain frequency, phase margin and gain margin of a loop gain (dB; degrees,
+    continuous from about 0 at low frequency for negative feedback).  PM at the last
+    0-dB crossing; GM at the first -180-degree crossing above the unity-gain frequency
+    (+inf when there is none)."""
+    if db[0] <= 0:
+        return {"ugf": 0.0, "pm": -math.inf, "gm": -math.inf, "dc_db": float(db[0])}
+    down = np.where((db[:-1] > 0) & (db[1:] <= 0))[0]
+    if not len(down):
+        return {"ugf": math.inf, "pm": -math.inf, "gm": -math.inf, "dc_db": float(db[0])}
+    i = down[-1]
+    x = (0 - db[i]) / (db[i + 1] - db[i])
+    ugf = float(f[i] * (f[i + 1] / f[i]) ** x)
+    pm = float(180 + ph[i] + x * (ph[i + 1] - ph[i]))
+    cross = np.where((ph[:-1] > -180) & (ph[1:] <= -180) & (np.arange(len(ph) - 1) >= i))[0]
+    gm = math.inf
+    if len(cross):
+        j = cross[0]
+        y = (-180 - ph[j]) / (ph[j + 1] - ph[j])
+        gm = float(-(db[j] + y * (db[j + 1] - db[j])))
+    return {"ugf": ugf, "pm": pm, "gm": gm, "dc_db": float(db[0])}
 
 
 def own_nominal(conds: list[Condition]) -> tuple[float, str | None]:
@@ -340,9 +503,14 @@ def figures(conds: list[Condition], nominal: float) -> dict[str, list[tuple[str,
                 add("vdd_min_v", c.label if math.isfinite(vmin) else
                     f"{c.label}: VREF at 5.5 V is {top:+.2f} % from its 3.3-V value", vmin)
             add("iq_ua", f"{c.label} 5.5V", c.iq_ua(5.5))
+            add("line_slope_mv_per_v", c.label, c.line_slope_mv_per_v())
             low = [f"{v:g} V: {c.vref_at(v):.4g} V" for v in (2.5, 5.5) if not started(c.vref_at(v), nominal)]
             add("line_mv_per_v", c.label + (f" (not started at {', '.join(low)})" if low else ""),
                 c.line_mv_per_v())
+        if 5.5 in c.temp_idd:
+            # reported: the supply current at 5.5 V, worst over the whole temperature sweep
+            add("iq_max_ua", f"{c.corner} 5.5V {c.temp_curves[5.5][0].min():g}..{c.temp_curves[5.5][0].max():g}C",
+                float(np.max(np.abs(c.temp_idd[5.5])) * 1e6))
         for v in sorted(set(c.temp_curves) | {float(k.split()[1]) for k in c.errors if k.startswith("temp ")}):
             if v not in c.temp_curves:
                 add("tc_ppm", f"{c.corner} {v:g}V: {c.errors[f'temp {v:g}']}", math.nan)
@@ -377,6 +545,22 @@ def figures(conds: list[Condition], nominal: float) -> dict[str, list[tuple[str,
                     0.0 if ok else math.inf)
             elif f"slow {v:g}" in c.errors:
                 add("tstart_us", f"{c.label} {v:g}V 1ms-ramp: {c.errors[f'slow {v:g}']}", math.nan)
+        for v in LOOP_VDDS:
+            if v in c.loop:
+                m = c.loop[v]
+                lab = f"{c.label} {v:g}V"
+                add("loop_pm_deg", f"{lab} (UGF {m['ugf'] / 1e3:.3g} kHz, DC {m['dc_db']:.1f} dB)", m["pm"])
+                add("loop_gm_db", lab, m["gm"])
+            elif f"loop {v:g}" in c.errors:
+                for key in ("loop_pm_deg", "loop_gm_db"):
+                    add(key, f"{c.label} {v:g}V: {c.errors[f'loop {v:g}']}", math.nan)
+        for kind, curves, t_stop in (("start", c.start, T_STOP), ("slow", c.slow_start, 1.1e-3)):
+            for v in (2.5, 5.5):
+                lab = f"{c.label} {v:g}V " + ("10us-ramp" if kind == "start" else "1ms-ramp")
+                if v in curves:
+                    add("ring_mv", lab, ring_mv(*curves[v], t_stop, RING_WINDOW[kind]))
+                elif f"{kind} {v:g}" in c.errors:
+                    add("ring_mv", f"{lab}: {c.errors[f'{kind} {v:g}']}", math.nan)
         for v in (2.5, 5.5):
             if v in c.psrr_1k:
                 add("psrr_1k_db", f"{c.label} {v:g}V", c.psrr_1k[v])
@@ -391,6 +575,14 @@ def figures(conds: list[Condition], nominal: float) -> dict[str, list[tuple[str,
                 uniq.append((lab, val))
         f["tc_ppm"] = uniq
     return f
+
+
+def ring_mv(t: np.ndarray, v: np.ndarray, t_stop: float, window: float) -> float:
+    """Peak-to-peak of VREF (mV) over the last `window` of a start-up transient: a
+    settled reference is still to microvolts; a loop that oscillates (a relaxation
+    oscillation after start-up, or ringing that has not died out) is not."""
+    keep = t >= t_stop - window
+    return float((v[keep].max() - v[keep].min()) * 1e3)
 
 
 # ---------------------------------------------------------------- Monte Carlo

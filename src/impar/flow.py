@@ -28,24 +28,36 @@ def bandgap_figures(dut: str = "sch", full: bool = False, mc: int = 40, plots: b
     figs = bandgap.figures(conds, vref_nominal())
     extra = {}
     if mc:
-        seeds = range(MC_SEEDS_START, MC_SEEDS_START + mc)
-        tag = f"bgmc_{dut.replace(':', '_')}"
-        data = bandgap.monte_carlo(seeds, vdd=3.3, temp=27, dut=dut, tag=tag)
-        ok = bandgap.sample_passes(data, vref_nominal(), window=0.5)   # started at all
-        v = data[ok, 1]
-        sigma = float(np.std(v, ddof=1) / np.mean(v) * 100) if len(v) > 2 else float("inf")
-        figs["mc_sigma_pct"] = [(f"mc_mm 27C 3.3V n={len(v)}", sigma)]
-        extra["mc"] = data.tolist()
-        ydata = bandgap.monte_carlo(seeds, vdd=YIELD_VDD, temp=YIELD_TEMP, dut=dut, tag=tag + "_y")
-        passes = bandgap.sample_passes(ydata, vref_nominal())
-        figs["yield_pct"] = [(f"mc_mm {YIELD_TEMP}C {YIELD_VDD}V n={len(ydata)}",
-                              float(passes.mean() * 100))]
-        extra["yield"] = ydata.tolist()
+        mfigs, extra = mc_figures(dut, mc)
+        figs.update(mfigs)
     if plots:
         from . import plots as pl
 
         pl.bandgap_plots(conds, extra, vref_nominal(), dut)
     return figs, extra, conds
+
+
+def mc_figures(dut: str, mc: int, which=("sigma", "yield"), progress: bool = True) -> tuple[dict, dict]:
+    """The Monte Carlo rows (mc_sigma_pct at 27 C 3.3 V, yield_pct at the yield condition)
+    from `mc` fixed seeds: (figures, extra with the samples)."""
+    figs, extra = {}, {}
+    seeds = range(MC_SEEDS_START, MC_SEEDS_START + mc)
+    tag = f"bgmc_{dut.replace(':', '_')}"
+    if "sigma" in which:
+        data = bandgap.monte_carlo(seeds, vdd=3.3, temp=27, dut=dut, tag=tag, progress=progress)
+        ok = bandgap.sample_passes(data, vref_nominal(), window=0.5)   # started at all
+        v = data[ok, 1]
+        sigma = float(np.std(v, ddof=1) / np.mean(v) * 100) if len(v) > 2 else float("inf")
+        figs["mc_sigma_pct"] = [(f"mc_mm 27C 3.3V n={len(v)}", sigma)]
+        extra["mc"] = data.tolist()
+    if "yield" in which:
+        ydata = bandgap.monte_carlo(seeds, vdd=YIELD_VDD, temp=YIELD_TEMP, dut=dut, tag=tag + "_y",
+                                    progress=progress)
+        passes = bandgap.sample_passes(ydata, vref_nominal())
+        figs["yield_pct"] = [(f"mc_mm {YIELD_TEMP}C {YIELD_VDD}V n={len(ydata)}",
+                              float(passes.mean() * 100))]
+        extra["yield"] = ydata.tolist()
+    return figs, extra
 
 
 def _print(block: str, dut: str, figs: dict) -> bool:

@@ -54,6 +54,23 @@ def bandgap_plots(conds, extra: dict, nominal: float, dut: str = "sch"):
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=7)
     _save(fig, f"bandgap_psrr{sfx}.png")
+    # the block's own loop gain (Tian probe at pg)
+    if any(c.loop_curve for c in conds):
+        fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+        for c in conds:
+            for vdd, (f, db, ph) in sorted(c.loop_curve.items()):
+                m = c.loop[vdd]
+                lab = f"{c.label} {vdd:g} V (PM {m['pm']:.0f} deg, GM {m['gm']:.1f} dB)"
+                a1.semilogx(f, db, label=lab)
+                a2.semilogx(f, ph)
+        a1.axhline(0, color="k", lw=0.8)
+        a2.axhline(-180, color="r", ls="--", lw=1)
+        a1.set(ylabel="loop gain (dB)", title="Bandgap loop gain at the mirror gate pg (Tian probe)")
+        a2.set(xlabel="frequency (Hz)", ylabel="phase (deg)")
+        for a in (a1, a2):
+            a.grid(True, which="both", alpha=0.3)
+        a1.legend(fontsize=6)
+        _save(fig, f"bandgap_loopgain{sfx}.png")
     # start-up
     fig, ax = plt.subplots(figsize=(6, 4))
     for c in conds:

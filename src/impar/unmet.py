@@ -8,7 +8,8 @@ the issue that asks for it and why it is not met yet.  Adding a target is adding
 
 - key: a figure key the characterisation writes (spec/<block>.csv keys or reported-only
   figures such as ldo overshoot_mv).
-- where: "pre-layout" (the schematic, results <block>_sch) or "post-layout" (the
+- where: "pre-layout" (the schematic, results <block>_sch), "pre-layout rtc" (the
+  schematic with the intended resistor tempco, <block>_rtc) or "post-layout" (the
   RC-extracted netlist, <block>_ext), then after a comma which conditions count:
   "every corner" for all of them, or text that must appear in a condition label
   (e.g. "post-layout, tt 27C").
@@ -39,7 +40,7 @@ COLUMNS = ["block", "key", "target_min", "target_max", "where", "issue", "reason
 LIST = ROOT / "docs" / "unmet.md"
 RELEASE = ROOT / "docs" / "release.md"
 RUN_RESULTS = results.RESULTS / "test"       # figures measured by the last pytest session
-STAGES = {"pre-layout": "sch", "post-layout": "ext"}
+STAGES = {"pre-layout": "sch", "pre-layout rtc": "rtc", "post-layout": "ext"}
 EVERY = ("every corner", "every condition", "")
 # units of reported-only figures, read from the key's suffix (spec rows give their own)
 SUFFIX_UNITS = {"_mv": "mV", "_v": "V", "_ua": "uA", "_ma": "mA", "_us": "us", "_db": "dB", "_deg": "deg",
@@ -144,8 +145,9 @@ def load_targets(path: Path | None = None) -> list[Target]:
             if t.target_min is not None and t.target_max is not None and t.target_min > t.target_max:
                 raise TargetError(f"{where}: target_min {t.target_min:g} is above target_max {t.target_max:g}")
             if t.stage not in STAGES:
-                raise TargetError(f"{where}: where '{t.where}' must start with "
-                                  f"{' or '.join(STAGES)} (then optionally ', every corner' or a condition)")
+                raise TargetError(f"{where}: where '{t.where}' must start with pre-layout or post-layout "
+                                  "(or 'pre-layout rtc': the intended resistor tempco; then optionally "
+                                  "', every corner' or a condition)")
             if not t.issue.isdigit():
                 raise TargetError(f"{where}: issue '{raw['issue'].strip()}' must be an issue number")
             if t.ident in seen:
