@@ -130,7 +130,7 @@ def kit_vth(progress: bool = True) -> dict:
 # ------------------------------------------------------------------ TC balance
 def _core_curves(corner: str, w1s, d: dict = DESIGN, tag: str = "") -> dict:
     r = run(fill("vthref_hand_core.spice", corner=corner, stack=stack_lines(d), w1s=" ".join(f"{w:g}" for w in w1s),
-                 l1=f"{d['m1_l']:g}", ib=f"{d['ib']:g}", temps=" ".join(map(str, TEMPS)), vd=2),
+                 l1=f"{d['m1_l']:g}", ib=f"{d['ib']:g}", kr=1, temps=" ".join(map(str, TEMPS)), vd=2),
             f"vthref_hand_core_{corner}{tag}", BUILD / "sim" / "vthref_hand")
     curves: dict = {}
     for rec in r.records:
@@ -165,13 +165,15 @@ def balance(progress: bool = True, d: dict = DESIGN) -> dict:
 
 def corners_at(w1: float, d: dict = DESIGN) -> dict:
     """VREF(T) of the core at W1 in tt/ss/ff, both resistor models."""
+    # process corners, and the resistor corners hl/lh (R +-15 %, the current -+15 %) at tt
+    cases = [(c, c, 1.0) for c in CORNERS] + [("tt R+15%", "tt", 1 / 1.15), ("tt R-15%", "tt", 1 / 0.85)]
     jobs = [(fill("vthref_hand_core.spice", corner=c, stack=stack_lines(d), w1s=f"{w1:g}", l1=f"{d['m1_l']:g}",
-                  ib=f"{d['ib']:g}", temps=" ".join(map(str, TEMPS)), vd=2), f"vthref_hand_core_{c}_w1")
-            for c in CORNERS]
+                  ib=f"{d['ib']:g}", kr=f"{kr:.6g}", temps=" ".join(map(str, TEMPS)), vd=2),
+             f"vthref_hand_core_{c}_w1_{i}") for i, (_, c, kr) in enumerate(cases)]
     res = run_many(jobs, BUILD / "sim" / "vthref_hand", label="vthref core corners", progress=False)
     t = np.array(TEMPS, float)
     out = {}
-    for c, r in zip(CORNERS, res):
+    for (c, _, _), r in zip(cases, res):
         for model in ("lib", "rtc"):
             rows = np.array([(x["t"], x["vref"], x["n1"], x["top"]) for x in r.records if x["model"] == model])
             out[f"{c} {model}"] = {"tc_ppm": box_tc(rows[:, 0], rows[:, 1]),
@@ -354,7 +356,8 @@ def portnote_values(h: dict) -> dict:
         f"| {x['corner']} | {x['temp']:g} | {x['vsgp']:.3f} | {x['top']:.3f} | {x['vdd_min_branch2']:.2f} | "
         f"{x['n1']:.3f} | {x['vdsatp']:.3f} | {x['vdd_min_branch1']:.2f} |"
         for x in hd["rows"] if x["vdd"] == VDD_MIN)
-    v["vt_tc_worst"] = max(x["tc_ppm"] for key, x in c.items() if key != "temps")
+    v["vt_tc_worst"] = max(x["tc_ppm"] for key, x in c.items() if key != "temps" and "R" not in key)
+    v["vt_tc_worst_r"] = max(x["tc_ppm"] for key, x in c.items() if key != "temps")
     v["vt_vref_lo"] = min(x["vref_min"] for key, x in c.items() if key != "temps")
     v["vt_vref_hi"] = max(x["vref_max"] for key, x in c.items() if key != "temps")
     return v

@@ -4,17 +4,18 @@
 *   VREF = v(n1) - VGS(M2 stack) at I
 * I = IB*k: k = 1 is the library's flat res_xhigh_po (I = VREF/R constant over T),
 * k = R(27)/R(T) the intended tempco (kit model card tc1, tc2 about 25 C).
+* KR scales the current as a resistor corner would (R -15 %: KR = 1/0.85).
 * DV1 and DV2 are gate-series sources (a threshold shift of M1 or of the nvt stack).
-* Filled by impar.vthref_hand: CORNER, STACK, W1S, L1, IB, TEMPS, VD.
+* Filled by impar.vthref_hand: CORNER, STACK, W1S, L1, IB, KR, TEMPS, VD.
 {LIB:{CORNER}}
-.param w1=1 ib={IB} k=1 vd={VD} dv1=0 dv2=0
+.param w1=1 ib={IB} k=1 kr={KR} vd={VD} dv1=0 dv2=0
 VD d 0 {vd}
-I1 d n1 {ib*k}
+I1 d n1 {ib*k*kr}
 VS1 n1 g1 {dv1}
 XM1 n1 g1 0 0 sky130_fd_pr__nfet_g5v0d10v5 W={w1} L={L1} m=1 mult=1
 VS2 n1 g2 {dv2}
 {STACK}
-I2 vref 0 {ib*k}
+I2 vref 0 {ib*k*kr}
 .control
 let tc1 = -2.47e-3
 let tc2 = 2.7e-6

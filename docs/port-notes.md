@@ -200,10 +200,30 @@ At W1 = 4.6 um, per corner and resistor model:
 | ss rtc | 0.8020 | 65 |
 | ff lib | 0.8139 | 61 |
 | ff rtc | 0.8139 | 60 |
+| tt R+15% lib | 0.8032 | 82 |
+| tt R+15% rtc | 0.8032 | 32 |
+| tt R-15% lib | 0.8139 | 38 |
+| tt R-15% rtc | 0.8139 | 100 |
 
-Worst 65 ppm/C, VREF 0.7954 to 0.8193 V over corners,
-temperatures and both models (before mismatch). The curvature (VREF is concave in T)
-is what is left at the best W1: first order only, as every thesis reference (line 1344).
+Worst 65 ppm/C over the process corners in both models, VREF 0.7948 to
+0.8226 V (before mismatch). The curvature (VREF is concave in T) is what is left at
+the best W1: first order only, as every thesis reference (line 1344). The resistor's own
+corners (R +-15 %, rows "R+15%" and "R-15%") move the bias current and with it the balance:
+worst 100 ppm/C by hand (ideal currents). `make full` measures the block at hl and
+lh, where with the card's tempco it is worse than by hand: the 100 ppm/C target holds at the
+process corners, not at the resistor corners (the spec's 150 ppm/C holds at both). A TC
+independent of R's absolute value and tempco needs a PTAT term that does not move with the
+current (weak inversion of both devices, see above): open.
+
+### What simulation of the block added
+
+- **Start-up.** In the kit models the loop leaves the zero-current state without MS1: the
+  nvt stack conducts at VGS = 0 (its VTH is near zero, table above). The start-up stays,
+  because that leakage is all there is without it: with a capacitive load on n1 the loop
+  without MS1 does not start within 150 us while the block with MS1 does (planted fault
+  `nostart` against its control `cap_only`, tests/test_vthref.py).
+- **Ratings.** The largest nvt terminal voltage at 3.6 V is the cascode MT's drain to its
+  body, as the hand analysis expects (spec row nvt_rating_v).
 
 ### Offset budget
 

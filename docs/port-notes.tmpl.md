@@ -163,9 +163,25 @@ At W1 = {vt_w1:g} um, per corner and resistor model:
 |---|---|---|
 {vt_tc_rows}
 
-Worst {vt_tc_worst:.0f} ppm/C, VREF {vt_vref_lo:.4f} to {vt_vref_hi:.4f} V over corners,
-temperatures and both models (before mismatch). The curvature (VREF is concave in T)
-is what is left at the best W1: first order only, as every thesis reference (line 1344).
+Worst {vt_tc_worst:.0f} ppm/C over the process corners in both models, VREF {vt_vref_lo:.4f} to
+{vt_vref_hi:.4f} V (before mismatch). The curvature (VREF is concave in T) is what is left at
+the best W1: first order only, as every thesis reference (line 1344). The resistor's own
+corners (R +-15 %, rows "R+15%" and "R-15%") move the bias current and with it the balance:
+worst {vt_tc_worst_r:.0f} ppm/C by hand (ideal currents). `make full` measures the block at hl and
+lh, where with the card's tempco it is worse than by hand: the 100 ppm/C target holds at the
+process corners, not at the resistor corners (the spec's 150 ppm/C holds at both). A TC
+independent of R's absolute value and tempco needs a PTAT term that does not move with the
+current (weak inversion of both devices, see above): open.
+
+### What simulation of the block added
+
+- **Start-up.** In the kit models the loop leaves the zero-current state without MS1: the
+  nvt stack conducts at VGS = 0 (its VTH is near zero, table above). The start-up stays,
+  because that leakage is all there is without it: with a capacitive load on n1 the loop
+  without MS1 does not start within 150 us while the block with MS1 does (planted fault
+  `nostart` against its control `cap_only`, tests/test_vthref.py).
+- **Ratings.** The largest nvt terminal voltage at 3.6 V is the cascode MT's drain to its
+  body, as the hand analysis expects (spec row nvt_rating_v).
 
 ### Offset budget
 
