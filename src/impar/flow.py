@@ -113,6 +113,14 @@ def characterise(block: str = "all", dut: str = "sch", full: bool = False, mc: i
             report.bandgap_report(figs, extra, dut, time.time() - t0)
             if dut == "sch" and not full:
                 report.update_readme("bandgap", figs)
+        if dut == "sch":
+            # the intended res_xhigh_po tempco (rtc): TC and the rows it moves, no Monte Carlo
+            # (the targets list holds TC in both resistor models, issue 11)
+            rfigs, _, _ = bandgap_figures("rtc", full, 0, False)
+            results.save("bandgap_rtc", rfigs, {})
+            _print("bandgap", "rtc (no Monte Carlo)", rfigs)
+            ok &= all(v.status == "PASS" for v in spec.check(spec.load("bandgap"), rfigs)
+                      if v.row.key not in ("mc_sigma_pct", "yield_pct"))
         if post:
             ensure_extracted()
             lay = layout_summary()

@@ -87,8 +87,11 @@ _bandgap, CI corners, measured 2026-12-16_
 | Temperature coefficient, box method | <= 50 | <= 50 | 42.4 ppm/C | PASS |
 | Line regulation | <= 2 | <= 2 | 0.4615 mV/V | PASS |
 | Power-supply rejection at 1 kHz | >= 40 | >= 40 | 45.81 dB | PASS |
+| Phase margin of the block's own loop (loop-gain probe at the mirror gate pg) | (added) | >= 60 | 70.68 deg | PASS |
+| Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | (added) | >= 10 | 13.98 dB | PASS |
+| VREF peak-to-peak at the end of every start-up transient | (added) | <= 1 | 0.02998 mV | PASS |
 | Start-up time to within 1 % of the settled VREF | <= 100 | <= 100 | 24.82 us | PASS |
-| Monte Carlo 1-sigma of VREF before trim | <= 1 | <= 1 | 0.6989 % | PASS |
+| Monte Carlo 1-sigma of VREF before trim | <= 1 | <= 1 | 0.5096 % | PASS |
 | Low-voltage yield (start-up and VREF within +-3 % of nominal) | >= 95 | >= 95 | 100 % | PASS |
 <!-- /status:bandgap -->
 
