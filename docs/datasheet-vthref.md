@@ -74,7 +74,7 @@ _no layout of this block yet_
 
 ## Which reference for which rail and dose (measured)
 
-Both blocks' worst over their CI corners (bandgap: the last pytest session's CI form).
+Both blocks' worst over their CI corners (bandgap: build/results/bandgap_sch.json).
 
 | figure | vthref | bandgap |
 |---|---|---|
