@@ -594,6 +594,10 @@ def report(faults: bool = True, sim: bool = True, benches: bool = True) -> Path:
     L.append("- Dummies: drawn in the schematic (bandgap_core: QD[19:0], RD[7:0], every pin on VSS), so the "
              "LVS reference is the xschem LVS netlist as netlisted, nothing appended; a dummy missing from the "
              "layout or wired to anything but VSS fails LVS (planted fault `dummy_pnp_removed`).")
+    L.append("- Schematic v2 (issue 11): the hierarchical schematic (bandgap_ea, bandgap_core, bandgap_mirror, "
+             "bandgap_start, dummies drawn) was proven equal to the v1 flat schematic plus the 28 layout dummies "
+             "that impar.layout used to append: netgen, 'Circuits match uniquely', no property errors (26 devices, "
+             "17 nets after merging parallel and series devices).")
     L.append("- netgen merges the series resistor units before comparing L, with a 1 % tolerance: one R1 "
              "unit off by 1 um is caught (1.3 %), one R2 unit off by 1 um of 40 is not (0.13 %).")
     L.append("- RC netlist: the VSS net (substrate and tap mesh, about 11800 resistors) is left lumped "

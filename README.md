@@ -8,6 +8,9 @@ on the open SKY130 process (sky130A, thick-oxide g5v0d10v5 devices):
   (../shared/references/000_c9c02ce4a5fe4b3d.txt, section 4.9, line 1650). VBE of a
   pnp_05v5 plus (R2/R1) dVBE of a 1:8 pair; a two-stage error amplifier drives a
   VDD-referenced PMOS mirror; a start-up that cannot inject once running. About 7 uA.
+  Drawn as a hierarchical xschem design (`bandgap_ea`, `bandgap_core`, `bandgap_mirror`,
+  `bandgap_start`, layout dummies drawn; pictures `docs/img/bandgap*_sch.png`); its own loop
+  is checked by a loop-gain probe at the mirror gate (issue 11).
 - **ldo** (`blocks/ldo/`): a capless 1.8 V, 0-5 mA regulator with 100 pF on chip, the
   port of the thesis's VREF_9 (line 1709), fed by the bandgap. One NMOS-input error stage with adaptive tail bias, Miller
   compensation and a class-B transient-enhancement path for the load step. About 30 uA at

@@ -23,20 +23,20 @@ Size about 359 x 259 um.  Pins VDD, VSS, VREF are labels on their metal3 trunks.
 
 | check | result | time |
 |---|---|---|
-| DRC, drc(full), flattened, `drc listall why` | 0 errors | 1.1 s |
-| LVS, netgen + sky130A_setup.tcl vs xschem LVS netlist | Circuits match uniquely, no property errors, pins match | 0.4 s |
-| Ring and dummy check | all rings closed, dummy ring and end dummies present | 0.3 s |
-| RC extraction -> build/layout/bandgap_rc.spice | 163 devices, 917 R, 775 C | 1.2 s |
-| Extracted netlist, tt 27 C 3.3 V, start-up transient | VREF = 1.2194 V (schematic 1.2209 V) | 4.6 s |
-| Extracted netlist, project start-up bench (tt 27 C, 10-us ramp, 150 us) | VREF 1.2192 V at 2.5 V, VREF 1.2186 V at 5.5 V | 11.0 s |
-| Layout generation (Tcl, gencells) | 20 cells | 0.8 s |
+| DRC, drc(full), flattened, `drc listall why` | 0 errors | 2.1 s |
+| LVS, netgen + sky130A_setup.tcl vs xschem LVS netlist | Circuits match uniquely, no property errors, pins match | 0.7 s |
+| Ring and dummy check | all rings closed, dummy ring and end dummies present | 0.6 s |
+| RC extraction -> build/layout/bandgap_rc.spice | 163 devices, 925 R, 780 C | 1.7 s |
+| Extracted netlist, tt 27 C 3.3 V, start-up transient | VREF = 1.2193 V (schematic 1.2209 V) | 7.7 s |
+| Extracted netlist, project start-up bench (tt 27 C, 10-us ramp, 150 us) | VREF 1.2191 V at 2.5 V, VREF 1.2186 V at 5.5 V | 20.8 s |
+| Layout generation (Tcl, gencells) | 20 cells | 1.5 s |
 
 The project's bandgap benches (impar.bandgap.characterise, tt 27 C) through the DUT switch:
 
 | DUT | VREF at 3.3 V | VREF over -40..125 C at 3.3 V | time |
 |---|---|---|---|
-| sch | 1.2202 V | 1.2139 .. 1.2210 V (7.1 mV) | 73 s |
-| ext | 1.2188 V | 1.2120 .. 1.2196 V (7.7 mV) | 121 s |
+| sch | 1.2202 V | 1.2139 .. 1.2210 V (7.1 mV) | 79 s |
+| ext | 1.2187 V | 1.2119 .. 1.2196 V (7.7 mV) | 125 s |
 
 netgen, after merging parallel/series devices: 26 vs 26 devices.
 
@@ -49,16 +49,18 @@ netgen, after merging parallel/series devices: 26 vs 26 devices.
 | no_guard_ring | ring | yes | bg_start_n: guard ring (mvpsubdiff ring) open: bottom side has no mvpsubdiff at x=0.00 um; bg_start_n: guard ring (mvpsubdiff ring) open: top side has no mvpsubdiff at x=0.00 um; bg_start_n: guard ring (mvpsubdiff ring) open: left side has no mvpsubdiff at y=0.00 um; bg_start_n: guard ring (mvpsubdiff ring) open: right side has no mvpsubdiff at y=0.00 um |
 | missized | lvs | yes | property errors |
 | open_net | lvs | yes | circuits do not match uniquely; netlists do not match |
+| dummy_pnp_removed | lvs ring | yes | lvs: property errors; ring: bg_pnp: device QD_0_0 missing; ring: bg_pnp: dummy ring: no PNP at row 4 column 0 (rows counted from the bottom) |
 
 ## Notes
 
-- Dummies: netgen keeps devices whose pins are all on one net, so the LVS reference is the xschem netlist plus one line per layout dummy (instances QD_* and RD_*), every pin on VSS. A dummy wired to anything else fails LVS.
+- Dummies: drawn in the schematic (bandgap_core: QD[19:0], RD[7:0], every pin on VSS), so the LVS reference is the xschem LVS netlist as netlisted, nothing appended; a dummy missing from the layout or wired to anything but VSS fails LVS (planted fault `dummy_pnp_removed`).
+- Schematic v2 (issue 11): the hierarchical schematic (bandgap_ea, bandgap_core, bandgap_mirror, bandgap_start, dummies drawn) was proven equal to the v1 flat schematic plus the 28 layout dummies that impar.layout used to append: netgen, 'Circuits match uniquely', no property errors (26 devices, 17 nets after merging parallel and series devices).
 - netgen merges the series resistor units before comparing L, with a 1 % tolerance: one R1 unit off by 1 um is caught (1.3 %), one R2 unit off by 1 um of 40 is not (0.13 %).
-- RC netlist: the VSS net (substrate and tap mesh, about 11800 resistors) is left lumped (`extresist ignore VSS`); with it VREF moved by 0.06 mV and the decks ran 3x slower. Negative capacitances from extresist are dropped (1 this run; listed at the top of the netlist): with one of -20 fF ngspice stalled at 138 us of the 2.5 V start-up bench.
+- RC netlist: the VSS net (substrate and tap mesh, about 11800 resistors) is left lumped (`extresist ignore VSS`); with it VREF moved by 0.06 mV and the decks ran 3x slower. Negative capacitances from extresist are dropped (2 this run; listed at the top of the netlist): with one of -20 fF ngspice stalled at 138 us of the 2.5 V start-up bench.
 - PTAT path: e1 (M1 drain, Q1, MP2 gate) and m (M2 drain, R1, MP1 gate) run on neighbouring trunks of the bus with the same layers and vias; R1's four units sit one per row in the middle of the R2 units.  The extracted VREF sits about 1.5 mV below the schematic's; it is the wiring resistance (measured: with every parasitic resistor shorted the RC netlist gives 1.2208 V, the LVS netlist 1.2209 V; e2's routing alone, in series with R1, -0.5 mV; the e1 path to Q1 +0.6 mV).
 - The MiM array sits beside the other blocks, not over them.
 
-Total time of this report: 225 s.
+Total time of this report: 263 s.
 
 ![bandgap layout](img/bandgap_layout.png)
 
