@@ -189,6 +189,10 @@ def _tol(key: str, a: float) -> float:
         return 2e-3                      # voltages: 2 mV
     if key == "tstart_us":
         return max(0.02 * abs(a), T_FLOOR_US)
+    if key == "ring_mv":
+        # a settled start-up leaves microvolts of step noise (0.03 -> 0.003 mV at half the
+        # step, ff -40 C): converged is within 2 % or 10 % of the row's 1-mV limit
+        return max(0.02 * abs(a), 0.1)
     return 0.02 * abs(a)
 
 

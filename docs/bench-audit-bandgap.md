@@ -72,6 +72,12 @@ cost extra. Worst conditions, taken from the full-step CI run:
 | layout.rc_vref (extracted) | 10-µs ramp, read at 59 µs | 0.2 µs | tt 27 °C, one-off | VREF 1.21935 → 1.21935 V |
 | bandgap_start on the extracted netlist | as above | 0.1 µs | ff −40 °C, one-off | start-up 2.5 V: 21.636 → 21.611 µs; 5.5 V: 26.795 → 26.675 µs (−0.45 %) |
 
+Added with issue 11: the loop-gain bench (`bandgap_loop`) is an AC analysis from the settled
+state of `bandgap_settle` (no transient of its own). The ringing row (`ring_mv`, VREF
+peak-to-peak over the end of each start-up) is read from the start-up benches; on a settled
+start-up it is step noise of microvolts (ff −40 °C, 2.5 V: 0.030 mV at TMAX, 0.003 mV at TMAX/2),
+so its halving tolerance is 2 % or 0.1 mV (10 % of its 1-mV limit), whichever is larger.
+
 ## Other findings, fixed
 
 - **Read "earlier" by time, not by point count.** `bandgap_mc` and `hand_block` read their
