@@ -16,10 +16,16 @@ from impar.netlist import join_continuations, xschem_netlist
 TOP_PORTS = ["VIN", "VREF", "VOUT", "VSS"]
 SUB_BLOCKS = {"ldo_bias", "ldo_ea", "ldo_holdoff", "ldo_pass", "ldo_div"}
 NFET, PFET = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"
-MIM = "sky130_fd_pr__cap_mim_m3_1"
+MIM, MIM2 = "sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2"
 R035, R573 = "sky130_fd_pr__res_xhigh_po_0p35", "sky130_fd_pr__res_xhigh_po_5p73"
+RPO = "sky130_fd_pr__res_generic_po"
 # model -> (instances, sum of m), dummies included (2 per kind)
-COUNTS = {NFET: (13, 34), PFET: (13, 58), MIM: (4, 75), R035: (11, 11), R573: (36, 36)}
+COUNTS = {NFET: (13, 64), PFET: (13, 77), MIM: (5, 80), MIM2: (1, 84), RPO: (1, 1),
+          R035: (11, 11), R573: (36, 36)}
+# the kit symbol of res_generic_po writes only m= (its m is the multiplier)
+M_ONLY = {RPO}
+# ldo_ea is a symmetric folded cascode: the two halves of each pair are sized alike
+EA_PAIRS = [("XMA1", "XMA2"), ("XMP3", "XMP4"), ("XMPC3", "XMPC4"), ("XMNC5", "XMNC6"), ("XMN5", "XMN6")]
 
 
 def parse(text: str) -> dict:
@@ -76,10 +82,25 @@ def test_top_is_hierarchical(sim):
     masters = Counter(m for _n, _nodes, m, _p in top["inst"])
     assert {m for m in masters if m in sim} == SUB_BLOCKS and all(masters[b] == 1 for b in SUB_BLOCKS)
     bare = sorted(n for n, _nodes, m, _p in top["inst"] if m not in sim)
-    assert bare == ["XCCN", "XCCP"], f"the top sheet places bare devices: {bare}"
-    ccn, ccp = dev(sim, "ldo", "XCCN"), dev(sim, "ldo", "XCCP")
+    assert bare == ["XCCN", "XCCP", "XCM"], f"the top sheet places bare devices: {bare}"
+    ccn, ccp, cm = dev(sim, "ldo", "XCCN"), dev(sim, "ldo", "XCCP"), dev(sim, "ldo", "XCM")
     assert ccn[1] == ["s6", "VOUT"] and ccn[2] == MIM, "CCN: VOUT -> s6 (dip path)"
     assert ccp[1] == ["s4", "VOUT"] and ccp[2] == MIM, "CCP: VOUT -> s4 (overshoot path)"
+    assert cm[1] == ["X", "VOUT"] and cm[2] == MIM, "CM: Miller capacitor X (c0) -> VOUT (c1)"
+
+
+def test_output_damping(sim):
+    """RSN and CSN in series from VOUT to VSS (ldo_pass), sn joining only the two."""
+    rsn, csn = dev(sim, "ldo_pass", "XRSN"), dev(sim, "ldo_pass", "XCSN")
+    assert rsn[2] == RPO and rsn[1] == ["VOUT", "sn"], f"RSN: {rsn[1]}"
+    assert csn[2] == MIM2 and csn[1] == ["sn", "VSS"], f"CSN: {csn[1]}"
+    assert sum(nodes.count("sn") for _n, nodes, _m, _p in sim["ldo_pass"]["inst"]) == 2
+
+
+def test_ea_symmetric(sim):
+    for a, b in EA_PAIRS:
+        pa, pb = dev(sim, "ldo_ea", a)[3], dev(sim, "ldo_ea", b)[3]
+        assert [pa[k] for k in ("W", "L", "m")] == [pb[k] for k in ("W", "L", "m")], f"{a} and {b} differ"
 
 
 def test_device_counts_and_multipliers(sim):
@@ -89,7 +110,7 @@ def test_device_counts_and_multipliers(sim):
         got[model][0] += 1
         got[model][1] += int(p.get("m", 1))
         assert p.get("m") is not None, f"{name}: no m= in the netlist"
-        mult = p.get("mult", p.get("MF"))
+        mult = p.get("mult", p.get("MF", p["m"] if model in M_ONLY else None))
         assert mult == p["m"], f"{name}: m={p['m']} but mult/MF={mult} (m multiplies, mult does not)"
     assert {k: tuple(v) for k, v in got.items()} == COUNTS
 
