@@ -34,6 +34,13 @@ def _node(i: int, net: str):
     return edit
 
 
+def _short(line: str) -> str:
+    """An edit that shorts a two-terminal device (its second terminal onto its first)."""
+    w = line.split()
+    w[2] = w[1]
+    return " ".join(w)
+
+
 # block -> fault -> (instance name or tuple of names, edit, what it should break)
 FAULTS = {
     "bandgap": {
@@ -65,11 +72,38 @@ FAULTS = {
                         "2.5 V, -40 C -> yield"),
     },
     "ldo": {
-        "cc_half": ("XCC", lambda l: re.sub(r"\bm=(\d+)\b", lambda k: f"m={int(k.group(1)) // 2}",
-                                            re.sub(r"\bMF=(\d+)\b", lambda k: f"MF={int(k.group(1)) // 2}", l)),
-                    "Miller compensation capacitor CC at half its value -> phase margin"),
-        "pass_tenth": ("XMP", lambda l: re.sub(r"\bW=50\b", "W=5", l),
-                       "pass device at a tenth of its width -> dropout"),
+        # one per row of spec/ldo.csv; tests/test_ldo.py runs each on the bench its row needs
+        "comp_small": ("XCCP", _set(m=2, MF=2),
+                       "overshoot-path current-buffer capacitor CCP at a quarter -> phase margin (pass-drain break)"),
+        "pass_tenth": ("XMP", _set(W=5),
+                       "pass device at a tenth of its width -> dropout and load current range"),
+        "dip_path_off": ("XCCN", _set(m=1, MF=1),
+                         "dip-path capacitor CCN at one unit of twelve -> dip and the load-step window"),
+        "up_path_off": ("XCCP", _node(1, "VSS"),
+                        "overshoot-path capacitor CCP returned to VSS instead of VOUT (the pass gate's fast "
+                        "pull-up on a load release lost) -> overshoot"),
+        "slow_ea": ("XMT", _set(W=1, m=1),
+                    "error-amplifier tail at 1/24 -> settling after the load steps"),
+        "gain_low": (("XMP3", "XMP4"), _set(W=1, L=0.5),
+                     "folded-cascode current sources at L 0.5 (same W/L): their output resistance falls and the "
+                     "amplifier's DC gain with it -> load regulation"),
+        "cs_to_vin": ("XCS", _node(1, "VIN"),
+                      "soft-start capacitor returned to VIN instead of VSS: supply ripple reaches the reference "
+                      "input -> PSRR"),
+        "cout_small": ("XCO", _set(m=40, MF=40),
+                       "output capacitor at 40 of 56 units -> on-chip output capacitance"),
+        "ratio": (("XR2[10]", "XR2[11]"), _set(L=0.3),
+                  "two of the 23 lower divider units almost shorted (L 0.3 um) -> output voltage"),
+        "div_low": (tuple(f"XR{k}[{i}]" for k, n in ((1, 11), (2, 23)) for i in range(n)), _set(L=3.55),
+                    "every divider unit at a third of its length (same ratio, three times the current) -> "
+                    "quiescent current"),
+        "softstart_slow": ("XCS", _set(m=300, MF=300),
+                           "soft-start capacitor a hundred times larger: VOUT creeps up -> start-up time"),
+        "no_holdoff": ("XMXU", _node(1, "VIN"),
+                       "hold-off device never on (gate on VIN): before the bias exists the pass gate floats and the "
+                       "pass device conducts -> peak VOUT during start-up"),
+        "pair_tiny": (("XMA1", "XMA2"), _set(W=1, L=0.5),
+                      "input pair at W 1 / L 0.5 (1/640 of its area) -> Monte Carlo gain error"),
     },
 }
 

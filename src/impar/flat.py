@@ -136,8 +136,8 @@ def node_values(raw: dict[str, np.ndarray], at: float, prefix: str = "") -> dict
         raise NetlistError(f"time {at:g} outside the simulated {t[0]:g}..{t[-1]:g} s")
     out = {}
     for name, v in raw.items():
-        m = re.fullmatch(r"v\((.+)\)", name)
-        node = m.group(1) if m else (name if "#" not in name and name != "time" and not name.startswith("i(") else None)
+        m = re.fullmatch(r"v\((.+)\)", name)     # node voltages only (not currents, not meas results)
+        node = m.group(1) if m else None
         if node and "#" not in node and node.startswith(prefix):
             out[node] = float(np.interp(at, t, v))
     return out

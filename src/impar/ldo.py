@@ -40,7 +40,7 @@ LOADS_MA = (0.0, 5.0)
 
 # power-up bench: read at 0 mA (t0), 5 mA (t1), 1 mA (t2)
 T0, T1, T2 = 70e-6, 85e-6, 100e-6   # the soft start and the bandgap settle to < 0.5 mV by 70 us
-POWER_TSTEP, POWER_TMAX = 20e-9, 20e-9
+POWER_TSTEP, POWER_TMAX = 100e-9, 100e-9   # DC values and node values only: no edge to resolve
 
 # load-step bench: 0 -> 5 mA at STEP_UP, 5 -> 0 mA at STEP_DOWN, each window 5.1 us
 # (the 5-us settling limit plus the edge) so a block that has not settled is seen.
@@ -50,15 +50,22 @@ STEP_UP = 0.2e-6
 STEP_WINDOW = 5.1e-6
 STEP_DOWN = STEP_UP + STEP_WINDOW
 STEP_STOP = STEP_DOWN + STEP_WINDOW
-STEP_TMAX = 1e-9         # converged: halving it moves no figure by more than CONVERGE_TOL
+# The time step of the load-step bench: the load's PWL carries a breakpoint every STEP_GRID
+# through each edge and for STEP_FINE after it (the dip, the ring), so ngspice steps at most
+# STEP_GRID there; elsewhere at most STEP_TMAX.  converge() halves both.
+STEP_GRID = 2e-9
+STEP_FINE = 400e-9
+STEP_TMAX = 50e-9
 CONVERGE_TOL = (0.02, 2e-3)   # 2 % or 2 mV (2 ns for times), whichever is larger
 
 START_TRISE = 10e-6
 START_TSTOP = 80e-6
-START_TMAX = 20e-9
+START_TMAX = 50e-9
 START_RUNS = [(5.5, 1e9), (2.5, 1.8 / 5e-3), (3.3, 1e9)]   # (VIN, load resistor)
-DC_TMAX = 2e-6           # the supply ramps run at 1 V/ms: 2 us is 2 mV of supply
-OP_CHECK_V = 2e-3        # AC operating point must agree with the power-up's VOUT
+DC_TMAX = 5e-6           # the supply ramps run at 1 V/ms: 5 us is 5 mV of supply
+DC_UP = (20e-6, 3.02e-3)  # ldo_dc.spice: rising ramp 2.5 -> 5.5 V
+DC_DOWN = 3.08e-3        # falling ramp 5.5 -> 1.8 V from here
+OP_CHECK_V = 10e-3       # AC operating point within 10 mV of the power-up (a false DC solution is volts off; the power-up is within a few mV of DC at t0)
 SETTLE_BAND = 0.01       # settling: within 1 % of the final value
 PROBE_PTS = 40
 BREAKS = ("fb", "drain")
@@ -315,7 +322,7 @@ class Condition:
     # -- supply ramps
     def _ramp(self, load_ma: float, up: bool):
         t, vin, vout, ivin, ibg = self.dc[load_ma]
-        sel = (t >= 40e-6) & (t <= 3.04e-3) if up else (t >= 3.1e-3)
+        sel = (t >= DC_UP[0]) & (t <= DC_UP[1]) if up else (t >= DC_DOWN)
         return vin[sel], vout[sel], ivin[sel], ibg[sel]
 
     def vout_at(self, vin_v: float, load_ma: float, up: bool = True) -> float:
@@ -356,8 +363,11 @@ class Condition:
 
     # -- start-up
     def start_figures(self, vin_v: float, load_ma: float) -> dict:
+        """Settling is measured against the DC value from the power-up bench at the same supply
+        and load (a VOUT still creeping at the end of the window is not 'settled' to itself);
+        without that bench, against the last sample."""
         t, vout, vin, x = self.start[(vin_v, load_ma)]
-        final = float(vout[-1])
+        final = self.vout(vin_v, load_ma) if vin_v in self.power else float(vout[-1])
         return {"settle_us": _settle(t, vout, final, 0.0) * 1e6, "vout_final": final,
                 "vout_peak": float(vout.max()),
                 "vgs_peak": float(np.max(vin - x)), "vds_peak": float(np.max(vin - vout))}
@@ -397,24 +407,47 @@ def _read_power(c, res, tag):
         c.nodes[(vin, 5.0)] = flat.node_values(raw, T1)
 
 
-def _step_job(c, bg, ldo, tag, vin, edges, tmax):
+def load_pwl(edge: float, grid: float) -> str:
+    """PWL of the load current source: 0 -> 5 mA at STEP_UP and back at STEP_DOWN, each edge
+    `edge` long, with a breakpoint every `grid` through the edge and for STEP_FINE after it."""
+    pts = [(0.0, 0.0)]
+    for t0, a, b in ((STEP_UP, 0.0, 5e-3), (STEP_DOWN, 5e-3, 0.0)):
+        n = max(1, round(edge / grid))
+        pts += [(t0 + edge * k / n, a + (b - a) * k / n) for k in range(n + 1)]
+        m = round(STEP_FINE / grid)
+        pts += [(t0 + edge + grid * k, b) for k in range(1, m + 1)]
+    words = [f"{t:.12g} {i:.6g}" for t, i in pts]
+    lines = ["IL vout 0 pwl("]
+    for w in words:
+        if len(lines[-1]) > 100:
+            lines.append("+")
+        lines[-1] += " " + w
+    lines[-1] += " )"
+    return "\n".join(lines)
+
+
+def _step_name(tag, c, vin, edge):
+    return _name(tag, c.corner, c.temp) + f"_step{vin:g}_{edge * 1e9:g}ns".replace(".", "p")
+
+
+def _step_job(c, bg, ldo, tag, vin, edge, grid=STEP_GRID, tmax=STEP_TMAX):
     ns = c.nodes.get((vin, 0.0))
     if not ns:
         raise NgspiceError(f"{c.label}: no node values from the power-up at {vin:g} V")
-    name = _name(tag, c.corner, c.temp) + f"_step{vin:g}".replace(".", "p")
+    name = _step_name(tag, c, vin, edge)
     return (fill("ldo_step.spice", corner=c.corner, temp=c.temp, bg=bg, dut=ldo, tag=name, vin=vin,
-                 nodeset=_nodeset(ns), edges=" ".join(f"{e:g}" for e in edges), tup=f"{STEP_UP:g}",
-                 tdn=f"{STEP_DOWN:g}", tstep=f"{tmax / 10:g}", tstop=f"{STEP_STOP:g}", tmax=f"{tmax:g}"),
-            name)
+                 nodeset=_nodeset(ns), edge=f"{edge:g}", load=load_pwl(edge, min(grid, edge / 5)),
+                 tup=f"{STEP_UP:g}", tdn=f"{STEP_DOWN:g}", grid=f"{grid:g}", tstop=f"{STEP_STOP:g}",
+                 tmax=f"{tmax:g}"), name)
 
 
 def _read_step(c, res, tag, vin, edges):
-    name = _name(tag, c.corner, c.temp) + f"_step{vin:g}".replace(".", "p")
-    r = res[name]
     for e in edges:
-        d = r.wrdata(f"{name}_{e:g}")
+        name = _step_name(tag, c, vin, e)
+        r = res[name]
+        d = r.wrdata(f"{name}_step")
         c.step[(vin, e)] = (d[:, 0], d[:, 1])
-    c.thermo[f"step {vin:g}V"] = r.all("vth")[0]
+        c.thermo[f"step {vin:g}V {e * 1e9:g}ns"] = r.one("vth")
 
 
 def _ac_job(c, bg, probe, tag, vin, load):
@@ -430,6 +463,29 @@ def _ac_job(c, bg, probe, tag, vin, load):
                  il=f"{load * 1e-3:g}", nodeset=nodeset, pts=PROBE_PTS, tag=name,
                  probe_fb=probe_control(name + "_fb", "fb"), probe_drain=probe_control(name + "_drain", "drain")),
             name)
+
+
+def _dc_job(c, bg, ldo, tag, load_ma):
+    ns = c.nodes.get((2.5, load_ma))
+    if not ns:
+        raise NgspiceError(f"{c.label}: no node values from the power-up at 2.5 V, {load_ma:g} mA")
+    name = _name(tag, c.corner, c.temp) + f"_dc{load_ma:g}"
+    return (fill("ldo_dc.spice", corner=c.corner, temp=c.temp, bg=bg, dut=ldo, tag=name, nodeset=_nodeset(ns),
+                 il=f"{load_ma * 1e-3:g}", tmax=f"{DC_TMAX:g}"), name)
+
+
+def _read_dc(c, res, tag, load_ma):
+    name = _name(tag, c.corner, c.temp) + f"_dc{load_ma:g}"
+    r = res[name]
+    d = r.wrdata(f"{name}_dc")
+    c.dc[load_ma] = (d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 7])
+    c.thermo[f"dc {load_ma:g}mA"] = r.one("vth")
+
+
+def _ac_key(name: str) -> tuple[float, float]:
+    """(VIN, load mA) from an AC deck name ..._ac<vin>_<load> (dots written as p)."""
+    vin, load = name.rsplit("_ac", 1)[1].split("_")
+    return float(vin.replace("p", ".")), float(load.replace("p", "."))
 
 
 def _read_ac(c, res, tag, vin, load):
@@ -457,8 +513,10 @@ def characterise(conditions=CI_CONDITIONS, dut="sch", tag: str = "ldo", benches=
 
     The step and AC benches start from the power-up's node values: they need 'power'."""
     benches = set(benches)
-    if benches & {"step", "ac"} and "power" not in benches:
-        raise ValueError("the step and AC benches need the power-up bench's node values ('power')")
+    if benches & {"step", "ac", "dc"} and "power" not in benches:
+        raise ValueError("the step, AC and supply benches need the power-up bench's node values ('power')")
+    if "dc" in benches and 2.5 not in vins:
+        raise ValueError("the supply bench starts from the power-up's 2.5-V node values: 2.5 must be in vins")
     bg = dut_file("bandgap", "sch")
     ldo = ldo_path(dut)
     work = BUILD / "sim" / tag
@@ -470,9 +528,6 @@ def characterise(conditions=CI_CONDITIONS, dut="sch", tag: str = "ldo", benches=
     for c in conds:
         name = _name(tag, c.corner, c.temp)
         common = dict(corner=c.corner, temp=c.temp, bg=bg, dut=ldo, tag=name)
-        if "dc" in benches:
-            jobs.append((fill("ldo_dc.spice", **common, loads=" ".join(f"{l:g}" for l in dc_loads),
-                              tmax=f"{DC_TMAX:g}"), name + "_dc"))
         if "start" in benches:
             jobs.append((fill("ldo_start.spice", **common, trise=f"{START_TRISE:g}",
                               runs=start_runs(name, c.temp, gate, start_tmax)), name + "_start"))
@@ -481,12 +536,6 @@ def characterise(conditions=CI_CONDITIONS, dut="sch", tag: str = "ldo", benches=
         name = _name(tag, c.corner, c.temp)
         if "power" in benches:
             _read_power(c, res, tag)
-        if "dc" in benches:
-            r = res[name + "_dc"]
-            for l, th in zip(dc_loads, r.all("vth")):
-                d = r.wrdata(f"{name}_dc_{l:g}")
-                c.dc[l * 1e3] = (d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 7])
-                c.thermo[f"dc {l * 1e3:g}mA"] = th
         if "start" in benches:
             r = res[name + "_start"]
             for (v, rl), th in zip(START_RUNS, r.all("vth")):
@@ -500,13 +549,31 @@ def characterise(conditions=CI_CONDITIONS, dut="sch", tag: str = "ldo", benches=
     for c in conds:
         for vin in vins:
             if "step" in benches:
-                jobs.append(_step_job(c, bg, ldo, tag, vin, edges, step_tmax))
+                jobs += [_step_job(c, bg, ldo, tag, vin, e, tmax=step_tmax) for e in edges]
             if "ac" in benches:
                 for load in LOADS_MA:
                     jobs.append(_ac_job(c, bg, probe, tag, vin, load))
+        if "dc" in benches:
+            for l in dc_loads:
+                jobs.append(_dc_job(c, bg, ldo, tag, l * 1e3))
     if jobs:
         res = {r.deck.stem: r for r in run_many(jobs, work, label=f"ldo {ldo.stem} steps/ac", progress=progress)}
+        # an AC operating point that landed on a false DC solution (VOUT far from the
+        # power-up's) is solved once more with gmin stepping; if that fails too, _read_ac says so
+        retry = []
+        for deck, name in jobs:
+            r = res[name]
+            if "_ac" in name and "vop" in str(r.records):
+                c = next(c for c in conds if name.startswith(_name(tag, c.corner, c.temp) + "_ac"))
+                vin, load = _ac_key(name)
+                if abs(r.one("vop") - c.vout(vin, load)) > OP_CHECK_V:
+                    retry.append((deck.replace(".option rshunt=1e12", ".option rshunt=1e12 gminsteps=100", 1), name))
+        if retry:
+            res.update({r.deck.stem: r for r in run_many(retry, work, label="ldo ac op retried", progress=progress)})
         for c in conds:
+            if "dc" in benches:
+                for l in dc_loads:
+                    _read_dc(c, res, tag, l * 1e3)
             for vin in vins:
                 if "step" in benches:
                     _read_step(c, res, tag, vin, edges)
@@ -533,7 +600,7 @@ def start_runs(name: str, temp: float, gate: str, tmax: float) -> str:
 def converge(conds: list[Condition], dut="sch", tag: str = "ldo_conv", progress: bool = True) -> list[dict]:
     """Every load-step and start-up figure at its time step and at half of it.
 
-    Re-runs the step benches (from the same node values) at STEP_TMAX/2 and the start-up
+    Re-runs the step benches (from the same node values) with STEP_GRID and STEP_TMAX halved and the start-up
     bench at START_TMAX/2; returns one row per figure: (condition, figure, value at the
     step, value at half the step, moved, allowed).  A figure moved by more than
     CONVERGE_TOL is not converged (tests/test_ldo.py fails on it)."""
@@ -543,7 +610,7 @@ def converge(conds: list[Condition], dut="sch", tag: str = "ldo_conv", progress:
         h.power, h.nodes = c.power, c.nodes
     bg, ldo = dut_file("bandgap", "sch"), ldo_path(dut)
     vins = sorted({v for c in conds for (v, e) in c.step})
-    jobs = [_step_job(h, bg, ldo, tag, v, (T_EDGE,), STEP_TMAX / 2) for h in half for v in vins]
+    jobs = [_step_job(h, bg, ldo, tag, v, T_EDGE, STEP_GRID / 2, STEP_TMAX / 2) for h in half for v in vins]
     res = {r.deck.stem: r for r in run_many(jobs, BUILD / "sim" / tag, label="ldo steps at TMAX/2",
                                              progress=progress)}
     rows = []
