@@ -20,8 +20,9 @@ MIM, MIM2 = "sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2"
 R035, R573 = "sky130_fd_pr__res_xhigh_po_0p35", "sky130_fd_pr__res_xhigh_po_5p73"
 RPO = "sky130_fd_pr__res_generic_po"
 # model -> (instances, sum of m), dummies included (2 per kind)
-COUNTS = {NFET: (13, 64), PFET: (13, 77), MIM: (5, 80), MIM2: (1, 84), RPO: (1, 1),
+COUNTS = {NFET: (16, 67), PFET: (14, 78), MIM: (5, 80), MIM2: (1, 84), RPO: (1, 1),
           R035: (11, 11), R573: (36, 36)}
+# (start-up hold: MSR, MSS in ldo_bias and the inverter MHP/MHN in ldo_holdoff included)
 # the kit symbol of res_generic_po writes only m= (its m is the multiplier)
 M_ONLY = {RPO}
 # ldo_ea is a symmetric folded cascode: the two halves of each pair are sized alike
@@ -169,3 +170,25 @@ def test_lvs_form_matches(sim, lvs):
     def key(flat):
         return sorted((n, tuple(nodes), m, p.get("W"), p.get("L"), p["m"]) for n, nodes, m, p in flat)
     assert key(flatten(lvs)) == key(flatten(sim))
+
+
+def test_startup_hold(sim):
+    """The hold-off also holds the soft start: m (high once the bias current exists) and
+    hb = not m run from ldo_holdoff to ldo_bias; MSR connects VREF to the soft-start
+    resistor only after the release, MSS holds vrf at 0 during the hold, and MB0 takes its
+    gate from VREF, so the bias does not wait for the soft start."""
+    assert sim["ldo_bias"]["ports"] == ["VIN", "VREF", "pb", "vrf", "nbias", "vcp", "vcn", "m", "hb", "VSS"]
+    assert sim["ldo_holdoff"]["ports"] == ["VIN", "pb", "X", "m", "hb", "VSS"]
+    top = {n: nodes for n, nodes, _m, _p in sim["ldo"]["inst"]}
+    assert top["xbias"] == ["VIN", "VREF", "pb", "vrf", "nbias", "vcp", "vcn", "m", "hb", "VSS"]
+    assert top["xhold"] == ["VIN", "pb", "X", "m", "hb", "VSS"]
+    want = {("ldo_bias", "XMSR"): (NFET, ["rs0", "m", "VREF", "VSS"]),
+            ("ldo_bias", "XMSS"): (NFET, ["vrf", "hb", "VSS", "VSS"]),
+            ("ldo_holdoff", "XMHP"): (PFET, ["hb", "m", "VIN", "VIN"]),
+            ("ldo_holdoff", "XMHN"): (NFET, ["hb", "m", "VSS", "VSS"])}
+    for (cell, name), (model, nodes) in want.items():
+        _n, got, m, p = dev(sim, cell, name)
+        assert (m, got) == (model, nodes), f"{cell}/{name}: {m} {got}"
+        assert (float(p["W"]), float(p["L"]), p["m"]) == (1, 1, "1"), f"{cell}/{name}: W/L/m"
+    assert dev(sim, "ldo_bias", "XMB0")[1] == ["pb", "VREF", "rb", "VSS"], "MB0: gate on VREF"
+    assert dev(sim, "ldo_bias", "XRS1")[1] == ["rs1", "rs0", "VSS"], "RS1: VREF end through MSR (rs0)"

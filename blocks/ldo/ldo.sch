@@ -17,7 +17,7 @@ T {Both act through the low-impedance cascode sources
 (current-buffer compensation), not on X itself.} -120 410 0 0 0.3 0.3 {}
 T {CM 1 x 20x20 MIM (0.8 pF): Miller capacitor X-VOUT; with CCN/CCP
 it sets the phase margin at the pass-drain break.} -120 490 0 0 0.3 0.3 {}
-T {hold-off: X at VIN until the bias runs} -260 -440 0 0 0.3 0.3 {}
+T {hold-off: X at VIN, vrf at 0 until the bias runs (m, hb)} 20 -470 0 0 0.3 0.3 {}
 N -1000 -500 -700 -500 {}
 N -700 -500 -250 -500 {}
 N -250 -500 -100 -500 {}
@@ -30,7 +30,7 @@ N 1000 600 1100 600 {}
 N -1000 0 -820 0 {}
 N -700 -500 -700 -160 {}
 N -250 -500 -250 -160 {}
-N -100 -500 -100 -400 {}
+N -100 -500 -100 -440 {}
 N 700 -500 700 -180 {}
 N -700 160 -700 600 {}
 N -290 160 -290 600 {}
@@ -68,6 +68,10 @@ N 850 -100 850 150 {}
 N 250 130 250 150 {}
 N 500 -100 500 70 {}
 N 500 130 500 150 {}
+N -660 -160 -660 -390 {}
+N -660 -390 -200 -390 {}
+N -620 -160 -620 -360 {}
+N -620 -360 -200 -360 {}
 C {devices/iopin.sym} -1000 -500 0 1 {name=p1 lab=VIN}
 C {devices/iopin.sym} -1000 600 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} -1000 0 0 0 {name=p3 lab=VREF}
@@ -91,3 +95,5 @@ C {devices/lab_wire.sym} -520 60 0 0 {name=l13 sig_type=std_logic lab=vcn}
 C {devices/lab_wire.sym} -60 20 0 0 {name=l14 sig_type=std_logic lab=s4}
 C {devices/lab_wire.sym} -60 60 0 0 {name=l15 sig_type=std_logic lab=s6}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 100 0 0 {name=CM model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_wire.sym} -420 -390 0 0 {name=l16 sig_type=std_logic lab=m}
+C {devices/lab_wire.sym} -420 -360 0 0 {name=l17 sig_type=std_logic lab=hb}

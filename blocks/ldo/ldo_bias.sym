@@ -32,6 +32,12 @@ B 5 117.5 17.5 122.5 22.5 {name=vcp dir=out}
 L 4 100 60 120 60 {}
 T {vcn} 95 54 0 1 0.2 0.2 {}
 B 5 117.5 57.5 122.5 62.5 {name=vcn dir=out}
+L 4 40 -160 40 -140 {}
+T {m} 36 -136 0 0 0.2 0.2 {}
+B 5 37.5 -162.5 42.5 -157.5 {name=m dir=in}
+L 4 80 -160 80 -140 {}
+T {hb} 72 -136 0 0 0.2 0.2 {}
+B 5 77.5 -162.5 82.5 -157.5 {name=hb dir=in}
 L 4 0 140 0 160 {}
 T {VSS} 4 124 0 0 0.2 0.2 {}
 B 5 -2.5 157.5 2.5 162.5 {name=VSS dir=inout}
