@@ -20,9 +20,9 @@ MIM, MIM2 = "sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2"
 R035, R573 = "sky130_fd_pr__res_xhigh_po_0p35", "sky130_fd_pr__res_xhigh_po_5p73"
 RPO = "sky130_fd_pr__res_generic_po"
 # model -> (instances, sum of m), dummies included (2 per kind)
-COUNTS = {NFET: (16, 67), PFET: (14, 78), MIM: (5, 80), MIM2: (1, 84), RPO: (1, 1),
+COUNTS = {NFET: (16, 67), PFET: (15, 79), MIM: (5, 80), MIM2: (1, 84), RPO: (1, 1),
           R035: (11, 11), R573: (36, 36)}
-# (start-up hold: MSR, MSS in ldo_bias and the inverter MHP/MHN in ldo_holdoff included)
+# (start-up hold: MSR, MSS in ldo_bias, the inverter MHP/MHN and its latch MHF in ldo_holdoff included)
 # the kit symbol of res_generic_po writes only m= (its m is the multiplier)
 M_ONLY = {RPO}
 # ldo_ea is a symmetric folded cascode: the two halves of each pair are sized alike
@@ -190,5 +190,7 @@ def test_startup_hold(sim):
         _n, got, m, p = dev(sim, cell, name)
         assert (m, got) == (model, nodes), f"{cell}/{name}: {m} {got}"
         assert (float(p["W"]), float(p["L"]), p["m"]) == (1, 1, "1"), f"{cell}/{name}: W/L/m"
+    # the latch: MHF (gate hb) holds m at VIN once released, so no half-released state
+    assert dev(sim, "ldo_holdoff", "XMHF")[1:3] == (["m", "hb", "VIN", "VIN"], PFET)
     assert dev(sim, "ldo_bias", "XMB0")[1] == ["pb", "VREF", "rb", "VSS"], "MB0: gate on VREF"
     assert dev(sim, "ldo_bias", "XRS1")[1] == ["rs1", "rs0", "VSS"], "RS1: VREF end through MSR (rs0)"

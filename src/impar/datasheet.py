@@ -37,9 +37,11 @@ DESCRIPTION = {
                 "(R2/R1) times the dVBE of a 1:8 pair, an error amplifier holding the pair's currents, a "
                 "VDD-referenced PMOS mirror and a start-up that cannot inject once running. Port of the "
                 "thesis's VREF_7/VREF_8 (../shared/references/000_c9c02ce4a5fe4b3d.txt, line 1650)."),
-    "ldo": ("Capless 1.8 V low-dropout regulator, PMOS pass device, 100 pF of cap_mim_m3_1 on chip, one "
-            "NMOS-input error stage with adaptive tail bias, Miller compensation and a class-B transient-"
-            "enhancement path for fast load steps; fed by the bandgap. Port of the thesis's VREF_9 "
+    "ldo": ("Capless 1.8 V low-dropout regulator (v2, issue 15), PMOS pass device, 100 pF of cap_mim_m3_1 on chip "
+            "damped by a series RC (cap_mim_m3_2 stacked over it); a folded-cascode error amplifier whose two "
+            "cascode sources take current-buffer compensation capacitors from VOUT (the dip and release paths) "
+            "plus a small Miller capacitor; a hold-off that keeps the pass gate off and the soft-start at 0 until "
+            "the bias exists; fed by the bandgap. Port of the thesis's VREF_9 "
             "(../shared/references/000_c9c02ce4a5fe4b3d.txt, line 1709)."),
     "vthref": ("Threshold-difference reference for the 3.3 V rail, no bipolar: VREF = VGS of a thick-oxide "
                "NMOS (g5v0d10v5) diode minus VGS of a stack of eight nfet_03v3_nvt devices at one current "
@@ -174,7 +176,7 @@ def build(block: str, figs: dict | None = None, ext: dict | None = None, extra: 
         t = top["figures"]
         out += ["## Bandgap feeding the LDO (top-level bench)", "",
                 "tests/cases/top_bg_ldo.sch, both symbols together, tt 27 C, VIN 0 -> 3.3 V in 10 us, "
-                "load 0 -> 5 mA in 100 ns at 40 us: " +
+                "load 0 -> 5 mA in 100 ns at 90 us: " +
                 ", ".join(f"{k} {v[0][1]:.4g}" for k, v in sorted(t.items())) + ".", ""]
     else:
         out += ["## Bandgap feeding the LDO (top-level bench)", "",

@@ -66,6 +66,8 @@ DC_TMAX = 5e-6           # the supply ramps run at 1 V/ms: 5 us is 5 mV of suppl
 DC_UP = (20e-6, 3.02e-3)  # ldo_dc.spice: rising ramp 2.5 -> 5.5 V
 DC_DOWN = 3.08e-3        # falling ramp 5.5 -> 1.8 V from here
 OP_CHECK_V = 10e-3       # AC operating point within 10 mV of the power-up (a false DC solution is volts off; the power-up is within a few mV of DC at t0)
+OSC_WINDOW = 5e-6        # power-up: VOUT's swing over the 5 us before each read ...
+OSC_PTP_V = 0.05         # ... above 50 mV p-p is an oscillation, not a settling tail
 SETTLE_BAND = 0.01       # settling: within 1 % of the final value
 PROBE_PTS = 40
 BREAKS = ("fb", "drain")
@@ -305,6 +307,7 @@ class Condition:
     psrr: dict = field(default_factory=dict)        # (vin, load) -> (f, dB)
     psrr_1k: dict = field(default_factory=dict)     # (vin, load) -> dB (positive = rejection)
     thermo: dict = field(default_factory=dict)      # bench -> thermometer VBE (V)
+    osc: dict = field(default_factory=dict)         # (vin, load mA) -> VOUT peak-to-peak (V) before the read
 
     @property
     def label(self) -> str:
@@ -405,6 +408,11 @@ def _read_power(c, res, tag):
         raw = flat.read_raw(r.deck.with_name(f"{name}_{vin:g}"))
         c.nodes[(vin, 0.0)] = flat.node_values(raw, T0)
         c.nodes[(vin, 5.0)] = flat.node_values(raw, T1)
+        # a loop that oscillates never settles: VOUT's swing over the 5 us before each read
+        t, vo = raw["time"], raw["v(vout)"]
+        for load, at in ((0.0, T0), (5.0, T1)):
+            sel = (t >= at - OSC_WINDOW) & (t <= at)
+            c.osc[(vin, load)] = float(np.ptp(vo[sel]))
 
 
 def load_pwl(edge: float, grid: float) -> str:
@@ -494,6 +502,15 @@ def _read_ac(c, res, tag, vin, load):
     vop = r.one("vop")
     c.vop[(vin, load)] = vop
     ref = c.vout(vin, load)
+    if c.osc.get((vin, load), 0.0) > OSC_PTP_V:
+        # the loop oscillates in the power-up bench: there is no operating point to linearise
+        # about, so the margins are not measured and the stability row fails by name
+        for brk in BREAKS:
+            c.lgm[(vin, load, brk)] = {"pm": float("nan"), "gm": float("nan"), "ugf": float("nan"),
+                                       "why": f"oscillates: VOUT swings {c.osc[(vin, load)]:.2f} V p-p at "
+                                              f"{vin:g} V {load:g} mA in the power-up bench"}
+        c.psrr_1k[(vin, load)] = float("nan")
+        return
     if abs(vop - ref) > OP_CHECK_V:
         raise NgspiceError(f"{r.deck.name}: AC operating point VOUT {vop:.4f} V differs from the "
                            f"power-up's {ref:.4f} V: false DC solution")
@@ -742,7 +759,7 @@ def condition_figures(conds: list[Condition]) -> dict:
                 add("iq_ua", f"{c.label} 5.5V 0mA", iq)
                 add("iq_bandgap_ua", f"{c.label} 5.5V", ibg)
         for (vin, load, brk), m in sorted(c.lgm.items()):
-            lab = f"{c.label} {vin:g}V {load:g}mA {brk}"
+            lab = f"{c.label} {vin:g}V {load:g}mA {brk}" + (f" ({m['why']})" if "why" in m else "")
             add("pm_deg", lab, m["pm"])
             add("gm_db", lab, m["gm"])
             add("ugf_mhz", lab, m["ugf"] / 1e6)
@@ -806,9 +823,221 @@ def figures(dut: str = "sch", full: bool = False, mc: int = 40, plots: bool = Fa
     return figs, extra
 
 
-def write_plots(conds, dut="sch"):
-    pass
+# ------------------------------------------------------------------ plots and report
+def write_plots(conds: list[Condition], dut="sch"):
+    from .plots import _save, plt
+
+    sfx = "" if dut == "sch" else f"_{str(dut).replace(':', '_')}"
+    # loop gain at both breaks, 3.3 V, 0 and 5 mA
+    fig, axes = plt.subplots(2, 2, figsize=(11, 6.5), sharex=True)
+    for j, load in enumerate(LOADS_MA):
+        for c in conds:
+            for brk, ls in (("fb", "-"), ("drain", "--")):
+                key = (VIN_NOM, load, brk)
+                if key not in c.lg:
+                    continue
+                f, db, ph = c.lg[key]
+                m = c.lgm[key]
+                l, = axes[0, j].semilogx(f, db, ls, lw=1, label=f"{c.label} {brk}: PM {m['pm']:.0f} deg @ {m['ugf'] / 1e6:.2g} MHz")
+                axes[1, j].semilogx(f, ph, ls, lw=1, color=l.get_color())
+        axes[0, j].axhline(0, color="k", lw=0.6)
+        axes[1, j].axhline(-180, color="k", lw=0.6)
+        axes[1, j].axhline(-180 + 45, color="r", ls=":", lw=0.8, label="PM 45 deg (spec)")
+        axes[0, j].set(title=f"loop gain, {load:g} mA, VIN {VIN_NOM:g} V (solid: EA-input break, dashed: pass drain)",
+                       ylabel="|T| (dB)", ylim=(-60, 120))
+        axes[1, j].set(xlabel="frequency (Hz)", ylabel="phase of T (deg)", ylim=(-300, 10))
+        axes[0, j].legend(fontsize=6)
+        axes[1, j].legend(fontsize=6)
+        for a in axes[:, j]:
+            a.grid(True, which="both", alpha=0.3)
+    _save(fig, f"ldo_loopgain{sfx}.png")
+    # load steps, 100-ns edges, every supply
+    for edge, name in ((T_EDGE, "ldo_loadstep"), (T_EDGE_FAST, "ldo_loadstep_10ns")):
+        keys = [(c, v) for c in conds for v in VINS if (v, edge) in c.step]
+        if not keys:
+            continue
+        fig, axes = plt.subplots(1, 2, figsize=(11, 4), sharey=True)
+        for c, v in keys:
+            t, vo = c.step[(v, edge)]
+            for a, t0, what in ((axes[0], STEP_UP, "0 -> 5 mA"), (axes[1], STEP_DOWN, "5 -> 0 mA")):
+                sel = (t >= t0 - 0.1e-6) & (t <= t0 + 1.5e-6)
+                a.plot((t[sel] - t0) * 1e9, vo[sel], lw=0.9, label=f"{c.label} {v:g} V")
+                a.set(title=f"load step {what}, {edge * 1e9:g}-ns edge", xlabel="time from the edge (ns)")
+        axes[0].set_ylabel("VOUT (V)")
+        for a in axes:
+            a.axhline(1.65, color="r", ls="--", lw=0.8)
+            a.axhline(1.95, color="r", ls="--", lw=0.8)
+            a.grid(True, alpha=0.3)
+        axes[1].legend(fontsize=6, ncol=2)
+        _save(fig, f"{name}{sfx}.png")
+    # dropout
+    fig, ax = plt.subplots(figsize=(6, 4))
+    for c in conds:
+        if 5.0 not in c.dc:
+            continue
+        vin, vout, _, _ = c._ramp(5.0, False)
+        sel = vin <= 2.6
+        l, = ax.plot(vin[sel], vout[sel], lw=1, label=f"{c.label}: {c.dropout_mv():.0f} mV")
+        ax.axhline(0.99 * c.vout_at(3.3, 5.0, up=False), color=l.get_color(), ls=":", lw=0.6)
+    ax.axvline(1.8 + 0.3, color="r", ls="--", lw=0.8, label="1.8 V + 300 mV")
+    ax.set(xlabel="VIN (V)", ylabel="VOUT (V)", title="Dropout at 5 mA (falling supply, 1 V/ms)")
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=7)
+    _save(fig, f"ldo_dropout{sfx}.png")
+    # PSRR
+    fig, ax = plt.subplots(figsize=(6.5, 4))
+    for c in conds:
+        for (vin, load), (f, db) in sorted(c.psrr.items()):
+            if load == 0.0:
+                ax.semilogx(f, -db, lw=1, label=f"{c.label} {vin:g} V 0 mA")
+    ax.axvline(1e3, color="k", ls=":", lw=0.8)
+    ax.set(xlabel="frequency (Hz)", ylabel="PSRR (dB)", title="PSRR (bandgap and LDO on one supply), 0 mA")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=6, ncol=2)
+    _save(fig, f"ldo_psrr{sfx}.png")
+    # start-up
+    fig, ax = plt.subplots(figsize=(6.5, 4))
+    for c in conds:
+        for (v, load), (t, vo, _, _) in sorted(c.start.items()):
+            ax.plot(t * 1e6, vo, lw=0.9, label=f"{c.label} {v:g} V {load:g} mA")
+    ax.axhline(1.95, color="r", ls="--", lw=0.8)
+    ax.set(xlabel="time (us)", ylabel="VOUT (V)", title="Start-up, supply ramp 0 -> VIN in 10 us (with the bandgap)")
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=6, ncol=2)
+    _save(fig, f"ldo_startup{sfx}.png")
+
+
+def _f(v, nd=3):
+    if v is None or (isinstance(v, float) and not math.isfinite(v)):
+        return str(v)
+    return f"{v:.{nd}g}"
 
 
 def write_report(conds, figs, hand, probe, extra, dut="sch"):
-    pass
+    """docs/ldo-results.md from measured numbers only (nothing typed)."""
+    from . import spec
+    from .dose import THESIS_PATH
+    from .ngspice import ROOT
+    from .report import write_keeping
+
+    if dut != "sch":
+        return None
+    verdicts = spec.check(spec.load("ldo"), figs)
+    sz = hand["sizes"]
+    L = ["# LDO (issue 15, v2): results\n",
+         "Written by `impar.ldo.write_report` from the last characterisation (`make char`); every number below is "
+         "measured by a bench or by the kit-data decks of `impar.ldo_hand`.\n",
+         "## Block\n",
+         f"Capless 1.8-V LDO for a 2.5-5.5 V rail, fed by the bandgap's VREF (after the thesis's VREF_9 regulator, "
+         f"`{THESIS_PATH}` lines 1709-1724). Hierarchical schematic `blocks/ldo/ldo.sch` with sub-blocks "
+         "ldo_bias, ldo_holdoff, ldo_ea, ldo_pass, ldo_div; symbol `blocks/ldo/ldo.sym` (VIN VREF VOUT VSS).\n",
+         f"- pass device pfet_g5v0d10v5 W = {sz['W_pass']:g} um, L = {sz['L_pass']:g} um; output capacitor "
+         f"{sz['Cout'] * 1e12:.1f} pF of cap_mim_m3_1, damped by RSN (res_generic_po) and CSN ({sz['Csn'] * 1e12:.0f} pF of "
+         "cap_mim_m3_2 stacked over it);",
+         f"- error amplifier: NMOS pair W = {sz['W_in']:g} / L = {sz['L_in']:g} um on a {sz['tail_units']:g}-unit tail, "
+         f"symmetric folded cascode ({sz['src_units'] - sz['tail_units'] / 2:g} units in each output branch), output on the pass gate X;",
+         f"- compensation by current buffers: CCN ({sz['Ccn'] * 1e12:.1f} pF) from VOUT into the NMOS cascode's source "
+         f"(the dip path: a fall of VOUT pulls X down through the cascode), CCP ({sz['Ccp'] * 1e12:.1f} pF) into the PMOS "
+         f"cascode's source (the release path), and a Miller capacitor CM ({sz['Cm'] * 1e12:.2f} pF) from X to VOUT;",
+         "- start-up: until the bias current exists the hold-off keeps the pass gate at VIN and the soft-start node at 0; "
+         "after the release the reference ramps with RS x CS and VOUT follows;",
+         f"- divider {sz['n_r1']}+{sz['n_r2']} units of {sz['r_model'].replace('sky130_fd_pr__', '')} "
+         f"L = {sz['L_r']:g} um (beta = {hand['beta']:.4f}), with end dummies.\n"]
+    L.append("Schematics:\n")
+    for s in ("ldo", "ldo_bias", "ldo_holdoff", "ldo_ea", "ldo_pass", "ldo_div"):
+        L.append(f"![{s}](img/{s}_sch.png)\n")
+    L.append("## Spec table (spec/ldo.csv)\n")
+    L.append(spec.markdown(verdicts) + "\n")
+    L.append("## How the benches measure\n")
+    L.append(f"- Supplies: every bench runs at VIN {', '.join(f'{v:g}' for v in VINS)} V and at each corner "
+             "(tt 27 C, ss 125 C, ff -40 C in CI). The bandgap feeds the LDO in every bench.")
+    L.append(f"- Load steps (tests/cases/ldo_step.spice): from the DC operating point; the load's PWL carries a "
+             f"breakpoint every {STEP_GRID * 1e9:g} ns through each {T_EDGE * 1e9:g}-ns edge and for "
+             f"{STEP_FINE * 1e9:g} ns after it, the maximum step elsewhere is {STEP_TMAX * 1e9:g} ns, trtol 1. "
+             "Start-up: maximum step {0:g} ns.".format(START_TMAX * 1e9))
+    L.append("- Temperature: every bench sets it after each `reset` and carries a thermometer (a kit PNP at 1 uA); "
+             "the table below is its VBE per bench.")
+    L.append("- Loop gain: Tian double injection at two breaks: the error amplifier's feedback gate (fb: the "
+             "regulation loop with the local current-buffer loops closed) and the pass device's drain (drain: every "
+             "loop opened). The limit holds on the worse.\n")
+    conv = extra.get("converge") or []
+    L.append("## Time step converged\n")
+    if conv:
+        L.append("Each figure at the bench's step and at half of it (impar.ldo.converge):\n")
+        L.append("| condition | figure | step | half step | moved | allowed |\n|---|---|---|---|---|---|")
+        for r in conv:
+            L.append(f"| {r['condition']} | {r['figure']} | {_f(r['value'], 5)} | {_f(r['half'], 5)} | "
+                     f"{_f(r['moved'], 2)} | {_f(r['allowed'], 2)} |")
+        L.append("")
+    else:
+        L.append("_no convergence run in this characterisation_\n")
+    L.append("## Temperature read back\n")
+    L.append("| condition | " + " | ".join(sorted(conds[0].thermo)) + " |")
+    L.append("|---|" + "---|" * len(conds[0].thermo))
+    for c in conds:
+        L.append(f"| {c.label} | " + " | ".join(f"{c.thermo.get(k, float('nan')):.4f}" for k in sorted(conds[0].thermo)) + " |")
+    L.append("")
+    L.append("## Reported figures (no limit)\n")
+    rep = ["line_mv_per_v", "gm_db", "ugf_mhz", "ring_mv", "undershoot_mv", "dip_fast_mv", "overshoot_fast_mv",
+           "iq_3v3_ua", "iq_bandgap_ua", "start_pass_peak_v", "mc_vout_mean_v", "mc_vout_sigma_pct", "ramp_agree_mv"]
+    L.append("| figure | condition: value |\n|---|---|")
+    for k in rep:
+        if k in figs:
+            L.append(f"| {k} | " + "<br>".join(f"{lab}: {_f(v)}" for lab, v in figs[k]) + " |")
+    L.append("")
+    L.append("## Hand analysis beside simulation\n")
+    L.append("Kit data from `impar.ldo_hand` (pass device in dropout and at 3.3/5.5 V, input device, output-branch "
+             "cascode, divider). Outer loop (fb break): the current buffers make the pass gate the dominant pole, "
+             "UGF = beta gm1 / (2 pi (CCN + CCP + CM)). Local loop (drain break): T = (CC/Cx) gm_p / (s Cout) up to "
+             "the current buffer's pole gm_casc / CC, a double integrator above it: its crossover at 5 mA lies above "
+             "that pole, which is why the drain break has the lower margin and why CM and the RSN-CSN damping are there.\n")
+    sim_ugf = {lab: v for lab, v in figs.get("ugf_mhz", [])}
+    sim_pm = {lab: v for lab, v in figs.get("pm_deg", [])}
+    sim_dip = {lab: v for lab, v in figs.get("dip_mv", [])}
+    sim_psrr = {lab: v for lab, v in figs.get("psrr_1k_db", [])}
+    L.append("| corner | W for 5 mA in dropout (have) | dX 0->5 mA | gm_p 0 / 5 mA | gm1 | gm cascode | UGF fb hand / sim | "
+             "PM fb / drain sim, 0 mA | CC pole hand | local UGF 5 mA hand | PSRR LDO alone hand / combined sim (5.5 V, 0 mA) | "
+             "dip: charge-sharing hand / sim (3.3 V) |")
+    L.append("|---|---|---|---|---|---|---|---|---|---|---|---|")
+    for key, c in hand["corners"].items():
+        L.append(f"| {key} | {c['w_needed_um']:.0f} um ({sz['W_pass']:g}) | {c['dX_3.3'] * 1e3:.0f} mV | "
+                 f"{c['gm_p0_3.3'] * 1e3:.2f} / {c['gm_p5_3.3'] * 1e3:.1f} mS | {c['gm1'] * 1e6:.0f} uS | "
+                 f"{c['gm_casc'] * 1e6:.0f} uS | {c['ugf_fb'] / 1e6:.2f} / {_f(sim_ugf.get(f'{key} 3.3V 0mA fb'))} MHz | "
+                 f"{_f(sim_pm.get(f'{key} 3.3V 0mA fb'))} / {_f(sim_pm.get(f'{key} 3.3V 0mA drain'))} deg | "
+                 f"{c['ccn_pole_hz'] / 1e6:.2f} MHz | {c['local_ugf_5mA'] / 1e6:.0f} MHz | "
+                 f"{c['psrr_ldo_1k_db']:.0f} / {_f(sim_psrr.get(f'{key} 5.5V 0mA'))} dB | "
+                 f"{c['dip_charge_mv']:.0f} / {_f(sim_dip.get(f'{key} 3.3V'))} mV |")
+    L.append("")
+    L.append("Large-signal account of the load step (0 -> 5 mA in 100 ns, slope "
+             f"{hand['slope']:.3g} A/s): with nothing responding VOUT falls S t^2 / (2 Cout), 100 mV after "
+             f"{hand['t_free_100'] * 1e9:.1f} ns and 150 mV after {hand['t_free_150'] * 1e9:.1f} ns. What limits the dip is "
+             "how fast the pass gate X falls by dX (table): a fall of VOUT drives CCN's displacement current through "
+             "the NMOS cascode out of X (the cascode's VGS rises, so the path is class AB: far more than its "
+             "12-uA bias flows), i.e. charge sharing CCN dV = Cx dX; the hand column is dX Cx / CCN with Cx = CM + 1 pF. "
+             "What stops the ring: the release path (CCP through the PMOS cascode) pulls X back up as soon as VOUT rises "
+             "above its value, CM ties X to VOUT, and RSN-CSN damps the resonance of Cout with the inductive output "
+             "impedance of the local loop (L = Cx / (gm_p gm_casc)). The 10-ns edge (a fast digital load) is a "
+             "datasheet line: dip_fast_mv and overshoot_fast_mv above.\n")
+    L.append("## Loop-gain probe self-check\n")
+    L.append(f"Tian double injection (tests/cases/ldo_probe.ctl) on the ideal two-pole loop of "
+             f"tests/cases/ldo_probe_check.spice: probe PM {probe['pm_probe']:.3f} deg at {probe['ugf_probe'] / 1e3:.1f} kHz, "
+             f"DC {probe['dc_db_probe']:.2f} dB; closed form PM {probe['pm_hand']:.3f} deg at "
+             f"{probe['ugf_hand'] / 1e3:.1f} kHz, DC {probe['dc_db_hand']:.2f} dB.\n")
+    mc = extra.get("mc")
+    L.append("## Monte Carlo\n")
+    if mc:
+        a = np.array(mc)
+        v, ratio = a[:, 1], a[:, 1] / a[:, 3]
+        L.append(f"{len(v)} fixed seeds (mc_mm: process and mismatch, bandgap included), 27 C, VIN 3.3 V, 0 mA: "
+                 f"VOUT mean {v.mean():.4f} V, sigma {v.std(ddof=1) * 1e3:.2f} mV ({v.std(ddof=1) / v.mean() * 100:.3f} %); "
+                 f"the LDO's own gain VOUT/VREF varies by {ratio.std(ddof=1) / ratio.mean() * 100:.3f} % (1 sigma).\n")
+    else:
+        L.append("_no Monte Carlo in this run_\n")
+    L.append("## Plots\n")
+    for name, what in (("ldo_loopgain.png", "loop gain at both breaks, 0 and 5 mA"),
+                       ("ldo_loadstep.png", "load steps, 100-ns edges, every corner and supply"),
+                       ("ldo_loadstep_10ns.png", "load steps, 10-ns edges"), ("ldo_dropout.png", "dropout"),
+                       ("ldo_psrr.png", "PSRR"), ("ldo_startup.png", "start-up")):
+        L.append(f"![{what}](img/{name})\n")
+    path = ROOT / "docs" / "ldo-results.md"
+    return write_keeping(path, "\n".join(L) + "\n")

@@ -12,9 +12,11 @@ on the open SKY130 process (sky130A, thick-oxide g5v0d10v5 devices):
   `bandgap_start`, layout dummies drawn; pictures `docs/img/bandgap*_sch.png`); its own loop
   is checked by a loop-gain probe at the mirror gate (issue 11).
 - **ldo** (`blocks/ldo/`): a capless 1.8 V, 0-5 mA regulator with 100 pF on chip, the
-  port of the thesis's VREF_9 (line 1709), fed by the bandgap. One NMOS-input error stage with adaptive tail bias, Miller
-  compensation and a class-B transient-enhancement path for the load step. About 30 uA at
-  3.3 V, up to 38 uA at 5.5 V.
+  port of the thesis's VREF_9 (line 1709), fed by the bandgap; v2 (issue 15): a hierarchical
+  schematic (bias, hold-off, folded-cascode error amplifier, pass device with the output
+  capacitor and its RC damping, divider), current-buffer compensation from VOUT into both
+  cascodes of the amplifier (the fast dip and release paths) and a small Miller capacitor.
+  About 38 uA at 3.3 V, up to 45 uA at 5.5 V and 125 C.
 
 - **vthref** (`blocks/vthref/`): a 0.81 V threshold-difference reference for the 3.3 V rail
   (3.0 to 3.6 V), no bipolar (issue 13): VGS of a thick-oxide NMOS diode minus VGS of a
