@@ -18,3 +18,7 @@ dose-report: $(STAMP)  ## re-write docs/dose-report.md and the plots from the la
 
 dose-test: $(STAMP)    ## the dose tests alone (tests/test_dose.py)
 	$(PYTHON) -m pytest -q --durations=10 tests/test_dose.py
+
+.PHONY: dose-vthref
+dose-vthref: $(STAMP)  ## vthref under the dose model, full: regular and nvt shifts apart, per device; writes docs/vthref-dose-report.md
+	$(PYTHON) -m impar.vthref_dose --full

@@ -7,6 +7,7 @@ or RC-extracted); the block's own netlist is never edited:
   threshold shift   every MOS gate gets a voltage source in series,
                         V(g_internal) = V(g) - (dvthn + dv_<dev>)   nfets
                         V(g_internal) = V(g) - (dvthp + dv_<dev>)   pfets
+                    V(g_internal) = V(g) - (dvthnv + dv_<dev>)  nfet_03v3_nvt
                     (ramped in with the 10-us supply ramp of the start-up transient)
                     which is a shift of the device's threshold voltage by the signed
                     amount dVth (nfet Vth > 0, pfet Vth < 0; dVth < 0 lowers the
@@ -98,6 +99,7 @@ class Device:
     m: float = 1.0
     dv: str = ""       # name of its own threshold-shift parameter ("" if none)
     lk: str = ""       # name of its own leakage parameter
+    nvt: bool = False  # nfet_03v3_nvt: shifted by dvthnv instead of dvthn
 
     @property
     def width(self) -> float:
@@ -133,6 +135,11 @@ def transform(text: str, prefix: str = "", per_device: bool = True) -> tuple[str
             kind = _MOS.match(model).group(1).lower()
             dev = Device(name, kind, _num(params, "w"), _num(params, "l"), _num(params, "m", 1.0))
             typ_dv, typ_lk = ("dvthn", "ilkn") if kind == "n" else ("dvthp", "ilkp")
+            if "nvt" in model.lower():
+                # the native-like nfet_03v3_nvt has its own shift (vthref: VREF is the
+                # difference between its threshold and the regular nfet's); same leakage
+                typ_dv = "dvthnv"
+                dev.nvt = True
             dv, lk = typ_dv, typ_lk
             if per_device:
                 dev.dv, dev.lk = _pname("dv_" + prefix, name), _pname("lk_" + prefix, name)
@@ -202,7 +209,7 @@ def make_dut(block: str = "bandgap", variant: str = "sch") -> Dut:
     return Dut(block, variant, dst, devs, src)
 
 
-TYPE_PARAMS = ("dvthn", "dvthp", "ilkn", "ilkp", "pnpx")
+TYPE_PARAMS = ("dvthn", "dvthnv", "dvthp", "ilkn", "ilkp", "pnpx")
 
 
 def param_block(duts: list[Dut]) -> str:
