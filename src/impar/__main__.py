@@ -4,6 +4,7 @@
            with --netlist FILE, a netlist nobody here wrote (impar.foreign):
            char --block bandgap|vthref --netlist FILE [--subckt NAME]
                 [--pins VDD=...,VSS=...,VREF=...,EN=vdd] [--nominal 1.2]
+           char --block ldo --netlist FILE [--pins VIN=...,VSS=...,VREF=...,VOUT=...] [--fb NET]
   check    re-print the spec tables from the last results
   hand     hand analysis (kit data measured by the runner) and port-note figures
   mc       Monte Carlo sigma of the bandgap (fixed seeds)
@@ -36,6 +37,8 @@ def main(argv=None) -> int:
     c.add_argument("--netlist", help="characterise this netlist instead of the project's block")
     c.add_argument("--subckt", help="the cell in --netlist (default: its one top-level subckt)")
     c.add_argument("--pins", help="OURPIN=theirpin or theirpin=OURPIN items, e.g. VDD=avdd,VSS=gnd,VREF=vbg,EN=vdd")
+    c.add_argument("--fb", help="--block ldo: the cell's feedback net (the divider tap on the error amplifier's input), "
+                   "for the loop-gain probe")
     c.add_argument("--nominal", type=float, help="nominal VREF (default: the netlist's own settled VREF, tt 27 C 3.3 V)")
     k = sub.add_parser("check", help="print the spec tables of saved results")
     k.add_argument("--block", default="all", choices=["all", "bandgap", "ldo", "vthref"])
@@ -54,10 +57,11 @@ def main(argv=None) -> int:
             from .foreign import char
 
             if args.block == "all":
-                raise NetlistError(f"{args.netlist}: give --block bandgap (or ldo) with --netlist")
+                raise NetlistError(f"{args.netlist}: give --block bandgap, vthref or ldo with --netlist")
             if args.dut != "sch" or args.post or args.plots:
                 raise NetlistError(f"{args.netlist}: --dut, --post and --plots are for this project's blocks")
-            ok = char(args.block, args.netlist, args.subckt, args.pins, args.nominal, mc=args.mc, full=args.full)
+            ok = char(args.block, args.netlist, args.subckt, args.pins, args.nominal, mc=args.mc, full=args.full,
+                      fb=args.fb)
         elif args.cmd == "char":
             from .flow import characterise
 

@@ -175,6 +175,127 @@ def wrap(block: str, netlist: Path, subckt: str | None = None, pins: str | None 
     return out
 
 
+# ------------------------------------------------------------------ LDO
+_NODES = {"m": 4, "r": 2, "c": 2, "l": 2, "d": 2, "q": 3}     # element letter -> node count
+
+
+def _node_slice(words: list[str]) -> slice:
+    """Where the nodes of one element line are (X: up to the subckt name)."""
+    k = words[0][:1].lower()
+    if k == "x":
+        plain = [i for i, w in enumerate(words) if "=" not in w]
+        return slice(1, plain[-1])
+    if k in _NODES:
+        return slice(1, 1 + _NODES[k])
+    raise NetlistError(f"element {words[0]}: type '{k}' is not renamed by the LDO wrapper "
+                       "(X, M, R, C, L, D and Q are)")
+
+
+def wrap_ldo(netlist: Path, subckt: str | None = None, pins: str | None = None, fb: str | None = None) -> Path:
+    """A copy of `netlist` whose LDO cell BECOMES `.subckt ldo VIN VREF VOUT VSS` (our order):
+    its pins and its feedback net (`fb`, renamed FB) are renamed inside the cell, so the
+    loop-gain probe (impar.ldo.probe_netlist) finds the error amplifier's input gates and
+    the pass device at the top of the cell, as in our own netlist.  Their other subckts
+    are copied unchanged."""
+    netlist = Path(netlist)
+    where = str(netlist)
+    plain = wrap("ldo", netlist, subckt, pins)          # validates the file, the cell and the pin map
+    text = netlist.read_text(errors="replace")
+    cells = subckts(text)
+    name = re.search(r"^\* impar.foreign: .*, cell (\S+), wrapped", plain.read_text(), re.M).group(1)
+    ours = block_pins("ldo")
+    nets = pin_map(ours, cells[name], parse_pins(pins, where), where)
+    ren = {t.lower(): n.upper() for t, n in zip(cells[name], nets)}
+    if fb:
+        if fb.lower() in ren:
+            raise NetlistError(f"{where}: --fb {fb} is a pin of the cell, not its feedback net")
+        ren[fb.lower()] = "FB"
+    taken = {n.lower() for n in ren.values()}
+    lines, out, cur = join_continuations(text), [], None
+    found_fb = False
+    for line in lines:
+        w = line.split()
+        head = w[0].lower() if w else ""
+        if head == ".end":
+            continue
+        if head == ".subckt":
+            cur = w[1].lower()
+            if cur == name.lower():
+                line = f".subckt ldo {' '.join(ours)}"
+        elif head == ".ends":
+            if cur == name.lower():
+                line = ".ends ldo"
+            cur = None
+        elif cur == name.lower() and head and head[0] not in "*.+":
+            sl = _node_slice(w)
+            new = []
+            for n in w[sl]:
+                r = ren.get(n.lower())
+                if r is None and n.lower() in taken | {"vin", "vref", "vout", "vss", "fb"}:
+                    r = f"{n}_f"                       # their internal net named like one of ours
+                found_fb |= r == "FB"
+                new.append(r or n)
+            w[sl] = new
+            line = " ".join(w)
+        else:
+            m = re.match(r"^(\s*\.(?:include|lib)\s+)(['\"]?)([^'\"\s]+)(['\"]?)(.*)$", line, re.I)
+            if m and not Path(m.group(3)).is_absolute():
+                line = f"{m.group(1)}{(netlist.parent / m.group(3)).resolve()}{m.group(5)}"
+        out.append(line)
+    if fb and not found_fb:
+        raise NetlistError(f"{where}: --fb {fb}: no element of cell {name} is on that net")
+    head = [f"* impar.foreign: {netlist.name}, cell {name} renamed 'ldo' in this project's pin order "
+            f"({', '.join(f'{t}={n}' for t, n in zip(cells[name], nets))}" + (f", {fb}=FB" if fb else "") + ")"]
+    out_text = "\n".join(head + out) + "\n"
+    digest = hashlib.sha256(out_text.encode()).hexdigest()[:10]
+    DUT_DIR.mkdir(parents=True, exist_ok=True)
+    dst = DUT_DIR / f"foreign_ldo_{digest}.spice"
+    if not dst.is_file():
+        dst.write_text(out_text)
+    return dst
+
+
+def ldo_figures(dut: Path, mc: int = 40, full: bool = False, tag: str = "foreign_ldo", progress: bool = True,
+                conditions=None):
+    """Every LDO bench on a renamed foreign LDO: (figures, note).  A bench that cannot run
+    (no feedback net for the probe, a false operating point) is reported in its rows, with
+    its reason, and never blanks the others."""
+    from . import ldo
+    from .ngspice import NgspiceError
+
+    conds_sel = conditions or (ldo.FULL_CONDITIONS if full else ldo.CI_CONDITIONS)
+    notes = []
+    benches = ["power", "step", "ac", "dc", "start"]
+    try:
+        ldo.probe_netlist(dut)
+    except NetlistError as e:
+        benches.remove("ac")
+        notes.append(("pm_deg", f"no loop-gain probe: {str(e).split(': ', 1)[-1]}"))
+    try:
+        conds = ldo.characterise(conds_sel, dut=dut, tag=tag, benches=benches, progress=progress)
+    except NgspiceError as e:
+        if "ac" not in benches:
+            raise
+        benches.remove("ac")
+        notes.append(("pm_deg", f"loop-gain bench failed: {str(e).splitlines()[0][-120:]}"))
+        conds = ldo.characterise(conds_sel, dut=dut, tag=tag, benches=benches, progress=progress)
+    figs = ldo.condition_figures(conds)
+    figs["cout_pf"] = [("netlist", ldo.cout_pf(dut))]
+    for key, why in notes:
+        figs[key] = [(why, math.nan)]
+        if key == "pm_deg":
+            figs["psrr_1k_db"] = [(why, math.nan)]
+    if mc:
+        try:
+            tt = next(c for c in conds if (c.corner, c.temp) == ("tt", 27))
+            data = ldo.monte_carlo(range(1, 1 + mc), tt.nodes[(ldo.VIN_NOM, 0.0)], dut=dut, tag=tag + "_mc",
+                                   progress=progress)
+            figs.update(ldo.mc_figures(data))
+        except (NgspiceError, NetlistError) as e:
+            figs["mc_ratio_sigma_pct"] = [(f"mc_mm 27C 3.3V: {str(e).splitlines()[0][-120:]}", math.nan)]
+    return figs, "; ".join(w for _k, w in notes) or None
+
+
 # ------------------------------------------------------------------ bandgap
 def bandgap_figures(dut: Path, nominal: float | None = None, mc: int = 40, full: bool = False,
                     tag: str = "foreign_bg", progress: bool = True):
@@ -234,12 +355,27 @@ def vthref_figures(dut: Path, nominal: float | None = None, mc: int = 40, full: 
 
 
 def char(block: str, netlist: str, subckt: str | None = None, pins: str | None = None,
-         nominal: float | None = None, mc: int = 40, full: bool = False) -> bool:
+         nominal: float | None = None, mc: int = 40, full: bool = False, fb: str | None = None) -> bool:
     """python -m impar char --block BLOCK --netlist FILE ...: print the spec table."""
     from . import results, spec
 
-    if block not in ("bandgap", "vthref"):
-        raise NetlistError(f"--netlist: only --block bandgap or vthref is characterised so far (asked: {block})")
+    if block not in ("bandgap", "vthref", "ldo"):
+        raise NetlistError(f"--netlist: --block bandgap, vthref or ldo (asked: {block})")
+    if fb and block != "ldo":
+        raise NetlistError(f"{netlist}: --fb names the LDO's feedback net; it is for --block ldo")
+    if block == "ldo":
+        if nominal is not None:
+            raise NetlistError(f"{netlist}: --nominal is for the references; the LDO's VOUT window is spec/ldo.csv's")
+        dut = wrap_ldo(Path(netlist), subckt, pins, fb)
+        print(f"{netlist}: renamed into our pin order as {dut.relative_to(BUILD.parent)}", file=sys.stderr)
+        figs, note = ldo_figures(dut, mc, full)
+        if note:
+            print(f"note: {note}")
+        verdicts = spec.check(spec.load("ldo"), figs)
+        print()
+        print(spec.table(verdicts, title=f"== ldo ({Path(netlist).name}) against spec/ldo.csv =="))
+        results.save(f"ldo_{Path(netlist).stem}", figs, {"netlist": str(netlist), "note": note}, folder=RESULTS_DIR)
+        return spec.passed(verdicts)
     dut = wrap(block, Path(netlist), subckt, pins)
     print(f"{netlist}: wrapped as {dut.relative_to(BUILD.parent)}", file=sys.stderr)
     if block == "vthref":

@@ -67,7 +67,19 @@ python -m impar char --block bandgap --netlist FILE [--subckt NAME] \
 
 `--pins` maps our pins to theirs (`VDD=avdd`) and ties a pin of theirs that our benches do
 not drive to one of ours (`EN=vdd`); the nominal is the netlist's own settled VREF (tt 27 C,
-3.3 V) unless given. The bench audit (reset/temperature, time step): docs/bench-audit-bandgap.md.
+3.3 V) unless given. `--block vthref` works the same way. Someone else's LDO:
+
+```sh
+python -m impar char --block ldo --netlist FILE [--subckt NAME] \
+       [--pins VIN=avdd,VSS=gnd,VREF=ref,VOUT=out,EN=vin] [--fb NET] [--mc 40]
+```
+
+The cell is renamed `ldo` in our pin order (its nets renamed inside it, nothing else edited);
+`--fb` names its feedback net (the divider tap on the error amplifier's input) so the
+loop-gain probe can break the loop there; without it the PM and PSRR rows say why they were
+not measured and every other row is still measured. A loop that oscillates in the power-up
+bench fails the PM row by name. Example and test: tests/cases/foreign_sldo.spice,
+tests/test_foreign_ldo.py. The bench audit (reset/temperature, time step): docs/bench-audit-bandgap.md.
 
 `make test` takes 17 to 19 minutes on 2 cores (measured: clean clone, `taskset -c 0,1`,
 1014 to 1137 s of pytest) and about 12 on 8.
