@@ -107,9 +107,11 @@ proc vt::mos_block {cell type rows pside} {
     set y 0
     set rungs [list 0]
     set devs {}
+    set rowinfo {}
     set k 0    ;# finger number, unique in the block
     for {set r [expr {$nr-1}]} {$r >= 0} {incr r -1} {
         set fs [lindex $R $r]
+        set rowdevs {}
         lassign [lindex $PK $r] tk bk
         lassign $tk tsegs nt
         lassign $bk bsegs nb
@@ -143,6 +145,7 @@ proc vt::mos_block {cell type rows pside} {
             set oy [expr {$ycen - ($dy0 + $dy1)/2}]
             vt::place $c ${f}_$k $ox $oy
             lappend devs ${f}_$k
+            lappend rowdevs ${f}_$k
             incr k
             foreach {net xs} [list $sn $sl $dn $sr] {
                 set yt [dict get $bmap $net]
@@ -160,6 +163,7 @@ proc vt::mos_block {cell type rows pside} {
         }
         set y $ymid
         lappend rungs $y
+        lappend rowinfo $rowdevs
     }
     set ytop [expr {$y + $RW}]
     set tt [expr {$type eq "p" ? "n" : "p"}]
@@ -175,6 +179,7 @@ proc vt::mos_block {cell type rows pside} {
     set info($cell,fingers) $R
     property ring "0 0 $rx1 $ytop $RW $tt mv"
     property devices $devs
+    property rows $rowinfo
     property blocktype mos$type
 }
 
@@ -254,7 +259,7 @@ proc vt::res_block {cell rows pside} {
     set info($cell,bbox) [list 0 0 $rx1 $ytop]
     property ring "0 0 $rx1 $ytop $RW p lv"
     property devices $devs
-    property resrows $rowinfo
+    property rows $rowinfo
     property blocktype res
 }
 

@@ -694,4 +694,5 @@ box -108 -4057 108 4057
 string blocktype mosn
 string devices MND0_0 MT_1 M2_0_2 M2_1_3 M2_2_4 M2_3_5 M1D0_6 M1_7 M1D1_8 M2_4_9 M2_5_10 M2_6_11 M2_7_12 MT_13 MND1_14
 string ring 0 0 16100 10118 120 p mv
+string rows {MND0_0 MT_1 M2_0_2 M2_1_3 M2_2_4 M2_3_5 M1D0_6 M1_7 M1D1_8 M2_4_9 M2_5_10 M2_6_11 M2_7_12 MT_13 MND1_14}
 << end >>

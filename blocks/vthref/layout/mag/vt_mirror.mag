@@ -414,4 +414,5 @@ box -1694 -298 1694 264
 string blocktype mosp
 string devices MPD0_0 MP2_1 MP1_2 MPD1_3 MPD0_4 MP1_5 MP2_6 MPD1_7
 string ring 0 0 15544 3854 120 n mv
+string rows {MPD0_0 MP2_1 MP1_2 MPD1_3} {MPD0_4 MP1_5 MP2_6 MPD1_7}
 << end >>

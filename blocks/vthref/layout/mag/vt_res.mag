@@ -322,6 +322,6 @@ box -35 -3157 35 3157
 << properties >>
 string blocktype res
 string devices RD0 R7 R6 R5 R4 R3 R2 R1 R0 RD1
-string resrows {RD0 R7 R6 R5 R4 R3 R2 R1 R0 RD1}
 string ring 0 0 3700 7982 120 p lv
+string rows {RD0 R7 R6 R5 R4 R3 R2 R1 R0 RD1}
 << end >>

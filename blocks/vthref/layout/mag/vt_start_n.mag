@@ -170,4 +170,5 @@ box -158 -457 158 457
 string blocktype mosn
 string devices MS1_0 MS2_1
 string ring 0 0 1952 2558 120 p mv
+string rows {MS1_0 MS2_1}
 << end >>

@@ -244,4 +244,5 @@ box -2094 -140 2094 106
 string blocktype mosp
 string devices MC0_0 MC1_1 MC2_2 MC3_3
 string ring 0 0 18744 1311 120 n mv
+string rows {MC0_0 MC1_1 MC2_2 MC3_3}
 << end >>
