@@ -601,11 +601,10 @@ def report(faults: bool = True, sim: bool = True, mc: int = 40) -> Path:
           "`dummy_removed`) and the ring check.",
           "- Fingers: MP1, MP2, the mirror dummies and the cascode MT are drawn as two fingers of W/2 (each a kit "
           "gencell with nf 1); netgen's sky130 setup adds the widths of parallel devices before it compares W, so "
-          "one finger off by 1 um is a 25 % property error (fault `missized`: W 5 against 4).  The post-layout "
+          "one finger 1 um wider is a property error (fault `missized`: W 5 against 4).  The post-layout "
           "figures are those of the drawn fingers.",
           "- netgen also merges the eight series nvt stack devices (equal W, L added) and the eight series resistor "
-          "units on both sides before comparing: a stack device or a resistor unit missing would show as an L "
-          "error of one eighth.",
+          "units, on both sides alike, before it compares (the device counts in the LVS row are after merging).",
           "- The resistor is one resistor (VREF to VSS through eight units): there is no second resistor to "
           "interdigitate it with, so its units sit in chain order between the two end dummies, the layout the "
           "ratio-free bias current needs (uniform surroundings for every unit).",

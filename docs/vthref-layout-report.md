@@ -20,16 +20,16 @@ Size 191.4 x 94.9 um (LEF: 191.42 x 94.90 um).  Pins VDD, VSS, VREF are labels o
 
 | check | result | time |
 |---|---|---|
-| DRC, drc(full), flattened, `drc listall why` | 0 errors | 1.1 s |
+| DRC, drc(full), flattened, `drc listall why` | 0 errors | 1.2 s |
 | LVS, netgen + sky130A_setup.tcl vs the xschem LVS netlist as netlisted | Circuits match uniquely, no property errors, pins match (23 vs 23 devices after netgen merges parallel and series devices) | 0.5 s |
-| Ring and dummy check | every ring closed, every device inside its ring, dummies at every row end and beside M1 | 0.5 s |
+| Ring and dummy check | every ring closed, every device inside its ring, dummies at every row end and beside M1 | 0.4 s |
 | RC extraction -> build/layout/vthref_rc.spice | 39 devices, 242 R, 215 C (0 negative C dropped) | 0.5 s |
-| LEF (Magic `lef write -hide`) -> blocks/vthref/vthref.lef | macro vthref, 191.42 x 94.90 um, OBS yes | 0.5 s |
+| LEF (Magic `lef write -hide`) -> blocks/vthref/vthref.lef | macro vthref, 191.42 x 94.90 um, OBS yes | 0.4 s |
 | Layout generation (Tcl, gencells) | 14 cells | 0.9 s |
 
 ## Post-layout characterisation
 
-The block's own benches (impar.vthref.block_figures) on the RC-extracted netlist through the DUT switch, and on the schematic, at tt 27 C, ss 125 C and ff -40 C, VDD 3.0 / 3.3 / 3.6 V, 40 Monte Carlo and 40 yield samples: post-layout 11 of 11 rows PASS (37 s; schematic 31 s).
+The block's own benches (impar.vthref.block_figures) on the RC-extracted netlist through the DUT switch, and on the schematic, at tt 27 C, ss 125 C and ff -40 C, VDD 3.0 / 3.3 / 3.6 V, 40 Monte Carlo and 40 yield samples: post-layout 11 of 11 rows PASS (34 s; schematic 25 s).
 
 | row | limit | condition | schematic | post-layout | difference |
 |---|---|---|---|---|---|
@@ -115,13 +115,13 @@ Start-up is the one figure the layout moves by more than a few tenths of a perce
 ## Notes
 
 - Dummies are the schematic's own (vthref_core: M1D0/M1D1, MND0/MND1; vthref_mirror: MPD0/MPD1; vthref_res: RD0/RD1, every terminal on its rail), so the LVS reference is the xschem LVS netlist as netlisted, nothing appended: a dummy missing from the layout, or wired to anything but its rail, fails LVS (fault `dummy_removed`) and the ring check.
-- Fingers: MP1, MP2, the mirror dummies and the cascode MT are drawn as two fingers of W/2 (each a kit gencell with nf 1); netgen's sky130 setup adds the widths of parallel devices before it compares W, so one finger off by 1 um is a 25 % property error (fault `missized`: W 5 against 4).  The post-layout figures are those of the drawn fingers.
-- netgen also merges the eight series nvt stack devices (equal W, L added) and the eight series resistor units on both sides before comparing: a stack device or a resistor unit missing would show as an L error of one eighth.
+- Fingers: MP1, MP2, the mirror dummies and the cascode MT are drawn as two fingers of W/2 (each a kit gencell with nf 1); netgen's sky130 setup adds the widths of parallel devices before it compares W, so one finger 1 um wider is a property error (fault `missized`: W 5 against 4).  The post-layout figures are those of the drawn fingers.
+- netgen also merges the eight series nvt stack devices (equal W, L added) and the eight series resistor units, on both sides alike, before it compares (the device counts in the LVS row are after merging).
 - The resistor is one resistor (VREF to VSS through eight units): there is no second resistor to interdigitate it with, so its units sit in chain order between the two end dummies, the layout the ratio-free bias current needs (uniform surroundings for every unit).
 - The nvt devices (nfet_03v3_nvt, thick oxide) share the p-tap ring of the thick-oxide diode M1; drc(full) found no rule between them at a 2.4-um finger gap with a tap column in it.
 - RC netlist: the VSS net (substrate and tap mesh) is left lumped (`extresist ignore VSS`), as the bandgap's.
 - Post-layout results are saved to build/results/vthref_ext.json (read by the datasheet).
 
-Total time of this report: 98 s.
+Total time of this report: 84 s.
 
 ![vthref layout](img/vthref_layout.png)
