@@ -248,3 +248,124 @@ def lvs(mag_dir: Path = MAG, tag: str = "clean") -> tuple[bool, Path]:
     problems = parse_lvs(rep.read_text() + p.stdout, lay.read_text())
     (work / "lvs_problems.txt").write_text("\n".join(problems) + "\n")
     return (not problems, rep)
+
+
+# ------------------------------------------------------------------ RC extraction
+# Nets extresist leaves lumped (their capacitance is extracted, their resistance not):
+#  VSS   the substrate and tap mesh (thousands of resistors, as in the bandgap);
+#  VIN, VOUT, x  the pass device's own nets: the benches need its 12 fingers as one
+#        device on one drain, source and gate (the loop probe breaks its drain,
+#        impar.ldo.pass_device) and the output capacitor on VOUT itself (cout_pf).
+#        Their wiring resistance is measured apart, from a second extraction that
+#        splits them (path_ir(): the IR drop of the 5-mA path), and reported;
+#  fb    the loop probe breaks the loop at the error amplifier's gates on net fb
+#        (impar.ldo.probe_netlist); fb carries no DC current but the divider's
+#        (10 uA through tens of ohms: below a microvolt).
+LUMPED = ("VSS", "VIN", "VOUT", "x", "fb")
+
+
+def merge_pass_fingers(text: str) -> tuple[str, int]:
+    """The pass device's fingers (pfet from VIN to VOUT, gate x, body VIN) written as
+    one instance with m = their count, drain VOUT and source VIN (the kit MOSFET is
+    symmetric; Magic names drain and source of each finger at random)."""
+    out, fingers, first = [], [], None
+    pat = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__pfet_g5v0d10v5) (.*)$")
+    for line in text.splitlines():
+        m = pat.match(line)
+        if m and {m.group(2), m.group(4)} == {"VIN", "VOUT"} and m.group(3) == "x" and m.group(5) == "VIN":
+            fingers.append(m)
+            if first is None:
+                first = len(out)
+                out.append("")
+            continue
+        out.append(line)
+    if not fingers:
+        raise LayoutError("no pass-device finger (pfet VIN-VOUT, gate x) in the extracted netlist")
+    params = {m.group(7) for m in fingers}
+    if len(params) != 1:
+        raise LayoutError(f"pass-device fingers differ: {sorted(params)}")
+    out[first] = f"XMP_rc VOUT x VIN VIN sky130_fd_pr__pfet_g5v0d10v5 {params.pop()} m={len(fingers)}"
+    return "\n".join(out) + "\n", len(fingers)
+
+
+_UNIT = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "": 1.0}
+
+
+def fix_extresist_caps(text: str, res_ext: str, ext: str, ground: str = "VSS") -> tuple[str, dict]:
+    """Undo extresist's double count of capacitance.
+
+    Measured here (Magic 8.3): for every net it splits, extresist gives each sub-node
+    ('rnode' of the .res.ext file) a share of the net's *whole* capacitance, coupling
+    included, and ext2spice writes those shares as capacitors to ground while it also
+    writes the net's coupling capacitors (and, on a labelled net, its ground
+    capacitor): the net carries its capacitance twice (a net of 662 fF in the plain
+    extraction read 1279 fF).  Here every sub-node's capacitor to ground is rescaled
+    so that together they hold the net's ground capacitance of the plain extraction
+    (the `node` line of the .ext file), distributed as extresist distributed it; the
+    coupling capacitors stay as written.  Returns the text and {net: (before, after)}
+    of the capacitance to ground in fF."""
+    rn: dict[str, float] = {}
+    for m in re.finditer(r'^rnode "([^"]+)" \S+ ([\d.eE+-]+)', res_ext, re.M):
+        rn[m.group(1)] = float(m.group(2)) * 1e-18
+    gnd: dict[str, float] = {}
+    for m in re.finditer(r'^node "([^"]+)" \S+ ([\d.eE+-]+)', ext, re.M):
+        gnd[m.group(1).rstrip("#")] = float(m.group(2)) * 1e-18
+    nets: dict[str, list[str]] = {}
+    for n in rn:
+        nets.setdefault(n.split(".")[0], []).append(n)
+    pat = re.compile(r"^(C\S+) (\S+) (\S+) ([\d.eE+-]+)([afpnu]?)\s*$")
+    lines = text.splitlines()
+    at: dict[str, list[tuple[int, float]]] = {}
+    for k, line in enumerate(lines):
+        m = pat.match(line)
+        if not m:
+            continue
+        a, b = m.group(2), m.group(3)
+        node = a if b == ground else b if a == ground else None
+        if node in rn:
+            at.setdefault(node, []).append((k, float(m.group(4)) * _UNIT[m.group(5)]))
+    report = {}
+    for net, subs in nets.items():
+        total = sum(rn[s] for s in subs)
+        if total <= 0:
+            continue
+        if net not in gnd:
+            raise LayoutError(f"extresist caps: net {net} has no node line in the .ext file")
+        g = gnd[net]
+        before = sum(v for s in subs for _, v in at.get(s, []))
+        for s in subs:
+            rows = at.get(s, [])
+            if len(rows) > 1:
+                raise LayoutError(f"extresist caps: {s} has {len(rows)} capacitors to {ground}")
+            for k, v in rows:
+                m = pat.match(lines[k])
+                lines[k] = f"{m.group(1)} {m.group(2)} {m.group(3)} {rn[s] * g / total * 1e15:.6g}f"
+        report[net] = (before * 1e15, g * 1e15)
+    return "\n".join(lines) + "\n", report
+
+
+def extract(mag_dir: Path = MAG, out: Path = RC_SPICE, lumped=LUMPED, tag: str = "rc") -> Path:
+    """R+C extraction (own Magic process) -> spice file defining
+    `.subckt ldo VIN VREF VOUT VSS`, includable by the benches."""
+    work = OUT / tag
+    if work.exists():
+        shutil.rmtree(work)
+    raw = work / "ldo_rc_raw.spice"
+    p, _ = _magic("extract_rc.tcl", work, {"LD_MAG": str(mag_dir), "LD_OUT": str(raw),
+                                           "LD_LUMPED": " ".join(lumped)}, what=f"{tag}_extract")
+    if not raw.is_file():
+        raise LayoutError(f"RC extraction failed: {_tail_error(p)} (see {work})")
+    text = re.sub(r"^\.end\s*$", "", raw.read_text(), flags=re.M)
+    text, fixed = fix_extresist_caps(text, (work / "ldo.res.ext").read_text(), (work / "ldo.ext").read_text())
+    (work / "extresist_caps.json").write_text(json.dumps(fixed, indent=1))
+    text, dropped = drop_negative_caps(text)
+    TIMES[f"{tag}_negative_caps"] = len(dropped)
+    if "x" in lumped:
+        text, n = merge_pass_fingers(text)
+        TIMES[f"{tag}_pass_fingers"] = n
+    head = re.search(rf"^\.subckt {CELL} (.*)$", text, re.M)
+    if not head or tuple(head.group(1).split()) != PINS:
+        raise LayoutError(f"{raw}: no '.subckt ldo {' '.join(PINS)}' line")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out

@@ -15,14 +15,17 @@ drc off
 ld::read_netlist $env(LD_NETLIST)
 
 # ------------------------------------------------------------------ arrangement table
-# MOS blocks (one guard ring each), rows top to bottom:
+# MOS blocks (one guard ring each), rows top to bottom.  The current sources
+# MP3/MP4, MN5/MN6 and the input pair MA1/MA2 are common-centroid; the
+# cascodes MPC4 and MNC6 (drain x, the pass gate) sit together at the port end
+# of their rows, which keeps the x tracks short.
 #   {row A B ..}   each device's fingers side by side
 #   {abba A B}     A and B (equal m) interdigitated ABBA ABBA ..
 #   {alt A B}      A and B (equal m) in two rows, ABAB.. over BABA.. (common centroid)
 #   {seq A B ..}   exactly these fingers, in this order (one per name)
 set MOS {
-    ld_ea_p   p {{alt MP3 MP4} {abba MPC3 MPC4}}
-    ld_ea_n   n {{abba MNC5 MNC6} {alt MN5 MN6} {seq MA_DUM1 MA1 MA2 MA2 MA1 MA_DUM2} {row MT}}
+    ld_ea_p   p {{alt MP3 MP4} {row MPC3 MPC4}}
+    ld_ea_n   n {{row MNC5 MNC6} {alt MN5 MN6} {seq MA_DUM1 MA1 MA2 MA2 MA1 MA_DUM2} {row MT}}
     ld_bias_p p {{row MB1 MB2 MB4 MB7}}
     ld_bias_n n {{row MB0 MB3 MB6 MB5 MSR MSS}}
     ld_hold_p p {{row MSW MXU MHP MHF}}
@@ -41,13 +44,17 @@ set DIV_B R2
 set DIV_DUMMIES {R_DUM1 R_DUM2}
 # MIM arrays: columns {device units}
 set CAPS {
-    ld_ccomp {{CCN 4} {CCN 4} {CCN 4} {CCP 4} {CCP 4} {CM 1}}
+    ld_ccomp {{CM 1} {CCP 4} {CCP 4} {CCN 4} {CCN 4} {CCN 4}}
     ld_cs    {{CS 3}}
 }
 # pass block: device, its dummies, output capacitor, stacked capacitor, damping resistor, MIM columns
 set PASS {ld_pass MP {MP_DUM1 MP_DUM2} CO CSN RSN 7}
-set LEFT  {ld_ea_p ld_ea_n ld_bias_p ld_bias_n ld_hold_p ld_hold_n ld_bias_r ld_hold_r ld_div}
-set RIGHT {ld_pass ld_ccomp ld_cs}
+# The pass gate x is the node the load step is most sensitive to (about 0.06 mV of
+# dip per fF at ss 125 C): its blocks (hold-off switch MXU, amplifier output
+# MPC4/MNC6, Miller cap CM, pass gate) sit at the top of both columns so that
+# its trunk is short; the divider sits right below the amplifier (short fb).
+set LEFT  {ld_hold_p ld_ea_p ld_ea_n ld_div ld_bias_p ld_bias_n ld_hold_n ld_bias_r ld_hold_r}
+set RIGHT {ld_ccomp ld_pass ld_cs}
 
 # ------------------------------------------------------------------ expansion
 proc expand_rows {spec} {
@@ -210,14 +217,18 @@ load ldo
 set nets {}
 foreach cell [concat $LEFT $RIGHT] { foreach p $ld::ports($cell) { lappend nets [lindex $p 0] } }
 set nets [lsort -unique $nets]
-set order [list VIN VREF]
-foreach n $nets { if {$n ni {VIN VSS VREF VOUT fb}} { lappend order $n } }
-lappend order fb VOUT VSS
+# bus order: x beside VIN with an empty slot on its other side (coupling into x
+# loads the pass gate), the feedback node fb between VOUT and VSS
+set order [list VIN x - s4 s6 VREF]
+foreach n $nets { if {$n ni {VIN VSS VREF VOUT fb x s4 s6}} { lappend order $n } }
+lappend order VOUT fb VSS
 set TX {}
 set x 800
 foreach n $order {
-    if {$n ni $nets} { error "bus: net $n has no port" }
-    dict set TX $n $x
+    if {$n ne "-"} {
+        if {$n ni $nets} { error "bus: net $n has no port" }
+        dict set TX $n $x
+    }
     incr x 320
 }
 set XR [expr {$x + 480}]
@@ -270,10 +281,11 @@ dict for {net x} $TX {
     set w [expr {$net in {VIN VSS} ? 200 : 120}]
     set ytop [expr {[lindex $ys end] + 200}]
     ld::vwire metal3 $x [expr {[lindex $ys 0] - 200}] $ytop $w
-    if {$net in {VREF VSS}} {
+    # every trunk carries its net's name (internal nets too: the benches name fb and x)
+    if {$net ni {VIN VOUT}} {
         box [expr {$x - $w/2}] [expr {$ytop - 200}] [expr {$x + $w - $w/2}] $ytop
         label $net c metal3
-        port make [dict get $PINS $net]
+        if {$net in {VREF VSS}} { port make [dict get $PINS $net] }
     }
 }
 # VIN and VOUT pins on the pass block's spines (the 5-mA path never uses a trunk)

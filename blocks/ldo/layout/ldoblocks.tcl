@@ -247,7 +247,7 @@ proc ld::cap_block {cell cols pside} {
         if {$bnet eq ""} { set bnet $bn } elseif {$bn ne $bnet} { error "cap_block $cell: bottom nets $bnet and $bn" }
         if {$tn ni $tnets} { lappend tnets $tn }
         set ny [expr {max($ny, $n)}]
-        set c [ld::devcell cap1 [ld::d $d W] [ld::d $d L] 100]
+        set c [ld::devcell cap1 [ld::d $d W] [ld::d $d L] 10]
     }
     lassign $geo($c,m3) mx0 my0 mx1 my1
     lassign $geo($c,top) tx0 ty0 tx1 ty1
@@ -263,6 +263,7 @@ proc ld::cap_block {cell cols pside} {
     foreach tn $tnets { dict set ybus $tn [expr {$sy1 + 1700 + $k*300}]; incr k }
     set sx1 [expr {$x0 + $nx*$px}]
     set xe [expr {$pside eq "L" ? 0 : $sx1 + 600}]
+    set xfar {}
     for {set k 0} {$k < $nx} {incr k} {
         lassign [lindex $cols $k] d n
         lassign [ld::d $d nets] tn bn
@@ -276,6 +277,7 @@ proc ld::cap_block {cell cols pside} {
                 ld::vwire metal4 $tcx [expr {$oy + $ty1 - 100}] [expr {$oy + $py + $ty0 + 100}] 400
             } else {
                 set yb [dict get $ybus $tn]
+                dict set xfar $tn $tcx
                 ld::vwire metal4 $tcx [expr {$oy + $ty1 - 100}] [expr {$yb + 80}] 400
                 ld::via3 $tcx $yb
             }
@@ -288,7 +290,7 @@ proc ld::cap_block {cell cols pside} {
     }
     # metal3 buses to the port edge (metal2 from there)
     dict for {tn yb} $ybus {
-        if {$pside eq "L"} { ld::hwire metal3 300 [expr {$sx1 - 100}] $yb 100 } else { ld::hwire metal3 [expr {$x0 + 100}] [expr {$sx1 + 300}] $yb 100 }
+        if {$pside eq "L"} { ld::hwire metal3 240 [expr {[dict get $xfar $tn] + 80}] $yb 100 } else { ld::hwire metal3 [expr {$x0 + 100}] [expr {$sx1 + 300}] $yb 100 }
         set xv [expr {$pside eq "L" ? 300 : $sx1 + 300}]
         ld::via2 $xv $yb
         ld::hwire metal2 $xe $xv $yb 60
@@ -428,11 +430,11 @@ proc ld::pass_block {cell mp dums co csn rsn nc pside} {
         set xm [expr {$xc + $ox2 + ($u0 + $u1)/2}]
         ld::rect metal5 [expr {$xm - 1000}] [expr {$yt + $uy1 - 10}] [expr {$xm + 1000}] $yS1
     }
-    # RSN west of the array, above the buses: bottom head sn (stack to m5), top head VOUT
+    # RSN east of the array, above the buses: bottom head sn (stack to m5), top head VOUT
     lassign $geo($rc,bbox) rx0 ry0 rx1 ry1
     lassign $geo($rc,top) rt0 rt1
     lassign $geo($rc,bot) rb0 rb1
-    set xr [expr {$xw0 - 3000}]
+    set xr [expr {$xlast + $m41 - $k0 + 2500}]
     set yr [expr {$yS1 + 1200 - $rb0}]
     ld::place $rc RSN $xr $yr
     lappend devs RSN
@@ -441,8 +443,8 @@ proc ld::pass_block {cell mp dums co csn rsn nc pside} {
     ld::sq metal4 $xr $ysn 160
     ld::via4 $xr $ysn
     ld::rect metal5 [expr {$xr - 160}] $yS0 [expr {$xr + 160}] $ysn
-    set xsn1 [expr {$X0 + ($nc-1)*$P + $ox2 + ($u0 + $u1)/2 + 1000}]
-    ld::rect metal5 [expr {$xr - 160}] $yS0 $xsn1 $yS1
+    set xsn0 [expr {$X0 + $ox2 + ($u0 + $u1)/2 - 1000}]
+    ld::rect metal5 $xsn0 $yS0 [expr {$xr + 160}] $yS1
     # top head: metal1 west and down to the VOUT bus, via stack onto it
     set yto [expr {$yr + ($rt0 + $rt1)/2}]
     set xo [expr {$xr - 900}]
@@ -450,8 +452,11 @@ proc ld::pass_block {cell mp dums co csn rsn nc pside} {
     set yvm [expr {($yV0 + $yV1)/2}]
     ld::vwire metal1 $xo $yvm $yto 200
     ld::via1 $xo $yvm; ld::via2 $xo $yvm; ld::via3 $xo $yvm; ld::sq metal3 $xo $yvm 60
-    set xvw [expr {$xo - 300}]
-    ld::rect metal4 $xvw $yV0 [expr {$xlast + $sx1}] $yV1
+    set xvw [expr {$X0 + $sx0}]
+    ld::rect metal4 $xvw $yV0 [expr {$xo + 300}] $yV1
+    # VOUT to the port edge: via3 + via2 on the bus over column 0's strip
+    set xvp [expr {$X0 + ($sx0 + $sx1)/2}]
+    ld::via3 $xvp $yvm; ld::sq metal3 $xvp $yvm 60; ld::via2 $xvp $yvm
     # ================= pass device array (above)
     lassign $geo($fc,diff) dx0 dy0 dx1 dy1
     lassign $geo($fc,cy) cy0 cy1
@@ -461,7 +466,7 @@ proc ld::pass_block {cell mp dums co csn rsn nc pside} {
     lappend fingers [lindex $dums 1]
     set nf [llength $fingers]
     set AW [expr {2*($RW + $EDGE) + $nf*$dw + ($nf-1)*$GAP}]
-    set ax [expr {$xlast + $sx1 - $AW}]                 ;# ring's right edge over the last VOUT strip
+    set ax [expr {$X0 + 200}]                           ;# array at the port side (short gate line)
     set AY [expr {$yS1 + 3000}]
     set yb [expr {$AY + $RW + $EDGE}]                   ;# diffusion bottom
     set oy [expr {$yb - $dy0}]
@@ -474,7 +479,7 @@ proc ld::pass_block {cell mp dums co csn rsn nc pside} {
         set f [lindex $fingers $i]
         set ox [expr {$x - $dx0}]
         lappend FX [list $f $ox]
-        lappend pins [list [lindex [ld::d $f nets] 1] [expr {$ox + ($dx0 + $dx1)/2}]]
+        if {$f eq $mp} { lappend pins [list [lindex [ld::d $f nets] 1] [expr {$ox + ($dx0 + $dx1)/2}]] }
         set x [expr {$ox + $dx1 + $GAP}]
     }
     set edge -1000000    ;# replaced below
@@ -497,20 +502,30 @@ proc ld::pass_block {cell mp dums co csn rsn nc pside} {
         lappend devs $inst
         incr k
         set gx [expr {$ox + ($dx0 + $dx1)/2}]
-        set ytk [dict get $tmap [lindex [ld::d $f nets] 1]]
-        ld::stub $gx [expr {$oy + $geo($fc,gtop) - 40}] [expr {$ytk + 32}]
-        ld::via1 $gx $ytk
+        if {$f eq $mp} {
+            set ytk [dict get $tmap [lindex [ld::d $f nets] 1]]
+            ld::stub $gx [expr {$oy + $geo($fc,gtop) - 40}] [expr {$ytk + 32}]
+            ld::via1 $gx $ytk
+        } else {
+            # dummy: gate tied to its own source/drain stripes (all VIN) on metal1,
+            # no VIN track beside the pass gate's
+            ld::rect metal1 [expr {$ox + $geo($fc,sdl) - 23}] [expr {$oy + $cy1 - 200}] [expr {$ox + $geo($fc,sdr) + 23}] [expr {$oy + $geo($fc,gtop)}]
+        }
         # mirrored fingers: odd ones have the drain on the left
         lassign [ld::d $f nets] dn gn sn bn
         set xl [expr {$ox + $geo($fc,sdl)}]; set xr2 [expr {$ox + $geo($fc,sdr)}]
         # finger 0 is a dummy (all VIN); MP's odd fingers have the source on the
         # left, its even ones the drain: facing stripes carry one net
         if {$f ne $mp} { set nl VIN; set nr VIN } elseif {$i % 2 == 1} { set nl $sn; set nr $dn } else { set nl $dn; set nr $sn }
-        foreach {xs net} [list $xl $nl $xr2 $nr] {
-            ld::rect metal1 [expr {$xs - 40}] [expr {$oy + $cy0}] [expr {$xs + 40}] [expr {$oy + $cy1}]
-            ld::rect metal2 [expr {$xs - 50}] [expr {$oy + $cy0}] [expr {$xs + 50}] [expr {$oy + $cy1}]
-            set nv1 [ld::cutarray m2contact [expr {$xs - 40}] [expr {$oy + $cy0}] [expr {$xs + 40}] [expr {$oy + $cy1}] 26 120 40]
-            lappend strips [list $xs $net]
+        # straps widen each stripe outwards only (away from the gate): a metal edge
+        # over the 0.5-um gate adds tens of fF of fringe to the pass gate x
+        foreach {xs net o} [list $xl $nl -1 $xr2 $nr 1] {
+            set mi [expr {$xs - $o*23}]; set mo [expr {$xs + $o*57}]; set vx [expr {$xs + $o*17}]
+            ld::rect metal1 $mi [expr {$oy + $cy0}] $mo [expr {$oy + $cy1}]
+            set nv1 [ld::cutarray m2contact [expr {$vx - 40}] [expr {$oy + $cy0}] [expr {$vx + 40}] [expr {$oy + $cy1}] 26 120 40]
+            set lo [expr {min($mi, $xs + $o*77)}]; set hi [expr {max($mi, $xs + $o*77)}]
+            ld::rect metal2 $lo [expr {$oy + $cy0}] $hi [expr {$oy + $cy1}]
+            lappend strips [list $xs $net $lo $hi]
         }
         if {$f eq $mp} {
             set ddx [expr {$nl eq $MD ? $xl : $xr2}]
@@ -523,19 +538,19 @@ proc ld::pass_block {cell mp dums co csn rsn nc pside} {
     set strips [lsort -integer -index 0 $strips]
     set cur {}
     foreach s $strips {
-        lassign $s xs net
-        if {$cur ne "" && [lindex $cur 2] eq $net && $xs - [lindex $cur 1] < $GAP + 200} {
-            lset cur 1 $xs
+        lassign $s xs net lo hi
+        if {$cur ne "" && [lindex $cur 2] eq $net && $lo - [lindex $cur 1] < $GAP + 200} {
+            lset cur 1 $hi
         } else {
             if {$cur ne ""} { lappend m2s $cur }
-            set cur [list $xs $xs $net]
+            set cur [list $lo $hi $net]
         }
     }
     lappend m2s $cur
     set ys0 [expr {$oy + $cy0}]; set ys1 [expr {$oy + $cy1}]
     foreach s $m2s {
         lassign $s a b net
-        ld::rect metal2 [expr {$a - 50}] $ys0 [expr {$b + 50}] $ys1
+        ld::rect metal2 $a $ys0 $b $ys1
     }
     # metal3 bands: VOUT, VIN, VOUT, VIN from the bottom
     set nb 4
@@ -550,7 +565,7 @@ proc ld::pass_block {cell mp dums co csn rsn nc pside} {
         if {$net eq "VIN"} { ld::rect metal3 $VINSP0 $y0 [expr {$rx1 - $RW}] $y1 } else { ld::rect metal3 [expr {$ax + $RW + 200}] $y0 $VOSP1 $y1 }
         foreach s $m2s {
             lassign $s a c sn2
-            if {$sn2 eq $net} { lappend nv2 [ld::via2a [expr {$a - 50}] $y0 [expr {$c + 50}] $y1] }
+            if {$sn2 eq $net} { lappend nv2 [ld::via2a $a $y0 $c $y1] }
         }
     }
     # tap columns between fingers, ring, n-well
@@ -563,7 +578,7 @@ proc ld::pass_block {cell mp dums co csn rsn nc pside} {
     ld::ring n $ax $AY $rx1 $ytop $RW
     ld::rect nwell [expr {$ax - $NWM}] [expr {$AY - $NWM}] [expr {$rx1 + $NWM}] [expr {$ytop + $NWM}]
     # ring to the VIN spine: pads along the left band
-    set XL [expr {$xr - 1800}]        ;# port edge (west)
+    set XL [expr {min($VINSP0, $xw0) - 800}]        ;# port edge (west)
     foreach yp [list [expr {$AY + $RW/2}] [expr {$ytop - $RW/2}] [expr {($AY + $ytop)/2}]] {
         ld::mcon [expr {$ax + $RW/2}] $yp; ld::via1 [expr {$ax + $RW/2}] $yp; ld::via2 [expr {$ax + $RW/2}] $yp
     }
@@ -588,7 +603,7 @@ proc ld::pass_block {cell mp dums co csn rsn nc pside} {
     ld::via2 [expr {($VINSP0 + $VINSP1)/2}] $yvp
     ld::hwire metal2 $XL [expr {($VINSP0 + $VINSP1)/2}] $yvp 100
     lappend ports($cell) [list VIN $yvp]
-    ld::hwire metal2 $XL $xo $yvm 60
+    ld::hwire metal2 $XL $xvp $yvm 60
     lappend ports($cell) [list $MD $yvm]
     set xv [expr {$xw0 + 200}]
     ld::rect metal3 [expr {$xv - 150}] [expr {$yvss - 150}] [expr {$xw0 + 10}] [expr {$yvss + 150}]
@@ -599,7 +614,7 @@ proc ld::pass_block {cell mp dums co csn rsn nc pside} {
     set info($cell,vinpin) [list $VINSP0 [expr {$ytopS - 1000}] $VINSP1 $ytopS]
     set info($cell,voutpin) [list $VOSP0 [expr {$ytopS - 1000}] $VOSP1 $ytopS]
     set info($cell,edge) $XL
-    set info($cell,bbox) [list $XL $ybot [expr {$VOSP1 + 200}] $ytopS]
+    set info($cell,bbox) [list $XL $ybot [expr {max($VOSP1, $xr + 600) + 200}] $ytopS]
     # the 5-mA path, for the current-density table of the report (um, counts, mA)
     set I 5.0
     set nmp [ld::m_of $mp]
@@ -608,7 +623,7 @@ proc ld::pass_block {cell mp dums co csn rsn nc pside} {
     lappend em [list "finger source/drain stripe (li + mcon over the diffusion contacts, kit cell)" li1 [ld::um [expr {$cy1 - $cy0}]] $If]
     lappend em [list "finger stripe strap" metal1 [ld::um 80] $If]
     lappend em [list "via1 along one stripe" via $nv1 $If]
-    lappend em [list "metal2 strip of two facing stripes (two fingers)" metal2 [ld::um [expr {$GAP + $dw + 100}]] [expr {2*$If}]]
+    lappend em [list "metal2 strip of two facing stripes (two fingers)" metal2 [ld::um [expr {$GAP + 2*($dx1 - $geo($fc,sdr)) + 46}]] [expr {2*$If}]]
     lappend em [list "via2 of one strip into its two bands" via2 [expr {2*[lindex [lsort -integer $nv2] 0]}] [expr {2*$If}]]
     lappend em [list "metal3 band (two per net)" metal3 [ld::um $hb] [expr {$I/2}]]
     lappend em [list "VIN spine (metal3, metal4 in parallel)" metal3 [ld::um [expr {$VINSP1 - $VINSP0}]] $I]

@@ -20,15 +20,13 @@ rect 0 375 150 381
 rect 136 7496 164 7524
 rect 136 386 164 414
 << metal3 >>
-rect 150 7529 2436 7535
-rect 131 7526 2436 7529
-rect 131 7524 1304 7526
-rect 131 7496 136 7524
+rect 120 7526 1360 7535
+rect 120 7524 1304 7526
+rect 120 7496 136 7524
 rect 164 7496 1304 7524
-rect 131 7494 1304 7496
-rect 1336 7494 2436 7526
-rect 131 7491 2436 7494
-rect 150 7485 2436 7491
+rect 120 7494 1304 7496
+rect 1336 7494 1360 7526
+rect 120 7485 1360 7494
 rect 300 4490 2486 4630
 rect 300 2330 2486 2470
 rect 100 414 300 450
@@ -44,15 +42,15 @@ rect 1336 7494 1420 7526
 rect 1220 6570 1420 7494
 rect 1220 4410 1420 4710
 rect 1220 2250 1420 2550
-use ld_mim1_w20_l20_c100  CS_0_0
+use ld_mim1_w20_l20_c10  CS_0_0
 timestamp 1700000000
 transform 1 0 1393 0 1 1320
 box -1093 -1020 1093 1020
-use ld_mim1_w20_l20_c100  CS_0_1
+use ld_mim1_w20_l20_c10  CS_0_1
 timestamp 1700000000
 transform 1 0 1393 0 1 3480
 box -1093 -1020 1093 1020
-use ld_mim1_w20_l20_c100  CS_0_2
+use ld_mim1_w20_l20_c10  CS_0_2
 timestamp 1700000000
 transform 1 0 1393 0 1 5640
 box -1093 -1020 1093 1020
