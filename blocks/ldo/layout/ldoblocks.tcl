@@ -620,7 +620,10 @@ proc ld::pass_block {cell mp dums co csn rsn nc pside} {
     set nmp [ld::m_of $mp]
     set If [expr {$I / $nmp}]
     set em {}
-    lappend em [list "finger source/drain stripe (li + mcon over the diffusion contacts, kit cell)" li1 [ld::um [expr {$cy1 - $cy0}]] $If]
+    # the kit cell's stripe: mcon cuts of 0.17 um at 0.36-um pitch along it (li carries
+    # the current only from a diffusion contact to the mcon above it)
+    set nmc [expr {int((($cy1 - $cy0) / 200.0 - 0.17) / 0.36) + 1}]
+    lappend em [list "mcon along one finger stripe (kit cell)" mcon $nmc $If]
     lappend em [list "finger stripe strap" metal1 [ld::um 80] $If]
     lappend em [list "via1 along one stripe" via $nv1 $If]
     lappend em [list "metal2 strip of two facing stripes (two fingers)" metal2 [ld::um [expr {$GAP + 2*($dx1 - $geo($fc,sdr)) + 46}]] [expr {2*$If}]]
@@ -634,6 +637,7 @@ proc ld::pass_block {cell mp dums co csn rsn nc pside} {
     set info($cell,passfingers) $finfo
     property ring "$ax $AY $rx1 $ytop $RW n mv"
     property devices $devs
+    property ringdevs [lsearch -all -inline -regexp $devs {^MP}]
     property passfingers $finfo
     property costack "$nc $rcs $rco"
     property blocktype pass
