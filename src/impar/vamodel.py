@@ -19,15 +19,17 @@ VDDS = (2.5, 3.3, 4.4, 5.5)
 TEMPS = " ".join(str(t) for t in range(-40, 126, 15))
 
 
-def compile_osdi() -> str:
-    out = BUILD / "va" / "bandgap_va.osdi"
+def compile_osdi(va=VA, out=None) -> str:
+    """Compile a Verilog-A file with OpenVAF (again only when the .va is newer than the
+    .osdi); the bandgap's model into build/va/ unless told otherwise."""
+    out = out or BUILD / "va" / "bandgap_va.osdi"
     out.parent.mkdir(parents=True, exist_ok=True)
     if shutil.which("openvaf") is None:
         raise NgspiceError("openvaf is not on PATH")
-    if not out.is_file() or out.stat().st_mtime < VA.stat().st_mtime:
-        p = subprocess.run(["openvaf", str(VA), "-o", str(out)], capture_output=True, text=True)
+    if not out.is_file() or out.stat().st_mtime < va.stat().st_mtime:
+        p = subprocess.run(["openvaf", str(va), "-o", str(out)], capture_output=True, text=True)
         if p.returncode != 0 or not out.is_file():
-            raise NgspiceError(f"{VA}: openvaf failed: {(p.stderr or p.stdout).strip().splitlines()[-1:]}")
+            raise NgspiceError(f"{va}: openvaf failed: {(p.stderr or p.stdout).strip().splitlines()[-1:]}")
     return str(out)
 
 

@@ -1,0 +1,95 @@
+# LDO Verilog-A model (hand-over view)
+
+Written by `impar.ldo_vamodel.build` (`make ldo-va`); every number below is measured. The model is `blocks/ldo/model/ldo_va.va` (compiled by OpenVAF into `build/ldo_va/ldo_va.osdi`, loaded in ngspice with `pre_osdi`, placed as `N<name> VIN VREF VOUT VSS <model>` with `.model <model> ldo_va`); its fitted parameters are the defaults in the .va.
+
+## Fit
+
+Transistor level: the schematic netlist of `blocks/ldo/ldo.sch`, tt, VREF an ideal 1.22 V source (tests/cases/ldo_va_fit.spice): per temperature and load a power-up, then VIN falling 5.5 -> 1.8 V at 1 V/ms, read at VIN 1.9, 1.95, 2, 2.05, 2.1, 2.2, 2.3, 2.5, 2.8, 3.3, 3.8, 4.2, 4.6, 5, 5.25, 5.5 V, loads 0, 0.25, 0.5, 1, 2, 3.5, 5 mA, -40, 27, 125 C (336 points). At half the ramp rate VOUT moved at most 1.92 mV (quasi-static). DC and Iq parameters: least squares of the relative error over every point; rpk and tau: the first-order impedance with the dip and the charge (area) of the transistor-level 0 -> 5 mA step.
+
+## Parameters
+
+| parameter | value | unit | meaning |
+|---|---|---|---|
+| gain | 1.4779 |  | VOUT / VREF at 27 C, mid-range VIN, no load (divider ratio and the loop's static error) |
+| tc1 | -5.9185e-07 | 1/K | relative drift of the gain with temperature |
+| kline | -0.0001369 | V/V | line regulation in the middle of the VIN range |
+| rout | 0.0037512 | ohm | output resistance (load regulation) in the middle of the VIN range |
+| vhi | 0.011481 | V | rise of VOUT at VIN 5.5 V, 27 C, no load (loop gain falling at high VIN) |
+| shi | 0.55559 | V | VIN over which that rise grows e-fold |
+| thi | 0.0056037 | 1/K | its temperature coefficient (exponential) |
+| khi | 0.11131 |  | fall of that rise per e-fold of load current (the pass gate's logarithmic swing) |
+| ihi | 2.8042e-05 | A | load current where that fall starts |
+| vlo | 2.1664 | V | VIN below which the amplifier runs out of headroom, at 27 C |
+| slo | 0.085637 | V | softness of that knee |
+| klo | 0.020334 | V/V | slope of VOUT against VIN below the knee |
+| tlo | -0.0016519 | V/K | temperature coefficient of the knee |
+| ron | 28.164 | ohm | dropout resistance VIN to VOUT, pass device fully on, 27 C |
+| tron | 0.0019643 | 1/K | its temperature coefficient |
+| vsm | 0.015926 | V | smoothing of the corner between regulation and dropout |
+| iq0 | 3.818e-05 | A | quiescent current at VIN 3.3 V, 27 C, no load |
+| iqt1 | 0.0020852 | 1/K | its linear temperature coefficient |
+| iqt2 | -6.3519e-07 | 1/K^2 | its quadratic temperature coefficient |
+| iqv | 0.011344 | 1/V | its relative change per volt of VIN |
+| rpk | 28.1 | ohm | high-frequency part of the output impedance (first order: rpk s tau / (1 + s tau)) |
+| tau | 2.0089e-07 | s | its time constant: the recovery after a load step |
+| cout | 1.0181e-10 | F | on-chip output capacitance (cap_mim_m3_1 VOUT to VSS, from the netlist) |
+
+Equations: see the head of the .va.
+
+## Accuracy against the transistor level
+
+| figure | model vs transistor | limit |
+|---|---|---|
+| VOUT, worst point of the grid | 0.067 % (at 125 C, 5 mA, 1.9 V) | 0.5 % |
+| VOUT, rms over the grid | 0.016 % | |
+| Iq (supply current less the load), worst point | 1.71 % (at 125 C, 5 mA, 1.9 V) | 10 % |
+| dropout: VOUT at VIN 1.9 V, 5 mA, -40 C | 1.7747 V vs 1.7752 V: -0.031 % | 1 % |
+| dropout: VOUT at VIN 1.9 V, 5 mA, 27 C | 1.7576 V vs 1.7565 V: +0.062 % | 1 % |
+| dropout: VOUT at VIN 1.9 V, 5 mA, 125 C | 1.7312 V vs 1.7323 V: -0.067 % | 1 % |
+
+Planted fault: the gain 1 % high gives 1.05 % at the worst point: refused by the 0.5 % check.
+
+VOUT, transistor level (T) and model (M), V:
+
+| C | mA | 1.9 V | 1.95 V | 2 V | 2.05 V | 2.1 V | 2.2 V | 2.3 V | 2.5 V | 2.8 V | 3.3 V | 3.8 V | 4.2 V | 4.6 V | 5 V | 5.25 V | 5.5 V |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| -40 | 0 T | 1.7950 | 1.7960 | 1.7970 | 1.7980 | 1.7990 | 1.8009 | 1.8024 | 1.8030 | 1.8031 | 1.8032 | 1.8033 | 1.8036 | 1.8043 | 1.8057 | 1.8073 | 1.8097 |
+| | M | 1.7951 | 1.7962 | 1.7973 | 1.7983 | 1.7993 | 1.8010 | 1.8022 | 1.8031 | 1.8032 | 1.8033 | 1.8034 | 1.8037 | 1.8045 | 1.8061 | 1.8079 | 1.8107 |
+| -40 | 1 T | 1.7948 | 1.7959 | 1.7969 | 1.7979 | 1.7989 | 1.8008 | 1.8023 | 1.8030 | 1.8030 | 1.8032 | 1.8032 | 1.8034 | 1.8038 | 1.8048 | 1.8059 | 1.8077 |
+| | M | 1.7949 | 1.7961 | 1.7973 | 1.7983 | 1.7993 | 1.8010 | 1.8022 | 1.8031 | 1.8032 | 1.8032 | 1.8033 | 1.8034 | 1.8039 | 1.8048 | 1.8059 | 1.8075 |
+| -40 | 5 T | 1.7752 | 1.7951 | 1.7966 | 1.7977 | 1.7988 | 1.8007 | 1.8022 | 1.8029 | 1.8030 | 1.8031 | 1.8032 | 1.8033 | 1.8035 | 1.8042 | 1.8050 | 1.8065 |
+| | M | 1.7747 | 1.7947 | 1.7968 | 1.7981 | 1.7991 | 1.8009 | 1.8021 | 1.8030 | 1.8031 | 1.8031 | 1.8032 | 1.8033 | 1.8036 | 1.8042 | 1.8050 | 1.8061 |
+| 27 | 0 T | 1.7978 | 1.7988 | 1.7998 | 1.8007 | 1.8015 | 1.8026 | 1.8030 | 1.8031 | 1.8032 | 1.8033 | 1.8035 | 1.8039 | 1.8051 | 1.8076 | 1.8102 | 1.8140 |
+| | M | 1.7972 | 1.7983 | 1.7993 | 1.8002 | 1.8010 | 1.8022 | 1.8028 | 1.8031 | 1.8032 | 1.8033 | 1.8035 | 1.8040 | 1.8051 | 1.8075 | 1.8101 | 1.8142 |
+| 27 | 1 T | 1.7976 | 1.7986 | 1.7996 | 1.8006 | 1.8014 | 1.8024 | 1.8029 | 1.8030 | 1.8031 | 1.8032 | 1.8034 | 1.8036 | 1.8042 | 1.8057 | 1.8075 | 1.8102 |
+| | M | 1.7969 | 1.7982 | 1.7993 | 1.8002 | 1.8010 | 1.8022 | 1.8028 | 1.8031 | 1.8031 | 1.8032 | 1.8033 | 1.8036 | 1.8042 | 1.8056 | 1.8072 | 1.8096 |
+| 27 | 5 T | 1.7565 | 1.7946 | 1.7991 | 1.8002 | 1.8011 | 1.8023 | 1.8027 | 1.8029 | 1.8030 | 1.8032 | 1.8033 | 1.8034 | 1.8038 | 1.8048 | 1.8060 | 1.8080 |
+| | M | 1.7576 | 1.7944 | 1.7986 | 1.7999 | 1.8008 | 1.8021 | 1.8027 | 1.8030 | 1.8031 | 1.8031 | 1.8032 | 1.8034 | 1.8038 | 1.8048 | 1.8059 | 1.8076 |
+| 125 | 0 T | 1.7993 | 1.8006 | 1.8016 | 1.8022 | 1.8026 | 1.8030 | 1.8031 | 1.8032 | 1.8033 | 1.8035 | 1.8038 | 1.8047 | 1.8070 | 1.8116 | 1.8161 | 1.8225 |
+| | M | 1.8000 | 1.8009 | 1.8016 | 1.8021 | 1.8025 | 1.8028 | 1.8030 | 1.8031 | 1.8031 | 1.8033 | 1.8038 | 1.8047 | 1.8067 | 1.8108 | 1.8154 | 1.8225 |
+| 125 | 1 T | 1.7989 | 1.8003 | 1.8013 | 1.8020 | 1.8024 | 1.8028 | 1.8029 | 1.8030 | 1.8032 | 1.8033 | 1.8035 | 1.8039 | 1.8049 | 1.8075 | 1.8103 | 1.8146 |
+| | M | 1.7996 | 1.8008 | 1.8015 | 1.8020 | 1.8024 | 1.8028 | 1.8029 | 1.8030 | 1.8031 | 1.8031 | 1.8034 | 1.8040 | 1.8051 | 1.8075 | 1.8103 | 1.8146 |
+| 125 | 5 T | 1.7323 | 1.7791 | 1.7997 | 1.8014 | 1.8020 | 1.8025 | 1.8027 | 1.8029 | 1.8030 | 1.8032 | 1.8034 | 1.8036 | 1.8041 | 1.8056 | 1.8075 | 1.8106 |
+| | M | 1.7312 | 1.7792 | 1.7999 | 1.8015 | 1.8021 | 1.8027 | 1.8029 | 1.8030 | 1.8030 | 1.8031 | 1.8032 | 1.8036 | 1.8044 | 1.8061 | 1.8080 | 1.8110 |
+
+## Load step (3.3 V, 27 C, 0 -> 5 -> 0 mA, 100-ns edges)
+
+| figure | transistor | transistor, half step | model |
+|---|---|---|---|
+| dip_mv (mV) | 110.7 | 110.7 | 110.5 |
+| overshoot_mv (mV) | 80.6 | 80.59 | 110.5 |
+| undershoot_mv (mV) | 43.42 | 43.61 | 0.1338 |
+| settle_up_us (us) | 0.5324 | 0.5327 | 0.4646 |
+| settle_down_us (us) | 2.865 | 2.85 | 0.4651 |
+| rpk (ohm) | 28.1 | 28.1 | 28 |
+| tau (s) | 2.009e-07 | 2.009e-07 | 2.016e-07 |
+
+## What the model does not do
+
+- The loop's second-order behaviour: the transistor-level LDO recovers from a load step fast, then slowly, and rings after the 5 -> 0 mA release (undershoot above); the model is first order with one time constant, the same for both edges.
+- The asymmetry of the edges: the pass device cannot sink current; the model's output can.
+- Start-up and soft start, the hold-off, and anything with VIN below 1.9 V.
+- PSRR, noise, process corners and mismatch (fitted at tt only).
+- VREF other than through the gain term (fitted at 1.22 V).
+
+Runtime of the fit flow: 211 s.
