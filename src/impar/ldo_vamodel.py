@@ -391,10 +391,11 @@ MEANING = {
     "thi": ("1/K", "its temperature coefficient (exponential)"),
     "khi": ("", "fall of that rise per e-fold of load current (the pass gate's logarithmic swing)"),
     "ihi": ("A", "load current where that fall starts"),
-    "vlo": ("V", "VIN below which the amplifier runs out of headroom, at 27 C"),
+    "vlo": ("V", "VIN below which the soft-start switch MSR (gate on the hold-off node, about VIN; "
+                 "source at VREF) loses its drive and the reference node sags, at 27 C"),
     "slo": ("V", "softness of that knee"),
-    "klo": ("V/V", "slope of VOUT against VIN below the knee"),
-    "tlo": ("V/K", "temperature coefficient of the knee"),
+    "klo": ("V/V", "slope of VOUT against VIN below the knee (on a 1 V/ms falling supply)"),
+    "tlo": ("V/K", "temperature coefficient of the knee (MSR's threshold, with body effect)"),
     "ron": ("ohm", "dropout resistance VIN to VOUT, pass device fully on, 27 C"),
     "tron": ("1/K", "its temperature coefficient"),
     "vsm": ("V", "smoothing of the corner between regulation and dropout"),
@@ -409,9 +410,21 @@ MEANING = {
 REPORT = ROOT / "docs" / "ldo-model.md"
 
 
-def converge_ramp(pts: Points, half: Points) -> float:
-    """Largest VOUT change (V) when the VIN ramp runs at half the rate."""
-    return float(np.abs(pts.vout - half.vout).max())
+REGULATED_FROM = 2.5      # the LDO's rated supply range starts here (README, spec/ldo.csv)
+
+
+def converge_ramp(pts: Points, half: Points) -> dict:
+    """Largest VOUT change (V) when the VIN ramp runs at half the rate: over the rated
+    supply range and below it (where the soft-start node sags with time), and where."""
+    d = np.abs(pts.vout - half.vout)
+    rated = np.array(pts.vins) >= REGULATED_FROM
+    out = {}
+    for key, sel in (("rated_v", rated), ("below_v", ~rated)):
+        sub = np.where(sel[None, None, :], d, -1.0)
+        k = np.unravel_index(np.argmax(sub), sub.shape)
+        out[key] = float(sub[k])
+        out[key.replace("_v", "_at")] = (pts.temps[k[0]], pts.loads_ma[k[1]], pts.vins[k[2]])
+    return out
 
 
 def build(progress: bool = True) -> dict:
@@ -436,7 +449,7 @@ def build(progress: bool = True) -> dict:
     model_step = step_figures(*step_runs({"va": model_card()})["va"])
     bad = errors(pts, check({"gain": p["gain"] * 1.01}, tag="va_gain_fault"))
     res = {"params": p, "errors": e, "passes": passes(e), "fault_gain_1pct": bad,
-           "fault_caught": not passes(bad), "ramp_half_rate_moved_v": converge_ramp(pts, half),
+           "fault_caught": not passes(bad), "ramp_half_rate": converge_ramp(pts, half),
            "step": st, "step_half": sth, "step_model": model_step, "seconds": time.time() - t0,
            "points": len(pts.flat())}
     OUT.mkdir(parents=True, exist_ok=True)
@@ -453,7 +466,7 @@ def write_report(res: dict, pts: Points, va: Points) -> Path:
     """docs/ldo-model.md from the figures of build() (nothing typed)."""
     from . import ldo
 
-    p, e = res["params"], res["errors"]
+    p, e, ramp = res["params"], res["errors"], res["ramp_half_rate"]
     st, sth, sm = res["step"], res["step_half"], res["step_model"]
     L = ["# LDO Verilog-A model (hand-over view)\n",
          "Written by `impar.ldo_vamodel.build` (`make ldo-va`); every number below is measured. "
@@ -466,7 +479,9 @@ def write_report(res: dict, pts: Points, va: Points) -> Path:
          f"falling {RAMP_TOP:g} -> {RAMP_BOTTOM:g} V at {RAMP_V_PER_MS:g} V/ms, read at VIN "
          f"{', '.join(f'{v:g}' for v in VINS)} V, loads {', '.join(f'{m:g}' for m in LOADS_MA)} mA, "
          f"{', '.join(f'{t:g}' for t in TEMPS)} C ({res['points']} points). At half the ramp rate VOUT moved "
-         f"at most {res['ramp_half_rate_moved_v'] * 1e3:.2f} mV (quasi-static). DC and Iq parameters: least "
+         f"at most {ramp['rated_v'] * 1e3:.2f} mV from {REGULATED_FROM:g} V up (at {_where(ramp['rated_at'])}: "
+         f"quasi-static), and up to {ramp['below_v'] * 1e3:.2f} mV below it (at {_where(ramp['below_at'])}; "
+         "see the last section). DC and Iq parameters: least "
          "squares of the relative error over every point; rpk and tau: the first-order impedance with the dip "
          "and the charge (area) of the transistor-level 0 -> 5 mA step.\n",
          "## Parameters\n",
@@ -507,6 +522,11 @@ def write_report(res: dict, pts: Points, va: Points) -> Path:
           "slowly, and rings after the 5 -> 0 mA release (undershoot above); the model is first order with "
           "one time constant, the same for both edges.",
           "- The asymmetry of the edges: the pass device cannot sink current; the model's output can.",
+          f"- DC below VIN of about 2.3 V at -40 C (2.1 V at 27 C): there the soft-start switch MSR (gate on the "
+          "hold-off node, which follows VIN; source at VREF, body at VSS) loses its drive, the reference node "
+          "then floats on CS and sags with time, and VOUT with it (the loop still regulates to it). The model's "
+          "low-VIN term is VOUT on the bench's 1 V/ms falling supply, the rate of the project's dropout bench "
+          "(ldo_dc.spice); a slower fall gives a lower VOUT there.",
           "- Start-up and soft start, the hold-off, and anything with VIN below 1.9 V.",
           "- PSRR, noise, process corners and mismatch (fitted at tt only).",
           "- VREF other than through the gain term (fitted at 1.22 V).", "",

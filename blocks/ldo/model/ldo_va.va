@@ -14,8 +14,11 @@
 //               rpk s tau / (1 + s tau)], and cout from VOUT to VSS
 // The high-VIN term is the loop gain falling at high VIN (the amplifier's output
 // cascode sees most of VIN): VOUT rises at no load and the pass gate's logarithmic
-// swing with load current shows through.  The low-VIN term is the amplifier
-// losing headroom below about 2.1 V (a VGS: it moves with temperature).
+// swing with load current shows through.  The low-VIN term: below about 2.1 V
+// (2.3 V at -40 C) the soft-start switch MSR, gated from the hold-off node (about
+// VIN) with its source at VREF, loses its drive; the reference node then sags with
+// time and VOUT with it.  The term is VOUT on a 1 V/ms falling supply (the rate of
+// the project's dropout bench), not a DC value.
 // Not modelled: the loop's ringing on a load step (first order only), start-up and
 // soft start, PSRR and noise, process corners and mismatch (tt only), VREF other
 // than through the gain term, an output that cannot sink current (this one can).

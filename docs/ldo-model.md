@@ -4,7 +4,7 @@ Written by `impar.ldo_vamodel.build` (`make ldo-va`); every number below is meas
 
 ## Fit
 
-Transistor level: the schematic netlist of `blocks/ldo/ldo.sch`, tt, VREF an ideal 1.22 V source (tests/cases/ldo_va_fit.spice): per temperature and load a power-up, then VIN falling 5.5 -> 1.8 V at 1 V/ms, read at VIN 1.9, 1.95, 2, 2.05, 2.1, 2.2, 2.3, 2.5, 2.8, 3.3, 3.8, 4.2, 4.6, 5, 5.25, 5.5 V, loads 0, 0.25, 0.5, 1, 2, 3.5, 5 mA, -40, 27, 125 C (336 points). At half the ramp rate VOUT moved at most 1.92 mV (quasi-static). DC and Iq parameters: least squares of the relative error over every point; rpk and tau: the first-order impedance with the dip and the charge (area) of the transistor-level 0 -> 5 mA step.
+Transistor level: the schematic netlist of `blocks/ldo/ldo.sch`, tt, VREF an ideal 1.22 V source (tests/cases/ldo_va_fit.spice): per temperature and load a power-up, then VIN falling 5.5 -> 1.8 V at 1 V/ms, read at VIN 1.9, 1.95, 2, 2.05, 2.1, 2.2, 2.3, 2.5, 2.8, 3.3, 3.8, 4.2, 4.6, 5, 5.25, 5.5 V, loads 0, 0.25, 0.5, 1, 2, 3.5, 5 mA, -40, 27, 125 C (336 points). At half the ramp rate VOUT moved at most 0.16 mV from 2.5 V up (at 125 C, 5 mA, 2.5 V: quasi-static), and up to 1.92 mV below it (at -40 C, 0 mA, 1.9 V; see the last section). DC and Iq parameters: least squares of the relative error over every point; rpk and tau: the first-order impedance with the dip and the charge (area) of the transistor-level 0 -> 5 mA step.
 
 ## Parameters
 
@@ -19,10 +19,10 @@ Transistor level: the schematic netlist of `blocks/ldo/ldo.sch`, tt, VREF an ide
 | thi | 0.0056037 | 1/K | its temperature coefficient (exponential) |
 | khi | 0.11131 |  | fall of that rise per e-fold of load current (the pass gate's logarithmic swing) |
 | ihi | 2.8042e-05 | A | load current where that fall starts |
-| vlo | 2.1664 | V | VIN below which the amplifier runs out of headroom, at 27 C |
+| vlo | 2.1664 | V | VIN below which the soft-start switch MSR (gate on the hold-off node, about VIN; source at VREF) loses its drive and the reference node sags, at 27 C |
 | slo | 0.085637 | V | softness of that knee |
-| klo | 0.020334 | V/V | slope of VOUT against VIN below the knee |
-| tlo | -0.0016519 | V/K | temperature coefficient of the knee |
+| klo | 0.020334 | V/V | slope of VOUT against VIN below the knee (on a 1 V/ms falling supply) |
+| tlo | -0.0016519 | V/K | temperature coefficient of the knee (MSR's threshold, with body effect) |
 | ron | 28.164 | ohm | dropout resistance VIN to VOUT, pass device fully on, 27 C |
 | tron | 0.0019643 | 1/K | its temperature coefficient |
 | vsm | 0.015926 | V | smoothing of the corner between regulation and dropout |
@@ -88,8 +88,9 @@ VOUT, transistor level (T) and model (M), V:
 
 - The loop's second-order behaviour: the transistor-level LDO recovers from a load step fast, then slowly, and rings after the 5 -> 0 mA release (undershoot above); the model is first order with one time constant, the same for both edges.
 - The asymmetry of the edges: the pass device cannot sink current; the model's output can.
+- DC below VIN of about 2.3 V at -40 C (2.1 V at 27 C): there the soft-start switch MSR (gate on the hold-off node, which follows VIN; source at VREF, body at VSS) loses its drive, the reference node then floats on CS and sags with time, and VOUT with it (the loop still regulates to it). The model's low-VIN term is VOUT on the bench's 1 V/ms falling supply, the rate of the project's dropout bench (ldo_dc.spice); a slower fall gives a lower VOUT there.
 - Start-up and soft start, the hold-off, and anything with VIN below 1.9 V.
 - PSRR, noise, process corners and mismatch (fitted at tt only).
 - VREF other than through the gain term (fitted at 1.22 V).
 
-Runtime of the fit flow: 211 s.
+Runtime of the fit flow: 168 s.
