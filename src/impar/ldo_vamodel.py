@@ -411,6 +411,8 @@ REPORT = ROOT / "docs" / "ldo-model.md"
 
 
 REGULATED_FROM = 2.5      # the LDO's rated supply range starts here (README, spec/ldo.csv)
+RAMP_MOVE_LIMIT_V = 0.9e-3     # 0.05 % of VOUT: a tenth of the model's limit
+STEP_MOVE_LIMIT = 0.02         # a step figure at half the time step (the project's 2 %)
 
 
 def converge_ramp(pts: Points, half: Points) -> dict:
@@ -448,8 +450,12 @@ def build(progress: bool = True) -> dict:
     e = errors(pts, va)
     model_step = step_figures(*step_runs({"va": model_card()})["va"])
     bad = errors(pts, check({"gain": p["gain"] * 1.01}, tag="va_gain_fault"))
-    res = {"params": p, "errors": e, "passes": passes(e), "fault_gain_1pct": bad,
-           "fault_caught": not passes(bad), "ramp_half_rate": converge_ramp(pts, half),
+    ramp = converge_ramp(pts, half)
+    moved = {k: abs(st[k] - sth[k]) / abs(st[k]) for k in ("dip_mv", "rpk", "tau", "settle_up_us")}
+    converged = ramp["rated_v"] < RAMP_MOVE_LIMIT_V and max(moved.values()) < STEP_MOVE_LIMIT
+    res = {"params": p, "errors": e, "passes": passes(e), "fault_gain_1pct": bad, "converged": converged,
+           "step_moved": moved,
+           "fault_caught": not passes(bad), "ramp_half_rate": ramp,
            "step": st, "step_half": sth, "step_model": model_step, "seconds": time.time() - t0,
            "points": len(pts.flat())}
     OUT.mkdir(parents=True, exist_ok=True)
@@ -513,6 +519,9 @@ def write_report(res: dict, pts: Points, va: Points) -> Path:
             L.append(f"| {t:g} | {ma:g} T | " + " | ".join(f"{x:.4f}" for x in pts.vout[a, b]) + " |")
             L.append(f"| | M | " + " | ".join(f"{x:.4f}" for x in va.vout[a, b]) + " |")
     L += ["", f"## Load step ({STEP_VIN:g} V, {STEP_TEMP:g} C, 0 -> 5 -> 0 mA, {ldo.T_EDGE * 1e9:g}-ns edges)\n",
+          f"The transistor-level step at impar.ldo's step grid and TMAX and at half of both: dip, rpk, tau and "
+          f"the settling moved at most {max(res['step_moved'].values()) * 100:.2f} % (limit "
+          f"{STEP_MOVE_LIMIT * 100:g} %).\n",
           "| figure | transistor | transistor, half step | model |\n|---|---|---|---|"]
     for k, unit in (("dip_mv", "mV"), ("overshoot_mv", "mV"), ("undershoot_mv", "mV"), ("settle_up_us", "us"),
                     ("settle_down_us", "us"), ("rpk", "ohm"), ("tau", "s")):
@@ -553,7 +562,10 @@ def main(argv: list[str] | None = None) -> int:
         print(f"VA   {VA}: VOUT max {e['vout_max_pct']:.3f} % (rms {e['vout_rms_pct']:.3f} %), Iq max "
               f"{e['iq_max_pct']:.2f} %, dropout max {e['dropout_max_pct']:.3f} %; gain +1 % "
               f"{'refused' if r['fault_caught'] else 'NOT refused'}; report {REPORT}")
-        return 0 if r["passes"] and r["fault_caught"] else 1
+        if not r["converged"]:
+            print(f"NOT CONVERGED: ramp at half rate moved {r['ramp_half_rate']['rated_v'] * 1e3:.2f} mV, "
+                  f"step figures at half step moved {max(r['step_moved'].values()) * 100:.2f} %")
+        return 0 if r["passes"] and r["fault_caught"] and r["converged"] else 1
     if step == "check":
         e = errors(transistor_points(progress=True), check())
         print(f"VA   committed {VA}: VOUT max {e['vout_max_pct']:.3f} % at {_where(e['vout_worst_at'])}, "

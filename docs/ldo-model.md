@@ -74,6 +74,8 @@ VOUT, transistor level (T) and model (M), V:
 
 ## Load step (3.3 V, 27 C, 0 -> 5 -> 0 mA, 100-ns edges)
 
+The transistor-level step at impar.ldo's step grid and TMAX and at half of both: dip, rpk, tau and the settling moved at most 0.06 % (limit 2 %).
+
 | figure | transistor | transistor, half step | model |
 |---|---|---|---|
 | dip_mv (mV) | 110.7 | 110.7 | 110.5 |
@@ -93,4 +95,4 @@ VOUT, transistor level (T) and model (M), V:
 - PSRR, noise, process corners and mismatch (fitted at tt only).
 - VREF other than through the gain term (fitted at 1.22 V).
 
-Runtime of the fit flow: 168 s.
+Runtime of the fit flow: 230 s.
