@@ -2,8 +2,8 @@
 
 The committed parameters (the defaults of blocks/ldo/model/ldo_va.va) are checked
 against a fresh transistor-level run on a reduced grid (tt; -40/27/125 C; 0, 1, 5 mA;
-VIN 1.9..5.5 V), without fitting again.  Planted faults: the gain 1 % high, the
-output impedance's rpk halved."""
+VIN 1.9..5.5 V), without fitting again.  Planted faults: the gain 1 % high, iq0 15 %
+high, ron 50 % high, the output impedance's rpk halved."""
 import shutil
 
 import numpy as np
@@ -47,6 +47,21 @@ def test_gain_off_by_one_percent_is_refused(transistor):
     gain = M.read_params()["gain"]
     e = M.errors(transistor, _model({"gain": gain * 1.01}))
     assert e["vout_max_pct"] > M.VOUT_LIMIT_PCT and not M.passes(e)
+
+
+def test_quiescent_current_off_is_refused(transistor):
+    """Planted fault: iq0 15 % high; VOUT is untouched, the Iq check alone fails."""
+    iq0 = M.read_params()["iq0"]
+    e = M.errors(transistor, _model({"iq0": iq0 * 1.15}))
+    assert e["iq_max_pct"] > M.IQ_LIMIT_PCT and e["vout_max_pct"] < M.VOUT_LIMIT_PCT
+
+
+def test_dropout_resistance_off_is_refused(transistor):
+    """Planted fault: ron 50 % high; VOUT at 1.9 V, 5 mA falls more than 1 % below the
+    transistor level's."""
+    ron = M.read_params()["ron"]
+    e = M.errors(transistor, _model({"ron": ron * 1.5}))
+    assert e["dropout_max_pct"] > M.DROPOUT_LIMIT_PCT
 
 
 def test_model_follows_temperature_and_supply():
