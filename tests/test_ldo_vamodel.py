@@ -94,6 +94,8 @@ def test_fitted_block_written_and_read_back(tmp_path):
     va = tmp_path / "ldo_va.va"
     shutil.copy(M.VA, va)
     p = M.read_params(va)
+    M.write_params(p, va)
+    assert va.read_text() == M.VA.read_text(), "writing the same values changed the .va"
     M.write_params({**p, "gain": 1.5, "tau": 3e-7}, va)
     q = M.read_params(va)
     assert q["gain"] == 1.5 and q["tau"] == 3e-7 and q["ron"] == p["ron"]

@@ -271,7 +271,7 @@ def step_figures(t, v) -> dict:
 ALL_NAMES = DC_NAMES + IQ_NAMES + STEP_NAMES
 _BEGIN = "// fitted parameters: begin"
 _END = "// fitted parameters: end"
-_PARAM = re.compile(r"^(\s*parameter real (\w+) = )(\S+?)((?: from [^;]*)?;)\s*$", re.M)
+_PARAM = re.compile(r"^(\s*parameter real (\w+) = )(\S+?)((?: from [^;]*)?;)[ \t]*$", re.M)
 
 
 def compile_osdi() -> str:

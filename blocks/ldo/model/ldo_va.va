@@ -52,7 +52,8 @@ module ldo_va(vin, vref, vout, vss);
   parameter real iqv = 0.01134379;
   parameter real rpk = 28.09966 from (0:inf);
   parameter real tau = 2.008943e-07 from (0:inf);
-  parameter real cout = 1.018105e-10 from [0:inf);// fitted parameters: end
+  parameter real cout = 1.018105e-10 from [0:inf);
+  // fitted parameters: end
 
   real dt, x, r, i, li, z, sp, a, b, vdc, iq;
 
