@@ -111,16 +111,15 @@ def test_rc_extraction(extracted):
 
 
 def test_extraction_counts_capacitance_once(extracted):
-    """extresist's double count is corrected: each split net's capacitance to VSS is
-    its plain-extraction value (recorded per net), not its total again."""
-    import json
-
-    fixed = json.loads((L.OUT / "rc" / "extresist_caps.json").read_text())
-    assert fixed, "no net was split by extresist"
-    for net, (before, after) in fixed.items():
-        assert after <= before + 1e-6, (net, before, after)
-    caps = L.net_caps(extracted, ("x", "s4", "s6", "VOUT"))
-    assert caps["s4"] < 600 and caps["s6"] < 600, caps
+    """extresist's capacitance is corrected (it wrote split nets' capacitance twice, and
+    dropped the coupling of unnamed nets): every net of the RC netlist carries the
+    capacitance of the plain extraction of the same layout (same Magic options, no
+    extresist) within 3 % or 2 fF.  Planted fault: extresist's own output, uncorrected."""
+    plain = L.lvs_extract(tag="plain", caps=True)
+    assert len(L.net_caps(plain, None)) > 40
+    assert not L.cap_mismatch(extracted, plain)
+    raw = L.OUT / "rc" / "ldo_rc_raw.spice"
+    assert L.cap_mismatch(raw, plain), "the uncorrected extresist netlist passes the check"
 
 
 def test_cout_from_the_extracted_netlist(extracted):

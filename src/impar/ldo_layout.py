@@ -190,12 +190,14 @@ def drc(mag_dir: Path = MAG, tag: str = "clean") -> int:
 
 
 # ------------------------------------------------------------------ LVS
-def lvs_extract(mag_dir: Path = MAG, tag: str = "clean") -> Path:
-    work = OUT / "lvs" / tag
+def lvs_extract(mag_dir: Path = MAG, tag: str = "clean", caps: bool = False) -> Path:
+    """The flat layout netlist (devices only; with `caps` also its capacitance, no resistance)."""
+    work = OUT / ("caps" if caps else "lvs") / tag
     out = work / "ldo_lay.spice"
     if out.exists():
         out.unlink()
-    p, _ = _magic("extract_lvs.tcl", work, {"LD_MAG": str(mag_dir), "LD_OUT": str(out)}, what=f"lvs_extract_{tag}")
+    p, _ = _magic("extract_lvs.tcl", work, {"LD_MAG": str(mag_dir), "LD_OUT": str(out), "LD_CAPS": "1" if caps else "0"},
+                  what=f"{'caps' if caps else 'lvs'}_extract_{tag}")
     if not out.is_file():
         raise LayoutError(f"LVS extraction failed: {_tail_error(p)} (see {work})")
     return out
@@ -591,7 +593,7 @@ def size_um(mag: Path = MAG / "ldo.mag") -> tuple[float, float]:
 
 
 def net_caps(path: Path = RC_SPICE, nets=("x", "s4", "s6", "fb", "VOUT")) -> dict[str, float]:
-    """Total extracted capacitance (fF) on each net, its sub-nodes included."""
+    """Total extracted capacitance (fF) on each net, its sub-nodes included (nets=None: all)."""
     unit = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "": 1e15}
     tot: dict[str, float] = {}
     for line in path.read_text().splitlines():
@@ -599,9 +601,19 @@ def net_caps(path: Path = RC_SPICE, nets=("x", "s4", "s6", "fb", "VOUT")) -> dic
         if m:
             v = float(m.group(3)) * unit[m.group(4)]
             for n in (m.group(1), m.group(2)):
-                b = n.split(".")[0]
+                b = n.split(".")[0].rstrip("#")
                 tot[b] = tot.get(b, 0.0) + v
-    return {n: tot.get(n, 0.0) for n in nets}
+    return dict(tot) if nets is None else {n: tot.get(n, 0.0) for n in nets}
+
+
+
+def cap_mismatch(rc: Path, plain: Path, rel: float = 0.03, floor_ff: float = 2.0) -> dict:
+    """Nets whose total capacitance (fF) in the RC netlist `rc` differs from the plain
+    extraction `plain` (same Magic options, no extresist) by more than `rel` or
+    `floor_ff`: {net: (plain, rc)}.  VSS is left out (it collects every net's share)."""
+    a, b = net_caps(plain, None), net_caps(rc, None)
+    return {n: (round(a.get(n, 0.0), 1), round(b.get(n, 0.0), 1)) for n in set(a) | set(b)
+            if n != "VSS" and abs(a.get(n, 0.0) - b.get(n, 0.0)) > max(rel * a.get(n, 0.0), floor_ff)}
 
 
 CELL_TEXT = {

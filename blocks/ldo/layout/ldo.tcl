@@ -242,6 +242,7 @@ foreach cell $LEFT {
     set oy [expr {$y - $by1}]
     ld::place $cell ${cell}_0 $ox $oy
     dict set origin $cell [list $ox $oy]
+    ld::paint_labels $cell $ox $oy
     foreach p $ld::ports($cell) {
         lassign $p net py
         set ya [expr {$oy + $py}]
@@ -260,6 +261,7 @@ foreach cell $RIGHT {
     set oy [expr {$y - $by1}]
     ld::place $cell ${cell}_0 $ox $oy
     dict set origin $cell [list $ox $oy]
+    ld::paint_labels $cell $ox $oy
     foreach p $ld::ports($cell) {
         lassign $p net py
         set ya [expr {$oy + $py}]

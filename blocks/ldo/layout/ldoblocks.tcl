@@ -25,6 +25,7 @@ proc ld::draw_tracks {packed ybase dir cell ch} {
         lassign $seg net x0 x1 t
         set y [expr {$ybase + $dir * $t * $TP}]
         ld::hwire metal2 $x0 $x1 $y [ld::trackw $net]
+        ld::netlabel $net metal2 [expr {($x0 + $x1)/2}] $y
         dict set ymap $net $y
         if {[ld::is_global $net $ch]} { lappend ports($cell) [list $net $y] }
     }
@@ -45,6 +46,8 @@ proc ld::mos_row_nets {row} {
 # rows: top to bottom, each a list of device names (one entry per finger).
 # type: p (n-well, n-tap ring, body VIN) or n (p-tap ring, body VSS).
 proc ld::mos_block {cell type rows pside} {
+    set ld::cur $cell
+    set ld::labels($cell) {}
     variable RW; variable EDGE; variable GAP; variable TP; variable D0; variable CM
     variable NWM; variable SP; variable geo; variable ports; variable side; variable info
     set side($cell) $pside
@@ -153,6 +156,8 @@ proc ld::mos_block {cell type rows pside} {
 # ------------------------------------------------------------------ resistor rows
 # rows: top to bottom; a unit is {inst topnet botnet cell}.
 proc ld::res_block {cell rows pside} {
+    set ld::cur $cell
+    set ld::labels($cell) {}
     variable RW; variable EDGE; variable TP; variable D0; variable CM; variable SP
     variable geo; variable ports; variable side; variable info
     set side($cell) $pside
@@ -235,6 +240,8 @@ proc ld::res_block {cell rows pside} {
 # a column are strapped on metal4, the strap rises to its net's metal3 bus
 # above the array, which runs to the port edge.
 proc ld::cap_block {cell cols pside} {
+    set ld::cur $cell
+    set ld::labels($cell) {}
     variable geo; variable ports; variable side; variable info
     set side($cell) $pside
     set ports($cell) {}
@@ -290,6 +297,7 @@ proc ld::cap_block {cell cols pside} {
     }
     # metal3 buses to the port edge (metal2 from there)
     dict for {tn yb} $ybus {
+        ld::netlabel $tn metal3 600 $yb
         if {$pside eq "L"} { ld::hwire metal3 240 [expr {[dict get $xfar $tn] + 80}] $yb 100 } else { ld::hwire metal3 [expr {$x0 + 100}] [expr {$sx1 + 300}] $yb 100 }
         set xv [expr {$pside eq "L" ? 300 : $sx1 + 300}]
         ld::via2 $xv $yb
@@ -323,11 +331,15 @@ proc ld::cap_block {cell cols pside} {
 # to a VIN spine on the left, VOUT bands to a VOUT spine on the right
 # (metal3 + metal4).  Below it the output capacitor: CO (cap_mim_m3_1 30x30,
 # top plate VOUT contacted along one edge only, ccov) with CSN (cap_mim_m3_2
-# 30x30, bottom plate VSS on metal4, top plate sn on metal5) stacked over it;
+# 30x30, bottom plate VSS on metal4, top plate sn on metal5 contacted along a
+# centre strip: a metal plate over a whole MiM contact is extracted by Magic as
+# plate-to-plate capacitance beside the device) stacked over it;
 # the rows of CSN beyond CO's count sit below, over the same VSS sheet.  RSN
 # (res_generic_po) joins VOUT and sn above the array.
 #   args: device names; nc columns of the MIM array; pside (port edge: L)
 proc ld::pass_block {cell mp dums co csn rsn nc pside} {
+    set ld::cur $cell
+    set ld::labels($cell) {}
     variable RW; variable EDGE; variable GAP; variable TP; variable D0; variable CM
     variable NWM; variable SP; variable geo; variable ports; variable side; variable info; variable em
     set side($cell) $pside
@@ -348,7 +360,7 @@ proc ld::pass_block {cell mp dums co csn rsn nc pside} {
     set rco [expr {$nco / $nc}]; set rcs [expr {$ncs / $nc}]
     if {$rcs < $rco} { error "pass_block: fewer CSN than CO rows" }
     set c1 [ld::devcell cap1 [ld::d $co W] [ld::d $co L] -10]
-    set c2 [ld::devcell cap2 [ld::d $csn W] [ld::d $csn L]]
+    set c2 [ld::devcell cap2 [ld::d $csn W] [ld::d $csn L] 10]
     set fc [ld::devcell pmos [ld::d $mp W] [ld::d $mp L]]
     foreach d $dums { if {[ld::devcell pmos [ld::d $d W] [ld::d $d L]] ne $fc} { error "pass_block: dummy $d sized unlike $mp" } }
     set rc [ld::devcell rgen [ld::d $rsn W] [ld::d $rsn L]]
@@ -394,7 +406,7 @@ proc ld::pass_block {cell mp dums co csn rsn nc pside} {
                 set yn [expr {$yc + $Q}]
                 # CSN: plate (VSS m4), sn (m5) and the VSS m5 column bridged to the next row
                 ld::rect metal4 [expr {$xc + $pw}] [expr {$yc + $py1 - 10}] [expr {$xc + $pe}] [expr {$yn + $py0 + 10}]
-                ld::rect metal5 [expr {$xc + $ox2 + $n0}] [expr {$yc + $uy1}] [expr {$xc + $ox2 + $u1 + 24}] [expr {$yn + $uy0}]
+                ld::rect metal5 [expr {$xc + $ox2 + $u0 - 24}] [expr {$yc + $uy1}] [expr {$xc + $ox2 + $u1 + 24}] [expr {$yn + $uy0}]
                 ld::rect metal5 [expr {$xc + $ox2 + $n1 - 320}] [expr {$yc + $ny1 - 10}] [expr {$xc + $ox2 + $n1}] [expr {$yn + $ny0 + 10}]
                 if {$hasco} {
                     ld::rect metal4 [expr {$xc + $sx0}] [expr {$yc + $ty1}] [expr {$xc + $sx1}] [expr {$yn + $ty0}]
@@ -428,7 +440,7 @@ proc ld::pass_block {cell mp dums co csn rsn nc pside} {
         set xc [expr {$X0 + $j*$P}]
         ld::rect metal4 [expr {$xc + $sx0}] [expr {$yt + $ty1 - 10}] [expr {$xc + $sx1}] $yV1
         set xm [expr {$xc + $ox2 + ($u0 + $u1)/2}]
-        ld::rect metal5 [expr {$xm - 1000}] [expr {$yt + $uy1 - 10}] [expr {$xm + 1000}] $yS1
+        ld::rect metal5 [expr {$xc + $ox2 + $u0 - 24}] [expr {$yt + $uy1 - 10}] [expr {$xc + $ox2 + $u1 + 24}] $yS1
     }
     # RSN east of the array, above the buses: bottom head sn (stack to m5), top head VOUT
     lassign $geo($rc,bbox) rx0 ry0 rx1 ry1
@@ -445,6 +457,7 @@ proc ld::pass_block {cell mp dums co csn rsn nc pside} {
     ld::rect metal5 [expr {$xr - 160}] $yS0 [expr {$xr + 160}] $ysn
     set xsn0 [expr {$X0 + $ox2 + ($u0 + $u1)/2 - 1000}]
     ld::rect metal5 $xsn0 $yS0 [expr {$xr + 160}] $yS1
+    ld::netlabel $cst metal5 [expr {$xsn0 + 400}] [expr {($yS0 + $yS1)/2}]
     # top head: metal1 west and down to the VOUT bus, via stack onto it
     set yto [expr {$yr + ($rt0 + $rt1)/2}]
     set xo [expr {$xr - 900}]

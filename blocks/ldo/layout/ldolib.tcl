@@ -26,6 +26,8 @@ namespace eval ld {
     variable side       ;# side(cell) = L|R  (port edge)
     variable chnets     ;# chnets(net) = list of channel ids the net appears in
     variable GLOBALS {VIN VSS VREF VOUT}
+    variable labels     ;# labels(cell) = list of {net layer x y} (drawn by the top cell)
+    variable cur ""     ;# the block being built
 }
 
 proc ld::u {x} { return [expr {int(round($x * 200.0))}] }
@@ -114,7 +116,7 @@ proc ld::fmt {x} { return [string map {. p - m} [format %g $x]] }
 #   rxh sfx l             res_xhigh_po_<sfx>, no ring
 #   rgen w l              res_generic_po, no ring
 #   cap1 w l ccov         cap_mim_m3_1 (ccov: top-plate contact coverage, %)
-#   cap2 w l              cap_mim_m3_2
+#   cap2 w l ccov         cap_mim_m3_2
 proc ld::devcell {kind args} {
     variable made
     switch -- $kind {
@@ -133,9 +135,9 @@ proc ld::devcell {kind args} {
         cap1 { lassign $args w l ccov; set name ld_mim1_w[ld::fmt $w]_l[ld::fmt $l]_c[ld::fmt $ccov]
                set gen sky130_fd_pr__cap_mim_m3_1
                set par [list w $w l $l nx 1 ny 1 ccov $ccov] }
-        cap2 { lassign $args w l; set name ld_mim2_w[ld::fmt $w]_l[ld::fmt $l]
+        cap2 { lassign $args w l ccov; set name ld_mim2_w[ld::fmt $w]_l[ld::fmt $l]_c[ld::fmt $ccov]
                set gen sky130_fd_pr__cap_mim_m3_2
-               set par [list w $w l $l nx 1 ny 1] }
+               set par [list w $w l $l nx 1 ny 1 ccov $ccov] }
         default { error "devcell: unknown kind $kind" }
     }
     if {[lsearch $made $name] >= 0} { return $name }
@@ -287,6 +289,30 @@ proc ld::channel_ivs {pins ch side edge} {
         lappend ivs [list $net $a $b]
     }
     return $ivs
+}
+# A net's name on its wire (every net of the layout named: extresist drops the
+# coupling capacitors of an unnamed net it splits).  Names are the generator
+# netlist's, unique by construction.
+# The labels are recorded per block and painted by the top cell over the
+# block's wire (a label inside a sub-cell gets the instance path in the flat
+# extraction's net names).
+proc ld::netlabel {net layer x y} {
+    variable labels
+    variable cur
+    lappend labels($cur) [list $net $layer $x $y]
+}
+# Paint a block's net labels in the top cell at the block's origin (ox, oy).  A label
+# attaches only to paint of its own cell, so each sits on a 0.1-um patch of its layer
+# drawn inside the block's wire (no new shape: the patch lies on the wire).
+proc ld::paint_labels {cell ox oy} {
+    variable labels
+    foreach lb $labels($cell) {
+        lassign $lb net layer lx ly
+        set x [expr {$ox + $lx}]; set y [expr {$oy + $ly}]
+        box [expr {$x - 10}] [expr {$y - 10}] [expr {$x + 10}] [expr {$y + 10}]
+        paint $layer
+        label $net c $layer
+    }
 }
 proc ld::trackw {net} { return [expr {$net in {VIN VSS} ? 100 : 60}] }
 

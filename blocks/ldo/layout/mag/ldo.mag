@@ -23,6 +23,7 @@ rect 0 -230 840 -208
 rect 3002 -370 3078 -362
 rect 7982 -370 8058 -362
 rect 0 -372 3080 -370
+rect -539 -410 -519 -390
 rect 0 -428 3012 -372
 rect 3068 -428 3080 -372
 rect 0 -430 3080 -428
@@ -34,6 +35,7 @@ rect 3002 -438 3078 -430
 rect 7982 -438 8058 -430
 rect 3322 -550 3398 -542
 rect 0 -552 3400 -550
+rect -1485 -590 -1465 -570
 rect 0 -608 3332 -552
 rect 3388 -608 3400 -552
 rect 0 -610 3400 -608
@@ -45,6 +47,7 @@ rect 7982 -728 7992 -672
 rect 8048 -728 8320 -672
 rect 7982 -730 8320 -728
 rect 0 -732 4040 -730
+rect -4127 -770 -4107 -750
 rect 0 -788 3972 -732
 rect 4028 -788 4040 -732
 rect 7982 -738 8058 -730
@@ -57,23 +60,27 @@ rect 8048 -1028 8320 -972
 rect 7982 -1030 8320 -1028
 rect 7982 -1038 8058 -1030
 rect 0 -2819 840 -2797
+rect -4352 -2857 -4332 -2837
 rect 0 -2875 772 -2819
 rect 828 -2875 840 -2819
 rect 0 -2897 840 -2875
 rect 3322 -2997 3398 -2989
 rect 0 -2999 3400 -2997
+rect -3903 -3037 -3883 -3017
 rect 0 -3055 3332 -2999
 rect 3388 -3055 3400 -2999
 rect 0 -3057 3400 -3055
 rect 3322 -3065 3398 -3057
 rect 1082 -3177 1158 -3169
 rect 0 -3179 1160 -3177
+rect -1411 -3217 -1391 -3197
 rect 0 -3235 1092 -3179
 rect 1148 -3235 1160 -3179
 rect 0 -3237 1160 -3235
 rect 1082 -3245 1158 -3237
 rect 3002 -3357 3078 -3349
 rect 0 -3359 3080 -3357
+rect -1013 -3397 -993 -3377
 rect 0 -3415 3012 -3359
 rect 3068 -3415 3080 -3359
 rect 0 -3417 3080 -3415
@@ -88,22 +95,26 @@ rect 828 -4595 840 -4539
 rect 0 -4617 840 -4595
 rect 3962 -4757 4038 -4749
 rect 0 -4759 4040 -4757
+rect -27711 -4797 -27691 -4777
 rect 0 -4815 3972 -4759
 rect 4028 -4815 4040 -4759
 rect 0 -4817 4040 -4815
 rect 3962 -4825 4038 -4817
 rect 0 -11646 840 -11624
+rect -28536 -11684 -28516 -11664
 rect 0 -11702 772 -11646
 rect 828 -11702 840 -11646
 rect 0 -11724 840 -11702
 rect 4922 -11824 4998 -11816
 rect 0 -11826 5000 -11824
+rect -26887 -11864 -26867 -11844
 rect 0 -11882 4932 -11826
 rect 4988 -11882 5000 -11826
 rect 0 -11884 5000 -11882
 rect 4922 -11892 4998 -11884
 rect 1722 -12004 1798 -11996
 rect 0 -12006 1800 -12004
+rect -24989 -12044 -24969 -12024
 rect 0 -12062 1732 -12006
 rect 1788 -12062 1800 -12006
 rect 0 -12064 1800 -12062
@@ -114,17 +125,20 @@ rect 828 -12282 840 -12226
 rect 0 -12304 840 -12282
 rect 3962 -12444 4038 -12436
 rect 0 -12446 4040 -12444
+rect -27711 -12484 -27691 -12464
 rect 0 -12502 3972 -12446
 rect 4028 -12502 4040 -12446
 rect 0 -12504 4040 -12502
 rect 3962 -12512 4038 -12504
 rect 0 -19333 840 -19311
+rect -28536 -19371 -28516 -19351
 rect 0 -19389 772 -19333
 rect 828 -19389 840 -19333
 rect 0 -19411 840 -19389
 rect 1722 -19511 1798 -19503
 rect 7982 -19510 8058 -19502
 rect 0 -19513 1800 -19511
+rect -26887 -19551 -26867 -19531
 rect 0 -19569 1732 -19513
 rect 1788 -19569 1800 -19513
 rect 0 -19571 1800 -19569
@@ -136,6 +150,7 @@ rect 1722 -19579 1798 -19571
 rect 7982 -19578 8058 -19570
 rect 4922 -19691 4998 -19683
 rect 0 -19693 5000 -19691
+rect -24989 -19731 -24969 -19711
 rect 0 -19749 4932 -19693
 rect 4988 -19749 5000 -19693
 rect 0 -19751 5000 -19749
@@ -146,6 +161,7 @@ rect 828 -19969 840 -19913
 rect 0 -19991 840 -19969
 rect 6202 -20131 6278 -20123
 rect 0 -20133 6280 -20131
+rect -28461 -20171 -28441 -20151
 rect 0 -20189 6212 -20133
 rect 6268 -20189 6280 -20133
 rect 0 -20191 6280 -20189
@@ -158,24 +174,28 @@ rect 7982 -21778 8320 -21768
 rect 8020 -21790 8320 -21778
 rect 4922 -22218 4998 -22210
 rect 0 -22220 5000 -22218
+rect -28536 -22258 -28516 -22238
 rect 0 -22276 4932 -22220
 rect 4988 -22276 5000 -22220
 rect 0 -22278 5000 -22276
 rect 4922 -22286 4998 -22278
 rect 2682 -22398 2758 -22390
 rect 0 -22400 2760 -22398
+rect -28387 -22438 -28367 -22418
 rect 0 -22456 2692 -22400
 rect 2748 -22456 2760 -22400
 rect 0 -22458 2760 -22456
 rect 2682 -22466 2758 -22458
 rect 1722 -22578 1798 -22570
 rect 0 -22580 1800 -22578
+rect -23760 -22618 -23740 -22598
 rect 0 -22636 1732 -22580
 rect 1788 -22636 1800 -22580
 rect 0 -22638 1800 -22636
 rect 1722 -22646 1798 -22638
 rect 1082 -22758 1158 -22750
 rect 0 -22760 1160 -22758
+rect -23611 -22798 -23591 -22778
 rect 0 -22816 1092 -22760
 rect 1148 -22816 1160 -22760
 rect 0 -22818 1160 -22816
@@ -196,30 +216,35 @@ rect 7548 -23876 7560 -23820
 rect 0 -23898 7560 -23876
 rect 5882 -24038 5958 -24030
 rect 0 -24040 5960 -24038
+rect -22657 -24078 -22637 -24058
 rect 0 -24096 5892 -24040
 rect 5948 -24096 5960 -24040
 rect 0 -24098 5960 -24096
 rect 5882 -24106 5958 -24098
 rect 5242 -26116 5318 -26108
 rect 0 -26118 5320 -26116
+rect -22782 -26156 -22762 -26136
 rect 0 -26174 5252 -26118
 rect 5308 -26174 5320 -26118
 rect 0 -26176 5320 -26174
 rect 5242 -26184 5318 -26176
 rect 2682 -26296 2758 -26288
 rect 0 -26298 2760 -26296
+rect -22533 -26336 -22513 -26316
 rect 0 -26354 2692 -26298
 rect 2748 -26354 2760 -26298
 rect 0 -26356 2760 -26354
 rect 2682 -26364 2758 -26356
 rect 2042 -26476 2118 -26468
 rect 0 -26478 2120 -26476
+rect -16806 -26516 -16786 -26496
 rect 0 -26534 2052 -26478
 rect 2108 -26534 2120 -26478
 rect 0 -26536 2120 -26534
 rect 2042 -26544 2118 -26536
 rect 1082 -26656 1158 -26648
 rect 0 -26658 1160 -26656
+rect -16557 -26696 -16537 -26676
 rect 0 -26714 1092 -26658
 rect 1148 -26714 1160 -26658
 rect 0 -26716 1160 -26714
@@ -230,22 +255,26 @@ rect 7548 -26934 7560 -26878
 rect 0 -26956 7560 -26934
 rect 2682 -27096 2758 -27088
 rect 0 -27098 2760 -27096
+rect -21957 -27136 -21937 -27116
 rect 0 -27154 2692 -27098
 rect 2748 -27154 2760 -27098
 rect 0 -27156 2760 -27154
 rect 2682 -27164 2758 -27156
 rect 0 -28376 7560 -28354
+rect -22782 -28414 -22762 -28394
 rect 0 -28432 7492 -28376
 rect 7548 -28432 7560 -28376
 rect 0 -28454 7560 -28432
 rect 5242 -28554 5318 -28546
 rect 0 -28556 5320 -28554
+rect -21133 -28594 -21113 -28574
 rect 0 -28612 5252 -28556
 rect 5308 -28612 5320 -28556
 rect 0 -28614 5320 -28612
 rect 5242 -28622 5318 -28614
 rect 2042 -28734 2118 -28726
 rect 0 -28736 2120 -28734
+rect -19235 -28774 -19215 -28754
 rect 0 -28792 2052 -28736
 rect 2108 -28792 2120 -28736
 rect 0 -28794 2120 -28792
@@ -256,22 +285,26 @@ rect 7548 -29012 7560 -28956
 rect 0 -29034 7560 -29012
 rect 2682 -29174 2758 -29166
 rect 0 -29176 2760 -29174
+rect -21957 -29214 -21937 -29194
 rect 0 -29232 2692 -29176
 rect 2748 -29232 2760 -29176
 rect 0 -29234 2760 -29232
 rect 2682 -29242 2758 -29234
 rect 0 -30454 7560 -30432
+rect -22782 -30492 -22762 -30472
 rect 0 -30510 7492 -30454
 rect 7548 -30510 7560 -30454
 rect 0 -30532 7560 -30510
 rect 2042 -30632 2118 -30624
 rect 0 -30634 2120 -30632
+rect -21133 -30672 -21113 -30652
 rect 0 -30690 2052 -30634
 rect 2108 -30690 2120 -30634
 rect 0 -30692 2120 -30690
 rect 2042 -30700 2118 -30692
 rect 5242 -30812 5318 -30804
 rect 0 -30814 5320 -30812
+rect -19235 -30852 -19215 -30832
 rect 0 -30870 5252 -30814
 rect 5308 -30870 5320 -30814
 rect 0 -30872 5320 -30870
@@ -282,17 +315,20 @@ rect 7548 -31090 7560 -31034
 rect 0 -31112 7560 -31090
 rect 6522 -31252 6598 -31244
 rect 0 -31254 6600 -31252
+rect -21161 -31292 -21141 -31272
 rect 0 -31310 6532 -31254
 rect 6588 -31310 6600 -31254
 rect 0 -31312 6600 -31310
 rect 6522 -31320 6598 -31312
 rect 7162 -31432 7238 -31424
 rect 0 -31434 7240 -31432
+rect -21859 -31472 -21839 -31452
 rect 0 -31490 7172 -31434
 rect 7228 -31490 7240 -31434
 rect 0 -31492 7240 -31490
 rect 7162 -31500 7238 -31492
 rect 0 -31614 7560 -31592
+rect -22557 -31652 -22537 -31632
 rect 0 -31670 7492 -31614
 rect 7548 -31670 7560 -31614
 rect 0 -31692 7560 -31670
@@ -303,23 +339,27 @@ rect 8048 -37856 8320 -37800
 rect 7982 -37858 8320 -37856
 rect 7982 -37866 8058 -37858
 rect 0 -40092 7560 -40070
+rect -22782 -40130 -22762 -40110
 rect 0 -40148 7492 -40092
 rect 7548 -40148 7560 -40092
 rect 0 -40170 7560 -40148
 rect 5562 -40270 5638 -40262
 rect 0 -40272 5640 -40270
+rect -22084 -40310 -22064 -40290
 rect 0 -40328 5572 -40272
 rect 5628 -40328 5640 -40272
 rect 0 -40330 5640 -40328
 rect 5562 -40338 5638 -40330
 rect 4922 -40450 4998 -40442
 rect 0 -40452 5000 -40450
+rect -21635 -40490 -21615 -40470
 rect 0 -40508 4932 -40452
 rect 4988 -40508 5000 -40452
 rect 0 -40510 5000 -40508
 rect 4922 -40518 4998 -40510
 rect 1722 -40630 1798 -40622
 rect 0 -40632 1800 -40630
+rect -20937 -40670 -20917 -40650
 rect 0 -40688 1732 -40632
 rect 1788 -40688 1800 -40632
 rect 0 -40690 1800 -40688
@@ -330,16 +370,19 @@ rect 7548 -40908 7560 -40852
 rect 0 -40930 7560 -40908
 rect 3642 -41070 3718 -41062
 rect 0 -41072 3720 -41070
+rect -22557 -41110 -22537 -41090
 rect 0 -41128 3652 -41072
 rect 3708 -41128 3720 -41072
 rect 0 -41130 3720 -41128
 rect 3642 -41138 3718 -41130
 rect 0 -42350 7560 -42328
+rect -22782 -42388 -22762 -42368
 rect 0 -42406 7492 -42350
 rect 7548 -42406 7560 -42350
 rect 0 -42428 7560 -42406
 rect 5562 -42528 5638 -42520
 rect 0 -42530 5640 -42528
+rect -22333 -42568 -22313 -42548
 rect 0 -42586 5572 -42530
 rect 5628 -42586 5640 -42530
 rect 0 -42588 5640 -42586
@@ -352,26 +395,62 @@ rect 0 -43470 7560 -43448
 rect 0 -43526 7492 -43470
 rect 7548 -43526 7560 -43470
 rect 0 -43548 7560 -43526
+rect -40504 -43728 -40484 -43708
+rect -32188 -43728 -32168 -43708
+rect -22486 -43728 -22466 -43708
+rect -14170 -43728 -14150 -43708
+rect -5854 -43728 -5834 -43708
+rect -44662 -43908 -44642 -43888
+rect -40504 -43908 -40484 -43888
+rect -36346 -43908 -36326 -43888
+rect -32188 -43908 -32168 -43888
+rect -28030 -43908 -28010 -43888
+rect -24565 -43908 -24545 -43888
+rect -20407 -43908 -20387 -43888
+rect -16249 -43908 -16229 -43888
+rect -12091 -43908 -12071 -43888
+rect -7933 -43908 -7913 -43888
+rect -3775 -43908 -3755 -43888
 rect 6842 -44048 6918 -44040
 rect 0 -44050 6920 -44048
+rect -23406 -44088 -23386 -44068
 rect 0 -44106 6852 -44050
 rect 6908 -44106 6920 -44050
 rect 0 -44108 6920 -44106
 rect 6842 -44116 6918 -44108
 rect 0 -44230 7560 -44208
+rect -24792 -44268 -24772 -44248
 rect 0 -44286 7492 -44230
 rect 7548 -44286 7560 -44230
 rect 0 -44308 7560 -44286
 rect 0 -47568 7560 -47546
+rect -24792 -47606 -24772 -47586
 rect 0 -47624 7492 -47568
 rect 7548 -47624 7560 -47568
 rect 0 -47646 7560 -47624
 rect 7162 -47746 7238 -47738
 rect 0 -47748 7240 -47746
+rect -46741 -47786 -46721 -47766
+rect -42583 -47786 -42563 -47766
+rect -38425 -47786 -38405 -47766
+rect -34267 -47786 -34247 -47766
+rect -30109 -47786 -30089 -47766
+rect -26644 -47786 -26624 -47766
+rect -22486 -47786 -22466 -47766
+rect -18328 -47786 -18308 -47766
+rect -14170 -47786 -14150 -47766
+rect -10012 -47786 -9992 -47766
+rect -5854 -47786 -5834 -47766
+rect -1923 -47786 -1903 -47766
 rect 0 -47804 7172 -47748
 rect 7228 -47804 7240 -47748
 rect 0 -47806 7240 -47804
 rect 7162 -47814 7238 -47806
+rect -44662 -47966 -44642 -47946
+rect -36346 -47966 -36326 -47946
+rect -27337 -47966 -27317 -47946
+rect -18328 -47966 -18308 -47946
+rect -10012 -47966 -9992 -47946
 rect 0 -48148 7560 -48126
 rect 0 -48204 7492 -48148
 rect 7548 -48204 7560 -48148
@@ -382,40 +461,47 @@ rect 828 -49044 840 -48988
 rect 0 -49066 840 -49044
 rect 6202 -49206 6278 -49198
 rect 0 -49208 6280 -49206
+rect -539 -49246 -519 -49226
 rect 0 -49264 6212 -49208
 rect 6268 -49264 6280 -49208
 rect 0 -49266 6280 -49264
 rect 6202 -49274 6278 -49266
 rect 3962 -49386 4038 -49378
 rect 0 -49388 4040 -49386
+rect -2633 -49426 -2613 -49406
 rect 0 -49444 3972 -49388
 rect 4028 -49444 4040 -49388
 rect 0 -49446 4040 -49444
 rect 3962 -49454 4038 -49446
 rect 0 -51475 840 -51453
+rect -2858 -51513 -2838 -51493
 rect 0 -51531 772 -51475
 rect 828 -51531 840 -51475
 rect 0 -51553 840 -51531
 rect 3962 -51653 4038 -51645
 rect 0 -51655 4040 -51653
+rect -2409 -51693 -2389 -51673
 rect 0 -51711 3972 -51655
 rect 4028 -51711 4040 -51655
 rect 0 -51713 4040 -51711
 rect 3962 -51721 4038 -51713
 rect 3642 -51833 3718 -51825
 rect 0 -51835 3720 -51833
+rect -1711 -51873 -1691 -51853
 rect 0 -51891 3652 -51835
 rect 3708 -51891 3720 -51835
 rect 0 -51893 3720 -51891
 rect 3642 -51901 3718 -51893
 rect 5882 -52013 5958 -52005
 rect 0 -52015 5960 -52013
+rect -1013 -52053 -993 -52033
 rect 0 -52071 5892 -52015
 rect 5948 -52071 5960 -52015
 rect 0 -52073 5960 -52071
 rect 5882 -52081 5958 -52073
 rect 6202 -52193 6278 -52185
 rect 0 -52195 6280 -52193
+rect -315 -52233 -295 -52213
 rect 0 -52251 6212 -52195
 rect 6268 -52251 6280 -52195
 rect 0 -52253 6280 -52251
@@ -430,82 +516,96 @@ rect 7548 -53311 7560 -53255
 rect 0 -53333 7560 -53311
 rect 3002 -53473 3078 -53465
 rect 0 -53475 3080 -53473
+rect -329 -53513 -309 -53493
 rect 0 -53531 3012 -53475
 rect 3068 -53531 3080 -53475
 rect 0 -53533 3080 -53531
 rect 3002 -53541 3078 -53533
 rect 3322 -53653 3398 -53645
 rect 0 -53655 3400 -53653
+rect -727 -53693 -707 -53673
 rect 0 -53711 3332 -53655
 rect 3388 -53711 3400 -53655
 rect 0 -53713 3400 -53711
 rect 3322 -53721 3398 -53713
 rect 5882 -53833 5958 -53825
 rect 0 -53835 5960 -53833
+rect -1275 -53873 -1255 -53853
 rect 0 -53891 5892 -53835
 rect 5948 -53891 5960 -53835
 rect 0 -53893 5960 -53891
 rect 5882 -53901 5958 -53893
 rect 3642 -54013 3718 -54005
 rect 0 -54015 3720 -54013
+rect -2671 -54053 -2651 -54033
 rect 0 -54071 3652 -54015
 rect 3708 -54071 3720 -54015
 rect 0 -54073 3720 -54071
 rect 3642 -54081 3718 -54073
 rect 2362 -54193 2438 -54185
 rect 0 -54195 2440 -54193
+rect -3369 -54233 -3349 -54213
 rect 0 -54251 2372 -54195
 rect 2428 -54251 2440 -54195
 rect 0 -54253 2440 -54251
 rect 2362 -54261 2438 -54253
 rect 4282 -55471 4358 -55463
 rect 0 -55473 4360 -55471
+rect -3594 -55511 -3574 -55491
 rect 0 -55529 4292 -55473
 rect 4348 -55529 4360 -55473
 rect 0 -55531 4360 -55529
 rect 4282 -55539 4358 -55531
 rect 3962 -55651 4038 -55643
 rect 0 -55653 4040 -55651
+rect -3145 -55691 -3125 -55671
 rect 0 -55709 3972 -55653
 rect 4028 -55709 4040 -55653
 rect 0 -55711 4040 -55709
 rect 3962 -55719 4038 -55711
 rect 0 -55833 7560 -55811
+rect -2896 -55871 -2876 -55851
 rect 0 -55889 7492 -55833
 rect 7548 -55889 7560 -55833
 rect 0 -55911 7560 -55889
 rect 3642 -56011 3718 -56003
 rect 0 -56013 3720 -56011
+rect -2447 -56051 -2427 -56031
 rect 0 -56069 3652 -56013
 rect 3708 -56069 3720 -56013
 rect 0 -56071 3720 -56069
 rect 3642 -56079 3718 -56071
 rect 6202 -56191 6278 -56183
 rect 0 -56193 6280 -56191
+rect -1749 -56231 -1729 -56211
 rect 0 -56249 6212 -56193
 rect 6268 -56249 6280 -56193
 rect 0 -56251 6280 -56249
 rect 6202 -56259 6278 -56251
 rect 5882 -56371 5958 -56363
 rect 0 -56373 5960 -56371
+rect -1051 -56411 -1031 -56391
 rect 0 -56429 5892 -56373
 rect 5948 -56429 5960 -56373
 rect 0 -56431 5960 -56429
 rect 5882 -56439 5958 -56431
 rect 2362 -56551 2438 -56543
 rect 0 -56553 2440 -56551
+rect -802 -56591 -782 -56571
 rect 0 -56609 2372 -56553
 rect 2428 -56609 2440 -56553
 rect 0 -56611 2440 -56609
 rect 2362 -56619 2438 -56611
 rect 4602 -56731 4678 -56723
 rect 0 -56733 4680 -56731
+rect -653 -56771 -633 -56751
 rect 0 -56789 4612 -56733
 rect 4668 -56789 4680 -56733
 rect 0 -56791 4680 -56789
 rect 4602 -56799 4678 -56791
 rect 6522 -56911 6598 -56903
 rect 0 -56913 6600 -56911
+rect -255 -56951 -235 -56931
 rect 0 -56969 6532 -56913
 rect 6588 -56969 6600 -56913
 rect 0 -56971 6600 -56969
@@ -520,16 +620,19 @@ rect 7548 -57909 7560 -57853
 rect 0 -57931 7560 -57909
 rect 3322 -58071 3398 -58063
 rect 0 -58073 3400 -58071
+rect -329 -58111 -309 -58091
 rect 0 -58129 3332 -58073
 rect 3388 -58129 3400 -58073
 rect 0 -58131 3400 -58129
 rect 3322 -58139 3398 -58131
 rect 0 -58751 7560 -58729
+rect -404 -58789 -384 -58769
 rect 0 -58807 7492 -58751
 rect 7548 -58807 7560 -58751
 rect 0 -58829 7560 -58807
 rect 3002 -58929 3078 -58921
 rect 0 -58931 3080 -58929
+rect -255 -58969 -235 -58949
 rect 0 -58987 3012 -58931
 rect 3068 -58987 3080 -58931
 rect 0 -58989 3080 -58987
@@ -543,23 +646,28 @@ rect 0 -59927 7492 -59871
 rect 7548 -59927 7560 -59871
 rect 0 -59949 7560 -59927
 rect 0 -60091 7560 -60069
+rect -268 -60129 -248 -60109
 rect 0 -60147 7492 -60091
 rect 7548 -60147 7560 -60091
 rect 0 -60169 7560 -60147
 rect 4602 -60269 4678 -60261
 rect 0 -60271 4680 -60269
+rect -423 -60309 -403 -60289
 rect 0 -60327 4612 -60271
 rect 4668 -60327 4680 -60271
 rect 0 -60329 4680 -60327
 rect 4602 -60337 4678 -60329
 rect 6522 -60449 6598 -60441
 rect 0 -60451 6600 -60449
+rect -578 -60489 -558 -60469
 rect 0 -60507 6532 -60451
 rect 6588 -60507 6600 -60451
 rect 0 -60509 6600 -60507
 rect 6522 -60517 6598 -60509
+rect -930 -81709 -910 -81689
 rect 4282 -81849 4358 -81841
 rect 0 -81851 4360 -81849
+rect -268 -81889 -248 -81869
 rect 0 -81907 4292 -81851
 rect 4348 -81907 4360 -81851
 rect 0 -81909 4360 -81907
@@ -573,15 +681,24 @@ rect 0 -82847 7492 -82791
 rect 7548 -82847 7560 -82791
 rect 0 -82869 7560 -82847
 rect 0 -83011 7560 -82989
+rect -1550 -83049 -1530 -83029
+rect -268 -83049 -248 -83029
 rect 0 -83067 7492 -83011
 rect 7548 -83067 7560 -83011
 rect 0 -83089 7560 -83067
+rect -2170 -83229 -2150 -83209
+rect -930 -83229 -910 -83209
 rect 3322 -83369 3398 -83361
 rect 0 -83371 3400 -83369
+rect -1353 -83409 -1333 -83389
 rect 0 -83427 3332 -83371
 rect 3388 -83427 3400 -83371
 rect 0 -83429 3400 -83427
 rect 3322 -83437 3398 -83429
+rect -2480 -105629 -2460 -105609
+rect -1240 -105629 -1220 -105609
+rect -1860 -105809 -1840 -105789
+rect -620 -105809 -600 -105789
 rect 0 -105991 7560 -105969
 rect 0 -106047 7492 -105991
 rect 7548 -106047 7560 -105991
@@ -839,6 +956,7 @@ rect 2980 -59159 3100 -58987
 rect 3300 -552 3420 -380
 rect 7950 -432 7988 -368
 rect 8052 -432 8090 -368
+rect 8910 -410 8930 -390
 rect 7950 -438 8090 -432
 rect 7980 -440 8060 -438
 rect 3300 -608 3332 -552
@@ -854,6 +972,7 @@ rect 4028 -788 4060 -732
 rect 7950 -668 8090 -662
 rect 7950 -732 7988 -668
 rect 8052 -732 8090 -668
+rect 8910 -710 8930 -690
 rect 7950 -738 8090 -732
 rect 7980 -740 8060 -738
 rect 3940 -4759 4060 -788
@@ -861,6 +980,7 @@ rect 7980 -962 8060 -960
 rect 7950 -968 8090 -962
 rect 7950 -1032 7988 -968
 rect 8052 -1032 8090 -968
+rect 8910 -1010 8930 -990
 rect 7950 -1038 8090 -1032
 rect 7980 -1040 8060 -1038
 rect 3940 -4815 3972 -4759
@@ -1119,6 +1239,7 @@ rect 7980 -114310 8060 -114308
 rect 7950 -114316 8090 -114310
 rect 7950 -114380 7988 -114316
 rect 8052 -114380 8090 -114316
+rect 8910 -114358 8930 -114338
 rect 7950 -114386 8090 -114380
 rect 7980 -114388 8060 -114386
 rect 7980 -128530 8060 -128528
@@ -1247,6 +1368,8 @@ rect 7480 -128600 7488 -128536
 rect 7552 -128600 7988 -128536
 rect 8052 -128600 8060 -128536
 rect 7480 -128608 8060 -128600
+<< metal5 >>
+rect 12290 -37357 12310 -37337
 use ld_bias_n  ld_bias_n_0
 timestamp 1700000000
 transform 1 0 -7536 0 1 -57221
@@ -1296,6 +1419,128 @@ timestamp 1700000000
 transform 1 0 8920 0 1 -113868
 box -600 519 59009 92928
 << labels >>
+rlabel metal2 -4352 -2857 -4332 -2837 0 VIN
+rlabel metal2 -3903 -3037 -3883 -3017 0 m
+rlabel metal2 -1411 -3217 -1391 -3197 0 x
+rlabel metal2 -1013 -3397 -993 -3377 0 hb
+rlabel metal2 -4127 -770 -4107 -750 0 pb
+rlabel metal2 -1485 -590 -1465 -570 0 m
+rlabel metal2 -539 -410 -519 -390 0 hb
+rlabel metal2 -28536 -22258 -28516 -22238 0 s3
+rlabel metal2 -28387 -22438 -28367 -22418 0 d3
+rlabel metal2 -23760 -22618 -23740 -22598 0 s4
+rlabel metal2 -23611 -22798 -23591 -22778 0 x
+rlabel metal2 -28461 -20171 -28441 -20151 0 vcp
+rlabel metal2 -28536 -19371 -28516 -19351 0 VIN
+rlabel metal2 -26887 -19551 -26867 -19531 0 s4
+rlabel metal2 -24989 -19731 -24969 -19711 0 s3
+rlabel metal2 -27711 -12484 -27691 -12464 0 pb
+rlabel metal2 -28536 -11684 -28516 -11664 0 VIN
+rlabel metal2 -26887 -11864 -26867 -11844 0 s3
+rlabel metal2 -24989 -12044 -24969 -12024 0 s4
+rlabel metal2 -27711 -4797 -27691 -4777 0 pb
+rlabel metal2 -22782 -42388 -22762 -42368 0 VSS
+rlabel metal2 -22333 -42568 -22313 -42548 0 tail
+rlabel metal2 -22557 -41110 -22537 -41090 0 nbias
+rlabel metal2 -22782 -40130 -22762 -40110 0 VSS
+rlabel metal2 -22084 -40310 -22064 -40290 0 tail
+rlabel metal2 -21635 -40490 -21615 -40470 0 s3
+rlabel metal2 -20937 -40670 -20917 -40650 0 s4
+rlabel metal2 -22557 -31652 -22537 -31632 0 VSS
+rlabel metal2 -21859 -31472 -21839 -31452 0 fb
+rlabel metal2 -21161 -31292 -21141 -31272 0 vrf
+rlabel metal2 -22782 -30492 -22762 -30472 0 VSS
+rlabel metal2 -21133 -30672 -21113 -30652 0 s6
+rlabel metal2 -19235 -30852 -19215 -30832 0 s5
+rlabel metal2 -21957 -29214 -21937 -29194 0 d3
+rlabel metal2 -22782 -28414 -22762 -28394 0 VSS
+rlabel metal2 -21133 -28594 -21113 -28574 0 s5
+rlabel metal2 -19235 -28774 -19215 -28754 0 s6
+rlabel metal2 -21957 -27136 -21937 -27116 0 d3
+rlabel metal2 -22782 -26156 -22762 -26136 0 s5
+rlabel metal2 -22533 -26336 -22513 -26316 0 d3
+rlabel metal2 -16806 -26516 -16786 -26496 0 s6
+rlabel metal2 -16557 -26696 -16537 -26676 0 x
+rlabel metal2 -22657 -24078 -22637 -24058 0 vcn
+rlabel metal2 -24792 -47606 -24772 -47586 0 VSS
+rlabel metal2 -46741 -47786 -46721 -47766 0 r2_0
+rlabel metal2 -44662 -47966 -44642 -47946 0 r1_9
+rlabel metal2 -42583 -47786 -42563 -47766 0 r2_2
+rlabel metal2 -38425 -47786 -38405 -47766 0 r2_4
+rlabel metal2 -36346 -47966 -36326 -47946 0 r1_7
+rlabel metal2 -34267 -47786 -34247 -47766 0 r2_6
+rlabel metal2 -30109 -47786 -30089 -47766 0 r2_8
+rlabel metal2 -27337 -47966 -27317 -47946 0 r1_5
+rlabel metal2 -26644 -47786 -26624 -47766 0 r2_10
+rlabel metal2 -22486 -47786 -22466 -47766 0 r2_12
+rlabel metal2 -18328 -47786 -18308 -47766 0 r1_3
+rlabel metal2 -18328 -47966 -18308 -47946 0 r2_14
+rlabel metal2 -14170 -47786 -14150 -47766 0 r2_16
+rlabel metal2 -10012 -47786 -9992 -47766 0 r1_1
+rlabel metal2 -10012 -47966 -9992 -47946 0 r2_18
+rlabel metal2 -5854 -47786 -5834 -47766 0 r2_20
+rlabel metal2 -1923 -47786 -1903 -47766 0 fb
+rlabel metal2 -24792 -44268 -24772 -44248 0 VSS
+rlabel metal2 -23406 -44088 -23386 -44068 0 VOUT
+rlabel metal2 -44662 -43908 -44642 -43888 0 r2_1
+rlabel metal2 -40504 -43908 -40484 -43888 0 r1_8
+rlabel metal2 -40504 -43728 -40484 -43708 0 r2_3
+rlabel metal2 -36346 -43908 -36326 -43888 0 r2_5
+rlabel metal2 -32188 -43908 -32168 -43888 0 r1_6
+rlabel metal2 -32188 -43728 -32168 -43708 0 r2_7
+rlabel metal2 -28030 -43908 -28010 -43888 0 r2_9
+rlabel metal2 -24565 -43908 -24545 -43888 0 r2_11
+rlabel metal2 -22486 -43728 -22466 -43708 0 r1_4
+rlabel metal2 -20407 -43908 -20387 -43888 0 r2_13
+rlabel metal2 -16249 -43908 -16229 -43888 0 r2_15
+rlabel metal2 -14170 -43728 -14150 -43708 0 r1_2
+rlabel metal2 -12091 -43908 -12071 -43888 0 r2_17
+rlabel metal2 -7933 -43908 -7913 -43888 0 r2_19
+rlabel metal2 -5854 -43728 -5834 -43708 0 r1_0
+rlabel metal2 -3775 -43908 -3755 -43888 0 r2_21
+rlabel metal2 -2858 -51513 -2838 -51493 0 VIN
+rlabel metal2 -2409 -51693 -2389 -51673 0 pb
+rlabel metal2 -1711 -51873 -1691 -51853 0 nbias
+rlabel metal2 -1013 -52053 -993 -52033 0 vcn
+rlabel metal2 -315 -52233 -295 -52213 0 vcp
+rlabel metal2 -2633 -49426 -2613 -49406 0 pb
+rlabel metal2 -539 -49246 -519 -49226 0 vcp
+rlabel metal2 -3594 -55511 -3574 -55491 0 rb
+rlabel metal2 -3145 -55691 -3125 -55671 0 pb
+rlabel metal2 -2896 -55871 -2876 -55851 0 VSS
+rlabel metal2 -2447 -56051 -2427 -56031 0 nbias
+rlabel metal2 -1749 -56231 -1729 -56211 0 vcp
+rlabel metal2 -1051 -56411 -1031 -56391 0 vcn
+rlabel metal2 -802 -56591 -782 -56571 0 VREF
+rlabel metal2 -653 -56771 -633 -56751 0 rs0
+rlabel metal2 -255 -56951 -235 -56931 0 vrf
+rlabel metal2 -3369 -54233 -3349 -54213 0 VREF
+rlabel metal2 -2671 -54053 -2651 -54033 0 nbias
+rlabel metal2 -1275 -53873 -1255 -53853 0 vcn
+rlabel metal2 -727 -53693 -707 -53673 0 m
+rlabel metal2 -329 -53513 -309 -53493 0 hb
+rlabel metal2 -404 -58789 -384 -58769 0 VSS
+rlabel metal2 -255 -58969 -235 -58949 0 hb
+rlabel metal2 -329 -58111 -309 -58091 0 m
+rlabel metal2 -930 -81709 -910 -81689 0 rs1
+rlabel metal2 -268 -81889 -248 -81869 0 rb
+rlabel metal2 -578 -60489 -558 -60469 0 vrf
+rlabel metal2 -423 -60309 -403 -60289 0 rs0
+rlabel metal2 -268 -60129 -248 -60109 0 VSS
+rlabel metal2 -2480 -105629 -2460 -105609 0 rw_6
+rlabel metal2 -1860 -105809 -1840 -105789 0 rw_4
+rlabel metal2 -1240 -105629 -1220 -105609 0 rw_2
+rlabel metal2 -620 -105809 -600 -105789 0 rw_0
+rlabel metal2 -1353 -83409 -1333 -83389 0 m
+rlabel metal2 -2170 -83229 -2150 -83209 0 rw_5
+rlabel metal2 -1550 -83049 -1530 -83029 0 rw_3
+rlabel metal2 -930 -83229 -910 -83209 0 rw_1
+rlabel metal2 -268 -83049 -248 -83029 0 VSS
+rlabel metal3 8910 -1010 8930 -990 0 x
+rlabel metal3 8910 -710 8930 -690 0 s4
+rlabel metal3 8910 -410 8930 -390 0 s6
+rlabel metal5 12290 -37357 12310 -37337 0 sn
+rlabel metal3 8910 -114358 8930 -114338 0 vrf
 rlabel metal3 1060 -1000 1180 -800 0 x
 rlabel metal3 1700 -700 1820 -500 0 s4
 rlabel metal3 2020 -400 2140 -200 0 s6
