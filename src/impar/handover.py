@@ -56,17 +56,24 @@ def top_bench(sch: Path = TOP_SCH) -> dict:
     """Netlist the top-level xschem bench (bandgap symbol feeding the LDO symbol) and run
     it; figures from its waveform: VREF and VOUT before the step, the dip, VOUT at 5 mA,
     the supply current at no load."""
-    import numpy as np
-
     from .netlist import xschem_bench
-    from .ngspice import NgspiceError, run
+    from .ngspice import run
 
     deck = xschem_bench(sch)
     text = deck.read_text()
     res = run(text, sch.stem, OUT / "top")
-    w = res.wrdata("top_bg_ldo_wave")          # t vref t vout t i(VIN)
+    return top_figures(res.wrdata("top_bg_ldo_wave"), _step_us(text), deck)
+
+
+def top_figures(w, step: float, deck) -> dict:
+    """The top-level bench's figures from its waveform `w` (wrdata columns t vref t vout
+    t i(VIN)) with the load step starting at `step` us (also used on the extracted
+    macro, impar.top_layout)."""
+    import numpy as np
+
+    from .ngspice import NgspiceError
+
     t, vref, vout, ivin = w[:, 0] * 1e6, w[:, 1], w[:, 3], w[:, 5]
-    step = _step_us(text)
     if t[-1] < step + 25:
         raise NgspiceError(f"{deck}: transient ended at {t[-1]:.1f} us, before the load step had settled")
     pre = (t > step - 5) & (t < step)

@@ -201,9 +201,10 @@ def lvs_extract(mag_dir: Path = MAG, tag: str = "clean") -> Path:
     return out
 
 
-def parse_lvs(text: str, lay: str) -> list[str]:
-    """Problems in a netgen report (empty = pass).  netgen exits 0 on a mismatch:
-    only 'Circuits match uniquely.' without property errors passes."""
+def parse_lvs(text: str, lay: str, cell: str = CELL, pins: tuple = PINS) -> list[str]:
+    """Problems in a netgen report (empty = pass) of the layout netlist `lay` of `cell`
+    (pins `pins`).  netgen exits 0 on a mismatch: only 'Circuits match uniquely.'
+    without property errors passes."""
     bad = []
     if "Final result: Circuits match uniquely." not in text:
         bad.append("circuits do not match uniquely")
@@ -217,9 +218,9 @@ def parse_lvs(text: str, lay: str) -> list[str]:
     own = sorted(b for b in boxes if not b.startswith("sky130_fd_pr__"))
     if own:
         bad.append("black-boxed cells: " + ", ".join(own))
-    head = re.search(rf"^\.subckt {CELL} (.*)$", lay, re.M)
-    if not head or sorted(head.group(1).split()) != sorted(PINS):
-        bad.append(f"layout subckt pins {head.group(1).split() if head else None}, expected {list(PINS)}")
+    head = re.search(rf"^\.subckt {cell} (.*)$", lay, re.M)
+    if not head or sorted(head.group(1).split()) != sorted(pins):
+        bad.append(f"layout subckt pins {head.group(1).split() if head else None}, expected {list(pins)}")
     hier = sorted({m for m in re.findall(r"^X\S*\s.*?\s(\S+)(?:\s+\S+=\S+)*\s*$", lay, re.M)
                    if not m.startswith("sky130_fd_pr__")})
     if hier:
@@ -264,15 +265,16 @@ def lvs(mag_dir: Path = MAG, tag: str = "clean") -> tuple[bool, Path]:
 LUMPED = ("VSS", "VIN", "VOUT", "x", "fb")
 
 
-def merge_pass_fingers(text: str) -> tuple[str, int]:
-    """The pass device's fingers (pfet from VIN to VOUT, gate x, body VIN) written as
-    one instance with m = their count, drain VOUT and source VIN (the kit MOSFET is
-    symmetric; Magic names drain and source of each finger at random)."""
+def merge_pass_fingers(text: str, vin: str = "VIN", vout: str = "VOUT", gate: str = "x") -> tuple[str, int]:
+    """The pass device's fingers (pfet from VIN to VOUT, gate x, body VIN; the nets'
+    names in the netlist given) written as one instance with m = their count, drain
+    VOUT and source VIN (the kit MOSFET is symmetric; Magic names drain and source of
+    each finger at random)."""
     out, fingers, first = [], [], None
     pat = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__pfet_g5v0d10v5) (.*)$")
     for line in text.splitlines():
         m = pat.match(line)
-        if m and {m.group(2), m.group(4)} == {"VIN", "VOUT"} and m.group(3) == "x" and m.group(5) == "VIN":
+        if m and {m.group(2), m.group(4)} == {vin, vout} and m.group(3) == gate and m.group(5) == vin:
             fingers.append(m)
             if first is None:
                 first = len(out)
@@ -284,7 +286,7 @@ def merge_pass_fingers(text: str) -> tuple[str, int]:
     params = {m.group(7) for m in fingers}
     if len(params) != 1:
         raise LayoutError(f"pass-device fingers differ: {sorted(params)}")
-    out[first] = f"XMP_rc VOUT x VIN VIN sky130_fd_pr__pfet_g5v0d10v5 {params.pop()} m={len(fingers)}"
+    out[first] = f"XMP_rc {vout} {gate} {vin} {vin} sky130_fd_pr__pfet_g5v0d10v5 {params.pop()} m={len(fingers)}"
     return "\n".join(out) + "\n", len(fingers)
 
 

@@ -39,15 +39,19 @@ def schematic(block: str) -> Path:
     return path
 
 
-def xschem_netlist(block: str, lvs: bool = False) -> Path:
-    """Netlist blocks/<block>/<block>.sch as a subcircuit (cached on the newest .sch/.sym
-    of the block's folder, so a sub-block edit re-netlists; sub-block symbols are placed
+def xschem_netlist(block: str, lvs: bool = False, sch: Path | None = None, deps: tuple = ()) -> Path:
+    """Netlist blocks/<block>/<block>.sch (or `sch`, a sheet named <block>.sch elsewhere)
+    as a subcircuit (cached on the newest .sch/.sym of the sheet's folder and of the
+    folders in `deps`, so a sub-block edit re-netlists; sub-block symbols are placed
     as {<block>/<name>.sym} with blocks/ on the symbol path)."""
-    sch = schematic(block)
+    sch = sch or schematic(block)
+    if not sch.is_file():
+        raise NetlistError(f"{sch}: schematic not found")
     out_dir = BUILD / ("lvs" if lvs else "netlist")
     out_dir.mkdir(parents=True, exist_ok=True)
     out = out_dir / f"{block}.spice"
-    newest = max(p.stat().st_mtime for p in [sch, *sch.parent.glob("*.sch"), *sch.parent.glob("*.sym")])
+    newest = max(p.stat().st_mtime for d in (sch.parent, *deps)
+                 for p in [sch, *Path(d).glob("*.sch"), *Path(d).glob("*.sym")])
     if out.is_file() and out.stat().st_mtime > newest:
         return out
     rc = pdk_root() / "sky130A/libs.tech/xschem/xschemrc"

@@ -1,0 +1,152 @@
+# toplib.tcl -- the floorplan and routes of the top macro impar_pm, in one place.
+# Sourced by impar_pm.tcl (which draws the cell) and fault.tcl (which plants the
+# faults on a copy).  Coordinates in microns; ld::u turns them into Magic internal
+# units (the LDO generator's helpers, blocks/ldo/layout/ldolib.tcl, are reused).
+#
+# Floorplan: the LDO at the origin; the bandgap above it, mirrored top to bottom
+# (transform 1 0 0 0 -1 Y0), so that the two blocks' buses of metal3 trunks line
+# up in x: the bandgap's VDD trunk ends right above the LDO's VIN trunk
+# (x 3.5..4.5), and the bandgap's core n-well (bg_core, now at its bottom edge)
+# faces the LDO's hold-off and amplifier n-wells (ld_hold_p, ld_ea_p) across
+# TOP_GAP: the HV n-well spacing between the blocks (nwell.8: 2.0 um).
+#
+# Free channel: in both blocks x 0..3.2 carries no metal3 or metal4 (their
+# trunks start at x 3.5, their metal4 at 3.8); VREF runs down it on metal3
+# between two VSS shields from the bandgap's VREF trunk (x 5.3..5.9, reached by
+# a metal4 jog over the VDD trunk) to the LDO's VREF trunk (x 11.7..12.3, bottom
+# at y -283.9), and the shields are tied to the LDO's VSS trunk (x 37.1..38.1)
+# by a metal4 strap.  The bandgap's VSS trunk (x 32.3..33.3) continues down an
+# empty slot of the LDO's bus to the top of the LDO's VSS trunk.
+# Pins: VDD and VOUT are metal5 pads with via4 arrays on the LDO's pass-device
+# spines (the 5-mA path never uses a trunk); VSS a metal5 pad on the VSS link;
+# VREF (monitor) a label on its metal3 route.
+
+namespace eval top {
+    variable GAP 4.0             ;# bandgap core n-well above the LDO's n-wells (>= 2.0, nwell.8)
+    variable BG_Y0 $GAP          ;# bandgap transform: (x, y) -> (x, BG_Y0 - y)
+    # the bandgap's trunks (its own x; y in its own frame, mirrored by BG_Y0)
+    variable BG_VREF_X {5.3 5.9}
+    variable BG_VREF_JOG -18.0   ;# where the metal4 jog leaves its VREF trunk (trunk: -31.7 .. -14.1)
+    variable BG_VDD_X {3.5 4.5}
+    variable BG_VDD_END 0.1      ;# top end of its VDD trunk
+    variable BG_VSS_X {32.3 33.3}
+    variable BG_VSS_END 0.7
+    # the LDO's (at the origin)
+    variable LD_VIN_TOP 0.1      ;# top end of its VIN trunk (x 3.5..4.5)
+    variable LD_VREF_X {11.7 12.3}
+    variable LD_VREF_BOT -283.9
+    variable LD_VSS_X {37.1 38.1}
+    variable LD_VSS_TOP -118.24
+    variable LD_VIN_SPINE {51.655 58.855}   ;# pass block's metal4 spines, top at y -104.7
+    variable LD_VOUT_SPINE {111.375 116.375}
+    variable SPINE_TOP -104.7
+    # VREF route and its shields (metal3)
+    variable VREF_X 1.8          ;# centre of the vertical, 0.6 wide
+    variable VREF_W 0.6
+    variable VREF_Y -277.2       ;# centre of the horizontal into the LDO's trunk
+    variable SH_W 0.4            ;# shield width
+    variable SH_GAP 0.5          ;# shield to VREF (and to the VDD trunks)
+    variable SH_TOP 24.0         ;# shields end above the jog (absolute y)
+    variable VREF_LABEL_Y -150.0
+    # VSS link (metal3, 1 um): down x 32.8, across at VSS_JOG_Y, down x 37.6
+    variable VSS_JOG_Y -94.5
+    variable VSS_PAD_Y -50.0     ;# VSS pin pad on the link
+}
+
+proc top::c {pair} { return [expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0}] }
+proc top::bg_y {y} { variable BG_Y0; return [expr {$BG_Y0 - $y}] }
+# rectangle in microns
+proc top::r {layer x1 y1 x2 y2} { ld::rect $layer [ld::u $x1] [ld::u $y1] [ld::u $x2] [ld::u $y2] }
+proc top::v3 {x y} { ld::via3 [ld::u $x] [ld::u $y] }
+# metal4 + metal5 pad over an area of metal4 (a spine or our own), via4 array; returns the cut count
+proc top::m5pad {x1 y1 x2 y2} {
+    top::r metal4 $x1 $y1 $x2 $y2
+    top::r metal5 $x1 $y1 $x2 $y2
+    return [ld::via4a [ld::u $x1] [ld::u $y1] [ld::u $x2] [ld::u $y2]]
+}
+proc top::pin {name layer x1 y1 x2 y2 port} {
+    box [ld::u $x1] [ld::u $y1] [ld::u $x2] [ld::u $y2]
+    label $name c $layer
+    port make $port
+}
+
+# The VREF route's pieces as {layer x1 y1 x2 y2}; the vertical is cut by the vref_cut fault.
+proc top::vref_vertical {} {
+    variable VREF_X; variable VREF_W; variable VREF_Y; variable BG_VREF_JOG
+    set h [expr {$VREF_W / 2.0}]
+    return [list metal3 [expr {$VREF_X - $h}] [expr {$VREF_Y - $h}] [expr {$VREF_X + $h}] [expr {[top::bg_y $BG_VREF_JOG] + $h}]]
+}
+
+proc top::draw {} {
+    variable BG_Y0; variable GAP
+    variable BG_VREF_X; variable BG_VREF_JOG; variable BG_VDD_X; variable BG_VDD_END
+    variable BG_VSS_X; variable BG_VSS_END
+    variable LD_VIN_TOP; variable LD_VREF_X; variable LD_VREF_BOT; variable LD_VSS_X; variable LD_VSS_TOP
+    variable LD_VIN_SPINE; variable LD_VOUT_SPINE; variable SPINE_TOP
+    variable VREF_X; variable VREF_W; variable VREF_Y; variable SH_W; variable SH_GAP; variable SH_TOP
+    variable VREF_LABEL_Y; variable VSS_JOG_Y; variable VSS_PAD_Y
+    set h [expr {$VREF_W / 2.0}]
+
+    # ---- the blocks (their committed cells, placed, never rewritten)
+    box 0 0 0 0
+    getcell ldo child 0 0 parent 0 0
+    identify xldo
+    getcell bandgap v child 0 0 parent 0 [ld::u $BG_Y0]
+    identify xbg
+
+    # ---- VDD: the bandgap's VDD trunk meets the LDO's VIN trunk across the gap
+    lassign $BG_VDD_X x1 x2
+    top::r metal3 $x1 [expr {$LD_VIN_TOP - 0.1}] $x2 [expr {[top::bg_y $BG_VDD_END] + 0.1}]
+
+    # ---- VREF: metal4 jog from the bandgap's trunk over its VDD trunk into the channel
+    set yj [top::bg_y $BG_VREF_JOG]
+    set xb [top::c $BG_VREF_X]
+    top::v3 $xb $yj
+    top::r metal4 $VREF_X [expr {$yj - 0.2}] $xb [expr {$yj + 0.2}]
+    top::v3 $VREF_X $yj
+    top::r {*}[top::vref_vertical]
+    # across into the LDO's VREF trunk (its bottom part)
+    lassign $LD_VREF_X lx1 lx2
+    top::r metal3 [expr {$VREF_X - $h}] [expr {$VREF_Y - $h}] $lx2 [expr {$VREF_Y + $h}]
+    # ---- VSS shields: west + south (one L), east + north (another L)
+    set wx2 [expr {$VREF_X - $h - $SH_GAP}];  set wx1 [expr {$wx2 - $SH_W}]
+    set ex1 [expr {$VREF_X + $h + $SH_GAP}];  set ex2 [expr {$ex1 + $SH_W}]
+    set sy2 [expr {$VREF_Y - $h - $SH_GAP}];  set sy1 [expr {$sy2 - $SH_W}]
+    set ny1 [expr {$VREF_Y + $h + $SH_GAP}];  set ny2 [expr {$ny1 + $SH_W}]
+    set shx [expr {$lx1 - $SH_GAP}]          ;# shields stop short of the LDO's VREF trunk
+    top::r metal3 $wx1 $sy1 $wx2 $SH_TOP
+    top::r metal3 $wx1 $sy1 $shx $sy2
+    top::r metal3 $ex1 $ny1 $ex2 $SH_TOP
+    top::r metal3 $ex1 $ny1 $shx $ny2
+    # tie both to the LDO's VSS trunk: a metal4 strap over the horizontal part
+    lassign $LD_VSS_X vx1 vx2
+    top::r metal4 $wx1 [expr {$sy1 - 0.2}] $vx2 [expr {$ny2 + 0.2}]
+    foreach x [list [expr {$ex2 + 1.0}] [expr {$ex2 + 4.0}] [expr {$shx - 0.3}]] {
+        top::v3 $x [expr {($sy1 + $sy2) / 2.0}]
+        top::v3 $x [expr {($ny1 + $ny2) / 2.0}]
+    }
+    foreach y [list [expr {$VREF_Y - 0.8}] $VREF_Y [expr {$VREF_Y + 0.8}]] { top::v3 [top::c $LD_VSS_X] $y }
+
+    # ---- VSS: the bandgap's VSS trunk down an empty slot of the LDO's bus to its VSS trunk
+    lassign $BG_VSS_X sx1 sx2
+    top::r metal3 $sx1 [expr {$VSS_JOG_Y - 0.5}] $sx2 [expr {[top::bg_y $BG_VSS_END] + 0.3}]
+    top::r metal3 $sx1 [expr {$VSS_JOG_Y - 0.5}] $vx2 [expr {$VSS_JOG_Y + 0.5}]
+    top::r metal3 $vx1 [expr {$LD_VSS_TOP - 0.3}] $vx2 [expr {$VSS_JOG_Y + 0.5}]
+
+    # ---- pins
+    set sxc [top::c $BG_VSS_X]
+    set p1 [expr {$sxc - 2.5}]; set p2 [expr {$sxc + 2.5}]
+    ld::via3a [ld::u $sx1] [ld::u [expr {$VSS_PAD_Y - 2.5}]] [ld::u $sx2] [ld::u [expr {$VSS_PAD_Y + 2.5}]]
+    set nvss [top::m5pad $p1 [expr {$VSS_PAD_Y - 2.5}] $p2 [expr {$VSS_PAD_Y + 2.5}]]
+    lassign $LD_VIN_SPINE a b
+    set nvdd [top::m5pad [expr {$a + 0.3}] [expr {$SPINE_TOP - 8.5}] [expr {$b - 0.3}] [expr {$SPINE_TOP - 0.3}]]
+    lassign $LD_VOUT_SPINE a b
+    set nvout [top::m5pad [expr {$a + 0.3}] [expr {$SPINE_TOP - 8.5}] [expr {$b - 0.3}] [expr {$SPINE_TOP - 0.3}]]
+    lassign $LD_VIN_SPINE a b
+    top::pin VDD metal5 [expr {$a + 0.3}] [expr {$SPINE_TOP - 8.5}] [expr {$b - 0.3}] [expr {$SPINE_TOP - 0.3}] 1
+    top::pin VSS metal5 $p1 [expr {$VSS_PAD_Y - 2.5}] $p2 [expr {$VSS_PAD_Y + 2.5}] 2
+    lassign $LD_VOUT_SPINE a b
+    top::pin VOUT metal5 [expr {$a + 0.3}] [expr {$SPINE_TOP - 8.5}] [expr {$b - 0.3}] [expr {$SPINE_TOP - 0.3}] 3
+    top::pin VREF metal3 [expr {$VREF_X - $h}] [expr {$VREF_LABEL_Y - $h}] [expr {$VREF_X + $h}] [expr {$VREF_LABEL_Y + $h}] 4
+    return [list $nvdd $nvss $nvout]
+}
