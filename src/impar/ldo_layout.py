@@ -306,15 +306,31 @@ def fix_extresist_caps(text: str, res_ext: str, ext: str, ground: str = "VSS") -
     (the `node` line of the .ext file), distributed as extresist distributed it; the
     coupling capacitors stay as written.  Returns the text and {net: (before, after)}
     of the capacitance to ground in fF."""
-    rn: dict[str, float] = {}
-    for m in re.finditer(r'^rnode "([^"]+)" \S+ ([\d.eE+-]+)', res_ext, re.M):
-        rn[m.group(1)] = float(m.group(2)) * 1e-18
     gnd: dict[str, float] = {}
     for m in re.finditer(r'^node "([^"]+)" \S+ ([\d.eE+-]+)', ext, re.M):
         gnd[m.group(1).rstrip("#")] = float(m.group(2)) * 1e-18
+    # Names the .ext file declares equal (`equiv A B`) are written by ext2spice under
+    # the one that has the node line: an rnode named by another of them (in the top
+    # macro: the emitters Q2_0 .. Q2_6 of the bandgap's PNP array, equal to Q2_7) is
+    # that node, and its share of capacitance is that node's.
+    canon: dict[str, str] = {}
+    for a, b in re.findall(r'^equiv "([^"]+)" "([^"]+)"', ext, re.M):
+        ra, rb = canon.get(a, a), canon.get(b, b)
+        root = ra if ra in gnd else rb
+        for k, v in list(canon.items()) + [(a, ra), (b, rb)]:
+            if v in (ra, rb):
+                canon[k] = root
+    rn: dict[str, float] = {}
     nets: dict[str, list[str]] = {}
-    for n in rn:
-        nets.setdefault(n.split(".")[0], []).append(n)
+    for m in re.finditer(r'^rnode "([^"]+)" \S+ ([\d.eE+-]+)', res_ext, re.M):
+        # a sub-node is its net's name with extresist's suffix .nK / .tK (a flat net name
+        # may hold dots of its own: xbg.bg_pnp_0/Q1_0.Emitter in the top macro)
+        base = re.sub(r"\.[nt]\d+$", "", m.group(1))
+        net = canon.get(base, base)
+        name = net + m.group(1)[len(base):]
+        if name not in rn:
+            nets.setdefault(net, []).append(name)
+        rn[name] = rn.get(name, 0.0) + float(m.group(2)) * 1e-18
     pat = re.compile(r"^(C\S+) (\S+) (\S+) ([\d.eE+-]+)([afpnu]?)\s*$")
     lines = text.splitlines()
     at: dict[str, list[tuple[int, float]]] = {}

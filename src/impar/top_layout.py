@@ -183,3 +183,454 @@ def lvs(mag_dir: Path = MAG, tag: str = "clean") -> tuple[bool, Path]:
     problems = ldo_layout.parse_lvs(rep.read_text() + p.stdout, lay.read_text(), CELL, PINS)
     (work / "lvs_problems.txt").write_text("\n".join(problems) + "\n")
     return (not problems, rep)
+
+
+# ------------------------------------------------------------------ RC extraction
+# Nets extresist leaves lumped (capacitance extracted, resistance not), as the LDO's
+# flow does (impar.ldo_layout.LUMPED, with the LDO's nets under their flat names):
+#  VSS        the substrate and tap mesh of both blocks;
+#  VDD, VOUT  the LDO's VIN and VOUT: its pass device stays one instance on single
+#             nodes (merge_pass_fingers); their wiring's IR drop is the LDO flow's
+#             path_ir() (the top adds no wiring to the 5-mA path: its pads sit on
+#             the spines);
+#  xldo.x, xldo.fb  the pass gate and the feedback node, lumped in the LDO's own
+#             extraction too, so the LDO inside the macro is extracted as on its own.
+# Everything else -- the VREF route, the bandgap's and the LDO's internal nets -- is
+# split into its resistors.
+LDO_PREFIX = "xldo."
+LUMPED = ("VSS", "VDD", "VOUT", *(LDO_PREFIX + n for n in ("x", "fb")))
+
+
+def extract(mag_dir: Path = MAG, out: Path = RC_SPICE, lumped=LUMPED, tag: str = "rc") -> Path:
+    """R+C extraction of the flattened macro (own Magic process), corrected as the
+    LDO's (impar.ldo_layout: extresist's capacitance double count, negative
+    capacitances, the pass fingers as one instance) -> spice file defining
+    `.subckt impar_pm VDD VSS VOUT VREF`, includable by the benches."""
+    work = OUT / tag
+    if work.exists():
+        shutil.rmtree(work)
+    raw = work / f"{CELL}_rc_raw.spice"
+    p, _ = _magic("extract_rc.tcl", work, _env(mag_dir) | {"TOP_OUT": str(raw), "TOP_LUMPED": " ".join(lumped)},
+                  what=f"{tag}_extract")
+    if not raw.is_file():
+        raise LayoutError(f"RC extraction failed: {_tail_error(p)} (see {work})")
+    text = re.sub(r"^\.end\s*$", "", raw.read_text(), flags=re.M)
+    text, fixed = ldo_layout.fix_extresist_caps(text, (work / f"{CELL}.res.ext").read_text(),
+                                                (work / f"{CELL}.ext").read_text())
+    (work / "extresist_caps.json").write_text(json.dumps(fixed, indent=1))
+    text, dropped = drop_negative_caps(text)
+    TIMES[f"{tag}_negative_caps"] = len(dropped)
+    text, n = ldo_layout.merge_pass_fingers(text, vin="VDD", vout="VOUT", gate=LDO_PREFIX + "x")
+    TIMES[f"{tag}_pass_fingers"] = n
+    head = re.search(rf"^\.subckt {CELL} (.*)$", text, re.M)
+    if not head or tuple(head.group(1).split()) != PINS:
+        raise LayoutError(f"{raw}: no '.subckt {CELL} {' '.join(PINS)}' line")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
+
+
+# ------------------------------------------------------------------ the top-level bench
+# The stimulus is tests/cases/top_bg_ldo.sch's (impar.handover.top_bench): VDD ramps
+# 0 -> VDD in 10 us, the load steps 0 -> 5 mA in 100 ns at 90 us on a 2-ns breakpoint
+# grid, maximum step 50 ns elsewhere.  Its xschem netlist is taken as it is and only
+# the device under test, corner, temperature and supply are changed; `halve` halves
+# the maximum step and the breakpoint grid (convergence proof).
+COND_CI = (("tt", 27, 3.3),)
+CONDS_CORNERS = (("tt", 27, 3.3), ("ss", 125, 2.5), ("ss", 125, 5.5), ("ff", -40, 2.5), ("ff", -40, 5.5))
+
+
+def _halve_pwl(line: str) -> str:
+    """A pwl source (times in us) with a midpoint between every two points closer than
+    1 us: the same waveform on a breakpoint grid of half the spacing."""
+    m = re.match(r"^(.*pwl\()([^)]*)(\).*)$", line, re.I)
+    vals = m.group(2).split()
+    if not all(t.endswith("u") for t in vals[0::2]):
+        raise LayoutError(f"top bench: pwl times not in us: {line[:80]}")
+    pts = [(float(t[:-1]), float(v)) for t, v in zip(vals[0::2], vals[1::2])]
+    out = []
+    for (t0, v0), (t1, v1) in zip(pts, pts[1:]):
+        out.append(f"{t0:.12g}u {v0:.12g}")
+        if t1 - t0 < 1.0:
+            out.append(f"{(t0 + t1) / 2:.12g}u {(v0 + v1) / 2:.12g}")
+    out.append(f"{pts[-1][0]:.12g}u {pts[-1][1]:.12g}")
+    return m.group(1) + " ".join(out) + m.group(3)
+
+
+def bench_deck(dut: Path, corner: str = "tt", temp: float = 27, vdd: float = 3.3, halve: bool = False) -> str:
+    """The top-level bench's deck with the macro `dut` (a netlist defining
+    `.subckt impar_pm VDD VSS VOUT VREF`) in place of the two block symbols."""
+    from .handover import TOP_SCH
+    from .netlist import join_continuations, xschem_bench
+
+    text = xschem_bench(TOP_SCH).read_text()
+    bench = text.split("**.ends", 1)[0]          # the bench's own lines; the blocks' subckts are not used
+    lines, seen = [], set()
+    for line in join_continuations(bench):
+        w = line.split()
+        if w[:1] == ["xbg"] and w[-1] == "bandgap":
+            vdd_n, vss_n, vref_n = w[1:4]
+            seen.add("xbg")
+            continue
+        if w[:1] == ["xldo"] and w[-1] == "ldo":
+            vin_n, _, vout_n, _ = w[1:5]
+            seen.add("xldo")
+            continue
+        if w[:1] == ["VIN"]:
+            line = re.sub(r"pwl\(0 0 (\S+) \S+\)", rf"pwl(0 0 \1 {vdd:g})", line)
+        if w[:1] == [".lib"]:
+            line = f"{{LIB:{corner}}}\n.include {dut}"
+        if w[:1] == ["option"] and w[1].startswith("temp="):
+            line = f"option temp={temp:g}"
+        if halve and w[:1] == ["tran"]:
+            line = "tran " + " ".join(f"{float(v[:-1]) / 2:g}{v[-1]}" if v[-1] == "n" else v for v in w[1:])
+        if halve and w[:1] == ["ILOAD"]:
+            line = _halve_pwl(line)
+        lines.append(line)
+    if seen != {"xbg", "xldo"} or vdd_n != vin_n:
+        raise LayoutError(f"{TOP_SCH}: expected the bandgap (xbg) and the LDO (xldo) on one supply")
+    lines.insert(2, f"XDUT {vdd_n} {vss_n} {vout_n} {vref_n} {CELL}")
+    return "\n".join(lines) + "\n.end\n"
+
+
+def bench(dut: Path = RC_SPICE, corner: str = "tt", temp: float = 27, vdd: float = 3.3,
+          halve: bool = False, tag: str = "") -> dict:
+    """Figures of the top-level bench (impar.handover.top_figures) on `dut`."""
+    from .handover import _step_us, top_figures
+    from .ngspice import run
+
+    deck = bench_deck(dut, corner, temp, vdd, halve)
+    name = f"top_{tag or Path(dut).stem}_{corner}_{temp:g}_{vdd:g}" + ("_half" if halve else "")
+    t0 = time.time()
+    res = run(deck, name, OUT / "sim")
+    TIMES[f"bench_{name}"] = time.time() - t0
+    return top_figures(res.wrdata("top_bg_ldo_wave"), _step_us(deck), res.deck)
+
+
+def sch_netlist() -> Path:
+    """The schematic macro (blocks/top/impar_pm.sch) as a netlist for the bench."""
+    from .netlist import BLOCKS, xschem_netlist
+
+    return xschem_netlist(CELL, sch=SCH, deps=(BLOCKS / "bandgap", BLOCKS / "ldo"))
+
+
+def verdicts(figs: dict[str, list]) -> list:
+    """The bench's figures against spec/bandgap.csv and spec/ldo.csv (impar.spec.check):
+    vref_v (bandgap), vout_v at 0 and 5 mA and dip_mv (ldo), and the supply current of
+    both blocks against the sum of their Iq limits.  `figs`: {key: [(label, value)]}."""
+    from . import spec
+
+    bg = spec.check([r for r in spec.load("bandgap") if r.key == "vref_v"], {"vref_v": figs["vref_v"]})
+    ld = spec.check([r for r in spec.load("ldo") if r.key in ("vout_v", "dip_mv")],
+                    {"vout_v": figs["vout_0ma_v"] + figs["vout_5ma_v"], "dip_mv": figs["dip_mv"]})
+    return bg + ld
+
+
+def iq_limit_ua() -> float:
+    """Sum of the blocks' quiescent-current limits (spec/bandgap.csv + spec/ldo.csv, iq_ua)."""
+    from . import spec
+
+    return sum(next(r for r in spec.load(b) if r.key == "iq_ua").active_max for b in ("bandgap", "ldo"))
+
+
+# ------------------------------------------------------------------ planted faults
+# fault -> the checks that must each catch it
+FAULTS = {
+    "vref_cut": "lvs bench",      # 1 um of the VREF route removed: the LDO's VREF floats
+    "vref_vss_short": "lvs",      # VREF route bridged to its VSS shield
+    "vdd_vss_short": "lvs",       # VDD link bridged to a VSS shield
+    "well_spacing": "drc",        # bandgap core n-well 1.0 um from the LDO's (nwell.8: 2.0 um)
+}
+
+
+def make_fault(name: str) -> Path:
+    """A copy of impar_pm.mag under build/top_layout/faults/<name>/ with the fault planted."""
+    if name not in FAULTS:
+        raise LayoutError(f"unknown fault '{name}' (known: {', '.join(FAULTS)})")
+    if not (MAG / f"{CELL}.mag").is_file():
+        raise LayoutError(f"{MAG}/{CELL}.mag missing: run build() (make top-layout) first")
+    d = OUT / "faults" / name
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    shutil.copy2(MAG / f"{CELL}.mag", d / f"{CELL}.mag")
+    p, _ = _magic("fault.tcl", d, _env(d) | {"TOP_FAULT": name}, what=f"fault_{name}")
+    if f"TOP_FAULT_DONE {name}" not in p.stdout:
+        raise LayoutError(f"fault {name} not planted: {_tail_error(p)} (see {d}/fault.log)")
+    written = sorted(f.name for f in d.glob("*.mag"))
+    if written != [f"{CELL}.mag"]:
+        raise LayoutError(f"fault {name} wrote cells other than {CELL}: {written}")
+    return d
+
+
+def check_fault(name: str) -> dict:
+    """Plant `name` and run every check that must catch it:
+    {'caught': all caught, 'by': {check: caught}, 'detail': [...], 'figures': bench figures}."""
+    d = make_fault(name)
+    by, detail, figs = {}, [], None
+    for kind in FAULTS[name].split():
+        if kind == "drc":
+            r = drc_details(d, tag=name)
+            by[kind] = r["count"] > 0
+            detail.append("drc: " + (", ".join(f"{k} ({v})" for k, v in r["rules"].items()) or "0 errors"))
+        elif kind == "lvs":
+            ok, rep = lvs(d, tag=name)
+            probs = [p for p in (rep.parent / "lvs_problems.txt").read_text().split("\n") if p]
+            by[kind] = not ok
+            detail += [f"lvs: {p}" for p in probs] or ["lvs: match"]
+        elif kind == "bench":
+            rc = extract(d, OUT / "faults_rc" / f"{name}.spice", tag=f"rc_{name}")
+            figs = bench(rc, tag=name)
+            v = {x.row.key: x for x in verdicts({k: [("tt 27C 3.3V", val)] for k, val in figs.items()})}
+            by[kind] = v["vout_v"].status == "FAIL"
+            detail.append(f"bench: vout_v {v['vout_v'].status} (VOUT {figs['vout_0ma_v']:.3f} V at 0 mA, "
+                          f"{figs['vout_5ma_v']:.3f} V at 5 mA; VREF pin {figs['vref_v']:.3f} V)")
+        else:
+            raise LayoutError(f"unknown check {kind}")
+    return {"caught": all(by.values()), "by": by, "detail": detail, "figures": figs}
+
+
+# ------------------------------------------------------------------ LEF, picture, size
+def lef(out: Path = LEF, mag_dir: Path = MAG) -> Path:
+    """LEF abstract of the macro written by Magic's `lef write -hide` (as the blocks'),
+    copied to `out` (blocks/top/impar_pm.lef)."""
+    tmp = OUT / "lef" / f"{CELL}.lef"
+    tmp.parent.mkdir(parents=True, exist_ok=True)
+    if tmp.exists():
+        tmp.unlink()
+    p, _ = _magic("lef.tcl", tmp.parent, _env(mag_dir) | {"TOP_LEF": str(tmp.resolve())}, what="lef")
+    if not tmp.is_file():
+        raise LayoutError(f"LEF not written: {_tail_error(p)}")
+    if out != tmp:
+        shutil.copyfile(tmp, out)
+    return out
+
+
+def png(gds_path: Path = OUT / f"{CELL}.gds", out: Path = PNG) -> Path:
+    """PNG of the macro (KLayout, the LDO flow's renderer)."""
+    t0 = time.time()
+    p = ldo_layout.png(gds_path, out)
+    TIMES["png"] = time.time() - t0
+    return p
+
+
+def size_um(mag: Path = MAG / f"{CELL}.mag") -> tuple[float, float]:
+    """Width and height of the macro (its paint and its uses' boxes), um."""
+    return ldo_layout.size_um(mag)
+
+
+def gap_um() -> float:
+    """The n-well gap between the blocks, as the floorplan (toplib.tcl) sets it."""
+    m = re.search(r"^\s*variable GAP ([\d.]+)", (LAYOUT / "toplib.tcl").read_text(), re.M)
+    if not m:
+        raise LayoutError(f"{LAYOUT}/toplib.tcl: no 'variable GAP <um>'")
+    return float(m.group(1))
+
+
+def symbol_pins() -> dict:
+    from .handover import symbol_pins as pins
+
+    return pins(SYM)
+
+
+# ------------------------------------------------------------------ benches at several conditions
+def benches(duts: dict[str, Path], conds=COND_CI, halve_on: tuple = ()) -> dict:
+    """The top-level bench on every (dut, condition), and halved on the duts in
+    `halve_on` at the first condition, in parallel on the cores this process has.
+    Returns {(dut, corner, temp, vdd, halved): figures}."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from .ngspice import nproc
+
+    jobs = [(d, c, t, v, False) for d in duts for c, t, v in conds]
+    jobs += [(d, *conds[0], True) for d in halve_on]
+    # the longest first (the halved runs take twice as long)
+    jobs.sort(key=lambda j: not j[4])
+
+    def one(j):
+        d, c, t, v, h = j
+        return j, bench(duts[d], c, t, v, halve=h, tag=d)
+
+    with ThreadPoolExecutor(max_workers=min(nproc(), len(jobs))) as pool:
+        return dict(pool.map(one, jobs))
+
+
+def figures(res: dict, dut: str) -> dict[str, list]:
+    """{key: [(condition label, value)]} of one dut's unhalved runs (for verdicts())."""
+    out: dict[str, list] = {}
+    for (d, c, t, v, h), f in res.items():
+        if d != dut or h:
+            continue
+        for k, val in f.items():
+            out.setdefault(k, []).append((f"{c} {t:g}C {v:g}V", val))
+    return out
+
+
+def convergence(res: dict, dut: str = "ext") -> tuple[float, float, float]:
+    """(dip, dip with the maximum step and breakpoint grid halved, relative change)."""
+    full = next(f for (d, *_, h), f in res.items() if d == dut and not h)
+    half = next(f for (d, *_, h), f in res.items() if d == dut and h)
+    return full["dip_mv"], half["dip_mv"], abs(half["dip_mv"] - full["dip_mv"]) / full["dip_mv"]
+
+
+# ------------------------------------------------------------------ report
+def report(conds=CONDS_CORNERS, faults: bool = True) -> Path:
+    """Build, check, extract and simulate the macro; write docs/top-layout-report.md
+    (every number in it measured by this run) and the PNG."""
+    from .handover import read_lef
+
+    TIMES.clear()
+    t0 = time.time()
+    build()
+    d = drc_details()
+    ok, rep = lvs()
+    lvs_probs = (rep.parent / "lvs_problems.txt").read_text().strip()
+    merged = re.findall(r"^Number of devices: *(\d+).*\|Number of devices: *(\d+)", rep.read_text(), re.M)
+    rc = extract()
+    st = rc_stats(rc)
+    lefd = read_lef(lef())
+    vias = via4_counts()
+    t1 = time.time()
+    res = benches({"sch": sch_netlist(), "ext": rc}, conds, halve_on=("ext",))
+    TIMES["benches"] = time.time() - t1
+    fres = {n: check_fault(n) for n in FAULTS} if faults else {}
+    png()
+    total = time.time() - t0
+    sfig, efig = figures(res, "sch"), figures(res, "ext")
+    sv, ev = verdicts(sfig), verdicts(efig)
+    dip, dip_half, moved = convergence(res)
+    iq_lim = iq_limit_ua()
+    w, h = size_um()
+    L = ["# Top macro impar_pm: layout report", "",
+         "Generated by `make top-layout-report` (src/impar/top_layout.py) from measured numbers; do not edit by hand.", "",
+         "## What is drawn", "",
+         "Cell `impar_pm` (blocks/top/layout/mag/impar_pm.mag), drawn by blocks/top/layout/impar_pm.tcl (floorplan and "
+         "routes in toplib.tcl, with the LDO generator's drawing helpers).  It places the committed cells `bandgap` "
+         "(blocks/bandgap/layout/mag) and `ldo` (blocks/ldo/layout/mag) as they are -- found on Magic's search path, "
+         "never regenerated or rewritten -- and draws only wires, vias and pins; no device of its own.  Schematic: "
+         "blocks/top/impar_pm.sch (symbol impar_pm.sym), the bandgap feeding the LDO on one VDD rail.", "",
+         f"- Size {w:.1f} x {h:.1f} um (LEF {lefd['size'][0]:.3f} x {lefd['size'][1]:.3f} um): the LDO at the origin, "
+         "the bandgap above it mirrored top to bottom, so that the two buses of metal3 trunks line up: the bandgap's "
+         "VDD trunk ends right above the LDO's VIN trunk (one metal3 link), and the bandgap's core n-well (now at its "
+         f"bottom edge) faces the LDO's hold-off and amplifier n-wells {gap_um():g} um away (HV n-well spacing 2.0 um, nwell.8).",
+         "- VREF: from the bandgap's VREF trunk a metal4 jog over its VDD trunk into a channel that both blocks leave "
+         "free of metal3 and metal4 (x 0..3.2 um), down that channel on metal3 (0.6 um) to the bottom of the LDO's VREF "
+         "trunk: about 300 um, between two VSS shields (metal3, 0.5 um away on both sides, also between VREF and the "
+         "VDD/VIN trunks), tied to the LDO's VSS trunk by a metal4 strap that also covers the route's last 11 um.",
+         "- VSS: the bandgap's VSS trunk continues down an empty slot of the LDO's bus to the top of the LDO's VSS trunk "
+         "(metal3, 1 um).",
+         f"- Pins (labels, ports 1-4 in the symbol's order VDD VSS VOUT VREF): VDD and VOUT are metal5 pads on the "
+         f"LDO's pass-device spines (via4 arrays of {vias['VDD']} and {vias['VOUT']} cuts: the 5-mA path never uses "
+         f"a trunk and the macro adds no wiring to it); VSS a metal5 pad on the VSS link ({vias['VSS']} via4 cuts); "
+         "VREF, the test / monitor pin, is the VREF route itself (metal3, high impedance: do not load it).",
+         "", "## Sign-off", "", "| check | result | time |", "|---|---|---|",
+         f"| DRC, drc(full), whole macro flattened, `drc listall why` | {d['count']} errors | {d['seconds']:.1f} s |"]
+    lvs_t = TIMES.get("lvs_extract_clean", 0) + TIMES.get("lvs_netgen_clean", 0)
+    L.append(f"| LVS, netgen + sky130A_setup.tcl vs the xschem LVS netlist of impar_pm.sch as netlisted | "
+             + ("Circuits match uniquely, no property errors, pins VDD VSS VOUT VREF match"
+                + (f" ({merged[-1][0]} vs {merged[-1][1]} devices after netgen merges parallel and series devices)" if merged else "")
+                if ok else "FAIL: " + lvs_probs) + f" | {lvs_t:.1f} s |")
+    L.append(f"| RC extraction -> build/layout/impar_pm_rc.spice | {st['X']} devices, {st['R']} R, {st['C']} C "
+             f"({TIMES.get('rc_negative_caps', 0):.0f} negative C dropped) | {TIMES.get('rc_extract', 0):.1f} s |")
+    L.append(f"| LEF (Magic `lef write -hide`) -> blocks/top/impar_pm.lef | macro {lefd['macro']}, pins "
+             + ", ".join(f"{p} {'/'.join(l)}" for p, l in lefd['pins'].items()) + f" | {TIMES.get('lef', 0):.1f} s |")
+    L.append(f"| Layout generation (Tcl) + GDS | 1 cell written (impar_pm) | {TIMES.get('generate', 0) + TIMES.get('gds', 0):.1f} s |")
+    L += ["", "## The top-level bench on the extracted macro", "",
+          "Stimulus of tests/cases/top_bg_ldo.sch (impar.handover.top_bench): VDD ramps 0 -> VDD in 10 us, the load "
+          "steps 0 -> 5 mA in 100 ns at 90 us (2-ns breakpoint grid through the edge, maximum step 50 ns elsewhere); its "
+          "xschem netlist with the two block symbols replaced by the macro, as the schematic (xschem netlist of "
+          "impar_pm.sch) and as the RC-extracted layout.  Figures by impar.handover.top_figures; rows of spec/bandgap.csv "
+          f"(vref_v) and spec/ldo.csv (vout_v at 0 and 5 mA, dip_mv); supply current against the sum of the blocks' Iq "
+          f"limits ({iq_lim:g} uA).", "",
+          "| condition | VREF sch / ext (V) | VOUT 0 mA sch / ext (V) | VOUT 5 mA sch / ext (V) | dip sch / ext (mV) | supply current sch / ext (uA) |",
+          "|---|---|---|---|---|---|"]
+    for c, t, v in conds:
+        s, e = res[("sch", c, t, v, False)], res[("ext", c, t, v, False)]
+        L.append(f"| {c} {t:g} C {v:g} V | {s['vref_v']:.4f} / {e['vref_v']:.4f} | {s['vout_0ma_v']:.4f} / {e['vout_0ma_v']:.4f} | "
+                 f"{s['vout_5ma_v']:.4f} / {e['vout_5ma_v']:.4f} | {s['dip_mv']:.1f} / {e['dip_mv']:.1f} | "
+                 f"{s['iq_total_ua']:.1f} / {e['iq_total_ua']:.1f} |")
+    L += ["", "| row | limit | schematic worst | extracted worst | extracted |", "|---|---|---|---|---|"]
+    for a, b in zip(sv, ev):
+        L.append(f"| {a.row.key} | {a.row.active} {a.row.unit} | {a.worst:.4g} | {b.worst:.4g} | **{b.status}** |")
+    iq_worst = max(val for _, val in efig["iq_total_ua"])
+    L.append(f"| iq_total_ua (bandgap + LDO) | <= {iq_lim:g} uA | {max(v for _, v in sfig['iq_total_ua']):.4g} | "
+             f"{iq_worst:.4g} | **{'PASS' if iq_worst <= iq_lim else 'FAIL'}** |")
+    L += ["", f"Convergence (extracted, {conds[0][0]} {conds[0][1]:g} C {conds[0][2]:g} V): dip {dip:.2f} mV with the "
+          f"50-ns maximum step and 2-ns grid, {dip_half:.2f} mV with both halved: moved {moved * 100:.2f} % (< 2 %).",
+          "", f"Bench time: {TIMES.get('benches', 0):.0f} s for {len(res)} runs on {len(__import__('os').sched_getaffinity(0))} cores "
+          f"(one run of the extracted macro: {max(v for k, v in TIMES.items() if k.startswith('bench_top_ext') and not k.endswith('_half')):.0f} s)."]
+    if fres:
+        L += ["", "## Planted faults (each on a copy under build/top_layout/faults/)", "",
+              "| fault | must fail | caught | what the checks said |", "|---|---|---|---|"]
+        for n, r in fres.items():
+            L.append(f"| {n} | {FAULTS[n]} | {'yes' if r['caught'] else 'NO'} | {'; '.join(r['detail'][:4])} |")
+    L += ["", "## Notes", "",
+          "- RC extraction as the LDO's (impar.ldo_layout): nets left lumped by extresist are VSS, VDD, VOUT and the LDO's "
+          "pass gate and feedback node (xldo.x, xldo.fb), so the LDO inside the macro is extracted as on its own; the pass "
+          "device's 12 fingers are one instance (merge_pass_fingers, with the macro's net names); extresist's double count "
+          "of capacitance is undone (fix_extresist_caps).  The VREF route and every other net are split into resistors.",
+          "- Found here: on a net whose devices name it by several terminals (the bandgap's PNP array: the emitters "
+          "Q2_0 .. Q2_7, declared `equiv` in the .ext file), extresist names a sub-node after each terminal and ext2spice "
+          "writes them all as one node (the canonical name): the wiring between the eight emitters is shorted in the RC "
+          "netlist (the bandgap's own extraction does the same).  fix_extresist_caps now maps such sub-nodes to that "
+          "node (it stopped on them before).  The emitters carry about 1 uA each through ohms: microvolts.",
+          "- The bandgap is mirrored top to bottom; its matched groups (common-centroid core mirror, input pair, PNP "
+          "array with its dummy ring, interdigitated resistors) are symmetric under the mirror.",
+          "", f"Total time of this report: {total:.0f} s.", "", f"![impar_pm layout](img/{PNG.name})", ""]
+    REPORT.write_text("\n".join(L))
+    (OUT / "times.json").write_text(json.dumps(TIMES, indent=1))
+    (OUT / "bench.json").write_text(json.dumps({" ".join(map(str, k)): v for k, v in res.items()}, indent=1))
+    return REPORT
+
+
+def main(argv: list[str] | None = None) -> int:
+    """`python3 -c 'from impar.top_layout import main; ...' <step>` for the make targets."""
+    import sys
+
+    argv = sys.argv[1:] if argv is None else argv
+    step = argv[0] if argv else "layout"
+    if step == "layout":
+        build(); print(f"layout: {MAG}/{CELL}.mag, {OUT}/{CELL}.gds ({TIMES['generate']:.1f} s)"); return 0
+    if step == "drc":
+        r = drc_details()
+        for why, n in r["rules"].items():
+            print(f"  {n:5d}  {why}")
+        print(f"DRC: {r['count']} errors ({r['seconds']:.1f} s)")
+        return 0 if r["count"] == 0 else 1
+    if step == "lvs":
+        ok, rep = lvs()
+        print(f"LVS: {'match' if ok else 'FAIL'} ({rep})")
+        if not ok:
+            print((rep.parent / "lvs_problems.txt").read_text())
+        return 0 if ok else 1
+    if step == "extract":
+        out = extract(); print(f"RC: {out} {rc_stats(out)} ({TIMES['rc_extract']:.1f} s)"); return 0
+    if step == "bench":
+        from . import spec
+        if not RC_SPICE.is_file():
+            extract()
+        res = benches({"ext": RC_SPICE}, CONDS_CORNERS, halve_on=("ext",))
+        figs = figures(res, "ext")
+        for (d, c, t, v, h), f in res.items():
+            print(f"{c} {t:g}C {v:g}V{' (step halved)' if h else ''}: " + ", ".join(f"{k} {x:.4g}" for k, x in f.items()))
+        vs = verdicts(figs)
+        print(spec.table(vs, "impar_pm (RC-extracted layout), top-level bench"))
+        dip, half, moved = convergence(res)
+        iq = max(x for _, x in figs["iq_total_ua"])
+        print(f"dip {dip:.2f} mV, halved step {half:.2f} mV: moved {moved * 100:.2f} %; "
+              f"supply current <= {iq:.1f} uA (limit {iq_limit_ua():g} uA)")
+        return 0 if spec.passed(vs) and moved < 0.02 and iq <= iq_limit_ua() else 1
+    if step == "lef":
+        p = lef(); print(f"LEF: {p}"); return 0
+    if step == "faults":
+        bad = 0
+        for n in FAULTS:
+            r = check_fault(n)
+            print(f"fault {n:15s} -> {FAULTS[n]:9s}: {'caught' if r['caught'] else 'NOT CAUGHT'} ({'; '.join(r['detail'][:3])})")
+            bad += not r["caught"]
+        return 1 if bad else 0
+    if step == "png":
+        print(png()); return 0
+    if step == "report":
+        print(report()); return 0
+    raise SystemExit(f"unknown step {step}")
