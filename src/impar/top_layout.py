@@ -20,6 +20,7 @@ run of a script in blocks/top/layout/; the helpers of the blocks' flows
 """
 from __future__ import annotations
 
+import functools
 import json
 import re
 import shutil
@@ -257,13 +258,34 @@ def _halve_pwl(line: str) -> str:
     return m.group(1) + " ".join(out) + m.group(3)
 
 
-def bench_deck(dut: Path, corner: str = "tt", temp: float = 27, vdd: float = 3.3, halve: bool = False) -> str:
+@functools.lru_cache(maxsize=1)
+def _bench_source() -> str:
+    """The xschem netlist of tests/cases/top_bg_ldo.sch (netlisted once per process:
+    the benches run in threads, and xschem writes one file)."""
+    from .handover import TOP_SCH
+    from .netlist import xschem_bench
+
+    return xschem_bench(TOP_SCH).read_text()
+
+
+# The schematic bench's 50-ns maximum step is not converged for the extracted macro's
+# start-up: at ss 125 C 5.5 V the trapezoidal step put the hold-off node xldo.m at
+# -88 V at the end of the supply ramp (non-physical: the res_xhigh_po chain of the
+# hold-off, kit-notes "false operating points"), the hold-off latched and VOUT stayed
+# at 0; with 25 ns (or Gear integration at 50 ns) it starts as the schematic does.
+# Every run here (schematic macro and extracted) therefore takes the maximum step
+# divided by STEP_DIV; `halve` halves it again with the breakpoint grid (the proof).
+STEP_DIV = 2
+
+
+def bench_deck(dut: Path, corner: str = "tt", temp: float = 27, vdd: float = 3.3, halve: bool = False,
+               step_div: int = STEP_DIV) -> str:
     """The top-level bench's deck with the macro `dut` (a netlist defining
     `.subckt impar_pm VDD VSS VOUT VREF`) in place of the two block symbols."""
     from .handover import TOP_SCH
-    from .netlist import join_continuations, xschem_bench
+    from .netlist import join_continuations
 
-    text = xschem_bench(TOP_SCH).read_text()
+    text = _bench_source()
     bench = text.split("**.ends", 1)[0]          # the bench's own lines; the blocks' subckts are not used
     lines, seen = [], set()
     for line in join_continuations(bench):
@@ -282,8 +304,9 @@ def bench_deck(dut: Path, corner: str = "tt", temp: float = 27, vdd: float = 3.3
             line = f"{{LIB:{corner}}}\n.include {dut}"
         if w[:1] == ["option"] and w[1].startswith("temp="):
             line = f"option temp={temp:g}"
-        if halve and w[:1] == ["tran"]:
-            line = "tran " + " ".join(f"{float(v[:-1]) / 2:g}{v[-1]}" if v[-1] == "n" else v for v in w[1:])
+        if w[:1] == ["tran"]:       # tran TSTEP TSTOP TSTART TMAX uic: TSTEP and TMAX in ns
+            div = step_div * (2 if halve else 1)
+            line = "tran " + " ".join(f"{float(v[:-1]) / div:g}{v[-1]}" if v[-1] == "n" else v for v in w[1:])
         if halve and w[:1] == ["ILOAD"]:
             line = _halve_pwl(line)
         lines.append(line)
@@ -302,7 +325,7 @@ def bench(dut: Path = RC_SPICE, corner: str = "tt", temp: float = 27, vdd: float
     deck = bench_deck(dut, corner, temp, vdd, halve)
     name = f"top_{tag or Path(dut).stem}_{corner}_{temp:g}_{vdd:g}" + ("_half" if halve else "")
     t0 = time.time()
-    res = run(deck, name, OUT / "sim")
+    res = run(deck, name, OUT / "sim" / name)      # a folder each: the deck's wrdata file has one name
     TIMES[f"bench_{name}"] = time.time() - t0
     return top_figures(res.wrdata("top_bg_ldo_wave"), _step_us(deck), res.deck)
 
@@ -363,11 +386,17 @@ def make_fault(name: str) -> Path:
     return d
 
 
-def check_fault(name: str) -> dict:
+def fault_rc(name: str) -> Path:
+    """The RC netlist of a planted fault (planted, then extracted)."""
+    return extract(make_fault(name), OUT / "faults_rc" / f"{name}.spice", tag=f"rc_{name}")
+
+
+def check_fault(name: str, figs: dict | None = None) -> dict:
     """Plant `name` and run every check that must catch it:
-    {'caught': all caught, 'by': {check: caught}, 'detail': [...], 'figures': bench figures}."""
+    {'caught': all caught, 'by': {check: caught}, 'detail': [...], 'figures': bench figures}.
+    `figs`: the bench's figures on the fault's RC netlist when already run (fault_rc)."""
     d = make_fault(name)
-    by, detail, figs = {}, [], None
+    by, detail = {}, []
     for kind in FAULTS[name].split():
         if kind == "drc":
             r = drc_details(d, tag=name)
@@ -379,8 +408,8 @@ def check_fault(name: str) -> dict:
             by[kind] = not ok
             detail += [f"lvs: {p}" for p in probs] or ["lvs: match"]
         elif kind == "bench":
-            rc = extract(d, OUT / "faults_rc" / f"{name}.spice", tag=f"rc_{name}")
-            figs = bench(rc, tag=name)
+            if figs is None:
+                figs = bench(extract(d, OUT / "faults_rc" / f"{name}.spice", tag=f"rc_{name}"), tag=name)
             v = {x.row.key: x for x in verdicts({k: [("tt 27C 3.3V", val)] for k, val in figs.items()})}
             by[kind] = v["vout_v"].status == "FAIL"
             detail.append(f"bench: vout_v {v['vout_v'].status} (VOUT {figs['vout_0ma_v']:.3f} V at 0 mA, "
@@ -446,6 +475,7 @@ def benches(duts: dict[str, Path], conds=COND_CI, halve_on: tuple = ()) -> dict:
     jobs += [(d, *conds[0], True) for d in halve_on]
     # the longest first (the halved runs take twice as long)
     jobs.sort(key=lambda j: not j[4])
+    _bench_source()                              # netlisted here, before the threads
 
     def one(j):
         d, c, t, v, h = j
@@ -491,7 +521,8 @@ def report(conds=CONDS_CORNERS, faults: bool = True) -> Path:
     lefd = read_lef(lef())
     vias = via4_counts()
     t1 = time.time()
-    res = benches({"sch": sch_netlist(), "ext": rc}, conds, halve_on=("ext",))
+    duts = {"sch": sch_netlist(), "ext": rc}
+    res = benches(duts, conds, halve_on=("ext",))
     TIMES["benches"] = time.time() - t1
     fres = {n: check_fault(n) for n in FAULTS} if faults else {}
     png()
@@ -555,10 +586,19 @@ def report(conds=CONDS_CORNERS, faults: bool = True) -> Path:
     iq_worst = max(val for _, val in efig["iq_total_ua"])
     L.append(f"| iq_total_ua (bandgap + LDO) | <= {iq_lim:g} uA | {max(v for _, v in sfig['iq_total_ua']):.4g} | "
              f"{iq_worst:.4g} | **{'PASS' if iq_worst <= iq_lim else 'FAIL'}** |")
+    tmax = 50 / STEP_DIV
     L += ["", f"Convergence (extracted, {conds[0][0]} {conds[0][1]:g} C {conds[0][2]:g} V): dip {dip:.2f} mV with the "
-          f"50-ns maximum step and 2-ns grid, {dip_half:.2f} mV with both halved: moved {moved * 100:.2f} % (< 2 %).",
+          f"{tmax:g}-ns maximum step and 2-ns grid, {dip_half:.2f} mV with both halved ({tmax / 2:g} ns, 1 ns): "
+          f"moved {moved * 100:.2f} % ({'< 2 %' if moved < 0.02 else 'NOT converged'}).", "",
+          f"Time step: every run here takes the bench's maximum step divided by {STEP_DIV} ({tmax:g} ns instead of "
+          "tests/cases/top_bg_ldo.sch's 50 ns).  With 50 ns the extracted macro did not start at ss 125 C 5.5 V: at the "
+          "end of the supply ramp ngspice's trapezoidal step put the LDO's hold-off node xldo.m at -88 V (non-physical; "
+          "the hold-off's res_xhigh_po chain, cf. kit-notes on false operating points), the hold-off latched and VOUT "
+          "stayed near 0 V (supply current 1.18 mA).  With 25 ns, or with Gear integration at 50 ns, it starts as the "
+          "schematic does.  The schematic bench (impar.handover.top_bench) keeps its 50 ns.",
           "", f"Bench time: {TIMES.get('benches', 0):.0f} s for {len(res)} runs on {len(__import__('os').sched_getaffinity(0))} cores "
-          f"(one run of the extracted macro: {max(v for k, v in TIMES.items() if k.startswith('bench_top_ext') and not k.endswith('_half')):.0f} s)."]
+          f"(one run of the extracted macro at {conds[0][0]} {conds[0][1]:g} C {conds[0][2]:g} V: "
+          f"{TIMES.get(f'bench_top_ext_{conds[0][0]}_{conds[0][1]:g}_{conds[0][2]:g}', 0):.0f} s)."]
     if fres:
         L += ["", "## Planted faults (each on a copy under build/top_layout/faults/)", "",
               "| fault | must fail | caught | what the checks said |", "|---|---|---|---|"]
