@@ -203,9 +203,10 @@ def lvs_extract(mag_dir: Path = MAG, tag: str = "clean", caps: bool = False) -> 
     return out
 
 
-def parse_lvs(text: str, lay: str) -> list[str]:
-    """Problems in a netgen report (empty = pass).  netgen exits 0 on a mismatch:
-    only 'Circuits match uniquely.' without property errors passes."""
+def parse_lvs(text: str, lay: str, cell: str = CELL, pins: tuple = PINS) -> list[str]:
+    """Problems in a netgen report (empty = pass) of the layout netlist `lay` of `cell`
+    (pins `pins`).  netgen exits 0 on a mismatch: only 'Circuits match uniquely.'
+    without property errors passes."""
     bad = []
     if "Final result: Circuits match uniquely." not in text:
         bad.append("circuits do not match uniquely")
@@ -219,9 +220,9 @@ def parse_lvs(text: str, lay: str) -> list[str]:
     own = sorted(b for b in boxes if not b.startswith("sky130_fd_pr__"))
     if own:
         bad.append("black-boxed cells: " + ", ".join(own))
-    head = re.search(rf"^\.subckt {CELL} (.*)$", lay, re.M)
-    if not head or sorted(head.group(1).split()) != sorted(PINS):
-        bad.append(f"layout subckt pins {head.group(1).split() if head else None}, expected {list(PINS)}")
+    head = re.search(rf"^\.subckt {cell} (.*)$", lay, re.M)
+    if not head or sorted(head.group(1).split()) != sorted(pins):
+        bad.append(f"layout subckt pins {head.group(1).split() if head else None}, expected {list(pins)}")
     hier = sorted({m for m in re.findall(r"^X\S*\s.*?\s(\S+)(?:\s+\S+=\S+)*\s*$", lay, re.M)
                    if not m.startswith("sky130_fd_pr__")})
     if hier:
@@ -266,15 +267,16 @@ def lvs(mag_dir: Path = MAG, tag: str = "clean") -> tuple[bool, Path]:
 LUMPED = ("VSS", "VIN", "VOUT", "x", "fb")
 
 
-def merge_pass_fingers(text: str) -> tuple[str, int]:
-    """The pass device's fingers (pfet from VIN to VOUT, gate x, body VIN) written as
-    one instance with m = their count, drain VOUT and source VIN (the kit MOSFET is
-    symmetric; Magic names drain and source of each finger at random)."""
+def merge_pass_fingers(text: str, vin: str = "VIN", vout: str = "VOUT", gate: str = "x") -> tuple[str, int]:
+    """The pass device's fingers (pfet from VIN to VOUT, gate x, body VIN; the nets'
+    names in the netlist given) written as one instance with m = their count, drain
+    VOUT and source VIN (the kit MOSFET is symmetric; Magic names drain and source of
+    each finger at random)."""
     out, fingers, first = [], [], None
     pat = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__pfet_g5v0d10v5) (.*)$")
     for line in text.splitlines():
         m = pat.match(line)
-        if m and {m.group(2), m.group(4)} == {"VIN", "VOUT"} and m.group(3) == "x" and m.group(5) == "VIN":
+        if m and {m.group(2), m.group(4)} == {vin, vout} and m.group(3) == gate and m.group(5) == vin:
             fingers.append(m)
             if first is None:
                 first = len(out)
@@ -286,7 +288,7 @@ def merge_pass_fingers(text: str) -> tuple[str, int]:
     params = {m.group(7) for m in fingers}
     if len(params) != 1:
         raise LayoutError(f"pass-device fingers differ: {sorted(params)}")
-    out[first] = f"XMP_rc VOUT x VIN VIN sky130_fd_pr__pfet_g5v0d10v5 {params.pop()} m={len(fingers)}"
+    out[first] = f"XMP_rc {vout} {gate} {vin} {vin} sky130_fd_pr__pfet_g5v0d10v5 {params.pop()} m={len(fingers)}"
     return "\n".join(out) + "\n", len(fingers)
 
 
@@ -306,15 +308,31 @@ def fix_extresist_caps(text: str, res_ext: str, ext: str, ground: str = "VSS") -
     (the `node` line of the .ext file), distributed as extresist distributed it; the
     coupling capacitors stay as written.  Returns the text and {net: (before, after)}
     of the capacitance to ground in fF."""
-    rn: dict[str, float] = {}
-    for m in re.finditer(r'^rnode "([^"]+)" \S+ ([\d.eE+-]+)', res_ext, re.M):
-        rn[m.group(1)] = float(m.group(2)) * 1e-18
     gnd: dict[str, float] = {}
     for m in re.finditer(r'^node "([^"]+)" \S+ ([\d.eE+-]+)', ext, re.M):
         gnd[m.group(1).rstrip("#")] = float(m.group(2)) * 1e-18
+    # Names the .ext file declares equal (`equiv A B`) are written by ext2spice under
+    # the one that has the node line: an rnode named by another of them (in the top
+    # macro: the emitters Q2_0 .. Q2_6 of the bandgap's PNP array, equal to Q2_7) is
+    # that node, and its share of capacitance is that node's.
+    canon: dict[str, str] = {}
+    for a, b in re.findall(r'^equiv "([^"]+)" "([^"]+)"', ext, re.M):
+        ra, rb = canon.get(a, a), canon.get(b, b)
+        root = ra if ra in gnd else rb
+        for k, v in list(canon.items()) + [(a, ra), (b, rb)]:
+            if v in (ra, rb):
+                canon[k] = root
+    rn: dict[str, float] = {}
     nets: dict[str, list[str]] = {}
-    for n in rn:
-        nets.setdefault(n.split(".")[0], []).append(n)
+    for m in re.finditer(r'^rnode "([^"]+)" \S+ ([\d.eE+-]+)', res_ext, re.M):
+        # a sub-node is its net's name with extresist's suffix .nK / .tK (a flat net name
+        # may hold dots of its own: xbg.bg_pnp_0/Q1_0.Emitter in the top macro)
+        base = re.sub(r"\.[nt]\d+$", "", m.group(1))
+        net = canon.get(base, base)
+        name = net + m.group(1)[len(base):]
+        if name not in rn:
+            nets.setdefault(net, []).append(name)
+        rn[name] = rn.get(name, 0.0) + float(m.group(2)) * 1e-18
     pat = re.compile(r"^(C\S+) (\S+) (\S+) ([\d.eE+-]+)([afpnu]?)\s*$")
     lines = text.splitlines()
     at: dict[str, list[tuple[int, float]]] = {}
