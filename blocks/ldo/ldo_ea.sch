@@ -8,7 +8,7 @@ T {ldo_ea: error amplifier, NMOS pair into a folded cascode, output X = pass gat
 T {MA1 (FB) and MA2 (vrf): 2 x W40/L4 each on the tail MT (6 x W4/L4).
 MA_DUM1, MA_DUM2: dummies of the pair (W40/L4), all terminals on VSS.} -100 470 0 0 0.3 0.3 {}
 T {Symmetric folded cascode: both branches alike:
-MP3, MP4: 15 x W32/L16;  MPC3, MPC4: 12 x W8/L1;
+MP3, MP4: 17 x W32/L16;  MPC3, MPC4: 12 x W8/L1;
 MNC5, MNC6: 12 x W8/L2;  MN5, MN6: 12 x W4/L16.
 MN5 is a diode through the cascode MNC5 (gate d3).} 620 470 0 0 0.3 0.3 {}
 T {s4, s6: low-impedance cascode sources.
@@ -106,8 +106,8 @@ N 580 230 580 280 {}
 N 580 280 640 280 {}
 C {devices/iopin.sym} -100 -420 0 1 {name=p1 lab=VIN}
 C {devices/iopin.sym} -100 420 0 1 {name=p2 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 920 -300 0 1 {name=MP3 L=16 W=32 nf=1 mult=15 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1180 -300 0 0 {name=MP4 L=16 W=32 nf=1 mult=15 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 920 -300 0 1 {name=MP3 L=16 W=32 nf=1 mult=17 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1180 -300 0 0 {name=MP4 L=16 W=32 nf=1 mult=17 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/ipin.sym} 1000 -360 0 0 {name=p3 lab=pb}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 920 -130 0 1 {name=MPC3 L=1 W=8 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1180 -130 0 0 {name=MPC4 L=1 W=8 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}

@@ -4,7 +4,7 @@ magscale 1 2
 timestamp 1700000000
 << checkpaint >>
 rect -10432 -3127 1260 1260
-rect -58800 -24448 1260 -3127
+rect -66392 -24448 1260 -3127
 rect -47172 -42178 1260 -24448
 rect -51756 -49496 1260 -42178
 rect -7444 -51963 1260 -49496
@@ -95,26 +95,26 @@ rect 828 -4595 840 -4539
 rect 0 -4617 840 -4595
 rect 3962 -4757 4038 -4749
 rect 0 -4759 4040 -4757
-rect -27711 -4797 -27691 -4777
+rect -31507 -4797 -31487 -4777
 rect 0 -4815 3972 -4759
 rect 4028 -4815 4040 -4759
 rect 0 -4817 4040 -4815
 rect 3962 -4825 4038 -4817
 rect 0 -11646 840 -11624
-rect -28536 -11684 -28516 -11664
+rect -32332 -11684 -32312 -11664
 rect 0 -11702 772 -11646
 rect 828 -11702 840 -11646
 rect 0 -11724 840 -11702
 rect 4922 -11824 4998 -11816
 rect 0 -11826 5000 -11824
-rect -26887 -11864 -26867 -11844
+rect -30683 -11864 -30663 -11844
 rect 0 -11882 4932 -11826
 rect 4988 -11882 5000 -11826
 rect 0 -11884 5000 -11882
 rect 4922 -11892 4998 -11884
 rect 1722 -12004 1798 -11996
 rect 0 -12006 1800 -12004
-rect -24989 -12044 -24969 -12024
+rect -28785 -12044 -28765 -12024
 rect 0 -12062 1732 -12006
 rect 1788 -12062 1800 -12006
 rect 0 -12064 1800 -12062
@@ -125,20 +125,20 @@ rect 828 -12282 840 -12226
 rect 0 -12304 840 -12282
 rect 3962 -12444 4038 -12436
 rect 0 -12446 4040 -12444
-rect -27711 -12484 -27691 -12464
+rect -31507 -12484 -31487 -12464
 rect 0 -12502 3972 -12446
 rect 4028 -12502 4040 -12446
 rect 0 -12504 4040 -12502
 rect 3962 -12512 4038 -12504
 rect 0 -19333 840 -19311
-rect -28536 -19371 -28516 -19351
+rect -32332 -19371 -32312 -19351
 rect 0 -19389 772 -19333
 rect 828 -19389 840 -19333
 rect 0 -19411 840 -19389
 rect 1722 -19511 1798 -19503
 rect 7982 -19510 8058 -19502
 rect 0 -19513 1800 -19511
-rect -26887 -19551 -26867 -19531
+rect -30683 -19551 -30663 -19531
 rect 0 -19569 1732 -19513
 rect 1788 -19569 1800 -19513
 rect 0 -19571 1800 -19569
@@ -150,7 +150,7 @@ rect 1722 -19579 1798 -19571
 rect 7982 -19578 8058 -19570
 rect 4922 -19691 4998 -19683
 rect 0 -19693 5000 -19691
-rect -24989 -19731 -24969 -19711
+rect -28785 -19731 -28765 -19711
 rect 0 -19749 4932 -19693
 rect 4988 -19749 5000 -19693
 rect 0 -19751 5000 -19749
@@ -161,7 +161,7 @@ rect 828 -19969 840 -19913
 rect 0 -19991 840 -19969
 rect 6202 -20131 6278 -20123
 rect 0 -20133 6280 -20131
-rect -28461 -20171 -28441 -20151
+rect -32257 -20171 -32237 -20151
 rect 0 -20189 6212 -20133
 rect 6268 -20189 6280 -20133
 rect 0 -20191 6280 -20189
@@ -174,28 +174,28 @@ rect 7982 -21778 8320 -21768
 rect 8020 -21790 8320 -21778
 rect 4922 -22218 4998 -22210
 rect 0 -22220 5000 -22218
-rect -28536 -22258 -28516 -22238
+rect -32332 -22258 -32312 -22238
 rect 0 -22276 4932 -22220
 rect 4988 -22276 5000 -22220
 rect 0 -22278 5000 -22276
 rect 4922 -22286 4998 -22278
 rect 2682 -22398 2758 -22390
 rect 0 -22400 2760 -22398
-rect -28387 -22438 -28367 -22418
+rect -32183 -22438 -32163 -22418
 rect 0 -22456 2692 -22400
 rect 2748 -22456 2760 -22400
 rect 0 -22458 2760 -22456
 rect 2682 -22466 2758 -22458
 rect 1722 -22578 1798 -22570
 rect 0 -22580 1800 -22578
-rect -23760 -22618 -23740 -22598
+rect -27556 -22618 -27536 -22598
 rect 0 -22636 1732 -22580
 rect 1788 -22636 1800 -22580
 rect 0 -22638 1800 -22636
 rect 1722 -22646 1798 -22638
 rect 1082 -22758 1158 -22750
 rect 0 -22760 1160 -22758
-rect -23611 -22798 -23591 -22778
+rect -27407 -22798 -27387 -22778
 rect 0 -22816 1092 -22760
 rect 1148 -22816 1160 -22760
 rect 0 -22818 1160 -22816
@@ -1400,8 +1400,8 @@ transform 1 0 -45912 0 1 -42838
 box 0 0 45912 19050
 use ld_ea_p  ld_ea_p_0
 timestamp 1700000000
-transform 1 0 -57420 0 1 -23068
-box -120 -120 57420 18681
+transform 1 0 -65012 0 1 -23068
+box -120 -120 65012 18681
 use ld_hold_n  ld_hold_n_0
 timestamp 1700000000
 transform 1 0 -1156 0 1 -59239
@@ -1426,19 +1426,19 @@ rlabel metal2 -1013 -3397 -993 -3377 0 hb
 rlabel metal2 -4127 -770 -4107 -750 0 pb
 rlabel metal2 -1485 -590 -1465 -570 0 m
 rlabel metal2 -539 -410 -519 -390 0 hb
-rlabel metal2 -28536 -22258 -28516 -22238 0 s3
-rlabel metal2 -28387 -22438 -28367 -22418 0 d3
-rlabel metal2 -23760 -22618 -23740 -22598 0 s4
-rlabel metal2 -23611 -22798 -23591 -22778 0 x
-rlabel metal2 -28461 -20171 -28441 -20151 0 vcp
-rlabel metal2 -28536 -19371 -28516 -19351 0 VIN
-rlabel metal2 -26887 -19551 -26867 -19531 0 s4
-rlabel metal2 -24989 -19731 -24969 -19711 0 s3
-rlabel metal2 -27711 -12484 -27691 -12464 0 pb
-rlabel metal2 -28536 -11684 -28516 -11664 0 VIN
-rlabel metal2 -26887 -11864 -26867 -11844 0 s3
-rlabel metal2 -24989 -12044 -24969 -12024 0 s4
-rlabel metal2 -27711 -4797 -27691 -4777 0 pb
+rlabel metal2 -32332 -22258 -32312 -22238 0 s3
+rlabel metal2 -32183 -22438 -32163 -22418 0 d3
+rlabel metal2 -27556 -22618 -27536 -22598 0 s4
+rlabel metal2 -27407 -22798 -27387 -22778 0 x
+rlabel metal2 -32257 -20171 -32237 -20151 0 vcp
+rlabel metal2 -32332 -19371 -32312 -19351 0 VIN
+rlabel metal2 -30683 -19551 -30663 -19531 0 s4
+rlabel metal2 -28785 -19731 -28765 -19711 0 s3
+rlabel metal2 -31507 -12484 -31487 -12464 0 pb
+rlabel metal2 -32332 -11684 -32312 -11664 0 VIN
+rlabel metal2 -30683 -11864 -30663 -11844 0 s3
+rlabel metal2 -28785 -12044 -28765 -12024 0 s4
+rlabel metal2 -31507 -4797 -31487 -4777 0 pb
 rlabel metal2 -22782 -42388 -22762 -42368 0 VSS
 rlabel metal2 -22333 -42568 -22313 -42548 0 tail
 rlabel metal2 -22557 -41110 -22537 -41090 0 nbias

@@ -4,7 +4,7 @@ magscale 1 2
 timestamp 1700000000
 << checkpaint >>
 rect -43224 1280 31080 53664
-rect -58800 -130028 69189 1280
+rect -66392 -130028 69189 1280
 << metal3 >>
 rect 120 -55600 200 4800
 rect 300 4432 420 4460
@@ -259,7 +259,7 @@ box -41964 -51604 29820 140
 use ldo  xldo
 timestamp 1700000000
 transform 1 0 0 0 1 0
-box -57540 -128768 67929 20
+box -65132 -128768 67929 20
 << labels >>
 rlabel metal5 10391 -22640 11711 -21000 0 VDD
 port 1 nsew
