@@ -154,6 +154,9 @@ def test_fault_is_caught(built, name):
         assert r["by"] == {"lvs": True, "cout": True}, r
     if name in ("pass_finger_open",):
         assert "do not match" in det, det
+    if name == "div_unit_short":
+        # one of R1's 11 units shorted: VOUT = VREF (1 + 10/23), about 1.75 V, below the row
+        assert r["by"] == {"lvs": True, "vout": True}, r
 
 
 def test_faults_leave_the_layout_alone(built):

@@ -410,7 +410,7 @@ def ringcheck(mag_dir: Path = MAG, tag: str = "clean") -> list[str]:
 # planted fault -> the checks that must each catch it
 FAULTS = {
     "pass_finger_open": "lvs",        # one pass finger's drain vias removed (its drain floats)
-    "div_unit_short": "lvs",          # metal1 across one divider unit
+    "div_unit_short": "lvs vout",     # metal1 across one divider unit (R1: VOUT 1.75 V)
     "mim_quarter": "lvs cout",        # 14 of the 56 CO units deleted
     "well_spacing": "drc",            # hold-off n-well 1 um from the amplifier's
     "no_guard_ring": "ring",          # guard ring of the bias n block removed
@@ -465,6 +465,20 @@ def check_fault(name: str) -> dict:
             row = {r.key: r for r in spec.load("ldo")}["cout_pf"]
             by[kind] = not (row.active_min is None or c >= row.active_min)
             detail.append(f"cout_pf: {c:.1f} pF from the layout netlist (row: >= {row.active_min:g} pF)")
+        elif kind == "vout":
+            # the faulted layout's devices (LVS netlist) powered up with the bandgap at
+            # tt 27 C, 3.3 V: VOUT at 0 mA against the vout_v row
+            from . import ldo, spec
+
+            lay = OUT / "lvs" / name / "ldo_lay.spice"
+            if not lay.is_file():
+                lvs_extract(d, name)
+            c = ldo.characterise([("tt", 27)], dut=lay, tag=f"ldo_fault_{name}", benches=("power",),
+                                 vins=(ldo.VIN_NOM,), progress=False)[0]
+            v = c.vout(ldo.VIN_NOM, 0.0)
+            row = {r.key: r for r in spec.load("ldo")}["vout_v"]
+            by[kind] = not (row.active_min <= v <= row.active_max)
+            detail.append(f"vout_v: {v:.4f} V at tt 27 C 3.3 V 0 mA (row: {row.active_min:g} .. {row.active_max:g} V)")
         else:
             raise LayoutError(f"unknown check {kind}")
     return {"caught": all(by.values()), "by": by, "detail": detail}

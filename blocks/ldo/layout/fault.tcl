@@ -3,7 +3,8 @@
 # only the edited cell is saved, into that folder.
 #   pass_finger_open  the via1 column of one pass-device finger's drain stripe
 #                     removed: that finger's drain floats                 -> LVS (dropout reported)
-#   div_unit_short    metal1 strapped across one unit of the divider (R2) -> LVS
+#   div_unit_short    metal1 strapped across one unit of the divider (R1,
+#                     VOUT side: VOUT falls by 1/34)                     -> LVS and the vout_v row
 #   mim_quarter       a quarter of the output capacitor CO (14 of 56 units)
 #                     deleted                                            -> LVS and the cout_pf row
 #   well_spacing      hold-off p block moved down: its n-well 1 um from the
@@ -28,8 +29,8 @@ switch -- $f {
     div_unit_short {
         load ld_div
         set hit ""
-        foreach inst [property devices] { if {[regexp {^R2_\d+$} $inst]} { set hit $inst; break } }
-        if {$hit eq ""} { error "div_unit_short: no R2 unit" }
+        foreach inst [property devices] { if {[regexp {^R1_\d+$} $inst]} { set hit $inst; break } }
+        if {$hit eq ""} { error "div_unit_short: no R1 unit" }
         select cell $hit
         lassign [box values] a b c d
         set xc [expr {($a + $c) / 2}]
