@@ -1,35 +1,439 @@
 """Runner micro-benchmark: Monte Carlo samples per second for the in-process
 loop (one library load, setseed + reset per sample) against one ngspice process
-per sample, measured in the same run on the same deck."""
+per sample, measured in the same run on the same deck; where a sample's time goes;
+and the proof that a faster deck for the bandgap's sigma row gives the same figure.
+
+Three decks:
+  op    tests/cases/runner_bench.spice   (the bandgap's .op, tt_mm; the original bench)
+  tran  tests/cases/bandgap_mc.spice     (the bandgap's Monte Carlo: 10-us supply ramp with
+                                          uic to T_MC, as impar.bandgap.monte_carlo fills it)
+  mcop  tests/cases/bandgap_mc_op.spice  (the same samples by operating point)
+
+Where the time goes is measured, not estimated: a copy of a deck gets a wall-clock
+stamp (a `shell` call that appends `date` to a file) after every control line of its
+seed loop, so each part is the time between two stamps, less the measured cost of a
+stamp.  Library load is the time from the call of the runner to the first stamp; the
+Python side (deck written, log parsed) is the runner's wall time less ngspice's.
+"""
 from __future__ import annotations
 
+import math
 import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
 
-from .ngspice import fill, run
+import numpy as np
+
+from . import bandgap
+from .ngspice import BUILD, ROOT, NgspiceError, fill, nproc, run, run_many
 from .netlist import dut_file
 
 DECK = "runner_bench.spice"
+MC_DECK = "bandgap_mc.spice"
+MC_OP_DECK = "bandgap_mc_op.spice"
+WORK = BUILD / "sim" / "benchrunner"
+DOC = ROOT / "docs" / "bench-runner.md"
+
+SIGMA_VDD, SIGMA_TEMP = 3.3, 27     # the sigma row's condition (impar.flow.mc_figures)
+PROOF_SEEDS = range(1, 41)          # the 40 fixed seeds of the sigma row
+VREF_TOL = 0.05e-3                  # |VREF(op) - VREF(transient)| per seed (V)
+SIGMA_TOL = 0.01                    # relative difference of the two sigmas
+ADD_UP_TOL = 0.20                   # the named parts must make the whole within this
+SPLIT_AT = (bandgap.T_RISE, bandgap.T_RISE + 20e-6)   # ramp | start-up | settled tail
+
+N_COST = 5                          # stamps in a row at the start of a run: the cost of one
+STAMP_SH = '#!/bin/sh\n# one wall-clock stamp: label and seconds since the epoch, appended to file $1\n' \
+           'date "+$2 %s.%N" >> "$1"\n'
 
 
-def samples_per_second(seeds: list[int], in_process: bool) -> float:
+# ---------------------------------------------------------------- decks as the flow fills them
+def deck(kind: str, seeds: list[int], dut: Path, vdd: float = SIGMA_VDD, temp: float = SIGMA_TEMP,
+         t_stop: float = bandgap.T_MC) -> str:
+    """Text of deck `kind` (op, tran, mcop) for a block of seeds."""
+    if kind == "op":
+        return fill(DECK, dut=dut, seed0=seeds[0], seed1=seeds[-1])
+    if kind == "tran":
+        # the fields exactly as impar.bandgap.monte_carlo fills them
+        return fill(MC_DECK, corner="mc_mm", dut=dut, temp=temp, vdd=vdd, seed0=seeds[0], seed1=seeds[-1],
+                    tstop=f"{t_stop:g}", tearly=f"{t_stop - bandgap.T_MC_EARLY:g}",
+                    tmax=f"{bandgap.TMAX['mc']:g}")
+    if kind == "mcop":
+        return fill(MC_OP_DECK, corner="mc_mm", dut=dut, temp=temp, vdd=vdd, seed0=seeds[0], seed1=seeds[-1])
+    raise ValueError(f"unknown deck kind '{kind}' (op, tran, mcop)")
+
+
+def analysis_of(kind: str) -> str:
+    return "tran" if kind == "tran" else "op"
+
+
+# ---------------------------------------------------------------- samples per second
+def samples_per_second(seeds: list[int], in_process: bool, kind: str = "op") -> float:
     dut = dut_file("bandgap")
     t0 = time.time()
     if in_process:
-        r = run(fill(DECK, dut=dut, seed0=seeds[0], seed1=seeds[-1]), "bench_loop")
+        r = run(deck(kind, seeds, dut), f"bench_loop_{kind}", WORK)
         n = len(r.all("vref"))
     else:
         n = 0
         for s in seeds:
-            r = run(fill(DECK, dut=dut, seed0=s, seed1=s), f"bench_single_{s}")
+            r = run(deck(kind, [s], dut), f"bench_single_{kind}_{s}", WORK)
             n += len(r.all("vref"))
     return n / (time.time() - t0)
 
 
-def main(samples: int = 16) -> bool:
+# ---------------------------------------------------------------- where the time goes
+def _stamp(file: str, label: str) -> str:
+    return f"shell sh stamp.sh {file} {label}"
+
+
+def instrument(text: str, stamps: str, split: tuple[float, ...] = ()) -> str:
+    """Copy of a deck with a wall-clock stamp after every control line of its seed loop.
+
+    N_COST stamps open the .control block (the median step between them is the cost of
+    one stamp).
+    With `split`, the loop's transient is preceded by transients of the same sample
+    stopped at each time of `split`, each stamped: the cost of each stretch of the
+    power-up is then the difference of two measured runs."""
+    out, in_loop = [], False
+    for line in text.splitlines():
+        word = (line.split() or [""])[0].lower()
+        if split and in_loop and word == "tran":
+            f = line.split()
+            for k, t in enumerate(split):
+                out.append(" ".join(f[:2] + [f"{t:g}"] + f[3:]))
+                out.append(_stamp(stamps, f"split{k}"))
+        out.append(line)
+        if word == ".control":
+            out += [_stamp(stamps, "begin")] * N_COST
+        elif word == "while":
+            in_loop = True
+        elif word == "end" and in_loop:
+            in_loop = False
+            out.append(_stamp(stamps, "done"))
+        elif in_loop and word and not word.startswith("*"):
+            out.append(_stamp(stamps, word))
+    return "\n".join(out) + "\n"
+
+
+def _read_stamps(path: Path) -> list[tuple[str, float]]:
+    if not path.is_file():
+        raise NgspiceError(f"{path}: no stamps written (does ngspice's `shell` work here?)")
+    rows = []
+    for line in path.read_text().splitlines():
+        label, t = line.split()
+        rows.append((label, float(t)))
+    return rows
+
+
+@dataclass
+class Breakdown:
+    """Where the time of Monte Carlo samples of one deck goes (seconds)."""
+    kind: str
+    samples: int
+    load: float                 # start ngspice and load the library (to the first control line)
+    reset: float                # setseed + reset, per sample
+    analysis: float             # the op or the transient, per sample
+    other: float                # the other control lines of the loop (option, let, meas, echo), per sample
+    python: float               # write the deck, parse the log, per run
+    sample: float               # one in-process sample, stamp to stamp
+    run_wall: float             # the whole run as the runner's caller sees it
+    stamp_cost: float
+    split: dict = field(default_factory=dict)     # transient only: ramp / start-up / tail, per sample
+    settle_us: float = math.nan                   # transient only: VREF within 0.1 mV of its end value
+
+    @property
+    def per_process(self) -> float:
+        """One process per sample: load, one sample and the Python side."""
+        return self.load + self.sample + self.python
+
+    def add_up(self) -> list[str]:
+        """Problems: a part not measured (<= 0), or named parts that do not make the whole."""
+        bad = [f"{n} = {v * 1e3:.2f} ms is not > 0" for n, v in
+               (("load", self.load), ("reset+setseed", self.reset), ("analysis", self.analysis),
+                ("python", self.python)) if not v > 0]
+        named = self.reset + self.analysis
+        if abs(named - self.sample) > ADD_UP_TOL * self.sample:
+            bad.append(f"reset+setseed + {analysis_of(self.kind)} = {named * 1e3:.1f} ms against a sample of "
+                       f"{self.sample * 1e3:.1f} ms (more than {ADD_UP_TOL:.0%} apart)")
+        whole = self.load + self.samples * named + self.python
+        if abs(whole - self.run_wall) > ADD_UP_TOL * self.run_wall:
+            bad.append(f"load + {self.samples} x (reset+setseed + {analysis_of(self.kind)}) + python = {whole:.2f} s "
+                       f"against the run's {self.run_wall:.2f} s (more than {ADD_UP_TOL:.0%} apart)")
+        return bad
+
+
+def _timed_run(text: str, name: str) -> tuple[object, float, float]:
+    WORK.mkdir(parents=True, exist_ok=True)
+    (WORK / "stamp.sh").write_text(STAMP_SH)
+    (WORK / f"{name}.stamps").unlink(missing_ok=True)
+    t0 = time.time()
+    r = run(text, name, WORK)
+    return r, t0, time.time()
+
+
+def measure(kind: str, seeds: list[int], dut: Path | None = None, edit=None, tag: str = "bd") -> Breakdown:
+    """Measure the breakdown of deck `kind` over `seeds` in one process (and, for the
+    transient, the split of one sample's power-up in a second process, in parallel).
+    `edit` changes the deck text before it is stamped (a planted fault)."""
+    dut = dut or dut_file("bandgap")
+    text = deck(kind, seeds, dut)
+    if edit:
+        text = edit(text)
+    name = f"{tag}_{kind}"
+    jobs = [(instrument(text, f"{name}.stamps"), name)]
+    if kind == "tran":
+        one = deck(kind, seeds[:1], dut)
+        one = one.replace("  let s = s + 1", "  wrdata {WORK}/" + f"{name}_split.wave v(vref)\n  let s = s + 1")
+        jobs.append((instrument(one, f"{name}_split.stamps", SPLIT_AT), f"{name}_split"))
+    with ThreadPoolExecutor(max_workers=min(len(jobs), nproc())) as pool:
+        done = list(pool.map(lambda j: _timed_run(*j), jobs))
+    r, t0, t1 = done[0]
+    st = _read_stamps(WORK / f"{name}.stamps")
+    cost = float(np.median(np.diff([t for _, t in st[:N_COST]])))
+    ana = analysis_of(kind)
+    parts = {"reset": 0.0, "analysis": 0.0, "other": 0.0}
+    for (_, ta), (label, tb) in zip(st[N_COST - 1:], st[N_COST:]):
+        dt = tb - ta - cost
+        part = "reset" if label in ("setseed", "reset") else "analysis" if label == ana else "other"
+        if label != "done":
+            parts[part] += dt
+    loop_t0 = st[N_COST - 1][1]
+    loop_t1 = next(t for label, t in st if label == "done")
+    n = len(seeds)
+    n_stamps = sum(1 for label, _ in st[N_COST:] if label != "done")
+    b = Breakdown(kind=kind, samples=n, load=st[0][1] - t0, reset=parts["reset"] / n, analysis=parts["analysis"] / n,
+                  other=parts["other"] / n, python=(t1 - t0) - r.seconds,
+                  sample=(loop_t1 - loop_t0 - n_stamps * cost) / n, run_wall=t1 - t0 - (n_stamps + N_COST + 1) * cost,
+                  stamp_cost=cost)
+    if kind == "tran":
+        r2, _, _ = done[1]
+        s2 = dict((label, t) for label, t in _read_stamps(WORK / f"{name}_split.stamps"))
+        # three runs of the same sample from t = 0, stopped at each split time and at T_MC:
+        # a stretch of the power-up costs the difference of two runs
+        marks = [s2["option"], s2["split0"], s2["split1"], s2["tran"]]
+        full = [b - a - cost for a, b in zip(marks, marks[1:])]
+        b.split = {f"ramp 0-{SPLIT_AT[0] * 1e6:g} us": full[0],
+                   f"start-up {SPLIT_AT[0] * 1e6:g}-{SPLIT_AT[1] * 1e6:g} us": full[1] - full[0],
+                   f"settled tail {SPLIT_AT[1] * 1e6:g}-{bandgap.T_MC * 1e6:g} us": full[2] - full[1]}
+        b.settle_us = settle_time(r2.wrdata(f"{name}_split.wave"), 0.1e-3) * 1e6
+    return b
+
+
+def settle_time(wave: np.ndarray, tol: float) -> float:
+    """Time after which VREF stays within `tol` of its value at the end of the run."""
+    t, v = wave[:, 0], wave[:, 1]
+    out = np.nonzero(np.abs(v - v[-1]) > tol)[0]
+    return float(t[out[-1] + 1]) if len(out) else 0.0
+
+
+# ---------------------------------------------------------------- Monte Carlo by operating point
+def monte_carlo_op(seeds, vdd: float = SIGMA_VDD, temp: float = SIGMA_TEMP, corner: str = "mc_mm", dut="sch",
+                   tag: str = "bgmcop", progress: bool = True) -> np.ndarray:
+    """VREF of each seed as the DC solution (tests/cases/bandgap_mc_op.spice), in the rows of
+    impar.bandgap.monte_carlo: (seed, vref, vref 'earlier'), the last equal to vref since an
+    operating point has no time.  For the sigma row only: it cannot see start-up."""
+    dut_path = bandgap._dut_path(dut)
+    seeds = list(seeds)
+    n = max(1, min(len(seeds), nproc()))
+    size = math.ceil(len(seeds) / n)
+    blocks = [seeds[i:i + size] for i in range(0, len(seeds), size)]
+    decks = []
+    for b in blocks:
+        name = f"{tag}_{corner}_{temp:g}_{vdd:g}_{b[0]}_{b[-1]}".replace("-", "m").replace(".", "p")
+        decks.append((fill(MC_OP_DECK, corner=corner, dut=dut_path, temp=temp, vdd=vdd, seed0=b[0], seed1=b[-1]),
+                      name))
+    results = run_many(decks, BUILD / "sim" / tag, label=f"MC op {vdd:g}V {temp:g}C", progress=progress)
+    rows = [(rec["seed"], rec["vref"], rec["vref"]) for r in results for rec in r.records if "seed" in rec]
+    data = np.array(sorted(rows))
+    if len(data) != len(seeds):
+        raise NgspiceError(f"Monte Carlo by op: {len(data)} of {len(seeds)} samples reported")
+    return data
+
+
+def sigma_pct(data: np.ndarray, nominal: float) -> tuple[float, np.ndarray]:
+    """The sigma row as impar.flow.mc_figures computes it: samples that started at all
+    (within 50 % of nominal, settled), 1-sigma over mean in %; and the started mask."""
+    ok = bandgap.sample_passes(data, nominal, window=0.5)
+    v = data[ok, 1]
+    return (float(np.std(v, ddof=1) / np.mean(v) * 100) if len(v) > 2 else math.inf), ok
+
+
+# ---------------------------------------------------------------- equivalence on the same seeds
+@dataclass
+class Proof:
+    """A fast way to the sigma row against the transient, on the same seeds."""
+    name: str
+    seeds: list
+    ref: np.ndarray             # rows of the transient (impar.bandgap.monte_carlo)
+    fast: np.ndarray            # rows of the candidate
+    sigma_ref: float
+    sigma_fast: float
+    t_ref: float                # wall time of each (s), same cores
+    t_fast: float
+    problems: list = field(default_factory=list)
+
+    @property
+    def ok(self) -> bool:
+        return not self.problems
+
+    @property
+    def max_dv(self) -> float:
+        return float(np.max(np.abs(self.fast[:, 1] - self.ref[:, 1])))
+
+
+def prove_equal(candidate, name: str, seeds=PROOF_SEEDS, dut="sch", nominal: float | None = None,
+                ref: tuple[np.ndarray, float] | None = None, tag: str = "proof") -> Proof:
+    """Run the sigma row's transient (or take `ref` = (rows, seconds) from an earlier call)
+    and `candidate(seeds, dut, tag)` on the same seeds; the candidate is equivalent when
+    every seed started in both or in neither, every VREF agrees within VREF_TOL and the
+    sigmas within SIGMA_TOL (relative)."""
+    from .flow import vref_nominal
+
+    nominal = vref_nominal() if nominal is None else nominal
+    seeds = list(seeds)
+    if ref is None:
+        t0 = time.time()
+        rows = bandgap.monte_carlo(seeds, vdd=SIGMA_VDD, temp=SIGMA_TEMP, dut=dut, tag=f"{tag}_ref", progress=False)
+        ref = (rows, time.time() - t0)
+    t0 = time.time()
+    fast = candidate(seeds, dut, f"{tag}_{name}")
+    t_fast = time.time() - t0
+    s_ref, ok_ref = sigma_pct(ref[0], nominal)
+    s_fast, ok_fast = sigma_pct(fast, nominal)
+    p = Proof(name, seeds, ref[0], fast, s_ref, s_fast, ref[1], t_fast)
+    if list(fast[:, 0]) != list(ref[0][:, 0]):
+        p.problems.append(f"{name}: not the same seeds as the transient")
+        return p
+    if (ok_ref != ok_fast).any():
+        p.problems.append(f"{name}: started/settled differs on seeds {list(fast[ok_ref != ok_fast, 0].astype(int))}")
+    if p.max_dv > VREF_TOL:
+        worst = int(fast[np.argmax(np.abs(fast[:, 1] - ref[0][:, 1])), 0])
+        p.problems.append(f"{name}: max |dVREF| {p.max_dv * 1e3:.3f} mV (seed {worst}) > {VREF_TOL * 1e3:g} mV")
+    if not abs(s_fast - s_ref) <= SIGMA_TOL * abs(s_ref):
+        p.problems.append(f"{name}: sigma {s_fast:.4f} % against {s_ref:.4f} % (more than {SIGMA_TOL:.0%} apart)")
+    return p
+
+
+def op_candidate(seeds, dut, tag, temp: float = SIGMA_TEMP):
+    return monte_carlo_op(seeds, vdd=SIGMA_VDD, temp=temp, dut=dut, tag=tag, progress=False)
+
+
+def short_candidate(t_stop: float):
+    """The sigma row's transient stopped at t_stop instead of T_MC."""
+    def run_short(seeds, dut, tag):
+        return bandgap.monte_carlo(seeds, vdd=SIGMA_VDD, temp=SIGMA_TEMP, dut=dut, tag=tag, t_stop=t_stop,
+                                   progress=False)
+    return run_short
+
+
+# ---------------------------------------------------------------- report
+KINDS = {"op": f"`{DECK}` (.op, tt_mm)",
+         "mcop": f"`{MC_OP_DECK}` (.op, mc_mm)",
+         "tran": f"`{MC_DECK}` (power-up transient, mc_mm)"}
+
+
+def breakdown_table(bds: list[Breakdown]) -> list[str]:
+    head = "| part | " + " | ".join(KINDS[b.kind] for b in bds) + " |"
+    rows = [head, "|---" * (len(bds) + 1) + "|"]
+
+    def row(name, vals):
+        rows.append(f"| {name} | " + " | ".join(vals) + " |")
+
+    ms = lambda x: f"{x * 1e3:.1f} ms"    # noqa: E731
+    row("start ngspice, load the library (per process)", [f"{b.load:.2f} s" for b in bds])
+    row("`setseed` + `reset` (per sample)", [ms(b.reset) for b in bds])
+    row("the analysis (per sample)", [f"{ms(b.analysis)} ({analysis_of(b.kind)})" for b in bds])
+    for k in range(3):
+        row(f"&nbsp;&nbsp;{['', '', ''][k]}" + ["of which the ramp", "start-up", "settled tail"][k],
+            [(ms(list(b.split.values())[k]) + f" ({list(b.split)[k]})") if b.split else "" for b in bds])
+    row("other loop lines: option, let, meas, echo (per sample)", [ms(b.other) for b in bds])
+    row("Python: write the deck, parse the log (per run)", [ms(b.python) for b in bds])
+    row("**one sample in the loop** (stamp to stamp)", [f"**{ms(b.sample)}**" for b in bds])
+    row("**one sample, one process per sample** (load + sample + Python)", [f"**{b.per_process:.2f} s**" for b in bds])
+    row("named parts against the whole", [("add up" if not b.add_up() else "; ".join(b.add_up())) for b in bds])
+    return rows
+
+
+def write_doc(bds, rates, proofs, yield_note, path: Path = DOC, cores: str = "") -> Path:
+    lines = [
+        "# Runner benchmark: where a Monte Carlo sample's time goes (issue 10, part 4)",
+        "",
+        f"Written by `python -m impar bench-runner` (`make bench-runner`, module `src/impar/benchrunner.py`), "
+        f"{time.strftime('%Y-%m-%d %H:%M', time.gmtime())} UTC, {nproc()} cores{cores}, ngspice in batch, one "
+        "OpenMP thread per process. Other people's jobs share the machine: times move by 10-30 % from run to run.",
+        "",
+        "## Where the time goes",
+        "",
+        "Measured by wall-clock stamps: a copy of each deck calls `shell sh stamp.sh` (appends `date`) after "
+        "every control line of its seed loop; a part is the time between two stamps less the cost of one stamp "
+        f"(about {np.mean([b.stamp_cost for b in bds]) * 1e3:.1f} ms, measured at the start of each run). "
+        "Library load runs from the call of the runner to the first control line. The transient's stretches are "
+        "three runs of one sample from t = 0, stopped at the end of the ramp, 20 us later and at T_MC: a stretch "
+        f"costs the difference of two runs. Conditions: bandgap schematic, 27 C, 3.3 V, seeds 1-{bds[0].samples}.",
+        "",
+        *breakdown_table(bds),
+        "",
+    ]
+    tr = next((b for b in bds if b.kind == "tran"), None)
+    if tr:
+        lines += [f"The transient's sample (seed 1) settled to within 0.1 mV of its end value at {tr.settle_us:.1f} us; "
+                  f"the run goes on to {bandgap.T_MC * 1e6:g} us (the start-up limit) at TMAX = "
+                  f"{bandgap.TMAX['mc'] * 1e6:g} us, so the settled tail is "
+                  f"{list(tr.split.values())[2] / max(tr.analysis, 1e-9):.0%} of the transient.", ""]
+    lines += ["## Samples per second", "", "| deck | in-process loop | one process per sample | ratio |",
+              "|---|---|---|---|"]
+    for kind, (n, loop, single) in rates.items():
+        lines.append(f"| {KINDS[kind]}, {n} samples | {loop:.2f} /s | {single:.3f} /s | {loop / single:.1f} x |")
+    lines += ["", "## The sigma row by operating point: proof on the same seeds", "",
+              f"The sigma row (mc_sigma_pct, mc_mm, {SIGMA_TEMP} C, {SIGMA_VDD} V) reads VREF at the end of the "
+              "power-up transient of `tests/cases/bandgap_mc.spice`. `tests/cases/bandgap_mc_op.spice` samples the "
+              "same circuit, supply and seeds by `.op`. Equivalent when every seed started in both or in neither, "
+              f"max |dVREF| <= {VREF_TOL * 1e3:g} mV (absolute: 2 % of 1.2 V would be 24 mV) and the sigmas agree "
+              f"within {SIGMA_TOL:.0%}. VREF is compared at the decks' print resolution (6 digits, 10 uV). "
+              "Wall times on the same cores, each a fresh run (library loads included).", "",
+              "| DUT | candidate | seeds | max abs dVREF | sigma, transient | sigma, candidate | time, transient | "
+              "time, candidate | speed-up | verdict |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for dut, p in proofs:
+        lines.append(f"| {dut} | {p.name} | {p.seeds[0]}-{p.seeds[-1]} | {p.max_dv * 1e3:.3f} mV | {p.sigma_ref:.4f} % | "
+                     f"{p.sigma_fast:.4f} % | {p.t_ref:.1f} s | {p.t_fast:.1f} s | {p.t_ref / p.t_fast:.1f} x | "
+                     + ("equal" if p.ok else "; ".join(p.problems)) + " |")
+    lines += ["", *yield_note, ""]
+    path.write_text("\n".join(lines))
+    return path
+
+
+def main(samples: int = 16, doc: bool = True) -> bool:
     seeds = list(range(1, samples + 1))
     loop = samples_per_second(seeds, True)
     single = samples_per_second(seeds, False)
     print(f"in-process loop : {loop:6.2f} samples/s ({samples} samples, one library load)")
     print(f"process/sample  : {single:6.2f} samples/s ({samples} processes)")
     print(f"ratio           : {loop / single:6.1f} x")
-    return loop > single
+    rates = {"op": (samples, loop, single)}
+    n_tran = max(2, samples // 2)
+    for kind in ("mcop", "tran"):
+        s = list(range(1, n_tran + 1))
+        lp, sg = samples_per_second(s, True, kind), samples_per_second(s, False, kind)
+        rates[kind] = (n_tran, lp, sg)
+        print(f"{kind:4s} loop/process: {lp:6.2f} / {sg:6.3f} samples/s ({n_tran} samples): {lp / sg:6.1f} x")
+    bds = [measure(k, [1, 2, 3]) for k in ("op", "mcop", "tran")]
+    print()
+    print("\n".join(breakdown_table(bds)))
+    proofs = []
+    for dut in ("sch", "rtc"):
+        ref = None
+        for name, cand in (("op", op_candidate), (f"tran to {bandgap.T_MC * 0.5 * 1e6:g} us",
+                                                  short_candidate(bandgap.T_MC * 0.5))):
+            p = prove_equal(cand, name, dut=dut, ref=ref, tag=f"proof_{dut}")
+            ref = (p.ref, p.t_ref)
+            proofs.append((dut, p))
+            print(f"{dut} {name}: max|dVREF| {p.max_dv * 1e3:.3f} mV, sigma {p.sigma_ref:.4f} -> {p.sigma_fast:.4f} %, "
+                  f"{p.t_ref:.1f} -> {p.t_fast:.1f} s: " + ("equal" if p.ok else "; ".join(p.problems)))
+    ok = loop > single and all(not b.add_up() for b in bds) and proofs[0][1].ok and proofs[2][1].ok
+    if doc:
+        print(f"wrote {write_doc(bds, rates, proofs, YIELD_NOTE).relative_to(ROOT)}")
+    return ok
+
+
+YIELD_NOTE: list[str] = []
