@@ -18,6 +18,7 @@ Python side (deck written, log parsed) is the runner's wall time less ngspice's.
 from __future__ import annotations
 
 import math
+import resource
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -90,8 +91,8 @@ def _stamp(file: str, label: str) -> str:
 def instrument(text: str, stamps: str, split: tuple[float, ...] = ()) -> str:
     """Copy of a deck with a wall-clock stamp after every control line of its seed loop.
 
-    N_COST stamps open the .control block (the median step between them is the cost of
-    one stamp).
+    N_COST stamps open the .control block and a second stamp ends each pass of the loop:
+    the median step between two stamps in a row is the cost of one stamp.
     With `split`, the loop's transient is preceded by transients of the same sample
     stopped at each time of `split`, each stamped: the cost of each stretch of the
     power-up is then the difference of two measured runs."""
@@ -113,6 +114,9 @@ def instrument(text: str, stamps: str, split: tuple[float, ...] = ()) -> str:
             out.append(_stamp(stamps, "done"))
         elif in_loop and word and not word.startswith("*"):
             out.append(_stamp(stamps, word))
+            if word == "let" and line.split()[1:2] == ["s"]:
+                # a second stamp at the loop's end: the cost of a stamp inside the loop
+                out.append(_stamp(stamps, "cost"))
     return "\n".join(out) + "\n"
 
 
@@ -141,6 +145,7 @@ class Breakdown:
     stamp_cost: float
     split: dict = field(default_factory=dict)     # transient only: ramp / start-up / tail, per sample
     settle_us: float = math.nan                   # transient only: VREF within 0.1 mV of its end value
+    dut: str = "sch"
 
     @property
     def per_process(self) -> float:
@@ -172,15 +177,15 @@ def _timed_run(text: str, name: str) -> tuple[object, float, float]:
     return r, t0, time.time()
 
 
-def measure(kind: str, seeds: list[int], dut: Path | None = None, edit=None, tag: str = "bd") -> Breakdown:
+def measure(kind: str, seeds: list[int], dut: str = "sch", edit=None, tag: str = "bd") -> Breakdown:
     """Measure the breakdown of deck `kind` over `seeds` in one process (and, for the
     transient, the split of one sample's power-up in a second process, in parallel).
     `edit` changes the deck text before it is stamped (a planted fault)."""
-    dut = dut or dut_file("bandgap")
+    dut_name, dut = dut, dut_file("bandgap", dut)
     text = deck(kind, seeds, dut)
     if edit:
         text = edit(text)
-    name = f"{tag}_{kind}"
+    name = f"{tag}_{kind}_{dut_name}".replace(":", "_")
     jobs = [(instrument(text, f"{name}.stamps"), name)]
     if kind == "tran":
         one = deck(kind, seeds[:1], dut)
@@ -190,13 +195,15 @@ def measure(kind: str, seeds: list[int], dut: Path | None = None, edit=None, tag
         done = list(pool.map(lambda j: _timed_run(*j), jobs))
     r, t0, t1 = done[0]
     st = _read_stamps(WORK / f"{name}.stamps")
-    cost = float(np.median(np.diff([t for _, t in st[:N_COST]])))
+    pairs = list(np.diff([t for _, t in st[:N_COST]]))
+    pairs += [tb - ta for (_, ta), (label, tb) in zip(st, st[1:]) if label == "cost"]
+    cost = float(np.median(pairs))
     ana = analysis_of(kind)
     parts = {"reset": 0.0, "analysis": 0.0, "other": 0.0}
     for (_, ta), (label, tb) in zip(st[N_COST - 1:], st[N_COST:]):
         dt = tb - ta - cost
         part = "reset" if label in ("setseed", "reset") else "analysis" if label == ana else "other"
-        if label != "done":
+        if label not in ("done", "cost"):
             parts[part] += dt
     loop_t0 = st[N_COST - 1][1]
     loop_t1 = next(t for label, t in st if label == "done")
@@ -205,7 +212,7 @@ def measure(kind: str, seeds: list[int], dut: Path | None = None, edit=None, tag
     b = Breakdown(kind=kind, samples=n, load=st[0][1] - t0, reset=parts["reset"] / n, analysis=parts["analysis"] / n,
                   other=parts["other"] / n, python=(t1 - t0) - r.seconds,
                   sample=(loop_t1 - loop_t0 - n_stamps * cost) / n, run_wall=t1 - t0 - (n_stamps + N_COST + 1) * cost,
-                  stamp_cost=cost)
+                  stamp_cost=cost, dut=dut_name)
     if kind == "tran":
         r2, _, _ = done[1]
         s2 = dict((label, t) for label, t in _read_stamps(WORK / f"{name}_split.stamps"))
@@ -271,6 +278,8 @@ class Proof:
     sigma_fast: float
     t_ref: float                # wall time of each (s), same cores
     t_fast: float
+    cpu_ref: float = math.nan   # CPU time of each (s, ngspice processes): steadier on a shared machine
+    cpu_fast: float = math.nan
     problems: list = field(default_factory=list)
 
     @property
@@ -280,6 +289,12 @@ class Proof:
     @property
     def max_dv(self) -> float:
         return float(np.max(np.abs(self.fast[:, 1] - self.ref[:, 1])))
+
+
+def _child_cpu() -> float:
+    """CPU seconds (user + system) of the finished child processes (ngspice) so far."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
 
 
 def prove_equal(candidate, name: str, seeds=PROOF_SEEDS, dut="sch", nominal: float | None = None,
@@ -293,20 +308,21 @@ def prove_equal(candidate, name: str, seeds=PROOF_SEEDS, dut="sch", nominal: flo
     nominal = vref_nominal() if nominal is None else nominal
     seeds = list(seeds)
     if ref is None:
-        t0 = time.time()
+        t0, c0 = time.time(), _child_cpu()
         rows = bandgap.monte_carlo(seeds, vdd=SIGMA_VDD, temp=SIGMA_TEMP, dut=dut, tag=f"{tag}_ref", progress=False)
-        ref = (rows, time.time() - t0)
-    t0 = time.time()
+        ref = (rows, time.time() - t0, _child_cpu() - c0)
+    t0, c0 = time.time(), _child_cpu()
     fast = candidate(seeds, dut, f"{tag}_{name}")
-    t_fast = time.time() - t0
+    t_fast, cpu_fast = time.time() - t0, _child_cpu() - c0
     s_ref, ok_ref = sigma_pct(ref[0], nominal)
     s_fast, ok_fast = sigma_pct(fast, nominal)
-    p = Proof(name, seeds, ref[0], fast, s_ref, s_fast, ref[1], t_fast)
+    p = Proof(name, seeds, ref[0], fast, s_ref, s_fast, ref[1], t_fast, ref[2] if len(ref) > 2 else math.nan,
+              cpu_fast)
     if list(fast[:, 0]) != list(ref[0][:, 0]):
         p.problems.append(f"{name}: not the same seeds as the transient")
         return p
     if (ok_ref != ok_fast).any():
-        p.problems.append(f"{name}: started/settled differs on seeds {list(fast[ok_ref != ok_fast, 0].astype(int))}")
+        p.problems.append(f"{name}: started/settled differs on seeds {[int(x) for x in fast[ok_ref != ok_fast, 0]]}")
     if p.max_dv > VREF_TOL:
         worst = int(fast[np.argmax(np.abs(fast[:, 1] - ref[0][:, 1])), 0])
         p.problems.append(f"{name}: max |dVREF| {p.max_dv * 1e3:.3f} mV (seed {worst}) > {VREF_TOL * 1e3:g} mV")
@@ -327,6 +343,50 @@ def short_candidate(t_stop: float):
     return run_short
 
 
+# ---------------------------------------------------------------- the yield row keeps its transient
+YIELD_STEPS = (0.5, 1.0, 2.5)       # TMAX factors tried at the yield condition (1 = today's TMAX)
+
+
+def yield_steps(seeds=PROOF_SEEDS, steps=YIELD_STEPS, dut="sch") -> list[dict]:
+    """The yield row's transient (VDD 2.5 V, -40 C) at each TMAX factor on the same seeds:
+    yield, VREF and pass/fail against the smallest step, wall time."""
+    from .flow import YIELD_TEMP, YIELD_VDD, vref_nominal
+
+    out = []
+    for st in steps:
+        t0 = time.time()
+        d = bandgap.monte_carlo(seeds, vdd=YIELD_VDD, temp=YIELD_TEMP, dut=dut, tag=f"ysteps_{st:g}".replace(".", "p"),
+                                progress=False, step=st)
+        out.append({"tmax": bandgap.TMAX["mc"] * st, "data": d, "seconds": time.time() - t0,
+                    "passes": bandgap.sample_passes(d, vref_nominal())})
+    fine = out[0]
+    for o in out:
+        o["yield"] = float(o["passes"].mean() * 100)
+        o["max_dv"] = float(np.max(np.abs(o["data"][:, 1] - fine["data"][:, 1])))
+        o["flips"] = int((o["passes"] != fine["passes"]).sum())
+    return out
+
+
+def yield_note(rows: list[dict], seeds=PROOF_SEEDS) -> list[str]:
+    from .flow import YIELD_TEMP, YIELD_VDD
+
+    lines = ["## The yield row keeps the power-up transient as it is", "",
+             f"The yield row (VDD {YIELD_VDD} V, {YIELD_TEMP} C) is about start-up, so it keeps "
+             f"`tests/cases/bandgap_mc.spice`. Its TMAX, tried on seeds {seeds[0]}-{seeds[-1]}, "
+             "each against the smallest step:", "",
+             "| TMAX | yield | max abs dVREF | samples whose pass/fail changed | wall time |", "|---|---|---|---|---|"]
+    for o in rows:
+        lines.append(f"| {o['tmax'] * 1e6:g} us | {o['yield']:.1f} % | {o['max_dv'] * 1e3:.3f} mV | {o['flips']} | "
+                     f"{o['seconds']:.1f} s |")
+    lines += ["", f"Today's TMAX ({bandgap.TMAX['mc'] * 1e6:g} us) is converged (its half moves VREF by less than "
+              "0.1 mV and no verdict); a larger TMAX is not: the settling check (VREF moved < 0.1 % over the last "
+              f"{bandgap.T_MC_EARLY * 1e6:g} us) then sees step noise and fails samples. TSTOP stays at "
+              f"{bandgap.T_MC * 1e6:g} us as well: it is the start-up limit (spec/bandgap.csv, tstart_us, 100 us); "
+              "a shorter run would fail a sample that starts late but within the limit, which is a different "
+              "figure even where these seeds happen to give the same yield."]
+    return lines
+
+
 # ---------------------------------------------------------------- report
 KINDS = {"op": f"`{DECK}` (.op, tt_mm)",
          "mcop": f"`{MC_OP_DECK}` (.op, mc_mm)",
@@ -334,7 +394,7 @@ KINDS = {"op": f"`{DECK}` (.op, tt_mm)",
 
 
 def breakdown_table(bds: list[Breakdown]) -> list[str]:
-    head = "| part | " + " | ".join(KINDS[b.kind] for b in bds) + " |"
+    head = "| part | " + " | ".join(KINDS[b.kind] + ("" if b.dut == "sch" else f", {b.dut} DUT") for b in bds) + " |"
     rows = [head, "|---" * (len(bds) + 1) + "|"]
 
     def row(name, vals):
@@ -370,7 +430,8 @@ def write_doc(bds, rates, proofs, yield_note, path: Path = DOC, cores: str = "")
         f"(about {np.mean([b.stamp_cost for b in bds]) * 1e3:.1f} ms, measured at the start of each run). "
         "Library load runs from the call of the runner to the first control line. The transient's stretches are "
         "three runs of one sample from t = 0, stopped at the end of the ramp, 20 us later and at T_MC: a stretch "
-        f"costs the difference of two runs. Conditions: bandgap schematic, 27 C, 3.3 V, seeds 1-{bds[0].samples}.",
+        f"costs the difference of two runs. Conditions: bandgap schematic (sch; rtc: its resistors as plain R with "
+        f"the intended tempco, the `rtc` DUT of the flow), 27 C, 3.3 V, seeds 1-{bds[0].samples}.",
         "",
         *breakdown_table(bds),
         "",
@@ -381,6 +442,13 @@ def write_doc(bds, rates, proofs, yield_note, path: Path = DOC, cores: str = "")
                   f"the run goes on to {bandgap.T_MC * 1e6:g} us (the start-up limit) at TMAX = "
                   f"{bandgap.TMAX['mc'] * 1e6:g} us, so the settled tail is "
                   f"{list(tr.split.values())[2] / max(tr.analysis, 1e-9):.0%} of the transient.", ""]
+    rtc = next((b for b in bds if b.kind == "tran" and b.dut == "rtc"), None)
+    if tr and rtc:
+        lines += [f"The same transient costs {rtc.analysis * 1e3:.0f} ms on rtc against {tr.analysis * 1e3:.0f} ms on "
+                  "sch: the two netlists differ only in the resistors (rtc writes each res_xhigh_po instance as a "
+                  "plain R), so evaluating the res_xhigh_po model (a subcircuit whose body depends on node voltages) "
+                  f"takes about {1 - rtc.analysis / tr.analysis:.0%} of the sch transient. It is the signed-off "
+                  "device and stays; the figure is noted for whoever sizes the CI budget.", ""]
     lines += ["## Samples per second", "", "| deck | in-process loop | one process per sample | ratio |",
               "|---|---|---|---|"]
     for kind, (n, loop, single) in rates.items():
@@ -391,13 +459,35 @@ def write_doc(bds, rates, proofs, yield_note, path: Path = DOC, cores: str = "")
               "same circuit, supply and seeds by `.op`. Equivalent when every seed started in both or in neither, "
               f"max |dVREF| <= {VREF_TOL * 1e3:g} mV (absolute: 2 % of 1.2 V would be 24 mV) and the sigmas agree "
               f"within {SIGMA_TOL:.0%}. VREF is compared at the decks' print resolution (6 digits, 10 uV). "
-              "Wall times on the same cores, each a fresh run (library loads included).", "",
-              "| DUT | candidate | seeds | max abs dVREF | sigma, transient | sigma, candidate | time, transient | "
-              "time, candidate | speed-up | verdict |", "|---|---|---|---|---|---|---|---|---|---|"]
+              "Times: wall on the same cores, and the CPU time of the ngspice processes (steadier while others "
+              "load the machine); each a fresh run, library loads included.", "",
+              "| DUT | candidate | seeds | max abs dVREF | sigma, transient | sigma, candidate | wall, transient -> "
+              "candidate | CPU, transient -> candidate | speed-up (CPU) | verdict |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
     for dut, p in proofs:
         lines.append(f"| {dut} | {p.name} | {p.seeds[0]}-{p.seeds[-1]} | {p.max_dv * 1e3:.3f} mV | {p.sigma_ref:.4f} % | "
-                     f"{p.sigma_fast:.4f} % | {p.t_ref:.1f} s | {p.t_fast:.1f} s | {p.t_ref / p.t_fast:.1f} x | "
-                     + ("equal" if p.ok else "; ".join(p.problems)) + " |")
+                     f"{p.sigma_fast:.4f} % | {p.t_ref:.1f} -> {p.t_fast:.1f} s | {p.cpu_ref:.1f} -> {p.cpu_fast:.1f} s "
+                     f"| {p.cpu_ref / p.cpu_fast:.1f} x | " + ("equal" if p.ok else "; ".join(p.problems)) + " |")
+    ops = [(dut, p) for dut, p in proofs if p.name == "op"]
+    saved = sum(p.t_ref - p.t_fast for _, p in ops)
+    saved_cpu = sum(p.cpu_ref - p.cpu_fast for _, p in ops)
+    lines += ["", "## What to switch", "",
+              "In `impar.flow.mc_figures`, the sigma branch only:", "",
+              "    data = bandgap.monte_carlo(seeds, vdd=3.3, temp=27, dut=dut, tag=tag, progress=progress)",
+              "    ->  data = benchrunner.monte_carlo_op(seeds, vdd=3.3, temp=27, dut=dut, tag=tag, progress=progress)",
+              "",
+              "(deck `tests/cases/bandgap_mc_op.spice`; the rows keep their shape, so `sample_passes` and the sigma "
+              "lines stay). The yield branch keeps `bandgap.monte_carlo` and `tests/cases/bandgap_mc.spice`. "
+              "Measured saving of the sigma rows above (transient minus op, wall time on these cores, CPU time in "
+              "brackets): " + ", ".join(f"{dut} {p.t_ref - p.t_fast:.1f} s ({p.cpu_ref - p.cpu_fast:.1f} s)"
+                                        for dut, p in ops)
+              + f"; {saved:.0f} s wall ({saved_cpu:.0f} s CPU) in all. "
+              "`make test` runs the sigma row for sch and rtc (40 seeds, session fixtures), ext (20 seeds, not "
+              "measured here: it needs the extraction) and the fault above, once each.",
+              "",
+              "Limit: an operating point cannot see start-up. A sample that never starts at 3.3 V, 27 C drops out of "
+              "the transient's sigma but could give a started DC solution; on the seeds above no sample failed to "
+              "start in either, and `tests/test_benchrunner.py` keeps the two equal on 8 seeds."]
     lines += ["", *yield_note, ""]
     path.write_text("\n".join(lines))
     return path
@@ -411,29 +501,36 @@ def main(samples: int = 16, doc: bool = True) -> bool:
     print(f"process/sample  : {single:6.2f} samples/s ({samples} processes)")
     print(f"ratio           : {loop / single:6.1f} x")
     rates = {"op": (samples, loop, single)}
-    n_tran = max(2, samples // 2)
+    n_tran = max(2, samples // 4)        # the transient decks: a process costs 8-10 s a sample
     for kind in ("mcop", "tran"):
         s = list(range(1, n_tran + 1))
         lp, sg = samples_per_second(s, True, kind), samples_per_second(s, False, kind)
         rates[kind] = (n_tran, lp, sg)
         print(f"{kind:4s} loop/process: {lp:6.2f} / {sg:6.3f} samples/s ({n_tran} samples): {lp / sg:6.1f} x")
-    bds = [measure(k, [1, 2, 3]) for k in ("op", "mcop", "tran")]
+    # rtc: the same bandgap with plain resistors carrying the intended tempco in place of the
+    # res_xhigh_po model: shows what the resistor model costs in the transient
+    bds = [measure(k, [1, 2, 3], dut=d) for k, d in (("op", "sch"), ("mcop", "sch"), ("tran", "sch"), ("tran", "rtc"))]
     print()
     print("\n".join(breakdown_table(bds)))
     proofs = []
-    for dut in ("sch", "rtc"):
+    # the DUTs whose sigma row `make test` runs through impar.flow.mc_figures (ext needs Magic's
+    # extraction and is left out here), with the sigma row's planted fault at its test's 10 seeds
+    short = bandgap.T_MC * 0.5
+    for dut, seeds in (("sch", PROOF_SEEDS), ("rtc", PROOF_SEEDS), ("fault:pair_small", range(1, 11))):
         ref = None
-        for name, cand in (("op", op_candidate), (f"tran to {bandgap.T_MC * 0.5 * 1e6:g} us",
-                                                  short_candidate(bandgap.T_MC * 0.5))):
-            p = prove_equal(cand, name, dut=dut, ref=ref, tag=f"proof_{dut}")
-            ref = (p.ref, p.t_ref)
+        cands = [("op", op_candidate)] + ([(f"tran to {short * 1e6:g} us", short_candidate(short))]
+                                          if dut == "sch" else [])
+        for name, cand in cands:
+            p = prove_equal(cand, name, seeds=seeds, dut=dut, ref=ref, tag=f"proof_{dut.replace(':', '_')}")
+            ref = (p.ref, p.t_ref, p.cpu_ref)
             proofs.append((dut, p))
             print(f"{dut} {name}: max|dVREF| {p.max_dv * 1e3:.3f} mV, sigma {p.sigma_ref:.4f} -> {p.sigma_fast:.4f} %, "
-                  f"{p.t_ref:.1f} -> {p.t_fast:.1f} s: " + ("equal" if p.ok else "; ".join(p.problems)))
-    ok = loop > single and all(not b.add_up() for b in bds) and proofs[0][1].ok and proofs[2][1].ok
+                  f"wall {p.t_ref:.1f} -> {p.t_fast:.1f} s, CPU {p.cpu_ref:.1f} -> {p.cpu_fast:.1f} s: " + ("equal" if p.ok else "; ".join(p.problems)))
+    ysteps = yield_steps()
+    for o in ysteps:
+        print(f"yield row TMAX {o['tmax'] * 1e6:g} us: yield {o['yield']:.1f} %, max|dVREF| {o['max_dv'] * 1e3:.3f} mV, "
+              f"{o['flips']} verdicts changed, {o['seconds']:.1f} s")
+    ok = loop > single and all(not b.add_up() for b in bds) and all(p.ok for _, p in proofs if p.name == "op")
     if doc:
-        print(f"wrote {write_doc(bds, rates, proofs, YIELD_NOTE).relative_to(ROOT)}")
+        print(f"wrote {write_doc(bds, rates, proofs, yield_note(ysteps)).relative_to(ROOT)}")
     return ok
-
-
-YIELD_NOTE: list[str] = []
