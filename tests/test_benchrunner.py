@@ -10,9 +10,25 @@ SEEDS = range(1, 9)
 
 
 # ---------------------------------------------------------------- where the time goes
+def _hide_tran(text):
+    """Planted: an op deck that also runs a 100-us transient per sample, outside the named parts."""
+    return text.replace('  echo "@r', "  tran 0.2u 100u 0 0.2u uic\n  echo \"@r", 1)
+
+
 @pytest.fixture(scope="module")
 def breakdowns():
-    return {k: br.measure(k, [1, 2], tag="tbd") for k in ("op", "tran")}
+    """The op and the transient deck measured on seeds 1-2, and the planted op deck: two
+    lanes on the two cores (the transient's two processes; the op deck, then the planted one)."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    lanes = [lambda: {"tran": br.measure("tran", [1, 2], tag="tbd")},
+             lambda: {"op": br.measure("op", [1, 2], tag="tbd"),
+                      "hidden": br.measure("op", [1, 2], edit=_hide_tran, tag="tbd_hidden")}]
+    out = {}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for d in pool.map(lambda f: f(), lanes):
+            out.update(d)
+    return out
 
 
 @pytest.mark.parametrize("kind", ["op", "tran"])
@@ -30,18 +46,16 @@ def test_transient_split_is_measured(breakdowns):
     b = breakdowns["tran"]
     parts = list(b.split.values())
     assert len(parts) == 3 and all(p > 0 for p in parts), b.split
-    # the three stretches are one full run of the same sample: within 20 % of the loop's transient
-    assert sum(parts) == pytest.approx(b.analysis, rel=br.ADD_UP_TOL), (b.split, b.analysis)
+    # the stretches add up to a full run of the first seed, measured in a second process:
+    # within 20 % of that seed's transient in the loop
+    assert sum(parts) == pytest.approx(b.analysis_each[0], rel=br.ADD_UP_TOL), (b.split, b.analysis_each)
     assert 0 < b.settle_us < bandgap.T_MC * 1e6, b.settle_us
 
 
-def test_planted_hidden_analysis_breaks_the_add_up():
+def test_planted_hidden_analysis_breaks_the_add_up(breakdowns):
     """An op deck that also runs a transient per sample, outside the named parts: the
     named parts no longer make the sample's time."""
-    def hide_tran(text):
-        return text.replace('  echo "@r', "  tran 0.2u 100u 0 0.2u uic\n  echo \"@r", 1)
-
-    b = br.measure("op", [1, 2], edit=hide_tran, tag="tbd_hidden")
+    b = breakdowns["hidden"]
     problems = b.add_up()
     print(problems)
     assert any("against a sample of" in p for p in problems), problems

@@ -20,7 +20,6 @@ from __future__ import annotations
 import math
 import resource
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -146,6 +145,7 @@ class Breakdown:
     split: dict = field(default_factory=dict)     # transient only: ramp / start-up / tail, per sample
     settle_us: float = math.nan                   # transient only: VREF within 0.1 mV of its end value
     dut: str = "sch"
+    analysis_each: list = field(default_factory=list)   # the analysis of each sample, in seed order
 
     @property
     def per_process(self) -> float:
@@ -179,7 +179,7 @@ def _timed_run(text: str, name: str) -> tuple[object, float, float]:
 
 def measure(kind: str, seeds: list[int], dut: str = "sch", edit=None, tag: str = "bd") -> Breakdown:
     """Measure the breakdown of deck `kind` over `seeds` in one process (and, for the
-    transient, the split of one sample's power-up in a second process, in parallel).
+    transient, the split of the first seed's power-up in a second process, after it).
     `edit` changes the deck text before it is stamped (a planted fault)."""
     dut_name, dut = dut, dut_file("bandgap", dut)
     text = deck(kind, seeds, dut)
@@ -191,8 +191,8 @@ def measure(kind: str, seeds: list[int], dut: str = "sch", edit=None, tag: str =
         one = deck(kind, seeds[:1], dut)
         one = one.replace("  let s = s + 1", "  wrdata {WORK}/" + f"{name}_split.wave v(vref)\n  let s = s + 1")
         jobs.append((instrument(one, f"{name}_split.stamps", SPLIT_AT), f"{name}_split"))
-    with ThreadPoolExecutor(max_workers=min(len(jobs), nproc())) as pool:
-        done = list(pool.map(lambda j: _timed_run(*j), jobs))
+    # one after the other: two of our own processes at once would share the cores' caches
+    done = [_timed_run(*j) for j in jobs]
     r, t0, t1 = done[0]
     st = _read_stamps(WORK / f"{name}.stamps")
     pairs = list(np.diff([t for _, t in st[:N_COST]]))
@@ -200,11 +200,14 @@ def measure(kind: str, seeds: list[int], dut: str = "sch", edit=None, tag: str =
     cost = float(np.median(pairs))
     ana = analysis_of(kind)
     parts = {"reset": 0.0, "analysis": 0.0, "other": 0.0}
+    each = []
     for (_, ta), (label, tb) in zip(st[N_COST - 1:], st[N_COST:]):
         dt = tb - ta - cost
         part = "reset" if label in ("setseed", "reset") else "analysis" if label == ana else "other"
         if label not in ("done", "cost"):
             parts[part] += dt
+        if label == ana:
+            each.append(dt)
     loop_t0 = st[N_COST - 1][1]
     loop_t1 = next(t for label, t in st if label == "done")
     n = len(seeds)
@@ -212,7 +215,7 @@ def measure(kind: str, seeds: list[int], dut: str = "sch", edit=None, tag: str =
     b = Breakdown(kind=kind, samples=n, load=st[0][1] - t0, reset=parts["reset"] / n, analysis=parts["analysis"] / n,
                   other=parts["other"] / n, python=(t1 - t0) - r.seconds,
                   sample=(loop_t1 - loop_t0 - n_stamps * cost) / n, run_wall=t1 - t0 - (n_stamps + N_COST + 1) * cost,
-                  stamp_cost=cost, dut=dut_name)
+                  stamp_cost=cost, dut=dut_name, analysis_each=each)
     if kind == "tran":
         r2, _, _ = done[1]
         s2 = dict((label, t) for label, t in _read_stamps(WORK / f"{name}_split.stamps"))
@@ -427,7 +430,9 @@ def write_doc(bds, rates, proofs, yield_note, path: Path = DOC, cores: str = "")
         "",
         "Measured by wall-clock stamps: a copy of each deck calls `shell sh stamp.sh` (appends `date`) after "
         "every control line of its seed loop; a part is the time between two stamps less the cost of one stamp "
-        f"(about {np.mean([b.stamp_cost for b in bds]) * 1e3:.1f} ms, measured at the start of each run). "
+        f"(about {np.mean([b.stamp_cost for b in bds]) * 1e3:.1f} ms, the median of stamps in a row at the start "
+        "of each run and at the end of each pass of the loop; a part within a few ms of zero, even negative, is "
+        "zero within that resolution). "
         "Library load runs from the call of the runner to the first control line. The transient's stretches are "
         "three runs of one sample from t = 0, stopped at the end of the ramp, 20 us later and at T_MC: a stretch "
         f"costs the difference of two runs. Conditions: bandgap schematic (sch; rtc: its resistors as plain R with "
