@@ -261,6 +261,12 @@ def monte_carlo_op(seeds, vdd: float = SIGMA_VDD, temp: float = SIGMA_TEMP, corn
     return data
 
 
+def _nominal() -> float:
+    from .flow import vref_nominal
+
+    return vref_nominal()
+
+
 def sigma_pct(data: np.ndarray, nominal: float) -> tuple[float, np.ndarray]:
     """The sigma row as impar.flow.mc_figures computes it: samples that started at all
     (within 50 % of nominal, settled), 1-sigma over mean in %; and the started mask."""
@@ -381,12 +387,20 @@ def yield_note(rows: list[dict], seeds=PROOF_SEEDS) -> list[str]:
     for o in rows:
         lines.append(f"| {o['tmax'] * 1e6:g} us | {o['yield']:.1f} % | {o['max_dv'] * 1e3:.3f} mV | {o['flips']} | "
                      f"{o['seconds']:.1f} s |")
-    lines += ["", f"Today's TMAX ({bandgap.TMAX['mc'] * 1e6:g} us) is converged (its half moves VREF by less than "
-              "0.1 mV and no verdict); a larger TMAX is not: the settling check (VREF moved < 0.1 % over the last "
-              f"{bandgap.T_MC_EARLY * 1e6:g} us) then sees step noise and fails samples. TSTOP stays at "
-              f"{bandgap.T_MC * 1e6:g} us as well: it is the start-up limit (spec/bandgap.csv, tstart_us, 100 us); "
-              "a shorter run would fail a sample that starts late but within the limit, which is a different "
-              "figure even where these seeds happen to give the same yield."]
+    now = next(o for o in rows if o["tmax"] == bandgap.TMAX["mc"])
+    wider = [o for o in rows if o["tmax"] > bandgap.TMAX["mc"]]
+    converged = now["max_dv"] < 0.1e-3 and now["flips"] == 0
+    lines += ["", f"Today's TMAX ({bandgap.TMAX['mc'] * 1e6:g} us) "
+              + (f"is converged: against its half it moves VREF by {now['max_dv'] * 1e3:.3f} mV (bound 0.1 mV) and "
+                 "changes no verdict. " if converged else
+                 f"is NOT converged here: {now['max_dv'] * 1e3:.3f} mV and {now['flips']} verdicts against its half. ")
+              + "".join(f"At {o['tmax'] * 1e6:g} us the yield moves to {o['yield']:.1f} % ({o['flips']} verdicts change, "
+                        f"VREF by up to {o['max_dv'] * 1e3:.2f} mV): the settling check (VREF moved < 0.1 % over the "
+                        f"last {bandgap.T_MC_EARLY * 1e6:g} us) sees the larger step's error. " for o in wider
+                        if o["flips"] or o["max_dv"] >= 0.1e-3)
+              + f"TSTOP stays at {bandgap.T_MC * 1e6:g} us: it is the start-up limit (spec/bandgap.csv, tstart_us); "
+              "a shorter run would fail a sample that starts late but within the limit, a different figure even "
+              "where these seeds happen to give the same yield."]
     return lines
 
 
@@ -414,6 +428,7 @@ def breakdown_table(bds: list[Breakdown]) -> list[str]:
     row("Python: write the deck, parse the log (per run)", [ms(b.python) for b in bds])
     row("**one sample in the loop** (stamp to stamp)", [f"**{ms(b.sample)}**" for b in bds])
     row("**one sample, one process per sample** (load + sample + Python)", [f"**{b.per_process:.2f} s**" for b in bds])
+    row("one process per sample against the loop, many samples", [f"{b.per_process / b.sample:.1f} x" for b in bds])
     row("named parts against the whole", [("add up" if not b.add_up() else "; ".join(b.add_up())) for b in bds])
     return rows
 
@@ -454,8 +469,10 @@ def write_doc(bds, rates, proofs, yield_note, path: Path = DOC, cores: str = "")
                   "plain R), so evaluating the res_xhigh_po model (a subcircuit whose body depends on node voltages) "
                   f"takes about {1 - rtc.analysis / tr.analysis:.0%} of the sch transient. It is the signed-off "
                   "device and stays; the figure is noted for whoever sizes the CI budget.", ""]
-    lines += ["## Samples per second", "", "| deck | in-process loop | one process per sample | ratio |",
-              "|---|---|---|---|"]
+    lines += ["## Samples per second", "",
+              "Whole runs of the untouched decks, one ngspice process at a time: the loop's rate includes its one library "
+              "load, so with few samples its ratio stays below the many-sample ratio of the table above.", "",
+              "| deck | in-process loop | one process per sample | ratio |", "|---|---|---|---|"]
     for kind, (n, loop, single) in rates.items():
         lines.append(f"| {KINDS[kind]}, {n} samples | {loop:.2f} /s | {single:.3f} /s | {loop / single:.1f} x |")
     lines += ["", "## The sigma row by operating point: proof on the same seeds", "",
@@ -491,8 +508,14 @@ def write_doc(bds, rates, proofs, yield_note, path: Path = DOC, cores: str = "")
               "measured here: it needs the extraction) and the fault above, once each.",
               "",
               "Limit: an operating point cannot see start-up. A sample that never starts at 3.3 V, 27 C drops out of "
-              "the transient's sigma but could give a started DC solution; on the seeds above no sample failed to "
-              "start in either, and `tests/test_benchrunner.py` keeps the two equal on 8 seeds."]
+              "the transient's sigma but could give a started DC solution; on the seeds above "
+              + (f"every sample started in both" if all(sigma_pct(p.ref, _nominal())[1].all() and
+                                                        sigma_pct(p.fast, _nominal())[1].all() for _, p in ops)
+                 else "some sample did not start (see the table)")
+              + ", and `tests/test_benchrunner.py` keeps the two equal on 8 seeds. The op rows are the transient's "
+              "rows in shape: (seed, VREF, VREF) with the 'earlier' VREF equal to VREF, since a DC solution has no "
+              "time; a port of `monte_carlo_op` into `impar.bandgap` beside `monte_carlo` would keep the MC in one "
+              "place."]
     lines += ["", *yield_note, ""]
     path.write_text("\n".join(lines))
     return path
