@@ -87,33 +87,44 @@ def _stamp(file: str, label: str) -> str:
     return f"shell sh stamp.sh {file} {label}"
 
 
-def instrument(text: str, stamps: str, split: tuple[float, ...] = ()) -> str:
+def instrument(text: str, stamps: str, split: tuple[float, ...] = (), wave: str = "") -> str:
     """Copy of a deck with a wall-clock stamp after every control line of its seed loop.
 
     N_COST stamps open the .control block and a second stamp ends each pass of the loop:
     the median step between two stamps in a row is the cost of one stamp.
-    With `split`, the loop's transient is preceded by transients of the same sample
-    stopped at each time of `split`, each stamped: the cost of each stretch of the
-    power-up is then the difference of two measured runs."""
-    out, in_loop = [], False
+    With `split` (a transient deck), the same process then draws the first seed again and
+    runs its transient stopped at each time of `split` and in full, each stamped: a
+    stretch of the power-up costs the difference of two runs.  `wave`: the file that
+    gets VREF of the full run (wrdata)."""
+    out, in_loop, seed0, loop_lines = [], False, None, {}
     for line in text.splitlines():
-        word = (line.split() or [""])[0].lower()
-        if split and in_loop and word == "tran":
-            f = line.split()
+        f = line.split()
+        word = (f or [""])[0].lower()
+        if word == ".endc" and split:
+            if seed0 is None or not {"option", "tran"} <= set(loop_lines):
+                raise NgspiceError(f"{stamps}: no seed loop with option and tran to split")
+            tran = loop_lines["tran"].split()
+            out += [f"setseed {seed0}", "reset", loop_lines["option"], _stamp(stamps, "post")]
             for k, t in enumerate(split):
-                out.append(" ".join(f[:2] + [f"{t:g}"] + f[3:]))
-                out.append(_stamp(stamps, f"split{k}"))
+                out += [" ".join(tran[:2] + [f"{t:g}"] + tran[3:]), _stamp(stamps, f"split{k}")]
+            out += [" ".join(tran), _stamp(stamps, f"split{len(split)}")]
+            if wave:
+                out.append(f"wrdata {{WORK}}/{wave} v(vref)")
+            out.append(_stamp(stamps, "end"))
         out.append(line)
         if word == ".control":
             out += [_stamp(stamps, "begin")] * N_COST
+        elif word == "let" and not in_loop and f[1:3] == ["s", "="]:
+            seed0 = f[3]
         elif word == "while":
             in_loop = True
         elif word == "end" and in_loop:
             in_loop = False
             out.append(_stamp(stamps, "done"))
         elif in_loop and word and not word.startswith("*"):
+            loop_lines.setdefault(word, line.strip())
             out.append(_stamp(stamps, word))
-            if word == "let" and line.split()[1:2] == ["s"]:
+            if word == "let" and f[1:2] == ["s"]:
                 # a second stamp at the loop's end: the cost of a stamp inside the loop
                 out.append(_stamp(stamps, "cost"))
     return "\n".join(out) + "\n"
@@ -178,55 +189,52 @@ def _timed_run(text: str, name: str) -> tuple[object, float, float]:
 
 
 def measure(kind: str, seeds: list[int], dut: str = "sch", edit=None, tag: str = "bd") -> Breakdown:
-    """Measure the breakdown of deck `kind` over `seeds` in one process (and, for the
-    transient, the split of the first seed's power-up in a second process, after it).
+    """Measure the breakdown of deck `kind` over `seeds` in one process (for the transient,
+    the same process then splits the first seed's power-up).
     `edit` changes the deck text before it is stamped (a planted fault)."""
     dut_name, dut = dut, dut_file("bandgap", dut)
     text = deck(kind, seeds, dut)
     if edit:
         text = edit(text)
     name = f"{tag}_{kind}_{dut_name}".replace(":", "_")
-    jobs = [(instrument(text, f"{name}.stamps"), name)]
-    if kind == "tran":
-        one = deck(kind, seeds[:1], dut)
-        one = one.replace("  let s = s + 1", "  wrdata {WORK}/" + f"{name}_split.wave v(vref)\n  let s = s + 1")
-        jobs.append((instrument(one, f"{name}_split.stamps", SPLIT_AT), f"{name}_split"))
-    # one after the other: two of our own processes at once would share the cores' caches
-    done = [_timed_run(*j) for j in jobs]
-    r, t0, t1 = done[0]
+    split = SPLIT_AT if kind == "tran" else ()
+    r, t0, t1 = _timed_run(instrument(text, f"{name}.stamps", split, f"{name}.wave" if split else ""), name)
     st = _read_stamps(WORK / f"{name}.stamps")
+    labels = [label for label, _ in st]
+    if "done" not in labels:
+        raise NgspiceError(f"{WORK / name}.stamps: the seed loop did not finish")
+    i_done = labels.index("done")
     pairs = list(np.diff([t for _, t in st[:N_COST]]))
     pairs += [tb - ta for (_, ta), (label, tb) in zip(st, st[1:]) if label == "cost"]
     cost = float(np.median(pairs))
     ana = analysis_of(kind)
     parts = {"reset": 0.0, "analysis": 0.0, "other": 0.0}
     each = []
-    for (_, ta), (label, tb) in zip(st[N_COST - 1:], st[N_COST:]):
+    loop = st[N_COST - 1:i_done + 1]
+    for (_, ta), (label, tb) in zip(loop, loop[1:]):
         dt = tb - ta - cost
         part = "reset" if label in ("setseed", "reset") else "analysis" if label == ana else "other"
         if label not in ("done", "cost"):
             parts[part] += dt
         if label == ana:
             each.append(dt)
-    loop_t0 = st[N_COST - 1][1]
-    loop_t1 = next(t for label, t in st if label == "done")
     n = len(seeds)
-    n_stamps = sum(1 for label, _ in st[N_COST:] if label != "done")
+    n_stamps = len(loop) - 2                        # the loop's stamps, 'done' not counted
+    after = st[-1][1] - st[i_done][1] if split else 0.0   # the split, after the loop
     b = Breakdown(kind=kind, samples=n, load=st[0][1] - t0, reset=parts["reset"] / n, analysis=parts["analysis"] / n,
                   other=parts["other"] / n, python=(t1 - t0) - r.seconds,
-                  sample=(loop_t1 - loop_t0 - n_stamps * cost) / n, run_wall=t1 - t0 - (n_stamps + N_COST + 1) * cost,
+                  sample=(st[i_done][1] - loop[0][1] - n_stamps * cost) / n,
+                  run_wall=t1 - t0 - after - (n_stamps + N_COST + 1) * cost,
                   stamp_cost=cost, dut=dut_name, analysis_each=each)
-    if kind == "tran":
-        r2, _, _ = done[1]
-        s2 = dict((label, t) for label, t in _read_stamps(WORK / f"{name}_split.stamps"))
-        # three runs of the same sample from t = 0, stopped at each split time and at T_MC:
-        # a stretch of the power-up costs the difference of two runs
-        marks = [s2["option"], s2["split0"], s2["split1"], s2["tran"]]
-        full = [b - a - cost for a, b in zip(marks, marks[1:])]
+    if split:
+        s2 = dict(st[i_done + 1:])
+        # runs of the same sample from t = 0, stopped at each split time and at T_MC
+        marks = [s2["post"]] + [s2[f"split{k}"] for k in range(len(split) + 1)]
+        full = [tb - ta - cost for ta, tb in zip(marks, marks[1:])]
         b.split = {f"ramp 0-{SPLIT_AT[0] * 1e6:g} us": full[0],
                    f"start-up {SPLIT_AT[0] * 1e6:g}-{SPLIT_AT[1] * 1e6:g} us": full[1] - full[0],
                    f"settled tail {SPLIT_AT[1] * 1e6:g}-{bandgap.T_MC * 1e6:g} us": full[2] - full[1]}
-        b.settle_us = settle_time(r2.wrdata(f"{name}_split.wave"), 0.1e-3) * 1e6
+        b.settle_us = settle_time(r.wrdata(f"{name}.wave"), 0.1e-3) * 1e6
     return b
 
 
@@ -449,8 +457,9 @@ def write_doc(bds, rates, proofs, yield_note, path: Path = DOC, cores: str = "")
         "of each run and at the end of each pass of the loop; a part within a few ms of zero, even negative, is "
         "zero within that resolution). "
         "Library load runs from the call of the runner to the first control line. The transient's stretches are "
-        "three runs of one sample from t = 0, stopped at the end of the ramp, 20 us later and at T_MC: a stretch "
-        f"costs the difference of two runs. Conditions: bandgap schematic (sch; rtc: its resistors as plain R with "
+        "measured after the loop in the same process: seed 1 drawn again and run three times from t = 0, stopped "
+        "at the end of the ramp, 20 us later and at T_MC; a stretch costs the difference of two runs. "
+        f"Conditions: bandgap schematic (sch; rtc: its resistors as plain R with "
         f"the intended tempco, the `rtc` DUT of the flow), 27 C, 3.3 V, seeds 1-{bds[0].samples}.",
         "",
         *breakdown_table(bds),
