@@ -9,7 +9,8 @@
   hand     hand analysis (kit data measured by the runner) and port-note figures
   mc       Monte Carlo sigma of the bandgap (fixed seeds)
   yield    low-voltage yield against supply (make yield)
-  bench-runner   in-process MC loop against one process per sample
+  bench-runner   in-process MC loop against one process per sample, where a sample's time
+                 goes, the op-based sigma deck proven equal (writes docs/bench-runner.md)
   handover LEF, Verilog-A model, top-level bench, datasheets (make handover)
   datasheet      re-write the datasheets from the last results
 """
