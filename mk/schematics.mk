@@ -2,10 +2,10 @@
 # headless by xschem (SVG of the sheet's area) and cairosvg (PNG on white) into
 # docs/img/<sheet>_sch.png, which the datasheets pick up.  See src/impar/schematics.py.
 # `make` (char) builds the missing or outdated ones first.
-vpath %.sch blocks/ldo blocks/bandgap blocks/vthref
-SCH_SHEETS := $(wildcard blocks/ldo/*.sch blocks/bandgap/*.sch blocks/vthref/*.sch)
+vpath %.sch blocks/ldo blocks/bandgap blocks/vthref blocks/top
+SCH_SHEETS := $(wildcard blocks/ldo/*.sch blocks/bandgap/*.sch blocks/vthref/*.sch blocks/top/*.sch)
 SCH_PNGS   := $(patsubst %.sch,docs/img/%_sch.png,$(notdir $(SCH_SHEETS)))
-SCH_SYMS   := $(wildcard blocks/ldo/*.sym blocks/bandgap/*.sym blocks/vthref/*.sym)
+SCH_SYMS   := $(wildcard blocks/ldo/*.sym blocks/bandgap/*.sym blocks/vthref/*.sym blocks/top/*.sym)
 
 .PHONY: schematics
 schematics: $(SCH_PNGS)  ## schematic pictures docs/img/<sheet>_sch.png (xschem headless + cairosvg)

@@ -48,6 +48,8 @@ FIGURE_FIXTURES = {
     ("bg_ext", "test_postlayout.py"): ("bandgap", "ext", lambda v: v[0]),
     ("ci_conditions", "test_ldo.py"): ("ldo", "sch", _ldo_figures),
     ("vt_sch", "test_vthref.py"): ("vthref", "sch", lambda v: v[0]),
+    ("post", "test_ldo_layout.py"): ("ldo", "ext", lambda v: v[1]),
+    ("vt_ext", "test_vthref_layout.py"): ("vthref", "ext", lambda v: v[0]),
 }
 MEASURED: dict = {}          # (block, dut) -> unmet.Measured, this session only
 _PROBLEMS: list = []

@@ -41,10 +41,16 @@ def test_slow_ramp_starts(bg_sch):
 
 
 def test_mc_uses_fixed_seeds(bg_sch):
+    """Sample N is seed N: the sigma run's samples 1-3 again by operating point (as the row
+    is measured) and by the power-up transient (equal within 0.05 mV, docs/bench-runner.md)."""
+    from impar.benchrunner import monte_carlo_op
+
     _, extra, _ = bg_sch
-    again = bandgap.monte_carlo(range(1, 4), tag="bgmc_again", progress=False)
     first = [row for row in extra["mc"] if row[0] in (1, 2, 3)]
+    again = monte_carlo_op(range(1, 4), tag="bgmcop_again", progress=False)
     assert [r[1] for r in first] == pytest.approx(list(again[:, 1]), abs=1e-6)
+    tran = bandgap.monte_carlo(range(1, 4), tag="bgmc_again", progress=False)
+    assert [r[1] for r in first] == pytest.approx(list(tran[:, 1]), abs=5e-5)
 
 
 # Each planted fault must make its row fail for its own reason: the row's own figure is

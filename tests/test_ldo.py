@@ -119,7 +119,7 @@ def test_probe_breaks_only_the_two_intended_connections():
 # Planted faults: (corner, temperature), benches, supplies, rows it must fail.  Each runs only
 # the bench its row needs; the row fails on its own measured figure.
 FAULT_PLAN = {
-    "comp_small": (("ff", -40), ("power", "ac"), (5.5,), ("pm_deg",)),
+    "comp_ccn_double": (("ff", -40), ("power", "ac"), (5.5,), ("pm_deg",)),
     "pass_tenth": (("ss", 125), ("power", "dc"), (2.5,), ("dropout_mv", "iload_max_ma")),
     "dip_path_off": (("ss", 125), ("power", "step"), (2.5,), ("dip_mv", "vout_step_v")),
     "up_path_off": (("ss", 125), ("power", "step"), (2.5,), ("overshoot_mv",)),

@@ -163,7 +163,7 @@ def build(block: str, figs: dict | None = None, ext: dict | None = None, extra: 
         out += [f"Size {d.get('width_um', 0):.1f} x {d.get('height_um', 0):.1f} um "
                 f"({d.get('area_um2', 0) / 1e6:.4f} mm2); full-deck DRC errors {d.get('drc_errors')}; "
                 f"LVS {d.get('lvs')}; guard-ring and dummy check {d.get('ringcheck')}. "
-                "Details: [layout-report.md](layout-report.md).", ""]
+                f"Details: [{d.get('report', 'layout-report.md')}]({d.get('report', 'layout-report.md')}).", ""]
         png = DOCS / "img" / f"{block}_layout.png"
         if png.is_file():
             out += [f"![{block} layout](img/{png.name})", ""]
@@ -226,18 +226,22 @@ def _choice(figs: dict) -> list[str]:
     out += ["", f"Supply: vthref is specified for VDD up to 3.6 V (spec/vthref.csv: the nvt device is a 3.3-V "
             f"device), the bandgap from {rows['bandgap']['vdd_min_v'].active_max:g} V up to 5.5 V "
             "(spec/bandgap.csv). On a 5-V rail, or below 3.0 V, only the bandgap applies."]
-    hj = ROOT / "build" / "vthref_hand.json"
-    if hj.is_file():
-        s = json.loads(hj.read_text())["sens"]
-        out += ["", f"Dose, first order: vthref's VREF moves {s['dvref_dvth_m1']:+.2f} V per V of threshold "
-                f"shift of its g5v0d10v5 device and {s['dvref_dvth_nvt']:+.2f} V per V of its nfet_03v3_nvt "
-                "stack (hand analysis, gate-series sources): a threshold difference is the reference, so a "
-                "shift of one device type against the other reaches VREF almost one to one, while a common "
-                f"shift cancels to {s['dvref_dvth_m1'] + s['dvref_dvth_nvt']:+.3f}. The bandgap's dose "
-                "sensitivities are in [dose-report.md](dose-report.md). Where dose matters, prefer the bandgap "
-                "until a dose bench of vthref (issue 13, open) measures the two types' shifts."]
+    dj = results.SUMMARIES / "vthref_dose.json"     # written by `make dose-vthref`
+    if dj.is_file():
+        from . import vthref_dose
+
+        rows = json.loads(dj.read_text())["rows"]
+        s = {n: vthref_dose.slope(rows, n) for n in ("n_regular", "n_nvt", "n_both")}
+        out += ["", f"Dose (measured by the dose bench, tt 27 C, threshold shifts 0 to -100 mV): vthref's VREF "
+                f"moves {s['n_regular']:+.3f} V per V of threshold shift of its g5v0d10v5 device and "
+                f"{s['n_nvt']:+.3f} V per V of its nfet_03v3_nvt devices; an equal shift of both types gives "
+                f"{s['n_both']:+.3f} V/V. A threshold difference is the reference, so a shift of one device type "
+                "against the other reaches VREF almost one to one: 10 mV of difference is about 1.1 % of VREF. "
+                "Details: [vthref-dose-report.md](vthref-dose-report.md); the bandgap's in "
+                "[dose-report.md](dose-report.md). Where the two nfet types may shift apart under dose, prefer "
+                "the bandgap."]
     else:
-        out += ["", f"{PLACEHOLDER}dose sensitivity of vthref: run `make hand`_"]
+        out += ["", f"{PLACEHOLDER}dose sensitivity of vthref: run `make dose-vthref`_"]
     return out
 
 

@@ -73,8 +73,9 @@ FAULTS = {
     },
     "ldo": {
         # one per row of spec/ldo.csv; tests/test_ldo.py runs each on the bench its row needs
-        "comp_small": ("XCCP", _set(m=2, MF=2),
-                       "overshoot-path current-buffer capacitor CCP at a quarter -> phase margin (pass-drain break)"),
+        "comp_ccn_double": ("XCCN", _set(m=24, MF=24),
+                            "dip-path current-buffer capacitor CCN doubled (24 units): the local loop's crossover "
+                            "rises to the cascode pole -> phase margin (pass-drain break, 39.9 deg at ff -40 C)"),
         "pass_tenth": ("XMP", _set(W=5),
                        "pass device at a tenth of its width -> dropout and load current range"),
         "dip_path_off": ("XCCN", _set(m=1, MF=1),

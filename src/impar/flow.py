@@ -37,6 +37,13 @@ def bandgap_figures(dut: str = "sch", full: bool = False, mc: int = 40, plots: b
     return figs, extra, conds
 
 
+# The sigma row by operating point (tests/cases/bandgap_mc_op.spice) where it is proven equal
+# to the power-up transient on the same seeds: seeds 1-40, max |dVREF| 0.01 mV, sigma 0.5096 ->
+# 0.5097 % (docs/bench-runner.md, make bench-runner); the extracted netlist keeps the transient
+# until proven.  The yield row always powers up: start-up is its point.
+OP_SIGMA_DUTS = ("sch", "rtc")
+
+
 def mc_figures(dut: str, mc: int, which=("sigma", "yield"), progress: bool = True) -> tuple[dict, dict]:
     """The Monte Carlo rows (mc_sigma_pct at 27 C 3.3 V, yield_pct at the yield condition)
     from `mc` fixed seeds: (figures, extra with the samples)."""
@@ -44,7 +51,12 @@ def mc_figures(dut: str, mc: int, which=("sigma", "yield"), progress: bool = Tru
     seeds = range(MC_SEEDS_START, MC_SEEDS_START + mc)
     tag = f"bgmc_{dut.replace(':', '_')}"
     if "sigma" in which:
-        data = bandgap.monte_carlo(seeds, vdd=3.3, temp=27, dut=dut, tag=tag, progress=progress)
+        if dut in OP_SIGMA_DUTS or dut.startswith("fault:"):
+            from .benchrunner import monte_carlo_op
+
+            data = monte_carlo_op(seeds, vdd=3.3, temp=27, dut=dut, tag=tag, progress=progress)
+        else:
+            data = bandgap.monte_carlo(seeds, vdd=3.3, temp=27, dut=dut, tag=tag, progress=progress)
         ok = bandgap.sample_passes(data, vref_nominal(), window=0.5)   # started at all
         v = data[ok, 1]
         sigma = float(np.std(v, ddof=1) / np.mean(v) * 100) if len(v) > 2 else float("inf")
@@ -84,16 +96,69 @@ def ensure_extracted() -> None:
         layout.extract()
 
 
-def layout_summary() -> dict:
-    """Sign-off figures of the layout for the reports: size, DRC errors, LVS, ring check."""
-    from . import layout
+def layout_summary(block: str = "bandgap") -> dict:
+    """Sign-off figures of a block's layout for the reports: size, DRC errors, LVS, ring check."""
+    from . import layout, ldo_layout, vthref_layout
 
-    w, h = layout._size()
-    ok, rep = layout.lvs()
-    d = {"width_um": w, "height_um": h, "area_um2": w * h, "drc_errors": layout.drc(),
-         "lvs": "match" if ok else f"FAIL ({rep})", "ringcheck": layout.ringcheck() or "clean"}
-    results.save_plain("bandgap_layout", d)     # also kept in docs/data/ for the datasheet
+    mod, size, report = {"bandgap": (layout, layout._size, "layout-report.md"),
+                         "ldo": (ldo_layout, ldo_layout.size_um, "ldo-layout-report.md"),
+                         "vthref": (vthref_layout, vthref_layout._size, "vthref-layout-report.md")}[block]
+    w, h = size()
+    ok, rep = mod.lvs()
+    d = {"width_um": w, "height_um": h, "area_um2": w * h, "drc_errors": mod.drc(),
+         "lvs": "match" if ok else f"FAIL ({rep})", "ringcheck": mod.ringcheck() or "clean", "report": report}
+    results.save_plain(f"{block}_layout", d)     # also kept in docs/data/ for the datasheet
     return d
+
+
+def _sign_off(block: str) -> bool:
+    lay = layout_summary(block)
+    print(f"{block} layout: {lay['width_um']:.0f} x {lay['height_um']:.0f} um, DRC errors {lay['drc_errors']}, "
+          f"LVS {lay['lvs']}, ring check {lay['ringcheck']}")
+    return lay["drc_errors"] == 0 and lay["lvs"] == "match" and lay["ringcheck"] == "clean"
+
+
+def _fresh(out, cells) -> bool:
+    """An extracted netlist newer than every cell it was extracted from."""
+    return out.is_file() and all(out.stat().st_mtime >= c.stat().st_mtime for c in cells)
+
+
+def _ldo_post(sfigs: dict, full: bool, mc: int) -> bool:
+    """The LDO's benches on its RC-extracted layout (results ldo_ext), beside the schematic."""
+    from . import ldo_layout
+
+    if not _fresh(ldo_layout.RC_SPICE, ldo_layout.MAG.glob("*.mag")):
+        ldo_layout.extract()
+    conds = None
+    if full:
+        from . import ldo
+
+        conds = ldo.FULL_CONDITIONS
+    efigs, _ = ldo_layout.characterise(ldo_layout.RC_SPICE, "ldo_post", conditions=conds,
+                                       mc=range(1, min(mc, POST_MC) + 1) if mc else None)
+    results.save("ldo_ext", efigs, {})
+    ok = _sign_off("ldo") & _print("ldo", "ext", efigs)
+    rows = spec.load("ldo")
+    print()
+    print(spec.side_by_side(spec.check(rows, sfigs), spec.check(rows, efigs),
+                            "== ldo: pre-layout (sch) beside post-layout (ext), worst case =="))
+    return ok
+
+
+def _vthref_post(sfigs: dict, full: bool, mc: int) -> bool:
+    """vthref's benches on its RC-extracted layout (results vthref_ext), beside the schematic."""
+    from . import vthref, vthref_layout
+
+    if not _fresh(vthref_layout.RC_SPICE, vthref_layout.MAG.glob("*.mag")):
+        vthref_layout.extract()
+    efigs, eextra, _ = vthref.block_figures(vthref_layout.RC_SPICE, full, min(mc, POST_MC), tag="vtl_ext")
+    results.save("vthref_ext", efigs, eextra)
+    ok = _sign_off("vthref") & _print("vthref", "ext", efigs)
+    rows = spec.load("vthref")
+    print()
+    print(spec.side_by_side(spec.check(rows, sfigs), spec.check(rows, efigs),
+                            "== vthref: pre-layout (sch) beside post-layout (ext), worst case =="))
+    return ok
 
 
 def characterise(block: str = "all", dut: str = "sch", full: bool = False, mc: int = 40,
@@ -123,9 +188,7 @@ def characterise(block: str = "all", dut: str = "sch", full: bool = False, mc: i
                       if v.row.key not in ("mc_sigma_pct", "yield_pct"))
         if post:
             ensure_extracted()
-            lay = layout_summary()
-            print(f"layout: {lay['width_um']:.0f} x {lay['height_um']:.0f} um, DRC errors {lay['drc_errors']}, "
-                  f"LVS {lay['lvs']}, ring check {lay['ringcheck']}")
+            signed = _sign_off("bandgap")
             efigs, eextra, _ = bandgap_figures("ext", full, min(mc, POST_MC), plots)
             results.save("bandgap_ext", efigs, eextra)
             ok &= _print("bandgap", "ext", efigs)
@@ -133,7 +196,7 @@ def characterise(block: str = "all", dut: str = "sch", full: bool = False, mc: i
             print()
             print(spec.side_by_side(spec.check(rows, figs), spec.check(rows, efigs),
                                     "== bandgap: pre-layout (sch) beside post-layout (ext), worst case =="))
-            ok &= lay["drc_errors"] == 0 and lay["lvs"] == "match" and lay["ringcheck"] == "clean"
+            ok &= signed
     if block in ("all", "ldo"):
         if _ldo_available():
             from . import ldo
@@ -145,6 +208,8 @@ def characterise(block: str = "all", dut: str = "sch", full: bool = False, mc: i
                 from . import report
 
                 report.update_readme("ldo", figs)
+            if post:
+                ok &= _ldo_post(figs, full, mc)
         elif block == "ldo":
             print("ldo: block not built yet (blocks/ldo/ldo.sch missing)", file=sys.stderr)
             ok = False
@@ -160,6 +225,8 @@ def characterise(block: str = "all", dut: str = "sch", full: bool = False, mc: i
                 from . import report
 
                 report.update_readme("vthref", figs)
+        if post:
+            ok &= _vthref_post(figs, full, mc)
     if plots and dut == "sch" and not full:
         from . import datasheet
 

@@ -54,8 +54,13 @@ STEP_STOP = STEP_DOWN + STEP_WINDOW
 # through each edge and for STEP_FINE after it (the dip, the ring), so ngspice steps at most
 # STEP_GRID there; elsewhere at most STEP_TMAX.  converge() halves both.
 STEP_GRID = 2e-9
-STEP_FINE = 400e-9
-STEP_TMAX = 50e-9
+# 1 us: the settling after the 0 -> 5 mA edge ends 0.4-0.8 us after it; read on the 2-ns grid
+# it converges (at 400 ns it fell into the TMAX steps: 0.7403 -> 0.7191 us on halving).
+STEP_FINE = 1e-6
+# 25 ns: the settling times are read after the fine window and converge to first order in
+# TMAX (ss 125 C 5.5 V settle_down: 2.213 / 2.181 / 2.166 us at 50 / 25 / 12.5 ns); at
+# 50 ns a halving moved them 2.1-2.2 %, at 25 ns 0.6-0.7 %.
+STEP_TMAX = 25e-9
 CONVERGE_TOL = (0.02, 2e-3)   # 2 % or 2 mV (2 ns for times), whichever is larger
 
 START_TRISE = 10e-6

@@ -19,7 +19,7 @@ from .ngspice import BUILD, ROOT
 RESULTS = BUILD / "results"
 SUMMARIES = ROOT / "docs" / "data"
 # results that the reports read but that not every run recomputes
-PUBLISHED = ("bandgap_yield", "top_bench", "bandgap_layout")
+PUBLISHED = ("bandgap_yield", "top_bench", "bandgap_layout", "ldo_layout", "vthref_layout")
 
 
 def _clean(v):

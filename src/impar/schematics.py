@@ -5,7 +5,7 @@ cannot measure text without a display and cuts long notes, so the area is taken 
 the .sch file here (instances, wires and an estimate of every text's extent).
 cairosvg (PyPI, on the system libcairo) turns the SVG into a PNG on white.
 
-    python -m impar.schematics [file.sch ...]   # default: every sheet of blocks/ldo, bandgap, vthref
+    python -m impar.schematics [file.sch ...]   # default: every sheet of blocks/ldo, bandgap, vthref, top
 """
 from __future__ import annotations
 
@@ -22,9 +22,8 @@ WIDTH_PX = 2000          # picture width; the height follows the sheet's aspect
 
 
 def sheets() -> list[Path]:
-    """Every sheet that make renders: the LDO, bandgap and vthref hierarchies."""
-    return (sorted((BLOCKS / "ldo").glob("*.sch")) + sorted((BLOCKS / "bandgap").glob("*.sch"))
-            + sorted((BLOCKS / "vthref").glob("*.sch")))
+    """Every sheet that make renders: the LDO, bandgap and vthref hierarchies and the macro."""
+    return [s for b in ("ldo", "bandgap", "vthref", "top") for s in sorted((BLOCKS / b).glob("*.sch"))]
 
 
 def png_for(sch: Path) -> Path:

@@ -30,28 +30,28 @@ module ldo_va(vin, vref, vout, vss);
   electrical vin, vref, vout, vss, nsrc, nlp;
 
   // fitted parameters: begin (written by impar.ldo_vamodel.write_params)
-  parameter real gain = 1.477925;
-  parameter real tc1 = -5.918488e-07;
-  parameter real kline = -0.0001369046;
-  parameter real rout = 0.003751189 from [0:inf);
-  parameter real vhi = 0.01148078;
-  parameter real shi = 0.5555855 from (0:inf);
-  parameter real thi = 0.005603715;
-  parameter real khi = 0.111307;
-  parameter real ihi = 2.804168e-05 from (0:inf);
-  parameter real vlo = 2.166408;
-  parameter real slo = 0.08563658 from (0:inf);
-  parameter real klo = 0.02033368;
-  parameter real tlo = -0.001651877;
-  parameter real ron = 28.16358 from (0:inf);
-  parameter real tron = 0.001964285;
-  parameter real vsm = 0.01592634 from (0:inf);
-  parameter real iq0 = 3.81796e-05;
-  parameter real iqt1 = 0.002085191;
-  parameter real iqt2 = -6.35191e-07;
-  parameter real iqv = 0.01134379;
-  parameter real rpk = 28.09966 from (0:inf);
-  parameter real tau = 2.008943e-07 from (0:inf);
+  parameter real gain = 1.478002;
+  parameter real tc1 = -4.307939e-07;
+  parameter real kline = -0.0001054349;
+  parameter real rout = 0.01676702 from [0:inf);
+  parameter real vhi = 0.01341961;
+  parameter real shi = 0.5563546 from (0:inf);
+  parameter real thi = 0.005660559;
+  parameter real khi = 0.1107799;
+  parameter real ihi = 2.68888e-05 from (0:inf);
+  parameter real vlo = 2.168259;
+  parameter real slo = 0.08772762 from (0:inf);
+  parameter real klo = 0.02040547;
+  parameter real tlo = -0.001620863;
+  parameter real ron = 28.5091 from (0:inf);
+  parameter real tron = 0.001971551;
+  parameter real vsm = 0.01663454 from (0:inf);
+  parameter real iq0 = 4.08834e-05;
+  parameter real iqt1 = 0.002180029;
+  parameter real iqt2 = -6.712861e-07;
+  parameter real iqv = 0.0112086;
+  parameter real rpk = 26.03428 from (0:inf);
+  parameter real tau = 2.164422e-07 from (0:inf);
   parameter real cout = 1.018105e-10 from [0:inf);
   // fitted parameters: end
 

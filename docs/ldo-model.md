@@ -10,28 +10,28 @@ Transistor level: the schematic netlist of `blocks/ldo/ldo.sch`, tt, VREF an ide
 
 | parameter | value | unit | meaning |
 |---|---|---|---|
-| gain | 1.4779 |  | VOUT / VREF at 27 C, mid-range VIN, no load (divider ratio and the loop's static error) |
-| tc1 | -5.9185e-07 | 1/K | relative drift of the gain with temperature |
-| kline | -0.0001369 | V/V | line regulation in the middle of the VIN range |
-| rout | 0.0037512 | ohm | output resistance (load regulation) in the middle of the VIN range |
-| vhi | 0.011481 | V | rise of VOUT at VIN 5.5 V, 27 C, no load (loop gain falling at high VIN) |
-| shi | 0.55559 | V | VIN over which that rise grows e-fold |
-| thi | 0.0056037 | 1/K | its temperature coefficient (exponential) |
-| khi | 0.11131 |  | fall of that rise per e-fold of load current (the pass gate's logarithmic swing) |
-| ihi | 2.8042e-05 | A | load current where that fall starts |
-| vlo | 2.1664 | V | VIN below which the soft-start switch MSR (gate on the hold-off node, about VIN; source at VREF) loses its drive and the reference node sags, at 27 C |
-| slo | 0.085637 | V | softness of that knee |
-| klo | 0.020334 | V/V | slope of VOUT against VIN below the knee (on a 1 V/ms falling supply) |
-| tlo | -0.0016519 | V/K | temperature coefficient of the knee (MSR's threshold, with body effect) |
-| ron | 28.164 | ohm | dropout resistance VIN to VOUT, pass device fully on, 27 C |
-| tron | 0.0019643 | 1/K | its temperature coefficient |
-| vsm | 0.015926 | V | smoothing of the corner between regulation and dropout |
-| iq0 | 3.818e-05 | A | quiescent current at VIN 3.3 V, 27 C, no load |
-| iqt1 | 0.0020852 | 1/K | its linear temperature coefficient |
-| iqt2 | -6.3519e-07 | 1/K^2 | its quadratic temperature coefficient |
-| iqv | 0.011344 | 1/V | its relative change per volt of VIN |
-| rpk | 28.1 | ohm | high-frequency part of the output impedance (first order: rpk s tau / (1 + s tau)) |
-| tau | 2.0089e-07 | s | its time constant: the recovery after a load step |
+| gain | 1.478 |  | VOUT / VREF at 27 C, mid-range VIN, no load (divider ratio and the loop's static error) |
+| tc1 | -4.3079e-07 | 1/K | relative drift of the gain with temperature |
+| kline | -0.00010543 | V/V | line regulation in the middle of the VIN range |
+| rout | 0.016767 | ohm | output resistance (load regulation) in the middle of the VIN range |
+| vhi | 0.01342 | V | rise of VOUT at VIN 5.5 V, 27 C, no load (loop gain falling at high VIN) |
+| shi | 0.55635 | V | VIN over which that rise grows e-fold |
+| thi | 0.0056606 | 1/K | its temperature coefficient (exponential) |
+| khi | 0.11078 |  | fall of that rise per e-fold of load current (the pass gate's logarithmic swing) |
+| ihi | 2.6889e-05 | A | load current where that fall starts |
+| vlo | 2.1683 | V | VIN below which the soft-start switch MSR (gate on the hold-off node, about VIN; source at VREF) loses its drive and the reference node sags, at 27 C |
+| slo | 0.087728 | V | softness of that knee |
+| klo | 0.020405 | V/V | slope of VOUT against VIN below the knee (on a 1 V/ms falling supply) |
+| tlo | -0.0016209 | V/K | temperature coefficient of the knee (MSR's threshold, with body effect) |
+| ron | 28.509 | ohm | dropout resistance VIN to VOUT, pass device fully on, 27 C |
+| tron | 0.0019716 | 1/K | its temperature coefficient |
+| vsm | 0.016635 | V | smoothing of the corner between regulation and dropout |
+| iq0 | 4.0883e-05 | A | quiescent current at VIN 3.3 V, 27 C, no load |
+| iqt1 | 0.00218 | 1/K | its linear temperature coefficient |
+| iqt2 | -6.7129e-07 | 1/K^2 | its quadratic temperature coefficient |
+| iqv | 0.011209 | 1/V | its relative change per volt of VIN |
+| rpk | 26.034 | ohm | high-frequency part of the output impedance (first order: rpk s tau / (1 + s tau)) |
+| tau | 2.1644e-07 | s | its time constant: the recovery after a load step |
 | cout | 1.0181e-10 | F | on-chip output capacitance (cap_mim_m3_1 VOUT to VSS, from the netlist) |
 
 Equations: see the head of the .va.
@@ -40,51 +40,51 @@ Equations: see the head of the .va.
 
 | figure | model vs transistor | limit |
 |---|---|---|
-| VOUT, worst point of the grid | 0.067 % (at 125 C, 5 mA, 1.9 V) | 0.5 % |
-| VOUT, rms over the grid | 0.016 % | |
-| Iq (supply current less the load), worst point | 1.71 % (at 125 C, 5 mA, 1.9 V) | 10 % |
-| dropout: VOUT at VIN 1.9 V, 5 mA, -40 C | 1.7747 V vs 1.7752 V: -0.031 % | 1 % |
-| dropout: VOUT at VIN 1.9 V, 5 mA, 27 C | 1.7576 V vs 1.7565 V: +0.062 % | 1 % |
-| dropout: VOUT at VIN 1.9 V, 5 mA, 125 C | 1.7312 V vs 1.7323 V: -0.067 % | 1 % |
+| VOUT, worst point of the grid | 0.070 % (at 27 C, 5 mA, 1.9 V) | 0.5 % |
+| VOUT, rms over the grid | 0.017 % | |
+| Iq (supply current less the load), worst point | 1.62 % (at 125 C, 5 mA, 1.9 V) | 10 % |
+| dropout: VOUT at VIN 1.9 V, 5 mA, -40 C | 1.7732 V vs 1.7738 V: -0.037 % | 1 % |
+| dropout: VOUT at VIN 1.9 V, 5 mA, 27 C | 1.7558 V vs 1.7546 V: +0.070 % | 1 % |
+| dropout: VOUT at VIN 1.9 V, 5 mA, 125 C | 1.7289 V vs 1.7298 V: -0.051 % | 1 % |
 
-Planted fault: the gain 1 % high gives 1.05 % at the worst point: refused by the 0.5 % check.
+Planted fault: the gain 1 % high gives 1.06 % at the worst point: refused by the 0.5 % check.
 
 VOUT, transistor level (T) and model (M), V:
 
 | C | mA | 1.9 V | 1.95 V | 2 V | 2.05 V | 2.1 V | 2.2 V | 2.3 V | 2.5 V | 2.8 V | 3.3 V | 3.8 V | 4.2 V | 4.6 V | 5 V | 5.25 V | 5.5 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| -40 | 0 T | 1.7950 | 1.7960 | 1.7970 | 1.7980 | 1.7990 | 1.8009 | 1.8024 | 1.8030 | 1.8031 | 1.8032 | 1.8033 | 1.8036 | 1.8043 | 1.8057 | 1.8073 | 1.8097 |
-| | M | 1.7951 | 1.7962 | 1.7973 | 1.7983 | 1.7993 | 1.8010 | 1.8022 | 1.8031 | 1.8032 | 1.8033 | 1.8034 | 1.8037 | 1.8045 | 1.8061 | 1.8079 | 1.8107 |
-| -40 | 1 T | 1.7948 | 1.7959 | 1.7969 | 1.7979 | 1.7989 | 1.8008 | 1.8023 | 1.8030 | 1.8030 | 1.8032 | 1.8032 | 1.8034 | 1.8038 | 1.8048 | 1.8059 | 1.8077 |
-| | M | 1.7949 | 1.7961 | 1.7973 | 1.7983 | 1.7993 | 1.8010 | 1.8022 | 1.8031 | 1.8032 | 1.8032 | 1.8033 | 1.8034 | 1.8039 | 1.8048 | 1.8059 | 1.8075 |
-| -40 | 5 T | 1.7752 | 1.7951 | 1.7966 | 1.7977 | 1.7988 | 1.8007 | 1.8022 | 1.8029 | 1.8030 | 1.8031 | 1.8032 | 1.8033 | 1.8035 | 1.8042 | 1.8050 | 1.8065 |
-| | M | 1.7747 | 1.7947 | 1.7968 | 1.7981 | 1.7991 | 1.8009 | 1.8021 | 1.8030 | 1.8031 | 1.8031 | 1.8032 | 1.8033 | 1.8036 | 1.8042 | 1.8050 | 1.8061 |
-| 27 | 0 T | 1.7978 | 1.7988 | 1.7998 | 1.8007 | 1.8015 | 1.8026 | 1.8030 | 1.8031 | 1.8032 | 1.8033 | 1.8035 | 1.8039 | 1.8051 | 1.8076 | 1.8102 | 1.8140 |
-| | M | 1.7972 | 1.7983 | 1.7993 | 1.8002 | 1.8010 | 1.8022 | 1.8028 | 1.8031 | 1.8032 | 1.8033 | 1.8035 | 1.8040 | 1.8051 | 1.8075 | 1.8101 | 1.8142 |
-| 27 | 1 T | 1.7976 | 1.7986 | 1.7996 | 1.8006 | 1.8014 | 1.8024 | 1.8029 | 1.8030 | 1.8031 | 1.8032 | 1.8034 | 1.8036 | 1.8042 | 1.8057 | 1.8075 | 1.8102 |
-| | M | 1.7969 | 1.7982 | 1.7993 | 1.8002 | 1.8010 | 1.8022 | 1.8028 | 1.8031 | 1.8031 | 1.8032 | 1.8033 | 1.8036 | 1.8042 | 1.8056 | 1.8072 | 1.8096 |
-| 27 | 5 T | 1.7565 | 1.7946 | 1.7991 | 1.8002 | 1.8011 | 1.8023 | 1.8027 | 1.8029 | 1.8030 | 1.8032 | 1.8033 | 1.8034 | 1.8038 | 1.8048 | 1.8060 | 1.8080 |
-| | M | 1.7576 | 1.7944 | 1.7986 | 1.7999 | 1.8008 | 1.8021 | 1.8027 | 1.8030 | 1.8031 | 1.8031 | 1.8032 | 1.8034 | 1.8038 | 1.8048 | 1.8059 | 1.8076 |
-| 125 | 0 T | 1.7993 | 1.8006 | 1.8016 | 1.8022 | 1.8026 | 1.8030 | 1.8031 | 1.8032 | 1.8033 | 1.8035 | 1.8038 | 1.8047 | 1.8070 | 1.8116 | 1.8161 | 1.8225 |
-| | M | 1.8000 | 1.8009 | 1.8016 | 1.8021 | 1.8025 | 1.8028 | 1.8030 | 1.8031 | 1.8031 | 1.8033 | 1.8038 | 1.8047 | 1.8067 | 1.8108 | 1.8154 | 1.8225 |
-| 125 | 1 T | 1.7989 | 1.8003 | 1.8013 | 1.8020 | 1.8024 | 1.8028 | 1.8029 | 1.8030 | 1.8032 | 1.8033 | 1.8035 | 1.8039 | 1.8049 | 1.8075 | 1.8103 | 1.8146 |
-| | M | 1.7996 | 1.8008 | 1.8015 | 1.8020 | 1.8024 | 1.8028 | 1.8029 | 1.8030 | 1.8031 | 1.8031 | 1.8034 | 1.8040 | 1.8051 | 1.8075 | 1.8103 | 1.8146 |
-| 125 | 5 T | 1.7323 | 1.7791 | 1.7997 | 1.8014 | 1.8020 | 1.8025 | 1.8027 | 1.8029 | 1.8030 | 1.8032 | 1.8034 | 1.8036 | 1.8041 | 1.8056 | 1.8075 | 1.8106 |
-| | M | 1.7312 | 1.7792 | 1.7999 | 1.8015 | 1.8021 | 1.8027 | 1.8029 | 1.8030 | 1.8030 | 1.8031 | 1.8032 | 1.8036 | 1.8044 | 1.8061 | 1.8080 | 1.8110 |
+| -40 | 0 T | 1.7949 | 1.7959 | 1.7970 | 1.7980 | 1.7990 | 1.8009 | 1.8024 | 1.8031 | 1.8032 | 1.8033 | 1.8035 | 1.8038 | 1.8046 | 1.8063 | 1.8082 | 1.8109 |
+| | M | 1.7950 | 1.7962 | 1.7973 | 1.7983 | 1.7993 | 1.8010 | 1.8022 | 1.8031 | 1.8033 | 1.8033 | 1.8036 | 1.8040 | 1.8049 | 1.8068 | 1.8089 | 1.8121 |
+| -40 | 1 T | 1.7947 | 1.7958 | 1.7968 | 1.7979 | 1.7989 | 1.8008 | 1.8023 | 1.8030 | 1.8031 | 1.8032 | 1.8034 | 1.8035 | 1.8040 | 1.8052 | 1.8065 | 1.8086 |
+| | M | 1.7948 | 1.7961 | 1.7972 | 1.7983 | 1.7993 | 1.8010 | 1.8021 | 1.8031 | 1.8032 | 1.8033 | 1.8034 | 1.8036 | 1.8041 | 1.8052 | 1.8065 | 1.8084 |
+| -40 | 5 T | 1.7738 | 1.7948 | 1.7965 | 1.7976 | 1.7987 | 1.8007 | 1.8022 | 1.8029 | 1.8030 | 1.8032 | 1.8033 | 1.8034 | 1.8037 | 1.8045 | 1.8054 | 1.8071 |
+| | M | 1.7732 | 1.7944 | 1.7967 | 1.7980 | 1.7990 | 1.8008 | 1.8020 | 1.8030 | 1.8031 | 1.8032 | 1.8032 | 1.8034 | 1.8037 | 1.8045 | 1.8054 | 1.8067 |
+| 27 | 0 T | 1.7978 | 1.7988 | 1.7998 | 1.8007 | 1.8015 | 1.8026 | 1.8030 | 1.8032 | 1.8033 | 1.8035 | 1.8037 | 1.8042 | 1.8056 | 1.8086 | 1.8116 | 1.8160 |
+| | M | 1.7971 | 1.7983 | 1.7993 | 1.8002 | 1.8010 | 1.8022 | 1.8028 | 1.8032 | 1.8033 | 1.8034 | 1.8037 | 1.8043 | 1.8057 | 1.8084 | 1.8115 | 1.8163 |
+| 27 | 1 T | 1.7975 | 1.7986 | 1.7996 | 1.8005 | 1.8013 | 1.8024 | 1.8029 | 1.8030 | 1.8032 | 1.8033 | 1.8035 | 1.8038 | 1.8045 | 1.8063 | 1.8084 | 1.8116 |
+| | M | 1.7968 | 1.7981 | 1.7992 | 1.8001 | 1.8010 | 1.8021 | 1.8028 | 1.8031 | 1.8032 | 1.8033 | 1.8034 | 1.8038 | 1.8046 | 1.8062 | 1.8080 | 1.8109 |
+| 27 | 5 T | 1.7546 | 1.7936 | 1.7988 | 1.8001 | 1.8010 | 1.8022 | 1.8027 | 1.8029 | 1.8031 | 1.8033 | 1.8034 | 1.8036 | 1.8040 | 1.8052 | 1.8066 | 1.8090 |
+| | M | 1.7558 | 1.7936 | 1.7984 | 1.7997 | 1.8007 | 1.8020 | 1.8027 | 1.8030 | 1.8031 | 1.8031 | 1.8033 | 1.8035 | 1.8040 | 1.8052 | 1.8064 | 1.8085 |
+| 125 | 0 T | 1.7993 | 1.8006 | 1.8016 | 1.8023 | 1.8027 | 1.8031 | 1.8032 | 1.8034 | 1.8035 | 1.8037 | 1.8042 | 1.8052 | 1.8079 | 1.8133 | 1.8187 | 1.8261 |
+| | M | 1.7999 | 1.8009 | 1.8016 | 1.8021 | 1.8025 | 1.8029 | 1.8031 | 1.8032 | 1.8033 | 1.8035 | 1.8041 | 1.8052 | 1.8076 | 1.8124 | 1.8178 | 1.8262 |
+| 125 | 1 T | 1.7988 | 1.8002 | 1.8013 | 1.8019 | 1.8024 | 1.8028 | 1.8030 | 1.8031 | 1.8033 | 1.8035 | 1.8037 | 1.8042 | 1.8054 | 1.8085 | 1.8118 | 1.8168 |
+| | M | 1.7995 | 1.8007 | 1.8015 | 1.8020 | 1.8024 | 1.8028 | 1.8030 | 1.8031 | 1.8032 | 1.8033 | 1.8036 | 1.8043 | 1.8057 | 1.8085 | 1.8117 | 1.8168 |
+| 125 | 5 T | 1.7298 | 1.7773 | 1.7992 | 1.8011 | 1.8019 | 1.8025 | 1.8027 | 1.8029 | 1.8031 | 1.8034 | 1.8036 | 1.8038 | 1.8045 | 1.8063 | 1.8085 | 1.8121 |
+| | M | 1.7289 | 1.7771 | 1.7995 | 1.8014 | 1.8021 | 1.8027 | 1.8029 | 1.8030 | 1.8031 | 1.8031 | 1.8034 | 1.8038 | 1.8048 | 1.8068 | 1.8091 | 1.8126 |
 
 ## Load step (3.3 V, 27 C, 0 -> 5 -> 0 mA, 100-ns edges)
 
-The transistor-level step at impar.ldo's step grid and TMAX and at half of both: dip, rpk, tau and the settling moved at most 0.06 % (limit 2 %).
+The transistor-level step at impar.ldo's step grid and TMAX and at half of both: dip, rpk, tau and the settling moved at most 1.68 % (limit 2 %).
 
 | figure | transistor | transistor, half step | model |
 |---|---|---|---|
-| dip_mv (mV) | 110.7 | 110.7 | 110.5 |
-| overshoot_mv (mV) | 80.6 | 80.59 | 110.5 |
-| undershoot_mv (mV) | 43.42 | 43.61 | 0.1338 |
-| settle_up_us (us) | 0.5324 | 0.5327 | 0.4646 |
-| settle_down_us (us) | 2.865 | 2.85 | 0.4651 |
-| rpk (ohm) | 28.1 | 28.1 | 28 |
-| tau (s) | 2.009e-07 | 2.009e-07 | 2.016e-07 |
+| dip_mv (mV) | 104.3 | 104.3 | 104.2 |
+| overshoot_mv (mV) | 77.79 | 77.78 | 104.2 |
+| undershoot_mv (mV) | 40.34 | 40.36 | 0.2195 |
+| settle_up_us (us) | 0.5324 | 0.5413 | 0.48 |
+| settle_down_us (us) | 2.733 | 2.725 | 0.48 |
+| rpk (ohm) | 26.03 | 26.04 | 25.94 |
+| tau (s) | 2.164e-07 | 2.164e-07 | 2.172e-07 |
 
 ## What the model does not do
 
@@ -95,4 +95,4 @@ The transistor-level step at impar.ldo's step grid and TMAX and at half of both:
 - PSRR, noise, process corners and mismatch (fitted at tt only).
 - VREF other than through the gain term (fitted at 1.22 V).
 
-Runtime of the fit flow: 230 s.
+Runtime of the fit flow: 254 s.
