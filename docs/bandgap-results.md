@@ -39,4 +39,4 @@ Yield against supply (`make yield`, 500 samples):
 
 ![yield](img/bandgap_yield_vs_vdd.png)
 
-Run time of this characterisation: 181 s.
+Run time of this characterisation: 182 s.

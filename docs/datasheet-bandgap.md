@@ -70,7 +70,7 @@ Brief = the figure the brief asked for; active = the limit held (spec/bandgap.cs
 | Power-supply rejection at 1 kHz | dB | >= 40 | >= 40 | tt 27C 2.5V: 46.68<br>tt 27C 5.5V: 49.77<br>ss 125C 2.5V: 47.42<br>ss 125C 5.5V: 46.74<br>ff -40C 2.5V: 46.19<br>ff -40C 5.5V: 50.81 | 6.19 | **PASS** |
 | Phase margin of the block's own loop (loop-gain probe at the mirror gate pg) | deg | (added) | >= 60 | tt 27C 2.5V (UGF 36.4 kHz, DC 43.8 dB): 70.06<br>tt 27C 5.5V (UGF 36.5 kHz, DC 44.0 dB): 70.48<br>ss 125C 2.5V (UGF 35.2 kHz, DC 43.4 dB): 70.3<br>ss 125C 5.5V (UGF 35.8 kHz, DC 43.6 dB): 70.52<br>ff -40C 2.5V (UGF 37.2 kHz, DC 43.9 dB): 70.09<br>ff -40C 5.5V (UGF 36.7 kHz, DC 44.0 dB): 70.72 | 10.06 | **PASS** |
 | Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | dB | (added) | >= 10 | tt 27C 2.5V: 13.87<br>tt 27C 5.5V: 14.28<br>ss 125C 2.5V: 14.14<br>ss 125C 5.5V: 14.44<br>ff -40C 2.5V: 13.71<br>ff -40C 5.5V: 14.22 | 3.709 | **PASS** |
-| VREF peak-to-peak at the end of every start-up transient | mV | (added) | <= 1 | tt 27C 2.5V 10us-ramp: 0.01023<br>tt 27C 5.5V 10us-ramp: 4.000e-05<br>tt 27C 2.5V 1ms-ramp: 2.000e-05<br>tt 27C 5.5V 1ms-ramp: 4.000e-05<br>ss 125C 2.5V 10us-ramp: 0.00268<br>ss 125C 5.5V 10us-ramp: 3.000e-05<br>ss 125C 2.5V 1ms-ramp: 2.000e-05<br>ss 125C 5.5V 1ms-ramp: 3.000e-05<br>ff -40C 2.5V 10us-ramp: 0.00354<br>ff -40C 5.5V 10us-ramp: 4.000e-05<br>ff -40C 2.5V 1ms-ramp: 2.000e-05<br>ff -40C 5.5V 1ms-ramp: 5.000e-05 | 0.9898 | **PASS** |
+| VREF peak-to-peak at the end of every start-up transient | mV | (added) | <= 1 | tt 27C 2.5V 10us-ramp: 0.01023<br>tt 27C 5.5V 10us-ramp: 4.000e-05<br>tt 27C 2.5V 1ms-ramp: 2.000e-05<br>tt 27C 5.5V 1ms-ramp: 4.000e-05<br>ss 125C 2.5V 10us-ramp: 0.00267<br>ss 125C 5.5V 10us-ramp: 3.000e-05<br>ss 125C 2.5V 1ms-ramp: 2.000e-05<br>ss 125C 5.5V 1ms-ramp: 3.000e-05<br>ff -40C 2.5V 10us-ramp: 0.00354<br>ff -40C 5.5V 10us-ramp: 4.000e-05<br>ff -40C 2.5V 1ms-ramp: 2.000e-05<br>ff -40C 5.5V 1ms-ramp: 4.000e-05 | 0.9898 | **PASS** |
 | Start-up time to within 1 % of the settled VREF | us | <= 100 | <= 100 | tt 27C 2.5V: 21.51<br>tt 27C 2.5V 1ms-ramp started: 0<br>tt 27C 5.5V: 24.41<br>tt 27C 5.5V 1ms-ramp started: 0<br>ss 125C 2.5V: 20.97<br>ss 125C 2.5V 1ms-ramp started: 0<br>ss 125C 5.5V: 23.02<br>ss 125C 5.5V 1ms-ramp started: 0<br>ff -40C 2.5V: 21.67<br>ff -40C 2.5V 1ms-ramp started: 0<br>ff -40C 5.5V: 26.84<br>ff -40C 5.5V 1ms-ramp started: 0 | 73.16 | **PASS** |
 | Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | mc_mm 27C 3.3V n=20: 0.6984 | 0.3016 | **PASS** |
 | Low-voltage yield (start-up and VREF within +-3 % of nominal) | % | >= 95 | >= 95 | mc_mm -40C 2.5V n=20: 100 | 5 | **PASS** |
@@ -117,27 +117,27 @@ Size 358.9 x 258.7 um (0.0929 mm2); full-deck DRC errors 0; LVS match; guard-rin
 
 ## Bandgap feeding the LDO (top-level bench)
 
-tests/cases/top_bg_ldo.sch, both symbols together, tt 27 C, VIN 0 -> 3.3 V in 10 us, load 0 -> 5 mA in 100 ns at 40 us: dip_mv 102, iq_total_ua 36.38, vout_0ma_v 1.801, vout_5ma_v 1.805, vref_v 1.22.
+tests/cases/top_bg_ldo.sch, both symbols together, tt 27 C, VIN 0 -> 3.3 V in 10 us, load 0 -> 5 mA in 100 ns at 90 us: dip_mv 102, iq_total_ua 36.38, vout_0ma_v 1.801, vout_5ma_v 1.805, vref_v 1.22.
 
 ## Dose sensitivity (model, not a dose claim)
 
 | | sch tt 27C | sch ss 125C | sch ff -40C | ext tt 27C | ext ss 125C | ext ff -40C |
 |---|---|---|---|---|---|---|
-| nominal VREF (V) | 1.220904 | 1.214360 | 1.218719 | 1.219347 | 1.212309 | 1.217500 |
-| dVREF per -100 mV of dVth,n, all nfets (mV) | +0.0014 | +0.0043 | +0.0030 | +0.0080 | +0.0102 | +0.0076 |
-| dVREF per +100 mV of dVth,p, all pfets (mV) | +0.0178 | +0.0189 | +0.0152 | +0.0177 | +0.0202 | +0.0171 |
+| nominal VREF (V) | 1.220904 | 1.214360 | 1.218719 | 1.219395 | 1.212376 | 1.217537 |
+| dVREF per -100 mV of dVth,n, all nfets (mV) | +0.0014 | +0.0043 | +0.0030 | +0.0082 | +0.0103 | +0.0078 |
+| dVREF per +100 mV of dVth,p, all pfets (mV) | +0.0178 | +0.0189 | +0.0152 | +0.0177 | +0.0201 | +0.0171 |
 | dVREF at 1 nA/um nfet leakage (mV; x10 per decade, linear) | +1.086 | +1.077 | +1.130 | +1.094 | +1.063 | +1.130 |
 | nfet leakage level where \|dVREF\| first exceeds 1 mV (A/um) | 1e-09 | 1e-09 | 1e-09 | 1e-09 | 1e-09 | 1e-09 |
-| dVREF at 1 nA/um nfet+pfet leakage (mV; x10 per decade, linear) | +1.792 | +1.623 | +2.048 | +1.768 | +1.592 | +2.010 |
+| dVREF at 1 nA/um nfet+pfet leakage (mV; x10 per decade, linear) | +1.792 | +1.623 | +2.048 | +1.768 | +1.592 | +2.009 |
 | nfet+pfet leakage level where \|dVREF\| first exceeds 1 mV (A/um) | 1e-09 | 1e-09 | 1e-09 | 1e-09 | 1e-09 | 1e-09 |
-| dVREF at pnpx = 0.1 (mV) | +42.97 | +45.49 | +33.73 | +42.95 | +45.48 | +33.72 |
+| dVREF at pnpx = 0.1 (mV) | +42.97 | +45.49 | +33.73 | +42.96 | +45.48 | +33.72 |
 | dVREF with the PNP base current x3 (mV) | +61.3 (pnpx 0.131) | +33.8 (pnpx 0.064) | +79.7 (pnpx 0.239) | +61.3 (pnpx 0.131) | +33.8 (pnpx 0.064) | +79.6 (pnpx 0.239) |
 
 Leakage is linear in its level (x10 per decade) up to 1 nA/um; from 1e-08 A/um (nfets and pfets) or 1e-07 A/um (nfets alone) on, VREF no longer settles or moves by more than 10 %: the loop has lost regulation, a failure rather than a sensitivity. The per-device leakage column below shows why: the op-amp input pair (XMP1/XMP2, 150 um each) leaks in proportion to its width into high-impedance nodes.
 
 In short:
 
-- Uniform per-type threshold shifts (dVth,n to -200 mV, dVth,p +-100 mV, alone or together) move VREF by at most 0.042 mV at any corner, schematic or extracted.
+- Uniform per-type threshold shifts (dVth,n to -200 mV, dVth,p +-100 mV, alone or together) move VREF by at most 0.043 mV at any corner, schematic or extracted.
 - Drain leakage moves VREF linearly with its level: +1.09 mV at 1 nA/um on every nfet (sch tt 27C), x10 per decade, until regulation is lost (above).
 - The PNP excess base current is the largest uniform effect: +61.3 mV (+5.0 %) for a base current x3 (sch tt 27C).
 - A shift on ONE device is what moves VREF: up to 1037 mV per 100 mV (the op-amp input pair XMP1/XMP2, then the mirror XM1-XM3 and the nfet load), i.e. about 10.4 mV of VREF per mV of shift difference inside the input pair.

@@ -23,63 +23,83 @@ Brief = the figure the brief asked for; active = the limit held (spec/ldo.csv, w
 
 | parameter | unit | brief | active | pre-layout worst | margin | status | post-layout worst | status |
 |---|---|---|---|---|---|---|---|---|
-| Output voltage | V | = 1.8 | 1.764 .. 1.836 | 1.814 | 0.02218 | PASS | no layout yet | - |
-| Load current range (maximum tested with VOUT in window) | mA | >= 5 | >= 5 | 5 | 0 | PASS | no layout yet | - |
-| On-chip output capacitance (cap_mim_m3_1) | pF | >= 100 | >= 100 | 101.8 | 1.811 | PASS | no layout yet | - |
-| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | 190.4 | 109.6 | PASS | no layout yet | - |
-| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | 44.73 | 5.266 | PASS | no layout yet | - |
-| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | 46.9 | 1.903 | PASS | no layout yet | - |
-| Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | 142.1 | 7.923 | PASS | no layout yet | - |
-| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | 1.653 | 0.002693 | PASS | no layout yet | - |
-| Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | 101.7 | 48.31 | PASS | no layout yet | - |
-| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | 3.569 | 1.431 | PASS | no layout yet | - |
-| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | 2.228 | 0.772 | PASS | no layout yet | - |
-| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | 33.91 | 3.906 | PASS | no layout yet | - |
-| Peak VOUT during start-up | V | (added) | <= 1.95 | 1.814 | 0.1359 | PASS | no layout yet | - |
-| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | 44.44 | 55.56 | PASS | no layout yet | - |
-| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | 0.1066 | 0.2264 | PASS | no layout yet | - |
+| Output voltage | V | = 1.8 | 1.764 .. 1.836 | 1.816 | 0.02013 | PASS | 1.816 | PASS |
+| Load current range (maximum tested with VOUT in window) | mA | >= 5 | >= 5 | 5 | 0 | PASS | 5 | PASS |
+| On-chip output capacitance (cap_mim_m3_1) | pF | >= 100 | >= 100 | 101.8 | 1.811 | PASS | 101.8 | PASS |
+| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | 193.2 | 106.8 | PASS | 190.5 | PASS |
+| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | 48.19 | 1.812 | PASS | 48.13 | PASS |
+| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | 49.42 | 4.424 | PASS | 53.23 | PASS |
+| Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | 134.3 | 15.67 | PASS | 142.6 | PASS |
+| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | 1.661 | 0.01056 | PASS | 1.653 | PASS |
+| Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | 98.67 | 51.33 | PASS | 105.1 | PASS |
+| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | 3.431 | 1.569 | PASS | 3.606 | PASS |
+| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | 2.638 | 0.362 | PASS | 2.59 | PASS |
+| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | 32.08 | 2.084 | PASS | 32.09 | PASS |
+| Peak VOUT during start-up | V | (added) | <= 1.95 | 1.816 | 0.1339 | PASS | 1.817 | PASS |
+| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | 47.81 | 52.19 | PASS | 49.24 | PASS |
+| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | 0.1115 | 0.2215 | PASS | 0.1083 | PASS |
 
 ### Measured at each condition (pre-layout)
 
 | parameter | unit | brief | active | measured (condition: value) | worst margin | status |
 |---|---|---|---|---|---|---|
-| Output voltage | V | = 1.8 | 1.764 .. 1.836 | tt 27C 0mA 2.5V: 1.804<br>tt 27C 1mA 2.5V: 1.804<br>tt 27C 5mA 2.5V: 1.804<br>tt 27C 0mA 3.3V: 1.805<br>tt 27C 1mA 3.3V: 1.805<br>tt 27C 5mA 3.3V: 1.805<br>tt 27C 0mA 5.5V: 1.814<br>tt 27C 1mA 5.5V: 1.81<br>tt 27C 5mA 5.5V: 1.808<br>tt 27C 0mA 2.5V ramp: 1.804<br>tt 27C 0mA 5.5V ramp: 1.814<br>tt 27C 5mA 2.5V ramp: 1.804<br>tt 27C 5mA 5.5V ramp: 1.808<br>ss 125C 0mA 2.5V: 1.794<br>ss 125C 1mA 2.5V: 1.795<br>ss 125C 5mA 2.5V: 1.794<br>ss 125C 0mA 3.3V: 1.795<br>ss 125C 1mA 3.3V: 1.795<br>ss 125C 5mA 3.3V: 1.795<br>ss 125C 0mA 5.5V: 1.81<br>ss 125C 1mA 5.5V: 1.802<br>ss 125C 5mA 5.5V: 1.799<br>ss 125C 0mA 2.5V ramp: 1.795<br>ss 125C 0mA 5.5V ramp: 1.81<br>ss 125C 5mA 2.5V ramp: 1.794<br>ss 125C 5mA 5.5V ramp: 1.798<br>ff -40C 0mA 2.5V: 1.8<br>ff -40C 1mA 2.5V: 1.801<br>ff -40C 5mA 2.5V: 1.801<br>ff -40C 0mA 3.3V: 1.801<br>ff -40C 1mA 3.3V: 1.802<br>ff -40C 5mA 3.3V: 1.801<br>ff -40C 0mA 5.5V: 1.807<br>ff -40C 1mA 5.5V: 1.806<br>ff -40C 5mA 5.5V: 1.805<br>ff -40C 0mA 2.5V ramp: 1.801<br>ff -40C 0mA 5.5V ramp: 1.808<br>ff -40C 5mA 2.5V ramp: 1.801<br>ff -40C 5mA 5.5V ramp: 1.804 | 0.02218 | **PASS** |
+| Output voltage | V | = 1.8 | 1.764 .. 1.836 | tt 27C 0mA 2.5V: 1.803<br>tt 27C 1mA 2.5V: 1.804<br>tt 27C 5mA 2.5V: 1.804<br>tt 27C 0mA 3.3V: 1.804<br>tt 27C 1mA 3.3V: 1.805<br>tt 27C 5mA 3.3V: 1.805<br>tt 27C 0mA 5.5V: 1.816<br>tt 27C 1mA 5.5V: 1.812<br>tt 27C 5mA 5.5V: 1.809<br>tt 27C 0mA 2.5V ramp: 1.804<br>tt 27C 0mA 5.5V ramp: 1.816<br>tt 27C 5mA 2.5V ramp: 1.804<br>tt 27C 5mA 5.5V ramp: 1.809<br>ss 125C 0mA 2.5V: 1.794<br>ss 125C 1mA 2.5V: 1.795<br>ss 125C 5mA 2.5V: 1.794<br>ss 125C 0mA 3.3V: 1.795<br>ss 125C 1mA 3.3V: 1.795<br>ss 125C 5mA 3.3V: 1.795<br>ss 125C 0mA 5.5V: 1.813<br>ss 125C 1mA 5.5V: 1.804<br>ss 125C 5mA 5.5V: 1.8<br>ss 125C 0mA 2.5V ramp: 1.795<br>ss 125C 0mA 5.5V ramp: 1.813<br>ss 125C 5mA 2.5V ramp: 1.794<br>ss 125C 5mA 5.5V ramp: 1.8<br>ff -40C 0mA 2.5V: 1.799<br>ff -40C 1mA 2.5V: 1.801<br>ff -40C 5mA 2.5V: 1.801<br>ff -40C 0mA 3.3V: 1.8<br>ff -40C 1mA 3.3V: 1.802<br>ff -40C 5mA 3.3V: 1.802<br>ff -40C 0mA 5.5V: 1.808<br>ff -40C 1mA 5.5V: 1.807<br>ff -40C 5mA 5.5V: 1.805<br>ff -40C 0mA 2.5V ramp: 1.801<br>ff -40C 0mA 5.5V ramp: 1.809<br>ff -40C 5mA 2.5V ramp: 1.801<br>ff -40C 5mA 5.5V ramp: 1.805 | 0.02013 | **PASS** |
 | Load current range (maximum tested with VOUT in window) | mA | >= 5 | >= 5 | tt 27C: 5<br>ss 125C: 5<br>ff -40C: 5 | 0 | **PASS** |
 | On-chip output capacitance (cap_mim_m3_1) | pF | >= 100 | >= 100 | netlist: 101.8 | 1.811 | **PASS** |
-| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | tt 27C 5mA: 147.1<br>ss 125C 5mA: 190.4<br>ff -40C 5mA: 114.9 | 109.6 | **PASS** |
-| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | tt 27C 5.5V 0mA: 39.35<br>ss 125C 5.5V 0mA: 44.73<br>ff -40C 5.5V 0mA: 35.23 | 5.266 | **PASS** |
-| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | tt 27C 2.5V 0mA drain: 50.11<br>tt 27C 2.5V 0mA fb: 73.9<br>tt 27C 2.5V 5mA drain: 54.81<br>tt 27C 2.5V 5mA fb: 82.95<br>tt 27C 3.3V 0mA drain: 49.77<br>tt 27C 3.3V 0mA fb: 73.71<br>tt 27C 3.3V 5mA drain: 54.74<br>tt 27C 3.3V 5mA fb: 82.9<br>tt 27C 5.5V 0mA drain: 49.75<br>tt 27C 5.5V 0mA fb: 73.07<br>tt 27C 5.5V 5mA drain: 55.55<br>tt 27C 5.5V 5mA fb: 82.3<br>ss 125C 2.5V 0mA drain: 51.73<br>ss 125C 2.5V 0mA fb: 72.4<br>ss 125C 2.5V 5mA drain: 54.42<br>ss 125C 2.5V 5mA fb: 83.08<br>ss 125C 3.3V 0mA drain: 51.41<br>ss 125C 3.3V 0mA fb: 72.16<br>ss 125C 3.3V 5mA drain: 54.13<br>ss 125C 3.3V 5mA fb: 83.06<br>ss 125C 5.5V 0mA drain: 53.21<br>ss 125C 5.5V 0mA fb: 72.57<br>ss 125C 5.5V 5mA drain: 54.93<br>ss 125C 5.5V 5mA fb: 82.68<br>ff -40C 2.5V 0mA drain: 48.39<br>ff -40C 2.5V 0mA fb: 74.36<br>ff -40C 2.5V 5mA drain: 55.8<br>ff -40C 2.5V 5mA fb: 82.63<br>ff -40C 3.3V 0mA drain: 48.01<br>ff -40C 3.3V 0mA fb: 74.15<br>ff -40C 3.3V 5mA drain: 55.97<br>ff -40C 3.3V 5mA fb: 82.55<br>ff -40C 5.5V 0mA drain: 46.9<br>ff -40C 5.5V 0mA fb: 72.77<br>ff -40C 5.5V 5mA drain: 56.85<br>ff -40C 5.5V 5mA fb: 81.7 | 1.903 | **PASS** |
-| Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | tt 27C 2.5V: 112.3<br>tt 27C 3.3V: 110.6<br>tt 27C 5.5V: 108.6<br>ss 125C 2.5V: 142.1<br>ss 125C 3.3V: 140.4<br>ss 125C 5.5V: 138.1<br>ff -40C 2.5V: 93.45<br>ff -40C 3.3V: 91.91<br>ff -40C 5.5V: 90.36 | 7.923 | **PASS** |
-| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | tt 27C 2.5V min: 1.692<br>tt 27C 2.5V max: 1.89<br>tt 27C 3.3V min: 1.694<br>tt 27C 3.3V max: 1.885<br>tt 27C 5.5V min: 1.706<br>tt 27C 5.5V max: 1.884<br>ss 125C 2.5V min: 1.653<br>ss 125C 2.5V max: 1.896<br>ss 125C 3.3V min: 1.655<br>ss 125C 3.3V max: 1.891<br>ss 125C 5.5V min: 1.672<br>ss 125C 5.5V max: 1.89<br>ff -40C 2.5V min: 1.708<br>ff -40C 2.5V max: 1.875<br>ff -40C 3.3V min: 1.71<br>ff -40C 3.3V max: 1.871<br>ff -40C 5.5V min: 1.718<br>ff -40C 5.5V max: 1.87 | 0.002693 | **PASS** |
-| Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | tt 27C 2.5V 5->0mA: 85.3<br>tt 27C 3.3V 5->0mA: 80.52<br>tt 27C 5.5V 5->0mA: 76.19<br>ss 125C 2.5V 5->0mA: 101.7<br>ss 125C 3.3V 5->0mA: 96.17<br>ss 125C 5.5V 5->0mA: 91.62<br>ff -40C 2.5V 5->0mA: 73.5<br>ff -40C 3.3V 5->0mA: 69.49<br>ff -40C 5.5V 5->0mA: 65.7 | 48.31 | **PASS** |
-| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | tt 27C 2.5V 0->5mA: 0.5808<br>tt 27C 2.5V 5->0mA: 3.013<br>tt 27C 3.3V 0->5mA: 0.5403<br>tt 27C 3.3V 5->0mA: 2.863<br>tt 27C 5.5V 0->5mA: 0.374<br>tt 27C 5.5V 5->0mA: 2.113<br>ss 125C 2.5V 0->5mA: 0.7808<br>ss 125C 2.5V 5->0mA: 3.569<br>ss 125C 3.3V 0->5mA: 0.7308<br>ss 125C 3.3V 5->0mA: 3.413<br>ss 125C 5.5V 0->5mA: 0.5201<br>ss 125C 5.5V 5->0mA: 2.463<br>ff -40C 2.5V 0->5mA: 0.4214<br>ff -40C 2.5V 5->0mA: 2.613<br>ff -40C 3.3V 0->5mA: 0.388<br>ff -40C 3.3V 5->0mA: 2.463<br>ff -40C 5.5V 0->5mA: 0.28<br>ff -40C 5.5V 5->0mA: 1.963 | 1.431 | **PASS** |
-| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | tt 27C 2.5V: -0.092<br>tt 27C 3.3V: -0.042<br>tt 27C 5.5V: 1.124<br>ss 125C 2.5V: 0<br>ss 125C 3.3V: 0.014<br>ss 125C 5.5V: 2.228<br>ff -40C 2.5V: -0.21<br>ff -40C 3.3V: -0.122<br>ff -40C 5.5V: 0.5 | 0.772 | **PASS** |
-| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | tt 27C 2.5V 0mA: 45.78<br>tt 27C 2.5V 5mA: 45.81<br>tt 27C 3.3V 0mA: 47.68<br>tt 27C 3.3V 5mA: 47.69<br>tt 27C 5.5V 0mA: 37.71<br>tt 27C 5.5V 5mA: 44.35<br>ss 125C 2.5V 0mA: 47.13<br>ss 125C 2.5V 5mA: 47.13<br>ss 125C 3.3V 0mA: 48.95<br>ss 125C 3.3V 5mA: 48.99<br>ss 125C 5.5V 0mA: 33.91<br>ss 125C 5.5V 5mA: 43.62<br>ff -40C 2.5V 0mA: 44.87<br>ff -40C 2.5V 5mA: 44.89<br>ff -40C 3.3V 0mA: 46.84<br>ff -40C 3.3V 5mA: 46.85<br>ff -40C 5.5V 0mA: 40.96<br>ff -40C 5.5V 5mA: 45.59 | 3.906 | **PASS** |
-| Peak VOUT during start-up | V | (added) | <= 1.95 | tt 27C 2.5V 5mA: 1.804<br>tt 27C 3.3V 0mA: 1.805<br>tt 27C 5.5V 0mA: 1.814<br>ss 125C 2.5V 5mA: 1.794<br>ss 125C 3.3V 0mA: 1.795<br>ss 125C 5.5V 0mA: 1.81<br>ff -40C 2.5V 5mA: 1.801<br>ff -40C 3.3V 0mA: 1.801<br>ff -40C 5.5V 0mA: 1.808 | 0.1359 | **PASS** |
-| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | tt 27C 2.5V 5mA: 40.82<br>tt 27C 3.3V 0mA: 37.75<br>tt 27C 5.5V 0mA: 37.33<br>ss 125C 2.5V 5mA: 36.29<br>ss 125C 3.3V 0mA: 33.15<br>ss 125C 5.5V 0mA: 33.38<br>ff -40C 2.5V 5mA: 44.44<br>ff -40C 3.3V 0mA: 42.03<br>ff -40C 5.5V 0mA: 43.21 | 55.56 | **PASS** |
-| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | mc_mm 27C 3.3V 0mA n=40: 0.1066 | 0.2264 | **PASS** |
+| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | tt 27C 5mA: 149.1<br>ss 125C 5mA: 193.2<br>ff -40C 5mA: 116.3 | 106.8 | **PASS** |
+| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | tt 27C 5.5V 0mA: 42.14<br>ss 125C 5.5V 0mA: 48.19<br>ff -40C 5.5V 0mA: 37.51 | 1.812 | **PASS** |
+| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | tt 27C 2.5V 0mA drain: 52.07<br>tt 27C 2.5V 0mA fb: 73.71<br>tt 27C 2.5V 5mA drain: 55.51<br>tt 27C 2.5V 5mA fb: 82.91<br>tt 27C 3.3V 0mA drain: 51.75<br>tt 27C 3.3V 0mA fb: 73.52<br>tt 27C 3.3V 5mA drain: 55.34<br>tt 27C 3.3V 5mA fb: 82.86<br>tt 27C 5.5V 0mA drain: 52.22<br>tt 27C 5.5V 0mA fb: 73.17<br>tt 27C 5.5V 5mA drain: 56.06<br>tt 27C 5.5V 5mA fb: 82.32<br>ss 125C 2.5V 0mA drain: 53.4<br>ss 125C 2.5V 0mA fb: 72<br>ss 125C 2.5V 5mA drain: 55.26<br>ss 125C 2.5V 5mA fb: 82.91<br>ss 125C 3.3V 0mA drain: 53.09<br>ss 125C 3.3V 0mA fb: 71.77<br>ss 125C 3.3V 5mA drain: 54.87<br>ss 125C 3.3V 5mA fb: 82.9<br>ss 125C 5.5V 0mA drain: 55.68<br>ss 125C 5.5V 0mA fb: 72.64<br>ss 125C 5.5V 5mA drain: 55.58<br>ss 125C 5.5V 5mA fb: 82.55<br>ff -40C 2.5V 0mA drain: 50.52<br>ff -40C 2.5V 0mA fb: 74.31<br>ff -40C 2.5V 5mA drain: 56.33<br>ff -40C 2.5V 5mA fb: 82.69<br>ff -40C 3.3V 0mA drain: 50.16<br>ff -40C 3.3V 0mA fb: 74.12<br>ff -40C 3.3V 5mA drain: 56.39<br>ff -40C 3.3V 5mA fb: 82.62<br>ff -40C 5.5V 0mA drain: 49.42<br>ff -40C 5.5V 0mA fb: 72.98<br>ff -40C 5.5V 5mA drain: 57.16<br>ff -40C 5.5V 5mA fb: 81.85 | 4.424 | **PASS** |
+| Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | tt 27C 2.5V: 105.8<br>tt 27C 3.3V: 104.1<br>tt 27C 5.5V: 102<br>ss 125C 2.5V: 134.3<br>ss 125C 3.3V: 132.7<br>ss 125C 5.5V: 130.5<br>ff -40C 2.5V: 87.91<br>ff -40C 3.3V: 86.34<br>ff -40C 5.5V: 84.61 | 15.67 | **PASS** |
+| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | tt 27C 2.5V min: 1.699<br>tt 27C 2.5V max: 1.887<br>tt 27C 3.3V min: 1.701<br>tt 27C 3.3V max: 1.883<br>tt 27C 5.5V min: 1.714<br>tt 27C 5.5V max: 1.882<br>ss 125C 2.5V min: 1.661<br>ss 125C 2.5V max: 1.893<br>ss 125C 3.3V min: 1.663<br>ss 125C 3.3V max: 1.889<br>ss 125C 5.5V min: 1.683<br>ss 125C 5.5V max: 1.888<br>ff -40C 2.5V min: 1.713<br>ff -40C 2.5V max: 1.872<br>ff -40C 3.3V min: 1.715<br>ff -40C 3.3V max: 1.868<br>ff -40C 5.5V min: 1.725<br>ff -40C 5.5V max: 1.868 | 0.01056 | **PASS** |
+| Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | tt 27C 2.5V 5->0mA: 82.43<br>tt 27C 3.3V 5->0mA: 77.72<br>tt 27C 5.5V 5->0mA: 73.38<br>ss 125C 2.5V 5->0mA: 98.67<br>ss 125C 3.3V 5->0mA: 93.22<br>ss 125C 5.5V 5->0mA: 88.7<br>ff -40C 2.5V 5->0mA: 70.72<br>ff -40C 3.3V 5->0mA: 66.78<br>ff -40C 5.5V 5->0mA: 62.95 | 51.33 | **PASS** |
+| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | tt 27C 2.5V 0->5mA: 0.5653<br>tt 27C 2.5V 5->0mA: 2.881<br>tt 27C 3.3V 0->5mA: 0.5403<br>tt 27C 3.3V 5->0mA: 2.706<br>tt 27C 5.5V 0->5mA: 0.368<br>tt 27C 5.5V 5->0mA: 1.831<br>ss 125C 2.5V 0->5mA: 0.7653<br>ss 125C 2.5V 5->0mA: 3.431<br>ss 125C 3.3V 0->5mA: 0.7403<br>ss 125C 3.3V 5->0mA: 3.256<br>ss 125C 5.5V 0->5mA: 0.494<br>ss 125C 5.5V 5->0mA: 2.181<br>ff -40C 2.5V 0->5mA: 0.4231<br>ff -40C 2.5V 5->0mA: 2.456<br>ff -40C 3.3V 0->5mA: 0.3906<br>ff -40C 3.3V 5->0mA: 2.306<br>ff -40C 5.5V 0->5mA: 0.2779<br>ff -40C 5.5V 5->0mA: 1.756 | 1.569 | **PASS** |
+| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | tt 27C 2.5V: -0.16<br>tt 27C 3.3V: -0.072<br>tt 27C 5.5V: 1.306<br>ss 125C 2.5V: -0.006<br>ss 125C 3.3V: 0.02<br>ss 125C 5.5V: 2.638<br>ff -40C 2.5V: -0.388<br>ff -40C 3.3V: -0.232<br>ff -40C 5.5V: 0.502 | 0.362 | **PASS** |
+| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | tt 27C 2.5V 0mA: 45.77<br>tt 27C 2.5V 5mA: 45.78<br>tt 27C 3.3V 0mA: 47.67<br>tt 27C 3.3V 5mA: 47.69<br>tt 27C 5.5V 0mA: 35.94<br>tt 27C 5.5V 5mA: 42.41<br>ss 125C 2.5V 0mA: 47.09<br>ss 125C 2.5V 5mA: 47.05<br>ss 125C 3.3V 0mA: 48.92<br>ss 125C 3.3V 5mA: 48.96<br>ss 125C 5.5V 0mA: 32.08<br>ss 125C 5.5V 5mA: 41.18<br>ff -40C 2.5V 0mA: 44.87<br>ff -40C 2.5V 5mA: 44.88<br>ff -40C 3.3V 0mA: 46.84<br>ff -40C 3.3V 5mA: 46.85<br>ff -40C 5.5V 0mA: 39.25<br>ff -40C 5.5V 5mA: 43.96 | 2.084 | **PASS** |
+| Peak VOUT during start-up | V | (added) | <= 1.95 | tt 27C 2.5V 5mA: 1.804<br>tt 27C 3.3V 0mA: 1.805<br>tt 27C 5.5V 0mA: 1.816<br>ss 125C 2.5V 5mA: 1.794<br>ss 125C 3.3V 0mA: 1.796<br>ss 125C 5.5V 0mA: 1.813<br>ff -40C 2.5V 5mA: 1.801<br>ff -40C 3.3V 0mA: 1.802<br>ff -40C 5.5V 0mA: 1.809 | 0.1339 | **PASS** |
+| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | tt 27C 2.5V 5mA: 43.67<br>tt 27C 3.3V 0mA: 40.45<br>tt 27C 5.5V 0mA: 40.13<br>ss 125C 2.5V 5mA: 38.57<br>ss 125C 3.3V 0mA: 35.31<br>ss 125C 5.5V 0mA: 34.02<br>ff -40C 2.5V 5mA: 47.81<br>ff -40C 3.3V 0mA: 45.07<br>ff -40C 5.5V 0mA: 46.12 | 52.19 | **PASS** |
+| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | mc_mm 27C 3.3V 0mA n=40: 0.1115 | 0.2215 | **PASS** |
+
+### Measured at each condition (post-layout, RC-extracted)
+
+| parameter | unit | brief | active | measured (condition: value) | worst margin | status |
+|---|---|---|---|---|---|---|
+| Output voltage | V | = 1.8 | 1.764 .. 1.836 | tt 27C 0mA 2.5V: 1.803<br>tt 27C 1mA 2.5V: 1.805<br>tt 27C 5mA 2.5V: 1.805<br>tt 27C 0mA 3.3V: 1.805<br>tt 27C 1mA 3.3V: 1.805<br>tt 27C 5mA 3.3V: 1.805<br>tt 27C 0mA 5.5V: 1.816<br>tt 27C 1mA 5.5V: 1.812<br>tt 27C 5mA 5.5V: 1.81<br>tt 27C 0mA 2.5V ramp: 1.805<br>tt 27C 0mA 5.5V ramp: 1.816<br>tt 27C 5mA 2.5V ramp: 1.805<br>tt 27C 5mA 5.5V ramp: 1.809<br>ss 125C 0mA 2.5V: 1.795<br>ss 125C 1mA 2.5V: 1.795<br>ss 125C 5mA 2.5V: 1.795<br>ss 125C 0mA 3.3V: 1.796<br>ss 125C 1mA 3.3V: 1.796<br>ss 125C 5mA 3.3V: 1.796<br>ss 125C 0mA 5.5V: 1.813<br>ss 125C 1mA 5.5V: 1.805<br>ss 125C 5mA 5.5V: 1.8<br>ss 125C 0mA 2.5V ramp: 1.795<br>ss 125C 0mA 5.5V ramp: 1.814<br>ss 125C 5mA 2.5V ramp: 1.795<br>ss 125C 5mA 5.5V ramp: 1.8<br>ff -40C 0mA 2.5V: 1.799<br>ff -40C 1mA 2.5V: 1.802<br>ff -40C 5mA 2.5V: 1.801<br>ff -40C 0mA 3.3V: 1.8<br>ff -40C 1mA 3.3V: 1.802<br>ff -40C 5mA 3.3V: 1.802<br>ff -40C 0mA 5.5V: 1.808<br>ff -40C 1mA 5.5V: 1.807<br>ff -40C 5mA 5.5V: 1.806<br>ff -40C 0mA 2.5V ramp: 1.802<br>ff -40C 0mA 5.5V ramp: 1.81<br>ff -40C 5mA 2.5V ramp: 1.802<br>ff -40C 5mA 5.5V ramp: 1.806 | 0.01954 | **PASS** |
+| Load current range (maximum tested with VOUT in window) | mA | >= 5 | >= 5 | tt 27C: 5<br>ss 125C: 5<br>ff -40C: 5 | 0 | **PASS** |
+| On-chip output capacitance (cap_mim_m3_1) | pF | >= 100 | >= 100 | netlist: 101.8 | 1.811 | **PASS** |
+| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | tt 27C 5mA: 148.3<br>ss 125C 5mA: 190.5<br>ff -40C 5mA: 117.7 | 109.5 | **PASS** |
+| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | tt 27C 5.5V 0mA: 42.08<br>ss 125C 5.5V 0mA: 48.13<br>ff -40C 5.5V 0mA: 37.45 | 1.873 | **PASS** |
+| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | tt 27C 2.5V 0mA drain: 55.01<br>tt 27C 2.5V 0mA fb: 71.6<br>tt 27C 2.5V 5mA drain: 62.03<br>tt 27C 2.5V 5mA fb: 81.87<br>tt 27C 3.3V 0mA drain: 54.7<br>tt 27C 3.3V 0mA fb: 71.38<br>tt 27C 3.3V 5mA drain: 60.21<br>tt 27C 3.3V 5mA fb: 81.82<br>tt 27C 5.5V 0mA drain: 55.19<br>tt 27C 5.5V 0mA fb: 71.02<br>tt 27C 5.5V 5mA drain: 59.73<br>tt 27C 5.5V 5mA fb: 81.19<br>ss 125C 2.5V 0mA drain: 55.15<br>ss 125C 2.5V 0mA fb: 69.77<br>ss 125C 2.5V 5mA drain: 62.31<br>ss 125C 2.5V 5mA fb: 81.91<br>ss 125C 3.3V 0mA drain: 54.83<br>ss 125C 3.3V 0mA fb: 69.51<br>ss 125C 3.3V 5mA drain: 60.13<br>ss 125C 3.3V 5mA fb: 81.89<br>ss 125C 5.5V 0mA drain: 57.6<br>ss 125C 5.5V 0mA fb: 70.52<br>ss 125C 5.5V 5mA drain: 59.48<br>ss 125C 5.5V 5mA fb: 81.49<br>ff -40C 2.5V 0mA drain: 54.34<br>ff -40C 2.5V 0mA fb: 72.25<br>ff -40C 2.5V 5mA drain: 62.22<br>ff -40C 2.5V 5mA fb: 81.61<br>ff -40C 3.3V 0mA drain: 54.01<br>ff -40C 3.3V 0mA fb: 72.02<br>ff -40C 3.3V 5mA drain: 60.77<br>ff -40C 3.3V 5mA fb: 81.53<br>ff -40C 5.5V 0mA drain: 53.23<br>ff -40C 5.5V 0mA fb: 70.75<br>ff -40C 5.5V 5mA drain: 60.55<br>ff -40C 5.5V 5mA fb: 80.65 | 8.232 | **PASS** |
+| Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | tt 27C 2.5V: 112.6<br>tt 27C 3.3V: 111.3<br>tt 27C 5.5V: 109.5<br>ss 125C 2.5V: 142.6<br>ss 125C 3.3V: 141.4<br>ss 125C 5.5V: 139.3<br>ff -40C 2.5V: 93.86<br>ff -40C 3.3V: 92.68<br>ff -40C 5.5V: 91.14 | 7.408 | **PASS** |
+| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | tt 27C 2.5V min: 1.692<br>tt 27C 2.5V max: 1.893<br>tt 27C 3.3V min: 1.694<br>tt 27C 3.3V max: 1.889<br>tt 27C 5.5V min: 1.707<br>tt 27C 5.5V max: 1.888<br>ss 125C 2.5V min: 1.653<br>ss 125C 2.5V max: 1.9<br>ss 125C 3.3V min: 1.655<br>ss 125C 3.3V max: 1.895<br>ss 125C 5.5V min: 1.674<br>ss 125C 5.5V max: 1.894<br>ff -40C 2.5V min: 1.708<br>ff -40C 2.5V max: 1.878<br>ff -40C 3.3V min: 1.71<br>ff -40C 3.3V max: 1.874<br>ff -40C 5.5V min: 1.719<br>ff -40C 5.5V max: 1.874 | 0.002883 | **PASS** |
+| Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | tt 27C 2.5V 5->0mA: 88.47<br>tt 27C 3.3V 5->0mA: 83.23<br>tt 27C 5.5V 5->0mA: 78.44<br>ss 125C 2.5V 5->0mA: 105.1<br>ss 125C 3.3V 5->0mA: 98.92<br>ss 125C 5.5V 5->0mA: 93.73<br>ff -40C 2.5V 5->0mA: 76.3<br>ff -40C 3.3V 5->0mA: 71.97<br>ff -40C 5.5V 5->0mA: 67.82 | 44.91 | **PASS** |
+| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | tt 27C 2.5V 0->5mA: 0.6153<br>tt 27C 2.5V 5->0mA: 3.006<br>tt 27C 3.3V 0->5mA: 0.5653<br>tt 27C 3.3V 5->0mA: 2.831<br>tt 27C 5.5V 0->5mA: 0.4093<br>tt 27C 5.5V 5->0mA: 1.981<br>ss 125C 2.5V 0->5mA: 0.8153<br>ss 125C 2.5V 5->0mA: 3.606<br>ss 125C 3.3V 0->5mA: 0.7653<br>ss 125C 3.3V 5->0mA: 3.431<br>ss 125C 5.5V 0->5mA: 0.5653<br>ss 125C 5.5V 5->0mA: 2.331<br>ff -40C 2.5V 0->5mA: 0.458<br>ff -40C 2.5V 5->0mA: 2.556<br>ff -40C 3.3V 0->5mA: 0.4259<br>ff -40C 3.3V 5->0mA: 2.406<br>ff -40C 5.5V 0->5mA: 0.3125<br>ff -40C 5.5V 5->0mA: 1.856 | 1.394 | **PASS** |
+| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | tt 27C 2.5V: -0.246<br>tt 27C 3.3V: -0.126<br>tt 27C 5.5V: 1.256<br>ss 125C 2.5V: -0.046<br>ss 125C 3.3V: -0.006<br>ss 125C 5.5V: 2.59<br>ff -40C 2.5V: -0.546<br>ff -40C 3.3V: -0.336<br>ff -40C 5.5V: 0.366 | 0.41 | **PASS** |
+| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | tt 27C 2.5V 0mA: 46.32<br>tt 27C 2.5V 5mA: 46.33<br>tt 27C 3.3V 0mA: 48.34<br>tt 27C 3.3V 5mA: 48.36<br>tt 27C 5.5V 0mA: 35.96<br>tt 27C 5.5V 5mA: 42.47<br>ss 125C 2.5V 0mA: 47.74<br>ss 125C 2.5V 5mA: 47.69<br>ss 125C 3.3V 0mA: 49.72<br>ss 125C 3.3V 5mA: 49.76<br>ss 125C 5.5V 0mA: 32.09<br>ss 125C 5.5V 5mA: 41.19<br>ff -40C 2.5V 0mA: 45.35<br>ff -40C 2.5V 5mA: 45.37<br>ff -40C 3.3V 0mA: 47.44<br>ff -40C 3.3V 5mA: 47.45<br>ff -40C 5.5V 0mA: 39.3<br>ff -40C 5.5V 5mA: 44.09 | 2.087 | **PASS** |
+| Peak VOUT during start-up | V | (added) | <= 1.95 | tt 27C 2.5V 5mA: 1.804<br>tt 27C 3.3V 0mA: 1.805<br>tt 27C 5.5V 0mA: 1.817<br>ss 125C 2.5V 5mA: 1.795<br>ss 125C 3.3V 0mA: 1.796<br>ss 125C 5.5V 0mA: 1.814<br>ff -40C 2.5V 5mA: 1.801<br>ff -40C 3.3V 0mA: 1.802<br>ff -40C 5.5V 0mA: 1.81 | 0.1334 | **PASS** |
+| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | tt 27C 2.5V 5mA: 45.19<br>tt 27C 3.3V 0mA: 42<br>tt 27C 5.5V 0mA: 41.6<br>ss 125C 2.5V 5mA: 40.19<br>ss 125C 3.3V 0mA: 36.82<br>ss 125C 5.5V 0mA: 38.01<br>ff -40C 2.5V 5mA: 49.24<br>ff -40C 3.3V 0mA: 46.43<br>ff -40C 5.5V 0mA: 47.43 | 50.76 | **PASS** |
+| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | mc_mm 27C 3.3V 0mA n=20: 0.1083 | 0.2247 | **PASS** |
 
 ### Reported figures (no limit)
 
 | figure | condition: value |
 |---|---|
-| dip_fast_mv | tt 27C 2.5V 10ns: 217.8<br>tt 27C 3.3V 10ns: 214.8<br>tt 27C 5.5V 10ns: 211.3<br>ss 125C 2.5V 10ns: 259.3<br>ss 125C 3.3V 10ns: 256.7<br>ss 125C 5.5V 10ns: 252.3<br>ff -40C 2.5V 10ns: 188.3<br>ff -40C 3.3V 10ns: 185.7<br>ff -40C 5.5V 10ns: 182.6 |
-| gm_db | tt 27C 2.5V 0mA drain: inf<br>tt 27C 2.5V 0mA fb: 14.79<br>tt 27C 2.5V 5mA drain: inf<br>tt 27C 2.5V 5mA fb: 31.58<br>tt 27C 3.3V 0mA drain: inf<br>tt 27C 3.3V 0mA fb: 14.64<br>tt 27C 3.3V 5mA drain: inf<br>tt 27C 3.3V 5mA fb: 31.53<br>tt 27C 5.5V 0mA drain: inf<br>tt 27C 5.5V 0mA fb: 13.99<br>tt 27C 5.5V 5mA drain: inf<br>tt 27C 5.5V 5mA fb: 30.98<br>ss 125C 2.5V 0mA drain: inf<br>ss 125C 2.5V 0mA fb: 14.74<br>ss 125C 2.5V 5mA drain: inf<br>ss 125C 2.5V 5mA fb: 31.98<br>ss 125C 3.3V 0mA drain: inf<br>ss 125C 3.3V 0mA fb: 14.59<br>ss 125C 3.3V 5mA drain: inf<br>ss 125C 3.3V 5mA fb: 31.89<br>ss 125C 5.5V 0mA drain: inf<br>ss 125C 5.5V 0mA fb: 14.4<br>ss 125C 5.5V 5mA drain: inf<br>ss 125C 5.5V 5mA fb: 31.5<br>ff -40C 2.5V 0mA drain: inf<br>ff -40C 2.5V 0mA fb: 14.55<br>ff -40C 2.5V 5mA drain: inf<br>ff -40C 2.5V 5mA fb: 31.18<br>ff -40C 3.3V 0mA drain: inf<br>ff -40C 3.3V 0mA fb: 14.38<br>ff -40C 3.3V 5mA drain: inf<br>ff -40C 3.3V 5mA fb: 31.16<br>ff -40C 5.5V 0mA drain: inf<br>ff -40C 5.5V 0mA fb: 13.36<br>ff -40C 5.5V 5mA drain: inf<br>ff -40C 5.5V 5mA fb: 30.45 |
-| iq_3v3_ua | tt 27C 3.3V 0mA: 38.41<br>ss 125C 3.3V 0mA: 43.41<br>ff -40C 3.3V 0mA: 35.18 |
+| dip_fast_mv | tt 27C 2.5V 10ns: 211<br>tt 27C 3.3V 10ns: 208.3<br>tt 27C 5.5V 10ns: 204.4<br>ss 125C 2.5V 10ns: 251.3<br>ss 125C 3.3V 10ns: 248.3<br>ss 125C 5.5V 10ns: 244.6<br>ff -40C 2.5V 10ns: 182.7<br>ff -40C 3.3V 10ns: 180<br>ff -40C 5.5V 10ns: 176.1 |
+| gm_db | tt 27C 2.5V 0mA drain: inf<br>tt 27C 2.5V 0mA fb: 15.2<br>tt 27C 2.5V 5mA drain: inf<br>tt 27C 2.5V 5mA fb: 32.6<br>tt 27C 3.3V 0mA drain: inf<br>tt 27C 3.3V 0mA fb: 15.05<br>tt 27C 3.3V 5mA drain: inf<br>tt 27C 3.3V 5mA fb: 32.58<br>tt 27C 5.5V 0mA drain: inf<br>tt 27C 5.5V 0mA fb: 14.53<br>tt 27C 5.5V 5mA drain: inf<br>tt 27C 5.5V 5mA fb: 32.1<br>ss 125C 2.5V 0mA drain: inf<br>ss 125C 2.5V 0mA fb: 15.08<br>ss 125C 2.5V 5mA drain: inf<br>ss 125C 2.5V 5mA fb: 32.96<br>ss 125C 3.3V 0mA drain: inf<br>ss 125C 3.3V 0mA fb: 14.93<br>ss 125C 3.3V 5mA drain: inf<br>ss 125C 3.3V 5mA fb: 32.89<br>ss 125C 5.5V 0mA drain: inf<br>ss 125C 5.5V 0mA fb: 14.91<br>ss 125C 5.5V 5mA drain: inf<br>ss 125C 5.5V 5mA fb: 32.57<br>ff -40C 2.5V 0mA drain: inf<br>ff -40C 2.5V 0mA fb: 15.01<br>ff -40C 2.5V 5mA drain: inf<br>ff -40C 2.5V 5mA fb: 32.24<br>ff -40C 3.3V 0mA drain: inf<br>ff -40C 3.3V 0mA fb: 14.85<br>ff -40C 3.3V 5mA drain: inf<br>ff -40C 3.3V 5mA fb: 32.24<br>ff -40C 5.5V 0mA drain: inf<br>ff -40C 5.5V 0mA fb: 13.93<br>ff -40C 5.5V 5mA drain: inf<br>ff -40C 5.5V 5mA fb: 31.61 |
+| iq_3v3_ua | tt 27C 3.3V 0mA: 40.74<br>ss 125C 3.3V 0mA: 46.66<br>ff -40C 3.3V 0mA: 36.11 |
 | iq_bandgap_ua | tt 27C 5.5V: 7.632<br>ss 125C 5.5V: 9.064<br>ff -40C 5.5V: 7.047 |
-| line_mv_per_v | tt 27C 0mA: 3.134<br>tt 27C 5mA: 1.23<br>ss 125C 0mA: 4.932<br>ss 125C 5mA: 1.289<br>ff -40C 0mA: 2.161<br>ff -40C 5mA: 1.081 |
-| mc_vout_mean_v | mc_mm 27C 3.3V 0mA n=40: 1.806 |
-| mc_vout_sigma_pct | mc_mm 27C 3.3V 0mA n=40: 0.5482 |
-| overshoot_fast_mv | tt 27C 2.5V 10ns: 146.2<br>tt 27C 3.3V 10ns: 138.1<br>tt 27C 5.5V 10ns: 130.3<br>ss 125C 2.5V 10ns: 167<br>ss 125C 3.3V 10ns: 157.5<br>ss 125C 5.5V 10ns: 148.6<br>ff -40C 2.5V 10ns: 129.5<br>ff -40C 3.3V 10ns: 122.8<br>ff -40C 5.5V 10ns: 116.2 |
+| line_mv_per_v | tt 27C 0mA: 3.802<br>tt 27C 5mA: 1.551<br>ss 125C 0mA: 6.018<br>ss 125C 5mA: 1.728<br>ff -40C 0mA: 2.61<br>ff -40C 5mA: 1.326 |
+| mc_vout_mean_v | mc_mm 27C 3.3V 0mA n=40: 1.807 |
+| mc_vout_sigma_pct | mc_mm 27C 3.3V 0mA n=40: 0.5505 |
+| overshoot_fast_mv | tt 27C 2.5V 10ns: 140.7<br>tt 27C 3.3V 10ns: 132.7<br>tt 27C 5.5V 10ns: 124.9<br>ss 125C 2.5V 10ns: 160.5<br>ss 125C 3.3V 10ns: 151.2<br>ss 125C 5.5V 10ns: 142.3<br>ff -40C 2.5V 10ns: 124.8<br>ff -40C 3.3V 10ns: 118.1<br>ff -40C 5.5V 10ns: 111.4 |
 | ramp_agree_mv | tt 27C 0mA: 1.594<br>tt 27C 5mA: 1.588<br>ss 125C 0mA: 1.359<br>ss 125C 5mA: 1.351<br>ff -40C 0mA: 1.77<br>ff -40C 5mA: 1.766 |
-| ring_mv | tt 27C 2.5V 0->5mA: 0.04798<br>tt 27C 3.3V 0->5mA: 0.01504<br>tt 27C 5.5V 0->5mA: 5.999<br>ss 125C 2.5V 0->5mA: 0.135<br>ss 125C 3.3V 0->5mA: 0.07951<br>ss 125C 5.5V 0->5mA: 11.49<br>ff -40C 2.5V 0->5mA: 0.02723<br>ff -40C 3.3V 0->5mA: 0.01914<br>ff -40C 5.5V 0->5mA: 3.411 |
-| start_pass_peak_v | tt 27C 2.5V 5mA: 2.5<br>tt 27C 3.3V 0mA: 3.286<br>tt 27C 5.5V 0mA: 5.465<br>ss 125C 2.5V 5mA: 2.5<br>ss 125C 3.3V 0mA: 3.271<br>ss 125C 5.5V 0mA: 5.439<br>ff -40C 2.5V 5mA: 2.5<br>ff -40C 3.3V 0mA: 3.29<br>ff -40C 5.5V 0mA: 5.475 |
-| ugf_mhz | tt 27C 2.5V 0mA drain: 1.253<br>tt 27C 2.5V 0mA fb: 0.2705<br>tt 27C 2.5V 5mA drain: 17.89<br>tt 27C 2.5V 5mA fb: 0.2664<br>tt 27C 3.3V 0mA drain: 1.264<br>tt 27C 3.3V 0mA fb: 0.276<br>tt 27C 3.3V 5mA drain: 19.47<br>tt 27C 3.3V 5mA fb: 0.2729<br>tt 27C 5.5V 0mA drain: 1.31<br>tt 27C 5.5V 0mA fb: 0.3017<br>tt 27C 5.5V 5mA drain: 20.85<br>tt 27C 5.5V 5mA fb: 0.3102<br>ss 125C 2.5V 0mA drain: 0.9855<br>ss 125C 2.5V 0mA fb: 0.2372<br>ss 125C 2.5V 5mA drain: 15.78<br>ss 125C 2.5V 5mA fb: 0.2341<br>ss 125C 3.3V 0mA drain: 0.9893<br>ss 125C 3.3V 0mA fb: 0.2414<br>ss 125C 3.3V 5mA drain: 17.34<br>ss 125C 3.3V 5mA fb: 0.2396<br>ss 125C 5.5V 0mA drain: 1.019<br>ss 125C 5.5V 0mA fb: 0.2498<br>ss 125C 5.5V 5mA drain: 18.73<br>ss 125C 5.5V 5mA fb: 0.266<br>ff -40C 2.5V 0mA drain: 1.489<br>ff -40C 2.5V 0mA fb: 0.3078<br>ff -40C 2.5V 5mA drain: 19.98<br>ff -40C 2.5V 5mA fb: 0.3028<br>ff -40C 3.3V 0mA drain: 1.506<br>ff -40C 3.3V 0mA fb: 0.3149<br>ff -40C 3.3V 5mA drain: 21.57<br>ff -40C 3.3V 5mA fb: 0.3108<br>ff -40C 5.5V 0mA drain: 1.554<br>ff -40C 5.5V 0mA fb: 0.3573<br>ff -40C 5.5V 5mA drain: 22.89<br>ff -40C 5.5V 5mA fb: 0.3607 |
-| undershoot_mv | tt 27C 2.5V 5->0mA: 46.3<br>tt 27C 3.3V 5->0mA: 43.23<br>tt 27C 5.5V 5->0mA: 23.86<br>ss 125C 2.5V 5->0mA: 50.54<br>ss 125C 3.3V 5->0mA: 47.64<br>ss 125C 5.5V 5->0mA: 25.77<br>ff -40C 2.5V 5->0mA: 42.13<br>ff -40C 3.3V 5->0mA: 39.2<br>ff -40C 5.5V 5->0mA: 25.58 |
+| ring_mv | tt 27C 2.5V 0->5mA: 0.1177<br>tt 27C 3.3V 0->5mA: 0.06507<br>tt 27C 5.5V 0->5mA: 7.148<br>ss 125C 2.5V 0->5mA: 0.2541<br>ss 125C 3.3V 0->5mA: 0.1623<br>ss 125C 5.5V 0->5mA: 13.62<br>ff -40C 2.5V 0->5mA: 0.07327<br>ff -40C 3.3V 0->5mA: 0.0413<br>ff -40C 5.5V 0->5mA: 4.091 |
+| start_pass_peak_v | tt 27C 2.5V 5mA: 2.5<br>tt 27C 3.3V 0mA: 3.287<br>tt 27C 5.5V 0mA: 5.466<br>ss 125C 2.5V 5mA: 2.5<br>ss 125C 3.3V 0mA: 3.271<br>ss 125C 5.5V 0mA: 5.438<br>ff -40C 2.5V 5mA: 2.5<br>ff -40C 3.3V 0mA: 3.29<br>ff -40C 5.5V 0mA: 5.477 |
+| ugf_mhz | tt 27C 2.5V 0mA drain: 1.255<br>tt 27C 2.5V 0mA fb: 0.2727<br>tt 27C 2.5V 5mA drain: 19.26<br>tt 27C 2.5V 5mA fb: 0.2689<br>tt 27C 3.3V 0mA drain: 1.267<br>tt 27C 3.3V 0mA fb: 0.2781<br>tt 27C 3.3V 5mA drain: 20.97<br>tt 27C 3.3V 5mA fb: 0.2754<br>tt 27C 5.5V 0mA drain: 1.321<br>tt 27C 5.5V 0mA fb: 0.3014<br>tt 27C 5.5V 5mA drain: 22.56<br>tt 27C 5.5V 5mA fb: 0.313<br>ss 125C 2.5V 0mA drain: 0.979<br>ss 125C 2.5V 0mA fb: 0.2394<br>ss 125C 2.5V 5mA drain: 16.92<br>ss 125C 2.5V 5mA fb: 0.2366<br>ss 125C 3.3V 0mA drain: 0.9834<br>ss 125C 3.3V 0mA fb: 0.2436<br>ss 125C 3.3V 5mA drain: 18.62<br>ss 125C 3.3V 5mA fb: 0.2421<br>ss 125C 5.5V 0mA drain: 1.02<br>ss 125C 5.5V 0mA fb: 0.2486<br>ss 125C 5.5V 5mA drain: 20.17<br>ss 125C 5.5V 5mA fb: 0.2688<br>ff -40C 2.5V 0mA drain: 1.503<br>ff -40C 2.5V 0mA fb: 0.3097<br>ff -40C 2.5V 5mA drain: 21.59<br>ff -40C 2.5V 5mA fb: 0.3051<br>ff -40C 3.3V 0mA drain: 1.521<br>ff -40C 3.3V 0mA fb: 0.3168<br>ff -40C 3.3V 5mA drain: 23.33<br>ff -40C 3.3V 5mA fb: 0.3131<br>ff -40C 5.5V 0mA drain: 1.579<br>ff -40C 5.5V 0mA fb: 0.3573<br>ff -40C 5.5V 5mA drain: 24.9<br>ff -40C 5.5V 5mA fb: 0.3633 |
+| undershoot_mv | tt 27C 2.5V 5->0mA: 43.18<br>tt 27C 3.3V 5->0mA: 40.04<br>tt 27C 5.5V 5->0mA: 18.73<br>ss 125C 2.5V 5->0mA: 47.42<br>ss 125C 3.3V 5->0mA: 44.45<br>ss 125C 5.5V 5->0mA: 19.91<br>ff -40C 2.5V 5->0mA: 38.76<br>ff -40C 3.3V 5->0mA: 35.94<br>ff -40C 5.5V 5->0mA: 21.51 |
 
 ## Monte Carlo and yield
 
-- VOUT, mc_mm (process and mismatch, bandgap included), 27 C, 3.3 V, 0 mA: n = 40, mean 1.8064 V, sigma 0.009902 V (0.548 %), min 1.7843, max 1.8305.
+- VOUT, mc_mm (process and mismatch, bandgap included), 27 C, 3.3 V, 0 mA: n = 40, mean 1.8066 V, sigma 0.009945 V (0.551 %), min 1.7843, max 1.8311.
 
 ## Plots
 
@@ -98,7 +118,7 @@ Brief = the figure the brief asked for; active = the limit held (spec/ldo.csv, w
 
 ## Layout
 
-_no layout of this block yet_
+Size 665.3 x 643.9 um (0.4284 mm2); full-deck DRC errors 0; LVS match; guard-ring and dummy check clean. Details: [ldo-layout-report.md](ldo-layout-report.md).
 
 ## Bandgap feeding the LDO (top-level bench)
 

@@ -22,17 +22,17 @@ Brief = the figure the brief asked for; active = the limit held (spec/vthref.csv
 
 | parameter | unit | brief | active | pre-layout worst | margin | status | post-layout worst | status |
 |---|---|---|---|---|---|---|---|---|
-| Output voltage | V | (added) | 0.78 .. 0.84 | 0.7957 | 0.01574 | PASS | no layout yet | - |
-| Nominal output voltage (centre of the yield window) | V | (added) | 0.798 .. 0.818 | 0.8091 | 0.008902 | PASS | no layout yet | - |
-| Lowest supply with VREF within 1 % of its 3.3-V value | V | (added) | <= 3 | 2.4 | 0.6 | PASS | no layout yet | - |
-| Largest voltage across any two terminals of an nvt device at VDD 3.6 V | V | (added) | <= 3.3 | 2.32 | 0.9803 | PASS | no layout yet | - |
-| Quiescent current | uA | (added) | <= 10 | 1.705 | 8.295 | PASS | no layout yet | - |
-| Temperature coefficient, box method | ppm/C | (added) | <= 150 | 59.89 | 90.11 | PASS | no layout yet | - |
-| Line regulation | mV/V | (added) | <= 3 | 1.47 | 1.53 | PASS | no layout yet | - |
-| Power-supply rejection at 1 kHz | dB | (added) | >= 40 | 55.78 | 15.78 | PASS | no layout yet | - |
-| Start-up time to within 1 % of the settled VREF | us | (added) | <= 100 | 8.696 | 91.3 | PASS | no layout yet | - |
-| Monte Carlo 1-sigma of VREF before trim | % | (added) | <= 1 | 0.174 | 0.826 | PASS | no layout yet | - |
-| Low-voltage yield (start-up and VREF within +-3 % of nominal) | % | (added) | >= 95 | 100 | 5 | PASS | no layout yet | - |
+| Output voltage | V | (added) | 0.78 .. 0.84 | 0.7957 | 0.01574 | PASS | 0.7957 | PASS |
+| Nominal output voltage (centre of the yield window) | V | (added) | 0.798 .. 0.818 | 0.8091 | 0.008902 | PASS | 0.8091 | PASS |
+| Lowest supply with VREF within 1 % of its 3.3-V value | V | (added) | <= 3 | 2.4 | 0.6 | PASS | 2.4 | PASS |
+| Largest voltage across any two terminals of an nvt device at VDD 3.6 V | V | (added) | <= 3.3 | 2.32 | 0.9803 | PASS | 2.332 | PASS |
+| Quiescent current | uA | (added) | <= 10 | 1.705 | 8.295 | PASS | 1.707 | PASS |
+| Temperature coefficient, box method | ppm/C | (added) | <= 150 | 59.89 | 90.11 | PASS | 60.04 | PASS |
+| Line regulation | mV/V | (added) | <= 3 | 1.47 | 1.53 | PASS | 1.489 | PASS |
+| Power-supply rejection at 1 kHz | dB | (added) | >= 40 | 55.78 | 15.78 | PASS | 55.62 | PASS |
+| Start-up time to within 1 % of the settled VREF | us | (added) | <= 100 | 8.696 | 91.3 | PASS | 10.22 | PASS |
+| Monte Carlo 1-sigma of VREF before trim | % | (added) | <= 1 | 0.174 | 0.826 | PASS | 0.1757 | PASS |
+| Low-voltage yield (start-up and VREF within +-3 % of nominal) | % | (added) | >= 95 | 100 | 5 | PASS | 100 | PASS |
 
 ### Measured at each condition (pre-layout)
 
@@ -50,6 +50,22 @@ Brief = the figure the brief asked for; active = the limit held (spec/vthref.csv
 | Monte Carlo 1-sigma of VREF before trim | % | (added) | <= 1 | mc_mm 27C 3.3V n=40: 0.174 | 0.826 | **PASS** |
 | Low-voltage yield (start-up and VREF within +-3 % of nominal) | % | (added) | >= 95 | mc_mm -40C 3V n=40: 100 | 5 | **PASS** |
 
+### Measured at each condition (post-layout, RC-extracted)
+
+| parameter | unit | brief | active | measured (condition: value) | worst margin | status |
+|---|---|---|---|---|---|---|
+| Output voltage | V | (added) | 0.78 .. 0.84 | tt 27C 3V: 0.8086<br>tt 27C 3.3V: 0.8091<br>tt 27C 3.6V: 0.8094<br>ss 125C 3V: 0.7957<br>ss 125C 3.3V: 0.7961<br>ss 125C 3.6V: 0.7966<br>ff -40C 3V: 0.8161<br>ff -40C 3.3V: 0.8164<br>ff -40C 3.6V: 0.8168 | 0.01567 | **PASS** |
+| Nominal output voltage (centre of the yield window) | V | (added) | 0.798 .. 0.818 | tt 27C 3.3V: 0.8091 | 0.008946 | **PASS** |
+| Lowest supply with VREF within 1 % of its 3.3-V value | V | (added) | <= 3 | tt 27C: 2.4<br>ss 125C: 2.4<br>ff -40C: 2.4 | 0.6 | **PASS** |
+| Largest voltage across any two terminals of an nvt device at VDD 3.6 V | V | (added) | <= 3.3 | tt 27C 3.6V x24 db: 2.269<br>ss 125C 3.6V x24 db: 2.332<br>ff -40C 3.6V x24 db: 2.242 | 0.9677 | **PASS** |
+| Quiescent current | uA | (added) | <= 10 | tt 27C 3.6V: 1.496<br>ss 125C 3.6V: 1.342<br>ff -40C 3.6V: 1.707 | 8.293 | **PASS** |
+| Temperature coefficient, box method | ppm/C | (added) | <= 150 | tt 3V: 59.58<br>tt 3.3V: 59.06<br>tt 3.6V: 58.58<br>ss 3V: 60.04<br>ss 3.3V: 59.51<br>ss 3.6V: 59.02<br>ff 3V: 58.98<br>ff 3.3V: 58.46<br>ff 3.6V: 58 | 89.96 | **PASS** |
+| Line regulation | mV/V | (added) | <= 3 | tt 27C: 1.345<br>ss 125C: 1.489<br>ff -40C: 1.236 | 1.511 | **PASS** |
+| Power-supply rejection at 1 kHz | dB | (added) | >= 40 | tt 27C 3V: 56.58<br>tt 27C 3.6V: 57.86<br>ss 125C 3V: 55.62<br>ss 125C 3.6V: 56.98<br>ff -40C 3V: 57.4<br>ff -40C 3.6V: 58.56 | 15.62 | **PASS** |
+| Start-up time to within 1 % of the settled VREF | us | (added) | <= 100 | tt 27C 3V: 10.02<br>tt 27C 3V 1ms-ramp started: 0<br>tt 27C 3.6V: 10.12<br>tt 27C 3.6V 1ms-ramp started: 0<br>ss 125C 3V: 10.22<br>ss 125C 3V 1ms-ramp started: 0<br>ss 125C 3.6V: 10.22<br>ss 125C 3.6V 1ms-ramp started: 0<br>ff -40C 3V: 8.739<br>ff -40C 3V 1ms-ramp started: 0<br>ff -40C 3.6V: 7.411<br>ff -40C 3.6V 1ms-ramp started: 0 | 89.78 | **PASS** |
+| Monte Carlo 1-sigma of VREF before trim | % | (added) | <= 1 | mc_mm 27C 3.3V n=20: 0.1757 | 0.8243 | **PASS** |
+| Low-voltage yield (start-up and VREF within +-3 % of nominal) | % | (added) | >= 95 | mc_mm -40C 3V n=20: 100 | 5 | **PASS** |
+
 ## Monte Carlo and yield
 
 - VREF, mc_mm (process and mismatch), 27 C, 3.3 V, fixed seeds: n = 40, mean 0.8097 V, sigma 0.001409 V (0.174 %), min 0.80638, max 0.81216.
@@ -58,6 +74,7 @@ Brief = the figure the brief asked for; active = the limit held (spec/vthref.csv
 ## Plots
 
 ![vthref_core_sch](img/vthref_core_sch.png)
+![vthref_dose](img/vthref_dose.png)
 ![vthref_mc](img/vthref_mc.png)
 ![vthref_mirror_sch](img/vthref_mirror_sch.png)
 ![vthref_psrr](img/vthref_psrr.png)
@@ -70,7 +87,9 @@ Brief = the figure the brief asked for; active = the limit held (spec/vthref.csv
 
 ## Layout
 
-_no layout of this block yet_
+Size 191.4 x 94.9 um (0.0182 mm2); full-deck DRC errors 0; LVS match; guard-ring and dummy check clean. Details: [vthref-layout-report.md](vthref-layout-report.md).
+
+![vthref layout](img/vthref_layout.png)
 
 ## Which reference for which rail and dose (measured)
 
@@ -88,7 +107,7 @@ Both blocks' worst over their CI corners (bandgap: build/results/bandgap_sch.jso
 
 Supply: vthref is specified for VDD up to 3.6 V (spec/vthref.csv: the nvt device is a 3.3-V device), the bandgap from 2.5 V up to 5.5 V (spec/bandgap.csv). On a 5-V rail, or below 3.0 V, only the bandgap applies.
 
-Dose, first order: vthref's VREF moves +0.88 V per V of threshold shift of its g5v0d10v5 device and -0.87 V per V of its nfet_03v3_nvt stack (hand analysis, gate-series sources): a threshold difference is the reference, so a shift of one device type against the other reaches VREF almost one to one, while a common shift cancels to +0.004. The bandgap's dose sensitivities are in [dose-report.md](dose-report.md). Where dose matters, prefer the bandgap until a dose bench of vthref (issue 13, open) measures the two types' shifts.
+Dose (measured by the dose bench, tt 27 C, threshold shifts 0 to -100 mV): vthref's VREF moves +0.915 V per V of threshold shift of its g5v0d10v5 device and -0.917 V per V of its nfet_03v3_nvt devices; an equal shift of both types gives -0.002 V/V. A threshold difference is the reference, so a shift of one device type against the other reaches VREF almost one to one: 10 mV of difference is about 1.1 % of VREF. Details: [vthref-dose-report.md](vthref-dose-report.md); the bandgap's in [dose-report.md](dose-report.md). Where the two nfet types may shift apart under dose, prefer the bandgap.
 
 ## Differences from the thesis's VTH0 references
 
