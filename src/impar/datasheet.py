@@ -181,6 +181,11 @@ def build(block: str, figs: dict | None = None, ext: dict | None = None, extra: 
     else:
         out += ["## Bandgap feeding the LDO (top-level bench)", "",
                 f"{PLACEHOLDER}top-level bench not run yet (`make handover`)_", ""]
+    if block != "vthref":
+        out += ["## The macro impar_pm", "", "The two blocks as one macro, impar_pm (blocks/top/: bandgap feeding the LDO on one VDD rail, "
+                "VREF as a monitor pin), laid out, DRC and LVS clean, with this bench run on its extracted "
+                "netlist: [top-layout-report.md](top-layout-report.md).", ""]
+    out += ["## Hand-over views", ""] + _views(block) + [""]
     if block == "vthref":
         out += ["## Differences from the thesis's VTH0 references", "", _port_table("thesis"), ""]
     if block == "bandgap":
@@ -189,6 +194,23 @@ def build(block: str, figs: dict | None = None, ext: dict | None = None, extra: 
         out += ["## Differences from the thesis circuit", "", _port_table(), ""]
     path = path or DOCS / f"datasheet-{block}.md"
     return write_keeping(path, "\n".join(out))
+
+
+VIEWS = {   # block -> (view, committed file, how it is made)
+    "bandgap": [("LEF", "build/handover/bandgap.lef", "`make handover` (Magic `lef write`)"),
+                ("Verilog-A model", "blocks/bandgap/model/bandgap_va.va", "`make handover` (fitted, OpenVAF)")],
+    "ldo": [("LEF", "blocks/ldo/ldo.lef", "`make ldo-lef` (Magic `lef write -hide`)"),
+            ("Verilog-A model", "blocks/ldo/model/ldo_va.va",
+             "`make ldo-va` (fitted, OpenVAF; accuracy and limits in [ldo-model.md](ldo-model.md))")],
+    "vthref": [("LEF", "blocks/vthref/vthref.lef", "`make vthref-lef` (Magic `lef write -hide`)")],
+}
+
+
+def _views(block: str) -> list[str]:
+    rows = ["| view | file | made by |", "|---|---|---|"]
+    rows += [f"| {v} | {f} | {how} |" for v, f, how in VIEWS[block]]
+    rows.append(f"| symbol | {SYMBOL[block]} | xschem |")
+    return rows
 
 
 def _choice(figs: dict) -> list[str]:

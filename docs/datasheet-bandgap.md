@@ -119,6 +119,18 @@ Size 358.9 x 258.7 um (0.0929 mm2); full-deck DRC errors 0; LVS match; guard-rin
 
 tests/cases/top_bg_ldo.sch, both symbols together, tt 27 C, VIN 0 -> 3.3 V in 10 us, load 0 -> 5 mA in 100 ns at 90 us: dip_mv 102, iq_total_ua 36.38, vout_0ma_v 1.801, vout_5ma_v 1.805, vref_v 1.22.
 
+## The macro impar_pm
+
+The two blocks as one macro, impar_pm (blocks/top/: bandgap feeding the LDO on one VDD rail, VREF as a monitor pin), laid out, DRC and LVS clean, with this bench run on its extracted netlist: [top-layout-report.md](top-layout-report.md).
+
+## Hand-over views
+
+| view | file | made by |
+|---|---|---|
+| LEF | build/handover/bandgap.lef | `make handover` (Magic `lef write`) |
+| Verilog-A model | blocks/bandgap/model/bandgap_va.va | `make handover` (fitted, OpenVAF) |
+| symbol | blocks/bandgap/bandgap.sym | xschem |
+
 ## Dose sensitivity (model, not a dose claim)
 
 | | sch tt 27C | sch ss 125C | sch ff -40C | ext tt 27C | ext ss 125C | ext ff -40C |

@@ -124,6 +124,18 @@ Size 665.3 x 643.9 um (0.4284 mm2); full-deck DRC errors 0; LVS match; guard-rin
 
 tests/cases/top_bg_ldo.sch, both symbols together, tt 27 C, VIN 0 -> 3.3 V in 10 us, load 0 -> 5 mA in 100 ns at 90 us: dip_mv 102, iq_total_ua 36.38, vout_0ma_v 1.801, vout_5ma_v 1.805, vref_v 1.22.
 
+## The macro impar_pm
+
+The two blocks as one macro, impar_pm (blocks/top/: bandgap feeding the LDO on one VDD rail, VREF as a monitor pin), laid out, DRC and LVS clean, with this bench run on its extracted netlist: [top-layout-report.md](top-layout-report.md).
+
+## Hand-over views
+
+| view | file | made by |
+|---|---|---|
+| LEF | blocks/ldo/ldo.lef | `make ldo-lef` (Magic `lef write -hide`) |
+| Verilog-A model | blocks/ldo/model/ldo_va.va | `make ldo-va` (fitted, OpenVAF; accuracy and limits in [ldo-model.md](ldo-model.md)) |
+| symbol | blocks/ldo/ldo.sym | xschem |
+
 ## Differences from the thesis circuit
 
 | aspect | thesis (line) | this port | effect |

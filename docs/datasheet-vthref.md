@@ -109,6 +109,13 @@ Supply: vthref is specified for VDD up to 3.6 V (spec/vthref.csv: the nvt device
 
 Dose (measured by the dose bench, tt 27 C, threshold shifts 0 to -100 mV): vthref's VREF moves +0.915 V per V of threshold shift of its g5v0d10v5 device and -0.917 V per V of its nfet_03v3_nvt devices; an equal shift of both types gives -0.002 V/V. A threshold difference is the reference, so a shift of one device type against the other reaches VREF almost one to one: 10 mV of difference is about 1.1 % of VREF. Details: [vthref-dose-report.md](vthref-dose-report.md); the bandgap's in [dose-report.md](dose-report.md). Where the two nfet types may shift apart under dose, prefer the bandgap.
 
+## Hand-over views
+
+| view | file | made by |
+|---|---|---|
+| LEF | blocks/vthref/vthref.lef | `make vthref-lef` (Magic `lef write -hide`) |
+| symbol | blocks/vthref/vthref.sym | xschem |
+
 ## Differences from the thesis's VTH0 references
 
 | thesis | what it did | here |
