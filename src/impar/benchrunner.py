@@ -39,7 +39,9 @@ SIGMA_VDD, SIGMA_TEMP = 3.3, 27     # the sigma row's condition (impar.flow.mc_f
 PROOF_SEEDS = range(1, 41)          # the 40 fixed seeds of the sigma row
 VREF_TOL = 0.05e-3                  # |VREF(op) - VREF(transient)| per seed (V)
 SIGMA_TOL = 0.01                    # relative difference of the two sigmas
-ADD_UP_TOL = 0.20                   # the named parts must make the whole within this
+# the named parts must make the whole within this: wall time on a shared machine moved 10-40 %
+# from run to run (a planted hidden analysis is +300 % of an op sample)
+ADD_UP_TOL = 0.35
 SPLIT_AT = (bandgap.T_RISE, bandgap.T_RISE + 20e-6)   # ramp | start-up | settled tail
 
 N_COST = 5                          # stamps in a row at the start of a run: the cost of one
