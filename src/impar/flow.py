@@ -123,41 +123,36 @@ def _fresh(out, cells) -> bool:
     return out.is_file() and all(out.stat().st_mtime >= c.stat().st_mtime for c in cells)
 
 
-def _ldo_post(sfigs: dict, full: bool, mc: int) -> bool:
-    """The LDO's benches on its RC-extracted layout (results ldo_ext), beside the schematic."""
-    from . import ldo_layout
+def _ldo_ext(rc, full: bool, mc: int) -> tuple[dict, dict]:
+    from . import ldo, ldo_layout
 
-    if not _fresh(ldo_layout.RC_SPICE, ldo_layout.MAG.glob("*.mag")):
-        ldo_layout.extract()
-    conds = None
-    if full:
-        from . import ldo
+    figs, _ = ldo_layout.characterise(rc, "ldo_post", conditions=ldo.FULL_CONDITIONS if full else None,
+                                      mc=range(1, mc + 1) if mc else None)
+    return figs, {}
 
-        conds = ldo.FULL_CONDITIONS
-    efigs, _ = ldo_layout.characterise(ldo_layout.RC_SPICE, "ldo_post", conditions=conds,
-                                       mc=range(1, min(mc, POST_MC) + 1) if mc else None)
-    results.save("ldo_ext", efigs, {})
-    ok = _sign_off("ldo") & _print("ldo", "ext", efigs)
-    rows = spec.load("ldo")
+
+def _vthref_ext(rc, full: bool, mc: int) -> tuple[dict, dict]:
+    from . import vthref
+
+    figs, extra, _ = vthref.block_figures(rc, full, mc, tag="vtl_ext")
+    return figs, extra
+
+
+def _post(block: str, sfigs: dict, full: bool, mc: int) -> bool:
+    """A block's benches on its RC-extracted layout (results <block>_ext), its layout sign-off,
+    and the post-layout table beside the schematic's (the LDO and vthref; the bandgap's is above)."""
+    import importlib
+
+    lay = importlib.import_module(f"impar.{block}_layout")
+    if not _fresh(lay.RC_SPICE, lay.MAG.glob("*.mag")):
+        lay.extract()
+    efigs, eextra = {"ldo": _ldo_ext, "vthref": _vthref_ext}[block](lay.RC_SPICE, full, min(mc, POST_MC))
+    results.save(f"{block}_ext", efigs, eextra)
+    ok = _sign_off(block) & _print(block, "ext", efigs)
+    rows = spec.load(block)
     print()
     print(spec.side_by_side(spec.check(rows, sfigs), spec.check(rows, efigs),
-                            "== ldo: pre-layout (sch) beside post-layout (ext), worst case =="))
-    return ok
-
-
-def _vthref_post(sfigs: dict, full: bool, mc: int) -> bool:
-    """vthref's benches on its RC-extracted layout (results vthref_ext), beside the schematic."""
-    from . import vthref, vthref_layout
-
-    if not _fresh(vthref_layout.RC_SPICE, vthref_layout.MAG.glob("*.mag")):
-        vthref_layout.extract()
-    efigs, eextra, _ = vthref.block_figures(vthref_layout.RC_SPICE, full, min(mc, POST_MC), tag="vtl_ext")
-    results.save("vthref_ext", efigs, eextra)
-    ok = _sign_off("vthref") & _print("vthref", "ext", efigs)
-    rows = spec.load("vthref")
-    print()
-    print(spec.side_by_side(spec.check(rows, sfigs), spec.check(rows, efigs),
-                            "== vthref: pre-layout (sch) beside post-layout (ext), worst case =="))
+                            f"== {block}: pre-layout (sch) beside post-layout (ext), worst case =="))
     return ok
 
 
@@ -209,7 +204,7 @@ def characterise(block: str = "all", dut: str = "sch", full: bool = False, mc: i
 
                 report.update_readme("ldo", figs)
             if post:
-                ok &= _ldo_post(figs, full, mc)
+                ok &= _post("ldo", figs, full, mc)
         elif block == "ldo":
             print("ldo: block not built yet (blocks/ldo/ldo.sch missing)", file=sys.stderr)
             ok = False
@@ -226,7 +221,7 @@ def characterise(block: str = "all", dut: str = "sch", full: bool = False, mc: i
 
                 report.update_readme("vthref", figs)
         if post:
-            ok &= _vthref_post(figs, full, mc)
+            ok &= _post("vthref", figs, full, mc)
     if plots and dut == "sch" and not full:
         from . import datasheet
 
