@@ -125,7 +125,7 @@ _bandgap, CI corners, measured 2026-12-16_
 | Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | (added) | >= 10 | 13.98 dB | PASS |
 | VREF peak-to-peak at the end of every start-up transient | (added) | <= 1 | 0.02998 mV | PASS |
 | Start-up time to within 1 % of the settled VREF | <= 100 | <= 100 | 24.82 us | PASS |
-| Monte Carlo 1-sigma of VREF before trim | <= 1 | <= 1 | 0.5096 % | PASS |
+| Monte Carlo 1-sigma of VREF before trim | <= 1 | <= 1 | 0.5097 % | PASS |
 | Low-voltage yield (start-up and VREF within +-3 % of nominal) | >= 95 | >= 95 | 100 % | PASS |
 <!-- /status:bandgap -->
 
@@ -143,7 +143,7 @@ _ldo, CI corners, measured 2026-12-16_
 | Output dip on a 0 to 5 mA step with a 100 ns edge | <= 150 | <= 150 | 134.3 mV | PASS |
 | VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | (added) | 1.65 .. 1.95 | 1.661 V | PASS |
 | Output overshoot on a 5 to 0 mA step with a 100 ns edge | (added) | <= 150 | 98.67 mV | PASS |
-| Settling of VOUT to +-1 % of its DC value after either load step | (added) | <= 5 | 3.431 us | PASS |
+| Settling of VOUT to +-1 % of its DC value after either load step | (added) | <= 5 | 3.433 us | PASS |
 | Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | (added) | <= 3 | 2.638 mV/mA | PASS |
 | Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | (added) | >= 30 | 32.08 dB | PASS |
 | Peak VOUT during start-up | (added) | <= 1.95 | 1.816 V | PASS |

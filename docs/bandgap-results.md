@@ -18,7 +18,7 @@ every figure below is measured. CI short form: tt 27 C, ss 125 C, ff -40 C;
 | Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | dB | (added) | >= 10 | tt 27C 2.5V: 14.15<br>tt 27C 5.5V: 14.57<br>ss 125C 2.5V: 14.41<br>ss 125C 5.5V: 14.74<br>ff -40C 2.5V: 13.98<br>ff -40C 5.5V: 14.51 | 3.98 | **PASS** |
 | VREF peak-to-peak at the end of every start-up transient | mV | (added) | <= 1 | tt 27C 2.5V 10us-ramp: 0.0054<br>tt 27C 5.5V 10us-ramp: 5.000e-05<br>tt 27C 2.5V 1ms-ramp: 9.000e-05<br>tt 27C 5.5V 1ms-ramp: 1.700e-04<br>ss 125C 2.5V 10us-ramp: 9.800e-04<br>ss 125C 5.5V 10us-ramp: 4.000e-05<br>ss 125C 2.5V 1ms-ramp: 9.000e-05<br>ss 125C 5.5V 1ms-ramp: 2.600e-04<br>ff -40C 2.5V 10us-ramp: 0.02998<br>ff -40C 5.5V 10us-ramp: 3.000e-05<br>ff -40C 2.5V 1ms-ramp: 8.000e-05<br>ff -40C 5.5V 1ms-ramp: 1.500e-04 | 0.97 | **PASS** |
 | Start-up time to within 1 % of the settled VREF | us | <= 100 | <= 100 | tt 27C 2.5V: 20.55<br>tt 27C 2.5V 1ms-ramp started: 0<br>tt 27C 5.5V: 23.1<br>tt 27C 5.5V 1ms-ramp started: 0<br>ss 125C 2.5V: 19.6<br>ss 125C 2.5V 1ms-ramp started: 0<br>ss 125C 5.5V: 21.93<br>ss 125C 5.5V 1ms-ramp started: 0<br>ff -40C 2.5V: 20.74<br>ff -40C 2.5V 1ms-ramp started: 0<br>ff -40C 5.5V: 24.82<br>ff -40C 5.5V 1ms-ramp started: 0 | 75.18 | **PASS** |
-| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | mc_mm 27C 3.3V n=40: 0.5096 | 0.4904 | **PASS** |
+| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | mc_mm 27C 3.3V n=40: 0.5097 | 0.4903 | **PASS** |
 | Low-voltage yield (start-up and VREF within +-3 % of nominal) | % | >= 95 | >= 95 | mc_mm -40C 2.5V n=40: 100 | 5 | **PASS** |
 
 Monte Carlo (mc_mm: process and mismatch, seeds 1-40, 27 C, 3.3 V): mean 1222.09 mV, sigma 6.23 mV (0.51 %), min 1209.6, max 1237.0 mV.
@@ -39,4 +39,4 @@ Yield against supply (`make yield`, 500 samples):
 
 ![yield](img/bandgap_yield_vs_vdd.png)
 
-Run time of this characterisation: 182 s.
+Run time of this characterisation: 145 s.

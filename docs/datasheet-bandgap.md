@@ -34,7 +34,7 @@ Brief = the figure the brief asked for; active = the limit held (spec/bandgap.cs
 | Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | dB | (added) | >= 10 | 13.98 | 3.98 | PASS | 13.71 | PASS |
 | VREF peak-to-peak at the end of every start-up transient | mV | (added) | <= 1 | 0.02998 | 0.97 | PASS | 0.01023 | PASS |
 | Start-up time to within 1 % of the settled VREF | us | <= 100 | <= 100 | 24.82 | 75.18 | PASS | 26.84 | PASS |
-| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | 0.5096 | 0.4904 | PASS | 0.6984 | PASS |
+| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | 0.5097 | 0.4903 | PASS | 0.6984 | PASS |
 | Low-voltage yield (start-up and VREF within +-3 % of nominal) | % | >= 95 | >= 95 | 100 | 5 | PASS | 100 | PASS |
 
 ### Measured at each condition (pre-layout)
@@ -53,7 +53,7 @@ Brief = the figure the brief asked for; active = the limit held (spec/bandgap.cs
 | Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | dB | (added) | >= 10 | tt 27C 2.5V: 14.15<br>tt 27C 5.5V: 14.57<br>ss 125C 2.5V: 14.41<br>ss 125C 5.5V: 14.74<br>ff -40C 2.5V: 13.98<br>ff -40C 5.5V: 14.51 | 3.98 | **PASS** |
 | VREF peak-to-peak at the end of every start-up transient | mV | (added) | <= 1 | tt 27C 2.5V 10us-ramp: 0.0054<br>tt 27C 5.5V 10us-ramp: 5.000e-05<br>tt 27C 2.5V 1ms-ramp: 9.000e-05<br>tt 27C 5.5V 1ms-ramp: 1.700e-04<br>ss 125C 2.5V 10us-ramp: 9.800e-04<br>ss 125C 5.5V 10us-ramp: 4.000e-05<br>ss 125C 2.5V 1ms-ramp: 9.000e-05<br>ss 125C 5.5V 1ms-ramp: 2.600e-04<br>ff -40C 2.5V 10us-ramp: 0.02998<br>ff -40C 5.5V 10us-ramp: 3.000e-05<br>ff -40C 2.5V 1ms-ramp: 8.000e-05<br>ff -40C 5.5V 1ms-ramp: 1.500e-04 | 0.97 | **PASS** |
 | Start-up time to within 1 % of the settled VREF | us | <= 100 | <= 100 | tt 27C 2.5V: 20.55<br>tt 27C 2.5V 1ms-ramp started: 0<br>tt 27C 5.5V: 23.1<br>tt 27C 5.5V 1ms-ramp started: 0<br>ss 125C 2.5V: 19.6<br>ss 125C 2.5V 1ms-ramp started: 0<br>ss 125C 5.5V: 21.93<br>ss 125C 5.5V 1ms-ramp started: 0<br>ff -40C 2.5V: 20.74<br>ff -40C 2.5V 1ms-ramp started: 0<br>ff -40C 5.5V: 24.82<br>ff -40C 5.5V 1ms-ramp started: 0 | 75.18 | **PASS** |
-| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | mc_mm 27C 3.3V n=40: 0.5096 | 0.4904 | **PASS** |
+| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | mc_mm 27C 3.3V n=40: 0.5097 | 0.4903 | **PASS** |
 | Low-voltage yield (start-up and VREF within +-3 % of nominal) | % | >= 95 | >= 95 | mc_mm -40C 2.5V n=40: 100 | 5 | **PASS** |
 
 ### Measured at each condition (post-layout, RC-extracted)
@@ -61,16 +61,16 @@ Brief = the figure the brief asked for; active = the limit held (spec/bandgap.cs
 | parameter | unit | brief | active | measured (condition: value) | worst margin | status |
 |---|---|---|---|---|---|---|
 | Output voltage | V | = 1.2 | 1.17 .. 1.25 | tt 27C 2.5V: 1.218<br>tt 27C 3.3V: 1.219<br>tt 27C 5.5V: 1.218<br>ss 125C 2.5V: 1.211<br>ss 125C 3.3V: 1.212<br>ss 125C 5.5V: 1.21<br>ff -40C 2.5V: 1.216<br>ff -40C 3.3V: 1.217<br>ff -40C 5.5V: 1.217 | 0.03128 | **PASS** |
-| Nominal output voltage (centre of the yield window) | V | (added) | 1.21 .. 1.23 | tt 27C 3.3V: 1.219 | 0.008724 | **PASS** |
+| Nominal output voltage (centre of the yield window) | V | (added) | 1.21 .. 1.23 | tt 27C 3.3V: 1.219 | 0.008723 | **PASS** |
 | Lowest supply with VREF within 1 % of its 3.3-V value | V | <= 2.5 | <= 2.5 | tt 27C: 1.8<br>ss 125C: 1.8<br>ff -40C: 1.82 | 0.68 | **PASS** |
 | Output voltage at the top of the supply range | V | 1.17 .. 1.25 | 1.17 .. 1.25 | tt 27C 5.5V: 1.218<br>ss 125C 5.5V: 1.21<br>ff -40C 5.5V: 1.217 | 0.03181 | **PASS** |
 | Quiescent current | uA | <= 20 | <= 20 | tt 27C 5.5V: 7.607<br>ss 125C 5.5V: 9.029<br>ff -40C 5.5V: 7.029 | 10.97 | **PASS** |
-| Temperature coefficient, box method | ppm/C | <= 50 | <= 50 | tt 2.5V: 38.38<br>tt 3.3V: 38.22<br>tt 5.5V: 45.26<br>ss 2.5V: 38.71<br>ss 3.3V: 38.51<br>ss 5.5V: 45.54<br>ff 2.5V: 38.1<br>ff 3.3V: 37.94<br>ff 5.5V: 44.93 | 4.46 | **PASS** |
+| Temperature coefficient, box method | ppm/C | <= 50 | <= 50 | tt 2.5V: 38.38<br>tt 3.3V: 38.22<br>tt 5.5V: 45.26<br>ss 2.5V: 38.66<br>ss 3.3V: 38.51<br>ss 5.5V: 45.54<br>ff 2.5V: 38.1<br>ff 3.3V: 37.94<br>ff 5.5V: 44.93 | 4.46 | **PASS** |
 | Line regulation | mV/V | <= 2 | <= 2 | tt 27C: 0.06084<br>ss 125C: 0.4573<br>ff -40C: 0.1295 | 1.543 | **PASS** |
 | Power-supply rejection at 1 kHz | dB | >= 40 | >= 40 | tt 27C 2.5V: 46.68<br>tt 27C 5.5V: 49.77<br>ss 125C 2.5V: 47.42<br>ss 125C 5.5V: 46.74<br>ff -40C 2.5V: 46.19<br>ff -40C 5.5V: 50.81 | 6.19 | **PASS** |
 | Phase margin of the block's own loop (loop-gain probe at the mirror gate pg) | deg | (added) | >= 60 | tt 27C 2.5V (UGF 36.4 kHz, DC 43.8 dB): 70.06<br>tt 27C 5.5V (UGF 36.5 kHz, DC 44.0 dB): 70.48<br>ss 125C 2.5V (UGF 35.2 kHz, DC 43.4 dB): 70.3<br>ss 125C 5.5V (UGF 35.8 kHz, DC 43.6 dB): 70.52<br>ff -40C 2.5V (UGF 37.2 kHz, DC 43.9 dB): 70.09<br>ff -40C 5.5V (UGF 36.7 kHz, DC 44.0 dB): 70.72 | 10.06 | **PASS** |
 | Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | dB | (added) | >= 10 | tt 27C 2.5V: 13.87<br>tt 27C 5.5V: 14.28<br>ss 125C 2.5V: 14.14<br>ss 125C 5.5V: 14.44<br>ff -40C 2.5V: 13.71<br>ff -40C 5.5V: 14.22 | 3.709 | **PASS** |
-| VREF peak-to-peak at the end of every start-up transient | mV | (added) | <= 1 | tt 27C 2.5V 10us-ramp: 0.01023<br>tt 27C 5.5V 10us-ramp: 4.000e-05<br>tt 27C 2.5V 1ms-ramp: 2.000e-05<br>tt 27C 5.5V 1ms-ramp: 4.000e-05<br>ss 125C 2.5V 10us-ramp: 0.00267<br>ss 125C 5.5V 10us-ramp: 3.000e-05<br>ss 125C 2.5V 1ms-ramp: 2.000e-05<br>ss 125C 5.5V 1ms-ramp: 3.000e-05<br>ff -40C 2.5V 10us-ramp: 0.00354<br>ff -40C 5.5V 10us-ramp: 4.000e-05<br>ff -40C 2.5V 1ms-ramp: 2.000e-05<br>ff -40C 5.5V 1ms-ramp: 4.000e-05 | 0.9898 | **PASS** |
+| VREF peak-to-peak at the end of every start-up transient | mV | (added) | <= 1 | tt 27C 2.5V 10us-ramp: 0.01023<br>tt 27C 5.5V 10us-ramp: 4.000e-05<br>tt 27C 2.5V 1ms-ramp: 2.000e-05<br>tt 27C 5.5V 1ms-ramp: 6.000e-05<br>ss 125C 2.5V 10us-ramp: 0.00267<br>ss 125C 5.5V 10us-ramp: 4.000e-05<br>ss 125C 2.5V 1ms-ramp: 2.000e-05<br>ss 125C 5.5V 1ms-ramp: 3.000e-05<br>ff -40C 2.5V 10us-ramp: 0.00354<br>ff -40C 5.5V 10us-ramp: 3.000e-05<br>ff -40C 2.5V 1ms-ramp: 3.000e-05<br>ff -40C 5.5V 1ms-ramp: 4.000e-05 | 0.9898 | **PASS** |
 | Start-up time to within 1 % of the settled VREF | us | <= 100 | <= 100 | tt 27C 2.5V: 21.51<br>tt 27C 2.5V 1ms-ramp started: 0<br>tt 27C 5.5V: 24.41<br>tt 27C 5.5V 1ms-ramp started: 0<br>ss 125C 2.5V: 20.97<br>ss 125C 2.5V 1ms-ramp started: 0<br>ss 125C 5.5V: 23.02<br>ss 125C 5.5V 1ms-ramp started: 0<br>ff -40C 2.5V: 21.67<br>ff -40C 2.5V 1ms-ramp started: 0<br>ff -40C 5.5V: 26.84<br>ff -40C 5.5V 1ms-ramp started: 0 | 73.16 | **PASS** |
 | Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | mc_mm 27C 3.3V n=20: 0.6984 | 0.3016 | **PASS** |
 | Low-voltage yield (start-up and VREF within +-3 % of nominal) | % | >= 95 | >= 95 | mc_mm -40C 2.5V n=20: 100 | 5 | **PASS** |
@@ -84,7 +84,7 @@ Brief = the figure the brief asked for; active = the limit held (spec/bandgap.cs
 
 ## Monte Carlo and yield
 
-- VREF, mc_mm (process and mismatch), 27 C, 3.3 V, fixed seeds: n = 40, mean 1.2221 V, sigma 0.006228 V (0.51 %), min 1.2096, max 1.237.
+- VREF, mc_mm (process and mismatch), 27 C, 3.3 V, fixed seeds: n = 40, mean 1.2221 V, sigma 0.006229 V (0.51 %), min 1.2096, max 1.237.
 - Start-up yield run, 2.5 V, -40 C, 10-us ramp: VREF n = 40, mean 1.2205 V, sigma 0.006089 V (0.499 %), min 1.2087, max 1.2346; yield 100 %.
 - Yield against supply (500 samples, -40 C, `make yield`): 2.0V 100.0 %, 2.1V 100.0 %, 2.2V 100.0 %, 2.3V 100.0 %, 2.4V 100.0 %, 2.5V 100.0 %, 2.6V 100.0 %, 2.7V 100.0 %, 2.8V 100.0 %, 2.9V 100.0 %, 3.0V 100.0 %, 3.1V 100.0 %, 3.2V 100.0 %, 3.3V 100.0 %.
 

@@ -32,11 +32,11 @@ Brief = the figure the brief asked for; active = the limit held (spec/ldo.csv, w
 | Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | 134.3 | 15.67 | PASS | 142.6 | PASS |
 | VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | 1.661 | 0.01056 | PASS | 1.653 | PASS |
 | Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | 98.67 | 51.33 | PASS | 105.1 | PASS |
-| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | 3.431 | 1.569 | PASS | 3.606 | PASS |
+| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | 3.433 | 1.567 | PASS | 3.608 | PASS |
 | Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | 2.638 | 0.362 | PASS | 2.59 | PASS |
 | Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | 32.08 | 2.084 | PASS | 32.09 | PASS |
 | Peak VOUT during start-up | V | (added) | <= 1.95 | 1.816 | 0.1339 | PASS | 1.817 | PASS |
-| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | 47.81 | 52.19 | PASS | 49.24 | PASS |
+| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | 47.81 | 52.19 | PASS | 49.27 | PASS |
 | Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | 0.1115 | 0.2215 | PASS | 0.1083 | PASS |
 
 ### Measured at each condition (pre-layout)
@@ -52,7 +52,7 @@ Brief = the figure the brief asked for; active = the limit held (spec/ldo.csv, w
 | Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | tt 27C 2.5V: 105.8<br>tt 27C 3.3V: 104.1<br>tt 27C 5.5V: 102<br>ss 125C 2.5V: 134.3<br>ss 125C 3.3V: 132.7<br>ss 125C 5.5V: 130.5<br>ff -40C 2.5V: 87.91<br>ff -40C 3.3V: 86.34<br>ff -40C 5.5V: 84.61 | 15.67 | **PASS** |
 | VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | tt 27C 2.5V min: 1.699<br>tt 27C 2.5V max: 1.887<br>tt 27C 3.3V min: 1.701<br>tt 27C 3.3V max: 1.883<br>tt 27C 5.5V min: 1.714<br>tt 27C 5.5V max: 1.882<br>ss 125C 2.5V min: 1.661<br>ss 125C 2.5V max: 1.893<br>ss 125C 3.3V min: 1.663<br>ss 125C 3.3V max: 1.889<br>ss 125C 5.5V min: 1.683<br>ss 125C 5.5V max: 1.888<br>ff -40C 2.5V min: 1.713<br>ff -40C 2.5V max: 1.872<br>ff -40C 3.3V min: 1.715<br>ff -40C 3.3V max: 1.868<br>ff -40C 5.5V min: 1.725<br>ff -40C 5.5V max: 1.868 | 0.01056 | **PASS** |
 | Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | tt 27C 2.5V 5->0mA: 82.43<br>tt 27C 3.3V 5->0mA: 77.72<br>tt 27C 5.5V 5->0mA: 73.38<br>ss 125C 2.5V 5->0mA: 98.67<br>ss 125C 3.3V 5->0mA: 93.22<br>ss 125C 5.5V 5->0mA: 88.7<br>ff -40C 2.5V 5->0mA: 70.72<br>ff -40C 3.3V 5->0mA: 66.78<br>ff -40C 5.5V 5->0mA: 62.95 | 51.33 | **PASS** |
-| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | tt 27C 2.5V 0->5mA: 0.5653<br>tt 27C 2.5V 5->0mA: 2.881<br>tt 27C 3.3V 0->5mA: 0.5403<br>tt 27C 3.3V 5->0mA: 2.706<br>tt 27C 5.5V 0->5mA: 0.368<br>tt 27C 5.5V 5->0mA: 1.831<br>ss 125C 2.5V 0->5mA: 0.7653<br>ss 125C 2.5V 5->0mA: 3.431<br>ss 125C 3.3V 0->5mA: 0.7403<br>ss 125C 3.3V 5->0mA: 3.256<br>ss 125C 5.5V 0->5mA: 0.494<br>ss 125C 5.5V 5->0mA: 2.181<br>ff -40C 2.5V 0->5mA: 0.4231<br>ff -40C 2.5V 5->0mA: 2.456<br>ff -40C 3.3V 0->5mA: 0.3906<br>ff -40C 3.3V 5->0mA: 2.306<br>ff -40C 5.5V 0->5mA: 0.2779<br>ff -40C 5.5V 5->0mA: 1.756 | 1.569 | **PASS** |
+| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | tt 27C 2.5V 0->5mA: 0.5645<br>tt 27C 2.5V 5->0mA: 2.858<br>tt 27C 3.3V 0->5mA: 0.5249<br>tt 27C 3.3V 5->0mA: 2.708<br>tt 27C 5.5V 0->5mA: 0.368<br>tt 27C 5.5V 5->0mA: 1.833<br>ss 125C 2.5V 0->5mA: 0.7625<br>ss 125C 2.5V 5->0mA: 3.433<br>ss 125C 3.3V 0->5mA: 0.7169<br>ss 125C 3.3V 5->0mA: 3.233<br>ss 125C 5.5V 0->5mA: 0.494<br>ss 125C 5.5V 5->0mA: 2.183<br>ff -40C 2.5V 0->5mA: 0.4231<br>ff -40C 2.5V 5->0mA: 2.458<br>ff -40C 3.3V 0->5mA: 0.3906<br>ff -40C 3.3V 5->0mA: 2.308<br>ff -40C 5.5V 0->5mA: 0.2779<br>ff -40C 5.5V 5->0mA: 1.758 | 1.567 | **PASS** |
 | Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | tt 27C 2.5V: -0.16<br>tt 27C 3.3V: -0.072<br>tt 27C 5.5V: 1.306<br>ss 125C 2.5V: -0.006<br>ss 125C 3.3V: 0.02<br>ss 125C 5.5V: 2.638<br>ff -40C 2.5V: -0.388<br>ff -40C 3.3V: -0.232<br>ff -40C 5.5V: 0.502 | 0.362 | **PASS** |
 | Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | tt 27C 2.5V 0mA: 45.77<br>tt 27C 2.5V 5mA: 45.78<br>tt 27C 3.3V 0mA: 47.67<br>tt 27C 3.3V 5mA: 47.69<br>tt 27C 5.5V 0mA: 35.94<br>tt 27C 5.5V 5mA: 42.41<br>ss 125C 2.5V 0mA: 47.09<br>ss 125C 2.5V 5mA: 47.05<br>ss 125C 3.3V 0mA: 48.92<br>ss 125C 3.3V 5mA: 48.96<br>ss 125C 5.5V 0mA: 32.08<br>ss 125C 5.5V 5mA: 41.18<br>ff -40C 2.5V 0mA: 44.87<br>ff -40C 2.5V 5mA: 44.88<br>ff -40C 3.3V 0mA: 46.84<br>ff -40C 3.3V 5mA: 46.85<br>ff -40C 5.5V 0mA: 39.25<br>ff -40C 5.5V 5mA: 43.96 | 2.084 | **PASS** |
 | Peak VOUT during start-up | V | (added) | <= 1.95 | tt 27C 2.5V 5mA: 1.804<br>tt 27C 3.3V 0mA: 1.805<br>tt 27C 5.5V 0mA: 1.816<br>ss 125C 2.5V 5mA: 1.794<br>ss 125C 3.3V 0mA: 1.796<br>ss 125C 5.5V 0mA: 1.813<br>ff -40C 2.5V 5mA: 1.801<br>ff -40C 3.3V 0mA: 1.802<br>ff -40C 5.5V 0mA: 1.809 | 0.1339 | **PASS** |
@@ -72,11 +72,11 @@ Brief = the figure the brief asked for; active = the limit held (spec/ldo.csv, w
 | Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | tt 27C 2.5V: 112.6<br>tt 27C 3.3V: 111.3<br>tt 27C 5.5V: 109.5<br>ss 125C 2.5V: 142.6<br>ss 125C 3.3V: 141.4<br>ss 125C 5.5V: 139.3<br>ff -40C 2.5V: 93.86<br>ff -40C 3.3V: 92.68<br>ff -40C 5.5V: 91.14 | 7.408 | **PASS** |
 | VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | tt 27C 2.5V min: 1.692<br>tt 27C 2.5V max: 1.893<br>tt 27C 3.3V min: 1.694<br>tt 27C 3.3V max: 1.889<br>tt 27C 5.5V min: 1.707<br>tt 27C 5.5V max: 1.888<br>ss 125C 2.5V min: 1.653<br>ss 125C 2.5V max: 1.9<br>ss 125C 3.3V min: 1.655<br>ss 125C 3.3V max: 1.895<br>ss 125C 5.5V min: 1.674<br>ss 125C 5.5V max: 1.894<br>ff -40C 2.5V min: 1.708<br>ff -40C 2.5V max: 1.878<br>ff -40C 3.3V min: 1.71<br>ff -40C 3.3V max: 1.874<br>ff -40C 5.5V min: 1.719<br>ff -40C 5.5V max: 1.874 | 0.002883 | **PASS** |
 | Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | tt 27C 2.5V 5->0mA: 88.47<br>tt 27C 3.3V 5->0mA: 83.23<br>tt 27C 5.5V 5->0mA: 78.44<br>ss 125C 2.5V 5->0mA: 105.1<br>ss 125C 3.3V 5->0mA: 98.92<br>ss 125C 5.5V 5->0mA: 93.73<br>ff -40C 2.5V 5->0mA: 76.3<br>ff -40C 3.3V 5->0mA: 71.97<br>ff -40C 5.5V 5->0mA: 67.82 | 44.91 | **PASS** |
-| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | tt 27C 2.5V 0->5mA: 0.6153<br>tt 27C 2.5V 5->0mA: 3.006<br>tt 27C 3.3V 0->5mA: 0.5653<br>tt 27C 3.3V 5->0mA: 2.831<br>tt 27C 5.5V 0->5mA: 0.4093<br>tt 27C 5.5V 5->0mA: 1.981<br>ss 125C 2.5V 0->5mA: 0.8153<br>ss 125C 2.5V 5->0mA: 3.606<br>ss 125C 3.3V 0->5mA: 0.7653<br>ss 125C 3.3V 5->0mA: 3.431<br>ss 125C 5.5V 0->5mA: 0.5653<br>ss 125C 5.5V 5->0mA: 2.331<br>ff -40C 2.5V 0->5mA: 0.458<br>ff -40C 2.5V 5->0mA: 2.556<br>ff -40C 3.3V 0->5mA: 0.4259<br>ff -40C 3.3V 5->0mA: 2.406<br>ff -40C 5.5V 0->5mA: 0.3125<br>ff -40C 5.5V 5->0mA: 1.856 | 1.394 | **PASS** |
+| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | tt 27C 2.5V 0->5mA: 0.6033<br>tt 27C 2.5V 5->0mA: 3.008<br>tt 27C 3.3V 0->5mA: 0.5639<br>tt 27C 3.3V 5->0mA: 2.833<br>tt 27C 5.5V 0->5mA: 0.4093<br>tt 27C 5.5V 5->0mA: 1.983<br>ss 125C 2.5V 0->5mA: 0.8053<br>ss 125C 2.5V 5->0mA: 3.608<br>ss 125C 3.3V 0->5mA: 0.758<br>ss 125C 3.3V 5->0mA: 3.408<br>ss 125C 5.5V 0->5mA: 0.5441<br>ss 125C 5.5V 5->0mA: 2.333<br>ff -40C 2.5V 0->5mA: 0.458<br>ff -40C 2.5V 5->0mA: 2.558<br>ff -40C 3.3V 0->5mA: 0.4259<br>ff -40C 3.3V 5->0mA: 2.408<br>ff -40C 5.5V 0->5mA: 0.3125<br>ff -40C 5.5V 5->0mA: 1.858 | 1.392 | **PASS** |
 | Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | tt 27C 2.5V: -0.246<br>tt 27C 3.3V: -0.126<br>tt 27C 5.5V: 1.256<br>ss 125C 2.5V: -0.046<br>ss 125C 3.3V: -0.006<br>ss 125C 5.5V: 2.59<br>ff -40C 2.5V: -0.546<br>ff -40C 3.3V: -0.336<br>ff -40C 5.5V: 0.366 | 0.41 | **PASS** |
 | Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | tt 27C 2.5V 0mA: 46.32<br>tt 27C 2.5V 5mA: 46.33<br>tt 27C 3.3V 0mA: 48.34<br>tt 27C 3.3V 5mA: 48.36<br>tt 27C 5.5V 0mA: 35.96<br>tt 27C 5.5V 5mA: 42.47<br>ss 125C 2.5V 0mA: 47.74<br>ss 125C 2.5V 5mA: 47.69<br>ss 125C 3.3V 0mA: 49.72<br>ss 125C 3.3V 5mA: 49.76<br>ss 125C 5.5V 0mA: 32.09<br>ss 125C 5.5V 5mA: 41.19<br>ff -40C 2.5V 0mA: 45.35<br>ff -40C 2.5V 5mA: 45.37<br>ff -40C 3.3V 0mA: 47.44<br>ff -40C 3.3V 5mA: 47.45<br>ff -40C 5.5V 0mA: 39.3<br>ff -40C 5.5V 5mA: 44.09 | 2.087 | **PASS** |
 | Peak VOUT during start-up | V | (added) | <= 1.95 | tt 27C 2.5V 5mA: 1.804<br>tt 27C 3.3V 0mA: 1.805<br>tt 27C 5.5V 0mA: 1.817<br>ss 125C 2.5V 5mA: 1.795<br>ss 125C 3.3V 0mA: 1.796<br>ss 125C 5.5V 0mA: 1.814<br>ff -40C 2.5V 5mA: 1.801<br>ff -40C 3.3V 0mA: 1.802<br>ff -40C 5.5V 0mA: 1.81 | 0.1334 | **PASS** |
-| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | tt 27C 2.5V 5mA: 45.19<br>tt 27C 3.3V 0mA: 42<br>tt 27C 5.5V 0mA: 41.6<br>ss 125C 2.5V 5mA: 40.19<br>ss 125C 3.3V 0mA: 36.82<br>ss 125C 5.5V 0mA: 38.01<br>ff -40C 2.5V 5mA: 49.24<br>ff -40C 3.3V 0mA: 46.43<br>ff -40C 5.5V 0mA: 47.43 | 50.76 | **PASS** |
+| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | tt 27C 2.5V 5mA: 45.19<br>tt 27C 3.3V 0mA: 42<br>tt 27C 5.5V 0mA: 41.59<br>ss 125C 2.5V 5mA: 40.19<br>ss 125C 3.3V 0mA: 36.82<br>ss 125C 5.5V 0mA: 38.01<br>ff -40C 2.5V 5mA: 49.27<br>ff -40C 3.3V 0mA: 46.43<br>ff -40C 5.5V 0mA: 47.47 | 50.73 | **PASS** |
 | Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | mc_mm 27C 3.3V 0mA n=20: 0.1083 | 0.2247 | **PASS** |
 
 ### Reported figures (no limit)
@@ -92,10 +92,10 @@ Brief = the figure the brief asked for; active = the limit held (spec/ldo.csv, w
 | mc_vout_sigma_pct | mc_mm 27C 3.3V 0mA n=40: 0.5505 |
 | overshoot_fast_mv | tt 27C 2.5V 10ns: 140.7<br>tt 27C 3.3V 10ns: 132.7<br>tt 27C 5.5V 10ns: 124.9<br>ss 125C 2.5V 10ns: 160.5<br>ss 125C 3.3V 10ns: 151.2<br>ss 125C 5.5V 10ns: 142.3<br>ff -40C 2.5V 10ns: 124.8<br>ff -40C 3.3V 10ns: 118.1<br>ff -40C 5.5V 10ns: 111.4 |
 | ramp_agree_mv | tt 27C 0mA: 1.594<br>tt 27C 5mA: 1.588<br>ss 125C 0mA: 1.359<br>ss 125C 5mA: 1.351<br>ff -40C 0mA: 1.77<br>ff -40C 5mA: 1.766 |
-| ring_mv | tt 27C 2.5V 0->5mA: 0.1177<br>tt 27C 3.3V 0->5mA: 0.06507<br>tt 27C 5.5V 0->5mA: 7.148<br>ss 125C 2.5V 0->5mA: 0.2541<br>ss 125C 3.3V 0->5mA: 0.1623<br>ss 125C 5.5V 0->5mA: 13.62<br>ff -40C 2.5V 0->5mA: 0.07327<br>ff -40C 3.3V 0->5mA: 0.0413<br>ff -40C 5.5V 0->5mA: 4.091 |
+| ring_mv | tt 27C 2.5V 0->5mA: 0.1175<br>tt 27C 3.3V 0->5mA: 0.06481<br>tt 27C 5.5V 0->5mA: 7.148<br>ss 125C 2.5V 0->5mA: 0.254<br>ss 125C 3.3V 0->5mA: 0.1621<br>ss 125C 5.5V 0->5mA: 13.62<br>ff -40C 2.5V 0->5mA: 0.07304<br>ff -40C 3.3V 0->5mA: 0.04107<br>ff -40C 5.5V 0->5mA: 4.091 |
 | start_pass_peak_v | tt 27C 2.5V 5mA: 2.5<br>tt 27C 3.3V 0mA: 3.287<br>tt 27C 5.5V 0mA: 5.466<br>ss 125C 2.5V 5mA: 2.5<br>ss 125C 3.3V 0mA: 3.271<br>ss 125C 5.5V 0mA: 5.438<br>ff -40C 2.5V 5mA: 2.5<br>ff -40C 3.3V 0mA: 3.29<br>ff -40C 5.5V 0mA: 5.477 |
 | ugf_mhz | tt 27C 2.5V 0mA drain: 1.255<br>tt 27C 2.5V 0mA fb: 0.2727<br>tt 27C 2.5V 5mA drain: 19.26<br>tt 27C 2.5V 5mA fb: 0.2689<br>tt 27C 3.3V 0mA drain: 1.267<br>tt 27C 3.3V 0mA fb: 0.2781<br>tt 27C 3.3V 5mA drain: 20.97<br>tt 27C 3.3V 5mA fb: 0.2754<br>tt 27C 5.5V 0mA drain: 1.321<br>tt 27C 5.5V 0mA fb: 0.3014<br>tt 27C 5.5V 5mA drain: 22.56<br>tt 27C 5.5V 5mA fb: 0.313<br>ss 125C 2.5V 0mA drain: 0.979<br>ss 125C 2.5V 0mA fb: 0.2394<br>ss 125C 2.5V 5mA drain: 16.92<br>ss 125C 2.5V 5mA fb: 0.2366<br>ss 125C 3.3V 0mA drain: 0.9834<br>ss 125C 3.3V 0mA fb: 0.2436<br>ss 125C 3.3V 5mA drain: 18.62<br>ss 125C 3.3V 5mA fb: 0.2421<br>ss 125C 5.5V 0mA drain: 1.02<br>ss 125C 5.5V 0mA fb: 0.2486<br>ss 125C 5.5V 5mA drain: 20.17<br>ss 125C 5.5V 5mA fb: 0.2688<br>ff -40C 2.5V 0mA drain: 1.503<br>ff -40C 2.5V 0mA fb: 0.3097<br>ff -40C 2.5V 5mA drain: 21.59<br>ff -40C 2.5V 5mA fb: 0.3051<br>ff -40C 3.3V 0mA drain: 1.521<br>ff -40C 3.3V 0mA fb: 0.3168<br>ff -40C 3.3V 5mA drain: 23.33<br>ff -40C 3.3V 5mA fb: 0.3131<br>ff -40C 5.5V 0mA drain: 1.579<br>ff -40C 5.5V 0mA fb: 0.3573<br>ff -40C 5.5V 5mA drain: 24.9<br>ff -40C 5.5V 5mA fb: 0.3633 |
-| undershoot_mv | tt 27C 2.5V 5->0mA: 43.18<br>tt 27C 3.3V 5->0mA: 40.04<br>tt 27C 5.5V 5->0mA: 18.73<br>ss 125C 2.5V 5->0mA: 47.42<br>ss 125C 3.3V 5->0mA: 44.45<br>ss 125C 5.5V 5->0mA: 19.91<br>ff -40C 2.5V 5->0mA: 38.76<br>ff -40C 3.3V 5->0mA: 35.94<br>ff -40C 5.5V 5->0mA: 21.51 |
+| undershoot_mv | tt 27C 2.5V 5->0mA: 43.16<br>tt 27C 3.3V 5->0mA: 40.03<br>tt 27C 5.5V 5->0mA: 18.72<br>ss 125C 2.5V 5->0mA: 47.4<br>ss 125C 3.3V 5->0mA: 44.43<br>ss 125C 5.5V 5->0mA: 19.9<br>ff -40C 2.5V 5->0mA: 38.75<br>ff -40C 3.3V 5->0mA: 35.95<br>ff -40C 5.5V 5->0mA: 21.51 |
 
 ## Monte Carlo and yield
 
@@ -119,6 +119,8 @@ Brief = the figure the brief asked for; active = the limit held (spec/ldo.csv, w
 ## Layout
 
 Size 665.3 x 643.9 um (0.4284 mm2); full-deck DRC errors 0; LVS match; guard-ring and dummy check clean. Details: [ldo-layout-report.md](ldo-layout-report.md).
+
+![ldo layout](img/ldo_layout.png)
 
 ## Bandgap feeding the LDO (top-level bench)
 

@@ -102,7 +102,7 @@ Both blocks' worst over their CI corners (bandgap: build/results/bandgap_sch.jso
 | box TC -40..125 C, worst (ppm/C) | 59.89 | 42.4 |
 | line regulation, worst (mV/V) | 1.47 | 0.4615 |
 | PSRR at 1 kHz, worst (dB) | 55.78 | 45.81 |
-| MC 1-sigma before trim (%) | 0.174 | 0.5096 |
+| MC 1-sigma before trim (%) | 0.174 | 0.5097 |
 | lowest supply holding VREF within 1 %, worst (V; vthref's sweep starts at 2.4 V) | 2.4 | 1.82 |
 
 Supply: vthref is specified for VDD up to 3.6 V (spec/vthref.csv: the nvt device is a 3.3-V device), the bandgap from 2.5 V up to 5.5 V (spec/bandgap.csv). On a 5-V rail, or below 3.0 V, only the bandgap applies.

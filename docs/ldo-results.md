@@ -39,7 +39,7 @@ Schematics:
 | Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | tt 27C 2.5V: 105.8<br>tt 27C 3.3V: 104.1<br>tt 27C 5.5V: 102<br>ss 125C 2.5V: 134.3<br>ss 125C 3.3V: 132.7<br>ss 125C 5.5V: 130.5<br>ff -40C 2.5V: 87.91<br>ff -40C 3.3V: 86.34<br>ff -40C 5.5V: 84.61 | 15.67 | **PASS** |
 | VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | tt 27C 2.5V min: 1.699<br>tt 27C 2.5V max: 1.887<br>tt 27C 3.3V min: 1.701<br>tt 27C 3.3V max: 1.883<br>tt 27C 5.5V min: 1.714<br>tt 27C 5.5V max: 1.882<br>ss 125C 2.5V min: 1.661<br>ss 125C 2.5V max: 1.893<br>ss 125C 3.3V min: 1.663<br>ss 125C 3.3V max: 1.889<br>ss 125C 5.5V min: 1.683<br>ss 125C 5.5V max: 1.888<br>ff -40C 2.5V min: 1.713<br>ff -40C 2.5V max: 1.872<br>ff -40C 3.3V min: 1.715<br>ff -40C 3.3V max: 1.868<br>ff -40C 5.5V min: 1.725<br>ff -40C 5.5V max: 1.868 | 0.01056 | **PASS** |
 | Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | tt 27C 2.5V 5->0mA: 82.43<br>tt 27C 3.3V 5->0mA: 77.72<br>tt 27C 5.5V 5->0mA: 73.38<br>ss 125C 2.5V 5->0mA: 98.67<br>ss 125C 3.3V 5->0mA: 93.22<br>ss 125C 5.5V 5->0mA: 88.7<br>ff -40C 2.5V 5->0mA: 70.72<br>ff -40C 3.3V 5->0mA: 66.78<br>ff -40C 5.5V 5->0mA: 62.95 | 51.33 | **PASS** |
-| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | tt 27C 2.5V 0->5mA: 0.5653<br>tt 27C 2.5V 5->0mA: 2.881<br>tt 27C 3.3V 0->5mA: 0.5403<br>tt 27C 3.3V 5->0mA: 2.706<br>tt 27C 5.5V 0->5mA: 0.368<br>tt 27C 5.5V 5->0mA: 1.831<br>ss 125C 2.5V 0->5mA: 0.7653<br>ss 125C 2.5V 5->0mA: 3.431<br>ss 125C 3.3V 0->5mA: 0.7403<br>ss 125C 3.3V 5->0mA: 3.256<br>ss 125C 5.5V 0->5mA: 0.494<br>ss 125C 5.5V 5->0mA: 2.181<br>ff -40C 2.5V 0->5mA: 0.4231<br>ff -40C 2.5V 5->0mA: 2.456<br>ff -40C 3.3V 0->5mA: 0.3906<br>ff -40C 3.3V 5->0mA: 2.306<br>ff -40C 5.5V 0->5mA: 0.2779<br>ff -40C 5.5V 5->0mA: 1.756 | 1.569 | **PASS** |
+| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | tt 27C 2.5V 0->5mA: 0.5645<br>tt 27C 2.5V 5->0mA: 2.858<br>tt 27C 3.3V 0->5mA: 0.5249<br>tt 27C 3.3V 5->0mA: 2.708<br>tt 27C 5.5V 0->5mA: 0.368<br>tt 27C 5.5V 5->0mA: 1.833<br>ss 125C 2.5V 0->5mA: 0.7625<br>ss 125C 2.5V 5->0mA: 3.433<br>ss 125C 3.3V 0->5mA: 0.7169<br>ss 125C 3.3V 5->0mA: 3.233<br>ss 125C 5.5V 0->5mA: 0.494<br>ss 125C 5.5V 5->0mA: 2.183<br>ff -40C 2.5V 0->5mA: 0.4231<br>ff -40C 2.5V 5->0mA: 2.458<br>ff -40C 3.3V 0->5mA: 0.3906<br>ff -40C 3.3V 5->0mA: 2.308<br>ff -40C 5.5V 0->5mA: 0.2779<br>ff -40C 5.5V 5->0mA: 1.758 | 1.567 | **PASS** |
 | Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | tt 27C 2.5V: -0.16<br>tt 27C 3.3V: -0.072<br>tt 27C 5.5V: 1.306<br>ss 125C 2.5V: -0.006<br>ss 125C 3.3V: 0.02<br>ss 125C 5.5V: 2.638<br>ff -40C 2.5V: -0.388<br>ff -40C 3.3V: -0.232<br>ff -40C 5.5V: 0.502 | 0.362 | **PASS** |
 | Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | tt 27C 2.5V 0mA: 45.77<br>tt 27C 2.5V 5mA: 45.78<br>tt 27C 3.3V 0mA: 47.67<br>tt 27C 3.3V 5mA: 47.69<br>tt 27C 5.5V 0mA: 35.94<br>tt 27C 5.5V 5mA: 42.41<br>ss 125C 2.5V 0mA: 47.09<br>ss 125C 2.5V 5mA: 47.05<br>ss 125C 3.3V 0mA: 48.92<br>ss 125C 3.3V 5mA: 48.96<br>ss 125C 5.5V 0mA: 32.08<br>ss 125C 5.5V 5mA: 41.18<br>ff -40C 2.5V 0mA: 44.87<br>ff -40C 2.5V 5mA: 44.88<br>ff -40C 3.3V 0mA: 46.84<br>ff -40C 3.3V 5mA: 46.85<br>ff -40C 5.5V 0mA: 39.25<br>ff -40C 5.5V 5mA: 43.96 | 2.084 | **PASS** |
 | Peak VOUT during start-up | V | (added) | <= 1.95 | tt 27C 2.5V 5mA: 1.804<br>tt 27C 3.3V 0mA: 1.805<br>tt 27C 5.5V 0mA: 1.816<br>ss 125C 2.5V 5mA: 1.794<br>ss 125C 3.3V 0mA: 1.796<br>ss 125C 5.5V 0mA: 1.813<br>ff -40C 2.5V 5mA: 1.801<br>ff -40C 3.3V 0mA: 1.802<br>ff -40C 5.5V 0mA: 1.809 | 0.1339 | **PASS** |
@@ -49,7 +49,7 @@ Schematics:
 ## How the benches measure
 
 - Supplies: every bench runs at VIN 2.5, 3.3, 5.5 V and at each corner (tt 27 C, ss 125 C, ff -40 C in CI). The bandgap feeds the LDO in every bench.
-- Load steps (tests/cases/ldo_step.spice): from the DC operating point; the load's PWL carries a breakpoint every 2 ns through each 100-ns edge and for 400 ns after it, the maximum step elsewhere is 25 ns, trtol 1. Start-up: maximum step 50 ns.
+- Load steps (tests/cases/ldo_step.spice): from the DC operating point; the load's PWL carries a breakpoint every 2 ns through each 100-ns edge and for 1000 ns after it, the maximum step elsewhere is 25 ns, trtol 1. Start-up: maximum step 50 ns.
 - Temperature: every bench sets it after each `reset` and carries a thermometer (a kit PNP at 1 uA); the table below is its VBE per bench.
 - Loop gain: Tian double injection at two breaks: the error amplifier's feedback gate (fb: the regulation loop with the local current-buffer loops closed) and the pass device's drain (drain: every loop opened). The limit holds on the worse.
 
@@ -60,23 +60,23 @@ Each figure at the bench's step and at half of it (impar.ldo.converge):
 | condition | figure | step | half step | moved | allowed |
 |---|---|---|---|---|---|
 | tt 27C 2.5V | dip_mv | 105.78 | 105.83 | 0.054 | 2.1 |
-| tt 27C 2.5V | overshoot_mv | 82.426 | 82.422 | 0.0047 | 2 |
+| tt 27C 2.5V | overshoot_mv | 82.426 | 82.422 | 0.0044 | 2 |
 | tt 27C 2.5V | vmin | 1.6987 | 1.6986 | 5.4e-05 | 0.034 |
 | tt 27C 2.5V | vmax | 1.8868 | 1.8868 | 4.9e-06 | 0.038 |
-| tt 27C 2.5V | settle_up_us | 0.56532 | 0.5691 | 0.0038 | 0.011 |
-| tt 27C 2.5V | settle_down_us | 2.8814 | 2.8579 | 0.023 | 0.058 |
+| tt 27C 2.5V | settle_up_us | 0.56448 | 0.56467 | 0.00019 | 0.011 |
+| tt 27C 2.5V | settle_down_us | 2.8576 | 2.8663 | 0.0087 | 0.057 |
 | tt 27C 3.3V | dip_mv | 104.14 | 104.16 | 0.023 | 2.1 |
-| tt 27C 3.3V | overshoot_mv | 77.72 | 77.716 | 0.004 | 2 |
+| tt 27C 3.3V | overshoot_mv | 77.72 | 77.716 | 0.0038 | 2 |
 | tt 27C 3.3V | vmin | 1.7009 | 1.7009 | 2.3e-05 | 0.034 |
 | tt 27C 3.3V | vmax | 1.8827 | 1.8827 | 4.2e-06 | 0.038 |
-| tt 27C 3.3V | settle_up_us | 0.54032 | 0.5316 | 0.0087 | 0.011 |
-| tt 27C 3.3V | settle_down_us | 2.7064 | 2.6954 | 0.011 | 0.054 |
+| tt 27C 3.3V | settle_up_us | 0.5249 | 0.52496 | 6.5e-05 | 0.01 |
+| tt 27C 3.3V | settle_down_us | 2.7076 | 2.6913 | 0.016 | 0.054 |
 | tt 27C 5.5V | dip_mv | 102.01 | 102.02 | 0.015 | 2 |
-| tt 27C 5.5V | overshoot_mv | 73.384 | 73.38 | 0.0039 | 2 |
+| tt 27C 5.5V | overshoot_mv | 73.384 | 73.38 | 0.0042 | 2 |
 | tt 27C 5.5V | vmin | 1.7142 | 1.7142 | 1.5e-05 | 0.034 |
-| tt 27C 5.5V | vmax | 1.8825 | 1.8824 | 3.9e-06 | 0.038 |
+| tt 27C 5.5V | vmax | 1.8825 | 1.8824 | 3.8e-06 | 0.038 |
 | tt 27C 5.5V | settle_up_us | 0.368 | 0.36789 | 0.00011 | 0.0074 |
-| tt 27C 5.5V | settle_down_us | 1.8314 | 1.8204 | 0.011 | 0.037 |
+| tt 27C 5.5V | settle_down_us | 1.8326 | 1.8163 | 0.016 | 0.037 |
 | tt 27C 2.5V 5mA start | settle_us | 53.671 | 53.639 | 0.032 | 1.1 |
 | tt 27C 2.5V 5mA start | vout_peak | 1.804 | 1.804 | 3.3e-07 | 0.036 |
 | tt 27C 2.5V 5mA start | vout_final | 1.8041 | 1.8041 | 0 | 0.036 |
@@ -87,23 +87,23 @@ Each figure at the bench's step and at half of it (impar.ldo.converge):
 | tt 27C 5.5V 0mA start | vout_peak | 1.8161 | 1.8161 | 2.9e-06 | 0.036 |
 | tt 27C 5.5V 0mA start | vout_final | 1.8157 | 1.8157 | 0 | 0.036 |
 | ss 125C 2.5V | dip_mv | 134.33 | 134.32 | 0.0051 | 2.7 |
-| ss 125C 2.5V | overshoot_mv | 98.667 | 98.663 | 0.0035 | 2 |
+| ss 125C 2.5V | overshoot_mv | 98.667 | 98.663 | 0.0034 | 2 |
 | ss 125C 2.5V | vmin | 1.6606 | 1.6606 | 5.1e-06 | 0.033 |
 | ss 125C 2.5V | vmax | 1.8933 | 1.8933 | 3.7e-06 | 0.038 |
-| ss 125C 2.5V | settle_up_us | 0.76532 | 0.7691 | 0.0038 | 0.015 |
-| ss 125C 2.5V | settle_down_us | 3.4314 | 3.4204 | 0.011 | 0.069 |
+| ss 125C 2.5V | settle_up_us | 0.76247 | 0.7625 | 3.1e-05 | 0.015 |
+| ss 125C 2.5V | settle_down_us | 3.4326 | 3.4163 | 0.016 | 0.069 |
 | ss 125C 3.3V | dip_mv | 132.67 | 132.68 | 0.013 | 2.7 |
-| ss 125C 3.3V | overshoot_mv | 93.218 | 93.215 | 0.0027 | 2 |
+| ss 125C 3.3V | overshoot_mv | 93.217 | 93.215 | 0.0025 | 2 |
 | ss 125C 3.3V | vmin | 1.6629 | 1.6629 | 1.3e-05 | 0.033 |
-| ss 125C 3.3V | vmax | 1.8887 | 1.8887 | 2.9e-06 | 0.038 |
-| ss 125C 3.3V | settle_up_us | 0.74032 | 0.7191 | 0.021 | 0.015 |
-| ss 125C 3.3V | settle_down_us | 3.2564 | 3.2329 | 0.023 | 0.065 |
+| ss 125C 3.3V | vmax | 1.8887 | 1.8887 | 2.8e-06 | 0.038 |
+| ss 125C 3.3V | settle_up_us | 0.71686 | 0.71696 | 0.0001 | 0.014 |
+| ss 125C 3.3V | settle_down_us | 3.2326 | 3.2413 | 0.0087 | 0.065 |
 | ss 125C 5.5V | dip_mv | 130.46 | 130.48 | 0.022 | 2.6 |
-| ss 125C 5.5V | overshoot_mv | 88.703 | 88.7 | 0.0026 | 2 |
+| ss 125C 5.5V | overshoot_mv | 88.704 | 88.7 | 0.0033 | 2 |
 | ss 125C 5.5V | vmin | 1.6827 | 1.6827 | 2.2e-05 | 0.034 |
 | ss 125C 5.5V | vmax | 1.8883 | 1.8883 | 2.4e-06 | 0.038 |
 | ss 125C 5.5V | settle_up_us | 0.494 | 0.49407 | 7.1e-05 | 0.0099 |
-| ss 125C 5.5V | settle_down_us | 2.1814 | 2.1704 | 0.011 | 0.044 |
+| ss 125C 5.5V | settle_down_us | 2.1826 | 2.1663 | 0.016 | 0.044 |
 | ss 125C 2.5V 5mA start | settle_us | 48.566 | 48.558 | 0.0082 | 0.97 |
 | ss 125C 2.5V 5mA start | vout_peak | 1.7944 | 1.7944 | 1.9e-07 | 0.036 |
 | ss 125C 2.5V 5mA start | vout_final | 1.7945 | 1.7945 | 0 | 0.036 |
@@ -114,23 +114,23 @@ Each figure at the bench's step and at half of it (impar.ldo.converge):
 | ss 125C 5.5V 0mA start | vout_peak | 1.8132 | 1.8132 | 2.1e-06 | 0.036 |
 | ss 125C 5.5V 0mA start | vout_final | 1.813 | 1.813 | 0 | 0.036 |
 | ff -40C 2.5V | dip_mv | 87.912 | 87.918 | 0.0061 | 2 |
-| ff -40C 2.5V | overshoot_mv | 70.72 | 70.715 | 0.0051 | 2 |
+| ff -40C 2.5V | overshoot_mv | 70.719 | 70.715 | 0.0049 | 2 |
 | ff -40C 2.5V | vmin | 1.7132 | 1.7132 | 6.1e-06 | 0.034 |
 | ff -40C 2.5V | vmax | 1.8718 | 1.8718 | 5.3e-06 | 0.037 |
 | ff -40C 2.5V | settle_up_us | 0.42312 | 0.42291 | 0.00021 | 0.0085 |
-| ff -40C 2.5V | settle_down_us | 2.4564 | 2.4454 | 0.011 | 0.049 |
+| ff -40C 2.5V | settle_down_us | 2.4576 | 2.4413 | 0.016 | 0.049 |
 | ff -40C 3.3V | dip_mv | 86.339 | 86.407 | 0.069 | 2 |
-| ff -40C 3.3V | overshoot_mv | 66.784 | 66.779 | 0.0046 | 2 |
+| ff -40C 3.3V | overshoot_mv | 66.783 | 66.779 | 0.0045 | 2 |
 | ff -40C 3.3V | vmin | 1.7154 | 1.7153 | 6.9e-05 | 0.034 |
 | ff -40C 3.3V | vmax | 1.8685 | 1.8684 | 4.8e-06 | 0.037 |
 | ff -40C 3.3V | settle_up_us | 0.3906 | 0.39023 | 0.00037 | 0.0078 |
-| ff -40C 3.3V | settle_down_us | 2.3064 | 2.3079 | 0.0015 | 0.046 |
+| ff -40C 3.3V | settle_down_us | 2.3076 | 2.3038 | 0.0038 | 0.046 |
 | ff -40C 5.5V | dip_mv | 84.609 | 84.621 | 0.011 | 2 |
-| ff -40C 5.5V | overshoot_mv | 62.945 | 62.942 | 0.0036 | 2 |
+| ff -40C 5.5V | overshoot_mv | 62.945 | 62.942 | 0.0038 | 2 |
 | ff -40C 5.5V | vmin | 1.7248 | 1.7248 | 1.1e-05 | 0.034 |
 | ff -40C 5.5V | vmax | 1.8683 | 1.8683 | 3.6e-06 | 0.037 |
 | ff -40C 5.5V | settle_up_us | 0.27792 | 0.278 | 8e-05 | 0.0056 |
-| ff -40C 5.5V | settle_down_us | 1.7564 | 1.7579 | 0.0015 | 0.035 |
+| ff -40C 5.5V | settle_down_us | 1.7576 | 1.7538 | 0.0038 | 0.035 |
 | ff -40C 2.5V 5mA start | settle_us | 57.809 | 57.761 | 0.048 | 1.2 |
 | ff -40C 2.5V 5mA start | vout_peak | 1.8006 | 1.8006 | 4e-07 | 0.036 |
 | ff -40C 2.5V 5mA start | vout_final | 1.8008 | 1.8008 | 0 | 0.036 |
@@ -156,8 +156,8 @@ Each figure at the bench's step and at half of it (impar.ldo.converge):
 | line_mv_per_v | tt 27C 0mA: 3.8<br>tt 27C 5mA: 1.55<br>ss 125C 0mA: 6.02<br>ss 125C 5mA: 1.73<br>ff -40C 0mA: 2.61<br>ff -40C 5mA: 1.33 |
 | gm_db | tt 27C 2.5V 0mA drain: inf<br>tt 27C 2.5V 0mA fb: 15.2<br>tt 27C 2.5V 5mA drain: inf<br>tt 27C 2.5V 5mA fb: 32.6<br>tt 27C 3.3V 0mA drain: inf<br>tt 27C 3.3V 0mA fb: 15.1<br>tt 27C 3.3V 5mA drain: inf<br>tt 27C 3.3V 5mA fb: 32.6<br>tt 27C 5.5V 0mA drain: inf<br>tt 27C 5.5V 0mA fb: 14.5<br>tt 27C 5.5V 5mA drain: inf<br>tt 27C 5.5V 5mA fb: 32.1<br>ss 125C 2.5V 0mA drain: inf<br>ss 125C 2.5V 0mA fb: 15.1<br>ss 125C 2.5V 5mA drain: inf<br>ss 125C 2.5V 5mA fb: 33<br>ss 125C 3.3V 0mA drain: inf<br>ss 125C 3.3V 0mA fb: 14.9<br>ss 125C 3.3V 5mA drain: inf<br>ss 125C 3.3V 5mA fb: 32.9<br>ss 125C 5.5V 0mA drain: inf<br>ss 125C 5.5V 0mA fb: 14.9<br>ss 125C 5.5V 5mA drain: inf<br>ss 125C 5.5V 5mA fb: 32.6<br>ff -40C 2.5V 0mA drain: inf<br>ff -40C 2.5V 0mA fb: 15<br>ff -40C 2.5V 5mA drain: inf<br>ff -40C 2.5V 5mA fb: 32.2<br>ff -40C 3.3V 0mA drain: inf<br>ff -40C 3.3V 0mA fb: 14.9<br>ff -40C 3.3V 5mA drain: inf<br>ff -40C 3.3V 5mA fb: 32.2<br>ff -40C 5.5V 0mA drain: inf<br>ff -40C 5.5V 0mA fb: 13.9<br>ff -40C 5.5V 5mA drain: inf<br>ff -40C 5.5V 5mA fb: 31.6 |
 | ugf_mhz | tt 27C 2.5V 0mA drain: 1.26<br>tt 27C 2.5V 0mA fb: 0.273<br>tt 27C 2.5V 5mA drain: 19.3<br>tt 27C 2.5V 5mA fb: 0.269<br>tt 27C 3.3V 0mA drain: 1.27<br>tt 27C 3.3V 0mA fb: 0.278<br>tt 27C 3.3V 5mA drain: 21<br>tt 27C 3.3V 5mA fb: 0.275<br>tt 27C 5.5V 0mA drain: 1.32<br>tt 27C 5.5V 0mA fb: 0.301<br>tt 27C 5.5V 5mA drain: 22.6<br>tt 27C 5.5V 5mA fb: 0.313<br>ss 125C 2.5V 0mA drain: 0.979<br>ss 125C 2.5V 0mA fb: 0.239<br>ss 125C 2.5V 5mA drain: 16.9<br>ss 125C 2.5V 5mA fb: 0.237<br>ss 125C 3.3V 0mA drain: 0.983<br>ss 125C 3.3V 0mA fb: 0.244<br>ss 125C 3.3V 5mA drain: 18.6<br>ss 125C 3.3V 5mA fb: 0.242<br>ss 125C 5.5V 0mA drain: 1.02<br>ss 125C 5.5V 0mA fb: 0.249<br>ss 125C 5.5V 5mA drain: 20.2<br>ss 125C 5.5V 5mA fb: 0.269<br>ff -40C 2.5V 0mA drain: 1.5<br>ff -40C 2.5V 0mA fb: 0.31<br>ff -40C 2.5V 5mA drain: 21.6<br>ff -40C 2.5V 5mA fb: 0.305<br>ff -40C 3.3V 0mA drain: 1.52<br>ff -40C 3.3V 0mA fb: 0.317<br>ff -40C 3.3V 5mA drain: 23.3<br>ff -40C 3.3V 5mA fb: 0.313<br>ff -40C 5.5V 0mA drain: 1.58<br>ff -40C 5.5V 0mA fb: 0.357<br>ff -40C 5.5V 5mA drain: 24.9<br>ff -40C 5.5V 5mA fb: 0.363 |
-| ring_mv | tt 27C 2.5V 0->5mA: 0.118<br>tt 27C 3.3V 0->5mA: 0.0651<br>tt 27C 5.5V 0->5mA: 7.15<br>ss 125C 2.5V 0->5mA: 0.254<br>ss 125C 3.3V 0->5mA: 0.162<br>ss 125C 5.5V 0->5mA: 13.6<br>ff -40C 2.5V 0->5mA: 0.0733<br>ff -40C 3.3V 0->5mA: 0.0413<br>ff -40C 5.5V 0->5mA: 4.09 |
-| undershoot_mv | tt 27C 2.5V 5->0mA: 43.2<br>tt 27C 3.3V 5->0mA: 40<br>tt 27C 5.5V 5->0mA: 18.7<br>ss 125C 2.5V 5->0mA: 47.4<br>ss 125C 3.3V 5->0mA: 44.4<br>ss 125C 5.5V 5->0mA: 19.9<br>ff -40C 2.5V 5->0mA: 38.8<br>ff -40C 3.3V 5->0mA: 35.9<br>ff -40C 5.5V 5->0mA: 21.5 |
+| ring_mv | tt 27C 2.5V 0->5mA: 0.118<br>tt 27C 3.3V 0->5mA: 0.0648<br>tt 27C 5.5V 0->5mA: 7.15<br>ss 125C 2.5V 0->5mA: 0.254<br>ss 125C 3.3V 0->5mA: 0.162<br>ss 125C 5.5V 0->5mA: 13.6<br>ff -40C 2.5V 0->5mA: 0.073<br>ff -40C 3.3V 0->5mA: 0.0411<br>ff -40C 5.5V 0->5mA: 4.09 |
+| undershoot_mv | tt 27C 2.5V 5->0mA: 43.2<br>tt 27C 3.3V 5->0mA: 40<br>tt 27C 5.5V 5->0mA: 18.7<br>ss 125C 2.5V 5->0mA: 47.4<br>ss 125C 3.3V 5->0mA: 44.4<br>ss 125C 5.5V 5->0mA: 19.9<br>ff -40C 2.5V 5->0mA: 38.8<br>ff -40C 3.3V 5->0mA: 36<br>ff -40C 5.5V 5->0mA: 21.5 |
 | dip_fast_mv | tt 27C 2.5V 10ns: 211<br>tt 27C 3.3V 10ns: 208<br>tt 27C 5.5V 10ns: 204<br>ss 125C 2.5V 10ns: 251<br>ss 125C 3.3V 10ns: 248<br>ss 125C 5.5V 10ns: 245<br>ff -40C 2.5V 10ns: 183<br>ff -40C 3.3V 10ns: 180<br>ff -40C 5.5V 10ns: 176 |
 | overshoot_fast_mv | tt 27C 2.5V 10ns: 141<br>tt 27C 3.3V 10ns: 133<br>tt 27C 5.5V 10ns: 125<br>ss 125C 2.5V 10ns: 161<br>ss 125C 3.3V 10ns: 151<br>ss 125C 5.5V 10ns: 142<br>ff -40C 2.5V 10ns: 125<br>ff -40C 3.3V 10ns: 118<br>ff -40C 5.5V 10ns: 111 |
 | iq_3v3_ua | tt 27C 3.3V 0mA: 40.7<br>ss 125C 3.3V 0mA: 46.7<br>ff -40C 3.3V 0mA: 36.1 |

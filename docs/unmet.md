@@ -13,7 +13,7 @@ Measured in: bandgap ext: build/results/bandgap_ext.json; bandgap rtc: build/res
 | bandgap | psrr_1k_db | >= 60 dB | 46.19 dB (ff -40C 2.5V) | post-layout, every corner | #11 | As pre-layout; the layout is redone after the redesign (issue 11). |
 | bandgap | line_slope_mv_per_v | <= 2 mV/V | 2.693 mV/V (ss 125C) | pre-layout, every corner | #11 | Steepest slope of VREF over any 0.5-V span of 2.5-5.5 V: the mirror's output conductances (M1, M2 vs M3) track only to first order and the supply sweep shows a kink at the slow hot corner; the end-point figure hides it. Becomes a spec row once the redesign meets it (issue 11). |
 | bandgap | line_slope_mv_per_v | <= 2 mV/V | 2.682 mV/V (ss 125C) | post-layout, every corner | #11 | As pre-layout (issue 11 redesign not done yet). |
-| bandgap | mc_sigma_pct | <= 0.5 % | 0.5096 % (mc_mm 27C 3.3V n=40) | pre-layout, every corner | #11 | The amplifier's offset reaches VREF multiplied by about 1 + R2/R1 = 11 (hand offset budget 0.51 %, pair 3.8 mV and load 2.9 mV of VREF); the pair and loads need about twice the area for 0.5 % (issue 11 redesign, not done yet). |
+| bandgap | mc_sigma_pct | <= 0.5 % | 0.5097 % (mc_mm 27C 3.3V n=40) | pre-layout, every corner | #11 | The amplifier's offset reaches VREF multiplied by about 1 + R2/R1 = 11 (hand offset budget 0.51 %, pair 3.8 mV and load 2.9 mV of VREF); the pair and loads need about twice the area for 0.5 % (issue 11 redesign, not done yet). |
 | bandgap | mc_sigma_pct | <= 0.5 % | 0.6984 % (mc_mm 27C 3.3V n=20) | post-layout, every corner | #11 | As pre-layout (issue 11 redesign not done yet). |
 | bandgap | dose_pnp_x3_pct | <= 1 % | not measured | pre-layout, every corner | #11 | Measured only by the dose model (make dose, docs/dose-report.md: VREF +5.0 % at tt 27 C with the PNP base current x3), not yet a figure of the characterisation; needs base-current compensation (issue 11, not designed yet). |
 | bandgap | dose_leak_regulates | >= 1 | not measured | pre-layout, every corner | #11 | Measured only by the dose model (make dose, docs/dose-report.md): the loop loses regulation at 1e-8 A/um of n+p drain leakage (tt 27 C); target: regulation kept up to 1e-8 A/um at every corner (issue 11, not designed yet). |
