@@ -98,8 +98,11 @@ not measured and every other row is still measured. A loop that oscillates in th
 bench fails the PM row by name. Example and test: tests/cases/foreign_sldo.spice,
 tests/test_foreign_ldo.py. The bench audit (reset/temperature, time step): docs/bench-audit-bandgap.md.
 
-`make test` takes 17 to 19 minutes on 2 cores (measured: clean clone, `taskset -c 0,1`,
-1014 to 1137 s of pytest) and about 12 on 8.
+Run times, measured 2026-12-16 on a clean clone with `taskset -c 0,1` (2 cores; the other
+cores of the machine busy): `make test` 47.8 min (336 tests; the largest parts: the LDO on
+its extracted netlist 393 s, the LDO's CI benches 333 s, the extracted bandgap 245 s, the
+LDO's halved-step check 158 s, the bandgap's CI benches 141 s); `make` 30.6 min, its first
+spec table after 158 s. Over the 30-minute aim of issue 10 for `make test`: open there.
 
 ## Status
 
