@@ -24,8 +24,8 @@ from impar.netlist import dut_file
 
 # Decks that simulate the bandgap (or its devices) and the code that writes control lines.
 DECKS = sorted(p.name for p in CASES.glob("*.spice")
-               if p.name.startswith(("bandgap_", "dose_", "hand_")) or p.name == "runner_bench.spice")
-GENERATORS = ["bandgap.py", "dose.py", "hand.py", "layout.py", "vamodel.py"]
+               if p.name.startswith(("bandgap_", "dose_", "hand_", "trim_")) or p.name == "runner_bench.spice")
+GENERATORS = ["bandgap.py", "dose.py", "hand.py", "layout.py", "vamodel.py", "trim_hand.py"]
 ANALYSES = ("tran", "op", "ac", "dc", "noise")
 
 
