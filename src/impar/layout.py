@@ -37,7 +37,7 @@ OUT = BUILD / "layout"
 PNG = ROOT / "docs" / "img" / "bandgap_layout.png"
 REPORT = ROOT / "docs" / "layout-report.md"
 RC_SPICE = OUT / "bandgap_rc.spice"
-PINS = ("VDD", "VSS", "VREF")
+PINS = ("VDD", "VSS", "VREF", "TRIM[2]", "TRIM[1]", "TRIM[0]")   # TRIM: issue 14
 T_MAX_VREF = 0.2e-6     # largest time step of rc_vref's start-up transient (as the temperature bench)
 
 # planted fault -> the check that must catch it
@@ -95,7 +95,7 @@ def lvs_netlist() -> Path:
     return xschem_netlist("bandgap", lvs=True)
 
 
-DUMMY = re.compile(r"^X(QD|RD)\[\d+\]$")     # the schematic's dummy arrays (bandgap_core)
+DUMMY = re.compile(r"^X(QD|RD|RTD)\[\d+\]$")     # the schematic's dummy arrays (bandgap_core, bandgap_trim)
 
 
 def generator_netlist(out: Path | None = None) -> Path:
@@ -112,7 +112,8 @@ def generator_netlist(out: Path | None = None) -> Path:
 
     def net(n: str) -> str:
         leaf = n.rsplit(".", 1)[-1]
-        return pins.get(leaf, re.sub(r"\[(\d+)\]", r"_\1", leaf))
+        # brackets become _n (TRIM[2] -> TRIM_2): the generator is Tcl, where [ ] substitute
+        return re.sub(r"\[(\d+)\]", r"_\1", pins.get(leaf, leaf))
 
     lines, seen = [], set()
     for i in flatten(text, "bandgap"):
@@ -324,7 +325,7 @@ def rc_vref(path: Path = RC_SPICE, corner: str = "tt", vdd: float = 3.3, temp: f
 .option rshunt=1e12
 .option temp={temp}
 VDD vdd 0 pwl(0 0 10u {vdd})
-XDUT vdd 0 vref bandgap
+XDUT vdd 0 vref 0 0 0 bandgap
 .control
 tran 0.2u 60u 0 {T_MAX_VREF:g} uic
 meas tran vr find v(vref) at=59u

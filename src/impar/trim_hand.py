@@ -114,15 +114,26 @@ def _vec(vals) -> str:
     return " ".join(f"({v:.6g})" for v in vals) + " (0)"
 
 
+def bits(code: int) -> tuple[int, int, int]:
+    """TRIM[2], TRIM[1], TRIM[0] of a signed code -4..+3 (two's complement)."""
+    if code not in CODES:
+        raise ValueError(f"trim code {code} outside {min(CODES)}..{max(CODES)}")
+    u = code & 7
+    return (u >> 2) & 1, (u >> 1) & 1, u & 1
+
+
 def samples(seeds, rtr=None, vos=None, variant: str = "sch", corner: str = "mc_mm",
-            vdd: float = VDD_TRIM, temps=TEMPS, tag: str = "trim", step: float = 1.0) -> np.ndarray:
+            vdd: float = VDD_TRIM, temps=TEMPS, tag: str = "trim", step: float = 1.0,
+            codes=None) -> np.ndarray:
     """VREF[sample, temperature] of the bench copy: sample k draws seed seeds[k] (the
-    same draw as bandgap_mc.spice) with its own rtr[k] (ohm) and vos[k] (V).  `step`
+    same draw as bandgap_mc.spice) with its own rtr[k] (ohm) and vos[k] (V) and its trim
+    code codes[k] on TRIM[2:0] (default 0, the untrimmed centre).  `step`
     scales the largest time step (0.5: the halving check)."""
     seeds = [int(s) for s in seeds]
     n = len(seeds)
     rtr = np.zeros(n) if rtr is None else np.asarray(rtr, float)
     vos = np.zeros(n) if vos is None else np.asarray(vos, float)
+    b = np.array([bits(int(c)) for c in (np.zeros(n, int) if codes is None else codes)])
     dut = bench_netlist(variant)
     chunks = max(1, min(n, nproc()))
     size = math.ceil(n / chunks)
@@ -131,7 +142,8 @@ def samples(seeds, rtr=None, vos=None, variant: str = "sch", corner: str = "mc_m
         sl = slice(c, c + size)
         name = f"{tag}_{variant}_{corner}_{c}".replace(".", "p")
         jobs.append((fill("trim_mc.spice", corner=corner, dut=dut, vdd=vdd, seeds=_vec(seeds[sl]),
-                          rtrs=_vec(rtr[sl]), voss=_vec(vos[sl]), temps=" ".join(f"{t:g}" for t in temps),
+                          rtrs=_vec(rtr[sl]), voss=_vec(vos[sl]), b2s=_vec(b[sl, 0]), b1s=_vec(b[sl, 1]),
+                          b0s=_vec(b[sl, 2]), temps=" ".join(f"{t:g}" for t in temps),
                           tmax=f"{TMAX * step:g}", tstop=f"{T_READ + 1e-6:g}", tread=f"{T_READ:g}", tearly=f"{T_EARLY:g}"),
                      name))
         idx.append(range(c, min(n, c + size)))
