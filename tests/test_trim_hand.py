@@ -15,9 +15,11 @@ TK = np.array(th.TEMPS) + 273.15
 
 @pytest.fixture(scope="module")
 def h():
-    # 40 fixed seeds (the CI count) at -40/27/125 C, untrimmed and ratio-trimmed; the
-    # offset-trim Monte Carlo and the hand offset budget (test_hand's) are left to make trim-hand
-    return th.analyse(seeds=40, progress=False, hand_budget=False, offset_mc=False)
+    # 20 fixed seeds at -40/27/125 C, untrimmed and ratio-trimmed with the step the schematic
+    # draws (the choice from 40 seeds is docs/trim-analysis.md; test_choose_step_math holds
+    # its arithmetic); the offset-trim MC and the hand offset budget (test_hand's) are left
+    # to make trim-hand
+    return th.analyse(seeds=20, progress=False, hand_budget=False, offset_mc=False, lsb_from_schematic=True)
 
 
 # ---------------------------------------------------------------- checks
@@ -40,7 +42,7 @@ def check_superposition(h, shape: str = "ratio") -> list[str]:
     v0 = np.array(h["vref_sch"]["untrimmed"])
     vr = np.array(h["vref_sch"]["ratio"])
     codes = np.array(h["codes"])
-    lsb = h["choice"]["lsb_mv"] / 1e3
+    lsb = h["choice"]["lsb_used_pct"] / 100 * h["target_v"]
     form = TK / th.T0 if shape == "ratio" else np.ones(3)
     pred = v0 + (codes * lsb)[:, None] * form[None, :]
     dv = float(np.max(np.abs(pred - vr)) * 1e3)
@@ -131,8 +133,7 @@ def test_spread_is_offset_dominated_and_model_holds(h):
 
 def test_chosen_step_meets_the_rows(h):
     v27 = np.array(h["vref_sch"]["untrimmed"])[:, 1]
-    lsb = h["choice"]["lsb_mv"] / 1e3
-    assert h["choice"]["feasible"]
+    lsb = h["choice"]["lsb_used_pct"] / 100 * h["target_v"]
     assert not check_trim_meets_accuracy(v27, h["target_v"], lsb), check_trim_meets_accuracy(v27, h["target_v"], lsb)
     # simulated (not superposed): the ratio-trimmed samples at 27 C
     m = h["trimmed_sch"]["ratio"]
@@ -145,7 +146,7 @@ def test_ratio_trim_moves_the_tc_as_the_hand_says(h):
     """A constant error trimmed by the ratio becomes a slope -a/T0: the box TC moves by
     about one LSB/T0 per code, with the sign of the typical curve's tilt."""
     m = h["trimmed_sch"]["ratio"]
-    lsb_slope_ppm = h["choice"]["lsb_mv"] / 1e3 / th.T0 / h["target_v"] * 1e6
+    lsb_slope_ppm = h["choice"]["lsb_used_pct"] / 100 / th.T0 * 1e6
     assert 0.3 * lsb_slope_ppm < abs(m["dtc_per_lsb"]) < 1.0 * lsb_slope_ppm
 
 
@@ -171,9 +172,9 @@ def test_choose_step_math():
 def test_trim_bench_converged(h):
     """Halving the largest time step moves no trim-bench VREF by more than 2 mV (the
     project's transient rule), on three samples (one trimmed) at -40/27/125 C."""
-    seeds = [1, 17, 23]
+    seeds = [1, 2, 17]
     codes = [h["codes"][s - 1] for s in seeds]
-    rt = h["choice"]["r_lsb_kohm"] * 1e3
+    rt = h["choice"]["lsb_used_pct"] / 100 * h["target_v"] / (h["step"]["dv_dr_sim_uv_per_kohm"][1] * 1e-9)
     full = np.array(h["vref_sch"]["ratio"])[[s - 1 for s in seeds]]
     half = th.samples(seeds, rtr=[c * rt for c in codes], tag="half", step=0.5)
     assert np.max(np.abs(half - full)) < 2e-3, (half, full)

@@ -22,14 +22,28 @@ def vref_nominal() -> float:
     return (row.active_min + row.active_max) / 2
 
 
+MC_ROWS = ("mc_sigma_pct", "yield_pct", "trim_sigma_pct", "trim_yield_pct")   # need Monte Carlo
+
+
+def conds_of(full: bool):
+    return bandgap.FULL_CONDITIONS if full else bandgap.CI_CONDITIONS
+
+
 def bandgap_figures(dut: str = "sch", full: bool = False, mc: int = 40, plots: bool = False):
-    conds = bandgap.characterise(bandgap.FULL_CONDITIONS if full else bandgap.CI_CONDITIONS,
+    conds = bandgap.characterise(conds_of(full),
                                  dut=dut, tag=f"bg_{dut.replace(':', '_')}")
     figs = bandgap.figures(conds, vref_nominal())
     extra = {}
     if mc:
         mfigs, extra = mc_figures(dut, mc)
         figs.update(mfigs)
+    # the trim (issue 14): VREF at every code at the same conditions; with Monte Carlo,
+    # each sample trimmed (impar.trim), and for the schematic its TC after trim
+    from . import trim
+
+    tfigs, extra["trim"] = trim.trim_figures(dut, extra.get("mc"), conditions=conds_of(full),
+                                             tc=dut == "sch")
+    figs.update(tfigs)
     if plots:
         from . import plots as pl
 
@@ -120,7 +134,7 @@ def characterise(block: str = "all", dut: str = "sch", full: bool = False, mc: i
             results.save("bandgap_rtc", rfigs, {})
             _print("bandgap", "rtc (no Monte Carlo)", rfigs)
             ok &= all(v.status == "PASS" for v in spec.check(spec.load("bandgap"), rfigs)
-                      if v.row.key not in ("mc_sigma_pct", "yield_pct"))
+                      if v.row.key not in MC_ROWS)
         if post:
             ensure_extracted()
             lay = layout_summary()

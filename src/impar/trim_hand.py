@@ -124,17 +124,21 @@ def bits(code: int) -> tuple[int, int, int]:
 
 def samples(seeds, rtr=None, vos=None, variant: str = "sch", corner: str = "mc_mm",
             vdd: float = VDD_TRIM, temps=TEMPS, tag: str = "trim", step: float = 1.0,
-            codes=None) -> np.ndarray:
+            codes=None, dut=None) -> np.ndarray:
     """VREF[sample, temperature] of the bench copy: sample k draws seed seeds[k] (the
     same draw as bandgap_mc.spice) with its own rtr[k] (ohm) and vos[k] (V) and its trim
     code codes[k] on TRIM[2:0] (default 0, the untrimmed centre).  `step`
-    scales the largest time step (0.5: the halving check)."""
+    scales the largest time step (0.5: the halving check).  `dut` (a Path): that netlist
+    as it is (no ideal elements: rtr and vos must stay 0), e.g. the extracted layout."""
     seeds = [int(s) for s in seeds]
     n = len(seeds)
     rtr = np.zeros(n) if rtr is None else np.asarray(rtr, float)
     vos = np.zeros(n) if vos is None else np.asarray(vos, float)
     b = np.array([bits(int(c)) for c in (np.zeros(n, int) if codes is None else codes)])
-    dut = bench_netlist(variant)
+    if dut is None:
+        dut = bench_netlist(variant)
+    elif np.any(rtr) or np.any(vos):
+        raise NetlistError(f"{dut}: ideal trim elements need the bench copy (no dut given)")
     chunks = max(1, min(n, nproc()))
     size = math.ceil(n / chunks)
     jobs, idx = [], []
@@ -307,8 +311,11 @@ def switch_budget(i_ua: dict, lsb_v: float, r_seg_max: float, vbe3: dict) -> dic
 
 # ------------------------------------------------------------------ analysis
 def analyse(seeds: int = 40, models=("sch",), progress: bool = True, hand_budget: bool = True,
-            offset_mc: bool = True) -> dict:
-    """Every figure of the trim analysis; `seeds` fixed MC seeds from MC_SEEDS_START."""
+            offset_mc: bool = True, lsb_from_schematic: bool = False) -> dict:
+    """Every figure of the trim analysis; `seeds` fixed MC seeds from MC_SEEDS_START.
+    lsb_from_schematic: trim the samples with the step the schematic draws (one trim unit
+    of bandgap_trim) instead of the step chosen from these samples (a short run's sigma
+    bound is too wide to choose from)."""
     def say(msg):
         if progress:
             print(f"[trim-hand] {msg}", file=sys.stderr, flush=True)
@@ -330,6 +337,12 @@ def analyse(seeds: int = 40, models=("sch",), progress: bool = True, hand_budget
     rmodel = r1u["model"].replace("sky130_fd_pr__", "")
     rv = resistor_values(rmodel, [r1u["l"], r2u["l"]])
     r1, r2 = n_r1 * rv[r1u["l"]], n_r2 * rv[r2u["l"]]
+    # once the trim is drawn (bandgap_trim), R2 at code 000 is R2's units plus 4 trim units
+    n_rt = count_instances("bandgap", "XRT") - count_instances("bandgap", "XRTD")
+    lt_sch = device_params("bandgap", "XRT0")["l"] if n_rt else None
+    r_lt_sch = next(iter(resistor_values(rmodel, [lt_sch]).values())) if n_rt else None
+    if n_rt:
+        r2 += 4 * r_lt_sch
     n_pnp = int(round(device_params("bandgap", "XQ2")["m"] / q1["m"]))
     tk = np.array(TEMPS) + 273.15
     # hand: I = dVBE / R1 = (kT/q) ln N / R1 (kit dVBE is 1.2 % above it, hand.py)
@@ -353,6 +366,13 @@ def analyse(seeds: int = 40, models=("sch",), progress: bool = True, hand_budget
     out["choice"] = ch
     lsb_v = ch["lsb_pct"] / 100 * target
     rt = lsb_v / step[i27]                          # ohm per LSB, from the simulated dV/dR
+    if lsb_from_schematic:
+        if not n_rt:
+            raise NetlistError("lsb_from_schematic: the schematic has no trim (bandgap_trim)")
+        rt = r_lt_sch
+        lsb_v = rt * step[i27]
+        out["choice"]["lsb_used"] = "schematic"
+    out["choice"]["lsb_used_pct"] = lsb_v / target * 100
     out["choice"]["lsb_mv"] = lsb_v * 1e3
     out["choice"]["r_lsb_kohm"] = rt / 1e3
     # resistor units: LSB units of res_xhigh_po_2p85, the binary segments 1, 2, 4 units;
@@ -368,7 +388,9 @@ def analyse(seeds: int = 40, models=("sch",), progress: bool = True, hand_budget
     out["choice"]["resistor"] = {"model": rmodel, "width_um": w, "ohm_per_um": slope, "heads_ohm": head,
                                  "trim_unit_l_um": l_t, "r2_unit_l_um_now": r2u["l"],
                                  "r2_unit_l_um_with_trim": l_main, "r2_units": n_r2,
-                                 "check_r2_now_kohm": rl[r2u["l"]] * n_r2 / 1e3}
+                                 "check_r2_now_kohm": r2 / 1e3,
+                                 "schematic_trim_unit_l_um": lt_sch,
+                                 "schematic_r2_unit_l_um": r2u["l"] if n_rt else None}
 
     # 3. what kind of error: constant or PTAT
     e = v0 - v0.mean(0)
@@ -552,9 +574,11 @@ def write_doc(h: dict, path=DOC) -> None:
         f"(T/T0: {st['ptat_ideal'][0]:.3f} / {st['ptat_ideal'][2]:.3f}). One LSB = **{ch['r_lsb_kohm']:.2f} kOhm**.")
     add(f"- As {res['model']} units ({res['ohm_per_um']:.1f} Ohm/um plus {res['heads_ohm']:.0f} Ohm of heads, "
         f"measured with the kit): LSB unit L = **{res['trim_unit_l_um']:.2f} um**; segments of 1, 2 and 4 units. "
-        f"Code 0 keeps 4 units in the string, so R2's {res['r2_units']} units go from L "
-        f"{res['r2_unit_l_um_now']:g} to **{res['r2_unit_l_um_with_trim']:.2f} um** "
-        f"(R2 + 4 units = today's R2, {res['check_r2_now_kohm']:.1f} kOhm).")
+        f"Code 0 keeps 4 units in the string, so R2's {res['r2_units']} units take L "
+        f"**{res['r2_unit_l_um_with_trim']:.2f} um** (R2 + 4 units = the untrimmed R2, "
+        f"{res['check_r2_now_kohm']:.1f} kOhm; the untrimmed design had 40 units of L 18.8 um)."
+        + (f" The schematic (bandgap_trim) draws L {res['schematic_trim_unit_l_um']:g} um and R2's units at "
+           f"L {res['schematic_r2_unit_l_um']:g} um." if res.get("schematic_trim_unit_l_um") else ""))
     add("")
     add("## 2. What kind of error: constant (offset) or PTAT")
     add("")
