@@ -48,6 +48,9 @@ def bandgap_figures(dut: str = "sch", full: bool = False, mc: int = 40, plots: b
         from . import plots as pl
 
         pl.bandgap_plots(conds, extra, vref_nominal(), dut)
+        tr = extra["trim"].get("trimmed")
+        if tr and dut == "sch":
+            trim.hist_plot(tr["v0"], tr["vtrim"], vref_nominal(), extra["trim"]["lsb_v"])
     return figs, extra, conds
 
 

@@ -47,6 +47,7 @@ TMAX = 0.2e-6                            # as the temperature bench (docs/bench-
 SETTLE_V = 1e-3                          # VREF moved less than this from TEARLY to TREAD: settled
 T_READ, T_EARLY = 44e-6, 35e-6           # the start-up takes at most 25 us (spec table): read at 44 us
 PLANT_SIGMAS = 2.0                       # planted errors of 2 sigma of VREF
+R2_SHUNT_UNITS = 4                       # R2 units an ideal negative trim is placed across
 DOC = ROOT / "docs" / "trim-analysis.md"
 
 # Switch budget (what the switches may cost of the rows they touch).  The TC row has
@@ -67,11 +68,19 @@ def bench_netlist(variant: str = "sch") -> "Path":
     """A bench copy of the bandgap netlist (variant sch or rtc) with two ideal trim
     elements, both zero by default (parameters rtr, vos of the deck):
 
-    - Htrim in series with R2 at Q3's emitter (e3 -> e3q): a resistance rtr of either
-      sign (a current-controlled voltage source, rtr * I(R2));
+    - R2 changed by rtr ohms: rtr > 0 by Htrim in series with R2 at Q3's emitter
+      (e3 -> e3q, a current-controlled voltage source rtr * I(R2)); rtr < 0 by Rtrp, an
+      ideal resistor across R2's top R2_SHUNT_UNITS units (nominal value rsh), sized so
+      that the pair is rsh + rtr.  (A negative series element made some Monte Carlo
+      samples fail to start in the transient: an artefact of the bench, not the block.)
     - Vos in series with the amplifier's negative input (the node m, PTAT side).
     """
     text = dut_file("bandgap", variant).read_text()
+    r2u = device_params("bandgap", "XR2[0]")
+    n_r2 = count_instances("bandgap", "XR2[")
+    rsh = R2_SHUNT_UNITS * next(iter(resistor_values(r2u["model"].replace("sky130_fd_pr__", ""),
+                                                     [r2u["l"]]).values()))
+    top = f"r2[{n_r2 - 1 - R2_SHUNT_UNITS}]"
     out, cur, done = [], None, set()
     for line in join_continuations(text):
         w = line.split()
@@ -79,8 +88,9 @@ def bench_netlist(variant: str = "sch") -> "Path":
             cur = w[1].lower()
         elif w and w[0].lower() == ".ends":
             if cur == "bandgap_core":
-                out += ["* ideal ratio trim (bench only): rtr in series with R2", "Vtrs e3 e3s 0",
-                        "Htrim e3s e3q Vtrs {rtr}"]
+                out += ["* ideal ratio trim (bench only): R2 + rtr (impar.trim_hand.bench_netlist)",
+                        "Vtrs e3 e3s 0", "Htrim e3s e3q Vtrs {max(rtr, 0)}",
+                        f"Rtrp VREF {top} r={{rtr < 0 ? {rsh:.6g} * ({rsh:.6g} + rtr) / (-rtr) : 1e15}}"]
                 done.add("h")
             elif cur == "bandgap":
                 out += ["* ideal amplifier offset (bench only)", "Vos mos m dc {vos}"]

@@ -279,10 +279,14 @@ foreach cell $RIGHT {
 # pins: net -> {port index, label}; the trim inputs are TRIM_n in the generator's
 # netlist (no brackets in Tcl words) and TRIM[n] on the layout (the schematic's names)
 set PINS {VDD {1 VDD} VSS {2 VSS} VREF {3 VREF} TRIM_2 {4 TRIM[2]} TRIM_1 {5 TRIM[1]} TRIM_0 {6 TRIM[0]}}
+# every pin's trunk reaches the top edge of the bus (the trim inputs' ports are low in
+# the left column; their pins must still be on the cell's edge for the LEF)
+set YTOP 0
+dict for {net x} $TX { set YTOP [expr {max($YTOP, [lindex [lsort -integer [dict get $PY $net]] end] + 200)}] }
 dict for {net x} $TX {
     set ys [lsort -integer [dict get $PY $net]]
     set w [expr {$net in {VDD VSS} ? 200 : 120}]
-    set ytop [expr {[lindex $ys end] + 200}]
+    set ytop [expr {[dict exists $PINS $net] ? $YTOP : [lindex $ys end] + 200}]
     bg::vwire metal3 $x [expr {[lindex $ys 0] - 200}] $ytop $w
     if {[dict exists $PINS $net]} {
         lassign [dict get $PINS $net] idx lab
