@@ -60,14 +60,25 @@ def test_planted_fault_fails_its_trim_row(fault, row, seeds):
     _own_reason(figs, row)
 
 
-def test_schematic_follows_the_analysis():
-    """The drawn trim unit and R2 unit are the analysis's (docs/trim-analysis.md) within 2 %."""
-    from impar.netlist import device_params
+def check_drawn_step(lsb_pct: float, mc: np.ndarray, target: float) -> list[str]:
+    """The drawn step lies in the analysis's window: it reaches 3 sigma of the CI Monte
+    Carlo (point estimate, mean offset counted) and a uniform residual meets 0.15 %."""
+    v = mc[:, 1]
+    ch = th.choose_step(float(np.std(v, ddof=1) / np.mean(v) * 100), len(v), float((np.mean(v) / target - 1) * 100))
+    bad = []
+    if lsb_pct < ch["lsb_min_point_pct"]:
+        bad.append(f"step {lsb_pct:.3f} % below the reach of 3 sigma ({ch['lsb_min_point_pct']:.3f} %)")
+    if lsb_pct > ch["lsb_max_pct"]:
+        bad.append(f"step {lsb_pct:.3f} % above the resolution limit ({ch['lsb_max_pct']:.3f} %)")
+    return bad
 
-    lt = device_params("bandgap", "XRT0")["l"]
-    l2 = device_params("bandgap", "XR2[0]")["l"]
-    doc = (ROOT / "docs" / "trim-analysis.md").read_text()
-    assert f"L {lt:g} um" in doc and f"L {l2:g} um" in doc
+
+def test_drawn_step_follows_the_analysis(bg_sch):
+    tr, mc = bg_sch[1]["trim"], np.array(bg_sch[1]["mc"])
+    lsb = tr["lsb_v"] / vref_nominal() * 100
+    assert not check_drawn_step(lsb, mc, vref_nominal()), check_drawn_step(lsb, mc, vref_nominal())
+    assert check_drawn_step(1.2 * lsb, mc, vref_nominal())      # a unit 20 % long: too coarse
+    assert check_drawn_step(0.8 * lsb, mc, vref_nominal())      # 20 % short: out of reach
 
 
 def test_command_line_trims_samples():

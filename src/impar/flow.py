@@ -41,14 +41,15 @@ def bandgap_figures(dut: str = "sch", full: bool = False, mc: int = 40, plots: b
     # each sample trimmed (impar.trim), and for the schematic its TC after trim
     from . import trim
 
-    tfigs, extra["trim"] = trim.trim_figures(dut, extra.get("mc"), conditions=conds_of(full),
-                                             tc=dut == "sch")
-    figs.update(tfigs)
+    if not dut.startswith("code:"):      # code:N fixes the trim inside the netlist: no sweep
+        tfigs, extra["trim"] = trim.trim_figures(dut, extra.get("mc"), conditions=conds_of(full),
+                                                 tc=dut == "sch")
+        figs.update(tfigs)
     if plots:
         from . import plots as pl
 
         pl.bandgap_plots(conds, extra, vref_nominal(), dut)
-        tr = extra["trim"].get("trimmed")
+        tr = extra.get("trim", {}).get("trimmed")
         if tr and dut == "sch":
             trim.hist_plot(tr["v0"], tr["vtrim"], vref_nominal(), extra["trim"]["lsb_v"])
     return figs, extra, conds

@@ -245,7 +245,11 @@ def choose_step(sigma_pct: float, n: int, mean_err_pct: float) -> dict:
     # samples above the target need negative codes: mean_err > 0 loads the down side
     lsb_min = max((COVER_SIGMAS * s_up + mean_err_pct) / down, (COVER_SIGMAS * s_up - mean_err_pct) / up)
     lsb_max = min(SIGMA_POST_MAX_PCT * math.sqrt(12), 2 * WINDOW_PCT)
+    # the same reach at the point estimate of sigma (the least step any estimate allows)
+    lsb_min_point = max((COVER_SIGMAS * sigma_pct + mean_err_pct) / down,
+                        (COVER_SIGMAS * sigma_pct - mean_err_pct) / up)
     return {"sigma_pct": sigma_pct, "sigma_up_pct": s_up, "n": n, "mean_err_pct": mean_err_pct,
+            "lsb_min_point_pct": lsb_min_point,
             "lsb_min_pct": lsb_min, "lsb_max_pct": lsb_max, "feasible": lsb_min <= lsb_max,
             "lsb_pct": lsb_min,  # the smallest step that reaches: the best residual
             "range_pct": (min(CODES) * lsb_min, max(CODES) * lsb_min)}
@@ -383,6 +387,7 @@ def analyse(seeds: int = 40, models=("sch",), progress: bool = True, hand_budget
         lsb_v = rt * step[i27]
         out["choice"]["lsb_used"] = "schematic"
     out["choice"]["lsb_used_pct"] = lsb_v / target * 100
+    out["choice"]["drawn_lsb_pct"] = r_lt_sch * step[i27] / target * 100 if n_rt else None
     out["choice"]["lsb_mv"] = lsb_v * 1e3
     out["choice"]["r_lsb_kohm"] = rt / 1e3
     # resistor units: LSB units of res_xhigh_po_2p85, the binary segments 1, 2, 4 units;
@@ -578,6 +583,15 @@ def write_doc(h: dict, path=DOC) -> None:
         f"27 C; range {ch['range_pct'][0]:+.2f} % .. {ch['range_pct'][1]:+.2f} % "
         f"({min(CODES) * ch['lsb_mv']:+.1f} .. {max(CODES) * ch['lsb_mv']:+.1f} mV). Samples out of reach: "
         f"{h['reach']['clipped']} of {ch['n']}.")
+    if ch.get("drawn_lsb_pct"):
+        d = ch["drawn_lsb_pct"]
+        add(f"- Drawn (bandgap_trim, one unit of L {res.get('schematic_trim_unit_l_um') or 0:g} um): "
+            f"**{d:.3f} %**, chosen from an earlier 40-sample run (0.489 %). It reaches 3 sigma at the "
+            f"point estimate of sigma (needs >= {ch['lsb_min_point_pct']:.3f} %) and keeps a uniform "
+            f"residual at {d / math.sqrt(12):.3f} %; at the 95 % bound it is "
+            + ("enough." if d >= ch["lsb_min_pct"] else f"{(1 - d / ch['lsb_min_pct']) * 100:.1f} % short.")
+            + " The window between reach and resolution is narrow for 3 bits: the realised post-trim "
+            "sigma of a finite sample sits a few per cent above step/sqrt(12).")
     add(f"- In R2 (the ratio trim): dVREF/dR2 simulated {st['dv_dr_sim_uv_per_kohm'][1]:.1f} uV/kOhm at 27 C "
         f"against the hand's I = (kT/q) ln 8 / R1 = {st['i_hand_ua'][1]:.3f} uA; the step is PTAT as the hand "
         f"says: dV/dR at -40/125 C is {st['ptat_check'][0]:.3f} / {st['ptat_check'][2]:.3f} of 27 C "
