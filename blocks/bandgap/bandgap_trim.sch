@@ -6,7 +6,7 @@ S {}
 E {}
 T {bandgap_trim: 3-bit trim of R2 (issue 14)} -700 -860 0 0 0.5 0.5 {}
 T {The bottom of R2 (r2b) reaches Q3's emitter (e3) through three segments of
-trim units (res_xhigh_po_2p85, L 8.39 um; one unit = one LSB = 0.49 % of VREF):
+trim units (res_xhigh_po_2p85, L 8.0 um; one unit = one LSB = 0.47 % of VREF):
 4 units r2b -> trt2, 2 units trt2 -> trt1, 1 unit trt1 -> e3 (node names
 unique in the whole bandgap: the layout generator flattens by leaf name).  A closed switch shorts its
 segment.  TRIM[2:0] is two's complement: 000 (all low) = 4 units in = the untrimmed
@@ -31,25 +31,25 @@ N -420 480 -270 480 {}
 N 0 -340 200 -340 {}
 N 200 -340 400 -340 {}
 N 0 -340 0 -330 {}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 0 -300 0 0 {name=RT6 L=8.39 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 0 -300 0 0 {name=RT6 L=8.0 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 N -20 -300 -60 -300 {}
 C {devices/lab_pin.sym} -60 -300 0 0 {name=l2 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 0 -220 0 0 {name=RT5 L=8.39 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 0 -220 0 0 {name=RT5 L=8.0 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 N -20 -220 -60 -220 {}
 C {devices/lab_pin.sym} -60 -220 0 0 {name=l3 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 0 -140 0 0 {name=RT4 L=8.39 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 0 -140 0 0 {name=RT4 L=8.0 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 N -20 -140 -60 -140 {}
 C {devices/lab_pin.sym} -60 -140 0 0 {name=l4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 0 -60 0 0 {name=RT3 L=8.39 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 0 -60 0 0 {name=RT3 L=8.0 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 N -20 -60 -60 -60 {}
 C {devices/lab_pin.sym} -60 -60 0 0 {name=l5 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 0 60 0 0 {name=RT2 L=8.39 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 0 60 0 0 {name=RT2 L=8.0 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 N -20 60 -60 60 {}
 C {devices/lab_pin.sym} -60 60 0 0 {name=l6 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 0 140 0 0 {name=RT1 L=8.39 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 0 140 0 0 {name=RT1 L=8.0 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 N -20 140 -60 140 {}
 C {devices/lab_pin.sym} -60 140 0 0 {name=l7 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 0 260 0 0 {name=RT0 L=8.39 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 0 260 0 0 {name=RT0 L=8.0 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 N -20 260 -60 260 {}
 C {devices/lab_pin.sym} -60 260 0 0 {name=l8 sig_type=std_logic lab=VSS}
 N 0 -270 0 -250 {}
@@ -120,7 +120,7 @@ N -310 -250 -310 -200 {}
 N -310 -200 -310 -150 {}
 N -310 -200 -350 -200 {}
 C {devices/lab_pin.sym} -350 -200 0 0 {name=l28 sig_type=std_logic lab=TRIM[1]}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} -520 300 0 0 {name=RTD[1:0] L=8.39 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} -520 300 0 0 {name=RTD[1:0] L=8.0 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 N -520 270 -520 240 {}
 N -520 240 -570 240 {}
 N -570 240 -570 300 {}

@@ -23,6 +23,7 @@ def vref_nominal() -> float:
 
 
 MC_ROWS = ("mc_sigma_pct", "yield_pct", "trim_sigma_pct", "trim_yield_pct")   # need Monte Carlo
+TRIM_MC_MIN = 40            # samples the trim rows are held on (the CI count; make full: 200)
 
 
 def conds_of(full: bool):
@@ -42,8 +43,15 @@ def bandgap_figures(dut: str = "sch", full: bool = False, mc: int = 40, plots: b
     from . import trim
 
     if not dut.startswith("code:"):      # code:N fixes the trim inside the netlist: no sweep
-        tfigs, extra["trim"] = trim.trim_figures(dut, extra.get("mc"), conditions=conds_of(full),
-                                                 tc=dut == "sch")
+        mc_data = extra.get("mc")
+        if mc_data is not None and len(mc_data) < TRIM_MC_MIN:
+            # the post-trim sigma is held on at least TRIM_MC_MIN samples (a 20-sample sigma
+            # scatters by +-25 %, the row has a few per cent of margin): add the missing seeds
+            more = bandgap.monte_carlo(range(MC_SEEDS_START + len(mc_data), MC_SEEDS_START + TRIM_MC_MIN),
+                                       vdd=3.3, temp=27, dut=dut, tag=f"bgmc_trim_{dut.replace(':', '_')}",
+                                       progress=False)
+            mc_data = list(mc_data) + more.tolist()
+        tfigs, extra["trim"] = trim.trim_figures(dut, mc_data, conditions=conds_of(full), tc=dut == "sch")
         figs.update(tfigs)
     if plots:
         from . import plots as pl

@@ -3,9 +3,9 @@ tech sky130A
 magscale 1 2
 timestamp 1700000000
 << checkpaint >>
-rect 4020 25559 7110 25624
-rect -840 -187 11970 25559
-rect 4020 -252 7110 -187
+rect 4020 25563 7110 25624
+rect -840 -191 11970 25563
+rect 4020 -252 7110 -191
 << psubdiff >>
 rect 0 25149 11130 25192
 rect 0 25115 40 25149
@@ -123,18 +123,18 @@ rect 669 24758 741 24768
 rect 669 24706 679 24758
 rect 731 24706 741 24758
 rect 669 24696 741 24706
-rect 675 24227 735 24696
-rect 1485 24227 1545 24876
-rect 2295 24227 2355 24876
-rect 3105 24227 3165 24876
-rect 3915 24227 3975 24876
-rect 4725 24227 4785 24876
+rect 675 24231 735 24696
+rect 1485 24231 1545 24876
+rect 2295 24231 2355 24876
+rect 3105 24231 3165 24876
+rect 3915 24231 3975 24876
+rect 4725 24231 4785 24876
 rect 5529 24578 5601 24588
 rect 5529 24526 5539 24578
 rect 5591 24526 5601 24578
 rect 5529 24516 5601 24526
 rect 5535 24292 5595 24516
-rect 6345 24227 6405 24876
+rect 6345 24231 6405 24876
 rect 10389 24758 10461 24768
 rect 10389 24706 10399 24758
 rect 10451 24706 10461 24758
@@ -155,26 +155,26 @@ rect 9579 24578 9651 24588
 rect 9579 24526 9589 24578
 rect 9641 24526 9651 24578
 rect 9579 24516 9651 24526
-rect 7155 24227 7215 24516
-rect 7965 24227 8025 24516
-rect 8775 24227 8835 24516
-rect 9585 24227 9645 24516
-rect 10395 24227 10455 24696
-rect 675 19660 735 19949
+rect 7155 24231 7215 24516
+rect 7965 24231 8025 24516
+rect 8775 24231 8835 24516
+rect 9585 24231 9645 24516
+rect 10395 24231 10455 24696
+rect 675 19660 735 19945
 rect 669 19650 741 19660
 rect 669 19598 679 19650
 rect 731 19598 741 19650
 rect 669 19588 741 19598
-rect 1485 19120 1545 19949
-rect 2295 19120 2355 19949
-rect 3105 19120 3165 19949
-rect 3915 19120 3975 19949
-rect 4725 19120 4785 19949
+rect 1485 19120 1545 19945
+rect 2295 19120 2355 19945
+rect 3105 19120 3165 19945
+rect 3915 19120 3975 19945
+rect 4725 19120 4785 19945
 rect 5535 19480 5595 19884
-rect 6345 19480 6405 19949
-rect 7155 19480 7215 19949
-rect 7965 19480 8025 19949
-rect 8775 19480 8835 19949
+rect 6345 19480 6405 19945
+rect 7155 19480 7215 19945
+rect 7965 19480 8025 19945
+rect 8775 19480 8835 19945
 rect 5529 19470 5601 19480
 rect 5529 19418 5539 19470
 rect 5591 19418 5601 19470
@@ -195,8 +195,8 @@ rect 8769 19470 8841 19480
 rect 8769 19418 8779 19470
 rect 8831 19418 8841 19470
 rect 8769 19408 8841 19418
-rect 9585 19300 9645 19949
-rect 10395 19660 10455 19949
+rect 9585 19300 9645 19945
+rect 10395 19660 10455 19945
 rect 10389 19650 10461 19660
 rect 10389 19598 10399 19650
 rect 10451 19598 10461 19650
@@ -257,18 +257,18 @@ rect 669 18310 741 18320
 rect 669 18258 679 18310
 rect 731 18258 741 18310
 rect 669 18248 741 18258
-rect 675 17959 735 18248
-rect 1485 17959 1545 18608
-rect 2295 17959 2355 18608
-rect 3105 17959 3165 18608
-rect 3915 17959 3975 18608
-rect 4725 17959 4785 18608
+rect 675 17963 735 18248
+rect 1485 17963 1545 18608
+rect 2295 17963 2355 18608
+rect 3105 17963 3165 18608
+rect 3915 17963 3975 18608
+rect 4725 17963 4785 18608
 rect 5529 18490 5601 18500
 rect 5529 18438 5539 18490
 rect 5591 18438 5601 18490
 rect 5529 18428 5601 18438
 rect 5535 18024 5595 18428
-rect 6345 17959 6405 18608
+rect 6345 17963 6405 18608
 rect 7149 18490 7221 18500
 rect 7149 18438 7159 18490
 rect 7211 18438 7221 18490
@@ -285,30 +285,30 @@ rect 9579 18490 9651 18500
 rect 9579 18438 9589 18490
 rect 9641 18438 9651 18490
 rect 9579 18428 9651 18438
-rect 7155 17959 7215 18428
-rect 7965 17959 8025 18428
-rect 8775 17959 8835 18428
-rect 9585 17959 9645 18428
+rect 7155 17963 7215 18428
+rect 7965 17963 8025 18428
+rect 8775 17963 8835 18428
+rect 9585 17963 9645 18428
 rect 10389 18310 10461 18320
 rect 10389 18258 10399 18310
 rect 10451 18258 10461 18310
 rect 10389 18248 10461 18258
-rect 10395 17959 10455 18248
-rect 675 13212 735 13681
+rect 10395 17963 10455 18248
+rect 675 13212 735 13677
 rect 669 13202 741 13212
 rect 669 13150 679 13202
 rect 731 13150 741 13202
 rect 669 13140 741 13150
-rect 1485 12852 1545 13681
-rect 2295 12852 2355 13681
-rect 3105 12852 3165 13681
-rect 3915 12852 3975 13681
-rect 4725 12852 4785 13681
+rect 1485 12852 1545 13677
+rect 2295 12852 2355 13677
+rect 3105 12852 3165 13677
+rect 3915 12852 3975 13677
+rect 4725 12852 4785 13677
 rect 5535 13392 5595 13616
-rect 6345 13392 6405 13681
-rect 7155 13392 7215 13681
-rect 7965 13392 8025 13681
-rect 8775 13392 8835 13681
+rect 6345 13392 6405 13677
+rect 7155 13392 7215 13677
+rect 7965 13392 8025 13677
+rect 8775 13392 8835 13677
 rect 5529 13382 5601 13392
 rect 5529 13330 5539 13382
 rect 5591 13330 5601 13382
@@ -329,8 +329,8 @@ rect 8769 13382 8841 13392
 rect 8769 13330 8779 13382
 rect 8831 13330 8841 13382
 rect 8769 13320 8841 13330
-rect 9585 13032 9645 13681
-rect 10395 13212 10455 13681
+rect 9585 13032 9645 13677
+rect 10395 13212 10455 13677
 rect 10389 13202 10461 13212
 rect 10389 13150 10399 13202
 rect 10451 13150 10461 13202
@@ -391,18 +391,18 @@ rect 669 12042 741 12052
 rect 669 11990 679 12042
 rect 731 11990 741 12042
 rect 669 11980 741 11990
-rect 675 11691 735 11980
-rect 1485 11691 1545 12340
-rect 2295 11691 2355 12340
-rect 3105 11691 3165 12340
-rect 3915 11691 3975 12340
-rect 4725 11691 4785 12340
+rect 675 11695 735 11980
+rect 1485 11695 1545 12340
+rect 2295 11695 2355 12340
+rect 3105 11695 3165 12340
+rect 3915 11695 3975 12340
+rect 4725 11695 4785 12340
 rect 5529 12222 5601 12232
 rect 5529 12170 5539 12222
 rect 5591 12170 5601 12222
 rect 5529 12160 5601 12170
 rect 5535 11756 5595 12160
-rect 6345 11691 6405 12340
+rect 6345 11695 6405 12340
 rect 7149 12222 7221 12232
 rect 7149 12170 7159 12222
 rect 7211 12170 7221 12222
@@ -419,25 +419,25 @@ rect 9579 12222 9651 12232
 rect 9579 12170 9589 12222
 rect 9641 12170 9651 12222
 rect 9579 12160 9651 12170
-rect 7155 11691 7215 12160
-rect 7965 11691 8025 12160
-rect 8775 11691 8835 12160
-rect 9585 11691 9645 12160
+rect 7155 11695 7215 12160
+rect 7965 11695 8025 12160
+rect 8775 11695 8835 12160
+rect 9585 11695 9645 12160
 rect 10389 12042 10461 12052
 rect 10389 11990 10399 12042
 rect 10451 11990 10461 12042
 rect 10389 11980 10461 11990
-rect 10395 11691 10455 11980
-rect 675 6944 735 7413
+rect 10395 11695 10455 11980
+rect 675 6944 735 7409
 rect 669 6934 741 6944
 rect 669 6882 679 6934
 rect 731 6882 741 6934
 rect 669 6872 741 6882
-rect 1485 6764 1545 7413
-rect 2295 6764 2355 7413
-rect 3105 6764 3165 7413
-rect 3915 6764 3975 7413
-rect 4725 6764 4785 7413
+rect 1485 6764 1545 7409
+rect 2295 6764 2355 7409
+rect 3105 6764 3165 7409
+rect 3915 6764 3975 7409
+rect 4725 6764 4785 7409
 rect 1479 6754 1551 6764
 rect 1479 6702 1489 6754
 rect 1541 6702 1551 6754
@@ -459,16 +459,16 @@ rect 4719 6702 4729 6754
 rect 4781 6702 4791 6754
 rect 4719 6692 4791 6702
 rect 5535 6584 5595 7348
-rect 6345 6764 6405 7413
-rect 7155 6764 7215 7413
-rect 7965 6764 8025 7413
-rect 8775 6764 8835 7413
-rect 9585 7124 9645 7413
+rect 6345 6764 6405 7409
+rect 7155 6764 7215 7409
+rect 7965 6764 8025 7409
+rect 8775 6764 8835 7409
+rect 9585 7124 9645 7409
 rect 9579 7114 9651 7124
 rect 9579 7062 9589 7114
 rect 9641 7062 9651 7114
 rect 9579 7052 9651 7062
-rect 10395 6944 10455 7413
+rect 10395 6944 10455 7409
 rect 10389 6934 10461 6944
 rect 10389 6882 10399 6934
 rect 10451 6882 10461 6934
@@ -525,18 +525,18 @@ rect 669 5774 741 5784
 rect 669 5722 679 5774
 rect 731 5722 741 5774
 rect 669 5712 741 5722
-rect 675 5423 735 5712
-rect 1485 5423 1545 6072
-rect 2295 5423 2355 6072
-rect 3105 5423 3165 6072
-rect 3915 5423 3975 6072
-rect 4725 5423 4785 6072
+rect 675 5427 735 5712
+rect 1485 5427 1545 6072
+rect 2295 5427 2355 6072
+rect 3105 5427 3165 6072
+rect 3915 5427 3975 6072
+rect 4725 5427 4785 6072
 rect 5529 5954 5601 5964
 rect 5529 5902 5539 5954
 rect 5591 5902 5601 5954
 rect 5529 5892 5601 5902
 rect 5535 5488 5595 5892
-rect 6345 5423 6405 6072
+rect 6345 5427 6405 6072
 rect 7149 5954 7221 5964
 rect 7149 5902 7159 5954
 rect 7211 5902 7221 5954
@@ -553,21 +553,21 @@ rect 9579 5954 9651 5964
 rect 9579 5902 9589 5954
 rect 9641 5902 9651 5954
 rect 9579 5892 9651 5902
-rect 7155 5423 7215 5892
-rect 7965 5423 8025 5892
-rect 8775 5423 8835 5892
-rect 9585 5423 9645 5892
+rect 7155 5427 7215 5892
+rect 7965 5427 8025 5892
+rect 8775 5427 8835 5892
+rect 9585 5427 9645 5892
 rect 10389 5774 10461 5784
 rect 10389 5722 10399 5774
 rect 10451 5722 10461 5774
 rect 10389 5712 10461 5722
-rect 10395 5423 10455 5712
-rect 675 676 735 1145
-rect 1485 856 1545 1145
-rect 2295 856 2355 1145
-rect 3105 856 3165 1145
-rect 3915 856 3975 1145
-rect 4725 856 4785 1145
+rect 10395 5427 10455 5712
+rect 675 676 735 1141
+rect 1485 856 1545 1141
+rect 2295 856 2355 1141
+rect 3105 856 3165 1141
+rect 3915 856 3975 1141
+rect 4725 856 4785 1141
 rect 1479 846 1551 856
 rect 1479 794 1489 846
 rect 1541 794 1551 846
@@ -593,10 +593,10 @@ rect 669 614 679 666
 rect 731 614 741 666
 rect 669 604 741 614
 rect 5535 316 5595 1080
-rect 6345 856 6405 1145
-rect 7155 856 7215 1145
-rect 7965 856 8025 1145
-rect 8775 856 8835 1145
+rect 6345 856 6405 1141
+rect 7155 856 7215 1141
+rect 7965 856 8025 1141
+rect 8775 856 8835 1141
 rect 6339 846 6411 856
 rect 6339 794 6349 846
 rect 6401 794 6411 846
@@ -613,8 +613,8 @@ rect 8769 846 8841 856
 rect 8769 794 8779 846
 rect 8831 794 8841 846
 rect 8769 784 8841 794
-rect 9585 496 9645 1145
-rect 10395 676 10455 1145
+rect 9585 496 9645 1141
+rect 10395 676 10455 1141
 rect 10389 666 10461 676
 rect 10389 614 10399 666
 rect 10451 614 10461 666
@@ -1268,198 +1268,198 @@ use bg_rxh2p85_l18p6  R1_3
 timestamp 1700000000
 transform 1 0 5565 0 1 22088
 box -285 -2276 285 2276
-use bg_rxh2p85_l17p95  R2_0
+use bg_rxh2p85_l17p99  R2_0
 timestamp 1700000000
 transform 1 0 9615 0 1 3284
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_1
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_1
 timestamp 1700000000
 transform 1 0 8805 0 1 3284
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_2
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_2
 timestamp 1700000000
 transform 1 0 7995 0 1 3284
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_3
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_3
 timestamp 1700000000
 transform 1 0 7185 0 1 3284
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_4
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_4
 timestamp 1700000000
 transform 1 0 6375 0 1 3284
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_5
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_5
 timestamp 1700000000
 transform 1 0 4755 0 1 3284
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_6
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_6
 timestamp 1700000000
 transform 1 0 3945 0 1 3284
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_7
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_7
 timestamp 1700000000
 transform 1 0 3135 0 1 3284
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_8
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_8
 timestamp 1700000000
 transform 1 0 2325 0 1 3284
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_9
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_9
 timestamp 1700000000
 transform 1 0 1515 0 1 3284
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_10
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_10
 timestamp 1700000000
 transform 1 0 9615 0 1 9552
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_11
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_11
 timestamp 1700000000
 transform 1 0 8805 0 1 9552
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_12
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_12
 timestamp 1700000000
 transform 1 0 7995 0 1 9552
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_13
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_13
 timestamp 1700000000
 transform 1 0 7185 0 1 9552
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_14
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_14
 timestamp 1700000000
 transform 1 0 6375 0 1 9552
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_15
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_15
 timestamp 1700000000
 transform 1 0 4755 0 1 9552
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_16
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_16
 timestamp 1700000000
 transform 1 0 3945 0 1 9552
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_17
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_17
 timestamp 1700000000
 transform 1 0 3135 0 1 9552
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_18
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_18
 timestamp 1700000000
 transform 1 0 2325 0 1 9552
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_19
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_19
 timestamp 1700000000
 transform 1 0 1515 0 1 9552
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_20
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_20
 timestamp 1700000000
 transform 1 0 9615 0 1 15820
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_21
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_21
 timestamp 1700000000
 transform 1 0 8805 0 1 15820
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_22
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_22
 timestamp 1700000000
 transform 1 0 7995 0 1 15820
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_23
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_23
 timestamp 1700000000
 transform 1 0 7185 0 1 15820
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_24
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_24
 timestamp 1700000000
 transform 1 0 6375 0 1 15820
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_25
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_25
 timestamp 1700000000
 transform 1 0 4755 0 1 15820
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_26
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_26
 timestamp 1700000000
 transform 1 0 3945 0 1 15820
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_27
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_27
 timestamp 1700000000
 transform 1 0 3135 0 1 15820
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_28
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_28
 timestamp 1700000000
 transform 1 0 2325 0 1 15820
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_29
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_29
 timestamp 1700000000
 transform 1 0 1515 0 1 15820
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_30
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_30
 timestamp 1700000000
 transform 1 0 9615 0 1 22088
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_31
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_31
 timestamp 1700000000
 transform 1 0 8805 0 1 22088
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_32
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_32
 timestamp 1700000000
 transform 1 0 7995 0 1 22088
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_33
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_33
 timestamp 1700000000
 transform 1 0 7185 0 1 22088
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_34
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_34
 timestamp 1700000000
 transform 1 0 6375 0 1 22088
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_35
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_35
 timestamp 1700000000
 transform 1 0 4755 0 1 22088
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_36
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_36
 timestamp 1700000000
 transform 1 0 3945 0 1 22088
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_37
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_37
 timestamp 1700000000
 transform 1 0 3135 0 1 22088
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_38
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_38
 timestamp 1700000000
 transform 1 0 2325 0 1 22088
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  R2_39
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  R2_39
 timestamp 1700000000
 transform 1 0 1515 0 1 22088
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  RD_0_L
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  RD_0_L
 timestamp 1700000000
 transform 1 0 705 0 1 22088
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  RD_0_R
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  RD_0_R
 timestamp 1700000000
 transform 1 0 10425 0 1 22088
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  RD_1_L
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  RD_1_L
 timestamp 1700000000
 transform 1 0 705 0 1 15820
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  RD_1_R
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  RD_1_R
 timestamp 1700000000
 transform 1 0 10425 0 1 15820
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  RD_2_L
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  RD_2_L
 timestamp 1700000000
 transform 1 0 705 0 1 9552
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  RD_2_R
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  RD_2_R
 timestamp 1700000000
 transform 1 0 10425 0 1 9552
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  RD_3_L
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  RD_3_L
 timestamp 1700000000
 transform 1 0 705 0 1 3284
-box -285 -2211 285 2211
-use bg_rxh2p85_l17p95  RD_3_R
+box -285 -2215 285 2215
+use bg_rxh2p85_l17p99  RD_3_R
 timestamp 1700000000
 transform 1 0 10425 0 1 3284
-box -285 -2211 285 2211
+box -285 -2215 285 2215
 << properties >>
 string blocktype res
 string devices RD_3_L R2_9 R2_8 R2_7 R2_6 R2_5 R1_0 R2_4 R2_3 R2_2 R2_1 R2_0 RD_3_R RD_2_L R2_19 R2_18 R2_17 R2_16 R2_15 R1_1 R2_14 R2_13 R2_12 R2_11 R2_10 RD_2_R RD_1_L R2_29 R2_28 R2_27 R2_26 R2_25 R1_2 R2_24 R2_23 R2_22 R2_21 R2_20 RD_1_R RD_0_L R2_39 R2_38 R2_37 R2_36 R2_35 R1_3 R2_34 R2_33 R2_32 R2_31 R2_30 RD_0_R

@@ -3,99 +3,99 @@ tech sky130A
 magscale 1 2
 timestamp 1700000000
 << checkpaint >>
-rect -840 -252 8730 4778
+rect -840 -252 8730 4700
 << psubdiff >>
-rect 0 4303 7890 4346
-rect 0 4269 40 4303
-rect 7850 4269 7890 4303
-rect 0 4226 7890 4269
-rect 0 4126 120 4226
-rect 0 220 43 4126
-rect 77 220 120 4126
+rect 0 4225 7890 4268
+rect 0 4191 40 4225
+rect 7850 4191 7890 4225
+rect 0 4148 7890 4191
+rect 0 4048 120 4148
+rect 0 220 43 4048
+rect 77 220 120 4048
 rect 0 120 120 220
-rect 7770 4126 7890 4226
-rect 7770 220 7813 4126
-rect 7847 220 7890 4126
+rect 7770 4048 7890 4148
+rect 7770 220 7813 4048
+rect 7847 220 7890 4048
 rect 7770 120 7890 220
 rect 0 77 7890 120
 rect 0 43 40 77
 rect 7850 43 7890 77
 rect 0 0 7890 43
 << psubdiffcont >>
-rect 40 4269 7850 4303
-rect 43 220 77 4126
-rect 7813 220 7847 4126
+rect 40 4191 7850 4225
+rect 43 220 77 4048
+rect 7813 220 7847 4048
 rect 40 43 7850 77
 << locali >>
-rect 0 4303 7890 4346
-rect 0 4269 40 4303
-rect 7850 4269 7890 4303
-rect 0 4226 7890 4269
-rect 0 4126 120 4226
-rect 0 220 43 4126
-rect 77 220 120 4126
+rect 0 4225 7890 4268
+rect 0 4191 40 4225
+rect 7850 4191 7890 4225
+rect 0 4148 7890 4191
+rect 0 4048 120 4148
+rect 0 220 43 4048
+rect 77 220 120 4048
 rect 0 120 120 220
-rect 7770 4126 7890 4226
-rect 7770 220 7813 4126
-rect 7847 220 7890 4126
+rect 7770 4048 7890 4148
+rect 7770 220 7813 4048
+rect 7847 220 7890 4048
 rect 7770 120 7890 220
 rect 0 77 7890 120
 rect 0 43 40 77
 rect 7850 43 7890 77
 rect 0 0 7890 43
 << viali >>
-rect 43 4269 77 4303
+rect 43 4191 77 4225
 rect 43 43 77 77
 << metal1 >>
-rect 24 4312 96 4322
-rect 24 4260 34 4312
-rect 86 4260 96 4312
-rect 24 4250 96 4260
-rect 1479 4092 1551 4102
-rect 1479 4040 1489 4092
-rect 1541 4040 1551 4092
-rect 1479 4030 1551 4040
-rect 2289 4092 2361 4102
-rect 2289 4040 2299 4092
-rect 2351 4040 2361 4092
-rect 2289 4030 2361 4040
-rect 3099 4092 3171 4102
-rect 3099 4040 3109 4092
-rect 3161 4040 3171 4092
-rect 3099 4030 3171 4040
-rect 3909 4092 3981 4102
-rect 3909 4040 3919 4092
-rect 3971 4040 3981 4092
-rect 3909 4030 3981 4040
-rect 4719 4092 4791 4102
-rect 4719 4040 4729 4092
-rect 4781 4040 4791 4092
-rect 4719 4030 4791 4040
-rect 5529 4092 5601 4102
-rect 5529 4040 5539 4092
-rect 5591 4040 5601 4092
-rect 5529 4030 5601 4040
-rect 669 3912 741 3922
-rect 669 3860 679 3912
-rect 731 3860 741 3912
-rect 669 3850 741 3860
-rect 675 3446 735 3850
-rect 1485 3446 1545 4030
-rect 2295 3446 2355 4030
-rect 3105 3446 3165 4030
-rect 3915 3446 3975 4030
-rect 4725 3446 4785 4030
-rect 5535 3446 5595 4030
-rect 7149 3912 7221 3922
-rect 7149 3860 7159 3912
-rect 7211 3860 7221 3912
-rect 7149 3850 7221 3860
-rect 6339 3732 6411 3742
-rect 6339 3680 6349 3732
-rect 6401 3680 6411 3732
-rect 6339 3670 6411 3680
-rect 6345 3446 6405 3670
-rect 7155 3446 7215 3850
+rect 24 4234 96 4244
+rect 24 4182 34 4234
+rect 86 4182 96 4234
+rect 24 4172 96 4182
+rect 1479 4014 1551 4024
+rect 1479 3962 1489 4014
+rect 1541 3962 1551 4014
+rect 1479 3952 1551 3962
+rect 2289 4014 2361 4024
+rect 2289 3962 2299 4014
+rect 2351 3962 2361 4014
+rect 2289 3952 2361 3962
+rect 3099 4014 3171 4024
+rect 3099 3962 3109 4014
+rect 3161 3962 3171 4014
+rect 3099 3952 3171 3962
+rect 3909 4014 3981 4024
+rect 3909 3962 3919 4014
+rect 3971 3962 3981 4014
+rect 3909 3952 3981 3962
+rect 4719 4014 4791 4024
+rect 4719 3962 4729 4014
+rect 4781 3962 4791 4014
+rect 4719 3952 4791 3962
+rect 5529 4014 5601 4024
+rect 5529 3962 5539 4014
+rect 5591 3962 5601 4014
+rect 5529 3952 5601 3962
+rect 669 3834 741 3844
+rect 669 3782 679 3834
+rect 731 3782 741 3834
+rect 669 3772 741 3782
+rect 675 3368 735 3772
+rect 1485 3368 1545 3952
+rect 2295 3368 2355 3952
+rect 3105 3368 3165 3952
+rect 3915 3368 3975 3952
+rect 4725 3368 4785 3952
+rect 5535 3368 5595 3952
+rect 7149 3834 7221 3844
+rect 7149 3782 7159 3834
+rect 7211 3782 7221 3834
+rect 7149 3772 7221 3782
+rect 6339 3654 6411 3664
+rect 6339 3602 6349 3654
+rect 6401 3602 6411 3654
+rect 6339 3592 6411 3602
+rect 6345 3368 6405 3592
+rect 7155 3368 7215 3772
 rect 675 676 735 1080
 rect 669 666 741 676
 rect 669 614 679 666
@@ -146,20 +146,20 @@ rect 24 34 34 86
 rect 86 34 96 86
 rect 24 24 96 34
 << via1 >>
-rect 34 4303 86 4312
-rect 34 4269 43 4303
-rect 43 4269 77 4303
-rect 77 4269 86 4303
-rect 34 4260 86 4269
-rect 1489 4040 1541 4092
-rect 2299 4040 2351 4092
-rect 3109 4040 3161 4092
-rect 3919 4040 3971 4092
-rect 4729 4040 4781 4092
-rect 5539 4040 5591 4092
-rect 679 3860 731 3912
-rect 7159 3860 7211 3912
-rect 6349 3680 6401 3732
+rect 34 4225 86 4234
+rect 34 4191 43 4225
+rect 43 4191 77 4225
+rect 77 4191 86 4225
+rect 34 4182 86 4191
+rect 1489 3962 1541 4014
+rect 2299 3962 2351 4014
+rect 3109 3962 3161 4014
+rect 3919 3962 3971 4014
+rect 4729 3962 4781 4014
+rect 5539 3962 5591 4014
+rect 679 3782 731 3834
+rect 7159 3782 7211 3834
+rect 6349 3602 6401 3654
 rect 679 614 731 666
 rect 3919 794 3971 846
 rect 4729 794 4781 846
@@ -175,50 +175,50 @@ rect 43 43 77 77
 rect 77 43 86 77
 rect 34 34 86 43
 << metal2 >>
-rect 0 4322 60 4336
-rect 0 4312 96 4322
-rect 0 4260 34 4312
-rect 86 4260 96 4312
-rect 0 4250 96 4260
-rect 0 4236 60 4250
-rect 1479 4096 1551 4102
-rect 2289 4096 2361 4102
-rect 3099 4096 3171 4102
-rect 3909 4096 3981 4102
-rect 4719 4096 4791 4102
-rect 5529 4096 5601 4102
-rect 1455 4092 2385 4096
-rect 1455 4040 1489 4092
-rect 1541 4040 2299 4092
-rect 2351 4040 2385 4092
-rect 1455 4036 2385 4040
-rect 3075 4092 4005 4096
-rect 3075 4040 3109 4092
-rect 3161 4040 3919 4092
-rect 3971 4040 4005 4092
-rect 3075 4036 4005 4040
-rect 4695 4092 5625 4096
-rect 4695 4040 4729 4092
-rect 4781 4040 5539 4092
-rect 5591 4040 5625 4092
-rect 4695 4036 5625 4040
-rect 1479 4030 1551 4036
-rect 2289 4030 2361 4036
-rect 3099 4030 3171 4036
-rect 3909 4030 3981 4036
-rect 4719 4030 4791 4036
-rect 5529 4030 5601 4036
-rect 0 3912 7245 3936
-rect 0 3860 679 3912
-rect 731 3860 7159 3912
-rect 7211 3860 7245 3912
-rect 0 3836 7245 3860
-rect 6339 3736 6411 3742
-rect 0 3732 6435 3736
-rect 0 3680 6349 3732
-rect 6401 3680 6435 3732
-rect 0 3676 6435 3680
-rect 6339 3670 6411 3676
+rect 0 4244 60 4258
+rect 0 4234 96 4244
+rect 0 4182 34 4234
+rect 86 4182 96 4234
+rect 0 4172 96 4182
+rect 0 4158 60 4172
+rect 1479 4018 1551 4024
+rect 2289 4018 2361 4024
+rect 3099 4018 3171 4024
+rect 3909 4018 3981 4024
+rect 4719 4018 4791 4024
+rect 5529 4018 5601 4024
+rect 1455 4014 2385 4018
+rect 1455 3962 1489 4014
+rect 1541 3962 2299 4014
+rect 2351 3962 2385 4014
+rect 1455 3958 2385 3962
+rect 3075 4014 4005 4018
+rect 3075 3962 3109 4014
+rect 3161 3962 3919 4014
+rect 3971 3962 4005 4014
+rect 3075 3958 4005 3962
+rect 4695 4014 5625 4018
+rect 4695 3962 4729 4014
+rect 4781 3962 5539 4014
+rect 5591 3962 5625 4014
+rect 4695 3958 5625 3962
+rect 1479 3952 1551 3958
+rect 2289 3952 2361 3958
+rect 3099 3952 3171 3958
+rect 3909 3952 3981 3958
+rect 4719 3952 4791 3958
+rect 5529 3952 5601 3958
+rect 0 3834 7245 3858
+rect 0 3782 679 3834
+rect 731 3782 7159 3834
+rect 7211 3782 7245 3834
+rect 0 3758 7245 3782
+rect 6339 3658 6411 3664
+rect 0 3654 6435 3658
+rect 0 3602 6349 3654
+rect 6401 3602 6435 3654
+rect 0 3598 6435 3602
+rect 6339 3592 6411 3598
 rect 3909 850 3981 856
 rect 4719 850 4791 856
 rect 0 846 4815 850
@@ -263,45 +263,45 @@ rect 0 34 34 86
 rect 86 34 96 86
 rect 0 24 96 34
 rect 0 10 60 24
-use bg_rxh2p85_l8p39  RD_T_L
+use bg_rxh2p85_l8  RD_T_L
 timestamp 1700000000
-transform 1 0 705 0 1 2263
-box -285 -1255 285 1255
-use bg_rxh2p85_l8p39  RD_T_R
+transform 1 0 705 0 1 2224
+box -285 -1216 285 1216
+use bg_rxh2p85_l8  RD_T_R
 timestamp 1700000000
-transform 1 0 7185 0 1 2263
-box -285 -1255 285 1255
-use bg_rxh2p85_l8p39  RT0
+transform 1 0 7185 0 1 2224
+box -285 -1216 285 1216
+use bg_rxh2p85_l8  RT0
 timestamp 1700000000
-transform 1 0 6375 0 1 2263
-box -285 -1255 285 1255
-use bg_rxh2p85_l8p39  RT1
+transform 1 0 6375 0 1 2224
+box -285 -1216 285 1216
+use bg_rxh2p85_l8  RT1
 timestamp 1700000000
-transform 1 0 5565 0 1 2263
-box -285 -1255 285 1255
-use bg_rxh2p85_l8p39  RT2
+transform 1 0 5565 0 1 2224
+box -285 -1216 285 1216
+use bg_rxh2p85_l8  RT2
 timestamp 1700000000
-transform 1 0 4755 0 1 2263
-box -285 -1255 285 1255
-use bg_rxh2p85_l8p39  RT3
+transform 1 0 4755 0 1 2224
+box -285 -1216 285 1216
+use bg_rxh2p85_l8  RT3
 timestamp 1700000000
-transform 1 0 3945 0 1 2263
-box -285 -1255 285 1255
-use bg_rxh2p85_l8p39  RT4
+transform 1 0 3945 0 1 2224
+box -285 -1216 285 1216
+use bg_rxh2p85_l8  RT4
 timestamp 1700000000
-transform 1 0 3135 0 1 2263
-box -285 -1255 285 1255
-use bg_rxh2p85_l8p39  RT5
+transform 1 0 3135 0 1 2224
+box -285 -1216 285 1216
+use bg_rxh2p85_l8  RT5
 timestamp 1700000000
-transform 1 0 2325 0 1 2263
-box -285 -1255 285 1255
-use bg_rxh2p85_l8p39  RT6
+transform 1 0 2325 0 1 2224
+box -285 -1216 285 1216
+use bg_rxh2p85_l8  RT6
 timestamp 1700000000
-transform 1 0 1515 0 1 2263
-box -285 -1255 285 1255
+transform 1 0 1515 0 1 2224
+box -285 -1216 285 1216
 << properties >>
 string blocktype res
 string devices RD_T_L RT6 RT5 RT4 RT3 RT2 RT1 RT0 RD_T_R
 string resrows {RD_T_L RT6 RT5 RT4 RT3 RT2 RT1 RT0 RD_T_R}
-string ring 0 0 7890 4346 120 p lv
+string ring 0 0 7890 4268 120 p lv
 << end >>
