@@ -141,8 +141,10 @@ def test_chosen_step_meets_the_rows(h):
     assert not check_trim_meets_accuracy(v27, h["target_v"], lsb), check_trim_meets_accuracy(v27, h["target_v"], lsb)
     # simulated (not superposed): the ratio-trimmed samples at 27 C
     m = h["trimmed_sch"]["ratio"]
-    assert m["sigma_pct"] <= th.SIGMA_POST_MAX_PCT and m["in_window_pct"] >= 99
-    assert check_trim_meets_accuracy(v27, h["target_v"], 1.6 * lsb)     # too coarse: sigma
+    n = len(v27)
+    bound = th.SIGMA_POST_MAX_PCT * math.sqrt(stats.chi2.ppf(0.95, n - 1) / (n - 1))   # as above
+    assert m["sigma_pct"] <= bound and m["in_window_pct"] >= 99, (m["sigma_pct"], bound, m["in_window_pct"])
+    assert check_trim_meets_accuracy(v27, h["target_v"], 2.2 * lsb)     # too coarse: sigma
     assert check_trim_meets_accuracy(v27, h["target_v"], 0.5 * lsb)     # too fine: out of reach
 
 

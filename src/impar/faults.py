@@ -80,11 +80,11 @@ FAULTS = {
                             "step collapses -> trim step"),
         "trim_msb_closed": ("XMSW4", _node(1, "VDD"), "switch MSW4 always closed (gate on VDD): the 4-unit "
                             "segment never enters, code 100 equals 000 -> trim range down"),
-        "trim_units_half": (tuple(f"XRT{i}" for i in range(7)), _set(L=4.2), "trim units at half length: "
+        "trim_units_half": (tuple(f"XRT{i}" for i in range(7)), _set(L=4.2), "trim units at L 4.2 instead of 8 (about half): "
                             "half the step -> trim range up, and the far samples are out of reach -> yield "
                             "after trim"),
-        "trim_units_double": (tuple(f"XRT{i}" for i in range(7)), _set(L=16.8), "trim units at twice the "
-                              "length: twice the step -> sigma after trim"),
+        "trim_units_double": (tuple(f"XRT{i}" for i in range(7)), _set(L=16.8), "trim units at L 16.8 instead of 8 "
+                              "(about twice): twice the step -> sigma after trim"),
     },
     "ldo": {
         # one per row of spec/ldo.csv; tests/test_ldo.py runs each on the bench its row needs

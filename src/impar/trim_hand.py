@@ -586,12 +586,13 @@ def write_doc(h: dict, path=DOC) -> None:
     if ch.get("drawn_lsb_pct"):
         d = ch["drawn_lsb_pct"]
         add(f"- Drawn (bandgap_trim, one unit of L {res.get('schematic_trim_unit_l_um') or 0:g} um): "
-            f"**{d:.3f} %**, chosen from an earlier 40-sample run (0.489 %). It reaches 3 sigma at the "
-            f"point estimate of sigma (needs >= {ch['lsb_min_point_pct']:.3f} %) and keeps a uniform "
-            f"residual at {d / math.sqrt(12):.3f} %; at the 95 % bound it is "
+            f"**{d:.3f} %**. It reaches 3 sigma at the point estimate of sigma (needs >= "
+            f"{ch['lsb_min_point_pct']:.3f} %) and keeps a uniform residual at {d / math.sqrt(12):.3f} %; "
+            "at the 95 % bound of sigma it is "
             + ("enough." if d >= ch["lsb_min_pct"] else f"{(1 - d / ch['lsb_min_pct']) * 100:.1f} % short.")
-            + " The window between reach and resolution is narrow for 3 bits: the realised post-trim "
-            "sigma of a finite sample sits a few per cent above step/sqrt(12).")
+            + " The window between reach and resolution is narrow for 3 bits, and the realised post-trim "
+            "sigma of a finite sample sits a few per cent above step/sqrt(12): the drawn step gives up the "
+            "95 % bound of the reach for margin on the post-trim sigma.")
     add(f"- In R2 (the ratio trim): dVREF/dR2 simulated {st['dv_dr_sim_uv_per_kohm'][1]:.1f} uV/kOhm at 27 C "
         f"against the hand's I = (kT/q) ln 8 / R1 = {st['i_hand_ua'][1]:.3f} uA; the step is PTAT as the hand "
         f"says: dV/dR at -40/125 C is {st['ptat_check'][0]:.3f} / {st['ptat_check'][2]:.3f} of 27 C "
@@ -660,7 +661,9 @@ def write_doc(h: dict, path=DOC) -> None:
         add(f"| {name} | {trim} | {' / '.join(_f(x) for x in r['sim_mv'])} | "
             f"{' / '.join(_f(x) for x in r['hand_mv'])} | {r['tc']:.1f} |")
     add("")
-    add("On the Monte Carlo samples, each trimmed at 27 C, 3.3 V to the code the trim picks "
+    add(f"On the Monte Carlo samples, each trimmed with a step of {ch['lsb_used_pct']:.3f} % "
+        f"({'the drawn one' if ch.get('lsb_used') == 'schematic' else 'the chosen one'}) "
+        "at 27 C, 3.3 V to the code the trim picks "
         f"(codes used: {sorted(set(h['codes']))}):")
     add("")
     add("| trim | sigma at 27 C (%) | in +-0.5 % | box TC median / worst (ppm/C) | samples over 50 ppm/C | "
@@ -757,7 +760,10 @@ def main(argv=None) -> bool:
     p.add_argument("--seeds", type=int, default=40, help="fixed MC seeds (40 in CI, 200 as make full)")
     p.add_argument("--rtc", action="store_true", help="also the intended res_xhigh_po tempco (rtc)")
     a = p.parse_args(argv)
-    h = analyse(a.seeds, ("sch", "rtc") if a.rtc else ("sch",))
+    # once the trim is drawn, the samples are trimmed with the drawn step (the choice from
+    # these samples is still computed and written beside it)
+    drawn = count_instances("bandgap", "XRT") > 0
+    h = analyse(a.seeds, ("sch", "rtc") if a.rtc else ("sch",), lsb_from_schematic=drawn)
     BUILD.mkdir(exist_ok=True)
     (BUILD / "trim_hand.json").write_text(json.dumps(h, indent=1, default=float))
     write_doc(h)
