@@ -9,8 +9,7 @@
 * 1 Tohm from every node to ground (see bandgap_temp.spice).
 .option rshunt=1e12
 VDD vdd 0 dc {VDD} ac 0
-* TRIM[2:0] on VSS: code 000, the untrimmed centre (issue 14)
-XDUT vdd 0 vref 0 0 0 bandgap
+XDUT vdd 0 vref bandgap
 .include {NODESET}
 .control
 option temp={TEMP}

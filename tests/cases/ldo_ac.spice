@@ -17,8 +17,7 @@
 {NODESET}
 VIN vin 0 dc {VIN} ac 0
 VBG vin vbg dc 0
-* TRIM[2:0] on VSS: code 000, the untrimmed centre (issue 14)
-XBG vbg 0 vref 0 0 0 bandgap
+XBG vbg 0 vref bandgap
 XLDO vin vref vout 0 fbt fbg pd ldo_probe
 Vfb fbg fbt dc 0 ac 0
 Ifb 0 fbg dc 0 ac 0

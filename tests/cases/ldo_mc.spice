@@ -9,8 +9,7 @@
 {NODESET}
 VIN vin 0 dc {VIN}
 VBG vin vbg dc 0
-* TRIM[2:0] on VSS: code 000, the untrimmed centre (issue 14)
-XBG vbg 0 vref 0 0 0 bandgap
+XBG vbg 0 vref bandgap
 XLDO vin vref vout 0 ldo
 {TRAN}
 .control

@@ -3,8 +3,7 @@
 .include {DUT}
 .option rshunt=1e12
 VDD vdd 0 3.3
-* TRIM[2:0] on VSS: code 000, the untrimmed centre (issue 14)
-XDUT vdd 0 vref 0 0 0 bandgap
+XDUT vdd 0 vref bandgap
 .control
 let s = {SEED0}
 while s <= {SEED1}
