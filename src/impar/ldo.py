@@ -1013,12 +1013,14 @@ def write_report(conds, figs, hand, probe, extra, dut="sch"):
                  f"{c['psrr_ldo_1k_db']:.0f} / {_f(sim_psrr.get(f'{key} 5.5V 0mA'))} dB | "
                  f"{c['dip_charge_mv']:.0f} / {_f(sim_dip.get(f'{key} 3.3V'))} mV |")
     L.append("")
+    ic_tt = next((c["i_casc"] for k, c in hand["corners"].items() if k.startswith("tt")), float("nan"))
     L.append("Large-signal account of the load step (0 -> 5 mA in 100 ns, slope "
              f"{hand['slope']:.3g} A/s): with nothing responding VOUT falls S t^2 / (2 Cout), 100 mV after "
              f"{hand['t_free_100'] * 1e9:.1f} ns and 150 mV after {hand['t_free_150'] * 1e9:.1f} ns. What limits the dip is "
              "how fast the pass gate X falls by dX (table): a fall of VOUT drives CCN's displacement current through "
              "the NMOS cascode out of X (the cascode's VGS rises, so the path is class AB: far more than its "
-             "12-uA bias flows), i.e. charge sharing CCN dV = Cx dX; the hand column is dX Cx / CCN with Cx = CM + 1 pF. "
+             f"{ic_tt * 1e6:.0f}-uA bias (tt, hand) flows), i.e. charge sharing CCN dV = Cx dX; the hand column is "
+             "dX Cx / CCN with Cx = CM + 1 pF. "
              "What stops the ring: the release path (CCP through the PMOS cascode) pulls X back up as soon as VOUT rises "
              "above its value, CM ties X to VOUT, and RSN-CSN damps the resonance of Cout with the inductive output "
              "impedance of the local loop (L = Cx / (gm_p gm_casc)). The 10-ns edge (a fast digital load) is a "
