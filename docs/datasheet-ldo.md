@@ -36,7 +36,7 @@ Brief = the figure the brief asked for; active = the limit held (spec/ldo.csv, w
 | Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | 2.638 | 0.362 | PASS | 2.59 | PASS |
 | Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | 32.08 | 2.084 | PASS | 32.09 | PASS |
 | Peak VOUT during start-up | V | (added) | <= 1.95 | 1.816 | 0.1339 | PASS | 1.817 | PASS |
-| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | 47.81 | 52.19 | PASS | 49.27 | PASS |
+| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | 47.81 | 52.19 | PASS | 49.24 | PASS |
 | Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | 0.1115 | 0.2215 | PASS | 0.1083 | PASS |
 
 ### Measured at each condition (pre-layout)
@@ -72,11 +72,11 @@ Brief = the figure the brief asked for; active = the limit held (spec/ldo.csv, w
 | Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | tt 27C 2.5V: 112.6<br>tt 27C 3.3V: 111.3<br>tt 27C 5.5V: 109.5<br>ss 125C 2.5V: 142.6<br>ss 125C 3.3V: 141.4<br>ss 125C 5.5V: 139.3<br>ff -40C 2.5V: 93.86<br>ff -40C 3.3V: 92.68<br>ff -40C 5.5V: 91.14 | 7.408 | **PASS** |
 | VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | tt 27C 2.5V min: 1.692<br>tt 27C 2.5V max: 1.893<br>tt 27C 3.3V min: 1.694<br>tt 27C 3.3V max: 1.889<br>tt 27C 5.5V min: 1.707<br>tt 27C 5.5V max: 1.888<br>ss 125C 2.5V min: 1.653<br>ss 125C 2.5V max: 1.9<br>ss 125C 3.3V min: 1.655<br>ss 125C 3.3V max: 1.895<br>ss 125C 5.5V min: 1.674<br>ss 125C 5.5V max: 1.894<br>ff -40C 2.5V min: 1.708<br>ff -40C 2.5V max: 1.878<br>ff -40C 3.3V min: 1.71<br>ff -40C 3.3V max: 1.874<br>ff -40C 5.5V min: 1.719<br>ff -40C 5.5V max: 1.874 | 0.002883 | **PASS** |
 | Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | tt 27C 2.5V 5->0mA: 88.47<br>tt 27C 3.3V 5->0mA: 83.23<br>tt 27C 5.5V 5->0mA: 78.44<br>ss 125C 2.5V 5->0mA: 105.1<br>ss 125C 3.3V 5->0mA: 98.92<br>ss 125C 5.5V 5->0mA: 93.73<br>ff -40C 2.5V 5->0mA: 76.3<br>ff -40C 3.3V 5->0mA: 71.97<br>ff -40C 5.5V 5->0mA: 67.82 | 44.91 | **PASS** |
-| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | tt 27C 2.5V 0->5mA: 0.6033<br>tt 27C 2.5V 5->0mA: 3.008<br>tt 27C 3.3V 0->5mA: 0.5639<br>tt 27C 3.3V 5->0mA: 2.833<br>tt 27C 5.5V 0->5mA: 0.4093<br>tt 27C 5.5V 5->0mA: 1.983<br>ss 125C 2.5V 0->5mA: 0.8053<br>ss 125C 2.5V 5->0mA: 3.608<br>ss 125C 3.3V 0->5mA: 0.758<br>ss 125C 3.3V 5->0mA: 3.408<br>ss 125C 5.5V 0->5mA: 0.5441<br>ss 125C 5.5V 5->0mA: 2.333<br>ff -40C 2.5V 0->5mA: 0.458<br>ff -40C 2.5V 5->0mA: 2.558<br>ff -40C 3.3V 0->5mA: 0.4259<br>ff -40C 3.3V 5->0mA: 2.408<br>ff -40C 5.5V 0->5mA: 0.3125<br>ff -40C 5.5V 5->0mA: 1.858 | 1.392 | **PASS** |
-| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | tt 27C 2.5V: -0.246<br>tt 27C 3.3V: -0.126<br>tt 27C 5.5V: 1.256<br>ss 125C 2.5V: -0.046<br>ss 125C 3.3V: -0.006<br>ss 125C 5.5V: 2.59<br>ff -40C 2.5V: -0.546<br>ff -40C 3.3V: -0.336<br>ff -40C 5.5V: 0.366 | 0.41 | **PASS** |
+| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | tt 27C 2.5V 0->5mA: 0.6033<br>tt 27C 2.5V 5->0mA: 3.008<br>tt 27C 3.3V 0->5mA: 0.5639<br>tt 27C 3.3V 5->0mA: 2.833<br>tt 27C 5.5V 0->5mA: 0.4093<br>tt 27C 5.5V 5->0mA: 1.983<br>ss 125C 2.5V 0->5mA: 0.8053<br>ss 125C 2.5V 5->0mA: 3.608<br>ss 125C 3.3V 0->5mA: 0.758<br>ss 125C 3.3V 5->0mA: 3.408<br>ss 125C 5.5V 0->5mA: 0.5441<br>ss 125C 5.5V 5->0mA: 2.333<br>ff -40C 2.5V 0->5mA: 0.458<br>ff -40C 2.5V 5->0mA: 2.558<br>ff -40C 3.3V 0->5mA: 0.426<br>ff -40C 3.3V 5->0mA: 2.408<br>ff -40C 5.5V 0->5mA: 0.3125<br>ff -40C 5.5V 5->0mA: 1.858 | 1.392 | **PASS** |
+| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | tt 27C 2.5V: -0.246<br>tt 27C 3.3V: -0.126<br>tt 27C 5.5V: 1.256<br>ss 125C 2.5V: -0.046<br>ss 125C 3.3V: -0.006<br>ss 125C 5.5V: 2.59<br>ff -40C 2.5V: -0.546<br>ff -40C 3.3V: -0.334<br>ff -40C 5.5V: 0.366 | 0.41 | **PASS** |
 | Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | tt 27C 2.5V 0mA: 46.32<br>tt 27C 2.5V 5mA: 46.33<br>tt 27C 3.3V 0mA: 48.34<br>tt 27C 3.3V 5mA: 48.36<br>tt 27C 5.5V 0mA: 35.96<br>tt 27C 5.5V 5mA: 42.47<br>ss 125C 2.5V 0mA: 47.74<br>ss 125C 2.5V 5mA: 47.69<br>ss 125C 3.3V 0mA: 49.72<br>ss 125C 3.3V 5mA: 49.76<br>ss 125C 5.5V 0mA: 32.09<br>ss 125C 5.5V 5mA: 41.19<br>ff -40C 2.5V 0mA: 45.35<br>ff -40C 2.5V 5mA: 45.37<br>ff -40C 3.3V 0mA: 47.44<br>ff -40C 3.3V 5mA: 47.45<br>ff -40C 5.5V 0mA: 39.3<br>ff -40C 5.5V 5mA: 44.09 | 2.087 | **PASS** |
 | Peak VOUT during start-up | V | (added) | <= 1.95 | tt 27C 2.5V 5mA: 1.804<br>tt 27C 3.3V 0mA: 1.805<br>tt 27C 5.5V 0mA: 1.817<br>ss 125C 2.5V 5mA: 1.795<br>ss 125C 3.3V 0mA: 1.796<br>ss 125C 5.5V 0mA: 1.814<br>ff -40C 2.5V 5mA: 1.801<br>ff -40C 3.3V 0mA: 1.802<br>ff -40C 5.5V 0mA: 1.81 | 0.1334 | **PASS** |
-| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | tt 27C 2.5V 5mA: 45.19<br>tt 27C 3.3V 0mA: 42<br>tt 27C 5.5V 0mA: 41.59<br>ss 125C 2.5V 5mA: 40.19<br>ss 125C 3.3V 0mA: 36.82<br>ss 125C 5.5V 0mA: 38.01<br>ff -40C 2.5V 5mA: 49.27<br>ff -40C 3.3V 0mA: 46.43<br>ff -40C 5.5V 0mA: 47.47 | 50.73 | **PASS** |
+| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | tt 27C 2.5V 5mA: 45.19<br>tt 27C 3.3V 0mA: 42<br>tt 27C 5.5V 0mA: 41.59<br>ss 125C 2.5V 5mA: 40.19<br>ss 125C 3.3V 0mA: 36.85<br>ss 125C 5.5V 0mA: 38.04<br>ff -40C 2.5V 5mA: 49.24<br>ff -40C 3.3V 0mA: 46.46<br>ff -40C 5.5V 0mA: 47.47 | 50.76 | **PASS** |
 | Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | mc_mm 27C 3.3V 0mA n=20: 0.1083 | 0.2247 | **PASS** |
 
 ### Reported figures (no limit)

@@ -177,7 +177,7 @@ Kit data from `impar.ldo_hand` (pass device in dropout and at 3.3/5.5 V, input d
 | ss 125C | 558 um (600) | 604 mV | 0.21 / 19.0 mS | 38 uS | 179 uS | 0.24 / 0.244 MHz | 71.8 / 53.1 deg | 1.75 MHz | 369 MHz | 53 / 32.1 dB | 112 / 133 mV |
 | ff -40C | 450 um (600) | 420 mV | 0.34 / 27.1 mS | 63 uS | 296 uS | 0.40 / 0.317 MHz | 74.1 / 50.2 deg | 2.90 MHz | 524 MHz | 53 / 39.3 dB | 78 / 86.3 mV |
 
-Large-signal account of the load step (0 -> 5 mA in 100 ns, slope 5e+04 A/s): with nothing responding VOUT falls S t^2 / (2 Cout), 100 mV after 20.2 ns and 150 mV after 24.7 ns. What limits the dip is how fast the pass gate X falls by dX (table): a fall of VOUT drives CCN's displacement current through the NMOS cascode out of X (the cascode's VGS rises, so the path is class AB: far more than its 12-uA bias flows), i.e. charge sharing CCN dV = Cx dX; the hand column is dX Cx / CCN with Cx = CM + 1 pF. What stops the ring: the release path (CCP through the PMOS cascode) pulls X back up as soon as VOUT rises above its value, CM ties X to VOUT, and RSN-CSN damps the resonance of Cout with the inductive output impedance of the local loop (L = Cx / (gm_p gm_casc)). The 10-ns edge (a fast digital load) is a datasheet line: dip_fast_mv and overshoot_fast_mv above.
+Large-signal account of the load step (0 -> 5 mA in 100 ns, slope 5e+04 A/s): with nothing responding VOUT falls S t^2 / (2 Cout), 100 mV after 20.2 ns and 150 mV after 24.7 ns. What limits the dip is how fast the pass gate X falls by dX (table): a fall of VOUT drives CCN's displacement current through the NMOS cascode out of X (the cascode's VGS rises, so the path is class AB: far more than its 14-uA bias (tt, hand) flows), i.e. charge sharing CCN dV = Cx dX; the hand column is dX Cx / CCN with Cx = CM + 1 pF. What stops the ring: the release path (CCP through the PMOS cascode) pulls X back up as soon as VOUT rises above its value, CM ties X to VOUT, and RSN-CSN damps the resonance of Cout with the inductive output impedance of the local loop (L = Cx / (gm_p gm_casc)). The 10-ns edge (a fast digital load) is a datasheet line: dip_fast_mv and overshoot_fast_mv above.
 
 ## Loop-gain probe self-check
 
