@@ -179,18 +179,27 @@ def gds(mag_dir: Path = MAG, out: Path = OUT / "bandgap.gds") -> Path:
 
 
 # ------------------------------------------------------------------ DRC
-def drc_details(mag_dir: Path = MAG, tag: str = "clean") -> dict:
-    """Full-deck DRC of the flattened layout: {'count', 'rules': {why: n}, 'at': [...], 'seconds'}."""
-    work = OUT / "drc" / tag
-    p, dt = _magic("drc.tcl", work, {"BG_MAG": str(mag_dir)}, what=f"drc_{tag}")
-    m = re.search(r"^BG_DRC_COUNT (\d+)", p.stdout, re.M)
+DRC_TCL = ROOT / "blocks" / "common" / "drc.tcl"     # one DRC script for every block
+
+
+def full_drc(paths, cell: str, work: Path, what: str = "") -> dict:
+    """Full-deck DRC (drc(full)) of `cell` found in the folders `paths`, flattened, in its
+    own Magic process: {'count', 'rules': {why: n}, 'at': [...], 'seconds'}."""
+    p, dt = _magic(str(DRC_TCL), work, {"DRC_PATH": " ".join(str(d) for d in paths), "DRC_CELL": cell},
+                   what=what)
+    m = re.search(r"^DRC_COUNT (\d+)", p.stdout, re.M)
     if not m:
         raise LayoutError(f"DRC did not run: {_tail_error(p)} (see {work}/drc.log)")
-    rules = {why: int(n) for n, why in re.findall(r"^BG_DRC_RULE (\d+) (.*)$", p.stdout, re.M)}
-    at = re.findall(r"^BG_DRC_AT (.*)$", p.stdout, re.M)
+    rules = {why: int(n) for n, why in re.findall(r"^DRC_RULE (\d+) (.*)$", p.stdout, re.M)}
+    at = re.findall(r"^DRC_AT (.*)$", p.stdout, re.M)
     res = {"count": int(m.group(1)), "rules": rules, "at": at, "seconds": dt}
     (work / "drc.json").write_text(json.dumps(res, indent=1))
     return res
+
+
+def drc_details(mag_dir: Path = MAG, tag: str = "clean") -> dict:
+    """Full-deck DRC of the flattened layout: {'count', 'rules': {why: n}, 'at': [...], 'seconds'}."""
+    return full_drc([mag_dir], "bandgap", OUT / "drc" / tag, what=f"drc_{tag}")
 
 
 def drc(mag_dir: Path = MAG, tag: str = "clean") -> int:

@@ -29,7 +29,7 @@ import time
 from pathlib import Path
 
 from . import ldo_layout
-from .layout import LayoutError, drop_negative_caps, pdk_modified, rc_stats
+from .layout import LayoutError, drop_negative_caps, full_drc, pdk_modified, rc_stats
 from .ngspice import BUILD, ROOT, pdk_root
 
 CELL = "impar_pm"
@@ -134,15 +134,8 @@ def gds(mag_dir: Path = MAG, out: Path = OUT / f"{CELL}.gds") -> Path:
 # ------------------------------------------------------------------ DRC
 def drc_details(mag_dir: Path = MAG, tag: str = "clean") -> dict:
     """Full-deck DRC of the flattened macro: {'count', 'rules': {why: n}, 'at': [...], 'seconds'}."""
-    work = OUT / "drc" / tag
-    p, dt = _magic("drc.tcl", work, _env(mag_dir), what=f"drc_{tag}")
-    m = re.search(r"^TOP_DRC_COUNT (\d+)", p.stdout, re.M)
-    if not m:
-        raise LayoutError(f"DRC did not run: {_tail_error(p)} (see {work}/drc.log)")
-    rules = {why: int(n) for n, why in re.findall(r"^TOP_DRC_RULE (\d+) (.*)$", p.stdout, re.M)}
-    at = re.findall(r"^TOP_DRC_AT (.*)$", p.stdout, re.M)
-    res = {"count": int(m.group(1)), "rules": rules, "at": at, "seconds": dt}
-    (work / "drc.json").write_text(json.dumps(res, indent=1))
+    res = full_drc([mag_dir, BG_MAG, LDO_MAG], CELL, OUT / "drc" / tag)
+    TIMES[f"drc_{tag}"] = res["seconds"]
     return res
 
 
