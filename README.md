@@ -181,6 +181,8 @@ _vthref, CI corners, measured 2026-12-16_
 | `docs/unmet.md` | the figures not yet met, computed from `spec/targets.csv` and the last results (`make` writes it, `make test` prints its own and fails on a stale row) |
 | `docs/data/` | committed summaries of results not every run recomputes (yield against supply, top-level bench, layout sign-off), read by the datasheets |
 | `blocks/<block>/` | xschem schematic and symbol (the one place for device sizes); `layout/` for Magic |
+| `blocks/common/` | Magic Tcl shared by every block's layout flow (the full-deck DRC run) |
+| `blocks/top/` | the macro impar_pm: schematic, symbol, layout Tcl placing the blocks' cells, LEF |
 | `tests/cases/` | the benches (ngspice decks), one per analysis; the DUT comes in through one switch |
 | `tests/` | pytest: runner, spec table, hand analysis, every block's CI form, planted faults |
 | `src/impar/` | runner (`ngspice.py`), netlists and the DUT switch (`netlist.py`), planted faults (`faults.py`), benches into figures (`bandgap.py`), spec checker (`spec.py`), hand analysis (`hand.py`), plots and reports |
