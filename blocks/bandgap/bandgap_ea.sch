@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {bandgap_ea: error amplifier, PMOS pair + NMOS mirror load, NMOS output stage} -100 -560 0 0 0.5 0.5 {}
-T {MP2 (inp = e1) and MP1 (inn = m): 6 x W25/L20 each on the tail from M4 (bandgap_mirror).
+T {MP2 (inp = e1) and MP1 (inn = m): 6 x W25/L20 each on the tail from M4 (bandgap_mirror),
+bodies on the tail (own n-well): no body effect, so the tail does not follow VDD (PSRR).
 MN2A/MN2B: diode stack (nd); MN1A/MN1B copy it into o1.  MCSA/MCSB (8 x W8/L20 each):
 output stage o1 -> pg; CC on o1 (top sheet) sets the dominant pole.} -100 -500 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -100 -420 0 1 {name=p1 lab=VDD}
@@ -21,9 +22,9 @@ N 400 -230 400 -180 {}
 C {devices/ipin.sym} 300 -320 0 0 {name=p4 lab=tail}
 N 300 -320 300 -230 {}
 N 200 -150 240 -150 {}
-C {devices/lab_pin.sym} 240 -150 0 1 {name=l5 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 240 -150 0 1 {name=l5 sig_type=std_logic lab=tail}
 N 400 -150 360 -150 {}
-C {devices/lab_pin.sym} 360 -150 0 0 {name=l6 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 360 -150 0 0 {name=l6 sig_type=std_logic lab=tail}
 C {devices/ipin.sym} 0 -150 0 0 {name=p7 lab=inp}
 N 0 -150 160 -150 {}
 C {devices/ipin.sym} 600 -150 0 1 {name=p8 lab=inn}
