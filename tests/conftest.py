@@ -21,13 +21,6 @@ def bg_sch():
 
 
 @pytest.fixture(scope="session")
-def bg_rtc():
-    """The same with the intended res_xhigh_po tempco applied to every resistor."""
-    figs, extra, conds = bandgap_figures("rtc", full=False, mc=40, plots=False)
-    return figs, extra, conds
-
-
-@pytest.fixture(scope="session")
 def nominal():
     return vref_nominal()
 
@@ -44,7 +37,6 @@ def _ldo_figures(conds):
 # renamed here too, or its figures show as "not measured" in the printed list.
 FIGURE_FIXTURES = {
     ("bg_sch", None): ("bandgap", "sch", lambda v: v[0]),
-    ("bg_rtc", None): ("bandgap", "rtc", lambda v: v[0]),
     ("bg_ext", "test_postlayout.py"): ("bandgap", "ext", lambda v: v[0]),
     ("ci_conditions", "test_ldo.py"): ("ldo", "sch", _ldo_figures),
     ("vt_sch", "test_vthref.py"): ("vthref", "sch", lambda v: v[0]),

@@ -1,4 +1,4 @@
-"""Bandgap against spec/bandgap.csv: schematic, resistor-tempco variant, planted faults."""
+"""Bandgap against spec/bandgap.csv: schematic, resistor model, planted faults."""
 import math
 
 import numpy as np
@@ -20,18 +20,17 @@ def test_schematic_meets_every_row(bg_sch):
     assert spec.passed(verdicts), [v.row.key for v in verdicts if v.status != "PASS"]
 
 
-def test_resistor_tempco_variant_meets_every_row(bg_rtc):
-    figs, _, _ = bg_rtc
-    verdicts = spec.check(spec.load("bandgap"), figs)
-    print(spec.table(verdicts, "bandgap (rtc: intended res_xhigh_po tempco), CI short form"))
-    assert spec.passed(verdicts), [v.row.key for v in verdicts if v.status != "PASS"]
+def test_no_resistor_with_an_unmodelled_tempco():
+    """Bandgap v2 (issue 11) uses only resistors whose tempco the combined library applies
+    (res_high_po: a plain R model with tc1/tc2), so one resistor model describes it and the
+    TC rows need no second (rtc) run.  res_xhigh_po's tempco is ignored by ngspice (kit
+    notes): bringing one back into the block must fail here, and then the rtc run must return."""
+    from impar.netlist import instances, xschem_netlist
 
-
-def test_tempco_variant_changes_the_circuit(bg_sch, bg_rtc):
-    """The rtc transform must really apply a tempco: the TC figures differ."""
-    a = dict(bg_sch[0]["tc_ppm"])
-    b = dict(bg_rtc[0]["tc_ppm"])
-    assert any(abs(a[k] - b[k]) > 2 for k in a)
+    text = xschem_netlist("bandgap").read_text()
+    bad = [l.split()[0] for l in instances(text) if "res_xhigh_po" in l]
+    assert not bad, f"res_xhigh_po in the bandgap (its tempco is not modelled): {bad}"
+    assert any("res_high_po" in l for l in instances(text))
 
 
 def test_slow_ramp_starts(bg_sch):

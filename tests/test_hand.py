@@ -32,10 +32,18 @@ def test_solved_ratio_zeroes_the_simulated_slope(h):
 
 
 def test_schematic_ratio_follows_the_analysis(h):
-    """The schematic's effective K lies between the two models' optima (the chosen compromise)."""
+    """The schematic's effective K is within 1.5 % of the hand analysis's min-TC ratio (the R2
+    unit length is then set by simulation over corners and supplies), and costs at most 3 ppm/C
+    of hand TC there."""
     b = h["balance"]
-    lo, hi = sorted([b["k_min_tc_library"], b["k_min_tc_res_tempco"]])
-    assert lo <= b["k_effective_schematic"] <= hi
+    assert abs(b["k_effective_schematic"] / b["k_min_tc"] - 1) < 0.015
+    assert b["tc_effective"] - b["tc_min"] < 3.0
+
+
+def test_resistor_tempco_is_measured_on_the_kit(h):
+    """R(T)/R(27 C) comes from the kit model: res_high_po rises with temperature (tc1 > 0)."""
+    rf = h["resistors"]["r_factor"]
+    assert rf[0] < 1.0 < rf[2]
 
 
 def test_offset_budget_meets_target(h):

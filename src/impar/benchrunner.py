@@ -546,16 +546,16 @@ def main(samples: int = 16, doc: bool = True) -> bool:
         lp, sg = samples_per_second(s, True, kind), samples_per_second(s, False, kind)
         rates[kind] = (n_tran, lp, sg)
         print(f"{kind:4s} loop/process: {lp:6.2f} / {sg:6.3f} samples/s ({n_tran} samples): {lp / sg:6.1f} x")
-    # rtc: the same bandgap with plain resistors carrying the intended tempco in place of the
-    # res_xhigh_po model: shows what the resistor model costs in the transient
-    bds = [measure(k, [1, 2, 3], dut=d) for k, d in (("op", "sch"), ("mcop", "sch"), ("tran", "sch"), ("tran", "rtc"))]
+    # (until bandgap v2 a fourth column ran the rtc DUT: the res_xhigh_po model took about 93 % of
+    # the transient; v2's res_high_po is a plain R model, and the bandgap has no rtc variant)
+    bds = [measure(k, [1, 2, 3], dut=d) for k, d in (("op", "sch"), ("mcop", "sch"), ("tran", "sch"))]
     print()
     print("\n".join(breakdown_table(bds)))
     proofs = []
     # the DUTs whose sigma row `make test` runs through impar.flow.mc_figures (ext needs Magic's
     # extraction and is left out here), with the sigma row's planted fault at its test's 10 seeds
     short = bandgap.T_MC * 0.5
-    for dut, seeds in (("sch", PROOF_SEEDS), ("rtc", PROOF_SEEDS), ("fault:pair_small", range(1, 11))):
+    for dut, seeds in (("sch", PROOF_SEEDS), ("fault:pair_small", range(1, 11))):
         ref = None
         cands = [("op", op_candidate)] + ([(f"tran to {short * 1e6:g} us", short_candidate(short))]
                                           if dut == "sch" else [])

@@ -41,7 +41,7 @@ def bandgap_figures(dut: str = "sch", full: bool = False, mc: int = 40, plots: b
 # to the power-up transient on the same seeds: seeds 1-40, max |dVREF| 0.01 mV, sigma 0.5096 ->
 # 0.5097 % (docs/bench-runner.md, make bench-runner); the extracted netlist keeps the transient
 # until proven.  The yield row always powers up: start-up is its point.
-OP_SIGMA_DUTS = ("sch", "rtc")
+OP_SIGMA_DUTS = ("sch",)
 
 
 def mc_figures(dut: str, mc: int, which=("sigma", "yield"), progress: bool = True) -> tuple[dict, dict]:
@@ -173,14 +173,9 @@ def characterise(block: str = "all", dut: str = "sch", full: bool = False, mc: i
             report.bandgap_report(figs, extra, dut, time.time() - t0)
             if dut == "sch" and not full:
                 report.update_readme("bandgap", figs)
-        if dut == "sch":
-            # the intended res_xhigh_po tempco (rtc): TC and the rows it moves, no Monte Carlo
-            # (the targets list holds TC in both resistor models, issue 11)
-            rfigs, _, _ = bandgap_figures("rtc", full, 0, False)
-            results.save("bandgap_rtc", rfigs, {})
-            _print("bandgap", "rtc (no Monte Carlo)", rfigs)
-            ok &= all(v.status == "PASS" for v in spec.check(spec.load("bandgap"), rfigs)
-                      if v.row.key not in ("mc_sigma_pct", "yield_pct"))
+        # No rtc run for the bandgap since v2 (issue 11): its resistors are res_high_po, whose
+        # tempco the kit models, so the "intended tempco" variant is the schematic itself
+        # (tests/test_bandgap.py::test_no_resistor_with_an_unmodelled_tempco holds it so).
         if post:
             ensure_extracted()
             signed = _sign_off("bandgap")

@@ -26,7 +26,6 @@ from .netlist import count_instances, device_params, dut_file
 K_B, Q_E = 1.380649e-23, 1.602176634e-19
 T0 = 300.15                      # 27 C, the zero-slope temperature
 T_MIN, T_MAX = -40.0, 125.0
-RES_TC1, RES_TC2, RES_TNOM = -2.47e-3, 2.7e-6, 25.0   # intended res_xhigh_po tempco (kit model card)
 SIGMA_TARGET_PCT = 0.6           # design target for MC 1-sigma of VREF (spec: 1 %)
 PAIR_SEEDS = 40
 T_MAX_BLOCK = 0.2e-6             # largest time step of hand_block's start-up transient (explicit)
@@ -70,10 +69,14 @@ def balance_symbolic():
     return sp.simplify(k_sol), (VG0, VBE0, eta, N, k, q, T0s), vref
 
 
-def res_factor(t_c):
-    """R(T)/R(27 C) of res_xhigh_po with its intended tempco."""
-    dt, d0 = np.asarray(t_c) - RES_TNOM, 27.0 - RES_TNOM
-    return (1 + RES_TC1 * dt + RES_TC2 * dt ** 2) / (1 + RES_TC1 * d0 + RES_TC2 * d0 ** 2)
+def res_factor(model: str, length: float, t_c) -> np.ndarray:
+    """R(T)/R(27 C) of one resistor unit, measured with the kit model (the bandgap's
+    res_high_po carries its tempco in the library, so this is the one model of it)."""
+    r = run(fill("hand_res.spice", model=model, ls=f"{length:g}", temps="-40 -20 0 27 50 75 100 125"),
+            "hand_res_t")
+    tt = np.array([rec["t"] for rec in r.records])
+    rr = np.array([rec["r"] for rec in r.records])
+    return np.interp(np.asarray(t_c, float), tt, rr) / float(np.interp(27.0, tt, rr))
 
 
 def box_tc(t_c, v) -> float:
@@ -82,7 +85,7 @@ def box_tc(t_c, v) -> float:
 
 def resistor_values(model: str, lengths: list[float]) -> dict:
     """Resistance of one unit of each length, measured with the kit model (tt, 27 C)."""
-    r = run(fill("hand_res.spice", model=model, ls=" ".join(f"{l:g}" for l in lengths)), "hand_res")
+    r = run(fill("hand_res.spice", model=model, ls=" ".join(f"{l:g}" for l in lengths), temps="27"), "hand_res")
     vals = {rec["l"]: rec["r"] for rec in r.records}
     return {l: vals[float(f"{l:g}")] for l in lengths}
 
@@ -137,25 +140,21 @@ def analyse(progress: bool = True) -> dict:
     k_sym = float(k_expr.subs({VG0: fit_ptat["vg0"], VBE0: fit_ptat["vbe27"], eta: fit_ptat["eta"],
                                N: n_ratio, k: K_B, q: Q_E, T0s: T0}))
     vt_t = vt(t + 273.15)
-    shift_tc = vt_t * np.log(1 / res_factor(t))     # VBE shift when I ~ dVBE / R(T)
+    rf = res_factor(rmodel, r1u["l"], t)          # the resistor's modelled tempco
+    shift_tc = vt_t * np.log(1 / rf)               # VBE shift when I ~ dVBE / R(T), not PTAT
 
-    def tc_lib(kk):
-        return box_tc(t, vbe1 + kk * dvbe)
-
-    def tc_res(kk):
+    def tc_model(kk):
         return box_tc(t, vbe1 + shift_tc + kk * dvbe)
 
-    k_lib = minimize_scalar(tc_lib, bounds=(k_sym * 0.8, k_sym * 1.2), method="bounded").x
-    k_res = minimize_scalar(tc_res, bounds=(k_sym * 0.8, k_sym * 1.2), method="bounded").x
-    k_mid = minimize_scalar(lambda kk: max(tc_lib(kk), tc_res(kk)),
-                            bounds=(min(k_lib, k_res), max(k_lib, k_res)), method="bounded").x
+    k_min = minimize_scalar(tc_model, bounds=(k_sym * 0.8, k_sym * 1.2), method="bounded").x
     out["balance"] = {
         "k_symbolic_expr": str(k_expr), "k_zero_slope": k_sym,
-        "k_min_tc_library": float(k_lib), "tc_min_library": tc_lib(k_lib),
-        "k_min_tc_res_tempco": float(k_res), "tc_min_res_tempco": tc_res(k_res),
-        "k_chosen": float(k_mid), "tc_chosen_library": tc_lib(k_mid), "tc_chosen_res_tempco": tc_res(k_mid),
-        "k_schematic": k_sch, "tc_schematic_library": tc_lib(k_sch), "tc_schematic_res_tempco": tc_res(k_sch),
-        "vref27_schematic": float(vbe1[i27] + k_sch * dvbe[i27]),
+        "k_min_tc": float(k_min), "tc_min": tc_model(k_min),
+        "tc_min_ptat_current": box_tc(t, vbe1 + minimize_scalar(
+            lambda kk: box_tc(t, vbe1 + kk * dvbe), bounds=(k_sym * 0.8, k_sym * 1.2), method="bounded").x * dvbe),
+        "k_schematic": k_sch, "tc_schematic": tc_model(k_sch),
+        "vref27_schematic": float(vbe1[i27] + shift_tc[i27] + k_sch * dvbe[i27]),
+        "vref27_min_tc": float(vbe1[i27] + shift_tc[i27] + k_min * dvbe[i27]),
         "slope_at_k_sym_uv_per_k": float(np.gradient(vbe1 + k_sym * dvbe, t)[i27] * 1e6)}
 
     # 3. emitter ratio N: gain from amplifier offset to VREF is K(N)
@@ -172,14 +171,13 @@ def analyse(progress: bool = True) -> dict:
     area_u1 = r1u["l"] * float(rmodel.split("_")[-1].replace("p", "."))
     area_u2 = r2u["l"] * float(rmodel.split("_")[-1].replace("p", "."))
     tt = np.array([T_MIN, 27.0, T_MAX])
-    i_t_lib = np.interp(tt, t, dvbe) / r1
-    i_t_res = i_t_lib / res_factor(tt)
+    rf_t = np.interp(tt, t, rf)
+    i_t = np.interp(tt, t, dvbe) / r1 / rf_t
     out["resistors"] = {"model": rmodel, "r1_units": n_r1, "r2_units": n_r2,
                         "r1_unit_l": r1u["l"], "r2_unit_l": r2u["l"],
                         "r1_kohm": r1 / 1e3, "r2_kohm": r2 / 1e3,
                         "r1_area_um2": n_r1 * area_u1, "r2_area_um2": n_r2 * area_u2,
-                        "branch_ua_lib": (i_t_lib * 1e6).tolist(), "branch_ua_res_tempco": (i_t_res * 1e6).tolist(),
-                        "temps": tt.tolist(), "r_factor": res_factor(tt).tolist()}
+                        "branch_ua": (i_t * 1e6).tolist(), "temps": tt.tolist(), "r_factor": rf_t.tolist()}
 
     # 5. offset budget from measured pair sigmas and the block's own gm
     devs = {"pair": device_params("bandgap", "XMP1"), "load": device_params("bandgap", "XMN1A"),
@@ -257,7 +255,7 @@ def analyse(progress: bool = True) -> dict:
     iq = 3 * ids["xm1"] + ids["xm0"] + ids["xm4"]
     out["iq"] = {"branch_ua": ids["xm1"] * 1e6, "m0_ua": ids["xm0"] * 1e6, "tail_ua": ids["xm4"] * 1e6,
                  "core_total_ua": iq * 1e6, "chain_ua": chain,
-                 "iq_5v5_worst_ua": iq * 1e6 * float(max(res_factor([T_MIN, T_MAX]) ** -1)) + max(chain.values()),
+                 "iq_5v5_worst_ua": iq * 1e6 * float(max(1 / rf_t)) + max(chain.values()),
                  "measured_idd_ua": abs(blk.one("idd")) * 1e6}
     gds3 = abs(opv["xm3"]["gds"])
     # M3's drain sits at VREF, M1's at VBE1: the mirror gives I3 = I1 (1 - gds dVsd / I), which
@@ -266,11 +264,10 @@ def analyse(progress: bool = True) -> dict:
     b = out["balance"]
     b["mirror_ratio_error_pct"] = -mirror_err * 100
     b["k_effective_schematic"] = k_sch * (1 - mirror_err)
-    b["tc_effective_library"] = tc_lib(b["k_effective_schematic"])
-    b["tc_effective_res_tempco"] = tc_res(b["k_effective_schematic"])
-    b["r2_r1_for_chosen_k"] = b["k_chosen"] / (1 - mirror_err)
-    b["r2_unit_l_for_chosen_k"] = _unit_length_for(b["r2_r1_for_chosen_k"] * r1 / n_r2, rmodel, r2u["l"],
-                                                    rvals[r2u["l"]])
+    b["tc_effective"] = tc_model(b["k_effective_schematic"])
+    b["r2_r1_for_min_k"] = b["k_min_tc"] / (1 - mirror_err)
+    b["r2_unit_l_for_min_k"] = _unit_length_for(b["r2_r1_for_min_k"] * r1 / n_r2, rmodel, r2u["l"],
+                                                 rvals[r2u["l"]])
     re3 = float(vt(T0)) / ids["xm3"]
     out["psrr"] = {"gds3_ns": gds3 * 1e9, "r_out_kohm": (r2 + re3) / 1e3,
                    "psrr_dc_db": float(-20 * np.log10(gds3 * (r2 + re3)))}
@@ -294,11 +291,11 @@ def main() -> bool:
     b, o = out["balance"], out["offset"]
     print(f"dVBE 27C {out['pnp']['dvbe27_mv']:.2f} mV vs kT/q ln{out['pnp']['n']} "
           f"{out['pnp']['dvbe27_theory_mv']:.2f} mV ({out['pnp']['dvbe_err_pct']:+.2f} %)")
-    print(f"K zero-slope {b['k_zero_slope']:.3f}; min box TC library {b['k_min_tc_library']:.3f} "
-          f"({b['tc_min_library']:.1f} ppm/C), with tempco {b['k_min_tc_res_tempco']:.3f} "
-          f"({b['tc_min_res_tempco']:.1f}); chosen {b['k_chosen']:.3f}; schematic {b['k_schematic']:.3f} "
-          f"(effective {b['k_effective_schematic']:.3f}, mirror {b['mirror_ratio_error_pct']:+.2f} %); "
-          f"R2 unit L for the chosen K: {b['r2_unit_l_for_chosen_k']:.3f} um")
+    print(f"K zero-slope {b['k_zero_slope']:.3f}; min box TC at K {b['k_min_tc']:.3f} "
+          f"({b['tc_min']:.1f} ppm/C; {b['tc_min_ptat_current']:.1f} with a truly PTAT current); "
+          f"schematic {b['k_schematic']:.3f} (effective {b['k_effective_schematic']:.3f}, mirror "
+          f"{b['mirror_ratio_error_pct']:+.2f} %, TC {b['tc_effective']:.1f}); "
+          f"R2 unit L for the min-TC K: {b['r2_unit_l_for_min_k']:.3f} um")
     print(f"sigma(VREF) hand {o['sigma_vref_mv']:.2f} mV = {o['sigma_vref_pct']:.2f} % "
           f"(target {o['target_pct']} %): " + ", ".join(f"{k} {v:.2f}" for k, v in o["terms_mv"].items()))
     print(f"headroom: worst VDD min {out['headroom']['worst_vdd_min']:.2f} V; "

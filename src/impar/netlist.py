@@ -137,8 +137,14 @@ def dut_file(block: str, variant: str = "sch") -> Path:
     if variant == "sch":
         return xschem_netlist(block)
     if variant == "rtc":
+        src = xschem_netlist(block)
+        text = apply_res_tempco(src.read_text())
+        if text == "\n".join(join_continuations(src.read_text())) + "\n":
+            # nothing replaced: the variant would silently be the schematic itself
+            raise NetlistError(f"{src}: no res_xhigh_po instance, so no 'rtc' variant of {block} "
+                               "(its resistors' tempco is modelled)")
         out = dut_dir / f"{block}_rtc.spice"
-        out.write_text(apply_res_tempco(xschem_netlist(block).read_text()))
+        out.write_text(text)
         return out
     if variant == "ext":
         ext = BUILD / "layout" / f"{block}_rc.spice"

@@ -252,7 +252,7 @@ def resistor(vref27: float, d: dict = DESIGN) -> dict:
     model, n = d["res"]["model"], d["res"]["units"]
     target = vref27 / d["ib"] / n
     ls = (20.0, 40.0)
-    r = run(fill("hand_res.spice", model=model, ls=" ".join(f"{l:g}" for l in ls)), "vthref_hand_res",
+    r = run(fill("hand_res.spice", model=model, ls=" ".join(f"{l:g}" for l in ls), temps="27"), "vthref_hand_res",
             BUILD / "sim" / "vthref_hand")
     vals = {rec["l"]: rec["r"] for rec in r.records}
     r1, r2 = vals[ls[0]], vals[ls[1]]

@@ -1,4 +1,4 @@
-* hand analysis: resistance of one kit resistor unit of each length (tt, 27 C).
+* hand analysis: resistance of one kit resistor unit of each length, at each temperature (tt).
 {LIB:tt}
 .param l=1
 I1 0 a 1u
@@ -7,11 +7,13 @@ XR a 0 0 sky130_fd_pr__{MODEL} L={l} mult=1 m=1
 foreach len {LS}
   alterparam l=$len
   reset
-  * reset returns ngspice to 27 C; this bench is at 27 C by design: say so
-  option temp=27
-  op
-  let r = v(a) / 1e-6
-  echo "@r l=$len r=$&r"
+  foreach t {TEMPS}
+    * reset returns ngspice to 27 C: the temperature is set at every point
+    option temp=$t
+    op
+    let r = v(a) / 1e-6
+    echo "@r l=$len t=$t r=$&r"
+  end
 end
 .endc
 .end

@@ -10,10 +10,10 @@ Thesis = ../shared/references/000_c9c02ce4a5fe4b3d.txt, cited by line.
 |---|---|---|---|
 | supply | 2.5-V devices, simulated at 2.3-2.5 V (1733) | 2.5 to 5.5 V rail, g5v0d10v5 devices | headroom is set at 2.5 V, -40 C (below); the top 5.5 V sits at the devices' rating, so long channels (L = 20 um) everywhere a device sees the full supply (kit note: short-L PMOS misbehave at high Vsd) |
 | oxide | thick-oxide 2.5-V MOS, minimum L 0.25 um (Table 4.9, 1696) | nfet/pfet_g5v0d10v5, minimum L 0.5 um, longest binned L 20 um | no device at minimum length: the matched devices use L = 20 um |
-| CTAT element | PMOS diode M14 (VREF_7) or a PNP (VREF_8) (1656) | pnp_05v5_W3p40L3p40, the kit's fixed vertical PNP (only two sizes exist) | VBE(27 C) = 0.680 V, -1.83 mV/K, curvature -0.64 uV/K^2 at 1.01 uA (fitted VG0 = 1.111 V, eta = 5.54) |
+| CTAT element | PMOS diode M14 (VREF_7) or a PNP (VREF_8) (1656) | pnp_05v5_W3p40L3p40, the kit's fixed vertical PNP (only two sizes exist) | VBE(27 C) = 0.679 V, -1.83 mV/K, curvature -0.64 uV/K^2 at 0.98 uA (fitted VG0 = 1.111 V, eta = 5.55) |
 | PTAT generator | self-cascode MOS pair at minimum L (1656, Table 4.9), which the thesis's own silicon blames for the +12 % dose shift (3403, 3411, 3415) and whose bias gives only -27 dB PSR (1820) | dVBE of a 1:8 pnp_05v5 pair across R1, forced by an error amplifier; mirrors referenced to VDD through a diode (M0) | dVBE = 54.04 mV at 27 C against kT/q ln8 = 53.43 mV (+1.15 %); no MOS threshold difference in the PTAT term, so the thesis's dominant dose mechanism (parasitic edge devices of a minimum-L self-cascode) is removed from it |
-| resistors | R_PTAT about 100 kOhm for 357 nA (1660) | res_xhigh_po_2p85 units: R1 = 4 x L 18.6 um (53.4 kOhm), R2 = 40 x L 18.8 um (540.2 kOhm), 2355 um^2 of resistor | ratios of like units cancel the tempco, but the branch current does not: 0.79 / 1.02 / 1.35 uA at -40/27/125 C in the library, 0.67 / 1.02 / 1.73 uA with the intended tempco (R(T)/R(27) = 1.178 / 0.784) |
-| resistor tempco | (not an issue in the thesis) | the combined library ignores res_xhigh_po's tc1/tc2 under ngspice (kit notes) | the VBE3 slope shifts by Vt*d ln(1/R)/dT: the best ratio is K = 10.136 in the library and K = 9.749 with the intended tempco; the design's resistor ratio 10.107 gives an effective K = 9.942 (see below), hand box TC 36.7 / 30.2 ppm/C in the two models. Benches run both: `rtc` applies tc1 = -2.47e-3, tc2 = 2.7e-6 as instance parameters of a plain resistor of the kit's nominal value (sheet, head and corner parameters kept) |
+| resistors | R_PTAT about 100 kOhm for 357 nA (1660) | res_high_po_0p69 units: R1 = 4 x L 28 um (54.9 kOhm), R2 = 40 x L 29.3 um (573.0 kOhm), 886 um^2 of resistor | ratios of like units cancel the tempco, but the branch current does not: 0.79 / 0.99 / 1.24 uA at -40/27/125 C (R(T)/R(27) = 0.972 / 1.060, measured on the kit model) |
+| resistor tempco | (not an issue in the thesis) | v1 used res_xhigh_po, whose tc1/tc2 the combined library ignores under ngspice (kit notes): its TC depended on which of two models one believed (42 ppm/C at the compromise). v2 (issue 11) uses res_high_po, a plain R model whose tempco ngspice applies: one model | the VBE3 slope shifts by Vt*d ln(1/R)/dT: the best ratio is K = 10.235 (hand box TC 21.4 ppm/C; 19.0 ppm/C if the current were truly PTAT); the design's resistor ratio 10.447 gives an effective K = 10.268 (see below), hand box TC 23.8 ppm/C |
 | temperature range | -40 to 125 C (1727) | -40 to 125 C | same; box-method TC over 165 K |
 | regulator | VREF_9: zero-VTH NMOS pass device, 1 mA (1711) | PMOS pass (pfet_g5v0d10v5) capless LDO, 1.8 V, 0-5 mA, 100 pF cap_mim_m3_1 on chip | see the LDO section (docs/ldo-results.md) |
 | start-up | (self-biased current source, 1656-1660) | weak pull-up chain, release by the amplifier's load current, source follower into the amplifier output | chain current 0.18 to 2.39 uA over corners and 2.5-5.5 V; never injects when running (S held low by MS3) |
@@ -22,15 +22,15 @@ Thesis = ../shared/references/000_c9c02ce4a5fe4b3d.txt, cited by line.
 
 | row | brief | decision | reason from the analysis |
 |---|---|---|---|
-| VREF | near 1.2 V | held to 1.17-1.25 V; nominal 1.220 V (+-10 mV) stated for the +-3 % yield window | the zero-TC point of pnp_05v5 at 1.01 uA is VBE + K dVBE = 1.230 V (hand); corners move it by a few mV; the window leaves 3 sigma of the hand mismatch estimate |
-| supply 2.5-5.5 V | confirmed | | amplifier headroom needs VBE(-40 C) + Vsg(pair, -40 C) + 0.2 V = 2.20 V worst corner, below 2.5 V |
-| Iq <= 20 uA | confirmed (design target 15 uA at 5.5 V) | | core 6.14 uA at 27 C (3 branches of 1.02 uA, M0 2.04 uA, tail 1.03 uA) plus the start-up chain, at most 2.39 uA |
-| TC <= 50 ppm/C | confirmed | | hand box TC 36.7 (library) / 30.2 (intended tempco) ppm/C at the design's effective ratio; the two models' optima differ by 4.0 %, which alone costs about half the budget: the design target of 25 ppm/C is not reachable in both models at once without curvature correction (open) |
+| VREF | near 1.2 V | held to 1.17-1.25 V; nominal 1.238 V (+-10 mV) stated for the +-3 % yield window | the zero-TC point of pnp_05v5 at 0.98 uA is VBE + K dVBE = 1.247 V (hand); corners move it by a few mV; the window leaves 3 sigma of the hand mismatch estimate |
+| supply 2.5-5.5 V | confirmed | | amplifier headroom needs VBE(-40 C) + Vsg(pair, -40 C) + 0.2 V = 2.19 V worst corner, below 2.5 V |
+| Iq <= 20 uA | confirmed (design target 15 uA at 5.5 V) | | core 5.98 uA at 27 C (3 branches of 0.99 uA, M0 1.99 uA, tail 1.02 uA) plus the start-up chain, at most 2.39 uA |
+| TC <= 50 ppm/C | confirmed | | hand box TC 23.8 ppm/C at the design's effective ratio, all of it VBE's curvature: the design target of 20 ppm/C (issue 11) needs curvature correction (open, see below) |
 | line regulation <= 2 mV/V | confirmed | | M1, M2 and M3 see the same change of Vsd with VDD, so the loop, which holds M1 and M2 at dVBE/R1, cancels M3's change too; what is left is the mismatch of their output conductances |
 | PSRR >= 40 dB at 1 kHz | confirmed | | without the loop, M3's output conductance alone would give 35 dB (gds3 (R2 + re3)); the gate of the mirror follows VDD through M0, and the loop adds its gain at 1 kHz on top |
 | start-up <= 100 us | confirmed | | |
-| MC sigma <= 1 % | confirmed (design target 0.6 %) | | hand sigma 6.21 mV = 0.51 % from measured pair sigmas (offset gain K = 10.11): amplifier pair 3.78 mV, amplifier load 2.93 mV, mirror M1/M2 1.75 mV, mirror M3 3.17 mV, pnp Q1/Q2 0.81 mV, R2/R1 ratio 1.40 mV |
-| yield >= 95 % at 2.5 V, -40 C | confirmed | | +-3 % is 5.9 hand sigmas |
+| MC sigma <= 1 % | confirmed (design target 0.6 %) | | hand sigma 6.51 mV = 0.52 % from measured pair sigmas (offset gain K = 10.45): amplifier pair 3.91 mV, amplifier load 3.22 mV, mirror M1/M2 1.83 mV, mirror M3 3.31 mV, pnp Q1/Q2 0.84 mV, R2/R1 ratio 1.35 mV |
+| yield >= 95 % at 2.5 V, -40 C | confirmed | | +-3 % is 5.7 hand sigmas |
 
 No active limit differs from the brief except where spec/ says so with its reason; after
 this milestone the table is fixed (tests/test_spec.py).
@@ -38,30 +38,36 @@ this milestone the table is fixed (tests/test_spec.py).
 ## Where simulation moved the design
 
 - **Effective ratio.** M3's drain sits at VREF and M1's at VBE1, so M3 carries
-  -1.63 % of M1's current (its gds times the Vsd difference): the effective K is
-  9.942 for a resistor ratio of 10.107. The hand analysis now includes this term
+  -1.70 % of M1's current (its gds times the Vsd difference): the effective K is
+  10.268 for a resistor ratio of 10.447. The hand analysis now includes this term
   (`mirror_ratio_error_pct`).
-- **Supply dependence of the TC.** At 5.5 V the simulated TC is about 7 ppm/C worse at the
-  hot end than at 2.5 V (a drop of about 1.6 mV at 125 C that the hand model of VBE and dVBE
-  does not have). The R2 unit length was set from simulation to balance the worst TC of
-  the library model (worst at 5.5 V) against the intended-tempco model (worst at 2.5 V):
-  the hand analysis's compromise alone (R2 unit 18.855 um) leaves the tempco model
-  at about 45 ppm/C at 2.5 V; the schematic uses 18.8 um, about 42 ppm/C worst in both.
-- **Curvature.** The hand fit gives eta = 5.54 for pnp_05v5 (a PTAT-biased VBE bends
-  more than the textbook eta of about 4), so even the best ratio in one model leaves
-  19 ppm/C (library) and 12 ppm/C (tempco); the design target of
-  25 ppm/C at the worst corner would need curvature correction in both models at once.
+- **R2 from simulation.** The hand analysis puts the min-TC R2 unit at 29.200 um; the
+  schematic's 29.3 um minimises the worst TC of the simulated block over the CI corners and
+  the three supplies (23.8-25.1 ppm/C; v1 with res_xhigh_po: 42 ppm/C).
+- **Curvature.** The hand fit gives eta = 5.55 for pnp_05v5 (a PTAT-biased VBE bends
+  more than the textbook eta of about 4), and res_high_po's positive tempco makes the branch
+  current rise more slowly than T, so the best ratio leaves 21 ppm/C. Tried in
+  simulation (bandgap v2): a resistor from Q2's or from Q3's emitter to VSS subtracts a current
+  proportional to VBE from one device; to first order that rescales VBE's own term (curvature
+  included) rather than adding the Vt ln T term a correction needs, and the block measured
+  19-36 ppm/C with it. A correction needs a current with another temperature exponent (VREF/R
+  through a second amplifier, or a PTAT^2 term): open.
+- **PSRR (v2).** The input pair's bodies were on VDD: its body effect made the tail follow VDD
+  (0.21 V/V) and the pair's gate capacitance (about 4 pF) coupled that into e1 and m, where the
+  loop cannot tell it from a change of the PTAT current: 46 dB at 1 kHz. With the bodies on the
+  tail (own n-well) the block gives 61-62 dB at 2.5 V. At 5.5 V the figure (47-57 dB) equals the
+  10-Hz one: there the mirror's output conductance at 4 V of Vsd differs between M3 and M1/M2.
 
 ## Emitter ratio
 
 | N | K = R2/R1 for zero slope | offset gain to VREF | dVBE (mV) | PNP array |
 |---|---|---|---|---|
-| 2 | 30.638 | 30.64 | 17.9 | 2x2 + dummy ring = 16 devices |
-| 4 | 15.319 | 15.32 | 35.9 | 3x3 + dummy ring = 25 devices |
-| 8 | 10.213 | 10.21 | 53.8 | 3x3 + dummy ring = 25 devices |
-| 15 | 7.842 | 7.84 | 70.0 | 4x4 + dummy ring = 36 devices |
-| 24 | 6.682 | 6.68 | 82.2 | 5x5 + dummy ring = 49 devices |
-| 48 | 5.486 | 5.49 | 100.1 | 7x7 + dummy ring = 81 devices |
+| 2 | 30.677 | 30.68 | 17.9 | 2x2 + dummy ring = 16 devices |
+| 4 | 15.338 | 15.34 | 35.9 | 3x3 + dummy ring = 25 devices |
+| 8 | 10.226 | 10.23 | 53.8 | 3x3 + dummy ring = 25 devices |
+| 15 | 7.852 | 7.85 | 70.0 | 4x4 + dummy ring = 36 devices |
+| 24 | 6.691 | 6.69 | 82.2 | 5x5 + dummy ring = 49 devices |
+| 48 | 5.493 | 5.49 | 100.1 | 7x7 + dummy ring = 81 devices |
 
 N = 8 keeps the array a 3x3 common centroid (Q2 around Q1) with a dummy ring; a larger N lowers the
 offset gain but needs a 5x5 or larger array.
@@ -69,28 +75,28 @@ offset gain but needs a 5x5 or larger array.
 ## Offset budget
 
 Pair sigmas measured by Monte Carlo of the kit models (tt_mm, 40 seeds) at the block's own
-currents: amplifier pair 0.374 mV, stacked load 0.391 mV, mirror 0.582 mV, unit PNP 0.107 mV,
-unit resistor 0.69 %; gm pair/load/mirror 9.51/7.04/11.76 uS.
+currents: amplifier pair 0.374 mV, stacked load 0.391 mV, mirror 0.581 mV, unit PNP 0.107 mV,
+unit resistor 0.65 %; gm pair/load/mirror 8.82/6.95/11.56 uS.
 
 | contribution | sigma of VREF (mV) |
 |---|---|
-| amplifier pair | 3.78 |
-| amplifier load | 2.93 |
-| mirror M1/M2 | 1.75 |
-| mirror M3 | 3.17 |
-| pnp Q1/Q2 | 0.81 |
-| R2/R1 ratio | 1.40 |
-| total (rss) | 6.21 (0.51 %) |
+| amplifier pair | 3.91 |
+| amplifier load | 3.22 |
+| mirror M1/M2 | 1.83 |
+| mirror M3 | 3.31 |
+| pnp Q1/Q2 | 0.84 |
+| R2/R1 ratio | 1.35 |
+| total (rss) | 6.51 (0.52 %) |
 
 ## Headroom at 2.5 V
 
 | corner | Vsg of the input pair at -40 C (V) | VDD needed (V) |
 |---|---|---|
-| ss | 1.196 | 2.20 |
+| ss | 1.196 | 2.19 |
 | ff | 1.115 | 2.11 |
-| tt | 1.156 | 2.16 |
+| tt | 1.155 | 2.15 |
 
-The output branch needs VREF + about 0.3 V = 1.53 V.
+The output branch needs VREF + about 0.3 V = 1.55 V.
 
 ## vthref: a threshold-difference reference for the 3.3 V rail (issue 13)
 

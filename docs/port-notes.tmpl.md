@@ -12,8 +12,8 @@ Thesis = ../shared/references/000_c9c02ce4a5fe4b3d.txt, cited by line.
 | oxide | thick-oxide 2.5-V MOS, minimum L 0.25 um (Table 4.9, 1696) | nfet/pfet_g5v0d10v5, minimum L 0.5 um, longest binned L 20 um | no device at minimum length: the matched devices use L = 20 um |
 | CTAT element | PMOS diode M14 (VREF_7) or a PNP (VREF_8) (1656) | pnp_05v5_W3p40L3p40, the kit's fixed vertical PNP (only two sizes exist) | VBE(27 C) = {vbe27:.3f} V, {vbe_slope:.2f} mV/K, curvature {vbe_curv:.2f} uV/K^2 at {i0:.2f} uA (fitted VG0 = {vg0:.3f} V, eta = {eta:.2f}) |
 | PTAT generator | self-cascode MOS pair at minimum L (1656, Table 4.9), which the thesis's own silicon blames for the +12 % dose shift (3403, 3411, 3415) and whose bias gives only -27 dB PSR (1820) | dVBE of a 1:{n} pnp_05v5 pair across R1, forced by an error amplifier; mirrors referenced to VDD through a diode (M0) | dVBE = {dvbe27:.2f} mV at 27 C against kT/q ln{n} = {dvbe27_th:.2f} mV ({dvbe_err:+.2f} %); no MOS threshold difference in the PTAT term, so the thesis's dominant dose mechanism (parasitic edge devices of a minimum-L self-cascode) is removed from it |
-| resistors | R_PTAT about 100 kOhm for 357 nA (1660) | res_xhigh_po_2p85 units: R1 = {r1_units} x L {r1_l:g} um ({r1:.1f} kOhm), R2 = {r2_units} x L {r2_l:g} um ({r2:.1f} kOhm), {r_area:.0f} um^2 of resistor | ratios of like units cancel the tempco, but the branch current does not: {i_lib_m40:.2f} / {i_lib_27:.2f} / {i_lib_125:.2f} uA at -40/27/125 C in the library, {i_tc_m40:.2f} / {i_tc_27:.2f} / {i_tc_125:.2f} uA with the intended tempco (R(T)/R(27) = {rf_m40:.3f} / {rf_125:.3f}) |
-| resistor tempco | (not an issue in the thesis) | the combined library ignores res_xhigh_po's tc1/tc2 under ngspice (kit notes) | the VBE3 slope shifts by Vt*d ln(1/R)/dT: the best ratio is K = {k_lib:.3f} in the library and K = {k_res:.3f} with the intended tempco; the design's resistor ratio {k_sch:.3f} gives an effective K = {k_eff:.3f} (see below), hand box TC {tc_eff_lib:.1f} / {tc_eff_res:.1f} ppm/C in the two models. Benches run both: `rtc` applies tc1 = -2.47e-3, tc2 = 2.7e-6 as instance parameters of a plain resistor of the kit's nominal value (sheet, head and corner parameters kept) |
+| resistors | R_PTAT about 100 kOhm for 357 nA (1660) | {rmodel} units: R1 = {r1_units} x L {r1_l:g} um ({r1:.1f} kOhm), R2 = {r2_units} x L {r2_l:g} um ({r2:.1f} kOhm), {r_area:.0f} um^2 of resistor | ratios of like units cancel the tempco, but the branch current does not: {i_m40:.2f} / {i_27:.2f} / {i_125:.2f} uA at -40/27/125 C (R(T)/R(27) = {rf_m40:.3f} / {rf_125:.3f}, measured on the kit model) |
+| resistor tempco | (not an issue in the thesis) | v1 used res_xhigh_po, whose tc1/tc2 the combined library ignores under ngspice (kit notes): its TC depended on which of two models one believed (42 ppm/C at the compromise). v2 (issue 11) uses res_high_po, a plain R model whose tempco ngspice applies: one model | the VBE3 slope shifts by Vt*d ln(1/R)/dT: the best ratio is K = {k_min:.3f} (hand box TC {tc_min:.1f} ppm/C; {tc_ptat:.1f} ppm/C if the current were truly PTAT); the design's resistor ratio {k_sch:.3f} gives an effective K = {k_eff:.3f} (see below), hand box TC {tc_eff:.1f} ppm/C |
 | temperature range | -40 to 125 C (1727) | -40 to 125 C | same; box-method TC over 165 K |
 | regulator | VREF_9: zero-VTH NMOS pass device, 1 mA (1711) | PMOS pass (pfet_g5v0d10v5) capless LDO, 1.8 V, 0-5 mA, 100 pF cap_mim_m3_1 on chip | see the LDO section (docs/ldo-results.md) |
 | start-up | (self-biased current source, 1656-1660) | weak pull-up chain, release by the amplifier's load current, source follower into the amplifier output | chain current {chain_min:.2f} to {chain_max:.2f} uA over corners and 2.5-5.5 V; never injects when running (S held low by MS3) |
@@ -25,7 +25,7 @@ Thesis = ../shared/references/000_c9c02ce4a5fe4b3d.txt, cited by line.
 | VREF | near 1.2 V | held to 1.17-1.25 V; nominal {vref_nom:.3f} V (+-10 mV) stated for the +-3 % yield window | the zero-TC point of pnp_05v5 at {i0:.2f} uA is VBE + K dVBE = {vref27:.3f} V (hand); corners move it by a few mV; the window leaves 3 sigma of the hand mismatch estimate |
 | supply 2.5-5.5 V | confirmed | | amplifier headroom needs VBE(-40 C) + Vsg(pair, -40 C) + 0.2 V = {vdd_min:.2f} V worst corner, below 2.5 V |
 | Iq <= 20 uA | confirmed (design target 15 uA at 5.5 V) | | core {iq_core:.2f} uA at 27 C (3 branches of {ibranch:.2f} uA, M0 {im0:.2f} uA, tail {itail:.2f} uA) plus the start-up chain, at most {chain_max:.2f} uA |
-| TC <= 50 ppm/C | confirmed | | hand box TC {tc_eff_lib:.1f} (library) / {tc_eff_res:.1f} (intended tempco) ppm/C at the design's effective ratio; the two models' optima differ by {k_gap:.1f} %, which alone costs about half the budget: the design target of 25 ppm/C is not reachable in both models at once without curvature correction (open) |
+| TC <= 50 ppm/C | confirmed | | hand box TC {tc_eff:.1f} ppm/C at the design's effective ratio, all of it VBE's curvature: the design target of 20 ppm/C (issue 11) needs curvature correction (open, see below) |
 | line regulation <= 2 mV/V | confirmed | | M1, M2 and M3 see the same change of Vsd with VDD, so the loop, which holds M1 and M2 at dVBE/R1, cancels M3's change too; what is left is the mismatch of their output conductances |
 | PSRR >= 40 dB at 1 kHz | confirmed | | without the loop, M3's output conductance alone would give {psrr_dc:.0f} dB (gds3 (R2 + re3)); the gate of the mirror follows VDD through M0, and the loop adds its gain at 1 kHz on top |
 | start-up <= 100 us | confirmed | | |
@@ -41,16 +41,22 @@ this milestone the table is fixed (tests/test_spec.py).
   {mirror_err:+.2f} % of M1's current (its gds times the Vsd difference): the effective K is
   {k_eff:.3f} for a resistor ratio of {k_sch:.3f}. The hand analysis now includes this term
   (`mirror_ratio_error_pct`).
-- **Supply dependence of the TC.** At 5.5 V the simulated TC is about 7 ppm/C worse at the
-  hot end than at 2.5 V (a drop of about 1.6 mV at 125 C that the hand model of VBE and dVBE
-  does not have). The R2 unit length was set from simulation to balance the worst TC of
-  the library model (worst at 5.5 V) against the intended-tempco model (worst at 2.5 V):
-  the hand analysis's compromise alone (R2 unit {r2_l_hand:.3f} um) leaves the tempco model
-  at about 45 ppm/C at 2.5 V; the schematic uses {r2_l:g} um, about 42 ppm/C worst in both.
+- **R2 from simulation.** The hand analysis puts the min-TC R2 unit at {r2_l_hand:.3f} um; the
+  schematic's {r2_l:g} um minimises the worst TC of the simulated block over the CI corners and
+  the three supplies (23.8-25.1 ppm/C; v1 with res_xhigh_po: 42 ppm/C).
 - **Curvature.** The hand fit gives eta = {eta:.2f} for pnp_05v5 (a PTAT-biased VBE bends
-  more than the textbook eta of about 4), so even the best ratio in one model leaves
-  {tc_min_lib:.0f} ppm/C (library) and {tc_min_res:.0f} ppm/C (tempco); the design target of
-  25 ppm/C at the worst corner would need curvature correction in both models at once.
+  more than the textbook eta of about 4), and res_high_po's positive tempco makes the branch
+  current rise more slowly than T, so the best ratio leaves {tc_min:.0f} ppm/C. Tried in
+  simulation (bandgap v2): a resistor from Q2's or from Q3's emitter to VSS subtracts a current
+  proportional to VBE from one device; to first order that rescales VBE's own term (curvature
+  included) rather than adding the Vt ln T term a correction needs, and the block measured
+  19-36 ppm/C with it. A correction needs a current with another temperature exponent (VREF/R
+  through a second amplifier, or a PTAT^2 term): open.
+- **PSRR (v2).** The input pair's bodies were on VDD: its body effect made the tail follow VDD
+  (0.21 V/V) and the pair's gate capacitance (about 4 pF) coupled that into e1 and m, where the
+  loop cannot tell it from a change of the PTAT current: 46 dB at 1 kHz. With the bodies on the
+  tail (own n-well) the block gives 61-62 dB at 2.5 V. At 5.5 V the figure (47-57 dB) equals the
+  10-Hz one: there the mirror's output conductance at 4 V of Vsd differs between M3 and M1/M2.
 
 ## Emitter ratio
 
