@@ -191,7 +191,8 @@ _vthref, CI corners, measured 2026-12-16_
 
 The DUT switch: every bench includes `{DUT}`, filled by `netlist.dut_file(block, variant)`:
 `sch` (xschem netlist, signed off), `rtc` (the same with the intended res_xhigh_po tempco,
-which the combined library ignores), `ext` (extracted layout), `fault:<name>` (a planted
+which the combined library ignores; LDO and vthref only: since v2 the bandgap uses
+res_high_po, whose tempco is modelled, and asking for its rtc is an error), `ext` (extracted layout), `fault:<name>` (a planted
 fault made from the schematic netlist).
 
 ## Simulation notes
