@@ -1137,3 +1137,23 @@ def main(argv=None) -> int:
         plots(sets, meta, OUT / "img")
         print(f"dose: short-form report {write_report(sets, meta, OUT / 'dose-report-short.md')}")
     return 0
+
+
+# ------------------------------------------------------------------ figures for the list of targets
+def target_figures(conditions=CONDITIONS, variant: str = "sch", tag: str = "dose_targets") -> dict:
+    """The two dose targets of issue 11 as figures of the characterisation, at each condition
+    (VDD 3.3 V): dose_pnp_x3_pct, |dVREF| / VREF in % with the PNP base current x3 (the kit
+    PNP's own beta at that corner); dose_leak_regulates, 1 when VREF settles within 10 % of its
+    undosed value with LEAK_FAIL A/um of drain leakage on every nfet and pfet, else 0."""
+    dut = make_dut("bandgap", variant)
+    figs: dict = {"dose_pnp_x3_pct": [], "dose_leak_regulates": []}
+    for corner, temp in conditions:
+        x3 = pnpx_x3(pnp_beta(corner, temp))
+        pts = [{}, {"pnpx": x3}, {"ilkn": LEAK_FAIL, "ilkp": LEAK_FAIL}]
+        p0, px, pl = run_points(pts, corner, temp, [dut], tag=f"{tag}_{variant}")
+        v0 = p0.values["vref"]
+        lab = f"{corner} {temp:g}C {VDD:g}V"
+        figs["dose_pnp_x3_pct"].append((f"{lab} pnpx {x3:.3f}", abs(px.values["vref"] / v0 - 1) * 100))
+        ok = pl.settled and abs(pl.values["vref"] / v0 - 1) < 0.10
+        figs["dose_leak_regulates"].append((f"{lab} {LEAK_FAIL:g} A/um (VREF {pl.values['vref']:.3f} V)", 1.0 if ok else 0.0))
+    return figs

@@ -30,6 +30,11 @@ def bandgap_figures(dut: str = "sch", full: bool = False, mc: int = 40, plots: b
     if mc:
         mfigs, extra = mc_figures(dut, mc)
         figs.update(mfigs)
+    if dut == "sch":
+        # the two dose targets of issue 11 (spec/targets.csv) as measured figures: about 20 s
+        from .dose import target_figures
+
+        figs.update(target_figures(bandgap.CI_CONDITIONS))
     if plots:
         from . import plots as pl
 
