@@ -64,7 +64,7 @@ FAULT_CASES = [
     ("r2_unit_short", ("supply",), TT, {}, "vref_nom_v"),
     ("startup_stuck", ("supply",), TT, {}, "vref_5v5_v"),
     ("m0_wide", ("supply",), TT, {}, "iq_ua"),
-    ("q3_double", ("temp",), TT, {"temp_vdds": (3.3,)}, "tc_ppm"),
+    ("q3_quad", ("temp",), TT, {"temp_vdds": (3.3,)}, "tc_ppm"),
     ("cc_to_vdd", ("ac",), TT, {}, "psrr_1k_db"),
     ("cc_half", ("loop",), TT, {}, "loop_pm_deg"),
     ("load_x4", ("loop",), TT, {}, "loop_gm_db"),

@@ -57,8 +57,9 @@ FAULTS = {
                     "amplifier load mirror four times larger: its pole at nd falls -> loop gain margin"),
         "m0_wide": ("XM0", _set(W=240), "mirror diode M0 ten times wider: its branch draws ten times more "
                     "-> quiescent current"),
-        "q3_double": ("XQ3", _set(m=2), "a second PNP unit in parallel with Q3: VBE3 loses Vt ln 2 of its "
-                      "PTAT part -> TC"),
+        "q3_quad": ("XQ3", _set(m=4), "three more PNP units in parallel with Q3: VBE3 loses Vt ln 4, a PTAT "
+                    "term of -0.12 mV/K, so VREF tilts -> TC (one extra unit, -0.06 mV/K, stays under 50 ppm/C "
+                    "since v2 centred the TC at 25 ppm/C)"),
         "r2_unit_short": ("XR2[0]", _set(L=0.5), "one of the 40 R2 units nearly shorted -> nominal VREF"),
         "cc_to_vdd": ("XCC", _node(1, "VDD"), "compensation capacitor on VDD instead of VSS: the supply "
                       "couples into o1 -> PSRR"),
