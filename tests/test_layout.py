@@ -64,7 +64,7 @@ def test_lvs_reference_is_the_schematic_alone(built):
     n_rd = len(re.findall(r"^use \S+ +RD_", res, re.M))
     assert n_qd >= 16 and n_rd >= 2                                   # a full ring, both row ends
     assert sum("pnp" in i.model for i in dummies) == n_qd
-    assert sum("res_xhigh" in i.model for i in dummies) == n_rd
+    assert sum("__res_" in i.model for i in dummies) == n_rd
     assert not hasattr(L, "reference") and not hasattr(L, "_dummies")
 
 
@@ -128,6 +128,11 @@ def test_fault_is_caught(built, name):
         assert all("bg_start_n" in p for p in det), det
     if name in ("r1_short", "open_net"):
         assert "netlists do not match" in det, det
+    if name == "pair_well_merged":
+        # the pair's n-well (tail) is its own: merged with a VDD well, LVS sees the short
+        # and the ring check sees the pair's ring reach the VDD trunk
+        assert r["by"] == {"lvs": True, "ring": True}, det
+        assert any("bg_opamp_p" in p and "net tail" in p and "VDD" in p for p in det), det
     if name == "dummy_pnp_removed":
         assert r["by"] == {"lvs": True, "ring": True}, det
         assert "lvs: property errors" in det, det              # 29 PNPs against the schematic's 30

@@ -48,6 +48,7 @@ FAULTS = {
     "missized": "lvs",         # one finger of M2 drawn 1 um wider (property error)
     "open_net": "lvs",         # trunk of e1 cut below the core mirror
     "dummy_pnp_removed": "lvs ring",   # one dummy of the PNP ring deleted: both must fail
+    "pair_well_merged": "lvs ring",    # the pair's n-well (tail) merged with the VDD n-well above it
 }
 
 TIMES: dict[str, float] = {}
@@ -476,7 +477,7 @@ def _size() -> tuple[float, float]:
 def device_summary() -> list[tuple[str, str]]:
     """Devices per sub-block from the generated cells."""
     out = []
-    for cell in ("bg_core", "bg_opamp_p", "bg_start_p", "bg_start_n", "bg_opamp_n", "bg_res", "bg_pnp", "bg_cap"):
+    for cell in ("bg_core", "bg_mirror_p", "bg_opamp_p", "bg_start_p", "bg_start_n", "bg_opamp_n", "bg_res", "bg_pnp", "bg_cap"):
         text = (MAG / f"{cell}.mag").read_text()
         uses = re.findall(r"^use (\S+) +(\S+)", text, re.M)
         out.append((cell, str(len(uses))))

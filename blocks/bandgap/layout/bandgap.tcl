@@ -19,11 +19,15 @@ bg::read_netlist $env(BG_NETLIST)
 # {abba A B ...}: pairs A B interdigitated ABBA in one row; {row A B}: each
 # device's fingers side by side; {pre A B}: A's fingers at the left end of the
 # first row so far, B's of the second (same width: the centroids stay put).
-# M0 (mirror diode) and M4 (tail source) sit beside the tall input pair,
-# where their rows have room, in the n-well of the op-amp's p block.
+# Each block's ring (and a p block's n-well) is tied to the body net that its
+# devices share in the netlist (VDD for M1-M3, M0, M4 and the start-up p
+# devices; `tail` for the input pair MP1/MP2, whose n-well is its own).
+# M0 (mirror diode) and M4 (tail source) have their body on VDD: they sit in
+# their own VDD n-well (bg_mirror_p), not beside the pair.
 set MOS {
-    bg_core    p {{cc2 M1 M2 M3}}
-    bg_opamp_p p {{cc2 MP1 MP2} {pre M0 M4}}
+    bg_core     p {{cc2 M1 M2 M3}}
+    bg_mirror_p p {{row M0 M4}}
+    bg_opamp_p  p {{cc2 MP1 MP2}}
     bg_start_p p {{row MS2A MS2B MS2C}}
     bg_start_n n {{row MS3 MS1}}
     bg_opamp_n n {{abba MN1A MN2A MN1B MN2B} {row MCSA} {row MCSB}}
@@ -89,18 +93,24 @@ proc expand_rows {spec} {
     return $rows
 }
 
-# resistor units of a chain, in chain order: {inst nodeA nodeB L}
+# resistor units of a chain, in netlist order: {inst nodeA nodeB L model}.
+# The model is the netlist's (any res_high_po_* / res_xhigh_po_*, see
+# bg::devcell res); all units of one chain must share it.
 proc chain {prefix} {
     set us {}
+    set models {}
     foreach d $bg::devnames {
         if {[regexp "^${prefix}(_\\d+)?\$" $d]} {
-            if {![string match *res_xhigh_po_2p85 [bg::d $d model]]} { error "$d is not a res_xhigh_po_2p85" }
+            set model [bg::d $d model]
+            if {![regexp {^sky130_fd_pr__res_x?high_po_} $model]} { error "$d is $model, not a res_high_po / res_xhigh_po" }
             if {[m_of $d] != 1} { error "$d: m>1 not drawn" }
             lassign [bg::d $d nets] a b s
             if {$s ne "VSS"} { error "$d: substrate terminal $s, not VSS" }
-            lappend us [list $d $a $b [bg::d $d L]]
+            lappend us [list $d $a $b [bg::d $d L] $model]
+            lappend models $model
         }
     }
+    if {[llength [lsort -unique $models]] > 1} { error "$prefix units mix models: [lsort -unique $models]" }
     # order: follow the chain from its end that no other unit shares
     set cnt {}
     foreach u $us { dict incr cnt [lindex $u 1]; dict incr cnt [lindex $u 2] }
@@ -111,7 +121,9 @@ set R2 [chain $RES_OUT]
 set nrow [llength $R1]
 if {$nrow < 1} { error "no $RES_PTAT units" }
 set per [expr {int(ceil([llength $R2] / double($nrow)))}]
+# end dummies: a unit of R2 (model and L), every terminal on VSS
 set LD [lindex $R2 0 3]
+set MD [lindex $R2 0 4]
 set RROWS {}
 set j 0
 for {set r 0} {$r < $nrow} {incr r} {
@@ -121,16 +133,16 @@ for {set r 0} {$r < $nrow} {incr r} {
     set o {}
     set flip 0
     foreach u $mine {
-        lassign $u inst a b L
-        if {$flip} { lappend o [list $inst $b $a $L] } else { lappend o [list $inst $a $b $L] }
+        lassign $u inst a b L model
+        if {$flip} { lappend o [list $inst $b $a $L $model] } else { lappend o [list $inst $a $b $L $model] }
         set flip [expr {!$flip}]
     }
     set h [expr {[llength $o] / 2}]
-    set row [list [list RD_${r}_L VSS VSS $LD]]
+    set row [list [list RD_${r}_L VSS VSS $LD $MD]]
     lappend row {*}[lrange $o 0 [expr {$h-1}]]
     lappend row [lindex $R1 $r]
     lappend row {*}[lrange $o $h end]
-    lappend row [list RD_${r}_R VSS VSS $LD]
+    lappend row [list RD_${r}_R VSS VSS $LD $MD]
     lappend RROWS $row
 }
 
@@ -162,6 +174,15 @@ for {set r -1} {$r <= [llength $PNP_CORE]} {incr r} {
     lappend GRID $gr; lappend GNAMES $gn
 }
 
+# the body net of a block: the one its devices share in the netlist
+proc body_net {cell rows} {
+    set bs {}
+    foreach row $rows { foreach f $row { lappend bs [lindex [bg::d $f nets] 3] } }
+    set bs [lsort -unique $bs]
+    if {[llength $bs] != 1} { error "$cell: its devices have the bodies {$bs}: one n-well / ring per body net, split the block" }
+    return [lindex $bs 0]
+}
+
 # ------------------------------------------------------------------ net pre-pass
 set MOSROWS {}
 foreach {cell type spec} $MOS {
@@ -174,6 +195,9 @@ foreach {cell type spec} $MOS {
         foreach n $bn { bg::note_net $n $cell:$r:b }
         incr r
     }
+    # the ring's net leaves the block at its ring pads: a channel's segment of it
+    # must reach the port edge too (the bus joins them)
+    bg::note_net [body_net $cell $rows] $cell:ring
 }
 set r 0
 foreach row $RROWS {
@@ -183,17 +207,32 @@ foreach row $RROWS {
 foreach row $GRID { foreach e $row { if {$e ne "-"} { bg::note_net $e bg_pnp } } }
 foreach n [bg::d $CAP nets] { bg::note_net $n bg_cap }
 
+# ------------------------------------------------------------------ floorplan
+# Two columns of blocks, top to bottom, either side of the bus; a block's
+# ports face the bus (left column: right edge, right column: left edge).  The
+# PNP array sits under the op-amp's n block: with the taller high_po resistor
+# rows it evens the two columns out.
+set LEFT  {bg_core bg_mirror_p bg_opamp_p bg_start_p bg_start_n bg_opamp_n bg_pnp}
+set RIGHT {bg_res bg_cap}
+proc side_of {cell} {
+    global LEFT RIGHT
+    if {$cell in $LEFT} { return R }
+    if {$cell in $RIGHT} { return L }
+    error "floorplan: block $cell is in neither column"
+}
+
 # ------------------------------------------------------------------ blocks
-foreach {cell type spec} $MOS { bg::mos_block $cell $type [dict get $MOSROWS $cell] R }
-bg::res_block bg_res $RROWS L
-bg::pnp_block bg_pnp $GRID $GNAMES L
+foreach {cell type spec} $MOS {
+    set rows [dict get $MOSROWS $cell]
+    bg::mos_block $cell $type $rows [side_of $cell] [body_net $cell $rows]
+}
+bg::res_block bg_res $RROWS [side_of bg_res]
+bg::pnp_block bg_pnp $GRID $GNAMES [side_of bg_pnp]
 set cm [m_of $CAP]
 if {$cm % $CAP_NX} { error "CC m=$cm is not a multiple of CAP_NX=$CAP_NX" }
-bg::cap_block bg_cap $CAP $CAP_NX [expr {$cm / $CAP_NX}] L
+bg::cap_block bg_cap $CAP $CAP_NX [expr {$cm / $CAP_NX}] [side_of bg_cap]
 
 # ------------------------------------------------------------------ top: two columns and a bus
-set LEFT  {bg_core bg_opamp_p bg_start_p bg_start_n bg_opamp_n}
-set RIGHT {bg_res bg_pnp bg_cap}
 set GAPB 600
 load bandgap
 set nets {}

@@ -43,14 +43,19 @@ proc bg::mos_row_nets {row} {
 
 # ------------------------------------------------------------------ MOS block
 # rows: top to bottom, each a list of device names (one entry per finger).
-# type: p (n-well, n-tap ring, body VDD) or n (p-tap ring, body VSS).
-proc bg::mos_block {cell type rows pside} {
+# type: p (own n-well, n-tap ring) or n (p-tap ring).
+# bnet: the body net of every device in the block, which the ring (and, for
+# p, the block's n-well) is tied to; default VDD for p, VSS for n.  A p block
+# whose body is not VDD (e.g. an input pair on its tail) is an n-well of its
+# own potential: the top level keeps it 2 um from every other n-well (nwell.8).
+proc bg::mos_block {cell type rows pside {bnet ""}} {
     variable RW; variable EDGE; variable GAP; variable TP; variable D0; variable CM
     variable NWM; variable SP; variable geo; variable ports; variable side; variable info
     set side($cell) $pside
     set ports($cell) {}
     set kind [expr {$type eq "p" ? "pmos" : "nmos"}]
-    set bnet [expr {$type eq "p" ? "VDD" : "VSS"}]
+    if {$bnet eq ""} { set bnet [expr {$type eq "p" ? "VDD" : "VSS"}] }
+    if {$type eq "n" && $bnet ne "VSS"} { error "mos_block $cell: an n block sits in the substrate, its body must be VSS (not $bnet)" }
     set nr [llength $rows]
     # ---- horizontal placement
     set xmax 0
@@ -153,12 +158,15 @@ proc bg::mos_block {cell type rows pside} {
                               [expr {$type eq "p" ? $rx1+$NWM : $rx1}] [expr {$type eq "p" ? $ytop+$NWM : $ytop}]]
     set info($cell,fingers) $R
     property ring "0 0 $rx1 $ytop $RW $tt mv"
+    property ringnet $bnet
     property devices $devs
     property blocktype mos$type
+    set info($cell,ringnet) $bnet
 }
 
 # ------------------------------------------------------------------ resistor array
-# rows: top to bottom; a unit is {inst topnet botnet L}; dummies have inst RD*.
+# rows: top to bottom; a unit is {inst topnet botnet L model} (model: the
+# netlist's resistor model, see bg::devcell res); dummies have inst RD*.
 proc bg::res_block {cell rows pside} {
     variable RW; variable EDGE; variable TP; variable D0; variable CM; variable SP
     variable geo; variable ports; variable side; variable info
@@ -172,8 +180,8 @@ proc bg::res_block {cell rows pside} {
         set x [expr {$RW + $EDGE}]
         set us {}
         foreach un $row {
-            lassign $un inst tn bn L
-            set c [bg::devcell res $L]
+            lassign $un inst tn bn L model
+            set c [bg::devcell res $model $L]
             lassign $geo($c,bbox) bx0 by0 bx1 by1
             set ox [expr {$x - $bx0}]
             lappend us [list $inst $c $ox $tn $bn]
@@ -232,6 +240,7 @@ proc bg::res_block {cell rows pside} {
     set info($cell,edge) $edge
     set info($cell,bbox) [list 0 0 $rx1 $ytop]
     property ring "0 0 $rx1 $ytop $RW p lv"
+    property ringnet VSS
     property devices $devs
     property resrows $rowinfo
     property blocktype res
@@ -314,6 +323,7 @@ proc bg::pnp_block {cell grid names pside} {
     set info($cell,edge) $edge
     set info($cell,bbox) [list 0 0 $rx1 $ry1]
     property ring "0 0 $rx1 $ry1 $RW p lv"
+    property ringnet VSS
     property devices $devs
     property pnpgrid "$x0 $y0 $P $nr $nc"
     property blocktype pnp

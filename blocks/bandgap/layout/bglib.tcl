@@ -91,7 +91,9 @@ proc bg::fmt {x} { return [string map {. p - m} [format %g $x]] }
 
 # Make (once) the device cell for `kind` (pmos nmos res cap) and a size;
 # returns its name.  The generator's random cell name is replaced by a
-# stable one (bg_pfet_w8_l20 ...).
+# stable one (bg_pfet_w8_l20, bg_rhp0p69_l29p3 ...).  Arguments: pmos/nmos
+# W L; res MODEL L (the netlist's model, e.g. sky130_fd_pr__res_high_po_0p69);
+# cap W L.
 proc bg::devcell {kind args} {
     variable made
     switch -- $kind {
@@ -101,8 +103,14 @@ proc bg::devcell {kind args} {
         nmos { lassign $args w l; set name bg_nfet_w[bg::fmt $w]_l[bg::fmt $l]
                set gen sky130_fd_pr__nfet_g5v0d10v5
                set par [list w $w l $l m 1 nf 1 guard 0 topc 1 botc 0] }
-        res  { lassign $args l; set name bg_rxh2p85_l[bg::fmt $l]
-               set gen sky130_fd_pr__res_xhigh_po_2p85
+        res  { lassign $args model l
+               # any poly resistor of the kit's high_po / xhigh_po families: the
+               # generator is the model's own (same parameter names: l m nx guard)
+               if {![regexp {^sky130_fd_pr__res_(x?high)_po_(\d+p\d+)$} $model -> fam wtag]} {
+                   error "devcell res: $model is not a sky130_fd_pr__res_high_po_* / res_xhigh_po_* model"
+               }
+               set name bg_r[expr {$fam eq "xhigh" ? "xh" : "hp"}]${wtag}_l[bg::fmt $l]
+               set gen $model
                set par [list l $l m 1 nx 1 guard 0] }
         cap  { lassign $args w l; set name bg_mim_w[bg::fmt $w]_l[bg::fmt $l]
                set gen sky130_fd_pr__cap_mim_m3_1

@@ -8,6 +8,8 @@
 #   missized      one finger of M2 (core mirror) redrawn 1 um wider          -> LVS property
 #   open_net      trunk of e1 (M1 drain to Q1 and MP2) cut below the core    -> LVS
 #   dummy_pnp_removed  one dummy of the PNP ring (corner QD_0_0) deleted      -> LVS and ring check
+#   pair_well_merged   n-well painted across the gap between the input pair's
+#                 block (n-well on tail) and the VDD n-well above it         -> LVS and ring check
 set srcdir [file dirname [file normalize [info script]]]
 source $srcdir/bglib.tcl
 snap internal
@@ -90,6 +92,25 @@ switch -- $f {
         select cell QD_0_0
         delete
         writeall force bg_pnp
+    }
+    pair_well_merged {
+        load bandgap
+        # the p blocks' instance boxes are their n-wells; fill the gap between
+        # the pair's block and the VDD-bodied p block right above it
+        select cell bg_opamp_p_0
+        lassign [box values] a0 b0 c0 d0
+        set best ""
+        foreach c {bg_mirror_p_0 bg_core_0 bg_start_p_0} {
+            select clear
+            if {[catch {select cell $c} got] || $got ne $c} continue
+            lassign [box values] a1 b1 c1 d1
+            if {$b1 >= $d0 && ($best eq "" || $b1 < [lindex $best 2])} { set best [list $a1 $c1 $b1] }
+        }
+        if {$best eq ""} { error "pair_well_merged: no p block above bg_opamp_p" }
+        lassign $best a1 c1 b1
+        select clear
+        bg::rect nwell [expr {max($a0,$a1)}] [expr {$d0 - 10}] [expr {min($c0,$c1)}] [expr {$b1 + 10}]
+        writeall force bandgap
     }
     default { error "unknown fault $f" }
 }

@@ -10,6 +10,13 @@
 # and for the PNP array every position of the outer ring of the grid holds a
 # dummy (QD_*) whose emitter is tied to its base (li across the emitter-base
 # gap), for the resistor array every row starts and ends with a dummy (RD_*).
+# Every ring also records its net (property `ringnet`: VDD, VSS, or the body
+# net of a p block whose devices have their own n-well, e.g. `tail` for the
+# input pair).  In the top cell, flattened, the net of each ring (tap, li, and
+# for an n-tap ring its n-well) is traced with `select net`: it must reach the
+# bus trunk of its own net and no other (a ring tied to the wrong supply, or an
+# n-well merged with a neighbour of another potential, reaches two trunks or
+# the wrong one; a ring whose pads are cut off reaches none).
 # Prints "BG_RING_PROBLEM <text>" for each problem and "BG_RING_CHECKED n";
 # exits 1 when something is missing.  Run with the .mag folder as working
 # directory (or env BG_MAG); nothing is saved.
@@ -17,7 +24,7 @@
 if {[info exists env(BG_MAG)]} { addpath $env(BG_MAG) }
 snap internal
 drc off
-set BLOCKS {bg_core bg_opamp_p bg_start_p bg_start_n bg_opamp_n bg_res bg_pnp}
+set BLOCKS {bg_core bg_mirror_p bg_opamp_p bg_start_p bg_start_n bg_opamp_n bg_res bg_pnp}
 set problems {}
 proc problem {msg} { global problems; lappend problems $msg; puts "BG_RING_PROBLEM $msg" }
 proc um {i} { return [format %.2f [expr {$i / 200.0}]] }
@@ -55,12 +62,17 @@ proc inst_bbox {inst} {
 }
 
 set checked 0
+array set RING {}
 foreach cell $BLOCKS {
     if {[catch {load $cell} err]} { problem "$cell: cannot load ($err)"; continue }
     incr checked
     set ring [property ring]
     if {$ring eq ""} { problem "$cell: no guard ring recorded"; continue }
     lassign $ring x0 y0 x1 y1 w t kind
+    set rnet [property ringnet]
+    if {$rnet eq ""} { problem "$cell: no ring net recorded" }
+    select top cell
+    set RING($cell) [list $x0 $y0 $w $t $rnet [lrange [box values] 0 1]]
     if {$kind eq "lv"} { set T [expr {$t eq "p" ? "psubdiff" : "nsubdiff"}] } else { set T [expr {$t eq "p" ? "mvpsubdiff" : "mvnsubdiff"}] }
     set sides [list bottom [list $x0 $y0 $x1 [expr {$y0+$w}] lo] top [list $x0 [expr {$y1-$w}] $x1 $y1 hi] \
                     left [list $x0 $y0 [expr {$x0+$w}] $y1 lo] right [list [expr {$x1-$w}] $y0 $x1 $y1 hi]]
@@ -130,6 +142,57 @@ foreach cell $BLOCKS {
             incr k
         }
     }
+}
+# ---- ring nets, traced in the top cell (flattened: connectivity across blocks)
+proc trunk_labels {} {
+    set got {}
+    foreach l [lindex [what -list] 1] {
+        foreach w $l { if {[regexp {^BG_TRUNK_(\S+)$} $w -> n]} { lappend got $n } }
+    }
+    return [lsort -unique $got]
+}
+if {[catch {load bandgap} err]} {
+    problem "bandgap: cannot load ($err)"
+} else {
+    set org {}
+    foreach cell [array names RING] {
+        select clear
+        if {[catch {select cell ${cell}_0} got] || $got ne "${cell}_0"} { problem "bandgap: no instance ${cell}_0"; continue }
+        lassign [box values] ix iy
+        lassign [lindex $RING($cell) 5] cx cy
+        dict set org $cell [list [expr {$ix - $cx}] [expr {$iy - $cy}]]
+    }
+    # the bus: property trunk_<net> = "x y_port ..." (a vertical metal3 trunk
+    # from 1 um below its lowest port to 1 um above its highest)
+    set trunks {}
+    foreach kv [property] {
+        lassign $kv k v
+        if {[regexp {^trunk_(\S+)$} $k -> n]} { dict set trunks $n $v }
+    }
+    if {![dict size $trunks]} { problem "bandgap: no bus trunks recorded" }
+    select clear
+    flatten bg_ringflat
+    load bg_ringflat
+    dict for {n t} $trunks {
+        set x [lindex $t 0]; set y [expr {[lindex $t 1] - 100}]
+        box $x $y $x $y
+        label BG_TRUNK_$n c metal3
+    }
+    foreach cell [lsort [dict keys $org]] {
+        lassign $RING($cell) x0 y0 w t rnet
+        lassign [dict get $org $cell] ox oy
+        # a corner of the ring: tap diffusion and li of two sides
+        set px [expr {$ox + $x0 + $w/2}]; set py [expr {$oy + $y0 + $w/2}]
+        box $px $py $px $py
+        select clear
+        select net
+        set got [trunk_labels]
+        if {$got ne [list $rnet]} {
+            set what [expr {[llength $got] ? "the trunks of {$got}" : "no bus trunk"}]
+            problem "$cell: guard ring ($t-tap, net $rnet) reaches $what, not the $rnet trunk alone"
+        }
+    }
+    select clear
 }
 puts "BG_RING_CHECKED $checked"
 if {[llength $problems]} { exit 1 }

@@ -810,4 +810,5 @@ box -2094 -898 2094 864
 string blocktype mosp
 string devices M3_0 M2_1 M1_2 M1_3 M2_4 M3_5 M3_6 M2_7 M1_8 M1_9 M2_10 M3_11 M3_12 M2_13 M1_14 M1_15 M2_16 M3_17
 string ring 0 0 41724 6254 120 n mv
+string ringnet VDD
 << end >>

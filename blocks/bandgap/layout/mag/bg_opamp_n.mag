@@ -1086,4 +1086,5 @@ box -2058 -857 2058 857
 string blocktype mosn
 string devices MCSB_0 MCSB_1 MCSB_2 MCSB_3 MCSB_4 MCSB_5 MCSB_6 MCSB_7 MCSA_8 MCSA_9 MCSA_10 MCSA_11 MCSA_12 MCSA_13 MCSA_14 MCSA_15 MN1A_16 MN2A_17 MN2A_18 MN1A_19 MN1B_20 MN2B_21 MN2B_22 MN1B_23
 string ring 0 0 37128 8754 120 p mv
+string ringnet VSS
 << end >>

@@ -298,7 +298,7 @@ rect 0 43 40 77
 rect 8460 43 8500 77
 rect 0 0 8500 43
 << viali >>
-rect 43 7135 77 7169
+rect 8423 7135 8457 7169
 rect 43 5519 77 5553
 rect 43 4231 77 4265
 rect 43 2943 77 2977
@@ -355,17 +355,17 @@ rect 8423 5519 8457 5553
 rect 8423 4231 8457 4265
 rect 8423 2943 8457 2977
 rect 8423 1655 8457 1689
-rect 43 43 77 77
+rect 8423 43 8457 77
 << metal1 >>
-rect 24 7178 96 7188
-rect 24 7126 34 7178
-rect 86 7126 96 7178
-rect 24 7116 96 7126
-rect 24 5566 96 5572
-rect 24 5562 8470 5566
-rect 24 5510 34 5562
-rect 86 5553 8470 5562
-rect 86 5519 543 5553
+rect 8404 7178 8476 7188
+rect 8404 7126 8414 7178
+rect 8466 7126 8476 7178
+rect 8404 7116 8476 7126
+rect 8404 5566 8476 5572
+rect 30 5562 8476 5566
+rect 30 5553 8414 5562
+rect 30 5519 43 5553
+rect 77 5519 543 5553
 rect 577 5519 1443 5553
 rect 1477 5519 1831 5553
 rect 1865 5519 2731 5553
@@ -377,11 +377,11 @@ rect 5341 5519 5695 5553
 rect 5729 5519 6595 5553
 rect 6629 5519 6983 5553
 rect 7017 5519 7883 5553
-rect 7917 5519 8423 5553
-rect 8457 5519 8470 5553
-rect 86 5510 8470 5519
-rect 24 5506 8470 5510
-rect 24 5500 96 5506
+rect 7917 5519 8414 5553
+rect 30 5510 8414 5519
+rect 8466 5510 8476 5562
+rect 30 5506 8476 5510
+rect 8404 5500 8476 5506
 rect 2282 4760 2354 4770
 rect 2282 4708 2292 4760
 rect 2344 4708 2354 4760
@@ -394,11 +394,11 @@ rect 4858 4760 4930 4770
 rect 4858 4708 4868 4760
 rect 4920 4708 4930 4760
 rect 4858 4698 4930 4708
-rect 24 4278 96 4284
-rect 24 4274 8470 4278
-rect 24 4222 34 4274
-rect 86 4265 8470 4274
-rect 86 4231 543 4265
+rect 8404 4278 8476 4284
+rect 30 4274 8476 4278
+rect 30 4265 8414 4274
+rect 30 4231 43 4265
+rect 77 4231 543 4265
 rect 577 4231 1443 4265
 rect 1477 4231 1831 4265
 rect 1865 4231 2731 4265
@@ -410,11 +410,11 @@ rect 5341 4231 5695 4265
 rect 5729 4231 6595 4265
 rect 6629 4231 6983 4265
 rect 7017 4231 7883 4265
-rect 7917 4231 8423 4265
-rect 8457 4231 8470 4265
-rect 86 4222 8470 4231
-rect 24 4218 8470 4222
-rect 24 4212 96 4218
+rect 7917 4231 8414 4265
+rect 30 4222 8414 4231
+rect 8466 4222 8476 4274
+rect 30 4218 8476 4222
+rect 8404 4212 8476 4218
 rect 6146 3792 6218 3802
 rect 6146 3740 6156 3792
 rect 6208 3740 6218 3792
@@ -431,11 +431,11 @@ rect 3570 3472 3642 3482
 rect 3570 3420 3580 3472
 rect 3632 3420 3642 3472
 rect 3570 3410 3642 3420
-rect 24 2990 96 2996
-rect 24 2986 8470 2990
-rect 24 2934 34 2986
-rect 86 2977 8470 2986
-rect 86 2943 543 2977
+rect 8404 2990 8476 2996
+rect 30 2986 8476 2990
+rect 30 2977 8414 2986
+rect 30 2943 43 2977
+rect 77 2943 543 2977
 rect 577 2943 1443 2977
 rect 1477 2943 1831 2977
 rect 1865 2943 2731 2977
@@ -447,11 +447,11 @@ rect 5341 2943 5695 2977
 rect 5729 2943 6595 2977
 rect 6629 2943 6983 2977
 rect 7017 2943 7883 2977
-rect 7917 2943 8423 2977
-rect 8457 2943 8470 2977
-rect 86 2934 8470 2943
-rect 24 2930 8470 2934
-rect 24 2924 96 2930
+rect 7917 2943 8414 2977
+rect 30 2934 8414 2943
+rect 8466 2934 8476 2986
+rect 30 2930 8476 2934
+rect 8404 2924 8476 2930
 rect 2282 2184 2354 2194
 rect 2282 2132 2292 2184
 rect 2344 2132 2354 2184
@@ -464,11 +464,11 @@ rect 4858 2184 4930 2194
 rect 4858 2132 4868 2184
 rect 4920 2132 4930 2184
 rect 4858 2122 4930 2132
-rect 24 1702 96 1708
-rect 24 1698 8470 1702
-rect 24 1646 34 1698
-rect 86 1689 8470 1698
-rect 86 1655 543 1689
+rect 8404 1702 8476 1708
+rect 30 1698 8476 1702
+rect 30 1689 8414 1698
+rect 30 1655 43 1689
+rect 77 1655 543 1689
 rect 577 1655 1443 1689
 rect 1477 1655 1831 1689
 rect 1865 1655 2731 1689
@@ -480,138 +480,138 @@ rect 5341 1655 5695 1689
 rect 5729 1655 6595 1689
 rect 6629 1655 6983 1689
 rect 7017 1655 7883 1689
-rect 7917 1655 8423 1689
-rect 8457 1655 8470 1689
-rect 86 1646 8470 1655
-rect 24 1642 8470 1646
-rect 24 1636 96 1642
-rect 24 86 96 96
-rect 24 34 34 86
-rect 86 34 96 86
-rect 24 24 96 34
+rect 7917 1655 8414 1689
+rect 30 1646 8414 1655
+rect 8466 1646 8476 1698
+rect 30 1642 8476 1646
+rect 8404 1636 8476 1642
+rect 8404 86 8476 96
+rect 8404 34 8414 86
+rect 8466 34 8476 86
+rect 8404 24 8476 34
 << via1 >>
-rect 34 7169 86 7178
-rect 34 7135 43 7169
-rect 43 7135 77 7169
-rect 77 7135 86 7169
-rect 34 7126 86 7135
-rect 34 5553 86 5562
-rect 34 5519 43 5553
-rect 43 5519 77 5553
-rect 77 5519 86 5553
-rect 34 5510 86 5519
+rect 8414 7169 8466 7178
+rect 8414 7135 8423 7169
+rect 8423 7135 8457 7169
+rect 8457 7135 8466 7169
+rect 8414 7126 8466 7135
+rect 8414 5553 8466 5562
+rect 8414 5519 8423 5553
+rect 8423 5519 8457 5553
+rect 8457 5519 8466 5553
+rect 8414 5510 8466 5519
 rect 2292 4708 2344 4760
 rect 3580 4708 3632 4760
 rect 4868 4708 4920 4760
-rect 34 4265 86 4274
-rect 34 4231 43 4265
-rect 43 4231 77 4265
-rect 77 4231 86 4265
-rect 34 4222 86 4231
+rect 8414 4265 8466 4274
+rect 8414 4231 8423 4265
+rect 8423 4231 8457 4265
+rect 8457 4231 8466 4265
+rect 8414 4222 8466 4231
 rect 6156 3740 6208 3792
 rect 2292 3580 2344 3632
 rect 4868 3580 4920 3632
 rect 3580 3420 3632 3472
-rect 34 2977 86 2986
-rect 34 2943 43 2977
-rect 43 2943 77 2977
-rect 77 2943 86 2977
-rect 34 2934 86 2943
+rect 8414 2977 8466 2986
+rect 8414 2943 8423 2977
+rect 8423 2943 8457 2977
+rect 8457 2943 8466 2977
+rect 8414 2934 8466 2943
 rect 2292 2132 2344 2184
 rect 3580 2132 3632 2184
 rect 4868 2132 4920 2184
-rect 34 1689 86 1698
-rect 34 1655 43 1689
-rect 43 1655 77 1689
-rect 77 1655 86 1689
-rect 34 1646 86 1655
-rect 34 77 86 86
-rect 34 43 43 77
-rect 43 43 77 77
-rect 77 43 86 77
-rect 34 34 86 43
+rect 8414 1689 8466 1698
+rect 8414 1655 8423 1689
+rect 8423 1655 8457 1689
+rect 8457 1655 8466 1689
+rect 8414 1646 8466 1655
+rect 8414 77 8466 86
+rect 8414 43 8423 77
+rect 8423 43 8457 77
+rect 8457 43 8466 77
+rect 8414 34 8466 43
 << metal2 >>
-rect 0 7188 60 7202
-rect 0 7178 96 7188
-rect 0 7126 34 7178
-rect 86 7126 96 7178
-rect 0 7116 96 7126
-rect 0 7102 60 7116
-rect 0 5572 60 5586
-rect 0 5562 96 5572
-rect 0 5510 34 5562
-rect 86 5510 96 5562
-rect 0 5500 96 5510
-rect 0 5486 60 5500
+rect 8440 7188 8500 7202
+rect 8404 7178 8500 7188
+rect 8404 7126 8414 7178
+rect 8466 7126 8500 7178
+rect 8404 7116 8500 7126
+rect 8440 7102 8500 7116
+rect 8440 5572 8500 5586
+rect 8404 5562 8500 5572
+rect 8404 5510 8414 5562
+rect 8466 5510 8500 5562
+rect 8404 5500 8500 5510
+rect 8440 5486 8500 5500
 rect 2282 4764 2354 4770
 rect 3570 4764 3642 4770
 rect 4858 4764 4930 4770
-rect 0 4760 4954 4764
-rect 0 4708 2292 4760
+rect 2258 4760 8500 4764
+rect 2258 4708 2292 4760
 rect 2344 4708 3580 4760
 rect 3632 4708 4868 4760
-rect 4920 4708 4954 4760
-rect 0 4704 4954 4708
+rect 4920 4708 8500 4760
+rect 2258 4704 8500 4708
 rect 2282 4698 2354 4704
 rect 3570 4698 3642 4704
 rect 4858 4698 4930 4704
-rect 0 4284 60 4298
-rect 0 4274 96 4284
-rect 0 4222 34 4274
-rect 86 4222 96 4274
-rect 0 4212 96 4222
-rect 0 4198 60 4212
+rect 8440 4284 8500 4298
+rect 8404 4274 8500 4284
+rect 8404 4222 8414 4274
+rect 8466 4222 8500 4274
+rect 8404 4212 8500 4222
+rect 8440 4198 8500 4212
 rect 6146 3796 6218 3802
-rect 0 3792 6242 3796
-rect 0 3740 6156 3792
-rect 6208 3740 6242 3792
-rect 0 3736 6242 3740
+rect 6122 3792 8500 3796
+rect 6122 3740 6156 3792
+rect 6208 3740 8500 3792
+rect 6122 3736 8500 3740
 rect 6146 3730 6218 3736
 rect 2282 3636 2354 3642
 rect 4858 3636 4930 3642
-rect 0 3632 4954 3636
-rect 0 3580 2292 3632
+rect 2258 3632 8500 3636
+rect 2258 3580 2292 3632
 rect 2344 3580 4868 3632
-rect 4920 3580 4954 3632
-rect 0 3576 4954 3580
+rect 4920 3580 8500 3632
+rect 2258 3576 8500 3580
 rect 2282 3570 2354 3576
 rect 4858 3570 4930 3576
 rect 3570 3476 3642 3482
-rect 0 3472 3666 3476
-rect 0 3420 3580 3472
-rect 3632 3420 3666 3472
-rect 0 3416 3666 3420
+rect 3546 3472 8500 3476
+rect 3546 3420 3580 3472
+rect 3632 3420 8500 3472
+rect 3546 3416 8500 3420
 rect 3570 3410 3642 3416
-rect 0 2996 60 3010
-rect 0 2986 96 2996
-rect 0 2934 34 2986
-rect 86 2934 96 2986
-rect 0 2924 96 2934
-rect 0 2910 60 2924
+rect 8440 2996 8500 3010
+rect 8404 2986 8500 2996
+rect 8404 2934 8414 2986
+rect 8466 2934 8500 2986
+rect 8404 2924 8500 2934
+rect 8440 2910 8500 2924
 rect 2282 2188 2354 2194
 rect 3570 2188 3642 2194
 rect 4858 2188 4930 2194
-rect 0 2184 4954 2188
-rect 0 2132 2292 2184
+rect 2258 2184 8500 2188
+rect 2258 2132 2292 2184
 rect 2344 2132 3580 2184
 rect 3632 2132 4868 2184
-rect 4920 2132 4954 2184
-rect 0 2128 4954 2132
+rect 4920 2132 8500 2184
+rect 2258 2128 8500 2132
 rect 2282 2122 2354 2128
 rect 3570 2122 3642 2128
 rect 4858 2122 4930 2128
-rect 0 1708 60 1722
-rect 0 1698 96 1708
-rect 0 1646 34 1698
-rect 86 1646 96 1698
-rect 0 1636 96 1646
-rect 0 1622 60 1636
-rect 0 96 60 110
-rect 0 86 96 96
-rect 0 34 34 86
-rect 86 34 96 86
-rect 0 24 96 34
-rect 0 10 60 24
+rect 8440 1708 8500 1722
+rect 8404 1698 8500 1708
+rect 8404 1646 8414 1698
+rect 8466 1646 8500 1698
+rect 8404 1636 8500 1646
+rect 8440 1622 8500 1636
+rect 8440 96 8500 110
+rect 8404 86 8500 96
+rect 8404 34 8414 86
+rect 8466 34 8500 86
+rect 8404 24 8500 34
+rect 8440 10 8500 24
 use sky130_fd_pr__rf_pnp_05v5_W3p40L3p40  Q1_0 $PDKPATH/libs.ref/sky130_fd_pr/mag
 timestamp 1756970231
 transform 1 0 2936 0 1 2936
@@ -737,4 +737,5 @@ string blocktype pnp
 string devices QD_0_0 QD_0_1 QD_0_2 QD_0_3 QD_0_4 QD_0_5 QD_1_0 Q2_0 Q2_1 Q2_2 QD_1_4 QD_1_5 QD_2_0 Q2_3 Q1_0 Q2_4 Q3_0 QD_2_5 QD_3_0 Q2_5 Q2_6 Q2_7 QD_3_4 QD_3_5 QD_4_0 QD_4_1 QD_4_2 QD_4_3 QD_4_4 QD_4_5
 string pnpgrid 360 360 1288 5 6
 string ring 0 0 8500 7212 120 p lv
+string ringnet VSS
 << end >>

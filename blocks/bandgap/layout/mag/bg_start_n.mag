@@ -169,4 +169,5 @@ box -258 -2057 258 2057
 string blocktype mosn
 string devices MS3_0 MS1_1
 string ring 0 0 2152 5758 120 p mv
+string ringnet VSS
 << end >>

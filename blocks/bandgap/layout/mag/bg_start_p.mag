@@ -203,4 +203,5 @@ box -2094 -140 2094 106
 string blocktype mosp
 string devices MS2A_0 MS2B_1 MS2C_2
 string ring 0 0 14148 1311 120 n mv
+string ringnet VDD
 << end >>
