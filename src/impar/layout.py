@@ -8,7 +8,7 @@ times them.  Entry points (call them from Python or `python3 -c`):
   drc()              full-deck DRC (drc(full)) -> number of errors
   lvs()              netgen LVS against the xschem LVS netlist -> (ok, report path)
   extract()          R+C extraction -> build/layout/bandgap_rc.spice
-  ringcheck()        guard rings closed, PNP dummy ring, resistor end dummies -> problems
+  ringcheck()        guard rings closed and on their own nets, PNP dummy ring, resistor end dummies -> problems
   make_fault(name)   copy of the layout with one planted fault (FAULTS) -> its folder
   png()              docs/img/bandgap_layout.png
   report()           all of the above, timed, into docs/layout-report.md
@@ -370,9 +370,54 @@ def rc_startup(path: Path = RC_SPICE, corner: str = "tt", temp: float = 27, vdds
     return out
 
 
+def shorted_parasitics(path: Path = RC_SPICE, out: Path | None = None) -> Path:
+    """A copy of an RC netlist with every parasitic resistor set to 1 mOhm (the
+    devices are X lines, so every R line is wiring): what the wiring resistance does."""
+    out = out or path.with_name(path.stem + "_rshort.spice")
+    lines = []
+    for line in path.read_text().splitlines():
+        if re.match(r"^R\S+\s+\S+\s+\S+\s+\S+", line):
+            w = line.split()
+            line = " ".join(w[:3] + ["1m"] + w[4:])
+        lines.append(line)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+def resistor_lvs_sensitivity(cases=(("R1", 1.0), ("R1", 1.5), ("R2", 1.0))) -> list[dict]:
+    """How much LVS sees of one resistor unit drawn too long: for each (string, dL), the
+    layout is generated (into build/layout/sens/, never the committed cells) with the
+    string's first unit dL um longer and compared with the schematic.  netgen merges a
+    string's series units before it compares L (1 % tolerance), so a unit's error counts
+    against the whole string.  [{'string', 'dl', 'unit_l', 'string_l', 'pct', 'caught'}]"""
+    text = generator_netlist().read_text()
+    out = []
+    for string, dl in cases:
+        units = re.findall(rf"^X{string}_\d+ .* L=(\S+)", text, re.M)
+        if not units:
+            raise LayoutError(f"no {string} units in the generator netlist")
+        first = re.search(rf"^X{string}_0 .* L=(\S+)", text, re.M)
+        l0 = float(first.group(1))
+        tag = f"{string.lower()}_plus_{dl:g}".replace(".", "p")
+        d = OUT / "sens" / tag
+        if d.exists():
+            shutil.rmtree(d)
+        d.mkdir(parents=True)
+        net = d / "generator.spice"
+        net.write_text(re.sub(rf"^(X{string}_0 .* L=)\S+", rf"\g<1>{l0 + dl:g}", text, flags=re.M))
+        p, _ = _magic("bandgap.tcl", d, {"BG_NETLIST": str(net)})
+        if "BG_SAVED" not in p.stdout:
+            raise LayoutError(f"sensitivity layout {tag} failed: {_tail_error(p)}")
+        ok, _ = lvs(d, tag=f"sens_{tag}")
+        total = sum(float(u) for u in units)
+        out.append({"string": string, "dl": dl, "unit_l": l0, "string_l": total,
+                    "pct": 100 * dl / total, "caught": not ok})
+    return out
+
+
 # ------------------------------------------------------------------ ring check
 def ringcheck(mag_dir: Path = MAG, tag: str = "clean") -> list[str]:
-    """Closed guard rings, full PNP dummy ring, resistor end dummies -> problems."""
+    """Closed guard rings, each tied to its own net (traced to its bus trunk), full PNP dummy ring, resistor end dummies -> problems."""
     work = OUT / "ring" / tag
     p, _ = _magic("ringcheck.tcl", work, {"BG_MAG": str(mag_dir)}, what=f"ring_{tag}")
     probs = re.findall(r"^BG_RING_PROBLEM (.*)$", p.stdout, re.M)
@@ -514,8 +559,13 @@ def report(faults: bool = True, sim: bool = True, benches: bool = True) -> Path:
     vref = rc_vref(rc) if sim else None
     start = rc_startup(rc) if sim else None
     bc = bench_compare() if sim and benches else None
-    vref_sch = rc_vref(lvs_netlist().parent.parent / "netlist" / "bandgap.spice") if sim and \
-        (BUILD / "netlist" / "bandgap.spice").is_file() else None
+    if sim:
+        from .netlist import dut_file
+        vref_sch = rc_vref(dut_file("bandgap", "sch"))
+        vref_short = rc_vref(shorted_parasitics(rc))
+    else:
+        vref_sch = vref_short = None
+    sens = resistor_lvs_sensitivity()
     fres = {n: check_fault(n) for n in FAULTS} if faults else {}
     try:
         png()
@@ -541,12 +591,15 @@ def report(faults: bool = True, sim: bool = True, benches: bool = True) -> Path:
     L.append("|---|---|---|")
     desc = {
         "bg_core": "core mirror M1/M2/M3: two rows, ABC CBA ABC and its mirror image (common centroid in x and y); n-tap ring with rungs and tap columns",
-        "bg_opamp_p": "input pair MP1/MP2: rows ABBAAB / BAABBA (common centroid); M0 and M4 at the row starts; n-tap ring",
+        "bg_mirror_p": "mirror diode M0 and tail source M4 (body VDD) side by side; n-tap ring on VDD",
+        "bg_opamp_p": "input pair MP1/MP2: rows ABBAAB / BAABBA (common centroid), bodies on the tail: "
+                      "an n-well of its own, its n-tap ring on `tail` (at least 2 um from every other n-well, nwell.8)",
         "bg_start_p": "start-up MS2A-C; n-tap ring",
         "bg_start_n": "start-up MS3, MS1; p-tap ring",
         "bg_opamp_n": "loads MN1A/MN2A and MN1B/MN2B interdigitated ABBA; MCSA row; MCSB row; p-tap ring",
-        "bg_res": "one R1 (PTAT) unit per row between the R2 units (interdigitated), a dummy at each row end; p-tap ring",
-        "bg_pnp": "Q1 in the middle of the 8 Q2 (common centroid), Q3 beside; complete ring of dummies (emitter, base, collector tied to VSS); metal1 collector straps; p-tap ring",
+        "bg_res": "one R1 (PTAT) unit per row between the R2 units (interdigitated), a dummy at each row end; "
+                  "units drawn by the kit's generator of the netlist's model (now res_high_po_0p69); p-tap ring",
+        "bg_pnp": "(left column, under bg_opamp_n) Q1 in the middle of the 8 Q2 (common centroid), Q3 beside; complete ring of dummies (emitter, base, collector tied to VSS); metal1 collector straps; p-tap ring",
         "bg_cap": "CC: MiM units; bottom plates one metal3 sheet (VSS), top plates strapped on metal4 (o1)",
     }
     for cell, n in device_summary():
@@ -564,7 +617,7 @@ def report(faults: bool = True, sim: bool = True, benches: bool = True) -> Path:
     lvs_t = TIMES.get('lvs_extract_clean', 0) + TIMES.get('lvs_netgen_clean', 0)
     L.append(f"| LVS, netgen + sky130A_setup.tcl vs xschem LVS netlist | "
              f"{'Circuits match uniquely, no property errors, pins match' if ok else 'FAIL: ' + lvs_probs} | {lvs_t:.1f} s |")
-    L.append(f"| Ring and dummy check | {'all rings closed, dummy ring and end dummies present' if not ring else '; '.join(ring)} | {TIMES.get('ring_clean', 0):.1f} s |")
+    L.append(f"| Ring and dummy check | {'all rings closed, each ring reaches the trunk of its own net alone (the pair ring: tail), dummy ring and end dummies present' if not ring else '; '.join(ring)} | {TIMES.get('ring_clean', 0):.1f} s |")
     L.append(f"| RC extraction -> build/layout/bandgap_rc.spice | {st['X']} devices, {st['R']} R, {st['C']} C | {TIMES.get('rc_extract', 0):.1f} s |")
     if vref is not None:
         L.append(f"| Extracted netlist, tt 27 C 3.3 V, start-up transient | VREF = {vref:.4f} V"
@@ -608,19 +661,26 @@ def report(faults: bool = True, sim: bool = True, benches: bool = True) -> Path:
              "bandgap_start, dummies drawn) was proven equal to the v1 flat schematic plus the 28 layout dummies "
              "that impar.layout used to append: netgen, 'Circuits match uniquely', no property errors (26 devices, "
              "17 nets after merging parallel and series devices).")
-    L.append("- netgen merges the series resistor units before comparing L, with a 1 % tolerance: one R1 "
-             "unit off by 1 um is caught (1.3 %), one R2 unit off by 1 um of 40 is not (0.13 %).")
-    L.append("- RC netlist: the VSS net (substrate and tap mesh, about 11800 resistors) is left lumped "
-             "(`extresist ignore VSS`); with it VREF moved by 0.06 mV and the decks ran 3x slower. "
+    sens_txt = "; ".join(f"one {c['string']} unit {c['dl']:g} um too long ({c['unit_l']:g} um drawn as "
+                         f"{c['unit_l'] + c['dl']:g}, {c['pct']:.2f} % of the {c['string_l']:g}-um string): "
+                         f"{'caught' if c['caught'] else 'NOT caught'}" for c in sens)
+    L.append("- netgen merges the series resistor units before comparing L, with a 1 % tolerance, so a unit's "
+             f"error counts against its whole string (measured this run, layouts under build/layout/sens/): {sens_txt}.")
+    L.append("- RC netlist: the VSS net (substrate and tap mesh, about 12000 resistors) is left lumped "
+             "(`extresist ignore VSS`); measured on this layout (v2, high_po resistors): with it VREF moved by "
+             "less than 1 uV and the start-up deck ran 2.4x slower. "
              f"Negative capacitances from extresist are dropped ({TIMES.get('rc_negative_caps', 0):.0f} this run; "
              "listed at the top of the netlist): with one of -20 fF ngspice stalled at 138 us of the "
              "2.5 V start-up bench.")
-    L.append("- PTAT path: e1 (M1 drain, Q1, MP2 gate) and m (M2 drain, R1, MP1 gate) run on neighbouring "
-             "trunks of the bus with the same layers and vias; R1's four units sit one per row in the "
-             "middle of the R2 units.  The extracted VREF sits about 1.5 mV below the schematic's; it is "
-             "the wiring resistance (measured: with every parasitic resistor shorted the RC netlist gives "
-             "1.2208 V, the LVS netlist 1.2209 V; e2's routing alone, in series with R1, -0.5 mV; the e1 "
-             "path to Q1 +0.6 mV).")
+    ptat = ("- PTAT path: e1 (M1 drain, Q1, MP2 gate) and m (M2 drain, R1, MP1 gate) run on neighbouring "
+            "trunks of the bus with the same layers and vias; R1's units sit one per row in the "
+            "middle of the R2 units.")
+    if vref is not None and vref_sch is not None and vref_short is not None:
+        ptat += (f"  The extracted VREF sits {1e3 * (vref_sch - vref):.1f} mV below the schematic's "
+                 f"({vref:.4f} against {vref_sch:.4f} V); with every parasitic resistor of the RC netlist set "
+                 f"to 1 mOhm it gives {vref_short:.4f} V, so the wiring resistance accounts for "
+                 f"{1e3 * (vref_short - vref):.1f} mV of it.")
+    L.append(ptat)
     L.append("- The MiM array sits beside the other blocks, not over them.")
     L.append("")
     L.append(f"Total time of this report: {total:.0f} s.")

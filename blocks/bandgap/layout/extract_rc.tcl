@@ -18,8 +18,9 @@ extract all
 ext2sim labels on
 ext2sim
 extresist tolerance 10
-# VSS is the substrate/tap mesh (about 11800 resistors on its own): left lumped.
-# Measured: VREF moves 0.06 mV with it, the deck runs 3x slower.
+# VSS is the substrate/tap mesh (about 12000 resistors on its own): left lumped.
+# Measured on the v2 layout (high_po resistors): VREF moves less than 1 uV with
+# it, the start-up deck runs 2.4x slower.
 extresist ignore VSS
 extresist all
 ext2spice lvs
