@@ -9,34 +9,35 @@ Cell `bandgap` (blocks/bandgap/layout/mag/), drawn by blocks/bandgap/layout/band
 | cell | content | instances |
 |---|---|---|
 | `bg_core` | core mirror M1/M2/M3: two rows, ABC CBA ABC and its mirror image (common centroid in x and y); n-tap ring with rungs and tap columns | 18 |
-| `bg_opamp_p` | input pair MP1/MP2: rows ABBAAB / BAABBA (common centroid); M0 and M4 at the row starts; n-tap ring | 14 |
+| `bg_mirror_p` | mirror diode M0 and tail source M4 (body VDD) side by side; n-tap ring on VDD | 2 |
+| `bg_opamp_p` | input pair MP1/MP2: rows ABBAAB / BAABBA (common centroid), bodies on the tail: an n-well of its own, its n-tap ring on `tail` (at least 2 um from every other n-well, nwell.8) | 12 |
 | `bg_start_p` | start-up MS2A-C; n-tap ring | 3 |
 | `bg_start_n` | start-up MS3, MS1; p-tap ring | 2 |
 | `bg_opamp_n` | loads MN1A/MN2A and MN1B/MN2B interdigitated ABBA; MCSA row; MCSB row; p-tap ring | 24 |
-| `bg_res` | one R1 (PTAT) unit per row between the R2 units (interdigitated), a dummy at each row end; p-tap ring | 52 |
-| `bg_pnp` | Q1 in the middle of the 8 Q2 (common centroid), Q3 beside; complete ring of dummies (emitter, base, collector tied to VSS); metal1 collector straps; p-tap ring | 30 |
+| `bg_res` | one R1 (PTAT) unit per row between the R2 units (interdigitated), a dummy at each row end; units drawn by the kit's generator of the netlist's model (now res_high_po_0p69); p-tap ring | 52 |
+| `bg_pnp` | (left column, under bg_opamp_n) Q1 in the middle of the 8 Q2 (common centroid), Q3 beside; complete ring of dummies (emitter, base, collector tied to VSS); metal1 collector straps; p-tap ring | 30 |
 | `bg_cap` | CC: MiM units; bottom plates one metal3 sheet (VSS), top plates strapped on metal4 (o1) | 20 |
 
-Size about 359 x 259 um.  Pins VDD, VSS, VREF are labels on their metal3 trunks.  Extracted: 163 devices, of which 28 dummies.
+Size about 359 x 267 um.  Pins VDD, VSS, VREF are labels on their metal3 trunks.  Extracted: 163 devices, of which 28 dummies.
 
 ## Sign-off
 
 | check | result | time |
 |---|---|---|
-| DRC, drc(full), flattened, `drc listall why` | 0 errors | 2.1 s |
-| LVS, netgen + sky130A_setup.tcl vs xschem LVS netlist | Circuits match uniquely, no property errors, pins match | 0.7 s |
-| Ring and dummy check | all rings closed, dummy ring and end dummies present | 0.6 s |
-| RC extraction -> build/layout/bandgap_rc.spice | 163 devices, 925 R, 780 C | 1.7 s |
-| Extracted netlist, tt 27 C 3.3 V, start-up transient | VREF = 1.2193 V (schematic 1.2209 V) | 7.7 s |
-| Extracted netlist, project start-up bench (tt 27 C, 10-us ramp, 150 us) | VREF 1.2191 V at 2.5 V, VREF 1.2186 V at 5.5 V | 20.8 s |
-| Layout generation (Tcl, gencells) | 20 cells | 1.5 s |
+| DRC, drc(full), flattened, `drc listall why` | 0 errors | 0.9 s |
+| LVS, netgen + sky130A_setup.tcl vs xschem LVS netlist | Circuits match uniquely, no property errors, pins match | 0.4 s |
+| Ring and dummy check | all rings closed, each ring reaches the trunk of its own net alone (the pair ring: tail), dummy ring and end dummies present | 0.7 s |
+| RC extraction -> build/layout/bandgap_rc.spice | 163 devices, 924 R, 774 C | 0.9 s |
+| Extracted netlist, tt 27 C 3.3 V, start-up transient | VREF = 1.2368 V (schematic 1.2381 V) | 3.4 s |
+| Extracted netlist, project start-up bench (tt 27 C, 10-us ramp, 150 us) | VREF 1.2365 V at 2.5 V, VREF 1.2360 V at 5.5 V | 5.9 s |
+| Layout generation (Tcl, gencells) | 21 cells | 0.7 s |
 
 The project's bandgap benches (impar.bandgap.characterise, tt 27 C) through the DUT switch:
 
 | DUT | VREF at 3.3 V | VREF over -40..125 C at 3.3 V | time |
 |---|---|---|---|
-| sch | 1.2202 V | 1.2139 .. 1.2210 V (7.1 mV) | 79 s |
-| ext | 1.2187 V | 1.2119 .. 1.2196 V (7.7 mV) | 125 s |
+| sch | 1.2382 V | 1.2332 .. 1.2383 V (5.1 mV) | 11 s |
+| ext | 1.2369 V | 1.2322 .. 1.2369 V (4.8 mV) | 29 s |
 
 netgen, after merging parallel/series devices: 26 vs 26 devices.
 
@@ -46,21 +47,22 @@ netgen, after merging parallel/series devices: 26 vs 26 devices.
 |---|---|---|---|
 | r1_short | lvs | yes | circuits do not match uniquely; netlists do not match |
 | well_spacing | drc | yes | N-well spacing < 1.27um (nwell.2a) (1), Spacing of HV nwell to HV nwell < 2.0um (nwell.8) (2) |
-| no_guard_ring | ring | yes | bg_start_n: guard ring (mvpsubdiff ring) open: bottom side has no mvpsubdiff at x=0.00 um; bg_start_n: guard ring (mvpsubdiff ring) open: top side has no mvpsubdiff at x=0.00 um; bg_start_n: guard ring (mvpsubdiff ring) open: left side has no mvpsubdiff at y=0.00 um; bg_start_n: guard ring (mvpsubdiff ring) open: right side has no mvpsubdiff at y=0.00 um |
+| no_guard_ring | ring | yes | bg_start_n: guard ring (mvpsubdiff ring) open: bottom side has no mvpsubdiff at x=0.00 um; bg_start_n: guard ring (mvpsubdiff ring) open: top side has no mvpsubdiff at x=0.00 um; bg_start_n: guard ring (mvpsubdiff ring) open: left side has no mvpsubdiff at y=0.00 um; bg_start_n: guard ring (mvpsubdiff ring) open: right side has no mvpsubdiff at y=0.00 um; bg_start_n: guard ring (p-tap, net VSS) reaches no bus trunk, not the VSS trunk alone |
 | missized | lvs | yes | property errors |
 | open_net | lvs | yes | circuits do not match uniquely; netlists do not match |
 | dummy_pnp_removed | lvs ring | yes | lvs: property errors; ring: bg_pnp: device QD_0_0 missing; ring: bg_pnp: dummy ring: no PNP at row 4 column 0 (rows counted from the bottom) |
+| pair_well_merged | lvs ring | yes | lvs: circuits do not match uniquely; lvs: netlists do not match; ring: bg_core: guard ring (n-tap, net VDD) reaches the trunks of {VDD tail}, not the VDD trunk alone; ring: bg_mirror_p: guard ring (n-tap, net VDD) reaches the trunks of {VDD tail}, not the VDD trunk alone; ring: bg_opamp_p: guard ring (n-tap, net tail) reaches the trunks of {VDD tail}, not the tail trunk alone; ring: bg_start_p: guard ring (n-tap, net VDD) reaches the trunks of {VDD tail}, not the VDD trunk alone |
 
 ## Notes
 
 - Dummies: drawn in the schematic (bandgap_core: QD[19:0], RD[7:0], every pin on VSS), so the LVS reference is the xschem LVS netlist as netlisted, nothing appended; a dummy missing from the layout or wired to anything but VSS fails LVS (planted fault `dummy_pnp_removed`).
 - Schematic v2 (issue 11): the hierarchical schematic (bandgap_ea, bandgap_core, bandgap_mirror, bandgap_start, dummies drawn) was proven equal to the v1 flat schematic plus the 28 layout dummies that impar.layout used to append: netgen, 'Circuits match uniquely', no property errors (26 devices, 17 nets after merging parallel and series devices).
-- netgen merges the series resistor units before comparing L, with a 1 % tolerance: one R1 unit off by 1 um is caught (1.3 %), one R2 unit off by 1 um of 40 is not (0.13 %).
-- RC netlist: the VSS net (substrate and tap mesh, about 11800 resistors) is left lumped (`extresist ignore VSS`); with it VREF moved by 0.06 mV and the decks ran 3x slower. Negative capacitances from extresist are dropped (2 this run; listed at the top of the netlist): with one of -20 fF ngspice stalled at 138 us of the 2.5 V start-up bench.
-- PTAT path: e1 (M1 drain, Q1, MP2 gate) and m (M2 drain, R1, MP1 gate) run on neighbouring trunks of the bus with the same layers and vias; R1's four units sit one per row in the middle of the R2 units.  The extracted VREF sits about 1.5 mV below the schematic's; it is the wiring resistance (measured: with every parasitic resistor shorted the RC netlist gives 1.2208 V, the LVS netlist 1.2209 V; e2's routing alone, in series with R1, -0.5 mV; the e1 path to Q1 +0.6 mV).
+- netgen merges the series resistor units before comparing L, with a 1 % tolerance, so a unit's error counts against its whole string (measured this run, layouts under build/layout/sens/): one R1 unit 1 um too long (28 um drawn as 29, 0.89 % of the 112-um string): NOT caught; one R1 unit 1.5 um too long (28 um drawn as 29.5, 1.34 % of the 112-um string): caught; one R2 unit 1 um too long (29.3 um drawn as 30.3, 0.09 % of the 1172-um string): NOT caught.
+- RC netlist: the VSS net (substrate and tap mesh, about 12000 resistors) is left lumped (`extresist ignore VSS`); measured on this layout (v2, high_po resistors): with it VREF moved by less than 1 uV and the start-up deck ran 2.4x slower. Negative capacitances from extresist are dropped (2 this run; listed at the top of the netlist): with one of -20 fF ngspice stalled at 138 us of the 2.5 V start-up bench.
+- PTAT path: e1 (M1 drain, Q1, MP2 gate) and m (M2 drain, R1, MP1 gate) run on neighbouring trunks of the bus with the same layers and vias; R1's units sit one per row in the middle of the R2 units.  The extracted VREF sits 1.3 mV below the schematic's (1.2368 against 1.2381 V); with every parasitic resistor of the RC netlist set to 1 mOhm it gives 1.2380 V, so the wiring resistance accounts for 1.2 mV of it.
 - The MiM array sits beside the other blocks, not over them.
 
-Total time of this report: 263 s.
+Total time of this report: 70 s.
 
 ![bandgap layout](img/bandgap_layout.png)
 
