@@ -10,6 +10,7 @@ addpath $env(TOP_BG_MAG)
 addpath $env(TOP_LDO_MAG)
 snap internal
 drc off
+top::check_bandgap
 load impar_pm -force
 lassign [top::draw] nvdd nvss nvout
 puts "TOP_VIA4 VDD $nvdd VSS $nvss VOUT $nvout"

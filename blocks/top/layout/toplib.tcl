@@ -26,7 +26,7 @@ namespace eval top {
     variable BG_Y0 $GAP          ;# bandgap transform: (x, y) -> (x, BG_Y0 - y)
     # the bandgap's trunks (its own x; y in its own frame, mirrored by BG_Y0)
     variable BG_VREF_X {5.3 5.9}
-    variable BG_VREF_JOG -18.0   ;# where the metal4 jog leaves its VREF trunk (trunk: -31.7 .. -14.1)
+    variable BG_VREF_JOG -18.0   ;# where the metal4 jog leaves its VREF trunk (trunk: -42.3 .. -14.1)
     variable BG_VDD_X {3.5 4.5}
     variable BG_VDD_END 0.1      ;# top end of its VDD trunk
     variable BG_VSS_X {32.3 33.3}
@@ -51,6 +51,38 @@ namespace eval top {
     # VSS link (metal3, 1 um): down x 32.8, across at VSS_JOG_Y, down x 37.6
     variable VSS_JOG_Y -94.5
     variable VSS_PAD_Y -50.0     ;# VSS pin pad on the link
+}
+
+# The bandgap's constants above are read off its bus, which the bandgap generator
+# records in its top cell: property trunk_<net> = "x y_port ..." (internal units;
+# a metal3 trunk 1 um wide for VDD/VSS, 0.6 um otherwise, from 1 um below its
+# lowest port to 1 um above its highest).  A regenerated bandgap whose bus moved
+# stops the macro here, with the numbers, instead of drawing a broken link.
+proc top::check_bandgap {} {
+    variable BG_VDD_X; variable BG_VDD_END; variable BG_VSS_X; variable BG_VSS_END
+    variable BG_VREF_X; variable BG_VREF_JOG
+    load bandgap
+    set bad {}
+    foreach {net xs end} [list VDD $BG_VDD_X $BG_VDD_END VSS $BG_VSS_X $BG_VSS_END VREF $BG_VREF_X {}] {
+        set t [property trunk_$net]
+        if {$t eq ""} { lappend bad "no property trunk_$net"; continue }
+        set x [lindex $t 0]
+        set ys [lsort -integer [lrange $t 1 end]]
+        set w [expr {$net in {VDD VSS} ? 200 : 120}]
+        set got [list [ld::um [expr {$x - $w/2}]] [ld::um [expr {$x + $w - $w/2}]]]
+        if {[ld::u [lindex $got 0]] != [ld::u [lindex $xs 0]] || [ld::u [lindex $got 1]] != [ld::u [lindex $xs 1]]} {
+            lappend bad "$net trunk at x $got um, floorplan BG_${net}_X {$xs}"
+        }
+        set top [expr {[lindex $ys end] + 200}]
+        if {$end ne "" && $top != [ld::u $end]} { lappend bad "$net trunk ends at y [ld::um $top] um, floorplan BG_${net}_END $end" }
+        if {$net eq "VREF"} {
+            set lo [expr {[lindex $ys 0] - 200}]
+            if {[ld::u $BG_VREF_JOG] < $lo + 80 || [ld::u $BG_VREF_JOG] > $top - 80} {
+                lappend bad "BG_VREF_JOG $BG_VREF_JOG um is off the VREF trunk ([ld::um $lo] .. [ld::um $top] um)"
+            }
+        }
+    }
+    if {[llength $bad]} { error "toplib.tcl: the bandgap's bus no longer fits the floorplan: [join $bad {; }]" }
 }
 
 proc top::c {pair} { return [expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0}] }

@@ -3,7 +3,7 @@ tech sky130A
 magscale 1 2
 timestamp 1700000000
 << checkpaint >>
-rect -43224 1280 31080 53664
+rect -43224 1280 31080 55310
 rect -66392 -130028 69189 1280
 << metal3 >>
 rect 120 -55600 200 4800
@@ -255,7 +255,7 @@ rect 22335 -22640 23215 -22538
 use bandgap  xbg
 timestamp 1700000000
 transform 1 0 0 0 -1 800
-box -41964 -51604 29820 140
+box -41964 -53250 29820 140
 use ldo  xldo
 timestamp 1700000000
 transform 1 0 0 0 1 0
