@@ -68,6 +68,37 @@ def test_lvs_reference_is_the_schematic_alone(built):
     assert not hasattr(L, "reference") and not hasattr(L, "_dummies")
 
 
+def test_resistor_cells_follow_the_netlist_model(built, tmp_path):
+    """The resistor units are drawn by the kit generator of the netlist's model: the
+    committed cells by the schematic's, and a variant netlist with another model gets
+    that model's cells (nothing hard-wired to one resistor family)."""
+    text = L.generator_netlist().read_text()
+    models = set(re.findall(r"^XR[12]_\d+ .*?(sky130_fd_pr__res_\w+)", text, re.M))
+    assert len(models) == 1, models
+    fam, wtag = re.match(r"sky130_fd_pr__res_(x?high)_po_(\w+)", models.pop()).groups()
+    want = f"bg_r{'xh' if fam == 'xhigh' else 'hp'}{wtag}_l"
+    used = set(re.findall(r"^use (\S+) ", (L.MAG / "bg_res.mag").read_text(), re.M))
+    assert used and all(c.startswith(want) for c in used), used
+    other = "sky130_fd_pr__res_xhigh_po_1p41" if fam == "high" else "sky130_fd_pr__res_high_po_1p41"
+    var = re.sub(r"sky130_fd_pr__res_x?high_po_\w+", other, text)
+    d = L.generate_variant(var, tmp_path / "other_model")
+    used = set(re.findall(r"^use (\S+) ", (d / "bg_res.mag").read_text(), re.M))
+    tag = "bg_rxh1p41_l" if fam == "high" else "bg_rhp1p41_l"
+    assert used and all(c.startswith(tag) for c in used), used
+
+
+def test_a_block_takes_one_body_net(built, tmp_path):
+    """Each MOS block's ring and n-well take the body net its devices share in the
+    netlist (the pair's is tail); devices of two bodies in one block are refused."""
+    for cell, net in (("bg_opamp_p", "tail"), ("bg_mirror_p", "VDD"), ("bg_core", "VDD"), ("bg_opamp_n", "VSS")):
+        assert re.search(rf"^string ringnet {net}$", (L.MAG / f"{cell}.mag").read_text(), re.M), cell
+    text = L.generator_netlist().read_text()
+    var = re.sub(r"^(XMP1 \S+ \S+ \S+) tail ", r"\1 VDD ", text, flags=re.M)
+    assert var != text
+    with pytest.raises(L.LayoutError, match="bg_opamp_p: its devices have the bodies"):
+        L.generate_variant(var, tmp_path / "mixed_body")
+
+
 def test_ringcheck_clean(built):
     assert L.ringcheck() == []
 

@@ -370,6 +370,23 @@ def rc_startup(path: Path = RC_SPICE, corner: str = "tt", temp: float = 27, vdds
     return out
 
 
+def generate_variant(netlist_text: str, folder: Path) -> Path:
+    """Run the generator (bandgap.tcl) on a variant of the flattened generator netlist
+    into `folder` (emptied first; never the committed cells); returns the folder.
+    Raises LayoutError with the generator's first error line if it refuses."""
+    if folder.resolve() == MAG.resolve():
+        raise LayoutError("generate_variant: not into the committed cells' folder")
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    net = folder / "generator.spice"
+    net.write_text(netlist_text)
+    p, _ = _magic("bandgap.tcl", folder, {"BG_NETLIST": str(net)})
+    if "BG_SAVED" not in p.stdout:
+        raise LayoutError(f"layout variant in {folder} failed: {_tail_error(p)}")
+    return folder
+
+
 def shorted_parasitics(path: Path = RC_SPICE, out: Path | None = None) -> Path:
     """A copy of an RC netlist with every parasitic resistor set to 1 mOhm (the
     devices are X lines, so every R line is wiring): what the wiring resistance does."""
@@ -399,15 +416,8 @@ def resistor_lvs_sensitivity(cases=(("R1", 1.0), ("R1", 1.5), ("R2", 1.0))) -> l
         first = re.search(rf"^X{string}_0 .* L=(\S+)", text, re.M)
         l0 = float(first.group(1))
         tag = f"{string.lower()}_plus_{dl:g}".replace(".", "p")
-        d = OUT / "sens" / tag
-        if d.exists():
-            shutil.rmtree(d)
-        d.mkdir(parents=True)
-        net = d / "generator.spice"
-        net.write_text(re.sub(rf"^(X{string}_0 .* L=)\S+", rf"\g<1>{l0 + dl:g}", text, flags=re.M))
-        p, _ = _magic("bandgap.tcl", d, {"BG_NETLIST": str(net)})
-        if "BG_SAVED" not in p.stdout:
-            raise LayoutError(f"sensitivity layout {tag} failed: {_tail_error(p)}")
+        d = generate_variant(re.sub(rf"^(X{string}_0 .* L=)\S+", rf"\g<1>{l0 + dl:g}", text, flags=re.M),
+                             OUT / "sens" / tag)
         ok, _ = lvs(d, tag=f"sens_{tag}")
         total = sum(float(u) for u in units)
         out.append({"string": string, "dl": dl, "unit_l": l0, "string_l": total,
