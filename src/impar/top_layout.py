@@ -595,13 +595,22 @@ def report(conds=CONDS_CORNERS, faults: bool = True) -> Path:
                  f"{s['vout_5ma_v']:.4f} / {e['vout_5ma_v']:.4f} | {s['dip_mv']:.1f} / {e['dip_mv']:.1f} | "
                  f"{s['iq_total_ua']:.1f} / {e['iq_total_ua']:.1f} |")
     for (_, c, t, v, _), f in alone.items():
-        e = res[("ext", c, t, v, False)]
+        e, s = res[("ext", c, t, v, False)], res[("sch", c, t, v, False)]
         bad = [vd for vd in verdicts({k: [("", x)] for k, x in e.items()}) if vd.status == "FAIL"]
-        L += ["", f"At {c} {t:g} C {v:g} V the extracted macro fails {', '.join(vd.row.key for vd in bad)}: with the "
-              f"LDO extracted on its own (its own flow, impar.ldo_layout.extract) and the bandgap's schematic the same "
-              f"bench gives VOUT {f['vout_0ma_v']:.4f} / {f['vout_5ma_v']:.4f} V, dip {f['dip_mv']:.1f} mV (the macro "
-              f"{e['dip_mv']:.1f} mV): the figure comes from the LDO's own layout, not from the macro's wiring.  "
-              "Open for the LDO block (its own post-layout step bench, impar.ldo_layout.post_layout, is where to look)."]
+        sbad = {vd.row.key for vd in verdicts({k: [("", x)] for k, x in s.items()}) if vd.status == "FAIL"}
+        keys = [vd.row.key for vd in bad]
+        head = (f"At {c} {t:g} C {v:g} V the extracted macro fails {', '.join(keys)}: with the LDO extracted on its "
+                f"own (its own flow, impar.ldo_layout.extract) and the bandgap's schematic the same bench gives VOUT "
+                f"{f['vout_0ma_v']:.4f} / {f['vout_5ma_v']:.4f} V, dip {f['dip_mv']:.1f} mV (the macro "
+                f"{e['dip_mv']:.1f} mV)")
+        if set(keys) <= sbad:
+            # the schematic macro fails the same rows: no layout is the cause
+            L += ["", head + f"; the schematic macro fails {', '.join(keys)} too (VOUT {s['vout_0ma_v']:.4f} / "
+                  f"{s['vout_5ma_v']:.4f} V, VREF {s['vref_v']:.4f} V): the figure is the circuit's, not a layout's.  "
+                  "Open for the circuit (the bandgap's VREF and the LDO's divider set VOUT)."]
+        else:
+            L += ["", head + ": the figure comes from the LDO's own layout, not from the macro's wiring.  "
+                  "Open for the LDO block (its own post-layout step bench, impar.ldo_layout.post_layout, is where to look)."]
     L += ["", "| row | limit | schematic worst | extracted worst | extracted |", "|---|---|---|---|---|"]
     for a, b in zip(sv, ev):
         L.append(f"| {a.row.key} | {a.row.active} {a.row.unit} | {a.worst:.4g} | {b.worst:.4g} | **{b.status}** |")
