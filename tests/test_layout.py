@@ -64,8 +64,39 @@ def test_lvs_reference_is_the_schematic_alone(built):
     n_rd = len(re.findall(r"^use \S+ +RD_", res, re.M))
     assert n_qd >= 16 and n_rd >= 2                                   # a full ring, both row ends
     assert sum("pnp" in i.model for i in dummies) == n_qd
-    assert sum("res_xhigh" in i.model for i in dummies) == n_rd
+    assert sum("__res_" in i.model for i in dummies) == n_rd
     assert not hasattr(L, "reference") and not hasattr(L, "_dummies")
+
+
+def test_resistor_cells_follow_the_netlist_model(built, tmp_path):
+    """The resistor units are drawn by the kit generator of the netlist's model: the
+    committed cells by the schematic's, and a variant netlist with another model gets
+    that model's cells (nothing hard-wired to one resistor family)."""
+    text = L.generator_netlist().read_text()
+    models = set(re.findall(r"^XR[12]_\d+ .*?(sky130_fd_pr__res_\w+)", text, re.M))
+    assert len(models) == 1, models
+    fam, wtag = re.match(r"sky130_fd_pr__res_(x?high)_po_(\w+)", models.pop()).groups()
+    want = f"bg_r{'xh' if fam == 'xhigh' else 'hp'}{wtag}_l"
+    used = set(re.findall(r"^use (\S+) ", (L.MAG / "bg_res.mag").read_text(), re.M))
+    assert used and all(c.startswith(want) for c in used), used
+    other = "sky130_fd_pr__res_xhigh_po_1p41" if fam == "high" else "sky130_fd_pr__res_high_po_1p41"
+    var = re.sub(r"sky130_fd_pr__res_x?high_po_\w+", other, text)
+    d = L.generate_variant(var, tmp_path / "other_model")
+    used = set(re.findall(r"^use (\S+) ", (d / "bg_res.mag").read_text(), re.M))
+    tag = "bg_rxh1p41_l" if fam == "high" else "bg_rhp1p41_l"
+    assert used and all(c.startswith(tag) for c in used), used
+
+
+def test_a_block_takes_one_body_net(built, tmp_path):
+    """Each MOS block's ring and n-well take the body net its devices share in the
+    netlist (the pair's is tail); devices of two bodies in one block are refused."""
+    for cell, net in (("bg_opamp_p", "tail"), ("bg_mirror_p", "VDD"), ("bg_core", "VDD"), ("bg_opamp_n", "VSS")):
+        assert re.search(rf"^string ringnet {net}$", (L.MAG / f"{cell}.mag").read_text(), re.M), cell
+    text = L.generator_netlist().read_text()
+    var = re.sub(r"^(XMP1 \S+ \S+ \S+) tail ", r"\1 VDD ", text, flags=re.M)
+    assert var != text
+    with pytest.raises(L.LayoutError, match="bg_opamp_p: its devices have the bodies"):
+        L.generate_variant(var, tmp_path / "mixed_body")
 
 
 def test_ringcheck_clean(built):
@@ -128,6 +159,11 @@ def test_fault_is_caught(built, name):
         assert all("bg_start_n" in p for p in det), det
     if name in ("r1_short", "open_net"):
         assert "netlists do not match" in det, det
+    if name == "pair_well_merged":
+        # the pair's n-well (tail) is its own: merged with a VDD well, LVS sees the short
+        # and the ring check sees the pair's ring reach the VDD trunk
+        assert r["by"] == {"lvs": True, "ring": True}, det
+        assert any("bg_opamp_p" in p and "net tail" in p and "VDD" in p for p in det), det
     if name == "dummy_pnp_removed":
         assert r["by"] == {"lvs": True, "ring": True}, det
         assert "lvs: property errors" in det, det              # 29 PNPs against the schematic's 30
