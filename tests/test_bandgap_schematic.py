@@ -14,7 +14,7 @@ from impar.netlist import xschem_netlist
 
 SUB_BLOCKS = {"bandgap_ea", "bandgap_core", "bandgap_mirror", "bandgap_start"}
 NFET, PFET = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"
-PNP, RES, MIM = "sky130_fd_pr__pnp_05v5_w3p40l3p40", "sky130_fd_pr__res_xhigh_po_2p85", "sky130_fd_pr__cap_mim_m3_1"
+PNP, RES, MIM = "sky130_fd_pr__pnp_05v5_w3p40l3p40", "sky130_fd_pr__res_high_po_0p69", "sky130_fd_pr__cap_mim_m3_1"
 # model -> (instances, sum of m), dummies included
 COUNTS = {PFET: (10, 35), NFET: (8, 26), PNP: (23, 30), RES: (52, 52), MIM: (1, 20)}
 
