@@ -4,3 +4,12 @@ TRIM_SEEDS ?= 40
 .PHONY: trim-hand
 trim-hand: $(STAMP)  ## trim analysis (issue 14): step, range, TC consequence, switch budget -> docs/trim-analysis.md
 	$(PYTHON) -m impar.trim_hand --seeds $(TRIM_SEEDS) --rtc
+
+.PHONY: trim
+trim: $(STAMP)  ## trim procedure (issue 14) on $(TRIM_SEEDS) MC samples: codes, trimmed VREF, post-trim TC, histogram
+	$(PYTHON) -m impar trim --seeds $(TRIM_SEEDS) --all-corners --tc
+
+.PHONY: trim-char
+trim-char: $(STAMP)  ## every bandgap row with the trim at both ends of its range (codes 100 and 011; CI corners)
+	-$(PYTHON) -m impar char --block bandgap --dut code:-4 --mc 0
+	-$(PYTHON) -m impar char --block bandgap --dut code:3 --mc 0

@@ -106,9 +106,12 @@ def test_planted_fault_fails_its_mc_row(fault, which, n, row):
 
 
 def test_every_fault_is_tested_and_every_row_has_one():
-    cases = [c[0] for c in FAULT_CASES] + [c[0] for c in MC_FAULT_CASES]
-    assert sorted(cases) == sorted(FAULTS["bandgap"])
-    rows = {c[-1] for c in FAULT_CASES} | {c[-1] for c in MC_FAULT_CASES}
+    # the trim's faults and rows (issue 14) are run by tests/test_trim.py
+    from test_trim import TRIM_FAULTS
+
+    cases = [c[0] for c in FAULT_CASES] + [c[0] for c in MC_FAULT_CASES] + [c[0] for c in TRIM_FAULTS]
+    assert sorted(set(cases)) == sorted(FAULTS["bandgap"])
+    rows = {c[-1] for c in FAULT_CASES} | {c[-1] for c in MC_FAULT_CASES} | {c[1] for c in TRIM_FAULTS}
     assert rows | NO_FAULT_YET == {r.key for r in spec.load("bandgap")}
 
 

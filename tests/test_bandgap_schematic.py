@@ -12,11 +12,12 @@ import pytest
 from impar import flat
 from impar.netlist import xschem_netlist
 
-SUB_BLOCKS = {"bandgap_ea", "bandgap_core", "bandgap_mirror", "bandgap_start"}
+SUB_BLOCKS = {"bandgap_ea", "bandgap_core", "bandgap_mirror", "bandgap_start", "bandgap_trim"}
 NFET, PFET = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"
 PNP, RES, MIM = "sky130_fd_pr__pnp_05v5_w3p40l3p40", "sky130_fd_pr__res_xhigh_po_2p85", "sky130_fd_pr__cap_mim_m3_1"
 # model -> (instances, sum of m), dummies included
-COUNTS = {PFET: (10, 35), NFET: (8, 26), PNP: (23, 30), RES: (52, 52), MIM: (1, 20)}
+# the trim (issue 14): 3 switches (m 11), 2 inverters, 7 units and 2 dummies of res_xhigh_po
+COUNTS = {PFET: (12, 37), NFET: (13, 61), PNP: (23, 30), RES: (61, 61), MIM: (1, 20)}
 
 
 @pytest.fixture(scope="module")
@@ -32,7 +33,8 @@ def lvs():
 def test_top_is_hierarchical(sim):
     subs = flat.subckts(sim)
     top = subs["bandgap"]
-    assert top.ports == ["vdd", "vss", "vref"], "every bench instantiates bandgap VDD VSS VREF"
+    assert top.ports == ["vdd", "vss", "vref", "trim[2]", "trim[1]", "trim[0]"], \
+        "every bench instantiates bandgap VDD VSS VREF TRIM[2:0]"
     masters = Counter(l.split()[-1].lower() for l in top.body if l[:1] in "xX" and "=" not in l.split()[-1])
     assert {m for m in masters if m in subs} == SUB_BLOCKS and all(masters[b] == 1 for b in SUB_BLOCKS)
     bare = [i for i in flat.flatten(sim, "bandgap") if "." not in i.name]
@@ -56,7 +58,8 @@ def test_no_dangling_or_unnamed_net(sim):
     bad = [(i.name, n) for i in insts for n in i.nodes if re.search(r"(^|\.)net\d+$", n)]
     assert not bad, f"unnamed nets (a wire that joins nothing named): {bad}"
     use = Counter(n for i in insts for n in i.nodes)
-    dangling = sorted(n for n, k in use.items() if k < 2)
+    pins = set(flat.subckts(sim)["bandgap"].ports)       # a pin's other end is outside (TRIM[2])
+    dangling = sorted(n for n, k in use.items() if k < 2 and n not in pins)
     assert not dangling, f"nets with a single connection: {dangling}"
 
 
@@ -71,8 +74,10 @@ def test_loop_nets(sim):
 
 
 def test_resistor_strings(sim):
-    """R1: 4 units m -> e2, R2: 40 units VREF -> e3, each a two-terminal link in series."""
-    insts = [i for i in flat.flatten(sim, "bandgap") if i.model == RES and "xrd[" not in i.name]
+    """R1: 4 units m -> e2, R2: 40 units VREF -> r2b, then the trim's 7 units r2b -> e3,
+    each a two-terminal link in series."""
+    insts = [i for i in flat.flatten(sim, "bandgap") if i.model == RES and "xrd[" not in i.name
+             and "xrtd[" not in i.name]
     adj = defaultdict(list)
     for i in insts:
         a, b, body = i.nodes
@@ -90,7 +95,7 @@ def test_resistor_strings(sim):
         return k
 
     assert all(len(v) <= 2 for v in adj.values()), "a resistor string branches"
-    assert (hops("m", "xcore.e2"), hops("vref", "xcore.e3")) == (4, 40)
+    assert (hops("m", "xcore.e2"), hops("vref", "r2b"), hops("r2b", "e3")) == (4, 40, 7)
 
 
 def test_dummies_tied_off(sim):
@@ -100,6 +105,9 @@ def test_dummies_tied_off(sim):
     assert len(qd) == 20 and len(rd) == 8
     assert all(i.nodes == ["vss"] * 3 and i.params["m"] == "1" for i in qd + rd)
     assert {i.params["L"] for i in rd} == {next(i for i in insts if i.name == "xcore.xr2[0]").params["L"]}
+    rtd = [i for i in insts if i.name.startswith("xtrim.xrtd[")]
+    assert len(rtd) == 2 and all(i.nodes == ["vss"] * 3 for i in rtd)
+    assert {i.params["L"] for i in rtd} == {next(i for i in insts if i.name == "xtrim.xrt0").params["L"]}
 
 
 def test_lvs_form_matches(sim, lvs):

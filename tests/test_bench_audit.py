@@ -184,7 +184,14 @@ WORST_TC = ("ss", 125, 5.5)
 T_FLOOR_US = 0.2     # start-up times are read on output points spaced by TMAX (0.1 us)
 
 
+# vdd_min_v is a supply read on the supply sweep's output points, spaced by its TMAX on a
+# 1-V/ms ramp: 2 mV at the full step, 1 mV at half; one point of the full step is allowed
+VDD_GRID_V = bandgap.TMAX["supply"] * 1e3
+
+
 def _tol(key: str, a: float) -> float:
+    if key == "vdd_min_v":
+        return 2e-3 + VDD_GRID_V
     if key.endswith("_v"):
         return 2e-3                      # voltages: 2 mV
     if key == "tstart_us":

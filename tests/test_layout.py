@@ -59,7 +59,8 @@ def test_lvs_reference_is_the_schematic_alone(built):
     dummies = [i for i in flatten(ref.read_text(), "bandgap") if L.DUMMY.match(i.name.rsplit(".", 1)[-1].upper())]
     assert all(set(i.nodes) == {"vss"} for i in dummies), [i.name for i in dummies if set(i.nodes) != {"vss"}]
     pnp = (L.MAG / "bg_pnp.mag").read_text()
-    res = (L.MAG / "bg_res.mag").read_text()
+    # resistor rows: R1/R2 (bg_res) and the trim's row (bg_tres, issue 14), a dummy at each end
+    res = (L.MAG / "bg_res.mag").read_text() + (L.MAG / "bg_tres.mag").read_text()
     n_qd = len(re.findall(r"^use \S+ +QD_", pnp, re.M))
     n_rd = len(re.findall(r"^use \S+ +RD_", res, re.M))
     assert n_qd >= 16 and n_rd >= 2                                   # a full ring, both row ends
@@ -75,7 +76,7 @@ def test_ringcheck_clean(built):
 def test_rc_extraction(built):
     out = L.extract()
     text = out.read_text()
-    assert re.search(r"^\.subckt bandgap VDD VSS VREF\s*$", text, re.M)
+    assert re.search(r"^\.subckt bandgap VDD VSS VREF TRIM\[2\] TRIM\[1\] TRIM\[0\]\s*$", text, re.M)
     st = L.rc_stats(out)
     assert st["R"] > 0 and st["C"] > 0 and st["X"] > 100
     assert not re.search(r"^\.end\s*$", text, re.M)

@@ -49,3 +49,15 @@ def test_model_bench_applies_temperature_and_converged_step(fitted):
     moved = abs(half[:, 2] - va[:, 2]).max()
     print(f"VA model: VREF moved {moved * 1e6:.2f} uV at half TMAX ({vamodel.T_MAX * 1e6:g} us)")
     assert moved <= 2e-3
+
+
+def test_model_takes_the_trim_code(fitted):
+    """The model's VREF at every code (tt 27 C, 3.3 V) follows the transistor-level code
+    sweep within 0.2 % (issue 14: the Verilog-A model takes the code)."""
+    from impar import trim
+
+    _, _, p = fitted
+    sweep = trim.code_sweep("sch", [("tt", 27)], tag="va_codes")[("tt", 27)]
+    for code, ref in zip(trim.CODES, sweep):
+        got = [y for v, t, y, _ in vamodel.check(p, temps="27", code=code, vdds=(3.3,))]
+        assert got and abs(got[0] - ref) / ref * 100 < 0.2, (code, got, ref)

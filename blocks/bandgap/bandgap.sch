@@ -22,7 +22,8 @@ N -1100 500 -800 500 {}
 N -800 500 -540 500 {}
 N -540 500 -250 500 {}
 N -250 500 400 500 {}
-N 400 500 800 500 {}
+N 400 500 750 500 {}
+N 750 500 800 500 {}
 N -800 -500 -800 -100 {}
 N -800 100 -800 500 {}
 N -250 -500 -250 -140 {}
@@ -63,3 +64,19 @@ T {e1 -> inp, m -> inn: the amplifier's
 negative input is the PTAT node m} -60 120 0 0 0.3 0.3 {}
 T {break for the loop-gain probe:
 the wire pg (bandgap_probe)} -100 -420 0 0 0.3 0.3 {}
+C {bandgap/bandgap_trim.sym} 750 250 0 1 {name=xtrim}
+N 540 230 590 230 {}
+N 590 230 590 210 {}
+N 590 210 630 210 {}
+C {devices/lab_wire.sym} 600 210 0 0 {name=l11 sig_type=std_logic lab=r2b}
+N 540 270 590 270 {}
+N 590 270 590 290 {}
+N 590 290 630 290 {}
+C {devices/lab_wire.sym} 600 290 0 0 {name=l12 sig_type=std_logic lab=e3}
+N 750 150 750 120 {}
+C {devices/lab_pin.sym} 750 120 3 0 {name=l13 sig_type=std_logic lab=VDD}
+N 750 350 750 500 {}
+N 870 250 950 250 {}
+C {devices/ipin.sym} 950 250 0 1 {name=p4 lab=TRIM[2:0]}
+T {TRIM[2:0]: 3-bit trim of R2 (issue 14), two's complement,
+000 (all low) = the untrimmed centre} 800 140 0 0 0.3 0.3 {}

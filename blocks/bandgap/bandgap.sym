@@ -17,6 +17,9 @@ L 4 80 0 100 0 {}
 B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
 B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
 B 5 97.5 -2.5 102.5 2.5 {name=VREF dir=out}
+L 7 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=TRIM[2:0] dir=in}
+T {TRIM[2:0]} -75 -6 0 0 0.2 0.2 {}
 T {VDD} 5 -55 0 0 0.2 0.2 {}
 T {VSS} 5 40 0 0 0.2 0.2 {}
 T {VREF} 75 -6 0 1 0.2 0.2 {}

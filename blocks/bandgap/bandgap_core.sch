@@ -6,13 +6,13 @@ S {}
 E {}
 T {bandgap_core: PNP pair 1 : 8 (Q1, Q2), PTAT resistor R1, output resistor R2, Q3} -300 -560 0 0 0.5 0.5 {}
 T {VREF = VBE(Q3) + (R2/R1) dVBE, dVBE = VBE(Q1) - VBE(Q2) = (kT/q) ln 8.
-R1[3:0]: 4 units, m -> e2;  R2[39:0]: 40 units, VREF -> e3;
-res_xhigh_po_2p85, L = 18.6 / 18.8 um; one vector instance per string,
+R1[3:0]: 4 units, m -> e2;  R2[39:0]: 40 units, VREF -> r2b, then the trim
+(bandgap_trim, 4 units at code 000) to e3;  res_xhigh_po_2p85, L = 18.6 / 17.99 um; one vector instance per string,
 the bus labels on its ends chain the units in series.} -300 -500 0 0 0.3 0.3 {}
 T {Dummies as in the layout (blocks/bandgap/layout):
 QD[19:0]: the PNP ring around the 3x4 core (18) and the two free
 core sites (2): emitter, base and collector on VSS.
-RD[7:0]: one dummy unit (L 18.8) at each end of the
+RD[7:0]: one dummy unit (L 17.99) at each end of the
 four resistor rows: both ends and body on VSS.} 780 -500 0 0 0.3 0.3 {}
 C {devices/ipin.sym} 0 -380 0 0 {name=p1 lab=e1}
 C {devices/ipin.sym} 300 -380 0 0 {name=p2 lab=m}
@@ -23,13 +23,13 @@ N 0 -380 0 170 {}
 C {sky130_fd_pr/pnp_05v5.sym} 280 200 0 0 {name=Q2 model=pnp_05v5_W3p40L3p40 m=8 spiceprefix=X}
 C {sky130_fd_pr/pnp_05v5.sym} 580 200 0 0 {name=Q3 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {sky130_fd_pr/res_xhigh_po_2p85.sym} 300 -150 0 0 {name=R1[3:0] L=18.6 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 600 -150 0 0 {name=R2[39:0] L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 600 -150 0 0 {name=R2[39:0] L=17.99 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -180 0 0 {name=l5 sig_type=std_logic lab=m,r1[2:0]}
 C {devices/lab_pin.sym} 300 -120 0 0 {name=l6 sig_type=std_logic lab=r1[2:0],e2}
 N 280 -150 250 -150 {}
 C {devices/lab_pin.sym} 250 -150 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 600 -180 0 0 {name=l8 sig_type=std_logic lab=VREF,r2[38:0]}
-C {devices/lab_pin.sym} 600 -120 0 0 {name=l9 sig_type=std_logic lab=r2[38:0],e3}
+C {devices/lab_pin.sym} 600 -120 0 0 {name=l9 sig_type=std_logic lab=r2[38:0],r2b}
 N 580 -150 550 -150 {}
 C {devices/lab_pin.sym} 550 -150 0 0 {name=l10 sig_type=std_logic lab=VSS}
 N 300 -380 300 -240 {}
@@ -56,7 +56,7 @@ N 830 130 830 200 {}
 N 860 200 830 200 {}
 N 830 200 830 400 {}
 N 900 230 900 400 {}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1200 200 0 0 {name=RD[7:0] L=18.8 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1200 200 0 0 {name=RD[7:0] L=17.99 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 N 1200 170 1200 130 {}
 N 1200 130 1150 130 {}
 N 1150 130 1150 200 {}
@@ -74,3 +74,7 @@ N 830 400 900 400 {}
 N 900 400 1150 400 {}
 N 1150 400 1200 400 {}
 N 1200 400 1300 400 {}
+C {devices/iopin.sym} 760 -120 0 0 {name=p6 lab=r2b}
+C {devices/iopin.sym} 760 100 0 0 {name=p7 lab=e3}
+N 600 100 760 100 {}
+T {r2b, e3: to the trim (bandgap_trim)} 640 -160 0 0 0.25 0.25 {}

@@ -13,6 +13,8 @@
                  goes, the op-based sigma deck proven equal (writes docs/bench-runner.md)
   handover LEF, Verilog-A model, top-level bench, datasheets (make handover)
   datasheet      re-write the datasheets from the last results
+  trim     the trim procedure (issue 14) on fixed-seed Monte Carlo samples: measure at
+           27 C, 3.3 V, pick the code, report the trimmed VREF and the post-trim spread
 """
 from __future__ import annotations
 
@@ -51,6 +53,12 @@ def main(argv=None) -> int:
     b.add_argument("--samples", type=int, default=16)
     sub.add_parser("handover", help="LEF, Verilog-A model, top-level bench, datasheets")
     sub.add_parser("datasheet", help="re-write docs/datasheet-<block>.md from the last results")
+    tr = sub.add_parser("trim", help="trim procedure on Monte Carlo samples (issue 14)")
+    tr.add_argument("--seeds", type=int, default=40, help="fixed MC seeds (200 as make full)")
+    tr.add_argument("--dut", default="sch", help="sch, rtc, ext or fault:<name>")
+    tr.add_argument("--no-plot", action="store_true", help="no histogram (docs/img/bandgap_trim_hist.png)")
+    tr.add_argument("--all-corners", action="store_true", help="code sweep at every CI corner, not only tt 27 C")
+    tr.add_argument("--tc", action="store_true", help="also the trimmed samples' box TC (-40/27/125 C)")
     args = p.parse_args(argv)
     t0 = time.time()
     try:
@@ -87,6 +95,10 @@ def main(argv=None) -> int:
             from .handover import build_all
 
             ok = build_all()
+        elif args.cmd == "trim":
+            from .trim import main as trim_main
+
+            ok = trim_main(args.seeds, args.dut, plot=not args.no_plot, all_corners=args.all_corners, tc=args.tc)
         elif args.cmd == "datasheet":
             from .datasheet import build
 

@@ -38,7 +38,8 @@ TEMPS = " ".join(str(t) for t in list(range(-40, 121, 10)) + [125])
 START_WINDOW = 0.2      # VREF within +-20 % of the nominal is a started reference, even a poorly
                         # regulated one; 0 V, VDD or a half-started state is not
 SETTLE_V = 1e-3         # a TC-sweep point has settled when VREF moved < 1 mV from 50 to 59 us
-DUT_PINS = ("VDD", "VSS", "VREF")   # pin order every bandgap bench instantiates (XDUT vdd 0 vref bandgap)
+DUT_PINS = ("VDD", "VSS", "VREF", "TRIM[2]", "TRIM[1]", "TRIM[0]")   # pin order every bandgap bench
+                        # instantiates (XDUT vdd 0 vref 0 0 0 bandgap: TRIM on VSS, code 000)
 LOOP_VDDS = (2.5, 5.5)  # loop gain at both supply ends
 PROBE_F = (1.0, 1e9, 20)            # loop-gain sweep: from, to (Hz), points per decade
 RING_WINDOW = {"start": 30e-6, "slow": 50e-6}    # end of each start-up transient where VREF must be still

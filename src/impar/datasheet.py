@@ -24,6 +24,7 @@ DOCS = ROOT / "docs"
 
 PINS = {
     "bandgap": [("VDD", "supply (inout)", "2.5 to 5.5 V"), ("VSS", "ground (inout)", "0 V"),
+                ("TRIM[2:0]", "trim code (in)", "CMOS levels of VDD, two's complement; 000 = untrimmed"),
                 ("VREF", "output", "1.22 V reference; high impedance (about 550 kOhm): load with a gate only")],
     "ldo": [("VIN", "supply (inout)", "2.5 to 5.5 V"), ("VSS", "ground (inout)", "0 V"),
             ("VREF", "input", "from the bandgap's VREF"),
@@ -154,6 +155,8 @@ def build(block: str, figs: dict | None = None, ext: dict | None = None, extra: 
     if len(out) == n_before:
         out.append(f"{PLACEHOLDER}no Monte Carlo in this run_")
     out.append("")
+    if block == "bandgap":
+        out += ["## Trim (TRIM[2:0])", ""] + _trim_section(extra.get("trim")) + [""]
     imgs = sorted((DOCS / "img").glob(f"{block}_*.png")) if (DOCS / "img").is_dir() else []
     plots = [f"![{i.stem}](img/{i.name})" for i in imgs if "layout" not in i.stem]
     out += ["## Plots", ""] + (plots or [f"{PLACEHOLDER}no plots yet (`make`)_"]) + [""]
@@ -211,6 +214,38 @@ def _views(block: str) -> list[str]:
     rows += [f"| {v} | {f} | {how} |" for v, f, how in VIEWS[block]]
     rows.append(f"| symbol | {SYMBOL[block]} | xschem |")
     return rows
+
+
+def _trim_section(tr: dict | None) -> list[str]:
+    """Code table (VREF at each code, CI corners, 3.3 V) and the post-trim spread."""
+    from .trim_hand import bits
+
+    if not tr or not tr.get("sweep"):
+        return [f"{PLACEHOLDER}no trim sweep in this run (`make`)_"]
+    conds = list(tr["sweep"])
+    out = ["TRIM[2:0] is a CMOS input referred to VDD, read as two's complement; all low (000) is the "
+           "untrimmed centre. Each code shorts or opens binary segments (1, 2, 4 units) of "
+           "res_xhigh_po at the bottom of R2, so the step is a step of the PTAT gain R2/R1 "
+           f"(about {tr['lsb_v'] * 1e3:.2f} mV at tt 27 C, larger hot). Trim at 27 C, 3.3 V with "
+           "`python -m impar trim`: measure at 000, pick the code, check. Analysis: "
+           "[trim-analysis.md](trim-analysis.md).", "",
+           "| code | TRIM[2:0] | " + " | ".join(f"VREF {c} C (mV)" for c in conds) + " |",
+           "|---|---|" + "---|" * len(conds)]
+    for i, code in enumerate(tr["codes"]):
+        out.append(f"| {code:+d} | {''.join(map(str, bits(code)))} | "
+                   + " | ".join(f"{tr['sweep'][c][i] * 1e3:.2f}" for c in conds) + " |")
+    t = tr.get("trimmed")
+    if t:
+        import numpy as np
+
+        v0, vt = np.array(t["v0"]), np.array(t["vtrim"])
+        out += ["", f"Monte Carlo (mc_mm, {len(vt)} fixed seeds, 27 C, 3.3 V): sigma "
+                f"{np.std(v0, ddof=1) / np.mean(v0) * 100:.3f} % before trim, "
+                f"{np.std(vt, ddof=1) / np.mean(vt) * 100:.3f} % after; codes used "
+                f"{', '.join(f'{c:+d}' for c in sorted(set(t['codes'])))}."]
+    if (DOCS / "img" / "bandgap_trim_hist.png").is_file():
+        out += ["", "![post-trim histogram](img/bandgap_trim_hist.png)"]
+    return out
 
 
 def _choice(figs: dict) -> list[str]:

@@ -70,6 +70,21 @@ FAULTS = {
                        "area) -> MC sigma"),
         "pair_narrow": (("XMP1", "XMP2"), _set(W=1), "input pair W=1 instead of 25: offset and headroom at "
                         "2.5 V, -40 C -> yield"),
+        # the trim (issue 14); tests/test_trim.py runs each on the trim benches
+        "trim_stuck_open": ("XMSW1", lambda l: "* trim switch MSW1 removed by fault 'trim_stuck_open'",
+                            "switch MSW1 stuck open: the 1-unit segment is always in, codes 000 and 001 give "
+                            "the same VREF -> trim monotonic"),
+        "trim_stuck_closed": ("XMSW2", _node(1, "VDD"), "switch MSW2 stuck closed (gate on VDD): the 2-unit "
+                              "segment is always out, code 010 falls below 001 -> trim monotonic"),
+        "trim_unit_short": ("XRT0", _set(L=0.5), "the 1-unit segment nearly shorted (L 0.5 um): the TRIM[0] "
+                            "step collapses -> trim step"),
+        "trim_msb_closed": ("XMSW4", _node(1, "VDD"), "switch MSW4 always closed (gate on VDD): the 4-unit "
+                            "segment never enters, code 100 equals 000 -> trim range down"),
+        "trim_units_half": (tuple(f"XRT{i}" for i in range(7)), _set(L=4.2), "trim units at L 4.2 instead of 8 (about half): "
+                            "half the step -> trim range up, and the far samples are out of reach -> yield "
+                            "after trim"),
+        "trim_units_double": (tuple(f"XRT{i}" for i in range(7)), _set(L=16.8), "trim units at L 16.8 instead of 8 "
+                              "(about twice): twice the step -> sigma after trim"),
     },
     "ldo": {
         # one per row of spec/ldo.csv; tests/test_ldo.py runs each on the bench its row needs

@@ -22,18 +22,44 @@ def vref_nominal() -> float:
     return (row.active_min + row.active_max) / 2
 
 
+MC_ROWS = ("mc_sigma_pct", "yield_pct", "trim_sigma_pct", "trim_yield_pct")   # need Monte Carlo
+TRIM_MC_MIN = 40            # samples the trim rows are held on (the CI count; make full: 200)
+
+
+def conds_of(full: bool):
+    return bandgap.FULL_CONDITIONS if full else bandgap.CI_CONDITIONS
+
+
 def bandgap_figures(dut: str = "sch", full: bool = False, mc: int = 40, plots: bool = False):
-    conds = bandgap.characterise(bandgap.FULL_CONDITIONS if full else bandgap.CI_CONDITIONS,
+    conds = bandgap.characterise(conds_of(full),
                                  dut=dut, tag=f"bg_{dut.replace(':', '_')}")
     figs = bandgap.figures(conds, vref_nominal())
     extra = {}
     if mc:
         mfigs, extra = mc_figures(dut, mc)
         figs.update(mfigs)
+    # the trim (issue 14): VREF at every code at the same conditions; with Monte Carlo,
+    # each sample trimmed (impar.trim), and for the schematic its TC after trim
+    from . import trim
+
+    if not dut.startswith("code:"):      # code:N fixes the trim inside the netlist: no sweep
+        mc_data = extra.get("mc")
+        if mc_data is not None and len(mc_data) < TRIM_MC_MIN:
+            # the post-trim sigma is held on at least TRIM_MC_MIN samples (a 20-sample sigma
+            # scatters by +-25 %, the row has a few per cent of margin): add the missing seeds
+            more = bandgap.monte_carlo(range(MC_SEEDS_START + len(mc_data), MC_SEEDS_START + TRIM_MC_MIN),
+                                       vdd=3.3, temp=27, dut=dut, tag=f"bgmc_trim_{dut.replace(':', '_')}",
+                                       progress=False)
+            mc_data = list(mc_data) + more.tolist()
+        tfigs, extra["trim"] = trim.trim_figures(dut, mc_data, conditions=conds_of(full), tc=dut == "sch")
+        figs.update(tfigs)
     if plots:
         from . import plots as pl
 
         pl.bandgap_plots(conds, extra, vref_nominal(), dut)
+        tr = extra.get("trim", {}).get("trimmed")
+        if tr and dut == "sch":
+            trim.hist_plot(tr["v0"], tr["vtrim"], vref_nominal(), extra["trim"]["lsb_v"])
     return figs, extra, conds
 
 
@@ -180,7 +206,7 @@ def characterise(block: str = "all", dut: str = "sch", full: bool = False, mc: i
             results.save("bandgap_rtc", rfigs, {})
             _print("bandgap", "rtc (no Monte Carlo)", rfigs)
             ok &= all(v.status == "PASS" for v in spec.check(spec.load("bandgap"), rfigs)
-                      if v.row.key not in ("mc_sigma_pct", "yield_pct"))
+                      if v.row.key not in MC_ROWS)
         if post:
             ensure_extracted()
             signed = _sign_off("bandgap")

@@ -24,6 +24,9 @@ from .ngspice import BUILD
 from .netlist import NetlistError, join_continuations, xschem_netlist
 
 DUT_DIR = BUILD / "dut"
+# Our pins a foreign cell need not have: the bandgap's trim inputs (issue 14), which the
+# benches tie to VSS (code 000); the wrapper keeps them as pins and leaves them unused.
+OPTIONAL = ("TRIM[2]", "TRIM[1]", "TRIM[0]")
 RESULTS_DIR = BUILD / "results" / "foreign"
 
 
@@ -106,6 +109,8 @@ def pin_map(ours: tuple[str, ...], theirs: list[str], pins: dict[str, str], wher
     for our in ours:
         if our.lower() in conn.values():
             continue
+        if our in OPTIONAL and our not in their_upper:
+            continue                # our trim inputs: a cell without them leaves them open
         if our in their_upper and our not in conn:
             conn[our] = our.lower()
         else:

@@ -116,6 +116,13 @@ def analyse(progress: bool = True) -> dict:
     rvals = resistor_values(rmodel, [r1u["l"], r2u["l"]])
     r1 = n_r1 * rvals[r1u["l"]]
     r2 = n_r2 * rvals[r2u["l"]]
+    # the trim (issue 14, bandgap_trim): at code 000 four of its units are in series with R2
+    n_trim = count_instances("bandgap", "XRT") - count_instances("bandgap", "XRTD")
+    r_trim0 = 0.0
+    if n_trim:
+        lt = device_params("bandgap", "XRT0")["l"]
+        r_trim0 = 4 * next(iter(resistor_values(rmodel, [lt]).values()))
+        r2 += r_trim0
     k_sch = r2 / r1
 
     # 1. VBE(T) and dVBE of the kit pair, at the design's branch current
@@ -269,7 +276,7 @@ def analyse(progress: bool = True) -> dict:
     b["tc_effective_library"] = tc_lib(b["k_effective_schematic"])
     b["tc_effective_res_tempco"] = tc_res(b["k_effective_schematic"])
     b["r2_r1_for_chosen_k"] = b["k_chosen"] / (1 - mirror_err)
-    b["r2_unit_l_for_chosen_k"] = _unit_length_for(b["r2_r1_for_chosen_k"] * r1 / n_r2, rmodel, r2u["l"],
+    b["r2_unit_l_for_chosen_k"] = _unit_length_for((b["r2_r1_for_chosen_k"] * r1 - r_trim0) / n_r2, rmodel, r2u["l"],
                                                     rvals[r2u["l"]])
     re3 = float(vt(T0)) / ids["xm3"]
     out["psrr"] = {"gds3_ns": gds3 * 1e9, "r_out_kohm": (r2 + re3) / 1e3,

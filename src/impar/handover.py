@@ -36,8 +36,18 @@ def read_lef(path: Path) -> dict:
 
 
 def symbol_pins(sym: Path) -> dict:
-    """Pin names and directions of an xschem symbol."""
-    return dict(re.findall(r"^B 5 .*\{name=([^\s}]+) dir=([^\s}]+)", sym.read_text(), re.M))
+    """Pin names and directions of an xschem symbol; a bus pin TRIM[2:0] is its bits
+    TRIM[2], TRIM[1], TRIM[0] (as xschem netlists it)."""
+    out = {}
+    for name, d in re.findall(r"^B 5 .*\{name=([^\s}]+) dir=([^\s}]+)", sym.read_text(), re.M):
+        bus = re.fullmatch(r"(\w+)\[(\d+):(\d+)\]", name)
+        if bus:
+            a, b = int(bus.group(2)), int(bus.group(3))
+            for i in range(a, b - 1 if a >= b else b + 1, -1 if a >= b else 1):
+                out[f"{bus.group(1)}[{i}]"] = d
+        else:
+            out[name] = d
+    return out
 
 
 # ------------------------------------------------------------------ top-level bench

@@ -37,7 +37,7 @@ OUT = BUILD / "layout"
 PNG = ROOT / "docs" / "img" / "bandgap_layout.png"
 REPORT = ROOT / "docs" / "layout-report.md"
 RC_SPICE = OUT / "bandgap_rc.spice"
-PINS = ("VDD", "VSS", "VREF")
+PINS = ("VDD", "VSS", "VREF", "TRIM[2]", "TRIM[1]", "TRIM[0]")   # TRIM: issue 14
 T_MAX_VREF = 0.2e-6     # largest time step of rc_vref's start-up transient (as the temperature bench)
 
 # planted fault -> the check that must catch it
@@ -95,7 +95,7 @@ def lvs_netlist() -> Path:
     return xschem_netlist("bandgap", lvs=True)
 
 
-DUMMY = re.compile(r"^X(QD|RD)\[\d+\]$")     # the schematic's dummy arrays (bandgap_core)
+DUMMY = re.compile(r"^X(QD|RD|RTD)\[\d+\]$")     # the schematic's dummy arrays (bandgap_core, bandgap_trim)
 
 
 def generator_netlist(out: Path | None = None) -> Path:
@@ -112,7 +112,8 @@ def generator_netlist(out: Path | None = None) -> Path:
 
     def net(n: str) -> str:
         leaf = n.rsplit(".", 1)[-1]
-        return pins.get(leaf, re.sub(r"\[(\d+)\]", r"_\1", leaf))
+        # brackets become _n (TRIM[2] -> TRIM_2): the generator is Tcl, where [ ] substitute
+        return re.sub(r"\[(\d+)\]", r"_\1", pins.get(leaf, leaf))
 
     lines, seen = [], set()
     for i in flatten(text, "bandgap"):
@@ -333,7 +334,7 @@ def rc_vref(path: Path = RC_SPICE, corner: str = "tt", vdd: float = 3.3, temp: f
 .option rshunt=1e12
 .option temp={temp}
 VDD vdd 0 pwl(0 0 10u {vdd})
-XDUT vdd 0 vref bandgap
+XDUT vdd 0 vref 0 0 0 bandgap
 .control
 tran 0.2u 60u 0 {T_MAX_VREF:g} uic
 meas tran vr find v(vref) at=59u
@@ -497,6 +498,21 @@ def bench_compare(conds=(("tt", 27),)) -> dict:
     return out
 
 
+TRIM_ENDS = (-4, 0, 3)     # the trim at its default (000) and at both ends of its range (issue 14)
+
+
+def trim_compare(conds=(("tt", 27), ("ss", 125), ("ff", -40))) -> dict:
+    """VREF at the trim's default code and both ends, schematic against the RC netlist
+    (3.3 V, the CI corners): {dut: {(corner, temp): [VREF per code of TRIM_ENDS]}}."""
+    from . import trim
+
+    out = {}
+    for dut in ("sch", "ext"):
+        sw = trim.code_sweep(dut, list(conds), tag=f"layout_trim_{dut}")
+        out[dut] = {k: [float(v[trim.CODES.index(c)]) for c in TRIM_ENDS] for k, v in sw.items()}
+    return out
+
+
 def report(faults: bool = True, sim: bool = True, benches: bool = True) -> Path:
     """Run the whole layout sign-off and write docs/layout-report.md."""
     TIMES.clear()
@@ -513,6 +529,7 @@ def report(faults: bool = True, sim: bool = True, benches: bool = True) -> Path:
     vref = rc_vref(rc) if sim else None
     start = rc_startup(rc) if sim else None
     bc = bench_compare() if sim and benches else None
+    tcmp = trim_compare() if sim and benches else None
     vref_sch = rc_vref(lvs_netlist().parent.parent / "netlist" / "bandgap.spice") if sim and \
         (BUILD / "netlist" / "bandgap.spice").is_file() else None
     fres = {n: check_fault(n) for n in FAULTS} if faults else {}
@@ -598,8 +615,24 @@ def report(faults: bool = True, sim: bool = True, benches: bool = True) -> Path:
                 det = "; ".join(det)
             L.append(f"| {n} | {FAULTS[n]} | {'yes' if r['caught'] else 'NO'} | {det} |")
     L.append("")
+    if tcmp:
+        L.append("## Trim at its default and at both ends (issue 14)")
+        L.append("")
+        L.append("VREF (mV) at 3.3 V with TRIM[2:0] at 100 (-4), 000 (default) and 011 (+3), schematic "
+                 "against the RC-extracted layout (`trim_compare`).")
+        L.append("")
+        L.append("| corner | " + " | ".join(f"sch {c:+d} | ext {c:+d}" for c in TRIM_ENDS) + " |")
+        L.append("|---|" + "---|---|" * len(TRIM_ENDS))
+        for k in tcmp["sch"]:
+            L.append(f"| {k[0]} {k[1]:g} C | " + " | ".join(
+                f"{a * 1e3:.2f} | {b * 1e3:.2f}" for a, b in zip(tcmp["sch"][k], tcmp["ext"][k])) + " |")
+        L.append("")
     L.append("## Notes")
     L.append("")
+    L.append("- Trim (issue 14): bandgap_trim's three switches (nfet_g5v0d10v5, 11 fingers of W 5 / L 0.5) and "
+             "two inverters are MOS blocks bg_trim_n / bg_trim_p of the left column; its 7 units of "
+             "res_xhigh_po (L 8.39) with a dummy at each end are the row bg_tres of the right column; the "
+             "TRIM[2:0] trunks reach the top edge of the bus like the other pins.")
     L.append("- Dummies: drawn in the schematic (bandgap_core: QD[19:0], RD[7:0], every pin on VSS), so the "
              "LVS reference is the xschem LVS netlist as netlisted, nothing appended; a dummy missing from the "
              "layout or wired to anything but VSS fails LVS (planted fault `dummy_pnp_removed`).")

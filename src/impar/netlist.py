@@ -145,11 +145,40 @@ def dut_file(block: str, variant: str = "sch") -> Path:
         if not ext.is_file():
             raise NetlistError(f"{ext}: extracted netlist not found (run 'make layout extract' first)")
         return ext
+    if variant.startswith("code:"):
+        return code_netlist(block, int(variant.split(":", 1)[1]))
     if variant.startswith("fault:"):
         from .faults import make_fault
 
         return make_fault(block, variant.split(":", 1)[1])
-    raise NetlistError(f"unknown DUT variant '{variant}' (sch, rtc, ext, fault:<name>)")
+    raise NetlistError(f"unknown DUT variant '{variant}' (sch, rtc, ext, fault:<name>, code:<-4..3>)")
+
+
+def code_netlist(block: str, code: int) -> Path:
+    """The schematic netlist with the trim fixed at `code` (issue 14): inside the top
+    subckt, TRIM[n] is replaced by VDD or VSS per bit (two's complement); the pins stay,
+    unused, so every bench (TRIM on VSS) characterises the block at that code."""
+    from .trim_hand import bits
+
+    try:
+        b = bits(code)
+    except ValueError as e:
+        raise NetlistError(f"DUT variant code:{code}: {e}") from None
+    out, cur = [], None
+    for line in join_continuations(xschem_netlist(block).read_text()):
+        w = line.split()
+        if w and w[0].lower() == ".subckt":
+            cur = w[1]
+        elif w and w[0].lower() == ".ends":
+            cur = None
+        elif cur == block and w:
+            line = " ".join({f"TRIM[{2 - i}]": ("VDD" if bit else "VSS") for i, bit in enumerate(b)}.get(x, x)
+                            for x in w)
+        out.append(line)
+    dst = BUILD / "dut" / f"{block}_code{code & 7}.spice"
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text("\n".join(out) + "\n")
+    return dst
 
 
 def device_params(block: str, inst: str) -> dict:

@@ -47,6 +47,7 @@ TMAX = 0.2e-6                            # as the temperature bench (docs/bench-
 SETTLE_V = 1e-3                          # VREF moved less than this from TEARLY to TREAD: settled
 T_READ, T_EARLY = 44e-6, 35e-6           # the start-up takes at most 25 us (spec table): read at 44 us
 PLANT_SIGMAS = 2.0                       # planted errors of 2 sigma of VREF
+R2_SHUNT_UNITS = 4                       # R2 units an ideal negative trim is placed across
 DOC = ROOT / "docs" / "trim-analysis.md"
 
 # Switch budget (what the switches may cost of the rows they touch).  The TC row has
@@ -67,11 +68,19 @@ def bench_netlist(variant: str = "sch") -> "Path":
     """A bench copy of the bandgap netlist (variant sch or rtc) with two ideal trim
     elements, both zero by default (parameters rtr, vos of the deck):
 
-    - Htrim in series with R2 at Q3's emitter (e3 -> e3q): a resistance rtr of either
-      sign (a current-controlled voltage source, rtr * I(R2));
+    - R2 changed by rtr ohms: rtr > 0 by Htrim in series with R2 at Q3's emitter
+      (e3 -> e3q, a current-controlled voltage source rtr * I(R2)); rtr < 0 by Rtrp, an
+      ideal resistor across R2's top R2_SHUNT_UNITS units (nominal value rsh), sized so
+      that the pair is rsh + rtr.  (A negative series element made some Monte Carlo
+      samples fail to start in the transient: an artefact of the bench, not the block.)
     - Vos in series with the amplifier's negative input (the node m, PTAT side).
     """
     text = dut_file("bandgap", variant).read_text()
+    r2u = device_params("bandgap", "XR2[0]")
+    n_r2 = count_instances("bandgap", "XR2[")
+    rsh = R2_SHUNT_UNITS * next(iter(resistor_values(r2u["model"].replace("sky130_fd_pr__", ""),
+                                                     [r2u["l"]]).values()))
+    top = f"r2[{n_r2 - 1 - R2_SHUNT_UNITS}]"
     out, cur, done = [], None, set()
     for line in join_continuations(text):
         w = line.split()
@@ -79,8 +88,9 @@ def bench_netlist(variant: str = "sch") -> "Path":
             cur = w[1].lower()
         elif w and w[0].lower() == ".ends":
             if cur == "bandgap_core":
-                out += ["* ideal ratio trim (bench only): rtr in series with R2", "Vtrs e3 e3s 0",
-                        "Htrim e3s e3q Vtrs {rtr}"]
+                out += ["* ideal ratio trim (bench only): R2 + rtr (impar.trim_hand.bench_netlist)",
+                        "Vtrs e3 e3s 0", "Htrim e3s e3q Vtrs {max(rtr, 0)}",
+                        f"Rtrp VREF {top} r={{rtr < 0 ? {rsh:.6g} * ({rsh:.6g} + rtr) / (-rtr) : 1e15}}"]
                 done.add("h")
             elif cur == "bandgap":
                 out += ["* ideal amplifier offset (bench only)", "Vos mos m dc {vos}"]
@@ -114,16 +124,31 @@ def _vec(vals) -> str:
     return " ".join(f"({v:.6g})" for v in vals) + " (0)"
 
 
+def bits(code: int) -> tuple[int, int, int]:
+    """TRIM[2], TRIM[1], TRIM[0] of a signed code -4..+3 (two's complement)."""
+    if code not in CODES:
+        raise ValueError(f"trim code {code} outside {min(CODES)}..{max(CODES)}")
+    u = code & 7
+    return (u >> 2) & 1, (u >> 1) & 1, u & 1
+
+
 def samples(seeds, rtr=None, vos=None, variant: str = "sch", corner: str = "mc_mm",
-            vdd: float = VDD_TRIM, temps=TEMPS, tag: str = "trim", step: float = 1.0) -> np.ndarray:
+            vdd: float = VDD_TRIM, temps=TEMPS, tag: str = "trim", step: float = 1.0,
+            codes=None, dut=None) -> np.ndarray:
     """VREF[sample, temperature] of the bench copy: sample k draws seed seeds[k] (the
-    same draw as bandgap_mc.spice) with its own rtr[k] (ohm) and vos[k] (V).  `step`
-    scales the largest time step (0.5: the halving check)."""
+    same draw as bandgap_mc.spice) with its own rtr[k] (ohm) and vos[k] (V) and its trim
+    code codes[k] on TRIM[2:0] (default 0, the untrimmed centre).  `step`
+    scales the largest time step (0.5: the halving check).  `dut` (a Path): that netlist
+    as it is (no ideal elements: rtr and vos must stay 0), e.g. the extracted layout."""
     seeds = [int(s) for s in seeds]
     n = len(seeds)
     rtr = np.zeros(n) if rtr is None else np.asarray(rtr, float)
     vos = np.zeros(n) if vos is None else np.asarray(vos, float)
-    dut = bench_netlist(variant)
+    b = np.array([bits(int(c)) for c in (np.zeros(n, int) if codes is None else codes)])
+    if dut is None:
+        dut = bench_netlist(variant)
+    elif np.any(rtr) or np.any(vos):
+        raise NetlistError(f"{dut}: ideal trim elements need the bench copy (no dut given)")
     chunks = max(1, min(n, nproc()))
     size = math.ceil(n / chunks)
     jobs, idx = [], []
@@ -131,7 +156,8 @@ def samples(seeds, rtr=None, vos=None, variant: str = "sch", corner: str = "mc_m
         sl = slice(c, c + size)
         name = f"{tag}_{variant}_{corner}_{c}".replace(".", "p")
         jobs.append((fill("trim_mc.spice", corner=corner, dut=dut, vdd=vdd, seeds=_vec(seeds[sl]),
-                          rtrs=_vec(rtr[sl]), voss=_vec(vos[sl]), temps=" ".join(f"{t:g}" for t in temps),
+                          rtrs=_vec(rtr[sl]), voss=_vec(vos[sl]), b2s=_vec(b[sl, 0]), b1s=_vec(b[sl, 1]),
+                          b0s=_vec(b[sl, 2]), temps=" ".join(f"{t:g}" for t in temps),
                           tmax=f"{TMAX * step:g}", tstop=f"{T_READ + 1e-6:g}", tread=f"{T_READ:g}", tearly=f"{T_EARLY:g}"),
                      name))
         idx.append(range(c, min(n, c + size)))
@@ -219,7 +245,11 @@ def choose_step(sigma_pct: float, n: int, mean_err_pct: float) -> dict:
     # samples above the target need negative codes: mean_err > 0 loads the down side
     lsb_min = max((COVER_SIGMAS * s_up + mean_err_pct) / down, (COVER_SIGMAS * s_up - mean_err_pct) / up)
     lsb_max = min(SIGMA_POST_MAX_PCT * math.sqrt(12), 2 * WINDOW_PCT)
+    # the same reach at the point estimate of sigma (the least step any estimate allows)
+    lsb_min_point = max((COVER_SIGMAS * sigma_pct + mean_err_pct) / down,
+                        (COVER_SIGMAS * sigma_pct - mean_err_pct) / up)
     return {"sigma_pct": sigma_pct, "sigma_up_pct": s_up, "n": n, "mean_err_pct": mean_err_pct,
+            "lsb_min_point_pct": lsb_min_point,
             "lsb_min_pct": lsb_min, "lsb_max_pct": lsb_max, "feasible": lsb_min <= lsb_max,
             "lsb_pct": lsb_min,  # the smallest step that reaches: the best residual
             "range_pct": (min(CODES) * lsb_min, max(CODES) * lsb_min)}
@@ -295,8 +325,11 @@ def switch_budget(i_ua: dict, lsb_v: float, r_seg_max: float, vbe3: dict) -> dic
 
 # ------------------------------------------------------------------ analysis
 def analyse(seeds: int = 40, models=("sch",), progress: bool = True, hand_budget: bool = True,
-            offset_mc: bool = True) -> dict:
-    """Every figure of the trim analysis; `seeds` fixed MC seeds from MC_SEEDS_START."""
+            offset_mc: bool = True, lsb_from_schematic: bool = False) -> dict:
+    """Every figure of the trim analysis; `seeds` fixed MC seeds from MC_SEEDS_START.
+    lsb_from_schematic: trim the samples with the step the schematic draws (one trim unit
+    of bandgap_trim) instead of the step chosen from these samples (a short run's sigma
+    bound is too wide to choose from)."""
     def say(msg):
         if progress:
             print(f"[trim-hand] {msg}", file=sys.stderr, flush=True)
@@ -318,6 +351,12 @@ def analyse(seeds: int = 40, models=("sch",), progress: bool = True, hand_budget
     rmodel = r1u["model"].replace("sky130_fd_pr__", "")
     rv = resistor_values(rmodel, [r1u["l"], r2u["l"]])
     r1, r2 = n_r1 * rv[r1u["l"]], n_r2 * rv[r2u["l"]]
+    # once the trim is drawn (bandgap_trim), R2 at code 000 is R2's units plus 4 trim units
+    n_rt = count_instances("bandgap", "XRT") - count_instances("bandgap", "XRTD")
+    lt_sch = device_params("bandgap", "XRT0")["l"] if n_rt else None
+    r_lt_sch = next(iter(resistor_values(rmodel, [lt_sch]).values())) if n_rt else None
+    if n_rt:
+        r2 += 4 * r_lt_sch
     n_pnp = int(round(device_params("bandgap", "XQ2")["m"] / q1["m"]))
     tk = np.array(TEMPS) + 273.15
     # hand: I = dVBE / R1 = (kT/q) ln N / R1 (kit dVBE is 1.2 % above it, hand.py)
@@ -341,6 +380,14 @@ def analyse(seeds: int = 40, models=("sch",), progress: bool = True, hand_budget
     out["choice"] = ch
     lsb_v = ch["lsb_pct"] / 100 * target
     rt = lsb_v / step[i27]                          # ohm per LSB, from the simulated dV/dR
+    if lsb_from_schematic:
+        if not n_rt:
+            raise NetlistError("lsb_from_schematic: the schematic has no trim (bandgap_trim)")
+        rt = r_lt_sch
+        lsb_v = rt * step[i27]
+        out["choice"]["lsb_used"] = "schematic"
+    out["choice"]["lsb_used_pct"] = lsb_v / target * 100
+    out["choice"]["drawn_lsb_pct"] = r_lt_sch * step[i27] / target * 100 if n_rt else None
     out["choice"]["lsb_mv"] = lsb_v * 1e3
     out["choice"]["r_lsb_kohm"] = rt / 1e3
     # resistor units: LSB units of res_xhigh_po_2p85, the binary segments 1, 2, 4 units;
@@ -356,7 +403,9 @@ def analyse(seeds: int = 40, models=("sch",), progress: bool = True, hand_budget
     out["choice"]["resistor"] = {"model": rmodel, "width_um": w, "ohm_per_um": slope, "heads_ohm": head,
                                  "trim_unit_l_um": l_t, "r2_unit_l_um_now": r2u["l"],
                                  "r2_unit_l_um_with_trim": l_main, "r2_units": n_r2,
-                                 "check_r2_now_kohm": rl[r2u["l"]] * n_r2 / 1e3}
+                                 "check_r2_now_kohm": r2 / 1e3,
+                                 "schematic_trim_unit_l_um": lt_sch,
+                                 "schematic_r2_unit_l_um": r2u["l"] if n_rt else None}
 
     # 3. what kind of error: constant or PTAT
     e = v0 - v0.mean(0)
@@ -534,15 +583,27 @@ def write_doc(h: dict, path=DOC) -> None:
         f"27 C; range {ch['range_pct'][0]:+.2f} % .. {ch['range_pct'][1]:+.2f} % "
         f"({min(CODES) * ch['lsb_mv']:+.1f} .. {max(CODES) * ch['lsb_mv']:+.1f} mV). Samples out of reach: "
         f"{h['reach']['clipped']} of {ch['n']}.")
+    if ch.get("drawn_lsb_pct"):
+        d = ch["drawn_lsb_pct"]
+        add(f"- Drawn (bandgap_trim, one unit of L {res.get('schematic_trim_unit_l_um') or 0:g} um): "
+            f"**{d:.3f} %**. It reaches 3 sigma at the point estimate of sigma (needs >= "
+            f"{ch['lsb_min_point_pct']:.3f} %) and keeps a uniform residual at {d / math.sqrt(12):.3f} %; "
+            "at the 95 % bound of sigma it is "
+            + ("enough." if d >= ch["lsb_min_pct"] else f"{(1 - d / ch['lsb_min_pct']) * 100:.1f} % short.")
+            + " The window between reach and resolution is narrow for 3 bits, and the realised post-trim "
+            "sigma of a finite sample sits a few per cent above step/sqrt(12): the drawn step gives up the "
+            "95 % bound of the reach for margin on the post-trim sigma.")
     add(f"- In R2 (the ratio trim): dVREF/dR2 simulated {st['dv_dr_sim_uv_per_kohm'][1]:.1f} uV/kOhm at 27 C "
         f"against the hand's I = (kT/q) ln 8 / R1 = {st['i_hand_ua'][1]:.3f} uA; the step is PTAT as the hand "
         f"says: dV/dR at -40/125 C is {st['ptat_check'][0]:.3f} / {st['ptat_check'][2]:.3f} of 27 C "
         f"(T/T0: {st['ptat_ideal'][0]:.3f} / {st['ptat_ideal'][2]:.3f}). One LSB = **{ch['r_lsb_kohm']:.2f} kOhm**.")
     add(f"- As {res['model']} units ({res['ohm_per_um']:.1f} Ohm/um plus {res['heads_ohm']:.0f} Ohm of heads, "
         f"measured with the kit): LSB unit L = **{res['trim_unit_l_um']:.2f} um**; segments of 1, 2 and 4 units. "
-        f"Code 0 keeps 4 units in the string, so R2's {res['r2_units']} units go from L "
-        f"{res['r2_unit_l_um_now']:g} to **{res['r2_unit_l_um_with_trim']:.2f} um** "
-        f"(R2 + 4 units = today's R2, {res['check_r2_now_kohm']:.1f} kOhm).")
+        f"Code 0 keeps 4 units in the string, so R2's {res['r2_units']} units take L "
+        f"**{res['r2_unit_l_um_with_trim']:.2f} um** (R2 + 4 units = the untrimmed R2, "
+        f"{res['check_r2_now_kohm']:.1f} kOhm; the untrimmed design had 40 units of L 18.8 um)."
+        + (f" The schematic (bandgap_trim) draws L {res['schematic_trim_unit_l_um']:g} um and R2's units at "
+           f"L {res['schematic_r2_unit_l_um']:g} um." if res.get("schematic_trim_unit_l_um") else ""))
     add("")
     add("## 2. What kind of error: constant (offset) or PTAT")
     add("")
@@ -600,7 +661,9 @@ def write_doc(h: dict, path=DOC) -> None:
         add(f"| {name} | {trim} | {' / '.join(_f(x) for x in r['sim_mv'])} | "
             f"{' / '.join(_f(x) for x in r['hand_mv'])} | {r['tc']:.1f} |")
     add("")
-    add("On the Monte Carlo samples, each trimmed at 27 C, 3.3 V to the code the trim picks "
+    add(f"On the Monte Carlo samples, each trimmed with a step of {ch['lsb_used_pct']:.3f} % "
+        f"({'the drawn one' if ch.get('lsb_used') == 'schematic' else 'the chosen one'}) "
+        "at 27 C, 3.3 V to the code the trim picks "
         f"(codes used: {sorted(set(h['codes']))}):")
     add("")
     add("| trim | sigma at 27 C (%) | in +-0.5 % | box TC median / worst (ppm/C) | samples over 50 ppm/C | "
@@ -697,7 +760,10 @@ def main(argv=None) -> bool:
     p.add_argument("--seeds", type=int, default=40, help="fixed MC seeds (40 in CI, 200 as make full)")
     p.add_argument("--rtc", action="store_true", help="also the intended res_xhigh_po tempco (rtc)")
     a = p.parse_args(argv)
-    h = analyse(a.seeds, ("sch", "rtc") if a.rtc else ("sch",))
+    # once the trim is drawn, the samples are trimmed with the drawn step (the choice from
+    # these samples is still computed and written beside it)
+    drawn = count_instances("bandgap", "XRT") > 0
+    h = analyse(a.seeds, ("sch", "rtc") if a.rtc else ("sch",), lsb_from_schematic=drawn)
     BUILD.mkdir(exist_ok=True)
     (BUILD / "trim_hand.json").write_text(json.dumps(h, indent=1, default=float))
     write_doc(h)

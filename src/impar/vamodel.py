@@ -64,6 +64,10 @@ def fit(pts, conds) -> dict:
     # PSRR at 1 kHz as a first-order (derivative) coupling
     db = -c27.psrr_1k[2.5]
     p["kpsrr"] = 10 ** (db / 20) / (2 * np.pi * 1e3)
+    # trim step (issue 14): the mean step over the 8 codes at tt 27 C, 3.3 V
+    from .trim import code_sweep, lsb_measured
+
+    p["lsb"] = lsb_measured(code_sweep("sch", [("tt", 27)], tag="va_codes"))
     return {k: float(x) for k, x in p.items()}
 
 
@@ -74,10 +78,15 @@ def model_card(p: dict) -> str:
 T_MAX = 0.5e-6      # largest time step of the model's transient (explicit, halving-checked)
 
 
-def check(p: dict, step: float = 1.0, temps: str = TEMPS):
+def check(p: dict, step: float = 1.0, temps: str = TEMPS, code: int = 0, vdds=VDDS):
+    """The model at the grid points with TRIM[2:0] at `code` (two's complement)."""
+    from .trim_hand import bits
+
     osdi = compile_osdi()
+    b2, b1, b0 = bits(code)
     r = run(fill("bandgap_va.spice", model=model_card(p), osdi=osdi, tmax=f"{T_MAX * step:g}",
-                 vdds=" ".join(f"{v:g}" for v in VDDS), temps=temps), "bandgap_va", BUILD / "va")
+                 vdds=" ".join(f"{v:g}" for v in vdds), temps=temps, b2=b2, b1=b1, b0=b0),
+            f"bandgap_va_{code & 7}", BUILD / "va")
     return np.array([(x["vdd"], x["temp"], x["vref"], -x["idd"]) for x in r.records])
 
 

@@ -7,7 +7,8 @@
 * 1 Tohm from every node to ground (see bandgap_temp.spice).
 .option rshunt=1e12
 VDD vdd 0 dc {VDD} ac 1
-XDUT vdd 0 vref bandgap
+* TRIM[2:0] on VSS: code 000, the untrimmed centre (issue 14)
+XDUT vdd 0 vref 0 0 0 bandgap
 .include {NODESET}
 .control
 option temp={TEMP}

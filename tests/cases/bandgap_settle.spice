@@ -7,7 +7,8 @@
 .option rshunt=1e12
 .param vfin=3.3
 VDD vdd 0 pwl(0 0 10u {vfin})
-XDUT vdd 0 vref bandgap
+* TRIM[2:0] on VSS: code 000, the untrimmed centre (issue 14)
+XDUT vdd 0 vref 0 0 0 bandgap
 .control
 set filetype=ascii
 foreach v {VDDS}

@@ -8,7 +8,8 @@
 .option rshunt=1e12
 .param vfin=3.3 trise=10u
 VDD vdd 0 pwl(0 0 {trise} {vfin})
-XDUT vdd 0 vref bandgap
+* TRIM[2:0] on VSS: code 000, the untrimmed centre (issue 14)
+XDUT vdd 0 vref 0 0 0 bandgap
 .control
 * uic: start from all nodes at 0 V with VDD = 0, as at power-up, and skip the
 * initial operating point (seen to iterate without end at ss -25 C).

@@ -7,7 +7,8 @@
 * 1 Tohm from every node to ground (see bandgap_temp.spice).
 .option rshunt=1e12
 VDD vdd 0 pwl(0 0 10u 3.3 100u 3.3 1.6m 1.8 5.3m 5.5)
-XDUT vdd 0 vref bandgap
+* TRIM[2:0] on VSS: code 000, the untrimmed centre (issue 14)
+XDUT vdd 0 vref 0 0 0 bandgap
 .control
 * uic: start from all nodes at 0 V with VDD = 0, as at power-up, and skip the
 * initial operating point (seen to iterate without end at ss -25 C).

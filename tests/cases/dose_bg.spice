@@ -15,7 +15,8 @@
 * the transformed copy cancels it on the nodes it adds.
 .option rshunt={RSHUNT}
 VDD vdd 0 pwl(0 0 10u {VDD})
-XDUT vdd 0 vref bandgap
+* TRIM[2:0] on VSS: code 000, the untrimmed centre (issue 14)
+XDUT vdd 0 vref 0 0 0 bandgap
 .control
 {POINTS}
 .endc

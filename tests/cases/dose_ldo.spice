@@ -11,7 +11,8 @@
 .include {DUT}
 .option rshunt={RSHUNT}
 VIN vin 0 pwl(0 0 10u {VDD})
-XBG vin 0 vref bandgap
+* TRIM[2:0] on VSS: code 000, the untrimmed centre (issue 14)
+XBG vin 0 vref 0 0 0 bandgap
 XLDO vin vref vout 0 ldo
 IL vout 0 pwl(0 0 20u 0 21u {ILOAD})
 .control

@@ -4,7 +4,8 @@
 .include {DUT}
 .option rshunt=1e12
 VDD vdd 0 pwl(0 0 10u {VDD})
-XDUT vdd 0 vref bandgap
+* TRIM[2:0] on VSS: code 000, the untrimmed centre (issue 14)
+XDUT vdd 0 vref 0 0 0 bandgap
 .control
 option temp={TEMP}
 tran 0.2u 60u 0 {TMAX} uic

@@ -17,7 +17,8 @@
 {NODESET}
 VIN vin 0 dc {VIN} ac 0
 VBG vin vbg dc 0
-XBG vbg 0 vref bandgap
+* TRIM[2:0] on VSS: code 000, the untrimmed centre (issue 14)
+XBG vbg 0 vref 0 0 0 bandgap
 XLDO vin vref vout 0 fbt fbg pd ldo_probe
 Vfb fbg fbt dc 0 ac 0
 Ifb 0 fbg dc 0 ac 0

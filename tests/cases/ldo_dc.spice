@@ -15,7 +15,8 @@
 {NODESET}
 VIN vin 0 pwl(0 2.5 20u 2.5 3.02m 5.5 3.08m 5.5 6.78m 1.8)
 VBG vin vbg dc 0
-XBG vbg 0 vref bandgap
+* TRIM[2:0] on VSS: code 000, the untrimmed centre (issue 14)
+XBG vbg 0 vref 0 0 0 bandgap
 XLDO vin vref vout 0 ldo
 IL vout 0 dc {IL}
 ITH 0 th dc 1u

@@ -17,7 +17,8 @@
 VIN vin 0 pwl(0 0 10u {vfin})
 * 0-V ammeter: the bandgap's supply current is reported apart from the LDO's
 VBG vin vbg dc 0
-XBG vbg 0 vref bandgap
+* TRIM[2:0] on VSS: code 000, the untrimmed centre (issue 14)
+XBG vbg 0 vref 0 0 0 bandgap
 XLDO vin vref vout 0 ldo
 IL vout 0 pwl(0 0 {t0} 0 {t0+1u} 5m {t1} 5m {t1+1u} 1m)
 ITH 0 th dc 1u

@@ -11,7 +11,8 @@
 .param vfin=3.3 rl=1e9
 VIN vin 0 pwl(0 0 {TRISE} {vfin})
 VBG vin vbg dc 0
-XBG vbg 0 vref bandgap
+* TRIM[2:0] on VSS: code 000, the untrimmed centre (issue 14)
+XBG vbg 0 vref 0 0 0 bandgap
 XLDO vin vref vout 0 ldo
 * resistive load: a resistor draws nothing from a dead output, as a real load
 RL vout 0 {rl}

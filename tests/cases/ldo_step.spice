@@ -16,7 +16,8 @@
 {NODESET}
 VIN vin 0 dc {VIN}
 VBG vin vbg dc 0
-XBG vbg 0 vref bandgap
+* TRIM[2:0] on VSS: code 000, the untrimmed centre (issue 14)
+XBG vbg 0 vref 0 0 0 bandgap
 XLDO vin vref vout 0 ldo
 {LOAD}
 ITH 0 th dc 1u

@@ -3,7 +3,8 @@
 .include {DUT}
 .option rshunt=1e12
 VDD vdd 0 3.3
-XDUT vdd 0 vref bandgap
+* TRIM[2:0] on VSS: code 000, the untrimmed centre (issue 14)
+XDUT vdd 0 vref 0 0 0 bandgap
 .control
 let s = {SEED0}
 while s <= {SEED1}

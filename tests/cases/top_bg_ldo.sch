@@ -11,6 +11,8 @@ of the converged load-step bench tests/cases/ldo_step.spice); the maximum step i
 Netlisted by xschem (blocks/ on the symbol path), run by impar.handover.top_bench().} -200 -260 0 0 0.3 0.3 {}
 C {bandgap/bandgap.sym} 0 0 0 0 {name=xbg}
 C {ldo/ldo.sym} 400 0 0 0 {name=xldo}
+C {devices/lab_pin.sym} -100 0 0 0 {name=l12 sig_type=std_logic lab=0,0,0}
+T {TRIM[2:0] on 0: code 000, the untrimmed centre (issue 14)} -300 40 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 0 -80 0 0 {name=l1 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 0 80 0 0 {name=l2 sig_type=std_logic lab=0}
 C {devices/lab_pin.sym} 100 0 0 1 {name=l3 sig_type=std_logic lab=vref}

@@ -1,4 +1,4 @@
-# bandgap.tcl -- draws the IMPAR bandgap layout (cell `bandgap`, pins VDD VSS VREF).
+# bandgap.tcl -- draws the IMPAR bandgap layout (cell `bandgap`, pins VDD VSS VREF TRIM[2:0]).
 #
 # Run by `make layout` (see mk/layout.mk) as
 #   cd blocks/bandgap/layout/mag && BG_NETLIST=<xschem LVS netlist> BG_GEOM=<out> \
@@ -27,7 +27,12 @@ set MOS {
     bg_start_p p {{row MS2A MS2B MS2C}}
     bg_start_n n {{row MS3 MS1}}
     bg_opamp_n n {{abba MN1A MN2A MN1B MN2B} {row MCSA} {row MCSB}}
+    bg_trim_p  p {{row MPI0 MPI1}}
+    bg_trim_n  n {{row MSW4 MSW2 MSW1} {row MNI0 MNI1}}
 }
+# Trim (issue 14): the 7 units of bandgap_trim in string order (RT6 at r2b ... RT0 at
+# e3) in one row of their own, a dummy at each end (the schematic's RTD[1:0]).
+set RES_TRIM {RT6 RT5 RT4 RT3 RT2 RT1 RT0}
 # PNP core (common centroid, Q1 in the middle of the 8 Q2), surrounded by a
 # full ring of dummies; "D" = dummy inside the core.
 set PNP_CORE {
@@ -134,6 +139,18 @@ for {set r 0} {$r < $nrow} {incr r} {
     lappend RROWS $row
 }
 
+set TROW {}
+set flip 0
+foreach d $RES_TRIM {
+    if {![bg::has $d]} { error "trim unit $d not in the netlist" }
+    lassign [bg::d $d nets] a b s
+    if {$s ne "VSS"} { error "$d: substrate terminal $s, not VSS" }
+    if {$flip} { lappend TROW [list $d $b $a [bg::d $d L]] } else { lappend TROW [list $d $a $b [bg::d $d L]] }
+    set flip [expr {!$flip}]
+}
+set LT [lindex $TROW 0 3]
+set TROWS [list [concat [list [list RD_T_L VSS VSS $LT]] $TROW [list [list RD_T_R VSS VSS $LT]]]]
+
 # PNP grid with its dummy ring; instance names and emitter nets
 set qcount {}
 foreach row $PNP_CORE { foreach e $row { if {$e ne "D"} { dict incr qcount $e } } }
@@ -180,20 +197,26 @@ foreach row $RROWS {
     foreach u $row { lassign $u inst a b; bg::note_net $a bg_res:$r:t; bg::note_net $b bg_res:$r:b }
     incr r
 }
+set r 0
+foreach row $TROWS {
+    foreach u $row { lassign $u inst a b; bg::note_net $a bg_tres:$r:t; bg::note_net $b bg_tres:$r:b }
+    incr r
+}
 foreach row $GRID { foreach e $row { if {$e ne "-"} { bg::note_net $e bg_pnp } } }
 foreach n [bg::d $CAP nets] { bg::note_net $n bg_cap }
 
 # ------------------------------------------------------------------ blocks
 foreach {cell type spec} $MOS { bg::mos_block $cell $type [dict get $MOSROWS $cell] R }
 bg::res_block bg_res $RROWS L
+bg::res_block bg_tres $TROWS L
 bg::pnp_block bg_pnp $GRID $GNAMES L
 set cm [m_of $CAP]
 if {$cm % $CAP_NX} { error "CC m=$cm is not a multiple of CAP_NX=$CAP_NX" }
 bg::cap_block bg_cap $CAP $CAP_NX [expr {$cm / $CAP_NX}] L
 
 # ------------------------------------------------------------------ top: two columns and a bus
-set LEFT  {bg_core bg_opamp_p bg_start_p bg_start_n bg_opamp_n}
-set RIGHT {bg_res bg_pnp bg_cap}
+set LEFT  {bg_core bg_opamp_p bg_start_p bg_start_n bg_opamp_n bg_trim_p bg_trim_n}
+set RIGHT {bg_res bg_tres bg_pnp bg_cap}
 set GAPB 600
 load bandgap
 set nets {}
@@ -253,16 +276,23 @@ foreach cell $RIGHT {
     }
     set y [expr {$oy + $by0 - $GAPB}]
 }
-set PINS {VDD 1 VSS 2 VREF 3}
+# pins: net -> {port index, label}; the trim inputs are TRIM_n in the generator's
+# netlist (no brackets in Tcl words) and TRIM[n] on the layout (the schematic's names)
+set PINS {VDD {1 VDD} VSS {2 VSS} VREF {3 VREF} TRIM_2 {4 TRIM[2]} TRIM_1 {5 TRIM[1]} TRIM_0 {6 TRIM[0]}}
+# every pin's trunk reaches the top edge of the bus (the trim inputs' ports are low in
+# the left column; their pins must still be on the cell's edge for the LEF)
+set YTOP 0
+dict for {net x} $TX { set YTOP [expr {max($YTOP, [lindex [lsort -integer [dict get $PY $net]] end] + 200)}] }
 dict for {net x} $TX {
     set ys [lsort -integer [dict get $PY $net]]
     set w [expr {$net in {VDD VSS} ? 200 : 120}]
-    set ytop [expr {[lindex $ys end] + 200}]
+    set ytop [expr {[dict exists $PINS $net] ? $YTOP : [lindex $ys end] + 200}]
     bg::vwire metal3 $x [expr {[lindex $ys 0] - 200}] $ytop $w
     if {[dict exists $PINS $net]} {
+        lassign [dict get $PINS $net] idx lab
         box [expr {$x - $w/2}] [expr {$ytop - 200}] [expr {$x + $w - $w/2}] $ytop
-        label $net c metal3
-        port make [dict get $PINS $net]
+        label $lab c metal3
+        port make $idx
     }
 }
 property blocktype top

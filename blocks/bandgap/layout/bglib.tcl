@@ -237,7 +237,7 @@ proc bg::pack {ivs sp} {
 # Is `net` needed outside channel `ch`?  (supplies always are)
 proc bg::is_global {net ch} {
     variable chnets
-    if {$net in {VDD VSS VREF}} { return 1 }
+    if {$net in {VDD VSS VREF TRIM_2 TRIM_1 TRIM_0}} { return 1 }   ;# pins reach the top
     if {![info exists chnets($net)]} { return 1 }
     return [expr {[llength [lsort -unique $chnets($net)]] > 1 || [lindex $chnets($net) 0] ne $ch}]
 }

@@ -17,7 +17,7 @@
 if {[info exists env(BG_MAG)]} { addpath $env(BG_MAG) }
 snap internal
 drc off
-set BLOCKS {bg_core bg_opamp_p bg_start_p bg_start_n bg_opamp_n bg_res bg_pnp}
+set BLOCKS {bg_core bg_opamp_p bg_start_p bg_start_n bg_opamp_n bg_trim_p bg_trim_n bg_res bg_tres bg_pnp}
 set problems {}
 proc problem {msg} { global problems; lappend problems $msg; puts "BG_RING_PROBLEM $msg" }
 proc um {i} { return [format %.2f [expr {$i / 200.0}]] }

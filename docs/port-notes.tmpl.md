@@ -12,7 +12,7 @@ Thesis = ../shared/references/000_c9c02ce4a5fe4b3d.txt, cited by line.
 | oxide | thick-oxide 2.5-V MOS, minimum L 0.25 um (Table 4.9, 1696) | nfet/pfet_g5v0d10v5, minimum L 0.5 um, longest binned L 20 um | no device at minimum length: the matched devices use L = 20 um |
 | CTAT element | PMOS diode M14 (VREF_7) or a PNP (VREF_8) (1656) | pnp_05v5_W3p40L3p40, the kit's fixed vertical PNP (only two sizes exist) | VBE(27 C) = {vbe27:.3f} V, {vbe_slope:.2f} mV/K, curvature {vbe_curv:.2f} uV/K^2 at {i0:.2f} uA (fitted VG0 = {vg0:.3f} V, eta = {eta:.2f}) |
 | PTAT generator | self-cascode MOS pair at minimum L (1656, Table 4.9), which the thesis's own silicon blames for the +12 % dose shift (3403, 3411, 3415) and whose bias gives only -27 dB PSR (1820) | dVBE of a 1:{n} pnp_05v5 pair across R1, forced by an error amplifier; mirrors referenced to VDD through a diode (M0) | dVBE = {dvbe27:.2f} mV at 27 C against kT/q ln{n} = {dvbe27_th:.2f} mV ({dvbe_err:+.2f} %); no MOS threshold difference in the PTAT term, so the thesis's dominant dose mechanism (parasitic edge devices of a minimum-L self-cascode) is removed from it |
-| resistors | R_PTAT about 100 kOhm for 357 nA (1660) | res_xhigh_po_2p85 units: R1 = {r1_units} x L {r1_l:g} um ({r1:.1f} kOhm), R2 = {r2_units} x L {r2_l:g} um ({r2:.1f} kOhm), {r_area:.0f} um^2 of resistor | ratios of like units cancel the tempco, but the branch current does not: {i_lib_m40:.2f} / {i_lib_27:.2f} / {i_lib_125:.2f} uA at -40/27/125 C in the library, {i_tc_m40:.2f} / {i_tc_27:.2f} / {i_tc_125:.2f} uA with the intended tempco (R(T)/R(27) = {rf_m40:.3f} / {rf_125:.3f}) |
+| resistors | R_PTAT about 100 kOhm for 357 nA (1660) | res_xhigh_po_2p85 units: R1 = {r1_units} x L {r1_l:g} um ({r1:.1f} kOhm), R2 = {r2_units} x L {r2_l:g} um plus 4 trim units at code 000 (issue 14; {r2:.1f} kOhm), {r_area:.0f} um^2 of resistor | ratios of like units cancel the tempco, but the branch current does not: {i_lib_m40:.2f} / {i_lib_27:.2f} / {i_lib_125:.2f} uA at -40/27/125 C in the library, {i_tc_m40:.2f} / {i_tc_27:.2f} / {i_tc_125:.2f} uA with the intended tempco (R(T)/R(27) = {rf_m40:.3f} / {rf_125:.3f}) |
 | resistor tempco | (not an issue in the thesis) | the combined library ignores res_xhigh_po's tc1/tc2 under ngspice (kit notes) | the VBE3 slope shifts by Vt*d ln(1/R)/dT: the best ratio is K = {k_lib:.3f} in the library and K = {k_res:.3f} with the intended tempco; the design's resistor ratio {k_sch:.3f} gives an effective K = {k_eff:.3f} (see below), hand box TC {tc_eff_lib:.1f} / {tc_eff_res:.1f} ppm/C in the two models. Benches run both: `rtc` applies tc1 = -2.47e-3, tc2 = 2.7e-6 as instance parameters of a plain resistor of the kit's nominal value (sheet, head and corner parameters kept) |
 | temperature range | -40 to 125 C (1727) | -40 to 125 C | same; box-method TC over 165 K |
 | regulator | VREF_9: zero-VTH NMOS pass device, 1 mA (1711) | PMOS pass (pfet_g5v0d10v5) capless LDO, 1.8 V, 0-5 mA, 100 pF cap_mim_m3_1 on chip | see the LDO section (docs/ldo-results.md) |
@@ -46,7 +46,7 @@ this milestone the table is fixed (tests/test_spec.py).
   does not have). The R2 unit length was set from simulation to balance the worst TC of
   the library model (worst at 5.5 V) against the intended-tempco model (worst at 2.5 V):
   the hand analysis's compromise alone (R2 unit {r2_l_hand:.3f} um) leaves the tempco model
-  at about 45 ppm/C at 2.5 V; the schematic uses {r2_l:g} um, about 42 ppm/C worst in both.
+  at about 45 ppm/C at 2.5 V; the schematic used 18.8 um, about 42 ppm/C worst in both (issue 14 keeps that R2: 40 units of {r2_l:g} um plus 4 trim units at code 000).
 - **Curvature.** The hand fit gives eta = {eta:.2f} for pnp_05v5 (a PTAT-biased VBE bends
   more than the textbook eta of about 4), so even the best ratio in one model leaves
   {tc_min_lib:.0f} ppm/C (library) and {tc_min_res:.0f} ppm/C (tempco); the design target of

@@ -7,13 +7,14 @@ Monte Carlo: mc_mm (process and mismatch), fixed seeds 1-40 (40 samples), VDD 3.
 
 ## 1. The untrimmed spread and the step
 
-- VREF at 27 C: mean 1222.10 mV (+0.17 % from the target), sigma 6.23 mV = 0.510 %, range 1209.6 to 1237.0 mV.
-- sigma at its 95 % upper confidence bound (chi-square, n = 40): 0.628 %.
-- Codes: TRIM[2:0] read as two's complement, -4 .. +3 LSB; 000 (all inputs low) is 0, the untrimmed centre. A sample 3 sigma away reaches the window when 4.5 LSB (down) and 3.5 LSB (up) cover it: LSB >= **0.489 %** (the positive mean error loads the down side, which has the extra code).
+- VREF at 27 C: mean 1221.90 mV (+0.16 % from the target), sigma 6.30 mV = 0.516 %, range 1210.0 to 1236.9 mV.
+- sigma at its 95 % upper confidence bound (chi-square, n = 40): 0.635 %.
+- Codes: TRIM[2:0] read as two's complement, -4 .. +3 LSB; 000 (all inputs low) is 0, the untrimmed centre. A sample 3 sigma away reaches the window when 4.5 LSB (down) and 3.5 LSB (up) cover it: LSB >= **0.500 %** (the positive mean error loads the down side, which has the extra code).
 - Resolution: a residual uniform over one LSB has sigma LSB/sqrt(12) <= 0.15 %, and LSB/2 must fit in +-0.5 %: LSB <= **0.520 %**. Both hold.
-- Chosen: the smallest step that reaches, **LSB = 0.489 % = 5.97 mV** at 27 C; range -1.96 % .. +1.47 % (-23.9 .. +17.9 mV). Samples out of reach: 0 of 40.
-- In R2 (the ratio trim): dVREF/dR2 simulated 985.0 uV/kOhm at 27 C against the hand's I = (kT/q) ln 8 / R1 = 1.006 uA; the step is PTAT as the hand says: dV/dR at -40/125 C is 0.777 / 1.331 of 27 C (T/T0: 0.777 / 1.327). One LSB = **6.06 kOhm**.
-- As res_xhigh_po_2p85 units (715.8 Ohm/um plus 47 Ohm of heads, measured with the kit): LSB unit L = **8.40 um**; segments of 1, 2 and 4 units. Code 0 keeps 4 units in the string, so R2's 40 units go from L 18.8 to **17.95 um** (R2 + 4 units = today's R2, 540.2 kOhm).
+- Chosen: the smallest step that reaches, **LSB = 0.500 % = 5.69 mV** at 27 C; range -2.00 % .. +1.50 % (-22.7 .. +17.1 mV). Samples out of reach: 0 of 40.
+- Drawn (bandgap_trim, one unit of L 8 um): **0.466 %**. It reaches 3 sigma at the point estimate of sigma (needs >= 0.397 %) and keeps a uniform residual at 0.135 %; at the 95 % bound of sigma it is 6.8 % short. The window between reach and resolution is narrow for 3 bits, and the realised post-trim sigma of a finite sample sits a few per cent above step/sqrt(12): the drawn step gives up the 95 % bound of the reach for margin on the post-trim sigma.
+- In R2 (the ratio trim): dVREF/dR2 simulated 985.0 uV/kOhm at 27 C against the hand's I = (kT/q) ln 8 / R1 = 1.006 uA; the step is PTAT as the hand says: dV/dR at -40/125 C is 0.776 / 1.328 of 27 C (T/T0: 0.777 / 1.327). One LSB = **5.77 kOhm**.
+- As res_xhigh_po_2p85 units (715.8 Ohm/um plus 47 Ohm of heads, measured with the kit): LSB unit L = **8.00 um**; segments of 1, 2 and 4 units. Code 0 keeps 4 units in the string, so R2's 40 units take L **17.99 um** (R2 + 4 units = the untrimmed R2, 540.1 kOhm; the untrimmed design had 40 units of L 18.8 um). The schematic (bandgap_trim) draws L 8 um and R2's units at L 17.99 um.
 
 ## 2. What kind of error: constant (offset) or PTAT
 
@@ -24,10 +25,10 @@ e(T) against e(27 C) is 1 + s (T/T0 - 1) for a PTAT share s of the variance:
 
 | temperature | slope of e(T) on e(27) | if all PTAT | PTAT share s |
 |---|---|---|---|
-| -40 C | 0.969 | 0.777 | 0.14 |
-| 125 C | 1.045 | 1.327 | 0.14 |
+| -40 C | 0.972 | 0.777 | 0.13 |
+| 125 C | 1.038 | 1.327 | 0.11 |
 
-Hand (build/hand.json (make hand)): of the offset budget, the constant terms (amplifier pair and load, mirror M1/M2) give 5.09 mV and the PTAT terms (M3, PNP, R2/R1) 3.56 mV: PTAT share **0.33**. Simulation: **0.14** (cold and hot ends agree, so the two-part model holds). Both say the same thing: **the spread is mostly a constant error**, dominated by the amplifier's threshold mismatch. The premise that the amplifier offset is PTAT-like does not hold for this amplifier: its pair and load mismatch are threshold (Vth) mismatch, constant over temperature; only a beta (W) mismatch of a weak-inversion pair gives n Vt dB/B, which is PTAT. The hand's PTAT share is about twice the simulated one: a finding, not yet explained; a candidate (not checked) is mirror M3's term, which the hand counts as PTAT although its gm/I falls with temperature, and the process part of mc_mm, which the hand budget (mismatch only) does not hold.
+Hand (build/hand.json (make hand)): of the offset budget, the constant terms (amplifier pair and load, mirror M1/M2) give 5.09 mV and the PTAT terms (M3, PNP, R2/R1) 3.56 mV: PTAT share **0.33**. Simulation: **0.12** (cold and hot ends agree, so the two-part model holds). Both say the same thing: **the spread is mostly a constant error**, dominated by the amplifier's threshold mismatch. The premise that the amplifier offset is PTAT-like does not hold for this amplifier: its pair and load mismatch are threshold (Vth) mismatch, constant over temperature; only a beta (W) mismatch of a weak-inversion pair gives n Vt dB/B, which is PTAT. The hand's PTAT share is about twice the simulated one: a finding, not yet explained; a candidate (not checked) is mirror M3's term, which the hand counts as PTAT although its gm/I falls with temperature, and the process part of mc_mm, which the hand budget (mismatch only) does not hold.
 
 ## 3. What each trim does to the TC
 
@@ -37,42 +38,42 @@ Hand (sympy, `hand_symbolic`): a trim removes e(T0) = a + p; the residual is
 - offset (constant shift): r(T) = p*(T - T0)/T0  ->  the constant part is removed at every temperature, a PTAT part stays as it was;
 - divider (VREF times g): as the offset trim within (g - 1) times VREF's own change over temperature.
 
-One LSB of ratio trim is a slope of LSB/T0 = 19.9 uV/K = 16.3 ppm/C (linear), which the box over -40..125 C sees as about -11.8 ppm/C per code (simulated, least squares over the samples: the typical curve falls at the hot end, so a negative code adds to the fall).
+One LSB of ratio trim is a slope of LSB/T0 = 18.9 uV/K = 15.5 ppm/C (linear), which the box over -40..125 C sees as about -11.0 ppm/C per code (simulated, least squares over the samples: the typical curve falls at the hot end, so a negative code adds to the fall).
 
-Planted on the typical circuit (tt), an error of 12.46 mV (2 sigma) at 27 C; residual VREF - typical at -40 / 27 / 125 C (mV), simulated and hand:
+Planted on the typical circuit (tt), an error of 12.60 mV (2 sigma) at 27 C; residual VREF - typical at -40 / 27 / 125 C (mV), simulated and hand:
 
-| planted error | trim | simulated | hand | box TC (ppm/C; typical 34.6) |
+| planted error | trim | simulated | hand | box TC (ppm/C; typical 35.1) |
 |---|---|---|---|---|
-| offset error | untrimmed | 12.43 / 12.45 / 12.47 | 12.46 / 12.46 / 12.46 | 34.2 |
-| offset error | ratio | 2.48 / -0.29 / -4.39 | 2.78 / 0.00 / -4.07 | 60.7 |
-| offset error | offset | 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 34.6 |
-| ratio error | untrimmed | 9.67 / 12.46 / 16.58 | 9.68 / 12.46 / 16.52 | 21.7 |
-| ratio error | ratio | 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 34.6 |
-| ratio error | offset | -3.05 / -0.27 / 3.82 | -2.78 / 0.00 / 4.07 | 21.8 |
+| offset error | untrimmed | 12.57 / 12.60 / 12.62 | 12.60 / 12.60 / 12.60 | 34.6 |
+| offset error | ratio | 2.51 / -0.28 / -4.39 | 2.81 / 0.00 / -4.11 | 61.2 |
+| offset error | offset | 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 35.1 |
+| ratio error | untrimmed | 9.78 / 12.61 / 16.75 | 9.79 / 12.60 / 16.71 | 22.0 |
+| ratio error | ratio | 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 35.1 |
+| ratio error | offset | -3.08 / -0.28 / 3.84 | -2.81 / 0.00 / 4.11 | 22.0 |
 
-On the Monte Carlo samples, each trimmed at 27 C, 3.3 V to the code the trim picks (codes used: [-3, -2, -1, 0, 1, 2]):
+On the Monte Carlo samples, each trimmed with a step of 0.466 % (the drawn one) at 27 C, 3.3 V to the code the trim picks (codes used: [-3, -2, -1, 0, 1, 2]):
 
 | trim | sigma at 27 C (%) | in +-0.5 % | box TC median / worst (ppm/C) | samples over 50 ppm/C | hand (superposition) against simulation, worst TC difference |
 |---|---|---|---|---|---|
-| untrimmed | 0.510 | | 36.7 / 54.6 | 1 | |
-| ratio | 0.132 | 100 % | 41.0 / 71.1 | 10 | 0.77 ppm/C (0.62 mV) |
-| offset | 0.132 | 100 % | 36.7 / 55.0 | 1 | 0.15 ppm/C (0.13 mV) |
-| divider | 0.131 | 100 % | 36.7 / 54.6 | 1 | exact (VREF scaled) |
+| untrimmed | 0.516 | | 37.8 / 51.2 | 1 | |
+| ratio | 0.142 | 100 % | 41.1 / 72.3 | 10 | 0.73 ppm/C (0.60 mV) |
+| offset | 0.139 | 100 % | 37.8 / 50.9 | 1 | 0.20 ppm/C (0.14 mV) |
+| divider | 0.140 | 100 % | 37.8 / 51.2 | 1 | exact (VREF scaled) |
 
 With the intended res_xhigh_po tempco (rtc), same samples and codes:
 
 | trim | box TC median / worst (ppm/C) | samples over 50 ppm/C |
 |---|---|---|
-| untrimmed | 41.1 / 57.1 | 3 |
-| ratio | 29.9 / 95.7 | 10 |
-| offset | 41.1 / 57.2 | 3 |
-| divider | 41.1 / 57.1 | 3 |
+| untrimmed | 41.4 / 57.4 | 3 |
+| ratio | 37.8 / 111.0 | 12 |
+| offset | 41.4 / 57.4 | 3 |
+| divider | 41.4 / 57.4 | 3 |
 
 ## 4. Where the trim acts
 
 | option | moves VREF | TC of a trimmed sample | cost | verdict |
 |---|---|---|---|---|
-| R2/R1 ratio: binary segments (1, 2, 4 LSB) at the bottom of R2, each shorted by a switch | both ways about today's centre; code 0 = today's circuit | a constant error becomes a slope: about 12 ppm/C per code (box) | 7 units, 3 switches in the string current (Ron budget below) | **chosen**: the only one of the three that reaches both ways without moving the centre or its TC |
+| R2/R1 ratio: binary segments (1, 2, 4 LSB) at the bottom of R2, each shorted by a switch | both ways about today's centre; code 0 = today's circuit | a constant error becomes a slope: about 11 ppm/C per code (box) | 7 units, 3 switches in the string current (Ron budget below) | **chosen**: the only one of the three that reaches both ways without moving the centre or its TC |
 | output divider (VREF times g) | down only: a divider cannot raise VREF, and a first-order core cannot sit above its zero-TC voltage (about 1.22-1.23 V here) without tilting its own TC | kept (it scales the curve) | a second string from VREF to VSS | rejected: centring it needs VREF 2 % lower than the spec's nominal 1.21-1.23 V |
 | tap string (VREF taken from a tap of R2, switches carry no current) | both ways | as the ratio trim (the tap moves the PTAT gain) | 8 taps, a 14-switch tree and inverters at the VREF level, where an NMOS switch has 1.3 V of gate drive at 2.5 V | no better for the TC; more devices |
 | an offset trim of the amplifier | both ways | kept (constant shift) | needs a constant (VREF-derived) voltage in series with an input: a current trim into its load gives n Vt dI/I, PTAT again | not realisable with the block's own (PTAT or CTAT) quantities; listed as the fix |
@@ -81,7 +82,7 @@ Consequence for the rows: the ratio trim meets the accuracy rows (sigma and wind
 
 ## 5. The switches (nfet_g5v0d10v5, L 0.5 um)
 
-Each closed switch carries the string current (I = 0.77 / 0.98 / 1.31 uA at -40/27/125 C) with its source at VBE3 (0.799 / 0.680 / 0.495 V), gate at VDD: the bottom of R2 is where the gate drive is largest. Budget (of the rows they touch): TC 1.0 ppm/C (of the 7.6 ppm/C margin), supply 0.02 % (trim at 3.3 V, use at 2.5-5.5 V), step error 0.1 LSB (neighbouring codes differ by one closed switch), leakage at 125 C 0.01 %; up to 3 switches closed (code -4).
+Each closed switch carries the string current (I = 0.76 / 0.98 / 1.31 uA at -40/27/125 C) with its source at VBE3 (0.799 / 0.680 / 0.495 V), gate at VDD: the bottom of R2 is where the gate drive is largest. Budget (of the rows they touch): TC 1.0 ppm/C (of the 7.6 ppm/C margin), supply 0.02 % (trim at 3.3 V, use at 2.5-5.5 V), step error 0.1 LSB (neighbouring codes differ by one closed switch), leakage at 125 C 0.01 %; up to 3 switches closed (code -4).
 
 Ron (Ohm) at the probe W = 10 um and at the chosen W = 55 um (11 fingers), simulated:
 
@@ -97,15 +98,15 @@ Ron (Ohm) at the probe W = 10 um and at the chosen W = 55 um (11 fingers), simul
 | ff | 3.3 | 210 | 254 | 320 | 39 | 47 | 60 |
 | ff | 5.5 | 146 | 175 | 223 | 27 | 33 | 42 |
 
-W needed (Ron scales as 1/W from the probe): TC 52.1 um, supply 26.7 um, step error 11.5 um. Chosen **W = 55 um (11 fingers of 5 um), L 0.5 um**, simulated:
+W needed (Ron scales as 1/W from the probe): TC 51.9 um, supply 26.6 um, step error 12.0 um. Chosen **W = 55 um (11 fingers of 5 um), L 0.5 um**, simulated:
 
 | cost (up to 3 switches closed) | budget | probe W | chosen W |
 |---|---|---|---|
-| TC (ppm/C) | 1 | 5.21 | 0.972 |
-| supply 2.5-5.5 V against 3.3 V (%) | 0.02 | 0.0534 | 0.00984 |
-| step error (LSB) | 0.1 | 0.115 | 0.0213 |
-| leakage at 125 C (% of VREF) | 0.01 | 6.37e-06 | 6.31e-06 |
+| TC (ppm/C) | 1 | 5.19 | 0.969 |
+| supply 2.5-5.5 V against 3.3 V (%) | 0.02 | 0.0533 | 0.00981 |
+| step error (LSB) | 0.1 | 0.12 | 0.0223 |
+| leakage at 125 C (% of VREF) | 0.01 | 6.23e-06 | 6.17e-06 |
 
-Off at 125 C (worst corner and supply, chosen W, 24.2 kOhm segment): channel 0.49 pA across the segment, junction 1 pA to the body.
+Off at 125 C (worst corner and supply, chosen W, 23.1 kOhm segment): channel 0.49 pA across the segment, junction 1 pA to the body.
 
 The gates: TRIM[2:0] are CMOS levels referred to VDD; a switch is closed by a high gate. With two's complement and code 000 = the centre (4 units in): segment 1 and 2 are in when TRIM0, TRIM1 are high (their switches' gates are the inverted inputs), segment 4 is in when TRIM2 is low (its switch's gate is TRIM2 itself).
