@@ -116,3 +116,25 @@ def test_lvs_form_matches(sim, lvs):
         return sorted((i.name, tuple(i.nodes), i.model, i.params.get("W"), i.params.get("L"), i.params["m"])
                       for i in flat.flatten(text, "bandgap"))
     assert key(lvs) == key(sim)
+
+
+def test_every_deck_gives_the_bandgap_all_its_pins(sim):
+    """Every deck under tests/cases that places the bandgap gives it as many nets as its
+    subckt has pins (VDD VSS VREF TRIM[2:0]): a deck written before the trim (three nets)
+    would fail in ngspice only when it runs, so it is found here, in every deck at once."""
+    from pathlib import Path
+
+    from impar.netlist import join_continuations
+
+    n = len(flat.subckts(sim)["bandgap"].ports)
+    cases = Path(__file__).parent / "cases"
+    seen, bad = [], []
+    for deck in sorted(cases.glob("*.spice")):
+        for line in join_continuations(deck.read_text()):
+            w = line.split()
+            if w and w[0][:1] in "xX" and w[-1] == "bandgap":
+                seen.append(deck.name)
+                if len(w) - 2 != n:
+                    bad.append(f"{deck.name}: {line.strip()}")
+    assert len(seen) >= 15, seen          # the bandgap and LDO benches all place it
+    assert not bad, f"decks whose bandgap instance does not have its {n} nets: {bad}"

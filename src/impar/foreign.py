@@ -1,9 +1,10 @@
 """Characterise a netlist nobody here wrote (issue 10, part 2).
 
 The benches instantiate a block by this project's subckt name and pin order
-(`XDUT vdd 0 vref bandgap`; the LDO benches `ldo VIN VREF VOUT VSS`).  A foreign
-netlist is wrapped, never edited: a copy goes to build/dut/ with a wrapper subckt
-of our name and pin order that places the foreign cell and maps its pins.
+(`XDUT vdd 0 vref 0 0 0 bandgap`: TRIM[2:0] on VSS, code 000; the LDO benches
+`ldo VIN VREF VOUT VSS`).  A foreign netlist is wrapped, never edited: a copy goes
+to build/dut/ with a wrapper subckt of our name and pin order that places the
+foreign cell and maps its pins (our TRIM pins stay unused when it has none).
 
 Pin map (--pins), comma-separated A=B items, names case-insensitive:
   OURPIN=theirpin   our pin (VDD, VSS, VREF for the bandgap) is their pin

@@ -12,7 +12,7 @@
 * same VREF on seeds 1-40 to the last printed digit, about 10 % faster.
 .option noopiter
 VDD vdd 0 {VDD}
-XDUT vdd 0 vref bandgap
+XDUT vdd 0 vref 0 0 0 bandgap
 .control
 let s = {SEED0}
 while s <= {SEED1}
