@@ -4,8 +4,10 @@ The macro is drawn from the blocks' committed cells and checked: full-deck DRC 0
 LVS against the xschem LVS netlist of blocks/top/impar_pm.sch (nothing appended),
 the top-level bench (tests/cases/top_bg_ldo.sch's stimulus) on the RC-extracted
 macro at tt 27 C 3.3 V with its figures in spec/bandgap.csv and spec/ldo.csv and
-the dip converged, the committed LEF current and its pins the symbol's.  Each
-planted fault fails its own check.
+the dip converged, the committed LEF current and its pins the symbol's.  The trim code (issue 14) comes from
+outside: TRIM[2:0] are macro pins on its west edge, and a code driven on them moves VREF
+on the extracted macro as the block's range rows require.  Each planted fault fails its
+own check.
 
 Cost (2 cores): layout, DRC, LVS, extraction and the LVS/DRC faults about 30 s;
 the three transient runs (extracted macro, the same with the step halved, the
@@ -18,10 +20,11 @@ import shutil
 
 import pytest
 
-from impar import handover
+from impar import handover, spec
 from impar import top_layout as T
 
 TOOLS = ("magic", "netgen", "ngspice")
+SUBCKT = r"^\.subckt impar_pm VDD VSS VOUT VREF TRIM\[2\] TRIM\[1\] TRIM\[0\]\s*$"
 
 
 @pytest.fixture(scope="module")
@@ -38,11 +41,12 @@ def built():
 @pytest.fixture(scope="module")
 def runs(built):
     """The bench on the extracted macro (tt 27 C 3.3 V), the same with the step halved,
-    and on the extracted VREF-cut fault: three runs in parallel."""
+    and on the extracted VREF-cut fault: three runs in parallel; then VREF of the extracted
+    macro with the trim code at both ends of its range and at 000, driven on its TRIM pins."""
     rc = T.extract()
     cut = T.fault_rc("vref_cut")
     res = T.benches({"ext": rc, "vref_cut": cut}, T.COND_CI, halve_on=("ext",))
-    return {"rc": rc, "res": res}
+    return {"rc": rc, "res": res, "trim": T.trim_vref(rc, tag="ext")}
 
 
 def test_generation_is_reproducible_and_writes_only_the_top_cell(built):
@@ -71,7 +75,7 @@ def test_lvs_clean(built):
     assert "Final result: Circuits match uniquely." in text and "Property errors were found" not in text
     assert "Cell pin lists are equivalent." in text
     lay = (rep.parent / f"{T.CELL}_lay.spice").read_text()
-    assert re.search(r"^\.subckt impar_pm VDD VSS VOUT VREF\s*$", lay, re.M)
+    assert re.search(SUBCKT, lay, re.M)
 
 
 def test_lvs_reference_is_the_schematic_as_netlisted(built):
@@ -80,12 +84,15 @@ def test_lvs_reference_is_the_schematic_as_netlisted(built):
     top = ref.split(".subckt impar_pm", 1)[1].split(".ends", 1)[0]
     inst = [l.split() for l in top.splitlines() if l[:1] in ("x", "X")]
     assert sorted(i[-1] for i in inst) == ["bandgap", "ldo"]
-    assert re.search(r"^\.subckt impar_pm VDD VSS VOUT VREF\s*$", ref, re.M)
+    assert re.search(SUBCKT, ref, re.M)
+    # the bandgap's trim inputs are the macro's pins, not tied inside it
+    xbg = next(i for i in inst if i[-1] == "bandgap")
+    assert xbg[1:-1] == ["VDD", "VSS", "VREF", "TRIM[2]", "TRIM[1]", "TRIM[0]"], xbg
 
 
 def test_rc_extraction(runs):
     text = runs["rc"].read_text()
-    assert re.search(r"^\.subckt impar_pm VDD VSS VOUT VREF\s*$", text, re.M)
+    assert re.search(SUBCKT, text, re.M)
     st = T.rc_stats(runs["rc"])
     assert st["R"] > 500 and st["C"] > 500 and st["X"] > 300
     mp = [l for l in text.splitlines() if l.startswith("XMP_rc ")]
@@ -105,6 +112,20 @@ def test_extracted_bench_meets_the_rows(runs):
     assert 10 < iq <= T.iq_limit_ua(), iq
 
 
+def test_trim_code_reaches_the_bandgap_through_the_macro_pins(runs):
+    """TRIM[2:0] driven on the extracted macro's pins (codes 100, 000, 011): VREF on its pin
+    rises with the code and spans the block's range rows (spec/bandgap.csv trim_down_pct,
+    trim_up_pct); a swapped or open bit would not."""
+    v = runs["trim"]
+    print({c: f"{x:.5f} V" for c, x in v.items()})
+    rows, backwards = T.trim_verdicts(v)
+    bad = [f"{r.row.key}: {r.status} ({r.worst:.3f} %)" for r in rows if r.status != "PASS"]
+    assert backwards == 0 and not bad, (v, bad)
+    # code 000 is the untrimmed centre: VREF there is the bench's own VREF row
+    row = [r for r in spec.load("bandgap") if r.key == "vref_v"]
+    assert spec.check(row, {"vref_v": [("trim 000", v[0])]})[0].status == "PASS", v[0]
+
+
 def test_dip_converged(runs):
     dip, half, moved = T.convergence(runs["res"])
     assert moved < 0.02, f"dip {dip:.2f} mV, halved step {half:.2f} mV"
@@ -120,6 +141,13 @@ def test_lef_is_current_and_its_pins_are_the_symbols(built, tmp_path):
     assert d["pins"]["VDD"] == d["pins"]["VOUT"] == d["pins"]["VSS"] == ["met5"]
     w, h = T.size_um()
     assert d["size"] == (pytest.approx(w, abs=0.01), pytest.approx(h, abs=0.01))
+    # TRIM[2:0] (issue 14) on metal3 reaching the macro's west edge, where the code comes in
+    (ox, oy), pins = T.lef_pins()
+    for p in T.TRIM:
+        assert [s[0] for s in pins[p]] == ["met3"], pins[p]
+        assert pins[p][0][1] == pytest.approx(-ox, abs=0.001), f"{p} does not reach the west edge: {pins[p]}"
+    ys = sorted(pins[p][0][2] for p in T.TRIM)
+    assert all(b - a >= 0.3 + 0.4 for a, b in zip(ys, ys[1:])), ys
 
 
 @pytest.mark.parametrize("name", list(T.FAULTS))

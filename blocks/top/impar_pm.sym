@@ -19,6 +19,9 @@ B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
 B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
 B 5 97.5 -22.5 102.5 -17.5 {name=VOUT dir=inout}
 B 5 97.5 17.5 102.5 22.5 {name=VREF dir=out}
+L 7 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=TRIM[2:0] dir=in}
+T {TRIM[2:0]} -75 -6 0 0 0.2 0.2 {}
 T {VDD} 5 -55 0 0 0.2 0.2 {}
 T {VSS} 5 40 0 0 0.2 0.2 {}
 T {VOUT} 75 -26 0 1 0.2 0.2 {}

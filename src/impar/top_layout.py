@@ -33,7 +33,8 @@ from .layout import LayoutError, drop_negative_caps, full_drc, pdk_modified, rc_
 from .ngspice import BUILD, ROOT, pdk_root
 
 CELL = "impar_pm"
-PINS = ("VDD", "VSS", "VOUT", "VREF")          # the symbol's order (blocks/top/impar_pm.sym)
+PINS = ("VDD", "VSS", "VOUT", "VREF", "TRIM[2]", "TRIM[1]", "TRIM[0]")   # the symbol's order (blocks/top/impar_pm.sym)
+TRIM = PINS[4:]                                 # the bandgap's trim code (issue 14), from outside the macro
 TOP = ROOT / "blocks" / "top"
 SCH = TOP / f"{CELL}.sch"
 SYM = TOP / f"{CELL}.sym"
@@ -199,7 +200,7 @@ def extract(mag_dir: Path = MAG, out: Path = RC_SPICE, lumped=LUMPED, tag: str =
     """R+C extraction of the flattened macro (own Magic process), corrected as the
     LDO's (impar.ldo_layout: extresist's capacitance double count, negative
     capacitances, the pass fingers as one instance) -> spice file defining
-    `.subckt impar_pm VDD VSS VOUT VREF`, includable by the benches."""
+    `.subckt impar_pm VDD VSS VOUT VREF TRIM[2] TRIM[1] TRIM[0]`, includable by the benches."""
     work = OUT / tag
     if work.exists():
         shutil.rmtree(work)
@@ -274,7 +275,8 @@ STEP_DIV = 2
 def bench_deck(dut: Path, corner: str = "tt", temp: float = 27, vdd: float = 3.3, halve: bool = False,
                step_div: int = STEP_DIV) -> str:
     """The top-level bench's deck with the macro `dut` (a netlist defining
-    `.subckt impar_pm VDD VSS VOUT VREF`) in place of the two block symbols."""
+    `.subckt impar_pm VDD VSS VOUT VREF TRIM[2] TRIM[1] TRIM[0]`) in place of the two
+    block symbols; the macro's TRIM pins on the nets the bench gives the bandgap's."""
     from .handover import TOP_SCH
     from .netlist import join_continuations
 
@@ -284,7 +286,11 @@ def bench_deck(dut: Path, corner: str = "tt", temp: float = 27, vdd: float = 3.3
     for line in join_continuations(bench):
         w = line.split()
         if w[:1] == ["xbg"] and w[-1] == "bandgap":
+            if len(w) != 8:
+                raise LayoutError(f"{TOP_SCH}: xbg has {len(w) - 2} nets, not the bandgap's 6 "
+                                  "(VDD VSS VREF TRIM[2] TRIM[1] TRIM[0])")
             vdd_n, vss_n, vref_n = w[1:4]
+            trim_n = w[4:7]
             seen.add("xbg")
             continue
         if w[:1] == ["xldo"] and w[-1] == "ldo":
@@ -305,7 +311,7 @@ def bench_deck(dut: Path, corner: str = "tt", temp: float = 27, vdd: float = 3.3
         lines.append(line)
     if seen != {"xbg", "xldo"} or vdd_n != vin_n:
         raise LayoutError(f"{TOP_SCH}: expected the bandgap (xbg) and the LDO (xldo) on one supply")
-    lines.insert(2, f"XDUT {vdd_n} {vss_n} {vout_n} {vref_n} {CELL}")
+    lines.insert(2, f"XDUT {vdd_n} {vss_n} {vout_n} {vref_n} {' '.join(trim_n)} {CELL}")
     return "\n".join(lines) + "\n.end\n"
 
 
@@ -342,7 +348,8 @@ def blocks_netlist() -> Path:
     out = d / f"{CELL}_blocks.spice"
     out.write_text(f"* impar_pm: bandgap schematic + the LDO's own RC extraction (impar.top_layout.blocks_netlist)\n"
                    f".include {xschem_netlist('bandgap')}\n.include {ldo_rc}\n"
-                   f".subckt {CELL} VDD VSS VOUT VREF\nxbg VDD VSS VREF bandgap\nxldo VDD VREF VOUT VSS ldo\n.ends\n")
+                   f".subckt {CELL} {' '.join(PINS)}\nxbg VDD VSS VREF {' '.join(TRIM)} bandgap\n"
+                   "xldo VDD VREF VOUT VSS ldo\n.ends\n")
     return out
 
 
@@ -365,6 +372,89 @@ def iq_limit_ua() -> float:
     return sum(next(r for r in spec.load(b) if r.key == "iq_ua").active_max for b in ("bandgap", "ldo"))
 
 
+# ------------------------------------------------------------------ the trim code through the macro's pins
+# TRIM[2:0] comes from outside the macro (issue 14).  The bench drives a code on the
+# macro's TRIM pins (CMOS levels b * VDD from ideal sources: bench only) and reads VREF on
+# its VREF pin after a start-up (VDD ramps in 10 us), the LDO unloaded.  VREF is read at
+# TRIM_READ, where the top-level bench reads it (before its load step), and at TRIM_EARLY to
+# show it settled: in the macro the LDO's soft start pulls VREF down by about 0.1 V near
+# 30 us and it recovers by about 70 us (the block alone is settled at the block's 44 us).
+# Checked against the block's own rows: the range down and up (spec/bandgap.csv
+# trim_down_pct, trim_up_pct) and monotonic over the codes run.
+TRIM_CODES = (-4, 0, 3)      # the default and both ends of the range (impar.layout.TRIM_ENDS)
+TRIM_READ, TRIM_EARLY = 89e-6, 80e-6
+TRIM_CONDS = (("tt", 27), ("ss", 125), ("ff", -40))   # the report's corners (3.3 V)
+
+
+def trim_deck(dut: Path, code: int, corner: str = "tt", temp: float = 27, vdd: float = 3.3) -> str:
+    """A deck of the macro `dut` with TRIM[2:0] at `code` (two's complement, -4..+3)."""
+    from .trim_hand import TMAX, bits
+
+    b = bits(code)
+    src = "\n".join(f"Et{2 - i} t{2 - i} 0 vdd 0 {bit}" for i, bit in enumerate(b))
+    return f"""* impar_pm with TRIM[2:0] = {''.join(map(str, b))} (code {code:+d}) on its pins (impar.top_layout.trim_deck)
+{{LIB:{corner}}}
+.include {dut}
+.option rshunt=1e12
+VDD vdd 0 pwl(0 0 10u {vdd:g})
+{src}
+XDUT vdd 0 vout vref t2 t1 t0 {CELL}
+.control
+option temp={temp:g}
+tran 0.2u {TRIM_READ + 1e-6:g} 0 {TMAX:g} uic
+meas tran vr1 find v(vref) at={TRIM_READ:g}
+meas tran vr0 find v(vref) at={TRIM_EARLY:g}
+meas tran vo find v(vout) at={TRIM_READ:g}
+echo "@r code={code} vref=$&vr1 vref_early=$&vr0 vout=$&vo"
+.endc
+.end
+"""
+
+
+def trim_vref(dut: Path, codes=TRIM_CODES, corner: str = "tt", temp: float = 27, vdd: float = 3.3,
+              tag: str = "") -> dict[int, float]:
+    """{code: VREF on the macro's pin} with each code on the macro's TRIM pins, one run per
+    code in parallel (impar.ngspice.run_many)."""
+    from .ngspice import NgspiceError, run_many
+    from .trim_hand import SETTLE_V
+
+    name = f"top_trim_{tag or Path(dut).stem}_{corner}_{temp:g}_{vdd:g}".replace("-", "m")
+    jobs = [(trim_deck(dut, c, corner, temp, vdd), f"{name}_{c & 7}") for c in codes]
+    t0 = time.time()
+    res = run_many(jobs, OUT / "sim" / name, label="macro trim", progress=False)
+    TIMES[f"trim_{tag or Path(dut).stem}"] = time.time() - t0
+    out = {}
+    for c, r in zip(codes, res):
+        x = r.records[0] if r.records else {}
+        if "vref" not in x:
+            raise NgspiceError(f"{r.deck}: no VREF reported for code {c:+d}")
+        if abs(x["vref"] - x["vref_early"]) > SETTLE_V:
+            raise NgspiceError(f"{r.deck}: code {c:+d} not settled ({abs(x['vref'] - x['vref_early']) * 1e3:.2f} mV)")
+        out[c] = float(x["vref"])
+    return out
+
+
+def trim_verdicts(v: dict[int, float], cond: tuple = ("tt", 27)) -> tuple[list, int]:
+    """From VREF at the codes run through the macro's pins at `cond` (corner, temp): the
+    range rows of spec/bandgap.csv (trim_down_pct, trim_up_pct; their condition is tt 27 C,
+    3.3 V, so elsewhere none: the step is PTAT and the range smaller cold), and the number of
+    steps between the codes (in code order) that do not raise VREF (trim_monotonic: every
+    corner)."""
+    from . import spec
+
+    if not {-4, 0, 3} <= set(v):
+        raise LayoutError(f"trim through the macro: codes -4, 0 and +3 needed, got {sorted(v)}")
+    vals = [v[c] for c in sorted(v)]
+    backwards = sum(1 for a, b in zip(vals, vals[1:]) if b <= a)
+    if tuple(cond) != ("tt", 27):
+        return [], backwards
+    lab = "through the macro's TRIM pins"
+    figs = {"trim_down_pct": [(lab, (v[-4] - v[0]) / v[0] * 100)],
+            "trim_up_pct": [(lab, (v[3] - v[0]) / v[0] * 100)]}
+    rows = [r for r in spec.load("bandgap") if r.key in figs]
+    return spec.check(rows, figs), backwards
+
+
 # ------------------------------------------------------------------ planted faults
 # fault -> the checks that must each catch it
 FAULTS = {
@@ -372,6 +462,7 @@ FAULTS = {
     "vref_vss_short": "lvs",      # VREF route bridged to its VSS shield
     "vdd_vss_short": "lvs",       # VDD link bridged to a VSS shield
     "well_spacing": "drc",        # bandgap core n-well 1.0 um from the LDO's (nwell.8: 2.0 um)
+    "trim_bridge": "lvs",         # the TRIM[1] line bridged to the TRIM[2] line (issue 14)
 }
 
 
@@ -442,6 +533,26 @@ def lef(out: Path = LEF, mag_dir: Path = MAG) -> Path:
     if out != tmp:
         shutil.copyfile(tmp, out)
     return out
+
+
+def lef_pins(path: Path = LEF) -> tuple[tuple[float, float], dict[str, list]]:
+    """The LEF's ORIGIN (the macro's lower-left corner is its negative) and each pin's
+    port shapes: {pin: [(layer, x1, y1, x2, y2)]}."""
+    text = path.read_text()
+    m = re.search(r"ORIGIN (\S+) (\S+) ;", text)
+    if not m:
+        raise LayoutError(f"{path}: no ORIGIN")
+    pins = {}
+    for name, body in re.findall(r"PIN (\S+)\n(.*?)END \1", text, re.S):
+        shapes, layer = [], None
+        for line in body.splitlines():
+            w = line.split()
+            if w[:1] == ["LAYER"]:
+                layer = w[1]
+            elif w[:1] == ["RECT"]:
+                shapes.append((layer, *map(float, w[1:5])))
+        pins[name] = shapes
+    return (float(m.group(1)), float(m.group(2))), pins
 
 
 def png(gds_path: Path = OUT / f"{CELL}.gds", out: Path = PNG) -> Path:
@@ -537,6 +648,9 @@ def report(conds=CONDS_CORNERS, faults: bool = True) -> Path:
     failing = sorted({(c, t, v) for c, t, v in conds for vd in verdicts(figures(
         {k: f for k, f in res.items() if k[:4] == ("ext", c, t, v)}, "ext")) if vd.status == "FAIL"})
     alone = benches({"blocks": blocks_netlist()}, tuple(failing)) if failing else {}
+    t2 = time.time()
+    trim = {(dn, c, tp): trim_vref(dp, corner=c, temp=tp, tag=dn) for dn, dp in duts.items() for c, tp in TRIM_CONDS}
+    TIMES["trim"] = time.time() - t2
     fres = {n: check_fault(n) for n in FAULTS} if faults else {}
     png()
     total = time.time() - t0
@@ -544,6 +658,8 @@ def report(conds=CONDS_CORNERS, faults: bool = True) -> Path:
     sv, ev = verdicts(sfig), verdicts(efig)
     dip, dip_half, moved = convergence(res)
     iq_lim = iq_limit_ua()
+    from . import spec
+    bgrows = {r.key: r for r in spec.load("bandgap")}
     w, h = size_um()
     L = ["# Top macro impar_pm: layout report", "",
          "Generated by `make top-layout-report` (src/impar/top_layout.py) from measured numbers; do not edit by hand.", "",
@@ -561,17 +677,23 @@ def report(conds=CONDS_CORNERS, faults: bool = True) -> Path:
          "free of metal3 and metal4 (x 0..3.2 um), down that channel on metal3 (0.6 um) to the bottom of the LDO's VREF "
          "trunk: about 300 um, between two VSS shields (metal3, 0.5 um away on both sides, also between VREF and the "
          "VDD/VIN trunks), tied to the LDO's VSS trunk by a metal4 strap that also covers the route's last 11 um.",
-         "- VSS: the bandgap's VSS trunk continues down an empty slot of the LDO's bus to the top of the LDO's VSS trunk "
-         "(metal3, 1 um).",
-         f"- Pins (labels, ports 1-4 in the symbol's order VDD VSS VOUT VREF): VDD and VOUT are metal5 pads on the "
+         "- VSS: the bandgap's VSS trunk (over the LDO's compensation capacitor) jogs west in the gap between the "
+         "blocks and continues down an empty slot of the LDO's bus to the top of the LDO's VSS trunk (metal3, 1 um).",
+         "- TRIM[2:0] (issue 14): the bandgap's three trim trunks end on its top edge, which the mirror turns to face "
+         "the LDO's trunks across the gap.  Each is continued into the gap on metal3, bridged on metal4 over the VDD "
+         "link, the VREF route and its shields, and runs on metal3 in the gap between the two blocks' n-wells -- over "
+         "neither block -- to the macro's west edge: 0.4 um lines on a 1-um pitch, none crossing another, no DRC waiver.",
+         f"- Pins (labels, ports 1-7 in the symbol's order {' '.join(PINS)}): VDD and VOUT are metal5 pads on the "
          f"LDO's pass-device spines (via4 arrays of {vias['VDD']} and {vias['VOUT']} cuts: the 5-mA path never uses "
          f"a trunk and the macro adds no wiring to it); VSS a metal5 pad on the VSS link ({vias['VSS']} via4 cuts); "
-         "VREF, the test / monitor pin, is the VREF route itself (metal3, high impedance: do not load it).",
+         "VREF, the test / monitor pin, is the VREF route itself (metal3, high impedance: do not load it); TRIM[2:0], "
+         "the trim code from outside (fuses or a register, CMOS levels of VDD, 000 = untrimmed), metal3 lines "
+         "reaching the west edge.",
          "", "## Sign-off", "", "| check | result | time |", "|---|---|---|",
          f"| DRC, drc(full), whole macro flattened, `drc listall why` | {d['count']} errors | {d['seconds']:.1f} s |"]
     lvs_t = TIMES.get("lvs_extract_clean", 0) + TIMES.get("lvs_netgen_clean", 0)
     L.append(f"| LVS, netgen + sky130A_setup.tcl vs the xschem LVS netlist of impar_pm.sch as netlisted | "
-             + ("Circuits match uniquely, no property errors, pins VDD VSS VOUT VREF match"
+             + (f"Circuits match uniquely, no property errors, pins {' '.join(PINS)} match"
                 + (f" ({merged[-1][0]} vs {merged[-1][1]} devices after netgen merges parallel and series devices)" if merged else "")
                 if ok else "FAIL: " + lvs_probs) + f" | {lvs_t:.1f} s |")
     L.append(f"| RC extraction -> build/layout/impar_pm_rc.spice | {st['X']} devices, {st['R']} R, {st['C']} C "
@@ -621,6 +743,25 @@ def report(conds=CONDS_CORNERS, faults: bool = True) -> Path:
           "", f"Bench time: {TIMES.get('benches', 0):.0f} s for {len(res)} runs on {len(__import__('os').sched_getaffinity(0))} cores "
           f"(one run of the extracted macro at {conds[0][0]} {conds[0][1]:g} C {conds[0][2]:g} V: "
           f"{TIMES.get(f'bench_top_ext_{conds[0][0]}_{conds[0][1]:g}_{conds[0][2]:g}', 0):.0f} s)."]
+    L += ["", "## The trim code through the macro's pins (issue 14)", "",
+          "VREF on the macro's VREF pin with TRIM[2:0] driven on its pins (CMOS levels of VDD, bench sources), "
+          f"VDD 3.3 V ramped in 10 us, read at {TRIM_READ * 1e6:g} us (settled: within 1 mV of {TRIM_EARLY * 1e6:g} us), "
+          "the LDO unloaded (impar.top_layout.trim_vref).  Held to the range rows of spec/bandgap.csv (trim_down_pct "
+          f"<= {bgrows['trim_down_pct'].active_max:g} %, trim_up_pct >= {bgrows['trim_up_pct'].active_min:g} %) at their "
+          "condition, tt 27 C, and to monotonic (trim_monotonic) at every corner; the step is PTAT, so the range is "
+          "smaller cold.", "",
+          "| corner | " + " | ".join(f"code {c:+d} sch / ext (V)" for c in TRIM_CODES)
+          + " | down sch / ext (%) | up sch / ext (%) | rows, ext |",
+          "|---|" + "---|" * (len(TRIM_CODES) + 3)]
+    for c, tp in TRIM_CONDS:
+        s, e = trim[("sch", c, tp)], trim[("ext", c, tp)]
+        rows, back = trim_verdicts(e, (c, tp))
+        pct = {k: [(x[3] - x[0]) / x[0] * 100, (x[-4] - x[0]) / x[0] * 100] for k, x in (("s", s), ("e", e))}
+        st = ("PASS" if back == 0 and all(r.status == "PASS" for r in rows) else "FAIL") \
+            + (" (range rows and monotonic)" if rows else " (monotonic; the range rows are tt 27 C)")
+        L.append(f"| {c} {tp:g} C | " + " | ".join(f"{s[k]:.4f} / {e[k]:.4f}" for k in TRIM_CODES)
+                 + f" | {pct['s'][1]:.2f} / {pct['e'][1]:.2f} | {pct['s'][0]:.2f} / {pct['e'][0]:.2f} | **{st}** |")
+    L += ["", f"Time: {TIMES.get('trim', 0):.0f} s for {len(trim) * len(TRIM_CODES)} runs."]
     if fres:
         L += ["", "## Planted faults (each on a copy under build/top_layout/faults/)", "",
               "| fault | must fail | caught | what the checks said |", "|---|---|---|---|"]

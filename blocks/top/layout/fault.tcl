@@ -7,6 +7,8 @@
 #   vdd_vss_short   metal3 from the VDD link to the east VSS shield   -> LVS
 #   well_spacing    the bandgap moved down: its core n-well 1.0 um from the
 #                   LDO's n-wells (HV n-well spacing 2.0 um, nwell.8) -> DRC
+#   trim_bridge     metal3 from the TRIM[1] line to the TRIM[2] line in the gap
+#                   (two bits of the code tied together)         -> LVS
 set srcdir [file dirname [file normalize [info script]]]
 source $env(TOP_LDO_LIB)
 source $srcdir/toplib.tcl
@@ -35,6 +37,10 @@ switch -- $f {
     well_spacing {
         select cell xbg
         move s [ld::u [expr {$top::GAP - 1.0}]]
+    }
+    trim_bridge {
+        set y1 [lindex $top::TRIM_Y 1]; set y2 [lindex $top::TRIM_Y 2]
+        top::r metal3 -100.2 [expr {min($y1, $y2)}] -99.8 [expr {max($y1, $y2)}]
     }
     default { error "unknown fault $f" }
 }

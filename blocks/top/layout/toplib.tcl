@@ -15,22 +15,34 @@
 # between two VSS shields from the bandgap's VREF trunk (x 5.3..5.9, reached by
 # a metal4 jog over the VDD trunk) to the LDO's VREF trunk (x 11.7..12.3, bottom
 # at y -283.9), and the shields are tied to the LDO's VSS trunk (x 37.1..38.1)
-# by a metal4 strap.  The bandgap's VSS trunk (x 32.3..33.3) continues down an
-# empty slot of the LDO's bus to the top of the LDO's VSS trunk.
+# by a metal4 strap.  The bandgap's VSS trunk (x 45.1..46.1, over the LDO's
+# compensation capacitor) jogs west in the gap between the blocks to x 32.3..33.3
+# and continues down an empty slot of the LDO's bus to the top of the LDO's VSS trunk.
+# TRIM[2:0] (issue 14): the bandgap's trim trunks (x 6.9..10.7) end on its top edge,
+# which the mirror turns to face the LDO across the gap.  Each is continued into the
+# gap on metal3, bridged on metal4 over the VDD link, the VREF route and its shields
+# to the west of x 0.6 (no block has metal3 or metal4 there), and runs on metal3 in
+# the gap, clear of both blocks, to the macro's west edge: one line per bit, 0.4 um
+# wide on a 1-um pitch, none crossing another.
 # Pins: VDD and VOUT are metal5 pads with via4 arrays on the LDO's pass-device
 # spines (the 5-mA path never uses a trunk); VSS a metal5 pad on the VSS link;
-# VREF (monitor) a label on its metal3 route.
+# VREF (monitor) a label on its metal3 route; TRIM[2:0] metal3 labels at the west
+# end of their lines, on the macro's edge (the code comes from outside: fuses or a
+# register).
 
 namespace eval top {
     variable GAP 4.0             ;# bandgap core n-well above the LDO's n-wells (>= 2.0, nwell.8)
     variable BG_Y0 $GAP          ;# bandgap transform: (x, y) -> (x, BG_Y0 - y)
     # the bandgap's trunks (its own x; y in its own frame, mirrored by BG_Y0)
     variable BG_VREF_X {5.3 5.9}
-    variable BG_VREF_JOG -18.0   ;# where the metal4 jog leaves its VREF trunk (trunk: -31.7 .. -14.1)
+    variable BG_VREF_JOG -18.0   ;# where the metal4 jog leaves its VREF trunk (trunk: up to its top edge, 0.7)
     variable BG_VDD_X {3.5 4.5}
-    variable BG_VDD_END 0.1      ;# top end of its VDD trunk
-    variable BG_VSS_X {32.3 33.3}
+    variable BG_VDD_END 0.7      ;# top end of its VDD trunk
+    variable BG_VSS_X {45.1 46.1}
     variable BG_VSS_END 0.7
+    # its TRIM[0], TRIM[1], TRIM[2] trunks and their top end (issue 14)
+    variable BG_TRIM_X {{6.9 7.5} {8.5 9.1} {10.1 10.7}}
+    variable BG_TRIM_END 0.7
     # the LDO's (at the origin)
     variable LD_VIN_TOP 0.1      ;# top end of its VIN trunk (x 3.5..4.5)
     variable LD_VREF_X {11.7 12.3}
@@ -48,9 +60,18 @@ namespace eval top {
     variable SH_GAP 0.5          ;# shield to VREF (and to the VDD trunks)
     variable SH_TOP 24.0         ;# shields end above the jog (absolute y)
     variable VREF_LABEL_Y -150.0
-    # VSS link (metal3, 1 um): down x 32.8, across at VSS_JOG_Y, down x 37.6
+    # VSS link (metal3, 1 um): from the bandgap's VSS trunk west in the gap at
+    # VSS_GAP_Y to the slot x VSS_SLOT_X, down it, across at VSS_JOG_Y, down x 37.6
+    variable VSS_GAP_Y 0.8       ;# centre of the jog in the gap (LDO metal3 below -1.0, the bandgap's above 3.3)
+    variable VSS_SLOT_X {32.3 33.3}
     variable VSS_JOG_Y -94.5
     variable VSS_PAD_Y -50.0     ;# VSS pin pad on the link
+    # TRIM lines in the gap (absolute y of TRIM[0], TRIM[1], TRIM[2]): the LDO's metal3
+    # ends at -1.0 and its metal4 at -1.8 below them, the bandgap's trunks start at 3.3
+    variable TRIM_Y {2.5 1.5 0.5}
+    variable TRIM_W 0.4
+    variable TRIM_DROP_X -0.5    ;# metal4 -> metal3, west of the VREF route's west shield (x 0.6)
+    variable TRIM_PIN_L 2.0      ;# length of the pin label at the west end
 }
 
 proc top::c {pair} { return [expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0}] }
@@ -84,7 +105,8 @@ proc top::draw {} {
     variable LD_VIN_TOP; variable LD_VREF_X; variable LD_VREF_BOT; variable LD_VSS_X; variable LD_VSS_TOP
     variable LD_VIN_SPINE; variable LD_VOUT_SPINE; variable SPINE_TOP
     variable VREF_X; variable VREF_W; variable VREF_Y; variable SH_W; variable SH_GAP; variable SH_TOP
-    variable VREF_LABEL_Y; variable VSS_JOG_Y; variable VSS_PAD_Y
+    variable VREF_LABEL_Y; variable VSS_JOG_Y; variable VSS_PAD_Y; variable VSS_GAP_Y; variable VSS_SLOT_X
+    variable BG_TRIM_X; variable BG_TRIM_END; variable TRIM_Y; variable TRIM_W; variable TRIM_DROP_X; variable TRIM_PIN_L
     set h [expr {$VREF_W / 2.0}]
 
     # ---- the blocks (their committed cells, placed, never rewritten)
@@ -96,7 +118,7 @@ proc top::draw {} {
 
     # ---- VDD: the bandgap's VDD trunk meets the LDO's VIN trunk across the gap
     lassign $BG_VDD_X x1 x2
-    top::r metal3 $x1 [expr {$LD_VIN_TOP - 0.1}] $x2 [expr {[top::bg_y $BG_VDD_END] + 0.1}]
+    top::r metal3 $x1 [expr {$LD_VIN_TOP - 0.1}] $x2 [expr {[top::bg_y $BG_VDD_END] + 0.3}]
 
     # ---- VREF: metal4 jog from the bandgap's trunk over its VDD trunk into the channel
     set yj [top::bg_y $BG_VREF_JOG]
@@ -127,14 +149,32 @@ proc top::draw {} {
     }
     foreach y [list [expr {$VREF_Y - 0.8}] $VREF_Y [expr {$VREF_Y + 0.8}]] { top::v3 [top::c $LD_VSS_X] $y }
 
-    # ---- VSS: the bandgap's VSS trunk down an empty slot of the LDO's bus to its VSS trunk
-    lassign $BG_VSS_X sx1 sx2
-    top::r metal3 $sx1 [expr {$VSS_JOG_Y - 0.5}] $sx2 [expr {[top::bg_y $BG_VSS_END] + 0.3}]
+    # ---- VSS: the bandgap's VSS trunk west in the gap, down an empty slot of the LDO's
+    # bus, across to the top of its VSS trunk
+    lassign $BG_VSS_X bx1 bx2
+    lassign $VSS_SLOT_X sx1 sx2
+    top::r metal3 $bx1 [expr {$VSS_GAP_Y - 0.5}] $bx2 [expr {[top::bg_y $BG_VSS_END] + 0.3}]
+    top::r metal3 $sx1 [expr {$VSS_GAP_Y - 0.5}] $bx2 [expr {$VSS_GAP_Y + 0.5}]
+    top::r metal3 $sx1 [expr {$VSS_JOG_Y - 0.5}] $sx2 [expr {$VSS_GAP_Y + 0.5}]
     top::r metal3 $sx1 [expr {$VSS_JOG_Y - 0.5}] $vx2 [expr {$VSS_JOG_Y + 0.5}]
     top::r metal3 $vx1 [expr {$LD_VSS_TOP - 0.3}] $vx2 [expr {$VSS_JOG_Y + 0.5}]
 
+    # ---- TRIM[2:0]: each trunk continued into the gap, a metal4 bridge west over the
+    # VDD link and the VREF route, metal3 on to the macro's west edge (set by the blocks)
+    set west [top::west_edge]
+    foreach bit {0 1 2} {
+        lassign [top::trim_line $bit] tx y
+        set tw [expr {$TRIM_W / 2.0}]
+        lassign [lindex $BG_TRIM_X $bit] x1 x2
+        top::r metal3 $x1 [expr {$y - $tw}] $x2 [expr {[top::bg_y $BG_TRIM_END] + 0.3}]
+        top::v3 $tx $y
+        top::r metal4 $TRIM_DROP_X [expr {$y - $tw}] $tx [expr {$y + $tw}]
+        top::v3 $TRIM_DROP_X $y
+        top::r metal3 $west [expr {$y - $tw}] $TRIM_DROP_X [expr {$y + $tw}]
+    }
+
     # ---- pins
-    set sxc [top::c $BG_VSS_X]
+    set sxc [top::c $VSS_SLOT_X]
     set p1 [expr {$sxc - 2.5}]; set p2 [expr {$sxc + 2.5}]
     ld::via3a [ld::u $sx1] [ld::u [expr {$VSS_PAD_Y - 2.5}]] [ld::u $sx2] [ld::u [expr {$VSS_PAD_Y + 2.5}]]
     set nvss [top::m5pad $p1 [expr {$VSS_PAD_Y - 2.5}] $p2 [expr {$VSS_PAD_Y + 2.5}]]
@@ -148,5 +188,24 @@ proc top::draw {} {
     lassign $LD_VOUT_SPINE a b
     top::pin VOUT metal5 [expr {$a + 0.3}] [expr {$SPINE_TOP - 8.5}] [expr {$b - 0.3}] [expr {$SPINE_TOP - 0.3}] 3
     top::pin VREF metal3 [expr {$VREF_X - $h}] [expr {$VREF_LABEL_Y - $h}] [expr {$VREF_X + $h}] [expr {$VREF_LABEL_Y + $h}] 4
+    foreach bit {2 1 0} port {5 6 7} {
+        lassign [top::trim_line $bit] tx y
+        set tw [expr {$TRIM_W / 2.0}]
+        top::pin "TRIM\[$bit\]" metal3 $west [expr {$y - $tw}] [expr {$west + $TRIM_PIN_L}] [expr {$y + $tw}] $port
+    }
     return [list $nvdd $nvss $nvout]
+}
+
+# The west edge of what is placed so far (the blocks), in microns.
+proc top::west_edge {} {
+    select top cell
+    set x [lindex [box values] 0]
+    select clear
+    return [expr {$x / 200.0}]
+}
+
+# TRIM[bit]'s line: {x of the via3 on its trunk, y of the line}.
+proc top::trim_line {bit} {
+    variable BG_TRIM_X; variable TRIM_Y
+    return [list [top::c [lindex $BG_TRIM_X $bit]] [lindex $TRIM_Y $bit]]
 }
