@@ -186,7 +186,8 @@ def build(block: str, figs: dict | None = None, ext: dict | None = None, extra: 
                 f"{PLACEHOLDER}top-level bench not run yet (`make handover`)_", ""]
     if block != "vthref":
         out += ["## The macro impar_pm", "", "The two blocks as one macro, impar_pm (blocks/top/: bandgap feeding the LDO on one VDD rail, "
-                "VREF as a monitor pin), laid out, DRC and LVS clean, with this bench run on its extracted "
+                "VREF as a monitor pin, TRIM[2:0] as input pins on its west edge for the trim code from fuses or a "
+                "register), laid out, DRC and LVS clean, with this bench run on its extracted "
                 "netlist: [top-layout-report.md](top-layout-report.md).", ""]
     out += ["## Hand-over views", ""] + _views(block) + [""]
     if block == "vthref":

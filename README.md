@@ -10,7 +10,9 @@ on the open SKY130 process (sky130A, thick-oxide g5v0d10v5 devices):
   VDD-referenced PMOS mirror; a start-up that cannot inject once running. About 7 uA.
   Drawn as a hierarchical xschem design (`bandgap_ea`, `bandgap_core`, `bandgap_mirror`,
   `bandgap_start`, layout dummies drawn; pictures `docs/img/bandgap*_sch.png`); its own loop
-  is checked by a loop-gain probe at the mirror gate (issue 11).
+  is checked by a loop-gain probe at the mirror gate (issue 11). A 3-bit trim of R2
+  (`bandgap_trim`, inputs TRIM[2:0], two's complement, 000 = untrimmed; issue 14) with
+  its procedure as code (`python -m impar trim`, [docs/trim-analysis.md](docs/trim-analysis.md)).
 - **ldo** (`blocks/ldo/`): a capless 1.8 V, 0-5 mA regulator with 100 pF on chip, the
   port of the thesis's VREF_9 (line 1709), fed by the bandgap; v2 (issue 15): a hierarchical
   schematic (bias, hold-off, folded-cascode error amplifier, pass device with the output
@@ -19,7 +21,8 @@ on the open SKY130 process (sky130A, thick-oxide g5v0d10v5 devices):
   About 41 uA at 3.3 V, up to 48 uA at 5.5 V and 125 C.
 
 - **impar_pm** (`blocks/top/`): the macro of the two, the bandgap feeding the LDO on one
-  VDD rail, VREF brought out as a monitor pin (pins VDD VSS VOUT VREF); the committed
+  VDD rail, VREF brought out as a monitor pin, the bandgap's trim code TRIM[2:0] as input
+  pins from fuses or a register (pins VDD VSS VOUT VREF TRIM[2:0]); the committed
   bandgap and LDO cells placed and wired, no device of its own. Layout, DRC, LVS, RC
   extraction, LEF and the top-level bench on the extracted macro:
   [docs/top-layout-report.md](docs/top-layout-report.md) (`make top-layout-report`).
