@@ -121,7 +121,7 @@ def figures(sweep: dict, trimmed: dict | None, target: float) -> dict:
         inside = np.abs(vt - target) <= WINDOW_PCT / 100 * target
         f["trim_yield_pct"] = [(f"mc_mm 27C {VDD:g}V n={n}: within +-{WINDOW_PCT:g} % of {target:g} V after trim",
                                 float(inside.mean() * 100))]
-        if trimmed["curves"]:
+        if trimmed["curves"] and len(trimmed["temps"]) > 1:     # a TC needs the samples read at 3 temperatures
             codes = dict(zip(trimmed["seeds"], trimmed["codes"]))
             f["trim_tc_ppm"] = [(f"mc_mm seed {s} code {codes[int(s)]:+d} {VDD:g}V "
                                  f"{min(trimmed['temps']):g}..{max(trimmed['temps']):g}C",
