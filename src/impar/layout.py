@@ -569,7 +569,7 @@ def report(faults: bool = True, sim: bool = True, benches: bool = True) -> Path:
         L.append(f"| `{cell}` | {desc[cell]} | {n} |")
     w, h = _size()
     L.append("")
-    L.append(f"Size about {w:.0f} x {h:.0f} um.  Pins VDD, VSS, VREF are labels on their metal3 trunks.  "
+    L.append(f"Size about {w:.0f} x {h:.0f} um.  Pins {', '.join(PINS)} are labels on their metal3 trunks.  "
              f"Extracted: {ndev} devices, of which {ndum} dummies.")
     L.append("")
     L.append("## Sign-off")
@@ -629,9 +629,11 @@ def report(faults: bool = True, sim: bool = True, benches: bool = True) -> Path:
         L.append("")
     L.append("## Notes")
     L.append("")
-    L.append("- Trim (issue 14): bandgap_trim's three switches (nfet_g5v0d10v5, 11 fingers of W 5 / L 0.5) and "
-             "two inverters are MOS blocks bg_trim_n / bg_trim_p of the left column; its 7 units of "
-             "res_xhigh_po (L 8.39) with a dummy at each end are the row bg_tres of the right column; the "
+    from .netlist import device_params
+    sw, rt = device_params("bandgap", "XMSW4"), device_params("bandgap", "XRT0")
+    L.append(f"- Trim (issue 14): bandgap_trim's three switches (nfet_g5v0d10v5, {sw['m']:.0f} fingers of W {sw['w']:g} / "
+             f"L {sw['l']:g}) and two inverters are MOS blocks bg_trim_n / bg_trim_p of the left column; its 7 units of "
+             f"res_xhigh_po (L {rt['l']:g}) with a dummy at each end are the row bg_tres of the right column; the "
              "TRIM[2:0] trunks reach the top edge of the bus like the other pins.")
     L.append("- Dummies: drawn in the schematic (bandgap_core: QD[19:0], RD[7:0], every pin on VSS), so the "
              "LVS reference is the xschem LVS netlist as netlisted, nothing appended; a dummy missing from the "

@@ -17,28 +17,28 @@ Cell `bandgap` (blocks/bandgap/layout/mag/), drawn by blocks/bandgap/layout/band
 | `bg_pnp` | Q1 in the middle of the 8 Q2 (common centroid), Q3 beside; complete ring of dummies (emitter, base, collector tied to VSS); metal1 collector straps; p-tap ring | 30 |
 | `bg_cap` | CC: MiM units; bottom plates one metal3 sheet (VSS), top plates strapped on metal4 (o1) | 20 |
 
-Size about 359 x 259 um.  Pins VDD, VSS, VREF are labels on their metal3 trunks.  Extracted: 163 devices, of which 28 dummies.
+Size about 372 x 282 um.  Pins VDD, VSS, VREF, TRIM[2], TRIM[1], TRIM[0] are labels on their metal3 trunks.  Extracted: 209 devices, of which 30 dummies.
 
 ## Sign-off
 
 | check | result | time |
 |---|---|---|
-| DRC, drc(full), flattened, `drc listall why` | 0 errors | 2.1 s |
-| LVS, netgen + sky130A_setup.tcl vs xschem LVS netlist | Circuits match uniquely, no property errors, pins match | 0.7 s |
-| Ring and dummy check | all rings closed, dummy ring and end dummies present | 0.6 s |
-| RC extraction -> build/layout/bandgap_rc.spice | 163 devices, 925 R, 780 C | 1.7 s |
-| Extracted netlist, tt 27 C 3.3 V, start-up transient | VREF = 1.2193 V (schematic 1.2209 V) | 7.7 s |
-| Extracted netlist, project start-up bench (tt 27 C, 10-us ramp, 150 us) | VREF 1.2191 V at 2.5 V, VREF 1.2186 V at 5.5 V | 20.8 s |
-| Layout generation (Tcl, gencells) | 20 cells | 1.5 s |
+| DRC, drc(full), flattened, `drc listall why` | 0 errors | 1.1 s |
+| LVS, netgen + sky130A_setup.tcl vs xschem LVS netlist | Circuits match uniquely, no property errors, pins match | 0.4 s |
+| Ring and dummy check | all rings closed, dummy ring and end dummies present | 0.4 s |
+| RC extraction -> build/layout/bandgap_rc.spice | 209 devices, 1173 R, 1042 C | 1.1 s |
+| Extracted netlist, tt 27 C 3.3 V, start-up transient | VREF = 1.2195 V (schematic 1.2209 V) | 4.9 s |
+| Extracted netlist, project start-up bench (tt 27 C, 10-us ramp, 150 us) | VREF 1.2194 V at 2.5 V, VREF 1.2188 V at 5.5 V | 14.8 s |
+| Layout generation (Tcl, gencells) | 26 cells | 0.8 s |
 
 The project's bandgap benches (impar.bandgap.characterise, tt 27 C) through the DUT switch:
 
 | DUT | VREF at 3.3 V | VREF over -40..125 C at 3.3 V | time |
 |---|---|---|---|
-| sch | 1.2202 V | 1.2139 .. 1.2210 V (7.1 mV) | 79 s |
-| ext | 1.2187 V | 1.2119 .. 1.2196 V (7.7 mV) | 125 s |
+| sch | 1.2202 V | 1.2138 .. 1.2210 V (7.2 mV) | 38 s |
+| ext | 1.2189 V | 1.2121 .. 1.2198 V (7.7 mV) | 104 s |
 
-netgen, after merging parallel/series devices: 26 vs 26 devices.
+netgen, after merging parallel/series devices: 36 vs 36 devices.
 
 ## Planted faults (each on a copy under build/layout/faults/)
 
@@ -51,8 +51,19 @@ netgen, after merging parallel/series devices: 26 vs 26 devices.
 | open_net | lvs | yes | circuits do not match uniquely; netlists do not match |
 | dummy_pnp_removed | lvs ring | yes | lvs: property errors; ring: bg_pnp: device QD_0_0 missing; ring: bg_pnp: dummy ring: no PNP at row 4 column 0 (rows counted from the bottom) |
 
+## Trim at its default and at both ends (issue 14)
+
+VREF (mV) at 3.3 V with TRIM[2:0] at 100 (-4), 000 (default) and 011 (+3), schematic against the RC-extracted layout (`trim_compare`).
+
+| corner | sch -4 | ext -4 | sch +0 | ext +0 | sch +3 | ext +3 |
+|---|---|---|---|---|---|---|
+| tt 27 C | 1198.19 | 1196.85 | 1220.90 | 1219.55 | 1237.86 | 1236.41 |
+| ss 125 C | 1184.15 | 1182.38 | 1214.27 | 1212.49 | 1236.71 | 1234.82 |
+| ff -40 C | 1201.07 | 1200.01 | 1218.70 | 1217.63 | 1231.86 | 1230.73 |
+
 ## Notes
 
+- Trim (issue 14): bandgap_trim's three switches (nfet_g5v0d10v5, 11 fingers of W 5 / L 0.5) and two inverters are MOS blocks bg_trim_n / bg_trim_p of the left column; its 7 units of res_xhigh_po (L 8) with a dummy at each end are the row bg_tres of the right column; the TRIM[2:0] trunks reach the top edge of the bus like the other pins.
 - Dummies: drawn in the schematic (bandgap_core: QD[19:0], RD[7:0], every pin on VSS), so the LVS reference is the xschem LVS netlist as netlisted, nothing appended; a dummy missing from the layout or wired to anything but VSS fails LVS (planted fault `dummy_pnp_removed`).
 - Schematic v2 (issue 11): the hierarchical schematic (bandgap_ea, bandgap_core, bandgap_mirror, bandgap_start, dummies drawn) was proven equal to the v1 flat schematic plus the 28 layout dummies that impar.layout used to append: netgen, 'Circuits match uniquely', no property errors (26 devices, 17 nets after merging parallel and series devices).
 - netgen merges the series resistor units before comparing L, with a 1 % tolerance: one R1 unit off by 1 um is caught (1.3 %), one R2 unit off by 1 um of 40 is not (0.13 %).
@@ -60,7 +71,7 @@ netgen, after merging parallel/series devices: 26 vs 26 devices.
 - PTAT path: e1 (M1 drain, Q1, MP2 gate) and m (M2 drain, R1, MP1 gate) run on neighbouring trunks of the bus with the same layers and vias; R1's four units sit one per row in the middle of the R2 units.  The extracted VREF sits about 1.5 mV below the schematic's; it is the wiring resistance (measured: with every parasitic resistor shorted the RC netlist gives 1.2208 V, the LVS netlist 1.2209 V; e2's routing alone, in series with R1, -0.5 mV; the e1 path to Q1 +0.6 mV).
 - The MiM array sits beside the other blocks, not over them.
 
-Total time of this report: 263 s.
+Total time of this report: 224 s.
 
 ![bandgap layout](img/bandgap_layout.png)
 
