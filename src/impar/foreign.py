@@ -1,9 +1,10 @@
 """Characterise a netlist nobody here wrote (issue 10, part 2).
 
 The benches instantiate a block by this project's subckt name and pin order
-(`XDUT vdd 0 vref bandgap`; the LDO benches `ldo VIN VREF VOUT VSS`).  A foreign
-netlist is wrapped, never edited: a copy goes to build/dut/ with a wrapper subckt
-of our name and pin order that places the foreign cell and maps its pins.
+(`XDUT vdd 0 vref 0 0 0 bandgap`: TRIM[2:0] on VSS, code 000; the LDO benches
+`ldo VIN VREF VOUT VSS`).  A foreign netlist is wrapped, never edited: a copy goes
+to build/dut/ with a wrapper subckt of our name and pin order that places the
+foreign cell and maps its pins (our TRIM pins stay unused when it has none).
 
 Pin map (--pins), comma-separated A=B items, names case-insensitive:
   OURPIN=theirpin   our pin (VDD, VSS, VREF for the bandgap) is their pin
@@ -24,6 +25,9 @@ from .ngspice import BUILD
 from .netlist import NetlistError, join_continuations, xschem_netlist
 
 DUT_DIR = BUILD / "dut"
+# Our pins a foreign cell need not have: the bandgap's trim inputs (issue 14), which the
+# benches tie to VSS (code 000); the wrapper keeps them as pins and leaves them unused.
+OPTIONAL = ("TRIM[2]", "TRIM[1]", "TRIM[0]")
 RESULTS_DIR = BUILD / "results" / "foreign"
 
 
@@ -106,6 +110,8 @@ def pin_map(ours: tuple[str, ...], theirs: list[str], pins: dict[str, str], wher
     for our in ours:
         if our.lower() in conn.values():
             continue
+        if our in OPTIONAL and our not in their_upper:
+            continue                # our trim inputs: a cell without them leaves them open
         if our in their_upper and our not in conn:
             conn[our] = our.lower()
         else:
