@@ -340,8 +340,10 @@ dict for {net x} $TX {
     }
 }
 property blocktype top
-# trunks: x and the port heights of each net (used by the fault scripts)
+# trunks: x and the port heights of each net (used by the fault scripts), and the drawn
+# top end of each pin's trunk (the top cell's edge: the macro's floorplan checks it)
 dict for {net x} $TX { property trunk_$net "$x [lsort -integer [dict get $PY $net]]" }
+dict for {net x} $TX { if {[dict exists $PINS $net]} { property trunktop_$net $YTOP } }
 
 # ------------------------------------------------------------------ geometry record (faults, report)
 if {[info exists env(BG_GEOM)]} {

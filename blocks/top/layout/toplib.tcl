@@ -95,6 +95,7 @@ proc top::check_bandgap {} {
             lappend bad "$net trunk at x $got um, floorplan BG_${net}_X {$xs}"
         }
         set top [expr {[lindex $ys end] + 200}]
+        if {[property trunktop_$net] ne ""} { set top [property trunktop_$net] }   ;# a pin's trunk: to the edge
         if {$end ne "" && $top != [ld::u $end]} { lappend bad "$net trunk ends at y [ld::um $top] um, floorplan BG_${net}_END $end" }
         if {$net eq "VREF"} {
             set lo [expr {[lindex $ys 0] - 200}]

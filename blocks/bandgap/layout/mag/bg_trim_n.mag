@@ -1527,4 +1527,5 @@ box -108 -557 108 557
 string blocktype mosn
 string devices MNI0_0 MNI1_1 MSW4_2 MSW4_3 MSW4_4 MSW4_5 MSW4_6 MSW4_7 MSW4_8 MSW4_9 MSW4_10 MSW4_11 MSW4_12 MSW2_13 MSW2_14 MSW2_15 MSW2_16 MSW2_17 MSW2_18 MSW2_19 MSW2_20 MSW2_21 MSW2_22 MSW2_23 MSW1_24 MSW1_25 MSW1_26 MSW1_27 MSW1_28 MSW1_29 MSW1_30 MSW1_31 MSW1_32 MSW1_33 MSW1_34
 string ring 0 0 23328 4596 120 p mv
+string ringnet VSS
 << end >>

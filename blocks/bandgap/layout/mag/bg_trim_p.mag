@@ -167,4 +167,5 @@ box -194 -198 194 164
 string blocktype mosp
 string devices MPI0_0 MPI1_1
 string ring 0 0 1952 1787 120 n mv
+string ringnet VDD
 << end >>

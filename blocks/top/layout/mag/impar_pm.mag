@@ -3,9 +3,21 @@ tech sky130A
 magscale 1 2
 timestamp 1700000000
 << checkpaint >>
-rect -43224 1280 31080 55310
+rect -43224 1280 33640 63133
 rect -66392 -130028 69189 1280
 << metal3 >>
+rect -65132 532 -60 540
+rect -65132 468 -132 532
+rect -68 468 -60 532
+rect -65132 460 -60 468
+rect -65132 332 -60 340
+rect -65132 268 -132 332
+rect -68 268 -60 332
+rect -65132 260 -60 268
+rect -65132 132 -60 140
+rect -65132 68 -132 132
+rect -68 68 -60 132
+rect -65132 60 -60 68
 rect 120 -55600 200 4800
 rect 300 4432 420 4460
 rect 300 4368 328 4432
@@ -16,8 +28,22 @@ rect 1080 4432 1160 4440
 rect 1080 4368 1088 4432
 rect 1152 4368 1160 4432
 rect 1080 4360 1160 4368
-rect 700 0 900 800
-rect 6460 -9548 6660 720
+rect 700 0 900 720
+rect 1380 532 1500 720
+rect 1380 468 1408 532
+rect 1472 468 1500 532
+rect 1380 460 1500 468
+rect 1700 332 1820 720
+rect 1700 268 1728 332
+rect 1792 268 1820 332
+rect 1700 260 1820 268
+rect 2020 132 2140 720
+rect 9020 260 9220 720
+rect 2020 68 2048 132
+rect 2112 68 2140 132
+rect 2020 60 2140 68
+rect 6460 60 9220 260
+rect 6460 -9548 6660 60
 rect 6460 -9612 6528 -9548
 rect 6592 -9612 6660 -9548
 rect 6460 -9688 6660 -9612
@@ -67,8 +93,14 @@ rect 7552 -55632 7560 -55568
 rect 7480 -55640 7560 -55632
 rect 120 -55680 2240 -55672
 << via3 >>
+rect -132 468 -68 532
+rect -132 268 -68 332
+rect -132 68 -68 132
 rect 328 4368 392 4432
 rect 1088 4368 1152 4432
+rect 1408 468 1472 532
+rect 1728 268 1792 332
+rect 2048 68 2112 132
 rect 6528 -9612 6592 -9548
 rect 6528 -9752 6592 -9688
 rect 6528 -9892 6592 -9828
@@ -91,6 +123,21 @@ rect 320 4368 328 4432
 rect 392 4368 1088 4432
 rect 1152 4368 1160 4432
 rect 320 4360 1160 4368
+rect -140 532 1480 540
+rect -140 468 -132 532
+rect -68 468 1408 532
+rect 1472 468 1480 532
+rect -140 460 1480 468
+rect -140 332 1800 340
+rect -140 268 -132 332
+rect -68 268 1728 332
+rect 1792 268 1800 332
+rect -140 260 1800 268
+rect -140 132 2120 140
+rect -140 68 -132 132
+rect -68 68 2048 132
+rect 2112 68 2120 132
+rect -140 60 2120 68
 rect 6060 -9548 7060 -9500
 rect 6060 -9612 6528 -9548
 rect 6592 -9612 7060 -9548
@@ -255,7 +302,7 @@ rect 22335 -22640 23215 -22538
 use bandgap  xbg
 timestamp 1700000000
 transform 1 0 0 0 -1 800
-box -41964 -53250 29820 140
+box -41964 -61073 32380 140
 use ldo  xldo
 timestamp 1700000000
 transform 1 0 0 0 1 0
@@ -269,4 +316,10 @@ rlabel metal5 22335 -22640 23215 -21000 0 VOUT
 port 3 nsew
 rlabel metal3 300 -30060 420 -29940 0 VREF
 port 4 nsew
+rlabel metal3 -65132 60 -64732 140 0 TRIM[2]
+port 5 nsew
+rlabel metal3 -65132 260 -64732 340 0 TRIM[1]
+port 6 nsew
+rlabel metal3 -65132 460 -64732 540 0 TRIM[0]
+port 7 nsew
 << end >>
