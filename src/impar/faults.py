@@ -84,8 +84,9 @@ FAULTS = {
         "trim_units_half": (tuple(f"XRT{i}" for i in range(7)), _set(L=4.2), "trim units at L 4.2 instead of 8 (about half): "
                             "half the step -> trim range up, and the far samples are out of reach -> yield "
                             "after trim"),
-        "trim_units_double": (tuple(f"XRT{i}" for i in range(7)), _set(L=16.8), "trim units at L 16.8 instead of 8 "
-                              "(about twice): twice the step -> sigma after trim"),
+        "trim_units_double": (tuple(f"XRT{i}" for i in range(7)), _set(L=24.9), "trim units at L 24.9 instead of "
+                              "11.89 (res_high_po_0p69: 12.2 instead of 6.1 kOhm, twice): twice the step -> sigma "
+                              "after trim"),
     },
     "ldo": {
         # one per row of spec/ldo.csv; tests/test_ldo.py runs each on the bench its row needs
