@@ -121,18 +121,24 @@ _bandgap, CI corners, measured 2026-12-16_
 |---|---|---|---|---|
 | Output voltage | = 1.2 | 1.17 .. 1.25 | 1.22 V | PASS |
 | Nominal output voltage (centre of the yield window) | (added) | 1.21 .. 1.23 | 1.22 V | PASS |
-| Lowest supply with VREF within 1 % of its 3.3-V value | <= 2.5 | <= 2.5 | 1.82 V | PASS |
+| Lowest supply with VREF within 1 % of its 3.3-V value | <= 2.5 | <= 2.5 | 1.818 V | PASS |
 | Output voltage at the top of the supply range | 1.17 .. 1.25 | 1.17 .. 1.25 | 1.22 V | PASS |
-| Quiescent current | <= 20 | <= 20 | 9.064 uA | PASS |
-| Temperature coefficient, box method | <= 50 | <= 50 | 42.4 ppm/C | PASS |
-| Line regulation | <= 2 | <= 2 | 0.4615 mV/V | PASS |
-| Power-supply rejection at 1 kHz | >= 40 | >= 40 | 45.81 dB | PASS |
+| Quiescent current | <= 20 | <= 20 | 9.065 uA | PASS |
+| Temperature coefficient, box method | <= 50 | <= 50 | 43 ppm/C | PASS |
+| Line regulation | <= 2 | <= 2 | 0.5066 mV/V | PASS |
+| Power-supply rejection at 1 kHz | >= 40 | >= 40 | 45.87 dB | PASS |
 | Phase margin of the block's own loop (loop-gain probe at the mirror gate pg) | (added) | >= 60 | 70.68 deg | PASS |
 | Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | (added) | >= 10 | 13.98 dB | PASS |
-| VREF peak-to-peak at the end of every start-up transient | (added) | <= 1 | 0.02998 mV | PASS |
+| VREF peak-to-peak at the end of every start-up transient | (added) | <= 1 | 0.02125 mV | PASS |
 | Start-up time to within 1 % of the settled VREF | <= 100 | <= 100 | 24.82 us | PASS |
-| Monte Carlo 1-sigma of VREF before trim | <= 1 | <= 1 | 0.5097 % | PASS |
+| Monte Carlo 1-sigma of VREF before trim | <= 1 | <= 1 | 0.5155 % | PASS |
 | Low-voltage yield (start-up and VREF within +-3 % of nominal) | >= 95 | >= 95 | 100 % | PASS |
+| Trim step (LSB) between neighbouring codes | (added) | 0.44 .. 0.52 | 0.462 % | PASS |
+| Trim range down (code 100 against 000) | (added) | <= -1.45 | -1.86 % | PASS |
+| Trim range up (code 011 against 000) | (added) | >= 1.11 | 1.389 % | PASS |
+| Trim steps that do not raise VREF (codes -4..+3 in order) | (added) | <= 0 | 0 count | PASS |
+| Monte Carlo 1-sigma of VREF after trim | (added) | <= 0.15 | 0.1421 % | PASS |
+| Samples within +-0.5 % of the nominal after trim | (added) | >= 99 | 100 % | PASS |
 <!-- /status:bandgap -->
 
 <!-- status:ldo -->
@@ -143,18 +149,18 @@ _ldo, CI corners, measured 2026-12-16_
 | Output voltage | = 1.8 | 1.764 .. 1.836 | 1.816 V | PASS |
 | Load current range (maximum tested with VOUT in window) | >= 5 | >= 5 | 5 mA | PASS |
 | On-chip output capacitance (cap_mim_m3_1) | >= 100 | >= 100 | 101.8 pF | PASS |
-| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | <= 300 | <= 300 | 193.2 mV | PASS |
-| Quiescent current at no load (divider included; bandgap reported apart) | <= 50 | <= 50 | 48.19 uA | PASS |
+| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | <= 300 | <= 300 | 193 mV | PASS |
+| Quiescent current at no load (divider included; bandgap reported apart) | <= 50 | <= 50 | 48.17 uA | PASS |
 | Phase margin by loop-gain probe | >= 45 | >= 45 | 49.42 deg | PASS |
 | Output dip on a 0 to 5 mA step with a 100 ns edge | <= 150 | <= 150 | 134.3 mV | PASS |
 | VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | (added) | 1.65 .. 1.95 | 1.661 V | PASS |
 | Output overshoot on a 5 to 0 mA step with a 100 ns edge | (added) | <= 150 | 98.67 mV | PASS |
 | Settling of VOUT to +-1 % of its DC value after either load step | (added) | <= 5 | 3.433 us | PASS |
-| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | (added) | <= 3 | 2.638 mV/mA | PASS |
-| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | (added) | >= 30 | 32.08 dB | PASS |
+| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | (added) | <= 3 | 2.636 mV/mA | PASS |
+| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | (added) | >= 30 | 32.09 dB | PASS |
 | Peak VOUT during start-up | (added) | <= 1.95 | 1.816 V | PASS |
-| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | (added) | <= 100 | 47.81 us | PASS |
-| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | (added) | <= 0.333 | 0.1115 % | PASS |
+| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | (added) | <= 100 | 47.59 us | PASS |
+| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | (added) | <= 0.333 | 0.1296 % | PASS |
 <!-- /status:ldo -->
 
 <!-- status:vthref -->

@@ -14,6 +14,7 @@ Symbol `blocks/bandgap/bandgap.sym`.
 |---|---|---|
 | VDD | supply (inout) | 2.5 to 5.5 V |
 | VSS | ground (inout) | 0 V |
+| TRIM[2:0] | trim code (in) | CMOS levels of VDD, two's complement; 000 = untrimmed |
 | VREF | output | 1.22 V reference; high impedance (about 550 kOhm): load with a gate only |
 
 ## Specification
@@ -22,71 +23,109 @@ Brief = the figure the brief asked for; active = the limit held (spec/bandgap.cs
 
 | parameter | unit | brief | active | pre-layout worst | margin | status | post-layout worst | status |
 |---|---|---|---|---|---|---|---|---|
-| Output voltage | V | = 1.2 | 1.17 .. 1.25 | 1.22 | 0.02976 | PASS | 1.219 | PASS |
-| Nominal output voltage (centre of the yield window) | V | (added) | 1.21 .. 1.23 | 1.22 | 0.009757 | PASS | 1.219 | PASS |
-| Lowest supply with VREF within 1 % of its 3.3-V value | V | <= 2.5 | <= 2.5 | 1.82 | 0.68 | PASS | 1.82 | PASS |
-| Output voltage at the top of the supply range | V | 1.17 .. 1.25 | 1.17 .. 1.25 | 1.22 | 0.03029 | PASS | 1.218 | PASS |
-| Quiescent current | uA | <= 20 | <= 20 | 9.064 | 10.94 | PASS | 9.029 | PASS |
-| Temperature coefficient, box method | ppm/C | <= 50 | <= 50 | 42.4 | 7.597 | PASS | 45.54 | PASS |
-| Line regulation | mV/V | <= 2 | <= 2 | 0.4615 | 1.538 | PASS | 0.4573 | PASS |
-| Power-supply rejection at 1 kHz | dB | >= 40 | >= 40 | 45.81 | 5.81 | PASS | 46.19 | PASS |
-| Phase margin of the block's own loop (loop-gain probe at the mirror gate pg) | deg | (added) | >= 60 | 70.68 | 10.68 | PASS | 70.06 | PASS |
-| Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | dB | (added) | >= 10 | 13.98 | 3.98 | PASS | 13.71 | PASS |
-| VREF peak-to-peak at the end of every start-up transient | mV | (added) | <= 1 | 0.02998 | 0.97 | PASS | 0.01023 | PASS |
-| Start-up time to within 1 % of the settled VREF | us | <= 100 | <= 100 | 24.82 | 75.18 | PASS | 26.84 | PASS |
-| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | 0.5097 | 0.4903 | PASS | 0.6984 | PASS |
+| Output voltage | V | = 1.2 | 1.17 .. 1.25 | 1.22 | 0.02975 | PASS | 1.219 | PASS |
+| Nominal output voltage (centre of the yield window) | V | (added) | 1.21 .. 1.23 | 1.22 | 0.00975 | PASS | 1.219 | PASS |
+| Lowest supply with VREF within 1 % of its 3.3-V value | V | <= 2.5 | <= 2.5 | 1.818 | 0.682 | PASS | 1.818 | PASS |
+| Output voltage at the top of the supply range | V | 1.17 .. 1.25 | 1.17 .. 1.25 | 1.22 | 0.03032 | PASS | 1.218 | PASS |
+| Quiescent current | uA | <= 20 | <= 20 | 9.065 | 10.94 | PASS | 9.03 | PASS |
+| Temperature coefficient, box method | ppm/C | <= 50 | <= 50 | 43 | 7 | PASS | 45.68 | PASS |
+| Line regulation | mV/V | <= 2 | <= 2 | 0.5066 | 1.493 | PASS | 0.502 | PASS |
+| Power-supply rejection at 1 kHz | dB | >= 40 | >= 40 | 45.87 | 5.867 | PASS | 46.25 | PASS |
+| Phase margin of the block's own loop (loop-gain probe at the mirror gate pg) | deg | (added) | >= 60 | 70.68 | 10.68 | PASS | 70.04 | PASS |
+| Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | dB | (added) | >= 10 | 13.98 | 3.98 | PASS | 13.7 | PASS |
+| VREF peak-to-peak at the end of every start-up transient | mV | (added) | <= 1 | 0.02125 | 0.9787 | PASS | 0.009 | PASS |
+| Start-up time to within 1 % of the settled VREF | us | <= 100 | <= 100 | 24.82 | 75.18 | PASS | 26.82 | PASS |
+| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | 0.5155 | 0.4845 | PASS | 0.4788 | PASS |
 | Low-voltage yield (start-up and VREF within +-3 % of nominal) | % | >= 95 | >= 95 | 100 | 5 | PASS | 100 | PASS |
+| Trim step (LSB) between neighbouring codes | % | (added) | 0.44 .. 0.52 | 0.462 | 0.02195 | PASS | 0.4575 | PASS |
+| Trim range down (code 100 against 000) | % | (added) | <= -1.45 | -1.86 | 0.4101 | PASS | -1.861 | PASS |
+| Trim range up (code 011 against 000) | % | (added) | >= 1.11 | 1.389 | 0.2791 | PASS | 1.382 | PASS |
+| Trim steps that do not raise VREF (codes -4..+3 in order) | count | (added) | <= 0 | 0 | 0 | PASS | 0 | PASS |
+| Monte Carlo 1-sigma of VREF after trim | % | (added) | <= 0.15 | 0.1421 | 0.007862 | PASS | 0.1332 | PASS |
+| Samples within +-0.5 % of the nominal after trim | % | (added) | >= 99 | 100 | 1 | PASS | 100 | PASS |
 
 ### Measured at each condition (pre-layout)
 
 | parameter | unit | brief | active | measured (condition: value) | worst margin | status |
 |---|---|---|---|---|---|---|
-| Output voltage | V | = 1.2 | 1.17 .. 1.25 | tt 27C 2.5V: 1.22<br>tt 27C 3.3V: 1.22<br>tt 27C 5.5V: 1.22<br>ss 125C 2.5V: 1.213<br>ss 125C 3.3V: 1.214<br>ss 125C 5.5V: 1.212<br>ff -40C 2.5V: 1.218<br>ff -40C 3.3V: 1.218<br>ff -40C 5.5V: 1.218 | 0.02976 | **PASS** |
-| Nominal output voltage (centre of the yield window) | V | (added) | 1.21 .. 1.23 | tt 27C 3.3V: 1.22 | 0.009757 | **PASS** |
-| Lowest supply with VREF within 1 % of its 3.3-V value | V | <= 2.5 | <= 2.5 | tt 27C: 1.8<br>ss 125C: 1.8<br>ff -40C: 1.82 | 0.68 | **PASS** |
-| Output voltage at the top of the supply range | V | 1.17 .. 1.25 | 1.17 .. 1.25 | tt 27C 5.5V: 1.22<br>ss 125C 5.5V: 1.212<br>ff -40C 5.5V: 1.218 | 0.03029 | **PASS** |
-| Quiescent current | uA | <= 20 | <= 20 | tt 27C 5.5V: 7.632<br>ss 125C 5.5V: 9.064<br>ff -40C 5.5V: 7.047 | 10.94 | **PASS** |
-| Temperature coefficient, box method | ppm/C | <= 50 | <= 50 | tt 2.5V: 35.55<br>tt 3.3V: 35.29<br>tt 5.5V: 42.07<br>ss 2.5V: 35.54<br>ss 3.3V: 35.58<br>ss 5.5V: 42.4<br>ff 2.5V: 35.27<br>ff 3.3V: 35.01<br>ff 5.5V: 41.84 | 7.597 | **PASS** |
-| Line regulation | mV/V | <= 2 | <= 2 | tt 27C: 0.06384<br>ss 125C: 0.4615<br>ff -40C: 0.1274 | 1.538 | **PASS** |
-| Power-supply rejection at 1 kHz | dB | >= 40 | >= 40 | tt 27C 2.5V: 46.28<br>tt 27C 5.5V: 49.31<br>ss 125C 2.5V: 46.98<br>ss 125C 5.5V: 46.52<br>ff -40C 2.5V: 45.81<br>ff -40C 5.5V: 50.21 | 5.81 | **PASS** |
+| Output voltage | V | = 1.2 | 1.17 .. 1.25 | tt 27C 2.5V: 1.22<br>tt 27C 3.3V: 1.22<br>tt 27C 5.5V: 1.22<br>ss 125C 2.5V: 1.213<br>ss 125C 3.3V: 1.214<br>ss 125C 5.5V: 1.212<br>ff -40C 2.5V: 1.218<br>ff -40C 3.3V: 1.218<br>ff -40C 5.5V: 1.218 | 0.02975 | **PASS** |
+| Nominal output voltage (centre of the yield window) | V | (added) | 1.21 .. 1.23 | tt 27C 3.3V: 1.22 | 0.00975 | **PASS** |
+| Lowest supply with VREF within 1 % of its 3.3-V value | V | <= 2.5 | <= 2.5 | tt 27C: 1.8<br>ss 125C: 1.8<br>ff -40C: 1.818 | 0.682 | **PASS** |
+| Output voltage at the top of the supply range | V | 1.17 .. 1.25 | 1.17 .. 1.25 | tt 27C 5.5V: 1.22<br>ss 125C 5.5V: 1.212<br>ff -40C 5.5V: 1.218 | 0.03032 | **PASS** |
+| Quiescent current | uA | <= 20 | <= 20 | tt 27C 5.5V: 7.632<br>ss 125C 5.5V: 9.065<br>ff -40C 5.5V: 7.047 | 10.94 | **PASS** |
+| Temperature coefficient, box method | ppm/C | <= 50 | <= 50 | tt 2.5V: 35.8<br>tt 3.3V: 35.79<br>tt 5.5V: 42.72<br>ss 2.5V: 36.23<br>ss 3.3V: 36.07<br>ss 5.5V: 43<br>ff 2.5V: 35.42<br>ff 3.3V: 35.56<br>ff 5.5V: 42.39 | 7 | **PASS** |
+| Line regulation | mV/V | <= 2 | <= 2 | tt 27C: 0.09328<br>ss 125C: 0.5066<br>ff -40C: 0.1083 | 1.493 | **PASS** |
+| Power-supply rejection at 1 kHz | dB | >= 40 | >= 40 | tt 27C 2.5V: 46.34<br>tt 27C 5.5V: 49.36<br>ss 125C 2.5V: 47.05<br>ss 125C 5.5V: 46.53<br>ff -40C 2.5V: 45.87<br>ff -40C 5.5V: 50.29 | 5.867 | **PASS** |
 | Phase margin of the block's own loop (loop-gain probe at the mirror gate pg) | deg | (added) | >= 60 | tt 27C 2.5V (UGF 36.8 kHz, DC 43.9 dB): 70.68<br>tt 27C 5.5V (UGF 36.9 kHz, DC 44.0 dB): 71.11<br>ss 125C 2.5V (UGF 35.5 kHz, DC 43.4 dB): 70.92<br>ss 125C 5.5V (UGF 36.1 kHz, DC 43.7 dB): 71.14<br>ff -40C 2.5V (UGF 37.5 kHz, DC 43.9 dB): 70.71<br>ff -40C 5.5V (UGF 37 kHz, DC 44.0 dB): 71.34 | 10.68 | **PASS** |
 | Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | dB | (added) | >= 10 | tt 27C 2.5V: 14.15<br>tt 27C 5.5V: 14.57<br>ss 125C 2.5V: 14.41<br>ss 125C 5.5V: 14.74<br>ff -40C 2.5V: 13.98<br>ff -40C 5.5V: 14.51 | 3.98 | **PASS** |
-| VREF peak-to-peak at the end of every start-up transient | mV | (added) | <= 1 | tt 27C 2.5V 10us-ramp: 0.0054<br>tt 27C 5.5V 10us-ramp: 5.000e-05<br>tt 27C 2.5V 1ms-ramp: 9.000e-05<br>tt 27C 5.5V 1ms-ramp: 1.700e-04<br>ss 125C 2.5V 10us-ramp: 9.800e-04<br>ss 125C 5.5V 10us-ramp: 4.000e-05<br>ss 125C 2.5V 1ms-ramp: 9.000e-05<br>ss 125C 5.5V 1ms-ramp: 2.600e-04<br>ff -40C 2.5V 10us-ramp: 0.02998<br>ff -40C 5.5V 10us-ramp: 3.000e-05<br>ff -40C 2.5V 1ms-ramp: 8.000e-05<br>ff -40C 5.5V 1ms-ramp: 1.500e-04 | 0.97 | **PASS** |
-| Start-up time to within 1 % of the settled VREF | us | <= 100 | <= 100 | tt 27C 2.5V: 20.55<br>tt 27C 2.5V 1ms-ramp started: 0<br>tt 27C 5.5V: 23.1<br>tt 27C 5.5V 1ms-ramp started: 0<br>ss 125C 2.5V: 19.6<br>ss 125C 2.5V 1ms-ramp started: 0<br>ss 125C 5.5V: 21.93<br>ss 125C 5.5V 1ms-ramp started: 0<br>ff -40C 2.5V: 20.74<br>ff -40C 2.5V 1ms-ramp started: 0<br>ff -40C 5.5V: 24.82<br>ff -40C 5.5V 1ms-ramp started: 0 | 75.18 | **PASS** |
-| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | mc_mm 27C 3.3V n=40: 0.5097 | 0.4903 | **PASS** |
+| VREF peak-to-peak at the end of every start-up transient | mV | (added) | <= 1 | tt 27C 2.5V 10us-ramp: 0.00738<br>tt 27C 5.5V 10us-ramp: 2.000e-05<br>tt 27C 2.5V 1ms-ramp: 8.000e-05<br>tt 27C 5.5V 1ms-ramp: 1.600e-04<br>ss 125C 2.5V 10us-ramp: 0.00125<br>ss 125C 5.5V 10us-ramp: 3.000e-05<br>ss 125C 2.5V 1ms-ramp: 9.000e-05<br>ss 125C 5.5V 1ms-ramp: 3.300e-04<br>ff -40C 2.5V 10us-ramp: 0.02125<br>ff -40C 5.5V 10us-ramp: 5.000e-05<br>ff -40C 2.5V 1ms-ramp: 8.000e-05<br>ff -40C 5.5V 1ms-ramp: 1.500e-04 | 0.9787 | **PASS** |
+| Start-up time to within 1 % of the settled VREF | us | <= 100 | <= 100 | tt 27C 2.5V: 20.55<br>tt 27C 2.5V 1ms-ramp started: 0<br>tt 27C 5.5V: 23.13<br>tt 27C 5.5V 1ms-ramp started: 0<br>ss 125C 2.5V: 19.67<br>ss 125C 2.5V 1ms-ramp started: 0<br>ss 125C 5.5V: 21.94<br>ss 125C 5.5V 1ms-ramp started: 0<br>ff -40C 2.5V: 20.78<br>ff -40C 2.5V 1ms-ramp started: 0<br>ff -40C 5.5V: 24.82<br>ff -40C 5.5V 1ms-ramp started: 0 | 75.18 | **PASS** |
+| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | mc_mm 27C 3.3V n=40: 0.5155 | 0.4845 | **PASS** |
 | Low-voltage yield (start-up and VREF within +-3 % of nominal) | % | >= 95 | >= 95 | mc_mm -40C 2.5V n=40: 100 | 5 | **PASS** |
+| Trim step (LSB) between neighbouring codes | % | (added) | 0.44 .. 0.52 | tt 27C 3.3V code -4 -> -3: 0.462<br>tt 27C 3.3V code -3 -> -2: 0.466<br>tt 27C 3.3V code -2 -> -1: 0.4628<br>tt 27C 3.3V code -1 -> +0: 0.4693<br>tt 27C 3.3V code +0 -> +1: 0.462<br>tt 27C 3.3V code +1 -> +2: 0.4652<br>tt 27C 3.3V code +2 -> +3: 0.462 | 0.02195 | **PASS** |
+| Trim range down (code 100 against 000) | % | (added) | <= -1.45 | tt 27C 3.3V code -4 against 000: -1.86 | 0.4101 | **PASS** |
+| Trim range up (code 011 against 000) | % | (added) | >= 1.11 | tt 27C 3.3V code +3 against 000: 1.389 | 0.2791 | **PASS** |
+| Trim steps that do not raise VREF (codes -4..+3 in order) | count | (added) | <= 0 | tt 27C 3.3V all 8 codes: steps not rising (smallest 5.64 mV): 0<br>ss 125C 3.3V all 8 codes: steps not rising (smallest 7.44 mV): 0<br>ff -40C 3.3V all 8 codes: steps not rising (smallest 4.37 mV): 0 | 0 | **PASS** |
+| Monte Carlo 1-sigma of VREF after trim | % | (added) | <= 0.15 | mc_mm 27C 3.3V n=40 after trim: 0.1421 | 0.007862 | **PASS** |
+| Samples within +-0.5 % of the nominal after trim | % | (added) | >= 99 | mc_mm 27C 3.3V n=40: within +-0.5 % of 1.22 V after trim: 100 | 1 | **PASS** |
 
 ### Measured at each condition (post-layout, RC-extracted)
 
 | parameter | unit | brief | active | measured (condition: value) | worst margin | status |
 |---|---|---|---|---|---|---|
-| Output voltage | V | = 1.2 | 1.17 .. 1.25 | tt 27C 2.5V: 1.218<br>tt 27C 3.3V: 1.219<br>tt 27C 5.5V: 1.218<br>ss 125C 2.5V: 1.211<br>ss 125C 3.3V: 1.212<br>ss 125C 5.5V: 1.21<br>ff -40C 2.5V: 1.216<br>ff -40C 3.3V: 1.217<br>ff -40C 5.5V: 1.217 | 0.03128 | **PASS** |
-| Nominal output voltage (centre of the yield window) | V | (added) | 1.21 .. 1.23 | tt 27C 3.3V: 1.219 | 0.008723 | **PASS** |
-| Lowest supply with VREF within 1 % of its 3.3-V value | V | <= 2.5 | <= 2.5 | tt 27C: 1.8<br>ss 125C: 1.8<br>ff -40C: 1.82 | 0.68 | **PASS** |
-| Output voltage at the top of the supply range | V | 1.17 .. 1.25 | 1.17 .. 1.25 | tt 27C 5.5V: 1.218<br>ss 125C 5.5V: 1.21<br>ff -40C 5.5V: 1.217 | 0.03181 | **PASS** |
-| Quiescent current | uA | <= 20 | <= 20 | tt 27C 5.5V: 7.607<br>ss 125C 5.5V: 9.029<br>ff -40C 5.5V: 7.029 | 10.97 | **PASS** |
-| Temperature coefficient, box method | ppm/C | <= 50 | <= 50 | tt 2.5V: 38.38<br>tt 3.3V: 38.22<br>tt 5.5V: 45.26<br>ss 2.5V: 38.66<br>ss 3.3V: 38.51<br>ss 5.5V: 45.54<br>ff 2.5V: 38.1<br>ff 3.3V: 37.94<br>ff 5.5V: 44.93 | 4.46 | **PASS** |
-| Line regulation | mV/V | <= 2 | <= 2 | tt 27C: 0.06084<br>ss 125C: 0.4573<br>ff -40C: 0.1295 | 1.543 | **PASS** |
-| Power-supply rejection at 1 kHz | dB | >= 40 | >= 40 | tt 27C 2.5V: 46.68<br>tt 27C 5.5V: 49.77<br>ss 125C 2.5V: 47.42<br>ss 125C 5.5V: 46.74<br>ff -40C 2.5V: 46.19<br>ff -40C 5.5V: 50.81 | 6.19 | **PASS** |
-| Phase margin of the block's own loop (loop-gain probe at the mirror gate pg) | deg | (added) | >= 60 | tt 27C 2.5V (UGF 36.4 kHz, DC 43.8 dB): 70.06<br>tt 27C 5.5V (UGF 36.5 kHz, DC 44.0 dB): 70.48<br>ss 125C 2.5V (UGF 35.2 kHz, DC 43.4 dB): 70.3<br>ss 125C 5.5V (UGF 35.8 kHz, DC 43.6 dB): 70.52<br>ff -40C 2.5V (UGF 37.2 kHz, DC 43.9 dB): 70.09<br>ff -40C 5.5V (UGF 36.7 kHz, DC 44.0 dB): 70.72 | 10.06 | **PASS** |
-| Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | dB | (added) | >= 10 | tt 27C 2.5V: 13.87<br>tt 27C 5.5V: 14.28<br>ss 125C 2.5V: 14.14<br>ss 125C 5.5V: 14.44<br>ff -40C 2.5V: 13.71<br>ff -40C 5.5V: 14.22 | 3.709 | **PASS** |
-| VREF peak-to-peak at the end of every start-up transient | mV | (added) | <= 1 | tt 27C 2.5V 10us-ramp: 0.01023<br>tt 27C 5.5V 10us-ramp: 4.000e-05<br>tt 27C 2.5V 1ms-ramp: 2.000e-05<br>tt 27C 5.5V 1ms-ramp: 6.000e-05<br>ss 125C 2.5V 10us-ramp: 0.00267<br>ss 125C 5.5V 10us-ramp: 4.000e-05<br>ss 125C 2.5V 1ms-ramp: 2.000e-05<br>ss 125C 5.5V 1ms-ramp: 3.000e-05<br>ff -40C 2.5V 10us-ramp: 0.00354<br>ff -40C 5.5V 10us-ramp: 3.000e-05<br>ff -40C 2.5V 1ms-ramp: 3.000e-05<br>ff -40C 5.5V 1ms-ramp: 4.000e-05 | 0.9898 | **PASS** |
-| Start-up time to within 1 % of the settled VREF | us | <= 100 | <= 100 | tt 27C 2.5V: 21.51<br>tt 27C 2.5V 1ms-ramp started: 0<br>tt 27C 5.5V: 24.41<br>tt 27C 5.5V 1ms-ramp started: 0<br>ss 125C 2.5V: 20.97<br>ss 125C 2.5V 1ms-ramp started: 0<br>ss 125C 5.5V: 23.02<br>ss 125C 5.5V 1ms-ramp started: 0<br>ff -40C 2.5V: 21.67<br>ff -40C 2.5V 1ms-ramp started: 0<br>ff -40C 5.5V: 26.84<br>ff -40C 5.5V 1ms-ramp started: 0 | 73.16 | **PASS** |
-| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | mc_mm 27C 3.3V n=20: 0.6984 | 0.3016 | **PASS** |
+| Output voltage | V | = 1.2 | 1.17 .. 1.25 | tt 27C 2.5V: 1.219<br>tt 27C 3.3V: 1.219<br>tt 27C 5.5V: 1.218<br>ss 125C 2.5V: 1.212<br>ss 125C 3.3V: 1.212<br>ss 125C 5.5V: 1.21<br>ff -40C 2.5V: 1.217<br>ff -40C 3.3V: 1.217<br>ff -40C 5.5V: 1.217 | 0.03107 | **PASS** |
+| Nominal output voltage (centre of the yield window) | V | (added) | 1.21 .. 1.23 | tt 27C 3.3V: 1.219 | 0.008931 | **PASS** |
+| Lowest supply with VREF within 1 % of its 3.3-V value | V | <= 2.5 | <= 2.5 | tt 27C: 1.8<br>ss 125C: 1.8<br>ff -40C: 1.818 | 0.682 | **PASS** |
+| Output voltage at the top of the supply range | V | 1.17 .. 1.25 | 1.17 .. 1.25 | tt 27C 5.5V: 1.218<br>ss 125C 5.5V: 1.21<br>ff -40C 5.5V: 1.217 | 0.03163 | **PASS** |
+| Quiescent current | uA | <= 20 | <= 20 | tt 27C 5.5V: 7.608<br>ss 125C 5.5V: 9.03<br>ff -40C 5.5V: 7.03 | 10.97 | **PASS** |
+| Temperature coefficient, box method | ppm/C | <= 50 | <= 50 | tt 2.5V: 38.37<br>tt 3.3V: 38.32<br>tt 5.5V: 45.4<br>ss 2.5V: 38.65<br>ss 3.3V: 38.55<br>ss 5.5V: 45.68<br>ff 2.5V: 38.09<br>ff 3.3V: 38.03<br>ff 5.5V: 45.07 | 4.318 | **PASS** |
+| Line regulation | mV/V | <= 2 | <= 2 | tt 27C: 0.08996<br>ss 125C: 0.502<br>ff -40C: 0.1107 | 1.498 | **PASS** |
+| Power-supply rejection at 1 kHz | dB | >= 40 | >= 40 | tt 27C 2.5V: 46.75<br>tt 27C 5.5V: 49.82<br>ss 125C 2.5V: 47.5<br>ss 125C 5.5V: 46.75<br>ff -40C 2.5V: 46.25<br>ff -40C 5.5V: 50.9 | 6.252 | **PASS** |
+| Phase margin of the block's own loop (loop-gain probe at the mirror gate pg) | deg | (added) | >= 60 | tt 27C 2.5V (UGF 36.4 kHz, DC 43.8 dB): 70.04<br>tt 27C 5.5V (UGF 36.5 kHz, DC 44.0 dB): 70.46<br>ss 125C 2.5V (UGF 35.2 kHz, DC 43.4 dB): 70.28<br>ss 125C 5.5V (UGF 35.8 kHz, DC 43.6 dB): 70.5<br>ff -40C 2.5V (UGF 37.2 kHz, DC 43.9 dB): 70.07<br>ff -40C 5.5V (UGF 36.6 kHz, DC 44.0 dB): 70.7 | 10.04 | **PASS** |
+| Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | dB | (added) | >= 10 | tt 27C 2.5V: 13.86<br>tt 27C 5.5V: 14.27<br>ss 125C 2.5V: 14.13<br>ss 125C 5.5V: 14.43<br>ff -40C 2.5V: 13.7<br>ff -40C 5.5V: 14.21 | 3.701 | **PASS** |
+| VREF peak-to-peak at the end of every start-up transient | mV | (added) | <= 1 | tt 27C 2.5V 10us-ramp: 0.00843<br>tt 27C 5.5V 10us-ramp: 4.000e-05<br>tt 27C 2.5V 1ms-ramp: 5.000e-05<br>tt 27C 5.5V 1ms-ramp: 9.000e-05<br>ss 125C 2.5V 10us-ramp: 0.0035<br>ss 125C 5.5V 10us-ramp: 4.000e-05<br>ss 125C 2.5V 1ms-ramp: 4.000e-05<br>ss 125C 5.5V 1ms-ramp: 9.000e-05<br>ff -40C 2.5V 10us-ramp: 0.009<br>ff -40C 5.5V 10us-ramp: 0<br>ff -40C 2.5V 1ms-ramp: 4.000e-05<br>ff -40C 5.5V 1ms-ramp: 9.000e-05 | 0.991 | **PASS** |
+| Start-up time to within 1 % of the settled VREF | us | <= 100 | <= 100 | tt 27C 2.5V: 21.57<br>tt 27C 2.5V 1ms-ramp started: 0<br>tt 27C 5.5V: 24.52<br>tt 27C 5.5V 1ms-ramp started: 0<br>ss 125C 2.5V: 20.97<br>ss 125C 2.5V 1ms-ramp started: 0<br>ss 125C 5.5V: 23.01<br>ss 125C 5.5V 1ms-ramp started: 0<br>ff -40C 2.5V: 21.74<br>ff -40C 2.5V 1ms-ramp started: 0<br>ff -40C 5.5V: 26.82<br>ff -40C 5.5V 1ms-ramp started: 0 | 73.18 | **PASS** |
+| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | mc_mm 27C 3.3V n=20: 0.4788 | 0.5212 | **PASS** |
 | Low-voltage yield (start-up and VREF within +-3 % of nominal) | % | >= 95 | >= 95 | mc_mm -40C 2.5V n=20: 100 | 5 | **PASS** |
+| Trim step (LSB) between neighbouring codes | % | (added) | 0.44 .. 0.52 | tt 27C 3.3V code -4 -> -3: 0.4674<br>tt 27C 3.3V code -3 -> -2: 0.469<br>tt 27C 3.3V code -2 -> -1: 0.4592<br>tt 27C 3.3V code -1 -> +0: 0.4657<br>tt 27C 3.3V code +0 -> +1: 0.4674<br>tt 27C 3.3V code +1 -> +2: 0.4575<br>tt 27C 3.3V code +2 -> +3: 0.4575 | 0.01755 | **PASS** |
+| Trim range down (code 100 against 000) | % | (added) | <= -1.45 | tt 27C 3.3V code -4 against 000: -1.861 | 0.4113 | **PASS** |
+| Trim range up (code 011 against 000) | % | (added) | >= 1.11 | tt 27C 3.3V code +3 against 000: 1.382 | 0.2725 | **PASS** |
+| Trim steps that do not raise VREF (codes -4..+3 in order) | count | (added) | <= 0 | tt 27C 3.3V all 8 codes: steps not rising (smallest 5.58 mV): 0<br>ss 125C 3.3V all 8 codes: steps not rising (smallest 7.39 mV): 0<br>ff -40C 3.3V all 8 codes: steps not rising (smallest 4.33 mV): 0 | 0 | **PASS** |
+| Monte Carlo 1-sigma of VREF after trim | % | (added) | <= 0.15 | mc_mm 27C 3.3V n=40 after trim: 0.1332 | 0.01684 | **PASS** |
+| Samples within +-0.5 % of the nominal after trim | % | (added) | >= 99 | mc_mm 27C 3.3V n=40: within +-0.5 % of 1.22 V after trim: 100 | 1 | **PASS** |
 
 ### Reported figures (no limit)
 
 | figure | condition: value |
 |---|---|
 | iq_max_ua | tt 5.5V -40..125C: 9.215<br>ss 5.5V -40..125C: 9.067<br>ff 5.5V -40..125C: 9.37 |
-| line_slope_mv_per_v | tt 27C: 1.267<br>ss 125C: 2.693<br>ff -40C: 0.5919 |
+| line_slope_mv_per_v | tt 27C: 1.273<br>ss 125C: 2.706<br>ff -40C: 0.5953 |
+| trim_tc_ppm | mc_mm seed 1 code -3 3.3V -40..125C: 68.04<br>mc_mm seed 3 code -2 3.3V -40..125C: 58.24<br>mc_mm seed 5 code +1 3.3V -40..125C: 32.11<br>mc_mm seed 7 code -3 3.3V -40..125C: 69.51<br>mc_mm seed 10 code +2 3.3V -40..125C: 22.42<br>mc_mm seed 12 code -1 3.3V -40..125C: 46.47<br>mc_mm seed 13 code -1 3.3V -40..125C: 44.64<br>mc_mm seed 16 code +1 3.3V -40..125C: 32.09<br>mc_mm seed 17 code -2 3.3V -40..125C: 72.71<br>mc_mm seed 18 code -2 3.3V -40..125C: 53.34<br>mc_mm seed 19 code -1 3.3V -40..125C: 40.82<br>mc_mm seed 20 code -1 3.3V -40..125C: 37.22<br>mc_mm seed 22 code -1 3.3V -40..125C: 40.07<br>mc_mm seed 23 code -1 3.3V -40..125C: 60.11<br>mc_mm seed 24 code +1 3.3V -40..125C: 41.94<br>mc_mm seed 25 code -1 3.3V -40..125C: 56.15<br>mc_mm seed 26 code -1 3.3V -40..125C: 50.66<br>mc_mm seed 27 code -1 3.3V -40..125C: 49.9<br>mc_mm seed 28 code -1 3.3V -40..125C: 55.03<br>mc_mm seed 30 code +1 3.3V -40..125C: 29.11<br>mc_mm seed 32 code +1 3.3V -40..125C: 30.4<br>mc_mm seed 34 code +1 3.3V -40..125C: 26.57<br>mc_mm seed 35 code +2 3.3V -40..125C: 19.26<br>mc_mm seed 36 code -1 3.3V -40..125C: 47.29<br>mc_mm seed 37 code +1 3.3V -40..125C: 28.9<br>mc_mm seed 38 code +1 3.3V -40..125C: 32.45<br>mc_mm seed 40 code -1 3.3V -40..125C: 54.32 |
 
 ## Monte Carlo and yield
 
-- VREF, mc_mm (process and mismatch), 27 C, 3.3 V, fixed seeds: n = 40, mean 1.2221 V, sigma 0.006229 V (0.51 %), min 1.2096, max 1.237.
-- Start-up yield run, 2.5 V, -40 C, 10-us ramp: VREF n = 40, mean 1.2205 V, sigma 0.006089 V (0.499 %), min 1.2087, max 1.2346; yield 100 %.
+- VREF, mc_mm (process and mismatch), 27 C, 3.3 V, fixed seeds: n = 40, mean 1.2219 V, sigma 0.006299 V (0.516 %), min 1.21, max 1.2369.
+- Start-up yield run, 2.5 V, -40 C, 10-us ramp: VREF n = 40, mean 1.2204 V, sigma 0.006169 V (0.506 %), min 1.2085, max 1.2345; yield 100 %.
 - Yield against supply (500 samples, -40 C, `make yield`): 2.0V 100.0 %, 2.1V 100.0 %, 2.2V 100.0 %, 2.3V 100.0 %, 2.4V 100.0 %, 2.5V 100.0 %, 2.6V 100.0 %, 2.7V 100.0 %, 2.8V 100.0 %, 2.9V 100.0 %, 3.0V 100.0 %, 3.1V 100.0 %, 3.2V 100.0 %, 3.3V 100.0 %.
+
+## Trim (TRIM[2:0])
+
+TRIM[2:0] is a CMOS input referred to VDD, read as two's complement; all low (000) is the untrimmed centre. Each code shorts or opens binary segments (1, 2, 4 units) of res_xhigh_po at the bottom of R2, so the step is a step of the PTAT gain R2/R1 (about 5.67 mV at tt 27 C, larger hot). Trim at 27 C, 3.3 V with `python -m impar trim`: measure at 000, pick the code, check. Analysis: [trim-analysis.md](trim-analysis.md).
+
+| code | TRIM[2:0] | VREF tt 27 C (mV) | VREF ss 125 C (mV) | VREF ff -40 C (mV) |
+|---|---|---|---|---|
+| -4 | 100 | 1198.19 | 1184.15 | 1201.07 |
+| -3 | 101 | 1203.83 | 1191.61 | 1205.45 |
+| -2 | 110 | 1209.52 | 1199.16 | 1209.87 |
+| -1 | 111 | 1215.17 | 1206.62 | 1214.25 |
+| +0 | 000 | 1220.90 | 1214.27 | 1218.70 |
+| +1 | 001 | 1226.54 | 1221.72 | 1223.08 |
+| +2 | 010 | 1232.22 | 1229.27 | 1227.49 |
+| +3 | 011 | 1237.86 | 1236.71 | 1231.86 |
+
+Monte Carlo (mc_mm, 40 fixed seeds, 27 C, 3.3 V): sigma 0.516 % before trim, 0.142 % after; codes used -3, -2, -1, +0, +1, +2.
+
+![post-trim histogram](img/bandgap_trim_hist.png)
 
 ## Plots
 
@@ -103,6 +142,8 @@ Brief = the figure the brief asked for; active = the limit held (spec/bandgap.cs
 ![bandgap_start_sch](img/bandgap_start_sch.png)
 ![bandgap_startup](img/bandgap_startup.png)
 ![bandgap_startup_ext](img/bandgap_startup_ext.png)
+![bandgap_trim_hist](img/bandgap_trim_hist.png)
+![bandgap_trim_sch](img/bandgap_trim_sch.png)
 ![bandgap_vref_supply](img/bandgap_vref_supply.png)
 ![bandgap_vref_supply_ext](img/bandgap_vref_supply_ext.png)
 ![bandgap_vref_temp](img/bandgap_vref_temp.png)
@@ -111,7 +152,7 @@ Brief = the figure the brief asked for; active = the limit held (spec/bandgap.cs
 
 ## Layout
 
-Size 358.9 x 258.7 um (0.0929 mm2); full-deck DRC errors 0; LVS match; guard-ring and dummy check clean. Details: [layout-report.md](layout-report.md).
+Size 371.7 x 282.3 um (0.1049 mm2); full-deck DRC errors 0; LVS match; guard-ring and dummy check clean. Details: [layout-report.md](layout-report.md).
 
 ![bandgap layout](img/bandgap_layout.png)
 
@@ -121,7 +162,7 @@ tests/cases/top_bg_ldo.sch, both symbols together, tt 27 C, VIN 0 -> 3.3 V in 10
 
 ## The macro impar_pm
 
-The two blocks as one macro, impar_pm (blocks/top/: bandgap feeding the LDO on one VDD rail, VREF as a monitor pin), laid out, DRC and LVS clean, with this bench run on its extracted netlist: [top-layout-report.md](top-layout-report.md).
+The two blocks as one macro, impar_pm (blocks/top/: bandgap feeding the LDO on one VDD rail, VREF as a monitor pin, TRIM[2:0] as input pins on its west edge for the trim code from fuses or a register), laid out, DRC and LVS clean, with this bench run on its extracted netlist: [top-layout-report.md](top-layout-report.md).
 
 ## Hand-over views
 

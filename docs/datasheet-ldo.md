@@ -23,83 +23,83 @@ Brief = the figure the brief asked for; active = the limit held (spec/ldo.csv, w
 
 | parameter | unit | brief | active | pre-layout worst | margin | status | post-layout worst | status |
 |---|---|---|---|---|---|---|---|---|
-| Output voltage | V | = 1.8 | 1.764 .. 1.836 | 1.816 | 0.02013 | PASS | 1.816 | PASS |
+| Output voltage | V | = 1.8 | 1.764 .. 1.836 | 1.816 | 0.02017 | PASS | 1.816 | PASS |
 | Load current range (maximum tested with VOUT in window) | mA | >= 5 | >= 5 | 5 | 0 | PASS | 5 | PASS |
 | On-chip output capacitance (cap_mim_m3_1) | pF | >= 100 | >= 100 | 101.8 | 1.811 | PASS | 101.8 | PASS |
-| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | 193.2 | 106.8 | PASS | 190.5 | PASS |
-| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | 48.19 | 1.812 | PASS | 48.13 | PASS |
-| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | 49.42 | 4.424 | PASS | 53.23 | PASS |
+| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | 193 | 107 | PASS | 190.3 | PASS |
+| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | 48.17 | 1.825 | PASS | 48.11 | PASS |
+| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | 49.42 | 4.423 | PASS | 53.23 | PASS |
 | Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | 134.3 | 15.67 | PASS | 142.6 | PASS |
-| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | 1.661 | 0.01056 | PASS | 1.653 | PASS |
+| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | 1.661 | 0.01054 | PASS | 1.653 | PASS |
 | Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | 98.67 | 51.33 | PASS | 105.1 | PASS |
 | Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | 3.433 | 1.567 | PASS | 3.608 | PASS |
-| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | 2.638 | 0.362 | PASS | 2.59 | PASS |
-| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | 32.08 | 2.084 | PASS | 32.09 | PASS |
+| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | 2.636 | 0.364 | PASS | 2.592 | PASS |
+| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | 32.09 | 2.089 | PASS | 32.09 | PASS |
 | Peak VOUT during start-up | V | (added) | <= 1.95 | 1.816 | 0.1339 | PASS | 1.817 | PASS |
-| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | 47.81 | 52.19 | PASS | 49.24 | PASS |
-| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | 0.1115 | 0.2215 | PASS | 0.1083 | PASS |
+| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | 47.59 | 52.41 | PASS | 49.07 | PASS |
+| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | 0.1296 | 0.2034 | PASS | 0.1107 | PASS |
 
 ### Measured at each condition (pre-layout)
 
 | parameter | unit | brief | active | measured (condition: value) | worst margin | status |
 |---|---|---|---|---|---|---|
-| Output voltage | V | = 1.8 | 1.764 .. 1.836 | tt 27C 0mA 2.5V: 1.803<br>tt 27C 1mA 2.5V: 1.804<br>tt 27C 5mA 2.5V: 1.804<br>tt 27C 0mA 3.3V: 1.804<br>tt 27C 1mA 3.3V: 1.805<br>tt 27C 5mA 3.3V: 1.805<br>tt 27C 0mA 5.5V: 1.816<br>tt 27C 1mA 5.5V: 1.812<br>tt 27C 5mA 5.5V: 1.809<br>tt 27C 0mA 2.5V ramp: 1.804<br>tt 27C 0mA 5.5V ramp: 1.816<br>tt 27C 5mA 2.5V ramp: 1.804<br>tt 27C 5mA 5.5V ramp: 1.809<br>ss 125C 0mA 2.5V: 1.794<br>ss 125C 1mA 2.5V: 1.795<br>ss 125C 5mA 2.5V: 1.794<br>ss 125C 0mA 3.3V: 1.795<br>ss 125C 1mA 3.3V: 1.795<br>ss 125C 5mA 3.3V: 1.795<br>ss 125C 0mA 5.5V: 1.813<br>ss 125C 1mA 5.5V: 1.804<br>ss 125C 5mA 5.5V: 1.8<br>ss 125C 0mA 2.5V ramp: 1.795<br>ss 125C 0mA 5.5V ramp: 1.813<br>ss 125C 5mA 2.5V ramp: 1.794<br>ss 125C 5mA 5.5V ramp: 1.8<br>ff -40C 0mA 2.5V: 1.799<br>ff -40C 1mA 2.5V: 1.801<br>ff -40C 5mA 2.5V: 1.801<br>ff -40C 0mA 3.3V: 1.8<br>ff -40C 1mA 3.3V: 1.802<br>ff -40C 5mA 3.3V: 1.802<br>ff -40C 0mA 5.5V: 1.808<br>ff -40C 1mA 5.5V: 1.807<br>ff -40C 5mA 5.5V: 1.805<br>ff -40C 0mA 2.5V ramp: 1.801<br>ff -40C 0mA 5.5V ramp: 1.809<br>ff -40C 5mA 2.5V ramp: 1.801<br>ff -40C 5mA 5.5V ramp: 1.805 | 0.02013 | **PASS** |
+| Output voltage | V | = 1.8 | 1.764 .. 1.836 | tt 27C 0mA 2.5V: 1.803<br>tt 27C 1mA 2.5V: 1.804<br>tt 27C 5mA 2.5V: 1.804<br>tt 27C 0mA 3.3V: 1.804<br>tt 27C 1mA 3.3V: 1.805<br>tt 27C 5mA 3.3V: 1.805<br>tt 27C 0mA 5.5V: 1.816<br>tt 27C 1mA 5.5V: 1.812<br>tt 27C 5mA 5.5V: 1.809<br>tt 27C 0mA 2.5V ramp: 1.805<br>tt 27C 0mA 5.5V ramp: 1.816<br>tt 27C 5mA 2.5V ramp: 1.804<br>tt 27C 5mA 5.5V ramp: 1.809<br>ss 125C 0mA 2.5V: 1.794<br>ss 125C 1mA 2.5V: 1.795<br>ss 125C 5mA 2.5V: 1.794<br>ss 125C 0mA 3.3V: 1.795<br>ss 125C 1mA 3.3V: 1.795<br>ss 125C 5mA 3.3V: 1.795<br>ss 125C 0mA 5.5V: 1.813<br>ss 125C 1mA 5.5V: 1.804<br>ss 125C 5mA 5.5V: 1.8<br>ss 125C 0mA 2.5V ramp: 1.795<br>ss 125C 0mA 5.5V ramp: 1.813<br>ss 125C 5mA 2.5V ramp: 1.794<br>ss 125C 5mA 5.5V ramp: 1.799<br>ff -40C 0mA 2.5V: 1.799<br>ff -40C 1mA 2.5V: 1.801<br>ff -40C 5mA 2.5V: 1.801<br>ff -40C 0mA 3.3V: 1.8<br>ff -40C 1mA 3.3V: 1.802<br>ff -40C 5mA 3.3V: 1.801<br>ff -40C 0mA 5.5V: 1.808<br>ff -40C 1mA 5.5V: 1.807<br>ff -40C 5mA 5.5V: 1.805<br>ff -40C 0mA 2.5V ramp: 1.801<br>ff -40C 0mA 5.5V ramp: 1.809<br>ff -40C 5mA 2.5V ramp: 1.801<br>ff -40C 5mA 5.5V ramp: 1.805 | 0.02017 | **PASS** |
 | Load current range (maximum tested with VOUT in window) | mA | >= 5 | >= 5 | tt 27C: 5<br>ss 125C: 5<br>ff -40C: 5 | 0 | **PASS** |
 | On-chip output capacitance (cap_mim_m3_1) | pF | >= 100 | >= 100 | netlist: 101.8 | 1.811 | **PASS** |
-| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | tt 27C 5mA: 149.1<br>ss 125C 5mA: 193.2<br>ff -40C 5mA: 116.3 | 106.8 | **PASS** |
-| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | tt 27C 5.5V 0mA: 42.14<br>ss 125C 5.5V 0mA: 48.19<br>ff -40C 5.5V 0mA: 37.51 | 1.812 | **PASS** |
-| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | tt 27C 2.5V 0mA drain: 52.07<br>tt 27C 2.5V 0mA fb: 73.71<br>tt 27C 2.5V 5mA drain: 55.51<br>tt 27C 2.5V 5mA fb: 82.91<br>tt 27C 3.3V 0mA drain: 51.75<br>tt 27C 3.3V 0mA fb: 73.52<br>tt 27C 3.3V 5mA drain: 55.34<br>tt 27C 3.3V 5mA fb: 82.86<br>tt 27C 5.5V 0mA drain: 52.22<br>tt 27C 5.5V 0mA fb: 73.17<br>tt 27C 5.5V 5mA drain: 56.06<br>tt 27C 5.5V 5mA fb: 82.32<br>ss 125C 2.5V 0mA drain: 53.4<br>ss 125C 2.5V 0mA fb: 72<br>ss 125C 2.5V 5mA drain: 55.26<br>ss 125C 2.5V 5mA fb: 82.91<br>ss 125C 3.3V 0mA drain: 53.09<br>ss 125C 3.3V 0mA fb: 71.77<br>ss 125C 3.3V 5mA drain: 54.87<br>ss 125C 3.3V 5mA fb: 82.9<br>ss 125C 5.5V 0mA drain: 55.68<br>ss 125C 5.5V 0mA fb: 72.64<br>ss 125C 5.5V 5mA drain: 55.58<br>ss 125C 5.5V 5mA fb: 82.55<br>ff -40C 2.5V 0mA drain: 50.52<br>ff -40C 2.5V 0mA fb: 74.31<br>ff -40C 2.5V 5mA drain: 56.33<br>ff -40C 2.5V 5mA fb: 82.69<br>ff -40C 3.3V 0mA drain: 50.16<br>ff -40C 3.3V 0mA fb: 74.12<br>ff -40C 3.3V 5mA drain: 56.39<br>ff -40C 3.3V 5mA fb: 82.62<br>ff -40C 5.5V 0mA drain: 49.42<br>ff -40C 5.5V 0mA fb: 72.98<br>ff -40C 5.5V 5mA drain: 57.16<br>ff -40C 5.5V 5mA fb: 81.85 | 4.424 | **PASS** |
+| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | tt 27C 5mA: 149<br>ss 125C 5mA: 193<br>ff -40C 5mA: 116.2 | 107 | **PASS** |
+| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | tt 27C 5.5V 0mA: 42.14<br>ss 125C 5.5V 0mA: 48.17<br>ff -40C 5.5V 0mA: 37.51 | 1.825 | **PASS** |
+| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | tt 27C 2.5V 0mA drain: 52.07<br>tt 27C 2.5V 0mA fb: 73.7<br>tt 27C 2.5V 5mA drain: 55.51<br>tt 27C 2.5V 5mA fb: 82.91<br>tt 27C 3.3V 0mA drain: 51.75<br>tt 27C 3.3V 0mA fb: 73.52<br>tt 27C 3.3V 5mA drain: 55.34<br>tt 27C 3.3V 5mA fb: 82.86<br>tt 27C 5.5V 0mA drain: 52.22<br>tt 27C 5.5V 0mA fb: 73.18<br>tt 27C 5.5V 5mA drain: 56.06<br>tt 27C 5.5V 5mA fb: 82.32<br>ss 125C 2.5V 0mA drain: 53.4<br>ss 125C 2.5V 0mA fb: 72<br>ss 125C 2.5V 5mA drain: 55.26<br>ss 125C 2.5V 5mA fb: 82.91<br>ss 125C 3.3V 0mA drain: 53.09<br>ss 125C 3.3V 0mA fb: 71.78<br>ss 125C 3.3V 5mA drain: 54.87<br>ss 125C 3.3V 5mA fb: 82.9<br>ss 125C 5.5V 0mA drain: 55.68<br>ss 125C 5.5V 0mA fb: 72.65<br>ss 125C 5.5V 5mA drain: 55.58<br>ss 125C 5.5V 5mA fb: 82.55<br>ff -40C 2.5V 0mA drain: 50.52<br>ff -40C 2.5V 0mA fb: 74.31<br>ff -40C 2.5V 5mA drain: 56.33<br>ff -40C 2.5V 5mA fb: 82.69<br>ff -40C 3.3V 0mA drain: 50.16<br>ff -40C 3.3V 0mA fb: 74.12<br>ff -40C 3.3V 5mA drain: 56.39<br>ff -40C 3.3V 5mA fb: 82.62<br>ff -40C 5.5V 0mA drain: 49.42<br>ff -40C 5.5V 0mA fb: 72.98<br>ff -40C 5.5V 5mA drain: 57.16<br>ff -40C 5.5V 5mA fb: 81.85 | 4.423 | **PASS** |
 | Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | tt 27C 2.5V: 105.8<br>tt 27C 3.3V: 104.1<br>tt 27C 5.5V: 102<br>ss 125C 2.5V: 134.3<br>ss 125C 3.3V: 132.7<br>ss 125C 5.5V: 130.5<br>ff -40C 2.5V: 87.91<br>ff -40C 3.3V: 86.34<br>ff -40C 5.5V: 84.61 | 15.67 | **PASS** |
-| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | tt 27C 2.5V min: 1.699<br>tt 27C 2.5V max: 1.887<br>tt 27C 3.3V min: 1.701<br>tt 27C 3.3V max: 1.883<br>tt 27C 5.5V min: 1.714<br>tt 27C 5.5V max: 1.882<br>ss 125C 2.5V min: 1.661<br>ss 125C 2.5V max: 1.893<br>ss 125C 3.3V min: 1.663<br>ss 125C 3.3V max: 1.889<br>ss 125C 5.5V min: 1.683<br>ss 125C 5.5V max: 1.888<br>ff -40C 2.5V min: 1.713<br>ff -40C 2.5V max: 1.872<br>ff -40C 3.3V min: 1.715<br>ff -40C 3.3V max: 1.868<br>ff -40C 5.5V min: 1.725<br>ff -40C 5.5V max: 1.868 | 0.01056 | **PASS** |
-| Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | tt 27C 2.5V 5->0mA: 82.43<br>tt 27C 3.3V 5->0mA: 77.72<br>tt 27C 5.5V 5->0mA: 73.38<br>ss 125C 2.5V 5->0mA: 98.67<br>ss 125C 3.3V 5->0mA: 93.22<br>ss 125C 5.5V 5->0mA: 88.7<br>ff -40C 2.5V 5->0mA: 70.72<br>ff -40C 3.3V 5->0mA: 66.78<br>ff -40C 5.5V 5->0mA: 62.95 | 51.33 | **PASS** |
-| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | tt 27C 2.5V 0->5mA: 0.5645<br>tt 27C 2.5V 5->0mA: 2.858<br>tt 27C 3.3V 0->5mA: 0.5249<br>tt 27C 3.3V 5->0mA: 2.708<br>tt 27C 5.5V 0->5mA: 0.368<br>tt 27C 5.5V 5->0mA: 1.833<br>ss 125C 2.5V 0->5mA: 0.7625<br>ss 125C 2.5V 5->0mA: 3.433<br>ss 125C 3.3V 0->5mA: 0.7169<br>ss 125C 3.3V 5->0mA: 3.233<br>ss 125C 5.5V 0->5mA: 0.494<br>ss 125C 5.5V 5->0mA: 2.183<br>ff -40C 2.5V 0->5mA: 0.4231<br>ff -40C 2.5V 5->0mA: 2.458<br>ff -40C 3.3V 0->5mA: 0.3906<br>ff -40C 3.3V 5->0mA: 2.308<br>ff -40C 5.5V 0->5mA: 0.2779<br>ff -40C 5.5V 5->0mA: 1.758 | 1.567 | **PASS** |
-| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | tt 27C 2.5V: -0.16<br>tt 27C 3.3V: -0.072<br>tt 27C 5.5V: 1.306<br>ss 125C 2.5V: -0.006<br>ss 125C 3.3V: 0.02<br>ss 125C 5.5V: 2.638<br>ff -40C 2.5V: -0.388<br>ff -40C 3.3V: -0.232<br>ff -40C 5.5V: 0.502 | 0.362 | **PASS** |
-| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | tt 27C 2.5V 0mA: 45.77<br>tt 27C 2.5V 5mA: 45.78<br>tt 27C 3.3V 0mA: 47.67<br>tt 27C 3.3V 5mA: 47.69<br>tt 27C 5.5V 0mA: 35.94<br>tt 27C 5.5V 5mA: 42.41<br>ss 125C 2.5V 0mA: 47.09<br>ss 125C 2.5V 5mA: 47.05<br>ss 125C 3.3V 0mA: 48.92<br>ss 125C 3.3V 5mA: 48.96<br>ss 125C 5.5V 0mA: 32.08<br>ss 125C 5.5V 5mA: 41.18<br>ff -40C 2.5V 0mA: 44.87<br>ff -40C 2.5V 5mA: 44.88<br>ff -40C 3.3V 0mA: 46.84<br>ff -40C 3.3V 5mA: 46.85<br>ff -40C 5.5V 0mA: 39.25<br>ff -40C 5.5V 5mA: 43.96 | 2.084 | **PASS** |
-| Peak VOUT during start-up | V | (added) | <= 1.95 | tt 27C 2.5V 5mA: 1.804<br>tt 27C 3.3V 0mA: 1.805<br>tt 27C 5.5V 0mA: 1.816<br>ss 125C 2.5V 5mA: 1.794<br>ss 125C 3.3V 0mA: 1.796<br>ss 125C 5.5V 0mA: 1.813<br>ff -40C 2.5V 5mA: 1.801<br>ff -40C 3.3V 0mA: 1.802<br>ff -40C 5.5V 0mA: 1.809 | 0.1339 | **PASS** |
-| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | tt 27C 2.5V 5mA: 43.67<br>tt 27C 3.3V 0mA: 40.45<br>tt 27C 5.5V 0mA: 40.13<br>ss 125C 2.5V 5mA: 38.57<br>ss 125C 3.3V 0mA: 35.31<br>ss 125C 5.5V 0mA: 34.02<br>ff -40C 2.5V 5mA: 47.81<br>ff -40C 3.3V 0mA: 45.07<br>ff -40C 5.5V 0mA: 46.12 | 52.19 | **PASS** |
-| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | mc_mm 27C 3.3V 0mA n=40: 0.1115 | 0.2215 | **PASS** |
+| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | tt 27C 2.5V min: 1.699<br>tt 27C 2.5V max: 1.887<br>tt 27C 3.3V min: 1.701<br>tt 27C 3.3V max: 1.883<br>tt 27C 5.5V min: 1.714<br>tt 27C 5.5V max: 1.882<br>ss 125C 2.5V min: 1.661<br>ss 125C 2.5V max: 1.893<br>ss 125C 3.3V min: 1.663<br>ss 125C 3.3V max: 1.889<br>ss 125C 5.5V min: 1.682<br>ss 125C 5.5V max: 1.888<br>ff -40C 2.5V min: 1.713<br>ff -40C 2.5V max: 1.872<br>ff -40C 3.3V min: 1.715<br>ff -40C 3.3V max: 1.868<br>ff -40C 5.5V min: 1.725<br>ff -40C 5.5V max: 1.868 | 0.01054 | **PASS** |
+| Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | tt 27C 2.5V 5->0mA: 82.42<br>tt 27C 3.3V 5->0mA: 77.72<br>tt 27C 5.5V 5->0mA: 73.39<br>ss 125C 2.5V 5->0mA: 98.67<br>ss 125C 3.3V 5->0mA: 93.22<br>ss 125C 5.5V 5->0mA: 88.71<br>ff -40C 2.5V 5->0mA: 70.72<br>ff -40C 3.3V 5->0mA: 66.79<br>ff -40C 5.5V 5->0mA: 62.95 | 51.33 | **PASS** |
+| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | tt 27C 2.5V 0->5mA: 0.5642<br>tt 27C 2.5V 5->0mA: 2.858<br>tt 27C 3.3V 0->5mA: 0.5249<br>tt 27C 3.3V 5->0mA: 2.708<br>tt 27C 5.5V 0->5mA: 0.368<br>tt 27C 5.5V 5->0mA: 1.833<br>ss 125C 2.5V 0->5mA: 0.7625<br>ss 125C 2.5V 5->0mA: 3.433<br>ss 125C 3.3V 0->5mA: 0.7169<br>ss 125C 3.3V 5->0mA: 3.233<br>ss 125C 5.5V 0->5mA: 0.4945<br>ss 125C 5.5V 5->0mA: 2.183<br>ff -40C 2.5V 0->5mA: 0.4231<br>ff -40C 2.5V 5->0mA: 2.458<br>ff -40C 3.3V 0->5mA: 0.3902<br>ff -40C 3.3V 5->0mA: 2.308<br>ff -40C 5.5V 0->5mA: 0.2779<br>ff -40C 5.5V 5->0mA: 1.758 | 1.567 | **PASS** |
+| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | tt 27C 2.5V: -0.152<br>tt 27C 3.3V: -0.07<br>tt 27C 5.5V: 1.308<br>ss 125C 2.5V: -0.002<br>ss 125C 3.3V: 0.02<br>ss 125C 5.5V: 2.636<br>ff -40C 2.5V: -0.366<br>ff -40C 3.3V: -0.218<br>ff -40C 5.5V: 0.508 | 0.364 | **PASS** |
+| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | tt 27C 2.5V 0mA: 45.88<br>tt 27C 2.5V 5mA: 45.9<br>tt 27C 3.3V 0mA: 47.77<br>tt 27C 3.3V 5mA: 47.79<br>tt 27C 5.5V 0mA: 35.95<br>tt 27C 5.5V 5mA: 42.43<br>ss 125C 2.5V 0mA: 47.27<br>ss 125C 2.5V 5mA: 47.25<br>ss 125C 3.3V 0mA: 49.06<br>ss 125C 3.3V 5mA: 49.1<br>ss 125C 5.5V 0mA: 32.09<br>ss 125C 5.5V 5mA: 41.2<br>ff -40C 2.5V 0mA: 44.96<br>ff -40C 2.5V 5mA: 44.97<br>ff -40C 3.3V 0mA: 46.93<br>ff -40C 3.3V 5mA: 46.94<br>ff -40C 5.5V 0mA: 39.26<br>ff -40C 5.5V 5mA: 43.99 | 2.089 | **PASS** |
+| Peak VOUT during start-up | V | (added) | <= 1.95 | tt 27C 2.5V 5mA: 1.804<br>tt 27C 3.3V 0mA: 1.805<br>tt 27C 5.5V 0mA: 1.816<br>ss 125C 2.5V 5mA: 1.794<br>ss 125C 3.3V 0mA: 1.795<br>ss 125C 5.5V 0mA: 1.813<br>ff -40C 2.5V 5mA: 1.801<br>ff -40C 3.3V 0mA: 1.801<br>ff -40C 5.5V 0mA: 1.809 | 0.1339 | **PASS** |
+| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | tt 27C 2.5V 5mA: 43.51<br>tt 27C 3.3V 0mA: 40.3<br>tt 27C 5.5V 0mA: 39.99<br>ss 125C 2.5V 5mA: 38.53<br>ss 125C 3.3V 0mA: 35.26<br>ss 125C 5.5V 0mA: 34.01<br>ff -40C 2.5V 5mA: 47.59<br>ff -40C 3.3V 0mA: 44.9<br>ff -40C 5.5V 0mA: 45.86 | 52.41 | **PASS** |
+| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | mc_mm 27C 3.3V 0mA n=40: 0.1296 | 0.2034 | **PASS** |
 
 ### Measured at each condition (post-layout, RC-extracted)
 
 | parameter | unit | brief | active | measured (condition: value) | worst margin | status |
 |---|---|---|---|---|---|---|
-| Output voltage | V | = 1.8 | 1.764 .. 1.836 | tt 27C 0mA 2.5V: 1.803<br>tt 27C 1mA 2.5V: 1.805<br>tt 27C 5mA 2.5V: 1.805<br>tt 27C 0mA 3.3V: 1.805<br>tt 27C 1mA 3.3V: 1.805<br>tt 27C 5mA 3.3V: 1.805<br>tt 27C 0mA 5.5V: 1.816<br>tt 27C 1mA 5.5V: 1.812<br>tt 27C 5mA 5.5V: 1.81<br>tt 27C 0mA 2.5V ramp: 1.805<br>tt 27C 0mA 5.5V ramp: 1.816<br>tt 27C 5mA 2.5V ramp: 1.805<br>tt 27C 5mA 5.5V ramp: 1.809<br>ss 125C 0mA 2.5V: 1.795<br>ss 125C 1mA 2.5V: 1.795<br>ss 125C 5mA 2.5V: 1.795<br>ss 125C 0mA 3.3V: 1.796<br>ss 125C 1mA 3.3V: 1.796<br>ss 125C 5mA 3.3V: 1.796<br>ss 125C 0mA 5.5V: 1.813<br>ss 125C 1mA 5.5V: 1.805<br>ss 125C 5mA 5.5V: 1.8<br>ss 125C 0mA 2.5V ramp: 1.795<br>ss 125C 0mA 5.5V ramp: 1.814<br>ss 125C 5mA 2.5V ramp: 1.795<br>ss 125C 5mA 5.5V ramp: 1.8<br>ff -40C 0mA 2.5V: 1.799<br>ff -40C 1mA 2.5V: 1.802<br>ff -40C 5mA 2.5V: 1.801<br>ff -40C 0mA 3.3V: 1.8<br>ff -40C 1mA 3.3V: 1.802<br>ff -40C 5mA 3.3V: 1.802<br>ff -40C 0mA 5.5V: 1.808<br>ff -40C 1mA 5.5V: 1.807<br>ff -40C 5mA 5.5V: 1.806<br>ff -40C 0mA 2.5V ramp: 1.802<br>ff -40C 0mA 5.5V ramp: 1.81<br>ff -40C 5mA 2.5V ramp: 1.802<br>ff -40C 5mA 5.5V ramp: 1.806 | 0.01954 | **PASS** |
+| Output voltage | V | = 1.8 | 1.764 .. 1.836 | tt 27C 0mA 2.5V: 1.804<br>tt 27C 1mA 2.5V: 1.805<br>tt 27C 5mA 2.5V: 1.805<br>tt 27C 0mA 3.3V: 1.805<br>tt 27C 1mA 3.3V: 1.805<br>tt 27C 5mA 3.3V: 1.805<br>tt 27C 0mA 5.5V: 1.816<br>tt 27C 1mA 5.5V: 1.812<br>tt 27C 5mA 5.5V: 1.81<br>tt 27C 0mA 2.5V ramp: 1.805<br>tt 27C 0mA 5.5V ramp: 1.816<br>tt 27C 5mA 2.5V ramp: 1.805<br>tt 27C 5mA 5.5V ramp: 1.809<br>ss 125C 0mA 2.5V: 1.795<br>ss 125C 1mA 2.5V: 1.795<br>ss 125C 5mA 2.5V: 1.795<br>ss 125C 0mA 3.3V: 1.796<br>ss 125C 1mA 3.3V: 1.796<br>ss 125C 5mA 3.3V: 1.796<br>ss 125C 0mA 5.5V: 1.813<br>ss 125C 1mA 5.5V: 1.805<br>ss 125C 5mA 5.5V: 1.8<br>ss 125C 0mA 2.5V ramp: 1.795<br>ss 125C 0mA 5.5V ramp: 1.813<br>ss 125C 5mA 2.5V ramp: 1.795<br>ss 125C 5mA 5.5V ramp: 1.8<br>ff -40C 0mA 2.5V: 1.799<br>ff -40C 1mA 2.5V: 1.802<br>ff -40C 5mA 2.5V: 1.801<br>ff -40C 0mA 3.3V: 1.8<br>ff -40C 1mA 3.3V: 1.802<br>ff -40C 5mA 3.3V: 1.802<br>ff -40C 0mA 5.5V: 1.808<br>ff -40C 1mA 5.5V: 1.807<br>ff -40C 5mA 5.5V: 1.806<br>ff -40C 0mA 2.5V ramp: 1.802<br>ff -40C 0mA 5.5V ramp: 1.81<br>ff -40C 5mA 2.5V ramp: 1.802<br>ff -40C 5mA 5.5V ramp: 1.805 | 0.01957 | **PASS** |
 | Load current range (maximum tested with VOUT in window) | mA | >= 5 | >= 5 | tt 27C: 5<br>ss 125C: 5<br>ff -40C: 5 | 0 | **PASS** |
 | On-chip output capacitance (cap_mim_m3_1) | pF | >= 100 | >= 100 | netlist: 101.8 | 1.811 | **PASS** |
-| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | tt 27C 5mA: 148.3<br>ss 125C 5mA: 190.5<br>ff -40C 5mA: 117.7 | 109.5 | **PASS** |
-| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | tt 27C 5.5V 0mA: 42.08<br>ss 125C 5.5V 0mA: 48.13<br>ff -40C 5.5V 0mA: 37.45 | 1.873 | **PASS** |
-| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | tt 27C 2.5V 0mA drain: 55.01<br>tt 27C 2.5V 0mA fb: 71.6<br>tt 27C 2.5V 5mA drain: 62.03<br>tt 27C 2.5V 5mA fb: 81.87<br>tt 27C 3.3V 0mA drain: 54.7<br>tt 27C 3.3V 0mA fb: 71.38<br>tt 27C 3.3V 5mA drain: 60.21<br>tt 27C 3.3V 5mA fb: 81.82<br>tt 27C 5.5V 0mA drain: 55.19<br>tt 27C 5.5V 0mA fb: 71.02<br>tt 27C 5.5V 5mA drain: 59.73<br>tt 27C 5.5V 5mA fb: 81.19<br>ss 125C 2.5V 0mA drain: 55.15<br>ss 125C 2.5V 0mA fb: 69.77<br>ss 125C 2.5V 5mA drain: 62.31<br>ss 125C 2.5V 5mA fb: 81.91<br>ss 125C 3.3V 0mA drain: 54.83<br>ss 125C 3.3V 0mA fb: 69.51<br>ss 125C 3.3V 5mA drain: 60.13<br>ss 125C 3.3V 5mA fb: 81.89<br>ss 125C 5.5V 0mA drain: 57.6<br>ss 125C 5.5V 0mA fb: 70.52<br>ss 125C 5.5V 5mA drain: 59.48<br>ss 125C 5.5V 5mA fb: 81.49<br>ff -40C 2.5V 0mA drain: 54.34<br>ff -40C 2.5V 0mA fb: 72.25<br>ff -40C 2.5V 5mA drain: 62.22<br>ff -40C 2.5V 5mA fb: 81.61<br>ff -40C 3.3V 0mA drain: 54.01<br>ff -40C 3.3V 0mA fb: 72.02<br>ff -40C 3.3V 5mA drain: 60.77<br>ff -40C 3.3V 5mA fb: 81.53<br>ff -40C 5.5V 0mA drain: 53.23<br>ff -40C 5.5V 0mA fb: 70.75<br>ff -40C 5.5V 5mA drain: 60.55<br>ff -40C 5.5V 5mA fb: 80.65 | 8.232 | **PASS** |
-| Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | tt 27C 2.5V: 112.6<br>tt 27C 3.3V: 111.3<br>tt 27C 5.5V: 109.5<br>ss 125C 2.5V: 142.6<br>ss 125C 3.3V: 141.4<br>ss 125C 5.5V: 139.3<br>ff -40C 2.5V: 93.86<br>ff -40C 3.3V: 92.68<br>ff -40C 5.5V: 91.14 | 7.408 | **PASS** |
-| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | tt 27C 2.5V min: 1.692<br>tt 27C 2.5V max: 1.893<br>tt 27C 3.3V min: 1.694<br>tt 27C 3.3V max: 1.889<br>tt 27C 5.5V min: 1.707<br>tt 27C 5.5V max: 1.888<br>ss 125C 2.5V min: 1.653<br>ss 125C 2.5V max: 1.9<br>ss 125C 3.3V min: 1.655<br>ss 125C 3.3V max: 1.895<br>ss 125C 5.5V min: 1.674<br>ss 125C 5.5V max: 1.894<br>ff -40C 2.5V min: 1.708<br>ff -40C 2.5V max: 1.878<br>ff -40C 3.3V min: 1.71<br>ff -40C 3.3V max: 1.874<br>ff -40C 5.5V min: 1.719<br>ff -40C 5.5V max: 1.874 | 0.002883 | **PASS** |
-| Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | tt 27C 2.5V 5->0mA: 88.47<br>tt 27C 3.3V 5->0mA: 83.23<br>tt 27C 5.5V 5->0mA: 78.44<br>ss 125C 2.5V 5->0mA: 105.1<br>ss 125C 3.3V 5->0mA: 98.92<br>ss 125C 5.5V 5->0mA: 93.73<br>ff -40C 2.5V 5->0mA: 76.3<br>ff -40C 3.3V 5->0mA: 71.97<br>ff -40C 5.5V 5->0mA: 67.82 | 44.91 | **PASS** |
-| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | tt 27C 2.5V 0->5mA: 0.6033<br>tt 27C 2.5V 5->0mA: 3.008<br>tt 27C 3.3V 0->5mA: 0.5639<br>tt 27C 3.3V 5->0mA: 2.833<br>tt 27C 5.5V 0->5mA: 0.4093<br>tt 27C 5.5V 5->0mA: 1.983<br>ss 125C 2.5V 0->5mA: 0.8053<br>ss 125C 2.5V 5->0mA: 3.608<br>ss 125C 3.3V 0->5mA: 0.758<br>ss 125C 3.3V 5->0mA: 3.408<br>ss 125C 5.5V 0->5mA: 0.5441<br>ss 125C 5.5V 5->0mA: 2.333<br>ff -40C 2.5V 0->5mA: 0.458<br>ff -40C 2.5V 5->0mA: 2.558<br>ff -40C 3.3V 0->5mA: 0.426<br>ff -40C 3.3V 5->0mA: 2.408<br>ff -40C 5.5V 0->5mA: 0.3125<br>ff -40C 5.5V 5->0mA: 1.858 | 1.392 | **PASS** |
-| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | tt 27C 2.5V: -0.246<br>tt 27C 3.3V: -0.126<br>tt 27C 5.5V: 1.256<br>ss 125C 2.5V: -0.046<br>ss 125C 3.3V: -0.006<br>ss 125C 5.5V: 2.59<br>ff -40C 2.5V: -0.546<br>ff -40C 3.3V: -0.334<br>ff -40C 5.5V: 0.366 | 0.41 | **PASS** |
-| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | tt 27C 2.5V 0mA: 46.32<br>tt 27C 2.5V 5mA: 46.33<br>tt 27C 3.3V 0mA: 48.34<br>tt 27C 3.3V 5mA: 48.36<br>tt 27C 5.5V 0mA: 35.96<br>tt 27C 5.5V 5mA: 42.47<br>ss 125C 2.5V 0mA: 47.74<br>ss 125C 2.5V 5mA: 47.69<br>ss 125C 3.3V 0mA: 49.72<br>ss 125C 3.3V 5mA: 49.76<br>ss 125C 5.5V 0mA: 32.09<br>ss 125C 5.5V 5mA: 41.19<br>ff -40C 2.5V 0mA: 45.35<br>ff -40C 2.5V 5mA: 45.37<br>ff -40C 3.3V 0mA: 47.44<br>ff -40C 3.3V 5mA: 47.45<br>ff -40C 5.5V 0mA: 39.3<br>ff -40C 5.5V 5mA: 44.09 | 2.087 | **PASS** |
-| Peak VOUT during start-up | V | (added) | <= 1.95 | tt 27C 2.5V 5mA: 1.804<br>tt 27C 3.3V 0mA: 1.805<br>tt 27C 5.5V 0mA: 1.817<br>ss 125C 2.5V 5mA: 1.795<br>ss 125C 3.3V 0mA: 1.796<br>ss 125C 5.5V 0mA: 1.814<br>ff -40C 2.5V 5mA: 1.801<br>ff -40C 3.3V 0mA: 1.802<br>ff -40C 5.5V 0mA: 1.81 | 0.1334 | **PASS** |
-| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | tt 27C 2.5V 5mA: 45.19<br>tt 27C 3.3V 0mA: 42<br>tt 27C 5.5V 0mA: 41.59<br>ss 125C 2.5V 5mA: 40.19<br>ss 125C 3.3V 0mA: 36.85<br>ss 125C 5.5V 0mA: 38.04<br>ff -40C 2.5V 5mA: 49.24<br>ff -40C 3.3V 0mA: 46.46<br>ff -40C 5.5V 0mA: 47.47 | 50.76 | **PASS** |
-| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | mc_mm 27C 3.3V 0mA n=20: 0.1083 | 0.2247 | **PASS** |
+| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | tt 27C 5mA: 148.1<br>ss 125C 5mA: 190.3<br>ff -40C 5mA: 117.6 | 109.7 | **PASS** |
+| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | tt 27C 5.5V 0mA: 42.08<br>ss 125C 5.5V 0mA: 48.11<br>ff -40C 5.5V 0mA: 37.45 | 1.885 | **PASS** |
+| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | tt 27C 2.5V 0mA drain: 55.01<br>tt 27C 2.5V 0mA fb: 71.6<br>tt 27C 2.5V 5mA drain: 62.03<br>tt 27C 2.5V 5mA fb: 81.87<br>tt 27C 3.3V 0mA drain: 54.7<br>tt 27C 3.3V 0mA fb: 71.38<br>tt 27C 3.3V 5mA drain: 60.21<br>tt 27C 3.3V 5mA fb: 81.82<br>tt 27C 5.5V 0mA drain: 55.19<br>tt 27C 5.5V 0mA fb: 71.02<br>tt 27C 5.5V 5mA drain: 59.73<br>tt 27C 5.5V 5mA fb: 81.19<br>ss 125C 2.5V 0mA drain: 55.15<br>ss 125C 2.5V 0mA fb: 69.77<br>ss 125C 2.5V 5mA drain: 62.31<br>ss 125C 2.5V 5mA fb: 81.91<br>ss 125C 3.3V 0mA drain: 54.83<br>ss 125C 3.3V 0mA fb: 69.51<br>ss 125C 3.3V 5mA drain: 60.14<br>ss 125C 3.3V 5mA fb: 81.89<br>ss 125C 5.5V 0mA drain: 57.6<br>ss 125C 5.5V 0mA fb: 70.52<br>ss 125C 5.5V 5mA drain: 59.48<br>ss 125C 5.5V 5mA fb: 81.49<br>ff -40C 2.5V 0mA drain: 54.34<br>ff -40C 2.5V 0mA fb: 72.24<br>ff -40C 2.5V 5mA drain: 62.22<br>ff -40C 2.5V 5mA fb: 81.61<br>ff -40C 3.3V 0mA drain: 54.01<br>ff -40C 3.3V 0mA fb: 72.02<br>ff -40C 3.3V 5mA drain: 60.77<br>ff -40C 3.3V 5mA fb: 81.53<br>ff -40C 5.5V 0mA drain: 53.23<br>ff -40C 5.5V 0mA fb: 70.75<br>ff -40C 5.5V 5mA drain: 60.55<br>ff -40C 5.5V 5mA fb: 80.65 | 8.232 | **PASS** |
+| Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | tt 27C 2.5V: 112.6<br>tt 27C 3.3V: 111.3<br>tt 27C 5.5V: 109.5<br>ss 125C 2.5V: 142.6<br>ss 125C 3.3V: 141.4<br>ss 125C 5.5V: 139.3<br>ff -40C 2.5V: 93.86<br>ff -40C 3.3V: 92.68<br>ff -40C 5.5V: 91.14 | 7.407 | **PASS** |
+| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | tt 27C 2.5V min: 1.692<br>tt 27C 2.5V max: 1.893<br>tt 27C 3.3V min: 1.694<br>tt 27C 3.3V max: 1.889<br>tt 27C 5.5V min: 1.707<br>tt 27C 5.5V max: 1.888<br>ss 125C 2.5V min: 1.653<br>ss 125C 2.5V max: 1.9<br>ss 125C 3.3V min: 1.655<br>ss 125C 3.3V max: 1.895<br>ss 125C 5.5V min: 1.674<br>ss 125C 5.5V max: 1.894<br>ff -40C 2.5V min: 1.708<br>ff -40C 2.5V max: 1.878<br>ff -40C 3.3V min: 1.71<br>ff -40C 3.3V max: 1.874<br>ff -40C 5.5V min: 1.719<br>ff -40C 5.5V max: 1.874 | 0.002866 | **PASS** |
+| Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | tt 27C 2.5V 5->0mA: 88.47<br>tt 27C 3.3V 5->0mA: 83.23<br>tt 27C 5.5V 5->0mA: 78.44<br>ss 125C 2.5V 5->0mA: 105.1<br>ss 125C 3.3V 5->0mA: 98.93<br>ss 125C 5.5V 5->0mA: 93.74<br>ff -40C 2.5V 5->0mA: 76.3<br>ff -40C 3.3V 5->0mA: 71.97<br>ff -40C 5.5V 5->0mA: 67.82 | 44.91 | **PASS** |
+| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | tt 27C 2.5V 0->5mA: 0.604<br>tt 27C 2.5V 5->0mA: 3.008<br>tt 27C 3.3V 0->5mA: 0.5639<br>tt 27C 3.3V 5->0mA: 2.833<br>tt 27C 5.5V 0->5mA: 0.4093<br>tt 27C 5.5V 5->0mA: 1.983<br>ss 125C 2.5V 0->5mA: 0.8053<br>ss 125C 2.5V 5->0mA: 3.608<br>ss 125C 3.3V 0->5mA: 0.7585<br>ss 125C 3.3V 5->0mA: 3.408<br>ss 125C 5.5V 0->5mA: 0.5441<br>ss 125C 5.5V 5->0mA: 2.333<br>ff -40C 2.5V 0->5mA: 0.4581<br>ff -40C 2.5V 5->0mA: 2.558<br>ff -40C 3.3V 0->5mA: 0.4259<br>ff -40C 3.3V 5->0mA: 2.408<br>ff -40C 5.5V 0->5mA: 0.3132<br>ff -40C 5.5V 5->0mA: 1.858 | 1.392 | **PASS** |
+| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | tt 27C 2.5V: -0.24<br>tt 27C 3.3V: -0.124<br>tt 27C 5.5V: 1.26<br>ss 125C 2.5V: -0.044<br>ss 125C 3.3V: -0.004<br>ss 125C 5.5V: 2.592<br>ff -40C 2.5V: -0.526<br>ff -40C 3.3V: -0.324<br>ff -40C 5.5V: 0.378 | 0.408 | **PASS** |
+| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | tt 27C 2.5V 0mA: 46.44<br>tt 27C 2.5V 5mA: 46.47<br>tt 27C 3.3V 0mA: 48.46<br>tt 27C 3.3V 5mA: 48.48<br>tt 27C 5.5V 0mA: 35.97<br>tt 27C 5.5V 5mA: 42.49<br>ss 125C 2.5V 0mA: 47.94<br>ss 125C 2.5V 5mA: 47.91<br>ss 125C 3.3V 0mA: 49.88<br>ss 125C 3.3V 5mA: 49.92<br>ss 125C 5.5V 0mA: 32.09<br>ss 125C 5.5V 5mA: 41.21<br>ff -40C 2.5V 0mA: 45.45<br>ff -40C 2.5V 5mA: 45.47<br>ff -40C 3.3V 0mA: 47.53<br>ff -40C 3.3V 5mA: 47.55<br>ff -40C 5.5V 0mA: 39.31<br>ff -40C 5.5V 5mA: 44.12 | 2.092 | **PASS** |
+| Peak VOUT during start-up | V | (added) | <= 1.95 | tt 27C 2.5V 5mA: 1.805<br>tt 27C 3.3V 0mA: 1.805<br>tt 27C 5.5V 0mA: 1.817<br>ss 125C 2.5V 5mA: 1.795<br>ss 125C 3.3V 0mA: 1.796<br>ss 125C 5.5V 0mA: 1.813<br>ff -40C 2.5V 5mA: 1.801<br>ff -40C 3.3V 0mA: 1.802<br>ff -40C 5.5V 0mA: 1.809 | 0.1334 | **PASS** |
+| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | tt 27C 2.5V 5mA: 45.09<br>tt 27C 3.3V 0mA: 41.8<br>tt 27C 5.5V 0mA: 41.43<br>ss 125C 2.5V 5mA: 40.14<br>ss 125C 3.3V 0mA: 36.78<br>ss 125C 5.5V 0mA: 37.97<br>ff -40C 2.5V 5mA: 49.07<br>ff -40C 3.3V 0mA: 46.23<br>ff -40C 5.5V 0mA: 47.32 | 50.93 | **PASS** |
+| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | mc_mm 27C 3.3V 0mA n=20: 0.1107 | 0.2223 | **PASS** |
 
 ### Reported figures (no limit)
 
 | figure | condition: value |
 |---|---|
 | dip_fast_mv | tt 27C 2.5V 10ns: 211<br>tt 27C 3.3V 10ns: 208.3<br>tt 27C 5.5V 10ns: 204.4<br>ss 125C 2.5V 10ns: 251.3<br>ss 125C 3.3V 10ns: 248.3<br>ss 125C 5.5V 10ns: 244.6<br>ff -40C 2.5V 10ns: 182.7<br>ff -40C 3.3V 10ns: 180<br>ff -40C 5.5V 10ns: 176.1 |
-| gm_db | tt 27C 2.5V 0mA drain: inf<br>tt 27C 2.5V 0mA fb: 15.2<br>tt 27C 2.5V 5mA drain: inf<br>tt 27C 2.5V 5mA fb: 32.6<br>tt 27C 3.3V 0mA drain: inf<br>tt 27C 3.3V 0mA fb: 15.05<br>tt 27C 3.3V 5mA drain: inf<br>tt 27C 3.3V 5mA fb: 32.58<br>tt 27C 5.5V 0mA drain: inf<br>tt 27C 5.5V 0mA fb: 14.53<br>tt 27C 5.5V 5mA drain: inf<br>tt 27C 5.5V 5mA fb: 32.1<br>ss 125C 2.5V 0mA drain: inf<br>ss 125C 2.5V 0mA fb: 15.08<br>ss 125C 2.5V 5mA drain: inf<br>ss 125C 2.5V 5mA fb: 32.96<br>ss 125C 3.3V 0mA drain: inf<br>ss 125C 3.3V 0mA fb: 14.93<br>ss 125C 3.3V 5mA drain: inf<br>ss 125C 3.3V 5mA fb: 32.89<br>ss 125C 5.5V 0mA drain: inf<br>ss 125C 5.5V 0mA fb: 14.91<br>ss 125C 5.5V 5mA drain: inf<br>ss 125C 5.5V 5mA fb: 32.57<br>ff -40C 2.5V 0mA drain: inf<br>ff -40C 2.5V 0mA fb: 15.01<br>ff -40C 2.5V 5mA drain: inf<br>ff -40C 2.5V 5mA fb: 32.24<br>ff -40C 3.3V 0mA drain: inf<br>ff -40C 3.3V 0mA fb: 14.85<br>ff -40C 3.3V 5mA drain: inf<br>ff -40C 3.3V 5mA fb: 32.24<br>ff -40C 5.5V 0mA drain: inf<br>ff -40C 5.5V 0mA fb: 13.93<br>ff -40C 5.5V 5mA drain: inf<br>ff -40C 5.5V 5mA fb: 31.61 |
-| iq_3v3_ua | tt 27C 3.3V 0mA: 40.74<br>ss 125C 3.3V 0mA: 46.66<br>ff -40C 3.3V 0mA: 36.11 |
-| iq_bandgap_ua | tt 27C 5.5V: 7.632<br>ss 125C 5.5V: 9.064<br>ff -40C 5.5V: 7.047 |
-| line_mv_per_v | tt 27C 0mA: 3.802<br>tt 27C 5mA: 1.551<br>ss 125C 0mA: 6.018<br>ss 125C 5mA: 1.728<br>ff -40C 0mA: 2.61<br>ff -40C 5mA: 1.326 |
-| mc_vout_mean_v | mc_mm 27C 3.3V 0mA n=40: 1.807 |
-| mc_vout_sigma_pct | mc_mm 27C 3.3V 0mA n=40: 0.5505 |
+| gm_db | tt 27C 2.5V 0mA drain: inf<br>tt 27C 2.5V 0mA fb: 15.2<br>tt 27C 2.5V 5mA drain: inf<br>tt 27C 2.5V 5mA fb: 32.6<br>tt 27C 3.3V 0mA drain: inf<br>tt 27C 3.3V 0mA fb: 15.05<br>tt 27C 3.3V 5mA drain: inf<br>tt 27C 3.3V 5mA fb: 32.58<br>tt 27C 5.5V 0mA drain: inf<br>tt 27C 5.5V 0mA fb: 14.53<br>tt 27C 5.5V 5mA drain: inf<br>tt 27C 5.5V 5mA fb: 32.1<br>ss 125C 2.5V 0mA drain: inf<br>ss 125C 2.5V 0mA fb: 15.08<br>ss 125C 2.5V 5mA drain: inf<br>ss 125C 2.5V 5mA fb: 32.96<br>ss 125C 3.3V 0mA drain: inf<br>ss 125C 3.3V 0mA fb: 14.93<br>ss 125C 3.3V 5mA drain: inf<br>ss 125C 3.3V 5mA fb: 32.89<br>ss 125C 5.5V 0mA drain: inf<br>ss 125C 5.5V 0mA fb: 14.92<br>ss 125C 5.5V 5mA drain: inf<br>ss 125C 5.5V 5mA fb: 32.57<br>ff -40C 2.5V 0mA drain: inf<br>ff -40C 2.5V 0mA fb: 15.01<br>ff -40C 2.5V 5mA drain: inf<br>ff -40C 2.5V 5mA fb: 32.24<br>ff -40C 3.3V 0mA drain: inf<br>ff -40C 3.3V 0mA fb: 14.85<br>ff -40C 3.3V 5mA drain: inf<br>ff -40C 3.3V 5mA fb: 32.24<br>ff -40C 5.5V 0mA drain: inf<br>ff -40C 5.5V 0mA fb: 13.93<br>ff -40C 5.5V 5mA drain: inf<br>ff -40C 5.5V 5mA fb: 31.61 |
+| iq_3v3_ua | tt 27C 3.3V 0mA: 41.13<br>ss 125C 3.3V 0mA: 47.19<br>ff -40C 3.3V 0mA: 37.42 |
+| iq_bandgap_ua | tt 27C 5.5V: 7.632<br>ss 125C 5.5V: 9.065<br>ff -40C 5.5V: 7.047 |
+| line_mv_per_v | tt 27C 0mA: 3.761<br>tt 27C 5mA: 1.51<br>ss 125C 0mA: 5.955<br>ss 125C 5mA: 1.664<br>ff -40C 0mA: 2.584<br>ff -40C 5mA: 1.3 |
+| mc_vout_mean_v | mc_mm 27C 3.3V 0mA n=40: 1.806 |
+| mc_vout_sigma_pct | mc_mm 27C 3.3V 0mA n=40: 0.5025 |
 | overshoot_fast_mv | tt 27C 2.5V 10ns: 140.7<br>tt 27C 3.3V 10ns: 132.7<br>tt 27C 5.5V 10ns: 124.9<br>ss 125C 2.5V 10ns: 160.5<br>ss 125C 3.3V 10ns: 151.2<br>ss 125C 5.5V 10ns: 142.3<br>ff -40C 2.5V 10ns: 124.8<br>ff -40C 3.3V 10ns: 118.1<br>ff -40C 5.5V 10ns: 111.4 |
-| ramp_agree_mv | tt 27C 0mA: 1.594<br>tt 27C 5mA: 1.588<br>ss 125C 0mA: 1.359<br>ss 125C 5mA: 1.351<br>ff -40C 0mA: 1.77<br>ff -40C 5mA: 1.766 |
-| ring_mv | tt 27C 2.5V 0->5mA: 0.1175<br>tt 27C 3.3V 0->5mA: 0.06481<br>tt 27C 5.5V 0->5mA: 7.148<br>ss 125C 2.5V 0->5mA: 0.254<br>ss 125C 3.3V 0->5mA: 0.1621<br>ss 125C 5.5V 0->5mA: 13.62<br>ff -40C 2.5V 0->5mA: 0.07304<br>ff -40C 3.3V 0->5mA: 0.04107<br>ff -40C 5.5V 0->5mA: 4.091 |
+| ramp_agree_mv | tt 27C 0mA: 1.578<br>tt 27C 5mA: 1.572<br>ss 125C 0mA: 1.342<br>ss 125C 5mA: 1.334<br>ff -40C 0mA: 1.754<br>ff -40C 5mA: 1.75 |
+| ring_mv | tt 27C 2.5V 0->5mA: 0.1178<br>tt 27C 3.3V 0->5mA: 0.06481<br>tt 27C 5.5V 0->5mA: 7.148<br>ss 125C 2.5V 0->5mA: 0.254<br>ss 125C 3.3V 0->5mA: 0.1628<br>ss 125C 5.5V 0->5mA: 13.62<br>ff -40C 2.5V 0->5mA: 0.07341<br>ff -40C 3.3V 0->5mA: 0.0409<br>ff -40C 5.5V 0->5mA: 4.091 |
 | start_pass_peak_v | tt 27C 2.5V 5mA: 2.5<br>tt 27C 3.3V 0mA: 3.287<br>tt 27C 5.5V 0mA: 5.466<br>ss 125C 2.5V 5mA: 2.5<br>ss 125C 3.3V 0mA: 3.271<br>ss 125C 5.5V 0mA: 5.438<br>ff -40C 2.5V 5mA: 2.5<br>ff -40C 3.3V 0mA: 3.29<br>ff -40C 5.5V 0mA: 5.477 |
-| ugf_mhz | tt 27C 2.5V 0mA drain: 1.255<br>tt 27C 2.5V 0mA fb: 0.2727<br>tt 27C 2.5V 5mA drain: 19.26<br>tt 27C 2.5V 5mA fb: 0.2689<br>tt 27C 3.3V 0mA drain: 1.267<br>tt 27C 3.3V 0mA fb: 0.2781<br>tt 27C 3.3V 5mA drain: 20.97<br>tt 27C 3.3V 5mA fb: 0.2754<br>tt 27C 5.5V 0mA drain: 1.321<br>tt 27C 5.5V 0mA fb: 0.3014<br>tt 27C 5.5V 5mA drain: 22.56<br>tt 27C 5.5V 5mA fb: 0.313<br>ss 125C 2.5V 0mA drain: 0.979<br>ss 125C 2.5V 0mA fb: 0.2394<br>ss 125C 2.5V 5mA drain: 16.92<br>ss 125C 2.5V 5mA fb: 0.2366<br>ss 125C 3.3V 0mA drain: 0.9834<br>ss 125C 3.3V 0mA fb: 0.2436<br>ss 125C 3.3V 5mA drain: 18.62<br>ss 125C 3.3V 5mA fb: 0.2421<br>ss 125C 5.5V 0mA drain: 1.02<br>ss 125C 5.5V 0mA fb: 0.2486<br>ss 125C 5.5V 5mA drain: 20.17<br>ss 125C 5.5V 5mA fb: 0.2688<br>ff -40C 2.5V 0mA drain: 1.503<br>ff -40C 2.5V 0mA fb: 0.3097<br>ff -40C 2.5V 5mA drain: 21.59<br>ff -40C 2.5V 5mA fb: 0.3051<br>ff -40C 3.3V 0mA drain: 1.521<br>ff -40C 3.3V 0mA fb: 0.3168<br>ff -40C 3.3V 5mA drain: 23.33<br>ff -40C 3.3V 5mA fb: 0.3131<br>ff -40C 5.5V 0mA drain: 1.579<br>ff -40C 5.5V 0mA fb: 0.3573<br>ff -40C 5.5V 5mA drain: 24.9<br>ff -40C 5.5V 5mA fb: 0.3633 |
+| ugf_mhz | tt 27C 2.5V 0mA drain: 1.255<br>tt 27C 2.5V 0mA fb: 0.2727<br>tt 27C 2.5V 5mA drain: 19.26<br>tt 27C 2.5V 5mA fb: 0.2689<br>tt 27C 3.3V 0mA drain: 1.267<br>tt 27C 3.3V 0mA fb: 0.2781<br>tt 27C 3.3V 5mA drain: 20.97<br>tt 27C 3.3V 5mA fb: 0.2754<br>tt 27C 5.5V 0mA drain: 1.321<br>tt 27C 5.5V 0mA fb: 0.3014<br>tt 27C 5.5V 5mA drain: 22.56<br>tt 27C 5.5V 5mA fb: 0.3129<br>ss 125C 2.5V 0mA drain: 0.979<br>ss 125C 2.5V 0mA fb: 0.2394<br>ss 125C 2.5V 5mA drain: 16.92<br>ss 125C 2.5V 5mA fb: 0.2366<br>ss 125C 3.3V 0mA drain: 0.9834<br>ss 125C 3.3V 0mA fb: 0.2435<br>ss 125C 3.3V 5mA drain: 18.62<br>ss 125C 3.3V 5mA fb: 0.2421<br>ss 125C 5.5V 0mA drain: 1.02<br>ss 125C 5.5V 0mA fb: 0.2486<br>ss 125C 5.5V 5mA drain: 20.17<br>ss 125C 5.5V 5mA fb: 0.2687<br>ff -40C 2.5V 0mA drain: 1.503<br>ff -40C 2.5V 0mA fb: 0.3097<br>ff -40C 2.5V 5mA drain: 21.59<br>ff -40C 2.5V 5mA fb: 0.3051<br>ff -40C 3.3V 0mA drain: 1.521<br>ff -40C 3.3V 0mA fb: 0.3168<br>ff -40C 3.3V 5mA drain: 23.33<br>ff -40C 3.3V 5mA fb: 0.3131<br>ff -40C 5.5V 0mA drain: 1.579<br>ff -40C 5.5V 0mA fb: 0.3572<br>ff -40C 5.5V 5mA drain: 24.89<br>ff -40C 5.5V 5mA fb: 0.3632 |
 | undershoot_mv | tt 27C 2.5V 5->0mA: 43.16<br>tt 27C 3.3V 5->0mA: 40.03<br>tt 27C 5.5V 5->0mA: 18.72<br>ss 125C 2.5V 5->0mA: 47.4<br>ss 125C 3.3V 5->0mA: 44.43<br>ss 125C 5.5V 5->0mA: 19.9<br>ff -40C 2.5V 5->0mA: 38.75<br>ff -40C 3.3V 5->0mA: 35.95<br>ff -40C 5.5V 5->0mA: 21.51 |
 
 ## Monte Carlo and yield
 
-- VOUT, mc_mm (process and mismatch, bandgap included), 27 C, 3.3 V, 0 mA: n = 40, mean 1.8066 V, sigma 0.009945 V (0.551 %), min 1.7843, max 1.8311.
+- VOUT, mc_mm (process and mismatch, bandgap included), 27 C, 3.3 V, 0 mA: n = 40, mean 1.8062 V, sigma 0.009077 V (0.503 %), min 1.7862, max 1.8276.
 
 ## Plots
 
@@ -128,7 +128,7 @@ tests/cases/top_bg_ldo.sch, both symbols together, tt 27 C, VIN 0 -> 3.3 V in 10
 
 ## The macro impar_pm
 
-The two blocks as one macro, impar_pm (blocks/top/: bandgap feeding the LDO on one VDD rail, VREF as a monitor pin), laid out, DRC and LVS clean, with this bench run on its extracted netlist: [top-layout-report.md](top-layout-report.md).
+The two blocks as one macro, impar_pm (blocks/top/: bandgap feeding the LDO on one VDD rail, VREF as a monitor pin, TRIM[2:0] as input pins on its west edge for the trim code from fuses or a register), laid out, DRC and LVS clean, with this bench run on its extracted netlist: [top-layout-report.md](top-layout-report.md).
 
 ## Hand-over views
 

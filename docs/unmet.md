@@ -6,22 +6,22 @@ Measured in: bandgap ext: build/results/bandgap_ext.json; bandgap rtc: build/res
 
 | block | figure | target | measured worst | where | issue | why not met yet |
 |---|---|---|---|---|---|---|
-| bandgap | tc_ppm | <= 20 ppm/C | 42.4 ppm/C (ss 5.5V) | pre-layout, every corner | #11 | First-order core (VBE + (R2/R1) dVBE of a 1:8 pair): the box TC is VBE's curvature, about 19 ppm/C even at the best ratio in the library model (hand analysis, eta = 5.54) and 42 ppm/C at the design's compromise between the two resistor models. Needs the curvature correction of issue 11 (not designed yet). |
-| bandgap | tc_ppm | <= 20 ppm/C | 41.77 ppm/C (ff 2.5V) | pre-layout rtc, every corner | #11 | As pre-layout, with the intended res_xhigh_po tempco (rtc): the best ratio differs by 4 % between the two resistor models, so one first-order ratio cannot meet 20 ppm/C in both. Curvature correction of issue 11 not designed yet. |
-| bandgap | tc_ppm | <= 20 ppm/C | 45.54 ppm/C (ss 5.5V) | post-layout, every corner | #11 | As pre-layout (first-order core); the extracted wiring adds about 3 ppm/C. The layout is redone after the curvature correction (issue 11). |
-| bandgap | psrr_1k_db | >= 60 dB | 45.81 dB (ff -40C 2.5V) | pre-layout, every corner | #11 | The loop gain is 44 dB at DC with its unity gain near 37 kHz (loop-gain probe), so at 1 kHz it rejects about 31 dB on top of the mirror's own 15 dB. Needs more loop gain at 1 kHz or a supply-independent mirror reference (issue 11 redesign, not done yet). |
-| bandgap | psrr_1k_db | >= 60 dB | 46.19 dB (ff -40C 2.5V) | post-layout, every corner | #11 | As pre-layout; the layout is redone after the redesign (issue 11). |
-| bandgap | line_slope_mv_per_v | <= 2 mV/V | 2.693 mV/V (ss 125C) | pre-layout, every corner | #11 | Steepest slope of VREF over any 0.5-V span of 2.5-5.5 V: the mirror's output conductances (M1, M2 vs M3) track only to first order and the supply sweep shows a kink at the slow hot corner; the end-point figure hides it. Becomes a spec row once the redesign meets it (issue 11). |
-| bandgap | line_slope_mv_per_v | <= 2 mV/V | 2.682 mV/V (ss 125C) | post-layout, every corner | #11 | As pre-layout (issue 11 redesign not done yet). |
-| bandgap | mc_sigma_pct | <= 0.5 % | 0.5097 % (mc_mm 27C 3.3V n=40) | pre-layout, every corner | #11 | The amplifier's offset reaches VREF multiplied by about 1 + R2/R1 = 11 (hand offset budget 0.51 %, pair 3.8 mV and load 2.9 mV of VREF); the pair and loads need about twice the area for 0.5 % (issue 11 redesign, not done yet). |
-| bandgap | mc_sigma_pct | <= 0.5 % | 0.6984 % (mc_mm 27C 3.3V n=20) | post-layout, every corner | #11 | As pre-layout (issue 11 redesign not done yet). |
+| bandgap | tc_ppm | <= 20 ppm/C | 43 ppm/C (ss 5.5V) | pre-layout, every corner | #11 | First-order core (VBE + (R2/R1) dVBE of a 1:8 pair): the box TC is VBE's curvature, about 19 ppm/C even at the best ratio in the library model (hand analysis, eta = 5.54) and 42 ppm/C at the design's compromise between the two resistor models. Needs the curvature correction of issue 11 (not designed yet). |
+| bandgap | tc_ppm | <= 20 ppm/C | 42.12 ppm/C (ff 2.5V) | pre-layout rtc, every corner | #11 | As pre-layout, with the intended res_xhigh_po tempco (rtc): the best ratio differs by 4 % between the two resistor models, so one first-order ratio cannot meet 20 ppm/C in both. Curvature correction of issue 11 not designed yet. |
+| bandgap | tc_ppm | <= 20 ppm/C | 45.68 ppm/C (ss 5.5V) | post-layout, every corner | #11 | As pre-layout (first-order core); the extracted wiring adds about 3 ppm/C. The layout is redone after the curvature correction (issue 11). |
+| bandgap | psrr_1k_db | >= 60 dB | 45.87 dB (ff -40C 2.5V) | pre-layout, every corner | #11 | The loop gain is 44 dB at DC with its unity gain near 37 kHz (loop-gain probe), so at 1 kHz it rejects about 31 dB on top of the mirror's own 15 dB. Needs more loop gain at 1 kHz or a supply-independent mirror reference (issue 11 redesign, not done yet). |
+| bandgap | psrr_1k_db | >= 60 dB | 46.25 dB (ff -40C 2.5V) | post-layout, every corner | #11 | As pre-layout; the layout is redone after the redesign (issue 11). |
+| bandgap | line_slope_mv_per_v | <= 2 mV/V | 2.706 mV/V (ss 125C) | pre-layout, every corner | #11 | Steepest slope of VREF over any 0.5-V span of 2.5-5.5 V: the mirror's output conductances (M1, M2 vs M3) track only to first order and the supply sweep shows a kink at the slow hot corner; the end-point figure hides it. Becomes a spec row once the redesign meets it (issue 11). |
+| bandgap | line_slope_mv_per_v | <= 2 mV/V | 2.696 mV/V (ss 125C) | post-layout, every corner | #11 | As pre-layout (issue 11 redesign not done yet). |
+| bandgap | mc_sigma_pct | <= 0.5 % | 0.5155 % (mc_mm 27C 3.3V n=40) | pre-layout, every corner | #11 | The amplifier's offset reaches VREF multiplied by about 1 + R2/R1 = 11 (hand offset budget 0.51 %, pair 3.8 mV and load 2.9 mV of VREF); the pair and loads need about twice the area for 0.5 % (issue 11 redesign, not done yet). |
 | bandgap | dose_pnp_x3_pct | <= 1 % | not measured | pre-layout, every corner | #11 | Measured only by the dose model (make dose, docs/dose-report.md: VREF +5.0 % at tt 27 C with the PNP base current x3), not yet a figure of the characterisation; needs base-current compensation (issue 11, not designed yet). |
 | bandgap | dose_leak_regulates | >= 1 | not measured | pre-layout, every corner | #11 | Measured only by the dose model (make dose, docs/dose-report.md): the loop loses regulation at 1e-8 A/um of n+p drain leakage (tt 27 C); target: regulation kept up to 1e-8 A/um at every corner (issue 11, not designed yet). |
 | ldo | pm_deg | >= 55 deg | 49.42 deg (ff -40C 5.5V 0mA drain) | pre-layout, every corner | #15 | The worse of the two breaks is the pass-drain break at 0 mA (every loop opened): the current-buffer paths (CCN into the NMOS cascode source, CCP into the PMOS one) add a pole at gm/C of the cascode near the local loop's crossover; more cascode current (Iq) or less compensation capacitance (dip) would buy it: MP3/MP4 at 17 units instead of 15 (issue 12) raised it from 46.9 to 49.4 deg at ff -40 C, 5.5 V and took Iq to 48.2 of 50 uA. |
 | ldo | dip_mv | <= 100 mV | 134.3 mV (ss 125C 2.5V) | pre-layout, every corner | #15 | The dip is set by how fast the current-buffer path (CCN into the NMOS cascode's source) can pull the pass gate down; at the slow hot corner its gm and the pass device's gm are lowest. Meeting 100 mV there needs more cascode current than the 50-uA quiescent budget leaves (17 units of MP3/MP4 gave 142 -> 134 mV at 48.2 uA), or a class-B accelerator; more CCN costs phase margin (CCN 16: 43 deg) and more output capacitance does not help (CO 84: 143 mV). |
-| ldo | psrr_1k_db | >= 40 dB | 32.08 dB (ss 125C 5.5V 0mA) | pre-layout, every corner | #15 | At 0 mA and 5.5 V the output branch's NMOS cascode (MNC6, L 2) sees 4.5 V and loses output resistance, so the pass gate does not follow VIN and the loop must cancel the difference; the hand analysis without that effect predicts 53 dB for the LDO alone. A longer cascode (L 4) gave 36 dB but a 160-mV dip; a protected (stacked) cascode is the next step. |
+| ldo | psrr_1k_db | >= 40 dB | 32.09 dB (ss 125C 5.5V 0mA) | pre-layout, every corner | #15 | At 0 mA and 5.5 V the output branch's NMOS cascode (MNC6, L 2) sees 4.5 V and loses output resistance, so the pass gate does not follow VIN and the loop must cancel the difference; the hand analysis without that effect predicts 53 dB for the LDO alone. A longer cascode (L 4) gave 36 dB but a 160-mV dip; a protected (stacked) cascode is the next step. |
 | ldo | pm_deg | >= 55 deg | 53.23 deg (ff -40C 5.5V 0mA drain) | post-layout, every corner | #12 | As pre-layout (issue 15): the pass-drain break at 0 mA, ff -40 C, has the least margin; the extracted wiring adds capacitance on the pass gate x and the cascode sources, which lowers it further. Not redesigned in the layout issue. |
 | ldo | dip_mv | <= 100 mV | 142.6 mV (ss 125C 2.5V) | post-layout, every corner | #12 | As pre-layout (issue 15): the current-buffer path's current sets the dip at ss 125 C, 2.5 V; the extracted pass-gate capacitance (x, about 0.2 pF of wiring) slows it a little more. |
 | ldo | overshoot_mv | <= 100 mV | 105.1 mV (ss 125C 2.5V 5->0mA) | post-layout, every corner | #12 | As pre-layout (issue 15): the pass gate's pull-up on a load release is slowest at ss 125 C and 2.5 V. |
+| bandgap | trim_tc_ppm | <= 50 ppm/C | 72.71 ppm/C (mc_mm seed 17 code -2 3.3V -40..125C) | pre-layout, every corner | #14 | Box TC (-40/27/125 C, 3.3 V) of every Monte Carlo sample the trim moved away from code 000 (the TC limit of the bandgap). The untrimmed spread is mostly a constant error (the amplifier's threshold mismatch, docs/trim-analysis.md), and the trim acts on the PTAT gain R2/R1: it turns a constant error into a slope of about 12 ppm/C per code. Measured (make and make test, 40 seeds, schematic): the procedure moved 27 samples, 10 of them above 50 ppm/C, worst 72.7 ppm/C (seed 17, code -2); the samples trimmed down (codes -1..-3, VREF high) get worse (37-73 ppm/C), those trimmed up (codes +1, +2) better (19-42 ppm/C), because the untrimmed core already leans one way (box TC about 36 ppm/C at tt). Met once the constant part of the spread is smaller (issue 11's amplifier) or the trim acts on a constant (offset) term. |
 
-17 of 32 targets not met (15 met).
+17 of 33 targets not met (16 met).
