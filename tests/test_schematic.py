@@ -129,7 +129,11 @@ def test_no_dangling_or_unnamed_net(sim):
 
 
 def test_divider_chain(sim):
-    """R1: 11 units VOUT -> FB, R2: 23 units FB -> VSS, each unit a two-terminal link."""
+    """R1 (VOUT -> FB) and R2 (FB -> VSS) are chains of their own units, each unit a
+    two-terminal link, and their counts give 1.8 V from the bandgap's nominal VREF
+    (spec/bandgap.csv vref_nom_v) within 0.1 %."""
+    from impar.ldo_hand import vref_nominal
+
     units = [(n, nodes) for n, nodes, m, _p in flatten(sim) if m == R573 and "DUM" not in n]
     adj = defaultdict(list)
     for _n, (a, b, body) in units:
@@ -147,7 +151,12 @@ def test_divider_chain(sim):
         return k
 
     assert all(len(v) <= 2 for n, v in adj.items() if n not in ("FB",)), "the divider branches"
-    assert (hops("VOUT", "FB"), hops("FB", "VSS")) == (11, 23)
+    n1 = sum(1 for n, _ in units if re.search(r"R1\[\d+\]$", n))
+    n2 = sum(1 for n, _ in units if re.search(r"R2\[\d+\]$", n))
+    assert n1 and n2 and n1 + n2 == len(units), [n for n, _ in units]
+    assert (hops("VOUT", "FB"), hops("FB", "VSS")) == (n1, n2)
+    vout = vref_nominal() * (1 + n1 / n2)
+    assert abs(vout / 1.8 - 1) < 1e-3, f"{n1}/{n2} units: {vout:.4f} V from VREF {vref_nominal():.4f} V"
 
 
 def test_dummies_tied_off(sim):

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {ldo: capless 1.8 V LDO (v2)  VIN 2.5-5.5 V, 0-5 mA, VREF 1.22 V from the bandgap} -1000 -640 0 0 0.55 0.55 {}
+T {ldo: capless 1.8 V LDO (v2)  VIN 2.5-5.5 V, 0-5 mA, VREF 1.238 V from the bandgap} -1000 -640 0 0 0.55 0.55 {}
 T {bias -> error amplifier -> pass gate X -> VOUT;
-the divider returns FB = VOUT x 23/34 to the amplifier} -1000 -580 0 0 0.35 0.35 {}
+the divider returns FB = VOUT x 22/32 to the amplifier} -1000 -580 0 0 0.35 0.35 {}
 T {CCN 12 x 20x20 MIM (9.8 pF), VOUT -> s6: dip path.
 A fall of VOUT pulls s6 down; MNC6 passes the charge
 to X at once, X falls and MP conducts more.} -120 230 0 0 0.3 0.3 {}

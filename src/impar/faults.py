@@ -95,8 +95,8 @@ FAULTS = {
         "cout_small": ("XCO", _set(m=40, MF=40),
                        "output capacitor at 40 of 56 units -> on-chip output capacitance"),
         "ratio": (("XR2[10]", "XR2[11]"), _set(L=0.3),
-                  "two of the 23 lower divider units almost shorted (L 0.3 um) -> output voltage"),
-        "div_low": (tuple(f"XR{k}[{i}]" for k, n in ((1, 11), (2, 23)) for i in range(n)), _set(L=3.55),
+                  "two of the 22 lower divider units almost shorted (L 0.3 um) -> output voltage"),
+        "div_low": (tuple(f"XR{k}[{i}]" for k, n in ((1, 10), (2, 22)) for i in range(n)), _set(L=3.55),
                     "every divider unit at a third of its length (same ratio, three times the current) -> "
                     "quiescent current"),
         "softstart_slow": ("XCS", _set(m=300, MF=300),

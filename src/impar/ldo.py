@@ -749,6 +749,10 @@ def condition_figures(conds: list[Condition]) -> dict:
             if vin == VIN_NOM:
                 p = c.power[vin]
                 add("iq_3v3_ua", f"{c.label} 3.3V 0mA", -(p["ivin0"] + p["ibg0"]) * 1e6)
+            vref = c.nodes.get((vin, 0.0), {}).get("vref")
+            if vref:
+                add("vref_v", f"{c.label} {vin:g}V 0mA", vref)
+                add("gain_vv", f"{c.label} {vin:g}V 0mA", c.vout(vin, 0.0) / vref)
         if c.dc:
             for load in sorted(c.dc):
                 for v in (2.5, 5.5):
@@ -918,6 +922,67 @@ def _f(v, nd=3):
     return f"{v:.{nd}g}"
 
 
+def divider_text(hand: dict, figs: dict) -> list[str]:
+    """The divider and the bias current against the bandgap's nominal VREF (hand beside simulation)."""
+    from .ldo_hand import DIV_MAX_UNITS, DIV_TOL, V_OUT as V_OUT_NOM
+
+    d, sz = hand["divider"], hand["sizes"]
+    tt = next((c for k, c in hand["corners"].items() if k.startswith("tt")), None)
+    n = d["n1"] + d["n2"]
+    gain = {lab: v for lab, v in figs.get("gain_vv", [])}
+    vref = {lab: v for lab, v in figs.get("vref_v", [])}
+    vout = {lab: v for lab, v in figs.get("vout_v", [])}
+    L = ["### Divider: VOUT = VREF (1 + R1/R2)\n",
+         f"The bandgap's nominal VREF is {d['vref']:.4f} V (the centre of spec/bandgap.csv vref_nom_v, tt 27 C 3.3 V). "
+         f"VOUT = {V_OUT_NOM:g} V needs R1/R2 = {V_OUT_NOM:g} / VREF - 1 = {d['ratio_need']:.4f}. The divider "
+         f"(blocks/ldo/ldo_div.sch) is {d['n1']} upper and {d['n2']} lower identical units of "
+         f"{sz['r_model'].replace('sky130_fd_pr__', '')} L = {sz['L_r']:g} um: R1/R2 = {d['ratio_have']:.4f}, ideal VOUT "
+         f"{d['vout_have']:.4f} V ({d['err_have'] * 100:+.3f} %). Ratios of like units hold over process and "
+         "temperature; the amplifier's offset and finite loop gain add to the ideal figure (simulated below).\n"]
+    if d["within"] and tt:
+        L.append(f"Strings of identical units within {DIV_TOL * 100:g} % of {V_OUT_NOM:g} V (at most "
+                 f"{DIV_MAX_UNITS} units), with the divider current at {V_OUT_NOM:g} V scaled from the "
+                 f"{n}-unit string's {tt['i_div'] * 1e6:.2f} uA (tt, kit deck):\n")
+        L.append("| upper / lower units | R1/R2 | ideal VOUT | divider current |\n|---|---|---|---|")
+        for c in d["within"]:
+            mark = " (the schematic)" if (c["n1"], c["n2"]) == (d["n1"], d["n2"]) else ""
+            L.append(f"| {c['n1']} / {c['n2']}{mark} | {c['n1'] / c['n2']:.4f} | {c['vout']:.4f} V | "
+                     f"{tt['i_div'] * n / c['total'] * 1e6:.1f} uA |")
+        L.append("")
+        L.append("The fewest units give the most current (the divider is part of the quiescent current, iq_ua) "
+                 "and the most units the most area and the least current through the pass device at no load.\n")
+    rows = []
+    for key in hand["corners"]:
+        for v in VINS:
+            lab = f"{key} {v:g}V 0mA"
+            if lab in gain:
+                rows.append(f"| {lab} | {vref[lab]:.4f} | {vout.get(f'{key} 0mA {v:g}V', float('nan')):.4f} | "
+                            f"{gain[lab]:.4f} | {(gain[lab] / (1 + d['ratio_have']) - 1) * 100:+.3f} % |")
+    if rows:
+        L.append("Simulated (the bandgap feeding the LDO, power-up bench, 0 mA):\n")
+        L.append("| condition | VREF (V) | VOUT (V) | VOUT / VREF | against 1 + n1/n2 |\n|---|---|---|---|---|")
+        L += rows + [""]
+    L.append("### Bias current from VREF\n")
+    rb = hand["corners"]
+    L.append(f"MB0 (W {sz['W_mb0']:g} / L {sz['L_mb0']:g}) follows VREF over RB "
+             f"({sz['rb_model'].replace('sky130_fd_pr__', '')} L = {sz['L_rb']:g} um): I = (VREF - VGS) / RB is the "
+             "unit current that MB1 mirrors into the amplifier (tail, folded branches), the hold-off and the cascode "
+             "biases, so the quiescent current scales with it. Kit deck at the nominal VREF:\n")
+    L.append("| corner | I unit | VGS | V(RB) | (dI/I) / (dVREF/VREF) sim | hand, VGS fixed: VREF / V(RB) |\n"
+             "|---|---|---|---|---|---|")
+    for key, c in rb.items():
+        L.append(f"| {key} | {c['i_bias'] * 1e6:.3f} uA | {c['vgs_bias']:.3f} V | {c['v_rb'] * 1e3:.0f} mV | "
+                 f"{c['bias_sens']:.2f} | {c['bias_sens_fixed_vgs']:.2f} |")
+    L.append("")
+    frac = [c["v_rb"] / d["vref"] * 100 for c in rb.values()]
+    sens = [c["bias_sens"] for c in rb.values()]
+    L.append(f"Only {min(frac):.0f}-{max(frac):.0f} % of VREF stands across RB, so a relative change of VREF reaches "
+             f"the bias current {min(sens):.1f}-{max(sens):.1f} times enlarged: RB is sized for the bandgap's nominal "
+             "VREF, and a new nominal needs RB scaled by (VREF_new - VGS) / (VREF_old - VGS) to keep the quiescent "
+             "current (iq_ua).\n")
+    return L
+
+
 def write_report(conds, figs, hand, probe, extra, dut="sch"):
     """docs/ldo-results.md from measured numbers only (nothing typed)."""
     from . import spec
@@ -984,7 +1049,8 @@ def write_report(conds, figs, hand, probe, extra, dut="sch"):
     L.append("")
     L.append("## Reported figures (no limit)\n")
     rep = ["line_mv_per_v", "gm_db", "ugf_mhz", "ring_mv", "undershoot_mv", "dip_fast_mv", "overshoot_fast_mv",
-           "iq_3v3_ua", "iq_bandgap_ua", "start_pass_peak_v", "mc_vout_mean_v", "mc_vout_sigma_pct", "ramp_agree_mv"]
+           "iq_3v3_ua", "iq_bandgap_ua", "vref_v", "gain_vv", "start_pass_peak_v", "mc_vout_mean_v",
+           "mc_vout_sigma_pct", "ramp_agree_mv"]
     L.append("| figure | condition: value |\n|---|---|")
     for k in rep:
         if k in figs:
@@ -1013,6 +1079,7 @@ def write_report(conds, figs, hand, probe, extra, dut="sch"):
                  f"{c['psrr_ldo_1k_db']:.0f} / {_f(sim_psrr.get(f'{key} 5.5V 0mA'))} dB | "
                  f"{c['dip_charge_mv']:.0f} / {_f(sim_dip.get(f'{key} 3.3V'))} mV |")
     L.append("")
+    L += divider_text(hand, figs)
     ic_tt = next((c["i_casc"] for k, c in hand["corners"].items() if k.startswith("tt")), float("nan"))
     L.append("Large-signal account of the load step (0 -> 5 mA in 100 ns, slope "
              f"{hand['slope']:.3g} A/s): with nothing responding VOUT falls S t^2 / (2 Cout), 100 mV after "

@@ -30,6 +30,52 @@ DIP_SPEC, DIP_TARGET = 0.150, 0.100
 IQ_SPEC = 50e-6
 X_MIN = 0.5              # lowest pass-gate voltage the folded cascode holds (two VDSAT above VSS)
 CORNERS = (("tt", 27), ("ss", 125), ("ff", -40))
+BIAS_SWEEP = 0.03        # V: the bias deck sweeps VREF this far either side of its nominal
+DIV_MAX_UNITS = 48       # the divider strings considered: at most this many identical units in all
+DIV_TOL = 1e-3           # a string whose ideal VOUT is within 0.1 % of 1.8 V is good enough
+
+
+def vref_nominal() -> float:
+    """The bandgap's nominal VREF (tt 27 C 3.3 V): the centre of spec/bandgap.csv vref_nom_v,
+    the value the bandgap is designed to and the LDO's divider is sized from."""
+    from . import spec
+
+    row = {r.key: r for r in spec.load("bandgap")}.get("vref_nom_v")
+    if row is None or row.active_min is None or row.active_max is None:
+        raise KeyError("spec/bandgap.csv: no vref_nom_v row with both limits (the bandgap's nominal VREF)")
+    return (row.active_min + row.active_max) / 2
+
+
+def divider_choice(vref: float, vout: float = V_OUT, max_units: int = DIV_MAX_UNITS) -> list[dict]:
+    """Strings of identical units, n1 upper (VOUT -> FB) and n2 lower (FB -> VSS), with the
+    ideal VOUT = VREF (1 + n1/n2) of each: for every total up to max_units the n1 nearest
+    the needed ratio R1/R2 = VOUT/VREF - 1; sorted by total, then by error."""
+    need = vout / vref - 1
+    out = []
+    for total in range(2, max_units + 1):
+        # n1 / (total - n1) = need  ->  n1 = total need / (1 + need)
+        n1 = round(total * need / (1 + need))
+        n2 = total - n1
+        if n1 < 1 or n2 < 1:
+            continue
+        v = vref * (1 + n1 / n2)
+        out.append({"n1": n1, "n2": n2, "total": total, "vout": v, "err": v / vout - 1})
+    return out
+
+
+def divider_hand(sz: dict | None = None, vref: float | None = None) -> dict:
+    """The divider against the bandgap's nominal VREF: the ratio VOUT needs, the string the
+    schematic has and its ideal VOUT, and the smallest string of identical units within
+    DIV_TOL (the amplifier's offset and finite gain add to this: see the simulation)."""
+    sz = sz or sizes()
+    vref = vref_nominal() if vref is None else vref
+    need = V_OUT / vref - 1
+    have = sz["n_r1"] / sz["n_r2"]
+    cands = divider_choice(vref)
+    good = [c for c in cands if abs(c["err"]) <= DIV_TOL]
+    return {"vref": vref, "ratio_need": need, "ratio_have": have, "vout_have": vref * (1 + have),
+            "err_have": vref * (1 + have) / V_OUT - 1, "n1": sz["n_r1"], "n2": sz["n_r2"],
+            "smallest": good[0] if good else None, "within": good}
 
 
 def _inst(insts, suffix: str) -> flat.Inst:
@@ -55,7 +101,14 @@ def sizes() -> dict:
     mp4, mnc6 = _inst(insts, "xmp4"), _inst(insts, "xmnc6")
     r1 = [i for i in insts if i.name.split(".")[-1].startswith("xr1[")]
     r2 = [i for i in insts if i.name.split(".")[-1].startswith("xr2[")]
-    return {"W_pass": _f(mp, "W") * _f(mp, "m", 1), "L_pass": _f(mp, "L"),
+    if not r1 or not r2:
+        raise KeyError("the LDO netlist has no divider units XR1[..] / XR2[..]")
+    units = {(i.model, _f(i, "L")) for i in r1 + r2}
+    if len(units) != 1:
+        raise KeyError(f"the divider's units are not identical: {sorted(units)}")
+    mb0, rb = _inst(insts, "xmb0"), _inst(insts, "xrb")
+    return {"W_mb0": _f(mb0, "W"), "L_mb0": _f(mb0, "L"), "L_rb": _f(rb, "L"), "rb_model": rb.model,
+            "W_pass": _f(mp, "W") * _f(mp, "m", 1), "L_pass": _f(mp, "L"),
             "W_in": _f(ma, "W") * _f(ma, "m", 1), "L_in": _f(ma, "L"),
             "tail_units": _f(mt, "m", 1), "src_units": _f(mp4, "m", 1), "casc_units": _f(mnc6, "m", 1),
             "W_casc": _f(mnc6, "W") * _f(mnc6, "m", 1), "L_casc": _f(mnc6, "L"),
@@ -93,6 +146,12 @@ Vgk gk 0 1
 XNK dk gk 0 0 sky130_fd_pr__nfet_g5v0d10v5 W={WK} L={LK} m=1
 * divider across 1.8 V
 {DIVIDER}
+* bias input (ldo_bias): MB0 with its gate at VREF over RB to VSS, drain held at 3 V;
+* VREF swept about the bandgap's nominal: I = (VREF - VGS) / RB and its sensitivity
+Vbr br 0 {VREFN}
+Vbd bd 0 3
+XBM0 bd br rbh 0 sky130_fd_pr__nfet_g5v0d10v5 W={WB} L={LB} m=1
+XBRB 0 rbh 0 {RBMODEL} L={LRB} mult=1 m=1
 .control
 option temp={TEMP}
 dc Vga 0 2.05 0.005
@@ -111,6 +170,9 @@ wrdata {WORK}/{TAG}_in in
 dc Vgk 0.3 1.6 0.001
 let ik = -i(Vdk)
 wrdata {WORK}/{TAG}_casc ik
+dc Vbr {VBLO} {VBHI} 0.001
+let ibias = -i(Vbd)
+wrdata {WORK}/{TAG}_bias ibias v(rbh)
 op
 let idiv = -i(Vdiv)
 echo "@r idiv=$&idiv"
@@ -119,7 +181,7 @@ echo "@r idiv=$&idiv"
 """
 
 
-def _deck(corner, temp, sz, tag):
+def _deck(corner, temp, sz, tag, vref):
     div = ["Vdiv d0 0 1.8"]
     n = sz["n_r1"] + sz["n_r2"]
     for i in range(n):
@@ -127,7 +189,10 @@ def _deck(corner, temp, sz, tag):
         div.append(f"XRD{i} d{i} {b} 0 {sz['r_model']} L={sz['L_r']:g} mult=1 m=1")
     rep = {"{CORNER}": corner, "{TEMP}": f"{temp:g}", "{WP}": f"{sz['W_pass']:g}", "{LP}": f"{sz['L_pass']:g}",
            "{WN}": f"{sz['W_in'] / 2:g}", "{LN}": f"{sz['L_in']:g}", "{WK}": f"{sz['W_casc']:g}",
-           "{LK}": f"{sz['L_casc']:g}", "{DIVIDER}": "\n".join(div), "{TAG}": tag}
+           "{LK}": f"{sz['L_casc']:g}", "{DIVIDER}": "\n".join(div), "{TAG}": tag,
+           "{VREFN}": f"{vref:.6g}", "{VBLO}": f"{vref - BIAS_SWEEP:.6g}", "{VBHI}": f"{vref + BIAS_SWEEP:.6g}",
+           "{WB}": f"{sz['W_mb0']:g}", "{LB}": f"{sz['L_mb0']:g}", "{RBMODEL}": sz["rb_model"],
+           "{LRB}": f"{sz['L_rb']:g}"}
     text = _DECK
     for k, v in rep.items():
         text = text.replace(k, v)
@@ -172,14 +237,16 @@ def probe_loop_hand() -> dict:
     return {"a0": a0, "f1": f1, "f2": f2, "ugf": ugf, "pm": pm}
 
 
-def ldo_hand(corners=CORNERS, i_unit: float = 1e-6) -> dict:
+def ldo_hand(corners=CORNERS, i_unit: float | None = None) -> dict:
     """Kit data at each corner and the design equations of the block.
 
     i_unit: the bias unit current (the tail is tail_units units, each folded branch carries
-    casc_units units); the bias generator sets about 1 uA (see the report's measured Iq)."""
+    casc_units units); None: the current MB0 and RB make from the bandgap's nominal VREF at
+    each corner (the bias deck), which MB1 (W/L 8/4, the unit) mirrors."""
     sz = sizes()
-    out = {"sizes": sz, "i_unit": i_unit}
-    jobs = [(_deck(c, t, sz, f"hand_{c}_{t:g}".replace("-", "m")), f"hand_{c}_{t:g}".replace("-", "m"))
+    vref = vref_nominal()
+    out = {"sizes": sz, "i_unit": i_unit, "vref_nom": vref, "divider": divider_hand(sz, vref)}
+    jobs = [(_deck(c, t, sz, f"hand_{c}_{t:g}".replace("-", "m"), vref), f"hand_{c}_{t:g}".replace("-", "m"))
             for c, t in corners]
     res = run_many(jobs, BUILD / "sim" / "ldo_hand", label="ldo hand", progress=False)
     beta = sz["n_r2"] / (sz["n_r1"] + sz["n_r2"])
@@ -195,6 +262,17 @@ def ldo_hand(corners=CORNERS, i_unit: float = 1e-6) -> dict:
         c["w_needed_um"] = sz["W_pass"] * I_LOAD / c["i_drop_at_xmin"]
         i_div = r.one("idiv")
         c["i_div"] = i_div
+        # bias: I = (VREF - VGS) / RB; its relative change per relative change of VREF is
+        # VREF / (VREF - VGS) for a fixed VGS (less, since VGS rises with the current)
+        b = r.wrdata(f"{tag}_bias")
+        vb, ib, vrb = b[:, 0], b[:, 1], b[:, 3]
+        c["i_bias"] = float(np.interp(vref, vb, ib))
+        c["v_rb"] = float(np.interp(vref, vb, vrb))
+        c["vgs_bias"] = vref - c["v_rb"]
+        c["bias_sens"] = float(np.interp(vref, vb, np.gradient(ib, vb))) * vref / c["i_bias"]
+        c["bias_sens_fixed_vgs"] = vref / c["v_rb"]
+        iu = c["i_bias"] if i_unit is None else i_unit
+        c["i_unit"] = iu
         for vin, name in ((3.3, "pass33"), (5.5, "pass55")):
             p = r.wrdata(f"{tag}_{name}")
             v, i = p[:, 0], p[:, 1]
@@ -203,9 +281,9 @@ def ldo_hand(corners=CORNERS, i_unit: float = 1e-6) -> dict:
             c[f"gm_p0_{vin:g}"] = _gm(v, i, i_div)
             c[f"gm_p5_{vin:g}"] = _gm(v, i, I_LOAD)
         n = r.wrdata(f"{tag}_in")
-        c["gm1"] = _gm(n[:, 0], n[:, 1], sz["tail_units"] * i_unit / 2)       # one input device
+        c["gm1"] = _gm(n[:, 0], n[:, 1], sz["tail_units"] * iu / 2)           # one input device
         k = r.wrdata(f"{tag}_casc")
-        ic = (sz["src_units"] - sz["tail_units"] / 2) * i_unit                 # cascode current
+        ic = (sz["src_units"] - sz["tail_units"] / 2) * iu                     # cascode current
         c["i_casc"] = ic
         c["gm_casc"] = _gm(k[:, 0], k[:, 1], ic)
         # drain conductance of the pass device at 0 mA, VIN 5.5 V (VDS 3.7 V vs 3.75 V)
