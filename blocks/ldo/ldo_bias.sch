@@ -11,10 +11,17 @@ with tau ~ 3 us. Start-up hold (m, hb from ldo_holdoff):
 while m is low, MSR is open (VREF off RS1) and MSS
 (gate hb = not m) holds vrf at 0; after the release
 vrf ramps from 0, so VOUT ramps up without overshoot.} -760 360 0 0 0.3 0.3 {}
-T {MB0 follows VREF: I = (VREF - Vgs) / RB ~ 1 uA,
+T {MB0 follows VREF: I = (VREF - Vgs) / RB ~ 0.85 uA,
 from power-up (it does not wait for the soft start).
 MB1 mirrors it on pb to MB2, MB4 and the PMOS
-sources of the amplifier and the hold-off.} -20 360 0 0 0.3 0.3 {}
+sources of the amplifier and the hold-off.
+RB L 34 (was 31): sized for VREF 1.238 V (bandgap v2).
+Only 0.19 V of VREF stands across RB, so VREF's
++17.8 mV (1.2203 -> 1.2381 V) raised I by 4-6 %
+and Iq to 50.2 uA at ss 125 C 5.5 V (limit 50).
+Hand: RB x (VREF_new - Vgs) / (VREF_old - Vgs)
+= 31 x 0.201 / 0.183 = 34.0 (tt, Vgs 1.037 V);
+simulated Iq 48.6 uA at ss 125 C 5.5 V.} -20 360 0 0 0.3 0.3 {}
 T {nbias (MB3): NMOS tail bias.
 vcp (MB7, W=1) and vcn (MB5, W=1):
 cascode gate biases of the amplifier.} 580 360 0 0 0.3 0.3 {}
@@ -118,7 +125,7 @@ C {devices/lab_wire.sym} -600 -50 0 0 {name=l4 sig_type=std_logic lab=rs1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -480 170 0 0 {name=CS model=cap_mim_m3_1 W=20 L=20 MF=3 spiceprefix=X}
 C {devices/opin.sym} -200 40 0 0 {name=p5 lab=vrf}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -20 100 0 0 {name=MB0 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 200 0 0 {name=RB L=31 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 200 0 0 {name=RB L=34 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_wire.sym} 0 150 0 0 {name=l6 sig_type=std_logic lab=rb}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 20 -200 0 1 {name=MB1 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 -200 0 0 {name=MB2 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
