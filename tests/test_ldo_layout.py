@@ -155,8 +155,10 @@ def test_fault_is_caught(built, name):
     if name in ("pass_finger_open",):
         assert "do not match" in det, det
     if name == "div_unit_short":
-        # one of R1's 11 units shorted: VOUT = VREF (1 + 10/23), about 1.75 V, below the row
+        # one of R1's n1 units shorted: VOUT = VREF (1 + (n1 - 1)/n2) by hand (counts from the
+        # netlist, VREF from the same run), below the row; the fault acts as the hand says
         assert r["by"] == {"lvs": True, "vout": True}, r
+        assert abs(r["vout"] / r["vout_hand"] - 1) < 3e-3, r
 
 
 def test_faults_leave_the_layout_alone(built):

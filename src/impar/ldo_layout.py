@@ -403,7 +403,7 @@ def ringcheck(mag_dir: Path = MAG, tag: str = "clean") -> list[str]:
 # planted fault -> the checks that must each catch it
 FAULTS = {
     "pass_finger_open": "lvs",        # one pass finger's drain vias removed (its drain floats)
-    "div_unit_short": "lvs vout",     # metal1 across one divider unit (R1: VOUT 1.75 V)
+    "div_unit_short": "lvs vout",     # metal1 across one upper divider unit: VOUT = VREF (1 + (n1 - 1)/n2)
     "mim_quarter": "lvs cout",        # 14 of the 56 CO units deleted
     "well_spacing": "drc",            # hold-off n-well 1 um from the amplifier's
     "no_guard_ring": "ring",          # guard ring of the bias n block removed
@@ -432,7 +432,7 @@ def check_fault(name: str) -> dict:
     """Plant `name` and run every check that must catch it:
     {'caught': all caught, 'by': {check: caught}, 'detail': [...]}."""
     d = make_fault(name)
-    by, detail = {}, []
+    by, detail, out = {}, [], {}
     for kind in FAULTS[name].split():
         if kind == "drc":
             r = drc_details(d, tag=name)
@@ -472,9 +472,21 @@ def check_fault(name: str) -> dict:
             row = {r.key: r for r in spec.load("ldo")}["vout_v"]
             by[kind] = not (row.active_min <= v <= row.active_max)
             detail.append(f"vout_v: {v:.4f} V at tt 27 C 3.3 V 0 mA (row: {row.active_min:g} .. {row.active_max:g} V)")
+            out["vout"] = v
+            if name == "div_unit_short":
+                # hand: one of the schematic's n1 upper units shorted, VOUT = VREF (1 + (n1 - 1) / n2)
+                # with the VREF the bandgap gave in the same run
+                from .ldo_hand import sizes
+
+                sz = sizes()
+                vref = c.nodes[(ldo.VIN_NOM, 0.0)]["vref"]
+                out["vout_hand"] = vref * (1 + (sz["n_r1"] - 1) / sz["n_r2"])
+                detail.append(f"hand: VREF {vref:.4f} V x (1 + {sz['n_r1'] - 1}/{sz['n_r2']}) = {out['vout_hand']:.4f} V "
+                              f"(the intact string: x (1 + {sz['n_r1']}/{sz['n_r2']}) = "
+                              f"{vref * (1 + sz['n_r1'] / sz['n_r2']):.4f} V)")
         else:
             raise LayoutError(f"unknown check {kind}")
-    return {"caught": all(by.values()), "by": by, "detail": detail}
+    return {"caught": all(by.values()), "by": by, "detail": detail, **out}
 
 
 # ------------------------------------------------------------------ post-layout characterisation
@@ -645,7 +657,7 @@ CELL_TEXT = {
     "ld_hold_p": "hold-off PMOS: MSW (4 fingers), MXU, MHP, MHF; n-tap ring",
     "ld_ea_p": "amplifier PMOS: MP3/MP4 current sources in two rows ABAB.. / BABA.. (common centroid); cascodes MPC3, MPC4 side by side (MPC4, drain x, at the port end); n-tap ring, rungs, tap columns",
     "ld_ea_n": "amplifier NMOS: cascodes MNC5, MNC6 (MNC6 at the port end); MN5/MN6 two rows ABAB.. / BABA..; input pair MA_DUM1 MA1 MA2 MA2 MA1 MA_DUM2 (common centroid with its dummies); tail MT; p-tap ring",
-    "ld_div": "divider: the 11 R1 units spread evenly among the 23 R2 units in one row (interdigitated, chain order kept), R_DUM1 / R_DUM2 at the row ends; p-tap ring",
+    "ld_div": "divider: the {n1} R1 units spread evenly among the {n2} R2 units in one row (interdigitated, chain order kept), R_DUM1 / R_DUM2 at the row ends; p-tap ring",
     "ld_bias_p": "bias PMOS MB1, MB2, MB4, MB7; n-tap ring",
     "ld_bias_n": "bias NMOS MB0, MB3, MB6, MB5, start-up MSR, MSS; p-tap ring",
     "ld_hold_n": "hold-off inverter NMOS MHN; p-tap ring",
@@ -716,7 +728,11 @@ def report(faults: bool = True, sim: bool = True) -> Path:
          "stubs, tracks, buses and spines.  Sizes come from the xschem LVS netlist (impar.ldo_layout.generator_netlist); "
          "every device drawn, dummies included, is a device of the schematic.", "",
          "| cell | content | instances |", "|---|---|---|"]
+    from .ldo_hand import sizes
+
+    sz = sizes()
     for cell, text in CELL_TEXT.items():
+        text = text.format(n1=sz["n_r1"], n2=sz["n_r2"])
         n = len(re.findall(r"^use ", (MAG / f"{cell}.mag").read_text(), re.M))
         L.append(f"| `{cell}` | {text} | {n} |")
     w, h = size_um()

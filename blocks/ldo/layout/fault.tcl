@@ -4,7 +4,7 @@
 #   pass_finger_open  the via1 column of one pass-device finger's drain stripe
 #                     removed: that finger's drain floats                 -> LVS (dropout reported)
 #   div_unit_short    metal1 strapped across one unit of the divider (R1,
-#                     VOUT side: VOUT falls by 1/34)                     -> LVS and the vout_v row
+#                     VOUT side: VOUT = VREF (1 + (n1 - 1)/n2))          -> LVS and the vout_v row
 #   mim_quarter       a quarter of the output capacitor CO (14 of 56 units)
 #                     deleted                                            -> LVS and the cout_pf row
 #   well_spacing      hold-off p block moved down: its n-well 1 um from the

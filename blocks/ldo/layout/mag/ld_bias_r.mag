@@ -3,9 +3,9 @@ tech sky130A
 magscale 1 2
 timestamp 1700000000
 << checkpaint >>
-rect -840 15846 2060 22746
-rect -840 6294 2370 15846
-rect -840 -606 2060 6294
+rect -840 16146 2060 22746
+rect -840 5994 2370 16146
+rect -840 -606 2060 5994
 << psubdiff >>
 rect 0 22277 1530 22320
 rect 0 22243 40 22277
@@ -67,7 +67,7 @@ rect 481 21654 491 21706
 rect 419 21644 491 21654
 rect 425 21420 485 21644
 rect 735 21420 795 21824
-rect 1045 14520 1105 22004
+rect 1045 14820 1105 22004
 rect 425 496 485 720
 rect 735 496 795 720
 rect 419 486 491 496
@@ -78,7 +78,7 @@ rect 729 486 801 496
 rect 729 434 739 486
 rect 791 434 801 486
 rect 729 424 801 434
-rect 1045 316 1105 7620
+rect 1045 316 1105 7320
 rect 1039 306 1111 316
 rect 1039 254 1049 306
 rect 1101 254 1111 306
@@ -148,10 +148,10 @@ rect 1434 34 1444 86
 rect 1496 34 1530 86
 rect 1434 24 1530 34
 rect 1470 10 1530 24
-use ld_rxh0p35_l31  RB
+use ld_rxh0p35_l34  RB
 timestamp 1700000000
 transform 1 0 1075 0 1 11070
-box -35 -3516 35 3516
+box -35 -3816 35 3816
 use ld_rxh0p35_l100  RS1
 timestamp 1700000000
 transform 1 0 765 0 1 11070

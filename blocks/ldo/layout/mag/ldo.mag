@@ -6,7 +6,7 @@ timestamp 1700000000
 rect -10432 -3127 1260 1260
 rect -66392 -24448 1260 -3127
 rect -47172 -42178 1260 -24448
-rect -51756 -49496 1260 -42178
+rect -48984 -49496 1260 -42178
 rect -7444 -51963 1260 -49496
 rect -8796 -58481 1260 -51963
 rect -2416 -58579 1260 -58481
@@ -395,62 +395,60 @@ rect 0 -43470 7560 -43448
 rect 0 -43526 7492 -43470
 rect 7548 -43526 7560 -43470
 rect 0 -43548 7560 -43526
-rect -40504 -43728 -40484 -43708
-rect -32188 -43728 -32168 -43708
-rect -22486 -43728 -22466 -43708
-rect -14170 -43728 -14150 -43708
-rect -5854 -43728 -5834 -43708
-rect -44662 -43908 -44642 -43888
-rect -40504 -43908 -40484 -43888
-rect -36346 -43908 -36326 -43888
-rect -32188 -43908 -32168 -43888
-rect -28030 -43908 -28010 -43888
-rect -24565 -43908 -24545 -43888
-rect -20407 -43908 -20387 -43888
-rect -16249 -43908 -16229 -43888
-rect -12091 -43908 -12071 -43888
-rect -7933 -43908 -7913 -43888
-rect -3775 -43908 -3755 -43888
+rect -37732 -43728 -37712 -43708
+rect -34267 -43728 -34247 -43708
+rect -28030 -43728 -28010 -43708
+rect -19714 -43728 -19694 -43708
+rect -10012 -43728 -9992 -43708
+rect 7162 -43868 7238 -43860
+rect 0 -43870 7240 -43868
+rect -41890 -43908 -41870 -43888
+rect -37039 -43908 -37019 -43888
+rect -30109 -43908 -30089 -43888
+rect -25951 -43908 -25931 -43888
+rect -21793 -43908 -21773 -43888
+rect -17635 -43908 -17615 -43888
+rect -14170 -43908 -14150 -43888
+rect -10012 -43908 -9992 -43888
+rect -5854 -43908 -5834 -43888
+rect -1923 -43908 -1903 -43888
+rect 0 -43926 7172 -43870
+rect 7228 -43926 7240 -43870
+rect 0 -43928 7240 -43926
+rect 7162 -43936 7238 -43928
 rect 6842 -44048 6918 -44040
 rect 0 -44050 6920 -44048
-rect -23406 -44088 -23386 -44068
+rect -22020 -44088 -22000 -44068
 rect 0 -44106 6852 -44050
 rect 6908 -44106 6920 -44050
 rect 0 -44108 6920 -44106
 rect 6842 -44116 6918 -44108
 rect 0 -44230 7560 -44208
-rect -24792 -44268 -24772 -44248
+rect -23406 -44268 -23386 -44248
 rect 0 -44286 7492 -44230
 rect 7548 -44286 7560 -44230
 rect 0 -44308 7560 -44286
 rect 0 -47568 7560 -47546
-rect -24792 -47606 -24772 -47586
+rect -23406 -47606 -23386 -47586
 rect 0 -47624 7492 -47568
 rect 7548 -47624 7560 -47568
 rect 0 -47646 7560 -47624
-rect 7162 -47746 7238 -47738
-rect 0 -47748 7240 -47746
-rect -46741 -47786 -46721 -47766
-rect -42583 -47786 -42563 -47766
-rect -38425 -47786 -38405 -47766
-rect -34267 -47786 -34247 -47766
-rect -30109 -47786 -30089 -47766
-rect -26644 -47786 -26624 -47766
-rect -22486 -47786 -22466 -47766
-rect -18328 -47786 -18308 -47766
-rect -14170 -47786 -14150 -47766
-rect -10012 -47786 -9992 -47766
-rect -5854 -47786 -5834 -47766
-rect -1923 -47786 -1903 -47766
-rect 0 -47804 7172 -47748
-rect 7228 -47804 7240 -47748
-rect 0 -47806 7240 -47804
-rect 7162 -47814 7238 -47806
-rect -44662 -47966 -44642 -47946
-rect -36346 -47966 -36326 -47946
-rect -27337 -47966 -27317 -47946
-rect -18328 -47966 -18308 -47946
-rect -10012 -47966 -9992 -47946
+rect -43969 -47786 -43949 -47766
+rect -39811 -47786 -39791 -47766
+rect -36346 -47786 -36326 -47766
+rect -32188 -47786 -32168 -47766
+rect -28030 -47786 -28010 -47766
+rect -23872 -47786 -23852 -47766
+rect -19714 -47786 -19694 -47766
+rect -14863 -47786 -14843 -47766
+rect -7933 -47786 -7913 -47766
+rect -3775 -47786 -3755 -47766
+rect -41890 -47966 -41870 -47946
+rect -32188 -47966 -32168 -47946
+rect -23872 -47966 -23852 -47946
+rect -15556 -47966 -15536 -47946
+rect -12091 -47966 -12071 -47946
+rect -5854 -47966 -5834 -47946
 rect 0 -48148 7560 -48126
 rect 0 -48204 7492 -48148
 rect 7548 -48204 7560 -48148
@@ -785,10 +783,10 @@ rect 7492 -42406 7548 -42350
 rect 5572 -42586 5628 -42530
 rect 7492 -42806 7548 -42750
 rect 7492 -43526 7548 -43470
+rect 7172 -43926 7228 -43870
 rect 6852 -44106 6908 -44050
 rect 7492 -44286 7548 -44230
 rect 7492 -47624 7548 -47568
-rect 7172 -47804 7228 -47748
 rect 7492 -48204 7548 -48148
 rect 772 -49044 828 -48988
 rect 6212 -49264 6268 -49208
@@ -1133,14 +1131,13 @@ rect 6912 -37860 6940 -37796
 rect 6820 -44050 6940 -37860
 rect 6820 -44106 6852 -44050
 rect 6908 -44106 6940 -44050
-rect 6820 -44278 6940 -44106
 rect 7140 -31434 7260 -31262
 rect 7140 -31490 7172 -31434
 rect 7228 -31490 7260 -31434
-rect 7140 -47748 7260 -31490
-rect 7140 -47804 7172 -47748
-rect 7228 -47804 7260 -47748
-rect 7140 -47976 7260 -47804
+rect 7140 -43870 7260 -31490
+rect 7140 -43926 7172 -43870
+rect 7228 -43926 7260 -43870
+rect 7140 -44098 7260 -43926
 rect 7420 -31614 7620 -31090
 rect 7420 -31670 7492 -31614
 rect 7548 -31670 7620 -31614
@@ -1165,12 +1162,8 @@ rect 7548 -42806 7620 -42750
 rect 7420 -43470 7620 -42806
 rect 7420 -43526 7492 -43470
 rect 7548 -43526 7620 -43470
+rect 6820 -44278 6940 -44106
 rect 7420 -44230 7620 -43526
-rect 7420 -44286 7492 -44230
-rect 7548 -44286 7620 -44230
-rect 7420 -47568 7620 -44286
-rect 7420 -47624 7492 -47568
-rect 7548 -47624 7620 -47568
 rect 6500 -56969 6532 -56913
 rect 6588 -56969 6620 -56913
 rect 6500 -60451 6620 -56969
@@ -1186,6 +1179,11 @@ rect 6500 -114316 6620 -60507
 rect 6500 -114380 6528 -114316
 rect 6592 -114380 6620 -114316
 rect 6500 -114548 6620 -114380
+rect 7420 -44286 7492 -44230
+rect 7548 -44286 7620 -44230
+rect 7420 -47568 7620 -44286
+rect 7420 -47624 7492 -47568
+rect 7548 -47624 7620 -47568
 rect 7420 -48148 7620 -47624
 rect 7420 -48204 7492 -48148
 rect 7548 -48204 7620 -48148
@@ -1392,8 +1390,8 @@ transform 1 0 8320 0 1 -129368
 box 0 600 4972 15100
 use ld_div  ld_div_0
 timestamp 1700000000
-transform 1 0 -50496 0 1 -48236
-box 0 0 50496 4798
+transform 1 0 -47724 0 1 -48236
+box 0 0 47724 4798
 use ld_ea_n  ld_ea_n_0
 timestamp 1700000000
 transform 1 0 -45912 0 1 -42838
@@ -1462,42 +1460,40 @@ rlabel metal2 -22533 -26336 -22513 -26316 0 d3
 rlabel metal2 -16806 -26516 -16786 -26496 0 s6
 rlabel metal2 -16557 -26696 -16537 -26676 0 x
 rlabel metal2 -22657 -24078 -22637 -24058 0 vcn
-rlabel metal2 -24792 -47606 -24772 -47586 0 VSS
-rlabel metal2 -46741 -47786 -46721 -47766 0 r2_0
-rlabel metal2 -44662 -47966 -44642 -47946 0 r1_9
-rlabel metal2 -42583 -47786 -42563 -47766 0 r2_2
-rlabel metal2 -38425 -47786 -38405 -47766 0 r2_4
-rlabel metal2 -36346 -47966 -36326 -47946 0 r1_7
-rlabel metal2 -34267 -47786 -34247 -47766 0 r2_6
-rlabel metal2 -30109 -47786 -30089 -47766 0 r2_8
-rlabel metal2 -27337 -47966 -27317 -47946 0 r1_5
-rlabel metal2 -26644 -47786 -26624 -47766 0 r2_10
-rlabel metal2 -22486 -47786 -22466 -47766 0 r2_12
-rlabel metal2 -18328 -47786 -18308 -47766 0 r1_3
-rlabel metal2 -18328 -47966 -18308 -47946 0 r2_14
-rlabel metal2 -14170 -47786 -14150 -47766 0 r2_16
-rlabel metal2 -10012 -47786 -9992 -47766 0 r1_1
-rlabel metal2 -10012 -47966 -9992 -47946 0 r2_18
-rlabel metal2 -5854 -47786 -5834 -47766 0 r2_20
-rlabel metal2 -1923 -47786 -1903 -47766 0 fb
-rlabel metal2 -24792 -44268 -24772 -44248 0 VSS
-rlabel metal2 -23406 -44088 -23386 -44068 0 VOUT
-rlabel metal2 -44662 -43908 -44642 -43888 0 r2_1
-rlabel metal2 -40504 -43908 -40484 -43888 0 r1_8
-rlabel metal2 -40504 -43728 -40484 -43708 0 r2_3
-rlabel metal2 -36346 -43908 -36326 -43888 0 r2_5
-rlabel metal2 -32188 -43908 -32168 -43888 0 r1_6
-rlabel metal2 -32188 -43728 -32168 -43708 0 r2_7
-rlabel metal2 -28030 -43908 -28010 -43888 0 r2_9
-rlabel metal2 -24565 -43908 -24545 -43888 0 r2_11
-rlabel metal2 -22486 -43728 -22466 -43708 0 r1_4
-rlabel metal2 -20407 -43908 -20387 -43888 0 r2_13
-rlabel metal2 -16249 -43908 -16229 -43888 0 r2_15
-rlabel metal2 -14170 -43728 -14150 -43708 0 r1_2
-rlabel metal2 -12091 -43908 -12071 -43888 0 r2_17
-rlabel metal2 -7933 -43908 -7913 -43888 0 r2_19
-rlabel metal2 -5854 -43728 -5834 -43708 0 r1_0
-rlabel metal2 -3775 -43908 -3755 -43888 0 r2_21
+rlabel metal2 -23406 -47606 -23386 -47586 0 VSS
+rlabel metal2 -43969 -47786 -43949 -47766 0 r2_0
+rlabel metal2 -41890 -47966 -41870 -47946 0 r1_8
+rlabel metal2 -39811 -47786 -39791 -47766 0 r2_2
+rlabel metal2 -36346 -47786 -36326 -47766 0 r2_4
+rlabel metal2 -32188 -47786 -32168 -47766 0 r1_6
+rlabel metal2 -32188 -47966 -32168 -47946 0 r2_6
+rlabel metal2 -28030 -47786 -28010 -47766 0 r2_8
+rlabel metal2 -23872 -47786 -23852 -47766 0 r1_4
+rlabel metal2 -23872 -47966 -23852 -47946 0 r2_10
+rlabel metal2 -19714 -47786 -19694 -47766 0 r2_12
+rlabel metal2 -14863 -47786 -14843 -47766 0 r1_2
+rlabel metal2 -15556 -47966 -15536 -47946 0 r2_14
+rlabel metal2 -12091 -47966 -12071 -47946 0 r2_16
+rlabel metal2 -7933 -47786 -7913 -47766 0 r2_18
+rlabel metal2 -5854 -47966 -5834 -47946 0 r1_0
+rlabel metal2 -3775 -47786 -3755 -47766 0 r2_20
+rlabel metal2 -23406 -44268 -23386 -44248 0 VSS
+rlabel metal2 -22020 -44088 -22000 -44068 0 VOUT
+rlabel metal2 -41890 -43908 -41870 -43888 0 r2_1
+rlabel metal2 -37039 -43908 -37019 -43888 0 r1_7
+rlabel metal2 -37732 -43728 -37712 -43708 0 r2_3
+rlabel metal2 -34267 -43728 -34247 -43708 0 r2_5
+rlabel metal2 -30109 -43908 -30089 -43888 0 r2_7
+rlabel metal2 -28030 -43728 -28010 -43708 0 r1_5
+rlabel metal2 -25951 -43908 -25931 -43888 0 r2_9
+rlabel metal2 -21793 -43908 -21773 -43888 0 r2_11
+rlabel metal2 -19714 -43728 -19694 -43708 0 r1_3
+rlabel metal2 -17635 -43908 -17615 -43888 0 r2_13
+rlabel metal2 -14170 -43908 -14150 -43888 0 r2_15
+rlabel metal2 -10012 -43908 -9992 -43888 0 r1_1
+rlabel metal2 -10012 -43728 -9992 -43708 0 r2_17
+rlabel metal2 -5854 -43908 -5834 -43888 0 r2_19
+rlabel metal2 -1923 -43908 -1903 -43888 0 fb
 rlabel metal2 -2858 -51513 -2838 -51493 0 VIN
 rlabel metal2 -2409 -51693 -2389 -51673 0 pb
 rlabel metal2 -1711 -51873 -1691 -51853 0 nbias
@@ -1569,7 +1565,7 @@ port 3 nsew
 << properties >>
 string blocktype top
 string trunk_d3 2720 -29204 -27126 -26326 -22428
-string trunk_fb 7200 -47776 -31462
+string trunk_fb 7200 -43898 -31462
 string trunk_hb 3040 -58959 -53503 -3387 -400
 string trunk_m 3360 -83399 -58101 -53683 -3027 -580
 string trunk_nbias 3680 -56041 -54043 -51863 -41100

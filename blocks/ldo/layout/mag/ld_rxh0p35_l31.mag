@@ -1,28 +1,0 @@
-magic
-tech sky130A
-magscale 1 2
-timestamp 1700000000
-<< checkpaint >>
-rect -1295 -4344 1295 4344
-<< xpolycontact >>
-rect -35 3084 35 3516
-rect -35 -3516 35 -3084
-<< xpolyres >>
-rect -35 -3084 35 3084
-<< viali >>
-rect -19 3101 19 3498
-rect -19 -3498 19 -3101
-<< metal1 >>
-rect -25 3498 25 3510
-rect -25 3101 -19 3498
-rect 19 3101 25 3498
-rect -25 3089 25 3101
-rect -25 -3101 25 -3089
-rect -25 -3498 -19 -3101
-rect 19 -3498 25 -3101
-rect -25 -3510 25 -3498
-<< properties >>
-string gencell sky130_fd_pr__res_xhigh_po_0p35
-string library sky130
-string parameters w 0.350 l 31 m 1 nx 1 wmin 0.350 lmin 0.50 class resistor rho 2000 val 178.218k dummy 0 dw 0.0 term 188.2 sterm 0.0 caplen 0 wmax 0.350 guard 0 glc 1 grc 1 gtc 1 gbc 1 compatible {sky130_fd_pr__res_xhigh_po_0p35  sky130_fd_pr__res_xhigh_po_0p69 sky130_fd_pr__res_xhigh_po_1p41  sky130_fd_pr__res_xhigh_po_2p85 sky130_fd_pr__res_xhigh_po_5p73} snake 0 full_metal 1 n_guard 0 hv_guard 0 vias 1 viagb 0 viagt 0 viagl 0 viagr 0
-<< end >>
