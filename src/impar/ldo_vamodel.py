@@ -5,7 +5,8 @@ The structure follows impar.vamodel (the bandgap's model): transistor_points() r
 schematic, fit() turns its points into the model's parameters, check() runs the compiled
 model at the same points, errors() compares the two.  What differs:
 
-  transistor_points()  tests/cases/ldo_va_fit.spice at tt, VREF an ideal 1.22 V source:
+  transistor_points()  tests/cases/ldo_va_fit.spice at tt, VREF an ideal source at the
+                       bandgap's nominal (spec/bandgap.csv vref_nom_v):
                        per temperature one ngspice process, per load one power-up and a
                        slow VIN ramp 5.5 -> 1.8 V, read on the VIN grid; and
                        tests/cases/ldo_va_step.spice, the 0 -> 5 -> 0 mA load step
@@ -26,13 +27,14 @@ from pathlib import Path
 import numpy as np
 
 from .ngspice import BUILD, ROOT, NgspiceError, fill, run_many
+from .ldo_hand import vref_nominal
 from .netlist import dut_file
 
 VA = ROOT / "blocks" / "ldo" / "model" / "ldo_va.va"
 OUT = BUILD / "ldo_va"
 
 CORNER = "tt"
-VREF = 1.22                      # the bench's ideal reference (the bandgap's nominal)
+VREF = vref_nominal()            # the bench's ideal reference: the bandgap's nominal (spec/bandgap.csv)
 TEMPS = (-40, 27, 125)
 VINS = (1.9, 1.95, 2.0, 2.05, 2.1, 2.2, 2.3, 2.5, 2.8, 3.3, 3.8, 4.2, 4.6, 5.0, 5.25, 5.5)
 LOADS_MA = (0.0, 0.25, 0.5, 1.0, 2.0, 3.5, 5.0)
@@ -538,7 +540,7 @@ def write_report(res: dict, pts: Points, va: Points) -> Path:
           "(ldo_dc.spice); a slower fall gives a lower VOUT there.",
           "- Start-up and soft start, the hold-off, and anything with VIN below 1.9 V.",
           "- PSRR, noise, process corners and mismatch (fitted at tt only).",
-          "- VREF other than through the gain term (fitted at 1.22 V).", "",
+          f"- VREF other than through the gain term (fitted at {VREF:g} V).", "",
           f"Runtime of the fit flow: {res['seconds']:.0f} s.", ""]
     REPORT.write_text("\n".join(L))
     return REPORT

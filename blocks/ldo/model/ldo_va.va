@@ -1,6 +1,6 @@
 // Behavioural model of the IMPAR capless LDO (blocks/ldo/ldo.sch) at its pins.
 // Its parameters are fitted from the transistor-level LDO at tt (VIN 1.9..5.5 V, load
-// 0..5 mA, -40/27/125 C, VREF 1.22 V) by src/impar/ldo_vamodel.py, which writes them
+// 0..5 mA, -40/27/125 C, VREF at the bandgap's nominal, 1.238 V) by src/impar/ldo_vamodel.py, which writes them
 // as the defaults below: `.model x ldo_va` with no parameters is the fitted LDO.
 // dT = T - 27 C, x = V(VIN), r = V(VREF), i = current the regulator delivers.
 //
@@ -30,28 +30,28 @@ module ldo_va(vin, vref, vout, vss);
   electrical vin, vref, vout, vss, nsrc, nlp;
 
   // fitted parameters: begin (written by impar.ldo_vamodel.write_params)
-  parameter real gain = 1.478002;
-  parameter real tc1 = -4.307939e-07;
-  parameter real kline = -0.0001054349;
-  parameter real rout = 0.01676702 from [0:inf);
-  parameter real vhi = 0.01341961;
-  parameter real shi = 0.5563546 from (0:inf);
-  parameter real thi = 0.005660559;
-  parameter real khi = 0.1107799;
-  parameter real ihi = 2.68888e-05 from (0:inf);
-  parameter real vlo = 2.168259;
-  parameter real slo = 0.08772762 from (0:inf);
-  parameter real klo = 0.02040547;
-  parameter real tlo = -0.001620863;
-  parameter real ron = 28.5091 from (0:inf);
-  parameter real tron = 0.001971551;
-  parameter real vsm = 0.01663454 from (0:inf);
-  parameter real iq0 = 4.08834e-05;
-  parameter real iqt1 = 0.002180029;
-  parameter real iqt2 = -6.712861e-07;
-  parameter real iqv = 0.0112086;
-  parameter real rpk = 26.03428 from (0:inf);
-  parameter real tau = 2.164422e-07 from (0:inf);
+  parameter real gain = 1.454299;
+  parameter real tc1 = -3.063871e-07;
+  parameter real kline = -9.352573e-05;
+  parameter real rout = 0.01696386 from [0:inf);
+  parameter real vhi = 0.01310663;
+  parameter real shi = 0.5538501 from (0:inf);
+  parameter real thi = 0.005666364;
+  parameter real khi = 0.1116606;
+  parameter real ihi = 2.849578e-05 from (0:inf);
+  parameter real vlo = 2.204544;
+  parameter real slo = 0.07879056 from (0:inf);
+  parameter real klo = 0.01972247;
+  parameter real tlo = -0.001519023;
+  parameter real ron = 28.56166 from (0:inf);
+  parameter real tron = 0.001958297;
+  parameter real vsm = 0.0164571 from (0:inf);
+  parameter real iq0 = 4.128178e-05;
+  parameter real iqt1 = 0.002051662;
+  parameter real iqt2 = -6.357466e-07;
+  parameter real iqv = 0.01089385;
+  parameter real rpk = 26.03351 from (0:inf);
+  parameter real tau = 2.145795e-07 from (0:inf);
   parameter real cout = 1.018105e-10 from [0:inf);
   // fitted parameters: end
 
