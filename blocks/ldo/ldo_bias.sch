@@ -11,7 +11,7 @@ with tau ~ 3 us. Start-up hold (m, hb from ldo_holdoff):
 while m is low, MSR is open (VREF off RS1) and MSS
 (gate hb = not m) holds vrf at 0; after the release
 vrf ramps from 0, so VOUT ramps up without overshoot.} -760 360 0 0 0.3 0.3 {}
-T {MB0 follows VREF: I = (VREF - Vgs) / RB ~ 0.85 uA,
+T {MB0 follows VREF: I = (VREF - Vgs) / RB ~ 0.8 uA,
 from power-up (it does not wait for the soft start).
 MB1 mirrors it on pb to MB2, MB4 and the PMOS
 sources of the amplifier and the hold-off.
