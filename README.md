@@ -137,21 +137,21 @@ _ldo, CI corners, measured 2026-12-16_
 
 | parameter | brief | active | worst measured | status |
 |---|---|---|---|---|
-| Output voltage | = 1.8 | 1.764 .. 1.836 | 1.816 V | PASS |
+| Output voltage | = 1.8 | 1.764 .. 1.836 | 1.815 V | PASS |
 | Load current range (maximum tested with VOUT in window) | >= 5 | >= 5 | 5 mA | PASS |
 | On-chip output capacitance (cap_mim_m3_1) | >= 100 | >= 100 | 101.8 pF | PASS |
-| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | <= 300 | <= 300 | 193.2 mV | PASS |
-| Quiescent current at no load (divider included; bandgap reported apart) | <= 50 | <= 50 | 48.19 uA | PASS |
-| Phase margin by loop-gain probe | >= 45 | >= 45 | 49.42 deg | PASS |
-| Output dip on a 0 to 5 mA step with a 100 ns edge | <= 150 | <= 150 | 134.3 mV | PASS |
-| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | (added) | 1.65 .. 1.95 | 1.661 V | PASS |
-| Output overshoot on a 5 to 0 mA step with a 100 ns edge | (added) | <= 150 | 98.67 mV | PASS |
-| Settling of VOUT to +-1 % of its DC value after either load step | (added) | <= 5 | 3.433 us | PASS |
-| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | (added) | <= 3 | 2.638 mV/mA | PASS |
-| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | (added) | >= 30 | 32.08 dB | PASS |
-| Peak VOUT during start-up | (added) | <= 1.95 | 1.816 V | PASS |
-| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | (added) | <= 100 | 47.81 us | PASS |
-| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | (added) | <= 0.333 | 0.1115 % | PASS |
+| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | <= 300 | <= 300 | 193.1 mV | PASS |
+| Quiescent current at no load (divider included; bandgap reported apart) | <= 50 | <= 50 | 48.62 uA | PASS |
+| Phase margin by loop-gain probe | >= 45 | >= 45 | 48.99 deg | PASS |
+| Output dip on a 0 to 5 mA step with a 100 ns edge | <= 150 | <= 150 | 133.8 mV | PASS |
+| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | (added) | 1.65 .. 1.95 | 1.663 V | PASS |
+| Output overshoot on a 5 to 0 mA step with a 100 ns edge | (added) | <= 150 | 98.93 mV | PASS |
+| Settling of VOUT to +-1 % of its DC value after either load step | (added) | <= 5 | 3.233 us | PASS |
+| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | (added) | <= 3 | 2.582 mV/mA | PASS |
+| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | (added) | >= 30 | 32.15 dB | PASS |
+| Peak VOUT during start-up | (added) | <= 1.95 | 1.815 V | PASS |
+| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | (added) | <= 100 | 44.91 us | PASS |
+| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | (added) | <= 0.333 | 0.1246 % | PASS |
 <!-- /status:ldo -->
 
 <!-- status:vthref -->

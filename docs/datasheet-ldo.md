@@ -23,83 +23,85 @@ Brief = the figure the brief asked for; active = the limit held (spec/ldo.csv, w
 
 | parameter | unit | brief | active | pre-layout worst | margin | status | post-layout worst | status |
 |---|---|---|---|---|---|---|---|---|
-| Output voltage | V | = 1.8 | 1.764 .. 1.836 | 1.816 | 0.02013 | PASS | 1.816 | PASS |
+| Output voltage | V | = 1.8 | 1.764 .. 1.836 | 1.815 | 0.0207 | PASS | 1.816 | PASS |
 | Load current range (maximum tested with VOUT in window) | mA | >= 5 | >= 5 | 5 | 0 | PASS | 5 | PASS |
 | On-chip output capacitance (cap_mim_m3_1) | pF | >= 100 | >= 100 | 101.8 | 1.811 | PASS | 101.8 | PASS |
-| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | 193.2 | 106.8 | PASS | 190.5 | PASS |
-| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | 48.19 | 1.812 | PASS | 48.13 | PASS |
-| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | 49.42 | 4.424 | PASS | 53.23 | PASS |
-| Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | 134.3 | 15.67 | PASS | 142.6 | PASS |
-| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | 1.661 | 0.01056 | PASS | 1.653 | PASS |
-| Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | 98.67 | 51.33 | PASS | 105.1 | PASS |
-| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | 3.433 | 1.567 | PASS | 3.608 | PASS |
-| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | 2.638 | 0.362 | PASS | 2.59 | PASS |
-| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | 32.08 | 2.084 | PASS | 32.09 | PASS |
-| Peak VOUT during start-up | V | (added) | <= 1.95 | 1.816 | 0.1339 | PASS | 1.817 | PASS |
-| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | 47.81 | 52.19 | PASS | 49.24 | PASS |
-| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | 0.1115 | 0.2215 | PASS | 0.1083 | PASS |
+| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | 193.1 | 106.9 | PASS | 190.7 | PASS |
+| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | 48.62 | 1.375 | PASS | 48.56 | PASS |
+| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | 48.99 | 3.99 | PASS | 53.09 | PASS |
+| Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | 133.8 | 16.16 | PASS | 142 | PASS |
+| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | 1.663 | 0.01296 | PASS | 1.655 | PASS |
+| Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | 98.93 | 51.07 | PASS | 105.4 | PASS |
+| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | 3.233 | 1.767 | PASS | 3.408 | PASS |
+| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | 2.582 | 0.418 | PASS | 2.562 | PASS |
+| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | 32.15 | 2.149 | PASS | 32.13 | PASS |
+| Peak VOUT during start-up | V | (added) | <= 1.95 | 1.815 | 0.1353 | PASS | 1.815 | PASS |
+| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | 44.91 | 55.09 | PASS | 46.47 | PASS |
+| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | 0.1246 | 0.2084 | PASS | 0.1256 | PASS |
 
 ### Measured at each condition (pre-layout)
 
 | parameter | unit | brief | active | measured (condition: value) | worst margin | status |
 |---|---|---|---|---|---|---|
-| Output voltage | V | = 1.8 | 1.764 .. 1.836 | tt 27C 0mA 2.5V: 1.803<br>tt 27C 1mA 2.5V: 1.804<br>tt 27C 5mA 2.5V: 1.804<br>tt 27C 0mA 3.3V: 1.804<br>tt 27C 1mA 3.3V: 1.805<br>tt 27C 5mA 3.3V: 1.805<br>tt 27C 0mA 5.5V: 1.816<br>tt 27C 1mA 5.5V: 1.812<br>tt 27C 5mA 5.5V: 1.809<br>tt 27C 0mA 2.5V ramp: 1.804<br>tt 27C 0mA 5.5V ramp: 1.816<br>tt 27C 5mA 2.5V ramp: 1.804<br>tt 27C 5mA 5.5V ramp: 1.809<br>ss 125C 0mA 2.5V: 1.794<br>ss 125C 1mA 2.5V: 1.795<br>ss 125C 5mA 2.5V: 1.794<br>ss 125C 0mA 3.3V: 1.795<br>ss 125C 1mA 3.3V: 1.795<br>ss 125C 5mA 3.3V: 1.795<br>ss 125C 0mA 5.5V: 1.813<br>ss 125C 1mA 5.5V: 1.804<br>ss 125C 5mA 5.5V: 1.8<br>ss 125C 0mA 2.5V ramp: 1.795<br>ss 125C 0mA 5.5V ramp: 1.813<br>ss 125C 5mA 2.5V ramp: 1.794<br>ss 125C 5mA 5.5V ramp: 1.8<br>ff -40C 0mA 2.5V: 1.799<br>ff -40C 1mA 2.5V: 1.801<br>ff -40C 5mA 2.5V: 1.801<br>ff -40C 0mA 3.3V: 1.8<br>ff -40C 1mA 3.3V: 1.802<br>ff -40C 5mA 3.3V: 1.802<br>ff -40C 0mA 5.5V: 1.808<br>ff -40C 1mA 5.5V: 1.807<br>ff -40C 5mA 5.5V: 1.805<br>ff -40C 0mA 2.5V ramp: 1.801<br>ff -40C 0mA 5.5V ramp: 1.809<br>ff -40C 5mA 2.5V ramp: 1.801<br>ff -40C 5mA 5.5V ramp: 1.805 | 0.02013 | **PASS** |
+| Output voltage | V | = 1.8 | 1.764 .. 1.836 | tt 27C 0mA 2.5V: 1.8<br>tt 27C 1mA 2.5V: 1.8<br>tt 27C 5mA 2.5V: 1.8<br>tt 27C 0mA 3.3V: 1.801<br>tt 27C 1mA 3.3V: 1.801<br>tt 27C 5mA 3.3V: 1.801<br>tt 27C 0mA 5.5V: 1.812<br>tt 27C 1mA 5.5V: 1.808<br>tt 27C 5mA 5.5V: 1.805<br>tt 27C 0mA 2.5V ramp: 1.8<br>tt 27C 0mA 5.5V ramp: 1.813<br>tt 27C 5mA 2.5V ramp: 1.8<br>tt 27C 5mA 5.5V ramp: 1.806<br>ss 125C 0mA 2.5V: 1.796<br>ss 125C 1mA 2.5V: 1.797<br>ss 125C 5mA 2.5V: 1.796<br>ss 125C 0mA 3.3V: 1.797<br>ss 125C 1mA 3.3V: 1.797<br>ss 125C 5mA 3.3V: 1.797<br>ss 125C 0mA 5.5V: 1.815<br>ss 125C 1mA 5.5V: 1.806<br>ss 125C 5mA 5.5V: 1.802<br>ss 125C 0mA 2.5V ramp: 1.797<br>ss 125C 0mA 5.5V ramp: 1.815<br>ss 125C 5mA 2.5V ramp: 1.796<br>ss 125C 5mA 5.5V ramp: 1.802<br>ff -40C 0mA 2.5V: 1.791<br>ff -40C 1mA 2.5V: 1.792<br>ff -40C 5mA 2.5V: 1.792<br>ff -40C 0mA 3.3V: 1.792<br>ff -40C 1mA 3.3V: 1.793<br>ff -40C 5mA 3.3V: 1.792<br>ff -40C 0mA 5.5V: 1.8<br>ff -40C 1mA 5.5V: 1.798<br>ff -40C 5mA 5.5V: 1.796<br>ff -40C 0mA 2.5V ramp: 1.792<br>ff -40C 0mA 5.5V ramp: 1.801<br>ff -40C 5mA 2.5V ramp: 1.792<br>ff -40C 5mA 5.5V ramp: 1.797 | 0.0207 | **PASS** |
 | Load current range (maximum tested with VOUT in window) | mA | >= 5 | >= 5 | tt 27C: 5<br>ss 125C: 5<br>ff -40C: 5 | 0 | **PASS** |
 | On-chip output capacitance (cap_mim_m3_1) | pF | >= 100 | >= 100 | netlist: 101.8 | 1.811 | **PASS** |
-| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | tt 27C 5mA: 149.1<br>ss 125C 5mA: 193.2<br>ff -40C 5mA: 116.3 | 106.8 | **PASS** |
-| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | tt 27C 5.5V 0mA: 42.14<br>ss 125C 5.5V 0mA: 48.19<br>ff -40C 5.5V 0mA: 37.51 | 1.812 | **PASS** |
-| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | tt 27C 2.5V 0mA drain: 52.07<br>tt 27C 2.5V 0mA fb: 73.71<br>tt 27C 2.5V 5mA drain: 55.51<br>tt 27C 2.5V 5mA fb: 82.91<br>tt 27C 3.3V 0mA drain: 51.75<br>tt 27C 3.3V 0mA fb: 73.52<br>tt 27C 3.3V 5mA drain: 55.34<br>tt 27C 3.3V 5mA fb: 82.86<br>tt 27C 5.5V 0mA drain: 52.22<br>tt 27C 5.5V 0mA fb: 73.17<br>tt 27C 5.5V 5mA drain: 56.06<br>tt 27C 5.5V 5mA fb: 82.32<br>ss 125C 2.5V 0mA drain: 53.4<br>ss 125C 2.5V 0mA fb: 72<br>ss 125C 2.5V 5mA drain: 55.26<br>ss 125C 2.5V 5mA fb: 82.91<br>ss 125C 3.3V 0mA drain: 53.09<br>ss 125C 3.3V 0mA fb: 71.77<br>ss 125C 3.3V 5mA drain: 54.87<br>ss 125C 3.3V 5mA fb: 82.9<br>ss 125C 5.5V 0mA drain: 55.68<br>ss 125C 5.5V 0mA fb: 72.64<br>ss 125C 5.5V 5mA drain: 55.58<br>ss 125C 5.5V 5mA fb: 82.55<br>ff -40C 2.5V 0mA drain: 50.52<br>ff -40C 2.5V 0mA fb: 74.31<br>ff -40C 2.5V 5mA drain: 56.33<br>ff -40C 2.5V 5mA fb: 82.69<br>ff -40C 3.3V 0mA drain: 50.16<br>ff -40C 3.3V 0mA fb: 74.12<br>ff -40C 3.3V 5mA drain: 56.39<br>ff -40C 3.3V 5mA fb: 82.62<br>ff -40C 5.5V 0mA drain: 49.42<br>ff -40C 5.5V 0mA fb: 72.98<br>ff -40C 5.5V 5mA drain: 57.16<br>ff -40C 5.5V 5mA fb: 81.85 | 4.424 | **PASS** |
-| Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | tt 27C 2.5V: 105.8<br>tt 27C 3.3V: 104.1<br>tt 27C 5.5V: 102<br>ss 125C 2.5V: 134.3<br>ss 125C 3.3V: 132.7<br>ss 125C 5.5V: 130.5<br>ff -40C 2.5V: 87.91<br>ff -40C 3.3V: 86.34<br>ff -40C 5.5V: 84.61 | 15.67 | **PASS** |
-| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | tt 27C 2.5V min: 1.699<br>tt 27C 2.5V max: 1.887<br>tt 27C 3.3V min: 1.701<br>tt 27C 3.3V max: 1.883<br>tt 27C 5.5V min: 1.714<br>tt 27C 5.5V max: 1.882<br>ss 125C 2.5V min: 1.661<br>ss 125C 2.5V max: 1.893<br>ss 125C 3.3V min: 1.663<br>ss 125C 3.3V max: 1.889<br>ss 125C 5.5V min: 1.683<br>ss 125C 5.5V max: 1.888<br>ff -40C 2.5V min: 1.713<br>ff -40C 2.5V max: 1.872<br>ff -40C 3.3V min: 1.715<br>ff -40C 3.3V max: 1.868<br>ff -40C 5.5V min: 1.725<br>ff -40C 5.5V max: 1.868 | 0.01056 | **PASS** |
-| Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | tt 27C 2.5V 5->0mA: 82.43<br>tt 27C 3.3V 5->0mA: 77.72<br>tt 27C 5.5V 5->0mA: 73.38<br>ss 125C 2.5V 5->0mA: 98.67<br>ss 125C 3.3V 5->0mA: 93.22<br>ss 125C 5.5V 5->0mA: 88.7<br>ff -40C 2.5V 5->0mA: 70.72<br>ff -40C 3.3V 5->0mA: 66.78<br>ff -40C 5.5V 5->0mA: 62.95 | 51.33 | **PASS** |
-| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | tt 27C 2.5V 0->5mA: 0.5645<br>tt 27C 2.5V 5->0mA: 2.858<br>tt 27C 3.3V 0->5mA: 0.5249<br>tt 27C 3.3V 5->0mA: 2.708<br>tt 27C 5.5V 0->5mA: 0.368<br>tt 27C 5.5V 5->0mA: 1.833<br>ss 125C 2.5V 0->5mA: 0.7625<br>ss 125C 2.5V 5->0mA: 3.433<br>ss 125C 3.3V 0->5mA: 0.7169<br>ss 125C 3.3V 5->0mA: 3.233<br>ss 125C 5.5V 0->5mA: 0.494<br>ss 125C 5.5V 5->0mA: 2.183<br>ff -40C 2.5V 0->5mA: 0.4231<br>ff -40C 2.5V 5->0mA: 2.458<br>ff -40C 3.3V 0->5mA: 0.3906<br>ff -40C 3.3V 5->0mA: 2.308<br>ff -40C 5.5V 0->5mA: 0.2779<br>ff -40C 5.5V 5->0mA: 1.758 | 1.567 | **PASS** |
-| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | tt 27C 2.5V: -0.16<br>tt 27C 3.3V: -0.072<br>tt 27C 5.5V: 1.306<br>ss 125C 2.5V: -0.006<br>ss 125C 3.3V: 0.02<br>ss 125C 5.5V: 2.638<br>ff -40C 2.5V: -0.388<br>ff -40C 3.3V: -0.232<br>ff -40C 5.5V: 0.502 | 0.362 | **PASS** |
-| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | tt 27C 2.5V 0mA: 45.77<br>tt 27C 2.5V 5mA: 45.78<br>tt 27C 3.3V 0mA: 47.67<br>tt 27C 3.3V 5mA: 47.69<br>tt 27C 5.5V 0mA: 35.94<br>tt 27C 5.5V 5mA: 42.41<br>ss 125C 2.5V 0mA: 47.09<br>ss 125C 2.5V 5mA: 47.05<br>ss 125C 3.3V 0mA: 48.92<br>ss 125C 3.3V 5mA: 48.96<br>ss 125C 5.5V 0mA: 32.08<br>ss 125C 5.5V 5mA: 41.18<br>ff -40C 2.5V 0mA: 44.87<br>ff -40C 2.5V 5mA: 44.88<br>ff -40C 3.3V 0mA: 46.84<br>ff -40C 3.3V 5mA: 46.85<br>ff -40C 5.5V 0mA: 39.25<br>ff -40C 5.5V 5mA: 43.96 | 2.084 | **PASS** |
-| Peak VOUT during start-up | V | (added) | <= 1.95 | tt 27C 2.5V 5mA: 1.804<br>tt 27C 3.3V 0mA: 1.805<br>tt 27C 5.5V 0mA: 1.816<br>ss 125C 2.5V 5mA: 1.794<br>ss 125C 3.3V 0mA: 1.796<br>ss 125C 5.5V 0mA: 1.813<br>ff -40C 2.5V 5mA: 1.801<br>ff -40C 3.3V 0mA: 1.802<br>ff -40C 5.5V 0mA: 1.809 | 0.1339 | **PASS** |
-| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | tt 27C 2.5V 5mA: 43.67<br>tt 27C 3.3V 0mA: 40.45<br>tt 27C 5.5V 0mA: 40.13<br>ss 125C 2.5V 5mA: 38.57<br>ss 125C 3.3V 0mA: 35.31<br>ss 125C 5.5V 0mA: 34.02<br>ff -40C 2.5V 5mA: 47.81<br>ff -40C 3.3V 0mA: 45.07<br>ff -40C 5.5V 0mA: 46.12 | 52.19 | **PASS** |
-| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | mc_mm 27C 3.3V 0mA n=40: 0.1115 | 0.2215 | **PASS** |
+| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | tt 27C 5mA: 150<br>ss 125C 5mA: 193.1<br>ff -40C 5mA: 117.9 | 106.9 | **PASS** |
+| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | tt 27C 5.5V 0mA: 42.49<br>ss 125C 5.5V 0mA: 48.62<br>ff -40C 5.5V 0mA: 37.76 | 1.375 | **PASS** |
+| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | tt 27C 2.5V 0mA drain: 51.83<br>tt 27C 2.5V 0mA fb: 74.29<br>tt 27C 2.5V 5mA drain: 55.39<br>tt 27C 2.5V 5mA fb: 83<br>tt 27C 3.3V 0mA drain: 51.49<br>tt 27C 3.3V 0mA fb: 74.11<br>tt 27C 3.3V 5mA drain: 55.25<br>tt 27C 3.3V 5mA fb: 82.96<br>tt 27C 5.5V 0mA drain: 51.81<br>tt 27C 5.5V 0mA fb: 73.71<br>tt 27C 5.5V 5mA drain: 55.96<br>tt 27C 5.5V 5mA fb: 82.43<br>ss 125C 2.5V 0mA drain: 53.3<br>ss 125C 2.5V 0mA fb: 72.64<br>ss 125C 2.5V 5mA drain: 55.14<br>ss 125C 2.5V 5mA fb: 82.98<br>ss 125C 3.3V 0mA drain: 52.97<br>ss 125C 3.3V 0mA fb: 72.43<br>ss 125C 3.3V 5mA drain: 54.76<br>ss 125C 3.3V 5mA fb: 82.97<br>ss 125C 5.5V 0mA drain: 55.28<br>ss 125C 5.5V 0mA fb: 73.17<br>ss 125C 5.5V 5mA drain: 55.47<br>ss 125C 5.5V 5mA fb: 82.63<br>ff -40C 2.5V 0mA drain: 50.17<br>ff -40C 2.5V 0mA fb: 74.92<br>ff -40C 2.5V 5mA drain: 56.22<br>ff -40C 2.5V 5mA fb: 82.83<br>ff -40C 3.3V 0mA drain: 49.8<br>ff -40C 3.3V 0mA fb: 74.73<br>ff -40C 3.3V 5mA drain: 56.32<br>ff -40C 3.3V 5mA fb: 82.76<br>ff -40C 5.5V 0mA drain: 48.99<br>ff -40C 5.5V 0mA fb: 73.59<br>ff -40C 5.5V 5mA drain: 57.1<br>ff -40C 5.5V 5mA fb: 82 | 3.99 | **PASS** |
+| Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | tt 27C 2.5V: 105.7<br>tt 27C 3.3V: 104.1<br>tt 27C 5.5V: 101.9<br>ss 125C 2.5V: 133.8<br>ss 125C 3.3V: 132.1<br>ss 125C 5.5V: 129.9<br>ff -40C 2.5V: 88.17<br>ff -40C 3.3V: 86.64<br>ff -40C 5.5V: 84.9 | 16.16 | **PASS** |
+| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | tt 27C 2.5V min: 1.695<br>tt 27C 2.5V max: 1.883<br>tt 27C 3.3V min: 1.697<br>tt 27C 3.3V max: 1.879<br>tt 27C 5.5V min: 1.71<br>tt 27C 5.5V max: 1.879<br>ss 125C 2.5V min: 1.663<br>ss 125C 2.5V max: 1.895<br>ss 125C 3.3V min: 1.665<br>ss 125C 3.3V max: 1.891<br>ss 125C 5.5V min: 1.685<br>ss 125C 5.5V max: 1.89<br>ff -40C 2.5V min: 1.704<br>ff -40C 2.5V max: 1.863<br>ff -40C 3.3V min: 1.706<br>ff -40C 3.3V max: 1.86<br>ff -40C 5.5V min: 1.715<br>ff -40C 5.5V max: 1.86 | 0.01296 | **PASS** |
+| Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | tt 27C 2.5V 5->0mA: 82.78<br>tt 27C 3.3V 5->0mA: 78.07<br>tt 27C 5.5V 5->0mA: 73.71<br>ss 125C 2.5V 5->0mA: 98.93<br>ss 125C 3.3V 5->0mA: 93.45<br>ss 125C 5.5V 5->0mA: 88.9<br>ff -40C 2.5V 5->0mA: 71.22<br>ff -40C 3.3V 5->0mA: 67.29<br>ff -40C 5.5V 5->0mA: 63.42 | 51.07 | **PASS** |
+| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | tt 27C 2.5V 0->5mA: 0.562<br>tt 27C 2.5V 5->0mA: 2.708<br>tt 27C 3.3V 0->5mA: 0.522<br>tt 27C 3.3V 5->0mA: 2.533<br>tt 27C 5.5V 0->5mA: 0.3673<br>tt 27C 5.5V 5->0mA: 1.758<br>ss 125C 2.5V 0->5mA: 0.7539<br>ss 125C 2.5V 5->0mA: 3.233<br>ss 125C 3.3V 0->5mA: 0.7079<br>ss 125C 3.3V 5->0mA: 3.058<br>ss 125C 5.5V 0->5mA: 0.49<br>ss 125C 5.5V 5->0mA: 2.033<br>ff -40C 2.5V 0->5mA: 0.4249<br>ff -40C 2.5V 5->0mA: 2.333<br>ff -40C 3.3V 0->5mA: 0.392<br>ff -40C 3.3V 5->0mA: 2.183<br>ff -40C 5.5V 0->5mA: 0.28<br>ff -40C 5.5V 5->0mA: 1.708 | 1.767 | **PASS** |
+| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | tt 27C 2.5V: -0.11<br>tt 27C 3.3V: -0.032<br>tt 27C 5.5V: 1.34<br>ss 125C 2.5V: -0.008<br>ss 125C 3.3V: 0.02<br>ss 125C 5.5V: 2.582<br>ff -40C 2.5V: -0.238<br>ff -40C 3.3V: -0.096<br>ff -40C 5.5V: 0.728 | 0.418 | **PASS** |
+| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | tt 27C 2.5V 0mA: 49.91<br>tt 27C 2.5V 5mA: 49.7<br>tt 27C 3.3V 0mA: 50.39<br>tt 27C 3.3V 5mA: 50.37<br>tt 27C 5.5V 0mA: 35.91<br>tt 27C 5.5V 5mA: 41.87<br>ss 125C 2.5V 0mA: 49.06<br>ss 125C 2.5V 5mA: 48.7<br>ss 125C 3.3V 0mA: 49.56<br>ss 125C 3.3V 5mA: 49.57<br>ss 125C 5.5V 0mA: 32.15<br>ss 125C 5.5V 5mA: 40.51<br>ff -40C 2.5V 0mA: 50.46<br>ff -40C 2.5V 5mA: 50.32<br>ff -40C 3.3V 0mA: 50.96<br>ff -40C 3.3V 5mA: 50.95<br>ff -40C 5.5V 0mA: 39.16<br>ff -40C 5.5V 5mA: 43.57 | 2.149 | **PASS** |
+| Peak VOUT during start-up | V | (added) | <= 1.95 | tt 27C 2.5V 5mA: 1.8<br>tt 27C 3.3V 0mA: 1.801<br>tt 27C 5.5V 0mA: 1.812<br>ss 125C 2.5V 5mA: 1.796<br>ss 125C 3.3V 0mA: 1.798<br>ss 125C 5.5V 0mA: 1.815<br>ff -40C 2.5V 5mA: 1.792<br>ff -40C 3.3V 0mA: 1.793<br>ff -40C 5.5V 0mA: 1.8 | 0.1353 | **PASS** |
+| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | tt 27C 2.5V 5mA: 41.61<br>tt 27C 3.3V 0mA: 37.35<br>tt 27C 5.5V 0mA: 33.17<br>ss 125C 2.5V 5mA: 38.06<br>ss 125C 3.3V 0mA: 34.11<br>ss 125C 5.5V 0mA: 30.34<br>ff -40C 2.5V 5mA: 44.91<br>ff -40C 3.3V 0mA: 41.02<br>ff -40C 5.5V 0mA: 36.89 | 55.09 | **PASS** |
+| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | mc_mm 27C 3.3V 0mA n=40: 0.1246 | 0.2084 | **PASS** |
 
 ### Measured at each condition (post-layout, RC-extracted)
 
 | parameter | unit | brief | active | measured (condition: value) | worst margin | status |
 |---|---|---|---|---|---|---|
-| Output voltage | V | = 1.8 | 1.764 .. 1.836 | tt 27C 0mA 2.5V: 1.803<br>tt 27C 1mA 2.5V: 1.805<br>tt 27C 5mA 2.5V: 1.805<br>tt 27C 0mA 3.3V: 1.805<br>tt 27C 1mA 3.3V: 1.805<br>tt 27C 5mA 3.3V: 1.805<br>tt 27C 0mA 5.5V: 1.816<br>tt 27C 1mA 5.5V: 1.812<br>tt 27C 5mA 5.5V: 1.81<br>tt 27C 0mA 2.5V ramp: 1.805<br>tt 27C 0mA 5.5V ramp: 1.816<br>tt 27C 5mA 2.5V ramp: 1.805<br>tt 27C 5mA 5.5V ramp: 1.809<br>ss 125C 0mA 2.5V: 1.795<br>ss 125C 1mA 2.5V: 1.795<br>ss 125C 5mA 2.5V: 1.795<br>ss 125C 0mA 3.3V: 1.796<br>ss 125C 1mA 3.3V: 1.796<br>ss 125C 5mA 3.3V: 1.796<br>ss 125C 0mA 5.5V: 1.813<br>ss 125C 1mA 5.5V: 1.805<br>ss 125C 5mA 5.5V: 1.8<br>ss 125C 0mA 2.5V ramp: 1.795<br>ss 125C 0mA 5.5V ramp: 1.814<br>ss 125C 5mA 2.5V ramp: 1.795<br>ss 125C 5mA 5.5V ramp: 1.8<br>ff -40C 0mA 2.5V: 1.799<br>ff -40C 1mA 2.5V: 1.802<br>ff -40C 5mA 2.5V: 1.801<br>ff -40C 0mA 3.3V: 1.8<br>ff -40C 1mA 3.3V: 1.802<br>ff -40C 5mA 3.3V: 1.802<br>ff -40C 0mA 5.5V: 1.808<br>ff -40C 1mA 5.5V: 1.807<br>ff -40C 5mA 5.5V: 1.806<br>ff -40C 0mA 2.5V ramp: 1.802<br>ff -40C 0mA 5.5V ramp: 1.81<br>ff -40C 5mA 2.5V ramp: 1.802<br>ff -40C 5mA 5.5V ramp: 1.806 | 0.01954 | **PASS** |
+| Output voltage | V | = 1.8 | 1.764 .. 1.836 | tt 27C 0mA 2.5V: 1.8<br>tt 27C 1mA 2.5V: 1.801<br>tt 27C 5mA 2.5V: 1.801<br>tt 27C 0mA 3.3V: 1.801<br>tt 27C 1mA 3.3V: 1.802<br>tt 27C 5mA 3.3V: 1.801<br>tt 27C 0mA 5.5V: 1.812<br>tt 27C 1mA 5.5V: 1.808<br>tt 27C 5mA 5.5V: 1.806<br>tt 27C 0mA 2.5V ramp: 1.801<br>tt 27C 0mA 5.5V ramp: 1.813<br>tt 27C 5mA 2.5V ramp: 1.801<br>tt 27C 5mA 5.5V ramp: 1.806<br>ss 125C 0mA 2.5V: 1.797<br>ss 125C 1mA 2.5V: 1.797<br>ss 125C 5mA 2.5V: 1.797<br>ss 125C 0mA 3.3V: 1.798<br>ss 125C 1mA 3.3V: 1.798<br>ss 125C 5mA 3.3V: 1.798<br>ss 125C 0mA 5.5V: 1.815<br>ss 125C 1mA 5.5V: 1.807<br>ss 125C 5mA 5.5V: 1.802<br>ss 125C 0mA 2.5V ramp: 1.797<br>ss 125C 0mA 5.5V ramp: 1.816<br>ss 125C 5mA 2.5V ramp: 1.797<br>ss 125C 5mA 5.5V ramp: 1.803<br>ff -40C 0mA 2.5V: 1.79<br>ff -40C 1mA 2.5V: 1.792<br>ff -40C 5mA 2.5V: 1.792<br>ff -40C 0mA 3.3V: 1.792<br>ff -40C 1mA 3.3V: 1.793<br>ff -40C 5mA 3.3V: 1.793<br>ff -40C 0mA 5.5V: 1.8<br>ff -40C 1mA 5.5V: 1.798<br>ff -40C 5mA 5.5V: 1.797<br>ff -40C 0mA 2.5V ramp: 1.793<br>ff -40C 0mA 5.5V ramp: 1.801<br>ff -40C 5mA 2.5V ramp: 1.792<br>ff -40C 5mA 5.5V ramp: 1.797 | 0.02011 | **PASS** |
 | Load current range (maximum tested with VOUT in window) | mA | >= 5 | >= 5 | tt 27C: 5<br>ss 125C: 5<br>ff -40C: 5 | 0 | **PASS** |
 | On-chip output capacitance (cap_mim_m3_1) | pF | >= 100 | >= 100 | netlist: 101.8 | 1.811 | **PASS** |
-| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | tt 27C 5mA: 148.3<br>ss 125C 5mA: 190.5<br>ff -40C 5mA: 117.7 | 109.5 | **PASS** |
-| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | tt 27C 5.5V 0mA: 42.08<br>ss 125C 5.5V 0mA: 48.13<br>ff -40C 5.5V 0mA: 37.45 | 1.873 | **PASS** |
-| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | tt 27C 2.5V 0mA drain: 55.01<br>tt 27C 2.5V 0mA fb: 71.6<br>tt 27C 2.5V 5mA drain: 62.03<br>tt 27C 2.5V 5mA fb: 81.87<br>tt 27C 3.3V 0mA drain: 54.7<br>tt 27C 3.3V 0mA fb: 71.38<br>tt 27C 3.3V 5mA drain: 60.21<br>tt 27C 3.3V 5mA fb: 81.82<br>tt 27C 5.5V 0mA drain: 55.19<br>tt 27C 5.5V 0mA fb: 71.02<br>tt 27C 5.5V 5mA drain: 59.73<br>tt 27C 5.5V 5mA fb: 81.19<br>ss 125C 2.5V 0mA drain: 55.15<br>ss 125C 2.5V 0mA fb: 69.77<br>ss 125C 2.5V 5mA drain: 62.31<br>ss 125C 2.5V 5mA fb: 81.91<br>ss 125C 3.3V 0mA drain: 54.83<br>ss 125C 3.3V 0mA fb: 69.51<br>ss 125C 3.3V 5mA drain: 60.13<br>ss 125C 3.3V 5mA fb: 81.89<br>ss 125C 5.5V 0mA drain: 57.6<br>ss 125C 5.5V 0mA fb: 70.52<br>ss 125C 5.5V 5mA drain: 59.48<br>ss 125C 5.5V 5mA fb: 81.49<br>ff -40C 2.5V 0mA drain: 54.34<br>ff -40C 2.5V 0mA fb: 72.25<br>ff -40C 2.5V 5mA drain: 62.22<br>ff -40C 2.5V 5mA fb: 81.61<br>ff -40C 3.3V 0mA drain: 54.01<br>ff -40C 3.3V 0mA fb: 72.02<br>ff -40C 3.3V 5mA drain: 60.77<br>ff -40C 3.3V 5mA fb: 81.53<br>ff -40C 5.5V 0mA drain: 53.23<br>ff -40C 5.5V 0mA fb: 70.75<br>ff -40C 5.5V 5mA drain: 60.55<br>ff -40C 5.5V 5mA fb: 80.65 | 8.232 | **PASS** |
-| Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | tt 27C 2.5V: 112.6<br>tt 27C 3.3V: 111.3<br>tt 27C 5.5V: 109.5<br>ss 125C 2.5V: 142.6<br>ss 125C 3.3V: 141.4<br>ss 125C 5.5V: 139.3<br>ff -40C 2.5V: 93.86<br>ff -40C 3.3V: 92.68<br>ff -40C 5.5V: 91.14 | 7.408 | **PASS** |
-| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | tt 27C 2.5V min: 1.692<br>tt 27C 2.5V max: 1.893<br>tt 27C 3.3V min: 1.694<br>tt 27C 3.3V max: 1.889<br>tt 27C 5.5V min: 1.707<br>tt 27C 5.5V max: 1.888<br>ss 125C 2.5V min: 1.653<br>ss 125C 2.5V max: 1.9<br>ss 125C 3.3V min: 1.655<br>ss 125C 3.3V max: 1.895<br>ss 125C 5.5V min: 1.674<br>ss 125C 5.5V max: 1.894<br>ff -40C 2.5V min: 1.708<br>ff -40C 2.5V max: 1.878<br>ff -40C 3.3V min: 1.71<br>ff -40C 3.3V max: 1.874<br>ff -40C 5.5V min: 1.719<br>ff -40C 5.5V max: 1.874 | 0.002883 | **PASS** |
-| Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | tt 27C 2.5V 5->0mA: 88.47<br>tt 27C 3.3V 5->0mA: 83.23<br>tt 27C 5.5V 5->0mA: 78.44<br>ss 125C 2.5V 5->0mA: 105.1<br>ss 125C 3.3V 5->0mA: 98.92<br>ss 125C 5.5V 5->0mA: 93.73<br>ff -40C 2.5V 5->0mA: 76.3<br>ff -40C 3.3V 5->0mA: 71.97<br>ff -40C 5.5V 5->0mA: 67.82 | 44.91 | **PASS** |
-| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | tt 27C 2.5V 0->5mA: 0.6033<br>tt 27C 2.5V 5->0mA: 3.008<br>tt 27C 3.3V 0->5mA: 0.5639<br>tt 27C 3.3V 5->0mA: 2.833<br>tt 27C 5.5V 0->5mA: 0.4093<br>tt 27C 5.5V 5->0mA: 1.983<br>ss 125C 2.5V 0->5mA: 0.8053<br>ss 125C 2.5V 5->0mA: 3.608<br>ss 125C 3.3V 0->5mA: 0.758<br>ss 125C 3.3V 5->0mA: 3.408<br>ss 125C 5.5V 0->5mA: 0.5441<br>ss 125C 5.5V 5->0mA: 2.333<br>ff -40C 2.5V 0->5mA: 0.458<br>ff -40C 2.5V 5->0mA: 2.558<br>ff -40C 3.3V 0->5mA: 0.426<br>ff -40C 3.3V 5->0mA: 2.408<br>ff -40C 5.5V 0->5mA: 0.3125<br>ff -40C 5.5V 5->0mA: 1.858 | 1.392 | **PASS** |
-| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | tt 27C 2.5V: -0.246<br>tt 27C 3.3V: -0.126<br>tt 27C 5.5V: 1.256<br>ss 125C 2.5V: -0.046<br>ss 125C 3.3V: -0.006<br>ss 125C 5.5V: 2.59<br>ff -40C 2.5V: -0.546<br>ff -40C 3.3V: -0.334<br>ff -40C 5.5V: 0.366 | 0.41 | **PASS** |
-| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | tt 27C 2.5V 0mA: 46.32<br>tt 27C 2.5V 5mA: 46.33<br>tt 27C 3.3V 0mA: 48.34<br>tt 27C 3.3V 5mA: 48.36<br>tt 27C 5.5V 0mA: 35.96<br>tt 27C 5.5V 5mA: 42.47<br>ss 125C 2.5V 0mA: 47.74<br>ss 125C 2.5V 5mA: 47.69<br>ss 125C 3.3V 0mA: 49.72<br>ss 125C 3.3V 5mA: 49.76<br>ss 125C 5.5V 0mA: 32.09<br>ss 125C 5.5V 5mA: 41.19<br>ff -40C 2.5V 0mA: 45.35<br>ff -40C 2.5V 5mA: 45.37<br>ff -40C 3.3V 0mA: 47.44<br>ff -40C 3.3V 5mA: 47.45<br>ff -40C 5.5V 0mA: 39.3<br>ff -40C 5.5V 5mA: 44.09 | 2.087 | **PASS** |
-| Peak VOUT during start-up | V | (added) | <= 1.95 | tt 27C 2.5V 5mA: 1.804<br>tt 27C 3.3V 0mA: 1.805<br>tt 27C 5.5V 0mA: 1.817<br>ss 125C 2.5V 5mA: 1.795<br>ss 125C 3.3V 0mA: 1.796<br>ss 125C 5.5V 0mA: 1.814<br>ff -40C 2.5V 5mA: 1.801<br>ff -40C 3.3V 0mA: 1.802<br>ff -40C 5.5V 0mA: 1.81 | 0.1334 | **PASS** |
-| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | tt 27C 2.5V 5mA: 45.19<br>tt 27C 3.3V 0mA: 42<br>tt 27C 5.5V 0mA: 41.59<br>ss 125C 2.5V 5mA: 40.19<br>ss 125C 3.3V 0mA: 36.85<br>ss 125C 5.5V 0mA: 38.04<br>ff -40C 2.5V 5mA: 49.24<br>ff -40C 3.3V 0mA: 46.46<br>ff -40C 5.5V 0mA: 47.47 | 50.76 | **PASS** |
-| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | mc_mm 27C 3.3V 0mA n=20: 0.1083 | 0.2247 | **PASS** |
+| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | tt 27C 5mA: 149.8<br>ss 125C 5mA: 190.7<br>ff -40C 5mA: 121.5 | 109.3 | **PASS** |
+| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | tt 27C 5.5V 0mA: 42.43<br>ss 125C 5.5V 0mA: 48.56<br>ff -40C 5.5V 0mA: 37.69 | 1.439 | **PASS** |
+| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | tt 27C 2.5V 0mA drain: 55.07<br>tt 27C 2.5V 0mA fb: 72.3<br>tt 27C 2.5V 5mA drain: 62.19<br>tt 27C 2.5V 5mA fb: 82.02<br>tt 27C 3.3V 0mA drain: 54.75<br>tt 27C 3.3V 0mA fb: 72.08<br>tt 27C 3.3V 5mA drain: 60.42<br>tt 27C 3.3V 5mA fb: 81.97<br>tt 27C 5.5V 0mA drain: 55.09<br>tt 27C 5.5V 0mA fb: 71.66<br>tt 27C 5.5V 5mA drain: 59.97<br>tt 27C 5.5V 5mA fb: 81.37<br>ss 125C 2.5V 0mA drain: 55.35<br>ss 125C 2.5V 0mA fb: 70.52<br>ss 125C 2.5V 5mA drain: 62.42<br>ss 125C 2.5V 5mA fb: 82.02<br>ss 125C 3.3V 0mA drain: 55.02<br>ss 125C 3.3V 0mA fb: 70.27<br>ss 125C 3.3V 5mA drain: 60.26<br>ss 125C 3.3V 5mA fb: 82.01<br>ss 125C 5.5V 0mA drain: 57.48<br>ss 125C 5.5V 0mA fb: 71.13<br>ss 125C 5.5V 5mA drain: 59.63<br>ss 125C 5.5V 5mA fb: 81.63<br>ff -40C 2.5V 0mA drain: 54.3<br>ff -40C 2.5V 0mA fb: 72.97<br>ff -40C 2.5V 5mA drain: 62.5<br>ff -40C 2.5V 5mA fb: 81.81<br>ff -40C 3.3V 0mA drain: 53.95<br>ff -40C 3.3V 0mA fb: 72.74<br>ff -40C 3.3V 5mA drain: 61.12<br>ff -40C 3.3V 5mA fb: 81.73<br>ff -40C 5.5V 0mA drain: 53.09<br>ff -40C 5.5V 0mA fb: 71.48<br>ff -40C 5.5V 5mA drain: 60.94<br>ff -40C 5.5V 5mA fb: 80.88 | 8.094 | **PASS** |
+| Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | tt 27C 2.5V: 112.5<br>tt 27C 3.3V: 111.1<br>tt 27C 5.5V: 109.3<br>ss 125C 2.5V: 142<br>ss 125C 3.3V: 140.7<br>ss 125C 5.5V: 138.7<br>ff -40C 2.5V: 94.07<br>ff -40C 3.3V: 92.88<br>ff -40C 5.5V: 91.35 | 8.007 | **PASS** |
+| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | tt 27C 2.5V min: 1.689<br>tt 27C 2.5V max: 1.89<br>tt 27C 3.3V min: 1.691<br>tt 27C 3.3V max: 1.885<br>tt 27C 5.5V min: 1.703<br>tt 27C 5.5V max: 1.884<br>ss 125C 2.5V min: 1.655<br>ss 125C 2.5V max: 1.903<br>ss 125C 3.3V min: 1.657<br>ss 125C 3.3V max: 1.897<br>ss 125C 5.5V min: 1.677<br>ss 125C 5.5V max: 1.896<br>ff -40C 2.5V min: 1.698<br>ff -40C 2.5V max: 1.869<br>ff -40C 3.3V min: 1.7<br>ff -40C 3.3V max: 1.866<br>ff -40C 5.5V min: 1.709<br>ff -40C 5.5V max: 1.865 | 0.005355 | **PASS** |
+| Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | tt 27C 2.5V 5->0mA: 88.85<br>tt 27C 3.3V 5->0mA: 83.61<br>tt 27C 5.5V 5->0mA: 78.79<br>ss 125C 2.5V 5->0mA: 105.4<br>ss 125C 3.3V 5->0mA: 99.21<br>ss 125C 5.5V 5->0mA: 93.98<br>ff -40C 2.5V 5->0mA: 76.81<br>ff -40C 3.3V 5->0mA: 72.5<br>ff -40C 5.5V 5->0mA: 68.32 | 44.58 | **PASS** |
+| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | tt 27C 2.5V 0->5mA: 0.6008<br>tt 27C 2.5V 5->0mA: 2.833<br>tt 27C 3.3V 0->5mA: 0.5611<br>tt 27C 3.3V 5->0mA: 2.658<br>tt 27C 5.5V 0->5mA: 0.408<br>tt 27C 5.5V 5->0mA: 1.883<br>ss 125C 2.5V 0->5mA: 0.7959<br>ss 125C 2.5V 5->0mA: 3.408<br>ss 125C 3.3V 0->5mA: 0.7499<br>ss 125C 3.3V 5->0mA: 3.208<br>ss 125C 5.5V 0->5mA: 0.5391<br>ss 125C 5.5V 5->0mA: 2.183<br>ff -40C 2.5V 0->5mA: 0.4608<br>ff -40C 2.5V 5->0mA: 2.433<br>ff -40C 3.3V 0->5mA: 0.4281<br>ff -40C 3.3V 5->0mA: 2.283<br>ff -40C 5.5V 0->5mA: 0.316<br>ff -40C 5.5V 5->0mA: 1.808 | 1.592 | **PASS** |
+| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | tt 27C 2.5V: -0.178<br>tt 27C 3.3V: -0.066<br>tt 27C 5.5V: 1.32<br>ss 125C 2.5V: -0.05<br>ss 125C 3.3V: -0.002<br>ss 125C 5.5V: 2.562<br>ff -40C 2.5V: -0.344<br>ff -40C 3.3V: -0.154<br>ff -40C 5.5V: 0.694 | 0.438 | **PASS** |
+| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | tt 27C 2.5V 0mA: 49.07<br>tt 27C 2.5V 5mA: 48.88<br>tt 27C 3.3V 0mA: 49.56<br>tt 27C 3.3V 5mA: 49.54<br>tt 27C 5.5V 0mA: 35.87<br>tt 27C 5.5V 5mA: 41.69<br>ss 125C 2.5V 0mA: 48.3<br>ss 125C 2.5V 5mA: 47.98<br>ss 125C 3.3V 0mA: 48.78<br>ss 125C 3.3V 5mA: 48.79<br>ss 125C 5.5V 0mA: 32.13<br>ss 125C 5.5V 5mA: 40.34<br>ff -40C 2.5V 0mA: 49.56<br>ff -40C 2.5V 5mA: 49.44<br>ff -40C 3.3V 0mA: 50.09<br>ff -40C 3.3V 5mA: 50.08<br>ff -40C 5.5V 0mA: 39.09<br>ff -40C 5.5V 5mA: 43.36 | 2.125 | **PASS** |
+| Peak VOUT during start-up | V | (added) | <= 1.95 | tt 27C 2.5V 5mA: 1.801<br>tt 27C 3.3V 0mA: 1.802<br>tt 27C 5.5V 0mA: 1.813<br>ss 125C 2.5V 5mA: 1.797<br>ss 125C 3.3V 0mA: 1.798<br>ss 125C 5.5V 0mA: 1.815<br>ff -40C 2.5V 5mA: 1.792<br>ff -40C 3.3V 0mA: 1.793<br>ff -40C 5.5V 0mA: 1.801 | 0.1348 | **PASS** |
+| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | tt 27C 2.5V 5mA: 43.28<br>tt 27C 3.3V 0mA: 39<br>tt 27C 5.5V 0mA: 34.73<br>ss 125C 2.5V 5mA: 39.75<br>ss 125C 3.3V 0mA: 35.62<br>ss 125C 5.5V 0mA: 32.72<br>ff -40C 2.5V 5mA: 46.47<br>ff -40C 3.3V 0mA: 42.49<br>ff -40C 5.5V 0mA: 38.48 | 53.53 | **PASS** |
+| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | mc_mm 27C 3.3V 0mA n=20: 0.1256 | 0.2074 | **PASS** |
 
 ### Reported figures (no limit)
 
 | figure | condition: value |
 |---|---|
-| dip_fast_mv | tt 27C 2.5V 10ns: 211<br>tt 27C 3.3V 10ns: 208.3<br>tt 27C 5.5V 10ns: 204.4<br>ss 125C 2.5V 10ns: 251.3<br>ss 125C 3.3V 10ns: 248.3<br>ss 125C 5.5V 10ns: 244.6<br>ff -40C 2.5V 10ns: 182.7<br>ff -40C 3.3V 10ns: 180<br>ff -40C 5.5V 10ns: 176.1 |
-| gm_db | tt 27C 2.5V 0mA drain: inf<br>tt 27C 2.5V 0mA fb: 15.2<br>tt 27C 2.5V 5mA drain: inf<br>tt 27C 2.5V 5mA fb: 32.6<br>tt 27C 3.3V 0mA drain: inf<br>tt 27C 3.3V 0mA fb: 15.05<br>tt 27C 3.3V 5mA drain: inf<br>tt 27C 3.3V 5mA fb: 32.58<br>tt 27C 5.5V 0mA drain: inf<br>tt 27C 5.5V 0mA fb: 14.53<br>tt 27C 5.5V 5mA drain: inf<br>tt 27C 5.5V 5mA fb: 32.1<br>ss 125C 2.5V 0mA drain: inf<br>ss 125C 2.5V 0mA fb: 15.08<br>ss 125C 2.5V 5mA drain: inf<br>ss 125C 2.5V 5mA fb: 32.96<br>ss 125C 3.3V 0mA drain: inf<br>ss 125C 3.3V 0mA fb: 14.93<br>ss 125C 3.3V 5mA drain: inf<br>ss 125C 3.3V 5mA fb: 32.89<br>ss 125C 5.5V 0mA drain: inf<br>ss 125C 5.5V 0mA fb: 14.91<br>ss 125C 5.5V 5mA drain: inf<br>ss 125C 5.5V 5mA fb: 32.57<br>ff -40C 2.5V 0mA drain: inf<br>ff -40C 2.5V 0mA fb: 15.01<br>ff -40C 2.5V 5mA drain: inf<br>ff -40C 2.5V 5mA fb: 32.24<br>ff -40C 3.3V 0mA drain: inf<br>ff -40C 3.3V 0mA fb: 14.85<br>ff -40C 3.3V 5mA drain: inf<br>ff -40C 3.3V 5mA fb: 32.24<br>ff -40C 5.5V 0mA drain: inf<br>ff -40C 5.5V 0mA fb: 13.93<br>ff -40C 5.5V 5mA drain: inf<br>ff -40C 5.5V 5mA fb: 31.61 |
-| iq_3v3_ua | tt 27C 3.3V 0mA: 40.74<br>ss 125C 3.3V 0mA: 46.66<br>ff -40C 3.3V 0mA: 36.11 |
-| iq_bandgap_ua | tt 27C 5.5V: 7.632<br>ss 125C 5.5V: 9.064<br>ff -40C 5.5V: 7.047 |
-| line_mv_per_v | tt 27C 0mA: 3.802<br>tt 27C 5mA: 1.551<br>ss 125C 0mA: 6.018<br>ss 125C 5mA: 1.728<br>ff -40C 0mA: 2.61<br>ff -40C 5mA: 1.326 |
-| mc_vout_mean_v | mc_mm 27C 3.3V 0mA n=40: 1.807 |
-| mc_vout_sigma_pct | mc_mm 27C 3.3V 0mA n=40: 0.5505 |
-| overshoot_fast_mv | tt 27C 2.5V 10ns: 140.7<br>tt 27C 3.3V 10ns: 132.7<br>tt 27C 5.5V 10ns: 124.9<br>ss 125C 2.5V 10ns: 160.5<br>ss 125C 3.3V 10ns: 151.2<br>ss 125C 5.5V 10ns: 142.3<br>ff -40C 2.5V 10ns: 124.8<br>ff -40C 3.3V 10ns: 118.1<br>ff -40C 5.5V 10ns: 111.4 |
-| ramp_agree_mv | tt 27C 0mA: 1.594<br>tt 27C 5mA: 1.588<br>ss 125C 0mA: 1.359<br>ss 125C 5mA: 1.351<br>ff -40C 0mA: 1.77<br>ff -40C 5mA: 1.766 |
-| ring_mv | tt 27C 2.5V 0->5mA: 0.1175<br>tt 27C 3.3V 0->5mA: 0.06481<br>tt 27C 5.5V 0->5mA: 7.148<br>ss 125C 2.5V 0->5mA: 0.254<br>ss 125C 3.3V 0->5mA: 0.1621<br>ss 125C 5.5V 0->5mA: 13.62<br>ff -40C 2.5V 0->5mA: 0.07304<br>ff -40C 3.3V 0->5mA: 0.04107<br>ff -40C 5.5V 0->5mA: 4.091 |
-| start_pass_peak_v | tt 27C 2.5V 5mA: 2.5<br>tt 27C 3.3V 0mA: 3.287<br>tt 27C 5.5V 0mA: 5.466<br>ss 125C 2.5V 5mA: 2.5<br>ss 125C 3.3V 0mA: 3.271<br>ss 125C 5.5V 0mA: 5.438<br>ff -40C 2.5V 5mA: 2.5<br>ff -40C 3.3V 0mA: 3.29<br>ff -40C 5.5V 0mA: 5.477 |
-| ugf_mhz | tt 27C 2.5V 0mA drain: 1.255<br>tt 27C 2.5V 0mA fb: 0.2727<br>tt 27C 2.5V 5mA drain: 19.26<br>tt 27C 2.5V 5mA fb: 0.2689<br>tt 27C 3.3V 0mA drain: 1.267<br>tt 27C 3.3V 0mA fb: 0.2781<br>tt 27C 3.3V 5mA drain: 20.97<br>tt 27C 3.3V 5mA fb: 0.2754<br>tt 27C 5.5V 0mA drain: 1.321<br>tt 27C 5.5V 0mA fb: 0.3014<br>tt 27C 5.5V 5mA drain: 22.56<br>tt 27C 5.5V 5mA fb: 0.313<br>ss 125C 2.5V 0mA drain: 0.979<br>ss 125C 2.5V 0mA fb: 0.2394<br>ss 125C 2.5V 5mA drain: 16.92<br>ss 125C 2.5V 5mA fb: 0.2366<br>ss 125C 3.3V 0mA drain: 0.9834<br>ss 125C 3.3V 0mA fb: 0.2436<br>ss 125C 3.3V 5mA drain: 18.62<br>ss 125C 3.3V 5mA fb: 0.2421<br>ss 125C 5.5V 0mA drain: 1.02<br>ss 125C 5.5V 0mA fb: 0.2486<br>ss 125C 5.5V 5mA drain: 20.17<br>ss 125C 5.5V 5mA fb: 0.2688<br>ff -40C 2.5V 0mA drain: 1.503<br>ff -40C 2.5V 0mA fb: 0.3097<br>ff -40C 2.5V 5mA drain: 21.59<br>ff -40C 2.5V 5mA fb: 0.3051<br>ff -40C 3.3V 0mA drain: 1.521<br>ff -40C 3.3V 0mA fb: 0.3168<br>ff -40C 3.3V 5mA drain: 23.33<br>ff -40C 3.3V 5mA fb: 0.3131<br>ff -40C 5.5V 0mA drain: 1.579<br>ff -40C 5.5V 0mA fb: 0.3573<br>ff -40C 5.5V 5mA drain: 24.9<br>ff -40C 5.5V 5mA fb: 0.3633 |
-| undershoot_mv | tt 27C 2.5V 5->0mA: 43.16<br>tt 27C 3.3V 5->0mA: 40.03<br>tt 27C 5.5V 5->0mA: 18.72<br>ss 125C 2.5V 5->0mA: 47.4<br>ss 125C 3.3V 5->0mA: 44.43<br>ss 125C 5.5V 5->0mA: 19.9<br>ff -40C 2.5V 5->0mA: 38.75<br>ff -40C 3.3V 5->0mA: 35.95<br>ff -40C 5.5V 5->0mA: 21.51 |
+| dip_fast_mv | tt 27C 2.5V 10ns: 211<br>tt 27C 3.3V 10ns: 208.2<br>tt 27C 5.5V 10ns: 204.3<br>ss 125C 2.5V 10ns: 250.8<br>ss 125C 3.3V 10ns: 247.8<br>ss 125C 5.5V 10ns: 244.1<br>ff -40C 2.5V 10ns: 183<br>ff -40C 3.3V 10ns: 180.3<br>ff -40C 5.5V 10ns: 176.5 |
+| gain_vv | tt 27C 2.5V 0mA: 1.454<br>tt 27C 3.3V 0mA: 1.455<br>tt 27C 5.5V 0mA: 1.464<br>ss 125C 2.5V 0mA: 1.454<br>ss 125C 3.3V 0mA: 1.455<br>ss 125C 5.5V 0mA: 1.471<br>ff -40C 2.5V 0mA: 1.454<br>ff -40C 3.3V 0mA: 1.454<br>ff -40C 5.5V 0mA: 1.461 |
+| gm_db | tt 27C 2.5V 0mA drain: inf<br>tt 27C 2.5V 0mA fb: 15.43<br>tt 27C 2.5V 5mA drain: inf<br>tt 27C 2.5V 5mA fb: 32.19<br>tt 27C 3.3V 0mA drain: inf<br>tt 27C 3.3V 0mA fb: 15.28<br>tt 27C 3.3V 5mA drain: inf<br>tt 27C 3.3V 5mA fb: 32.15<br>tt 27C 5.5V 0mA drain: inf<br>tt 27C 5.5V 0mA fb: 14.72<br>tt 27C 5.5V 5mA drain: inf<br>tt 27C 5.5V 5mA fb: 31.65<br>ss 125C 2.5V 0mA drain: inf<br>ss 125C 2.5V 0mA fb: 15.29<br>ss 125C 2.5V 5mA drain: inf<br>ss 125C 2.5V 5mA fb: 32.56<br>ss 125C 3.3V 0mA drain: inf<br>ss 125C 3.3V 0mA fb: 15.13<br>ss 125C 3.3V 5mA drain: inf<br>ss 125C 3.3V 5mA fb: 32.47<br>ss 125C 5.5V 0mA drain: inf<br>ss 125C 5.5V 0mA fb: 15.08<br>ss 125C 5.5V 5mA drain: inf<br>ss 125C 5.5V 5mA fb: 32.14<br>ff -40C 2.5V 0mA drain: inf<br>ff -40C 2.5V 0mA fb: 15.27<br>ff -40C 2.5V 5mA drain: inf<br>ff -40C 2.5V 5mA fb: 31.77<br>ff -40C 3.3V 0mA drain: inf<br>ff -40C 3.3V 0mA fb: 15.1<br>ff -40C 3.3V 5mA drain: inf<br>ff -40C 3.3V 5mA fb: 31.75<br>ff -40C 5.5V 0mA drain: inf<br>ff -40C 5.5V 0mA fb: 14.15<br>ff -40C 5.5V 5mA drain: inf<br>ff -40C 5.5V 5mA fb: 31.11 |
+| iq_3v3_ua | tt 27C 3.3V 0mA: 41.43<br>ss 125C 3.3V 0mA: 47.07<br>ff -40C 3.3V 0mA: 37.5 |
+| iq_bandgap_ua | tt 27C 5.5V: 7.495<br>ss 125C 5.5V: 8.547<br>ff -40C 5.5V: 6.998 |
+| line_mv_per_v | tt 27C 0mA: 4.024<br>tt 27C 5mA: 1.834<br>ss 125C 0mA: 6.165<br>ss 125C 5mA: 1.992<br>ff -40C 0mA: 2.87<br>ff -40C 5mA: 1.622 |
+| mc_vout_mean_v | mc_mm 27C 3.3V 0mA n=40: 1.801 |
+| mc_vout_sigma_pct | mc_mm 27C 3.3V 0mA n=40: 0.5086 |
+| overshoot_fast_mv | tt 27C 2.5V 10ns: 141.5<br>tt 27C 3.3V 10ns: 133.5<br>tt 27C 5.5V 10ns: 125.6<br>ss 125C 2.5V 10ns: 161.3<br>ss 125C 3.3V 10ns: 151.9<br>ss 125C 5.5V 10ns: 143<br>ff -40C 2.5V 10ns: 125.8<br>ff -40C 3.3V 10ns: 119.1<br>ff -40C 5.5V 10ns: 112.4 |
+| ramp_agree_mv | tt 27C 0mA: 1.027<br>tt 27C 5mA: 1.03<br>ss 125C 0mA: 1.219<br>ss 125C 5mA: 1.226<br>ff -40C 0mA: 0.9162<br>ff -40C 5mA: 0.9183 |
+| ring_mv | tt 27C 2.5V 0->5mA: 0.1145<br>tt 27C 3.3V 0->5mA: 0.062<br>tt 27C 5.5V 0->5mA: 6.959<br>ss 125C 2.5V 0->5mA: 0.2478<br>ss 125C 3.3V 0->5mA: 0.1589<br>ss 125C 5.5V 0->5mA: 13.26<br>ff -40C 2.5V 0->5mA: 0.0701<br>ff -40C 3.3V 0->5mA: 0.03891<br>ff -40C 5.5V 0->5mA: 3.979 |
+| start_pass_peak_v | tt 27C 2.5V 5mA: 2.5<br>tt 27C 3.3V 0mA: 3.286<br>tt 27C 5.5V 0mA: 5.465<br>ss 125C 2.5V 5mA: 2.5<br>ss 125C 3.3V 0mA: 3.272<br>ss 125C 5.5V 0mA: 5.439<br>ff -40C 2.5V 5mA: 2.5<br>ff -40C 3.3V 0mA: 3.289<br>ff -40C 5.5V 0mA: 5.473 |
+| ugf_mhz | tt 27C 2.5V 0mA drain: 1.306<br>tt 27C 2.5V 0mA fb: 0.273<br>tt 27C 2.5V 5mA drain: 19.08<br>tt 27C 2.5V 5mA fb: 0.2691<br>tt 27C 3.3V 0mA drain: 1.318<br>tt 27C 3.3V 0mA fb: 0.2785<br>tt 27C 3.3V 5mA drain: 20.77<br>tt 27C 3.3V 5mA fb: 0.2757<br>tt 27C 5.5V 0mA drain: 1.372<br>tt 27C 5.5V 0mA fb: 0.3024<br>tt 27C 5.5V 5mA drain: 22.32<br>tt 27C 5.5V 5mA fb: 0.3129<br>ss 125C 2.5V 0mA drain: 1.024<br>ss 125C 2.5V 0mA fb: 0.2408<br>ss 125C 2.5V 5mA drain: 16.79<br>ss 125C 2.5V 5mA fb: 0.2378<br>ss 125C 3.3V 0mA drain: 1.029<br>ss 125C 3.3V 0mA fb: 0.245<br>ss 125C 3.3V 5mA drain: 18.48<br>ss 125C 3.3V 5mA fb: 0.2434<br>ss 125C 5.5V 0mA drain: 1.067<br>ss 125C 5.5V 0mA fb: 0.251<br>ss 125C 5.5V 5mA drain: 20.02<br>ss 125C 5.5V 5mA fb: 0.2698<br>ff -40C 2.5V 0mA drain: 1.555<br>ff -40C 2.5V 0mA fb: 0.308<br>ff -40C 2.5V 5mA drain: 21.32<br>ff -40C 2.5V 5mA fb: 0.3035<br>ff -40C 3.3V 0mA drain: 1.573<br>ff -40C 3.3V 0mA fb: 0.3151<br>ff -40C 3.3V 5mA drain: 23.01<br>ff -40C 3.3V 5mA fb: 0.3114<br>ff -40C 5.5V 0mA drain: 1.631<br>ff -40C 5.5V 0mA fb: 0.3559<br>ff -40C 5.5V 5mA drain: 24.54<br>ff -40C 5.5V 5mA fb: 0.3611 |
+| undershoot_mv | tt 27C 2.5V 5->0mA: 41.95<br>tt 27C 3.3V 5->0mA: 38.75<br>tt 27C 5.5V 5->0mA: 18.52<br>ss 125C 2.5V 5->0mA: 46.32<br>ss 125C 3.3V 5->0mA: 43.24<br>ss 125C 5.5V 5->0mA: 19.37<br>ff -40C 2.5V 5->0mA: 37.48<br>ff -40C 3.3V 5->0mA: 34.75<br>ff -40C 5.5V 5->0mA: 21.41 |
+| vref_v | tt 27C 2.5V 0mA: 1.238<br>tt 27C 3.3V 0mA: 1.238<br>tt 27C 5.5V 0mA: 1.237<br>ss 125C 2.5V 0mA: 1.235<br>ss 125C 3.3V 0mA: 1.235<br>ss 125C 5.5V 0mA: 1.234<br>ff -40C 2.5V 0mA: 1.232<br>ff -40C 3.3V 0mA: 1.232<br>ff -40C 5.5V 0mA: 1.232 |
 
 ## Monte Carlo and yield
 
-- VOUT, mc_mm (process and mismatch, bandgap included), 27 C, 3.3 V, 0 mA: n = 40, mean 1.8066 V, sigma 0.009945 V (0.551 %), min 1.7843, max 1.8311.
+- VOUT, mc_mm (process and mismatch, bandgap included), 27 C, 3.3 V, 0 mA: n = 40, mean 1.8013 V, sigma 0.009163 V (0.509 %), min 1.7813, max 1.8229.
 
 ## Plots
 
@@ -124,7 +126,7 @@ Size 665.3 x 643.9 um (0.4284 mm2); full-deck DRC errors 0; LVS match; guard-rin
 
 ## Bandgap feeding the LDO (top-level bench)
 
-tests/cases/top_bg_ldo.sch, both symbols together, tt 27 C, VIN 0 -> 3.3 V in 10 us, load 0 -> 5 mA in 100 ns at 90 us: dip_mv 102, iq_total_ua 36.38, vout_0ma_v 1.801, vout_5ma_v 1.805, vref_v 1.22.
+tests/cases/top_bg_ldo.sch, both symbols together, tt 27 C, VIN 0 -> 3.3 V in 10 us, load 0 -> 5 mA in 100 ns at 90 us: dip_mv 104, iq_total_ua 47.73, vout_0ma_v 1.801, vout_5ma_v 1.801, vref_v 1.238.
 
 ## The macro impar_pm
 
@@ -144,10 +146,10 @@ The two blocks as one macro, impar_pm (blocks/top/: bandgap feeding the LDO on o
 |---|---|---|---|
 | supply | 2.5-V devices, simulated at 2.3-2.5 V (1733) | 2.5 to 5.5 V rail, g5v0d10v5 devices | headroom is set at 2.5 V, -40 C (below); the top 5.5 V sits at the devices' rating, so long channels (L = 20 um) everywhere a device sees the full supply (kit note: short-L PMOS misbehave at high Vsd) |
 | oxide | thick-oxide 2.5-V MOS, minimum L 0.25 um (Table 4.9, 1696) | nfet/pfet_g5v0d10v5, minimum L 0.5 um, longest binned L 20 um | no device at minimum length: the matched devices use L = 20 um |
-| CTAT element | PMOS diode M14 (VREF_7) or a PNP (VREF_8) (1656) | pnp_05v5_W3p40L3p40, the kit's fixed vertical PNP (only two sizes exist) | VBE(27 C) = 0.680 V, -1.83 mV/K, curvature -0.64 uV/K^2 at 1.01 uA (fitted VG0 = 1.111 V, eta = 5.54) |
+| CTAT element | PMOS diode M14 (VREF_7) or a PNP (VREF_8) (1656) | pnp_05v5_W3p40L3p40, the kit's fixed vertical PNP (only two sizes exist) | VBE(27 C) = 0.679 V, -1.83 mV/K, curvature -0.64 uV/K^2 at 0.98 uA (fitted VG0 = 1.111 V, eta = 5.55) |
 | PTAT generator | self-cascode MOS pair at minimum L (1656, Table 4.9), which the thesis's own silicon blames for the +12 % dose shift (3403, 3411, 3415) and whose bias gives only -27 dB PSR (1820) | dVBE of a 1:8 pnp_05v5 pair across R1, forced by an error amplifier; mirrors referenced to VDD through a diode (M0) | dVBE = 54.04 mV at 27 C against kT/q ln8 = 53.43 mV (+1.15 %); no MOS threshold difference in the PTAT term, so the thesis's dominant dose mechanism (parasitic edge devices of a minimum-L self-cascode) is removed from it |
-| resistors | R_PTAT about 100 kOhm for 357 nA (1660) | res_xhigh_po_2p85 units: R1 = 4 x L 18.6 um (53.4 kOhm), R2 = 40 x L 18.8 um (540.2 kOhm), 2355 um^2 of resistor | ratios of like units cancel the tempco, but the branch current does not: 0.79 / 1.02 / 1.35 uA at -40/27/125 C in the library, 0.67 / 1.02 / 1.73 uA with the intended tempco (R(T)/R(27) = 1.178 / 0.784) |
-| resistor tempco | (not an issue in the thesis) | the combined library ignores res_xhigh_po's tc1/tc2 under ngspice (kit notes) | the VBE3 slope shifts by Vt*d ln(1/R)/dT: the best ratio is K = 10.136 in the library and K = 9.749 with the intended tempco; the design's resistor ratio 10.107 gives an effective K = 9.942 (see below), hand box TC 36.7 / 30.2 ppm/C in the two models. Benches run both: `rtc` applies tc1 = -2.47e-3, tc2 = 2.7e-6 as instance parameters of a plain resistor of the kit's nominal value (sheet, head and corner parameters kept) |
+| resistors | R_PTAT about 100 kOhm for 357 nA (1660) | res_high_po_0p69 units: R1 = 4 x L 28 um (54.9 kOhm), R2 = 40 x L 29.3 um (573.0 kOhm), 886 um^2 of resistor | ratios of like units cancel the tempco, but the branch current does not: 0.79 / 0.99 / 1.24 uA at -40/27/125 C (R(T)/R(27) = 0.972 / 1.060, measured on the kit model) |
+| resistor tempco | (not an issue in the thesis) | v1 used res_xhigh_po, whose tc1/tc2 the combined library ignores under ngspice (kit notes): its TC depended on which of two models one believed (42 ppm/C at the compromise). v2 (issue 11) uses res_high_po, a plain R model whose tempco ngspice applies: one model | the VBE3 slope shifts by Vt*d ln(1/R)/dT: the best ratio is K = 10.235 (hand box TC 21.4 ppm/C; 19.0 ppm/C if the current were truly PTAT); the design's resistor ratio 10.447 gives an effective K = 10.268 (see below), hand box TC 23.8 ppm/C |
 | temperature range | -40 to 125 C (1727) | -40 to 125 C | same; box-method TC over 165 K |
 | regulator | VREF_9: zero-VTH NMOS pass device, 1 mA (1711) | PMOS pass (pfet_g5v0d10v5) capless LDO, 1.8 V, 0-5 mA, 100 pF cap_mim_m3_1 on chip | see the LDO section (docs/ldo-results.md) |
 | start-up | (self-biased current source, 1656-1660) | weak pull-up chain, release by the amplifier's load current, source follower into the amplifier output | chain current 0.18 to 2.39 uA over corners and 2.5-5.5 V; never injects when running (S held low by MS3) |

@@ -10,7 +10,7 @@ Capless 1.8-V LDO for a 2.5-5.5 V rail, fed by the bandgap's VREF (after the the
 - error amplifier: NMOS pair W = 80 / L = 4 um on a 6-unit tail, symmetric folded cascode (14 units in each output branch), output on the pass gate X;
 - compensation by current buffers: CCN (9.7 pF) from VOUT into the NMOS cascode's source (the dip path: a fall of VOUT pulls X down through the cascode), CCP (6.5 pF) into the PMOS cascode's source (the release path), and a Miller capacitor CM (0.81 pF) from X to VOUT;
 - start-up: until the bias current exists the hold-off keeps the pass gate at VIN and the soft-start node at 0; after the release the reference ramps with RS x CS and VOUT follows;
-- divider 11+23 units of res_xhigh_po_5p73 L = 10.65 um (beta = 0.6765), with end dummies.
+- divider 10+22 units of res_xhigh_po_5p73 L = 10.65 um (beta = 0.6875), with end dummies.
 
 Schematics:
 
@@ -30,21 +30,21 @@ Schematics:
 
 | parameter | unit | brief | active | measured (condition: value) | worst margin | status |
 |---|---|---|---|---|---|---|
-| Output voltage | V | = 1.8 | 1.764 .. 1.836 | tt 27C 0mA 2.5V: 1.803<br>tt 27C 1mA 2.5V: 1.804<br>tt 27C 5mA 2.5V: 1.804<br>tt 27C 0mA 3.3V: 1.804<br>tt 27C 1mA 3.3V: 1.805<br>tt 27C 5mA 3.3V: 1.805<br>tt 27C 0mA 5.5V: 1.816<br>tt 27C 1mA 5.5V: 1.812<br>tt 27C 5mA 5.5V: 1.809<br>tt 27C 0mA 2.5V ramp: 1.804<br>tt 27C 0mA 5.5V ramp: 1.816<br>tt 27C 5mA 2.5V ramp: 1.804<br>tt 27C 5mA 5.5V ramp: 1.809<br>ss 125C 0mA 2.5V: 1.794<br>ss 125C 1mA 2.5V: 1.795<br>ss 125C 5mA 2.5V: 1.794<br>ss 125C 0mA 3.3V: 1.795<br>ss 125C 1mA 3.3V: 1.795<br>ss 125C 5mA 3.3V: 1.795<br>ss 125C 0mA 5.5V: 1.813<br>ss 125C 1mA 5.5V: 1.804<br>ss 125C 5mA 5.5V: 1.8<br>ss 125C 0mA 2.5V ramp: 1.795<br>ss 125C 0mA 5.5V ramp: 1.813<br>ss 125C 5mA 2.5V ramp: 1.794<br>ss 125C 5mA 5.5V ramp: 1.8<br>ff -40C 0mA 2.5V: 1.799<br>ff -40C 1mA 2.5V: 1.801<br>ff -40C 5mA 2.5V: 1.801<br>ff -40C 0mA 3.3V: 1.8<br>ff -40C 1mA 3.3V: 1.802<br>ff -40C 5mA 3.3V: 1.802<br>ff -40C 0mA 5.5V: 1.808<br>ff -40C 1mA 5.5V: 1.807<br>ff -40C 5mA 5.5V: 1.805<br>ff -40C 0mA 2.5V ramp: 1.801<br>ff -40C 0mA 5.5V ramp: 1.809<br>ff -40C 5mA 2.5V ramp: 1.801<br>ff -40C 5mA 5.5V ramp: 1.805 | 0.02013 | **PASS** |
+| Output voltage | V | = 1.8 | 1.764 .. 1.836 | tt 27C 0mA 2.5V: 1.8<br>tt 27C 1mA 2.5V: 1.8<br>tt 27C 5mA 2.5V: 1.8<br>tt 27C 0mA 3.3V: 1.801<br>tt 27C 1mA 3.3V: 1.801<br>tt 27C 5mA 3.3V: 1.801<br>tt 27C 0mA 5.5V: 1.812<br>tt 27C 1mA 5.5V: 1.808<br>tt 27C 5mA 5.5V: 1.805<br>tt 27C 0mA 2.5V ramp: 1.8<br>tt 27C 0mA 5.5V ramp: 1.813<br>tt 27C 5mA 2.5V ramp: 1.8<br>tt 27C 5mA 5.5V ramp: 1.806<br>ss 125C 0mA 2.5V: 1.796<br>ss 125C 1mA 2.5V: 1.797<br>ss 125C 5mA 2.5V: 1.796<br>ss 125C 0mA 3.3V: 1.797<br>ss 125C 1mA 3.3V: 1.797<br>ss 125C 5mA 3.3V: 1.797<br>ss 125C 0mA 5.5V: 1.815<br>ss 125C 1mA 5.5V: 1.806<br>ss 125C 5mA 5.5V: 1.802<br>ss 125C 0mA 2.5V ramp: 1.797<br>ss 125C 0mA 5.5V ramp: 1.815<br>ss 125C 5mA 2.5V ramp: 1.796<br>ss 125C 5mA 5.5V ramp: 1.802<br>ff -40C 0mA 2.5V: 1.791<br>ff -40C 1mA 2.5V: 1.792<br>ff -40C 5mA 2.5V: 1.792<br>ff -40C 0mA 3.3V: 1.792<br>ff -40C 1mA 3.3V: 1.793<br>ff -40C 5mA 3.3V: 1.792<br>ff -40C 0mA 5.5V: 1.8<br>ff -40C 1mA 5.5V: 1.798<br>ff -40C 5mA 5.5V: 1.796<br>ff -40C 0mA 2.5V ramp: 1.792<br>ff -40C 0mA 5.5V ramp: 1.801<br>ff -40C 5mA 2.5V ramp: 1.792<br>ff -40C 5mA 5.5V ramp: 1.797 | 0.0207 | **PASS** |
 | Load current range (maximum tested with VOUT in window) | mA | >= 5 | >= 5 | tt 27C: 5<br>ss 125C: 5<br>ff -40C: 5 | 0 | **PASS** |
 | On-chip output capacitance (cap_mim_m3_1) | pF | >= 100 | >= 100 | netlist: 101.8 | 1.811 | **PASS** |
-| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | tt 27C 5mA: 149.1<br>ss 125C 5mA: 193.2<br>ff -40C 5mA: 116.3 | 106.8 | **PASS** |
-| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | tt 27C 5.5V 0mA: 42.14<br>ss 125C 5.5V 0mA: 48.19<br>ff -40C 5.5V 0mA: 37.51 | 1.812 | **PASS** |
-| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | tt 27C 2.5V 0mA drain: 52.07<br>tt 27C 2.5V 0mA fb: 73.71<br>tt 27C 2.5V 5mA drain: 55.51<br>tt 27C 2.5V 5mA fb: 82.91<br>tt 27C 3.3V 0mA drain: 51.75<br>tt 27C 3.3V 0mA fb: 73.52<br>tt 27C 3.3V 5mA drain: 55.34<br>tt 27C 3.3V 5mA fb: 82.86<br>tt 27C 5.5V 0mA drain: 52.22<br>tt 27C 5.5V 0mA fb: 73.17<br>tt 27C 5.5V 5mA drain: 56.06<br>tt 27C 5.5V 5mA fb: 82.32<br>ss 125C 2.5V 0mA drain: 53.4<br>ss 125C 2.5V 0mA fb: 72<br>ss 125C 2.5V 5mA drain: 55.26<br>ss 125C 2.5V 5mA fb: 82.91<br>ss 125C 3.3V 0mA drain: 53.09<br>ss 125C 3.3V 0mA fb: 71.77<br>ss 125C 3.3V 5mA drain: 54.87<br>ss 125C 3.3V 5mA fb: 82.9<br>ss 125C 5.5V 0mA drain: 55.68<br>ss 125C 5.5V 0mA fb: 72.64<br>ss 125C 5.5V 5mA drain: 55.58<br>ss 125C 5.5V 5mA fb: 82.55<br>ff -40C 2.5V 0mA drain: 50.52<br>ff -40C 2.5V 0mA fb: 74.31<br>ff -40C 2.5V 5mA drain: 56.33<br>ff -40C 2.5V 5mA fb: 82.69<br>ff -40C 3.3V 0mA drain: 50.16<br>ff -40C 3.3V 0mA fb: 74.12<br>ff -40C 3.3V 5mA drain: 56.39<br>ff -40C 3.3V 5mA fb: 82.62<br>ff -40C 5.5V 0mA drain: 49.42<br>ff -40C 5.5V 0mA fb: 72.98<br>ff -40C 5.5V 5mA drain: 57.16<br>ff -40C 5.5V 5mA fb: 81.85 | 4.424 | **PASS** |
-| Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | tt 27C 2.5V: 105.8<br>tt 27C 3.3V: 104.1<br>tt 27C 5.5V: 102<br>ss 125C 2.5V: 134.3<br>ss 125C 3.3V: 132.7<br>ss 125C 5.5V: 130.5<br>ff -40C 2.5V: 87.91<br>ff -40C 3.3V: 86.34<br>ff -40C 5.5V: 84.61 | 15.67 | **PASS** |
-| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | tt 27C 2.5V min: 1.699<br>tt 27C 2.5V max: 1.887<br>tt 27C 3.3V min: 1.701<br>tt 27C 3.3V max: 1.883<br>tt 27C 5.5V min: 1.714<br>tt 27C 5.5V max: 1.882<br>ss 125C 2.5V min: 1.661<br>ss 125C 2.5V max: 1.893<br>ss 125C 3.3V min: 1.663<br>ss 125C 3.3V max: 1.889<br>ss 125C 5.5V min: 1.683<br>ss 125C 5.5V max: 1.888<br>ff -40C 2.5V min: 1.713<br>ff -40C 2.5V max: 1.872<br>ff -40C 3.3V min: 1.715<br>ff -40C 3.3V max: 1.868<br>ff -40C 5.5V min: 1.725<br>ff -40C 5.5V max: 1.868 | 0.01056 | **PASS** |
-| Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | tt 27C 2.5V 5->0mA: 82.43<br>tt 27C 3.3V 5->0mA: 77.72<br>tt 27C 5.5V 5->0mA: 73.38<br>ss 125C 2.5V 5->0mA: 98.67<br>ss 125C 3.3V 5->0mA: 93.22<br>ss 125C 5.5V 5->0mA: 88.7<br>ff -40C 2.5V 5->0mA: 70.72<br>ff -40C 3.3V 5->0mA: 66.78<br>ff -40C 5.5V 5->0mA: 62.95 | 51.33 | **PASS** |
-| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | tt 27C 2.5V 0->5mA: 0.5645<br>tt 27C 2.5V 5->0mA: 2.858<br>tt 27C 3.3V 0->5mA: 0.5249<br>tt 27C 3.3V 5->0mA: 2.708<br>tt 27C 5.5V 0->5mA: 0.368<br>tt 27C 5.5V 5->0mA: 1.833<br>ss 125C 2.5V 0->5mA: 0.7625<br>ss 125C 2.5V 5->0mA: 3.433<br>ss 125C 3.3V 0->5mA: 0.7169<br>ss 125C 3.3V 5->0mA: 3.233<br>ss 125C 5.5V 0->5mA: 0.494<br>ss 125C 5.5V 5->0mA: 2.183<br>ff -40C 2.5V 0->5mA: 0.4231<br>ff -40C 2.5V 5->0mA: 2.458<br>ff -40C 3.3V 0->5mA: 0.3906<br>ff -40C 3.3V 5->0mA: 2.308<br>ff -40C 5.5V 0->5mA: 0.2779<br>ff -40C 5.5V 5->0mA: 1.758 | 1.567 | **PASS** |
-| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | tt 27C 2.5V: -0.16<br>tt 27C 3.3V: -0.072<br>tt 27C 5.5V: 1.306<br>ss 125C 2.5V: -0.006<br>ss 125C 3.3V: 0.02<br>ss 125C 5.5V: 2.638<br>ff -40C 2.5V: -0.388<br>ff -40C 3.3V: -0.232<br>ff -40C 5.5V: 0.502 | 0.362 | **PASS** |
-| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | tt 27C 2.5V 0mA: 45.77<br>tt 27C 2.5V 5mA: 45.78<br>tt 27C 3.3V 0mA: 47.67<br>tt 27C 3.3V 5mA: 47.69<br>tt 27C 5.5V 0mA: 35.94<br>tt 27C 5.5V 5mA: 42.41<br>ss 125C 2.5V 0mA: 47.09<br>ss 125C 2.5V 5mA: 47.05<br>ss 125C 3.3V 0mA: 48.92<br>ss 125C 3.3V 5mA: 48.96<br>ss 125C 5.5V 0mA: 32.08<br>ss 125C 5.5V 5mA: 41.18<br>ff -40C 2.5V 0mA: 44.87<br>ff -40C 2.5V 5mA: 44.88<br>ff -40C 3.3V 0mA: 46.84<br>ff -40C 3.3V 5mA: 46.85<br>ff -40C 5.5V 0mA: 39.25<br>ff -40C 5.5V 5mA: 43.96 | 2.084 | **PASS** |
-| Peak VOUT during start-up | V | (added) | <= 1.95 | tt 27C 2.5V 5mA: 1.804<br>tt 27C 3.3V 0mA: 1.805<br>tt 27C 5.5V 0mA: 1.816<br>ss 125C 2.5V 5mA: 1.794<br>ss 125C 3.3V 0mA: 1.796<br>ss 125C 5.5V 0mA: 1.813<br>ff -40C 2.5V 5mA: 1.801<br>ff -40C 3.3V 0mA: 1.802<br>ff -40C 5.5V 0mA: 1.809 | 0.1339 | **PASS** |
-| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | tt 27C 2.5V 5mA: 43.67<br>tt 27C 3.3V 0mA: 40.45<br>tt 27C 5.5V 0mA: 40.13<br>ss 125C 2.5V 5mA: 38.57<br>ss 125C 3.3V 0mA: 35.31<br>ss 125C 5.5V 0mA: 34.02<br>ff -40C 2.5V 5mA: 47.81<br>ff -40C 3.3V 0mA: 45.07<br>ff -40C 5.5V 0mA: 46.12 | 52.19 | **PASS** |
-| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | mc_mm 27C 3.3V 0mA n=40: 0.1115 | 0.2215 | **PASS** |
+| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | tt 27C 5mA: 150<br>ss 125C 5mA: 193.1<br>ff -40C 5mA: 117.9 | 106.9 | **PASS** |
+| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | tt 27C 5.5V 0mA: 42.49<br>ss 125C 5.5V 0mA: 48.62<br>ff -40C 5.5V 0mA: 37.76 | 1.375 | **PASS** |
+| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | tt 27C 2.5V 0mA drain: 51.83<br>tt 27C 2.5V 0mA fb: 74.29<br>tt 27C 2.5V 5mA drain: 55.39<br>tt 27C 2.5V 5mA fb: 83<br>tt 27C 3.3V 0mA drain: 51.49<br>tt 27C 3.3V 0mA fb: 74.11<br>tt 27C 3.3V 5mA drain: 55.25<br>tt 27C 3.3V 5mA fb: 82.96<br>tt 27C 5.5V 0mA drain: 51.81<br>tt 27C 5.5V 0mA fb: 73.71<br>tt 27C 5.5V 5mA drain: 55.96<br>tt 27C 5.5V 5mA fb: 82.43<br>ss 125C 2.5V 0mA drain: 53.3<br>ss 125C 2.5V 0mA fb: 72.64<br>ss 125C 2.5V 5mA drain: 55.14<br>ss 125C 2.5V 5mA fb: 82.98<br>ss 125C 3.3V 0mA drain: 52.97<br>ss 125C 3.3V 0mA fb: 72.43<br>ss 125C 3.3V 5mA drain: 54.76<br>ss 125C 3.3V 5mA fb: 82.97<br>ss 125C 5.5V 0mA drain: 55.28<br>ss 125C 5.5V 0mA fb: 73.17<br>ss 125C 5.5V 5mA drain: 55.47<br>ss 125C 5.5V 5mA fb: 82.63<br>ff -40C 2.5V 0mA drain: 50.17<br>ff -40C 2.5V 0mA fb: 74.92<br>ff -40C 2.5V 5mA drain: 56.22<br>ff -40C 2.5V 5mA fb: 82.83<br>ff -40C 3.3V 0mA drain: 49.8<br>ff -40C 3.3V 0mA fb: 74.73<br>ff -40C 3.3V 5mA drain: 56.32<br>ff -40C 3.3V 5mA fb: 82.76<br>ff -40C 5.5V 0mA drain: 48.99<br>ff -40C 5.5V 0mA fb: 73.59<br>ff -40C 5.5V 5mA drain: 57.1<br>ff -40C 5.5V 5mA fb: 82 | 3.99 | **PASS** |
+| Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | tt 27C 2.5V: 105.7<br>tt 27C 3.3V: 104.1<br>tt 27C 5.5V: 101.9<br>ss 125C 2.5V: 133.8<br>ss 125C 3.3V: 132.1<br>ss 125C 5.5V: 129.9<br>ff -40C 2.5V: 88.17<br>ff -40C 3.3V: 86.64<br>ff -40C 5.5V: 84.9 | 16.16 | **PASS** |
+| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | tt 27C 2.5V min: 1.695<br>tt 27C 2.5V max: 1.883<br>tt 27C 3.3V min: 1.697<br>tt 27C 3.3V max: 1.879<br>tt 27C 5.5V min: 1.71<br>tt 27C 5.5V max: 1.879<br>ss 125C 2.5V min: 1.663<br>ss 125C 2.5V max: 1.895<br>ss 125C 3.3V min: 1.665<br>ss 125C 3.3V max: 1.891<br>ss 125C 5.5V min: 1.685<br>ss 125C 5.5V max: 1.89<br>ff -40C 2.5V min: 1.704<br>ff -40C 2.5V max: 1.863<br>ff -40C 3.3V min: 1.706<br>ff -40C 3.3V max: 1.86<br>ff -40C 5.5V min: 1.715<br>ff -40C 5.5V max: 1.86 | 0.01296 | **PASS** |
+| Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | tt 27C 2.5V 5->0mA: 82.78<br>tt 27C 3.3V 5->0mA: 78.07<br>tt 27C 5.5V 5->0mA: 73.71<br>ss 125C 2.5V 5->0mA: 98.93<br>ss 125C 3.3V 5->0mA: 93.45<br>ss 125C 5.5V 5->0mA: 88.9<br>ff -40C 2.5V 5->0mA: 71.22<br>ff -40C 3.3V 5->0mA: 67.29<br>ff -40C 5.5V 5->0mA: 63.42 | 51.07 | **PASS** |
+| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | tt 27C 2.5V 0->5mA: 0.562<br>tt 27C 2.5V 5->0mA: 2.708<br>tt 27C 3.3V 0->5mA: 0.522<br>tt 27C 3.3V 5->0mA: 2.533<br>tt 27C 5.5V 0->5mA: 0.3673<br>tt 27C 5.5V 5->0mA: 1.758<br>ss 125C 2.5V 0->5mA: 0.7539<br>ss 125C 2.5V 5->0mA: 3.233<br>ss 125C 3.3V 0->5mA: 0.7079<br>ss 125C 3.3V 5->0mA: 3.058<br>ss 125C 5.5V 0->5mA: 0.49<br>ss 125C 5.5V 5->0mA: 2.033<br>ff -40C 2.5V 0->5mA: 0.4249<br>ff -40C 2.5V 5->0mA: 2.333<br>ff -40C 3.3V 0->5mA: 0.392<br>ff -40C 3.3V 5->0mA: 2.183<br>ff -40C 5.5V 0->5mA: 0.28<br>ff -40C 5.5V 5->0mA: 1.708 | 1.767 | **PASS** |
+| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | tt 27C 2.5V: -0.11<br>tt 27C 3.3V: -0.032<br>tt 27C 5.5V: 1.34<br>ss 125C 2.5V: -0.008<br>ss 125C 3.3V: 0.02<br>ss 125C 5.5V: 2.582<br>ff -40C 2.5V: -0.238<br>ff -40C 3.3V: -0.096<br>ff -40C 5.5V: 0.728 | 0.418 | **PASS** |
+| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | tt 27C 2.5V 0mA: 49.91<br>tt 27C 2.5V 5mA: 49.7<br>tt 27C 3.3V 0mA: 50.39<br>tt 27C 3.3V 5mA: 50.37<br>tt 27C 5.5V 0mA: 35.91<br>tt 27C 5.5V 5mA: 41.87<br>ss 125C 2.5V 0mA: 49.06<br>ss 125C 2.5V 5mA: 48.7<br>ss 125C 3.3V 0mA: 49.56<br>ss 125C 3.3V 5mA: 49.57<br>ss 125C 5.5V 0mA: 32.15<br>ss 125C 5.5V 5mA: 40.51<br>ff -40C 2.5V 0mA: 50.46<br>ff -40C 2.5V 5mA: 50.32<br>ff -40C 3.3V 0mA: 50.96<br>ff -40C 3.3V 5mA: 50.95<br>ff -40C 5.5V 0mA: 39.16<br>ff -40C 5.5V 5mA: 43.57 | 2.149 | **PASS** |
+| Peak VOUT during start-up | V | (added) | <= 1.95 | tt 27C 2.5V 5mA: 1.8<br>tt 27C 3.3V 0mA: 1.801<br>tt 27C 5.5V 0mA: 1.812<br>ss 125C 2.5V 5mA: 1.796<br>ss 125C 3.3V 0mA: 1.798<br>ss 125C 5.5V 0mA: 1.815<br>ff -40C 2.5V 5mA: 1.792<br>ff -40C 3.3V 0mA: 1.793<br>ff -40C 5.5V 0mA: 1.8 | 0.1353 | **PASS** |
+| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | tt 27C 2.5V 5mA: 41.61<br>tt 27C 3.3V 0mA: 37.35<br>tt 27C 5.5V 0mA: 33.17<br>ss 125C 2.5V 5mA: 38.06<br>ss 125C 3.3V 0mA: 34.11<br>ss 125C 5.5V 0mA: 30.34<br>ff -40C 2.5V 5mA: 44.91<br>ff -40C 3.3V 0mA: 41.02<br>ff -40C 5.5V 0mA: 36.89 | 55.09 | **PASS** |
+| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | mc_mm 27C 3.3V 0mA n=40: 0.1246 | 0.2084 | **PASS** |
 
 ## How the benches measure
 
@@ -59,87 +59,87 @@ Each figure at the bench's step and at half of it (impar.ldo.converge):
 
 | condition | figure | step | half step | moved | allowed |
 |---|---|---|---|---|---|
-| tt 27C 2.5V | dip_mv | 105.78 | 105.83 | 0.054 | 2.1 |
-| tt 27C 2.5V | overshoot_mv | 82.426 | 82.422 | 0.0044 | 2 |
-| tt 27C 2.5V | vmin | 1.6987 | 1.6986 | 5.4e-05 | 0.034 |
-| tt 27C 2.5V | vmax | 1.8868 | 1.8868 | 4.9e-06 | 0.038 |
-| tt 27C 2.5V | settle_up_us | 0.56448 | 0.56467 | 0.00019 | 0.011 |
-| tt 27C 2.5V | settle_down_us | 2.8576 | 2.8663 | 0.0087 | 0.057 |
-| tt 27C 3.3V | dip_mv | 104.14 | 104.16 | 0.023 | 2.1 |
-| tt 27C 3.3V | overshoot_mv | 77.72 | 77.716 | 0.0038 | 2 |
-| tt 27C 3.3V | vmin | 1.7009 | 1.7009 | 2.3e-05 | 0.034 |
-| tt 27C 3.3V | vmax | 1.8827 | 1.8827 | 4.2e-06 | 0.038 |
-| tt 27C 3.3V | settle_up_us | 0.5249 | 0.52496 | 6.5e-05 | 0.01 |
-| tt 27C 3.3V | settle_down_us | 2.7076 | 2.6913 | 0.016 | 0.054 |
-| tt 27C 5.5V | dip_mv | 102.01 | 102.02 | 0.015 | 2 |
-| tt 27C 5.5V | overshoot_mv | 73.384 | 73.38 | 0.0042 | 2 |
-| tt 27C 5.5V | vmin | 1.7142 | 1.7142 | 1.5e-05 | 0.034 |
-| tt 27C 5.5V | vmax | 1.8825 | 1.8824 | 3.8e-06 | 0.038 |
-| tt 27C 5.5V | settle_up_us | 0.368 | 0.36789 | 0.00011 | 0.0074 |
-| tt 27C 5.5V | settle_down_us | 1.8326 | 1.8163 | 0.016 | 0.037 |
-| tt 27C 2.5V 5mA start | settle_us | 53.671 | 53.639 | 0.032 | 1.1 |
-| tt 27C 2.5V 5mA start | vout_peak | 1.804 | 1.804 | 3.3e-07 | 0.036 |
-| tt 27C 2.5V 5mA start | vout_final | 1.8041 | 1.8041 | 0 | 0.036 |
-| tt 27C 3.3V 0mA start | settle_us | 50.45 | 50.451 | 0.0013 | 1 |
-| tt 27C 3.3V 0mA start | vout_peak | 1.805 | 1.805 | 3.4e-07 | 0.036 |
-| tt 27C 3.3V 0mA start | vout_final | 1.8045 | 1.8045 | 0 | 0.036 |
-| tt 27C 5.5V 0mA start | settle_us | 50.135 | 50.122 | 0.013 | 1 |
-| tt 27C 5.5V 0mA start | vout_peak | 1.8161 | 1.8161 | 2.9e-06 | 0.036 |
-| tt 27C 5.5V 0mA start | vout_final | 1.8157 | 1.8157 | 0 | 0.036 |
-| ss 125C 2.5V | dip_mv | 134.33 | 134.32 | 0.0051 | 2.7 |
-| ss 125C 2.5V | overshoot_mv | 98.667 | 98.663 | 0.0034 | 2 |
-| ss 125C 2.5V | vmin | 1.6606 | 1.6606 | 5.1e-06 | 0.033 |
-| ss 125C 2.5V | vmax | 1.8933 | 1.8933 | 3.7e-06 | 0.038 |
-| ss 125C 2.5V | settle_up_us | 0.76247 | 0.7625 | 3.1e-05 | 0.015 |
-| ss 125C 2.5V | settle_down_us | 3.4326 | 3.4163 | 0.016 | 0.069 |
-| ss 125C 3.3V | dip_mv | 132.67 | 132.68 | 0.013 | 2.7 |
-| ss 125C 3.3V | overshoot_mv | 93.217 | 93.215 | 0.0025 | 2 |
-| ss 125C 3.3V | vmin | 1.6629 | 1.6629 | 1.3e-05 | 0.033 |
-| ss 125C 3.3V | vmax | 1.8887 | 1.8887 | 2.8e-06 | 0.038 |
-| ss 125C 3.3V | settle_up_us | 0.71686 | 0.71696 | 0.0001 | 0.014 |
-| ss 125C 3.3V | settle_down_us | 3.2326 | 3.2413 | 0.0087 | 0.065 |
-| ss 125C 5.5V | dip_mv | 130.46 | 130.48 | 0.022 | 2.6 |
-| ss 125C 5.5V | overshoot_mv | 88.704 | 88.7 | 0.0033 | 2 |
-| ss 125C 5.5V | vmin | 1.6827 | 1.6827 | 2.2e-05 | 0.034 |
-| ss 125C 5.5V | vmax | 1.8883 | 1.8883 | 2.4e-06 | 0.038 |
-| ss 125C 5.5V | settle_up_us | 0.494 | 0.49407 | 7.1e-05 | 0.0099 |
-| ss 125C 5.5V | settle_down_us | 2.1826 | 2.1663 | 0.016 | 0.044 |
-| ss 125C 2.5V 5mA start | settle_us | 48.566 | 48.558 | 0.0082 | 0.97 |
-| ss 125C 2.5V 5mA start | vout_peak | 1.7944 | 1.7944 | 1.9e-07 | 0.036 |
-| ss 125C 2.5V 5mA start | vout_final | 1.7945 | 1.7945 | 0 | 0.036 |
-| ss 125C 3.3V 0mA start | settle_us | 45.309 | 45.326 | 0.017 | 0.91 |
-| ss 125C 3.3V 0mA start | vout_peak | 1.7956 | 1.7956 | 5e-08 | 0.036 |
-| ss 125C 3.3V 0mA start | vout_final | 1.7954 | 1.7954 | 0 | 0.036 |
-| ss 125C 5.5V 0mA start | settle_us | 44.023 | 44.074 | 0.051 | 0.88 |
-| ss 125C 5.5V 0mA start | vout_peak | 1.8132 | 1.8132 | 2.1e-06 | 0.036 |
-| ss 125C 5.5V 0mA start | vout_final | 1.813 | 1.813 | 0 | 0.036 |
-| ff -40C 2.5V | dip_mv | 87.912 | 87.918 | 0.0061 | 2 |
-| ff -40C 2.5V | overshoot_mv | 70.719 | 70.715 | 0.0049 | 2 |
-| ff -40C 2.5V | vmin | 1.7132 | 1.7132 | 6.1e-06 | 0.034 |
-| ff -40C 2.5V | vmax | 1.8718 | 1.8718 | 5.3e-06 | 0.037 |
-| ff -40C 2.5V | settle_up_us | 0.42312 | 0.42291 | 0.00021 | 0.0085 |
-| ff -40C 2.5V | settle_down_us | 2.4576 | 2.4413 | 0.016 | 0.049 |
-| ff -40C 3.3V | dip_mv | 86.339 | 86.407 | 0.069 | 2 |
-| ff -40C 3.3V | overshoot_mv | 66.783 | 66.779 | 0.0045 | 2 |
-| ff -40C 3.3V | vmin | 1.7154 | 1.7153 | 6.9e-05 | 0.034 |
-| ff -40C 3.3V | vmax | 1.8685 | 1.8684 | 4.8e-06 | 0.037 |
-| ff -40C 3.3V | settle_up_us | 0.3906 | 0.39023 | 0.00037 | 0.0078 |
-| ff -40C 3.3V | settle_down_us | 2.3076 | 2.3038 | 0.0038 | 0.046 |
-| ff -40C 5.5V | dip_mv | 84.609 | 84.621 | 0.011 | 2 |
-| ff -40C 5.5V | overshoot_mv | 62.945 | 62.942 | 0.0038 | 2 |
-| ff -40C 5.5V | vmin | 1.7248 | 1.7248 | 1.1e-05 | 0.034 |
-| ff -40C 5.5V | vmax | 1.8683 | 1.8683 | 3.6e-06 | 0.037 |
-| ff -40C 5.5V | settle_up_us | 0.27792 | 0.278 | 8e-05 | 0.0056 |
-| ff -40C 5.5V | settle_down_us | 1.7576 | 1.7538 | 0.0038 | 0.035 |
-| ff -40C 2.5V 5mA start | settle_us | 57.809 | 57.761 | 0.048 | 1.2 |
-| ff -40C 2.5V 5mA start | vout_peak | 1.8006 | 1.8006 | 4e-07 | 0.036 |
-| ff -40C 2.5V 5mA start | vout_final | 1.8008 | 1.8008 | 0 | 0.036 |
-| ff -40C 3.3V 0mA start | settle_us | 55.068 | 55.042 | 0.026 | 1.1 |
-| ff -40C 3.3V 0mA start | vout_peak | 1.8015 | 1.8015 | 1.9e-05 | 0.036 |
-| ff -40C 3.3V 0mA start | vout_final | 1.8003 | 1.8003 | 0 | 0.036 |
-| ff -40C 5.5V 0mA start | settle_us | 56.12 | 56.061 | 0.059 | 1.1 |
-| ff -40C 5.5V 0mA start | vout_peak | 1.8091 | 1.8091 | 2e-06 | 0.036 |
-| ff -40C 5.5V 0mA start | vout_final | 1.8078 | 1.8078 | 0 | 0.036 |
+| tt 27C 2.5V | dip_mv | 105.71 | 105.75 | 0.046 | 2.1 |
+| tt 27C 2.5V | overshoot_mv | 82.779 | 82.775 | 0.0038 | 2 |
+| tt 27C 2.5V | vmin | 1.6948 | 1.6947 | 4.6e-05 | 0.034 |
+| tt 27C 2.5V | vmax | 1.8832 | 1.8832 | 4.2e-06 | 0.038 |
+| tt 27C 2.5V | settle_up_us | 0.562 | 0.56166 | 0.00034 | 0.011 |
+| tt 27C 2.5V | settle_down_us | 2.7076 | 2.7038 | 0.0038 | 0.054 |
+| tt 27C 3.3V | dip_mv | 104.06 | 104.07 | 0.0096 | 2.1 |
+| tt 27C 3.3V | overshoot_mv | 78.073 | 78.069 | 0.0037 | 2 |
+| tt 27C 3.3V | vmin | 1.6971 | 1.6971 | 9.6e-06 | 0.034 |
+| tt 27C 3.3V | vmax | 1.8791 | 1.8791 | 4.1e-06 | 0.038 |
+| tt 27C 3.3V | settle_up_us | 0.522 | 0.522 | 0 | 0.01 |
+| tt 27C 3.3V | settle_down_us | 2.5326 | 2.5413 | 0.0087 | 0.051 |
+| tt 27C 5.5V | dip_mv | 101.94 | 101.95 | 0.01 | 2 |
+| tt 27C 5.5V | overshoot_mv | 73.711 | 73.707 | 0.0043 | 2 |
+| tt 27C 5.5V | vmin | 1.7101 | 1.7101 | 1e-05 | 0.034 |
+| tt 27C 5.5V | vmax | 1.8788 | 1.8788 | 3.9e-06 | 0.038 |
+| tt 27C 5.5V | settle_up_us | 0.36727 | 0.367 | 0.00027 | 0.0073 |
+| tt 27C 5.5V | settle_down_us | 1.7576 | 1.7413 | 0.016 | 0.035 |
+| tt 27C 2.5V 5mA start | settle_us | 51.612 | 51.614 | 0.0021 | 1 |
+| tt 27C 2.5V 5mA start | vout_peak | 1.8001 | 1.8001 | 3.1e-07 | 0.036 |
+| tt 27C 2.5V 5mA start | vout_final | 1.8002 | 1.8002 | 0 | 0.036 |
+| tt 27C 3.3V 0mA start | settle_us | 47.351 | 47.314 | 0.037 | 0.95 |
+| tt 27C 3.3V 0mA start | vout_peak | 1.8011 | 1.8011 | 1.1e-07 | 0.036 |
+| tt 27C 3.3V 0mA start | vout_final | 1.8008 | 1.8008 | 0 | 0.036 |
+| tt 27C 5.5V 0mA start | settle_us | 43.174 | 43.167 | 0.0077 | 0.86 |
+| tt 27C 5.5V 0mA start | vout_peak | 1.812 | 1.812 | 7e-08 | 0.036 |
+| tt 27C 5.5V 0mA start | vout_final | 1.8119 | 1.8119 | 0 | 0.036 |
+| ss 125C 2.5V | dip_mv | 133.84 | 133.84 | 0.0047 | 2.7 |
+| ss 125C 2.5V | overshoot_mv | 98.932 | 98.928 | 0.0036 | 2 |
+| ss 125C 2.5V | vmin | 1.663 | 1.663 | 4.7e-06 | 0.033 |
+| ss 125C 2.5V | vmax | 1.8955 | 1.8955 | 3.9e-06 | 0.038 |
+| ss 125C 2.5V | settle_up_us | 0.75392 | 0.754 | 8e-05 | 0.015 |
+| ss 125C 2.5V | settle_down_us | 3.2326 | 3.2163 | 0.016 | 0.065 |
+| ss 125C 3.3V | dip_mv | 132.15 | 132.16 | 0.014 | 2.6 |
+| ss 125C 3.3V | overshoot_mv | 93.447 | 93.445 | 0.0025 | 2 |
+| ss 125C 3.3V | vmin | 1.6654 | 1.6654 | 1.4e-05 | 0.033 |
+| ss 125C 3.3V | vmax | 1.8909 | 1.8909 | 2.8e-06 | 0.038 |
+| ss 125C 3.3V | settle_up_us | 0.70793 | 0.70794 | 1.8e-05 | 0.014 |
+| ss 125C 3.3V | settle_down_us | 3.0576 | 3.0413 | 0.016 | 0.061 |
+| ss 125C 5.5V | dip_mv | 129.93 | 129.95 | 0.022 | 2.6 |
+| ss 125C 5.5V | overshoot_mv | 88.904 | 88.901 | 0.0031 | 2 |
+| ss 125C 5.5V | vmin | 1.6847 | 1.6847 | 2.2e-05 | 0.034 |
+| ss 125C 5.5V | vmax | 1.8903 | 1.8903 | 2.2e-06 | 0.038 |
+| ss 125C 5.5V | settle_up_us | 0.49 | 0.48956 | 0.00044 | 0.0098 |
+| ss 125C 5.5V | settle_down_us | 2.0326 | 2.0413 | 0.0087 | 0.041 |
+| ss 125C 2.5V 5mA start | settle_us | 48.058 | 48.066 | 0.0081 | 0.96 |
+| ss 125C 2.5V 5mA start | vout_peak | 1.7963 | 1.7963 | 5.2e-07 | 0.036 |
+| ss 125C 2.5V 5mA start | vout_final | 1.7964 | 1.7964 | 0 | 0.036 |
+| ss 125C 3.3V 0mA start | settle_us | 44.114 | 44.123 | 0.0095 | 0.88 |
+| ss 125C 3.3V 0mA start | vout_peak | 1.7975 | 1.7975 | 1e-08 | 0.036 |
+| ss 125C 3.3V 0mA start | vout_final | 1.7974 | 1.7974 | 0 | 0.036 |
+| ss 125C 5.5V 0mA start | settle_us | 40.338 | 40.295 | 0.043 | 0.81 |
+| ss 125C 5.5V 0mA start | vout_peak | 1.8147 | 1.8147 | 2e-07 | 0.036 |
+| ss 125C 5.5V 0mA start | vout_final | 1.8146 | 1.8146 | 0 | 0.036 |
+| ff -40C 2.5V | dip_mv | 88.175 | 88.185 | 0.01 | 2 |
+| ff -40C 2.5V | overshoot_mv | 71.217 | 71.212 | 0.0045 | 2 |
+| ff -40C 2.5V | vmin | 1.7038 | 1.7038 | 1e-05 | 0.034 |
+| ff -40C 2.5V | vmax | 1.8632 | 1.8632 | 4.8e-06 | 0.037 |
+| ff -40C 2.5V | settle_up_us | 0.4249 | 0.42454 | 0.00035 | 0.0085 |
+| ff -40C 2.5V | settle_down_us | 2.3326 | 2.3163 | 0.016 | 0.047 |
+| ff -40C 3.3V | dip_mv | 86.639 | 86.675 | 0.036 | 2 |
+| ff -40C 3.3V | overshoot_mv | 67.292 | 67.287 | 0.0043 | 2 |
+| ff -40C 3.3V | vmin | 1.706 | 1.7059 | 3.6e-05 | 0.034 |
+| ff -40C 3.3V | vmax | 1.8599 | 1.8599 | 4.7e-06 | 0.037 |
+| ff -40C 3.3V | settle_up_us | 0.392 | 0.392 | 0 | 0.0078 |
+| ff -40C 3.3V | settle_down_us | 2.1826 | 2.1913 | 0.0087 | 0.044 |
+| ff -40C 5.5V | dip_mv | 84.898 | 84.905 | 0.0072 | 2 |
+| ff -40C 5.5V | overshoot_mv | 63.423 | 63.419 | 0.0037 | 2 |
+| ff -40C 5.5V | vmin | 1.7153 | 1.7153 | 7.2e-06 | 0.034 |
+| ff -40C 5.5V | vmax | 1.8596 | 1.8596 | 3.6e-06 | 0.037 |
+| ff -40C 5.5V | settle_up_us | 0.28 | 0.28 | 0 | 0.0056 |
+| ff -40C 5.5V | settle_down_us | 1.7076 | 1.6913 | 0.016 | 0.034 |
+| ff -40C 2.5V 5mA start | settle_us | 54.912 | 54.889 | 0.022 | 1.1 |
+| ff -40C 2.5V 5mA start | vout_peak | 1.7916 | 1.7916 | 5e-08 | 0.036 |
+| ff -40C 2.5V 5mA start | vout_final | 1.7917 | 1.7917 | 0 | 0.036 |
+| ff -40C 3.3V 0mA start | settle_us | 51.018 | 50.907 | 0.11 | 1 |
+| ff -40C 3.3V 0mA start | vout_peak | 1.7925 | 1.7925 | 1.2e-05 | 0.036 |
+| ff -40C 3.3V 0mA start | vout_final | 1.792 | 1.792 | 0 | 0.036 |
+| ff -40C 5.5V 0mA start | settle_us | 46.891 | 46.892 | 0.00076 | 0.94 |
+| ff -40C 5.5V 0mA start | vout_peak | 1.8001 | 1.8001 | 6.4e-07 | 0.036 |
+| ff -40C 5.5V 0mA start | vout_final | 1.7999 | 1.7999 | 0 | 0.036 |
 
 ## Temperature read back
 
@@ -153,19 +153,21 @@ Each figure at the bench's step and at half of it (impar.ldo.converge):
 
 | figure | condition: value |
 |---|---|
-| line_mv_per_v | tt 27C 0mA: 3.8<br>tt 27C 5mA: 1.55<br>ss 125C 0mA: 6.02<br>ss 125C 5mA: 1.73<br>ff -40C 0mA: 2.61<br>ff -40C 5mA: 1.33 |
-| gm_db | tt 27C 2.5V 0mA drain: inf<br>tt 27C 2.5V 0mA fb: 15.2<br>tt 27C 2.5V 5mA drain: inf<br>tt 27C 2.5V 5mA fb: 32.6<br>tt 27C 3.3V 0mA drain: inf<br>tt 27C 3.3V 0mA fb: 15.1<br>tt 27C 3.3V 5mA drain: inf<br>tt 27C 3.3V 5mA fb: 32.6<br>tt 27C 5.5V 0mA drain: inf<br>tt 27C 5.5V 0mA fb: 14.5<br>tt 27C 5.5V 5mA drain: inf<br>tt 27C 5.5V 5mA fb: 32.1<br>ss 125C 2.5V 0mA drain: inf<br>ss 125C 2.5V 0mA fb: 15.1<br>ss 125C 2.5V 5mA drain: inf<br>ss 125C 2.5V 5mA fb: 33<br>ss 125C 3.3V 0mA drain: inf<br>ss 125C 3.3V 0mA fb: 14.9<br>ss 125C 3.3V 5mA drain: inf<br>ss 125C 3.3V 5mA fb: 32.9<br>ss 125C 5.5V 0mA drain: inf<br>ss 125C 5.5V 0mA fb: 14.9<br>ss 125C 5.5V 5mA drain: inf<br>ss 125C 5.5V 5mA fb: 32.6<br>ff -40C 2.5V 0mA drain: inf<br>ff -40C 2.5V 0mA fb: 15<br>ff -40C 2.5V 5mA drain: inf<br>ff -40C 2.5V 5mA fb: 32.2<br>ff -40C 3.3V 0mA drain: inf<br>ff -40C 3.3V 0mA fb: 14.9<br>ff -40C 3.3V 5mA drain: inf<br>ff -40C 3.3V 5mA fb: 32.2<br>ff -40C 5.5V 0mA drain: inf<br>ff -40C 5.5V 0mA fb: 13.9<br>ff -40C 5.5V 5mA drain: inf<br>ff -40C 5.5V 5mA fb: 31.6 |
-| ugf_mhz | tt 27C 2.5V 0mA drain: 1.26<br>tt 27C 2.5V 0mA fb: 0.273<br>tt 27C 2.5V 5mA drain: 19.3<br>tt 27C 2.5V 5mA fb: 0.269<br>tt 27C 3.3V 0mA drain: 1.27<br>tt 27C 3.3V 0mA fb: 0.278<br>tt 27C 3.3V 5mA drain: 21<br>tt 27C 3.3V 5mA fb: 0.275<br>tt 27C 5.5V 0mA drain: 1.32<br>tt 27C 5.5V 0mA fb: 0.301<br>tt 27C 5.5V 5mA drain: 22.6<br>tt 27C 5.5V 5mA fb: 0.313<br>ss 125C 2.5V 0mA drain: 0.979<br>ss 125C 2.5V 0mA fb: 0.239<br>ss 125C 2.5V 5mA drain: 16.9<br>ss 125C 2.5V 5mA fb: 0.237<br>ss 125C 3.3V 0mA drain: 0.983<br>ss 125C 3.3V 0mA fb: 0.244<br>ss 125C 3.3V 5mA drain: 18.6<br>ss 125C 3.3V 5mA fb: 0.242<br>ss 125C 5.5V 0mA drain: 1.02<br>ss 125C 5.5V 0mA fb: 0.249<br>ss 125C 5.5V 5mA drain: 20.2<br>ss 125C 5.5V 5mA fb: 0.269<br>ff -40C 2.5V 0mA drain: 1.5<br>ff -40C 2.5V 0mA fb: 0.31<br>ff -40C 2.5V 5mA drain: 21.6<br>ff -40C 2.5V 5mA fb: 0.305<br>ff -40C 3.3V 0mA drain: 1.52<br>ff -40C 3.3V 0mA fb: 0.317<br>ff -40C 3.3V 5mA drain: 23.3<br>ff -40C 3.3V 5mA fb: 0.313<br>ff -40C 5.5V 0mA drain: 1.58<br>ff -40C 5.5V 0mA fb: 0.357<br>ff -40C 5.5V 5mA drain: 24.9<br>ff -40C 5.5V 5mA fb: 0.363 |
-| ring_mv | tt 27C 2.5V 0->5mA: 0.118<br>tt 27C 3.3V 0->5mA: 0.0648<br>tt 27C 5.5V 0->5mA: 7.15<br>ss 125C 2.5V 0->5mA: 0.254<br>ss 125C 3.3V 0->5mA: 0.162<br>ss 125C 5.5V 0->5mA: 13.6<br>ff -40C 2.5V 0->5mA: 0.073<br>ff -40C 3.3V 0->5mA: 0.0411<br>ff -40C 5.5V 0->5mA: 4.09 |
-| undershoot_mv | tt 27C 2.5V 5->0mA: 43.2<br>tt 27C 3.3V 5->0mA: 40<br>tt 27C 5.5V 5->0mA: 18.7<br>ss 125C 2.5V 5->0mA: 47.4<br>ss 125C 3.3V 5->0mA: 44.4<br>ss 125C 5.5V 5->0mA: 19.9<br>ff -40C 2.5V 5->0mA: 38.8<br>ff -40C 3.3V 5->0mA: 36<br>ff -40C 5.5V 5->0mA: 21.5 |
-| dip_fast_mv | tt 27C 2.5V 10ns: 211<br>tt 27C 3.3V 10ns: 208<br>tt 27C 5.5V 10ns: 204<br>ss 125C 2.5V 10ns: 251<br>ss 125C 3.3V 10ns: 248<br>ss 125C 5.5V 10ns: 245<br>ff -40C 2.5V 10ns: 183<br>ff -40C 3.3V 10ns: 180<br>ff -40C 5.5V 10ns: 176 |
-| overshoot_fast_mv | tt 27C 2.5V 10ns: 141<br>tt 27C 3.3V 10ns: 133<br>tt 27C 5.5V 10ns: 125<br>ss 125C 2.5V 10ns: 161<br>ss 125C 3.3V 10ns: 151<br>ss 125C 5.5V 10ns: 142<br>ff -40C 2.5V 10ns: 125<br>ff -40C 3.3V 10ns: 118<br>ff -40C 5.5V 10ns: 111 |
-| iq_3v3_ua | tt 27C 3.3V 0mA: 40.7<br>ss 125C 3.3V 0mA: 46.7<br>ff -40C 3.3V 0mA: 36.1 |
-| iq_bandgap_ua | tt 27C 5.5V: 7.63<br>ss 125C 5.5V: 9.06<br>ff -40C 5.5V: 7.05 |
-| start_pass_peak_v | tt 27C 2.5V 5mA: 2.5<br>tt 27C 3.3V 0mA: 3.29<br>tt 27C 5.5V 0mA: 5.47<br>ss 125C 2.5V 5mA: 2.5<br>ss 125C 3.3V 0mA: 3.27<br>ss 125C 5.5V 0mA: 5.44<br>ff -40C 2.5V 5mA: 2.5<br>ff -40C 3.3V 0mA: 3.29<br>ff -40C 5.5V 0mA: 5.48 |
-| mc_vout_mean_v | mc_mm 27C 3.3V 0mA n=40: 1.81 |
-| mc_vout_sigma_pct | mc_mm 27C 3.3V 0mA n=40: 0.551 |
-| ramp_agree_mv | tt 27C 0mA: 1.59<br>tt 27C 5mA: 1.59<br>ss 125C 0mA: 1.36<br>ss 125C 5mA: 1.35<br>ff -40C 0mA: 1.77<br>ff -40C 5mA: 1.77 |
+| line_mv_per_v | tt 27C 0mA: 4.02<br>tt 27C 5mA: 1.83<br>ss 125C 0mA: 6.17<br>ss 125C 5mA: 1.99<br>ff -40C 0mA: 2.87<br>ff -40C 5mA: 1.62 |
+| gm_db | tt 27C 2.5V 0mA drain: inf<br>tt 27C 2.5V 0mA fb: 15.4<br>tt 27C 2.5V 5mA drain: inf<br>tt 27C 2.5V 5mA fb: 32.2<br>tt 27C 3.3V 0mA drain: inf<br>tt 27C 3.3V 0mA fb: 15.3<br>tt 27C 3.3V 5mA drain: inf<br>tt 27C 3.3V 5mA fb: 32.1<br>tt 27C 5.5V 0mA drain: inf<br>tt 27C 5.5V 0mA fb: 14.7<br>tt 27C 5.5V 5mA drain: inf<br>tt 27C 5.5V 5mA fb: 31.7<br>ss 125C 2.5V 0mA drain: inf<br>ss 125C 2.5V 0mA fb: 15.3<br>ss 125C 2.5V 5mA drain: inf<br>ss 125C 2.5V 5mA fb: 32.6<br>ss 125C 3.3V 0mA drain: inf<br>ss 125C 3.3V 0mA fb: 15.1<br>ss 125C 3.3V 5mA drain: inf<br>ss 125C 3.3V 5mA fb: 32.5<br>ss 125C 5.5V 0mA drain: inf<br>ss 125C 5.5V 0mA fb: 15.1<br>ss 125C 5.5V 5mA drain: inf<br>ss 125C 5.5V 5mA fb: 32.1<br>ff -40C 2.5V 0mA drain: inf<br>ff -40C 2.5V 0mA fb: 15.3<br>ff -40C 2.5V 5mA drain: inf<br>ff -40C 2.5V 5mA fb: 31.8<br>ff -40C 3.3V 0mA drain: inf<br>ff -40C 3.3V 0mA fb: 15.1<br>ff -40C 3.3V 5mA drain: inf<br>ff -40C 3.3V 5mA fb: 31.8<br>ff -40C 5.5V 0mA drain: inf<br>ff -40C 5.5V 0mA fb: 14.2<br>ff -40C 5.5V 5mA drain: inf<br>ff -40C 5.5V 5mA fb: 31.1 |
+| ugf_mhz | tt 27C 2.5V 0mA drain: 1.31<br>tt 27C 2.5V 0mA fb: 0.273<br>tt 27C 2.5V 5mA drain: 19.1<br>tt 27C 2.5V 5mA fb: 0.269<br>tt 27C 3.3V 0mA drain: 1.32<br>tt 27C 3.3V 0mA fb: 0.278<br>tt 27C 3.3V 5mA drain: 20.8<br>tt 27C 3.3V 5mA fb: 0.276<br>tt 27C 5.5V 0mA drain: 1.37<br>tt 27C 5.5V 0mA fb: 0.302<br>tt 27C 5.5V 5mA drain: 22.3<br>tt 27C 5.5V 5mA fb: 0.313<br>ss 125C 2.5V 0mA drain: 1.02<br>ss 125C 2.5V 0mA fb: 0.241<br>ss 125C 2.5V 5mA drain: 16.8<br>ss 125C 2.5V 5mA fb: 0.238<br>ss 125C 3.3V 0mA drain: 1.03<br>ss 125C 3.3V 0mA fb: 0.245<br>ss 125C 3.3V 5mA drain: 18.5<br>ss 125C 3.3V 5mA fb: 0.243<br>ss 125C 5.5V 0mA drain: 1.07<br>ss 125C 5.5V 0mA fb: 0.251<br>ss 125C 5.5V 5mA drain: 20<br>ss 125C 5.5V 5mA fb: 0.27<br>ff -40C 2.5V 0mA drain: 1.55<br>ff -40C 2.5V 0mA fb: 0.308<br>ff -40C 2.5V 5mA drain: 21.3<br>ff -40C 2.5V 5mA fb: 0.303<br>ff -40C 3.3V 0mA drain: 1.57<br>ff -40C 3.3V 0mA fb: 0.315<br>ff -40C 3.3V 5mA drain: 23<br>ff -40C 3.3V 5mA fb: 0.311<br>ff -40C 5.5V 0mA drain: 1.63<br>ff -40C 5.5V 0mA fb: 0.356<br>ff -40C 5.5V 5mA drain: 24.5<br>ff -40C 5.5V 5mA fb: 0.361 |
+| ring_mv | tt 27C 2.5V 0->5mA: 0.114<br>tt 27C 3.3V 0->5mA: 0.062<br>tt 27C 5.5V 0->5mA: 6.96<br>ss 125C 2.5V 0->5mA: 0.248<br>ss 125C 3.3V 0->5mA: 0.159<br>ss 125C 5.5V 0->5mA: 13.3<br>ff -40C 2.5V 0->5mA: 0.0701<br>ff -40C 3.3V 0->5mA: 0.0389<br>ff -40C 5.5V 0->5mA: 3.98 |
+| undershoot_mv | tt 27C 2.5V 5->0mA: 42<br>tt 27C 3.3V 5->0mA: 38.8<br>tt 27C 5.5V 5->0mA: 18.5<br>ss 125C 2.5V 5->0mA: 46.3<br>ss 125C 3.3V 5->0mA: 43.2<br>ss 125C 5.5V 5->0mA: 19.4<br>ff -40C 2.5V 5->0mA: 37.5<br>ff -40C 3.3V 5->0mA: 34.8<br>ff -40C 5.5V 5->0mA: 21.4 |
+| dip_fast_mv | tt 27C 2.5V 10ns: 211<br>tt 27C 3.3V 10ns: 208<br>tt 27C 5.5V 10ns: 204<br>ss 125C 2.5V 10ns: 251<br>ss 125C 3.3V 10ns: 248<br>ss 125C 5.5V 10ns: 244<br>ff -40C 2.5V 10ns: 183<br>ff -40C 3.3V 10ns: 180<br>ff -40C 5.5V 10ns: 176 |
+| overshoot_fast_mv | tt 27C 2.5V 10ns: 141<br>tt 27C 3.3V 10ns: 134<br>tt 27C 5.5V 10ns: 126<br>ss 125C 2.5V 10ns: 161<br>ss 125C 3.3V 10ns: 152<br>ss 125C 5.5V 10ns: 143<br>ff -40C 2.5V 10ns: 126<br>ff -40C 3.3V 10ns: 119<br>ff -40C 5.5V 10ns: 112 |
+| iq_3v3_ua | tt 27C 3.3V 0mA: 41.4<br>ss 125C 3.3V 0mA: 47.1<br>ff -40C 3.3V 0mA: 37.5 |
+| iq_bandgap_ua | tt 27C 5.5V: 7.49<br>ss 125C 5.5V: 8.55<br>ff -40C 5.5V: 7 |
+| vref_v | tt 27C 2.5V 0mA: 1.24<br>tt 27C 3.3V 0mA: 1.24<br>tt 27C 5.5V 0mA: 1.24<br>ss 125C 2.5V 0mA: 1.24<br>ss 125C 3.3V 0mA: 1.24<br>ss 125C 5.5V 0mA: 1.23<br>ff -40C 2.5V 0mA: 1.23<br>ff -40C 3.3V 0mA: 1.23<br>ff -40C 5.5V 0mA: 1.23 |
+| gain_vv | tt 27C 2.5V 0mA: 1.45<br>tt 27C 3.3V 0mA: 1.45<br>tt 27C 5.5V 0mA: 1.46<br>ss 125C 2.5V 0mA: 1.45<br>ss 125C 3.3V 0mA: 1.45<br>ss 125C 5.5V 0mA: 1.47<br>ff -40C 2.5V 0mA: 1.45<br>ff -40C 3.3V 0mA: 1.45<br>ff -40C 5.5V 0mA: 1.46 |
+| start_pass_peak_v | tt 27C 2.5V 5mA: 2.5<br>tt 27C 3.3V 0mA: 3.29<br>tt 27C 5.5V 0mA: 5.46<br>ss 125C 2.5V 5mA: 2.5<br>ss 125C 3.3V 0mA: 3.27<br>ss 125C 5.5V 0mA: 5.44<br>ff -40C 2.5V 5mA: 2.5<br>ff -40C 3.3V 0mA: 3.29<br>ff -40C 5.5V 0mA: 5.47 |
+| mc_vout_mean_v | mc_mm 27C 3.3V 0mA n=40: 1.8 |
+| mc_vout_sigma_pct | mc_mm 27C 3.3V 0mA n=40: 0.509 |
+| ramp_agree_mv | tt 27C 0mA: 1.03<br>tt 27C 5mA: 1.03<br>ss 125C 0mA: 1.22<br>ss 125C 5mA: 1.23<br>ff -40C 0mA: 0.916<br>ff -40C 5mA: 0.918 |
 
 ## Hand analysis beside simulation
 
@@ -173,11 +175,51 @@ Kit data from `impar.ldo_hand` (pass device in dropout and at 3.3/5.5 V, input d
 
 | corner | W for 5 mA in dropout (have) | dX 0->5 mA | gm_p 0 / 5 mA | gm1 | gm cascode | UGF fb hand / sim | PM fb / drain sim, 0 mA | CC pole hand | local UGF 5 mA hand | PSRR LDO alone hand / combined sim (5.5 V, 0 mA) | dip: charge-sharing hand / sim (3.3 V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 27C | 508 um (600) | 496 mV | 0.27 / 22.8 mS | 50 uS | 233 uS | 0.31 / 0.278 MHz | 73.5 / 51.8 deg | 2.29 MHz | 441 MHz | 53 / 35.9 dB | 92 / 104 mV |
-| ss 125C | 558 um (600) | 604 mV | 0.21 / 19.0 mS | 38 uS | 179 uS | 0.24 / 0.244 MHz | 71.8 / 53.1 deg | 1.75 MHz | 369 MHz | 53 / 32.1 dB | 112 / 133 mV |
-| ff -40C | 450 um (600) | 420 mV | 0.34 / 27.1 mS | 63 uS | 296 uS | 0.40 / 0.317 MHz | 74.1 / 50.2 deg | 2.90 MHz | 524 MHz | 53 / 39.3 dB | 78 / 86.3 mV |
+| tt 27C | 508 um (600) | 493 mV | 0.29 / 22.8 mS | 40 uS | 190 uS | 0.26 / 0.278 MHz | 74.1 / 51.5 deg | 1.86 MHz | 441 MHz | 52 / 35.9 dB | 92 / 104 mV |
+| ss 125C | 558 um (600) | 600 mV | 0.22 / 19.0 mS | 35 uS | 164 uS | 0.22 / 0.245 MHz | 72.4 / 53 deg | 1.61 MHz | 369 MHz | 53 / 32.1 dB | 112 / 132 mV |
+| ff -40C | 450 um (600) | 417 mV | 0.36 / 27.1 mS | 47 uS | 223 uS | 0.30 / 0.315 MHz | 74.7 / 49.8 deg | 2.19 MHz | 524 MHz | 51 / 39.2 dB | 78 / 86.6 mV |
 
-Large-signal account of the load step (0 -> 5 mA in 100 ns, slope 5e+04 A/s): with nothing responding VOUT falls S t^2 / (2 Cout), 100 mV after 20.2 ns and 150 mV after 24.7 ns. What limits the dip is how fast the pass gate X falls by dX (table): a fall of VOUT drives CCN's displacement current through the NMOS cascode out of X (the cascode's VGS rises, so the path is class AB: far more than its 14-uA bias (tt, hand) flows), i.e. charge sharing CCN dV = Cx dX; the hand column is dX Cx / CCN with Cx = CM + 1 pF. What stops the ring: the release path (CCP through the PMOS cascode) pulls X back up as soon as VOUT rises above its value, CM ties X to VOUT, and RSN-CSN damps the resonance of Cout with the inductive output impedance of the local loop (L = Cx / (gm_p gm_casc)). The 10-ns edge (a fast digital load) is a datasheet line: dip_fast_mv and overshoot_fast_mv above.
+### Divider: VOUT = VREF (1 + R1/R2)
+
+The bandgap's nominal VREF is 1.2380 V (the centre of spec/bandgap.csv vref_nom_v, tt 27 C 3.3 V). VOUT = 1.8 V needs R1/R2 = 1.8 / VREF - 1 = 0.4540. The divider (blocks/ldo/ldo_div.sch) is 10 upper and 22 lower identical units of res_xhigh_po_5p73 L = 10.65 um: R1/R2 = 0.4545, ideal VOUT 1.8007 V (+0.040 %). Ratios of like units hold over process and temperature; the amplifier's offset and finite loop gain add to the ideal figure (simulated below).
+
+Strings of identical units within 0.1 % of 1.8 V (at most 48 units), with the divider current at 1.8 V scaled from the 32-unit string's 14.86 uA (tt, kit deck):
+
+| upper / lower units | R1/R2 | ideal VOUT | divider current |
+|---|---|---|---|
+| 5 / 11 | 0.4545 | 1.8007 V | 29.7 uA |
+| 10 / 22 (the schematic) | 0.4545 | 1.8007 V | 14.9 uA |
+| 15 / 33 | 0.4545 | 1.8007 V | 9.9 uA |
+
+The fewest units give the most current (the divider is part of the quiescent current, iq_ua) and the most units the most area and the least current through the pass device at no load.
+
+Simulated (the bandgap feeding the LDO, power-up bench, 0 mA):
+
+| condition | VREF (V) | VOUT (V) | VOUT / VREF | against 1 + n1/n2 |
+|---|---|---|---|---|
+| tt 27C 2.5V 0mA | 1.2377 | 1.7996 | 1.4541 | -0.033 % |
+| tt 27C 3.3V 0mA | 1.2380 | 1.8008 | 1.4545 | -0.000 % |
+| tt 27C 5.5V 0mA | 1.2372 | 1.8119 | 1.4645 | +0.681 % |
+| ss 125C 2.5V 0mA | 1.2351 | 1.7963 | 1.4544 | -0.010 % |
+| ss 125C 3.3V 0mA | 1.2354 | 1.7974 | 1.4549 | +0.023 % |
+| ss 125C 5.5V 0mA | 1.2335 | 1.8146 | 1.4710 | +1.133 % |
+| ff -40C 2.5V 0mA | 1.2318 | 1.7906 | 1.4536 | -0.064 % |
+| ff -40C 3.3V 0mA | 1.2325 | 1.7920 | 1.4539 | -0.042 % |
+| ff -40C 5.5V 0mA | 1.2321 | 1.7999 | 1.4608 | +0.432 % |
+
+### Bias current from VREF
+
+MB0 (W 2 / L 4) follows VREF over RB (res_xhigh_po_0p35 L = 34 um): I = (VREF - VGS) / RB is the unit current that MB1 mirrors into the amplifier (tail, folded branches), the hold-off and the cascode biases, so the quiescent current scales with it. Kit deck at the nominal VREF:
+
+| corner | I unit | VGS | V(RB) | (dI/I) / (dVREF/VREF) sim | hand, VGS fixed: VREF / V(RB) |
+|---|---|---|---|---|---|
+| tt 27C | 0.786 uA | 1.041 V | 197 mV | 3.35 | 6.29 |
+| ss 125C | 0.904 uA | 1.012 V | 226 mV | 2.78 | 5.47 |
+| ff -40C | 0.716 uA | 1.059 V | 179 mV | 3.84 | 6.90 |
+
+Only 14-18 % of VREF stands across RB, so a relative change of VREF reaches the bias current 2.8-3.8 times enlarged: RB is sized for the bandgap's nominal VREF, and a new nominal needs RB scaled by (VREF_new - VGS) / (VREF_old - VGS) to keep the quiescent current (iq_ua).
+
+Large-signal account of the load step (0 -> 5 mA in 100 ns, slope 5e+04 A/s): with nothing responding VOUT falls S t^2 / (2 Cout), 100 mV after 20.2 ns and 150 mV after 24.7 ns. What limits the dip is how fast the pass gate X falls by dX (table): a fall of VOUT drives CCN's displacement current through the NMOS cascode out of X (the cascode's VGS rises, so the path is class AB: far more than its 11-uA bias (tt, hand) flows), i.e. charge sharing CCN dV = Cx dX; the hand column is dX Cx / CCN with Cx = CM + 1 pF. What stops the ring: the release path (CCP through the PMOS cascode) pulls X back up as soon as VOUT rises above its value, CM ties X to VOUT, and RSN-CSN damps the resonance of Cout with the inductive output impedance of the local loop (L = Cx / (gm_p gm_casc)). The 10-ns edge (a fast digital load) is a datasheet line: dip_fast_mv and overshoot_fast_mv above.
 
 ## Loop-gain probe self-check
 
@@ -185,7 +227,7 @@ Tian double injection (tests/cases/ldo_probe.ctl) on the ideal two-pole loop of 
 
 ## Monte Carlo
 
-40 fixed seeds (mc_mm: process and mismatch, bandgap included), 27 C, VIN 3.3 V, 0 mA: VOUT mean 1.8066 V, sigma 9.95 mV (0.551 %); the LDO's own gain VOUT/VREF varies by 0.112 % (1 sigma).
+40 fixed seeds (mc_mm: process and mismatch, bandgap included), 27 C, VIN 3.3 V, 0 mA: VOUT mean 1.8013 V, sigma 9.16 mV (0.509 %); the LDO's own gain VOUT/VREF varies by 0.125 % (1 sigma).
 
 ## Plots
 
