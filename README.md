@@ -119,25 +119,25 @@ _bandgap, CI corners, measured 2026-12-16_
 
 | parameter | brief | active | worst measured | status |
 |---|---|---|---|---|
-| Output voltage | = 1.2 | 1.17 .. 1.25 | 1.22 V | PASS |
-| Nominal output voltage (centre of the yield window) | (added) | 1.21 .. 1.23 | 1.22 V | PASS |
+| Output voltage | = 1.2 | 1.17 .. 1.25 | 1.238 V | PASS |
+| Nominal output voltage (centre of the yield window) | (added) | 1.228 .. 1.248 | 1.238 V | PASS |
 | Lowest supply with VREF within 1 % of its 3.3-V value | <= 2.5 | <= 2.5 | 1.818 V | PASS |
-| Output voltage at the top of the supply range | 1.17 .. 1.25 | 1.17 .. 1.25 | 1.22 V | PASS |
-| Quiescent current | <= 20 | <= 20 | 9.065 uA | PASS |
-| Temperature coefficient, box method | <= 50 | <= 50 | 43 ppm/C | PASS |
-| Line regulation | <= 2 | <= 2 | 0.5066 mV/V | PASS |
-| Power-supply rejection at 1 kHz | >= 40 | >= 40 | 45.87 dB | PASS |
-| Phase margin of the block's own loop (loop-gain probe at the mirror gate pg) | (added) | >= 60 | 70.68 deg | PASS |
-| Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | (added) | >= 10 | 13.98 dB | PASS |
-| VREF peak-to-peak at the end of every start-up transient | (added) | <= 1 | 0.02125 mV | PASS |
-| Start-up time to within 1 % of the settled VREF | <= 100 | <= 100 | 24.82 us | PASS |
-| Monte Carlo 1-sigma of VREF before trim | <= 1 | <= 1 | 0.5155 % | PASS |
+| Output voltage at the top of the supply range | 1.17 .. 1.25 | 1.17 .. 1.25 | 1.238 V | PASS |
+| Quiescent current | <= 20 | <= 20 | 8.547 uA | PASS |
+| Temperature coefficient, box method | <= 50 | <= 50 | 25.59 ppm/C | PASS |
+| Line regulation | <= 2 | <= 2 | 0.5813 mV/V | PASS |
+| Power-supply rejection at 1 kHz | >= 40 | >= 40 | 47.31 dB | PASS |
+| Phase margin of the block's own loop (loop-gain probe at the mirror gate pg) | (added) | >= 60 | 73.29 deg | PASS |
+| Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | (added) | >= 10 | 16.71 dB | PASS |
+| VREF peak-to-peak at the end of every start-up transient | (added) | <= 1 | 0.02639 mV | PASS |
+| Start-up time to within 1 % of the settled VREF | <= 100 | <= 100 | 20.17 us | PASS |
+| Monte Carlo 1-sigma of VREF before trim | <= 1 | <= 1 | 0.5243 % | PASS |
 | Low-voltage yield (start-up and VREF within +-3 % of nominal) | >= 95 | >= 95 | 100 % | PASS |
-| Trim step (LSB) between neighbouring codes | (added) | 0.44 .. 0.52 | 0.462 % | PASS |
-| Trim range down (code 100 against 000) | (added) | <= -1.45 | -1.86 % | PASS |
-| Trim range up (code 011 against 000) | (added) | >= 1.11 | 1.389 % | PASS |
+| Trim step (LSB) between neighbouring codes | (added) | 0.44 .. 0.52 | 0.4603 % | PASS |
+| Trim range down (code 100 against 000) | (added) | <= -1.45 | -1.895 % | PASS |
+| Trim range up (code 011 against 000) | (added) | >= 1.11 | 1.404 % | PASS |
 | Trim steps that do not raise VREF (codes -4..+3 in order) | (added) | <= 0 | 0 count | PASS |
-| Monte Carlo 1-sigma of VREF after trim | (added) | <= 0.15 | 0.1421 % | PASS |
+| Monte Carlo 1-sigma of VREF after trim | (added) | <= 0.15 | 0.1386 % | PASS |
 | Samples within +-0.5 % of the nominal after trim | (added) | >= 99 | 100 % | PASS |
 <!-- /status:bandgap -->
 
@@ -149,18 +149,18 @@ _ldo, CI corners, measured 2026-12-16_
 | Output voltage | = 1.8 | 1.764 .. 1.836 | 1.815 V | PASS |
 | Load current range (maximum tested with VOUT in window) | >= 5 | >= 5 | 5 mA | PASS |
 | On-chip output capacitance (cap_mim_m3_1) | >= 100 | >= 100 | 101.8 pF | PASS |
-| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | <= 300 | <= 300 | 193.1 mV | PASS |
+| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | <= 300 | <= 300 | 192.9 mV | PASS |
 | Quiescent current at no load (divider included; bandgap reported apart) | <= 50 | <= 50 | 48.62 uA | PASS |
 | Phase margin by loop-gain probe | >= 45 | >= 45 | 48.99 deg | PASS |
 | Output dip on a 0 to 5 mA step with a 100 ns edge | <= 150 | <= 150 | 133.8 mV | PASS |
 | VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | (added) | 1.65 .. 1.95 | 1.663 V | PASS |
 | Output overshoot on a 5 to 0 mA step with a 100 ns edge | (added) | <= 150 | 98.93 mV | PASS |
-| Settling of VOUT to +-1 % of its DC value after either load step | (added) | <= 5 | 3.233 us | PASS |
-| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | (added) | <= 3 | 2.582 mV/mA | PASS |
+| Settling of VOUT to +-1 % of its DC value after either load step | (added) | <= 5 | 3.208 us | PASS |
+| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | (added) | <= 3 | 2.58 mV/mA | PASS |
 | Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | (added) | >= 30 | 32.15 dB | PASS |
 | Peak VOUT during start-up | (added) | <= 1.95 | 1.815 V | PASS |
-| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | (added) | <= 100 | 44.91 us | PASS |
-| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | (added) | <= 0.333 | 0.1246 % | PASS |
+| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | (added) | <= 100 | 44.82 us | PASS |
+| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | (added) | <= 0.333 | 0.1042 % | PASS |
 <!-- /status:ldo -->
 
 <!-- status:vthref -->

@@ -23,107 +23,109 @@ Brief = the figure the brief asked for; active = the limit held (spec/bandgap.cs
 
 | parameter | unit | brief | active | pre-layout worst | margin | status | post-layout worst | status |
 |---|---|---|---|---|---|---|---|---|
-| Output voltage | V | = 1.2 | 1.17 .. 1.25 | 1.22 | 0.02975 | PASS | 1.219 | PASS |
-| Nominal output voltage (centre of the yield window) | V | (added) | 1.21 .. 1.23 | 1.22 | 0.00975 | PASS | 1.219 | PASS |
+| Output voltage | V | = 1.2 | 1.17 .. 1.25 | 1.238 | 0.01168 | PASS | 1.237 | PASS |
+| Nominal output voltage (centre of the yield window) | V | (added) | 1.228 .. 1.248 | 1.238 | 0.00968 | PASS | 1.237 | PASS |
 | Lowest supply with VREF within 1 % of its 3.3-V value | V | <= 2.5 | <= 2.5 | 1.818 | 0.682 | PASS | 1.818 | PASS |
-| Output voltage at the top of the supply range | V | 1.17 .. 1.25 | 1.17 .. 1.25 | 1.22 | 0.03032 | PASS | 1.218 | PASS |
-| Quiescent current | uA | <= 20 | <= 20 | 9.065 | 10.94 | PASS | 9.03 | PASS |
-| Temperature coefficient, box method | ppm/C | <= 50 | <= 50 | 43 | 7 | PASS | 45.68 | PASS |
-| Line regulation | mV/V | <= 2 | <= 2 | 0.5066 | 1.493 | PASS | 0.502 | PASS |
-| Power-supply rejection at 1 kHz | dB | >= 40 | >= 40 | 45.87 | 5.867 | PASS | 46.25 | PASS |
-| Phase margin of the block's own loop (loop-gain probe at the mirror gate pg) | deg | (added) | >= 60 | 70.68 | 10.68 | PASS | 70.04 | PASS |
-| Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | dB | (added) | >= 10 | 13.98 | 3.98 | PASS | 13.7 | PASS |
-| VREF peak-to-peak at the end of every start-up transient | mV | (added) | <= 1 | 0.02125 | 0.9787 | PASS | 0.009 | PASS |
-| Start-up time to within 1 % of the settled VREF | us | <= 100 | <= 100 | 24.82 | 75.18 | PASS | 26.82 | PASS |
-| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | 0.5155 | 0.4845 | PASS | 0.4788 | PASS |
+| Output voltage at the top of the supply range | V | 1.17 .. 1.25 | 1.17 .. 1.25 | 1.238 | 0.01241 | PASS | 1.237 | PASS |
+| Quiescent current | uA | <= 20 | <= 20 | 8.547 | 11.45 | PASS | 8.511 | PASS |
+| Temperature coefficient, box method | ppm/C | <= 50 | <= 50 | 25.59 | 24.41 | PASS | 26.69 | PASS |
+| Line regulation | mV/V | <= 2 | <= 2 | 0.5813 | 1.419 | PASS | 0.5788 | PASS |
+| Power-supply rejection at 1 kHz | dB | >= 40 | >= 40 | 47.31 | 7.313 | PASS | 47.19 | PASS |
+| Phase margin of the block's own loop (loop-gain probe at the mirror gate pg) | deg | (added) | >= 60 | 73.29 | 13.29 | PASS | 72.7 | PASS |
+| Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | dB | (added) | >= 10 | 16.71 | 6.709 | PASS | 16.37 | PASS |
+| VREF peak-to-peak at the end of every start-up transient | mV | (added) | <= 1 | 0.02639 | 0.9736 | PASS | 0.00913 | PASS |
+| Start-up time to within 1 % of the settled VREF | us | <= 100 | <= 100 | 20.17 | 79.83 | PASS | 21.77 | PASS |
+| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | 0.5243 | 0.4757 | PASS | 0.5667 | PASS |
 | Low-voltage yield (start-up and VREF within +-3 % of nominal) | % | >= 95 | >= 95 | 100 | 5 | PASS | 100 | PASS |
-| Trim step (LSB) between neighbouring codes | % | (added) | 0.44 .. 0.52 | 0.462 | 0.02195 | PASS | 0.4575 | PASS |
-| Trim range down (code 100 against 000) | % | (added) | <= -1.45 | -1.86 | 0.4101 | PASS | -1.861 | PASS |
-| Trim range up (code 011 against 000) | % | (added) | >= 1.11 | 1.389 | 0.2791 | PASS | 1.382 | PASS |
+| Trim step (LSB) between neighbouring codes | % | (added) | 0.44 .. 0.52 | 0.4603 | 0.02033 | PASS | 0.4656 | PASS |
+| Trim range down (code 100 against 000) | % | (added) | <= -1.45 | -1.895 | 0.4454 | PASS | -1.901 | PASS |
+| Trim range up (code 011 against 000) | % | (added) | >= 1.11 | 1.404 | 0.2944 | PASS | 1.413 | PASS |
 | Trim steps that do not raise VREF (codes -4..+3 in order) | count | (added) | <= 0 | 0 | 0 | PASS | 0 | PASS |
-| Monte Carlo 1-sigma of VREF after trim | % | (added) | <= 0.15 | 0.1421 | 0.007862 | PASS | 0.1332 | PASS |
+| Monte Carlo 1-sigma of VREF after trim | % | (added) | <= 0.15 | 0.1386 | 0.01144 | PASS | 0.1328 | PASS |
 | Samples within +-0.5 % of the nominal after trim | % | (added) | >= 99 | 100 | 1 | PASS | 100 | PASS |
 
 ### Measured at each condition (pre-layout)
 
 | parameter | unit | brief | active | measured (condition: value) | worst margin | status |
 |---|---|---|---|---|---|---|
-| Output voltage | V | = 1.2 | 1.17 .. 1.25 | tt 27C 2.5V: 1.22<br>tt 27C 3.3V: 1.22<br>tt 27C 5.5V: 1.22<br>ss 125C 2.5V: 1.213<br>ss 125C 3.3V: 1.214<br>ss 125C 5.5V: 1.212<br>ff -40C 2.5V: 1.218<br>ff -40C 3.3V: 1.218<br>ff -40C 5.5V: 1.218 | 0.02975 | **PASS** |
-| Nominal output voltage (centre of the yield window) | V | (added) | 1.21 .. 1.23 | tt 27C 3.3V: 1.22 | 0.00975 | **PASS** |
+| Output voltage | V | = 1.2 | 1.17 .. 1.25 | tt 27C 2.5V: 1.238<br>tt 27C 3.3V: 1.238<br>tt 27C 5.5V: 1.238<br>ss 125C 2.5V: 1.235<br>ss 125C 3.3V: 1.236<br>ss 125C 5.5V: 1.234<br>ff -40C 2.5V: 1.232<br>ff -40C 3.3V: 1.233<br>ff -40C 5.5V: 1.232 | 0.01168 | **PASS** |
+| Nominal output voltage (centre of the yield window) | V | (added) | 1.228 .. 1.248 | tt 27C 3.3V: 1.238 | 0.00968 | **PASS** |
 | Lowest supply with VREF within 1 % of its 3.3-V value | V | <= 2.5 | <= 2.5 | tt 27C: 1.8<br>ss 125C: 1.8<br>ff -40C: 1.818 | 0.682 | **PASS** |
-| Output voltage at the top of the supply range | V | 1.17 .. 1.25 | 1.17 .. 1.25 | tt 27C 5.5V: 1.22<br>ss 125C 5.5V: 1.212<br>ff -40C 5.5V: 1.218 | 0.03032 | **PASS** |
-| Quiescent current | uA | <= 20 | <= 20 | tt 27C 5.5V: 7.632<br>ss 125C 5.5V: 9.065<br>ff -40C 5.5V: 7.047 | 10.94 | **PASS** |
-| Temperature coefficient, box method | ppm/C | <= 50 | <= 50 | tt 2.5V: 35.8<br>tt 3.3V: 35.79<br>tt 5.5V: 42.72<br>ss 2.5V: 36.23<br>ss 3.3V: 36.07<br>ss 5.5V: 43<br>ff 2.5V: 35.42<br>ff 3.3V: 35.56<br>ff 5.5V: 42.39 | 7 | **PASS** |
-| Line regulation | mV/V | <= 2 | <= 2 | tt 27C: 0.09328<br>ss 125C: 0.5066<br>ff -40C: 0.1083 | 1.493 | **PASS** |
-| Power-supply rejection at 1 kHz | dB | >= 40 | >= 40 | tt 27C 2.5V: 46.34<br>tt 27C 5.5V: 49.36<br>ss 125C 2.5V: 47.05<br>ss 125C 5.5V: 46.53<br>ff -40C 2.5V: 45.87<br>ff -40C 5.5V: 50.29 | 5.867 | **PASS** |
-| Phase margin of the block's own loop (loop-gain probe at the mirror gate pg) | deg | (added) | >= 60 | tt 27C 2.5V (UGF 36.8 kHz, DC 43.9 dB): 70.68<br>tt 27C 5.5V (UGF 36.9 kHz, DC 44.0 dB): 71.11<br>ss 125C 2.5V (UGF 35.5 kHz, DC 43.4 dB): 70.92<br>ss 125C 5.5V (UGF 36.1 kHz, DC 43.7 dB): 71.14<br>ff -40C 2.5V (UGF 37.5 kHz, DC 43.9 dB): 70.71<br>ff -40C 5.5V (UGF 37 kHz, DC 44.0 dB): 71.34 | 10.68 | **PASS** |
-| Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | dB | (added) | >= 10 | tt 27C 2.5V: 14.15<br>tt 27C 5.5V: 14.57<br>ss 125C 2.5V: 14.41<br>ss 125C 5.5V: 14.74<br>ff -40C 2.5V: 13.98<br>ff -40C 5.5V: 14.51 | 3.98 | **PASS** |
-| VREF peak-to-peak at the end of every start-up transient | mV | (added) | <= 1 | tt 27C 2.5V 10us-ramp: 0.00738<br>tt 27C 5.5V 10us-ramp: 2.000e-05<br>tt 27C 2.5V 1ms-ramp: 8.000e-05<br>tt 27C 5.5V 1ms-ramp: 1.600e-04<br>ss 125C 2.5V 10us-ramp: 0.00125<br>ss 125C 5.5V 10us-ramp: 3.000e-05<br>ss 125C 2.5V 1ms-ramp: 9.000e-05<br>ss 125C 5.5V 1ms-ramp: 3.300e-04<br>ff -40C 2.5V 10us-ramp: 0.02125<br>ff -40C 5.5V 10us-ramp: 5.000e-05<br>ff -40C 2.5V 1ms-ramp: 8.000e-05<br>ff -40C 5.5V 1ms-ramp: 1.500e-04 | 0.9787 | **PASS** |
-| Start-up time to within 1 % of the settled VREF | us | <= 100 | <= 100 | tt 27C 2.5V: 20.55<br>tt 27C 2.5V 1ms-ramp started: 0<br>tt 27C 5.5V: 23.13<br>tt 27C 5.5V 1ms-ramp started: 0<br>ss 125C 2.5V: 19.67<br>ss 125C 2.5V 1ms-ramp started: 0<br>ss 125C 5.5V: 21.94<br>ss 125C 5.5V 1ms-ramp started: 0<br>ff -40C 2.5V: 20.78<br>ff -40C 2.5V 1ms-ramp started: 0<br>ff -40C 5.5V: 24.82<br>ff -40C 5.5V 1ms-ramp started: 0 | 75.18 | **PASS** |
-| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | mc_mm 27C 3.3V n=40: 0.5155 | 0.4845 | **PASS** |
+| Output voltage at the top of the supply range | V | 1.17 .. 1.25 | 1.17 .. 1.25 | tt 27C 5.5V: 1.238<br>ss 125C 5.5V: 1.234<br>ff -40C 5.5V: 1.232 | 0.01241 | **PASS** |
+| Quiescent current | uA | <= 20 | <= 20 | tt 27C 5.5V: 7.495<br>ss 125C 5.5V: 8.547<br>ff -40C 5.5V: 6.999 | 11.45 | **PASS** |
+| Temperature coefficient, box method | ppm/C | <= 50 | <= 50 | tt 2.5V: 24.72<br>tt 3.3V: 24.67<br>tt 5.5V: 24.98<br>ss 2.5V: 25.04<br>ss 3.3V: 25.19<br>ss 5.5V: 24.42<br>ff 2.5V: 24.55<br>ff 3.3V: 24.35<br>ff 5.5V: 25.59 | 24.41 | **PASS** |
+| Line regulation | mV/V | <= 2 | <= 2 | tt 27C: 0.176<br>ss 125C: 0.5813<br>ff -40C: 0.01862 | 1.419 | **PASS** |
+| Power-supply rejection at 1 kHz | dB | >= 40 | >= 40 | tt 27C 2.5V: 62.32<br>tt 27C 5.5V: 52.72<br>ss 125C 2.5V: 61.62<br>ss 125C 5.5V: 47.31<br>ff -40C 2.5V: 62.4<br>ff -40C 5.5V: 56.92 | 7.313 | **PASS** |
+| Phase margin of the block's own loop (loop-gain probe at the mirror gate pg) | deg | (added) | >= 60 | tt 27C 2.5V (UGF 34.8 kHz, DC 43.6 dB): 73.4<br>tt 27C 5.5V (UGF 34.1 kHz, DC 43.5 dB): 73.29<br>ss 125C 2.5V (UGF 32.1 kHz, DC 42.8 dB): 73.47<br>ss 125C 5.5V (UGF 31.8 kHz, DC 42.8 dB): 73.38<br>ff -40C 2.5V (UGF 36.3 kHz, DC 43.8 dB): 73.54<br>ff -40C 5.5V (UGF 35.3 kHz, DC 43.7 dB): 73.43 | 13.29 | **PASS** |
+| Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | dB | (added) | >= 10 | tt 27C 2.5V: 16.78<br>tt 27C 5.5V: 16.71<br>ss 125C 2.5V: 16.85<br>ss 125C 5.5V: 16.79<br>ff -40C 2.5V: 16.8<br>ff -40C 5.5V: 16.72 | 6.709 | **PASS** |
+| VREF peak-to-peak at the end of every start-up transient | mV | (added) | <= 1 | tt 27C 2.5V 10us-ramp: 0.00571<br>tt 27C 5.5V 10us-ramp: 2.000e-05<br>tt 27C 2.5V 1ms-ramp: 4.000e-05<br>tt 27C 5.5V 1ms-ramp: 1.600e-04<br>ss 125C 2.5V 10us-ramp: 9.500e-04<br>ss 125C 5.5V 10us-ramp: 2.000e-05<br>ss 125C 2.5V 1ms-ramp: 5.000e-05<br>ss 125C 5.5V 1ms-ramp: 1.100e-04<br>ff -40C 2.5V 10us-ramp: 0.02639<br>ff -40C 5.5V 10us-ramp: 2.000e-05<br>ff -40C 2.5V 1ms-ramp: 5.000e-05<br>ff -40C 5.5V 1ms-ramp: 1.700e-04 | 0.9736 | **PASS** |
+| Start-up time to within 1 % of the settled VREF | us | <= 100 | <= 100 | tt 27C 2.5V: 20.08<br>tt 27C 2.5V 1ms-ramp started: 0<br>tt 27C 5.5V: 10.23<br>tt 27C 5.5V 1ms-ramp started: 0<br>ss 125C 2.5V: 15.73<br>ss 125C 2.5V 1ms-ramp started: 0<br>ss 125C 5.5V: 19.22<br>ss 125C 5.5V 1ms-ramp started: 0<br>ff -40C 2.5V: 20.17<br>ff -40C 2.5V 1ms-ramp started: 0<br>ff -40C 5.5V: 10.84<br>ff -40C 5.5V 1ms-ramp started: 0 | 79.83 | **PASS** |
+| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | mc_mm 27C 3.3V n=40: 0.5243 | 0.4757 | **PASS** |
 | Low-voltage yield (start-up and VREF within +-3 % of nominal) | % | >= 95 | >= 95 | mc_mm -40C 2.5V n=40: 100 | 5 | **PASS** |
-| Trim step (LSB) between neighbouring codes | % | (added) | 0.44 .. 0.52 | tt 27C 3.3V code -4 -> -3: 0.462<br>tt 27C 3.3V code -3 -> -2: 0.466<br>tt 27C 3.3V code -2 -> -1: 0.4628<br>tt 27C 3.3V code -1 -> +0: 0.4693<br>tt 27C 3.3V code +0 -> +1: 0.462<br>tt 27C 3.3V code +1 -> +2: 0.4652<br>tt 27C 3.3V code +2 -> +3: 0.462 | 0.02195 | **PASS** |
-| Trim range down (code 100 against 000) | % | (added) | <= -1.45 | tt 27C 3.3V code -4 against 000: -1.86 | 0.4101 | **PASS** |
-| Trim range up (code 011 against 000) | % | (added) | >= 1.11 | tt 27C 3.3V code +3 against 000: 1.389 | 0.2791 | **PASS** |
-| Trim steps that do not raise VREF (codes -4..+3 in order) | count | (added) | <= 0 | tt 27C 3.3V all 8 codes: steps not rising (smallest 5.64 mV): 0<br>ss 125C 3.3V all 8 codes: steps not rising (smallest 7.44 mV): 0<br>ff -40C 3.3V all 8 codes: steps not rising (smallest 4.37 mV): 0 | 0 | **PASS** |
-| Monte Carlo 1-sigma of VREF after trim | % | (added) | <= 0.15 | mc_mm 27C 3.3V n=40 after trim: 0.1421 | 0.007862 | **PASS** |
-| Samples within +-0.5 % of the nominal after trim | % | (added) | >= 99 | mc_mm 27C 3.3V n=40: within +-0.5 % of 1.22 V after trim: 100 | 1 | **PASS** |
+| Trim step (LSB) between neighbouring codes | % | (added) | 0.44 .. 0.52 | tt 27C 3.3V code -4 -> -3: 0.4749<br>tt 27C 3.3V code -3 -> -2: 0.4732<br>tt 27C 3.3V code -2 -> -1: 0.466<br>tt 27C 3.3V code -1 -> +0: 0.4813<br>tt 27C 3.3V code +0 -> +1: 0.4708<br>tt 27C 3.3V code +1 -> +2: 0.4732<br>tt 27C 3.3V code +2 -> +3: 0.4603 | 0.02033 | **PASS** |
+| Trim range down (code 100 against 000) | % | (added) | <= -1.45 | tt 27C 3.3V code -4 against 000: -1.895 | 0.4454 | **PASS** |
+| Trim range up (code 011 against 000) | % | (added) | >= 1.11 | tt 27C 3.3V code +3 against 000: 1.404 | 0.2944 | **PASS** |
+| Trim steps that do not raise VREF (codes -4..+3 in order) | count | (added) | <= 0 | tt 27C 3.3V all 8 codes: steps not rising (smallest 5.70 mV): 0<br>ss 125C 3.3V all 8 codes: steps not rising (smallest 7.69 mV): 0<br>ff -40C 3.3V all 8 codes: steps not rising (smallest 4.53 mV): 0 | 0 | **PASS** |
+| Monte Carlo 1-sigma of VREF after trim | % | (added) | <= 0.15 | mc_mm 27C 3.3V n=40 after trim: 0.1386 | 0.01144 | **PASS** |
+| Samples within +-0.5 % of the nominal after trim | % | (added) | >= 99 | mc_mm 27C 3.3V n=40: within +-0.5 % of 1.238 V after trim: 100 | 1 | **PASS** |
 
 ### Measured at each condition (post-layout, RC-extracted)
 
 | parameter | unit | brief | active | measured (condition: value) | worst margin | status |
 |---|---|---|---|---|---|---|
-| Output voltage | V | = 1.2 | 1.17 .. 1.25 | tt 27C 2.5V: 1.219<br>tt 27C 3.3V: 1.219<br>tt 27C 5.5V: 1.218<br>ss 125C 2.5V: 1.212<br>ss 125C 3.3V: 1.212<br>ss 125C 5.5V: 1.21<br>ff -40C 2.5V: 1.217<br>ff -40C 3.3V: 1.217<br>ff -40C 5.5V: 1.217 | 0.03107 | **PASS** |
-| Nominal output voltage (centre of the yield window) | V | (added) | 1.21 .. 1.23 | tt 27C 3.3V: 1.219 | 0.008931 | **PASS** |
+| Output voltage | V | = 1.2 | 1.17 .. 1.25 | tt 27C 2.5V: 1.237<br>tt 27C 3.3V: 1.237<br>tt 27C 5.5V: 1.237<br>ss 125C 2.5V: 1.234<br>ss 125C 3.3V: 1.234<br>ss 125C 5.5V: 1.232<br>ff -40C 2.5V: 1.232<br>ff -40C 3.3V: 1.232<br>ff -40C 5.5V: 1.232 | 0.01268 | **PASS** |
+| Nominal output voltage (centre of the yield window) | V | (added) | 1.228 .. 1.248 | tt 27C 3.3V: 1.237 | 0.009323 | **PASS** |
 | Lowest supply with VREF within 1 % of its 3.3-V value | V | <= 2.5 | <= 2.5 | tt 27C: 1.8<br>ss 125C: 1.8<br>ff -40C: 1.818 | 0.682 | **PASS** |
-| Output voltage at the top of the supply range | V | 1.17 .. 1.25 | 1.17 .. 1.25 | tt 27C 5.5V: 1.218<br>ss 125C 5.5V: 1.21<br>ff -40C 5.5V: 1.217 | 0.03163 | **PASS** |
-| Quiescent current | uA | <= 20 | <= 20 | tt 27C 5.5V: 7.608<br>ss 125C 5.5V: 9.03<br>ff -40C 5.5V: 7.03 | 10.97 | **PASS** |
-| Temperature coefficient, box method | ppm/C | <= 50 | <= 50 | tt 2.5V: 38.37<br>tt 3.3V: 38.32<br>tt 5.5V: 45.4<br>ss 2.5V: 38.65<br>ss 3.3V: 38.55<br>ss 5.5V: 45.68<br>ff 2.5V: 38.09<br>ff 3.3V: 38.03<br>ff 5.5V: 45.07 | 4.318 | **PASS** |
-| Line regulation | mV/V | <= 2 | <= 2 | tt 27C: 0.08996<br>ss 125C: 0.502<br>ff -40C: 0.1107 | 1.498 | **PASS** |
-| Power-supply rejection at 1 kHz | dB | >= 40 | >= 40 | tt 27C 2.5V: 46.75<br>tt 27C 5.5V: 49.82<br>ss 125C 2.5V: 47.5<br>ss 125C 5.5V: 46.75<br>ff -40C 2.5V: 46.25<br>ff -40C 5.5V: 50.9 | 6.252 | **PASS** |
-| Phase margin of the block's own loop (loop-gain probe at the mirror gate pg) | deg | (added) | >= 60 | tt 27C 2.5V (UGF 36.4 kHz, DC 43.8 dB): 70.04<br>tt 27C 5.5V (UGF 36.5 kHz, DC 44.0 dB): 70.46<br>ss 125C 2.5V (UGF 35.2 kHz, DC 43.4 dB): 70.28<br>ss 125C 5.5V (UGF 35.8 kHz, DC 43.6 dB): 70.5<br>ff -40C 2.5V (UGF 37.2 kHz, DC 43.9 dB): 70.07<br>ff -40C 5.5V (UGF 36.6 kHz, DC 44.0 dB): 70.7 | 10.04 | **PASS** |
-| Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | dB | (added) | >= 10 | tt 27C 2.5V: 13.86<br>tt 27C 5.5V: 14.27<br>ss 125C 2.5V: 14.13<br>ss 125C 5.5V: 14.43<br>ff -40C 2.5V: 13.7<br>ff -40C 5.5V: 14.21 | 3.701 | **PASS** |
-| VREF peak-to-peak at the end of every start-up transient | mV | (added) | <= 1 | tt 27C 2.5V 10us-ramp: 0.00843<br>tt 27C 5.5V 10us-ramp: 4.000e-05<br>tt 27C 2.5V 1ms-ramp: 5.000e-05<br>tt 27C 5.5V 1ms-ramp: 9.000e-05<br>ss 125C 2.5V 10us-ramp: 0.0035<br>ss 125C 5.5V 10us-ramp: 4.000e-05<br>ss 125C 2.5V 1ms-ramp: 4.000e-05<br>ss 125C 5.5V 1ms-ramp: 9.000e-05<br>ff -40C 2.5V 10us-ramp: 0.009<br>ff -40C 5.5V 10us-ramp: 0<br>ff -40C 2.5V 1ms-ramp: 4.000e-05<br>ff -40C 5.5V 1ms-ramp: 9.000e-05 | 0.991 | **PASS** |
-| Start-up time to within 1 % of the settled VREF | us | <= 100 | <= 100 | tt 27C 2.5V: 21.57<br>tt 27C 2.5V 1ms-ramp started: 0<br>tt 27C 5.5V: 24.52<br>tt 27C 5.5V 1ms-ramp started: 0<br>ss 125C 2.5V: 20.97<br>ss 125C 2.5V 1ms-ramp started: 0<br>ss 125C 5.5V: 23.01<br>ss 125C 5.5V 1ms-ramp started: 0<br>ff -40C 2.5V: 21.74<br>ff -40C 2.5V 1ms-ramp started: 0<br>ff -40C 5.5V: 26.82<br>ff -40C 5.5V 1ms-ramp started: 0 | 73.18 | **PASS** |
-| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | mc_mm 27C 3.3V n=20: 0.4788 | 0.5212 | **PASS** |
+| Output voltage at the top of the supply range | V | 1.17 .. 1.25 | 1.17 .. 1.25 | tt 27C 5.5V: 1.237<br>ss 125C 5.5V: 1.232<br>ff -40C 5.5V: 1.232 | 0.0134 | **PASS** |
+| Quiescent current | uA | <= 20 | <= 20 | tt 27C 5.5V: 7.466<br>ss 125C 5.5V: 8.511<br>ff -40C 5.5V: 6.977 | 11.49 | **PASS** |
+| Temperature coefficient, box method | ppm/C | <= 50 | <= 50 | tt 2.5V: 23.62<br>tt 3.3V: 23.61<br>tt 5.5V: 26.08<br>ss 2.5V: 23.94<br>ss 3.3V: 23.99<br>ss 5.5V: 25.52<br>ff 2.5V: 23.29<br>ff 3.3V: 23.29<br>ff 5.5V: 26.69 | 23.31 | **PASS** |
+| Line regulation | mV/V | <= 2 | <= 2 | tt 27C: 0.1742<br>ss 125C: 0.5788<br>ff -40C: 0.01991 | 1.421 | **PASS** |
+| Power-supply rejection at 1 kHz | dB | >= 40 | >= 40 | tt 27C 2.5V: 60.64<br>tt 27C 5.5V: 52.4<br>ss 125C 2.5V: 60.02<br>ss 125C 5.5V: 47.19<br>ff -40C 2.5V: 60.73<br>ff -40C 5.5V: 56.21 | 7.191 | **PASS** |
+| Phase margin of the block's own loop (loop-gain probe at the mirror gate pg) | deg | (added) | >= 60 | tt 27C 2.5V (UGF 34.4 kHz, DC 43.5 dB): 72.81<br>tt 27C 5.5V (UGF 33.8 kHz, DC 43.5 dB): 72.7<br>ss 125C 2.5V (UGF 31.8 kHz, DC 42.7 dB): 72.9<br>ss 125C 5.5V (UGF 31.4 kHz, DC 42.7 dB): 72.8<br>ff -40C 2.5V (UGF 35.9 kHz, DC 43.7 dB): 72.96<br>ff -40C 5.5V (UGF 34.9 kHz, DC 43.7 dB): 72.84 | 12.7 | **PASS** |
+| Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | dB | (added) | >= 10 | tt 27C 2.5V: 16.44<br>tt 27C 5.5V: 16.38<br>ss 125C 2.5V: 16.52<br>ss 125C 5.5V: 16.46<br>ff -40C 2.5V: 16.45<br>ff -40C 5.5V: 16.37 | 6.371 | **PASS** |
+| VREF peak-to-peak at the end of every start-up transient | mV | (added) | <= 1 | tt 27C 2.5V 10us-ramp: 5.600e-04<br>tt 27C 5.5V 10us-ramp: 5.000e-05<br>tt 27C 2.5V 1ms-ramp: 2.000e-05<br>tt 27C 5.5V 1ms-ramp: 5.000e-05<br>ss 125C 2.5V 10us-ramp: 0.00798<br>ss 125C 5.5V 10us-ramp: 0<br>ss 125C 2.5V 1ms-ramp: 3.000e-05<br>ss 125C 5.5V 1ms-ramp: 5.000e-05<br>ff -40C 2.5V 10us-ramp: 0.00913<br>ff -40C 5.5V 10us-ramp: 3.000e-05<br>ff -40C 2.5V 1ms-ramp: 4.000e-05<br>ff -40C 5.5V 1ms-ramp: 5.000e-05 | 0.9909 | **PASS** |
+| Start-up time to within 1 % of the settled VREF | us | <= 100 | <= 100 | tt 27C 2.5V: 21.77<br>tt 27C 2.5V 1ms-ramp started: 0<br>tt 27C 5.5V: 17.12<br>tt 27C 5.5V 1ms-ramp started: 0<br>ss 125C 2.5V: 21.52<br>ss 125C 2.5V 1ms-ramp started: 0<br>ss 125C 5.5V: 21.67<br>ss 125C 5.5V 1ms-ramp started: 0<br>ff -40C 2.5V: 21.65<br>ff -40C 2.5V 1ms-ramp started: 0<br>ff -40C 5.5V: 15.52<br>ff -40C 5.5V 1ms-ramp started: 0 | 78.23 | **PASS** |
+| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | mc_mm 27C 3.3V n=20: 0.5667 | 0.4333 | **PASS** |
 | Low-voltage yield (start-up and VREF within +-3 % of nominal) | % | >= 95 | >= 95 | mc_mm -40C 2.5V n=20: 100 | 5 | **PASS** |
-| Trim step (LSB) between neighbouring codes | % | (added) | 0.44 .. 0.52 | tt 27C 3.3V code -4 -> -3: 0.4674<br>tt 27C 3.3V code -3 -> -2: 0.469<br>tt 27C 3.3V code -2 -> -1: 0.4592<br>tt 27C 3.3V code -1 -> +0: 0.4657<br>tt 27C 3.3V code +0 -> +1: 0.4674<br>tt 27C 3.3V code +1 -> +2: 0.4575<br>tt 27C 3.3V code +2 -> +3: 0.4575 | 0.01755 | **PASS** |
-| Trim range down (code 100 against 000) | % | (added) | <= -1.45 | tt 27C 3.3V code -4 against 000: -1.861 | 0.4113 | **PASS** |
-| Trim range up (code 011 against 000) | % | (added) | >= 1.11 | tt 27C 3.3V code +3 against 000: 1.382 | 0.2725 | **PASS** |
-| Trim steps that do not raise VREF (codes -4..+3 in order) | count | (added) | <= 0 | tt 27C 3.3V all 8 codes: steps not rising (smallest 5.58 mV): 0<br>ss 125C 3.3V all 8 codes: steps not rising (smallest 7.39 mV): 0<br>ff -40C 3.3V all 8 codes: steps not rising (smallest 4.33 mV): 0 | 0 | **PASS** |
-| Monte Carlo 1-sigma of VREF after trim | % | (added) | <= 0.15 | mc_mm 27C 3.3V n=40 after trim: 0.1332 | 0.01684 | **PASS** |
-| Samples within +-0.5 % of the nominal after trim | % | (added) | >= 99 | mc_mm 27C 3.3V n=40: within +-0.5 % of 1.22 V after trim: 100 | 1 | **PASS** |
+| Trim step (LSB) between neighbouring codes | % | (added) | 0.44 .. 0.52 | tt 27C 3.3V code -4 -> -3: 0.4777<br>tt 27C 3.3V code -3 -> -2: 0.4769<br>tt 27C 3.3V code -2 -> -1: 0.4696<br>tt 27C 3.3V code -1 -> +0: 0.4769<br>tt 27C 3.3V code +0 -> +1: 0.4777<br>tt 27C 3.3V code +1 -> +2: 0.4656<br>tt 27C 3.3V code +2 -> +3: 0.4696 | 0.02557 | **PASS** |
+| Trim range down (code 100 against 000) | % | (added) | <= -1.45 | tt 27C 3.3V code -4 against 000: -1.901 | 0.4511 | **PASS** |
+| Trim range up (code 011 against 000) | % | (added) | >= 1.11 | tt 27C 3.3V code +3 against 000: 1.413 | 0.3029 | **PASS** |
+| Trim steps that do not raise VREF (codes -4..+3 in order) | count | (added) | <= 0 | tt 27C 3.3V all 8 codes: steps not rising (smallest 5.76 mV): 0<br>ss 125C 3.3V all 8 codes: steps not rising (smallest 7.65 mV): 0<br>ff -40C 3.3V all 8 codes: steps not rising (smallest 4.47 mV): 0 | 0 | **PASS** |
+| Monte Carlo 1-sigma of VREF after trim | % | (added) | <= 0.15 | mc_mm 27C 3.3V n=40 after trim: 0.1328 | 0.01725 | **PASS** |
+| Samples within +-0.5 % of the nominal after trim | % | (added) | >= 99 | mc_mm 27C 3.3V n=40: within +-0.5 % of 1.238 V after trim: 100 | 1 | **PASS** |
 
 ### Reported figures (no limit)
 
 | figure | condition: value |
 |---|---|
-| iq_max_ua | tt 5.5V -40..125C: 9.215<br>ss 5.5V -40..125C: 9.067<br>ff 5.5V -40..125C: 9.37 |
-| line_slope_mv_per_v | tt 27C: 1.273<br>ss 125C: 2.706<br>ff -40C: 0.5953 |
-| trim_tc_ppm | mc_mm seed 1 code -3 3.3V -40..125C: 68.04<br>mc_mm seed 3 code -2 3.3V -40..125C: 58.24<br>mc_mm seed 5 code +1 3.3V -40..125C: 32.11<br>mc_mm seed 7 code -3 3.3V -40..125C: 69.51<br>mc_mm seed 10 code +2 3.3V -40..125C: 22.42<br>mc_mm seed 12 code -1 3.3V -40..125C: 46.47<br>mc_mm seed 13 code -1 3.3V -40..125C: 44.64<br>mc_mm seed 16 code +1 3.3V -40..125C: 32.09<br>mc_mm seed 17 code -2 3.3V -40..125C: 72.71<br>mc_mm seed 18 code -2 3.3V -40..125C: 53.34<br>mc_mm seed 19 code -1 3.3V -40..125C: 40.82<br>mc_mm seed 20 code -1 3.3V -40..125C: 37.22<br>mc_mm seed 22 code -1 3.3V -40..125C: 40.07<br>mc_mm seed 23 code -1 3.3V -40..125C: 60.11<br>mc_mm seed 24 code +1 3.3V -40..125C: 41.94<br>mc_mm seed 25 code -1 3.3V -40..125C: 56.15<br>mc_mm seed 26 code -1 3.3V -40..125C: 50.66<br>mc_mm seed 27 code -1 3.3V -40..125C: 49.9<br>mc_mm seed 28 code -1 3.3V -40..125C: 55.03<br>mc_mm seed 30 code +1 3.3V -40..125C: 29.11<br>mc_mm seed 32 code +1 3.3V -40..125C: 30.4<br>mc_mm seed 34 code +1 3.3V -40..125C: 26.57<br>mc_mm seed 35 code +2 3.3V -40..125C: 19.26<br>mc_mm seed 36 code -1 3.3V -40..125C: 47.29<br>mc_mm seed 37 code +1 3.3V -40..125C: 28.9<br>mc_mm seed 38 code +1 3.3V -40..125C: 32.45<br>mc_mm seed 40 code -1 3.3V -40..125C: 54.32 |
+| dose_leak_regulates | tt 27C 3.3V 1e-08 A/um (VREF 2.455 V): 0<br>ss 125C 3.3V 1e-08 A/um (VREF 2.466 V): 0<br>ff -40C 3.3V 1e-08 A/um (VREF 2.495 V): 0 |
+| dose_pnp_x3_pct | tt 27C 3.3V pnpx 0.131: 4.696<br>ss 125C 3.3V pnpx 0.064: 2.548<br>ff -40C 3.3V pnpx 0.239: 6.351 |
+| iq_max_ua | tt 5.5V -40..125C: 8.576<br>ss 5.5V -40..125C: 8.545<br>ff 5.5V -40..125C: 8.612 |
+| line_slope_mv_per_v | tt 27C: 1.379<br>ss 125C: 2.869<br>ff -40C: 0.6776 |
+| trim_tc_ppm | mc_mm seed 1 code -2 3.3V -40..125C: 38.32<br>mc_mm seed 3 code -2 3.3V -40..125C: 29.93<br>mc_mm seed 5 code +2 3.3V -40..125C: 29.4<br>mc_mm seed 7 code -3 3.3V -40..125C: 39.52<br>mc_mm seed 10 code +2 3.3V -40..125C: 32<br>mc_mm seed 11 code -1 3.3V -40..125C: 29.59<br>mc_mm seed 12 code -1 3.3V -40..125C: 26.52<br>mc_mm seed 13 code -1 3.3V -40..125C: 26.32<br>mc_mm seed 17 code -1 3.3V -40..125C: 40.68<br>mc_mm seed 18 code -2 3.3V -40..125C: 28.34<br>mc_mm seed 20 code -1 3.3V -40..125C: 25.23<br>mc_mm seed 23 code -1 3.3V -40..125C: 39.63<br>mc_mm seed 25 code -1 3.3V -40..125C: 29.16<br>mc_mm seed 27 code -1 3.3V -40..125C: 35.08<br>mc_mm seed 29 code +1 3.3V -40..125C: 25.13<br>mc_mm seed 30 code +1 3.3V -40..125C: 27.44<br>mc_mm seed 32 code +1 3.3V -40..125C: 30.55<br>mc_mm seed 33 code +1 3.3V -40..125C: 23.51<br>mc_mm seed 35 code +2 3.3V -40..125C: 38.37<br>mc_mm seed 37 code +1 3.3V -40..125C: 27.41<br>mc_mm seed 38 code +1 3.3V -40..125C: 29.71<br>mc_mm seed 40 code -1 3.3V -40..125C: 38 |
 
 ## Monte Carlo and yield
 
-- VREF, mc_mm (process and mismatch), 27 C, 3.3 V, fixed seeds: n = 40, mean 1.2219 V, sigma 0.006299 V (0.516 %), min 1.21, max 1.2369.
-- Start-up yield run, 2.5 V, -40 C, 10-us ramp: VREF n = 40, mean 1.2204 V, sigma 0.006169 V (0.506 %), min 1.2085, max 1.2345; yield 100 %.
+- VREF, mc_mm (process and mismatch), 27 C, 3.3 V, fixed seeds: n = 40, mean 1.2392 V, sigma 0.006497 V (0.524 %), min 1.2271, max 1.2544.
+- Start-up yield run, 2.5 V, -40 C, 10-us ramp: VREF n = 40, mean 1.2344 V, sigma 0.006314 V (0.512 %), min 1.223, max 1.2488; yield 100 %.
 - Yield against supply (500 samples, -40 C, `make yield`): 2.0V 100.0 %, 2.1V 100.0 %, 2.2V 100.0 %, 2.3V 100.0 %, 2.4V 100.0 %, 2.5V 100.0 %, 2.6V 100.0 %, 2.7V 100.0 %, 2.8V 100.0 %, 2.9V 100.0 %, 3.0V 100.0 %, 3.1V 100.0 %, 3.2V 100.0 %, 3.3V 100.0 %.
 
 ## Trim (TRIM[2:0])
 
-TRIM[2:0] is a CMOS input referred to VDD, read as two's complement; all low (000) is the untrimmed centre. Each code shorts or opens binary segments (1, 2, 4 units) of res_xhigh_po at the bottom of R2, so the step is a step of the PTAT gain R2/R1 (about 5.67 mV at tt 27 C, larger hot). Trim at 27 C, 3.3 V with `python -m impar trim`: measure at 000, pick the code, check. Analysis: [trim-analysis.md](trim-analysis.md).
+TRIM[2:0] is a CMOS input referred to VDD, read as two's complement; all low (000) is the untrimmed centre. Each code shorts or opens binary segments (1, 2, 4 units) of res_xhigh_po at the bottom of R2, so the step is a step of the PTAT gain R2/R1 (about 5.84 mV at tt 27 C, larger hot). Trim at 27 C, 3.3 V with `python -m impar trim`: measure at 000, pick the code, check. Analysis: [trim-analysis.md](trim-analysis.md).
 
 | code | TRIM[2:0] | VREF tt 27 C (mV) | VREF ss 125 C (mV) | VREF ff -40 C (mV) |
 |---|---|---|---|---|
-| -4 | 100 | 1198.19 | 1184.15 | 1201.07 |
-| -3 | 101 | 1203.83 | 1191.61 | 1205.45 |
-| -2 | 110 | 1209.52 | 1199.16 | 1209.87 |
-| -1 | 111 | 1215.17 | 1206.62 | 1214.25 |
-| +0 | 000 | 1220.90 | 1214.27 | 1218.70 |
-| +1 | 001 | 1226.54 | 1221.72 | 1223.08 |
-| +2 | 010 | 1232.22 | 1229.27 | 1227.49 |
-| +3 | 011 | 1237.86 | 1236.71 | 1231.86 |
+| -4 | 100 | 1214.78 | 1204.43 | 1214.19 |
+| -3 | 101 | 1220.66 | 1212.14 | 1218.73 |
+| -2 | 110 | 1226.52 | 1219.93 | 1223.30 |
+| -1 | 111 | 1232.29 | 1227.63 | 1227.83 |
+| +0 | 000 | 1238.25 | 1235.52 | 1232.42 |
+| +1 | 001 | 1244.08 | 1243.21 | 1236.95 |
+| +2 | 010 | 1249.94 | 1250.99 | 1241.51 |
+| +3 | 011 | 1255.64 | 1258.68 | 1246.04 |
 
-Monte Carlo (mc_mm, 40 fixed seeds, 27 C, 3.3 V): sigma 0.516 % before trim, 0.142 % after; codes used -3, -2, -1, +0, +1, +2.
+Monte Carlo (mc_mm, 40 fixed seeds, 27 C, 3.3 V): sigma 0.524 % before trim, 0.139 % after; codes used -3, -2, -1, +0, +1, +2.
 
 ![post-trim histogram](img/bandgap_trim_hist.png)
 
@@ -152,13 +154,13 @@ Monte Carlo (mc_mm, 40 fixed seeds, 27 C, 3.3 V): sigma 0.516 % before trim, 0.1
 
 ## Layout
 
-Size 371.7 x 282.3 um (0.1049 mm2); full-deck DRC errors 0; LVS match; guard-ring and dummy check clean. Details: [layout-report.md](layout-report.md).
+Size 371.7 x 306.1 um (0.1138 mm2); full-deck DRC errors 0; LVS match; guard-ring and dummy check clean. Details: [layout-report.md](layout-report.md).
 
 ![bandgap layout](img/bandgap_layout.png)
 
 ## Bandgap feeding the LDO (top-level bench)
 
-tests/cases/top_bg_ldo.sch, both symbols together, tt 27 C, VIN 0 -> 3.3 V in 10 us, load 0 -> 5 mA in 100 ns at 90 us: dip_mv 102, iq_total_ua 36.38, vout_0ma_v 1.801, vout_5ma_v 1.805, vref_v 1.22.
+tests/cases/top_bg_ldo.sch, both symbols together, tt 27 C, VIN 0 -> 3.3 V in 10 us, load 0 -> 5 mA in 100 ns at 90 us: dip_mv 104, iq_total_ua 47.73, vout_0ma_v 1.801, vout_5ma_v 1.801, vref_v 1.238.
 
 ## The macro impar_pm
 
@@ -207,10 +209,10 @@ Model and full tables: [dose-report.md](dose-report.md). A sensitivity predictio
 |---|---|---|---|
 | supply | 2.5-V devices, simulated at 2.3-2.5 V (1733) | 2.5 to 5.5 V rail, g5v0d10v5 devices | headroom is set at 2.5 V, -40 C (below); the top 5.5 V sits at the devices' rating, so long channels (L = 20 um) everywhere a device sees the full supply (kit note: short-L PMOS misbehave at high Vsd) |
 | oxide | thick-oxide 2.5-V MOS, minimum L 0.25 um (Table 4.9, 1696) | nfet/pfet_g5v0d10v5, minimum L 0.5 um, longest binned L 20 um | no device at minimum length: the matched devices use L = 20 um |
-| CTAT element | PMOS diode M14 (VREF_7) or a PNP (VREF_8) (1656) | pnp_05v5_W3p40L3p40, the kit's fixed vertical PNP (only two sizes exist) | VBE(27 C) = 0.680 V, -1.83 mV/K, curvature -0.64 uV/K^2 at 1.01 uA (fitted VG0 = 1.111 V, eta = 5.54) |
+| CTAT element | PMOS diode M14 (VREF_7) or a PNP (VREF_8) (1656) | pnp_05v5_W3p40L3p40, the kit's fixed vertical PNP (only two sizes exist) | VBE(27 C) = 0.679 V, -1.83 mV/K, curvature -0.64 uV/K^2 at 0.98 uA (fitted VG0 = 1.111 V, eta = 5.55) |
 | PTAT generator | self-cascode MOS pair at minimum L (1656, Table 4.9), which the thesis's own silicon blames for the +12 % dose shift (3403, 3411, 3415) and whose bias gives only -27 dB PSR (1820) | dVBE of a 1:8 pnp_05v5 pair across R1, forced by an error amplifier; mirrors referenced to VDD through a diode (M0) | dVBE = 54.04 mV at 27 C against kT/q ln8 = 53.43 mV (+1.15 %); no MOS threshold difference in the PTAT term, so the thesis's dominant dose mechanism (parasitic edge devices of a minimum-L self-cascode) is removed from it |
-| resistors | R_PTAT about 100 kOhm for 357 nA (1660) | res_xhigh_po_2p85 units: R1 = 4 x L 18.6 um (53.4 kOhm), R2 = 40 x L 18.8 um (540.2 kOhm), 2355 um^2 of resistor | ratios of like units cancel the tempco, but the branch current does not: 0.79 / 1.02 / 1.35 uA at -40/27/125 C in the library, 0.67 / 1.02 / 1.73 uA with the intended tempco (R(T)/R(27) = 1.178 / 0.784) |
-| resistor tempco | (not an issue in the thesis) | the combined library ignores res_xhigh_po's tc1/tc2 under ngspice (kit notes) | the VBE3 slope shifts by Vt*d ln(1/R)/dT: the best ratio is K = 10.136 in the library and K = 9.749 with the intended tempco; the design's resistor ratio 10.107 gives an effective K = 9.942 (see below), hand box TC 36.7 / 30.2 ppm/C in the two models. Benches run both: `rtc` applies tc1 = -2.47e-3, tc2 = 2.7e-6 as instance parameters of a plain resistor of the kit's nominal value (sheet, head and corner parameters kept) |
+| resistors | R_PTAT about 100 kOhm for 357 nA (1660) | res_high_po_0p69 units: R1 = 4 x L 28 um (54.9 kOhm), R2 = 40 x L 29.3 um (573.0 kOhm), 886 um^2 of resistor | ratios of like units cancel the tempco, but the branch current does not: 0.79 / 0.99 / 1.24 uA at -40/27/125 C (R(T)/R(27) = 0.972 / 1.060, measured on the kit model) |
+| resistor tempco | (not an issue in the thesis) | v1 used res_xhigh_po, whose tc1/tc2 the combined library ignores under ngspice (kit notes): its TC depended on which of two models one believed (42 ppm/C at the compromise). v2 (issue 11) uses res_high_po, a plain R model whose tempco ngspice applies: one model | the VBE3 slope shifts by Vt*d ln(1/R)/dT: the best ratio is K = 10.235 (hand box TC 21.4 ppm/C; 19.0 ppm/C if the current were truly PTAT); the design's resistor ratio 10.447 gives an effective K = 10.268 (see below), hand box TC 23.8 ppm/C |
 | temperature range | -40 to 125 C (1727) | -40 to 125 C | same; box-method TC over 165 K |
 | regulator | VREF_9: zero-VTH NMOS pass device, 1 mA (1711) | PMOS pass (pfet_g5v0d10v5) capless LDO, 1.8 V, 0-5 mA, 100 pF cap_mim_m3_1 on chip | see the LDO section (docs/ldo-results.md) |
 | start-up | (self-biased current source, 1656-1660) | weak pull-up chain, release by the amplifier's load current, source follower into the amplifier output | chain current 0.18 to 2.39 uA over corners and 2.5-5.5 V; never injects when running (S held low by MS3) |
