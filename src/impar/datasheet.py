@@ -22,10 +22,17 @@ from .ngspice import ROOT
 
 DOCS = ROOT / "docs"
 
+
+def _vref_nom() -> float:
+    """Centre of spec/bandgap.csv vref_nom_v (the design value the pin table quotes)."""
+    row = {r.key: r for r in spec.load("bandgap")}["vref_nom_v"]
+    return (row.active_min + row.active_max) / 2
+
+
 PINS = {
     "bandgap": [("VDD", "supply (inout)", "2.5 to 5.5 V"), ("VSS", "ground (inout)", "0 V"),
                 ("TRIM[2:0]", "trim code (in)", "CMOS levels of VDD, two's complement; 000 = untrimmed"),
-                ("VREF", "output", "1.22 V reference; high impedance (about 550 kOhm): load with a gate only")],
+                ("VREF", "output", f"{_vref_nom():.3f} V reference (spec/bandgap.csv vref_nom_v); high impedance (about 570 kOhm): load with a gate only")],
     "ldo": [("VIN", "supply (inout)", "2.5 to 5.5 V"), ("VSS", "ground (inout)", "0 V"),
             ("VREF", "input", "from the bandgap's VREF"),
             ("VOUT", "output (inout)", "1.8 V, 0 to 5 mA, 100 pF on chip: no external capacitor")],

@@ -15,7 +15,7 @@ Symbol `blocks/bandgap/bandgap.sym`.
 | VDD | supply (inout) | 2.5 to 5.5 V |
 | VSS | ground (inout) | 0 V |
 | TRIM[2:0] | trim code (in) | CMOS levels of VDD, two's complement; 000 = untrimmed |
-| VREF | output | 1.22 V reference; high impedance (about 550 kOhm): load with a gate only |
+| VREF | output | 1.238 V reference (spec/bandgap.csv vref_nom_v); high impedance (about 570 kOhm): load with a gate only |
 
 ## Specification
 
