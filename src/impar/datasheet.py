@@ -23,6 +23,13 @@ from .ngspice import ROOT
 DOCS = ROOT / "docs"
 
 
+def _trim_unit_model() -> str:
+    """The trim units' resistor, as the schematic netlists it (e.g. res_high_po_0p69)."""
+    from .netlist import device_params
+
+    return device_params("bandgap", "XRT0")["model"].replace("sky130_fd_pr__", "")
+
+
 def _vref_nom() -> float:
     """Centre of spec/bandgap.csv vref_nom_v (the design value the pin table quotes)."""
     row = {r.key: r for r in spec.load("bandgap")}["vref_nom_v"]
@@ -233,7 +240,7 @@ def _trim_section(tr: dict | None) -> list[str]:
     conds = list(tr["sweep"])
     out = ["TRIM[2:0] is a CMOS input referred to VDD, read as two's complement; all low (000) is the "
            "untrimmed centre. Each code shorts or opens binary segments (1, 2, 4 units) of "
-           "res_xhigh_po at the bottom of R2, so the step is a step of the PTAT gain R2/R1 "
+           f"{_trim_unit_model()} at the bottom of R2, so the step is a step of the PTAT gain R2/R1 "
            f"(about {tr['lsb_v'] * 1e3:.2f} mV at tt 27 C, larger hot). Trim at 27 C, 3.3 V with "
            "`python -m impar trim`: measure at 000, pick the code, check. Analysis: "
            "[trim-analysis.md](trim-analysis.md).", "",

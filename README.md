@@ -3,11 +3,13 @@
 Power-management blocks of a small-satellite housekeeping die on a 3.3 V or 5 V rail,
 on the open SKY130 process (sky130A, thick-oxide g5v0d10v5 devices):
 
-- **bandgap** (`blocks/bandgap/`): a 1.22 V bandgap reference for a 2.5 to 5.5 V supply,
+- **bandgap** (`blocks/bandgap/`): a 1.238 V bandgap reference for a 2.5 to 5.5 V supply,
   ported from the 2.5-V bandgaps VREF_7/VREF_8 of the 130 nm radiation-and-noise thesis
   (../shared/references/000_c9c02ce4a5fe4b3d.txt, section 4.9, line 1650). VBE of a
   pnp_05v5 plus (R2/R1) dVBE of a 1:8 pair; a two-stage error amplifier drives a
   VDD-referenced PMOS mirror; a start-up that cannot inject once running. About 7 uA.
+  v2 (issue 11): res_high_po resistors (their tempco is modelled: one resistor model) and the
+  input pair in its own n-well on the tail (PSRR).
   Drawn as a hierarchical xschem design (`bandgap_ea`, `bandgap_core`, `bandgap_mirror`,
   `bandgap_start`, layout dummies drawn; pictures `docs/img/bandgap*_sch.png`); its own loop
   is checked by a loop-gain probe at the mirror gate (issue 11). A 3-bit trim of R2
