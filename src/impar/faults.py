@@ -55,8 +55,9 @@ FAULTS = {
         "cc_quarter": ("XCC", lambda l: re.sub(r"\bm=(\d+)\b", lambda k: f"m={int(k.group(1)) // 4}",
                                                re.sub(r"\bMF=(\d+)\b", lambda k: f"MF={int(k.group(1)) // 4}", l)),
                        "compensation capacitor CC at a quarter of its value -> loop phase margin"),
-        "load_x4": (("XMN1A", "XMN1B", "XMN2A", "XMN2B"), _set(m=8),
-                    "amplifier load mirror four times larger: its pole at nd falls -> loop gain margin"),
+        # x4 (issue 11's first version) left 10.15 dB since v2: the load mirror eight times larger
+        "load_x8": (("XMN1A", "XMN1B", "XMN2A", "XMN2B"), _set(m=16),
+                    "amplifier load mirror eight times larger: its pole at nd falls -> loop gain margin"),
         "m0_wide": ("XM0", _set(W=240), "mirror diode M0 ten times wider: its branch draws ten times more "
                     "-> quiescent current"),
         "q3_quad": ("XQ3", _set(m=4), "three more PNP units in parallel with Q3: VBE3 loses Vt ln 4, a PTAT "
