@@ -59,7 +59,10 @@ THESIS_PATH = "../shared/references/" + THESIS     # repository-relative: report
 
 CONDITIONS = [("tt", 27), ("ss", 125), ("ff", -40)]
 VDD = 3.3
-T_STOP, T_READ, T_EARLY = 80e-6, 80e-6, 69e-6     # bandgap start-up transient (read at t_stop)
+# bandgap start-up transient (read at t_stop).  200 us since bandgap v2: at 80 us VREF still
+# moved by 10-40 uV (the released start-up chain settles slowly), more than the 10-uV claims the
+# per-device tests make (XMS2A +-100 mV read +38 uV at 80 us, +-0.2 uV at 200 us; tt 27 C)
+T_STOP, T_READ, T_EARLY = 200e-6, 200e-6, 150e-6
 LDO_T_STOP, LDO_T_READ, LDO_T_EARLY = 120e-6, 120e-6, 100e-6
 LDO_LOAD = 1e-3
 T_MAX = 0.2e-6             # largest time step of every dose transient (explicit TMAX, halving-checked
