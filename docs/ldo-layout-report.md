@@ -11,7 +11,7 @@ Cell `ldo` (blocks/ldo/layout/mag/), drawn by blocks/ldo/layout/ldo.tcl (with ld
 | `ld_hold_p` | hold-off PMOS: MSW (4 fingers), MXU, MHP, MHF; n-tap ring | 7 |
 | `ld_ea_p` | amplifier PMOS: MP3/MP4 current sources in two rows ABAB.. / BABA.. (common centroid); cascodes MPC3, MPC4 side by side (MPC4, drain x, at the port end); n-tap ring, rungs, tap columns | 58 |
 | `ld_ea_n` | amplifier NMOS: cascodes MNC5, MNC6 (MNC6 at the port end); MN5/MN6 two rows ABAB.. / BABA..; input pair MA_DUM1 MA1 MA2 MA2 MA1 MA_DUM2 (common centroid with its dummies); tail MT; p-tap ring | 60 |
-| `ld_div` | divider: the 11 R1 units spread evenly among the 23 R2 units in one row (interdigitated, chain order kept), R_DUM1 / R_DUM2 at the row ends; p-tap ring | 36 |
+| `ld_div` | divider: the 10 R1 units spread evenly among the 22 R2 units in one row (interdigitated, chain order kept), R_DUM1 / R_DUM2 at the row ends; p-tap ring | 34 |
 | `ld_bias_p` | bias PMOS MB1, MB2, MB4, MB7; n-tap ring | 4 |
 | `ld_bias_n` | bias NMOS MB0, MB3, MB6, MB5, start-up MSR, MSS; p-tap ring | 6 |
 | `ld_hold_n` | hold-off inverter NMOS MHN; p-tap ring | 1 |
@@ -21,7 +21,7 @@ Cell `ldo` (blocks/ldo/layout/mag/), drawn by blocks/ldo/layout/ldo.tcl (with ld
 | `ld_pass` | pass device MP (12 fingers) between MP_DUM1 / MP_DUM2 in an n-tap ring with tap columns; metal1+metal2 stripe straps, four metal3 bands, VIN and VOUT spines (metal3+metal4); output capacitor CO (7 x 8 units) with CSN (7 x 12 units) stacked over it; RSN | 155 |
 | `ld_cs` | soft-start capacitor CS (3 MIM units) | 3 |
 
-Size 665 x 644 um.  Pins: VIN and VOUT are labels on the pass block's metal4 spines (the 5-mA path never uses the bus), VREF and VSS on their metal3 trunks; every other trunk carries its net's name.  Extracted for LVS: 362 devices.
+Size 665 x 644 um.  Pins: VIN and VOUT are labels on the pass block's metal4 spines (the 5-mA path never uses the bus), VREF and VSS on their metal3 trunks; every other trunk carries its net's name.  Extracted for LVS: 360 devices.
 
 Output capacitor stack: CO (cap_mim_m3_1 30x30) has its top plate (VOUT) contacted along a 3-um strip on one edge only (the generator's `ccov`), so that the metal4 above the rest of it can be CSN's bottom plate (VSS); CSN (cap_mim_m3_2 30x30) sits 4.5 um west of CO in each cell (capm2 1.34 um from the VOUT strip, cap2m.11) and its plates join the previous column's CO bottom contact.  CSN's 28 units beyond CO's 56 are the four lowest rows.
 
@@ -29,11 +29,11 @@ Output capacitor stack: CO (cap_mim_m3_1 30x30) has its top plate (VOUT) contact
 
 | check | result | time |
 |---|---|---|
-| DRC, drc(full), flattened, `drc listall why` | 0 errors | 1.5 s |
-| LVS, netgen + sky130A_setup.tcl vs the xschem LVS netlist as netlisted | Circuits match uniquely, no property errors, pins VIN VREF VOUT VSS match | 0.7 s |
-| Ring and dummy check | every guard ring closed, devices inside, end dummies in place | 0.4 s |
-| RC extraction -> build/layout/ldo_rc.spice | 351 devices, 903 R, 1158 C | 2.4 s |
-| Layout generation | 34 cells | 1.7 s |
+| DRC, drc(full), flattened, `drc listall why` | 0 errors | 2.3 s |
+| LVS, netgen + sky130A_setup.tcl vs the xschem LVS netlist as netlisted | Circuits match uniquely, no property errors, pins VIN VREF VOUT VSS match | 1.0 s |
+| Ring and dummy check | every guard ring closed, devices inside, end dummies in place | 0.7 s |
+| RC extraction -> build/layout/ldo_rc.spice | 349 devices, 899 R, 1149 C | 3.1 s |
+| Layout generation | 34 cells | 2.4 s |
 
 netgen, after merging parallel and series devices: 42 vs 42 devices.
 
@@ -62,39 +62,39 @@ impar.ldo.characterise (power-up, load steps with the converged time step, loop 
 
 | row | unit | active limit | schematic worst (condition) | post-layout worst (condition) | post-layout |
 |---|---|---|---|---|---|
-| vout_v | V | 1.764 .. 1.836 | 1.816 (tt 27C 0mA 5.5V ramp) | 1.816 (tt 27C 0mA 5.5V ramp) | **PASS** |
+| vout_v | V | 1.764 .. 1.836 | 1.815 (ss 125C 0mA 5.5V ramp) | 1.816 (ss 125C 0mA 5.5V ramp) | **PASS** |
 | iload_max_ma | mA | >= 5 | 5 (tt 27C) | 5 (tt 27C) | **PASS** |
 | cout_pf | pF | >= 100 | 101.8 (netlist) | 101.8 (netlist) | **PASS** |
-| dropout_mv | mV | <= 300 | 193.2 (ss 125C 5mA) | 190.5 (ss 125C 5mA) | **PASS** |
-| iq_ua | uA | <= 50 | 48.19 (ss 125C 5.5V 0mA) | 48.13 (ss 125C 5.5V 0mA) | **PASS** |
-| pm_deg | deg | >= 45 | 49.42 (ff -40C 5.5V 0mA drain) | 53.23 (ff -40C 5.5V 0mA drain) | **PASS** |
-| dip_mv | mV | <= 150 | 134.3 (ss 125C 2.5V) | 142.6 (ss 125C 2.5V) | **PASS** |
-| vout_step_v | V | 1.65 .. 1.95 | 1.661 (ss 125C 2.5V min) | 1.653 (ss 125C 2.5V min) | **PASS** |
-| overshoot_mv | mV | <= 150 | 98.67 (ss 125C 2.5V 5->0mA) | 105.1 (ss 125C 2.5V 5->0mA) | **PASS** |
-| settle_us | us | <= 5 | 3.433 (ss 125C 2.5V 5->0mA) | 3.608 (ss 125C 2.5V 5->0mA) | **PASS** |
-| load_reg_mv_per_ma | mV/mA | <= 3 | 2.638 (ss 125C 5.5V) | 2.59 (ss 125C 5.5V) | **PASS** |
-| psrr_1k_db | dB | >= 30 | 32.08 (ss 125C 5.5V 0mA) | 32.09 (ss 125C 5.5V 0mA) | **PASS** |
-| start_vout_peak_v | V | <= 1.95 | 1.816 (tt 27C 5.5V 0mA) | 1.817 (tt 27C 5.5V 0mA) | **PASS** |
-| start_settle_us | us | <= 100 | 47.81 (ff -40C 2.5V 5mA) | 49.24 (ff -40C 2.5V 5mA) | **PASS** |
-| mc_ratio_sigma_pct | % | <= 0.333 | 0.1077 (mc_mm 27C 3.3V 0mA n=12) | 0.13 (mc_mm 27C 3.3V 0mA n=12) | **PASS** |
+| dropout_mv | mV | <= 300 | 193.1 (ss 125C 5mA) | 190.7 (ss 125C 5mA) | **PASS** |
+| iq_ua | uA | <= 50 | 48.62 (ss 125C 5.5V 0mA) | 48.56 (ss 125C 5.5V 0mA) | **PASS** |
+| pm_deg | deg | >= 45 | 48.99 (ff -40C 5.5V 0mA drain) | 53.09 (ff -40C 5.5V 0mA drain) | **PASS** |
+| dip_mv | mV | <= 150 | 133.8 (ss 125C 2.5V) | 142 (ss 125C 2.5V) | **PASS** |
+| vout_step_v | V | 1.65 .. 1.95 | 1.663 (ss 125C 2.5V min) | 1.655 (ss 125C 2.5V min) | **PASS** |
+| overshoot_mv | mV | <= 150 | 98.93 (ss 125C 2.5V 5->0mA) | 105.4 (ss 125C 2.5V 5->0mA) | **PASS** |
+| settle_us | us | <= 5 | 3.233 (ss 125C 2.5V 5->0mA) | 3.408 (ss 125C 2.5V 5->0mA) | **PASS** |
+| load_reg_mv_per_ma | mV/mA | <= 3 | 2.582 (ss 125C 5.5V) | 2.562 (ss 125C 5.5V) | **PASS** |
+| psrr_1k_db | dB | >= 30 | 32.15 (ss 125C 5.5V 0mA) | 32.13 (ss 125C 5.5V 0mA) | **PASS** |
+| start_vout_peak_v | V | <= 1.95 | 1.815 (ss 125C 5.5V 0mA) | 1.815 (ss 125C 5.5V 0mA) | **PASS** |
+| start_settle_us | us | <= 100 | 44.91 (ff -40C 2.5V 5mA) | 46.47 (ff -40C 2.5V 5mA) | **PASS** |
+| mc_ratio_sigma_pct | % | <= 0.333 | 0.1142 (mc_mm 27C 3.3V 0mA n=12) | 0.1157 (mc_mm 27C 3.3V 0mA n=12) | **PASS** |
 
-Dropout with the lumped path's IR drop added: 196.5 mV (limit 300 mV).
+Dropout with the lumped path's IR drop added: 196.7 mV (limit 300 mV).
 
-Parasitic capacitance of the extraction on the nodes the load step is most sensitive to (total per net, sub-nodes included): x 210 fF, s4 393 fF, s6 238 fF, fb 75 fF, VOUT 1599 fF.
+Parasitic capacitance of the extraction on the nodes the load step is most sensitive to (total per net, sub-nodes included): x 210 fF, s4 393 fF, s6 238 fF, fb 72 fF, VOUT 1598 fF.
 
-Times: schematic benches 273 s, post-layout benches 334 s.
+Times: schematic benches 117 s, post-layout benches 178 s.
 
 ## Planted faults (each on a copy under build/ldo_layout/faults/)
 
 | fault | must fail | caught | what the checks said |
 |---|---|---|---|
 | pass_finger_open | lvs | yes | lvs: circuits do not match uniquely; lvs: netlists do not match |
-| div_unit_short | lvs vout | yes | lvs: circuits do not match uniquely; lvs: netlists do not match; vout_v: 1.7514 V at tt 27 C 3.3 V 0 mA (row: 1.764 .. 1.836 V) |
+| div_unit_short | lvs vout | yes | lvs: circuits do not match uniquely; lvs: netlists do not match; vout_v: 1.7445 V at tt 27 C 3.3 V 0 mA (row: 1.764 .. 1.836 V); hand: VREF 1.2380 V x (1 + 9/22) = 1.7444 V (the intact string: x (1 + 10/22) = 1.8007 V) |
 | mim_quarter | lvs cout | yes | lvs: property errors; cout_pf: 76.4 pF from the layout netlist (row: >= 100 pF) |
 | well_spacing | drc | yes | drc: N-well spacing < 1.27um (nwell.2a) (1), Metal2 width < 0.14um (met2.1) (17), Metal2 minimum area < 0.0676um^2 (met2.6) (5), Spacing of HV nwell to HV nwell < 2.0um (nwell.8) (3) |
 | no_guard_ring | ring | yes | ring: ld_bias_n: guard ring (mvpsubdiff ring) open: bottom side has no mvpsubdiff at x=0.00 um; ring: ld_bias_n: guard ring (mvpsubdiff ring) open: top side has no mvpsubdiff at x=0.00 um; ring: ld_bias_n: guard ring (mvpsubdiff ring) open: left side has no mvpsubdiff at y=0.00 um; ring: ld_bias_n: guard ring (mvpsubdiff ring) open: right side has no mvpsubdiff at y=0.00 um |
 
-pass_finger_open, post-layout: dropout at ss 125 C, 5 mA with 11 of 12 fingers = 206.3 mV: the dropout row (<= 300 mV) does not see one finger; LVS does.
+pass_finger_open, post-layout: dropout at ss 125 C, 5 mA with 11 of 12 fingers = 206.4 mV: the dropout row (<= 300 mV) does not see one finger; LVS does.
 
 ## Notes
 
@@ -104,7 +104,7 @@ pass_finger_open, post-layout: dropout at ss 125 C, 5 mA with 11 of 12 fingers =
 - The pass gate x: the load-step dip at ss 125 C moves about 0.06 mV per fF on x.  Its floor is the kit fingers themselves (the W50 finger's gate couples 1.8 fF to each contact stripe: 43 fF for 12 fingers; MPC4 and MNC6 about 20 and 18 fF); the floorplan puts every block on x at the top of its column, x on its own beside VIN in the bus, the cascodes MPC4 / MNC6 at the port ends of their rows, the pass dummies' gates tied locally.
 - Dummies: MP_DUM1/2, MA_DUM1/2, R_DUM1/2 are schematic devices; nothing is appended to the LVS reference.
 
-Total time of this report: 668 s.
+Total time of this report: 358 s.
 
 ![LDO layout](img/ldo_layout.png)
 
