@@ -21,7 +21,8 @@ R035, R573 = "sky130_fd_pr__res_xhigh_po_0p35", "sky130_fd_pr__res_xhigh_po_5p73
 RPO = "sky130_fd_pr__res_generic_po"
 # model -> (instances, sum of m), dummies included (2 per kind)
 COUNTS = {NFET: (16, 67), PFET: (15, 83), MIM: (5, 80), MIM2: (1, 84), RPO: (1, 1),
-          R035: (11, 11), R573: (36, 36)}
+          R035: (11, 11), R573: (34, 34)}
+# (the divider 10 + 22 units and two end dummies since bandgap v2's VREF 1.238 V; was 11 + 23)
 # (MP3, MP4 at 17 units each since issue 12: 8 mV less dip at ss 125 C, +2.5 deg PM at ff -40 C, 0 mA)
 # (start-up hold: MSR, MSS in ldo_bias, the inverter MHP/MHN and its latch MHF in ldo_holdoff included)
 # the kit symbol of res_generic_po writes only m= (its m is the multiplier)
