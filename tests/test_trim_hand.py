@@ -149,11 +149,15 @@ def test_chosen_step_meets_the_rows(h):
 
 
 def test_ratio_trim_moves_the_tc_as_the_hand_says(h):
-    """A constant error trimmed by the ratio becomes a slope -a/T0: the box TC moves by
-    about one LSB/T0 per code, with the sign of the typical curve's tilt."""
+    """A constant error trimmed by the ratio becomes a slope -a/T0: VREF's end-point slope
+    over -40..125 C moves by LSB/T0 per code (within 10 %), and the box TC by at most that
+    (v1, a tilted curve, moved its box TC by 0.3-1 LSB/T0 per code; v2's centred curve sees
+    the first codes only in part)."""
     m = h["trimmed_sch"]["ratio"]
+    lsb_slope_uv = h["choice"]["lsb_used_pct"] / 100 * h["target_v"] / th.T0 * 1e6
+    assert m["dslope_per_lsb_uv_per_k"] == pytest.approx(lsb_slope_uv, rel=0.1)
     lsb_slope_ppm = h["choice"]["lsb_used_pct"] / 100 / th.T0 * 1e6
-    assert 0.3 * lsb_slope_ppm < abs(m["dtc_per_lsb"]) < 1.0 * lsb_slope_ppm
+    assert abs(m["dtc_per_lsb"]) < 1.0 * lsb_slope_ppm
 
 
 def test_switch_meets_its_budget(h):

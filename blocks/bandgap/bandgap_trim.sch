@@ -13,7 +13,7 @@ unique in the whole bandgap: the layout generator flattens by leaf name).  A clo
 segment.  TRIM[2:0] is two's complement: 000 (all low) = 4 units in = the untrimmed
 centre; each code step moves VREF by one LSB, -4 .. +3 LSB.  MSW4 is closed by
 TRIM[2]; MSW2 and MSW1 by the inverted TRIM[1], TRIM[0] (inverters from VDD).
-Switches nfet_g5v0d10v5 W 5 um x 11, L 0.5 um: Ron about 50 Ohm, its swing over
+Switches nfet_g5v0d10v5 W 5 um x 12, L 0.5 um (sized for 90 % of the budget): Ron about 45 Ohm, its swing over
 temperature costs under 1 ppm/C (docs/trim-analysis.md).
 RTD[1:0]: the dummy units at the ends of the layout's trim row, on VSS.} -700 -800 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -700 -420 0 1 {name=p1 lab=VDD}
@@ -70,9 +70,9 @@ C {devices/lab_wire.sym} 0 215 0 0 {name=l14 sig_type=std_logic lab=trt1}
 N 0 290 0 400 {}
 N 0 400 200 400 {}
 N 200 400 400 400 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 180 -200 0 0 {name=MSW4 L=0.5 W=5 nf=1 mult=11 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 180 100 0 0 {name=MSW2 L=0.5 W=5 nf=1 mult=11 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 180 260 0 0 {name=MSW1 L=0.5 W=5 nf=1 mult=11 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 180 -200 0 0 {name=MSW4 L=0.5 W=5 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 180 100 0 0 {name=MSW2 L=0.5 W=5 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 180 260 0 0 {name=MSW1 L=0.5 W=5 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 200 -340 200 -230 {}
 N 200 -170 200 0 {}
 N 200 0 200 70 {}

@@ -31,7 +31,7 @@ import sympy as sp
 from scipy import stats
 
 from .flow import MC_SEEDS_START, vref_nominal
-from .hand import T0, resistor_values, vt
+from .hand import T0, res_factor, resistor_values, vt
 from .netlist import NetlistError, device_params, count_instances, dut_file, join_continuations
 from .ngspice import BUILD, ROOT, NgspiceError, fill, nproc, run, run_many
 
@@ -57,6 +57,7 @@ DOC = ROOT / "docs" / "trim-analysis.md"
 # 0.1 LSB for the step error they add between neighbouring codes, and 0.01 % for the
 # leakage of the off switches at 125 C.
 BUDGET = {"tc_ppm": 1.0, "supply_pct": 0.02, "dnl_lsb": 0.1, "leak_pct": 0.01}
+SIZING_MARGIN = 0.9                      # the switch is sized for 90 % of each budget
 SWITCH_L = 0.5                           # minimum L of g5v0d10v5: the lowest Ron per area
 SWITCH_W_PROBE = 10.0                    # W simulated; Ron scales as 1/W
 SWITCH_NF_W = 5.0                        # finger width of the chosen switch
@@ -81,6 +82,12 @@ def bench_netlist(variant: str = "sch") -> "Path":
     rsh = R2_SHUNT_UNITS * next(iter(resistor_values(r2u["model"].replace("sky130_fd_pr__", ""),
                                                      [r2u["l"]]).values()))
     top = f"r2[{n_r2 - 1 - R2_SHUNT_UNITS}]"
+    # the ideal trim elements carry the unit's own tempco (R(T)/R(27 C) of the kit model, as
+    # tc1/tc2 about 27 C), as drawn trim units of the same resistor would: a step of R2/R1 is
+    # then a step of a ratio of like resistors (PTAT), not of R2 against an R without tempco
+    rf = res_factor(r2u["model"].replace("sky130_fd_pr__", ""), r2u["l"], [-40.0, 27.0, 125.0])
+    tc2 = float(((rf[2] - 1) / 98.0 - (rf[0] - 1) / -67.0) / (98.0 - -67.0))
+    tc1 = float((rf[2] - 1) / 98.0 - tc2 * 98.0)
     out, cur, done = [], None, set()
     for line in join_continuations(text):
         w = line.split()
@@ -89,8 +96,10 @@ def bench_netlist(variant: str = "sch") -> "Path":
         elif w and w[0].lower() == ".ends":
             if cur == "bandgap_core":
                 out += ["* ideal ratio trim (bench only): R2 + rtr (impar.trim_hand.bench_netlist)",
-                        "Vtrs e3 e3s 0", "Htrim e3s e3q Vtrs {max(rtr, 0)}",
-                        f"Rtrp VREF {top} r={{rtr < 0 ? {rsh:.6g} * ({rsh:.6g} + rtr) / (-rtr) : 1e15}}"]
+                        "Vtrs e3 e3s 0",
+                        f"Btrim e3s e3q V=i(Vtrs)*max(rtr,0)*(1+({tc1:.6g})*(temper-27)+({tc2:.6g})*(temper-27)^2)",
+                        f"Rtrp VREF {top} r={{rtr < 0 ? {rsh:.6g} * ({rsh:.6g} + rtr) / (-rtr) : 1e15}} "
+                        f"tc1={tc1:.6g} tc2={tc2:.6g}"]
                 done.add("h")
             elif cur == "bandgap":
                 out += ["* ideal amplifier offset (bench only)", "Vos mos m dc {vos}"]
@@ -313,7 +322,9 @@ def switch_budget(i_ua: dict, lsb_v: float, r_seg_max: float, vbe3: dict) -> dic
     Ron scales as 1/W, so the W that meets BUDGET follows; then simulated again at that
     W (fingers of SWITCH_NF_W) and its costs measured."""
     probe = switch_costs(_switch_runs(SWITCH_W_PROBE, 1, i_ua, r_seg_max, vbe3, "probe"), i_ua, lsb_v, r_seg_max)
-    w_needed = {k: SWITCH_W_PROBE * probe[c] / BUDGET[c]
+    # sized for SIZING_MARGIN of the budget: Ron is not exactly 1/W (the 11-finger switch that
+    # 1/W scaling gave measured 1.02 ppm/C against 1.0 on bandgap v2)
+    w_needed = {k: SWITCH_W_PROBE * probe[c] / (SIZING_MARGIN * BUDGET[c])
                 for k, c in (("tc", "tc_ppm"), ("supply", "supply_pct"), ("dnl", "dnl_lsb"))}
     nf = max(1, math.ceil(max(w_needed.values()) / SWITCH_NF_W))
     chosen = switch_costs(_switch_runs(nf * SWITCH_NF_W, nf, i_ua, r_seg_max, vbe3, "chosen"), i_ua, lsb_v,
@@ -457,6 +468,12 @@ def analyse(seeds: int = 40, models=("sch",), progress: bool = True, hand_budget
         dtc = np.array(m["ratio"]["tc"]) - tc0
         nz = codes != 0
         m["ratio"]["dtc_per_lsb"] = float(np.sum(dtc[nz] * codes[nz]) / np.sum(codes[nz] ** 2)) if nz.any() else 0.0
+        # the end-point slope of VREF(T) per LSB of code (the hand says LSB/T0 exactly for a PTAT
+        # step); the box TC sees it only in part when the untrimmed curve is centred (bandgap v2)
+        span = tk[-1] - tk[0]
+        dsl = ((res[model]["ratio"][:, -1] - res[model]["ratio"][:, 0]) - (base[:, -1] - base[:, 0])) / span
+        m["ratio"]["dslope_per_lsb_uv_per_k"] = (float(np.sum(dsl[nz] * codes[nz]) / np.sum(codes[nz] ** 2) * 1e6)
+                                                 if nz.any() else 0.0)
         out[f"trimmed_{model}"] = m
         out[f"vref_{model}"] = {k: v.tolist() for k, v in res[model].items()}
 

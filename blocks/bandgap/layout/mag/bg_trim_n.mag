@@ -3,13 +3,13 @@ tech sky130A
 magscale 1 2
 timestamp 1700000000
 << checkpaint >>
-rect -840 1392 24168 5026
+rect -840 1392 26256 5026
 rect -840 -446 2792 1392
 << mvpsubdiff >>
-rect 0 4553 23328 4596
+rect 0 4553 25416 4596
 rect 0 4519 40 4553
-rect 23288 4519 23328 4553
-rect 0 4476 23328 4519
+rect 25376 4519 25416 4553
+rect 0 4476 25416 4519
 rect 0 4376 120 4476
 rect 0 220 43 4376
 rect 77 1778 120 4376
@@ -141,27 +141,39 @@ rect 22392 4376 22512 4476
 rect 22392 1878 22435 4376
 rect 22469 1878 22512 4376
 rect 22392 1778 22512 1878
-rect 23208 4376 23328 4476
-rect 23208 1778 23251 4376
-rect 77 1735 23251 1778
+rect 23088 4376 23208 4476
+rect 23088 1878 23131 4376
+rect 23165 1878 23208 4376
+rect 23088 1778 23208 1878
+rect 23784 4376 23904 4476
+rect 23784 1878 23827 4376
+rect 23861 1878 23904 4376
+rect 23784 1778 23904 1878
+rect 24480 4376 24600 4476
+rect 24480 1878 24523 4376
+rect 24557 1878 24600 4376
+rect 24480 1778 24600 1878
+rect 25296 4376 25416 4476
+rect 25296 1778 25339 4376
+rect 77 1735 25339 1778
 rect 77 1701 220 1735
-rect 23108 1701 23251 1735
-rect 77 1658 23251 1701
+rect 25196 1701 25339 1735
+rect 77 1658 25339 1701
 rect 77 220 120 1658
 rect 0 120 120 220
 rect 916 1558 1036 1658
 rect 916 220 959 1558
 rect 993 220 1036 1558
 rect 916 120 1036 220
-rect 23208 220 23251 1658
-rect 23285 220 23328 4376
-rect 23208 120 23328 220
-rect 0 77 23328 120
+rect 25296 220 25339 1658
+rect 25373 220 25416 4376
+rect 25296 120 25416 220
+rect 0 77 25416 120
 rect 0 43 40 77
-rect 23288 43 23328 77
-rect 0 0 23328 43
+rect 25376 43 25416 77
+rect 0 0 25416 43
 << mvpsubdiffcont >>
-rect 40 4519 23288 4553
+rect 40 4519 25376 4553
 rect 43 220 77 4376
 rect 859 1878 893 4376
 rect 1555 1878 1589 4376
@@ -195,15 +207,18 @@ rect 20347 1878 20381 4376
 rect 21043 1878 21077 4376
 rect 21739 1878 21773 4376
 rect 22435 1878 22469 4376
-rect 220 1701 23108 1735
+rect 23131 1878 23165 4376
+rect 23827 1878 23861 4376
+rect 24523 1878 24557 4376
+rect 220 1701 25196 1735
 rect 959 220 993 1558
-rect 23251 220 23285 4376
-rect 40 43 23288 77
+rect 25339 220 25373 4376
+rect 40 43 25376 77
 << locali >>
-rect 0 4553 23328 4596
+rect 0 4553 25416 4596
 rect 0 4519 40 4553
-rect 23288 4519 23328 4553
-rect 0 4476 23328 4519
+rect 25376 4519 25416 4553
+rect 0 4476 25416 4519
 rect 0 4376 120 4476
 rect 0 220 43 4376
 rect 77 1778 120 4376
@@ -335,42 +350,46 @@ rect 22392 4376 22512 4476
 rect 22392 1878 22435 4376
 rect 22469 1878 22512 4376
 rect 22392 1778 22512 1878
-rect 23208 4376 23328 4476
-rect 23208 1778 23251 4376
-rect 77 1735 23251 1778
+rect 23088 4376 23208 4476
+rect 23088 1878 23131 4376
+rect 23165 1878 23208 4376
+rect 23088 1778 23208 1878
+rect 23784 4376 23904 4476
+rect 23784 1878 23827 4376
+rect 23861 1878 23904 4376
+rect 23784 1778 23904 1878
+rect 24480 4376 24600 4476
+rect 24480 1878 24523 4376
+rect 24557 1878 24600 4376
+rect 24480 1778 24600 1878
+rect 25296 4376 25416 4476
+rect 25296 1778 25339 4376
+rect 77 1735 25339 1778
 rect 77 1701 220 1735
-rect 23108 1701 23251 1735
-rect 77 1658 23251 1701
+rect 25196 1701 25339 1735
+rect 77 1658 25339 1701
 rect 77 220 120 1658
 rect 0 120 120 220
 rect 916 1558 1036 1658
 rect 916 220 959 1558
 rect 993 220 1036 1558
 rect 916 120 1036 220
-rect 23208 220 23251 1658
-rect 23285 220 23328 4376
-rect 23208 120 23328 220
-rect 0 77 23328 120
+rect 25296 220 25339 1658
+rect 25373 220 25416 4376
+rect 25296 120 25416 220
+rect 0 77 25416 120
 rect 0 43 40 77
-rect 23288 43 23328 77
-rect 0 0 23328 43
+rect 25376 43 25416 77
+rect 0 0 25416 43
 << viali >>
-rect 23251 4519 23285 4553
-rect 23251 1701 23285 1735
-rect 23251 43 23285 77
+rect 25339 4519 25373 4553
+rect 25339 1701 25373 1735
+rect 25339 43 25373 77
 << metal1 >>
-rect 23232 4562 23304 4572
-rect 23232 4510 23242 4562
-rect 23294 4510 23304 4562
-rect 23232 4500 23304 4510
-rect 15804 4342 15876 4352
-rect 15804 4290 15814 4342
-rect 15866 4290 15876 4342
-rect 15804 4280 15876 4290
-rect 16500 4342 16572 4352
-rect 16500 4290 16510 4342
-rect 16562 4290 16572 4342
-rect 16500 4280 16572 4290
+rect 25320 4562 25392 4572
+rect 25320 4510 25330 4562
+rect 25382 4510 25392 4562
+rect 25320 4500 25392 4510
 rect 17196 4342 17268 4352
 rect 17196 4290 17206 4342
 rect 17258 4290 17268 4342
@@ -407,10 +426,18 @@ rect 22764 4342 22836 4352
 rect 22764 4290 22774 4342
 rect 22826 4290 22836 4342
 rect 22764 4280 22836 4290
-rect 8148 4162 8220 4172
-rect 8148 4110 8158 4162
-rect 8210 4110 8220 4162
-rect 8148 4100 8220 4110
+rect 23460 4342 23532 4352
+rect 23460 4290 23470 4342
+rect 23522 4290 23532 4342
+rect 23460 4280 23532 4290
+rect 24156 4342 24228 4352
+rect 24156 4290 24166 4342
+rect 24218 4290 24228 4342
+rect 24156 4280 24228 4290
+rect 24852 4342 24924 4352
+rect 24852 4290 24862 4342
+rect 24914 4290 24924 4342
+rect 24852 4280 24924 4290
 rect 8844 4162 8916 4172
 rect 8844 4110 8854 4162
 rect 8906 4110 8916 4162
@@ -451,6 +478,14 @@ rect 15108 4162 15180 4172
 rect 15108 4110 15118 4162
 rect 15170 4110 15180 4162
 rect 15108 4100 15180 4110
+rect 15804 4162 15876 4172
+rect 15804 4110 15814 4162
+rect 15866 4110 15876 4162
+rect 15804 4100 15876 4110
+rect 16500 4162 16572 4172
+rect 16500 4110 16510 4162
+rect 16562 4110 16572 4162
+rect 16500 4100 16572 4110
 rect 492 3982 564 3992
 rect 492 3930 502 3982
 rect 554 3930 564 3982
@@ -495,6 +530,10 @@ rect 7452 3982 7524 3992
 rect 7452 3930 7462 3982
 rect 7514 3930 7524 3982
 rect 7452 3920 7524 3930
+rect 8148 3982 8220 3992
+rect 8148 3930 8158 3982
+rect 8210 3930 8220 3982
+rect 8148 3920 8220 3930
 rect 498 3716 558 3920
 rect 1194 3716 1254 3920
 rect 1890 3716 1950 3920
@@ -506,7 +545,7 @@ rect 5370 3716 5430 3920
 rect 6066 3716 6126 3920
 rect 6762 3716 6822 3920
 rect 7458 3716 7518 3920
-rect 8154 3716 8214 4100
+rect 8154 3716 8214 3920
 rect 8850 3716 8910 4100
 rect 9546 3716 9606 4100
 rect 10242 3716 10302 4100
@@ -517,8 +556,8 @@ rect 13026 3716 13086 4100
 rect 13722 3716 13782 4100
 rect 14418 3716 14478 4100
 rect 15114 3716 15174 4100
-rect 15810 3716 15870 4280
-rect 16506 3716 16566 4280
+rect 15810 3716 15870 4100
+rect 16506 3716 16566 4100
 rect 17202 3716 17262 4280
 rect 17898 3716 17958 4280
 rect 18594 3716 18654 4280
@@ -528,6 +567,9 @@ rect 20682 3716 20742 4280
 rect 21378 3716 21438 4280
 rect 22074 3716 22134 4280
 rect 22770 3716 22830 4280
+rect 23466 3716 23526 4280
+rect 24162 3716 24222 4280
+rect 24858 3716 24918 4280
 rect 399 2514 459 2738
 rect 393 2504 465 2514
 rect 393 2452 403 2504
@@ -594,6 +636,12 @@ rect 7353 2452 7363 2504
 rect 7415 2452 7425 2504
 rect 7353 2442 7425 2452
 rect 7557 2334 7617 2738
+rect 8055 2514 8115 2738
+rect 8049 2504 8121 2514
+rect 8049 2452 8059 2504
+rect 8111 2452 8121 2504
+rect 8049 2442 8121 2452
+rect 8253 2334 8313 2738
 rect 591 2324 663 2334
 rect 591 2272 601 2324
 rect 653 2272 663 2324
@@ -638,12 +686,10 @@ rect 7551 2324 7623 2334
 rect 7551 2272 7561 2324
 rect 7613 2272 7623 2324
 rect 7551 2262 7623 2272
-rect 8055 2154 8115 2738
-rect 8253 2514 8313 2738
-rect 8247 2504 8319 2514
-rect 8247 2452 8257 2504
-rect 8309 2452 8319 2504
-rect 8247 2442 8319 2452
+rect 8247 2324 8319 2334
+rect 8247 2272 8257 2324
+rect 8309 2272 8319 2324
+rect 8247 2262 8319 2272
 rect 8751 2154 8811 2738
 rect 8949 2514 9009 2738
 rect 8943 2504 9015 2514
@@ -704,10 +750,18 @@ rect 15207 2504 15279 2514
 rect 15207 2452 15217 2504
 rect 15269 2452 15279 2504
 rect 15207 2442 15279 2452
-rect 8049 2144 8121 2154
-rect 8049 2092 8059 2144
-rect 8111 2092 8121 2144
-rect 8049 2082 8121 2092
+rect 15711 2154 15771 2738
+rect 15909 2514 15969 2738
+rect 15903 2504 15975 2514
+rect 15903 2452 15913 2504
+rect 15965 2452 15975 2504
+rect 15903 2442 15975 2452
+rect 16407 2154 16467 2738
+rect 16605 2514 16665 2738
+rect 16599 2504 16671 2514
+rect 16599 2452 16609 2504
+rect 16661 2452 16671 2504
+rect 16599 2442 16671 2452
 rect 8745 2144 8817 2154
 rect 8745 2092 8755 2144
 rect 8807 2092 8817 2144
@@ -748,18 +802,14 @@ rect 15009 2144 15081 2154
 rect 15009 2092 15019 2144
 rect 15071 2092 15081 2144
 rect 15009 2082 15081 2092
-rect 15711 1974 15771 2738
-rect 15909 2154 15969 2738
-rect 15903 2144 15975 2154
-rect 15903 2092 15913 2144
-rect 15965 2092 15975 2144
-rect 15903 2082 15975 2092
-rect 16407 1974 16467 2738
-rect 16605 2154 16665 2738
-rect 16599 2144 16671 2154
-rect 16599 2092 16609 2144
-rect 16661 2092 16671 2144
-rect 16599 2082 16671 2092
+rect 15705 2144 15777 2154
+rect 15705 2092 15715 2144
+rect 15767 2092 15777 2144
+rect 15705 2082 15777 2092
+rect 16401 2144 16473 2154
+rect 16401 2092 16411 2144
+rect 16463 2092 16473 2144
+rect 16401 2082 16473 2092
 rect 17103 1974 17163 2738
 rect 17301 2154 17361 2738
 rect 17295 2144 17367 2154
@@ -814,14 +864,24 @@ rect 22863 2144 22935 2154
 rect 22863 2092 22873 2144
 rect 22925 2092 22935 2144
 rect 22863 2082 22935 2092
-rect 15705 1964 15777 1974
-rect 15705 1912 15715 1964
-rect 15767 1912 15777 1964
-rect 15705 1902 15777 1912
-rect 16401 1964 16473 1974
-rect 16401 1912 16411 1964
-rect 16463 1912 16473 1964
-rect 16401 1902 16473 1912
+rect 23367 1974 23427 2738
+rect 23565 2154 23625 2738
+rect 23559 2144 23631 2154
+rect 23559 2092 23569 2144
+rect 23621 2092 23631 2144
+rect 23559 2082 23631 2092
+rect 24063 1974 24123 2738
+rect 24261 2154 24321 2738
+rect 24255 2144 24327 2154
+rect 24255 2092 24265 2144
+rect 24317 2092 24327 2144
+rect 24255 2082 24327 2092
+rect 24759 1974 24819 2738
+rect 24957 2154 25017 2738
+rect 24951 2144 25023 2154
+rect 24951 2092 24961 2144
+rect 25013 2092 25023 2144
+rect 24951 2082 25023 2092
 rect 17097 1964 17169 1974
 rect 17097 1912 17107 1964
 rect 17159 1912 17169 1964
@@ -858,10 +918,22 @@ rect 22665 1964 22737 1974
 rect 22665 1912 22675 1964
 rect 22727 1912 22737 1964
 rect 22665 1902 22737 1912
-rect 23232 1744 23304 1754
-rect 23232 1692 23242 1744
-rect 23294 1692 23304 1744
-rect 23232 1682 23304 1692
+rect 23361 1964 23433 1974
+rect 23361 1912 23371 1964
+rect 23423 1912 23433 1964
+rect 23361 1902 23433 1912
+rect 24057 1964 24129 1974
+rect 24057 1912 24067 1964
+rect 24119 1912 24129 1964
+rect 24057 1902 24129 1912
+rect 24753 1964 24825 1974
+rect 24753 1912 24763 1964
+rect 24815 1912 24825 1964
+rect 24753 1902 24825 1912
+rect 25320 1744 25392 1754
+rect 25320 1692 25330 1744
+rect 25382 1692 25392 1744
+rect 25320 1682 25392 1692
 rect 1338 1524 1410 1534
 rect 1338 1472 1348 1524
 rect 1400 1472 1410 1524
@@ -892,18 +964,16 @@ rect 1487 306 1559 316
 rect 1487 254 1497 306
 rect 1549 254 1559 306
 rect 1487 244 1559 254
-rect 23232 86 23304 96
-rect 23232 34 23242 86
-rect 23294 34 23304 86
-rect 23232 24 23304 34
+rect 25320 86 25392 96
+rect 25320 34 25330 86
+rect 25382 34 25392 86
+rect 25320 24 25392 34
 << via1 >>
-rect 23242 4553 23294 4562
-rect 23242 4519 23251 4553
-rect 23251 4519 23285 4553
-rect 23285 4519 23294 4553
-rect 23242 4510 23294 4519
-rect 15814 4290 15866 4342
-rect 16510 4290 16562 4342
+rect 25330 4553 25382 4562
+rect 25330 4519 25339 4553
+rect 25339 4519 25373 4553
+rect 25373 4519 25382 4553
+rect 25330 4510 25382 4519
 rect 17206 4290 17258 4342
 rect 17902 4290 17954 4342
 rect 18598 4290 18650 4342
@@ -913,7 +983,9 @@ rect 20686 4290 20738 4342
 rect 21382 4290 21434 4342
 rect 22078 4290 22130 4342
 rect 22774 4290 22826 4342
-rect 8158 4110 8210 4162
+rect 23470 4290 23522 4342
+rect 24166 4290 24218 4342
+rect 24862 4290 24914 4342
 rect 8854 4110 8906 4162
 rect 9550 4110 9602 4162
 rect 10246 4110 10298 4162
@@ -924,6 +996,8 @@ rect 13030 4110 13082 4162
 rect 13726 4110 13778 4162
 rect 14422 4110 14474 4162
 rect 15118 4110 15170 4162
+rect 15814 4110 15866 4162
+rect 16510 4110 16562 4162
 rect 502 3930 554 3982
 rect 1198 3930 1250 3982
 rect 1894 3930 1946 3982
@@ -935,6 +1009,7 @@ rect 5374 3930 5426 3982
 rect 6070 3930 6122 3982
 rect 6766 3930 6818 3982
 rect 7462 3930 7514 3982
+rect 8158 3930 8210 3982
 rect 403 2452 455 2504
 rect 1099 2452 1151 2504
 rect 1795 2452 1847 2504
@@ -946,6 +1021,7 @@ rect 5275 2452 5327 2504
 rect 5971 2452 6023 2504
 rect 6667 2452 6719 2504
 rect 7363 2452 7415 2504
+rect 8059 2452 8111 2504
 rect 601 2272 653 2324
 rect 1297 2272 1349 2324
 rect 1993 2272 2045 2324
@@ -957,7 +1033,7 @@ rect 5473 2272 5525 2324
 rect 6169 2272 6221 2324
 rect 6865 2272 6917 2324
 rect 7561 2272 7613 2324
-rect 8257 2452 8309 2504
+rect 8257 2272 8309 2324
 rect 8953 2452 9005 2504
 rect 9649 2452 9701 2504
 rect 10345 2452 10397 2504
@@ -968,7 +1044,8 @@ rect 13129 2452 13181 2504
 rect 13825 2452 13877 2504
 rect 14521 2452 14573 2504
 rect 15217 2452 15269 2504
-rect 8059 2092 8111 2144
+rect 15913 2452 15965 2504
+rect 16609 2452 16661 2504
 rect 8755 2092 8807 2144
 rect 9451 2092 9503 2144
 rect 10147 2092 10199 2144
@@ -979,8 +1056,8 @@ rect 12931 2092 12983 2144
 rect 13627 2092 13679 2144
 rect 14323 2092 14375 2144
 rect 15019 2092 15071 2144
-rect 15913 2092 15965 2144
-rect 16609 2092 16661 2144
+rect 15715 2092 15767 2144
+rect 16411 2092 16463 2144
 rect 17305 2092 17357 2144
 rect 18001 2092 18053 2144
 rect 18697 2092 18749 2144
@@ -990,8 +1067,9 @@ rect 20785 2092 20837 2144
 rect 21481 2092 21533 2144
 rect 22177 2092 22229 2144
 rect 22873 2092 22925 2144
-rect 15715 1912 15767 1964
-rect 16411 1912 16463 1964
+rect 23569 2092 23621 2144
+rect 24265 2092 24317 2144
+rect 24961 2092 25013 2144
 rect 17107 1912 17159 1964
 rect 17803 1912 17855 1964
 rect 18499 1912 18551 1964
@@ -1001,31 +1079,32 @@ rect 20587 1912 20639 1964
 rect 21283 1912 21335 1964
 rect 21979 1912 22031 1964
 rect 22675 1912 22727 1964
-rect 23242 1735 23294 1744
-rect 23242 1701 23251 1735
-rect 23251 1701 23285 1735
-rect 23285 1701 23294 1735
-rect 23242 1692 23294 1701
+rect 23371 1912 23423 1964
+rect 24067 1912 24119 1964
+rect 24763 1912 24815 1964
+rect 25330 1735 25382 1744
+rect 25330 1701 25339 1735
+rect 25339 1701 25373 1735
+rect 25373 1701 25382 1735
+rect 25330 1692 25382 1701
 rect 1348 1472 1400 1524
 rect 552 1292 604 1344
 rect 403 614 455 666
 rect 1199 614 1251 666
 rect 701 434 753 486
 rect 1497 254 1549 306
-rect 23242 77 23294 86
-rect 23242 43 23251 77
-rect 23251 43 23285 77
-rect 23285 43 23294 77
-rect 23242 34 23294 43
+rect 25330 77 25382 86
+rect 25330 43 25339 77
+rect 25339 43 25373 77
+rect 25373 43 25382 77
+rect 25330 34 25382 43
 << metal2 >>
-rect 23268 4572 23328 4586
-rect 23232 4562 23328 4572
-rect 23232 4510 23242 4562
-rect 23294 4510 23328 4562
-rect 23232 4500 23328 4510
-rect 23268 4486 23328 4500
-rect 15804 4346 15876 4352
-rect 16500 4346 16572 4352
+rect 25356 4572 25416 4586
+rect 25320 4562 25416 4572
+rect 25320 4510 25330 4562
+rect 25382 4510 25416 4562
+rect 25320 4500 25416 4510
+rect 25356 4486 25416 4500
 rect 17196 4346 17268 4352
 rect 17892 4346 17964 4352
 rect 18588 4346 18660 4352
@@ -1035,10 +1114,11 @@ rect 20676 4346 20748 4352
 rect 21372 4346 21444 4352
 rect 22068 4346 22140 4352
 rect 22764 4346 22836 4352
-rect 15780 4342 23328 4346
-rect 15780 4290 15814 4342
-rect 15866 4290 16510 4342
-rect 16562 4290 17206 4342
+rect 23460 4346 23532 4352
+rect 24156 4346 24228 4352
+rect 24852 4346 24924 4352
+rect 17172 4342 25416 4346
+rect 17172 4290 17206 4342
 rect 17258 4290 17902 4342
 rect 17954 4290 18598 4342
 rect 18650 4290 19294 4342
@@ -1047,10 +1127,11 @@ rect 20042 4290 20686 4342
 rect 20738 4290 21382 4342
 rect 21434 4290 22078 4342
 rect 22130 4290 22774 4342
-rect 22826 4290 23328 4342
-rect 15780 4286 23328 4290
-rect 15804 4280 15876 4286
-rect 16500 4280 16572 4286
+rect 22826 4290 23470 4342
+rect 23522 4290 24166 4342
+rect 24218 4290 24862 4342
+rect 24914 4290 25416 4342
+rect 17172 4286 25416 4290
 rect 17196 4280 17268 4286
 rect 17892 4280 17964 4286
 rect 18588 4280 18660 4286
@@ -1060,7 +1141,9 @@ rect 20676 4280 20748 4286
 rect 21372 4280 21444 4286
 rect 22068 4280 22140 4286
 rect 22764 4280 22836 4286
-rect 8148 4166 8220 4172
+rect 23460 4280 23532 4286
+rect 24156 4280 24228 4286
+rect 24852 4280 24924 4286
 rect 8844 4166 8916 4172
 rect 9540 4166 9612 4172
 rect 10236 4166 10308 4172
@@ -1071,9 +1154,10 @@ rect 13020 4166 13092 4172
 rect 13716 4166 13788 4172
 rect 14412 4166 14484 4172
 rect 15108 4166 15180 4172
-rect 8124 4162 23328 4166
-rect 8124 4110 8158 4162
-rect 8210 4110 8854 4162
+rect 15804 4166 15876 4172
+rect 16500 4166 16572 4172
+rect 8820 4162 25416 4166
+rect 8820 4110 8854 4162
 rect 8906 4110 9550 4162
 rect 9602 4110 10246 4162
 rect 10298 4110 10942 4162
@@ -1083,9 +1167,10 @@ rect 12386 4110 13030 4162
 rect 13082 4110 13726 4162
 rect 13778 4110 14422 4162
 rect 14474 4110 15118 4162
-rect 15170 4110 23328 4162
-rect 8124 4106 23328 4110
-rect 8148 4100 8220 4106
+rect 15170 4110 15814 4162
+rect 15866 4110 16510 4162
+rect 16562 4110 25416 4162
+rect 8820 4106 25416 4110
 rect 8844 4100 8916 4106
 rect 9540 4100 9612 4106
 rect 10236 4100 10308 4106
@@ -1096,6 +1181,8 @@ rect 13020 4100 13092 4106
 rect 13716 4100 13788 4106
 rect 14412 4100 14484 4106
 rect 15108 4100 15180 4106
+rect 15804 4100 15876 4106
+rect 16500 4100 16572 4106
 rect 492 3986 564 3992
 rect 1188 3986 1260 3992
 rect 1884 3986 1956 3992
@@ -1107,7 +1194,8 @@ rect 5364 3986 5436 3992
 rect 6060 3986 6132 3992
 rect 6756 3986 6828 3992
 rect 7452 3986 7524 3992
-rect 468 3982 23328 3986
+rect 8148 3986 8220 3992
+rect 468 3982 25416 3986
 rect 468 3930 502 3982
 rect 554 3930 1198 3982
 rect 1250 3930 1894 3982
@@ -1119,8 +1207,9 @@ rect 4730 3930 5374 3982
 rect 5426 3930 6070 3982
 rect 6122 3930 6766 3982
 rect 6818 3930 7462 3982
-rect 7514 3930 23328 3982
-rect 468 3926 23328 3930
+rect 7514 3930 8158 3982
+rect 8210 3930 25416 3982
+rect 468 3926 25416 3930
 rect 492 3920 564 3926
 rect 1188 3920 1260 3926
 rect 1884 3920 1956 3926
@@ -1132,6 +1221,7 @@ rect 5364 3920 5436 3926
 rect 6060 3920 6132 3926
 rect 6756 3920 6828 3926
 rect 7452 3920 7524 3926
+rect 8148 3920 8220 3926
 rect 393 2508 465 2514
 rect 1089 2508 1161 2514
 rect 1785 2508 1857 2514
@@ -1143,7 +1233,7 @@ rect 5265 2508 5337 2514
 rect 5961 2508 6033 2514
 rect 6657 2508 6729 2514
 rect 7353 2508 7425 2514
-rect 8247 2508 8319 2514
+rect 8049 2508 8121 2514
 rect 8943 2508 9015 2514
 rect 9639 2508 9711 2514
 rect 10335 2508 10407 2514
@@ -1154,7 +1244,9 @@ rect 13119 2508 13191 2514
 rect 13815 2508 13887 2514
 rect 14511 2508 14583 2514
 rect 15207 2508 15279 2514
-rect 369 2504 23328 2508
+rect 15903 2508 15975 2514
+rect 16599 2508 16671 2514
+rect 369 2504 25416 2508
 rect 369 2452 403 2504
 rect 455 2452 1099 2504
 rect 1151 2452 1795 2504
@@ -1166,8 +1258,8 @@ rect 4631 2452 5275 2504
 rect 5327 2452 5971 2504
 rect 6023 2452 6667 2504
 rect 6719 2452 7363 2504
-rect 7415 2452 8257 2504
-rect 8309 2452 8953 2504
+rect 7415 2452 8059 2504
+rect 8111 2452 8953 2504
 rect 9005 2452 9649 2504
 rect 9701 2452 10345 2504
 rect 10397 2452 11041 2504
@@ -1177,8 +1269,10 @@ rect 12485 2452 13129 2504
 rect 13181 2452 13825 2504
 rect 13877 2452 14521 2504
 rect 14573 2452 15217 2504
-rect 15269 2452 23328 2504
-rect 369 2448 23328 2452
+rect 15269 2452 15913 2504
+rect 15965 2452 16609 2504
+rect 16661 2452 25416 2504
+rect 369 2448 25416 2452
 rect 393 2442 465 2448
 rect 1089 2442 1161 2448
 rect 1785 2442 1857 2448
@@ -1190,7 +1284,7 @@ rect 5265 2442 5337 2448
 rect 5961 2442 6033 2448
 rect 6657 2442 6729 2448
 rect 7353 2442 7425 2448
-rect 8247 2442 8319 2448
+rect 8049 2442 8121 2448
 rect 8943 2442 9015 2448
 rect 9639 2442 9711 2448
 rect 10335 2442 10407 2448
@@ -1201,6 +1295,8 @@ rect 13119 2442 13191 2448
 rect 13815 2442 13887 2448
 rect 14511 2442 14583 2448
 rect 15207 2442 15279 2448
+rect 15903 2442 15975 2448
+rect 16599 2442 16671 2448
 rect 591 2328 663 2334
 rect 1287 2328 1359 2334
 rect 1983 2328 2055 2334
@@ -1212,7 +1308,8 @@ rect 5463 2328 5535 2334
 rect 6159 2328 6231 2334
 rect 6855 2328 6927 2334
 rect 7551 2328 7623 2334
-rect 567 2324 23328 2328
+rect 8247 2328 8319 2334
+rect 567 2324 25416 2328
 rect 567 2272 601 2324
 rect 653 2272 1297 2324
 rect 1349 2272 1993 2324
@@ -1224,8 +1321,9 @@ rect 4829 2272 5473 2324
 rect 5525 2272 6169 2324
 rect 6221 2272 6865 2324
 rect 6917 2272 7561 2324
-rect 7613 2272 23328 2324
-rect 567 2268 23328 2272
+rect 7613 2272 8257 2324
+rect 8309 2272 25416 2324
+rect 567 2268 25416 2272
 rect 591 2262 663 2268
 rect 1287 2262 1359 2268
 rect 1983 2262 2055 2268
@@ -1237,7 +1335,7 @@ rect 5463 2262 5535 2268
 rect 6159 2262 6231 2268
 rect 6855 2262 6927 2268
 rect 7551 2262 7623 2268
-rect 8049 2148 8121 2154
+rect 8247 2262 8319 2268
 rect 8745 2148 8817 2154
 rect 9441 2148 9513 2154
 rect 10137 2148 10209 2154
@@ -1248,8 +1346,8 @@ rect 12921 2148 12993 2154
 rect 13617 2148 13689 2154
 rect 14313 2148 14385 2154
 rect 15009 2148 15081 2154
-rect 15903 2148 15975 2154
-rect 16599 2148 16671 2154
+rect 15705 2148 15777 2154
+rect 16401 2148 16473 2154
 rect 17295 2148 17367 2154
 rect 17991 2148 18063 2154
 rect 18687 2148 18759 2154
@@ -1259,9 +1357,11 @@ rect 20775 2148 20847 2154
 rect 21471 2148 21543 2154
 rect 22167 2148 22239 2154
 rect 22863 2148 22935 2154
-rect 8025 2144 23328 2148
-rect 8025 2092 8059 2144
-rect 8111 2092 8755 2144
+rect 23559 2148 23631 2154
+rect 24255 2148 24327 2154
+rect 24951 2148 25023 2154
+rect 8721 2144 25416 2148
+rect 8721 2092 8755 2144
 rect 8807 2092 9451 2144
 rect 9503 2092 10147 2144
 rect 10199 2092 10843 2144
@@ -1271,9 +1371,9 @@ rect 12287 2092 12931 2144
 rect 12983 2092 13627 2144
 rect 13679 2092 14323 2144
 rect 14375 2092 15019 2144
-rect 15071 2092 15913 2144
-rect 15965 2092 16609 2144
-rect 16661 2092 17305 2144
+rect 15071 2092 15715 2144
+rect 15767 2092 16411 2144
+rect 16463 2092 17305 2144
 rect 17357 2092 18001 2144
 rect 18053 2092 18697 2144
 rect 18749 2092 19393 2144
@@ -1282,9 +1382,11 @@ rect 20141 2092 20785 2144
 rect 20837 2092 21481 2144
 rect 21533 2092 22177 2144
 rect 22229 2092 22873 2144
-rect 22925 2092 23328 2144
-rect 8025 2088 23328 2092
-rect 8049 2082 8121 2088
+rect 22925 2092 23569 2144
+rect 23621 2092 24265 2144
+rect 24317 2092 24961 2144
+rect 25013 2092 25416 2144
+rect 8721 2088 25416 2092
 rect 8745 2082 8817 2088
 rect 9441 2082 9513 2088
 rect 10137 2082 10209 2088
@@ -1295,8 +1397,8 @@ rect 12921 2082 12993 2088
 rect 13617 2082 13689 2088
 rect 14313 2082 14385 2088
 rect 15009 2082 15081 2088
-rect 15903 2082 15975 2088
-rect 16599 2082 16671 2088
+rect 15705 2082 15777 2088
+rect 16401 2082 16473 2088
 rect 17295 2082 17367 2088
 rect 17991 2082 18063 2088
 rect 18687 2082 18759 2088
@@ -1306,8 +1408,9 @@ rect 20775 2082 20847 2088
 rect 21471 2082 21543 2088
 rect 22167 2082 22239 2088
 rect 22863 2082 22935 2088
-rect 15705 1968 15777 1974
-rect 16401 1968 16473 1974
+rect 23559 2082 23631 2088
+rect 24255 2082 24327 2088
+rect 24951 2082 25023 2088
 rect 17097 1968 17169 1974
 rect 17793 1968 17865 1974
 rect 18489 1968 18561 1974
@@ -1317,10 +1420,11 @@ rect 20577 1968 20649 1974
 rect 21273 1968 21345 1974
 rect 21969 1968 22041 1974
 rect 22665 1968 22737 1974
-rect 15681 1964 23328 1968
-rect 15681 1912 15715 1964
-rect 15767 1912 16411 1964
-rect 16463 1912 17107 1964
+rect 23361 1968 23433 1974
+rect 24057 1968 24129 1974
+rect 24753 1968 24825 1974
+rect 17073 1964 25416 1968
+rect 17073 1912 17107 1964
 rect 17159 1912 17803 1964
 rect 17855 1912 18499 1964
 rect 18551 1912 19195 1964
@@ -1329,10 +1433,11 @@ rect 19943 1912 20587 1964
 rect 20639 1912 21283 1964
 rect 21335 1912 21979 1964
 rect 22031 1912 22675 1964
-rect 22727 1912 23328 1964
-rect 15681 1908 23328 1912
-rect 15705 1902 15777 1908
-rect 16401 1902 16473 1908
+rect 22727 1912 23371 1964
+rect 23423 1912 24067 1964
+rect 24119 1912 24763 1964
+rect 24815 1912 25416 1964
+rect 17073 1908 25416 1912
 rect 17097 1902 17169 1908
 rect 17793 1902 17865 1908
 rect 18489 1902 18561 1908
@@ -1342,47 +1447,50 @@ rect 20577 1902 20649 1908
 rect 21273 1902 21345 1908
 rect 21969 1902 22041 1908
 rect 22665 1902 22737 1908
-rect 23268 1754 23328 1768
-rect 23232 1744 23328 1754
-rect 23232 1692 23242 1744
-rect 23294 1692 23328 1744
-rect 23232 1682 23328 1692
-rect 23268 1668 23328 1682
+rect 23361 1902 23433 1908
+rect 24057 1902 24129 1908
+rect 24753 1902 24825 1908
+rect 25356 1754 25416 1768
+rect 25320 1744 25416 1754
+rect 25320 1692 25330 1744
+rect 25382 1692 25416 1744
+rect 25320 1682 25416 1692
+rect 25356 1668 25416 1682
 rect 1338 1528 1410 1534
-rect 1314 1524 23328 1528
+rect 1314 1524 25416 1528
 rect 1314 1472 1348 1524
-rect 1400 1472 23328 1524
-rect 1314 1468 23328 1472
+rect 1400 1472 25416 1524
+rect 1314 1468 25416 1472
 rect 1338 1462 1410 1468
 rect 542 1348 614 1354
-rect 518 1344 23328 1348
+rect 518 1344 25416 1348
 rect 518 1292 552 1344
-rect 604 1292 23328 1344
-rect 518 1288 23328 1292
+rect 604 1292 25416 1344
+rect 518 1288 25416 1292
 rect 542 1282 614 1288
-rect 369 666 23328 690
+rect 369 666 25416 690
 rect 369 614 403 666
 rect 455 614 1199 666
-rect 1251 614 23328 666
-rect 369 590 23328 614
+rect 1251 614 25416 666
+rect 369 590 25416 614
 rect 691 490 763 496
-rect 667 486 23328 490
+rect 667 486 25416 490
 rect 667 434 701 486
-rect 753 434 23328 486
-rect 667 430 23328 434
+rect 753 434 25416 486
+rect 667 430 25416 434
 rect 691 424 763 430
 rect 1487 310 1559 316
-rect 1463 306 23328 310
+rect 1463 306 25416 310
 rect 1463 254 1497 306
-rect 1549 254 23328 306
-rect 1463 250 23328 254
+rect 1549 254 25416 306
+rect 1463 250 25416 254
 rect 1487 244 1559 250
-rect 23268 96 23328 110
-rect 23232 86 23328 96
-rect 23232 34 23242 86
-rect 23294 34 23328 86
-rect 23232 24 23328 34
-rect 23268 10 23328 24
+rect 25356 96 25416 110
+rect 25320 86 25416 96
+rect 25320 34 25330 86
+rect 25382 34 25416 86
+rect 25320 24 25416 34
+rect 25356 10 25416 24
 use bg_nfet_w1_l1  MNI0_0
 timestamp 1700000000
 transform 1 0 578 0 1 971
@@ -1391,14 +1499,6 @@ use bg_nfet_w1_l1  MNI1_1
 timestamp 1700000000
 transform 1 0 1374 0 1 971
 box -158 -157 158 157
-use bg_nfet_w5_l0p5  MSW1_24
-timestamp 1700000000
-transform 1 0 15840 0 1 3209
-box -108 -557 108 557
-use bg_nfet_w5_l0p5  MSW1_25
-timestamp 1700000000
-transform 1 0 16536 0 1 3209
-box -108 -557 108 557
 use bg_nfet_w5_l0p5  MSW1_26
 timestamp 1700000000
 transform 1 0 17232 0 1 3209
@@ -1435,9 +1535,17 @@ use bg_nfet_w5_l0p5  MSW1_34
 timestamp 1700000000
 transform 1 0 22800 0 1 3209
 box -108 -557 108 557
-use bg_nfet_w5_l0p5  MSW2_13
+use bg_nfet_w5_l0p5  MSW1_35
 timestamp 1700000000
-transform 1 0 8184 0 1 3209
+transform 1 0 23496 0 1 3209
+box -108 -557 108 557
+use bg_nfet_w5_l0p5  MSW1_36
+timestamp 1700000000
+transform 1 0 24192 0 1 3209
+box -108 -557 108 557
+use bg_nfet_w5_l0p5  MSW1_37
+timestamp 1700000000
+transform 1 0 24888 0 1 3209
 box -108 -557 108 557
 use bg_nfet_w5_l0p5  MSW2_14
 timestamp 1700000000
@@ -1478,6 +1586,14 @@ box -108 -557 108 557
 use bg_nfet_w5_l0p5  MSW2_23
 timestamp 1700000000
 transform 1 0 15144 0 1 3209
+box -108 -557 108 557
+use bg_nfet_w5_l0p5  MSW2_24
+timestamp 1700000000
+transform 1 0 15840 0 1 3209
+box -108 -557 108 557
+use bg_nfet_w5_l0p5  MSW2_25
+timestamp 1700000000
+transform 1 0 16536 0 1 3209
 box -108 -557 108 557
 use bg_nfet_w5_l0p5  MSW4_2
 timestamp 1700000000
@@ -1523,9 +1639,13 @@ use bg_nfet_w5_l0p5  MSW4_12
 timestamp 1700000000
 transform 1 0 7488 0 1 3209
 box -108 -557 108 557
+use bg_nfet_w5_l0p5  MSW4_13
+timestamp 1700000000
+transform 1 0 8184 0 1 3209
+box -108 -557 108 557
 << properties >>
 string blocktype mosn
-string devices MNI0_0 MNI1_1 MSW4_2 MSW4_3 MSW4_4 MSW4_5 MSW4_6 MSW4_7 MSW4_8 MSW4_9 MSW4_10 MSW4_11 MSW4_12 MSW2_13 MSW2_14 MSW2_15 MSW2_16 MSW2_17 MSW2_18 MSW2_19 MSW2_20 MSW2_21 MSW2_22 MSW2_23 MSW1_24 MSW1_25 MSW1_26 MSW1_27 MSW1_28 MSW1_29 MSW1_30 MSW1_31 MSW1_32 MSW1_33 MSW1_34
-string ring 0 0 23328 4596 120 p mv
+string devices MNI0_0 MNI1_1 MSW4_2 MSW4_3 MSW4_4 MSW4_5 MSW4_6 MSW4_7 MSW4_8 MSW4_9 MSW4_10 MSW4_11 MSW4_12 MSW4_13 MSW2_14 MSW2_15 MSW2_16 MSW2_17 MSW2_18 MSW2_19 MSW2_20 MSW2_21 MSW2_22 MSW2_23 MSW2_24 MSW2_25 MSW1_26 MSW1_27 MSW1_28 MSW1_29 MSW1_30 MSW1_31 MSW1_32 MSW1_33 MSW1_34 MSW1_35 MSW1_36 MSW1_37
+string ring 0 0 25416 4596 120 p mv
 string ringnet VSS
 << end >>
