@@ -3,7 +3,7 @@
 TRIM_SEEDS ?= 40
 .PHONY: trim-hand
 trim-hand: $(STAMP)  ## trim analysis (issue 14): step, range, TC consequence, switch budget -> docs/trim-analysis.md
-	$(PYTHON) -m impar.trim_hand --seeds $(TRIM_SEEDS) --rtc
+	$(PYTHON) -m impar.trim_hand --seeds $(TRIM_SEEDS)
 
 .PHONY: trim
 trim: $(STAMP)  ## trim procedure (issue 14) on $(TRIM_SEEDS) MC samples: codes, trimmed VREF, post-trim TC, histogram

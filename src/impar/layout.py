@@ -533,7 +533,8 @@ def _size() -> tuple[float, float]:
 def device_summary() -> list[tuple[str, str]]:
     """Devices per sub-block from the generated cells."""
     out = []
-    for cell in ("bg_core", "bg_mirror_p", "bg_opamp_p", "bg_start_p", "bg_start_n", "bg_opamp_n", "bg_res", "bg_pnp", "bg_cap"):
+    for cell in ("bg_core", "bg_mirror_p", "bg_opamp_p", "bg_start_p", "bg_start_n", "bg_opamp_n", "bg_trim_p",
+                 "bg_trim_n", "bg_res", "bg_tres", "bg_pnp", "bg_cap"):
         text = (MAG / f"{cell}.mag").read_text()
         uses = re.findall(r"^use (\S+) +(\S+)", text, re.M)
         out.append((cell, str(len(uses))))
@@ -628,6 +629,9 @@ def report(faults: bool = True, sim: bool = True, benches: bool = True) -> Path:
                   "units drawn by the kit's generator of the netlist's model (now res_high_po_0p69); p-tap ring",
         "bg_pnp": "(left column, under bg_opamp_n) Q1 in the middle of the 8 Q2 (common centroid), Q3 beside; complete ring of dummies (emitter, base, collector tied to VSS); metal1 collector straps; p-tap ring",
         "bg_cap": "CC: MiM units; bottom plates one metal3 sheet (VSS), top plates strapped on metal4 (o1)",
+        "bg_trim_p": "trim inverters' PMOS (MPI0, MPI1); n-tap ring on VDD",
+        "bg_trim_n": "trim switches MSW4/MSW2/MSW1 (one row), inverters' NMOS (MNI0, MNI1); p-tap ring",
+        "bg_tres": "the 7 trim units in string order (RT6 at r2b ... RT0 at e3), a dummy at each end; p-tap ring",
     }
     for cell, n in device_summary():
         L.append(f"| `{cell}` | {desc[cell]} | {n} |")
@@ -697,7 +701,7 @@ def report(faults: bool = True, sim: bool = True, benches: bool = True) -> Path:
     sw, rt = device_params("bandgap", "XMSW4"), device_params("bandgap", "XRT0")
     L.append(f"- Trim (issue 14): bandgap_trim's three switches (nfet_g5v0d10v5, {sw['m']:.0f} fingers of W {sw['w']:g} / "
              f"L {sw['l']:g}) and two inverters are MOS blocks bg_trim_n / bg_trim_p of the left column; its 7 units of "
-             f"res_xhigh_po (L {rt['l']:g}) with a dummy at each end are the row bg_tres of the right column; the "
+             f"{rt['model'].replace('sky130_fd_pr__', '')} (L {rt['l']:g}) with a dummy at each end are the row bg_tres of the right column; the "
              "TRIM[2:0] trunks reach the top edge of the bus like the other pins.")
     L.append("- Dummies: drawn in the schematic (bandgap_core: QD[19:0], RD[7:0], every pin on VSS), so the "
              "LVS reference is the xschem LVS netlist as netlisted, nothing appended; a dummy missing from the "

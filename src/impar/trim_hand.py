@@ -775,7 +775,7 @@ def write_doc(h: dict, path=DOC) -> None:
 def main(argv=None) -> bool:
     p = argparse.ArgumentParser(prog="impar.trim_hand")
     p.add_argument("--seeds", type=int, default=40, help="fixed MC seeds (40 in CI, 200 as make full)")
-    p.add_argument("--rtc", action="store_true", help="also the intended res_xhigh_po tempco (rtc)")
+    p.add_argument("--rtc", action="store_true", help="also the intended res_xhigh_po tempco (rtc; an error since bandgap v2 has no res_xhigh_po)")
     a = p.parse_args(argv)
     # once the trim is drawn, the samples are trimmed with the drawn step (the choice from
     # these samples is still computed and written beside it)

@@ -18,28 +18,28 @@ Cell `bandgap` (blocks/bandgap/layout/mag/), drawn by blocks/bandgap/layout/band
 | `bg_pnp` | (left column, under bg_opamp_n) Q1 in the middle of the 8 Q2 (common centroid), Q3 beside; complete ring of dummies (emitter, base, collector tied to VSS); metal1 collector straps; p-tap ring | 30 |
 | `bg_cap` | CC: MiM units; bottom plates one metal3 sheet (VSS), top plates strapped on metal4 (o1) | 20 |
 
-Size about 359 x 267 um.  Pins VDD, VSS, VREF are labels on their metal3 trunks.  Extracted: 163 devices, of which 28 dummies.
+Size about 372 x 306 um.  Pins VDD, VSS, VREF, TRIM[2], TRIM[1], TRIM[0] are labels on their metal3 trunks.  Extracted: 212 devices, of which 30 dummies.
 
 ## Sign-off
 
 | check | result | time |
 |---|---|---|
-| DRC, drc(full), flattened, `drc listall why` | 0 errors | 0.9 s |
-| LVS, netgen + sky130A_setup.tcl vs xschem LVS netlist | Circuits match uniquely, no property errors, pins match | 0.4 s |
-| Ring and dummy check | all rings closed, each ring reaches the trunk of its own net alone (the pair ring: tail), dummy ring and end dummies present | 0.7 s |
-| RC extraction -> build/layout/bandgap_rc.spice | 163 devices, 924 R, 774 C | 0.9 s |
-| Extracted netlist, tt 27 C 3.3 V, start-up transient | VREF = 1.2368 V (schematic 1.2381 V) | 3.4 s |
-| Extracted netlist, project start-up bench (tt 27 C, 10-us ramp, 150 us) | VREF 1.2365 V at 2.5 V, VREF 1.2360 V at 5.5 V | 5.9 s |
-| Layout generation (Tcl, gencells) | 21 cells | 0.7 s |
+| DRC, drc(full), flattened, `drc listall why` | 0 errors | 1.5 s |
+| LVS, netgen + sky130A_setup.tcl vs xschem LVS netlist | Circuits match uniquely, no property errors, pins match | 0.5 s |
+| Ring and dummy check | all rings closed, each ring reaches the trunk of its own net alone (the pair ring: tail), dummy ring and end dummies present | 1.5 s |
+| RC extraction -> build/layout/bandgap_rc.spice | 212 devices, 1190 R, 1054 C | 1.6 s |
+| Extracted netlist, tt 27 C 3.3 V, start-up transient | VREF = 1.2374 V (schematic 1.2382 V) | 5.7 s |
+| Extracted netlist, project start-up bench (tt 27 C, 10-us ramp, 150 us) | VREF 1.2372 V at 2.5 V, VREF 1.2366 V at 5.5 V | 11.5 s |
+| Layout generation (Tcl, gencells) | 26 cells | 0.9 s |
 
 The project's bandgap benches (impar.bandgap.characterise, tt 27 C) through the DUT switch:
 
 | DUT | VREF at 3.3 V | VREF over -40..125 C at 3.3 V | time |
 |---|---|---|---|
-| sch | 1.2382 V | 1.2332 .. 1.2383 V (5.1 mV) | 11 s |
-| ext | 1.2369 V | 1.2322 .. 1.2369 V (4.8 mV) | 29 s |
+| sch | 1.2383 V | 1.2334 .. 1.2384 V (5.0 mV) | 17 s |
+| ext | 1.2375 V | 1.2327 .. 1.2375 V (4.9 mV) | 58 s |
 
-netgen, after merging parallel/series devices: 26 vs 26 devices.
+netgen, after merging parallel/series devices: 36 vs 36 devices.
 
 ## Planted faults (each on a copy under build/layout/faults/)
 
@@ -51,18 +51,29 @@ netgen, after merging parallel/series devices: 26 vs 26 devices.
 | missized | lvs | yes | property errors |
 | open_net | lvs | yes | circuits do not match uniquely; netlists do not match |
 | dummy_pnp_removed | lvs ring | yes | lvs: property errors; ring: bg_pnp: device QD_0_0 missing; ring: bg_pnp: dummy ring: no PNP at row 4 column 0 (rows counted from the bottom) |
-| pair_well_merged | lvs ring | yes | lvs: circuits do not match uniquely; lvs: netlists do not match; ring: bg_core: guard ring (n-tap, net VDD) reaches the trunks of {VDD tail}, not the VDD trunk alone; ring: bg_mirror_p: guard ring (n-tap, net VDD) reaches the trunks of {VDD tail}, not the VDD trunk alone; ring: bg_opamp_p: guard ring (n-tap, net tail) reaches the trunks of {VDD tail}, not the tail trunk alone; ring: bg_start_p: guard ring (n-tap, net VDD) reaches the trunks of {VDD tail}, not the VDD trunk alone |
+| pair_well_merged | lvs ring | yes | lvs: circuits do not match uniquely; lvs: netlists do not match; ring: bg_core: guard ring (n-tap, net VDD) reaches the trunks of {VDD tail}, not the VDD trunk alone; ring: bg_mirror_p: guard ring (n-tap, net VDD) reaches the trunks of {VDD tail}, not the VDD trunk alone; ring: bg_opamp_p: guard ring (n-tap, net tail) reaches the trunks of {VDD tail}, not the tail trunk alone; ring: bg_start_p: guard ring (n-tap, net VDD) reaches the trunks of {VDD tail}, not the VDD trunk alone; ring: bg_trim_p: guard ring (n-tap, net VDD) reaches the trunks of {VDD tail}, not the VDD trunk alone |
+
+## Trim at its default and at both ends (issue 14)
+
+VREF (mV) at 3.3 V with TRIM[2:0] at 100 (-4), 000 (default) and 011 (+3), schematic against the RC-extracted layout (`trim_compare`).
+
+| corner | sch -4 | ext -4 | sch +0 | ext +0 | sch +3 | ext +3 |
+|---|---|---|---|---|---|---|
+| tt 27 C | 1214.82 | 1213.85 | 1238.25 | 1237.37 | 1255.71 | 1254.87 |
+| ss 125 C | 1204.40 | 1203.29 | 1235.50 | 1234.45 | 1258.67 | 1257.61 |
+| ff -40 C | 1214.18 | 1213.48 | 1232.42 | 1231.75 | 1246.04 | 1245.36 |
 
 ## Notes
 
+- Trim (issue 14): bandgap_trim's three switches (nfet_g5v0d10v5, 12 fingers of W 5 / L 0.5) and two inverters are MOS blocks bg_trim_n / bg_trim_p of the left column; its 7 units of res_xhigh_po (L 11.89) with a dummy at each end are the row bg_tres of the right column; the TRIM[2:0] trunks reach the top edge of the bus like the other pins.
 - Dummies: drawn in the schematic (bandgap_core: QD[19:0], RD[7:0], every pin on VSS), so the LVS reference is the xschem LVS netlist as netlisted, nothing appended; a dummy missing from the layout or wired to anything but VSS fails LVS (planted fault `dummy_pnp_removed`).
 - Schematic v2 (issue 11): the hierarchical schematic (bandgap_ea, bandgap_core, bandgap_mirror, bandgap_start, dummies drawn) was proven equal to the v1 flat schematic plus the 28 layout dummies that impar.layout used to append: netgen, 'Circuits match uniquely', no property errors (26 devices, 17 nets after merging parallel and series devices).
-- netgen merges the series resistor units before comparing L, with a 1 % tolerance, so a unit's error counts against its whole string (measured this run, layouts under build/layout/sens/): one R1 unit 1 um too long (28 um drawn as 29, 0.89 % of the 112-um string): NOT caught; one R1 unit 1.5 um too long (28 um drawn as 29.5, 1.34 % of the 112-um string): caught; one R2 unit 1 um too long (29.3 um drawn as 30.3, 0.09 % of the 1172-um string): NOT caught.
+- netgen merges the series resistor units before comparing L, with a 1 % tolerance, so a unit's error counts against its whole string (measured this run, layouts under build/layout/sens/): one R1 unit 1 um too long (28 um drawn as 29, 0.89 % of the 112-um string): NOT caught; one R1 unit 1.5 um too long (28 um drawn as 29.5, 1.34 % of the 112-um string): caught; one R2 unit 1 um too long (28 um drawn as 29, 0.09 % of the 1120-um string): NOT caught.
 - RC netlist: the VSS net (substrate and tap mesh, about 12000 resistors) is left lumped (`extresist ignore VSS`); measured on this layout (v2, high_po resistors): with it VREF moved by less than 1 uV and the start-up deck ran 2.4x slower. Negative capacitances from extresist are dropped (2 this run; listed at the top of the netlist): with one of -20 fF ngspice stalled at 138 us of the 2.5 V start-up bench.
-- PTAT path: e1 (M1 drain, Q1, MP2 gate) and m (M2 drain, R1, MP1 gate) run on neighbouring trunks of the bus with the same layers and vias; R1's units sit one per row in the middle of the R2 units.  The extracted VREF sits 1.3 mV below the schematic's (1.2368 against 1.2381 V); with every parasitic resistor of the RC netlist set to 1 mOhm it gives 1.2380 V, so the wiring resistance accounts for 1.2 mV of it.
+- PTAT path: e1 (M1 drain, Q1, MP2 gate) and m (M2 drain, R1, MP1 gate) run on neighbouring trunks of the bus with the same layers and vias; R1's units sit one per row in the middle of the R2 units.  The extracted VREF sits 0.8 mV below the schematic's (1.2374 against 1.2382 V); with every parasitic resistor of the RC netlist set to 1 mOhm it gives 1.2381 V, so the wiring resistance accounts for 0.8 mV of it.
 - The MiM array sits beside the other blocks, not over them.
 
-Total time of this report: 70 s.
+Total time of this report: 161 s.
 
 ![bandgap layout](img/bandgap_layout.png)
 
