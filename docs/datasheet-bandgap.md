@@ -23,107 +23,107 @@ Brief = the figure the brief asked for; active = the limit held (spec/bandgap.cs
 
 | parameter | unit | brief | active | pre-layout worst | margin | status | post-layout worst | status |
 |---|---|---|---|---|---|---|---|---|
-| Output voltage | V | = 1.2 | 1.17 .. 1.25 | 1.238 | 0.01168 | PASS | 1.237 | PASS |
-| Nominal output voltage (centre of the yield window) | V | (added) | 1.228 .. 1.248 | 1.238 | 0.00968 | PASS | 1.237 | PASS |
+| Output voltage | V | = 1.2 | 1.17 .. 1.25 | 1.238 | 0.01169 | PASS | 1.238 | PASS |
+| Nominal output voltage (centre of the yield window) | V | (added) | 1.228 .. 1.248 | 1.238 | 0.009688 | PASS | 1.238 | PASS |
 | Lowest supply with VREF within 1 % of its 3.3-V value | V | <= 2.5 | <= 2.5 | 1.818 | 0.682 | PASS | 1.818 | PASS |
-| Output voltage at the top of the supply range | V | 1.17 .. 1.25 | 1.17 .. 1.25 | 1.238 | 0.01241 | PASS | 1.237 | PASS |
-| Quiescent current | uA | <= 20 | <= 20 | 8.547 | 11.45 | PASS | 8.511 | PASS |
-| Temperature coefficient, box method | ppm/C | <= 50 | <= 50 | 25.59 | 24.41 | PASS | 26.69 | PASS |
-| Line regulation | mV/V | <= 2 | <= 2 | 0.5813 | 1.419 | PASS | 0.5788 | PASS |
+| Output voltage at the top of the supply range | V | 1.17 .. 1.25 | 1.17 .. 1.25 | 1.238 | 0.01242 | PASS | 1.237 | PASS |
+| Quiescent current | uA | <= 20 | <= 20 | 8.547 | 11.45 | PASS | 8.513 | PASS |
+| Temperature coefficient, box method | ppm/C | <= 50 | <= 50 | 25.69 | 24.31 | PASS | 26.49 | PASS |
+| Line regulation | mV/V | <= 2 | <= 2 | 0.5778 | 1.422 | PASS | 0.5757 | PASS |
 | Power-supply rejection at 1 kHz | dB | >= 40 | >= 40 | 47.31 | 7.313 | PASS | 47.19 | PASS |
 | Phase margin of the block's own loop (loop-gain probe at the mirror gate pg) | deg | (added) | >= 60 | 73.29 | 13.29 | PASS | 72.7 | PASS |
 | Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | dB | (added) | >= 10 | 16.71 | 6.709 | PASS | 16.37 | PASS |
-| VREF peak-to-peak at the end of every start-up transient | mV | (added) | <= 1 | 0.02639 | 0.9736 | PASS | 0.00913 | PASS |
-| Start-up time to within 1 % of the settled VREF | us | <= 100 | <= 100 | 20.17 | 79.83 | PASS | 21.77 | PASS |
-| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | 0.5243 | 0.4757 | PASS | 0.5667 | PASS |
+| VREF peak-to-peak at the end of every start-up transient | mV | (added) | <= 1 | 0.02632 | 0.9737 | PASS | 0.009 | PASS |
+| Start-up time to within 1 % of the settled VREF | us | <= 100 | <= 100 | 20.16 | 79.84 | PASS | 21.77 | PASS |
+| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | 0.5243 | 0.4757 | PASS | 0.5048 | PASS |
 | Low-voltage yield (start-up and VREF within +-3 % of nominal) | % | >= 95 | >= 95 | 100 | 5 | PASS | 100 | PASS |
-| Trim step (LSB) between neighbouring codes | % | (added) | 0.44 .. 0.52 | 0.4603 | 0.02033 | PASS | 0.4656 | PASS |
-| Trim range down (code 100 against 000) | % | (added) | <= -1.45 | -1.895 | 0.4454 | PASS | -1.901 | PASS |
-| Trim range up (code 011 against 000) | % | (added) | >= 1.11 | 1.404 | 0.2944 | PASS | 1.413 | PASS |
+| Trim step (LSB) between neighbouring codes | % | (added) | 0.44 .. 0.52 | 0.4636 | 0.02356 | PASS | 0.4679 | PASS |
+| Trim range down (code 100 against 000) | % | (added) | <= -1.45 | -1.892 | 0.4422 | PASS | -1.901 | PASS |
+| Trim range up (code 011 against 000) | % | (added) | >= 1.11 | 1.41 | 0.3001 | PASS | 1.414 | PASS |
 | Trim steps that do not raise VREF (codes -4..+3 in order) | count | (added) | <= 0 | 0 | 0 | PASS | 0 | PASS |
-| Monte Carlo 1-sigma of VREF after trim | % | (added) | <= 0.15 | 0.1386 | 0.01144 | PASS | 0.1328 | PASS |
+| Monte Carlo 1-sigma of VREF after trim | % | (added) | <= 0.15 | 0.1388 | 0.01121 | PASS | 0.1233 | PASS |
 | Samples within +-0.5 % of the nominal after trim | % | (added) | >= 99 | 100 | 1 | PASS | 100 | PASS |
 
 ### Measured at each condition (pre-layout)
 
 | parameter | unit | brief | active | measured (condition: value) | worst margin | status |
 |---|---|---|---|---|---|---|
-| Output voltage | V | = 1.2 | 1.17 .. 1.25 | tt 27C 2.5V: 1.238<br>tt 27C 3.3V: 1.238<br>tt 27C 5.5V: 1.238<br>ss 125C 2.5V: 1.235<br>ss 125C 3.3V: 1.236<br>ss 125C 5.5V: 1.234<br>ff -40C 2.5V: 1.232<br>ff -40C 3.3V: 1.233<br>ff -40C 5.5V: 1.232 | 0.01168 | **PASS** |
-| Nominal output voltage (centre of the yield window) | V | (added) | 1.228 .. 1.248 | tt 27C 3.3V: 1.238 | 0.00968 | **PASS** |
+| Output voltage | V | = 1.2 | 1.17 .. 1.25 | tt 27C 2.5V: 1.238<br>tt 27C 3.3V: 1.238<br>tt 27C 5.5V: 1.238<br>ss 125C 2.5V: 1.235<br>ss 125C 3.3V: 1.236<br>ss 125C 5.5V: 1.234<br>ff -40C 2.5V: 1.232<br>ff -40C 3.3V: 1.233<br>ff -40C 5.5V: 1.232 | 0.01169 | **PASS** |
+| Nominal output voltage (centre of the yield window) | V | (added) | 1.228 .. 1.248 | tt 27C 3.3V: 1.238 | 0.009688 | **PASS** |
 | Lowest supply with VREF within 1 % of its 3.3-V value | V | <= 2.5 | <= 2.5 | tt 27C: 1.8<br>ss 125C: 1.8<br>ff -40C: 1.818 | 0.682 | **PASS** |
-| Output voltage at the top of the supply range | V | 1.17 .. 1.25 | 1.17 .. 1.25 | tt 27C 5.5V: 1.238<br>ss 125C 5.5V: 1.234<br>ff -40C 5.5V: 1.232 | 0.01241 | **PASS** |
+| Output voltage at the top of the supply range | V | 1.17 .. 1.25 | 1.17 .. 1.25 | tt 27C 5.5V: 1.238<br>ss 125C 5.5V: 1.234<br>ff -40C 5.5V: 1.232 | 0.01242 | **PASS** |
 | Quiescent current | uA | <= 20 | <= 20 | tt 27C 5.5V: 7.495<br>ss 125C 5.5V: 8.547<br>ff -40C 5.5V: 6.999 | 11.45 | **PASS** |
-| Temperature coefficient, box method | ppm/C | <= 50 | <= 50 | tt 2.5V: 24.72<br>tt 3.3V: 24.67<br>tt 5.5V: 24.98<br>ss 2.5V: 25.04<br>ss 3.3V: 25.19<br>ss 5.5V: 24.42<br>ff 2.5V: 24.55<br>ff 3.3V: 24.35<br>ff 5.5V: 25.59 | 24.41 | **PASS** |
-| Line regulation | mV/V | <= 2 | <= 2 | tt 27C: 0.176<br>ss 125C: 0.5813<br>ff -40C: 0.01862 | 1.419 | **PASS** |
-| Power-supply rejection at 1 kHz | dB | >= 40 | >= 40 | tt 27C 2.5V: 62.32<br>tt 27C 5.5V: 52.72<br>ss 125C 2.5V: 61.62<br>ss 125C 5.5V: 47.31<br>ff -40C 2.5V: 62.4<br>ff -40C 5.5V: 56.92 | 7.313 | **PASS** |
+| Temperature coefficient, box method | ppm/C | <= 50 | <= 50 | tt 2.5V: 24.67<br>tt 3.3V: 24.62<br>tt 5.5V: 25.08<br>ss 2.5V: 25<br>ss 3.3V: 25.14<br>ss 5.5V: 24.47<br>ff 2.5V: 24.5<br>ff 3.3V: 24.35<br>ff 5.5V: 25.69 | 24.31 | **PASS** |
+| Line regulation | mV/V | <= 2 | <= 2 | tt 27C: 0.1737<br>ss 125C: 0.5778<br>ff -40C: 0.02018 | 1.422 | **PASS** |
+| Power-supply rejection at 1 kHz | dB | >= 40 | >= 40 | tt 27C 2.5V: 62.24<br>tt 27C 5.5V: 52.72<br>ss 125C 2.5V: 61.54<br>ss 125C 5.5V: 47.31<br>ff -40C 2.5V: 62.34<br>ff -40C 5.5V: 56.91 | 7.313 | **PASS** |
 | Phase margin of the block's own loop (loop-gain probe at the mirror gate pg) | deg | (added) | >= 60 | tt 27C 2.5V (UGF 34.8 kHz, DC 43.6 dB): 73.4<br>tt 27C 5.5V (UGF 34.1 kHz, DC 43.5 dB): 73.29<br>ss 125C 2.5V (UGF 32.1 kHz, DC 42.8 dB): 73.47<br>ss 125C 5.5V (UGF 31.8 kHz, DC 42.8 dB): 73.38<br>ff -40C 2.5V (UGF 36.3 kHz, DC 43.8 dB): 73.54<br>ff -40C 5.5V (UGF 35.3 kHz, DC 43.7 dB): 73.43 | 13.29 | **PASS** |
 | Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | dB | (added) | >= 10 | tt 27C 2.5V: 16.78<br>tt 27C 5.5V: 16.71<br>ss 125C 2.5V: 16.85<br>ss 125C 5.5V: 16.79<br>ff -40C 2.5V: 16.8<br>ff -40C 5.5V: 16.72 | 6.709 | **PASS** |
-| VREF peak-to-peak at the end of every start-up transient | mV | (added) | <= 1 | tt 27C 2.5V 10us-ramp: 0.00571<br>tt 27C 5.5V 10us-ramp: 2.000e-05<br>tt 27C 2.5V 1ms-ramp: 4.000e-05<br>tt 27C 5.5V 1ms-ramp: 1.600e-04<br>ss 125C 2.5V 10us-ramp: 9.500e-04<br>ss 125C 5.5V 10us-ramp: 2.000e-05<br>ss 125C 2.5V 1ms-ramp: 5.000e-05<br>ss 125C 5.5V 1ms-ramp: 1.100e-04<br>ff -40C 2.5V 10us-ramp: 0.02639<br>ff -40C 5.5V 10us-ramp: 2.000e-05<br>ff -40C 2.5V 1ms-ramp: 5.000e-05<br>ff -40C 5.5V 1ms-ramp: 1.700e-04 | 0.9736 | **PASS** |
-| Start-up time to within 1 % of the settled VREF | us | <= 100 | <= 100 | tt 27C 2.5V: 20.08<br>tt 27C 2.5V 1ms-ramp started: 0<br>tt 27C 5.5V: 10.23<br>tt 27C 5.5V 1ms-ramp started: 0<br>ss 125C 2.5V: 15.73<br>ss 125C 2.5V 1ms-ramp started: 0<br>ss 125C 5.5V: 19.22<br>ss 125C 5.5V 1ms-ramp started: 0<br>ff -40C 2.5V: 20.17<br>ff -40C 2.5V 1ms-ramp started: 0<br>ff -40C 5.5V: 10.84<br>ff -40C 5.5V 1ms-ramp started: 0 | 79.83 | **PASS** |
+| VREF peak-to-peak at the end of every start-up transient | mV | (added) | <= 1 | tt 27C 2.5V 10us-ramp: 0.00571<br>tt 27C 5.5V 10us-ramp: 2.000e-05<br>tt 27C 2.5V 1ms-ramp: 5.000e-05<br>tt 27C 5.5V 1ms-ramp: 1.700e-04<br>ss 125C 2.5V 10us-ramp: 9.900e-04<br>ss 125C 5.5V 10us-ramp: 2.000e-05<br>ss 125C 2.5V 1ms-ramp: 5.000e-05<br>ss 125C 5.5V 1ms-ramp: 1.000e-04<br>ff -40C 2.5V 10us-ramp: 0.02632<br>ff -40C 5.5V 10us-ramp: 2.000e-05<br>ff -40C 2.5V 1ms-ramp: 5.000e-05<br>ff -40C 5.5V 1ms-ramp: 1.800e-04 | 0.9737 | **PASS** |
+| Start-up time to within 1 % of the settled VREF | us | <= 100 | <= 100 | tt 27C 2.5V: 20.08<br>tt 27C 2.5V 1ms-ramp started: 0<br>tt 27C 5.5V: 10.23<br>tt 27C 5.5V 1ms-ramp started: 0<br>ss 125C 2.5V: 15.73<br>ss 125C 2.5V 1ms-ramp started: 0<br>ss 125C 5.5V: 19.22<br>ss 125C 5.5V 1ms-ramp started: 0<br>ff -40C 2.5V: 20.16<br>ff -40C 2.5V 1ms-ramp started: 0<br>ff -40C 5.5V: 10.83<br>ff -40C 5.5V 1ms-ramp started: 0 | 79.84 | **PASS** |
 | Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | mc_mm 27C 3.3V n=40: 0.5243 | 0.4757 | **PASS** |
 | Low-voltage yield (start-up and VREF within +-3 % of nominal) | % | >= 95 | >= 95 | mc_mm -40C 2.5V n=40: 100 | 5 | **PASS** |
-| Trim step (LSB) between neighbouring codes | % | (added) | 0.44 .. 0.52 | tt 27C 3.3V code -4 -> -3: 0.4749<br>tt 27C 3.3V code -3 -> -2: 0.4732<br>tt 27C 3.3V code -2 -> -1: 0.466<br>tt 27C 3.3V code -1 -> +0: 0.4813<br>tt 27C 3.3V code +0 -> +1: 0.4708<br>tt 27C 3.3V code +1 -> +2: 0.4732<br>tt 27C 3.3V code +2 -> +3: 0.4603 | 0.02033 | **PASS** |
-| Trim range down (code 100 against 000) | % | (added) | <= -1.45 | tt 27C 3.3V code -4 against 000: -1.895 | 0.4454 | **PASS** |
-| Trim range up (code 011 against 000) | % | (added) | >= 1.11 | tt 27C 3.3V code +3 against 000: 1.404 | 0.2944 | **PASS** |
-| Trim steps that do not raise VREF (codes -4..+3 in order) | count | (added) | <= 0 | tt 27C 3.3V all 8 codes: steps not rising (smallest 5.70 mV): 0<br>ss 125C 3.3V all 8 codes: steps not rising (smallest 7.69 mV): 0<br>ff -40C 3.3V all 8 codes: steps not rising (smallest 4.53 mV): 0 | 0 | **PASS** |
-| Monte Carlo 1-sigma of VREF after trim | % | (added) | <= 0.15 | mc_mm 27C 3.3V n=40 after trim: 0.1386 | 0.01144 | **PASS** |
+| Trim step (LSB) between neighbouring codes | % | (added) | 0.44 .. 0.52 | tt 27C 3.3V code -4 -> -3: 0.47<br>tt 27C 3.3V code -3 -> -2: 0.4757<br>tt 27C 3.3V code -2 -> -1: 0.4636<br>tt 27C 3.3V code -1 -> +0: 0.4829<br>tt 27C 3.3V code +0 -> +1: 0.4708<br>tt 27C 3.3V code +1 -> +2: 0.4724<br>tt 27C 3.3V code +2 -> +3: 0.4668 | 0.02356 | **PASS** |
+| Trim range down (code 100 against 000) | % | (added) | <= -1.45 | tt 27C 3.3V code -4 against 000: -1.892 | 0.4422 | **PASS** |
+| Trim range up (code 011 against 000) | % | (added) | >= 1.11 | tt 27C 3.3V code +3 against 000: 1.41 | 0.3001 | **PASS** |
+| Trim steps that do not raise VREF (codes -4..+3 in order) | count | (added) | <= 0 | tt 27C 3.3V all 8 codes: steps not rising (smallest 5.74 mV): 0<br>ss 125C 3.3V all 8 codes: steps not rising (smallest 7.69 mV): 0<br>ff -40C 3.3V all 8 codes: steps not rising (smallest 4.53 mV): 0 | 0 | **PASS** |
+| Monte Carlo 1-sigma of VREF after trim | % | (added) | <= 0.15 | mc_mm 27C 3.3V n=40 after trim: 0.1388 | 0.01121 | **PASS** |
 | Samples within +-0.5 % of the nominal after trim | % | (added) | >= 99 | mc_mm 27C 3.3V n=40: within +-0.5 % of 1.238 V after trim: 100 | 1 | **PASS** |
 
 ### Measured at each condition (post-layout, RC-extracted)
 
 | parameter | unit | brief | active | measured (condition: value) | worst margin | status |
 |---|---|---|---|---|---|---|
-| Output voltage | V | = 1.2 | 1.17 .. 1.25 | tt 27C 2.5V: 1.237<br>tt 27C 3.3V: 1.237<br>tt 27C 5.5V: 1.237<br>ss 125C 2.5V: 1.234<br>ss 125C 3.3V: 1.234<br>ss 125C 5.5V: 1.232<br>ff -40C 2.5V: 1.232<br>ff -40C 3.3V: 1.232<br>ff -40C 5.5V: 1.232 | 0.01268 | **PASS** |
-| Nominal output voltage (centre of the yield window) | V | (added) | 1.228 .. 1.248 | tt 27C 3.3V: 1.237 | 0.009323 | **PASS** |
+| Output voltage | V | = 1.2 | 1.17 .. 1.25 | tt 27C 2.5V: 1.237<br>tt 27C 3.3V: 1.238<br>tt 27C 5.5V: 1.237<br>ss 125C 2.5V: 1.234<br>ss 125C 3.3V: 1.235<br>ss 125C 5.5V: 1.233<br>ff -40C 2.5V: 1.232<br>ff -40C 3.3V: 1.232<br>ff -40C 5.5V: 1.232 | 0.01249 | **PASS** |
+| Nominal output voltage (centre of the yield window) | V | (added) | 1.228 .. 1.248 | tt 27C 3.3V: 1.238 | 0.009508 | **PASS** |
 | Lowest supply with VREF within 1 % of its 3.3-V value | V | <= 2.5 | <= 2.5 | tt 27C: 1.8<br>ss 125C: 1.8<br>ff -40C: 1.818 | 0.682 | **PASS** |
-| Output voltage at the top of the supply range | V | 1.17 .. 1.25 | 1.17 .. 1.25 | tt 27C 5.5V: 1.237<br>ss 125C 5.5V: 1.232<br>ff -40C 5.5V: 1.232 | 0.0134 | **PASS** |
-| Quiescent current | uA | <= 20 | <= 20 | tt 27C 5.5V: 7.466<br>ss 125C 5.5V: 8.511<br>ff -40C 5.5V: 6.977 | 11.49 | **PASS** |
-| Temperature coefficient, box method | ppm/C | <= 50 | <= 50 | tt 2.5V: 23.62<br>tt 3.3V: 23.61<br>tt 5.5V: 26.08<br>ss 2.5V: 23.94<br>ss 3.3V: 23.99<br>ss 5.5V: 25.52<br>ff 2.5V: 23.29<br>ff 3.3V: 23.29<br>ff 5.5V: 26.69 | 23.31 | **PASS** |
-| Line regulation | mV/V | <= 2 | <= 2 | tt 27C: 0.1742<br>ss 125C: 0.5788<br>ff -40C: 0.01991 | 1.421 | **PASS** |
-| Power-supply rejection at 1 kHz | dB | >= 40 | >= 40 | tt 27C 2.5V: 60.64<br>tt 27C 5.5V: 52.4<br>ss 125C 2.5V: 60.02<br>ss 125C 5.5V: 47.19<br>ff -40C 2.5V: 60.73<br>ff -40C 5.5V: 56.21 | 7.191 | **PASS** |
-| Phase margin of the block's own loop (loop-gain probe at the mirror gate pg) | deg | (added) | >= 60 | tt 27C 2.5V (UGF 34.4 kHz, DC 43.5 dB): 72.81<br>tt 27C 5.5V (UGF 33.8 kHz, DC 43.5 dB): 72.7<br>ss 125C 2.5V (UGF 31.8 kHz, DC 42.7 dB): 72.9<br>ss 125C 5.5V (UGF 31.4 kHz, DC 42.7 dB): 72.8<br>ff -40C 2.5V (UGF 35.9 kHz, DC 43.7 dB): 72.96<br>ff -40C 5.5V (UGF 34.9 kHz, DC 43.7 dB): 72.84 | 12.7 | **PASS** |
+| Output voltage at the top of the supply range | V | 1.17 .. 1.25 | 1.17 .. 1.25 | tt 27C 5.5V: 1.237<br>ss 125C 5.5V: 1.233<br>ff -40C 5.5V: 1.232 | 0.01322 | **PASS** |
+| Quiescent current | uA | <= 20 | <= 20 | tt 27C 5.5V: 7.468<br>ss 125C 5.5V: 8.513<br>ff -40C 5.5V: 6.979 | 11.49 | **PASS** |
+| Temperature coefficient, box method | ppm/C | <= 50 | <= 50 | tt 2.5V: 23.81<br>tt 3.3V: 23.85<br>tt 5.5V: 25.93<br>ss 2.5V: 24.13<br>ss 3.3V: 24.18<br>ss 5.5V: 25.27<br>ff 2.5V: 23.48<br>ff 3.3V: 23.53<br>ff 5.5V: 26.49 | 23.51 | **PASS** |
+| Line regulation | mV/V | <= 2 | <= 2 | tt 27C: 0.172<br>ss 125C: 0.5757<br>ff -40C: 0.02139 | 1.424 | **PASS** |
+| Power-supply rejection at 1 kHz | dB | >= 40 | >= 40 | tt 27C 2.5V: 60.58<br>tt 27C 5.5V: 52.39<br>ss 125C 2.5V: 59.96<br>ss 125C 5.5V: 47.19<br>ff -40C 2.5V: 60.68<br>ff -40C 5.5V: 56.2 | 7.187 | **PASS** |
+| Phase margin of the block's own loop (loop-gain probe at the mirror gate pg) | deg | (added) | >= 60 | tt 27C 2.5V (UGF 34.4 kHz, DC 43.5 dB): 72.81<br>tt 27C 5.5V (UGF 33.8 kHz, DC 43.5 dB): 72.7<br>ss 125C 2.5V (UGF 31.8 kHz, DC 42.7 dB): 72.9<br>ss 125C 5.5V (UGF 31.4 kHz, DC 42.7 dB): 72.8<br>ff -40C 2.5V (UGF 35.9 kHz, DC 43.7 dB): 72.96<br>ff -40C 5.5V (UGF 35 kHz, DC 43.7 dB): 72.84 | 12.7 | **PASS** |
 | Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | dB | (added) | >= 10 | tt 27C 2.5V: 16.44<br>tt 27C 5.5V: 16.38<br>ss 125C 2.5V: 16.52<br>ss 125C 5.5V: 16.46<br>ff -40C 2.5V: 16.45<br>ff -40C 5.5V: 16.37 | 6.371 | **PASS** |
-| VREF peak-to-peak at the end of every start-up transient | mV | (added) | <= 1 | tt 27C 2.5V 10us-ramp: 5.600e-04<br>tt 27C 5.5V 10us-ramp: 5.000e-05<br>tt 27C 2.5V 1ms-ramp: 2.000e-05<br>tt 27C 5.5V 1ms-ramp: 5.000e-05<br>ss 125C 2.5V 10us-ramp: 0.00798<br>ss 125C 5.5V 10us-ramp: 0<br>ss 125C 2.5V 1ms-ramp: 3.000e-05<br>ss 125C 5.5V 1ms-ramp: 5.000e-05<br>ff -40C 2.5V 10us-ramp: 0.00913<br>ff -40C 5.5V 10us-ramp: 3.000e-05<br>ff -40C 2.5V 1ms-ramp: 4.000e-05<br>ff -40C 5.5V 1ms-ramp: 5.000e-05 | 0.9909 | **PASS** |
-| Start-up time to within 1 % of the settled VREF | us | <= 100 | <= 100 | tt 27C 2.5V: 21.77<br>tt 27C 2.5V 1ms-ramp started: 0<br>tt 27C 5.5V: 17.12<br>tt 27C 5.5V 1ms-ramp started: 0<br>ss 125C 2.5V: 21.52<br>ss 125C 2.5V 1ms-ramp started: 0<br>ss 125C 5.5V: 21.67<br>ss 125C 5.5V 1ms-ramp started: 0<br>ff -40C 2.5V: 21.65<br>ff -40C 2.5V 1ms-ramp started: 0<br>ff -40C 5.5V: 15.52<br>ff -40C 5.5V 1ms-ramp started: 0 | 78.23 | **PASS** |
-| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | mc_mm 27C 3.3V n=20: 0.5667 | 0.4333 | **PASS** |
+| VREF peak-to-peak at the end of every start-up transient | mV | (added) | <= 1 | tt 27C 2.5V 10us-ramp: 5.700e-04<br>tt 27C 5.5V 10us-ramp: 4.000e-05<br>tt 27C 2.5V 1ms-ramp: 3.000e-05<br>tt 27C 5.5V 1ms-ramp: 6.000e-05<br>ss 125C 2.5V 10us-ramp: 0.00799<br>ss 125C 5.5V 10us-ramp: 1.000e-05<br>ss 125C 2.5V 1ms-ramp: 3.000e-05<br>ss 125C 5.5V 1ms-ramp: 6.000e-05<br>ff -40C 2.5V 10us-ramp: 0.009<br>ff -40C 5.5V 10us-ramp: 3.000e-05<br>ff -40C 2.5V 1ms-ramp: 4.000e-05<br>ff -40C 5.5V 1ms-ramp: 5.000e-05 | 0.991 | **PASS** |
+| Start-up time to within 1 % of the settled VREF | us | <= 100 | <= 100 | tt 27C 2.5V: 21.77<br>tt 27C 2.5V 1ms-ramp started: 0<br>tt 27C 5.5V: 17.12<br>tt 27C 5.5V 1ms-ramp started: 0<br>ss 125C 2.5V: 21.52<br>ss 125C 2.5V 1ms-ramp started: 0<br>ss 125C 5.5V: 21.67<br>ss 125C 5.5V 1ms-ramp started: 0<br>ff -40C 2.5V: 21.65<br>ff -40C 2.5V 1ms-ramp started: 0<br>ff -40C 5.5V: 15.43<br>ff -40C 5.5V 1ms-ramp started: 0 | 78.23 | **PASS** |
+| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | mc_mm 27C 3.3V n=20: 0.5048 | 0.4952 | **PASS** |
 | Low-voltage yield (start-up and VREF within +-3 % of nominal) | % | >= 95 | >= 95 | mc_mm -40C 2.5V n=20: 100 | 5 | **PASS** |
-| Trim step (LSB) between neighbouring codes | % | (added) | 0.44 .. 0.52 | tt 27C 3.3V code -4 -> -3: 0.4777<br>tt 27C 3.3V code -3 -> -2: 0.4769<br>tt 27C 3.3V code -2 -> -1: 0.4696<br>tt 27C 3.3V code -1 -> +0: 0.4769<br>tt 27C 3.3V code +0 -> +1: 0.4777<br>tt 27C 3.3V code +1 -> +2: 0.4656<br>tt 27C 3.3V code +2 -> +3: 0.4696 | 0.02557 | **PASS** |
-| Trim range down (code 100 against 000) | % | (added) | <= -1.45 | tt 27C 3.3V code -4 against 000: -1.901 | 0.4511 | **PASS** |
-| Trim range up (code 011 against 000) | % | (added) | >= 1.11 | tt 27C 3.3V code +3 against 000: 1.413 | 0.3029 | **PASS** |
-| Trim steps that do not raise VREF (codes -4..+3 in order) | count | (added) | <= 0 | tt 27C 3.3V all 8 codes: steps not rising (smallest 5.76 mV): 0<br>ss 125C 3.3V all 8 codes: steps not rising (smallest 7.65 mV): 0<br>ff -40C 3.3V all 8 codes: steps not rising (smallest 4.47 mV): 0 | 0 | **PASS** |
-| Monte Carlo 1-sigma of VREF after trim | % | (added) | <= 0.15 | mc_mm 27C 3.3V n=40 after trim: 0.1328 | 0.01725 | **PASS** |
+| Trim step (LSB) between neighbouring codes | % | (added) | 0.44 .. 0.52 | tt 27C 3.3V code -4 -> -3: 0.4768<br>tt 27C 3.3V code -3 -> -2: 0.4817<br>tt 27C 3.3V code -2 -> -1: 0.4687<br>tt 27C 3.3V code -1 -> +0: 0.4736<br>tt 27C 3.3V code +0 -> +1: 0.476<br>tt 27C 3.3V code +1 -> +2: 0.4704<br>tt 27C 3.3V code +2 -> +3: 0.4679 | 0.02793 | **PASS** |
+| Trim range down (code 100 against 000) | % | (added) | <= -1.45 | tt 27C 3.3V code -4 against 000: -1.901 | 0.4508 | **PASS** |
+| Trim range up (code 011 against 000) | % | (added) | >= 1.11 | tt 27C 3.3V code +3 against 000: 1.414 | 0.3043 | **PASS** |
+| Trim steps that do not raise VREF (codes -4..+3 in order) | count | (added) | <= 0 | tt 27C 3.3V all 8 codes: steps not rising (smallest 5.79 mV): 0<br>ss 125C 3.3V all 8 codes: steps not rising (smallest 7.66 mV): 0<br>ff -40C 3.3V all 8 codes: steps not rising (smallest 4.50 mV): 0 | 0 | **PASS** |
+| Monte Carlo 1-sigma of VREF after trim | % | (added) | <= 0.15 | mc_mm 27C 3.3V n=40 after trim: 0.1233 | 0.02669 | **PASS** |
 | Samples within +-0.5 % of the nominal after trim | % | (added) | >= 99 | mc_mm 27C 3.3V n=40: within +-0.5 % of 1.238 V after trim: 100 | 1 | **PASS** |
 
 ### Reported figures (no limit)
 
 | figure | condition: value |
 |---|---|
-| dose_leak_regulates | tt 27C 3.3V 1e-08 A/um (VREF 2.455 V): 0<br>ss 125C 3.3V 1e-08 A/um (VREF 2.466 V): 0<br>ff -40C 3.3V 1e-08 A/um (VREF 2.495 V): 0 |
-| dose_pnp_x3_pct | tt 27C 3.3V pnpx 0.131: 4.696<br>ss 125C 3.3V pnpx 0.064: 2.548<br>ff -40C 3.3V pnpx 0.239: 6.351 |
+| dose_leak_regulates | tt 27C 3.3V 1e-08 A/um (VREF 2.496 V): 0<br>ss 125C 3.3V 1e-08 A/um (VREF 2.452 V): 0<br>ff -40C 3.3V 1e-08 A/um (VREF 2.508 V): 0 |
+| dose_pnp_x3_pct | tt 27C 3.3V pnpx 0.131: 4.693<br>ss 125C 3.3V pnpx 0.064: 2.546<br>ff -40C 3.3V pnpx 0.239: 6.351 |
 | iq_max_ua | tt 5.5V -40..125C: 8.576<br>ss 5.5V -40..125C: 8.545<br>ff 5.5V -40..125C: 8.612 |
-| line_slope_mv_per_v | tt 27C: 1.379<br>ss 125C: 2.869<br>ff -40C: 0.6776 |
-| trim_tc_ppm | mc_mm seed 1 code -2 3.3V -40..125C: 38.32<br>mc_mm seed 3 code -2 3.3V -40..125C: 29.93<br>mc_mm seed 5 code +2 3.3V -40..125C: 29.4<br>mc_mm seed 7 code -3 3.3V -40..125C: 39.52<br>mc_mm seed 10 code +2 3.3V -40..125C: 32<br>mc_mm seed 11 code -1 3.3V -40..125C: 29.59<br>mc_mm seed 12 code -1 3.3V -40..125C: 26.52<br>mc_mm seed 13 code -1 3.3V -40..125C: 26.32<br>mc_mm seed 17 code -1 3.3V -40..125C: 40.68<br>mc_mm seed 18 code -2 3.3V -40..125C: 28.34<br>mc_mm seed 20 code -1 3.3V -40..125C: 25.23<br>mc_mm seed 23 code -1 3.3V -40..125C: 39.63<br>mc_mm seed 25 code -1 3.3V -40..125C: 29.16<br>mc_mm seed 27 code -1 3.3V -40..125C: 35.08<br>mc_mm seed 29 code +1 3.3V -40..125C: 25.13<br>mc_mm seed 30 code +1 3.3V -40..125C: 27.44<br>mc_mm seed 32 code +1 3.3V -40..125C: 30.55<br>mc_mm seed 33 code +1 3.3V -40..125C: 23.51<br>mc_mm seed 35 code +2 3.3V -40..125C: 38.37<br>mc_mm seed 37 code +1 3.3V -40..125C: 27.41<br>mc_mm seed 38 code +1 3.3V -40..125C: 29.71<br>mc_mm seed 40 code -1 3.3V -40..125C: 38 |
+| line_slope_mv_per_v | tt 27C: 1.379<br>ss 125C: 2.868<br>ff -40C: 0.6773 |
+| trim_tc_ppm | mc_mm seed 1 code -2 3.3V -40..125C: 38.37<br>mc_mm seed 3 code -2 3.3V -40..125C: 29.94<br>mc_mm seed 5 code +2 3.3V -40..125C: 29.4<br>mc_mm seed 7 code -3 3.3V -40..125C: 39.57<br>mc_mm seed 10 code +2 3.3V -40..125C: 31.85<br>mc_mm seed 11 code -1 3.3V -40..125C: 29.64<br>mc_mm seed 12 code -1 3.3V -40..125C: 26.52<br>mc_mm seed 13 code -1 3.3V -40..125C: 26.42<br>mc_mm seed 17 code -1 3.3V -40..125C: 40.68<br>mc_mm seed 18 code -2 3.3V -40..125C: 28.39<br>mc_mm seed 20 code -1 3.3V -40..125C: 25.27<br>mc_mm seed 23 code -1 3.3V -40..125C: 39.63<br>mc_mm seed 25 code -1 3.3V -40..125C: 29.16<br>mc_mm seed 27 code -1 3.3V -40..125C: 35.08<br>mc_mm seed 29 code +1 3.3V -40..125C: 25.08<br>mc_mm seed 30 code +1 3.3V -40..125C: 27.4<br>mc_mm seed 32 code +1 3.3V -40..125C: 30.55<br>mc_mm seed 33 code +1 3.3V -40..125C: 23.51<br>mc_mm seed 35 code +2 3.3V -40..125C: 38.32<br>mc_mm seed 37 code +1 3.3V -40..125C: 27.36<br>mc_mm seed 38 code +1 3.3V -40..125C: 29.71<br>mc_mm seed 40 code -1 3.3V -40..125C: 38.05 |
 
 ## Monte Carlo and yield
 
-- VREF, mc_mm (process and mismatch), 27 C, 3.3 V, fixed seeds: n = 40, mean 1.2392 V, sigma 0.006497 V (0.524 %), min 1.2271, max 1.2544.
-- Start-up yield run, 2.5 V, -40 C, 10-us ramp: VREF n = 40, mean 1.2344 V, sigma 0.006314 V (0.512 %), min 1.223, max 1.2488; yield 100 %.
+- VREF, mc_mm (process and mismatch), 27 C, 3.3 V, fixed seeds: n = 40, mean 1.2391 V, sigma 0.006497 V (0.524 %), min 1.2271, max 1.2544.
+- Start-up yield run, 2.5 V, -40 C, 10-us ramp: VREF n = 40, mean 1.2344 V, sigma 0.006314 V (0.512 %), min 1.2229, max 1.2488; yield 100 %.
 - Yield against supply (500 samples, -40 C, `make yield`): 2.0V 100.0 %, 2.1V 100.0 %, 2.2V 100.0 %, 2.3V 100.0 %, 2.4V 100.0 %, 2.5V 100.0 %, 2.6V 100.0 %, 2.7V 100.0 %, 2.8V 100.0 %, 2.9V 100.0 %, 3.0V 100.0 %, 3.1V 100.0 %, 3.2V 100.0 %, 3.3V 100.0 %.
 
 ## Trim (TRIM[2:0])
 
-TRIM[2:0] is a CMOS input referred to VDD, read as two's complement; all low (000) is the untrimmed centre. Each code shorts or opens binary segments (1, 2, 4 units) of res_xhigh_po at the bottom of R2, so the step is a step of the PTAT gain R2/R1 (about 5.84 mV at tt 27 C, larger hot). Trim at 27 C, 3.3 V with `python -m impar trim`: measure at 000, pick the code, check. Analysis: [trim-analysis.md](trim-analysis.md).
+TRIM[2:0] is a CMOS input referred to VDD, read as two's complement; all low (000) is the untrimmed centre. Each code shorts or opens binary segments (1, 2, 4 units) of res_high_po_0p69 at the bottom of R2, so the step is a step of the PTAT gain R2/R1 (about 5.84 mV at tt 27 C, larger hot). Trim at 27 C, 3.3 V with `python -m impar trim`: measure at 000, pick the code, check. Analysis: [trim-analysis.md](trim-analysis.md).
 
 | code | TRIM[2:0] | VREF tt 27 C (mV) | VREF ss 125 C (mV) | VREF ff -40 C (mV) |
 |---|---|---|---|---|
-| -4 | 100 | 1214.78 | 1204.43 | 1214.19 |
-| -3 | 101 | 1220.66 | 1212.14 | 1218.73 |
-| -2 | 110 | 1226.52 | 1219.93 | 1223.30 |
-| -1 | 111 | 1232.29 | 1227.63 | 1227.83 |
-| +0 | 000 | 1238.25 | 1235.52 | 1232.42 |
-| +1 | 001 | 1244.08 | 1243.21 | 1236.95 |
-| +2 | 010 | 1249.94 | 1250.99 | 1241.51 |
-| +3 | 011 | 1255.64 | 1258.68 | 1246.04 |
+| -4 | 100 | 1214.82 | 1204.40 | 1214.18 |
+| -3 | 101 | 1220.64 | 1212.12 | 1218.72 |
+| -2 | 110 | 1226.53 | 1219.91 | 1223.29 |
+| -1 | 111 | 1232.27 | 1227.62 | 1227.83 |
+| +0 | 000 | 1238.25 | 1235.50 | 1232.42 |
+| +1 | 001 | 1244.08 | 1243.20 | 1236.95 |
+| +2 | 010 | 1249.93 | 1250.98 | 1241.51 |
+| +3 | 011 | 1255.71 | 1258.67 | 1246.04 |
 
 Monte Carlo (mc_mm, 40 fixed seeds, 27 C, 3.3 V): sigma 0.524 % before trim, 0.139 % after; codes used -3, -2, -1, +0, +1, +2.
 
@@ -178,28 +178,28 @@ The two blocks as one macro, impar_pm (blocks/top/: bandgap feeding the LDO on o
 
 | | sch tt 27C | sch ss 125C | sch ff -40C | ext tt 27C | ext ss 125C | ext ff -40C |
 |---|---|---|---|---|---|---|
-| nominal VREF (V) | 1.220904 | 1.214360 | 1.218719 | 1.219395 | 1.212376 | 1.217537 |
-| dVREF per -100 mV of dVth,n, all nfets (mV) | +0.0014 | +0.0043 | +0.0030 | +0.0082 | +0.0103 | +0.0078 |
-| dVREF per +100 mV of dVth,p, all pfets (mV) | +0.0178 | +0.0189 | +0.0152 | +0.0177 | +0.0201 | +0.0171 |
-| dVREF at 1 nA/um nfet leakage (mV; x10 per decade, linear) | +1.086 | +1.077 | +1.130 | +1.094 | +1.063 | +1.130 |
-| nfet leakage level where \|dVREF\| first exceeds 1 mV (A/um) | 1e-09 | 1e-09 | 1e-09 | 1e-09 | 1e-09 | 1e-09 |
-| dVREF at 1 nA/um nfet+pfet leakage (mV; x10 per decade, linear) | +1.792 | +1.623 | +2.048 | +1.768 | +1.592 | +2.009 |
+| nominal VREF (V) | 1.238211 | 1.235522 | 1.232425 | 1.237186 | 1.234224 | 1.231607 |
+| dVREF per -100 mV of dVth,n, all nfets (mV) | -0.0012 | -0.0026 | -0.0003 | +0.0056 | +0.0075 | +0.0063 |
+| dVREF per +100 mV of dVth,p, all pfets (mV) | +0.0209 | +0.0292 | +0.0194 | +0.0207 | +0.0293 | +0.0199 |
+| dVREF at 1 nA/um nfet leakage (mV; x10 per decade, linear) | +0.633 | +0.492 | +0.758 | +0.632 | +0.493 | +0.756 |
+| nfet leakage level where \|dVREF\| first exceeds 1 mV (A/um) | 1e-08 | 1e-08 | 1e-08 | 1e-08 | 1e-08 | 1e-08 |
+| dVREF at 1 nA/um nfet+pfet leakage (mV; x10 per decade, linear) | +1.456 | +1.199 | +1.786 | +1.422 | +1.173 | +1.743 |
 | nfet+pfet leakage level where \|dVREF\| first exceeds 1 mV (A/um) | 1e-09 | 1e-09 | 1e-09 | 1e-09 | 1e-09 | 1e-09 |
-| dVREF at pnpx = 0.1 (mV) | +42.97 | +45.49 | +33.73 | +42.96 | +45.48 | +33.72 |
-| dVREF with the PNP base current x3 (mV) | +61.3 (pnpx 0.131) | +33.8 (pnpx 0.064) | +79.7 (pnpx 0.239) | +61.3 (pnpx 0.131) | +33.8 (pnpx 0.064) | +79.6 (pnpx 0.239) |
+| dVREF at pnpx = 0.1 (mV) | +44.95 | +48.56 | +35.09 | +45.00 | +48.62 | +35.13 |
+| dVREF with the PNP base current x3 (mV) | +64.1 (pnpx 0.131) | +36.1 (pnpx 0.064) | +82.8 (pnpx 0.239) | +64.1 (pnpx 0.131) | +36.1 (pnpx 0.064) | +82.9 (pnpx 0.239) |
 
 Leakage is linear in its level (x10 per decade) up to 1 nA/um; from 1e-08 A/um (nfets and pfets) or 1e-07 A/um (nfets alone) on, VREF no longer settles or moves by more than 10 %: the loop has lost regulation, a failure rather than a sensitivity. The per-device leakage column below shows why: the op-amp input pair (XMP1/XMP2, 150 um each) leaks in proportion to its width into high-impedance nodes.
 
 In short:
 
 - Uniform per-type threshold shifts (dVth,n to -200 mV, dVth,p +-100 mV, alone or together) move VREF by at most 0.043 mV at any corner, schematic or extracted.
-- Drain leakage moves VREF linearly with its level: +1.09 mV at 1 nA/um on every nfet (sch tt 27C), x10 per decade, until regulation is lost (above).
-- The PNP excess base current is the largest uniform effect: +61.3 mV (+5.0 %) for a base current x3 (sch tt 27C).
-- A shift on ONE device is what moves VREF: up to 1037 mV per 100 mV (the op-amp input pair XMP1/XMP2, then the mirror XM1-XM3 and the nfet load), i.e. about 10.4 mV of VREF per mV of shift difference inside the input pair.
+- Drain leakage moves VREF linearly with its level: +0.63 mV at 1 nA/um on every nfet (sch tt 27C), x10 per decade, until regulation is lost (above).
+- The PNP excess base current is the largest uniform effect: +64.1 mV (+5.2 %) for a base current x3 (sch tt 27C).
+- A shift on ONE device is what moves VREF: up to 1070 mV per 100 mV (the op-amp input pair XMP1/XMP2, then the mirror XM1-XM3 and the nfet load), i.e. about 10.7 mV of VREF per mV of shift difference inside the input pair.
 
-Dominant devices (one device shifted alone, sch tt 27C): XMP1 +1037.4 mV per 100 mV, XMP2 -1037.4 mV per 100 mV, XM2 -958.4 mV per 100 mV, XM3 +648.2 mV per 100 mV.
+Dominant devices (one device shifted alone, sch tt 27C): XMP1 +1069.8 mV per 100 mV, XMP2 -1069.8 mV per 100 mV, XM2 -997.2 mV per 100 mV, XM3 +674.6 mV per 100 mV.
 
-Uniform shifts nearly cancel: the per-device sensitivities of the nfets sum to -5.782 mV per 100 mV (pfets +4.517; the residue is the curvature of the +-20-mV differences), against single-device values up to 1037 mV per 100 mV: the matched pairs take equal shifts and the loop rejects them. What matters for this topology is a DIFFERENCE of shift between matched devices (different bias during irradiation, different geometry or layout), see the pair table.
+Uniform shifts nearly cancel: the per-device sensitivities of the nfets sum to -7.389 mV per 100 mV (pfets +4.718; the residue is the curvature of the +-20-mV differences), against single-device values up to 1070 mV per 100 mV: the matched pairs take equal shifts and the loop rejects them. What matters for this topology is a DIFFERENCE of shift between matched devices (different bias during irradiation, different geometry or layout), see the pair table.
 
 Model and full tables: [dose-report.md](dose-report.md). A sensitivity prediction under a stated model, not a dose rating.
 

@@ -99,8 +99,8 @@ Both blocks' worst over their CI corners (bandgap: build/results/bandgap_sch.jso
 |---|---|---|
 | VREF, tt 27 C 3.3 V (V) | 0.8091 | 1.238 |
 | supply current, worst (uA) | 1.705 | 8.547 |
-| box TC -40..125 C, worst (ppm/C) | 59.89 | 25.59 |
-| line regulation, worst (mV/V) | 1.47 | 0.5813 |
+| box TC -40..125 C, worst (ppm/C) | 59.89 | 25.69 |
+| line regulation, worst (mV/V) | 1.47 | 0.5778 |
 | PSRR at 1 kHz, worst (dB) | 55.78 | 47.31 |
 | MC 1-sigma before trim (%) | 0.174 | 0.5243 |
 | lowest supply holding VREF within 1 %, worst (V; vthref's sweep starts at 2.4 V) | 2.4 | 1.818 |

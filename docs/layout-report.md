@@ -14,7 +14,10 @@ Cell `bandgap` (blocks/bandgap/layout/mag/), drawn by blocks/bandgap/layout/band
 | `bg_start_p` | start-up MS2A-C; n-tap ring | 3 |
 | `bg_start_n` | start-up MS3, MS1; p-tap ring | 2 |
 | `bg_opamp_n` | loads MN1A/MN2A and MN1B/MN2B interdigitated ABBA; MCSA row; MCSB row; p-tap ring | 24 |
+| `bg_trim_p` | trim inverters' PMOS (MPI0, MPI1); n-tap ring on VDD | 2 |
+| `bg_trim_n` | trim switches MSW4/MSW2/MSW1 (one row), inverters' NMOS (MNI0, MNI1); p-tap ring | 38 |
 | `bg_res` | one R1 (PTAT) unit per row between the R2 units (interdigitated), a dummy at each row end; units drawn by the kit's generator of the netlist's model (now res_high_po_0p69); p-tap ring | 52 |
+| `bg_tres` | the 7 trim units in string order (RT6 at r2b ... RT0 at e3), a dummy at each end; p-tap ring | 9 |
 | `bg_pnp` | (left column, under bg_opamp_n) Q1 in the middle of the 8 Q2 (common centroid), Q3 beside; complete ring of dummies (emitter, base, collector tied to VSS); metal1 collector straps; p-tap ring | 30 |
 | `bg_cap` | CC: MiM units; bottom plates one metal3 sheet (VSS), top plates strapped on metal4 (o1) | 20 |
 
@@ -24,20 +27,20 @@ Size about 372 x 306 um.  Pins VDD, VSS, VREF, TRIM[2], TRIM[1], TRIM[0] are lab
 
 | check | result | time |
 |---|---|---|
-| DRC, drc(full), flattened, `drc listall why` | 0 errors | 1.5 s |
+| DRC, drc(full), flattened, `drc listall why` | 0 errors | 1.4 s |
 | LVS, netgen + sky130A_setup.tcl vs xschem LVS netlist | Circuits match uniquely, no property errors, pins match | 0.5 s |
 | Ring and dummy check | all rings closed, each ring reaches the trunk of its own net alone (the pair ring: tail), dummy ring and end dummies present | 1.5 s |
 | RC extraction -> build/layout/bandgap_rc.spice | 212 devices, 1190 R, 1054 C | 1.6 s |
-| Extracted netlist, tt 27 C 3.3 V, start-up transient | VREF = 1.2374 V (schematic 1.2382 V) | 5.7 s |
-| Extracted netlist, project start-up bench (tt 27 C, 10-us ramp, 150 us) | VREF 1.2372 V at 2.5 V, VREF 1.2366 V at 5.5 V | 11.5 s |
-| Layout generation (Tcl, gencells) | 26 cells | 0.9 s |
+| Extracted netlist, tt 27 C 3.3 V, start-up transient | VREF = 1.2374 V (schematic 1.2382 V) | 5.4 s |
+| Extracted netlist, project start-up bench (tt 27 C, 10-us ramp, 150 us) | VREF 1.2372 V at 2.5 V, VREF 1.2366 V at 5.5 V | 11.6 s |
+| Layout generation (Tcl, gencells) | 26 cells | 1.2 s |
 
 The project's bandgap benches (impar.bandgap.characterise, tt 27 C) through the DUT switch:
 
 | DUT | VREF at 3.3 V | VREF over -40..125 C at 3.3 V | time |
 |---|---|---|---|
-| sch | 1.2383 V | 1.2334 .. 1.2384 V (5.0 mV) | 17 s |
-| ext | 1.2375 V | 1.2327 .. 1.2375 V (4.9 mV) | 58 s |
+| sch | 1.2383 V | 1.2334 .. 1.2384 V (5.0 mV) | 14 s |
+| ext | 1.2375 V | 1.2327 .. 1.2375 V (4.9 mV) | 57 s |
 
 netgen, after merging parallel/series devices: 36 vs 36 devices.
 
@@ -65,7 +68,7 @@ VREF (mV) at 3.3 V with TRIM[2:0] at 100 (-4), 000 (default) and 011 (+3), schem
 
 ## Notes
 
-- Trim (issue 14): bandgap_trim's three switches (nfet_g5v0d10v5, 12 fingers of W 5 / L 0.5) and two inverters are MOS blocks bg_trim_n / bg_trim_p of the left column; its 7 units of res_xhigh_po (L 11.89) with a dummy at each end are the row bg_tres of the right column; the TRIM[2:0] trunks reach the top edge of the bus like the other pins.
+- Trim (issue 14): bandgap_trim's three switches (nfet_g5v0d10v5, 12 fingers of W 5 / L 0.5) and two inverters are MOS blocks bg_trim_n / bg_trim_p of the left column; its 7 units of res_high_po_0p69 (L 11.89) with a dummy at each end are the row bg_tres of the right column; the TRIM[2:0] trunks reach the top edge of the bus like the other pins.
 - Dummies: drawn in the schematic (bandgap_core: QD[19:0], RD[7:0], every pin on VSS), so the LVS reference is the xschem LVS netlist as netlisted, nothing appended; a dummy missing from the layout or wired to anything but VSS fails LVS (planted fault `dummy_pnp_removed`).
 - Schematic v2 (issue 11): the hierarchical schematic (bandgap_ea, bandgap_core, bandgap_mirror, bandgap_start, dummies drawn) was proven equal to the v1 flat schematic plus the 28 layout dummies that impar.layout used to append: netgen, 'Circuits match uniquely', no property errors (26 devices, 17 nets after merging parallel and series devices).
 - netgen merges the series resistor units before comparing L, with a 1 % tolerance, so a unit's error counts against its whole string (measured this run, layouts under build/layout/sens/): one R1 unit 1 um too long (28 um drawn as 29, 0.89 % of the 112-um string): NOT caught; one R1 unit 1.5 um too long (28 um drawn as 29.5, 1.34 % of the 112-um string): caught; one R2 unit 1 um too long (28 um drawn as 29, 0.09 % of the 1120-um string): NOT caught.
@@ -73,7 +76,7 @@ VREF (mV) at 3.3 V with TRIM[2:0] at 100 (-4), 000 (default) and 011 (+3), schem
 - PTAT path: e1 (M1 drain, Q1, MP2 gate) and m (M2 drain, R1, MP1 gate) run on neighbouring trunks of the bus with the same layers and vias; R1's units sit one per row in the middle of the R2 units.  The extracted VREF sits 0.8 mV below the schematic's (1.2374 against 1.2382 V); with every parasitic resistor of the RC netlist set to 1 mOhm it gives 1.2381 V, so the wiring resistance accounts for 0.8 mV of it.
 - The MiM array sits beside the other blocks, not over them.
 
-Total time of this report: 161 s.
+Total time of this report: 157 s.
 
 ![bandgap layout](img/bandgap_layout.png)
 

@@ -6,16 +6,16 @@ Measured in: bandgap ext: build/results/bandgap_ext.json; bandgap sch: build/res
 
 | block | figure | target | measured worst | where | issue | why not met yet |
 |---|---|---|---|---|---|---|
-| bandgap | tc_ppm | <= 20 ppm/C | 25.59 ppm/C (ff 5.5V) | pre-layout, every corner | #11 | Bandgap v2 (issue 11): R1/R2 in res_high_po, whose tempco the library applies, so one resistor model describes the block (the rtc row is gone) and the min-TC ratio leaves 23.8-25.1 ppm/C over the CI corners and supplies (v1: 42 ppm/C, a compromise between two resistor models). What is left is VBE's curvature: the PTAT current follows 1/R with R's +0.5e-3/K, so Q3's current exponent is about 0.87 and eta - x about 4.7. Tried and measured (docs/port-notes.md): a resistor from Q2's or Q3's emitter to VSS subtracts a current proportional to VBE, which only rescales VBE's own term (19-36 ppm/C), not the ln T term a correction needs; that needs a current with another temperature exponent (VREF/R through a second amplifier), not designed yet. |
-| bandgap | tc_ppm | <= 20 ppm/C | 26.69 ppm/C (ff 5.5V) | post-layout, every corner | #11 | As pre-layout (VBE curvature of the first-order core, no correction designed); the extracted wiring adds a few ppm/C. |
+| bandgap | tc_ppm | <= 20 ppm/C | 25.69 ppm/C (ff 5.5V) | pre-layout, every corner | #11 | Bandgap v2 (issue 11): R1/R2 in res_high_po, whose tempco the library applies, so one resistor model describes the block (the rtc row is gone) and the min-TC ratio leaves 23.8-25.1 ppm/C over the CI corners and supplies (v1: 42 ppm/C, a compromise between two resistor models). What is left is VBE's curvature: the PTAT current follows 1/R with R's +0.5e-3/K, so Q3's current exponent is about 0.87 and eta - x about 4.7. Tried and measured (docs/port-notes.md): a resistor from Q2's or Q3's emitter to VSS subtracts a current proportional to VBE, which only rescales VBE's own term (19-36 ppm/C), not the ln T term a correction needs; that needs a current with another temperature exponent (VREF/R through a second amplifier), not designed yet. |
+| bandgap | tc_ppm | <= 20 ppm/C | 26.49 ppm/C (ff 5.5V) | post-layout, every corner | #11 | As pre-layout (VBE curvature of the first-order core, no correction designed); the extracted wiring adds a few ppm/C. |
 | bandgap | psrr_1k_db | >= 60 dB | 47.31 dB (ss 125C 5.5V) | pre-layout, every corner | #11 | Bandgap v2 (issue 11): the input pair's bodies on the tail (own n-well) removed the body effect that made the tail follow VDD and couple through the pair's 4 pF of gate capacitance into e1/m: 61-62 dB at 2.5 V (v1: 46 dB). At 5.5 V it is 47-57 dB and the same at 10 Hz, so DC-limited: at 4 V and more of Vsd the mirror's output conductance differs between M3 (drain at VREF) and M1/M2 (drains at VBE). A cascoded mirror (scratch study) gave 65-72 dB at tt and ss 125 C but moved VREF by 13 mV over the supply at ff -40 C (a cascode-branch current mismatch) and was not adopted. |
 | bandgap | psrr_1k_db | >= 60 dB | 47.19 dB (ss 125C 5.5V) | post-layout, every corner | #11 | As pre-layout (5.5 V: DC-limited by the mirror's output conductance at high Vsd). |
-| bandgap | line_slope_mv_per_v | <= 2 mV/V | 2.869 mV/V (ss 125C) | pre-layout, every corner | #11 | Steepest slope of VREF over any 0.5-V span of 2.5-5.5 V: the mirror's output conductances (M1, M2 against M3) track only to first order and the supply sweep shows a kink at the slow hot corner (2.86 mV/V in v2); the end-point figure hides it. The cascoded mirror of the scratch study met it at tt/ss (0.18 mV/V) but not at ff -40 C (issue 11). |
+| bandgap | line_slope_mv_per_v | <= 2 mV/V | 2.868 mV/V (ss 125C) | pre-layout, every corner | #11 | Steepest slope of VREF over any 0.5-V span of 2.5-5.5 V: the mirror's output conductances (M1, M2 against M3) track only to first order and the supply sweep shows a kink at the slow hot corner (2.86 mV/V in v2); the end-point figure hides it. The cascoded mirror of the scratch study met it at tt/ss (0.18 mV/V) but not at ff -40 C (issue 11). |
 | bandgap | line_slope_mv_per_v | <= 2 mV/V | 2.862 mV/V (ss 125C) | post-layout, every corner | #11 | As pre-layout (mirror output conductance at high Vsd). |
 | bandgap | mc_sigma_pct | <= 0.5 % | 0.5243 % (mc_mm 27C 3.3V n=40) | pre-layout, every corner | #11 | The amplifier's offset reaches VREF multiplied by about 1 + R2/R1 = 11.5. v2 measured 0.525 % (40 seeds: the estimate itself has about 11 % of statistical spread); by parts at 27 C, 3.3 V (scratch, same seeds): mismatch 0.435 %, process 0.153 % (res_high_po's sheet varies with process, res_xhigh_po's did not). The pair and loads need more area (issue 11). |
-| bandgap | mc_sigma_pct | <= 0.5 % | 0.5667 % (mc_mm 27C 3.3V n=20) | post-layout, every corner | #11 | As pre-layout (amplifier offset times 1 + R2/R1). |
+| bandgap | mc_sigma_pct | <= 0.5 % | 0.5048 % (mc_mm 27C 3.3V n=20) | post-layout, every corner | #11 | As pre-layout (amplifier offset times 1 + R2/R1). |
 | bandgap | dose_pnp_x3_pct | <= 1 % | 6.351 % (ff -40C 3.3V pnpx 0.239) | pre-layout, every corner | #11 | The dose model's excess base current is recombination-like (exp(VEB/2Vt), per unit), so it takes a larger share of the emitter current in Q1 (one unit at the full current density) than in Q2 (eight units): dVBE, and VREF through K = 11, move (4.7 % at tt 27 C, 2.5-6.4 % over the CI corners with each corner's own beta; make dose, docs/dose-report.md). Measured at every `make` and `make test` run since issue 11 (impar.dose.target_figures). Base-current compensation does not reach it (it is not a base current into the network); a higher current density or a smaller K would: not designed yet (issue 11). |
-| bandgap | dose_leak_regulates | >= 1 | 0  (tt 27C 3.3V 1e-08 A/um (VREF 2.455 V)) | pre-layout, every corner | #11 | With 1e-8 A/um of drain leakage on every nfet and pfet the loop loses regulation at every CI corner (VREF near 2.5 V): the input pair (2 x 150 um) leaks into the high-impedance nodes o1 and nd. Measured at every run since issue 11 (impar.dose.target_figures); needs a smaller pair or a leakage-tolerant first stage (issue 11, not designed yet). |
+| bandgap | dose_leak_regulates | >= 1 | 0  (tt 27C 3.3V 1e-08 A/um (VREF 2.496 V)) | pre-layout, every corner | #11 | With 1e-8 A/um of drain leakage on every nfet and pfet the loop loses regulation at every CI corner (VREF near 2.5 V): the input pair (2 x 150 um) leaks into the high-impedance nodes o1 and nd. Measured at every run since issue 11 (impar.dose.target_figures); needs a smaller pair or a leakage-tolerant first stage (issue 11, not designed yet). |
 | ldo | pm_deg | >= 55 deg | 48.99 deg (ff -40C 5.5V 0mA drain) | pre-layout, every corner | #15 | The worse of the two breaks is the pass-drain break at 0 mA (every loop opened): the current-buffer paths (CCN into the NMOS cascode source, CCP into the PMOS one) add a pole at gm/C of the cascode near the local loop's crossover; more cascode current (Iq) or less compensation capacitance (dip) would buy it: MP3/MP4 at 17 units instead of 15 (issue 12) raised it from 46.9 to 49.4 deg at ff -40 C, 5.5 V and took Iq to 48.2 of 50 uA (bandgap v1, VREF 1.22 V). With bandgap v2's VREF 1.238 V, the 10/22 divider and RB L 34 (the bias current restored): 49.0 deg, Iq 48.6 uA. |
 | ldo | dip_mv | <= 100 mV | 133.8 mV (ss 125C 2.5V) | pre-layout, every corner | #15 | The dip is set by how fast the current-buffer path (CCN into the NMOS cascode's source) can pull the pass gate down; at the slow hot corner its gm and the pass device's gm are lowest. Meeting 100 mV there needs more cascode current than the 50-uA quiescent budget leaves (17 units of MP3/MP4 gave 142 -> 134 mV at 48.2 uA; 133.8 mV at 48.6 uA with bandgap v2, the 10/22 divider and RB L 34), or a class-B accelerator; more CCN costs phase margin (CCN 16: 43 deg) and more output capacitance does not help (CO 84: 143 mV). |
 | ldo | psrr_1k_db | >= 40 dB | 32.15 dB (ss 125C 5.5V 0mA) | pre-layout, every corner | #15 | At 0 mA and 5.5 V the output branch's NMOS cascode (MNC6, L 2) sees 4.5 V and loses output resistance, so the pass gate does not follow VIN and the loop must cancel the difference; the hand analysis without that effect predicts 53 dB for the LDO alone. A longer cascode (L 4) gave 36 dB but a 160-mV dip; a protected (stacked) cascode is the next step. |
