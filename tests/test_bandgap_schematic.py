@@ -17,7 +17,7 @@ NFET, PFET = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"
 PNP, RES, MIM = "sky130_fd_pr__pnp_05v5_w3p40l3p40", "sky130_fd_pr__res_high_po_0p69", "sky130_fd_pr__cap_mim_m3_1"
 # model -> (instances, sum of m), dummies included
 # the trim (issue 14): 3 switches (m 11), 2 inverters, 7 units and 2 dummies of res_xhigh_po
-COUNTS = {PFET: (12, 37), NFET: (13, 61), PNP: (23, 30), RES: (61, 61), MIM: (1, 20)}
+COUNTS = {PFET: (12, 37), NFET: (13, 64), PNP: (23, 30), RES: (61, 61), MIM: (1, 20)}
 
 
 @pytest.fixture(scope="module")
