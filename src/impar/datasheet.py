@@ -18,6 +18,7 @@ import numpy as np
 
 from . import results, spec
 from .report import KEPT_NOTE, PLACEHOLDER, keep_sections, write_keeping  # noqa: F401 (used by tests)
+from .flow import vref_nominal
 from .ngspice import ROOT
 
 DOCS = ROOT / "docs"
@@ -30,16 +31,11 @@ def _trim_unit_model() -> str:
     return device_params("bandgap", "XRT0")["model"].replace("sky130_fd_pr__", "")
 
 
-def _vref_nom() -> float:
-    """Centre of spec/bandgap.csv vref_nom_v (the design value the pin table quotes)."""
-    row = {r.key: r for r in spec.load("bandgap")}["vref_nom_v"]
-    return (row.active_min + row.active_max) / 2
-
 
 PINS = {
     "bandgap": [("VDD", "supply (inout)", "2.5 to 5.5 V"), ("VSS", "ground (inout)", "0 V"),
                 ("TRIM[2:0]", "trim code (in)", "CMOS levels of VDD, two's complement; 000 = untrimmed"),
-                ("VREF", "output", f"{_vref_nom():.3f} V reference (spec/bandgap.csv vref_nom_v); high impedance (about 570 kOhm): load with a gate only")],
+                ("VREF", "output", f"{vref_nominal():.3f} V reference (spec/bandgap.csv vref_nom_v); high impedance (about 570 kOhm): load with a gate only")],
     "ldo": [("VIN", "supply (inout)", "2.5 to 5.5 V"), ("VSS", "ground (inout)", "0 V"),
             ("VREF", "input", "from the bandgap's VREF"),
             ("VOUT", "output (inout)", "1.8 V, 0 to 5 mA, 100 pF on chip: no external capacitor")],
