@@ -70,18 +70,20 @@ FAULT_CASES = [
     ("load_x8", ("loop",), TT, {}, "loop_gm_db"),
     ("startup_relax", ("start",), FF_COLD, {}, "ring_mv"),
     ("nostart", ("start",), TT, {}, "tstart_us"),
+    ("vdd_feed_diode", ("supply",), TT, {}, "vdd_min_v"),
+    ("vref_leak", ("supply",), TT, {}, "line_mv_per_v"),
 ]
 # Monte Carlo rows: fixed seeds, only the run the row needs
 MC_FAULT_CASES = [("pair_small", "sigma", 10, "mc_sigma_pct"), ("pair_narrow", "yield", 10, "yield_pct")]
-# rows without a planted circuit fault yet (issue 11).  Tried and not kept, because the row did
-# not fail for its own reason: for vdd_min_v every mirror device at 1/19 of its width (VDD min
-# stayed 1.81 V: the amplifier, not the mirror, sets it) and the input pair at W 1 or 2, m 1 (the
-# amplifier then settles too slowly for the sweep to agree with the start-up), the amplifier loads at
-# W 0.42 or 1 (latched, VREF near VDD); the sweep starts at 1.8 V, so a fault must add more than
-# 0.7 V of headroom need and still start; for line_mv_per_v
-# M3 at L 5 (same W/L: VREF moved to 1.55 V), the start-up release MS3 at W 1.2-2 (an abrupt
-# re-trigger at 5.5 V, not a slope) and the tail source M4 at L 0.5 or 1 (0.98 / 0.03 mV/V).
-NO_FAULT_YET = {"vdd_min_v", "line_mv_per_v"}
+# Every row has its fault since issue 11's last two (vdd_min_v, line_mv_per_v).  Tried first and
+# not kept, because the row did not fail for its own reason: for vdd_min_v every mirror device at
+# 1/19 of its width (VDD min stayed 1.81 V: the amplifier, not the mirror, sets it), the input pair at
+# W 1 or 2, m 1 (settles too slowly for the sweep to agree with the start-up), the amplifier loads at
+# W 0.42 or 1 (latched), and a 130-200 kOhm resistor in the VDD feed (the start-up then latches in a
+# false state, VREF 1.47-1.57 V); for line_mv_per_v M3 at L 5 (VREF moved to 1.55 V), the start-up
+# release MS3 at W 1.2-2 (an abrupt re-trigger, not a slope) and the tail source M4 at L 0.5 or 1
+# (0.98 / 0.03 mV/V).
+NO_FAULT_YET: set[str] = set()
 
 
 def _own_reason(v, row):

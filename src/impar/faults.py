@@ -41,6 +41,25 @@ def _short(line: str) -> str:
     return " ".join(w)
 
 
+def _feed_through(net, new, extra: str, only: str | None = None):
+    """An edit that moves an instance's node `net` to `new` (none: no move) and adds the line
+    `extra` after it (the element of the defect; after instance `only` alone, when the fault
+    edits several)."""
+    def edit(line: str) -> str:
+        if net is not None:
+            w = line.split()
+            hits = [i for i, x in enumerate(w[1:], 1) if x == net]
+            if not hits:
+                raise NetlistError(f"fault edit: {w[0]} has no node {net}")
+            for i in hits:
+                w[i] = new
+            line = " ".join(w)
+        if only is not None and line.split()[0] != only:
+            return line
+        return line + "\n" + extra
+    return edit
+
+
 # block -> fault -> (instance name or tuple of names, edit, what it should break)
 FAULTS = {
     "bandgap": {
@@ -74,6 +93,17 @@ FAULTS = {
                        "area) -> MC sigma"),
         "pair_narrow": (("XMP1", "XMP2"), _set(W=1), "input pair W=1 instead of 25: offset and headroom at "
                         "2.5 V, -40 C -> yield"),
+        # Issue 11: the last two rows without a fault.  Each adds one element to the netlist (a
+        # defect, not a device of the block), so it can fail a row that no resizing fails alone.
+        "vdd_feed_diode": (("xstart", "xea", "xmir", "xtrim"),
+                           _feed_through("VDD", "vddf", "XMFEED vddf vddf VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 "
+                                         "W=8 nf=1 mult=1 m=1", only="xmir"),
+                           "the block fed through a diode-connected PMOS (W 8 / L 1, as a polarity guard drawn "
+                           "by mistake): about one Vsg (1 V) of headroom lost at every supply -> VDD min"),
+        "vref_leak": ("xcore", _feed_through(None, None, "RLEAK VDD VREF 200Meg"),
+                      "a 200-MOhm leak from VDD onto VREF (a defect, written as a plain R): VREF's own "
+                      "impedance (R2 + re3, about 0.6 MOhm) turns its supply-proportional current into about "
+                      "3 mV/V -> line regulation"),
         # the trim (issue 14); tests/test_trim.py runs each on the trim benches
         "trim_stuck_open": ("XMSW1", lambda l: "* trim switch MSW1 removed by fault 'trim_stuck_open'",
                             "switch MSW1 stuck open: the 1-unit segment is always in, codes 000 and 001 give "
