@@ -42,6 +42,8 @@ FIGURE_FIXTURES = {
     ("vt_sch", "test_vthref.py"): ("vthref", "sch", lambda v: v[0]),
     ("post", "test_ldo_layout.py"): ("ldo", "ext", lambda v: v[1]),
     ("vt_ext", "test_vthref_layout.py"): ("vthref", "ext", lambda v: v[0]),
+    ("bg_code_m4", "test_trim.py"): ("bandgap", "code_-4", lambda v: v[0]),
+    ("bg_code_p3", "test_trim.py"): ("bandgap", "code_3", lambda v: v[0]),
 }
 MEASURED: dict = {}          # (block, dut) -> unmet.Measured, this session only
 _PROBLEMS: list = []

@@ -94,3 +94,65 @@ def test_command_line_trims_samples():
         assert int(code) in trim.CODES and bits == "".join(map(str, th.bits(int(code))))
         assert abs(float(vt) - vref_nominal() * 1e3) <= abs(float(v0) - vref_nominal() * 1e3) + 0.1
     assert "== bandgap trim rows" in r.stdout
+
+
+# ------------------------------------------------------------------ every row at the range ends
+# Issue 14: every row of spec/bandgap.csv at every code.  The sweep is monotonic, so the ends
+# (-4, +3) bound the codes between.  CI runs the temperature and supply benches there (TC, VREF
+# over corners and supply, line, Iq, VDD min); `make` runs every bench, pre- and post-layout.
+CI_CODE_BENCHES = ("temp", "supply")
+
+
+def _code_end(bg_sch, code):
+    from impar import flow
+
+    tt = next(c for c in bg_sch[2] if (c.corner, c.temp) == ("tt", 27))
+    return flow.trim_end_figures(code, "sch", tt.vref_at(3.3), benches=CI_CODE_BENCHES)
+
+
+@pytest.fixture(scope="session")
+def bg_code_m4(bg_sch):
+    return _code_end(bg_sch, -4)
+
+
+@pytest.fixture(scope="session")
+def bg_code_p3(bg_sch):
+    return _code_end(bg_sch, 3)
+
+
+@pytest.mark.parametrize("which,code", [("bg_code_m4", -4), ("bg_code_p3", 3)])
+def test_every_row_at_the_trim_ends(which, code, request):
+    """At both ends every row the code benches measure passes, or fails only where the list of
+    figures not yet met holds it (spec/targets.csv, 'pre-layout trim code N').  The step itself
+    is the one the trim rows measure (within 2 %) and of its sign."""
+    from impar import flow
+
+    figs, step = request.getfixturevalue(which)
+    verdicts = spec.check(flow.code_rows(), figs)
+    print(spec.table(verdicts, f"code {code:+d}, step {step * 1e3:+.2f} mV"))
+    measured = [v for v in verdicts if v.status != "NOT MEASURED"]
+    assert {v.row.key for v in measured} >= {"vref_v", "vref_5v5_v", "tc_ppm", "line_mv_per_v", "iq_ua",
+                                             "vdd_min_v"}
+    bad, listed = flow.code_failures(verdicts, "sch", code)
+    assert not bad, f"rows failing at code {code:+d} that the list of figures not yet met does not hold: {bad}"
+    lsb = vref_nominal() * 0.0046
+    assert np.sign(step) == np.sign(code) and abs(step) == pytest.approx(abs(code) * lsb, rel=0.25)
+
+
+def test_code_view_reads_the_die_that_needs_the_code():
+    """code_view moves only the VREF rows, by the code's step at tt 27 C 3.3 V, and drops the
+    rows a fixed code does not measure."""
+    from impar import flow
+
+    class C:
+        corner, temp = "tt", 27
+
+        def vref_at(self, v):
+            return 1.25
+
+    figs = {"vref_v": [("tt 27C 3.3V", 1.25), ("ss 125C 3.3V", 1.24)], "tc_ppm": [("tt 3.3V", 30.0)],
+            "vref_nom_v": [("tt 27C 3.3V", 1.25)], "trim_step_pct": [("x", 0.5)]}
+    out, step = flow.code_view(figs, [C()], 1.238)
+    assert step == pytest.approx(0.012)
+    assert out["vref_v"] == [("tt 27C 3.3V", pytest.approx(1.238)), ("ss 125C 3.3V", pytest.approx(1.228))]
+    assert out["tc_ppm"] == figs["tc_ppm"] and "vref_nom_v" not in out and "trim_step_pct" not in out

@@ -68,6 +68,84 @@ def bandgap_figures(dut: str = "sch", full: bool = False, mc: int = 40, plots: b
     return figs, extra, conds
 
 
+# The trim's range ends (issue 14: every row of spec/bandgap.csv at every code).  The code
+# sweep is monotonic (trim_monotonic), so a row that holds at both ends and at 000 holds between.
+TRIM_ENDS = (-4, 3)
+# Rows a fixed code does not re-measure: Monte Carlo and trim rows are held on MC samples at the
+# code the procedure picks (trim_sigma_pct, trim_yield_pct); the nominal row is, at a code, the
+# trim's own target (see code_view).
+CODE_SKIPPED = ("vref_nom_v", "mc_sigma_pct", "yield_pct")
+
+
+def code_rows() -> list:
+    return [r for r in spec.load("bandgap") if r.key not in CODE_SKIPPED and not r.key.startswith("trim_")]
+
+
+def code_view(figs: dict, conds, v000: float) -> tuple[dict, float]:
+    """The figures of the block at a fixed trim code as the die that needs that code sees them.
+
+    At code c the block's VREF moves by the code's step (about c x 0.46 %).  The procedure
+    (impar.trim) picks c only for a die whose VREF at 27 C, 3.3 V was off by the opposite
+    amount, and that error is a constant offset (docs/trim-analysis.md: the amplifier's
+    threshold mismatch times 1 + R2/R1), so the VREF rows are read on that die: VREF less the
+    step measured at tt 27 C, 3.3 V against code 000 (`v000`).  What the rows then hold is
+    the code's own drift over corners, temperature and supply.  Every other row reads the
+    block as it is.  Returns (figures, step in V)."""
+    tt = next(c for c in conds if (c.corner, c.temp) == ("tt", 27))
+    step = tt.vref_at(3.3) - v000
+    out = {k: v for k, v in figs.items() if k not in CODE_SKIPPED and not k.startswith("trim_")}
+    for k in ("vref_v", "vref_5v5_v"):
+        out[k] = [(lab, v - step) if np.isfinite(v) else (lab, v) for lab, v in figs.get(k, [])]
+    return out, step
+
+
+def trim_end_figures(code: int, stage: str, v000: float, full: bool = False,
+                     benches=bandgap.BENCHES) -> tuple[dict, float]:
+    """Every applicable row at trim code `code`: stage "sch" (pre-layout) or "ext"."""
+    dut = f"{'ext' if stage == 'ext' else ''}code:{code}"
+    conds = bandgap.characterise(conds_of(full), dut=dut, tag=f"bg_{dut.replace(':', '_')}", benches=benches)
+    figs = bandgap.figures(conds, vref_nominal())
+    return code_view(figs, conds, v000)
+
+
+def _trim_ends(stage: str, conds000, full: bool) -> bool:
+    """The range ends at one stage, saved as bandgap_code_<c> / bandgap_extcode_<c>, printed."""
+    tt = next(c for c in conds000 if (c.corner, c.temp) == ("tt", 27))
+    v000 = tt.vref_at(3.3)
+    ok = True
+    for code in TRIM_ENDS:
+        figs, step = trim_end_figures(code, stage, v000, full)
+        name = f"{'ext' if stage == 'ext' else ''}code_{code}"
+        results.save(f"bandgap_{name}", figs, {"step_v": step, "v000": v000})
+        verdicts = spec.check(code_rows(), figs)
+        print()
+        print(spec.table(verdicts, title=f"== bandgap ({'post' if stage == 'ext' else 'pre'}-layout) at trim "
+                                         f"code {code:+d} (step {step * 1e3:+.2f} mV at tt 27 C 3.3 V; VREF rows "
+                                         f"read on the die that needs this code) =="))
+        bad, listed = code_failures(verdicts, stage, code)
+        if listed:
+            print(f"failing at code {code:+d}, each a row of the list of figures not yet met "
+                  f"(spec/targets.csv): {', '.join(listed)}")
+        ok &= not bad
+    return ok
+
+
+def code_stage(stage: str, code: int) -> str:
+    """The 'where' stage of spec/targets.csv for a trim end (impar.unmet.STAGES)."""
+    return f"{'post' if stage == 'ext' else 'pre'}-layout trim code {code}"
+
+
+def code_failures(verdicts, stage: str, code: int) -> tuple[list[str], list[str]]:
+    """(rows failing at a trim end with no target row for them, rows failing that the list holds).
+    A row not met at a code belongs in the one list (spec/targets.csv, issue 14); one that is
+    not there fails the run."""
+    from . import unmet
+
+    have = {t.key for t in unmet.load_targets() if t.block == "bandgap" and t.stage == code_stage(stage, code)}
+    failing = [v.row.key for v in verdicts if v.status == "FAIL"]
+    return [k for k in failing if k not in have], [k for k in failing if k in have]
+
+
 # The sigma row by operating point (tests/cases/bandgap_mc_op.spice) where it is proven equal
 # to the power-up transient on the same seeds: seeds 1-40, max |dVREF| 0.01 mV, sigma 0.5096 ->
 # 0.5097 % (docs/bench-runner.md, make bench-runner); the extracted netlist keeps the transient
@@ -195,9 +273,11 @@ def characterise(block: str = "all", dut: str = "sch", full: bool = False, mc: i
         import time
 
         t0 = time.time()
-        figs, extra, _ = bandgap_figures(dut, full, mc, plots)
+        figs, extra, conds = bandgap_figures(dut, full, mc, plots)
         results.save(f"bandgap_{name}", figs, extra)
         ok &= _print("bandgap", dut, figs)
+        if dut == "sch":
+            ok &= _trim_ends("sch", conds, full)
         if plots:
             from . import report
 
@@ -210,9 +290,11 @@ def characterise(block: str = "all", dut: str = "sch", full: bool = False, mc: i
         if post:
             ensure_extracted()
             signed = _sign_off("bandgap")
-            efigs, eextra, _ = bandgap_figures("ext", full, min(mc, POST_MC), plots)
+            efigs, eextra, econds = bandgap_figures("ext", full, min(mc, POST_MC), plots)
             results.save("bandgap_ext", efigs, eextra)
             ok &= _print("bandgap", "ext", efigs)
+            if dut == "sch":
+                ok &= _trim_ends("ext", econds, full)
             rows = spec.load("bandgap")
             print()
             print(spec.side_by_side(spec.check(rows, figs), spec.check(rows, efigs),

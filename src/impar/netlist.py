@@ -153,17 +153,22 @@ def dut_file(block: str, variant: str = "sch") -> Path:
         return ext
     if variant.startswith("code:"):
         return code_netlist(block, int(variant.split(":", 1)[1]))
+    if variant.startswith("extcode:"):
+        return code_netlist(block, int(variant.split(":", 1)[1]), src=dut_file(block, "ext"))
     if variant.startswith("fault:"):
         from .faults import make_fault
 
         return make_fault(block, variant.split(":", 1)[1])
-    raise NetlistError(f"unknown DUT variant '{variant}' (sch, rtc, ext, fault:<name>, code:<-4..3>)")
+    raise NetlistError(f"unknown DUT variant '{variant}' (sch, rtc, ext, fault:<name>, code:<-4..3>, "
+                       "extcode:<-4..3>)")
 
 
-def code_netlist(block: str, code: int) -> Path:
-    """The schematic netlist with the trim fixed at `code` (issue 14): inside the top
-    subckt, TRIM[n] is replaced by VDD or VSS per bit (two's complement); the pins stay,
-    unused, so every bench (TRIM on VSS) characterises the block at that code."""
+def code_netlist(block: str, code: int, src: Path | None = None) -> Path:
+    """The schematic netlist (or `src`: the extracted one) with the trim fixed at `code`
+    (issue 14): inside the top subckt, TRIM[n] is replaced by VDD or VSS per bit (two's
+    complement); the pins stay, unused, so every bench (TRIM on VSS) characterises the block
+    at that code.  In the flat RC netlist the TRIM nets' wiring sub-nodes stay, joined to
+    VDD or VSS through their wire resistors."""
     from .trim_hand import bits
 
     try:
@@ -171,7 +176,7 @@ def code_netlist(block: str, code: int) -> Path:
     except ValueError as e:
         raise NetlistError(f"DUT variant code:{code}: {e}") from None
     out, cur = [], None
-    for line in join_continuations(xschem_netlist(block).read_text()):
+    for line in join_continuations((src or xschem_netlist(block)).read_text()):
         w = line.split()
         if w and w[0].lower() == ".subckt":
             cur = w[1]
@@ -181,7 +186,7 @@ def code_netlist(block: str, code: int) -> Path:
             line = " ".join({f"TRIM[{2 - i}]": ("VDD" if bit else "VSS") for i, bit in enumerate(b)}.get(x, x)
                             for x in w)
         out.append(line)
-    dst = BUILD / "dut" / f"{block}_code{code & 7}.spice"
+    dst = BUILD / "dut" / f"{block}_{'ext' if src else ''}code{code & 7}.spice"
     dst.parent.mkdir(parents=True, exist_ok=True)
     dst.write_text("\n".join(out) + "\n")
     return dst

@@ -40,7 +40,10 @@ COLUMNS = ["block", "key", "target_min", "target_max", "where", "issue", "reason
 LIST = ROOT / "docs" / "unmet.md"
 RELEASE = ROOT / "docs" / "release.md"
 RUN_RESULTS = results.RESULTS / "test"       # figures measured by the last pytest session
-STAGES = {"pre-layout": "sch", "pre-layout rtc": "rtc", "post-layout": "ext"}
+STAGES = {"pre-layout": "sch", "pre-layout rtc": "rtc", "post-layout": "ext",
+          # the bandgap with its trim fixed at either end of the range (issue 14: every row at every code)
+          "pre-layout trim code -4": "code_-4", "pre-layout trim code 3": "code_3",
+          "post-layout trim code -4": "extcode_-4", "post-layout trim code 3": "extcode_3"}
 EVERY = ("every corner", "every condition", "")
 # units of reported-only figures, read from the key's suffix (spec rows give their own)
 SUFFIX_UNITS = {"_mv": "mV", "_v": "V", "_ua": "uA", "_ma": "mA", "_us": "us", "_db": "dB", "_deg": "deg",
@@ -146,8 +149,9 @@ def load_targets(path: Path | None = None) -> list[Target]:
                 raise TargetError(f"{where}: target_min {t.target_min:g} is above target_max {t.target_max:g}")
             if t.stage not in STAGES:
                 raise TargetError(f"{where}: where '{t.where}' must start with pre-layout or post-layout "
-                                  "(or 'pre-layout rtc': the intended resistor tempco; then optionally "
-                                  "', every corner' or a condition)")
+                                  "(or 'pre-layout rtc': the intended resistor tempco, or '<stage> trim code "
+                                  "-4' / '... 3': the trim's range ends; then optionally ', every corner' or a "
+                                  "condition)")
             if not t.issue.isdigit():
                 raise TargetError(f"{where}: issue '{raw['issue'].strip()}' must be an issue number")
             if t.ident in seen:
