@@ -10,6 +10,5 @@ trim: $(STAMP)  ## trim procedure (issue 14) on $(TRIM_SEEDS) MC samples: codes,
 	$(PYTHON) -m impar trim --seeds $(TRIM_SEEDS) --all-corners --tc
 
 .PHONY: trim-char
-trim-char: $(STAMP)  ## every bandgap row with the trim at both ends of its range (codes 100 and 011; CI corners)
-	-$(PYTHON) -m impar char --block bandgap --dut code:-4 --mc 0
-	-$(PYTHON) -m impar char --block bandgap --dut code:3 --mc 0
+trim-char: $(STAMP)  ## every bandgap row at both ends of the trim range (codes 100 and 011; CI corners), pre- and post-layout (also part of make)
+	$(PYTHON) -m impar trim-ends --post

@@ -15,6 +15,8 @@
   datasheet      re-write the datasheets from the last results
   trim     the trim procedure (issue 14) on fixed-seed Monte Carlo samples: measure at
            27 C, 3.3 V, pick the code, report the trimmed VREF and the post-trim spread
+  trim-ends  every bandgap row at the trim's range ends (codes -4 and +3), pre-layout and
+           with --post also on the extracted layout (part of char; make trim-char)
 """
 from __future__ import annotations
 
@@ -59,6 +61,8 @@ def main(argv=None) -> int:
     tr.add_argument("--no-plot", action="store_true", help="no histogram (docs/img/bandgap_trim_hist.png)")
     tr.add_argument("--all-corners", action="store_true", help="code sweep at every CI corner, not only tt 27 C")
     tr.add_argument("--tc", action="store_true", help="also the trimmed samples' box TC (-40/27/125 C)")
+    te = sub.add_parser("trim-ends", help="every bandgap row at trim codes -4 and +3 (issue 14)")
+    te.add_argument("--post", action="store_true", help="also on the extracted layout")
     args = p.parse_args(argv)
     t0 = time.time()
     try:
@@ -99,6 +103,16 @@ def main(argv=None) -> int:
             from .trim import main as trim_main
 
             ok = trim_main(args.seeds, args.dut, plot=not args.no_plot, all_corners=args.all_corners, tc=args.tc)
+        elif args.cmd == "trim-ends":
+            from . import bandgap
+            from .flow import _trim_ends, ensure_extracted
+
+            ok = True
+            for stage in ("sch", "ext") if args.post else ("sch",):
+                if stage == "ext":
+                    ensure_extracted()
+                ref = bandgap.characterise([("tt", 27)], dut=stage, tag=f"bg_ends_ref_{stage}", benches=("supply",))
+                ok &= _trim_ends(stage, ref, False)
         elif args.cmd == "datasheet":
             from .datasheet import build
 
