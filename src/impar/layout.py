@@ -104,20 +104,47 @@ def generator_netlist(out: Path | None = None) -> Path:
     one line per kit device, named by its leaf instance (XR1[3] -> XR1_3), nets by their
     top-level name or their leaf name inside the sub-block (xea.n1 -> n1, r1[2] -> r1_2).
     The dummies are left out: the generator draws its own (PNP ring, resistor row ends),
-    and LVS compares them with the schematic's QD / RD arrays."""
+    and LVS compares them with the schematic's QD / RD arrays.
+
+    The generator names every net of the layout by a label with this name (bandgap.tcl),
+    so a name must stand for one net of the flat schematic: a leaf name that two nets
+    share (xea.n1 and xstart.n1), or that a top-level net has, takes its instance path
+    (xstart_n1), and the names are checked unique (case-insensitively, as netgen reads them)."""
     from .flat import flatten
 
     text = lvs_netlist().read_text()
     pins = {p.lower(): p for p in PINS}
     models = {m.lower(): m for m in re.findall(r"sky130_fd_pr__\w+", text)}    # flatten lower-cases
+    insts = list(flatten(text, "bandgap"))
+    flat = sorted({n for i in insts for n in i.nodes})
+
+    def tcl(n: str) -> str:
+        # brackets become _n (TRIM[2] -> TRIM_2, r1[2] -> r1_2): the generator is Tcl, where [ ] substitute
+        return re.sub(r"\[(\d+)\]", r"_\1", n)
+
+    leaves: dict[str, list[str]] = {}
+    for n in flat:
+        leaves.setdefault(tcl(n.rsplit(".", 1)[-1]).lower(), []).append(n)
+    names: dict[str, str] = {}
+    for n in flat:
+        if "." not in n:                       # a top-level net (pins upper case)
+            names[n] = tcl(pins.get(n, n))
+        elif len(leaves[tcl(n.rsplit(".", 1)[-1]).lower()]) == 1:
+            names[n] = tcl(n.rsplit(".", 1)[-1])
+        else:
+            names[n] = tcl(n.replace(".", "_"))
+    owner: dict[str, str] = {}
+    for n, name in names.items():
+        if not re.fullmatch(r"[A-Za-z]\w*", name):
+            raise LayoutError(f"net {n}: layout name {name!r} is not a plain word")
+        if owner.setdefault(name.lower(), n) != n:
+            raise LayoutError(f"nets {owner[name.lower()]} and {n} would both be named {name} in the layout")
 
     def net(n: str) -> str:
-        leaf = n.rsplit(".", 1)[-1]
-        # brackets become _n (TRIM[2] -> TRIM_2): the generator is Tcl, where [ ] substitute
-        return re.sub(r"\[(\d+)\]", r"_\1", pins.get(leaf, leaf))
+        return names[n]
 
     lines, seen = [], set()
-    for i in flatten(text, "bandgap"):
+    for i in insts:
         leaf = i.name.rsplit(".", 1)[-1].upper()
         if DUMMY.match(leaf):
             continue

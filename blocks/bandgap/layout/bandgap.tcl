@@ -288,6 +288,7 @@ foreach cell $LEFT {
     set oy [expr {$y - $by1}]
     bg::place $cell ${cell}_0 $ox $oy
     dict set origin $cell [list $ox $oy]
+    bg::paint_labels $cell $ox $oy
     foreach p $bg::ports($cell) {
         lassign $p net py
         set ya [expr {$oy + $py}]
@@ -305,6 +306,7 @@ foreach cell $RIGHT {
     set oy [expr {$y - $by1}]
     bg::place $cell ${cell}_0 $ox $oy
     dict set origin $cell [list $ox $oy]
+    bg::paint_labels $cell $ox $oy
     foreach p $bg::ports($cell) {
         lassign $p net py
         set ya [expr {$oy + $py}]
@@ -337,8 +339,22 @@ dict for {net x} $TX {
         box [expr {$x - $w/2}] [expr {$ytop - 200}] [expr {$x + $w - $w/2}] $ytop
         label $lab c metal3
         port make $idx
+        bg::name_net $net "pin $lab"
+    } else {
+        # the net's name on its trunk, below its lowest port (no via there)
+        bg::toplabel $net metal3 $x [expr {[lindex $ys 0] - 150}] "trunk"
     }
 }
+# every net of the netlist is named exactly once (bg::name_net refuses a second name)
+set want {}
+foreach d $bg::devnames { foreach n [bg::d $d nets] { dict set want $n 1 } }
+foreach n [dict keys $want] {
+    if {![dict exists $bg::named $n]} { error "net $n is drawn but not named" }
+}
+foreach n [dict keys $bg::named] {
+    if {![dict exists $want $n]} { error "label $n names no net of the netlist" }
+}
+puts "BG_NAMED [dict size $bg::named] nets"
 property blocktype top
 # trunks: x and the port heights of each net (used by the fault scripts), and the drawn
 # top end of each pin's trunk (the top cell's edge: the macro's floorplan checks it)

@@ -25,7 +25,11 @@ proc bg::draw_tracks {packed ybase dir cell ch} {
         set y [expr {$ybase + $dir * $t * $TP}]
         bg::hwire metal2 $x0 $x1 $y [bg::trackw $net]
         dict set ymap $net $y
-        if {[bg::is_global $net $ch]} { lappend ports($cell) [list $net $y] }
+        if {[bg::is_global $net $ch]} {
+            lappend ports($cell) [list $net $y]          ;# named on its bus trunk
+        } else {
+            bg::netlabel $cell $net metal2 [expr {($x0 + $x1)/2}] $y
+        }
     }
     return $ymap
 }

@@ -28,6 +28,8 @@ namespace eval bg {
     variable ports      ;# ports(cell) = list of {net y}
     variable side       ;# side(cell) = L|R  (port edge)
     variable chnets     ;# chnets(net) = list of channel ids the net appears in
+    variable labels     ;# labels(cell) = list of {net layer x y}: net names, painted by the top cell
+    variable named {}   ;# dict net -> where its one label stands
     variable PNP sky130_fd_pr__rf_pnp_05v5_W3p40L3p40
 }
 
@@ -268,6 +270,41 @@ proc bg::channel_ivs {pins ch side edge} {
         lappend ivs [list $net $a $b]
     }
     return $ivs
+}
+# ---------------------------------------------------------------- net names
+# Every net of the layout is named in the top cell by one label (extresist drops
+# the coupling capacitors of an unnamed net it splits, and an unnamed net takes a
+# name from its paint's position or a kit cell's label).  A net that leaves its
+# channel is named on its bus trunk (top-cell paint); a net local to one channel
+# (one track segment: n1, s1, r2_5, trs4 ...) on that segment, recorded here by the
+# block and painted by the top cell over the block's wire, because a label attaches
+# only to paint of its own cell (bg::paint_labels: a 0.1-um patch of the wire's
+# layer inside the wire, no new shape).  One label per net: same-named labels on
+# two pieces would be merged by the netlister and hide an open.
+proc bg::netlabel {cell net layer x y} {
+    variable labels
+    lappend labels($cell) [list $net $layer $x $y]
+}
+proc bg::name_net {net where} {
+    variable named
+    if {[dict exists $named $net]} { error "net $net named twice: [dict get $named $net] and $where" }
+    dict set named $net $where
+}
+# A label `lab` (default: the net) on layer at (x, y) of the top cell, on a 0.1-um patch.
+proc bg::toplabel {net layer x y where {lab ""}} {
+    bg::name_net $net $where
+    box [expr {$x - 10}] [expr {$y - 10}] [expr {$x + 10}] [expr {$y + 10}]
+    paint $layer
+    label [expr {$lab eq "" ? $net : $lab}] c $layer
+}
+# Paint the labels recorded for `cell` in the (current) top cell, the block at (ox, oy).
+proc bg::paint_labels {cell ox oy} {
+    variable labels
+    if {![info exists labels($cell)]} return
+    foreach lb $labels($cell) {
+        lassign $lb net layer lx ly
+        bg::toplabel $net $layer [expr {$ox + $lx}] [expr {$oy + $ly}] "$cell track"
+    }
 }
 proc bg::trackw {net} { return [expr {$net in {VDD VSS} ? 100 : 60}] }
 
