@@ -113,6 +113,41 @@ def test_rc_extraction(built):
     assert not re.search(r"^\.end\s*$", text, re.M)
 
 
+def test_every_net_is_named_by_the_schematic(built):
+    """Every net of the layout carries its schematic name (a label in the top cell, one per
+    net: bandgap.tcl), none a position-made (a_..., w_...) or kit-cell (bg_pnp_0/...) name:
+    extresist drops the coupling capacitors of an unnamed net it splits.  The names are
+    unique: one flat schematic net each (impar.layout.generator_netlist)."""
+    from impar.flat import flatten
+
+    lay = L.lvs_extract(tag="names").read_text()
+    nodes = {n.rstrip("#") for line in lay.splitlines() if line.startswith("X")
+             for n in line.split()[1:] if "=" not in n and not n.startswith("sky130_fd_pr__")}
+    gen = L.generator_netlist().read_text()
+    want = {n for line in gen.splitlines()[1:] for n in line.split()[1:]
+            if "=" not in n and not n.startswith("sky130_fd_pr__")}
+    want = {re.sub(r"^TRIM_(\d)$", r"TRIM[\1]", n) for n in want}
+    assert nodes == want, f"layout only: {sorted(nodes - want)}; schematic only: {sorted(want - nodes)}"
+    flat = {n for i in flatten(L.lvs_netlist().read_text(), "bandgap") for n in i.nodes}
+    assert len(want) == len(flat) and len({n.lower() for n in want}) == len(want)
+
+
+def test_extraction_counts_capacitance_once(built):
+    """extresist's double count of capacitance is undone for the bandgap as for the LDO: every
+    net of the RC netlist carries the capacitance of the plain extraction of the same layout
+    (same Magic options, no extresist) within 3 % or 2 fF.  Planted fault: extresist's own
+    output, uncorrected."""
+    from impar.ldo_layout import cap_mismatch, net_caps
+
+    out = L.extract()
+    plain = L.lvs_extract(tag="plain", caps=True)
+    assert len(net_caps(plain, None)) > 30
+    bad = cap_mismatch(out, plain)
+    assert not bad, f"nets whose capacitance differs from the plain extraction (plain, rc fF): {bad}"
+    raw = L.OUT / "rc" / "bandgap_rc_raw.spice"
+    assert cap_mismatch(raw, plain), "the uncorrected extresist netlist passes the check"
+
+
 def test_rc_netlist_starts_up(built):
     """The extracted netlist through the benches' DUT switch: VREF near 1.2 V."""
     from impar.netlist import dut_file

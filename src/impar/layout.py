@@ -245,12 +245,15 @@ def schematic_dummies() -> int:
                if DUMMY.match(i.name.rsplit(".", 1)[-1].upper()))
 
 
-def lvs_extract(mag_dir: Path = MAG, tag: str = "clean") -> Path:
-    work = OUT / "lvs" / tag
+def lvs_extract(mag_dir: Path = MAG, tag: str = "clean", caps: bool = False) -> Path:
+    """The flat layout netlist (devices only; with `caps` also its capacitance, no resistance:
+    the plain extraction the RC netlist's capacitance is checked against)."""
+    work = OUT / ("caps" if caps else "lvs") / tag
     out = work / "bandgap_lay.spice"
     if out.exists():
         out.unlink()
-    p, _ = _magic("extract_lvs.tcl", work, {"BG_MAG": str(mag_dir), "BG_OUT": str(out)}, what=f"lvs_extract_{tag}")
+    p, _ = _magic("extract_lvs.tcl", work, {"BG_MAG": str(mag_dir), "BG_OUT": str(out), "BG_CAPS": "1" if caps else "0"},
+                  what=f"{'caps' if caps else 'lvs'}_extract_{tag}")
     if not out.is_file():
         raise LayoutError(f"LVS extraction failed: {_tail_error(p)} (see {work})")
     return out
@@ -311,11 +314,20 @@ def extract(mag_dir: Path = MAG, out: Path = RC_SPICE) -> Path:
     work = OUT / "rc"
     if work.exists():
         shutil.rmtree(work)
-    p, _ = _magic("extract_rc.tcl", work, {"BG_MAG": str(mag_dir), "BG_OUT": str(out)}, what="rc_extract")
-    if not out.is_file():
+    raw = work / "bandgap_rc_raw.spice"
+    p, _ = _magic("extract_rc.tcl", work, {"BG_MAG": str(mag_dir), "BG_OUT": str(raw)}, what="rc_extract")
+    if not raw.is_file():
         raise LayoutError(f"RC extraction failed: {_tail_error(p)} (see {work})")
-    text = out.read_text()
-    text = re.sub(r"^\.end\s*$", "", text, flags=re.M)      # includable
+    text = re.sub(r"^\.end\s*$", "", raw.read_text(), flags=re.M)      # includable
+    # extresist writes a split net's capacitance twice: scaled back to the plain extraction's
+    # (the LDO's fix, impar.ldo_layout.fix_extresist_caps; tests/test_layout.py checks every net)
+    from .ldo_layout import fix_extresist_caps
+
+    # (a negative share of extresist's counts as zero: dropped afterwards, it would leave its net high)
+    text, fixed = fix_extresist_caps(text, (work / "bandgap.res.ext").read_text(), (work / "bandgap.ext").read_text(),
+                                     clip_negative=True)
+    (work / "extresist_caps.json").write_text(json.dumps(fixed, indent=1))
+    TIMES["rc_caps_rescaled_nets"] = len(fixed)
     text, dropped = drop_negative_caps(text)
     out.write_text(text)
     TIMES["rc_negative_caps"] = len(dropped)

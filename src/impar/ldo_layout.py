@@ -288,7 +288,8 @@ def merge_pass_fingers(text: str, vin: str = "VIN", vout: str = "VOUT", gate: st
 _UNIT = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "": 1.0}
 
 
-def fix_extresist_caps(text: str, res_ext: str, ext: str, ground: str = "VSS") -> tuple[str, dict]:
+def fix_extresist_caps(text: str, res_ext: str, ext: str, ground: str = "VSS",
+                       clip_negative: bool = False) -> tuple[str, dict]:
     """Undo extresist's double count of capacitance.
 
     Measured here (Magic 8.3): for every net it splits, extresist gives each sub-node
@@ -300,7 +301,13 @@ def fix_extresist_caps(text: str, res_ext: str, ext: str, ground: str = "VSS") -
     so that together they hold the net's ground capacitance of the plain extraction
     (the `node` line of the .ext file), distributed as extresist distributed it; the
     coupling capacitors stay as written.  Returns the text and {net: (before, after)}
-    of the capacitance to ground in fF."""
+    of the capacitance to ground in fF.
+
+    extresist can give a sub-node a negative share (seen on the bandgap: e1.n20, e3.n21,
+    which sub-node varies from run to run); rescaled it stays negative, and dropping it
+    afterwards (impar.layout.drop_negative_caps) leaves its net that much too high.  With
+    `clip_negative` such a share counts as zero and the net's other sub-nodes take its
+    ground capacitance (the bandgap's flow; the LDO's keeps the default)."""
     gnd: dict[str, float] = {}
     for m in re.finditer(r'^node "([^"]+)" \S+ ([\d.eE+-]+)', ext, re.M):
         gnd[m.group(1).rstrip("#")] = float(m.group(2)) * 1e-18
@@ -339,7 +346,8 @@ def fix_extresist_caps(text: str, res_ext: str, ext: str, ground: str = "VSS") -
             at.setdefault(node, []).append((k, float(m.group(4)) * _UNIT[m.group(5)]))
     report = {}
     for net, subs in nets.items():
-        total = sum(rn[s] for s in subs)
+        share = {s: max(rn[s], 0.0) if clip_negative else rn[s] for s in subs}
+        total = sum(share.values())
         if total <= 0:
             continue
         if net not in gnd:
@@ -352,7 +360,7 @@ def fix_extresist_caps(text: str, res_ext: str, ext: str, ground: str = "VSS") -
                 raise LayoutError(f"extresist caps: {s} has {len(rows)} capacitors to {ground}")
             for k, v in rows:
                 m = pat.match(lines[k])
-                lines[k] = f"{m.group(1)} {m.group(2)} {m.group(3)} {rn[s] * g / total * 1e15:.6g}f"
+                lines[k] = f"{m.group(1)} {m.group(2)} {m.group(3)} {share[s] * g / total * 1e15:.6g}f"
         report[net] = (before * 1e15, g * 1e15)
     return "\n".join(lines) + "\n", report
 
