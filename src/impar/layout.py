@@ -175,6 +175,8 @@ def build() -> Path:
     if "BG_SAVED" not in p.stdout or not (MAG / "bandgap.mag").is_file():
         raise LayoutError(f"layout generation failed: {_tail_error(p)} (see {MAG}/bandgap.log)")
     (MAG / "bandgap.log").rename(OUT / "generate.log")
+    m = re.search(r"^BG_NAMED (\d+) nets", p.stdout, re.M)
+    TIMES["named_nets"] = int(m.group(1)) if m else 0
     _stable_timestamps()
     gds()
     return MAG / "bandgap.mag"
@@ -335,6 +337,20 @@ def extract(mag_dir: Path = MAG, out: Path = RC_SPICE) -> Path:
     if not head or tuple(head.group(1).split()) != PINS:
         raise LayoutError(f"{out}: no '.subckt bandgap VDD VSS VREF' line")
     return out
+
+
+def cap_check(rc: Path = RC_SPICE) -> dict:
+    """Every net's total capacitance in the RC netlist against the plain extraction of the
+    same layout (lvs_extract(caps=True)): {'nets', 'bad': {net: (plain, rc)}, 'worst': (net,
+    plain, rc) by absolute difference, 'raw_bad': nets extresist's own output gets wrong}."""
+    from .ldo_layout import cap_mismatch, net_caps
+
+    plain = lvs_extract(tag="plain", caps=True)
+    a, b = net_caps(plain, None), net_caps(rc, None)
+    worst = max((n for n in a if n != "VSS"), key=lambda n: abs(a[n] - b.get(n, 0.0)))
+    raw = OUT / "rc" / "bandgap_rc_raw.spice"
+    return {"nets": len(a), "bad": cap_mismatch(rc, plain), "worst": (worst, a[worst], b.get(worst, 0.0)),
+            "raw_bad": cap_mismatch(raw, plain) if raw.is_file() else {}}
 
 
 def drop_negative_caps(text: str) -> tuple[str, list[str]]:
@@ -621,6 +637,7 @@ def report(faults: bool = True, sim: bool = True, benches: bool = True) -> Path:
     merged = re.findall(r"^Number of devices: *(\d+).*\|Number of devices: *(\d+)", rep_text, re.M)
     rc = extract()
     st = rc_stats(rc)
+    caps = cap_check(rc)
     ring = ringcheck()
     vref = rc_vref(rc) if sim else None
     start = rc_startup(rc) if sim else None
@@ -689,6 +706,11 @@ def report(faults: bool = True, sim: bool = True, benches: bool = True) -> Path:
              f"{'Circuits match uniquely, no property errors, pins match' if ok else 'FAIL: ' + lvs_probs} | {lvs_t:.1f} s |")
     L.append(f"| Ring and dummy check | {'all rings closed, each ring reaches the trunk of its own net alone (the pair ring: tail), dummy ring and end dummies present' if not ring else '; '.join(ring)} | {TIMES.get('ring_clean', 0):.1f} s |")
     L.append(f"| RC extraction -> build/layout/bandgap_rc.spice | {st['X']} devices, {st['R']} R, {st['C']} C | {TIMES.get('rc_extract', 0):.1f} s |")
+    wn, wp, wr = caps["worst"]
+    L.append(f"| Capacitance of every net, RC netlist against the plain extraction (3 % or 2 fF) | "
+             f"{caps['nets'] - 1 - len(caps['bad'])} of {caps['nets'] - 1} nets within (VSS aside); worst {wn}: "
+             f"{wr:.1f} against {wp:.1f} fF; extresist's own output: {len(caps['raw_bad'])} nets outside | "
+             f"{TIMES.get('caps_extract_plain', 0):.1f} s |")
     if vref is not None:
         L.append(f"| Extracted netlist, tt 27 C 3.3 V, start-up transient | VREF = {vref:.4f} V"
                  + (f" (schematic {vref_sch:.4f} V)" if vref_sch else "") + f" | {TIMES.get('sim_bandgap_rc', 0):.1f} s |")
@@ -757,7 +779,8 @@ def report(faults: bool = True, sim: bool = True, benches: bool = True) -> Path:
     L.append("- RC netlist: the VSS net (substrate and tap mesh, about 12000 resistors) is left lumped "
              "(`extresist ignore VSS`); measured on this layout (v2, high_po resistors): with it VREF moved by "
              "less than 1 uV and the start-up deck ran 2.4x slower. "
-             f"Negative capacitances from extresist are dropped ({TIMES.get('rc_negative_caps', 0):.0f} this run; "
+             "A negative share of extresist's capacitance to ground counts as zero in the rescale; negative "
+             f"capacitances still left are dropped ({TIMES.get('rc_negative_caps', 0):.0f} this run; "
              "listed at the top of the netlist): with one of -20 fF ngspice stalled at 138 us of the "
              "2.5 V start-up bench.")
     ptat = ("- PTAT path: e1 (M1 drain, Q1, MP2 gate) and m (M2 drain, R1, MP1 gate) run on neighbouring "
@@ -769,6 +792,11 @@ def report(faults: bool = True, sim: bool = True, benches: bool = True) -> Path:
                  f"to 1 mOhm it gives {vref_short:.4f} V, so the wiring resistance accounts for "
                  f"{1e3 * (vref_short - vref):.1f} mV of it.")
     L.append(ptat)
+    L.append(f"- Net names: every net of the layout ({TIMES.get('named_nets', 0):.0f}) carries its schematic name, one "
+             "label per net in the top cell (on its bus trunk, or on its track for a net local to one channel); "
+             "extresist drops the coupling capacitors of an unnamed net it splits.  The RC netlist's capacitors to "
+             "ground are rescaled to the plain extraction's (extresist writes a split net's capacitance twice; "
+             "impar.ldo_layout.fix_extresist_caps, a negative share counted as zero).")
     L.append("- The MiM array sits beside the other blocks, not over them.")
     L.append("")
     L.append(f"Total time of this report: {total:.0f} s.")

@@ -327,7 +327,10 @@ def fix_extresist_caps(text: str, res_ext: str, ext: str, ground: str = "VSS",
     for m in re.finditer(r'^rnode "([^"]+)" \S+ ([\d.eE+-]+)', res_ext, re.M):
         # a sub-node is its net's name with extresist's suffix .nK / .tK (a flat net name
         # may hold dots of its own: xbg.bg_pnp_0/Q1_0.Emitter in the top macro)
-        base = re.sub(r"\.[nt]\d+$", "", m.group(1))
+        # (xbg.n1 of the top macro -- the bandgap amplifier's net n1 -- is a net, not a
+        # sub-node of a net xbg: a name the .ext file declares is kept whole)
+        full = m.group(1)
+        base = full if full in gnd or full in canon else re.sub(r"\.[nt]\d+$", "", full)
         net = canon.get(base, base)
         name = net + m.group(1)[len(base):]
         if name not in rn:
