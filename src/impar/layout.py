@@ -104,20 +104,47 @@ def generator_netlist(out: Path | None = None) -> Path:
     one line per kit device, named by its leaf instance (XR1[3] -> XR1_3), nets by their
     top-level name or their leaf name inside the sub-block (xea.n1 -> n1, r1[2] -> r1_2).
     The dummies are left out: the generator draws its own (PNP ring, resistor row ends),
-    and LVS compares them with the schematic's QD / RD arrays."""
+    and LVS compares them with the schematic's QD / RD arrays.
+
+    The generator names every net of the layout by a label with this name (bandgap.tcl),
+    so a name must stand for one net of the flat schematic: a leaf name that two nets
+    share (xea.n1 and xstart.n1), or that a top-level net has, takes its instance path
+    (xstart_n1), and the names are checked unique (case-insensitively, as netgen reads them)."""
     from .flat import flatten
 
     text = lvs_netlist().read_text()
     pins = {p.lower(): p for p in PINS}
     models = {m.lower(): m for m in re.findall(r"sky130_fd_pr__\w+", text)}    # flatten lower-cases
+    insts = list(flatten(text, "bandgap"))
+    flat = sorted({n for i in insts for n in i.nodes})
+
+    def tcl(n: str) -> str:
+        # brackets become _n (TRIM[2] -> TRIM_2, r1[2] -> r1_2): the generator is Tcl, where [ ] substitute
+        return re.sub(r"\[(\d+)\]", r"_\1", n)
+
+    leaves: dict[str, list[str]] = {}
+    for n in flat:
+        leaves.setdefault(tcl(n.rsplit(".", 1)[-1]).lower(), []).append(n)
+    names: dict[str, str] = {}
+    for n in flat:
+        if "." not in n:                       # a top-level net (pins upper case)
+            names[n] = tcl(pins.get(n, n))
+        elif len(leaves[tcl(n.rsplit(".", 1)[-1]).lower()]) == 1:
+            names[n] = tcl(n.rsplit(".", 1)[-1])
+        else:
+            names[n] = tcl(n.replace(".", "_"))
+    owner: dict[str, str] = {}
+    for n, name in names.items():
+        if not re.fullmatch(r"[A-Za-z]\w*", name):
+            raise LayoutError(f"net {n}: layout name {name!r} is not a plain word")
+        if owner.setdefault(name.lower(), n) != n:
+            raise LayoutError(f"nets {owner[name.lower()]} and {n} would both be named {name} in the layout")
 
     def net(n: str) -> str:
-        leaf = n.rsplit(".", 1)[-1]
-        # brackets become _n (TRIM[2] -> TRIM_2): the generator is Tcl, where [ ] substitute
-        return re.sub(r"\[(\d+)\]", r"_\1", pins.get(leaf, leaf))
+        return names[n]
 
     lines, seen = [], set()
-    for i in flatten(text, "bandgap"):
+    for i in insts:
         leaf = i.name.rsplit(".", 1)[-1].upper()
         if DUMMY.match(leaf):
             continue
@@ -148,6 +175,8 @@ def build() -> Path:
     if "BG_SAVED" not in p.stdout or not (MAG / "bandgap.mag").is_file():
         raise LayoutError(f"layout generation failed: {_tail_error(p)} (see {MAG}/bandgap.log)")
     (MAG / "bandgap.log").rename(OUT / "generate.log")
+    m = re.search(r"^BG_NAMED (\d+) nets", p.stdout, re.M)
+    TIMES["named_nets"] = int(m.group(1)) if m else 0
     _stable_timestamps()
     gds()
     return MAG / "bandgap.mag"
@@ -218,12 +247,15 @@ def schematic_dummies() -> int:
                if DUMMY.match(i.name.rsplit(".", 1)[-1].upper()))
 
 
-def lvs_extract(mag_dir: Path = MAG, tag: str = "clean") -> Path:
-    work = OUT / "lvs" / tag
+def lvs_extract(mag_dir: Path = MAG, tag: str = "clean", caps: bool = False) -> Path:
+    """The flat layout netlist (devices only; with `caps` also its capacitance, no resistance:
+    the plain extraction the RC netlist's capacitance is checked against)."""
+    work = OUT / ("caps" if caps else "lvs") / tag
     out = work / "bandgap_lay.spice"
     if out.exists():
         out.unlink()
-    p, _ = _magic("extract_lvs.tcl", work, {"BG_MAG": str(mag_dir), "BG_OUT": str(out)}, what=f"lvs_extract_{tag}")
+    p, _ = _magic("extract_lvs.tcl", work, {"BG_MAG": str(mag_dir), "BG_OUT": str(out), "BG_CAPS": "1" if caps else "0"},
+                  what=f"{'caps' if caps else 'lvs'}_extract_{tag}")
     if not out.is_file():
         raise LayoutError(f"LVS extraction failed: {_tail_error(p)} (see {work})")
     return out
@@ -284,11 +316,20 @@ def extract(mag_dir: Path = MAG, out: Path = RC_SPICE) -> Path:
     work = OUT / "rc"
     if work.exists():
         shutil.rmtree(work)
-    p, _ = _magic("extract_rc.tcl", work, {"BG_MAG": str(mag_dir), "BG_OUT": str(out)}, what="rc_extract")
-    if not out.is_file():
+    raw = work / "bandgap_rc_raw.spice"
+    p, _ = _magic("extract_rc.tcl", work, {"BG_MAG": str(mag_dir), "BG_OUT": str(raw)}, what="rc_extract")
+    if not raw.is_file():
         raise LayoutError(f"RC extraction failed: {_tail_error(p)} (see {work})")
-    text = out.read_text()
-    text = re.sub(r"^\.end\s*$", "", text, flags=re.M)      # includable
+    text = re.sub(r"^\.end\s*$", "", raw.read_text(), flags=re.M)      # includable
+    # extresist writes a split net's capacitance twice: scaled back to the plain extraction's
+    # (the LDO's fix, impar.ldo_layout.fix_extresist_caps; tests/test_layout.py checks every net)
+    from .ldo_layout import fix_extresist_caps
+
+    # (a negative share of extresist's counts as zero: dropped afterwards, it would leave its net high)
+    text, fixed = fix_extresist_caps(text, (work / "bandgap.res.ext").read_text(), (work / "bandgap.ext").read_text(),
+                                     clip_negative=True)
+    (work / "extresist_caps.json").write_text(json.dumps(fixed, indent=1))
+    TIMES["rc_caps_rescaled_nets"] = len(fixed)
     text, dropped = drop_negative_caps(text)
     out.write_text(text)
     TIMES["rc_negative_caps"] = len(dropped)
@@ -296,6 +337,20 @@ def extract(mag_dir: Path = MAG, out: Path = RC_SPICE) -> Path:
     if not head or tuple(head.group(1).split()) != PINS:
         raise LayoutError(f"{out}: no '.subckt bandgap VDD VSS VREF' line")
     return out
+
+
+def cap_check(rc: Path = RC_SPICE) -> dict:
+    """Every net's total capacitance in the RC netlist against the plain extraction of the
+    same layout (lvs_extract(caps=True)): {'nets', 'bad': {net: (plain, rc)}, 'worst': (net,
+    plain, rc) by absolute difference, 'raw_bad': nets extresist's own output gets wrong}."""
+    from .ldo_layout import cap_mismatch, net_caps
+
+    plain = lvs_extract(tag="plain", caps=True)
+    a, b = net_caps(plain, None), net_caps(rc, None)
+    worst = max((n for n in a if n != "VSS"), key=lambda n: abs(a[n] - b.get(n, 0.0)))
+    raw = OUT / "rc" / "bandgap_rc_raw.spice"
+    return {"nets": len(a), "bad": cap_mismatch(rc, plain), "worst": (worst, a[worst], b.get(worst, 0.0)),
+            "raw_bad": cap_mismatch(raw, plain) if raw.is_file() else {}}
 
 
 def drop_negative_caps(text: str) -> tuple[str, list[str]]:
@@ -582,6 +637,7 @@ def report(faults: bool = True, sim: bool = True, benches: bool = True) -> Path:
     merged = re.findall(r"^Number of devices: *(\d+).*\|Number of devices: *(\d+)", rep_text, re.M)
     rc = extract()
     st = rc_stats(rc)
+    caps = cap_check(rc)
     ring = ringcheck()
     vref = rc_vref(rc) if sim else None
     start = rc_startup(rc) if sim else None
@@ -650,6 +706,11 @@ def report(faults: bool = True, sim: bool = True, benches: bool = True) -> Path:
              f"{'Circuits match uniquely, no property errors, pins match' if ok else 'FAIL: ' + lvs_probs} | {lvs_t:.1f} s |")
     L.append(f"| Ring and dummy check | {'all rings closed, each ring reaches the trunk of its own net alone (the pair ring: tail), dummy ring and end dummies present' if not ring else '; '.join(ring)} | {TIMES.get('ring_clean', 0):.1f} s |")
     L.append(f"| RC extraction -> build/layout/bandgap_rc.spice | {st['X']} devices, {st['R']} R, {st['C']} C | {TIMES.get('rc_extract', 0):.1f} s |")
+    wn, wp, wr = caps["worst"]
+    L.append(f"| Capacitance of every net, RC netlist against the plain extraction (3 % or 2 fF) | "
+             f"{caps['nets'] - 1 - len(caps['bad'])} of {caps['nets'] - 1} nets within (VSS aside); worst {wn}: "
+             f"{wr:.1f} against {wp:.1f} fF; extresist's own output: {len(caps['raw_bad'])} nets outside | "
+             f"{TIMES.get('caps_extract_plain', 0):.1f} s |")
     if vref is not None:
         L.append(f"| Extracted netlist, tt 27 C 3.3 V, start-up transient | VREF = {vref:.4f} V"
                  + (f" (schematic {vref_sch:.4f} V)" if vref_sch else "") + f" | {TIMES.get('sim_bandgap_rc', 0):.1f} s |")
@@ -718,7 +779,8 @@ def report(faults: bool = True, sim: bool = True, benches: bool = True) -> Path:
     L.append("- RC netlist: the VSS net (substrate and tap mesh, about 12000 resistors) is left lumped "
              "(`extresist ignore VSS`); measured on this layout (v2, high_po resistors): with it VREF moved by "
              "less than 1 uV and the start-up deck ran 2.4x slower. "
-             f"Negative capacitances from extresist are dropped ({TIMES.get('rc_negative_caps', 0):.0f} this run; "
+             "A negative share of extresist's capacitance to ground counts as zero in the rescale; negative "
+             f"capacitances still left are dropped ({TIMES.get('rc_negative_caps', 0):.0f} this run; "
              "listed at the top of the netlist): with one of -20 fF ngspice stalled at 138 us of the "
              "2.5 V start-up bench.")
     ptat = ("- PTAT path: e1 (M1 drain, Q1, MP2 gate) and m (M2 drain, R1, MP1 gate) run on neighbouring "
@@ -730,6 +792,11 @@ def report(faults: bool = True, sim: bool = True, benches: bool = True) -> Path:
                  f"to 1 mOhm it gives {vref_short:.4f} V, so the wiring resistance accounts for "
                  f"{1e3 * (vref_short - vref):.1f} mV of it.")
     L.append(ptat)
+    L.append(f"- Net names: every net of the layout ({TIMES.get('named_nets', 0):.0f}) carries its schematic name, one "
+             "label per net in the top cell (on its bus trunk, or on its track for a net local to one channel); "
+             "extresist drops the coupling capacitors of an unnamed net it splits.  The RC netlist's capacitors to "
+             "ground are rescaled to the plain extraction's (extresist writes a split net's capacitance twice; "
+             "impar.ldo_layout.fix_extresist_caps, a negative share counted as zero).")
     L.append("- The MiM array sits beside the other blocks, not over them.")
     L.append("")
     L.append(f"Total time of this report: {total:.0f} s.")
