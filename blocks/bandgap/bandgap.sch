@@ -4,9 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {bandgap: 1.22 V reference (v2)  VDD 2.5-5.5 V, about 7 uA} -1100 -700 0 0 0.55 0.55 {}
-T {VREF = VBE(Q3) + (R2/R1) x dVBE(Q1 : 8 x Q2).  The error amplifier holds e1 = m;
-its output stage sets the mirror gate pg, so M1 = M2 = M3 carry dVBE / R1.} -1100 -640 0 0 0.35 0.35 {}
+T {bandgap: 1.238 V reference (v3)  VDD 2.5-5.5 V, about 9 uA} -1100 -700 0 0 0.55 0.55 {}
+T {VREF = (VBE(Q3) + R2 x I) / (1 + R2/Rc), I from dVBE(Q1 : 8 x Q2) across R1 with Rx's curvature
+term (bandgap_core).  The error amplifier holds e1 = m; its output stage sets the mirror gate pg,
+so the cascoded legs M1, M2, M3 carry the same current I.} -1100 -640 0 0 0.35 0.35 {}
 C {bandgap/bandgap_start.sym} -800 0 0 0 {name=xstart}
 C {bandgap/bandgap_ea.sym} -250 0 0 0 {name=xea}
 C {bandgap/bandgap_mirror.sym} 400 -250 0 0 {name=xmir}
@@ -68,15 +69,20 @@ C {bandgap/bandgap_trim.sym} 750 250 0 1 {name=xtrim}
 N 540 230 590 230 {}
 N 590 230 590 210 {}
 N 590 210 630 210 {}
-C {devices/lab_wire.sym} 600 210 0 0 {name=l11 sig_type=std_logic lab=r2b}
-N 540 270 590 270 {}
-N 590 270 590 290 {}
-N 590 290 630 290 {}
-C {devices/lab_wire.sym} 600 290 0 0 {name=l12 sig_type=std_logic lab=e3}
+C {devices/lab_wire.sym} 600 210 0 0 {name=l11 sig_type=std_logic lab=rcb}
+N 630 290 600 290 {}
+C {devices/lab_pin.sym} 600 290 0 0 {name=l12 sig_type=std_logic lab=VSS}
 N 750 150 750 120 {}
 C {devices/lab_pin.sym} 750 120 3 0 {name=l13 sig_type=std_logic lab=VDD}
 N 750 350 750 500 {}
 N 870 250 950 250 {}
 C {devices/ipin.sym} 950 250 0 1 {name=p4 lab=TRIM[2:0]}
-T {TRIM[2:0]: 3-bit trim of R2 (issue 14), two's complement,
-000 (all low) = the untrimmed centre} 800 140 0 0 0.3 0.3 {}
+T {TRIM[2:0]: 3-bit trim of the output divider Rc (issue 14),
+two's complement, 000 (all low) = the untrimmed centre} 800 140 0 0 0.3 0.3 {}
+N 540 -210 600 -210 {}
+C {devices/lab_pin.sym} 600 -210 0 1 {name=l14 sig_type=std_logic lab=nd}
+N 500 -150 500 -120 {}
+C {devices/lab_pin.sym} 500 -120 0 1 {name=l15 sig_type=std_logic lab=VSS}
+T {nd: the cascode bias
+copies the amplifier's
+load current} 620 -240 0 0 0.25 0.25 {}

@@ -4,17 +4,21 @@ K {}
 V {}
 S {}
 E {}
-T {bandgap_core: PNP pair 1 : 8 (Q1, Q2), PTAT resistor R1, output resistor R2, Q3} -300 -560 0 0 0.5 0.5 {}
-T {VREF = VBE(Q3) + (R2/R1) dVBE, dVBE = VBE(Q1) - VBE(Q2) = (kT/q) ln 8.
-R1[3:0]: 4 units, m -> e2;  R2[39:0]: 40 units, VREF -> r2b, then the trim
-(bandgap_trim, 4 units at code 000) to e3;  res_high_po_0p69 (the resistor whose tempco
-the kit models, docs/port-notes.md), R1 and R2 units alike, L = 28.0 um; one vector instance per string,
-the bus labels on its ends chain the units in series.} -300 -500 0 0 0.3 0.3 {}
+T {bandgap_core: PNP pair 1 : 8 (Q1, Q2), PTAT resistor R1, curvature resistor Rx, R2, Q3, output divider Rc} -300 -760 0 0 0.5 0.5 {}
+T {VREF = (VBE(Q3) + R2 x I) / (1 + R2/Rc), with I x R1 = Vt ln 8 - Vt ln(1 - VBE(Q2)/(Rx x I)) (the loop holds e1 = m):
+R1[3:0]: 4 units, m -> e2 (the PTAT resistor);  Rx[67:0]: 68 units, e2 -> VSS: Q2 carries I - VBE(Q2)/Rx,
+and the second term, convex in T, cancels VBE(Q3)'s curvature (issue 11);
+R2[66:0]: 67 units, VREF -> e3 (Q3's emitter);  Rc[123:0]: 124 units, VREF -> rcb, then the trim
+(bandgap_trim, 4 units at code 000) to VSS: an output divider that brings the corrected
+zero-TC point back to 1.238 V, and a trim that scales VREF (constant per code, no tilt: issue 14).
+res_high_po_0p69 (the resistor whose tempco the kit models, docs/port-notes.md); R1, Rx, Rc units
+alike (L 28.0 um), R2's units L 28.255 um; one vector instance per string, the bus labels
+on its ends chain the units in series.} -300 -700 0 0 0.3 0.3 {}
 T {Dummies as in the layout (blocks/bandgap/layout):
 QD[19:0]: the PNP ring around the 3x4 core (18) and the two free
 core sites (2): emitter, base and collector on VSS.
 RD[7:0]: one dummy unit (L 28.0) at each end of the
-four resistor rows: both ends and body on VSS.} 780 -500 0 0 0.3 0.3 {}
+four resistor rows: both ends and body on VSS.} 1150 -700 0 0 0.3 0.3 {}
 C {devices/ipin.sym} 0 -380 0 0 {name=p1 lab=e1}
 C {devices/ipin.sym} 300 -380 0 0 {name=p2 lab=m}
 C {devices/iopin.sym} 600 -380 0 0 {name=p3 lab=VREF}
@@ -24,13 +28,13 @@ N 0 -380 0 170 {}
 C {sky130_fd_pr/pnp_05v5.sym} 280 200 0 0 {name=Q2 model=pnp_05v5_W3p40L3p40 m=8 spiceprefix=X}
 C {sky130_fd_pr/pnp_05v5.sym} 580 200 0 0 {name=Q3 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p69.sym} 300 -150 0 0 {name=R1[3:0] L=28.0 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p69.sym} 600 -150 0 0 {name=R2[39:0] L=28.0 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 600 -150 0 0 {name=R2[66:0] L=28.255 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -180 0 0 {name=l5 sig_type=std_logic lab=m,r1[2:0]}
 C {devices/lab_pin.sym} 300 -120 0 0 {name=l6 sig_type=std_logic lab=r1[2:0],e2}
 N 280 -150 250 -150 {}
 C {devices/lab_pin.sym} 250 -150 0 0 {name=l7 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 600 -180 0 0 {name=l8 sig_type=std_logic lab=VREF,r2[38:0]}
-C {devices/lab_pin.sym} 600 -120 0 0 {name=l9 sig_type=std_logic lab=r2[38:0],r2b}
+C {devices/lab_pin.sym} 600 -180 0 0 {name=l8 sig_type=std_logic lab=VREF,r2[65:0]}
+C {devices/lab_pin.sym} 600 -120 0 0 {name=l9 sig_type=std_logic lab=r2[65:0],e3}
 N 580 -150 550 -150 {}
 C {devices/lab_pin.sym} 550 -150 0 0 {name=l10 sig_type=std_logic lab=VSS}
 N 300 -380 300 -240 {}
@@ -75,7 +79,17 @@ N 830 400 900 400 {}
 N 900 400 1150 400 {}
 N 1150 400 1200 400 {}
 N 1200 400 1300 400 {}
-C {devices/iopin.sym} 760 -120 0 0 {name=p6 lab=r2b}
-C {devices/iopin.sym} 760 100 0 0 {name=p7 lab=e3}
-N 600 100 760 100 {}
-T {r2b, e3: to the trim (bandgap_trim)} 640 -160 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/res_high_po_0p69.sym} 420 100 0 0 {name=Rx[67:0] L=28.0 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 420 70 0 1 {name=l15 sig_type=std_logic lab=e2,rx[66:0]}
+C {devices/lab_pin.sym} 420 130 0 1 {name=l16 sig_type=std_logic lab=rx[66:0],VSS}
+N 400 100 370 100 {}
+C {devices/lab_pin.sym} 370 100 0 0 {name=l17 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 950 -150 0 0 {name=Rc[123:0] L=28.0 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 950 -180 0 1 {name=l18 sig_type=std_logic lab=VREF,rc[122:0]}
+C {devices/lab_pin.sym} 950 -120 0 1 {name=l19 sig_type=std_logic lab=rc[122:0],rcb}
+N 930 -150 900 -150 {}
+C {devices/lab_pin.sym} 900 -150 0 0 {name=l20 sig_type=std_logic lab=VSS}
+C {devices/iopin.sym} 1250 -120 0 0 {name=p6 lab=rcb}
+T {rcb (joined by its name, as the strings' ends):
+to the trim (bandgap_trim), whose other end is on VSS} 980 -80 0 0 0.25 0.25 {}

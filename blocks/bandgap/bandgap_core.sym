@@ -24,11 +24,9 @@ L 4 0 100 0 80 {}
 B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
 T {VSS} 4 64 0 0 0.2 0.2 {}
 L 4 140 -20 120 -20 {}
-B 5 137.5 -22.5 142.5 -17.5 {name=r2b dir=inout}
-T {r2b} 115 -26 0 1 0.2 0.2 {}
-L 4 140 20 120 20 {}
-B 5 137.5 17.5 142.5 22.5 {name=e3 dir=inout}
-T {e3} 115 14 0 1 0.2 0.2 {}
+B 5 137.5 -22.5 142.5 -17.5 {name=rcb dir=inout}
+T {rcb} 115 -26 0 1 0.2 0.2 {}
 T {bandgap_core
-PNP 1:8 + R1, R2} 0 -20 0 0 0.3 0.3 {hcenter=true}
+PNP 1:8, R1, Rx,
+R2, Rc} 0 -20 0 0 0.3 0.3 {hcenter=true}
 T {@name} -120 -102 0 0 0.2 0.2 {}

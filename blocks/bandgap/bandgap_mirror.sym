@@ -29,7 +29,13 @@ T {m} 4 64 0 0 0.2 0.2 {}
 L 4 60 100 60 80 {}
 B 5 57.5 97.5 62.5 102.5 {name=VREF dir=out}
 T {VREF} 64 64 0 0 0.2 0.2 {}
+L 4 140 40 120 40 {}
+B 5 137.5 37.5 142.5 42.5 {name=nd dir=in}
+T {nd} 115 34 0 1 0.2 0.2 {}
+L 4 100 100 100 80 {}
+B 5 97.5 97.5 102.5 102.5 {name=VSS dir=inout}
+T {VSS} 96 64 0 1 0.2 0.2 {}
 T {bandgap_mirror
-PMOS mirror
-from VDD} 0 -20 0 0 0.3 0.3 {hcenter=true}
+PMOS mirror from VDD,
+cascoded} 0 -20 0 0 0.3 0.3 {hcenter=true}
 T {@name} -120 -102 0 0 0.2 0.2 {}
