@@ -32,12 +32,36 @@ def test_solved_ratio_zeroes_the_simulated_slope(h):
 
 
 def test_schematic_ratio_follows_the_analysis(h):
-    """The schematic's effective K is within 1.5 % of the hand analysis's min-TC ratio (the R2
-    unit length is then set by simulation over corners and supplies), and costs at most 3 ppm/C
-    of hand TC there."""
+    """The schematic's R2/R1 is within 1.5 % of the core model's min-TC ratio (R2's unit length
+    is then set by simulation over corners and supplies) and costs at most 3 ppm/C of hand TC."""
     b = h["balance"]
-    assert abs(b["k_effective_schematic"] / b["k_min_tc"] - 1) < 0.015
-    assert b["tc_effective"] - b["tc_min"] < 3.0
+    assert abs(b["k_schematic"] / b["k_min_tc"] - 1) < 0.015
+    assert b["tc_schematic"] - b["tc_min"] < 3.0
+
+
+def test_curvature_correction_by_hand(h):
+    """v3 (issue 11): the core model shows what the correction buys.  Without Rx and Rc the best
+    ratio leaves VBE's curvature (the v2 figure, about 21 ppm/C); with both, under 8 ppm/C at
+    1.2-1.3 V; Rx alone reaches a low TC only far from 1.24 V (not asserted: reported)."""
+    b = h["balance"]
+    assert 15 < b["tc_uncorrected"] < 30 and b["tc_min"] < 8.0
+    assert 1.2 < b["vref27_schematic"] < 1.3
+
+
+def test_core_model_agrees_with_the_block(h):
+    """Cross-check of the hand model against the simulated block (tt 27 C 3.3 V): the amplifier's
+    systematic offset, which the model leaves out, is under 0.1 mV, and the model's VREF is the
+    block's within 2 mV."""
+    b = h["balance"]
+    assert abs(b["amp_offset_uv"]) < 100
+    assert abs(b["vref27_schematic"] - b["vref27_block"]) < 2e-3
+
+
+def test_cascodes_remove_the_mirror_ratio_error(h):
+    """The cascodes hold M1's and M3's Vsd within 20 mV of each other, so the ratio error that
+    v2 designed around (1.7 %) is under 0.1 %."""
+    b = h["balance"]
+    assert abs(b["vsd_m1_m3_v"][0] - b["vsd_m1_m3_v"][1]) < 0.02 and abs(b["mirror_ratio_error_pct"]) < 0.1
 
 
 def test_resistor_tempco_is_measured_on_the_kit(h):

@@ -14,7 +14,9 @@ let vr = v(vref)[n]
 * 4 us before the end, by time (a point count would follow the step)
 meas tran vr2 find v(vref) at=56u
 let idd = i(VDD)[n]
-echo "@r vref=$&vr vref_early=$&vr2 idd=$&idd"
+* the amplifier's input difference e1 - m as it settles (its systematic offset, for the core model)
+let voff = v(xdut.e1)[n] - v(xdut.m)[n]
+echo "@r vref=$&vr vref_early=$&vr2 idd=$&idd voff=$&voff"
 * small-signal parameters of the devices at the last (settled) time point
 * one line per device: @r dev=<name> id=... gm=... gds=...
 {PROBES}

@@ -12,8 +12,9 @@ Thesis = ../shared/references/000_c9c02ce4a5fe4b3d.txt, cited by line.
 | oxide | thick-oxide 2.5-V MOS, minimum L 0.25 um (Table 4.9, 1696) | nfet/pfet_g5v0d10v5, minimum L 0.5 um, longest binned L 20 um | no device at minimum length: the matched devices use L = 20 um |
 | CTAT element | PMOS diode M14 (VREF_7) or a PNP (VREF_8) (1656) | pnp_05v5_W3p40L3p40, the kit's fixed vertical PNP (only two sizes exist) | VBE(27 C) = {vbe27:.3f} V, {vbe_slope:.2f} mV/K, curvature {vbe_curv:.2f} uV/K^2 at {i0:.2f} uA (fitted VG0 = {vg0:.3f} V, eta = {eta:.2f}) |
 | PTAT generator | self-cascode MOS pair at minimum L (1656, Table 4.9), which the thesis's own silicon blames for the +12 % dose shift (3403, 3411, 3415) and whose bias gives only -27 dB PSR (1820) | dVBE of a 1:{n} pnp_05v5 pair across R1, forced by an error amplifier; mirrors referenced to VDD through a diode (M0) | dVBE = {dvbe27:.2f} mV at 27 C against kT/q ln{n} = {dvbe27_th:.2f} mV ({dvbe_err:+.2f} %); no MOS threshold difference in the PTAT term, so the thesis's dominant dose mechanism (parasitic edge devices of a minimum-L self-cascode) is removed from it |
-| resistors | R_PTAT about 100 kOhm for 357 nA (1660) | {rmodel} units: R1 = {r1_units} x L {r1_l:g} um ({r1:.1f} kOhm), R2 = {r2_units} x L {r2_l:g} um plus 4 trim units at code 000 (issue 14; {r2:.1f} kOhm), {r_area:.0f} um^2 of resistor | ratios of like units cancel the tempco, but the branch current does not: {i_m40:.2f} / {i_27:.2f} / {i_125:.2f} uA at -40/27/125 C (R(T)/R(27) = {rf_m40:.3f} / {rf_125:.3f}, measured on the kit model) |
-| resistor tempco | (not an issue in the thesis) | v1 used res_xhigh_po, whose tc1/tc2 the combined library ignores under ngspice (kit notes): its TC depended on which of two models one believed (42 ppm/C at the compromise). v2 (issue 11) uses res_high_po, a plain R model whose tempco ngspice applies: one model | the VBE3 slope shifts by Vt*d ln(1/R)/dT: the best ratio is K = {k_min:.3f} (hand box TC {tc_min:.1f} ppm/C; {tc_ptat:.1f} ppm/C if the current were truly PTAT); the design's resistor ratio {k_sch:.3f} gives an effective K = {k_eff:.3f} (see below), hand box TC {tc_eff:.1f} ppm/C |
+| resistors | R_PTAT about 100 kOhm for 357 nA (1660) | {rmodel} units: R1 = {r1_units} x L {r1_l:g} um ({r1:.1f} kOhm), Rx = {rx_units} x L {rx_l:g} um ({rx:.0f} kOhm), R2 = {r2_units} x L {r2_l:g} um ({r2:.1f} kOhm), Rc = {rc_units} x L {rc_l:g} um plus 4 trim units of L {trim_l:g} um at code 000 ({rc:.0f} kOhm), {r_area:.0f} um^2 of resistor | ratios of like units cancel the tempco, but the branch current does not: {i_m40:.2f} / {i_27:.2f} / {i_125:.2f} uA at -40/27/125 C (R(T)/R(27) = {rf_m40:.3f} / {rf_125:.3f}, measured on the kit model) |
+| resistor tempco | (not an issue in the thesis) | v1 used res_xhigh_po, whose tc1/tc2 the combined library ignores under ngspice (kit notes): its TC depended on which of two models one believed (42 ppm/C at the compromise). Since v2 (issue 11) res_high_po, a plain R model whose tempco ngspice applies: one model | the VBE3 slope shifts by Vt*d ln(1/R)/dT: the first-order core (VBE3 + K dVBE) is best at K = {k_first:.3f}, hand box TC {tc_first:.1f} ppm/C ({tc_ptat:.1f} ppm/C if the current were truly PTAT): VBE's curvature, which v3 corrects (below) |
+| curvature (v3, issue 11) | (none in the thesis's bandgaps) | Rx from Q2's emitter to VSS: Q2 carries I - VBE2/Rx, so I R1 = Vt ln 8 - Vt ln(1 - VBE2/(Rx I)), a term convex in T; the output divider Rc brings the zero-TC point back near 1.24 V: VREF = (VBE3 + I R2)/(1 + R2/Rc) | hand core model (kit VBE(T, I) and R(T), ideal amplifier; the block's own systematic offset is {amp_off:.1f} uV): {tc_unc:.1f} ppm/C without the correction (VREF {vref_unc:.3f} V), {tc_rx:.1f} ppm/C with Rx alone but only with R2 re-centred far from 1.24 V, {tc_min_v3:.1f} ppm/C with Rx and Rc at R2/R1 = {k_min:.3f}; the schematic's {k_sch:.3f}: {tc_sch:.1f} ppm/C at VREF {vref27:.4f} V (the block's start-up settles at {vref_blk:.4f} V) |
 | temperature range | -40 to 125 C (1727) | -40 to 125 C | same; box-method TC over 165 K |
 | regulator | VREF_9: zero-VTH NMOS pass device, 1 mA (1711) | PMOS pass (pfet_g5v0d10v5) capless LDO, 1.8 V, 0-5 mA, 100 pF cap_mim_m3_1 on chip | see the LDO section (docs/ldo-results.md) |
 | start-up | (self-biased current source, 1656-1660) | weak pull-up chain, release by the amplifier's load current, source follower into the amplifier output | chain current {chain_min:.2f} to {chain_max:.2f} uA over corners and 2.5-5.5 V; never injects when running (S held low by MS3) |
@@ -22,14 +23,14 @@ Thesis = ../shared/references/000_c9c02ce4a5fe4b3d.txt, cited by line.
 
 | row | brief | decision | reason from the analysis |
 |---|---|---|---|
-| VREF | near 1.2 V | held to 1.17-1.25 V; nominal {vref_nom:.3f} V (+-10 mV) stated for the +-3 % yield window | the zero-TC point of pnp_05v5 at {i0:.2f} uA is VBE + K dVBE = {vref27:.3f} V (hand); corners move it by a few mV; the window leaves 3 sigma of the hand mismatch estimate |
+| VREF | near 1.2 V | held to 1.17-1.25 V; nominal {vref_nom:.3f} V (+-10 mV) stated for the +-3 % yield window | the v3 core's zero-TC point is set by the divider Rc: {vref27:.4f} V (hand) at the schematic's resistors; corners move it by a few mV; the window leaves 3 sigma of the hand mismatch estimate |
 | supply 2.5-5.5 V | confirmed | | amplifier headroom needs VBE(-40 C) + Vsg(pair, -40 C) + 0.2 V = {vdd_min:.2f} V worst corner, below 2.5 V |
-| Iq <= 20 uA | confirmed (design target 15 uA at 5.5 V) | | core {iq_core:.2f} uA at 27 C (3 branches of {ibranch:.2f} uA, M0 {im0:.2f} uA, tail {itail:.2f} uA) plus the start-up chain, at most {chain_max:.2f} uA |
-| TC <= 50 ppm/C | confirmed | | hand box TC {tc_eff:.1f} ppm/C at the design's effective ratio, all of it VBE's curvature: the design target of 20 ppm/C (issue 11) needs curvature correction (open, see below) |
-| line regulation <= 2 mV/V | confirmed | | M1, M2 and M3 see the same change of Vsd with VDD, so the loop, which holds M1 and M2 at dVBE/R1, cancels M3's change too; what is left is the mismatch of their output conductances |
-| PSRR >= 40 dB at 1 kHz | confirmed | | without the loop, M3's output conductance alone would give {psrr_dc:.0f} dB (gds3 (R2 + re3)); the gate of the mirror follows VDD through M0, and the loop adds its gain at 1 kHz on top |
+| Iq <= 20 uA | confirmed (design target 10 uA at 5.5 V) | | core {iq_core:.2f} uA at 27 C (3 branches of {ibranch:.2f} uA, M0 {im0:.2f} uA, tail {itail:.2f} uA, cascode bias {ibias:.2f} uA) plus the start-up chain, at most {chain_max:.2f} uA |
+| TC <= 50 ppm/C | confirmed | | hand box TC {tc_sch:.1f} ppm/C at the schematic's resistors with the curvature correction (v3; the first-order core leaves {tc_first:.1f} ppm/C) |
+| line regulation <= 2 mV/V | confirmed | | M1, M2 and M3 see the same change of Vsd with VDD, so the loop, which holds M1 and M2 at their current, cancels M3's change too; v2 kept an exponential remainder (impact ionisation at 4-5 V of Vsd), which v3's cascodes remove: they hold the legs' Vsd at {vsd_m1:.2f} / {vsd_m3:.2f} V (M1 / M3) |
+| PSRR >= 40 dB at 1 kHz | confirmed | | without the loop, M3's output conductance alone would give {psrr_dc_unc:.0f} dB (gds3 times VREF's impedance); under its cascode {psrr_dc:.0f} dB; the gate of the mirror follows VDD through M0, and the loop adds its gain at 1 kHz on top |
 | start-up <= 100 us | confirmed | | |
-| MC sigma <= 1 % | confirmed (design target 0.6 %) | | hand sigma {sigma_mv:.2f} mV = {sigma_pct:.2f} % from measured pair sigmas (offset gain K = {k_sch:.2f}): {terms} |
+| MC sigma <= 1 % | confirmed (design target 0.5 %, issue 11) | | hand sigma {sigma_mv:.2f} mV = {sigma_pct:.2f} % from measured pair sigmas and the core model's gains (offset to VREF {g_vos:.2f} V/V): {terms} |
 | yield >= 95 % at 2.5 V, -40 C | confirmed | | +-3 % is {yield_sigmas:.1f} hand sigmas |
 
 No active limit differs from the brief except where spec/ says so with its reason; after
@@ -37,27 +38,36 @@ this milestone the table is fixed (tests/test_spec.py).
 
 ## Where simulation moved the design
 
-- **Effective ratio.** M3's drain sits at VREF and M1's at VBE1, so M3 carries
-  {mirror_err:+.2f} % of M1's current (its gds times the Vsd difference): the effective K is
-  {k_eff:.3f} for a resistor ratio of {k_sch:.3f}. The hand analysis now includes this term
-  (`mirror_ratio_error_pct`).
-- **R2 from simulation.** The hand analysis puts the min-TC R2 unit at {r2_l_hand:.3f} um; the
-  schematic's units ({r2_l:g} um, 40 of them plus 4 trim units at code 000: the same total as
-  40 units of 29.3 um before the trim) minimise the worst TC of the simulated block over the CI
-  corners and the three supplies (23.8-25.1 ppm/C; v1 with res_xhigh_po: 42 ppm/C).
-- **Curvature.** The hand fit gives eta = {eta:.2f} for pnp_05v5 (a PTAT-biased VBE bends
-  more than the textbook eta of about 4), and res_high_po's positive tempco makes the branch
-  current rise more slowly than T, so the best ratio leaves {tc_min:.0f} ppm/C. Tried in
-  simulation (bandgap v2): a resistor from Q2's or from Q3's emitter to VSS subtracts a current
-  proportional to VBE from one device; to first order that rescales VBE's own term (curvature
-  included) rather than adding the Vt ln T term a correction needs, and the block measured
-  19-36 ppm/C with it. A correction needs a current with another temperature exponent (VREF/R
-  through a second amplifier, or a PTAT^2 term): open.
+- **Mirror ratio (v2 -> v3).** In v2 M3's drain sat at VREF and M1's at VBE1, so M3 carried
+  1.7 % less than M1 and the resistor ratio was set for an effective K. v3's cascodes hold both
+  legs' Vsd within {vsd_diff_mv:.1f} mV of each other: the ratio error is {mirror_err:+.3f} %.
+- **R2 from simulation.** The core model puts the min-TC R2/R1 at {k_min:.3f} (R2 unit L
+  {r2_l_hand:.3f} um); the schematic's {r2_units} units of {r2_l:g} um ({k_sch:.3f}) minimise the worst TC of the
+  simulated block over the CI corners and the three supplies.
+- **Curvature (v3).** The hand fit gives eta = {eta:.2f} for pnp_05v5 and res_high_po's positive
+  tempco makes the branch current rise more slowly than T: the first-order core cannot go below
+  {tc_first:.0f} ppm/C. Tried in v2: a resistor from Q2's or Q3's emitter to VSS at the design's VREF
+  (19-36 ppm/C). The core model shows why: Rx alone needs R2 re-centred so far that VREF moves
+  towards 2 V; with the divider Rc (VREF = (VBE3 + I R2)/(1 + R2/Rc)) the corrected curve lands
+  back at 1.24 V. Also weighed (build/scratch studies, not adopted): a Vt ln T term from a PNP at
+  constant current (needs a second amplifier or a Banba output: more mismatch gain), a resistor
+  ratio with a tempco (diffusion or n-well in R2: their sheets vary apart from res_high_po's, about
+  0.9 % of sigma on its own, and transients failed at 125 C).
+- **Trim (v3).** The trim moved from R2 (the PTAT gain: a tilt of about 10 ppm/C per code, since
+  the untrimmed spread is a constant offset) to the foot of Rc, where a code scales VREF by the
+  same fraction at every temperature (docs/trim-analysis.md).
 - **PSRR (v2).** The input pair's bodies were on VDD: its body effect made the tail follow VDD
   (0.21 V/V) and the pair's gate capacitance (about 4 pF) coupled that into e1 and m, where the
   loop cannot tell it from a change of the PTAT current: 46 dB at 1 kHz. With the bodies on the
-  tail (own n-well) the block gives 61-62 dB at 2.5 V. At 5.5 V the figure (47-57 dB) equals the
-  10-Hz one: there the mirror's output conductance at 4 V of Vsd differs between M3 and M1/M2.
+  tail (own n-well) the block gives 61-62 dB at 2.5 V. At 5.5 V the figure (47-57 dB) equalled the
+  10-Hz one, a DC effect.
+- **PSRR and line slope (v3).** The DC effect at 5.5 V was not the mirror's output conductance (it
+  cancels between the legs to first order) but its substrate current: impact ionisation grows
+  exponentially with Vsd, 0.44 % of the drain current in M1/M2 at 5 V (drains at VBE) against
+  0.09 % in M3 at 4.3 V (drain at VREF); switched off in the kit model, the ss 125 C slope at 5.5 V
+  fell from -4.0 to +0.25 mV/V (build/scratch study). Low-voltage cascodes under each leg, each in
+  its own n-well with its body on its source (its substrate current returns into its own leg),
+  hold the legs at a few hundred mV of Vsd.
 
 ## Emitter ratio
 
@@ -72,7 +82,11 @@ offset gain but needs a 5x5 or larger array.
 
 Pair sigmas measured by Monte Carlo of the kit models (tt_mm, {seeds} seeds) at the block's own
 currents: amplifier pair {s_dp:.3f} mV, stacked load {s_dn:.3f} mV, mirror {s_dm:.3f} mV, unit PNP {s_dq:.3f} mV,
-unit resistor {s_dr:.2f} %; gm pair/load/mirror {gm_p:.2f}/{gm_n:.2f}/{gm_m:.2f} uS.
+unit resistor {s_dr:.2f} %; gm pair/load/mirror {gm_p:.2f}/{gm_n:.2f}/{gm_m:.2f} uS. Each reaches VREF through the
+core model's gain (VREF's change per mV of amplifier offset, per relative current error of each mirror leg,
+per relative error of each resistor string), not through K alone: M2 sets both the PTAT current (through
+R1) and, against M3, the output current, which is why it weighs most (v2's budget missed that and read
+0.52 % against 0.59 % measured on 200 seeds).
 
 | contribution | sigma of VREF (mV) |
 |---|---|
