@@ -16,8 +16,9 @@ SUB_BLOCKS = {"bandgap_ea", "bandgap_core", "bandgap_mirror", "bandgap_start", "
 NFET, PFET = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"
 PNP, RES, MIM = "sky130_fd_pr__pnp_05v5_w3p40l3p40", "sky130_fd_pr__res_high_po_0p69", "sky130_fd_pr__cap_mim_m3_1"
 # model -> (instances, sum of m), dummies included
-# the trim (issue 14): 3 switches (m 11), 2 inverters, 7 units and 2 dummies of res_xhigh_po
-COUNTS = {PFET: (12, 37), NFET: (13, 64), PNP: (23, 30), RES: (61, 61), MIM: (1, 20)}
+# the trim (issue 14): 3 switches (m 12), 2 inverters, 7 units and 2 dummies; v3 (issue 11): the
+# cascodes M1C-M3C (3 x m 3), their bias MB, MNB and CB, the strings Rx and Rc
+COUNTS = {PFET: (16, 47), NFET: (14, 65), PNP: (23, 30), RES: (280, 280), MIM: (2, 21)}
 
 
 @pytest.fixture(scope="module")
@@ -65,17 +66,24 @@ def test_no_dangling_or_unnamed_net(sim):
 
 def test_loop_nets(sim):
     """The nets the loop-gain probe and the benches name: pg joins the output stage's
-    drain to the mirror gates (the probe's break), e1/m are the amplifier's inputs."""
+    drain to the mirror gates (the probe's break), e1/m are the amplifier's inputs; each leg
+    reaches its node through its cascode (gate pgc, body on its own source)."""
     by = {i.name: i for i in flat.flatten(sim, "bandgap")}
     assert by["xea.xmcsa"].nodes[0] == "pg" and by["xmir.xm0"].nodes[:2] == ["pg", "pg"]
     assert all(by[f"xmir.{m}"].nodes[1] == "pg" for m in ("xm1", "xm2", "xm3", "xm4"))
     assert by["xea.xmp2"].nodes[1] == "e1" and by["xea.xmp1"].nodes[1] == "m"
-    assert by["xcore.xq1"].nodes[2] == "e1" and by["xmir.xm3"].nodes[0] == "vref"
+    assert by["xcore.xq1"].nodes[2] == "e1"
+    for leg, out in (("1", "e1"), ("2", "m"), ("3", "vref")):
+        top, casc = by[f"xmir.xm{leg}"], by[f"xmir.xm{leg}c"]
+        x = f"xmir.x{leg}"
+        assert top.nodes[0] == x and casc.nodes == [out, "xmir.pgc", x, x], (top.nodes, casc.nodes)
+    assert by["xmir.xmb"].nodes[:3] == ["xmir.pgc", "xmir.pgc", "vdd"] and by["xmir.xmnb"].nodes[:2] == ["xmir.pgc", "nd"]
 
 
 def test_resistor_strings(sim):
-    """R1: 4 units m -> e2, R2: 40 units VREF -> r2b, then the trim's 7 units r2b -> e3,
-    each a two-terminal link in series."""
+    """R1: 4 units m -> e2; Rx: e2 -> VSS; R2: VREF -> e3 (Q3); Rc: VREF -> rcb, then the trim's
+    7 units rcb -> VSS; each a two-terminal link in series.  The unit counts are the schematic's
+    (the test holds the topology, the counts are printed)."""
     insts = [i for i in flat.flatten(sim, "bandgap") if i.model == RES and "xrd[" not in i.name
              and "xrtd[" not in i.name]
     adj = defaultdict(list)
@@ -85,8 +93,8 @@ def test_resistor_strings(sim):
         adj[a].append(b)
         adj[b].append(a)
 
-    def hops(start, stop):
-        seen, front, k = {start}, [start], 0
+    def hops(start, stop, avoid=()):
+        seen, front, k = {start, *avoid}, [start], 0
         while stop not in seen:
             front = [y for x in front for y in adj[x] if y not in seen]
             assert front, f"no resistor path {start} -> {stop}"
@@ -94,8 +102,15 @@ def test_resistor_strings(sim):
             k += 1
         return k
 
-    assert all(len(v) <= 2 for v in adj.values()), "a resistor string branches"
-    assert (hops("m", "xcore.e2"), hops("vref", "r2b"), hops("r2b", "e3")) == (4, 40, 7)
+    count = {p: sum(1 for i in insts if i.name.startswith(f"xcore.x{p}[")) for p in ("r1", "r2", "rx", "rc")}
+    print(count)
+    assert hops("m", "xcore.e2") == count["r1"] == 4
+    assert hops("xcore.e2", "vss", avoid=("m",)) == count["rx"]
+    assert hops("vref", "xcore.e3", avoid=("xcore.rcb", "vss")) == count["r2"]
+    assert hops("vref", "rcb", avoid=("xcore.e3",)) == count["rc"]
+    assert hops("rcb", "vss", avoid=("vref",)) == 7
+    q3 = next(i for i in flat.flatten(sim, "bandgap") if i.name == "xcore.xq3")
+    assert q3.nodes[2] == "xcore.e3"
 
 
 def test_dummies_tied_off(sim):
@@ -104,7 +119,9 @@ def test_dummies_tied_off(sim):
     rd = [i for i in insts if i.name.startswith("xcore.xrd[")]
     assert len(qd) == 20 and len(rd) == 8
     assert all(i.nodes == ["vss"] * 3 and i.params["m"] == "1" for i in qd + rd)
-    assert {i.params["L"] for i in rd} == {next(i for i in insts if i.name == "xcore.xr2[0]").params["L"]}
+    # a row-end dummy has the length of the units of its row (v3: R2's units differ from the others')
+    unit_l = {i.params["L"] for i in insts if i.name.split("[")[0] in ("xcore.xr1", "xcore.xr2", "xcore.xrx", "xcore.xrc")}
+    assert {i.params["L"] for i in rd} <= unit_l
     rtd = [i for i in insts if i.name.startswith("xtrim.xrtd[")]
     assert len(rtd) == 2 and all(i.nodes == ["vss"] * 3 for i in rtd)
     assert {i.params["L"] for i in rtd} == {next(i for i in insts if i.name == "xtrim.xrt0").params["L"]}
