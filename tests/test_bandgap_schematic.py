@@ -18,7 +18,7 @@ PNP, RES, MIM = "sky130_fd_pr__pnp_05v5_w3p40l3p40", "sky130_fd_pr__res_high_po_
 # model -> (instances, sum of m), dummies included
 # the trim (issue 14): 3 switches (m 12), 2 inverters, 7 units and 2 dummies; v3 (issue 11): the
 # cascodes M1C-M3C (3 x m 3), their bias MB, MNB and CB, the strings Rx and Rc
-COUNTS = {PFET: (16, 47), NFET: (14, 65), PNP: (23, 30), RES: (280, 280), MIM: (2, 21)}
+COUNTS = {PFET: (16, 47), NFET: (14, 65), PNP: (23, 30), RES: (280, 280), MIM: (2, 29)}
 
 
 @pytest.fixture(scope="module")

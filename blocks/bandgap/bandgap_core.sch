@@ -12,7 +12,7 @@ R2[66:0]: 67 units, VREF -> e3 (Q3's emitter);  Rc[123:0]: 124 units, VREF -> rc
 (bandgap_trim, 4 units at code 000) to VSS: an output divider that brings the corrected
 zero-TC point back to 1.238 V, and a trim that scales VREF (constant per code, no tilt: issue 14).
 res_high_po_0p69 (the resistor whose tempco the kit models, docs/port-notes.md); R1, Rx, Rc units
-alike (L 28.0 um), R2's units L 28.255 um; one vector instance per string, the bus labels
+alike (L 28.0 um), R2's units L 27.44 um; one vector instance per string, the bus labels
 on its ends chain the units in series.} -300 -700 0 0 0.3 0.3 {}
 T {Dummies as in the layout (blocks/bandgap/layout):
 QD[19:0]: the PNP ring around the 3x4 core (18) and the two free
@@ -28,7 +28,7 @@ N 0 -380 0 170 {}
 C {sky130_fd_pr/pnp_05v5.sym} 280 200 0 0 {name=Q2 model=pnp_05v5_W3p40L3p40 m=8 spiceprefix=X}
 C {sky130_fd_pr/pnp_05v5.sym} 580 200 0 0 {name=Q3 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p69.sym} 300 -150 0 0 {name=R1[3:0] L=28.0 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p69.sym} 600 -150 0 0 {name=R2[66:0] L=28.255 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 600 -150 0 0 {name=R2[66:0] L=27.44 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -180 0 0 {name=l5 sig_type=std_logic lab=m,r1[2:0]}
 C {devices/lab_pin.sym} 300 -120 0 0 {name=l6 sig_type=std_logic lab=r1[2:0],e2}
 N 280 -150 250 -150 {}

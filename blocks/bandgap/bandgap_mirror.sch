@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {bandgap_mirror: VDD-referenced PMOS mirror (gate pg), each leg cascoded (gate pgc)} -300 -640 0 0 0.5 0.5 {}
-T {M0 diode (W21.6/L5) sets pg from the output stage's current; M4 (W10.8/L5): the amplifier's tail.
+T {M0 diode (W21.6/L5) sets pg from the output stage's current; M4 (W8/L5): the amplifier's tail.
 M1, M2, M3: 6 x W8/L20 each, feed Q1 (e1), R1 + Q2 (m), R2 + Q3 (VREF) through the cascodes
 M1C, M2C, M3C (3 x W8/L4), each in its own n-well with its body on its source (x1, x2, x3):
 the legs' Vsd is then 0.3-0.5 V at every supply, so their substrate (impact-ionisation) current,
@@ -29,7 +29,7 @@ N 30 -200 30 -260 {}
 N 30 -260 0 -260 {}
 N -40 -200 -40 -120 {}
 N 0 -170 0 -120 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 180 -200 0 0 {name=M4 L=5 W=10.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 180 -200 0 0 {name=M4 L=5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 200 -230 200 -320 {}
 N 200 -200 230 -200 {}
 N 230 -200 230 -260 {}
