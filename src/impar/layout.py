@@ -49,6 +49,7 @@ FAULTS = {
     "open_net": "lvs",         # trunk of e1 cut below the core mirror
     "dummy_pnp_removed": "lvs ring",   # one dummy of the PNP ring deleted: both must fail
     "pair_well_merged": "lvs ring",    # the pair's n-well (tail) merged with the VDD n-well above it
+    "casc_well_merged": "lvs ring",    # M1C's n-well (on its source x1) merged with the core mirror's VDD n-well
 }
 
 TIMES: dict[str, float] = {}

@@ -26,14 +26,18 @@ bg::read_netlist $env(BG_NETLIST)
 # their own VDD n-well (bg_mirror_p), not beside the pair.
 set MOS {
     bg_core     p {{cc2 M1 M2 M3}}
-    bg_mirror_p p {{row M0 M4}}
+    bg_mirror_p p {{row M0 M4 MB}}
     bg_opamp_p  p {{cc2 MP1 MP2}}
     bg_start_p p {{row MS2A MS2B MS2C}}
-    bg_start_n n {{row MS3 MS1}}
+    bg_start_n n {{row MS3 MS1 MNB}}
     bg_opamp_n n {{abba MN1A MN2A MN1B MN2B} {row MCSA} {row MCSB}}
     bg_trim_p  p {{row MPI0 MPI1}}
     bg_trim_n  n {{row MSW4 MSW2 MSW1} {row MNI0 MNI1}}
 }
+# Cascodes of the mirror legs (v3): M1C M2C M3C side by side in one row, each in
+# an n-well of its own with its ring on its body net (its source x1 / x2 / x3),
+# the wells 2 um apart (nwell.8); the block sits right under bg_core.
+set WELLS {bg_casc {M1C M2C M3C}}
 # Trim (issue 14): the 7 units of bandgap_trim in string order (RT6 at r2b ... RT0 at
 # e3) in one row of their own, a dummy at each end (the schematic's RTD[1:0]).
 set RES_TRIM {RT6 RT5 RT4 RT3 RT2 RT1 RT0}
@@ -45,11 +49,21 @@ set PNP_CORE {
     {Q2 Q2 Q2 D }
 }
 # Resistors: one row per unit of the PTAT resistor R1, the R1 unit in the
-# middle of its row between the R2 units (interdigitated), a dummy at each end.
+# middle of its row's R2 units (interdigitated); the other strings (RES_ROWS:
+# the curvature resistor Rx and the output divider Rc) spread over the same rows,
+# each string's units split evenly over all rows (counts from the netlist), in
+# the order {Rc} {R2 half, R1, R2 half} {Rx} on even rows and mirrored on odd rows
+# (every string's centroid in the middle of the array); a dummy at each row end
+# (L and model of RES_DUMMY's units: the schematic's RD vector).
 set RES_PTAT R1
 set RES_OUT  R2
+set RES_LEFT  RC
+set RES_RIGHT RX
+set RES_DUMMY RC
 set CAP CC
 set CAP_NX 5
+# the cascode bias capacitor: a MiM block of its own beside CC
+set CAPB CB
 
 # ------------------------------------------------------------------ expansion
 proc m_of {d} { return [expr {int([bg::d $d m])}] }
@@ -116,37 +130,83 @@ proc chain {prefix} {
         }
     }
     if {[llength [lsort -unique $models]] > 1} { error "$prefix units mix models: [lsort -unique $models]" }
-    # order: follow the chain from its end that no other unit shares
+    # order: follow the chain from its end that no other unit shares (the end
+    # unit of lower index first), so that consecutive units share a net
     set cnt {}
     foreach u $us { dict incr cnt [lindex $u 1]; dict incr cnt [lindex $u 2] }
-    return $us
+    if {[llength $us] < 2} { return $us }
+    set ends {}
+    foreach u $us {
+        if {[dict get $cnt [lindex $u 1]] == 1 || [dict get $cnt [lindex $u 2]] == 1} { lappend ends $u }
+    }
+    if {[llength $ends] != 2} { error "$prefix: not a single chain ([llength $ends] end units)" }
+    set ends [lsort -command {apply {{a b} {
+        regexp {(\d+)$} [lindex $a 0] -> i; regexp {(\d+)$} [lindex $b 0] -> j
+        expr {$i - $j} }}} $ends]
+    set cur [lindex $ends 0]
+    set free [expr {[dict get $cnt [lindex $cur 1]] == 1 ? [lindex $cur 2] : [lindex $cur 1]}]
+    set out [list $cur]
+    set left [lsearch -all -inline -not -exact $us $cur]
+    while {[llength $left]} {
+        set k -1
+        for {set i 0} {$i < [llength $left]} {incr i} {
+            set u [lindex $left $i]
+            if {[lindex $u 1] eq $free || [lindex $u 2] eq $free} { set k $i; break }
+        }
+        if {$k < 0} { error "$prefix: chain broken after [lindex $out end 0]" }
+        set u [lindex $left $k]
+        set free [expr {[lindex $u 1] eq $free ? [lindex $u 2] : [lindex $u 1]}]
+        lappend out $u
+        set left [lreplace $left $k $k]
+    }
+    return $out
 }
 set R1 [chain $RES_PTAT]
 set R2 [chain $RES_OUT]
 set nrow [llength $R1]
 if {$nrow < 1} { error "no $RES_PTAT units" }
-set per [expr {int(ceil([llength $R2] / double($nrow)))}]
-# end dummies: a unit of R2 (model and L), every terminal on VSS
-set LD [lindex $R2 0 3]
-set MD [lindex $R2 0 4]
-set RROWS {}
-set j 0
-for {set r 0} {$r < $nrow} {incr r} {
-    set mine [lrange $R2 $j [expr {$j + $per - 1}]]
-    incr j $per
-    # orient units so that consecutive units of the chain share a side
-    set o {}
-    set flip 0
-    foreach u $mine {
-        lassign $u inst a b L model
-        if {$flip} { lappend o [list $inst $b $a $L $model] } else { lappend o [list $inst $a $b $L $model] }
-        set flip [expr {!$flip}]
+# a string's units split into nrow chunks of consecutive units (sizes differ by
+# at most one, the larger first), each chunk oriented so that consecutive units
+# share a side (their common net in one channel)
+proc chunks {units nrow} {
+    set n [llength $units]
+    set out {}
+    set j 0
+    for {set r 0} {$r < $nrow} {incr r} {
+        set k [expr {$n / $nrow + ($r < $n % $nrow ? 1 : 0)}]
+        set o {}
+        set flip 0
+        foreach u [lrange $units $j [expr {$j + $k - 1}]] {
+            lassign $u inst a b L model
+            if {$flip} { lappend o [list $inst $b $a $L $model] } else { lappend o [list $inst $a $b $L $model] }
+            set flip [expr {!$flip}]
+        }
+        incr j $k
+        lappend out $o
     }
+    return $out
+}
+set RL [chain $RES_LEFT]
+set RR [chain $RES_RIGHT]
+foreach {nm us} [list $RES_LEFT $RL $RES_RIGHT $RR] {
+    if {[llength $us] < $nrow} { error "$nm: [llength $us] units for $nrow rows" }
+}
+set C2 [chunks $R2 $nrow]
+set CL [chunks $RL $nrow]
+set CR [chunks $RR $nrow]
+# end dummies: a unit of RES_DUMMY (model and L), every terminal on VSS
+set DU [chain $RES_DUMMY]
+set LD [lindex $DU 0 3]
+set MD [lindex $DU 0 4]
+set RROWS {}
+for {set r 0} {$r < $nrow} {incr r} {
+    set o [lindex $C2 $r]
     set h [expr {[llength $o] / 2}]
+    set mid [concat [lrange $o 0 [expr {$h-1}]] [list [lindex $R1 $r]] [lrange $o $h end]]
+    set body [concat [lindex $CL $r] $mid [lindex $CR $r]]
+    if {$r % 2} { set body [lreverse $body] }
     set row [list [list RD_${r}_L VSS VSS $LD $MD]]
-    lappend row {*}[lrange $o 0 [expr {$h-1}]]
-    lappend row [lindex $R1 $r]
-    lappend row {*}[lrange $o $h end]
+    lappend row {*}$body
     lappend row [list RD_${r}_R VSS VSS $LD $MD]
     lappend RROWS $row
 }
@@ -219,6 +279,15 @@ foreach {cell type spec} $MOS {
     # must reach the port edge too (the bus joins them)
     bg::note_net [body_net $cell $rows] $cell:ring
 }
+# the wells block: one row; each device's body (its ring) leaves the block
+foreach {cell devs} $WELLS {
+    set row {}
+    foreach d $devs { for {set k 0} {$k < [m_of $d]} {incr k} { lappend row $d } }
+    lassign [bg::mos_row_nets $row] tn bn
+    foreach n $tn { bg::note_net $n $cell:0:t }
+    foreach n $bn { bg::note_net $n $cell:0:b }
+    foreach d $devs { bg::note_net [lindex [bg::d $d nets] 3] $cell:ring }
+}
 set r 0
 foreach row $RROWS {
     foreach u $row { lassign $u inst a b; bg::note_net $a bg_res:$r:t; bg::note_net $b bg_res:$r:b }
@@ -231,6 +300,7 @@ foreach row $TROWS {
 }
 foreach row $GRID { foreach e $row { if {$e ne "-"} { bg::note_net $e bg_pnp } } }
 foreach n [bg::d $CAP nets] { bg::note_net $n bg_cap }
+foreach n [bg::d $CAPB nets] { bg::note_net $n bg_capb }
 
 # ------------------------------------------------------------------ floorplan
 # Two columns of blocks, top to bottom, either side of the bus; a block's
@@ -239,7 +309,7 @@ foreach n [bg::d $CAP nets] { bg::note_net $n bg_cap }
 # rows it evens the two columns out.
 # The trim (issue 14): its switches and inverters (bg_trim_p, bg_trim_n) in the left
 # column, its resistor row (bg_tres) under R1/R2's rows.
-set LEFT  {bg_core bg_mirror_p bg_opamp_p bg_start_p bg_start_n bg_opamp_n bg_trim_p bg_trim_n bg_pnp}
+set LEFT  {bg_core bg_casc bg_mirror_p bg_opamp_p bg_start_p bg_start_n bg_opamp_n bg_trim_p bg_trim_n bg_pnp bg_capb}
 set RIGHT {bg_res bg_tres bg_cap}
 proc side_of {cell} {
     global LEFT RIGHT
@@ -253,12 +323,15 @@ foreach {cell type spec} $MOS {
     set rows [dict get $MOSROWS $cell]
     bg::mos_block $cell $type $rows [side_of $cell] [body_net $cell $rows]
 }
+foreach {cell devs} $WELLS { bg::wells_block $cell $devs [side_of $cell] }
 bg::res_block bg_res $RROWS [side_of bg_res]
 bg::res_block bg_tres $TROWS [side_of bg_tres]
 bg::pnp_block bg_pnp $GRID $GNAMES [side_of bg_pnp]
 set cm [m_of $CAP]
 if {$cm % $CAP_NX} { error "CC m=$cm is not a multiple of CAP_NX=$CAP_NX" }
 bg::cap_block bg_cap $CAP $CAP_NX [expr {$cm / $CAP_NX}] [side_of bg_cap]
+if {[m_of $CAPB] != 1} { error "$CAPB: m=[m_of $CAPB], one unit drawn" }
+bg::cap_block bg_capb $CAPB 1 1 [side_of bg_capb]
 
 # ------------------------------------------------------------------ top: two columns and a bus
 set GAPB 600

@@ -168,6 +168,113 @@ proc bg::mos_block {cell type rows pside {bnet ""}} {
     set info($cell,ringnet) $bnet
 }
 
+# ------------------------------------------------------------------ one row, a well per device
+# devs: device names, left to right; each device's m fingers side by side in a
+# p block of its own: its own n-well and n-tap ring, tied to the device's body
+# net (for a cascode: its source), the wells WS apart (HV n-well spacing,
+# nwell.8: 2 um).  One pair of channels runs across all of them (m2 tracks
+# cross the li-only rings and the gaps between the wells).  Each ring is tied
+# to its body net's track where that track crosses the ring's band on the port
+# side (mcon + via1), so the ring's net leaves the block on its track.
+proc bg::wells_block {cell devs pside} {
+    variable RW; variable EDGE; variable GAP; variable TP; variable D0; variable CM
+    variable NWM; variable SP; variable geo; variable ports; variable side; variable info
+    set WS 400
+    set side($cell) $pside
+    set ports($cell) {}
+    # ---- horizontal placement, group by group
+    set fs {}
+    set groups {}
+    set gx0 0
+    foreach d $devs {
+        if {[bg::d $d model] ne "sky130_fd_pr__pfet_g5v0d10v5"} { error "wells_block $cell: $d is [bg::d $d model], not a pmos" }
+        set bnet [lindex [bg::d $d nets] 3]
+        set x [expr {$gx0 + $RW + $EDGE}]
+        set first [llength $fs]
+        for {set k 0} {$k < [expr {int([bg::d $d m])}]} {incr k} {
+            set c [bg::devcell pmos [bg::d $d W] [bg::d $d L]]
+            lassign $geo($c,diff) dx0 dy0 dx1 dy1
+            set ox [expr {$x - $dx0}]
+            lappend fs [list $d $c $ox [expr {$ox + $geo($c,sdl)}] [expr {$ox + $geo($c,sdr)}] \
+                            [expr {$ox + ($dx0 + $dx1)/2}] [expr {$ox + $dx1}]]
+            set x [expr {$ox + $dx1 + $GAP}]
+        }
+        set gx1 [expr {$x - $GAP + $EDGE + $RW}]
+        set xband [expr {$pside eq "R" ? $gx1 - $RW/2 : $gx0 + $RW/2}]
+        lappend groups [list $d $bnet $gx0 $gx1 $first [expr {[llength $fs] - 1}] $xband]
+        set gx0 [expr {$gx1 + 2*$NWM + $WS}]
+    }
+    set rx1 $gx1
+    set edge [expr {$pside eq "R" ? $rx1 + $NWM : -$NWM}]
+    # ---- channels: gates on top; sources, drains and the ring ties below
+    set tp {}; set bp {}
+    foreach fi $fs {
+        lassign $fi f c ox sl sr gx
+        lassign [bg::d $f nets] dn gn sn bn
+        lappend tp [list $gn $gx]
+        lappend bp [list $sn $sl] [list $dn $sr]
+    }
+    foreach g $groups { lassign $g d bnet gx0 gx1 i0 i1 xband; lappend bp [list $bnet $xband] }
+    lassign [bg::pack [bg::channel_ivs $tp $cell:0:t $pside $edge] $SP] tsegs nt
+    lassign [bg::pack [bg::channel_ivs $bp $cell:0:b $pside $edge] $SP] bsegs nb
+    set nb [expr {max($nb,1)}]; set nt [expr {max($nt,1)}]
+    load $cell
+    set ylo $RW
+    set yb [expr {$ylo + $CM + ($nb-1)*$TP + $D0}]
+    set hmax 0
+    foreach fi $fs { set c [lindex $fi 1]; set hmax [expr {max($hmax, $geo($c,gtop) - [lindex $geo($c,diff) 1])}] }
+    set ytop0 [expr {$yb + $hmax + $D0}]
+    set ymid [expr {$ytop0 + ($nt-1)*$TP + $CM}]
+    set ytop [expr {$ymid + $RW}]
+    set bmap [bg::draw_tracks $bsegs [expr {$yb - $D0}] -1 $cell $cell:0:b]
+    set tmap [bg::draw_tracks $tsegs $ytop0 1 $cell $cell:0:t]
+    set devs {}
+    set k 0
+    foreach fi $fs {
+        lassign $fi f c ox sl sr gx dxr
+        lassign [bg::d $f nets] dn gn sn bn
+        set oy [expr {$yb - [lindex $geo($c,diff) 1]}]
+        bg::place $c ${f}_$k $ox $oy
+        lappend devs ${f}_$k
+        incr k
+        foreach {net xs} [list $sn $sl $dn $sr] {
+            set yt [dict get $bmap $net]
+            bg::stub $xs [expr {$yt - 32}] [expr {$yb + 60}]
+            bg::via1 $xs $yt
+        }
+        set yt [dict get $tmap $gn]
+        bg::stub $gx [expr {$oy + $geo($c,gtop) - 40}] [expr {$yt + 32}]
+        bg::via1 $gx $yt
+    }
+    set rings {}
+    set wells {}
+    foreach g $groups {
+        lassign $g d bnet gx0 gx1 i0 i1 xband
+        # tap columns between the group's fingers, ring, n-well
+        for {set i $i0} {$i < $i1} {incr i} {
+            set xc [expr {[lindex $fs $i 6] + $GAP/2}]
+            bg::tapband n [expr {$xc-60}] [expr {$ylo - 60}] [expr {$xc+60}] [expr {$ymid + 60}] 0 160
+        }
+        bg::ring n $gx0 0 $gx1 $ytop $RW
+        bg::rect nwell [expr {$gx0 - $NWM}] [expr {-$NWM}] [expr {$gx1 + $NWM}] [expr {$ytop + $NWM}]
+        # the ring on its body net's track
+        set yt [dict get $bmap $bnet]
+        bg::mcon $xband $yt
+        bg::via1 $xband $yt
+        set gd {}
+        for {set i $i0} {$i <= $i1} {incr i} { lappend gd [lindex $devs $i] }
+        lappend rings [list $gx0 0 $gx1 $ytop $RW n mv $bnet $gd]
+        lappend wells [list [expr {$gx0 - $NWM}] [expr {-$NWM}] [expr {$gx1 + $NWM}] [expr {$ytop + $NWM}] $bnet]
+    }
+    set info($cell,edge) $edge
+    set info($cell,bbox) [list [expr {-$NWM}] [expr {-$NWM}] [expr {$rx1 + $NWM}] [expr {$ytop + $NWM}]]
+    set info($cell,fingers) [list $fs]
+    property rings $rings
+    property wells $wells
+    property devices $devs
+    property blocktype wells
+}
+
 # ------------------------------------------------------------------ resistor array
 # rows: top to bottom; a unit is {inst topnet botnet L model} (model: the
 # netlist's resistor model, see bg::devcell res); dummies have inst RD*.
@@ -382,9 +489,10 @@ proc bg::cap_block {cell cdev nx ny pside} {
     set yv [expr {$y0 + 200}]
     bg::rect metal3 [expr {$x0 - 400}] [expr {$yv - 100}] $x0 [expr {$yv + 100}]
     bg::via2 [expr {$x0 - 300}] $yv
-    bg::hwire metal2 0 [expr {$x0 - 300}] $yv 100
-    lappend ports($cell) [list $bnet $yv]
     set edge [expr {$pside eq "R" ? $sx1 + 600 : 0}]
+    # (a block facing right: the line runs under the sheet, metal2 below its metal3)
+    bg::hwire metal2 $edge [expr {$x0 - 300}] $yv 100
+    lappend ports($cell) [list $bnet $yv]
     set info($cell,edge) $edge
     set info($cell,bbox) [list 0 0 [expr {$sx1 + 600}] [expr {$yb + 400}]]
     property devices $devs

@@ -8,6 +8,8 @@
 #   missized      one finger of M2 (core mirror) redrawn 1 um wider          -> LVS property
 #   open_net      trunk of e1 (M1 drain to Q1 and MP2) cut below the core    -> LVS
 #   dummy_pnp_removed  one dummy of the PNP ring (corner QD_0_0) deleted      -> LVS and ring check
+#   casc_well_merged   n-well painted across the gap between the first cascode's
+#                 well (M1C, on x1) and the core mirror's VDD n-well           -> LVS and ring check
 #   pair_well_merged   n-well painted across the gap between the input pair's
 #                 block (n-well on tail) and the VDD n-well above it         -> LVS and ring check
 set srcdir [file dirname [file normalize [info script]]]
@@ -111,6 +113,28 @@ switch -- $f {
         select clear
         bg::rect nwell [expr {max($a0,$a1)}] [expr {$d0 - 10}] [expr {min($c0,$c1)}] [expr {$b1 + 10}]
         writeall force bandgap
+    }
+    casc_well_merged {
+        # n-well painted across the gap between the first cascode's well (M1C, on
+        # its source x1) and the core mirror's VDD n-well right above it
+        load bg_casc
+        set w0 [lindex [property wells] 0]
+        lassign $w0 wx0 wy0 wx1 wy1 wnet
+        select top cell
+        lassign [box values] cx0 cy0
+        load bandgap
+        select cell bg_casc_0
+        lassign [box values] ix0 iy0
+        set dx [expr {$ix0 - $cx0}]; set dy [expr {$iy0 - $cy0}]
+        select clear
+        select cell bg_core_0
+        lassign [box values] a1 b1 c1 d1
+        select clear
+        set top [expr {$wy1 + $dy}]
+        if {$b1 <= $top} { error "casc_well_merged: bg_core is not above bg_casc" }
+        bg::rect nwell [expr {max($wx0 + $dx, $a1)}] [expr {$top - 10}] [expr {min($wx1 + $dx, $c1)}] [expr {$b1 + 10}]
+        writeall force bandgap
+        puts "BG_FAULT_INFO well of $wnet merged with bg_core's"
     }
     default { error "unknown fault $f" }
 }

@@ -10,6 +10,10 @@
 # and for the PNP array every position of the outer ring of the grid holds a
 # dummy (QD_*) whose emitter is tied to its base (li across the emitter-base
 # gap), for the resistor array every row starts and ends with a dummy (RD_*).
+# A cell of several wells (bg_casc: the mirror's cascodes, each in an n-well of
+# its own on its source) records them all (property `rings`: one entry
+# x0 y0 x1 y1 width tap-type kind net {devices} per ring): each is checked as
+# above, its own devices inside it, and traced to its own net's trunk.
 # Every ring also records its net (property `ringnet`: VDD, VSS, or the body
 # net of a p block whose devices have their own n-well, e.g. `tail` for the
 # input pair).  In the top cell, flattened, the net of each ring (tap, li, and
@@ -24,7 +28,7 @@
 if {[info exists env(BG_MAG)]} { addpath $env(BG_MAG) }
 snap internal
 drc off
-set BLOCKS {bg_core bg_mirror_p bg_opamp_p bg_start_p bg_start_n bg_opamp_n bg_trim_p bg_trim_n bg_res bg_tres bg_pnp}
+set BLOCKS {bg_core bg_casc bg_mirror_p bg_opamp_p bg_start_p bg_start_n bg_opamp_n bg_trim_p bg_trim_n bg_res bg_tres bg_pnp}
 set problems {}
 proc problem {msg} { global problems; lappend problems $msg; puts "BG_RING_PROBLEM $msg" }
 proc um {i} { return [format %.2f [expr {$i / 200.0}]] }
@@ -66,36 +70,48 @@ array set RING {}
 foreach cell $BLOCKS {
     if {[catch {load $cell} err]} { problem "$cell: cannot load ($err)"; continue }
     incr checked
-    set ring [property ring]
-    if {$ring eq ""} { problem "$cell: no guard ring recorded"; continue }
-    lassign $ring x0 y0 x1 y1 w t kind
-    set rnet [property ringnet]
-    if {$rnet eq ""} { problem "$cell: no ring net recorded" }
-    select top cell
-    set RING($cell) [list $x0 $y0 $w $t $rnet [lrange [box values] 0 1]]
-    if {$kind eq "lv"} { set T [expr {$t eq "p" ? "psubdiff" : "nsubdiff"}] } else { set T [expr {$t eq "p" ? "mvpsubdiff" : "mvnsubdiff"}] }
-    set sides [list bottom [list $x0 $y0 $x1 [expr {$y0+$w}] lo] top [list $x0 [expr {$y1-$w}] $x1 $y1 hi] \
-                    left [list $x0 $y0 [expr {$x0+$w}] $y1 lo] right [list [expr {$x1-$w}] $y0 $x1 $y1 hi]]
-    foreach {name r} $sides {
-        foreach L [list $T locali] {
-            set g [gap_on $L {*}$r]
-            if {$g ne ""} {
-                lassign $r a b c d
-                set where [expr {$name in {left right} ? "y=[um $g] um" : "x=[um $g] um"}]
-                problem "$cell: guard ring ($T ring) open: $name side has no $L at $where"
-                break
-            }
-        }
+    # the cell's rings: {x0 y0 x1 y1 w t kind net devices}
+    set rl [property rings]
+    if {$rl eq ""} {
+        set ring [property ring]
+        if {$ring eq ""} { problem "$cell: no guard ring recorded"; continue }
+        set rnet [property ringnet]
+        if {$rnet eq ""} { problem "$cell: no ring net recorded" }
+        set devs [property devices]
+        set rl [list [concat $ring [list $rnet $devs]]]
     }
-    # devices inside the ring
     set devs [property devices]
     if {$devs eq ""} { problem "$cell: no devices recorded" }
-    foreach inst $devs {
-        set bb [inst_bbox $inst]
-        if {$bb eq ""} { problem "$cell: device $inst missing"; continue }
-        lassign $bb a b c d
-        if {$a < $x0 + $w || $b < $y0 + $w || $c > $x1 - $w || $d > $y1 - $w} {
-            problem "$cell: device $inst not inside its guard ring"
+    select top cell
+    set cll [lrange [box values] 0 1]
+    set ri 0
+    foreach rg $rl {
+        lassign $rg x0 y0 x1 y1 w t kind rnet rdevs
+        set tag [expr {[llength $rl] > 1 ? "$cell ring $ri ($rnet)" : $cell}]
+        lappend RING($cell) [list $x0 $y0 $w $t $rnet $cll $tag]
+        incr ri
+        if {$kind eq "lv"} { set T [expr {$t eq "p" ? "psubdiff" : "nsubdiff"}] } else { set T [expr {$t eq "p" ? "mvpsubdiff" : "mvnsubdiff"}] }
+        set sides [list bottom [list $x0 $y0 $x1 [expr {$y0+$w}] lo] top [list $x0 [expr {$y1-$w}] $x1 $y1 hi] \
+                        left [list $x0 $y0 [expr {$x0+$w}] $y1 lo] right [list [expr {$x1-$w}] $y0 $x1 $y1 hi]]
+        foreach {name r} $sides {
+            foreach L [list $T locali] {
+                set g [gap_on $L {*}$r]
+                if {$g ne ""} {
+                    set where [expr {$name in {left right} ? "y=[um $g] um" : "x=[um $g] um"}]
+                    problem "$tag: guard ring ($T ring) open: $name side has no $L at $where"
+                    break
+                }
+            }
+        }
+        # devices inside the ring
+        if {$rdevs eq ""} { problem "$tag: no devices recorded" }
+        foreach inst $rdevs {
+            set bb [inst_bbox $inst]
+            if {$bb eq ""} { problem "$tag: device $inst missing"; continue }
+            lassign $bb a b c d
+            if {$a < $x0 + $w || $b < $y0 + $w || $c > $x1 - $w || $d > $y1 - $w} {
+                problem "$tag: device $inst not inside its guard ring"
+            }
         }
     }
     # PNP array: complete ring of tied dummies
@@ -159,7 +175,7 @@ if {[catch {load bandgap} err]} {
         select clear
         if {[catch {select cell ${cell}_0} got] || $got ne "${cell}_0"} { problem "bandgap: no instance ${cell}_0"; continue }
         lassign [box values] ix iy
-        lassign [lindex $RING($cell) 5] cx cy
+        lassign [lindex $RING($cell) 0 5] cx cy
         dict set org $cell [list [expr {$ix - $cx}] [expr {$iy - $cy}]]
     }
     # the bus: property trunk_<net> = "x y_port ..." (a vertical metal3 trunk
@@ -179,8 +195,9 @@ if {[catch {load bandgap} err]} {
         label BG_TRUNK_$n c metal3
     }
     foreach cell [lsort [dict keys $org]] {
-        lassign $RING($cell) x0 y0 w t rnet
-        lassign [dict get $org $cell] ox oy
+      lassign [dict get $org $cell] ox oy
+      foreach rg $RING($cell) {
+        lassign $rg x0 y0 w t rnet cll tag
         # a corner of the ring: tap diffusion and li of two sides
         set px [expr {$ox + $x0 + $w/2}]; set py [expr {$oy + $y0 + $w/2}]
         box $px $py $px $py
@@ -189,8 +206,9 @@ if {[catch {load bandgap} err]} {
         set got [trunk_labels]
         if {$got ne [list $rnet]} {
             set what [expr {[llength $got] ? "the trunks of {$got}" : "no bus trunk"}]
-            problem "$cell: guard ring ($t-tap, net $rnet) reaches $what, not the $rnet trunk alone"
+            problem "$tag: guard ring ($t-tap, net $rnet) reaches $what, not the $rnet trunk alone"
         }
+      }
     }
     select clear
 }

@@ -3,167 +3,212 @@ tech sky130A
 magscale 1 2
 timestamp 1700000000
 << checkpaint >>
-rect -876 4600 2832 7000
-rect -876 -482 4428 4600
+rect -876 4540 2832 6700
+rect -876 2520 4428 4540
+rect -876 -302 9024 2520
 << nwell >>
-rect -120 -120 3672 6327
+rect -120 -120 8268 6207
 << mvnsubdiff >>
-rect 0 6164 3552 6207
-rect 0 6130 40 6164
-rect 3512 6130 3552 6164
-rect 0 6087 3552 6130
-rect 0 5987 120 6087
-rect 0 220 43 5987
-rect 77 220 120 5987
+rect 0 6044 8148 6087
+rect 0 6010 40 6044
+rect 8108 6010 8148 6044
+rect 0 5967 8148 6010
+rect 0 5867 120 5967
+rect 0 220 43 5867
+rect 77 220 120 5867
 rect 0 120 120 220
-rect 1716 5987 1836 6087
-rect 1716 220 1759 5987
-rect 1793 220 1836 5987
+rect 1716 5867 1836 5967
+rect 1716 220 1759 5867
+rect 1793 220 1836 5867
 rect 1716 120 1836 220
-rect 3432 5987 3552 6087
-rect 3432 220 3475 5987
-rect 3509 220 3552 5987
-rect 3432 120 3552 220
-rect 0 77 3552 120
+rect 3312 5867 3432 5967
+rect 3312 220 3355 5867
+rect 3389 220 3432 5867
+rect 3312 120 3432 220
+rect 8028 5867 8148 5967
+rect 8028 220 8071 5867
+rect 8105 220 8148 5867
+rect 8028 120 8148 220
+rect 0 77 8148 120
 rect 0 43 40 77
-rect 3512 43 3552 77
-rect 0 0 3552 43
+rect 8108 43 8148 77
+rect 0 0 8148 43
 << mvnsubdiffcont >>
-rect 40 6130 3512 6164
-rect 43 220 77 5987
-rect 1759 220 1793 5987
-rect 3475 220 3509 5987
-rect 40 43 3512 77
+rect 40 6010 8108 6044
+rect 43 220 77 5867
+rect 1759 220 1793 5867
+rect 3355 220 3389 5867
+rect 8071 220 8105 5867
+rect 40 43 8108 77
 << locali >>
-rect 0 6164 3552 6207
-rect 0 6130 40 6164
-rect 3512 6130 3552 6164
-rect 0 6087 3552 6130
-rect 0 5987 120 6087
-rect 0 220 43 5987
-rect 77 220 120 5987
+rect 0 6044 8148 6087
+rect 0 6010 40 6044
+rect 8108 6010 8148 6044
+rect 0 5967 8148 6010
+rect 0 5867 120 5967
+rect 0 220 43 5867
+rect 77 220 120 5867
 rect 0 120 120 220
-rect 1716 5987 1836 6087
-rect 1716 220 1759 5987
-rect 1793 220 1836 5987
+rect 1716 5867 1836 5967
+rect 1716 220 1759 5867
+rect 1793 220 1836 5867
 rect 1716 120 1836 220
-rect 3432 5987 3552 6087
-rect 3432 220 3475 5987
-rect 3509 220 3552 5987
-rect 3432 120 3552 220
-rect 0 77 3552 120
+rect 3312 5867 3432 5967
+rect 3312 220 3355 5867
+rect 3389 220 3432 5867
+rect 3312 120 3432 220
+rect 8028 5867 8148 5967
+rect 8028 220 8071 5867
+rect 8105 220 8148 5867
+rect 8028 120 8148 220
+rect 0 77 8148 120
 rect 0 43 40 77
-rect 3512 43 3552 77
-rect 0 0 3552 43
+rect 8108 43 8148 77
+rect 0 0 8148 43
 << viali >>
-rect 3475 6130 3509 6164
-rect 3475 43 3509 77
+rect 8071 6010 8105 6044
+rect 8071 43 8105 77
 << metal1 >>
-rect 3456 6173 3528 6183
-rect 3456 6121 3466 6173
-rect 3518 6121 3528 6173
-rect 3456 6111 3528 6121
-rect 942 5953 1014 5963
-rect 942 5901 952 5953
-rect 1004 5901 1014 5953
-rect 942 5891 1014 5901
-rect 2538 5953 2610 5963
-rect 2538 5901 2548 5953
-rect 2600 5901 2610 5953
-rect 2538 5891 2610 5901
-rect 948 5687 1008 5891
-rect 2544 3287 2604 5891
-rect 399 676 459 900
-rect 393 666 465 676
-rect 393 614 403 666
-rect 455 614 465 666
-rect 393 604 465 614
-rect 1497 496 1557 900
-rect 1995 676 2055 900
-rect 1989 666 2061 676
-rect 1989 614 1999 666
-rect 2051 614 2061 666
-rect 1989 604 2061 614
-rect 1491 486 1563 496
-rect 1491 434 1501 486
-rect 1553 434 1563 486
-rect 1491 424 1563 434
-rect 3093 316 3153 900
-rect 3087 306 3159 316
-rect 3087 254 3097 306
-rect 3149 254 3159 306
-rect 3087 244 3159 254
-rect 3456 86 3528 96
-rect 3456 34 3466 86
-rect 3518 34 3528 86
-rect 3456 24 3528 34
+rect 8052 6053 8124 6063
+rect 8052 6001 8062 6053
+rect 8114 6001 8124 6053
+rect 8052 5991 8124 6001
+rect 5634 5833 5706 5843
+rect 5634 5781 5644 5833
+rect 5696 5781 5706 5833
+rect 5634 5771 5706 5781
+rect 942 5653 1014 5663
+rect 942 5601 952 5653
+rect 1004 5601 1014 5653
+rect 942 5591 1014 5601
+rect 2538 5653 2610 5663
+rect 2538 5601 2548 5653
+rect 2600 5601 2610 5653
+rect 2538 5591 2610 5601
+rect 948 5387 1008 5591
+rect 2544 3227 2604 5591
+rect 5640 1207 5700 5771
+rect 399 856 459 1080
+rect 393 846 465 856
+rect 393 794 403 846
+rect 455 794 465 846
+rect 393 784 465 794
+rect 1497 676 1557 1080
+rect 1995 856 2055 1080
+rect 1989 846 2061 856
+rect 1989 794 1999 846
+rect 2051 794 2061 846
+rect 1989 784 2061 794
+rect 1491 666 1563 676
+rect 1491 614 1501 666
+rect 1553 614 1563 666
+rect 1491 604 1563 614
+rect 3093 496 3153 1080
+rect 3591 856 3651 1080
+rect 3585 846 3657 856
+rect 3585 794 3595 846
+rect 3647 794 3657 846
+rect 3585 784 3657 794
+rect 3087 486 3159 496
+rect 3087 434 3097 486
+rect 3149 434 3159 486
+rect 3087 424 3159 434
+rect 7689 316 7749 1080
+rect 7683 306 7755 316
+rect 7683 254 7693 306
+rect 7745 254 7755 306
+rect 7683 244 7755 254
+rect 8052 86 8124 96
+rect 8052 34 8062 86
+rect 8114 34 8124 86
+rect 8052 24 8124 34
 << via1 >>
-rect 3466 6164 3518 6173
-rect 3466 6130 3475 6164
-rect 3475 6130 3509 6164
-rect 3509 6130 3518 6164
-rect 3466 6121 3518 6130
-rect 952 5901 1004 5953
-rect 2548 5901 2600 5953
-rect 403 614 455 666
-rect 1999 614 2051 666
-rect 1501 434 1553 486
-rect 3097 254 3149 306
-rect 3466 77 3518 86
-rect 3466 43 3475 77
-rect 3475 43 3509 77
-rect 3509 43 3518 77
-rect 3466 34 3518 43
+rect 8062 6044 8114 6053
+rect 8062 6010 8071 6044
+rect 8071 6010 8105 6044
+rect 8105 6010 8114 6044
+rect 8062 6001 8114 6010
+rect 5644 5781 5696 5833
+rect 952 5601 1004 5653
+rect 2548 5601 2600 5653
+rect 403 794 455 846
+rect 1999 794 2051 846
+rect 1501 614 1553 666
+rect 3595 794 3647 846
+rect 3097 434 3149 486
+rect 7693 254 7745 306
+rect 8062 77 8114 86
+rect 8062 43 8071 77
+rect 8071 43 8105 77
+rect 8105 43 8114 77
+rect 8062 34 8114 43
 << metal2 >>
-rect 3492 6183 3672 6197
-rect 3456 6173 3672 6183
-rect 3456 6121 3466 6173
-rect 3518 6121 3672 6173
-rect 3456 6111 3672 6121
-rect 3492 6097 3672 6111
-rect 942 5957 1014 5963
-rect 2538 5957 2610 5963
-rect 918 5953 3672 5957
-rect 918 5901 952 5953
-rect 1004 5901 2548 5953
-rect 2600 5901 3672 5953
-rect 918 5897 3672 5901
-rect 942 5891 1014 5897
-rect 2538 5891 2610 5897
-rect 369 666 3672 690
-rect 369 614 403 666
-rect 455 614 1999 666
-rect 2051 614 3672 666
-rect 369 590 3672 614
-rect 1491 490 1563 496
-rect 1467 486 3672 490
-rect 1467 434 1501 486
-rect 1553 434 3672 486
-rect 1467 430 3672 434
-rect 1491 424 1563 430
-rect 3087 310 3159 316
-rect 3063 306 3672 310
-rect 3063 254 3097 306
-rect 3149 254 3672 306
-rect 3063 250 3672 254
-rect 3087 244 3159 250
-rect 3492 96 3672 110
-rect 3456 86 3672 96
-rect 3456 34 3466 86
-rect 3518 34 3672 86
-rect 3456 24 3672 34
-rect 3492 10 3672 24
-use bg_pfet_w24_l5  M0_0
+rect 8088 6063 8268 6077
+rect 8052 6053 8268 6063
+rect 8052 6001 8062 6053
+rect 8114 6001 8268 6053
+rect 8052 5991 8268 6001
+rect 8088 5977 8268 5991
+rect 5634 5837 5706 5843
+rect 5610 5833 8268 5837
+rect 5610 5781 5644 5833
+rect 5696 5781 8268 5833
+rect 5610 5777 8268 5781
+rect 5634 5771 5706 5777
+rect 942 5657 1014 5663
+rect 2538 5657 2610 5663
+rect 918 5653 8268 5657
+rect 918 5601 952 5653
+rect 1004 5601 2548 5653
+rect 2600 5601 8268 5653
+rect 918 5597 8268 5601
+rect 942 5591 1014 5597
+rect 2538 5591 2610 5597
+rect 369 846 8268 870
+rect 369 794 403 846
+rect 455 794 1999 846
+rect 2051 794 3595 846
+rect 3647 794 8268 846
+rect 369 770 8268 794
+rect 1491 670 1563 676
+rect 1467 666 8268 670
+rect 1467 614 1501 666
+rect 1553 614 8268 666
+rect 1467 610 8268 614
+rect 1491 604 1563 610
+rect 3087 490 3159 496
+rect 3063 486 8268 490
+rect 3063 434 3097 486
+rect 3149 434 8268 486
+rect 3063 430 8268 434
+rect 3087 424 3159 430
+rect 7683 310 7755 316
+rect 7659 306 8268 310
+rect 7659 254 7693 306
+rect 7745 254 8268 306
+rect 7659 250 8268 254
+rect 7683 244 7755 250
+rect 8088 96 8268 110
+rect 8052 86 8268 96
+rect 8052 34 8062 86
+rect 8114 34 8268 86
+rect 8052 24 8268 34
+rect 8088 10 8268 24
+use bg_pfet_w21p6_l5  M0_0
 timestamp 1700000000
-transform 1 0 978 0 1 3276
-box -594 -2498 594 2464
-use bg_pfet_w12_l5  M4_1
+transform 1 0 978 0 1 3216
+box -594 -2258 594 2224
+use bg_pfet_w10p8_l5  M4_1
 timestamp 1700000000
-transform 1 0 2574 0 1 2076
-box -594 -1298 594 1264
+transform 1 0 2574 0 1 2136
+box -594 -1178 594 1144
+use bg_pfet_w0p7_l20  MB_2
+timestamp 1700000000
+transform 1 0 5670 0 1 1126
+box -2094 -168 2094 134
 << properties >>
 string blocktype mosp
-string devices M0_0 M4_1
-string ring 0 0 3552 6207 120 n mv
+string devices M0_0 M4_1 MB_2
+string ring 0 0 8148 6087 120 n mv
 string ringnet VDD
 << end >>

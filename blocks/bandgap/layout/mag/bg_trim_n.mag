@@ -1411,19 +1411,7 @@ rect 22863 2082 22935 2088
 rect 23559 2082 23631 2088
 rect 24255 2082 24327 2088
 rect 24951 2082 25023 2088
-rect 17097 1968 17169 1974
-rect 17793 1968 17865 1974
-rect 18489 1968 18561 1974
-rect 19185 1968 19257 1974
-rect 19881 1968 19953 1974
-rect 20577 1968 20649 1974
-rect 21273 1968 21345 1974
-rect 21969 1968 22041 1974
-rect 22665 1968 22737 1974
-rect 23361 1968 23433 1974
-rect 24057 1968 24129 1974
-rect 24753 1968 24825 1974
-rect 17073 1964 25416 1968
+rect 17073 1964 25416 1988
 rect 17073 1912 17107 1964
 rect 17159 1912 17803 1964
 rect 17855 1912 18499 1964
@@ -1437,19 +1425,7 @@ rect 22727 1912 23371 1964
 rect 23423 1912 24067 1964
 rect 24119 1912 24763 1964
 rect 24815 1912 25416 1964
-rect 17073 1908 25416 1912
-rect 17097 1902 17169 1908
-rect 17793 1902 17865 1908
-rect 18489 1902 18561 1908
-rect 19185 1902 19257 1908
-rect 19881 1902 19953 1908
-rect 20577 1902 20649 1908
-rect 21273 1902 21345 1908
-rect 21969 1902 22041 1908
-rect 22665 1902 22737 1908
-rect 23361 1902 23433 1908
-rect 24057 1902 24129 1908
-rect 24753 1902 24825 1908
+rect 17073 1888 25416 1912
 rect 25356 1754 25416 1768
 rect 25320 1744 25416 1754
 rect 25320 1692 25330 1744
