@@ -16,8 +16,10 @@ SUB_BLOCKS = {"bandgap_ea", "bandgap_core", "bandgap_mirror", "bandgap_start", "
 NFET, PFET = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"
 PNP, RES, MIM = "sky130_fd_pr__pnp_05v5_w3p40l3p40", "sky130_fd_pr__res_high_po_0p69", "sky130_fd_pr__cap_mim_m3_1"
 # model -> (instances, sum of m), dummies included
-# the trim (issue 14): 3 switches (m 11), 2 inverters, 7 units and 2 dummies of res_xhigh_po
-COUNTS = {PFET: (12, 37), NFET: (13, 64), PNP: (23, 30), RES: (61, 61), MIM: (1, 20)}
+# the trim (issue 14): 3 switches (m 12), 2 inverters, 7 units and 2 dummies (RTD);
+# v3: the mirror's cascodes M1C-M3C and bias MB, MNB, CB; R1 4, R2 67, Rx 68, Rc 124 units
+# and the layout's 8 row-end dummies (RD: 4 rows of the resistor array)
+COUNTS = {PFET: (16, 47), NFET: (14, 65), PNP: (23, 30), RES: (280, 280), MIM: (2, 21)}
 
 
 @pytest.fixture(scope="module")
@@ -104,7 +106,8 @@ def test_dummies_tied_off(sim):
     rd = [i for i in insts if i.name.startswith("xcore.xrd[")]
     assert len(qd) == 20 and len(rd) == 8
     assert all(i.nodes == ["vss"] * 3 and i.params["m"] == "1" for i in qd + rd)
-    assert {i.params["L"] for i in rd} == {next(i for i in insts if i.name == "xcore.xr2[0]").params["L"]}
+    # the row-end dummies take the unit of the array's rows (Rc, Rx and R1: L 28.0; blocks/bandgap/layout/bandgap.tcl RES_DUMMY)
+    assert {i.params["L"] for i in rd} == {next(i for i in insts if i.name == "xcore.xrc[0]").params["L"]}
     rtd = [i for i in insts if i.name.startswith("xtrim.xrtd[")]
     assert len(rtd) == 2 and all(i.nodes == ["vss"] * 3 for i in rtd)
     assert {i.params["L"] for i in rtd} == {next(i for i in insts if i.name == "xtrim.xrt0").params["L"]}
