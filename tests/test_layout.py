@@ -100,6 +100,22 @@ def test_a_block_takes_one_body_net(built, tmp_path):
         L.generate_variant(var, tmp_path / "mixed_body")
 
 
+def test_cascodes_have_a_well_each(built):
+    """v3: the mirror legs' cascodes M1C, M2C, M3C side by side in bg_casc, each in an n-well of
+    its own whose ring is on the device's body, its source (x1, x2, x3), the wells at least 2 um
+    apart (nwell.8); every finger of a device inside its own ring."""
+    text = (L.MAG / "bg_casc.mag").read_text()
+    m = re.search(r"^string rings (.*)$", text, re.M)
+    assert m, "bg_casc records no rings"
+    rings = re.findall(r"\{(-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ n mv (\S+) \{([^}]*)\}\}", m.group(1))
+    assert [r[4] for r in rings] == ["x1", "x2", "x3"], rings
+    for (x0, _, x1, _, net, devs), dev in zip(rings, ("M1C", "M2C", "M3C")):
+        assert devs.split() and all(d.startswith(dev + "_") for d in devs.split()), devs
+    wells = re.findall(r"\{(-?\d+) (-?\d+) (-?\d+) (-?\d+) (\S+)\}", re.search(r"^string wells (.*)$", text, re.M).group(1))
+    xs = sorted((int(a), int(c)) for a, _, c, _, _ in wells)
+    assert all(b0 - a1 >= 400 for (_, a1), (b0, _) in zip(xs, xs[1:])), xs     # 2 um (200 units/um)
+
+
 def test_ringcheck_clean(built):
     assert L.ringcheck() == []
 
@@ -200,6 +216,11 @@ def test_fault_is_caught(built, name):
         # and the ring check sees the pair's ring reach the VDD trunk
         assert r["by"] == {"lvs": True, "ring": True}, det
         assert any("bg_opamp_p" in p and "net tail" in p and "VDD" in p for p in det), det
+    if name == "casc_well_merged":
+        # M1C's well (on its source x1) merged with the core mirror's VDD well: LVS sees the
+        # short, the ring check sees the cascode's ring reach the VDD trunk
+        assert r["by"] == {"lvs": True, "ring": True}, det
+        assert any("bg_casc ring 0 (x1)" in p and "VDD" in p for p in det), det
     if name == "dummy_pnp_removed":
         assert r["by"] == {"lvs": True, "ring": True}, det
         assert "lvs: property errors" in det, det              # 29 PNPs against the schematic's 30

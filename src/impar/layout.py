@@ -589,8 +589,8 @@ def _size() -> tuple[float, float]:
 def device_summary() -> list[tuple[str, str]]:
     """Devices per sub-block from the generated cells."""
     out = []
-    for cell in ("bg_core", "bg_mirror_p", "bg_opamp_p", "bg_start_p", "bg_start_n", "bg_opamp_n", "bg_trim_p",
-                 "bg_trim_n", "bg_res", "bg_tres", "bg_pnp", "bg_cap"):
+    for cell in ("bg_core", "bg_casc", "bg_mirror_p", "bg_opamp_p", "bg_start_p", "bg_start_n", "bg_opamp_n",
+                 "bg_trim_p", "bg_trim_n", "bg_res", "bg_tres", "bg_pnp", "bg_cap", "bg_capb"):
         text = (MAG / f"{cell}.mag").read_text()
         uses = re.findall(r"^use (\S+) +(\S+)", text, re.M)
         out.append((cell, str(len(uses))))
@@ -676,19 +676,24 @@ def report(faults: bool = True, sim: bool = True, benches: bool = True) -> Path:
     L.append("|---|---|---|")
     desc = {
         "bg_core": "core mirror M1/M2/M3: two rows, ABC CBA ABC and its mirror image (common centroid in x and y); n-tap ring with rungs and tap columns",
-        "bg_mirror_p": "mirror diode M0 and tail source M4 (body VDD) side by side; n-tap ring on VDD",
+        "bg_casc": "the mirror legs' cascodes M1C, M2C, M3C side by side (same orientation), each in an n-well of its "
+                   "own with its n-tap ring on its source (x1, x2, x3), the wells 2 um apart (nwell.8)",
+        "bg_mirror_p": "mirror diode M0, tail source M4 and the cascode bias diode MB (body VDD) side by side; n-tap ring on VDD",
         "bg_opamp_p": "input pair MP1/MP2: rows ABBAAB / BAABBA (common centroid), bodies on the tail: "
                       "an n-well of its own, its n-tap ring on `tail` (at least 2 um from every other n-well, nwell.8)",
         "bg_start_p": "start-up MS2A-C; n-tap ring",
-        "bg_start_n": "start-up MS3, MS1; p-tap ring",
+        "bg_start_n": "start-up MS3, MS1 and the cascode bias sink MNB; p-tap ring",
         "bg_opamp_n": "loads MN1A/MN2A and MN1B/MN2B interdigitated ABBA; MCSA row; MCSB row; p-tap ring",
-        "bg_res": "one R1 (PTAT) unit per row between the R2 units (interdigitated), a dummy at each row end; "
-                  "units drawn by the kit's generator of the netlist's model (now res_high_po_0p69); p-tap ring",
+        "bg_res": "one R1 (PTAT) unit per row between the R2 units (interdigitated); Rc and Rx spread over the same "
+                  "rows (each string split evenly, Rc | R2 R1 R2 | Rx, every other row mirrored: common centroid in x and y); "
+                  "a dummy at each row end; units drawn by the kit's generator of the netlist's model (now "
+                  "res_high_po_0p69); p-tap ring",
         "bg_pnp": "(left column, under bg_opamp_n) Q1 in the middle of the 8 Q2 (common centroid), Q3 beside; complete ring of dummies (emitter, base, collector tied to VSS); metal1 collector straps; p-tap ring",
         "bg_cap": "CC: MiM units; bottom plates one metal3 sheet (VSS), top plates strapped on metal4 (o1)",
+        "bg_capb": "CB (cascode bias filter): one MiM unit, bottom plate VDD, top plate pgc; left column, bottom",
         "bg_trim_p": "trim inverters' PMOS (MPI0, MPI1); n-tap ring on VDD",
         "bg_trim_n": "trim switches MSW4/MSW2/MSW1 (one row), inverters' NMOS (MNI0, MNI1); p-tap ring",
-        "bg_tres": "the 7 trim units in string order (RT6 at r2b ... RT0 at e3), a dummy at each end; p-tap ring",
+        "bg_tres": "the 7 trim units in string order (RT6 at rcb ... RT0 at VSS), a dummy at each end; p-tap ring",
     }
     for cell, n in device_summary():
         L.append(f"| `{cell}` | {desc[cell]} | {n} |")
