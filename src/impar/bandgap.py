@@ -407,6 +407,12 @@ def _probe_flat(lines: list[str], top) -> tuple[str | None, list[str], int]:
     vdd = find("VDD")
     diode = [n for _i, m, n in devs if "pfet" in m and find(n[0]) == find(n[1]) and find(n[2]) == vdd]
     gates = {find(n[1]) for n in diode}
+    # v3: the cascode bias diode MB (pgc) is one too; pg is the one that also gates the
+    # mirror's legs (PMOS, source on VDD, not diode-connected: M1-M4), pgc gates only the
+    # cascodes (sources x1-x3)
+    legs = {find(n[1]) for _i, m, n in devs
+            if "pfet" in m and find(n[2]) == vdd and find(n[0]) != find(n[1])}
+    gates = gates & legs if len(gates) > 1 else gates
     if len(gates) != 1:
         raise NetlistError(f"flat netlist: {len(gates)} diode-connected PMOS gate nets on VDD (expected the mirror's one)")
     pg = gates.pop()
