@@ -461,7 +461,7 @@ FAULTS = {
     "vref_cut": "lvs bench",      # 1 um of the VREF route removed: the LDO's VREF floats
     "vref_vss_short": "lvs",      # VREF route bridged to its VSS shield
     "vdd_vss_short": "lvs",       # VDD link bridged to a VSS shield
-    "well_spacing": "drc",        # bandgap core n-well 1.0 um from the LDO's (nwell.8: 2.0 um)
+    "well_spacing": "drc",        # bandgap core n-well 1.5 um from the LDO's (nwell.8: 2.0 um)
     "trim_bridge": "lvs",         # the TRIM[1] line bridged to the TRIM[2] line (issue 14)
 }
 

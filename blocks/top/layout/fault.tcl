@@ -5,8 +5,10 @@
 #                   VREF floats                                   -> LVS, bench (VOUT)
 #   vref_vss_short  metal3 from the VREF route to its west VSS shield -> LVS
 #   vdd_vss_short   metal3 from the VDD link to the east VSS shield   -> LVS
-#   well_spacing    the bandgap moved down: its core n-well 1.0 um from the
+#   well_spacing    the bandgap moved down: its core n-well 1.5 um from the
 #                   LDO's n-wells (HV n-well spacing 2.0 um, nwell.8) -> DRC
+#                   (not further: the bandgap's rcb trunk ends 0.4 um below its
+#                   edge, over the VSS link's jog in the gap)
 #   trim_bridge     metal3 from the TRIM[1] line to the TRIM[2] line in the gap
 #                   (two bits of the code tied together)         -> LVS
 set srcdir [file dirname [file normalize [info script]]]
@@ -36,7 +38,7 @@ switch -- $f {
     }
     well_spacing {
         select cell xbg
-        move s [ld::u [expr {$top::GAP - 1.0}]]
+        move s [ld::u [expr {$top::GAP - 1.5}]]
     }
     trim_bridge {
         set y1 [lindex $top::TRIM_Y 1]; set y2 [lindex $top::TRIM_Y 2]
