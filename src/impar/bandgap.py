@@ -29,7 +29,11 @@ T_SWEEP_START = 1.6e-3  # the supply bench's rising ramp (1.8 -> 5.5 V) starts h
 # Largest time step (ngspice TMAX) of each transient bench.  A transient figure depends
 # on the step until it has converged: tests/test_bench_audit.py runs the benches at half
 # these steps and holds every figure within 2 % (2 mV); docs/bench-audit-bandgap.md.
-TMAX = {"temp": 0.2e-6, "supply": 2e-6, "settle": 0.2e-6, "start": 0.1e-6, "slow": 1e-6, "mc": 0.2e-6}
+# v3 (issue 11): at 0.2 us the temperature bench's start-up was not settled at its read time
+# (0.8 mV between 50 and 59 us at tt 3.3 V) and its TC read 7.39 ppm/C against 4.80 at 0.1 us and
+# 4.75 at 0.05 us: a numerical tail of the trapezoidal step, not the circuit's (it went with the
+# step, not with the time).  The start-up-based benches run at 0.1 us since.
+TMAX = {"temp": 0.1e-6, "supply": 2e-6, "settle": 0.1e-6, "start": 0.1e-6, "slow": 1e-6, "mc": 0.1e-6}
 T_MC_EARLY = 4e-6       # an MC sample has settled when VREF moved < 0.1 % over the last 4 us
 # 10-C steps and the 125-C end point: the box TC needs the extremes, the curve is smooth
 TEMPS = " ".join(str(t) for t in list(range(-40, 121, 10)) + [125])

@@ -61,7 +61,7 @@ set RES_LEFT  RC
 set RES_RIGHT RX
 set RES_DUMMY RC
 set CAP CC
-set CAP_NX 5
+set CAP_NX 7
 # the cascode bias capacitor: a MiM block of its own beside CC
 set CAPB CB
 

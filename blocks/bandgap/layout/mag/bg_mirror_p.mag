@@ -3,8 +3,8 @@ tech sky130A
 magscale 1 2
 timestamp 1700000000
 << checkpaint >>
-rect -876 4540 2832 6700
-rect -876 2520 4428 4540
+rect -876 3980 2832 6700
+rect -876 2520 4428 3980
 rect -876 -302 9024 2520
 << nwell >>
 rect -120 -120 8268 6207
@@ -86,7 +86,7 @@ rect 2538 5601 2548 5653
 rect 2600 5601 2610 5653
 rect 2538 5591 2610 5601
 rect 948 5387 1008 5591
-rect 2544 3227 2604 5591
+rect 2544 2667 2604 5591
 rect 5640 1207 5700 5771
 rect 399 856 459 1080
 rect 393 846 465 856
@@ -198,10 +198,10 @@ use bg_pfet_w21p6_l5  M0_0
 timestamp 1700000000
 transform 1 0 978 0 1 3216
 box -594 -2258 594 2224
-use bg_pfet_w10p8_l5  M4_1
+use bg_pfet_w8_l5  M4_1
 timestamp 1700000000
-transform 1 0 2574 0 1 2136
-box -594 -1178 594 1144
+transform 1 0 2574 0 1 1856
+box -594 -898 594 864
 use bg_pfet_w0p7_l20  MB_2
 timestamp 1700000000
 transform 1 0 5670 0 1 1126

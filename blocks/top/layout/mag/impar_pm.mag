@@ -3,7 +3,7 @@ tech sky130A
 magscale 1 2
 timestamp 1700000000
 << checkpaint >>
-rect -43224 1280 40684 72920
+rect -43224 1280 45584 72920
 rect -66392 -130028 69189 1280
 << metal3 >>
 rect -65132 532 -60 540
@@ -302,7 +302,7 @@ rect 22335 -22640 23215 -22538
 use bandgap  xbg
 timestamp 1700000000
 transform 1 0 0 0 -1 800
-box -41964 -70860 39424 140
+box -41964 -70860 44324 140
 use ldo  xldo
 timestamp 1700000000
 transform 1 0 0 0 1 0
