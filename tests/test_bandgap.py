@@ -67,7 +67,7 @@ FAULT_CASES = [
     ("q3_quad", ("temp",), TT, {"temp_vdds": (3.3,)}, "tc_ppm"),
     ("cc_to_vdd", ("ac",), TT, {}, "psrr_1k_db"),
     ("cc_quarter", ("loop",), TT, {}, "loop_pm_deg"),
-    ("load_x8", ("loop",), TT, {}, "loop_gm_db"),
+    ("load_x4", ("loop",), TT, {}, "loop_gm_db"),
     ("startup_relax", ("start",), FF_COLD, {}, "ring_mv"),
     ("nostart", ("start",), TT, {}, "tstart_us"),
     ("vdd_feed_diode", ("supply",), TT, {}, "vdd_min_v"),

@@ -74,20 +74,24 @@ FAULTS = {
         "cc_quarter": ("XCC", lambda l: re.sub(r"\bm=(\d+)\b", lambda k: f"m={int(k.group(1)) // 4}",
                                                re.sub(r"\bMF=(\d+)\b", lambda k: f"MF={int(k.group(1)) // 4}", l)),
                        "compensation capacitor CC at a quarter of its value -> loop phase margin"),
-        # x4 (issue 11's first version) left 10.15 dB since v2: the load mirror eight times larger
-        "load_x8": (("XMN1A", "XMN1B", "XMN2A", "XMN2B"), _set(m=16),
-                    "amplifier load mirror eight times larger: its pole at nd falls -> loop gain margin"),
+        # v2 needed x8 (x4 left 10.15 dB); v3's loop (CC 28, M4 W 8) is closer to the nd pole: x8 and
+        # more make it unstable (PM < 0, no phase crossing, GM 'inf'), x4 leaves 1.4-3.3 dB at tt 27 C
+        "load_x4": (("XMN1A", "XMN1B", "XMN2A", "XMN2B"), _set(m=8),
+                    "amplifier load mirror four times larger: its pole at nd falls -> loop gain margin"),
         "m0_wide": ("XM0", _set(W=240), "mirror diode M0 ten times wider: its branch draws ten times more "
                     "-> quiescent current"),
         "q3_quad": ("XQ3", _set(m=4), "three more PNP units in parallel with Q3: VBE3 loses Vt ln 4, a PTAT "
                     "term of -0.12 mV/K, so VREF tilts -> TC (one extra unit, -0.06 mV/K, stays under 50 ppm/C "
                     "since v2 centred the TC at 25 ppm/C)"),
-        "r2_unit_short": ("XR2[0]", _set(L=0.5), "one of the 40 R2 units nearly shorted -> nominal VREF"),
+        # v3: one unit of 67 moves VREF by 5.5 mV (inside the +-10 mV row), three move it by about 16 mV
+        "r2_unit_short": (("XR2[0]", "XR2[1]", "XR2[2]"), _set(L=0.5),
+                          "three of the 67 R2 units nearly shorted -> nominal VREF"),
         "cc_to_vdd": ("XCC", _node(1, "VDD"), "compensation capacitor on VDD instead of VSS: the supply "
                       "couples into o1 -> PSRR"),
         "startup_stuck": ("XMS3", _set(W=1), "start-up release MS3 at W=1 (20x weaker): the chain wins at "
                           "high supply and keeps injecting -> VREF at 5.5 V"),
-        "startup_relax": ("XMS3", _set(W=3), "start-up release MS3 at W=3: at 5.5 V cold the start-up "
+        # W=3 (v2's value) starts cleanly on v3; W=2.5 oscillates by 1.7 V p-p at ff -40 C, 5.5 V
+        "startup_relax": ("XMS3", _set(W=2.5), "start-up release MS3 at W=2.5: at 5.5 V cold the start-up "
                           "re-triggers, a relaxation oscillation -> VREF ringing at the end of start-up"),
         "pair_small": (("XMP1", "XMP2"), _set(W=4, L=2), "input pair W4/L2 instead of W25/L20 (150x less "
                        "area) -> MC sigma"),
@@ -114,12 +118,13 @@ FAULTS = {
                             "step collapses -> trim step"),
         "trim_msb_closed": ("XMSW4", _node(1, "VDD"), "switch MSW4 always closed (gate on VDD): the 4-unit "
                             "segment never enters, code 100 equals 000 -> trim range down"),
-        "trim_units_half": (tuple(f"XRT{i}" for i in range(7)), _set(L=4.2), "trim units at L 4.2 instead of 8 (about half): "
-                            "half the step -> trim range up, and the far samples are out of reach -> yield "
-                            "after trim"),
-        "trim_units_double": (tuple(f"XRT{i}" for i in range(7)), _set(L=24.9), "trim units at L 24.9 instead of "
-                              "11.89 (res_high_po_0p69: 12.2 instead of 6.1 kOhm, twice): twice the step -> sigma "
-                              "after trim"),
+        # v3: the trim units are res_high_po_0p69 of L 52.7 um (about 25.3 kOhm: 471 Ohm/um and 525 Ohm
+        # of heads); half and twice their resistance are L 25.8 and L 106.5 um
+        "trim_units_half": (tuple(f"XRT{i}" for i in range(7)), _set(L=25.8), "trim units at L 25.8 instead of "
+                            "52.7 (half the resistance): half the step -> trim range up, and the far samples are "
+                            "out of reach -> yield after trim"),
+        "trim_units_double": (tuple(f"XRT{i}" for i in range(7)), _set(L=106.5), "trim units at L 106.5 instead "
+                              "of 52.7 (twice the resistance): twice the step -> sigma after trim"),
     },
     "ldo": {
         # one per row of spec/ldo.csv; tests/test_ldo.py runs each on the bench its row needs
