@@ -6,7 +6,7 @@ S {}
 E {}
 T {bandgap_trim: 3-bit trim of the output divider Rc (issue 14)} -700 -860 0 0 0.5 0.5 {}
 T {The bottom of Rc (rtop, the core's rcb) reaches VSS (rbot) through three segments of
-trim units (res_high_po_0p69, L 52.7 um; one unit = one LSB, about 0.47 % of VREF,
+trim units (res_high_po_0p69, L 51.5 um; one unit = one LSB, about 0.47 % of VREF,
 the same fraction at every temperature: the trim scales VREF, bandgap v3):
 4 units rtop -> trt2, 2 units trt2 -> trt1, 1 unit trt1 -> rbot (node names
 unique in the whole bandgap: the layout generator flattens by leaf name).  A closed switch shorts its
@@ -32,25 +32,25 @@ N -420 480 -270 480 {}
 N 0 -340 200 -340 {}
 N 200 -340 400 -340 {}
 N 0 -340 0 -330 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 -300 0 0 {name=RT6 L=52.7 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 -300 0 0 {name=RT6 L=51.5 model=res_high_po_0p69 spiceprefix=X mult=1}
 N -20 -300 -60 -300 {}
 C {devices/lab_pin.sym} -60 -300 0 0 {name=l2 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 -220 0 0 {name=RT5 L=52.7 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 -220 0 0 {name=RT5 L=51.5 model=res_high_po_0p69 spiceprefix=X mult=1}
 N -20 -220 -60 -220 {}
 C {devices/lab_pin.sym} -60 -220 0 0 {name=l3 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 -140 0 0 {name=RT4 L=52.7 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 -140 0 0 {name=RT4 L=51.5 model=res_high_po_0p69 spiceprefix=X mult=1}
 N -20 -140 -60 -140 {}
 C {devices/lab_pin.sym} -60 -140 0 0 {name=l4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 -60 0 0 {name=RT3 L=52.7 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 -60 0 0 {name=RT3 L=51.5 model=res_high_po_0p69 spiceprefix=X mult=1}
 N -20 -60 -60 -60 {}
 C {devices/lab_pin.sym} -60 -60 0 0 {name=l5 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 60 0 0 {name=RT2 L=52.7 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 60 0 0 {name=RT2 L=51.5 model=res_high_po_0p69 spiceprefix=X mult=1}
 N -20 60 -60 60 {}
 C {devices/lab_pin.sym} -60 60 0 0 {name=l6 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 140 0 0 {name=RT1 L=52.7 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 140 0 0 {name=RT1 L=51.5 model=res_high_po_0p69 spiceprefix=X mult=1}
 N -20 140 -60 140 {}
 C {devices/lab_pin.sym} -60 140 0 0 {name=l7 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 260 0 0 {name=RT0 L=52.7 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 260 0 0 {name=RT0 L=51.5 model=res_high_po_0p69 spiceprefix=X mult=1}
 N -20 260 -60 260 {}
 C {devices/lab_pin.sym} -60 260 0 0 {name=l8 sig_type=std_logic lab=VSS}
 N 0 -270 0 -250 {}
@@ -121,7 +121,7 @@ N -310 -250 -310 -200 {}
 N -310 -200 -310 -150 {}
 N -310 -200 -350 -200 {}
 C {devices/lab_pin.sym} -350 -200 0 0 {name=l28 sig_type=std_logic lab=TRIM[1]}
-C {sky130_fd_pr/res_high_po_0p69.sym} -520 300 0 0 {name=RTD[1:0] L=52.7 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} -520 300 0 0 {name=RTD[1:0] L=51.5 model=res_high_po_0p69 spiceprefix=X mult=1}
 N -520 270 -520 240 {}
 N -520 240 -570 240 {}
 N -570 240 -570 300 {}

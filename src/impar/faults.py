@@ -118,13 +118,13 @@ FAULTS = {
                             "step collapses -> trim step"),
         "trim_msb_closed": ("XMSW4", _node(1, "VDD"), "switch MSW4 always closed (gate on VDD): the 4-unit "
                             "segment never enters, code 100 equals 000 -> trim range down"),
-        # v3: the trim units are res_high_po_0p69 of L 52.7 um (about 25.3 kOhm: 471 Ohm/um and 525 Ohm
-        # of heads); half and twice their resistance are L 25.8 and L 106.5 um
-        "trim_units_half": (tuple(f"XRT{i}" for i in range(7)), _set(L=25.8), "trim units at L 25.8 instead of "
-                            "52.7 (half the resistance): half the step -> trim range up, and the far samples are "
+        # v3: the trim units are res_high_po_0p69 of L 51.5 um (about 24.8 kOhm: 471 Ohm/um and 525 Ohm
+        # of heads); half and twice their resistance are L 25.2 and L 104.1 um
+        "trim_units_half": (tuple(f"XRT{i}" for i in range(7)), _set(L=25.2), "trim units at L 25.2 instead of "
+                            "51.5 (half the resistance): half the step -> trim range up, and the far samples are "
                             "out of reach -> yield after trim"),
-        "trim_units_double": (tuple(f"XRT{i}" for i in range(7)), _set(L=106.5), "trim units at L 106.5 instead "
-                              "of 52.7 (twice the resistance): twice the step -> sigma after trim"),
+        "trim_units_double": (tuple(f"XRT{i}" for i in range(7)), _set(L=104.1), "trim units at L 104.1 instead "
+                              "of 51.5 (twice the resistance): twice the step -> sigma after trim"),
     },
     "ldo": {
         # one per row of spec/ldo.csv; tests/test_ldo.py runs each on the bench its row needs

@@ -3,99 +3,99 @@ tech sky130A
 magscale 1 2
 timestamp 1700000000
 << checkpaint >>
-rect -840 -246 4842 13646
+rect -840 -246 4842 13406
 << psubdiff >>
-rect 0 12997 4002 13040
-rect 0 12963 40 12997
-rect 3962 12963 4002 12997
-rect 0 12920 4002 12963
-rect 0 12820 120 12920
-rect 0 220 43 12820
-rect 77 220 120 12820
+rect 0 12757 4002 12800
+rect 0 12723 40 12757
+rect 3962 12723 4002 12757
+rect 0 12680 4002 12723
+rect 0 12580 120 12680
+rect 0 220 43 12580
+rect 77 220 120 12580
 rect 0 120 120 220
-rect 3882 12820 4002 12920
-rect 3882 220 3925 12820
-rect 3959 220 4002 12820
+rect 3882 12580 4002 12680
+rect 3882 220 3925 12580
+rect 3959 220 4002 12580
 rect 3882 120 4002 220
 rect 0 77 4002 120
 rect 0 43 40 77
 rect 3962 43 4002 77
 rect 0 0 4002 43
 << psubdiffcont >>
-rect 40 12963 3962 12997
-rect 43 220 77 12820
-rect 3925 220 3959 12820
+rect 40 12723 3962 12757
+rect 43 220 77 12580
+rect 3925 220 3959 12580
 rect 40 43 3962 77
 << locali >>
-rect 0 12997 4002 13040
-rect 0 12963 40 12997
-rect 3962 12963 4002 12997
-rect 0 12920 4002 12963
-rect 0 12820 120 12920
-rect 0 220 43 12820
-rect 77 220 120 12820
+rect 0 12757 4002 12800
+rect 0 12723 40 12757
+rect 3962 12723 4002 12757
+rect 0 12680 4002 12723
+rect 0 12580 120 12680
+rect 0 220 43 12580
+rect 77 220 120 12580
 rect 0 120 120 220
-rect 3882 12820 4002 12920
-rect 3882 220 3925 12820
-rect 3959 220 4002 12820
+rect 3882 12580 4002 12680
+rect 3882 220 3925 12580
+rect 3959 220 4002 12580
 rect 3882 120 4002 220
 rect 0 77 4002 120
 rect 0 43 40 77
 rect 3962 43 4002 77
 rect 0 0 4002 43
 << viali >>
-rect 43 12963 77 12997
+rect 43 12723 77 12757
 rect 43 43 77 77
 << metal1 >>
-rect 24 13006 96 13016
-rect 24 12954 34 13006
-rect 86 12954 96 13006
-rect 24 12944 96 12954
-rect 831 12786 903 12796
-rect 831 12734 841 12786
-rect 893 12734 903 12786
-rect 831 12724 903 12734
-rect 1209 12786 1281 12796
-rect 1209 12734 1219 12786
-rect 1271 12734 1281 12786
-rect 1209 12724 1281 12734
-rect 1587 12786 1659 12796
-rect 1587 12734 1597 12786
-rect 1649 12734 1659 12786
-rect 1587 12724 1659 12734
-rect 1965 12786 2037 12796
-rect 1965 12734 1975 12786
-rect 2027 12734 2037 12786
-rect 1965 12724 2037 12734
-rect 2343 12786 2415 12796
-rect 2343 12734 2353 12786
-rect 2405 12734 2415 12786
-rect 2343 12724 2415 12734
-rect 2721 12786 2793 12796
-rect 2721 12734 2731 12786
-rect 2783 12734 2793 12786
-rect 2721 12724 2793 12734
-rect 453 12606 525 12616
-rect 453 12554 463 12606
-rect 515 12554 525 12606
-rect 453 12544 525 12554
-rect 459 12320 519 12544
-rect 837 12320 897 12724
-rect 1215 12320 1275 12724
-rect 1593 12320 1653 12724
-rect 1971 12320 2031 12724
-rect 2349 12320 2409 12724
-rect 2727 12320 2787 12724
-rect 3099 12606 3171 12616
-rect 3099 12554 3109 12606
-rect 3161 12554 3171 12606
-rect 3099 12544 3171 12554
-rect 3477 12606 3549 12616
-rect 3477 12554 3487 12606
-rect 3539 12554 3549 12606
-rect 3477 12544 3549 12554
-rect 3105 12320 3165 12544
-rect 3483 12320 3543 12544
+rect 24 12766 96 12776
+rect 24 12714 34 12766
+rect 86 12714 96 12766
+rect 24 12704 96 12714
+rect 831 12546 903 12556
+rect 831 12494 841 12546
+rect 893 12494 903 12546
+rect 831 12484 903 12494
+rect 1209 12546 1281 12556
+rect 1209 12494 1219 12546
+rect 1271 12494 1281 12546
+rect 1209 12484 1281 12494
+rect 1587 12546 1659 12556
+rect 1587 12494 1597 12546
+rect 1649 12494 1659 12546
+rect 1587 12484 1659 12494
+rect 1965 12546 2037 12556
+rect 1965 12494 1975 12546
+rect 2027 12494 2037 12546
+rect 1965 12484 2037 12494
+rect 2343 12546 2415 12556
+rect 2343 12494 2353 12546
+rect 2405 12494 2415 12546
+rect 2343 12484 2415 12494
+rect 2721 12546 2793 12556
+rect 2721 12494 2731 12546
+rect 2783 12494 2793 12546
+rect 2721 12484 2793 12494
+rect 453 12366 525 12376
+rect 453 12314 463 12366
+rect 515 12314 525 12366
+rect 453 12304 525 12314
+rect 459 12080 519 12304
+rect 837 12080 897 12484
+rect 1215 12080 1275 12484
+rect 1593 12080 1653 12484
+rect 1971 12080 2031 12484
+rect 2349 12080 2409 12484
+rect 2727 12080 2787 12484
+rect 3099 12366 3171 12376
+rect 3099 12314 3109 12366
+rect 3161 12314 3171 12366
+rect 3099 12304 3171 12314
+rect 3477 12366 3549 12376
+rect 3477 12314 3487 12366
+rect 3539 12314 3549 12366
+rect 3477 12304 3549 12314
+rect 3105 12080 3165 12304
+rect 3483 12080 3543 12304
 rect 459 676 519 1080
 rect 453 666 525 676
 rect 453 614 463 666
@@ -146,20 +146,20 @@ rect 24 34 34 86
 rect 86 34 96 86
 rect 24 24 96 34
 << via1 >>
-rect 34 12997 86 13006
-rect 34 12963 43 12997
-rect 43 12963 77 12997
-rect 77 12963 86 12997
-rect 34 12954 86 12963
-rect 841 12734 893 12786
-rect 1219 12734 1271 12786
-rect 1597 12734 1649 12786
-rect 1975 12734 2027 12786
-rect 2353 12734 2405 12786
-rect 2731 12734 2783 12786
-rect 463 12554 515 12606
-rect 3109 12554 3161 12606
-rect 3487 12554 3539 12606
+rect 34 12757 86 12766
+rect 34 12723 43 12757
+rect 43 12723 77 12757
+rect 77 12723 86 12757
+rect 34 12714 86 12723
+rect 841 12494 893 12546
+rect 1219 12494 1271 12546
+rect 1597 12494 1649 12546
+rect 1975 12494 2027 12546
+rect 2353 12494 2405 12546
+rect 2731 12494 2783 12546
+rect 463 12314 515 12366
+rect 3109 12314 3161 12366
+rect 3487 12314 3539 12366
 rect 463 614 515 666
 rect 1975 794 2027 846
 rect 2353 794 2405 846
@@ -175,45 +175,45 @@ rect 43 43 77 77
 rect 77 43 86 77
 rect 34 34 86 43
 << metal2 >>
-rect 0 13016 60 13030
-rect 0 13006 96 13016
-rect 0 12954 34 13006
-rect 86 12954 96 13006
-rect 0 12944 96 12954
-rect 0 12930 60 12944
-rect 831 12790 903 12796
-rect 1209 12790 1281 12796
-rect 1587 12790 1659 12796
-rect 1965 12790 2037 12796
-rect 2343 12790 2415 12796
-rect 2721 12790 2793 12796
-rect 807 12786 1305 12790
-rect 807 12734 841 12786
-rect 893 12734 1219 12786
-rect 1271 12734 1305 12786
-rect 807 12730 1305 12734
-rect 1563 12786 2061 12790
-rect 1563 12734 1597 12786
-rect 1649 12734 1975 12786
-rect 2027 12734 2061 12786
-rect 1563 12730 2061 12734
-rect 2319 12786 2817 12790
-rect 2319 12734 2353 12786
-rect 2405 12734 2731 12786
-rect 2783 12734 2817 12786
-rect 2319 12730 2817 12734
-rect 831 12724 903 12730
-rect 1209 12724 1281 12730
-rect 1587 12724 1659 12730
-rect 1965 12724 2037 12730
-rect 2343 12724 2415 12730
-rect 2721 12724 2793 12730
-rect 0 12606 3573 12630
-rect 0 12554 463 12606
-rect 515 12554 3109 12606
-rect 3161 12554 3487 12606
-rect 3539 12554 3573 12606
-rect 0 12530 3573 12554
+rect 0 12776 60 12790
+rect 0 12766 96 12776
+rect 0 12714 34 12766
+rect 86 12714 96 12766
+rect 0 12704 96 12714
+rect 0 12690 60 12704
+rect 831 12550 903 12556
+rect 1209 12550 1281 12556
+rect 1587 12550 1659 12556
+rect 1965 12550 2037 12556
+rect 2343 12550 2415 12556
+rect 2721 12550 2793 12556
+rect 807 12546 1305 12550
+rect 807 12494 841 12546
+rect 893 12494 1219 12546
+rect 1271 12494 1305 12546
+rect 807 12490 1305 12494
+rect 1563 12546 2061 12550
+rect 1563 12494 1597 12546
+rect 1649 12494 1975 12546
+rect 2027 12494 2061 12546
+rect 1563 12490 2061 12494
+rect 2319 12546 2817 12550
+rect 2319 12494 2353 12546
+rect 2405 12494 2731 12546
+rect 2783 12494 2817 12546
+rect 2319 12490 2817 12494
+rect 831 12484 903 12490
+rect 1209 12484 1281 12490
+rect 1587 12484 1659 12490
+rect 1965 12484 2037 12490
+rect 2343 12484 2415 12490
+rect 2721 12484 2793 12490
+rect 0 12366 3573 12390
+rect 0 12314 463 12366
+rect 515 12314 3109 12366
+rect 3161 12314 3487 12366
+rect 3539 12314 3573 12366
+rect 0 12290 3573 12314
 rect 1965 850 2037 856
 rect 2343 850 2415 856
 rect 0 846 2439 850
@@ -258,46 +258,46 @@ rect 0 34 34 86
 rect 86 34 96 86
 rect 0 24 96 34
 rect 0 10 60 24
-use bg_rhp0p69_l52p7  RD_T_L
+use bg_rhp0p69_l51p5  RD_T_L
 timestamp 1700000000
-transform 1 0 489 0 1 6700
-box -69 -5686 69 5686
-use bg_rhp0p69_l52p7  RD_T_R
+transform 1 0 489 0 1 6580
+box -69 -5566 69 5566
+use bg_rhp0p69_l51p5  RD_T_R
 timestamp 1700000000
-transform 1 0 3513 0 1 6700
-box -69 -5686 69 5686
-use bg_rhp0p69_l52p7  RT0
+transform 1 0 3513 0 1 6580
+box -69 -5566 69 5566
+use bg_rhp0p69_l51p5  RT0
 timestamp 1700000000
-transform 1 0 3135 0 1 6700
-box -69 -5686 69 5686
-use bg_rhp0p69_l52p7  RT1
+transform 1 0 3135 0 1 6580
+box -69 -5566 69 5566
+use bg_rhp0p69_l51p5  RT1
 timestamp 1700000000
-transform 1 0 2757 0 1 6700
-box -69 -5686 69 5686
-use bg_rhp0p69_l52p7  RT2
+transform 1 0 2757 0 1 6580
+box -69 -5566 69 5566
+use bg_rhp0p69_l51p5  RT2
 timestamp 1700000000
-transform 1 0 2379 0 1 6700
-box -69 -5686 69 5686
-use bg_rhp0p69_l52p7  RT3
+transform 1 0 2379 0 1 6580
+box -69 -5566 69 5566
+use bg_rhp0p69_l51p5  RT3
 timestamp 1700000000
-transform 1 0 2001 0 1 6700
-box -69 -5686 69 5686
-use bg_rhp0p69_l52p7  RT4
+transform 1 0 2001 0 1 6580
+box -69 -5566 69 5566
+use bg_rhp0p69_l51p5  RT4
 timestamp 1700000000
-transform 1 0 1623 0 1 6700
-box -69 -5686 69 5686
-use bg_rhp0p69_l52p7  RT5
+transform 1 0 1623 0 1 6580
+box -69 -5566 69 5566
+use bg_rhp0p69_l51p5  RT5
 timestamp 1700000000
-transform 1 0 1245 0 1 6700
-box -69 -5686 69 5686
-use bg_rhp0p69_l52p7  RT6
+transform 1 0 1245 0 1 6580
+box -69 -5566 69 5566
+use bg_rhp0p69_l51p5  RT6
 timestamp 1700000000
-transform 1 0 867 0 1 6700
-box -69 -5686 69 5686
+transform 1 0 867 0 1 6580
+box -69 -5566 69 5566
 << properties >>
 string blocktype res
 string devices RD_T_L RT6 RT5 RT4 RT3 RT2 RT1 RT0 RD_T_R
 string resrows {RD_T_L RT6 RT5 RT4 RT3 RT2 RT1 RT0 RD_T_R}
-string ring 0 0 4002 13040 120 p lv
+string ring 0 0 4002 12800 120 p lv
 string ringnet VSS
 << end >>

@@ -1,28 +1,0 @@
-magic
-tech sky130A
-magscale 1 2
-timestamp 1700000000
-<< checkpaint >>
-rect -1329 -6514 1329 6514
-<< xpolycontact >>
-rect -69 5254 69 5686
-rect -69 -5686 69 -5254
-<< ppolyres >>
-rect -69 -5254 69 5254
-<< viali >>
-rect -53 5271 53 5668
-rect -53 -5668 53 -5271
-<< metal1 >>
-rect -59 5668 59 5680
-rect -59 5271 -53 5668
-rect 53 5271 59 5668
-rect -59 5259 59 5271
-rect -59 -5271 59 -5259
-rect -59 -5668 -53 -5271
-rect 53 -5668 59 -5271
-rect -59 -5680 59 -5668
-<< properties >>
-string gencell sky130_fd_pr__res_high_po_0p69
-string library sky130
-string parameters w 0.690 l 52.7 m 1 nx 1 wmin 0.690 lmin 0.50 class resistor rho 319.8 val 24.99k dummy 0 dw 0.0 term 194.82 sterm 0.0 caplen 0 guard 0 glc 1 grc 1 gtc 1 gbc 1 compatible {sky130_fd_pr__res_high_po_0p35  sky130_fd_pr__res_high_po_0p69 sky130_fd_pr__res_high_po_1p41  sky130_fd_pr__res_high_po_2p85 sky130_fd_pr__res_high_po_5p73} snake 0 full_metal 1 wmax 0.690 n_guard 0 hv_guard 0 vias 1 viagb 0 viagt 0 viagl 0 viagr 0
-<< end >>
