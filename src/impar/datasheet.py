@@ -44,10 +44,13 @@ PINS = {
                 "load with a gate only")],
 }
 DESCRIPTION = {
-    "bandgap": ("Thick-oxide (g5v0d10v5) bandgap reference for a 2.5-5.5 V rail: VBE of a pnp_05v5 plus "
-                "(R2/R1) times the dVBE of a 1:8 pair, an error amplifier holding the pair's currents, a "
-                "VDD-referenced PMOS mirror and a start-up that cannot inject once running. Port of the "
-                "thesis's VREF_7/VREF_8 (../shared/references/000_c9c02ce4a5fe4b3d.txt, line 1650)."),
+    "bandgap": ("Thick-oxide (g5v0d10v5) bandgap reference for a 2.5-5.5 V rail (v3, issue 11): VBE of a "
+                "pnp_05v5 plus R2 times the PTAT current of a 1:8 pair, with a curvature correction (Rx from "
+                "Q2's emitter to VSS) and an output divider Rc, VREF = (VBE3 + I R2)/(1 + R2/Rc); an error "
+                "amplifier holding the pair's currents, a VDD-referenced PMOS mirror whose legs are cascoded "
+                "in their own n-wells, a start-up that cannot inject once running, and a 3-bit trim at the "
+                "divider's foot. Port of the thesis's VREF_7/VREF_8 "
+                "(../shared/references/000_c9c02ce4a5fe4b3d.txt, line 1650)."),
     "ldo": ("Capless 1.8 V low-dropout regulator (v2, issue 15), PMOS pass device, 100 pF of cap_mim_m3_1 on chip "
             "damped by a series RC (cap_mim_m3_2 stacked over it); a folded-cascode error amplifier whose two "
             "cascode sources take current-buffer compensation capacitors from VOUT (the dip and release paths) "

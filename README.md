@@ -6,15 +6,20 @@ on the open SKY130 process (sky130A, thick-oxide g5v0d10v5 devices):
 - **bandgap** (`blocks/bandgap/`): a 1.238 V bandgap reference for a 2.5 to 5.5 V supply,
   ported from the 2.5-V bandgaps VREF_7/VREF_8 of the 130 nm radiation-and-noise thesis
   (../shared/references/000_c9c02ce4a5fe4b3d.txt, section 4.9, line 1650). VBE of a
-  pnp_05v5 plus (R2/R1) dVBE of a 1:8 pair; a two-stage error amplifier drives a
-  VDD-referenced PMOS mirror; a start-up that cannot inject once running. About 7 uA.
+  pnp_05v5 plus R2 times the PTAT current of a 1:8 pair; a two-stage error amplifier drives a
+  VDD-referenced PMOS mirror; a start-up that cannot inject once running. About 9.5 uA.
   v2 (issue 11): res_high_po resistors (their tempco is modelled: one resistor model) and the
-  input pair in its own n-well on the tail (PSRR).
+  input pair in its own n-well on the tail (PSRR). v3 (issue 11): a curvature correction (Rx
+  from Q2's emitter to VSS) with an output divider Rc, VREF = (VBE3 + I R2)/(1 + R2/Rc): about
+  5 ppm/C; each mirror leg cascoded in its own n-well (the legs' impact ionisation at 4-5 V of
+  Vsd had limited PSRR at 5.5 V and the line slope).
   Drawn as a hierarchical xschem design (`bandgap_ea`, `bandgap_core`, `bandgap_mirror`,
   `bandgap_start`, layout dummies drawn; pictures `docs/img/bandgap*_sch.png`); its own loop
-  is checked by a loop-gain probe at the mirror gate (issue 11). A 3-bit trim of R2
-  (`bandgap_trim`, inputs TRIM[2:0], two's complement, 000 = untrimmed; issue 14) with
-  its procedure as code (`python -m impar trim`, [docs/trim-analysis.md](docs/trim-analysis.md)).
+  is checked by a loop-gain probe at the mirror gate (issue 11). A 3-bit trim at the foot of the
+  divider Rc (`bandgap_trim`, inputs TRIM[2:0], two's complement, 000 = untrimmed; issue 14): a
+  code scales VREF by the same fraction at every temperature; its procedure as code
+  (`python -m impar trim`, [docs/trim-analysis.md](docs/trim-analysis.md)); every row is checked
+  at both ends of the range too (`python -m impar trim-ends`, part of `make`).
 - **ldo** (`blocks/ldo/`): a capless 1.8 V, 0-5 mA regulator with 100 pF on chip, the
   port of the thesis's VREF_9 (line 1709), fed by the bandgap; v2 (issue 15): a hierarchical
   schematic (bias, hold-off, folded-cascode error amplifier, pass device with the output
