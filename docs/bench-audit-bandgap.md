@@ -112,3 +112,17 @@ That is about 3.5 min in all.
 
 The settle bench's larger step saves about 6 s of CPU per deck, on every characterisation
 that runs it.
+
+## Bandgap v3 (issue 11, 2026-12-17)
+
+v3 (curvature correction, cascoded mirror, CC 28 units) settles its start-up more slowly, and
+at the old TMAX of 0.2 µs the temperature bench read a state that had not settled: at tt, 3.3 V
+the TC read 7.39 ppm/°C with VREF still moving 0.82 mV between 50 and 59 µs; at 0.1 µs 4.80
+ppm/°C (0.02 mV), at 0.05 µs 4.75 ppm/°C (0.01 mV). The tail went with the step, not with the
+time, so it was the integration's, not the circuit's. The start-up-based benches that read a
+settled state (`bandgap_temp`, `bandgap_settle`, `bandgap_mc`, and the trim benches of
+`impar.trim_hand`) now run at TMAX 0.1 µs; the halving tests above hold them at 0.05 µs. The
+trim benches also read later (70 µs, settled from 60 µs; was 44/35 µs): a sample of the
+extracted netlist at ss 125 °C had moved 1.05 mV between 35 and 44 µs (v3 starts in up to
+31 µs). Whether each figure holds at half the step is what `tests/test_bench_audit.py`
+measures on every `make test`.
