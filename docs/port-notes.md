@@ -12,8 +12,9 @@ Thesis = ../shared/references/000_c9c02ce4a5fe4b3d.txt, cited by line.
 | oxide | thick-oxide 2.5-V MOS, minimum L 0.25 um (Table 4.9, 1696) | nfet/pfet_g5v0d10v5, minimum L 0.5 um, longest binned L 20 um | no device at minimum length: the matched devices use L = 20 um |
 | CTAT element | PMOS diode M14 (VREF_7) or a PNP (VREF_8) (1656) | pnp_05v5_W3p40L3p40, the kit's fixed vertical PNP (only two sizes exist) | VBE(27 C) = 0.679 V, -1.83 mV/K, curvature -0.64 uV/K^2 at 0.98 uA (fitted VG0 = 1.111 V, eta = 5.55) |
 | PTAT generator | self-cascode MOS pair at minimum L (1656, Table 4.9), which the thesis's own silicon blames for the +12 % dose shift (3403, 3411, 3415) and whose bias gives only -27 dB PSR (1820) | dVBE of a 1:8 pnp_05v5 pair across R1, forced by an error amplifier; mirrors referenced to VDD through a diode (M0) | dVBE = 54.04 mV at 27 C against kT/q ln8 = 53.43 mV (+1.15 %); no MOS threshold difference in the PTAT term, so the thesis's dominant dose mechanism (parasitic edge devices of a minimum-L self-cascode) is removed from it |
-| resistors | R_PTAT about 100 kOhm for 357 nA (1660) | res_high_po_0p69 units: R1 = 4 x L 28 um (54.9 kOhm), R2 = 40 x L 29.3 um (573.0 kOhm), 886 um^2 of resistor | ratios of like units cancel the tempco, but the branch current does not: 0.79 / 0.99 / 1.24 uA at -40/27/125 C (R(T)/R(27) = 0.972 / 1.060, measured on the kit model) |
-| resistor tempco | (not an issue in the thesis) | v1 used res_xhigh_po, whose tc1/tc2 the combined library ignores under ngspice (kit notes): its TC depended on which of two models one believed (42 ppm/C at the compromise). v2 (issue 11) uses res_high_po, a plain R model whose tempco ngspice applies: one model | the VBE3 slope shifts by Vt*d ln(1/R)/dT: the best ratio is K = 10.235 (hand box TC 21.4 ppm/C; 19.0 ppm/C if the current were truly PTAT); the design's resistor ratio 10.447 gives an effective K = 10.268 (see below), hand box TC 23.8 ppm/C |
+| resistors | R_PTAT about 100 kOhm for 357 nA (1660) | res_high_po_0p69 units: R1 = 4 x L 28 um (54.9 kOhm), Rx = 68 x L 28 um (932 kOhm), R2 = 67 x L 27.44 um (901.1 kOhm), Rc = 124 x L 28 um plus 4 trim units of L 51.5 um at code 000 (1800 kOhm), 5304 um^2 of resistor | ratios of like units cancel the tempco, but the branch current does not: 1.22 / 1.32 / 1.45 uA at -40/27/125 C (R(T)/R(27) = 0.972 / 1.060, measured on the kit model) |
+| resistor tempco | (not an issue in the thesis) | v1 used res_xhigh_po, whose tc1/tc2 the combined library ignores under ngspice (kit notes): its TC depended on which of two models one believed (42 ppm/C at the compromise). Since v2 (issue 11) res_high_po, a plain R model whose tempco ngspice applies: one model | the VBE3 slope shifts by Vt*d ln(1/R)/dT: the first-order core (VBE3 + K dVBE) is best at K = 10.235, hand box TC 21.4 ppm/C (19.0 ppm/C if the current were truly PTAT): VBE's curvature, which v3 corrects (below) |
+| curvature (v3, issue 11) | (none in the thesis's bandgaps) | Rx from Q2's emitter to VSS: Q2 carries I - VBE2/Rx, so I R1 = Vt ln 8 - Vt ln(1 - VBE2/(Rx I)), a term convex in T; the output divider Rc brings the zero-TC point back near 1.24 V: VREF = (VBE3 + I R2)/(1 + R2/Rc) | hand core model (kit VBE(T, I) and R(T), ideal amplifier; the block's own systematic offset is 99.8 uV): 21.1 ppm/C without the correction (VREF 1.236 V), 4.2 ppm/C with Rx alone but only with R2 re-centred far from 1.24 V, 3.5 ppm/C with Rx and Rc at R2/R1 = 16.272; the schematic's 16.428: 9.5 ppm/C at VREF 1.2386 V (the block's start-up settles at 1.2374 V) |
 | temperature range | -40 to 125 C (1727) | -40 to 125 C | same; box-method TC over 165 K |
 | regulator | VREF_9: zero-VTH NMOS pass device, 1 mA (1711) | PMOS pass (pfet_g5v0d10v5) capless LDO, 1.8 V, 0-5 mA, 100 pF cap_mim_m3_1 on chip | see the LDO section (docs/ldo-results.md) |
 | start-up | (self-biased current source, 1656-1660) | weak pull-up chain, release by the amplifier's load current, source follower into the amplifier output | chain current 0.18 to 2.39 uA over corners and 2.5-5.5 V; never injects when running (S held low by MS3) |
@@ -22,41 +23,55 @@ Thesis = ../shared/references/000_c9c02ce4a5fe4b3d.txt, cited by line.
 
 | row | brief | decision | reason from the analysis |
 |---|---|---|---|
-| VREF | near 1.2 V | held to 1.17-1.25 V; nominal 1.238 V (+-10 mV) stated for the +-3 % yield window | the zero-TC point of pnp_05v5 at 0.98 uA is VBE + K dVBE = 1.247 V (hand); corners move it by a few mV; the window leaves 3 sigma of the hand mismatch estimate |
+| VREF | near 1.2 V | held to 1.17-1.25 V; nominal 1.238 V (+-10 mV) stated for the +-3 % yield window | the v3 core's zero-TC point is set by the divider Rc: 1.2386 V (hand) at the schematic's resistors; corners move it by a few mV; the window leaves 3 sigma of the hand mismatch estimate |
 | supply 2.5-5.5 V | confirmed | | amplifier headroom needs VBE(-40 C) + Vsg(pair, -40 C) + 0.2 V = 2.19 V worst corner, below 2.5 V |
-| Iq <= 20 uA | confirmed (design target 15 uA at 5.5 V) | | core 5.98 uA at 27 C (3 branches of 0.99 uA, M0 1.99 uA, tail 1.02 uA) plus the start-up chain, at most 2.39 uA |
-| TC <= 50 ppm/C | confirmed | | hand box TC 23.8 ppm/C at the design's effective ratio, all of it VBE's curvature: the design target of 20 ppm/C (issue 11) needs curvature correction (open, see below) |
-| line regulation <= 2 mV/V | confirmed | | M1, M2 and M3 see the same change of Vsd with VDD, so the loop, which holds M1 and M2 at dVBE/R1, cancels M3's change too; what is left is the mismatch of their output conductances |
-| PSRR >= 40 dB at 1 kHz | confirmed | | without the loop, M3's output conductance alone would give 35 dB (gds3 (R2 + re3)); the gate of the mirror follows VDD through M0, and the loop adds its gain at 1 kHz on top |
+| Iq <= 20 uA | confirmed (design target 10 uA at 5.5 V) | | core 7.62 uA at 27 C (3 branches of 1.32 uA, M0 2.57 uA, tail 0.97 uA, cascode bias 0.12 uA) plus the start-up chain, at most 2.39 uA |
+| TC <= 50 ppm/C | confirmed | | hand box TC 9.5 ppm/C at the schematic's resistors with the curvature correction (v3; the first-order core leaves 21.4 ppm/C) |
+| line regulation <= 2 mV/V | confirmed | | M1, M2 and M3 see the same change of Vsd with VDD, so the loop, which holds M1 and M2 at their current, cancels M3's change too; v2 kept an exponential remainder (impact ionisation at 4-5 V of Vsd), which v3's cascodes remove: they hold the legs' Vsd at 0.30 / 0.30 V (M1 / M3) |
+| PSRR >= 40 dB at 1 kHz | confirmed | | without the loop, M3's output conductance alone would give 24 dB (gds3 times VREF's impedance); under its cascode 79 dB; the gate of the mirror follows VDD through M0, and the loop adds its gain at 1 kHz on top |
 | start-up <= 100 us | confirmed | | |
-| MC sigma <= 1 % | confirmed (design target 0.6 %) | | hand sigma 6.51 mV = 0.52 % from measured pair sigmas (offset gain K = 10.45): amplifier pair 3.91 mV, amplifier load 3.22 mV, mirror M1/M2 1.83 mV, mirror M3 3.31 mV, pnp Q1/Q2 0.84 mV, R2/R1 ratio 1.35 mV |
-| yield >= 95 % at 2.5 V, -40 C | confirmed | | +-3 % is 5.7 hand sigmas |
+| MC sigma <= 1 % | confirmed (design target 0.5 %, issue 11) | | hand sigma 7.26 mV = 0.59 % from measured pair sigmas and the core model's gains (offset to VREF 8.48 V/V): amplifier pair 3.17 mV, amplifier load 2.63 mV, mirror M1 0.95 mV, mirror M2 -4.46 mV, mirror M3 3.52 mV, pnp Q1/Q2 0.68 mV, resistor strings 1.42 mV |
+| yield >= 95 % at 2.5 V, -40 C | confirmed | | +-3 % is 5.1 hand sigmas |
 
 No active limit differs from the brief except where spec/ says so with its reason; after
 this milestone the table is fixed (tests/test_spec.py).
 
 ## Where simulation moved the design
 
-- **Effective ratio.** M3's drain sits at VREF and M1's at VBE1, so M3 carries
-  -1.70 % of M1's current (its gds times the Vsd difference): the effective K is
-  10.268 for a resistor ratio of 10.447. The hand analysis now includes this term
-  (`mirror_ratio_error_pct`).
-- **R2 from simulation.** The hand analysis puts the min-TC R2 unit at 29.200 um; the
-  schematic's 29.3 um minimises the worst TC of the simulated block over the CI corners and
-  the three supplies (23.8-25.1 ppm/C; v1 with res_xhigh_po: 42 ppm/C).
-- **Curvature.** The hand fit gives eta = 5.55 for pnp_05v5 (a PTAT-biased VBE bends
-  more than the textbook eta of about 4), and res_high_po's positive tempco makes the branch
-  current rise more slowly than T, so the best ratio leaves 21 ppm/C. Tried in
-  simulation (bandgap v2): a resistor from Q2's or from Q3's emitter to VSS subtracts a current
-  proportional to VBE from one device; to first order that rescales VBE's own term (curvature
-  included) rather than adding the Vt ln T term a correction needs, and the block measured
-  19-36 ppm/C with it. A correction needs a current with another temperature exponent (VREF/R
-  through a second amplifier, or a PTAT^2 term): open.
+- **Mirror ratio (v2 -> v3).** In v2 M3's drain sat at VREF and M1's at VBE1, so M3 carried
+  1.7 % less than M1 and the resistor ratio was set for an effective K. v3's cascodes hold both
+  legs' Vsd within 1.0 mV of each other: the ratio error is +0.008 %.
+- **R2 from simulation.** The core model puts the min-TC R2/R1 at 16.272 (R2 unit L
+  27.170 um); the schematic's 67 units of 27.44 um (16.428) minimise the worst TC of the
+  simulated block over the CI corners and the three supplies. The two optima are about 1 % of K apart
+  (the model reads 9.5 ppm/C at the schematic's ratio, the block 4.5-5.3): the model's VREF at 27 C
+  agrees with the block's within a millivolt, so what differs is the slope, about 6 ppm/C per % of K; a
+  quadratic fit of VBE in ln I over 64:1 of current, read 1:16 apart (Q1 against one unit of Q2), is the
+  likeliest part of it. Found and reported, not designed around: the simulation sets R2.
+- **Curvature (v3).** The hand fit gives eta = 5.55 for pnp_05v5 and res_high_po's positive
+  tempco makes the branch current rise more slowly than T: the first-order core cannot go below
+  21 ppm/C. Tried in v2: a resistor from Q2's or Q3's emitter to VSS at the design's VREF
+  (19-36 ppm/C). The core model shows why: Rx alone needs R2 re-centred so far that VREF moves
+  towards 2 V; with the divider Rc (VREF = (VBE3 + I R2)/(1 + R2/Rc)) the corrected curve lands
+  back at 1.24 V. Also weighed (build/scratch studies, not adopted): a Vt ln T term from a PNP at
+  constant current (needs a second amplifier or a Banba output: more mismatch gain), a resistor
+  ratio with a tempco (diffusion or n-well in R2: their sheets vary apart from res_high_po's, about
+  0.9 % of sigma on its own, and transients failed at 125 C).
+- **Trim (v3).** The trim moved from R2 (the PTAT gain: a tilt of about 10 ppm/C per code, since
+  the untrimmed spread is a constant offset) to the foot of Rc, where a code scales VREF by the
+  same fraction at every temperature (docs/trim-analysis.md).
 - **PSRR (v2).** The input pair's bodies were on VDD: its body effect made the tail follow VDD
   (0.21 V/V) and the pair's gate capacitance (about 4 pF) coupled that into e1 and m, where the
   loop cannot tell it from a change of the PTAT current: 46 dB at 1 kHz. With the bodies on the
-  tail (own n-well) the block gives 61-62 dB at 2.5 V. At 5.5 V the figure (47-57 dB) equals the
-  10-Hz one: there the mirror's output conductance at 4 V of Vsd differs between M3 and M1/M2.
+  tail (own n-well) the block gives 61-62 dB at 2.5 V. At 5.5 V the figure (47-57 dB) equalled the
+  10-Hz one, a DC effect.
+- **PSRR and line slope (v3).** The DC effect at 5.5 V was not the mirror's output conductance (it
+  cancels between the legs to first order) but its substrate current: impact ionisation grows
+  exponentially with Vsd, 0.44 % of the drain current in M1/M2 at 5 V (drains at VBE) against
+  0.09 % in M3 at 4.3 V (drain at VREF); switched off in the kit model, the ss 125 C slope at 5.5 V
+  fell from -4.0 to +0.25 mV/V (build/scratch study). Low-voltage cascodes under each leg, each in
+  its own n-well with its body on its source (its substrate current returns into its own leg),
+  hold the legs at a few hundred mV of Vsd.
 
 ## Emitter ratio
 
@@ -75,28 +90,33 @@ offset gain but needs a 5x5 or larger array.
 ## Offset budget
 
 Pair sigmas measured by Monte Carlo of the kit models (tt_mm, 40 seeds) at the block's own
-currents: amplifier pair 0.374 mV, stacked load 0.391 mV, mirror 0.581 mV, unit PNP 0.107 mV,
-unit resistor 0.65 %; gm pair/load/mirror 8.82/6.95/11.56 uS.
+currents: amplifier pair 0.374 mV, stacked load 0.391 mV, mirror 0.583 mV, unit PNP 0.107 mV,
+unit resistor 0.65 %; gm pair/load/mirror 8.50/6.74/13.83 uS. Each reaches VREF through the
+core model's gain (VREF's change per mV of amplifier offset, per relative current error of each mirror leg,
+per relative error of each resistor string), not through K alone: M2 sets both the PTAT current (through
+R1) and, against M3, the output current, which is why it weighs most (v2's budget missed that and read
+0.52 % against 0.59 % measured on 200 seeds).
 
 | contribution | sigma of VREF (mV) |
 |---|---|
-| amplifier pair | 3.91 |
-| amplifier load | 3.22 |
-| mirror M1/M2 | 1.83 |
-| mirror M3 | 3.31 |
-| pnp Q1/Q2 | 0.84 |
-| R2/R1 ratio | 1.35 |
-| total (rss) | 6.51 (0.52 %) |
+| amplifier pair | 3.17 |
+| amplifier load | 2.63 |
+| mirror M1 | 0.95 |
+| mirror M2 | -4.46 |
+| mirror M3 | 3.52 |
+| pnp Q1/Q2 | 0.68 |
+| resistor strings | 1.42 |
+| total (rss) | 7.26 (0.59 %) |
 
 ## Headroom at 2.5 V
 
 | corner | Vsg of the input pair at -40 C (V) | VDD needed (V) |
 |---|---|---|
-| ss | 1.196 | 2.19 |
-| ff | 1.115 | 2.11 |
-| tt | 1.155 | 2.15 |
+| ss | 1.194 | 2.19 |
+| ff | 1.113 | 2.11 |
+| tt | 1.153 | 2.15 |
 
-The output branch needs VREF + about 0.3 V = 1.55 V.
+The output branch needs VREF + about 0.3 V = 1.84 V.
 
 ## vthref: a threshold-difference reference for the 3.3 V rail (issue 13)
 

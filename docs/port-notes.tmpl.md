@@ -43,7 +43,11 @@ this milestone the table is fixed (tests/test_spec.py).
   legs' Vsd within {vsd_diff_mv:.1f} mV of each other: the ratio error is {mirror_err:+.3f} %.
 - **R2 from simulation.** The core model puts the min-TC R2/R1 at {k_min:.3f} (R2 unit L
   {r2_l_hand:.3f} um); the schematic's {r2_units} units of {r2_l:g} um ({k_sch:.3f}) minimise the worst TC of the
-  simulated block over the CI corners and the three supplies.
+  simulated block over the CI corners and the three supplies. The two optima are about 1 % of K apart
+  (the model reads {tc_sch:.1f} ppm/C at the schematic's ratio, the block 4.5-5.3): the model's VREF at 27 C
+  agrees with the block's within a millivolt, so what differs is the slope, about 6 ppm/C per % of K; a
+  quadratic fit of VBE in ln I over 64:1 of current, read 1:16 apart (Q1 against one unit of Q2), is the
+  likeliest part of it. Found and reported, not designed around: the simulation sets R2.
 - **Curvature (v3).** The hand fit gives eta = {eta:.2f} for pnp_05v5 and res_high_po's positive
   tempco makes the branch current rise more slowly than T: the first-order core cannot go below
   {tc_first:.0f} ppm/C. Tried in v2: a resistor from Q2's or Q3's emitter to VSS at the design's VREF
