@@ -128,11 +128,12 @@ class Core:
     I1, I2, I3 are the legs M1, M2, M3 (relative errors a1, a2, a3 about the common I);
     vos adds to the amplifier's input; dr scales a resistor string (relative error)."""
 
-    def __init__(self, t, grid, rf, r1, r2, rx, rc, n):
+    def __init__(self, t, grid, rf, r1, r2, rx, rc, n, vos0: float = 0.0):
         self.t, self.rf = np.asarray(t, float), np.asarray(rf, float)
         self.coef = [np.polyfit(np.log(PNP_GRID_A), row, 2) for row in np.asarray(grid)]
         self.r = {"r1": r1, "r2": r2, "rx": rx, "rc": rc}
         self.n = n
+        self.vos0 = vos0            # the amplifier's systematic input offset (V)
 
     def vbe(self, k: int, i: float, units: float = 1.0) -> float:
         return float(np.polyval(self.coef[k], math.log(max(i, 1e-15) / units)))
@@ -151,7 +152,7 @@ class Core:
 
         def loop(i):
             i1, i2 = i * (1 + a[0]), i * (1 + a[1])
-            return self.vbe(k, i1) + vos - i2 * g["r1"] - v2_of(i2)
+            return self.vbe(k, i1) + self.vos0 + vos - i2 * g["r1"] - v2_of(i2)
 
         i = brentq(loop, 0.02e-6, 40e-6)
         i3 = i * (1 + a[2])
@@ -221,11 +222,27 @@ def analyse(progress: bool = True) -> dict:
             lambda kk: box_tc(t, vbe1 + kk * dvbe), bounds=(k_sym * 0.8, k_sym * 1.2), method="bounded").x * dvbe),
         "slope_at_k_sym_uv_per_k": float(np.gradient(vbe1 + k_sym * dvbe, t)[i27] * 1e6)}
 
+    devs = {"pair": device_params("bandgap", "XMP1"), "load": device_params("bandgap", "XMN1A"),
+            "mirror": device_params("bandgap", "XM1")}
+    dev_names = {"xmp1": "pfet", "xmn1a": "nfet", "xm1": "pfet", "xm3": "pfet", "xm4": "pfet", "xm0": "pfet",
+                 "xmcsa": "nfet", "xm3c": "pfet", "xmb": "pfet"}
+    path = instance_paths("bandgap")       # xm1 -> xmir.xm1 (the sub-block it sits in)
+    probes = "\n".join(
+        f'echo "@r dev={n} ' + " ".join(f"{q_}=$&@m.xdut.{path[n]}.msky130_fd_pr__{k_}_g5v0d10v5[{q_}]"
+                                         for q_ in ("id", "gm", "gds", "vds")) + '"' for n, k_ in dev_names.items())
+    blk = run(fill("hand_block.spice", corner="tt", dut=dut_file("bandgap"), vdd=3.3, temp=27,
+                   probes=probes, tmax=f"{T_MAX_BLOCK:g}"), "hand_block")
+    opv = {r["dev"]: r for r in blk.records if "dev" in r}
+    if abs(blk.one("vref_early") - blk.one("vref")) > 1e-3:
+        raise RuntimeError("hand_block: the bandgap had not settled at the end of its start-up")
+    # the block's own settled state: the amplifier's systematic offset (e1 - m) goes into the core
+    # model (its input difference), the block's VREF is the model's check
+    voff = blk.one("voff")
     # 3. the v3 core with its curvature correction (Rx) and output divider (Rc), numerically
     tg, grid = vbe_grid()
     if len(tg) != len(t) or np.max(np.abs(tg - t)) > 1e-6:
         raise RuntimeError("hand_pnp_grid and hand_pnp sweep different temperatures")
-    core = Core(t, grid, rf, r1, r2, rs["Rx"], rs["Rc"], n_ratio)
+    core = Core(t, grid, rf, r1, r2, rs["Rx"], rs["Rc"], n_ratio, vos0=-voff)
     v_sch = core.sweep()
     tc_sch = box_tc(t, v_sch)
 
@@ -237,7 +254,7 @@ def analyse(progress: bool = True) -> dict:
     k_plain = float(_min1(lambda x: tc_r2(x, rx=None, rc=None), bounds=(k_first * 0.9, k_first * 1.1),
                           method="bounded").x)
     b = out["balance"]
-    b.update({"k_schematic": k_sch, "tc_schematic": tc_sch, "vref27_schematic": float(v_sch[i27]),
+    b.update({"amp_offset_uv": voff * 1e6, "vref27_block": blk.one("vref"), "k_schematic": k_sch, "tc_schematic": tc_sch, "vref27_schematic": float(v_sch[i27]),
               "k_min_tc": kmin, "tc_min": tc_r2(kmin),
               "k_uncorrected": k_plain, "tc_uncorrected": tc_r2(k_plain, rx=None, rc=None),
               "vref27_uncorrected": float(core.vref(i27, r2=k_plain * r1, rx=None, rc=None)[0]),
@@ -270,22 +287,6 @@ def analyse(progress: bool = True) -> dict:
                         "branch_ua": (i_t * 1e6).tolist(), "temps": tt.tolist(), "r_factor": rf_t.tolist()}
 
     # 6. offset budget: measured pair sigmas, the block's own gm, the core model's gains
-    devs = {"pair": device_params("bandgap", "XMP1"), "load": device_params("bandgap", "XMN1A"),
-            "mirror": device_params("bandgap", "XM1")}
-    dev_names = {"xmp1": "pfet", "xmn1a": "nfet", "xm1": "pfet", "xm3": "pfet", "xm4": "pfet", "xm0": "pfet",
-                 "xmcsa": "nfet", "xm3c": "pfet", "xmb": "pfet"}
-    path = instance_paths("bandgap")       # xm1 -> xmir.xm1 (the sub-block it sits in)
-    probes = "\n".join(
-        f'echo "@r dev={n} ' + " ".join(f"{q_}=$&@m.xdut.{path[n]}.msky130_fd_pr__{k_}_g5v0d10v5[{q_}]"
-                                         for q_ in ("id", "gm", "gds", "vds")) + '"' for n, k_ in dev_names.items())
-    blk = run(fill("hand_block.spice", corner="tt", dut=dut_file("bandgap"), vdd=3.3, temp=27,
-                   probes=probes, tmax=f"{T_MAX_BLOCK:g}"), "hand_block")
-    opv = {r["dev"]: r for r in blk.records if "dev" in r}
-    if abs(blk.one("vref_early") - blk.one("vref")) > 1e-3:
-        raise RuntimeError("hand_block: the bandgap had not settled at the end of its start-up")
-    # the core model takes the amplifier as ideal: its systematic offset (e1 - m) must be small
-    b["amp_offset_uv"] = blk.one("voff") * 1e6
-    b["vref27_block"] = blk.one("vref")
     i_pair = abs(opv["xmp1"]["id"])
     i_load = abs(opv["xmn1a"]["id"])
     i_mir = abs(opv["xm1"]["id"])

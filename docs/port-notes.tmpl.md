@@ -14,7 +14,7 @@ Thesis = ../shared/references/000_c9c02ce4a5fe4b3d.txt, cited by line.
 | PTAT generator | self-cascode MOS pair at minimum L (1656, Table 4.9), which the thesis's own silicon blames for the +12 % dose shift (3403, 3411, 3415) and whose bias gives only -27 dB PSR (1820) | dVBE of a 1:{n} pnp_05v5 pair across R1, forced by an error amplifier; mirrors referenced to VDD through a diode (M0) | dVBE = {dvbe27:.2f} mV at 27 C against kT/q ln{n} = {dvbe27_th:.2f} mV ({dvbe_err:+.2f} %); no MOS threshold difference in the PTAT term, so the thesis's dominant dose mechanism (parasitic edge devices of a minimum-L self-cascode) is removed from it |
 | resistors | R_PTAT about 100 kOhm for 357 nA (1660) | {rmodel} units: R1 = {r1_units} x L {r1_l:g} um ({r1:.1f} kOhm), Rx = {rx_units} x L {rx_l:g} um ({rx:.0f} kOhm), R2 = {r2_units} x L {r2_l:g} um ({r2:.1f} kOhm), Rc = {rc_units} x L {rc_l:g} um plus 4 trim units of L {trim_l:g} um at code 000 ({rc:.0f} kOhm), {r_area:.0f} um^2 of resistor | ratios of like units cancel the tempco, but the branch current does not: {i_m40:.2f} / {i_27:.2f} / {i_125:.2f} uA at -40/27/125 C (R(T)/R(27) = {rf_m40:.3f} / {rf_125:.3f}, measured on the kit model) |
 | resistor tempco | (not an issue in the thesis) | v1 used res_xhigh_po, whose tc1/tc2 the combined library ignores under ngspice (kit notes): its TC depended on which of two models one believed (42 ppm/C at the compromise). Since v2 (issue 11) res_high_po, a plain R model whose tempco ngspice applies: one model | the VBE3 slope shifts by Vt*d ln(1/R)/dT: the first-order core (VBE3 + K dVBE) is best at K = {k_first:.3f}, hand box TC {tc_first:.1f} ppm/C ({tc_ptat:.1f} ppm/C if the current were truly PTAT): VBE's curvature, which v3 corrects (below) |
-| curvature (v3, issue 11) | (none in the thesis's bandgaps) | Rx from Q2's emitter to VSS: Q2 carries I - VBE2/Rx, so I R1 = Vt ln 8 - Vt ln(1 - VBE2/(Rx I)), a term convex in T; the output divider Rc brings the zero-TC point back near 1.24 V: VREF = (VBE3 + I R2)/(1 + R2/Rc) | hand core model (kit VBE(T, I) and R(T), ideal amplifier; the block's own systematic offset is {amp_off:.1f} uV): {tc_unc:.1f} ppm/C without the correction (VREF {vref_unc:.3f} V), {tc_rx:.1f} ppm/C with Rx alone but only with R2 re-centred far from 1.24 V, {tc_min_v3:.1f} ppm/C with Rx and Rc at R2/R1 = {k_min:.3f}; the schematic's {k_sch:.3f}: {tc_sch:.1f} ppm/C at VREF {vref27:.4f} V (the block's start-up settles at {vref_blk:.4f} V) |
+| curvature (v3, issue 11) | (none in the thesis's bandgaps) | Rx from Q2's emitter to VSS: Q2 carries I - VBE2/Rx, so I R1 = Vt ln 8 - Vt ln(1 - VBE2/(Rx I)), a term convex in T; the output divider Rc brings the zero-TC point back near 1.24 V: VREF = (VBE3 + I R2)/(1 + R2/Rc) | hand core model (kit VBE(T, I) and R(T), an amplifier whose only error is the block's own systematic offset, {amp_off:.1f} uV measured): {tc_unc:.1f} ppm/C without the correction (VREF {vref_unc:.3f} V), {tc_rx:.1f} ppm/C with Rx alone but only with R2 re-centred far from 1.24 V, {tc_min_v3:.1f} ppm/C with Rx and Rc at R2/R1 = {k_min:.3f}; the schematic's {k_sch:.3f}: {tc_sch:.1f} ppm/C at VREF {vref27:.4f} V (the block's start-up settles at {vref_blk:.4f} V) |
 | temperature range | -40 to 125 C (1727) | -40 to 125 C | same; box-method TC over 165 K |
 | regulator | VREF_9: zero-VTH NMOS pass device, 1 mA (1711) | PMOS pass (pfet_g5v0d10v5) capless LDO, 1.8 V, 0-5 mA, 100 pF cap_mim_m3_1 on chip | see the LDO section (docs/ldo-results.md) |
 | start-up | (self-biased current source, 1656-1660) | weak pull-up chain, release by the amplifier's load current, source follower into the amplifier output | chain current {chain_min:.2f} to {chain_max:.2f} uA over corners and 2.5-5.5 V; never injects when running (S held low by MS3) |
