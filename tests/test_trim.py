@@ -37,13 +37,27 @@ def test_codes_are_twos_complement():
         th.bits(4)
 
 
+def check_step_scales(sweep: dict, tol: float = 0.05) -> list[str]:
+    """The v3 trim sits at the foot of the output divider Rc: its step is a fixed fraction of
+    VREF (a ratio of like resistors), so the mean step over VREF at code 000 at every corner
+    and temperature is tt 27 C's within `tol` (v2's R2 trim was PTAT: 1.33x hot, 0.78x cold)."""
+    frac = {k: float(np.mean(np.diff(v)) / v[trim.CODES.index(0)]) for k, v in sweep.items()}
+    ref = frac["tt 27"]
+    return [f"{k}: step {f * 100:.3f} % of VREF against {ref * 100:.3f} % at tt 27" for k, f in frac.items()
+            if abs(f / ref - 1) > tol]
+
+
 def test_sweep_is_monotonic_at_every_ci_corner(bg_sch):
     """From the CI characterisation: each of the 7 steps raises VREF at tt 27, ss 125, ff -40 C;
-    the step is PTAT (larger hot)."""
-    sw = bg_sch[1]["trim"]["sweep"]
+    the step is the same fraction of VREF at each (a scale trim)."""
+    sw = {k: np.array(v) for k, v in bg_sch[1]["trim"]["sweep"].items()}
     steps = {k: np.diff(v) for k, v in sw.items()}
     assert all((s > 0).all() for s in steps.values()), steps
-    assert steps["ss 125"].mean() > steps["tt 27"].mean() > steps["ff -40"].mean()
+    assert not check_step_scales(sw), check_step_scales(sw)
+    # planted: a PTAT step (v2's ratio trim) at 125 C must fail
+    ptat = dict(sw)
+    ptat["ss 125"] = sw["tt 27"][trim.CODES.index(0)] + (sw["tt 27"] - sw["tt 27"][trim.CODES.index(0)]) * 398.15 / 300.15
+    assert check_step_scales(ptat)
 
 
 def _own_reason(figs, row):
@@ -124,7 +138,7 @@ def bg_code_p3(bg_sch):
 def test_every_row_at_the_trim_ends(which, code, request):
     """At both ends every row the code benches measure passes, or fails only where the list of
     figures not yet met holds it (spec/targets.csv, 'pre-layout trim code N').  The step itself
-    is the one the trim rows measure (within 2 %) and of its sign."""
+    is the one the trim rows measure (code times the mean step, within 10 %) and of its sign."""
     from impar import flow
 
     figs, step = request.getfixturevalue(which)
@@ -135,8 +149,8 @@ def test_every_row_at_the_trim_ends(which, code, request):
                                              "vdd_min_v"}
     bad, listed = flow.code_failures(verdicts, "sch", code)
     assert not bad, f"rows failing at code {code:+d} that the list of figures not yet met does not hold: {bad}"
-    lsb = vref_nominal() * 0.0046
-    assert np.sign(step) == np.sign(code) and abs(step) == pytest.approx(abs(code) * lsb, rel=0.25)
+    lsb = request.getfixturevalue("bg_sch")[1]["trim"]["lsb_v"]     # the drawn step, measured at tt 27 C
+    assert np.sign(step) == np.sign(code) and abs(step) == pytest.approx(abs(code) * lsb, rel=0.1)
 
 
 def test_code_view_reads_the_die_that_needs_the_code():

@@ -236,8 +236,9 @@ def _trim_section(tr: dict | None) -> list[str]:
     conds = list(tr["sweep"])
     out = ["TRIM[2:0] is a CMOS input referred to VDD, read as two's complement; all low (000) is the "
            "untrimmed centre. Each code shorts or opens binary segments (1, 2, 4 units) of "
-           f"{_trim_unit_model()} at the bottom of R2, so the step is a step of the PTAT gain R2/R1 "
-           f"(about {tr['lsb_v'] * 1e3:.2f} mV at tt 27 C, larger hot). Trim at 27 C, 3.3 V with "
+           f"{_trim_unit_model()} at the foot of the output divider Rc, so the step scales VREF: the same "
+           f"fraction at every temperature (about {tr['lsb_v'] * 1e3:.2f} mV at tt 27 C), which leaves a trimmed "
+           "part's TC as it was. Trim at 27 C, 3.3 V with "
            "`python -m impar trim`: measure at 000, pick the code, check. Analysis: "
            "[trim-analysis.md](trim-analysis.md).", "",
            "| code | TRIM[2:0] | " + " | ".join(f"VREF {c} C (mV)" for c in conds) + " |",

@@ -1,7 +1,8 @@
 * trim analysis bench (impar.trim_hand): one thick-oxide NMOS trim switch
-* (nfet_g5v0d10v5) as it sits at the bottom of R2, its source near Q3's emitter.
+* (nfet_g5v0d10v5) as it sits at the foot of the output divider Rc (bandgap v3), its
+* source a few tens of mV above VSS.
 * On: gate at VDD, the string current istr forced through it, source held at vs
-* (VBE3 at the temperature) by an ideal source: Ron = (v(d) - v(s)) / istr.
+* (the segment voltage below it at the temperature) by an ideal source: Ron = (v(d) - v(s)) / istr.
 * Off: gate at 0, drain voff above the source (the voltage of the largest segment):
 * the channel current (drain to source) and the junction current into the body.
 * Loops: temperature (with its vs, istr, voff) and supply, in one library load.
