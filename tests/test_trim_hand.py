@@ -59,7 +59,7 @@ def _pred(h, kind: str, shape: str | None = None) -> np.ndarray:
     elif shape == "divider":
         form = v0 / np.array(h["step"]["typ_vref"])[I27]
     else:
-        form = np.ones((1, 3))
+        form = np.array(h["step"]["offset_shape"])[None, :]
     return v0 + (codes * lsb)[:, None] * form
 
 
@@ -88,7 +88,7 @@ def check_planted(h, swap: bool = False) -> list[str]:
         if swap:
             trim = {"ratio": "divider", "divider": "ratio"}.get(trim, trim)
         a_v, p_v = (err, 0.0) if name.startswith("offset") else (0.0, err)
-        hand = np.array(th.hand_residual(trim, a_v, p_v, pl["s_hand"], pl["v_rel"])) * 1e3
+        hand = np.array(th.hand_residual(trim, a_v, p_v, pl["s_hand"], pl["v_rel"], pl["u"])) * 1e3
         worst = float(np.max(np.abs(hand - np.array(r["sim_mv"]))))
         if worst > 0.5:
             bad.append(f"{key}: simulated {np.round(r['sim_mv'], 2)} against hand {np.round(hand, 2)} mV")
@@ -236,16 +236,16 @@ def test_switch_meets_its_budget(h):
 
 
 def test_hand_symbolic_forms():
-    """The sympy forms: ratio residual a(1 - s), offset p(s - 1), divider a(1 - v) + p(s - v);
+    """The sympy forms: ratio residual a(u - s), offset p(s - u), divider a(u - v) + p(s - v);
     the divider leaves the relative slope of any curve unchanged."""
     sym = th.hand_symbolic()
     T, T0s, a, p = sym["symbols"]
-    s, v = sym["functions"]
+    s, v, u = sym["functions"]
     import sympy as sp
 
-    assert sp.simplify(sym["ratio"] - a * (1 - s(T))) == 0
-    assert sp.simplify(sym["offset"] - p * (s(T) - 1)) == 0
-    assert sp.simplify(sym["divider"] - (a * (1 - v(T)) + p * (s(T) - v(T)))) == 0
+    assert sp.simplify(sym["ratio"] - a * (u(T) - s(T))) == 0
+    assert sp.simplify(sym["offset"] - p * (s(T) - u(T))) == 0
+    assert sp.simplify(sym["divider"] - (a * (u(T) - v(T)) + p * (s(T) - v(T)))) == 0
     assert sym["tc_divider_invariant"]
     assert sp.simplify(sym["slope_change_ratio"] + (a + p) / T0s) == 0
     # numeric: a pure offset trimmed by the divider leaves a(1 - v): zero where v = 1

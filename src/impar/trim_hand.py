@@ -271,44 +271,44 @@ def box_tc(v: np.ndarray, temps=TEMPS) -> np.ndarray:
 # ------------------------------------------------------------------ hand analysis
 def hand_symbolic() -> dict:
     """The three trims as closed forms (sympy).  v3: VREF = (VBE3 + I R2)/(1 + R2/Rc);
-    an error e(T) = a + p s(T): a constant part a, a part p of the ratio trim's own shape
-    s(T) (the R2 term, s(T0) = 1; PTAT: s = T/T0).  v(T) = V(T)/V(T0) is VREF's own
+    an error e(T) = a u(T) + p s(T): an amplifier offset a of shape u(T) (u = 1: a
+    constant; in v3 Rx makes it partly PTAT, u is measured) and a part p of the ratio
+    trim's own shape s(T) (the R2 term; PTAT: s = T/T0); u(T0) = s(T0) = 1.  v(T) = V(T)/V(T0) is VREF's own
     relative curve.  A trim removes e(T0) = a + p (c = -(a + p) at T0):
 
     ratio:   R2 -> R2 + dR:      dV(T) = c s(T)                 (a tilt of c/T0 if s = T/T0)
-    offset:  a constant at m:    dV(T) = c
+    offset:  a voltage at m:     dV(T) = c u(T)
     divider: Rc -> Rc + dR:      dV(T) = (g - 1) V(T) = c v(T)   (g: a ratio of like resistors)
 
     and leaves the residual r(T) below.  The divider scales the whole curve: the trimmed
     sample's relative TC is its own (tc_divider_invariant)."""
     T, T0s, a, p, g = sp.symbols("T T0 a p g", real=True)
-    s, v, W = sp.Function("s"), sp.Function("v"), sp.Function("W")
-    e = a + p * s(T)
+    s, v, u, W = sp.Function("s"), sp.Function("v"), sp.Function("u"), sp.Function("W")
+    e = a * u(T) + p * s(T)
     c = -(a + p)
-    r_ratio = sp.factor(e + c * s(T))
-    r_offset = sp.factor(e + c)
+    r_ratio = sp.collect(sp.expand(e + c * s(T)), [a, p])
+    r_offset = sp.collect(sp.expand(e + c * u(T)), [a, p])
     r_div = sp.collect(sp.expand(e + c * v(T)), [a, p])
     # relative slope of a scaled curve g W(T) against W(T): (g W)'/(g W) - W'/W = 0
     inv = sp.simplify(sp.diff(g * W(T), T) / (g * W(T)) - sp.diff(W(T), T) / W(T)) == 0
-    ptat = {s(T): T / T0s}
+    ptat = {s(T): T / T0s, u(T): 1}
     return {"error": e, "ratio": r_ratio, "offset": r_offset, "divider": r_div,
-            "symbols": (T, T0s, a, p), "functions": (s, v),
-            "ratio_ptat": sp.simplify(r_ratio.subs(ptat)),
+            "symbols": (T, T0s, a, p), "functions": (s, v, u),
+            "ratio_ptat": sp.factor(r_ratio.subs(ptat)),
             "slope_change_ratio": sp.simplify(sp.diff((c * s(T)).subs(ptat), T)),
             "tc_divider_invariant": bool(inv)}
 
 
-def hand_residual(trim: str, a_v: float, p_v: float, s_t, v_t, tk=None) -> list[float]:
-    """Residual (V) at TEMPS of an error a + p s(T) trimmed by `trim` (ratio, offset,
-    divider, untrimmed), from hand_symbolic with s, v given at TEMPS."""
+def hand_residual(trim: str, a_v: float, p_v: float, s_t, v_t, u_t=None) -> list[float]:
+    """Residual (V) at TEMPS of an error a u(T) + p s(T) trimmed by `trim` (ratio, offset,
+    divider, untrimmed), from hand_symbolic with s, v, u given at TEMPS (u = 1 if None)."""
     sym = hand_symbolic()
     T, T0s, a, p = sym["symbols"]
-    s, v = sym["functions"]
+    s, v, u = sym["functions"]
     expr = sym["error"] if trim == "untrimmed" else sym[trim]
-    out = []
-    for st_, vt_ in zip(s_t, v_t):
-        out.append(float(expr.subs({s(T): st_, v(T): vt_}).subs({a: a_v, p: p_v})))
-    return out
+    u_t = [1.0] * len(s_t) if u_t is None else u_t
+    return [float(expr.subs({s(T): st_, v(T): vt_, u(T): ut_}).subs({a: a_v, p: p_v}))
+            for st_, vt_, ut_ in zip(s_t, v_t, u_t)]
 
 
 def ptat_share_of_hand_budget(terms_mv: dict) -> dict:
@@ -524,7 +524,9 @@ def analyse(seeds: int = 40, models=("sch",), progress: bool = True, hand_budget
     r2 = st["n_r2"] * rv[r2u["l"]]
     rc = st["n_rc"] * rv[rcu["l"]] + (UNITS_AT_000 * r_tu if n_rt else 0.0)
     rf = res_factor(rmodel, r2u["l"], list(TEMPS))
-    dr, dd = 5e3, r_tu
+    # steps of about +-8 mV (ratio) and +-25 mV (divider): the read at T_READ is settled to
+    # about 0.2 mV (see T_READ), 1 % of these
+    dr, dd = 20e3, UNITS_AT_000 * r_tu
     typ = samples([1] * 5, rtr=[-dr, 0, dr, 0, 0], rdv=[0, 0, 0, -dd, dd], corner="tt", tag="typ")
     op = typical_op()
     hs = hand_steps(op, {"r2": r2, "rc": rc, "rf": rf.tolist()})
@@ -540,6 +542,11 @@ def analyse(seeds: int = 40, models=("sch",), progress: bool = True, hand_budget
                    "divider_shape": ((s_div / v_typ) / (s_div[i27] / v_typ[i27])).tolist(),
                    "divider_pct_per_unit": (s_div * dd / v_typ * 100).tolist(), "trim_unit_ohm": r_tu}
     s_hand = np.array(hs["ratio_v_per_ohm"]) / hs["ratio_v_per_ohm"][i27]   # the hand's ratio shape s(T)
+    # an amplifier offset's shape at VREF, u(T): dVREF/dVos at each temperature (typical)
+    vo = samples([1, 1], vos=[-2e-3, 2e-3], corner="tt", tag="ushape")
+    u_typ = (vo[1] - vo[0]) / (vo[1, i27] - vo[0, i27])
+    out["step"]["offset_shape"] = u_typ.tolist()
+    out["step"]["offset_v_per_v"] = ((vo[1] - vo[0]) / 4e-3).tolist()
 
     # 2. the untrimmed spread
     res = {}
@@ -607,7 +614,7 @@ def analyse(seeds: int = 40, models=("sch",), progress: bool = True, hand_budget
                 res[model][kind][moved] = samples(sl, variant=model, tag=f"mc{kind[:3]}_{model}", **kw)
         # hand prediction of each trimmed sample: superposition of the trim's own shape
         n_l = (codes * lsb_v)[:, None]
-        pred = {"ratio": base + n_l * s_hand[None, :], "offset": base + n_l,
+        pred = {"ratio": base + n_l * s_hand[None, :], "offset": base + n_l * u_typ[None, :],
                 "divider": base * (1 + n_l / v_typ[i27])}
         m = {}
         tc0 = box_tc(base)
@@ -659,10 +666,11 @@ def analyse(seeds: int = 40, models=("sch",), progress: bool = True, hand_budget
                 rdv=[0] + [r[4] for r in rows], corner="tt", tag="plant")
     nominal = v[0]
     v_rel = nominal / nominal[i27]
-    pl = {"error_mv": err * 1e3, "nominal_v": nominal.tolist(), "s_hand": s_hand.tolist(), "v_rel": v_rel.tolist()}
+    pl = {"error_mv": err * 1e3, "nominal_v": nominal.tolist(), "s_hand": s_hand.tolist(), "v_rel": v_rel.tolist(),
+          "u": u_typ.tolist()}
     for (name, trim, *_), vv in zip(rows, v[1:]):
         a_v, p_v = (err, 0.0) if name == "offset" else (0.0, err)
-        hand_r = np.array(hand_residual(trim, a_v, p_v, s_hand, v_rel)) * 1e3
+        hand_r = np.array(hand_residual(trim, a_v, p_v, s_hand, v_rel, u_typ)) * 1e3
         pl[f"{name} error, {trim}"] = {"sim_mv": ((vv - nominal) * 1e3).tolist(), "hand_mv": hand_r.tolist(),
                                        "tc": float(box_tc(vv)[0]), "tc_nominal": float(box_tc(nominal)[0]),
                                        "rel_slope_ppm": float((vv[-1] - vv[0]) / vv[i27] / span * 1e6)}
@@ -842,19 +850,28 @@ def write_doc(h: dict, path=DOC) -> None:
     add("## 4. What each trim does to the TC")
     add("")
     sym = hand_symbolic()
-    add("Hand (sympy, `hand_symbolic`): an error e(T) = a + p s(T), s the ratio trim's own shape (s(T0) = 1, "
-        "PTAT: s = T/T0), v(T) = V(T)/V(T0) VREF's own relative curve. A trim removes e(T0); the residual is")
+    us = st["offset_shape"]
+    add("Hand (sympy, `hand_symbolic`): an error e(T) = a u(T) + p s(T): an amplifier offset a of shape u(T) and "
+        "an R2 error p of the ratio trim's own shape s(T) (PTAT: s = T/T0), u(T0) = s(T0) = 1; v(T) = V(T)/V(T0) "
+        "is VREF's own relative curve. A trim removes e(T0); the residual is")
     add("")
     add(f"- ratio (in series with R2): r(T) = `{sym['ratio']}` (PTAT s: `{sym['ratio_ptat']}`): a constant "
         f"error becomes a slope of `{sym['slope_change_ratio']}`, i.e. each code tilts VREF by LSB/T0;")
-    add(f"- offset (constant shift): r(T) = `{sym['offset']}`: the constant part is removed at every "
-        "temperature, a PTAT part stays;")
+    add(f"- offset (a voltage in series with the amplifier input): r(T) = `{sym['offset']}`: an amplifier "
+        "offset is removed at every temperature, an R2 error leaves p (s - u);")
     add(f"- divider (in series with Rc, dV(T) = g V(T)): r(T) = `{sym['divider']}`; the trimmed curve is g times "
         "the untrimmed one, so its relative slope, and its box TC, is the sample's own: "
         f"{'checked symbolically' if sym['tc_divider_invariant'] else 'NOT confirmed'} "
         "((g W)'/(g W) = W'/W).")
     add("")
     lsb_slope = ch["lsb_used_pct"] / 100 / T0 * 1e6
+    add(f"In v3 an amplifier offset does not reach VREF as a constant: simulated dVREF/dVos is "
+        f"{' / '.join(f'{x:.3f}' for x in us)} of 27 C's at {T} C (a constant: 1 / 1 / 1; PTAT: "
+        f"{' / '.join(f'{x:.3f}' for x in st['ptat_ideal'])}). The offset changes the core current through R1, and "
+        "with Rx across Q2 the dVBE that current makes depends on it and on temperature; the planted offset below "
+        "and the offset trim carry this measured u(T). The divider trim does not care: it scales whatever "
+        "curve the sample has.")
+    add("")
     add(f"One LSB ({ch['lsb_used_pct']:.3f} %) of ratio trim is a tilt of LSB/T0 = {lsb_slope:.1f} ppm/C "
         "(linear, end point); one LSB of divider trim changes a sample's relative slope by nothing, and its "
         "absolute slope by LSB times its own (small) slope.")
