@@ -998,18 +998,20 @@ def write_doc(h: dict, path=DOC) -> None:
 def main(argv=None) -> bool:
     p = argparse.ArgumentParser(prog="impar.trim_hand")
     p.add_argument("--seeds", type=int, default=40, help="fixed MC seeds (40 in CI, 200 as make full)")
+    p.add_argument("--hand-budget", action="store_true",
+                   help="also the hand offset budget's PTAT share (impar.hand; it still counts the trim in R2 as v2 did)")
     p.add_argument("--rtc", action="store_true", help="also the intended res_xhigh_po tempco (rtc; an error since bandgap v2 has no res_xhigh_po)")
     a = p.parse_args(argv)
     # once the trim is drawn, the samples are trimmed with the drawn step (the choice from
     # these samples is still computed and written beside it)
     drawn = count_instances("bandgap", "XRT") > 0
-    h = analyse(a.seeds, ("sch", "rtc") if a.rtc else ("sch",), lsb_from_schematic=drawn)
+    h = analyse(a.seeds, ("sch", "rtc") if a.rtc else ("sch",), lsb_from_schematic=drawn, hand_budget=a.hand_budget)
     BUILD.mkdir(exist_ok=True)
     (BUILD / "trim_hand.json").write_text(json.dumps(h, indent=1, default=float))
     write_doc(h)
     ch = h["choice"]
-    print(f"LSB {ch['lsb_pct']:.3f} % ({ch['lsb_mv']:.2f} mV, {ch['r_lsb_kohm']:.2f} kOhm), range "
-          f"{ch['range_pct'][0]:+.2f}..{ch['range_pct'][1]:+.2f} %; wrote {DOC.relative_to(ROOT)}")
+    print(f"LSB chosen {ch['lsb_pct']:.3f} % (range {ch['range_pct'][0]:+.2f}..{ch['range_pct'][1]:+.2f} %), used "
+          f"{ch['lsb_used_pct']:.3f} % ({ch['lsb_mv']:.2f} mV, {ch['r_lsb_kohm']:.2f} kOhm in Rc); wrote {DOC.relative_to(ROOT)}")
     return True
 
 
