@@ -540,13 +540,14 @@ def analyse(seeds: int = 40, models=("sch",), progress: bool = True, hand_budget
                    "r1_kohm": count_instances("bandgap", "XR1[") * rv[r1u["l"]] / 1e3, "rf": rf.tolist(),
                    "ratio_shape": (s_ratio / s_ratio[i27]).tolist(), "ptat_ideal": (tk / T0).tolist(),
                    "divider_shape": ((s_div / v_typ) / (s_div[i27] / v_typ[i27])).tolist(),
-                   "divider_pct_per_unit": (s_div * dd / v_typ * 100).tolist(), "trim_unit_ohm": r_tu}
+                   "divider_pct_per_unit": (s_div * r_tu / v_typ * 100).tolist(), "trim_unit_ohm": r_tu}
     s_hand = np.array(hs["ratio_v_per_ohm"]) / hs["ratio_v_per_ohm"][i27]   # the hand's ratio shape s(T)
     # an amplifier offset's shape at VREF, u(T): dVREF/dVos at each temperature (typical)
     vo = samples([1, 1], vos=[-2e-3, 2e-3], corner="tt", tag="ushape")
     u_typ = (vo[1] - vo[0]) / (vo[1, i27] - vo[0, i27])
     out["step"]["offset_shape"] = u_typ.tolist()
     out["step"]["offset_v_per_v"] = ((vo[1] - vo[0]) / 4e-3).tolist()
+    _DVDVOS.setdefault("sch", float((vo[1, i27] - vo[0, i27]) / 4e-3))
 
     # 2. the untrimmed spread
     res = {}
@@ -583,7 +584,7 @@ def analyse(seeds: int = 40, models=("sch",), progress: bool = True, hand_budget
     slope = (rl[64.0] - rl[16.0]) / 48.0
     head = rl[16.0] - slope * 16.0
     ch["resistor"] = {"model": tmodel, "ohm_per_um": slope, "heads_ohm": head,
-                      "trim_unit_l_um": (rt_div - head) / slope, "schematic_trim_unit_l_um": tu["l"] if n_rt else None,
+                      "trim_unit_l_um": (ch["lsb_pct"] / 100 * target / s_div[i27] - head) / slope, "schematic_trim_unit_l_um": tu["l"] if n_rt else None,
                       "rc_units": st["n_rc"], "rc_unit_l_um": rcu["l"], "r2_units": st["n_r2"], "r2_unit_l_um": r2u["l"],
                       "rc_at_000_kohm": rc / 1e3, "trim_unit_kohm": r_tu / 1e3,
                       "lin_check_ohm": rl[32.0] - (head + slope * 32.0)}
@@ -714,8 +715,8 @@ _DVDVOS: dict = {}
 def _dv_dvos(model: str) -> float:
     """dVREF/dVos at 27 C on the typical circuit (V/V; negative: m is the PTAT side)."""
     if model not in _DVDVOS:
-        v = samples([1, 1], vos=[-0.5e-3, 0.5e-3], variant=model, corner="tt", temps=(27.0,), tag=f"dvos_{model}")
-        _DVDVOS[model] = float((v[1, 0] - v[0, 0]) / 1e-3)
+        v = samples([1, 1], vos=[-2e-3, 2e-3], variant=model, corner="tt", temps=(27.0,), tag=f"dvos_{model}")
+        _DVDVOS[model] = float((v[1, 0] - v[0, 0]) / 4e-3)
     return _DVDVOS[model]
 
 
@@ -925,13 +926,28 @@ def write_doc(h: dict, path=DOC) -> None:
     add("| an offset trim of the amplifier | both ways | kept (constant shift) | needs a constant voltage in series "
         "with an input | not realisable with the block's own quantities; the divider does the same to the TC |")
     add("")
-    add(f"Why the divider: the untrimmed spread is {(1 - np.mean(shares)) * 100:.0f} % constant. A scale trim "
-        "removes the error at 27 C and leaves each sample's TC as it was (its relative slope moves by "
-        f"{dv['drel_slope_abs_max_ppm']:.2f} ppm/C at worst on these samples); the ratio trim removed the same "
-        f"error by tilting the sample ({rr['drel_slope_per_lsb_ppm']:+.1f} ppm/C per code, worst "
-        f"{rr['drel_slope_abs_max_ppm']:.1f} ppm/C here; about 10 ppm/C per code in v2), which is what "
-        "spec/targets.csv's trim_tc_ppm and code -4/+3 tc_ppm entries recorded. The divider leaves the "
-        "untrimmed TC as the figure to meet (issue 11's core), not the trim.")
+    mu = m["untrimmed"]
+    typ_slope = (st["typ_vref"][-1] - st["typ_vref"][0]) / st["typ_vref"][1] / (TEMPS[-1] - TEMPS[0]) * 1e6
+    add(f"Why the divider: on these samples the untrimmed spread is {(1 - np.mean(shares)) * 100:.0f} % constant "
+        f"and {np.mean(shares) * 100:.0f} % PTAT by the regression of section 3 (in v3 even an amplifier offset is "
+        "partly PTAT at VREF, u(T) above). A scale trim removes the error at 27 C and leaves each sample's TC as it "
+        f"was, whatever the error's shape (relative slope moved by {dv['drel_slope_abs_max_ppm']:.2f} ppm/C at worst "
+        f"here, drawn trim {m['drawn']['drel_slope_abs_max_ppm']:.2f} ppm/C with its real units and switches). " if "drawn" in m else
+        f"Why the divider: on these samples the untrimmed spread is {(1 - np.mean(shares)) * 100:.0f} % constant "
+        f"and {np.mean(shares) * 100:.0f} % PTAT by the regression of section 3. A scale trim leaves each sample's "
+        f"TC as it was (relative slope moved by {dv['drel_slope_abs_max_ppm']:.2f} ppm/C at worst here). ")
+    L[-1] += (f"The ratio trim removes the error by tilting the sample by LSB/T0 per code ({rr['drel_slope_per_lsb_ppm']:+.1f} "
+              f"ppm/C per code simulated; about 10 ppm/C per code in v2): it corrects the TC of the part of the error "
+              "that has R2's shape and tilts every other part, which is what spec/targets.csv's trim_tc_ppm and code "
+              "-4/+3 tc_ppm entries recorded on v2.")
+    add("")
+    add(f"A caution on reading the table: here the ratio trim lowers the median TC ({mu['tc_median']:.1f} -> "
+        f"{rr['tc_median']:.1f} ppm/C) because the untuned v3 is both high (mean {ch['mean_err_pct']:+.2f} %, every "
+        f"code used is <= 0) and rising (typical end-point slope {typ_slope:+.1f} ppm/C): each negative code tilts "
+        "the sample down and cancels part of the core's own slope. That is a centring coincidence, not a property "
+        "of the trim: once VREF and the TC are tuned the codes are spread both ways and a ratio trim tilts half "
+        "the samples away from zero TC. With the divider, the trimmed TC is the untrimmed one, so the TC row is "
+        "the core's to meet (tuning), and the trim never spends it.")
     add("")
     add("## 6. The switches at the foot of Rc (nfet_g5v0d10v5, L 0.5 um)")
     add("")
