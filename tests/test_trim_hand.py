@@ -150,7 +150,7 @@ def test_bench_copy_places_the_trims_on_v3():
     """The bench copy holds the ideal ratio element at e3, the divider element at Rc's foot
     rcb and the offset at m; a netlist whose trim is not at the foot of Rc is refused."""
     text = th.bench_netlist().read_text()
-    for must in ("Btrim e3s e3q", "Bdv rcd rcb", "Vos mos m", "XQ3 VSS VSS e3q"):
+    for must in ("Btrim e3s e3q", "Bdv rcd rcb", "Rdvp rcq rc[", "Vos mos m", "XQ3 VSS VSS e3q"):
         assert must in text, must
     st = th.structure()
     assert st["rc_foot"] in text and f"{st['rc_foot']} rcq" in text

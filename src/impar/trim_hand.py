@@ -56,7 +56,9 @@ SETTLE_V = 1e-3                          # VREF moved less than this from TEARLY
 # 100 us and 0.12 mV from 100 to 150 us): read at 60 us as the temperature bench does
 T_READ, T_EARLY = 60e-6, 50e-6
 PLANT_SIGMAS = 2.0                       # planted errors of 2 sigma of VREF
-R2_SHUNT_UNITS = 4                       # R2 units an ideal negative ratio trim is placed across
+R2_SHUNT_UNITS = 8                       # R2 units an ideal negative ratio trim is placed across
+RC_SHUNT_UNITS = 12                      # Rc units an ideal negative divider trim is placed across
+SHUNT_OHM: dict = {}                     # the shunted resistances of the last bench copy (ratio, divider)
 DOC = ROOT / "docs" / "trim-analysis.md"
 
 # Switch budget (what the switches may cost of the rows they touch), kept from v2: TC
@@ -139,8 +141,10 @@ def bench_netlist(variant: str = "sch") -> "Path":
       ideal resistor across R2's top R2_SHUNT_UNITS units (nominal value rsh), sized so
       that the pair is rsh + rtr.  (A negative series element made some Monte Carlo
       samples fail to start in v2: an artefact of the bench, not the block.)
-    - divider: Rc changed by rdv ohms (either sign) by Bdv in series with Rc's foot unit
-      at rcb (rcb -> rcq), as the drawn trim at rcb changes it;
+    - divider: Rc changed by rdv ohms, as the drawn trim at rcb changes it: rdv > 0 by Bdv
+      in series with Rc's foot unit at rcb (rcb -> rcq); rdv < 0 by Rdvp, an ideal resistor
+      across Rc's bottom RC_SHUNT_UNITS units.  (A negative series element at rcb jumped
+      away in the transient at half the time step: seed 4, 125 C; an artefact of the bench);
     - Vos in series with the amplifier's negative input (the node m, PTAT side).
     Each resistive element carries the tempco of the unit it stands for (R2's unit, the
     trim unit): a step of a ratio of like resistors."""
@@ -152,6 +156,10 @@ def bench_netlist(variant: str = "sch") -> "Path":
     rsh = R2_SHUNT_UNITS * next(iter(resistor_values(r2u["model"].replace("sky130_fd_pr__", ""),
                                                      [r2u["l"]]).values()))
     top = f"r2[{n_r2 - 1 - R2_SHUNT_UNITS}]"
+    rcu = device_params("bandgap", st["rc_foot"])
+    rshd = RC_SHUNT_UNITS * next(iter(resistor_values(rcu["model"].replace("sky130_fd_pr__", ""),
+                                                      [rcu["l"]]).values()))
+    SHUNT_OHM.update({"ratio": rsh, "divider": rshd})
     tc1, tc2 = _tc_of(r2u["model"], r2u["l"])
     dc1, dc2 = _tc_of(tu["model"], tu["l"])
     out, cur, done = [], None, set()
@@ -168,7 +176,9 @@ def bench_netlist(variant: str = "sch") -> "Path":
                         f"tc1={tc1:.6g} tc2={tc2:.6g}",
                         "* ideal divider trim (bench only): Rc + rdv at its foot rcb",
                         "Vtdv rcq rcd 0",
-                        f"Bdv rcd rcb V=i(Vtdv)*rdv*(1+({dc1:.6g})*(temper-27)+({dc2:.6g})*(temper-27)^2)"]
+                        f"Bdv rcd rcb V=i(Vtdv)*max(rdv,0)*(1+({dc1:.6g})*(temper-27)+({dc2:.6g})*(temper-27)^2)",
+                        f"Rdvp rcq rc[{RC_SHUNT_UNITS - 1}] r={{rdv < 0 ? {rshd:.6g} * ({rshd:.6g} + rdv) / (-rdv) : 1e15}} "
+                        f"tc1={tc1:.6g} tc2={tc2:.6g}"]
                 done.add("h")
             elif cur == "bandgap":
                 out += ["* ideal amplifier offset (bench only)", "Vos mos m dc {vos}"]
@@ -230,6 +240,10 @@ def samples(seeds, rtr=None, vos=None, variant: str = "sch", corner: str = "mc_m
     b = np.array([bits(int(c)) for c in (np.zeros(n, int) if codes is None else codes)])
     if dut is None:
         dut = bench_netlist(variant)
+        for name, x in (("ratio", rtr), ("divider", rdv)):
+            if len(x) and np.min(x) <= -0.9 * SHUNT_OHM[name]:
+                raise NetlistError(f"{name} trim of {np.min(x):.0f} ohm: the bench's shunt ({SHUNT_OHM[name]:.0f} ohm) "
+                                   "cannot take it; raise R2_SHUNT_UNITS / RC_SHUNT_UNITS")
     elif np.any(rtr) or np.any(vos) or np.any(rdv):
         raise NetlistError(f"{dut}: ideal trim elements need the bench copy (no dut given)")
     chunks = max(1, min(n, nproc()))
