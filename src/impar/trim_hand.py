@@ -501,6 +501,17 @@ def hand_steps(op: dict, r: dict) -> dict:
             "ratio_v_per_ohm": ratio.tolist(), "divider_v_per_ohm": div.tolist()}
 
 
+def divider_gain(dr, rc: float, r2p: float):
+    """VREF's factor for Rc -> Rc + dr (large signal): VREF = (VBE3 + I R2) Rc / (Rc + R2'),
+    R2' = R2 + re, so g = (1 + R2'/Rc) / (1 + R2'/(Rc + dr))."""
+    return (1 + r2p / rc) / (1 + r2p / (rc + np.asarray(dr, float)))
+
+
+def divider_dr(g: float, rc: float, r2p: float) -> float:
+    """The change of Rc that scales VREF by g (the inverse of divider_gain)."""
+    return float(r2p / ((1 + r2p / rc) / g - 1) - rc)
+
+
 # ------------------------------------------------------------------ analysis
 def _per_code(delta: np.ndarray, codes: np.ndarray) -> float:
     """Least-squares change per code (through zero) of a per-sample quantity."""
@@ -556,6 +567,8 @@ def analyse(seeds: int = 40, models=("sch",), progress: bool = True, hand_budget
                    "divider_shape": ((s_div / v_typ) / (s_div[i27] / v_typ[i27])).tolist(),
                    "divider_pct_per_unit": (s_div * r_tu / v_typ * 100).tolist(), "trim_unit_ohm": r_tu}
     s_hand = np.array(hs["ratio_v_per_ohm"]) / hs["ratio_v_per_ohm"][i27]   # the hand's ratio shape s(T)
+    r2p = r2 + hs["re_kohm"][i27] * 1e3                                     # R2 + re at 27 C
+    out["step"]["r2p_kohm"] = r2p / 1e3
     # an amplifier offset's shape at VREF, u(T): dVREF/dVos at each temperature (typical)
     vo = samples([1, 1], vos=[-2e-3, 2e-3], corner="tt", tag="ushape")
     u_typ = (vo[1] - vo[0]) / (vo[1, i27] - vo[0, i27])
@@ -630,7 +643,7 @@ def analyse(seeds: int = 40, models=("sch",), progress: bool = True, hand_budget
         # hand prediction of each trimmed sample: superposition of the trim's own shape
         n_l = (codes * lsb_v)[:, None]
         pred = {"ratio": base + n_l * s_hand[None, :], "offset": base + n_l * u_typ[None, :],
-                "divider": base * (1 + n_l / v_typ[i27])}
+                "divider": base * divider_gain(codes * rt_div, rc, r2p)[:, None]}
         m = {}
         tc0 = box_tc(base)
         span = tk[-1] - tk[0]
@@ -661,30 +674,37 @@ def analyse(seeds: int = 40, models=("sch",), progress: bool = True, hand_budget
         out[f"vref_{model}"] = {k: v.tolist() for k, v in res[model].items()}
 
     # 5. planted errors on the typical circuit: a constant one (amplifier offset) and an R2
-    # one, each PLANT_SIGMAS sigma at 27 C, trimmed by ratio, offset and divider
+    # one, each about PLANT_SIGMAS sigma at 27 C; measured untrimmed first, then trimmed by
+    # ratio, offset and divider for exactly the error measured (the divider by its
+    # large-signal form)
     say("planted errors on the typical circuit")
     err = PLANT_SIGMAS * sd
     dvos = _dv_dvos("sch")
     planted = {"offset": {"vos": err / dvos, "rtr": 0.0}, "ratio": {"vos": 0.0, "rtr": err / s_ratio[i27]}}
-    rows = []
+    v = samples([1] * 3, rtr=[0] + [p["rtr"] for p in planted.values()], vos=[0] + [p["vos"] for p in planted.values()],
+                corner="tt", tag="plant0")
+    nominal = v[0]
+    e27 = {name: float(vv[i27] - nominal[i27]) for name, vv in zip(planted, v[1:])}
+    rows = [(name, "untrimmed", p["rtr"], p["vos"], 0.0) for name, p in planted.items()]
     for name, p in planted.items():
-        for trim in ("untrimmed", "ratio", "offset", "divider"):
+        for trim in ("ratio", "offset", "divider"):
             rtr, vos, rdv = p["rtr"], p["vos"], 0.0
             if trim == "ratio":
-                rtr -= err / s_ratio[i27]
+                rtr -= e27[name] / s_ratio[i27]
             elif trim == "offset":
-                vos -= err / dvos
-            elif trim == "divider":
-                rdv = -err / s_div[i27]
+                vos -= e27[name] / dvos
+            else:
+                rdv = divider_dr(nominal[i27] / (nominal[i27] + e27[name]), rc, r2p)
             rows.append((name, trim, rtr, vos, rdv))
-    v = samples([1] * (len(rows) + 1), rtr=[0] + [r[2] for r in rows], vos=[0] + [r[3] for r in rows],
-                rdv=[0] + [r[4] for r in rows], corner="tt", tag="plant")
-    nominal = v[0]
+    vt_ = samples([1] * (len(rows) - 2), rtr=[r[2] for r in rows[2:]], vos=[r[3] for r in rows[2:]],
+                  rdv=[r[4] for r in rows[2:]], corner="tt", tag="plant")
+    v = np.vstack([v[1:], vt_])
     v_rel = nominal / nominal[i27]
-    pl = {"error_mv": err * 1e3, "nominal_v": nominal.tolist(), "s_hand": s_hand.tolist(), "v_rel": v_rel.tolist(),
-          "u": u_typ.tolist()}
-    for (name, trim, *_), vv in zip(rows, v[1:]):
-        a_v, p_v = (err, 0.0) if name == "offset" else (0.0, err)
+    span = tk[-1] - tk[0]
+    pl = {"error_mv": err * 1e3, "error_27_mv": {k: x * 1e3 for k, x in e27.items()}, "nominal_v": nominal.tolist(),
+          "s_hand": s_hand.tolist(), "v_rel": v_rel.tolist(), "u": u_typ.tolist()}
+    for (name, trim, *_), vv in zip(rows, v):
+        a_v, p_v = (e27[name], 0.0) if name == "offset" else (0.0, e27[name])
         hand_r = np.array(hand_residual(trim, a_v, p_v, s_hand, v_rel, u_typ)) * 1e3
         pl[f"{name} error, {trim}"] = {"sim_mv": ((vv - nominal) * 1e3).tolist(), "hand_mv": hand_r.tolist(),
                                        "tc": float(box_tc(vv)[0]), "tc_nominal": float(box_tc(nominal)[0]),
