@@ -84,7 +84,7 @@ def check_planted(h, swap: bool = False) -> list[str]:
     bad = []
     pl = h["planted"]
     for key, r in pl.items():
-        if not isinstance(r, dict):
+        if not isinstance(r, dict) or ", " not in key:
             continue
         name, trim = key.split(", ")
         if swap:

@@ -920,7 +920,7 @@ def write_doc(h: dict, path=DOC) -> None:
     add(f"| planted error | trim | simulated | hand | box TC (ppm/C; typical {tc_typ:.1f}) | end-point slope (ppm/C) |")
     add("|---|---|---|---|---|---|")
     for k, r in pl.items():
-        if not isinstance(r, dict):
+        if not isinstance(r, dict) or ", " not in k:
             continue
         name, trim = k.split(", ")
         add(f"| {name} | {trim} | {' / '.join(_f(x) for x in r['sim_mv'])} | "
