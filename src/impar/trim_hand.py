@@ -685,14 +685,17 @@ def analyse(seeds: int = 40, models=("sch",), progress: bool = True, hand_budget
                 corner="tt", tag="plant0")
     nominal = v[0]
     e27 = {name: float(vv[i27] - nominal[i27]) for name, vv in zip(planted, v[1:])}
+    # the ratio and offset trims at this size by their secants (V is not linear in R2 or Vos
+    # over 2 sigma: the small-signal step misses by a few %), measured on the planted runs
+    sec = {"ratio": planted["ratio"]["rtr"] / e27["ratio"], "offset": planted["offset"]["vos"] / e27["offset"]}
     rows = [(name, "untrimmed", p["rtr"], p["vos"], 0.0) for name, p in planted.items()]
     for name, p in planted.items():
         for trim in ("ratio", "offset", "divider"):
             rtr, vos, rdv = p["rtr"], p["vos"], 0.0
             if trim == "ratio":
-                rtr -= e27[name] / s_ratio[i27]
+                rtr -= e27[name] * sec["ratio"]
             elif trim == "offset":
-                vos -= e27[name] / dvos
+                vos -= e27[name] * sec["offset"]
             else:
                 rdv = divider_dr(nominal[i27] / (nominal[i27] + e27[name]), rc, r2p)
             rows.append((name, trim, rtr, vos, rdv))

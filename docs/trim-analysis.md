@@ -19,10 +19,10 @@ Typical circuit (tt, 3.3 V, code 000) at -40/27/125 C: VREF 1246.73 / 1249.46 / 
 
 | place | simulated dV/dR (uV/kOhm) | hand (uV/kOhm) | shape over temperature |
 |---|---|---|---|
-| R2 at e3 (ratio) | 320.2 / 417.3 / 545.0 | 320.4 / 408.5 / 545.5 | 0.768 / 1.000 / 1.306 of 27 C (T/T0: 0.777 / 1.000 / 1.327): PTAT-like |
-| Rc at rcb (divider) | 243.8 / 244.6 / 243.6 | 241.8 / 242.4 / 243.1 | fraction of VREF 0.999 / 1.000 / 0.993 of 27 C: constant |
+| R2 at e3 (ratio) | 321.5 / 417.0 / 545.0 | 320.4 / 408.5 / 545.5 | 0.771 / 1.000 / 1.307 of 27 C (T/T0: 0.777 / 1.000 / 1.327): PTAT-like |
+| Rc at rcb (divider) | 243.9 / 244.6 / 243.5 | 241.8 / 242.4 / 243.1 | fraction of VREF 0.999 / 1.000 / 0.992 of 27 C: constant |
 
-One drawn trim unit (25.35 kOhm) in Rc moves VREF by 1.983 / 1.985 / 1.970 % at -40/27/125 C.
+One drawn trim unit (25.35 kOhm) in Rc moves VREF by 0.496 / 0.496 / 0.492 % at -40/27/125 C.
 
 ## 2. The untrimmed spread, the step and the range
 
@@ -30,8 +30,8 @@ One drawn trim unit (25.35 kOhm) in Rc moves VREF by 1.983 / 1.985 / 1.970 % at 
 - Codes: TRIM[2:0] read as two's complement, -4 .. +3 LSB; 000 is the untrimmed centre. A sample 3 sigma away reaches the +-LSB/2 window when 4.5 LSB (down) and 3.5 LSB (up) cover it, the mean error counted on its side: LSB >= **0.615 %** at the point estimate of sigma, **0.819 %** at its 95 % bound.
 - With the centre tuned onto the target (mean error 0, the same sigma): LSB >= 0.475 % (point) / 0.736 % (95 % bound).
 - Resolution: a residual uniform over one LSB has sigma LSB/sqrt(12) <= 0.15 %, and LSB/2 must fit in +-0.5 %: LSB <= **0.520 %**. **Reach at the 95 % bound and resolution conflict: no 3-bit step meets both.**
-- Drawn: one unit of L 52.7 um = **0.496 %** (6.21 mV); range -1.98 % .. +1.49 %. For the chosen step the unit would be L 52.7 um (res_high_po_0p69: 471.0 Ohm/um plus 526 Ohm of heads, measured with the kit).
-- The samples were trimmed with a step of **0.501 %** (the drawn one); out of reach: 1 of 12. In R2 the same step would be 14.86 kOhm, in Rc it is 25.35 kOhm.
+- Drawn: one unit of L 52.7 um = **0.496 %** (6.21 mV); range -1.98 % .. +1.49 %. For the chosen step the unit would be L 86.8 um (res_high_po_0p69: 471.0 Ohm/um plus 526 Ohm of heads, measured with the kit).
+- The samples were trimmed with a step of **0.501 %** (the drawn one); out of reach: 1 of 12. In R2 the same step would be 14.87 kOhm, in Rc it is 25.35 kOhm.
 
 The trim rows of spec/bandgap.csv against this spread:
 
@@ -70,38 +70,40 @@ Planted on the typical circuit (tt), an error of 13.87 mV (2 sigma) at 27 C, an 
 
 | planted error | trim | simulated | hand | box TC (ppm/C; typical 34.1) | end-point slope (ppm/C) |
 |---|---|---|---|---|---|
-| offset error | untrimmed | 12.17 / 14.16 / 16.45 | 11.64 / 13.87 / 15.96 | 54.3 | +54.3 |
-| offset error | ratio | 1.07 / 0.04 / -2.26 | 0.76 / 0.00 / -2.56 | 18.0 | +18.0 |
-| offset error | offset | 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 34.1 | +34.1 |
-| offset error | divider | -1.95 / -0.04 / 2.19 | -2.19 / 0.00 / 2.05 | 54.2 | +54.2 |
-| ratio error | untrimmed | 10.64 / 13.28 / 17.90 | 10.88 / 13.87 / 18.52 | 68.6 | +68.6 |
-| ratio error | ratio | 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 34.1 | +34.1 |
-| ratio error | offset | -1.43 / -1.31 / 1.17 | -0.76 / 0.00 / 2.56 | 46.8 | +46.8 |
-| ratio error | divider | -3.88 / -1.21 / 3.30 | -2.96 / 0.00 / 4.61 | 69.0 | +69.0 |
+| offset error | untrimmed | 11.84 / 13.76 / 15.99 | 11.55 / 13.76 / 15.83 | 53.7 | +53.7 |
+| ratio error | untrimmed | 10.65 / 13.29 / 17.91 | 10.42 / 13.29 / 17.75 | 68.6 | +68.6 |
+| offset error | ratio | 0.82 / -0.23 / -2.56 | 0.76 / 0.00 / -2.54 | 17.8 | +17.8 |
+| offset error | offset | 0.09 / 0.11 / 0.13 | 0.00 / 0.00 / 0.00 | 34.3 | +34.3 |
+| offset error | divider | -1.86 / -0.01 / 2.18 | -2.18 / 0.00 / 2.03 | 53.7 | +53.7 |
+| ratio error | ratio | 0.45 / 0.57 / 0.76 | 0.00 / 0.00 / 0.00 | 35.6 | +35.6 |
+| ratio error | offset | -0.61 / -0.33 / 2.31 | -0.73 / 0.00 / 2.45 | 48.3 | +48.3 |
+| ratio error | divider | -2.97 / -0.29 / 4.24 | -2.84 / 0.00 / 4.41 | 69.1 | +69.1 |
 
 On the Monte Carlo samples, each trimmed with the step of 0.501 % at 27 C, 3.3 V to the code the trim picks (codes used: [-4, -3, -2, -1, 0]), the same samples and codes each way (drawn: the real trim, codes on TRIM[2:0]):
 
 | trim | sigma at 27 C (%) | in +-0.5 % | box TC median / worst (ppm/C) | over 50 ppm/C | box TC change per code (ppm/C) | relative slope change per code (ppm/C) | worst relative slope change (ppm/C) | hand superposition, worst TC / VREF difference |
 |---|---|---|---|---|---|---|---|---|
 | untrimmed | 0.554 | | 34.9 / 66.5 | 1 | | | | |
-| ratio | 0.156 | 100 % | 12.6 / 34.1 | 0 | +11.31 | +16.42 | 66.76 | 1.56 ppm/C / 1.02 mV |
-| offset | 0.165 | 100 % | 15.8 / 34.1 | 0 | +9.00 | +9.83 | 38.84 | 2.88 ppm/C / 0.77 mV |
-| divider | 0.157 | 100 % | 34.7 / 66.3 | 1 | +0.04 | +0.04 | 0.58 | 0.58 ppm/C / 0.68 mV |
+| ratio | 0.154 | 100 % | 12.7 / 34.1 | 0 | +11.23 | +16.36 | 66.27 | 1.49 ppm/C / 1.01 mV |
+| offset | 0.164 | 100 % | 16.6 / 34.1 | 0 | +8.78 | +9.54 | 37.73 | 1.95 ppm/C / 0.48 mV |
+| divider | 0.156 | 100 % | 34.8 / 66.5 | 1 | -0.00 | -0.00 | 0.48 | 0.48 ppm/C / 0.18 mV |
 | drawn | 0.157 | 100 % | 35.9 / 66.8 | 1 | -0.38 | -0.38 | 2.35 |  |
 
 ## 5. Where the trim acts: the choice for v3
 
 | option | moves VREF | TC of a trimmed sample | cost | verdict |
 |---|---|---|---|---|
-| output divider: segments (4, 2, 1 units) at the foot of Rc, each shorted by a switch (drawn) | both ways about code 000 (Rc longer or shorter) | unchanged: the curve is scaled (+0.04 ppm/C per code simulated) | 7 units, 3 switches carrying VREF/Rc (about 0.69 uA) with their sources near VSS | **chosen (drawn)** |
-| R2 ratio (v2's trim): segments in series with R2 at e3 | both ways | a constant error becomes a tilt: +16.42 ppm/C per code simulated (LSB/T0 = 16.7) | switches at VBE3 (less gate drive), in the PTAT current | rejected: it corrects a PTAT error, and the spread is mostly constant |
+| output divider: segments (4, 2, 1 units) at the foot of Rc, each shorted by a switch (drawn) | both ways about code 000 (Rc longer or shorter) | unchanged: the curve is scaled (-0.00 ppm/C per code simulated) | 7 units, 3 switches carrying VREF/Rc (about 0.69 uA) with their sources near VSS | **chosen (drawn)** |
+| R2 ratio (v2's trim): segments in series with R2 at e3 | both ways | a constant error becomes a tilt: +16.36 ppm/C per code simulated (LSB/T0 = 16.7) | switches at VBE3 (less gate drive), in the PTAT current | rejected: it corrects a PTAT error, and the spread is mostly constant |
 | an offset trim of the amplifier | both ways | kept (constant shift) | needs a constant voltage in series with an input | not realisable with the block's own quantities; the divider does the same to the TC |
 
-Why the divider: the untrimmed spread is 49 % constant. A scale trim removes the error at 27 C and leaves each sample's TC as it was (its relative slope moves by 0.58 ppm/C at worst on these samples); the ratio trim removed the same error by tilting the sample (+16.4 ppm/C per code, worst 66.8 ppm/C here; about 10 ppm/C per code in v2), which is what spec/targets.csv's trim_tc_ppm and code -4/+3 tc_ppm entries recorded. The divider leaves the untrimmed TC as the figure to meet (issue 11's core), not the trim.
+Why the divider: on these samples the untrimmed spread is 49 % constant and 51 % PTAT by the regression of section 3 (in v3 even an amplifier offset is partly PTAT at VREF, u(T) above). A scale trim removes the error at 27 C and leaves each sample's TC as it was, whatever the error's shape (relative slope moved by 0.48 ppm/C at worst here, drawn trim 2.35 ppm/C with its real units and switches). The ratio trim removes the error by tilting the sample by LSB/T0 per code (+16.4 ppm/C per code simulated; about 10 ppm/C per code in v2): it corrects the TC of the part of the error that has R2's shape and tilts every other part, which is what spec/targets.csv's trim_tc_ppm and code -4/+3 tc_ppm entries recorded on v2.
+
+A caution on reading the table: here the ratio trim lowers the median TC (34.9 -> 12.7 ppm/C) because the untuned v3 is both high (mean +1.11 %, every code used is <= 0) and rising (typical end-point slope +34.1 ppm/C): each negative code tilts the sample down and cancels part of the core's own slope. That is a centring coincidence, not a property of the trim: once VREF and the TC are tuned the codes are spread both ways and a ratio trim tilts half the samples away from zero TC. With the divider, the trimmed TC is the untrimmed one, so the TC row is the core's to meet (tuning), and the trim never spends it.
 
 ## 6. The switches at the foot of Rc (nfet_g5v0d10v5, L 0.5 um)
 
-Each closed switch carries the divider's string current VREF/Rc (0.712 / 0.694 / 0.657 uA at -40/27/125 C) with its source at most 3 units above VSS (53 / 53 / 53 mV), gate at VDD (v2: about 1 uA, source at VBE3, 0.5-0.8 V). A closed switch's Ron moves VREF by Ron times dV/dR at rcb (250.8 / 244.6 / 229.9 uV/kOhm; in v2 it was the R2 current, about 1000 uV/kOhm). Budget (of the rows they touch): TC 1.0 ppm/C, supply 0.02 % (trim at 3.3 V, use at 2.5-5.5 V), step error 0.1 LSB, leakage at 125 C 0.01 %; up to 3 switches closed (code -4).
+Each closed switch carries the divider's string current VREF/Rc (0.712 / 0.694 / 0.657 uA at -40/27/125 C) with its source at most 3 units above VSS (53 / 53 / 53 mV), gate at VDD (v2: about 1 uA, source at VBE3, 0.5-0.8 V). A closed switch's Ron moves VREF by Ron times dV/dR at rcb (250.8 / 244.6 / 229.8 uV/kOhm; in v2 it was the R2 current, about 1000 uV/kOhm). Budget (of the rows they touch): TC 1.0 ppm/C, supply 0.02 % (trim at 3.3 V, use at 2.5-5.5 V), step error 0.1 LSB, leakage at 125 C 0.01 %; up to 3 switches closed (code -4).
 
 Ron (Ohm), simulated, at probe W 10 um, sized W 10 (2 x 5) um, drawn W 60 (12 x 5) um:
 
@@ -117,14 +119,14 @@ Ron (Ohm), simulated, at probe W 10 um, sized W 10 (2 x 5) um, drawn W 60 (12 x 
 | ff | 3.3 | 165 | 205 | 275 | 164 | 205 | 277 | 28 | 35 | 47 |
 | ff | 5.5 | 136 | 163 | 210 | 135 | 162 | 211 | 23 | 28 | 36 |
 
-W needed for 90 % of each budget (Ron as 1/W from the probe): TC 5.34 um, supply 2.58 um, step error 1.58 um: **2 finger(s) of 5 um** would do. Simulated costs:
+W needed for 90 % of each budget (Ron as 1/W from the probe): TC 5.33 um, supply 2.58 um, step error 1.58 um: **2 finger(s) of 5 um** would do. Simulated costs:
 
 | cost (up to 3 switches closed) | budget | probe W 10 | sized W 10 (2 x 5) | drawn W 60 (12 x 5) |
 |---|---|---|---|---|
-| TC (ppm/C) | 1 | 0.481 | 0.493 | 0.0829 |
-| supply 2.5-5.5 V against 3.3 V (%) | 0.02 | 0.00465 | 0.00469 | 0.000782 |
+| TC (ppm/C) | 1 | 0.48 | 0.492 | 0.0827 |
+| supply 2.5-5.5 V against 3.3 V (%) | 0.02 | 0.00464 | 0.00469 | 0.000782 |
 | step error (LSB) | 0.1 | 0.0143 | 0.0144 | 0.00243 |
-| leakage at 125 C (% of VREF) | 0.01 | 0.000463 | 0.0007 | 0.00213 |
+| leakage at 125 C (% of VREF) | 0.01 | 0.000462 | 0.0007 | 0.00213 |
 
 Off at 125 C (worst corner and supply, drawn W, 101.4 kOhm segment): channel 7.4e+02 pA across the segment, junction 0.19 pA to the body, against 0.66 uA in the string.
 
