@@ -680,7 +680,9 @@ def analyse(seeds: int = 40, models=("sch",), progress: bool = True, hand_budget
     say("planted errors on the typical circuit")
     err = PLANT_SIGMAS * sd
     dvos = _dv_dvos("sch")
-    planted = {"offset": {"vos": err / dvos, "rtr": 0.0}, "ratio": {"vos": 0.0, "rtr": err / s_ratio[i27]}}
+    # the offset planted low, the R2 error high: each then needs the other's trim in the
+    # direction its secant is measured below
+    planted = {"offset": {"vos": -err / dvos, "rtr": 0.0}, "ratio": {"vos": 0.0, "rtr": err / s_ratio[i27]}}
     v = samples([1] * 3, rtr=[0] + [p["rtr"] for p in planted.values()], vos=[0] + [p["vos"] for p in planted.values()],
                 corner="tt", tag="plant0")
     nominal = v[0]
@@ -916,8 +918,9 @@ def write_doc(h: dict, path=DOC) -> None:
     add("")
     pl = h["planted"]
     add(f"Planted on the typical circuit (tt), an error of {pl['error_mv']:.2f} mV ({PLANT_SIGMAS:g} sigma) at "
-        f"27 C, an amplifier offset (constant) or an R2 error (the ratio shape); residual VREF - typical at {T} C "
-        "(mV), simulated and hand:")
+        f"27 C, an amplifier offset (planted low, shape u) or an R2 error (planted high, shape s); each trim "
+        "removes the error measured at 27 C (ratio and offset by their secants from these runs, the divider by "
+        f"its large-signal form); residual VREF - typical at {T} C (mV), simulated and hand:")
     add("")
     tc_typ = box_tc(np.array(pl["nominal_v"]))[0]
     add(f"| planted error | trim | simulated | hand | box TC (ppm/C; typical {tc_typ:.1f}) | end-point slope (ppm/C) |")
