@@ -58,7 +58,7 @@ Simulated PTAT share **0.51** (cold 0.41, hot 0.62): **the untrimmed spread is m
 
 Hand (sympy, `hand_symbolic`): an error e(T) = a u(T) + p s(T): an amplifier offset a of shape u(T) and an R2 error p of the ratio trim's own shape s(T) (PTAT: s = T/T0), u(T0) = s(T0) = 1; v(T) = V(T)/V(T0) is VREF's own relative curve. A trim removes e(T0); the residual is
 
-- ratio (in series with R2): r(T) = `a*(-s(T) + u(T))` (PTAT s: `-a*(T - T0)/T0`): a constant error becomes a slope of `(-a - p)/T0`, i.e. each code tilts VREF by LSB/T0;
+- ratio (in series with R2): r(T) = `a*(-s(T) + u(T))` (PTAT s: `a*(-T + T0)/T0`): a constant error becomes a slope of `(-a - p)/T0`, i.e. each code tilts VREF by LSB/T0;
 - offset (a voltage in series with the amplifier input): r(T) = `p*(s(T) - u(T))`: an amplifier offset is removed at every temperature, an R2 error leaves p (s - u);
 - divider (in series with Rc, dV(T) = g V(T)): r(T) = `a*(u(T) - v(T)) + p*(s(T) - v(T))`; the trimmed curve is g times the untrimmed one, so its relative slope, and its box TC, is the sample's own: checked symbolically ((g W)'/(g W) = W'/W).
 
@@ -66,17 +66,17 @@ In v3 an amplifier offset does not reach VREF as a constant: simulated dVREF/dVo
 
 One LSB (0.501 %) of ratio trim is a tilt of LSB/T0 = 16.7 ppm/C (linear, end point); one LSB of divider trim changes a sample's relative slope by nothing, and its absolute slope by LSB times its own (small) slope.
 
-Planted on the typical circuit (tt), an error of 13.87 mV (2 sigma) at 27 C, an amplifier offset (constant) or an R2 error (the ratio shape); residual VREF - typical at -40/27/125 C (mV), simulated and hand:
+Planted on the typical circuit (tt), an error of 13.87 mV (2 sigma) at 27 C, an amplifier offset (planted low, shape u) or an R2 error (planted high, shape s); each trim removes the error measured at 27 C (ratio and offset by their secants from these runs, the divider by its large-signal form); residual VREF - typical at -40/27/125 C (mV), simulated and hand:
 
 | planted error | trim | simulated | hand | box TC (ppm/C; typical 34.1) | end-point slope (ppm/C) |
 |---|---|---|---|---|---|
-| offset error | untrimmed | 11.84 / 13.76 / 15.99 | 11.55 / 13.76 / 15.83 | 53.7 | +53.7 |
+| offset error | untrimmed | -11.49 / -14.03 / -15.92 | -11.78 / -14.03 / -16.15 | 12.8 | +12.8 |
 | ratio error | untrimmed | 10.65 / 13.29 / 17.91 | 10.42 / 13.29 / 17.75 | 68.6 | +68.6 |
-| offset error | ratio | 0.33 / -0.85 / -3.38 | 0.76 / 0.00 / -2.54 | 16.2 | +16.2 |
+| offset error | ratio | -0.53 / -0.19 / 2.60 | -0.77 / 0.00 / 2.59 | 49.3 | +49.3 |
 | offset error | offset | 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 34.1 | +34.1 |
-| offset error | divider | -1.86 / -0.01 / 2.18 | -2.18 / 0.00 / 2.03 | 53.7 | +53.7 |
+| offset error | divider | 2.63 / 0.03 / -1.85 | 2.22 / 0.00 / -2.07 | 12.4 | +12.4 |
 | ratio error | ratio | 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 34.1 | +34.1 |
-| ratio error | offset | -0.70 / -0.43 / 2.19 | -0.73 / 0.00 / 2.45 | 48.2 | +48.2 |
+| ratio error | offset | -0.48 / -0.17 / 2.49 | -0.73 / 0.00 / 2.45 | 48.6 | +48.6 |
 | ratio error | divider | -2.97 / -0.29 / 4.24 | -2.84 / 0.00 / 4.41 | 69.1 | +69.1 |
 
 On the Monte Carlo samples, each trimmed with the step of 0.501 % at 27 C, 3.3 V to the code the trim picks (codes used: [-4, -3, -2, -1, 0]), the same samples and codes each way (drawn: the real trim, codes on TRIM[2:0]):
