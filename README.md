@@ -153,21 +153,21 @@ _ldo, CI corners, measured 2026-12-17_
 
 | parameter | brief | active | worst measured | status |
 |---|---|---|---|---|
-| Output voltage | = 1.8 | 1.764 .. 1.836 | 1.815 V | PASS |
+| Output voltage | = 1.8 | 1.764 .. 1.836 | 1.822 V | PASS |
 | Load current range (maximum tested with VOUT in window) | >= 5 | >= 5 | 5 mA | PASS |
 | On-chip output capacitance (cap_mim_m3_1) | >= 100 | >= 100 | 101.8 pF | PASS |
-| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | <= 300 | <= 300 | 192.9 mV | PASS |
-| Quiescent current at no load (divider included; bandgap reported apart) | <= 50 | <= 50 | 48.62 uA | PASS |
-| Phase margin by loop-gain probe | >= 45 | >= 45 | 48.99 deg | PASS |
-| Output dip on a 0 to 5 mA step with a 100 ns edge | <= 150 | <= 150 | 133.8 mV | PASS |
-| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | (added) | 1.65 .. 1.95 | 1.663 V | PASS |
-| Output overshoot on a 5 to 0 mA step with a 100 ns edge | (added) | <= 150 | 98.93 mV | PASS |
+| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | <= 300 | <= 300 | 192 mV | PASS |
+| Quiescent current at no load (divider included; bandgap reported apart) | <= 50 | <= 50 | 49.05 uA | PASS |
+| Phase margin by loop-gain probe | >= 45 | >= 45 | 49.05 deg | PASS |
+| Output dip on a 0 to 5 mA step with a 100 ns edge | <= 150 | <= 150 | 133.5 mV | PASS |
+| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | (added) | 1.65 .. 1.95 | 1.668 V | PASS |
+| Output overshoot on a 5 to 0 mA step with a 100 ns edge | (added) | <= 150 | 98.76 mV | PASS |
 | Settling of VOUT to +-1 % of its DC value after either load step | (added) | <= 5 | 3.208 us | PASS |
-| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | (added) | <= 3 | 2.58 mV/mA | PASS |
-| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | (added) | >= 30 | 32.15 dB | PASS |
-| Peak VOUT during start-up | (added) | <= 1.95 | 1.815 V | PASS |
-| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | (added) | <= 100 | 44.82 us | PASS |
-| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | (added) | <= 0.333 | 0.1043 % | PASS |
+| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | (added) | <= 3 | 2.594 mV/mA | PASS |
+| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | (added) | >= 30 | 30.27 dB | PASS |
+| Peak VOUT during start-up | (added) | <= 1.95 | 1.822 V | PASS |
+| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | (added) | <= 100 | 44.12 us | PASS |
+| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | (added) | <= 0.333 | 0.1133 % | PASS |
 <!-- /status:ldo -->
 
 <!-- status:vthref -->

@@ -23,85 +23,65 @@ Brief = the figure the brief asked for; active = the limit held (spec/ldo.csv, w
 
 | parameter | unit | brief | active | pre-layout worst | margin | status | post-layout worst | status |
 |---|---|---|---|---|---|---|---|---|
-| Output voltage | V | = 1.8 | 1.764 .. 1.836 | 1.815 | 0.02079 | PASS | 1.816 | PASS |
-| Load current range (maximum tested with VOUT in window) | mA | >= 5 | >= 5 | 5 | 0 | PASS | 5 | PASS |
-| On-chip output capacitance (cap_mim_m3_1) | pF | >= 100 | >= 100 | 101.8 | 1.811 | PASS | 101.8 | PASS |
-| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | 192.9 | 107.1 | PASS | 190.5 | PASS |
-| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | 48.62 | 1.38 | PASS | 48.56 | PASS |
-| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | 48.99 | 3.991 | PASS | 53.09 | PASS |
-| Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | 133.8 | 16.16 | PASS | 142 | PASS |
-| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | 1.663 | 0.01304 | PASS | 1.655 | PASS |
-| Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | 98.93 | 51.07 | PASS | 105.4 | PASS |
-| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | 3.208 | 1.792 | PASS | 3.408 | PASS |
-| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | 2.58 | 0.42 | PASS | 2.564 | PASS |
-| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | 32.15 | 2.15 | PASS | 32.13 | PASS |
-| Peak VOUT during start-up | V | (added) | <= 1.95 | 1.815 | 0.1354 | PASS | 1.815 | PASS |
-| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | 44.82 | 55.18 | PASS | 46.35 | PASS |
-| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | 0.1043 | 0.2287 | PASS | 0.1169 | PASS |
+| Output voltage | V | = 1.8 | 1.764 .. 1.836 | 1.822 | 0.01362 | PASS | no layout yet | - |
+| Load current range (maximum tested with VOUT in window) | mA | >= 5 | >= 5 | 5 | 0 | PASS | no layout yet | - |
+| On-chip output capacitance (cap_mim_m3_1) | pF | >= 100 | >= 100 | 101.8 | 1.811 | PASS | no layout yet | - |
+| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | 192 | 108 | PASS | no layout yet | - |
+| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | 49.05 | 0.9539 | PASS | no layout yet | - |
+| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | 49.05 | 4.046 | PASS | no layout yet | - |
+| Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | 133.5 | 16.55 | PASS | no layout yet | - |
+| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | 1.668 | 0.01766 | PASS | no layout yet | - |
+| Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | 98.76 | 51.24 | PASS | no layout yet | - |
+| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | 3.208 | 1.792 | PASS | no layout yet | - |
+| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | 2.594 | 0.406 | PASS | no layout yet | - |
+| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | 30.27 | 0.2672 | PASS | no layout yet | - |
+| Peak VOUT during start-up | V | (added) | <= 1.95 | 1.822 | 0.1281 | PASS | no layout yet | - |
+| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | 44.12 | 55.88 | PASS | no layout yet | - |
+| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | 0.1133 | 0.2197 | PASS | no layout yet | - |
 
 ### Measured at each condition (pre-layout)
 
 | parameter | unit | brief | active | measured (condition: value) | worst margin | status |
 |---|---|---|---|---|---|---|
-| Output voltage | V | = 1.8 | 1.764 .. 1.836 | tt 27C 0mA 2.5V: 1.8<br>tt 27C 1mA 2.5V: 1.801<br>tt 27C 5mA 2.5V: 1.8<br>tt 27C 0mA 3.3V: 1.801<br>tt 27C 1mA 3.3V: 1.801<br>tt 27C 5mA 3.3V: 1.801<br>tt 27C 0mA 5.5V: 1.812<br>tt 27C 1mA 5.5V: 1.808<br>tt 27C 5mA 5.5V: 1.805<br>tt 27C 0mA 2.5V ramp: 1.801<br>tt 27C 0mA 5.5V ramp: 1.813<br>tt 27C 5mA 2.5V ramp: 1.8<br>tt 27C 5mA 5.5V ramp: 1.806<br>ss 125C 0mA 2.5V: 1.796<br>ss 125C 1mA 2.5V: 1.797<br>ss 125C 5mA 2.5V: 1.796<br>ss 125C 0mA 3.3V: 1.797<br>ss 125C 1mA 3.3V: 1.797<br>ss 125C 5mA 3.3V: 1.797<br>ss 125C 0mA 5.5V: 1.814<br>ss 125C 1mA 5.5V: 1.806<br>ss 125C 5mA 5.5V: 1.802<br>ss 125C 0mA 2.5V ramp: 1.797<br>ss 125C 0mA 5.5V ramp: 1.815<br>ss 125C 5mA 2.5V ramp: 1.796<br>ss 125C 5mA 5.5V ramp: 1.802<br>ff -40C 0mA 2.5V: 1.791<br>ff -40C 1mA 2.5V: 1.792<br>ff -40C 5mA 2.5V: 1.792<br>ff -40C 0mA 3.3V: 1.792<br>ff -40C 1mA 3.3V: 1.793<br>ff -40C 5mA 3.3V: 1.793<br>ff -40C 0mA 5.5V: 1.8<br>ff -40C 1mA 5.5V: 1.798<br>ff -40C 5mA 5.5V: 1.796<br>ff -40C 0mA 2.5V ramp: 1.792<br>ff -40C 0mA 5.5V ramp: 1.801<br>ff -40C 5mA 2.5V ramp: 1.792<br>ff -40C 5mA 5.5V ramp: 1.797 | 0.02079 | **PASS** |
+| Output voltage | V | = 1.8 | 1.764 .. 1.836 | tt 27C 0mA 2.5V: 1.799<br>tt 27C 1mA 2.5V: 1.8<br>tt 27C 5mA 2.5V: 1.8<br>tt 27C 0mA 3.3V: 1.8<br>tt 27C 1mA 3.3V: 1.8<br>tt 27C 5mA 3.3V: 1.8<br>tt 27C 0mA 5.5V: 1.812<br>tt 27C 1mA 5.5V: 1.808<br>tt 27C 5mA 5.5V: 1.806<br>tt 27C 0mA 2.5V ramp: 1.8<br>tt 27C 0mA 5.5V ramp: 1.813<br>tt 27C 5mA 2.5V ramp: 1.8<br>tt 27C 5mA 5.5V ramp: 1.806<br>ss 125C 0mA 2.5V: 1.801<br>ss 125C 1mA 2.5V: 1.801<br>ss 125C 5mA 2.5V: 1.801<br>ss 125C 0mA 3.3V: 1.801<br>ss 125C 1mA 3.3V: 1.801<br>ss 125C 5mA 3.3V: 1.801<br>ss 125C 0mA 5.5V: 1.822<br>ss 125C 1mA 5.5V: 1.813<br>ss 125C 5mA 5.5V: 1.809<br>ss 125C 0mA 2.5V ramp: 1.801<br>ss 125C 0mA 5.5V ramp: 1.822<br>ss 125C 5mA 2.5V ramp: 1.801<br>ss 125C 5mA 5.5V ramp: 1.809<br>ff -40C 0mA 2.5V: 1.797<br>ff -40C 1mA 2.5V: 1.798<br>ff -40C 5mA 2.5V: 1.798<br>ff -40C 0mA 3.3V: 1.798<br>ff -40C 1mA 3.3V: 1.799<br>ff -40C 5mA 3.3V: 1.799<br>ff -40C 0mA 5.5V: 1.807<br>ff -40C 1mA 5.5V: 1.804<br>ff -40C 5mA 5.5V: 1.803<br>ff -40C 0mA 2.5V ramp: 1.799<br>ff -40C 0mA 5.5V ramp: 1.807<br>ff -40C 5mA 2.5V ramp: 1.798<br>ff -40C 5mA 5.5V ramp: 1.803 | 0.01362 | **PASS** |
 | Load current range (maximum tested with VOUT in window) | mA | >= 5 | >= 5 | tt 27C: 5<br>ss 125C: 5<br>ff -40C: 5 | 0 | **PASS** |
 | On-chip output capacitance (cap_mim_m3_1) | pF | >= 100 | >= 100 | netlist: 101.8 | 1.811 | **PASS** |
-| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | tt 27C 5mA: 149.9<br>ss 125C 5mA: 192.9<br>ff -40C 5mA: 117.9 | 107.1 | **PASS** |
-| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | tt 27C 5.5V 0mA: 42.5<br>ss 125C 5.5V 0mA: 48.62<br>ff -40C 5.5V 0mA: 37.76 | 1.38 | **PASS** |
-| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | tt 27C 2.5V 0mA drain: 51.83<br>tt 27C 2.5V 0mA fb: 74.29<br>tt 27C 2.5V 5mA drain: 55.39<br>tt 27C 2.5V 5mA fb: 83<br>tt 27C 3.3V 0mA drain: 51.49<br>tt 27C 3.3V 0mA fb: 74.11<br>tt 27C 3.3V 5mA drain: 55.25<br>tt 27C 3.3V 5mA fb: 82.96<br>tt 27C 5.5V 0mA drain: 51.81<br>tt 27C 5.5V 0mA fb: 73.71<br>tt 27C 5.5V 5mA drain: 55.96<br>tt 27C 5.5V 5mA fb: 82.43<br>ss 125C 2.5V 0mA drain: 53.3<br>ss 125C 2.5V 0mA fb: 72.64<br>ss 125C 2.5V 5mA drain: 55.14<br>ss 125C 2.5V 5mA fb: 82.98<br>ss 125C 3.3V 0mA drain: 52.97<br>ss 125C 3.3V 0mA fb: 72.43<br>ss 125C 3.3V 5mA drain: 54.76<br>ss 125C 3.3V 5mA fb: 82.97<br>ss 125C 5.5V 0mA drain: 55.28<br>ss 125C 5.5V 0mA fb: 73.17<br>ss 125C 5.5V 5mA drain: 55.47<br>ss 125C 5.5V 5mA fb: 82.63<br>ff -40C 2.5V 0mA drain: 50.18<br>ff -40C 2.5V 0mA fb: 74.92<br>ff -40C 2.5V 5mA drain: 56.22<br>ff -40C 2.5V 5mA fb: 82.83<br>ff -40C 3.3V 0mA drain: 49.8<br>ff -40C 3.3V 0mA fb: 74.73<br>ff -40C 3.3V 5mA drain: 56.32<br>ff -40C 3.3V 5mA fb: 82.76<br>ff -40C 5.5V 0mA drain: 48.99<br>ff -40C 5.5V 0mA fb: 73.59<br>ff -40C 5.5V 5mA drain: 57.1<br>ff -40C 5.5V 5mA fb: 82 | 3.991 | **PASS** |
-| Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | tt 27C 2.5V: 105.7<br>tt 27C 3.3V: 104.1<br>tt 27C 5.5V: 101.9<br>ss 125C 2.5V: 133.8<br>ss 125C 3.3V: 132.2<br>ss 125C 5.5V: 129.9<br>ff -40C 2.5V: 88.16<br>ff -40C 3.3V: 86.63<br>ff -40C 5.5V: 84.89 | 16.16 | **PASS** |
-| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | tt 27C 2.5V min: 1.695<br>tt 27C 2.5V max: 1.883<br>tt 27C 3.3V min: 1.697<br>tt 27C 3.3V max: 1.879<br>tt 27C 5.5V min: 1.71<br>tt 27C 5.5V max: 1.879<br>ss 125C 2.5V min: 1.663<br>ss 125C 2.5V max: 1.896<br>ss 125C 3.3V min: 1.665<br>ss 125C 3.3V max: 1.891<br>ss 125C 5.5V min: 1.685<br>ss 125C 5.5V max: 1.89<br>ff -40C 2.5V min: 1.704<br>ff -40C 2.5V max: 1.863<br>ff -40C 3.3V min: 1.706<br>ff -40C 3.3V max: 1.86<br>ff -40C 5.5V min: 1.715<br>ff -40C 5.5V max: 1.86 | 0.01304 | **PASS** |
-| Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | tt 27C 2.5V 5->0mA: 82.77<br>tt 27C 3.3V 5->0mA: 78.07<br>tt 27C 5.5V 5->0mA: 73.71<br>ss 125C 2.5V 5->0mA: 98.93<br>ss 125C 3.3V 5->0mA: 93.45<br>ss 125C 5.5V 5->0mA: 88.91<br>ff -40C 2.5V 5->0mA: 71.21<br>ff -40C 3.3V 5->0mA: 67.28<br>ff -40C 5.5V 5->0mA: 63.42 | 51.07 | **PASS** |
-| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | tt 27C 2.5V 0->5mA: 0.562<br>tt 27C 2.5V 5->0mA: 2.708<br>tt 27C 3.3V 0->5mA: 0.5219<br>tt 27C 3.3V 5->0mA: 2.533<br>tt 27C 5.5V 0->5mA: 0.3673<br>tt 27C 5.5V 5->0mA: 1.758<br>ss 125C 2.5V 0->5mA: 0.7539<br>ss 125C 2.5V 5->0mA: 3.208<br>ss 125C 3.3V 0->5mA: 0.7079<br>ss 125C 3.3V 5->0mA: 3.058<br>ss 125C 5.5V 0->5mA: 0.49<br>ss 125C 5.5V 5->0mA: 2.033<br>ff -40C 2.5V 0->5mA: 0.4249<br>ff -40C 2.5V 5->0mA: 2.333<br>ff -40C 3.3V 0->5mA: 0.392<br>ff -40C 3.3V 5->0mA: 2.183<br>ff -40C 5.5V 0->5mA: 0.28<br>ff -40C 5.5V 5->0mA: 1.708 | 1.792 | **PASS** |
-| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | tt 27C 2.5V: -0.11<br>tt 27C 3.3V: -0.03<br>tt 27C 5.5V: 1.338<br>ss 125C 2.5V: -0.01<br>ss 125C 3.3V: 0.02<br>ss 125C 5.5V: 2.58<br>ff -40C 2.5V: -0.232<br>ff -40C 3.3V: -0.096<br>ff -40C 5.5V: 0.728 | 0.42 | **PASS** |
-| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | tt 27C 2.5V 0mA: 49.91<br>tt 27C 2.5V 5mA: 49.72<br>tt 27C 3.3V 0mA: 50.28<br>tt 27C 3.3V 5mA: 50.27<br>tt 27C 5.5V 0mA: 35.91<br>tt 27C 5.5V 5mA: 41.85<br>ss 125C 2.5V 0mA: 49.09<br>ss 125C 2.5V 5mA: 48.77<br>ss 125C 3.3V 0mA: 49.47<br>ss 125C 3.3V 5mA: 49.48<br>ss 125C 5.5V 0mA: 32.15<br>ss 125C 5.5V 5mA: 40.5<br>ff -40C 2.5V 0mA: 50.43<br>ff -40C 2.5V 5mA: 50.31<br>ff -40C 3.3V 0mA: 50.84<br>ff -40C 3.3V 5mA: 50.82<br>ff -40C 5.5V 0mA: 39.15<br>ff -40C 5.5V 5mA: 43.55 | 2.15 | **PASS** |
-| Peak VOUT during start-up | V | (added) | <= 1.95 | tt 27C 2.5V 5mA: 1.8<br>tt 27C 3.3V 0mA: 1.801<br>tt 27C 5.5V 0mA: 1.812<br>ss 125C 2.5V 5mA: 1.796<br>ss 125C 3.3V 0mA: 1.798<br>ss 125C 5.5V 0mA: 1.815<br>ff -40C 2.5V 5mA: 1.792<br>ff -40C 3.3V 0mA: 1.793<br>ff -40C 5.5V 0mA: 1.8 | 0.1354 | **PASS** |
-| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | tt 27C 2.5V 5mA: 41.53<br>tt 27C 3.3V 0mA: 37.25<br>tt 27C 5.5V 0mA: 33.14<br>ss 125C 2.5V 5mA: 38.08<br>ss 125C 3.3V 0mA: 34.11<br>ss 125C 5.5V 0mA: 30.2<br>ff -40C 2.5V 5mA: 44.82<br>ff -40C 3.3V 0mA: 40.89<br>ff -40C 5.5V 0mA: 36.75 | 55.18 | **PASS** |
-| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | mc_mm 27C 3.3V 0mA n=40: 0.1043 | 0.2287 | **PASS** |
-
-### Measured at each condition (post-layout, RC-extracted)
-
-| parameter | unit | brief | active | measured (condition: value) | worst margin | status |
-|---|---|---|---|---|---|---|
-| Output voltage | V | = 1.8 | 1.764 .. 1.836 | tt 27C 0mA 2.5V: 1.8<br>tt 27C 1mA 2.5V: 1.801<br>tt 27C 5mA 2.5V: 1.801<br>tt 27C 0mA 3.3V: 1.801<br>tt 27C 1mA 3.3V: 1.802<br>tt 27C 5mA 3.3V: 1.802<br>tt 27C 0mA 5.5V: 1.812<br>tt 27C 1mA 5.5V: 1.808<br>tt 27C 5mA 5.5V: 1.806<br>tt 27C 0mA 2.5V ramp: 1.801<br>tt 27C 0mA 5.5V ramp: 1.813<br>tt 27C 5mA 2.5V ramp: 1.801<br>tt 27C 5mA 5.5V ramp: 1.806<br>ss 125C 0mA 2.5V: 1.797<br>ss 125C 1mA 2.5V: 1.797<br>ss 125C 5mA 2.5V: 1.797<br>ss 125C 0mA 3.3V: 1.798<br>ss 125C 1mA 3.3V: 1.798<br>ss 125C 5mA 3.3V: 1.798<br>ss 125C 0mA 5.5V: 1.815<br>ss 125C 1mA 5.5V: 1.807<br>ss 125C 5mA 5.5V: 1.802<br>ss 125C 0mA 2.5V ramp: 1.797<br>ss 125C 0mA 5.5V ramp: 1.816<br>ss 125C 5mA 2.5V ramp: 1.797<br>ss 125C 5mA 5.5V ramp: 1.803<br>ff -40C 0mA 2.5V: 1.791<br>ff -40C 1mA 2.5V: 1.793<br>ff -40C 5mA 2.5V: 1.792<br>ff -40C 0mA 3.3V: 1.792<br>ff -40C 1mA 3.3V: 1.793<br>ff -40C 5mA 3.3V: 1.793<br>ff -40C 0mA 5.5V: 1.8<br>ff -40C 1mA 5.5V: 1.798<br>ff -40C 5mA 5.5V: 1.797<br>ff -40C 0mA 2.5V ramp: 1.793<br>ff -40C 0mA 5.5V ramp: 1.801<br>ff -40C 5mA 2.5V ramp: 1.793<br>ff -40C 5mA 5.5V ramp: 1.797 | 0.02019 | **PASS** |
-| Load current range (maximum tested with VOUT in window) | mA | >= 5 | >= 5 | tt 27C: 5<br>ss 125C: 5<br>ff -40C: 5 | 0 | **PASS** |
-| On-chip output capacitance (cap_mim_m3_1) | pF | >= 100 | >= 100 | netlist: 101.8 | 1.811 | **PASS** |
-| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | tt 27C 5mA: 149.7<br>ss 125C 5mA: 190.5<br>ff -40C 5mA: 121.3 | 109.5 | **PASS** |
-| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | tt 27C 5.5V 0mA: 42.44<br>ss 125C 5.5V 0mA: 48.56<br>ff -40C 5.5V 0mA: 37.7 | 1.444 | **PASS** |
-| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | tt 27C 2.5V 0mA drain: 55.07<br>tt 27C 2.5V 0mA fb: 72.29<br>tt 27C 2.5V 5mA drain: 62.19<br>tt 27C 2.5V 5mA fb: 82.02<br>tt 27C 3.3V 0mA drain: 54.75<br>tt 27C 3.3V 0mA fb: 72.08<br>tt 27C 3.3V 5mA drain: 60.42<br>tt 27C 3.3V 5mA fb: 81.97<br>tt 27C 5.5V 0mA drain: 55.09<br>tt 27C 5.5V 0mA fb: 71.66<br>tt 27C 5.5V 5mA drain: 59.97<br>tt 27C 5.5V 5mA fb: 81.37<br>ss 125C 2.5V 0mA drain: 55.35<br>ss 125C 2.5V 0mA fb: 70.52<br>ss 125C 2.5V 5mA drain: 62.42<br>ss 125C 2.5V 5mA fb: 82.02<br>ss 125C 3.3V 0mA drain: 55.02<br>ss 125C 3.3V 0mA fb: 70.27<br>ss 125C 3.3V 5mA drain: 60.26<br>ss 125C 3.3V 5mA fb: 82.01<br>ss 125C 5.5V 0mA drain: 57.48<br>ss 125C 5.5V 0mA fb: 71.14<br>ss 125C 5.5V 5mA drain: 59.63<br>ss 125C 5.5V 5mA fb: 81.63<br>ff -40C 2.5V 0mA drain: 54.3<br>ff -40C 2.5V 0mA fb: 72.97<br>ff -40C 2.5V 5mA drain: 62.5<br>ff -40C 2.5V 5mA fb: 81.81<br>ff -40C 3.3V 0mA drain: 53.95<br>ff -40C 3.3V 0mA fb: 72.74<br>ff -40C 3.3V 5mA drain: 61.12<br>ff -40C 3.3V 5mA fb: 81.73<br>ff -40C 5.5V 0mA drain: 53.09<br>ff -40C 5.5V 0mA fb: 71.48<br>ff -40C 5.5V 5mA drain: 60.94<br>ff -40C 5.5V 5mA fb: 80.88 | 8.095 | **PASS** |
-| Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | tt 27C 2.5V: 112.4<br>tt 27C 3.3V: 111.1<br>tt 27C 5.5V: 109.3<br>ss 125C 2.5V: 142<br>ss 125C 3.3V: 140.8<br>ss 125C 5.5V: 138.7<br>ff -40C 2.5V: 94.05<br>ff -40C 3.3V: 92.86<br>ff -40C 5.5V: 91.34 | 8.014 | **PASS** |
-| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | tt 27C 2.5V min: 1.689<br>tt 27C 2.5V max: 1.89<br>tt 27C 3.3V min: 1.691<br>tt 27C 3.3V max: 1.885<br>tt 27C 5.5V min: 1.703<br>tt 27C 5.5V max: 1.884<br>ss 125C 2.5V min: 1.655<br>ss 125C 2.5V max: 1.903<br>ss 125C 3.3V min: 1.657<br>ss 125C 3.3V max: 1.897<br>ss 125C 5.5V min: 1.676<br>ss 125C 5.5V max: 1.896<br>ff -40C 2.5V min: 1.699<br>ff -40C 2.5V max: 1.869<br>ff -40C 3.3V min: 1.7<br>ff -40C 3.3V max: 1.866<br>ff -40C 5.5V min: 1.709<br>ff -40C 5.5V max: 1.865 | 0.005436 | **PASS** |
-| Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | tt 27C 2.5V 5->0mA: 88.84<br>tt 27C 3.3V 5->0mA: 83.61<br>tt 27C 5.5V 5->0mA: 78.79<br>ss 125C 2.5V 5->0mA: 105.4<br>ss 125C 3.3V 5->0mA: 99.21<br>ss 125C 5.5V 5->0mA: 93.99<br>ff -40C 2.5V 5->0mA: 76.8<br>ff -40C 3.3V 5->0mA: 72.49<br>ff -40C 5.5V 5->0mA: 68.31 | 44.59 | **PASS** |
-| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | tt 27C 2.5V 0->5mA: 0.6008<br>tt 27C 2.5V 5->0mA: 2.833<br>tt 27C 3.3V 0->5mA: 0.5611<br>tt 27C 3.3V 5->0mA: 2.658<br>tt 27C 5.5V 0->5mA: 0.4078<br>tt 27C 5.5V 5->0mA: 1.883<br>ss 125C 2.5V 0->5mA: 0.7959<br>ss 125C 2.5V 5->0mA: 3.408<br>ss 125C 3.3V 0->5mA: 0.7499<br>ss 125C 3.3V 5->0mA: 3.208<br>ss 125C 5.5V 0->5mA: 0.5391<br>ss 125C 5.5V 5->0mA: 2.208<br>ff -40C 2.5V 0->5mA: 0.4608<br>ff -40C 2.5V 5->0mA: 2.433<br>ff -40C 3.3V 0->5mA: 0.4281<br>ff -40C 3.3V 5->0mA: 2.283<br>ff -40C 5.5V 0->5mA: 0.316<br>ff -40C 5.5V 5->0mA: 1.808 | 1.592 | **PASS** |
-| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | tt 27C 2.5V: -0.178<br>tt 27C 3.3V: -0.062<br>tt 27C 5.5V: 1.322<br>ss 125C 2.5V: -0.052<br>ss 125C 3.3V: 0<br>ss 125C 5.5V: 2.564<br>ff -40C 2.5V: -0.334<br>ff -40C 3.3V: -0.148<br>ff -40C 5.5V: 0.698 | 0.436 | **PASS** |
-| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | tt 27C 2.5V 0mA: 49.07<br>tt 27C 2.5V 5mA: 48.89<br>tt 27C 3.3V 0mA: 49.46<br>tt 27C 3.3V 5mA: 49.44<br>tt 27C 5.5V 0mA: 35.86<br>tt 27C 5.5V 5mA: 41.68<br>ss 125C 2.5V 0mA: 48.32<br>ss 125C 2.5V 5mA: 48.04<br>ss 125C 3.3V 0mA: 48.7<br>ss 125C 3.3V 5mA: 48.7<br>ss 125C 5.5V 0mA: 32.13<br>ss 125C 5.5V 5mA: 40.33<br>ff -40C 2.5V 0mA: 49.53<br>ff -40C 2.5V 5mA: 49.42<br>ff -40C 3.3V 0mA: 49.98<br>ff -40C 3.3V 5mA: 49.96<br>ff -40C 5.5V 0mA: 39.08<br>ff -40C 5.5V 5mA: 43.33 | 2.126 | **PASS** |
-| Peak VOUT during start-up | V | (added) | <= 1.95 | tt 27C 2.5V 5mA: 1.801<br>tt 27C 3.3V 0mA: 1.802<br>tt 27C 5.5V 0mA: 1.813<br>ss 125C 2.5V 5mA: 1.797<br>ss 125C 3.3V 0mA: 1.798<br>ss 125C 5.5V 0mA: 1.815<br>ff -40C 2.5V 5mA: 1.792<br>ff -40C 3.3V 0mA: 1.793<br>ff -40C 5.5V 0mA: 1.801 | 0.1349 | **PASS** |
-| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | tt 27C 2.5V 5mA: 43.19<br>tt 27C 3.3V 0mA: 38.9<br>tt 27C 5.5V 0mA: 34.64<br>ss 125C 2.5V 5mA: 39.7<br>ss 125C 3.3V 0mA: 35.57<br>ss 125C 5.5V 0mA: 32.72<br>ff -40C 2.5V 5mA: 46.35<br>ff -40C 3.3V 0mA: 42.38<br>ff -40C 5.5V 0mA: 38.33 | 53.65 | **PASS** |
-| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | mc_mm 27C 3.3V 0mA n=20: 0.1169 | 0.2161 | **PASS** |
+| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | tt 27C 5mA: 150<br>ss 125C 5mA: 192<br>ff -40C 5mA: 115.2 | 108 | **PASS** |
+| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | tt 27C 5.5V 0mA: 42.51<br>ss 125C 5.5V 0mA: 49.05<br>ff -40C 5.5V 0mA: 38.13 | 0.9539 | **PASS** |
+| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | tt 27C 2.5V 0mA drain: 51.83<br>tt 27C 2.5V 0mA fb: 74.31<br>tt 27C 2.5V 5mA drain: 55.39<br>tt 27C 2.5V 5mA fb: 83.01<br>tt 27C 3.3V 0mA drain: 51.49<br>tt 27C 3.3V 0mA fb: 74.13<br>tt 27C 3.3V 5mA drain: 55.24<br>tt 27C 3.3V 5mA fb: 82.97<br>tt 27C 5.5V 0mA drain: 51.82<br>tt 27C 5.5V 0mA fb: 73.7<br>tt 27C 5.5V 5mA drain: 55.97<br>tt 27C 5.5V 5mA fb: 82.43<br>ss 125C 2.5V 0mA drain: 53.29<br>ss 125C 2.5V 0mA fb: 72.58<br>ss 125C 2.5V 5mA drain: 55.17<br>ss 125C 2.5V 5mA fb: 82.96<br>ss 125C 3.3V 0mA drain: 52.97<br>ss 125C 3.3V 0mA fb: 72.37<br>ss 125C 3.3V 5mA drain: 54.78<br>ss 125C 3.3V 5mA fb: 82.95<br>ss 125C 5.5V 0mA drain: 55.29<br>ss 125C 5.5V 0mA fb: 73.07<br>ss 125C 5.5V 5mA drain: 55.49<br>ss 125C 5.5V 5mA fb: 82.6<br>ff -40C 2.5V 0mA drain: 50.21<br>ff -40C 2.5V 0mA fb: 74.79<br>ff -40C 2.5V 5mA drain: 56.25<br>ff -40C 2.5V 5mA fb: 82.78<br>ff -40C 3.3V 0mA drain: 49.84<br>ff -40C 3.3V 0mA fb: 74.6<br>ff -40C 3.3V 5mA drain: 56.33<br>ff -40C 3.3V 5mA fb: 82.71<br>ff -40C 5.5V 0mA drain: 49.05<br>ff -40C 5.5V 0mA fb: 73.45<br>ff -40C 5.5V 5mA drain: 57.1<br>ff -40C 5.5V 5mA fb: 81.95 | 4.046 | **PASS** |
+| Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | tt 27C 2.5V: 105.8<br>tt 27C 3.3V: 104.1<br>tt 27C 5.5V: 101.9<br>ss 125C 2.5V: 133.5<br>ss 125C 3.3V: 131.8<br>ss 125C 5.5V: 129.3<br>ff -40C 2.5V: 87.62<br>ff -40C 3.3V: 86.08<br>ff -40C 5.5V: 84.32 | 16.55 | **PASS** |
+| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | tt 27C 2.5V min: 1.694<br>tt 27C 2.5V max: 1.883<br>tt 27C 3.3V min: 1.696<br>tt 27C 3.3V max: 1.878<br>tt 27C 5.5V min: 1.711<br>tt 27C 5.5V max: 1.879<br>ss 125C 2.5V min: 1.668<br>ss 125C 2.5V max: 1.9<br>ss 125C 3.3V min: 1.67<br>ss 125C 3.3V max: 1.895<br>ss 125C 5.5V min: 1.693<br>ss 125C 5.5V max: 1.897<br>ff -40C 2.5V min: 1.711<br>ff -40C 2.5V max: 1.869<br>ff -40C 3.3V min: 1.713<br>ff -40C 3.3V max: 1.866<br>ff -40C 5.5V min: 1.723<br>ff -40C 5.5V max: 1.866 | 0.01766 | **PASS** |
+| Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | tt 27C 2.5V 5->0mA: 82.81<br>tt 27C 3.3V 5->0mA: 78.12<br>tt 27C 5.5V 5->0mA: 73.69<br>ss 125C 2.5V 5->0mA: 98.76<br>ss 125C 3.3V 5->0mA: 93.27<br>ss 125C 5.5V 5->0mA: 88.59<br>ff -40C 2.5V 5->0mA: 70.87<br>ff -40C 3.3V 5->0mA: 66.95<br>ff -40C 5.5V 5->0mA: 63.07 | 51.24 | **PASS** |
+| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | tt 27C 2.5V 0->5mA: 0.562<br>tt 27C 2.5V 5->0mA: 2.708<br>tt 27C 3.3V 0->5mA: 0.5231<br>tt 27C 3.3V 5->0mA: 2.558<br>tt 27C 5.5V 0->5mA: 0.3665<br>tt 27C 5.5V 5->0mA: 1.758<br>ss 125C 2.5V 0->5mA: 0.7471<br>ss 125C 2.5V 5->0mA: 3.208<br>ss 125C 3.3V 0->5mA: 0.7024<br>ss 125C 3.3V 5->0mA: 3.033<br>ss 125C 5.5V 0->5mA: 0.483<br>ss 125C 5.5V 5->0mA: 2.033<br>ff -40C 2.5V 0->5mA: 0.418<br>ff -40C 2.5V 5->0mA: 2.308<br>ff -40C 3.3V 0->5mA: 0.386<br>ff -40C 3.3V 5->0mA: 2.183<br>ff -40C 5.5V 0->5mA: 0.276<br>ff -40C 5.5V 5->0mA: 1.683 | 1.792 | **PASS** |
+| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | tt 27C 2.5V: -0.136<br>tt 27C 3.3V: -0.018<br>tt 27C 5.5V: 1.36<br>ss 125C 2.5V: -0.024<br>ss 125C 3.3V: 0.038<br>ss 125C 5.5V: 2.594<br>ff -40C 2.5V: -0.22<br>ff -40C 3.3V: -0.112<br>ff -40C 5.5V: 0.738 | 0.406 | **PASS** |
+| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | tt 27C 2.5V 0mA: 52.3<br>tt 27C 2.5V 5mA: 52.05<br>tt 27C 3.3V 0mA: 52.81<br>tt 27C 3.3V 5mA: 52.79<br>tt 27C 5.5V 0mA: 34.45<br>tt 27C 5.5V 5mA: 39.38<br>ss 125C 2.5V 0mA: 51.15<br>ss 125C 2.5V 5mA: 50.76<br>ss 125C 3.3V 0mA: 51.65<br>ss 125C 3.3V 5mA: 51.65<br>ss 125C 5.5V 0mA: 30.27<br>ss 125C 5.5V 5mA: 36.47<br>ff -40C 2.5V 0mA: 53.36<br>ff -40C 2.5V 5mA: 53.19<br>ff -40C 3.3V 0mA: 53.93<br>ff -40C 3.3V 5mA: 53.91<br>ff -40C 5.5V 0mA: 38.11<br>ff -40C 5.5V 5mA: 42.1 | 0.2672 | **PASS** |
+| Peak VOUT during start-up | V | (added) | <= 1.95 | tt 27C 2.5V 5mA: 1.799<br>tt 27C 3.3V 0mA: 1.8<br>tt 27C 5.5V 0mA: 1.812<br>ss 125C 2.5V 5mA: 1.801<br>ss 125C 3.3V 0mA: 1.802<br>ss 125C 5.5V 0mA: 1.822<br>ff -40C 2.5V 5mA: 1.798<br>ff -40C 3.3V 0mA: 1.799<br>ff -40C 5.5V 0mA: 1.807 | 0.1281 | **PASS** |
+| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | tt 27C 2.5V 5mA: 42.28<br>tt 27C 3.3V 0mA: 35.38<br>tt 27C 5.5V 0mA: 26.95<br>ss 125C 2.5V 5mA: 38.72<br>ss 125C 3.3V 0mA: 29.94<br>ss 125C 5.5V 0mA: 21.47<br>ff -40C 2.5V 5mA: 44.12<br>ff -40C 3.3V 0mA: 40.82<br>ff -40C 5.5V 0mA: 34.89 | 55.88 | **PASS** |
+| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | mc_mm 27C 3.3V 0mA n=40: 0.1133 | 0.2197 | **PASS** |
 
 ### Reported figures (no limit)
 
 | figure | condition: value |
 |---|---|
-| dip_fast_mv | tt 27C 2.5V 10ns: 210.9<br>tt 27C 3.3V 10ns: 208.2<br>tt 27C 5.5V 10ns: 204.3<br>ss 125C 2.5V 10ns: 250.8<br>ss 125C 3.3V 10ns: 247.8<br>ss 125C 5.5V 10ns: 244.1<br>ff -40C 2.5V 10ns: 183<br>ff -40C 3.3V 10ns: 180.3<br>ff -40C 5.5V 10ns: 176.5 |
+| dip_fast_mv | tt 27C 2.5V 10ns: 211<br>tt 27C 3.3V 10ns: 208.3<br>tt 27C 5.5V 10ns: 204.3<br>ss 125C 2.5V 10ns: 250.4<br>ss 125C 3.3V 10ns: 247.5<br>ss 125C 5.5V 10ns: 243.5<br>ff -40C 2.5V 10ns: 182.5<br>ff -40C 3.3V 10ns: 179.8<br>ff -40C 5.5V 10ns: 175.8 |
 | gain_vv | tt 27C 2.5V 0mA: 1.454<br>tt 27C 3.3V 0mA: 1.455<br>tt 27C 5.5V 0mA: 1.464<br>ss 125C 2.5V 0mA: 1.454<br>ss 125C 3.3V 0mA: 1.455<br>ss 125C 5.5V 0mA: 1.471<br>ff -40C 2.5V 0mA: 1.454<br>ff -40C 3.3V 0mA: 1.454<br>ff -40C 5.5V 0mA: 1.461 |
-| gm_db | tt 27C 2.5V 0mA drain: inf<br>tt 27C 2.5V 0mA fb: 15.43<br>tt 27C 2.5V 5mA drain: inf<br>tt 27C 2.5V 5mA fb: 32.19<br>tt 27C 3.3V 0mA drain: inf<br>tt 27C 3.3V 0mA fb: 15.28<br>tt 27C 3.3V 5mA drain: inf<br>tt 27C 3.3V 5mA fb: 32.15<br>tt 27C 5.5V 0mA drain: inf<br>tt 27C 5.5V 0mA fb: 14.72<br>tt 27C 5.5V 5mA drain: inf<br>tt 27C 5.5V 5mA fb: 31.65<br>ss 125C 2.5V 0mA drain: inf<br>ss 125C 2.5V 0mA fb: 15.29<br>ss 125C 2.5V 5mA drain: inf<br>ss 125C 2.5V 5mA fb: 32.56<br>ss 125C 3.3V 0mA drain: inf<br>ss 125C 3.3V 0mA fb: 15.13<br>ss 125C 3.3V 5mA drain: inf<br>ss 125C 3.3V 5mA fb: 32.47<br>ss 125C 5.5V 0mA drain: inf<br>ss 125C 5.5V 0mA fb: 15.08<br>ss 125C 5.5V 5mA drain: inf<br>ss 125C 5.5V 5mA fb: 32.14<br>ff -40C 2.5V 0mA drain: inf<br>ff -40C 2.5V 0mA fb: 15.27<br>ff -40C 2.5V 5mA drain: inf<br>ff -40C 2.5V 5mA fb: 31.77<br>ff -40C 3.3V 0mA drain: inf<br>ff -40C 3.3V 0mA fb: 15.1<br>ff -40C 3.3V 5mA drain: inf<br>ff -40C 3.3V 5mA fb: 31.75<br>ff -40C 5.5V 0mA drain: inf<br>ff -40C 5.5V 0mA fb: 14.15<br>ff -40C 5.5V 5mA drain: inf<br>ff -40C 5.5V 5mA fb: 31.11 |
-| iq_3v3_ua | tt 27C 3.3V 0mA: 41.08<br>ss 125C 3.3V 0mA: 47.18<br>ff -40C 3.3V 0mA: 36.1 |
-| iq_bandgap_ua | tt 27C 5.5V: 7.495<br>ss 125C 5.5V: 8.547<br>ff -40C 5.5V: 6.999 |
-| line_mv_per_v | tt 27C 0mA: 3.988<br>tt 27C 5mA: 1.798<br>ss 125C 0mA: 6.112<br>ss 125C 5mA: 1.939<br>ff -40C 0mA: 2.848<br>ff -40C 5mA: 1.6 |
+| gm_db | tt 27C 2.5V 0mA drain: inf<br>tt 27C 2.5V 0mA fb: 15.43<br>tt 27C 2.5V 5mA drain: inf<br>tt 27C 2.5V 5mA fb: 32.18<br>tt 27C 3.3V 0mA drain: inf<br>tt 27C 3.3V 0mA fb: 15.28<br>tt 27C 3.3V 5mA drain: inf<br>tt 27C 3.3V 5mA fb: 32.14<br>tt 27C 5.5V 0mA drain: inf<br>tt 27C 5.5V 0mA fb: 14.71<br>tt 27C 5.5V 5mA drain: inf<br>tt 27C 5.5V 5mA fb: 31.66<br>ss 125C 2.5V 0mA drain: inf<br>ss 125C 2.5V 0mA fb: 15.26<br>ss 125C 2.5V 5mA drain: inf<br>ss 125C 2.5V 5mA fb: 32.58<br>ss 125C 3.3V 0mA drain: inf<br>ss 125C 3.3V 0mA fb: 15.11<br>ss 125C 3.3V 5mA drain: inf<br>ss 125C 3.3V 5mA fb: 32.49<br>ss 125C 5.5V 0mA drain: inf<br>ss 125C 5.5V 0mA fb: 15.04<br>ss 125C 5.5V 5mA drain: inf<br>ss 125C 5.5V 5mA fb: 32.17<br>ff -40C 2.5V 0mA drain: inf<br>ff -40C 2.5V 0mA fb: 15.21<br>ff -40C 2.5V 5mA drain: inf<br>ff -40C 2.5V 5mA fb: 31.84<br>ff -40C 3.3V 0mA drain: inf<br>ff -40C 3.3V 0mA fb: 15.04<br>ff -40C 3.3V 5mA drain: inf<br>ff -40C 3.3V 5mA fb: 31.82<br>ff -40C 5.5V 0mA drain: inf<br>ff -40C 5.5V 0mA fb: 14.1<br>ff -40C 5.5V 5mA drain: inf<br>ff -40C 5.5V 5mA fb: 31.19 |
+| iq_3v3_ua | tt 27C 3.3V 0mA: 41.36<br>ss 125C 3.3V 0mA: 47.69<br>ff -40C 3.3V 0mA: 37.24 |
+| iq_bandgap_ua | tt 27C 5.5V: 9.348<br>ss 125C 5.5V: 9.552<br>ff -40C 5.5V: 9.518 |
+| line_mv_per_v | tt 27C 0mA: 4.334<br>tt 27C 5mA: 2.144<br>ss 125C 0mA: 7.09<br>ss 125C 5mA: 2.923<br>ff -40C 0mA: 2.875<br>ff -40C 5mA: 1.627 |
 | mc_vout_mean_v | mc_mm 27C 3.3V 0mA n=40: 1.803 |
-| mc_vout_sigma_pct | mc_mm 27C 3.3V 0mA n=40: 0.5678 |
-| overshoot_fast_mv | tt 27C 2.5V 10ns: 141.5<br>tt 27C 3.3V 10ns: 133.5<br>tt 27C 5.5V 10ns: 125.6<br>ss 125C 2.5V 10ns: 161.3<br>ss 125C 3.3V 10ns: 151.9<br>ss 125C 5.5V 10ns: 143<br>ff -40C 2.5V 10ns: 125.8<br>ff -40C 3.3V 10ns: 119.1<br>ff -40C 5.5V 10ns: 112.4 |
-| ramp_agree_mv | tt 27C 0mA: 1.043<br>tt 27C 5mA: 1.046<br>ss 125C 0mA: 1.235<br>ss 125C 5mA: 1.243<br>ff -40C 0mA: 0.9321<br>ff -40C 5mA: 0.9342 |
-| ring_mv | tt 27C 2.5V 0->5mA: 0.1144<br>tt 27C 3.3V 0->5mA: 0.06204<br>tt 27C 5.5V 0->5mA: 6.959<br>ss 125C 2.5V 0->5mA: 0.2479<br>ss 125C 3.3V 0->5mA: 0.159<br>ss 125C 5.5V 0->5mA: 13.26<br>ff -40C 2.5V 0->5mA: 0.07032<br>ff -40C 3.3V 0->5mA: 0.03895<br>ff -40C 5.5V 0->5mA: 3.979 |
-| start_pass_peak_v | tt 27C 2.5V 5mA: 2.5<br>tt 27C 3.3V 0mA: 3.286<br>tt 27C 5.5V 0mA: 5.465<br>ss 125C 2.5V 5mA: 2.5<br>ss 125C 3.3V 0mA: 3.272<br>ss 125C 5.5V 0mA: 5.439<br>ff -40C 2.5V 5mA: 2.5<br>ff -40C 3.3V 0mA: 3.289<br>ff -40C 5.5V 0mA: 5.473 |
-| ugf_mhz | tt 27C 2.5V 0mA drain: 1.306<br>tt 27C 2.5V 0mA fb: 0.2731<br>tt 27C 2.5V 5mA drain: 19.09<br>tt 27C 2.5V 5mA fb: 0.2692<br>tt 27C 3.3V 0mA drain: 1.318<br>tt 27C 3.3V 0mA fb: 0.2786<br>tt 27C 3.3V 5mA drain: 20.77<br>tt 27C 3.3V 5mA fb: 0.2758<br>tt 27C 5.5V 0mA drain: 1.372<br>tt 27C 5.5V 0mA fb: 0.3024<br>tt 27C 5.5V 5mA drain: 22.32<br>tt 27C 5.5V 5mA fb: 0.313<br>ss 125C 2.5V 0mA drain: 1.024<br>ss 125C 2.5V 0mA fb: 0.2408<br>ss 125C 2.5V 5mA drain: 16.79<br>ss 125C 2.5V 5mA fb: 0.2378<br>ss 125C 3.3V 0mA drain: 1.029<br>ss 125C 3.3V 0mA fb: 0.245<br>ss 125C 3.3V 5mA drain: 18.48<br>ss 125C 3.3V 5mA fb: 0.2434<br>ss 125C 5.5V 0mA drain: 1.067<br>ss 125C 5.5V 0mA fb: 0.251<br>ss 125C 5.5V 5mA drain: 20.01<br>ss 125C 5.5V 5mA fb: 0.2698<br>ff -40C 2.5V 0mA drain: 1.555<br>ff -40C 2.5V 0mA fb: 0.3081<br>ff -40C 2.5V 5mA drain: 21.33<br>ff -40C 2.5V 5mA fb: 0.3036<br>ff -40C 3.3V 0mA drain: 1.573<br>ff -40C 3.3V 0mA fb: 0.3152<br>ff -40C 3.3V 5mA drain: 23.02<br>ff -40C 3.3V 5mA fb: 0.3115<br>ff -40C 5.5V 0mA drain: 1.632<br>ff -40C 5.5V 0mA fb: 0.3559<br>ff -40C 5.5V 5mA drain: 24.54<br>ff -40C 5.5V 5mA fb: 0.3612 |
-| undershoot_mv | tt 27C 2.5V 5->0mA: 41.95<br>tt 27C 3.3V 5->0mA: 38.76<br>tt 27C 5.5V 5->0mA: 18.52<br>ss 125C 2.5V 5->0mA: 46.32<br>ss 125C 3.3V 5->0mA: 43.24<br>ss 125C 5.5V 5->0mA: 19.37<br>ff -40C 2.5V 5->0mA: 37.49<br>ff -40C 3.3V 5->0mA: 34.75<br>ff -40C 5.5V 5->0mA: 21.41 |
-| vref_v | tt 27C 2.5V 0mA: 1.238<br>tt 27C 3.3V 0mA: 1.238<br>tt 27C 5.5V 0mA: 1.237<br>ss 125C 2.5V 0mA: 1.235<br>ss 125C 3.3V 0mA: 1.235<br>ss 125C 5.5V 0mA: 1.233<br>ff -40C 2.5V 0mA: 1.232<br>ff -40C 3.3V 0mA: 1.232<br>ff -40C 5.5V 0mA: 1.232 |
+| mc_vout_sigma_pct | mc_mm 27C 3.3V 0mA n=40: 0.5939 |
+| overshoot_fast_mv | tt 27C 2.5V 10ns: 141.5<br>tt 27C 3.3V 10ns: 133.6<br>tt 27C 5.5V 10ns: 125.6<br>ss 125C 2.5V 10ns: 161<br>ss 125C 3.3V 10ns: 151.6<br>ss 125C 5.5V 10ns: 142.5<br>ff -40C 2.5V 10ns: 125.3<br>ff -40C 3.3V 10ns: 118.6<br>ff -40C 5.5V 10ns: 111.9 |
+| ramp_agree_mv | tt 27C 0mA: 0.7419<br>tt 27C 5mA: 0.7452<br>ss 125C 0mA: 0.9254<br>ss 125C 5mA: 0.9323<br>ff -40C 0mA: 0.6503<br>ff -40C 5mA: 0.6548 |
+| ring_mv | tt 27C 2.5V 0->5mA: 0.116<br>tt 27C 3.3V 0->5mA: 0.06349<br>tt 27C 5.5V 0->5mA: 6.962<br>ss 125C 2.5V 0->5mA: 0.2509<br>ss 125C 3.3V 0->5mA: 0.1614<br>ss 125C 5.5V 0->5mA: 13.25<br>ff -40C 2.5V 0->5mA: 0.07227<br>ff -40C 3.3V 0->5mA: 0.04053<br>ff -40C 5.5V 0->5mA: 3.982 |
+| start_pass_peak_v | tt 27C 2.5V 5mA: 2.5<br>tt 27C 3.3V 0mA: 3.286<br>tt 27C 5.5V 0mA: 5.463<br>ss 125C 2.5V 5mA: 2.5<br>ss 125C 3.3V 0mA: 3.274<br>ss 125C 5.5V 0mA: 5.435<br>ff -40C 2.5V 5mA: 2.5<br>ff -40C 3.3V 0mA: 3.289<br>ff -40C 5.5V 0mA: 5.473 |
+| ugf_mhz | tt 27C 2.5V 0mA drain: 1.305<br>tt 27C 2.5V 0mA fb: 0.2727<br>tt 27C 2.5V 5mA drain: 19.07<br>tt 27C 2.5V 5mA fb: 0.2689<br>tt 27C 3.3V 0mA drain: 1.317<br>tt 27C 3.3V 0mA fb: 0.2781<br>tt 27C 3.3V 5mA drain: 20.75<br>tt 27C 3.3V 5mA fb: 0.2753<br>tt 27C 5.5V 0mA drain: 1.372<br>tt 27C 5.5V 0mA fb: 0.3027<br>tt 27C 5.5V 5mA drain: 22.33<br>tt 27C 5.5V 5mA fb: 0.3132<br>ss 125C 2.5V 0mA drain: 1.027<br>ss 125C 2.5V 0mA fb: 0.2424<br>ss 125C 2.5V 5mA drain: 16.82<br>ss 125C 2.5V 5mA fb: 0.2394<br>ss 125C 3.3V 0mA drain: 1.031<br>ss 125C 3.3V 0mA fb: 0.2465<br>ss 125C 3.3V 5mA drain: 18.53<br>ss 125C 3.3V 5mA fb: 0.2449<br>ss 125C 5.5V 0mA drain: 1.07<br>ss 125C 5.5V 0mA fb: 0.2536<br>ss 125C 5.5V 5mA drain: 20.12<br>ss 125C 5.5V 5mA fb: 0.2726<br>ff -40C 2.5V 0mA drain: 1.562<br>ff -40C 2.5V 0mA fb: 0.3124<br>ff -40C 2.5V 5mA drain: 21.45<br>ff -40C 2.5V 5mA fb: 0.3077<br>ff -40C 3.3V 0mA drain: 1.58<br>ff -40C 3.3V 0mA fb: 0.3194<br>ff -40C 3.3V 5mA drain: 23.17<br>ff -40C 3.3V 5mA fb: 0.3156<br>ff -40C 5.5V 0mA drain: 1.64<br>ff -40C 5.5V 0mA fb: 0.3606<br>ff -40C 5.5V 5mA drain: 24.72<br>ff -40C 5.5V 5mA fb: 0.366 |
+| undershoot_mv | tt 27C 2.5V 5->0mA: 41.94<br>tt 27C 3.3V 5->0mA: 38.77<br>tt 27C 5.5V 5->0mA: 18.52<br>ss 125C 2.5V 5->0mA: 46.35<br>ss 125C 3.3V 5->0mA: 43.24<br>ss 125C 5.5V 5->0mA: 19.4<br>ff -40C 2.5V 5->0mA: 37.51<br>ff -40C 3.3V 5->0mA: 34.76<br>ff -40C 5.5V 5->0mA: 21.35 |
+| vref_v | tt 27C 2.5V 0mA: 1.237<br>tt 27C 3.3V 0mA: 1.237<br>tt 27C 5.5V 0mA: 1.238<br>ss 125C 2.5V 0mA: 1.238<br>ss 125C 3.3V 0mA: 1.238<br>ss 125C 5.5V 0mA: 1.238<br>ff -40C 2.5V 0mA: 1.236<br>ff -40C 3.3V 0mA: 1.236<br>ff -40C 5.5V 0mA: 1.237 |
 
 ## Monte Carlo and yield
 
-- VOUT, mc_mm (process and mismatch, bandgap included), 27 C, 3.3 V, 0 mA: n = 40, mean 1.8032 V, sigma 0.01024 V (0.568 %), min 1.7851, max 1.83.
+- VOUT, mc_mm (process and mismatch, bandgap included), 27 C, 3.3 V, 0 mA: n = 40, mean 1.8033 V, sigma 0.01071 V (0.594 %), min 1.7874, max 1.8265.
 
 ## Plots
 
@@ -126,7 +106,7 @@ Size 665.3 x 643.9 um (0.4284 mm2); full-deck DRC errors 0; LVS match; guard-rin
 
 ## Bandgap feeding the LDO (top-level bench)
 
-tests/cases/top_bg_ldo.sch, both symbols together, tt 27 C, VIN 0 -> 3.3 V in 10 us, load 0 -> 5 mA in 100 ns at 90 us: dip_mv 104, iq_total_ua 47.73, vout_0ma_v 1.801, vout_5ma_v 1.801, vref_v 1.238.
+tests/cases/top_bg_ldo.sch, both symbols together, tt 27 C, VIN 0 -> 3.3 V in 10 us, load 0 -> 5 mA in 100 ns at 90 us: dip_mv 104.1, iq_total_ua 49.34, vout_0ma_v 1.8, vout_5ma_v 1.8, vref_v 1.237.
 
 ## The macro impar_pm
 
@@ -148,8 +128,9 @@ The two blocks as one macro, impar_pm (blocks/top/: bandgap feeding the LDO on o
 | oxide | thick-oxide 2.5-V MOS, minimum L 0.25 um (Table 4.9, 1696) | nfet/pfet_g5v0d10v5, minimum L 0.5 um, longest binned L 20 um | no device at minimum length: the matched devices use L = 20 um |
 | CTAT element | PMOS diode M14 (VREF_7) or a PNP (VREF_8) (1656) | pnp_05v5_W3p40L3p40, the kit's fixed vertical PNP (only two sizes exist) | VBE(27 C) = 0.679 V, -1.83 mV/K, curvature -0.64 uV/K^2 at 0.98 uA (fitted VG0 = 1.111 V, eta = 5.55) |
 | PTAT generator | self-cascode MOS pair at minimum L (1656, Table 4.9), which the thesis's own silicon blames for the +12 % dose shift (3403, 3411, 3415) and whose bias gives only -27 dB PSR (1820) | dVBE of a 1:8 pnp_05v5 pair across R1, forced by an error amplifier; mirrors referenced to VDD through a diode (M0) | dVBE = 54.04 mV at 27 C against kT/q ln8 = 53.43 mV (+1.15 %); no MOS threshold difference in the PTAT term, so the thesis's dominant dose mechanism (parasitic edge devices of a minimum-L self-cascode) is removed from it |
-| resistors | R_PTAT about 100 kOhm for 357 nA (1660) | res_high_po_0p69 units: R1 = 4 x L 28 um (54.9 kOhm), R2 = 40 x L 29.3 um (573.0 kOhm), 886 um^2 of resistor | ratios of like units cancel the tempco, but the branch current does not: 0.79 / 0.99 / 1.24 uA at -40/27/125 C (R(T)/R(27) = 0.972 / 1.060, measured on the kit model) |
-| resistor tempco | (not an issue in the thesis) | v1 used res_xhigh_po, whose tc1/tc2 the combined library ignores under ngspice (kit notes): its TC depended on which of two models one believed (42 ppm/C at the compromise). v2 (issue 11) uses res_high_po, a plain R model whose tempco ngspice applies: one model | the VBE3 slope shifts by Vt*d ln(1/R)/dT: the best ratio is K = 10.235 (hand box TC 21.4 ppm/C; 19.0 ppm/C if the current were truly PTAT); the design's resistor ratio 10.447 gives an effective K = 10.268 (see below), hand box TC 23.8 ppm/C |
+| resistors | R_PTAT about 100 kOhm for 357 nA (1660) | res_high_po_0p69 units: R1 = 4 x L 28 um (54.9 kOhm), Rx = 68 x L 28 um (932 kOhm), R2 = 67 x L 27.44 um (901.1 kOhm), Rc = 124 x L 28 um plus 4 trim units of L 51.5 um at code 000 (1800 kOhm), 5304 um^2 of resistor | ratios of like units cancel the tempco, but the branch current does not: 1.22 / 1.32 / 1.45 uA at -40/27/125 C (R(T)/R(27) = 0.972 / 1.060, measured on the kit model) |
+| resistor tempco | (not an issue in the thesis) | v1 used res_xhigh_po, whose tc1/tc2 the combined library ignores under ngspice (kit notes): its TC depended on which of two models one believed (42 ppm/C at the compromise). Since v2 (issue 11) res_high_po, a plain R model whose tempco ngspice applies: one model | the VBE3 slope shifts by Vt*d ln(1/R)/dT: the first-order core (VBE3 + K dVBE) is best at K = 10.235, hand box TC 21.4 ppm/C (19.0 ppm/C if the current were truly PTAT): VBE's curvature, which v3 corrects (below) |
+| curvature (v3, issue 11) | (none in the thesis's bandgaps) | Rx from Q2's emitter to VSS: Q2 carries I - VBE2/Rx, so I R1 = Vt ln 8 - Vt ln(1 - VBE2/(Rx I)), a term convex in T; the output divider Rc brings the zero-TC point back near 1.24 V: VREF = (VBE3 + I R2)/(1 + R2/Rc) | hand core model (kit VBE(T, I) and R(T), an amplifier whose only error is the block's own systematic offset, 99.8 uV measured): 21.1 ppm/C without the correction (VREF 1.235 V), 4.1 ppm/C with Rx alone but only with R2 re-centred far from 1.24 V, 3.6 ppm/C with Rx and Rc at R2/R1 = 16.297; the schematic's 16.428: 8.6 ppm/C at VREF 1.2378 V (the block's start-up settles at 1.2374 V) |
 | temperature range | -40 to 125 C (1727) | -40 to 125 C | same; box-method TC over 165 K |
 | regulator | VREF_9: zero-VTH NMOS pass device, 1 mA (1711) | PMOS pass (pfet_g5v0d10v5) capless LDO, 1.8 V, 0-5 mA, 100 pF cap_mim_m3_1 on chip | see the LDO section (docs/ldo-results.md) |
 | start-up | (self-biased current source, 1656-1660) | weak pull-up chain, release by the amplifier's load current, source follower into the amplifier output | chain current 0.18 to 2.39 uA over corners and 2.5-5.5 V; never injects when running (S held low by MS3) |

@@ -30,21 +30,21 @@ Schematics:
 
 | parameter | unit | brief | active | measured (condition: value) | worst margin | status |
 |---|---|---|---|---|---|---|
-| Output voltage | V | = 1.8 | 1.764 .. 1.836 | tt 27C 0mA 2.5V: 1.8<br>tt 27C 1mA 2.5V: 1.801<br>tt 27C 5mA 2.5V: 1.8<br>tt 27C 0mA 3.3V: 1.801<br>tt 27C 1mA 3.3V: 1.801<br>tt 27C 5mA 3.3V: 1.801<br>tt 27C 0mA 5.5V: 1.812<br>tt 27C 1mA 5.5V: 1.808<br>tt 27C 5mA 5.5V: 1.805<br>tt 27C 0mA 2.5V ramp: 1.801<br>tt 27C 0mA 5.5V ramp: 1.813<br>tt 27C 5mA 2.5V ramp: 1.8<br>tt 27C 5mA 5.5V ramp: 1.806<br>ss 125C 0mA 2.5V: 1.796<br>ss 125C 1mA 2.5V: 1.797<br>ss 125C 5mA 2.5V: 1.796<br>ss 125C 0mA 3.3V: 1.797<br>ss 125C 1mA 3.3V: 1.797<br>ss 125C 5mA 3.3V: 1.797<br>ss 125C 0mA 5.5V: 1.814<br>ss 125C 1mA 5.5V: 1.806<br>ss 125C 5mA 5.5V: 1.802<br>ss 125C 0mA 2.5V ramp: 1.797<br>ss 125C 0mA 5.5V ramp: 1.815<br>ss 125C 5mA 2.5V ramp: 1.796<br>ss 125C 5mA 5.5V ramp: 1.802<br>ff -40C 0mA 2.5V: 1.791<br>ff -40C 1mA 2.5V: 1.792<br>ff -40C 5mA 2.5V: 1.792<br>ff -40C 0mA 3.3V: 1.792<br>ff -40C 1mA 3.3V: 1.793<br>ff -40C 5mA 3.3V: 1.793<br>ff -40C 0mA 5.5V: 1.8<br>ff -40C 1mA 5.5V: 1.798<br>ff -40C 5mA 5.5V: 1.796<br>ff -40C 0mA 2.5V ramp: 1.792<br>ff -40C 0mA 5.5V ramp: 1.801<br>ff -40C 5mA 2.5V ramp: 1.792<br>ff -40C 5mA 5.5V ramp: 1.797 | 0.02079 | **PASS** |
+| Output voltage | V | = 1.8 | 1.764 .. 1.836 | tt 27C 0mA 2.5V: 1.799<br>tt 27C 1mA 2.5V: 1.8<br>tt 27C 5mA 2.5V: 1.8<br>tt 27C 0mA 3.3V: 1.8<br>tt 27C 1mA 3.3V: 1.8<br>tt 27C 5mA 3.3V: 1.8<br>tt 27C 0mA 5.5V: 1.812<br>tt 27C 1mA 5.5V: 1.808<br>tt 27C 5mA 5.5V: 1.806<br>tt 27C 0mA 2.5V ramp: 1.8<br>tt 27C 0mA 5.5V ramp: 1.813<br>tt 27C 5mA 2.5V ramp: 1.8<br>tt 27C 5mA 5.5V ramp: 1.806<br>ss 125C 0mA 2.5V: 1.801<br>ss 125C 1mA 2.5V: 1.801<br>ss 125C 5mA 2.5V: 1.801<br>ss 125C 0mA 3.3V: 1.801<br>ss 125C 1mA 3.3V: 1.801<br>ss 125C 5mA 3.3V: 1.801<br>ss 125C 0mA 5.5V: 1.822<br>ss 125C 1mA 5.5V: 1.813<br>ss 125C 5mA 5.5V: 1.809<br>ss 125C 0mA 2.5V ramp: 1.801<br>ss 125C 0mA 5.5V ramp: 1.822<br>ss 125C 5mA 2.5V ramp: 1.801<br>ss 125C 5mA 5.5V ramp: 1.809<br>ff -40C 0mA 2.5V: 1.797<br>ff -40C 1mA 2.5V: 1.798<br>ff -40C 5mA 2.5V: 1.798<br>ff -40C 0mA 3.3V: 1.798<br>ff -40C 1mA 3.3V: 1.799<br>ff -40C 5mA 3.3V: 1.799<br>ff -40C 0mA 5.5V: 1.807<br>ff -40C 1mA 5.5V: 1.804<br>ff -40C 5mA 5.5V: 1.803<br>ff -40C 0mA 2.5V ramp: 1.799<br>ff -40C 0mA 5.5V ramp: 1.807<br>ff -40C 5mA 2.5V ramp: 1.798<br>ff -40C 5mA 5.5V ramp: 1.803 | 0.01362 | **PASS** |
 | Load current range (maximum tested with VOUT in window) | mA | >= 5 | >= 5 | tt 27C: 5<br>ss 125C: 5<br>ff -40C: 5 | 0 | **PASS** |
 | On-chip output capacitance (cap_mim_m3_1) | pF | >= 100 | >= 100 | netlist: 101.8 | 1.811 | **PASS** |
-| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | tt 27C 5mA: 149.9<br>ss 125C 5mA: 192.9<br>ff -40C 5mA: 117.9 | 107.1 | **PASS** |
-| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | tt 27C 5.5V 0mA: 42.5<br>ss 125C 5.5V 0mA: 48.62<br>ff -40C 5.5V 0mA: 37.76 | 1.38 | **PASS** |
-| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | tt 27C 2.5V 0mA drain: 51.83<br>tt 27C 2.5V 0mA fb: 74.29<br>tt 27C 2.5V 5mA drain: 55.39<br>tt 27C 2.5V 5mA fb: 83<br>tt 27C 3.3V 0mA drain: 51.49<br>tt 27C 3.3V 0mA fb: 74.11<br>tt 27C 3.3V 5mA drain: 55.25<br>tt 27C 3.3V 5mA fb: 82.96<br>tt 27C 5.5V 0mA drain: 51.81<br>tt 27C 5.5V 0mA fb: 73.71<br>tt 27C 5.5V 5mA drain: 55.96<br>tt 27C 5.5V 5mA fb: 82.43<br>ss 125C 2.5V 0mA drain: 53.3<br>ss 125C 2.5V 0mA fb: 72.64<br>ss 125C 2.5V 5mA drain: 55.14<br>ss 125C 2.5V 5mA fb: 82.98<br>ss 125C 3.3V 0mA drain: 52.97<br>ss 125C 3.3V 0mA fb: 72.43<br>ss 125C 3.3V 5mA drain: 54.76<br>ss 125C 3.3V 5mA fb: 82.97<br>ss 125C 5.5V 0mA drain: 55.28<br>ss 125C 5.5V 0mA fb: 73.17<br>ss 125C 5.5V 5mA drain: 55.47<br>ss 125C 5.5V 5mA fb: 82.63<br>ff -40C 2.5V 0mA drain: 50.18<br>ff -40C 2.5V 0mA fb: 74.92<br>ff -40C 2.5V 5mA drain: 56.22<br>ff -40C 2.5V 5mA fb: 82.83<br>ff -40C 3.3V 0mA drain: 49.8<br>ff -40C 3.3V 0mA fb: 74.73<br>ff -40C 3.3V 5mA drain: 56.32<br>ff -40C 3.3V 5mA fb: 82.76<br>ff -40C 5.5V 0mA drain: 48.99<br>ff -40C 5.5V 0mA fb: 73.59<br>ff -40C 5.5V 5mA drain: 57.1<br>ff -40C 5.5V 5mA fb: 82 | 3.991 | **PASS** |
-| Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | tt 27C 2.5V: 105.7<br>tt 27C 3.3V: 104.1<br>tt 27C 5.5V: 101.9<br>ss 125C 2.5V: 133.8<br>ss 125C 3.3V: 132.2<br>ss 125C 5.5V: 129.9<br>ff -40C 2.5V: 88.16<br>ff -40C 3.3V: 86.63<br>ff -40C 5.5V: 84.89 | 16.16 | **PASS** |
-| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | tt 27C 2.5V min: 1.695<br>tt 27C 2.5V max: 1.883<br>tt 27C 3.3V min: 1.697<br>tt 27C 3.3V max: 1.879<br>tt 27C 5.5V min: 1.71<br>tt 27C 5.5V max: 1.879<br>ss 125C 2.5V min: 1.663<br>ss 125C 2.5V max: 1.896<br>ss 125C 3.3V min: 1.665<br>ss 125C 3.3V max: 1.891<br>ss 125C 5.5V min: 1.685<br>ss 125C 5.5V max: 1.89<br>ff -40C 2.5V min: 1.704<br>ff -40C 2.5V max: 1.863<br>ff -40C 3.3V min: 1.706<br>ff -40C 3.3V max: 1.86<br>ff -40C 5.5V min: 1.715<br>ff -40C 5.5V max: 1.86 | 0.01304 | **PASS** |
-| Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | tt 27C 2.5V 5->0mA: 82.77<br>tt 27C 3.3V 5->0mA: 78.07<br>tt 27C 5.5V 5->0mA: 73.71<br>ss 125C 2.5V 5->0mA: 98.93<br>ss 125C 3.3V 5->0mA: 93.45<br>ss 125C 5.5V 5->0mA: 88.91<br>ff -40C 2.5V 5->0mA: 71.21<br>ff -40C 3.3V 5->0mA: 67.28<br>ff -40C 5.5V 5->0mA: 63.42 | 51.07 | **PASS** |
-| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | tt 27C 2.5V 0->5mA: 0.562<br>tt 27C 2.5V 5->0mA: 2.708<br>tt 27C 3.3V 0->5mA: 0.5219<br>tt 27C 3.3V 5->0mA: 2.533<br>tt 27C 5.5V 0->5mA: 0.3673<br>tt 27C 5.5V 5->0mA: 1.758<br>ss 125C 2.5V 0->5mA: 0.7539<br>ss 125C 2.5V 5->0mA: 3.208<br>ss 125C 3.3V 0->5mA: 0.7079<br>ss 125C 3.3V 5->0mA: 3.058<br>ss 125C 5.5V 0->5mA: 0.49<br>ss 125C 5.5V 5->0mA: 2.033<br>ff -40C 2.5V 0->5mA: 0.4249<br>ff -40C 2.5V 5->0mA: 2.333<br>ff -40C 3.3V 0->5mA: 0.392<br>ff -40C 3.3V 5->0mA: 2.183<br>ff -40C 5.5V 0->5mA: 0.28<br>ff -40C 5.5V 5->0mA: 1.708 | 1.792 | **PASS** |
-| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | tt 27C 2.5V: -0.11<br>tt 27C 3.3V: -0.03<br>tt 27C 5.5V: 1.338<br>ss 125C 2.5V: -0.01<br>ss 125C 3.3V: 0.02<br>ss 125C 5.5V: 2.58<br>ff -40C 2.5V: -0.232<br>ff -40C 3.3V: -0.096<br>ff -40C 5.5V: 0.728 | 0.42 | **PASS** |
-| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | tt 27C 2.5V 0mA: 49.91<br>tt 27C 2.5V 5mA: 49.72<br>tt 27C 3.3V 0mA: 50.28<br>tt 27C 3.3V 5mA: 50.27<br>tt 27C 5.5V 0mA: 35.91<br>tt 27C 5.5V 5mA: 41.85<br>ss 125C 2.5V 0mA: 49.09<br>ss 125C 2.5V 5mA: 48.77<br>ss 125C 3.3V 0mA: 49.47<br>ss 125C 3.3V 5mA: 49.48<br>ss 125C 5.5V 0mA: 32.15<br>ss 125C 5.5V 5mA: 40.5<br>ff -40C 2.5V 0mA: 50.43<br>ff -40C 2.5V 5mA: 50.31<br>ff -40C 3.3V 0mA: 50.84<br>ff -40C 3.3V 5mA: 50.82<br>ff -40C 5.5V 0mA: 39.15<br>ff -40C 5.5V 5mA: 43.55 | 2.15 | **PASS** |
-| Peak VOUT during start-up | V | (added) | <= 1.95 | tt 27C 2.5V 5mA: 1.8<br>tt 27C 3.3V 0mA: 1.801<br>tt 27C 5.5V 0mA: 1.812<br>ss 125C 2.5V 5mA: 1.796<br>ss 125C 3.3V 0mA: 1.798<br>ss 125C 5.5V 0mA: 1.815<br>ff -40C 2.5V 5mA: 1.792<br>ff -40C 3.3V 0mA: 1.793<br>ff -40C 5.5V 0mA: 1.8 | 0.1354 | **PASS** |
-| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | tt 27C 2.5V 5mA: 41.53<br>tt 27C 3.3V 0mA: 37.25<br>tt 27C 5.5V 0mA: 33.14<br>ss 125C 2.5V 5mA: 38.08<br>ss 125C 3.3V 0mA: 34.11<br>ss 125C 5.5V 0mA: 30.2<br>ff -40C 2.5V 5mA: 44.82<br>ff -40C 3.3V 0mA: 40.89<br>ff -40C 5.5V 0mA: 36.75 | 55.18 | **PASS** |
-| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | mc_mm 27C 3.3V 0mA n=40: 0.1043 | 0.2287 | **PASS** |
+| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | tt 27C 5mA: 150<br>ss 125C 5mA: 192<br>ff -40C 5mA: 115.2 | 108 | **PASS** |
+| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | tt 27C 5.5V 0mA: 42.51<br>ss 125C 5.5V 0mA: 49.05<br>ff -40C 5.5V 0mA: 38.13 | 0.9539 | **PASS** |
+| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | tt 27C 2.5V 0mA drain: 51.83<br>tt 27C 2.5V 0mA fb: 74.31<br>tt 27C 2.5V 5mA drain: 55.39<br>tt 27C 2.5V 5mA fb: 83.01<br>tt 27C 3.3V 0mA drain: 51.49<br>tt 27C 3.3V 0mA fb: 74.13<br>tt 27C 3.3V 5mA drain: 55.24<br>tt 27C 3.3V 5mA fb: 82.97<br>tt 27C 5.5V 0mA drain: 51.82<br>tt 27C 5.5V 0mA fb: 73.7<br>tt 27C 5.5V 5mA drain: 55.97<br>tt 27C 5.5V 5mA fb: 82.43<br>ss 125C 2.5V 0mA drain: 53.29<br>ss 125C 2.5V 0mA fb: 72.58<br>ss 125C 2.5V 5mA drain: 55.17<br>ss 125C 2.5V 5mA fb: 82.96<br>ss 125C 3.3V 0mA drain: 52.97<br>ss 125C 3.3V 0mA fb: 72.37<br>ss 125C 3.3V 5mA drain: 54.78<br>ss 125C 3.3V 5mA fb: 82.95<br>ss 125C 5.5V 0mA drain: 55.29<br>ss 125C 5.5V 0mA fb: 73.07<br>ss 125C 5.5V 5mA drain: 55.49<br>ss 125C 5.5V 5mA fb: 82.6<br>ff -40C 2.5V 0mA drain: 50.21<br>ff -40C 2.5V 0mA fb: 74.79<br>ff -40C 2.5V 5mA drain: 56.25<br>ff -40C 2.5V 5mA fb: 82.78<br>ff -40C 3.3V 0mA drain: 49.84<br>ff -40C 3.3V 0mA fb: 74.6<br>ff -40C 3.3V 5mA drain: 56.33<br>ff -40C 3.3V 5mA fb: 82.71<br>ff -40C 5.5V 0mA drain: 49.05<br>ff -40C 5.5V 0mA fb: 73.45<br>ff -40C 5.5V 5mA drain: 57.1<br>ff -40C 5.5V 5mA fb: 81.95 | 4.046 | **PASS** |
+| Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | tt 27C 2.5V: 105.8<br>tt 27C 3.3V: 104.1<br>tt 27C 5.5V: 101.9<br>ss 125C 2.5V: 133.5<br>ss 125C 3.3V: 131.8<br>ss 125C 5.5V: 129.3<br>ff -40C 2.5V: 87.62<br>ff -40C 3.3V: 86.08<br>ff -40C 5.5V: 84.32 | 16.55 | **PASS** |
+| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | tt 27C 2.5V min: 1.694<br>tt 27C 2.5V max: 1.883<br>tt 27C 3.3V min: 1.696<br>tt 27C 3.3V max: 1.878<br>tt 27C 5.5V min: 1.711<br>tt 27C 5.5V max: 1.879<br>ss 125C 2.5V min: 1.668<br>ss 125C 2.5V max: 1.9<br>ss 125C 3.3V min: 1.67<br>ss 125C 3.3V max: 1.895<br>ss 125C 5.5V min: 1.693<br>ss 125C 5.5V max: 1.897<br>ff -40C 2.5V min: 1.711<br>ff -40C 2.5V max: 1.869<br>ff -40C 3.3V min: 1.713<br>ff -40C 3.3V max: 1.866<br>ff -40C 5.5V min: 1.723<br>ff -40C 5.5V max: 1.866 | 0.01766 | **PASS** |
+| Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | tt 27C 2.5V 5->0mA: 82.81<br>tt 27C 3.3V 5->0mA: 78.12<br>tt 27C 5.5V 5->0mA: 73.69<br>ss 125C 2.5V 5->0mA: 98.76<br>ss 125C 3.3V 5->0mA: 93.27<br>ss 125C 5.5V 5->0mA: 88.59<br>ff -40C 2.5V 5->0mA: 70.87<br>ff -40C 3.3V 5->0mA: 66.95<br>ff -40C 5.5V 5->0mA: 63.07 | 51.24 | **PASS** |
+| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | tt 27C 2.5V 0->5mA: 0.562<br>tt 27C 2.5V 5->0mA: 2.708<br>tt 27C 3.3V 0->5mA: 0.5231<br>tt 27C 3.3V 5->0mA: 2.558<br>tt 27C 5.5V 0->5mA: 0.3665<br>tt 27C 5.5V 5->0mA: 1.758<br>ss 125C 2.5V 0->5mA: 0.7471<br>ss 125C 2.5V 5->0mA: 3.208<br>ss 125C 3.3V 0->5mA: 0.7024<br>ss 125C 3.3V 5->0mA: 3.033<br>ss 125C 5.5V 0->5mA: 0.483<br>ss 125C 5.5V 5->0mA: 2.033<br>ff -40C 2.5V 0->5mA: 0.418<br>ff -40C 2.5V 5->0mA: 2.308<br>ff -40C 3.3V 0->5mA: 0.386<br>ff -40C 3.3V 5->0mA: 2.183<br>ff -40C 5.5V 0->5mA: 0.276<br>ff -40C 5.5V 5->0mA: 1.683 | 1.792 | **PASS** |
+| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | tt 27C 2.5V: -0.136<br>tt 27C 3.3V: -0.018<br>tt 27C 5.5V: 1.36<br>ss 125C 2.5V: -0.024<br>ss 125C 3.3V: 0.038<br>ss 125C 5.5V: 2.594<br>ff -40C 2.5V: -0.22<br>ff -40C 3.3V: -0.112<br>ff -40C 5.5V: 0.738 | 0.406 | **PASS** |
+| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | tt 27C 2.5V 0mA: 52.3<br>tt 27C 2.5V 5mA: 52.05<br>tt 27C 3.3V 0mA: 52.81<br>tt 27C 3.3V 5mA: 52.79<br>tt 27C 5.5V 0mA: 34.45<br>tt 27C 5.5V 5mA: 39.38<br>ss 125C 2.5V 0mA: 51.15<br>ss 125C 2.5V 5mA: 50.76<br>ss 125C 3.3V 0mA: 51.65<br>ss 125C 3.3V 5mA: 51.65<br>ss 125C 5.5V 0mA: 30.27<br>ss 125C 5.5V 5mA: 36.47<br>ff -40C 2.5V 0mA: 53.36<br>ff -40C 2.5V 5mA: 53.19<br>ff -40C 3.3V 0mA: 53.93<br>ff -40C 3.3V 5mA: 53.91<br>ff -40C 5.5V 0mA: 38.11<br>ff -40C 5.5V 5mA: 42.1 | 0.2672 | **PASS** |
+| Peak VOUT during start-up | V | (added) | <= 1.95 | tt 27C 2.5V 5mA: 1.799<br>tt 27C 3.3V 0mA: 1.8<br>tt 27C 5.5V 0mA: 1.812<br>ss 125C 2.5V 5mA: 1.801<br>ss 125C 3.3V 0mA: 1.802<br>ss 125C 5.5V 0mA: 1.822<br>ff -40C 2.5V 5mA: 1.798<br>ff -40C 3.3V 0mA: 1.799<br>ff -40C 5.5V 0mA: 1.807 | 0.1281 | **PASS** |
+| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | tt 27C 2.5V 5mA: 42.28<br>tt 27C 3.3V 0mA: 35.38<br>tt 27C 5.5V 0mA: 26.95<br>ss 125C 2.5V 5mA: 38.72<br>ss 125C 3.3V 0mA: 29.94<br>ss 125C 5.5V 0mA: 21.47<br>ff -40C 2.5V 5mA: 44.12<br>ff -40C 3.3V 0mA: 40.82<br>ff -40C 5.5V 0mA: 34.89 | 55.88 | **PASS** |
+| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | mc_mm 27C 3.3V 0mA n=40: 0.1133 | 0.2197 | **PASS** |
 
 ## How the benches measure
 
@@ -59,87 +59,87 @@ Each figure at the bench's step and at half of it (impar.ldo.converge):
 
 | condition | figure | step | half step | moved | allowed |
 |---|---|---|---|---|---|
-| tt 27C 2.5V | dip_mv | 105.69 | 105.74 | 0.047 | 2.1 |
-| tt 27C 2.5V | overshoot_mv | 82.769 | 82.765 | 0.0038 | 2 |
-| tt 27C 2.5V | vmin | 1.695 | 1.695 | 4.7e-05 | 0.034 |
-| tt 27C 2.5V | vmax | 1.8834 | 1.8834 | 4.2e-06 | 0.038 |
-| tt 27C 2.5V | settle_up_us | 0.562 | 0.56166 | 0.00034 | 0.011 |
-| tt 27C 2.5V | settle_down_us | 2.7076 | 2.7038 | 0.0038 | 0.054 |
-| tt 27C 3.3V | dip_mv | 104.05 | 104.06 | 0.01 | 2.1 |
-| tt 27C 3.3V | overshoot_mv | 78.065 | 78.062 | 0.0037 | 2 |
-| tt 27C 3.3V | vmin | 1.6972 | 1.6972 | 1e-05 | 0.034 |
-| tt 27C 3.3V | vmax | 1.8793 | 1.8793 | 4.1e-06 | 0.038 |
-| tt 27C 3.3V | settle_up_us | 0.52192 | 0.522 | 8e-05 | 0.01 |
-| tt 27C 3.3V | settle_down_us | 2.5326 | 2.5413 | 0.0087 | 0.051 |
-| tt 27C 5.5V | dip_mv | 101.93 | 101.94 | 0.01 | 2 |
-| tt 27C 5.5V | overshoot_mv | 73.706 | 73.702 | 0.0043 | 2 |
-| tt 27C 5.5V | vmin | 1.7102 | 1.7102 | 1e-05 | 0.034 |
-| tt 27C 5.5V | vmax | 1.8789 | 1.8789 | 3.9e-06 | 0.038 |
-| tt 27C 5.5V | settle_up_us | 0.36727 | 0.367 | 0.00027 | 0.0073 |
+| tt 27C 2.5V | dip_mv | 105.76 | 105.81 | 0.045 | 2.1 |
+| tt 27C 2.5V | overshoot_mv | 82.808 | 82.804 | 0.0038 | 2 |
+| tt 27C 2.5V | vmin | 1.6941 | 1.6941 | 4.5e-05 | 0.034 |
+| tt 27C 2.5V | vmax | 1.8826 | 1.8826 | 4.2e-06 | 0.038 |
+| tt 27C 2.5V | settle_up_us | 0.562 | 0.562 | 0 | 0.011 |
+| tt 27C 2.5V | settle_down_us | 2.7076 | 2.6913 | 0.016 | 0.054 |
+| tt 27C 3.3V | dip_mv | 104.14 | 104.15 | 0.0074 | 2.1 |
+| tt 27C 3.3V | overshoot_mv | 78.117 | 78.113 | 0.0037 | 2 |
+| tt 27C 3.3V | vmin | 1.6961 | 1.6961 | 7.4e-06 | 0.034 |
+| tt 27C 3.3V | vmax | 1.8783 | 1.8783 | 4.1e-06 | 0.038 |
+| tt 27C 3.3V | settle_up_us | 0.52312 | 0.52324 | 0.00012 | 0.01 |
+| tt 27C 3.3V | settle_down_us | 2.5576 | 2.5413 | 0.016 | 0.051 |
+| tt 27C 5.5V | dip_mv | 101.9 | 101.91 | 0.01 | 2 |
+| tt 27C 5.5V | overshoot_mv | 73.689 | 73.685 | 0.0042 | 2 |
+| tt 27C 5.5V | vmin | 1.7106 | 1.7106 | 1e-05 | 0.034 |
+| tt 27C 5.5V | vmax | 1.8792 | 1.8792 | 3.9e-06 | 0.038 |
+| tt 27C 5.5V | settle_up_us | 0.36654 | 0.36652 | 2.5e-05 | 0.0073 |
 | tt 27C 5.5V | settle_down_us | 1.7576 | 1.7413 | 0.016 | 0.035 |
-| tt 27C 2.5V 5mA start | settle_us | 51.526 | 51.539 | 0.013 | 1 |
-| tt 27C 2.5V 5mA start | vout_peak | 1.8003 | 1.8003 | 5.8e-07 | 0.036 |
-| tt 27C 2.5V 5mA start | vout_final | 1.8004 | 1.8004 | 0 | 0.036 |
-| tt 27C 3.3V 0mA start | settle_us | 47.251 | 47.242 | 0.0091 | 0.95 |
-| tt 27C 3.3V 0mA start | vout_peak | 1.8012 | 1.8012 | 8e-07 | 0.036 |
-| tt 27C 3.3V 0mA start | vout_final | 1.8009 | 1.8009 | 0 | 0.036 |
-| tt 27C 5.5V 0mA start | settle_us | 43.141 | 43.053 | 0.088 | 0.86 |
-| tt 27C 5.5V 0mA start | vout_peak | 1.8121 | 1.8121 | 3e-06 | 0.036 |
-| tt 27C 5.5V 0mA start | vout_final | 1.812 | 1.812 | 0 | 0.036 |
-| ss 125C 2.5V | dip_mv | 133.84 | 133.83 | 0.0047 | 2.7 |
-| ss 125C 2.5V | overshoot_mv | 98.929 | 98.925 | 0.0036 | 2 |
-| ss 125C 2.5V | vmin | 1.663 | 1.663 | 4.7e-06 | 0.033 |
-| ss 125C 2.5V | vmax | 1.8956 | 1.8956 | 3.9e-06 | 0.038 |
-| ss 125C 2.5V | settle_up_us | 0.75392 | 0.75356 | 0.00036 | 0.015 |
-| ss 125C 2.5V | settle_down_us | 3.2076 | 3.2163 | 0.0087 | 0.064 |
-| ss 125C 3.3V | dip_mv | 132.15 | 132.17 | 0.014 | 2.6 |
-| ss 125C 3.3V | overshoot_mv | 93.448 | 93.446 | 0.0025 | 2 |
-| ss 125C 3.3V | vmin | 1.6654 | 1.6654 | 1.4e-05 | 0.033 |
-| ss 125C 3.3V | vmax | 1.8908 | 1.8908 | 2.8e-06 | 0.038 |
-| ss 125C 3.3V | settle_up_us | 0.70793 | 0.70794 | 1.8e-05 | 0.014 |
-| ss 125C 3.3V | settle_down_us | 3.0576 | 3.0413 | 0.016 | 0.061 |
-| ss 125C 5.5V | dip_mv | 129.93 | 129.96 | 0.022 | 2.6 |
-| ss 125C 5.5V | overshoot_mv | 88.908 | 88.905 | 0.0031 | 2 |
-| ss 125C 5.5V | vmin | 1.6846 | 1.6846 | 2.2e-05 | 0.034 |
-| ss 125C 5.5V | vmax | 1.8902 | 1.8902 | 2.2e-06 | 0.038 |
-| ss 125C 5.5V | settle_up_us | 0.49 | 0.48956 | 0.00044 | 0.0098 |
-| ss 125C 5.5V | settle_down_us | 2.0326 | 2.0413 | 0.0087 | 0.041 |
-| ss 125C 2.5V 5mA start | settle_us | 48.077 | 48.064 | 0.014 | 0.96 |
-| ss 125C 2.5V 5mA start | vout_peak | 1.7964 | 1.7964 | 1.5e-07 | 0.036 |
-| ss 125C 2.5V 5mA start | vout_final | 1.7965 | 1.7965 | 0 | 0.036 |
-| ss 125C 3.3V 0mA start | settle_us | 44.113 | 44.09 | 0.024 | 0.88 |
-| ss 125C 3.3V 0mA start | vout_peak | 1.7975 | 1.7975 | 1.2e-07 | 0.036 |
-| ss 125C 3.3V 0mA start | vout_final | 1.7973 | 1.7973 | 0 | 0.036 |
-| ss 125C 5.5V 0mA start | settle_us | 40.198 | 40.221 | 0.023 | 0.8 |
-| ss 125C 5.5V 0mA start | vout_peak | 1.8146 | 1.8146 | 3.8e-06 | 0.036 |
-| ss 125C 5.5V 0mA start | vout_final | 1.8145 | 1.8145 | 0 | 0.036 |
-| ff -40C 2.5V | dip_mv | 88.158 | 88.169 | 0.01 | 2 |
-| ff -40C 2.5V | overshoot_mv | 71.206 | 71.202 | 0.0045 | 2 |
-| ff -40C 2.5V | vmin | 1.704 | 1.704 | 1e-05 | 0.034 |
-| ff -40C 2.5V | vmax | 1.8633 | 1.8633 | 4.8e-06 | 0.037 |
-| ff -40C 2.5V | settle_up_us | 0.4249 | 0.425 | 0.0001 | 0.0085 |
-| ff -40C 2.5V | settle_down_us | 2.3326 | 2.3163 | 0.016 | 0.047 |
-| ff -40C 3.3V | dip_mv | 86.626 | 86.663 | 0.037 | 2 |
-| ff -40C 3.3V | overshoot_mv | 67.284 | 67.28 | 0.0043 | 2 |
-| ff -40C 3.3V | vmin | 1.7061 | 1.7061 | 3.7e-05 | 0.034 |
-| ff -40C 3.3V | vmax | 1.86 | 1.86 | 4.7e-06 | 0.037 |
-| ff -40C 3.3V | settle_up_us | 0.392 | 0.392 | 0 | 0.0078 |
-| ff -40C 3.3V | settle_down_us | 2.1826 | 2.1913 | 0.0087 | 0.044 |
-| ff -40C 5.5V | dip_mv | 84.888 | 84.895 | 0.0071 | 2 |
-| ff -40C 5.5V | overshoot_mv | 63.417 | 63.414 | 0.0037 | 2 |
-| ff -40C 5.5V | vmin | 1.7154 | 1.7154 | 7.1e-06 | 0.034 |
-| ff -40C 5.5V | vmax | 1.8597 | 1.8597 | 3.6e-06 | 0.037 |
-| ff -40C 5.5V | settle_up_us | 0.28 | 0.28 | 0 | 0.0056 |
-| ff -40C 5.5V | settle_down_us | 1.7076 | 1.6913 | 0.016 | 0.034 |
-| ff -40C 2.5V 5mA start | settle_us | 54.818 | 54.789 | 0.029 | 1.1 |
-| ff -40C 2.5V 5mA start | vout_peak | 1.7918 | 1.7918 | 1.3e-06 | 0.036 |
-| ff -40C 2.5V 5mA start | vout_final | 1.7919 | 1.7919 | 0 | 0.036 |
-| ff -40C 3.3V 0mA start | settle_us | 50.891 | 50.782 | 0.11 | 1 |
-| ff -40C 3.3V 0mA start | vout_peak | 1.7926 | 1.7926 | 8.3e-07 | 0.036 |
-| ff -40C 3.3V 0mA start | vout_final | 1.7921 | 1.7921 | 0 | 0.036 |
-| ff -40C 5.5V 0mA start | settle_us | 46.746 | 46.736 | 0.0098 | 0.93 |
-| ff -40C 5.5V 0mA start | vout_peak | 1.8002 | 1.8002 | 5.8e-07 | 0.036 |
-| ff -40C 5.5V 0mA start | vout_final | 1.8 | 1.8 | 0 | 0.036 |
+| tt 27C 2.5V 5mA start | settle_us | 52.279 | 52.269 | 0.01 | 1 |
+| tt 27C 2.5V 5mA start | vout_peak | 1.7994 | 1.7994 | 4e-08 | 0.036 |
+| tt 27C 2.5V 5mA start | vout_final | 1.7996 | 1.7996 | 0 | 0.036 |
+| tt 27C 3.3V 0mA start | settle_us | 45.383 | 45.343 | 0.04 | 0.91 |
+| tt 27C 3.3V 0mA start | vout_peak | 1.8002 | 1.8002 | 1.4e-06 | 0.036 |
+| tt 27C 3.3V 0mA start | vout_final | 1.8 | 1.8 | 0 | 0.036 |
+| tt 27C 5.5V 0mA start | settle_us | 36.95 | 36.945 | 0.005 | 0.74 |
+| tt 27C 5.5V 0mA start | vout_peak | 1.8125 | 1.8125 | 1.4e-07 | 0.036 |
+| tt 27C 5.5V 0mA start | vout_final | 1.8124 | 1.8124 | 0 | 0.036 |
+| ss 125C 2.5V | dip_mv | 133.45 | 133.45 | 0.00093 | 2.7 |
+| ss 125C 2.5V | overshoot_mv | 98.765 | 98.761 | 0.0037 | 2 |
+| ss 125C 2.5V | vmin | 1.6677 | 1.6677 | 9.3e-07 | 0.033 |
+| ss 125C 2.5V | vmax | 1.8996 | 1.8996 | 4e-06 | 0.038 |
+| ss 125C 2.5V | settle_up_us | 0.74712 | 0.74724 | 0.00012 | 0.015 |
+| ss 125C 2.5V | settle_down_us | 3.2076 | 3.2038 | 0.0038 | 0.064 |
+| ss 125C 3.3V | dip_mv | 131.79 | 131.8 | 0.011 | 2.6 |
+| ss 125C 3.3V | overshoot_mv | 93.269 | 93.267 | 0.0025 | 2 |
+| ss 125C 3.3V | vmin | 1.6698 | 1.6698 | 1.1e-05 | 0.033 |
+| ss 125C 3.3V | vmax | 1.8947 | 1.8947 | 2.9e-06 | 0.038 |
+| ss 125C 3.3V | settle_up_us | 0.70238 | 0.70256 | 0.00018 | 0.014 |
+| ss 125C 3.3V | settle_down_us | 3.0326 | 3.0288 | 0.0038 | 0.061 |
+| ss 125C 5.5V | dip_mv | 129.31 | 129.32 | 0.016 | 2.6 |
+| ss 125C 5.5V | overshoot_mv | 88.593 | 88.59 | 0.0032 | 2 |
+| ss 125C 5.5V | vmin | 1.6926 | 1.6926 | 1.6e-05 | 0.034 |
+| ss 125C 5.5V | vmax | 1.8973 | 1.8973 | 2.3e-06 | 0.038 |
+| ss 125C 5.5V | settle_up_us | 0.48303 | 0.483 | 3.1e-05 | 0.0097 |
+| ss 125C 5.5V | settle_down_us | 2.0326 | 2.0288 | 0.0038 | 0.041 |
+| ss 125C 2.5V 5mA start | settle_us | 48.723 | 48.723 | 0.0004 | 0.97 |
+| ss 125C 2.5V 5mA start | vout_peak | 1.8006 | 1.8006 | 2e-07 | 0.036 |
+| ss 125C 2.5V 5mA start | vout_final | 1.8007 | 1.8007 | 0 | 0.036 |
+| ss 125C 3.3V 0mA start | settle_us | 39.939 | 39.918 | 0.022 | 0.8 |
+| ss 125C 3.3V 0mA start | vout_peak | 1.8016 | 1.8016 | 3.6e-07 | 0.036 |
+| ss 125C 3.3V 0mA start | vout_final | 1.8015 | 1.8015 | 0 | 0.036 |
+| ss 125C 5.5V 0mA start | settle_us | 31.475 | 31.538 | 0.063 | 0.63 |
+| ss 125C 5.5V 0mA start | vout_peak | 1.8219 | 1.8219 | 4e-08 | 0.036 |
+| ss 125C 5.5V 0mA start | vout_final | 1.8219 | 1.8219 | 0 | 0.036 |
+| ff -40C 2.5V | dip_mv | 87.616 | 87.623 | 0.0071 | 2 |
+| ff -40C 2.5V | overshoot_mv | 70.871 | 70.866 | 0.0044 | 2 |
+| ff -40C 2.5V | vmin | 1.7109 | 1.7109 | 7.1e-06 | 0.034 |
+| ff -40C 2.5V | vmax | 1.8693 | 1.8693 | 4.7e-06 | 0.037 |
+| ff -40C 2.5V | settle_up_us | 0.418 | 0.418 | 0 | 0.0084 |
+| ff -40C 2.5V | settle_down_us | 2.3076 | 2.3038 | 0.0038 | 0.046 |
+| ff -40C 3.3V | dip_mv | 86.076 | 86.136 | 0.06 | 2 |
+| ff -40C 3.3V | overshoot_mv | 66.949 | 66.944 | 0.0042 | 2 |
+| ff -40C 3.3V | vmin | 1.7128 | 1.7127 | 6e-05 | 0.034 |
+| ff -40C 3.3V | vmax | 1.8658 | 1.8658 | 4.6e-06 | 0.037 |
+| ff -40C 3.3V | settle_up_us | 0.386 | 0.38544 | 0.00056 | 0.0077 |
+| ff -40C 3.3V | settle_down_us | 2.1826 | 2.1663 | 0.016 | 0.044 |
+| ff -40C 5.5V | dip_mv | 84.319 | 84.326 | 0.0072 | 2 |
+| ff -40C 5.5V | overshoot_mv | 63.072 | 63.068 | 0.0038 | 2 |
+| ff -40C 5.5V | vmin | 1.7225 | 1.7225 | 7.2e-06 | 0.034 |
+| ff -40C 5.5V | vmax | 1.8659 | 1.8659 | 3.7e-06 | 0.037 |
+| ff -40C 5.5V | settle_up_us | 0.276 | 0.276 | 0 | 0.0055 |
+| ff -40C 5.5V | settle_down_us | 1.6826 | 1.6788 | 0.0038 | 0.034 |
+| ff -40C 2.5V 5mA start | settle_us | 54.115 | 54.121 | 0.0053 | 1.1 |
+| ff -40C 2.5V 5mA start | vout_peak | 1.7981 | 1.7981 | 7.9e-07 | 0.036 |
+| ff -40C 2.5V 5mA start | vout_final | 1.7983 | 1.7983 | 0 | 0.036 |
+| ff -40C 3.3V 0mA start | settle_us | 50.824 | 50.727 | 0.097 | 1 |
+| ff -40C 3.3V 0mA start | vout_peak | 1.7987 | 1.7987 | 1.3e-06 | 0.036 |
+| ff -40C 3.3V 0mA start | vout_final | 1.7981 | 1.7981 | 0 | 0.036 |
+| ff -40C 5.5V 0mA start | settle_us | 44.891 | 44.787 | 0.1 | 0.9 |
+| ff -40C 5.5V 0mA start | vout_peak | 1.8068 | 1.8068 | 1.1e-07 | 0.036 |
+| ff -40C 5.5V 0mA start | vout_final | 1.8066 | 1.8066 | 0 | 0.036 |
 
 ## Temperature read back
 
@@ -153,21 +153,21 @@ Each figure at the bench's step and at half of it (impar.ldo.converge):
 
 | figure | condition: value |
 |---|---|
-| line_mv_per_v | tt 27C 0mA: 3.99<br>tt 27C 5mA: 1.8<br>ss 125C 0mA: 6.11<br>ss 125C 5mA: 1.94<br>ff -40C 0mA: 2.85<br>ff -40C 5mA: 1.6 |
-| gm_db | tt 27C 2.5V 0mA drain: inf<br>tt 27C 2.5V 0mA fb: 15.4<br>tt 27C 2.5V 5mA drain: inf<br>tt 27C 2.5V 5mA fb: 32.2<br>tt 27C 3.3V 0mA drain: inf<br>tt 27C 3.3V 0mA fb: 15.3<br>tt 27C 3.3V 5mA drain: inf<br>tt 27C 3.3V 5mA fb: 32.1<br>tt 27C 5.5V 0mA drain: inf<br>tt 27C 5.5V 0mA fb: 14.7<br>tt 27C 5.5V 5mA drain: inf<br>tt 27C 5.5V 5mA fb: 31.7<br>ss 125C 2.5V 0mA drain: inf<br>ss 125C 2.5V 0mA fb: 15.3<br>ss 125C 2.5V 5mA drain: inf<br>ss 125C 2.5V 5mA fb: 32.6<br>ss 125C 3.3V 0mA drain: inf<br>ss 125C 3.3V 0mA fb: 15.1<br>ss 125C 3.3V 5mA drain: inf<br>ss 125C 3.3V 5mA fb: 32.5<br>ss 125C 5.5V 0mA drain: inf<br>ss 125C 5.5V 0mA fb: 15.1<br>ss 125C 5.5V 5mA drain: inf<br>ss 125C 5.5V 5mA fb: 32.1<br>ff -40C 2.5V 0mA drain: inf<br>ff -40C 2.5V 0mA fb: 15.3<br>ff -40C 2.5V 5mA drain: inf<br>ff -40C 2.5V 5mA fb: 31.8<br>ff -40C 3.3V 0mA drain: inf<br>ff -40C 3.3V 0mA fb: 15.1<br>ff -40C 3.3V 5mA drain: inf<br>ff -40C 3.3V 5mA fb: 31.8<br>ff -40C 5.5V 0mA drain: inf<br>ff -40C 5.5V 0mA fb: 14.2<br>ff -40C 5.5V 5mA drain: inf<br>ff -40C 5.5V 5mA fb: 31.1 |
-| ugf_mhz | tt 27C 2.5V 0mA drain: 1.31<br>tt 27C 2.5V 0mA fb: 0.273<br>tt 27C 2.5V 5mA drain: 19.1<br>tt 27C 2.5V 5mA fb: 0.269<br>tt 27C 3.3V 0mA drain: 1.32<br>tt 27C 3.3V 0mA fb: 0.279<br>tt 27C 3.3V 5mA drain: 20.8<br>tt 27C 3.3V 5mA fb: 0.276<br>tt 27C 5.5V 0mA drain: 1.37<br>tt 27C 5.5V 0mA fb: 0.302<br>tt 27C 5.5V 5mA drain: 22.3<br>tt 27C 5.5V 5mA fb: 0.313<br>ss 125C 2.5V 0mA drain: 1.02<br>ss 125C 2.5V 0mA fb: 0.241<br>ss 125C 2.5V 5mA drain: 16.8<br>ss 125C 2.5V 5mA fb: 0.238<br>ss 125C 3.3V 0mA drain: 1.03<br>ss 125C 3.3V 0mA fb: 0.245<br>ss 125C 3.3V 5mA drain: 18.5<br>ss 125C 3.3V 5mA fb: 0.243<br>ss 125C 5.5V 0mA drain: 1.07<br>ss 125C 5.5V 0mA fb: 0.251<br>ss 125C 5.5V 5mA drain: 20<br>ss 125C 5.5V 5mA fb: 0.27<br>ff -40C 2.5V 0mA drain: 1.55<br>ff -40C 2.5V 0mA fb: 0.308<br>ff -40C 2.5V 5mA drain: 21.3<br>ff -40C 2.5V 5mA fb: 0.304<br>ff -40C 3.3V 0mA drain: 1.57<br>ff -40C 3.3V 0mA fb: 0.315<br>ff -40C 3.3V 5mA drain: 23<br>ff -40C 3.3V 5mA fb: 0.312<br>ff -40C 5.5V 0mA drain: 1.63<br>ff -40C 5.5V 0mA fb: 0.356<br>ff -40C 5.5V 5mA drain: 24.5<br>ff -40C 5.5V 5mA fb: 0.361 |
-| ring_mv | tt 27C 2.5V 0->5mA: 0.114<br>tt 27C 3.3V 0->5mA: 0.062<br>tt 27C 5.5V 0->5mA: 6.96<br>ss 125C 2.5V 0->5mA: 0.248<br>ss 125C 3.3V 0->5mA: 0.159<br>ss 125C 5.5V 0->5mA: 13.3<br>ff -40C 2.5V 0->5mA: 0.0703<br>ff -40C 3.3V 0->5mA: 0.0389<br>ff -40C 5.5V 0->5mA: 3.98 |
-| undershoot_mv | tt 27C 2.5V 5->0mA: 41.9<br>tt 27C 3.3V 5->0mA: 38.8<br>tt 27C 5.5V 5->0mA: 18.5<br>ss 125C 2.5V 5->0mA: 46.3<br>ss 125C 3.3V 5->0mA: 43.2<br>ss 125C 5.5V 5->0mA: 19.4<br>ff -40C 2.5V 5->0mA: 37.5<br>ff -40C 3.3V 5->0mA: 34.7<br>ff -40C 5.5V 5->0mA: 21.4 |
-| dip_fast_mv | tt 27C 2.5V 10ns: 211<br>tt 27C 3.3V 10ns: 208<br>tt 27C 5.5V 10ns: 204<br>ss 125C 2.5V 10ns: 251<br>ss 125C 3.3V 10ns: 248<br>ss 125C 5.5V 10ns: 244<br>ff -40C 2.5V 10ns: 183<br>ff -40C 3.3V 10ns: 180<br>ff -40C 5.5V 10ns: 176 |
-| overshoot_fast_mv | tt 27C 2.5V 10ns: 141<br>tt 27C 3.3V 10ns: 134<br>tt 27C 5.5V 10ns: 126<br>ss 125C 2.5V 10ns: 161<br>ss 125C 3.3V 10ns: 152<br>ss 125C 5.5V 10ns: 143<br>ff -40C 2.5V 10ns: 126<br>ff -40C 3.3V 10ns: 119<br>ff -40C 5.5V 10ns: 112 |
-| iq_3v3_ua | tt 27C 3.3V 0mA: 41.1<br>ss 125C 3.3V 0mA: 47.2<br>ff -40C 3.3V 0mA: 36.1 |
-| iq_bandgap_ua | tt 27C 5.5V: 7.5<br>ss 125C 5.5V: 8.55<br>ff -40C 5.5V: 7 |
-| vref_v | tt 27C 2.5V 0mA: 1.24<br>tt 27C 3.3V 0mA: 1.24<br>tt 27C 5.5V 0mA: 1.24<br>ss 125C 2.5V 0mA: 1.24<br>ss 125C 3.3V 0mA: 1.24<br>ss 125C 5.5V 0mA: 1.23<br>ff -40C 2.5V 0mA: 1.23<br>ff -40C 3.3V 0mA: 1.23<br>ff -40C 5.5V 0mA: 1.23 |
+| line_mv_per_v | tt 27C 0mA: 4.33<br>tt 27C 5mA: 2.14<br>ss 125C 0mA: 7.09<br>ss 125C 5mA: 2.92<br>ff -40C 0mA: 2.88<br>ff -40C 5mA: 1.63 |
+| gm_db | tt 27C 2.5V 0mA drain: inf<br>tt 27C 2.5V 0mA fb: 15.4<br>tt 27C 2.5V 5mA drain: inf<br>tt 27C 2.5V 5mA fb: 32.2<br>tt 27C 3.3V 0mA drain: inf<br>tt 27C 3.3V 0mA fb: 15.3<br>tt 27C 3.3V 5mA drain: inf<br>tt 27C 3.3V 5mA fb: 32.1<br>tt 27C 5.5V 0mA drain: inf<br>tt 27C 5.5V 0mA fb: 14.7<br>tt 27C 5.5V 5mA drain: inf<br>tt 27C 5.5V 5mA fb: 31.7<br>ss 125C 2.5V 0mA drain: inf<br>ss 125C 2.5V 0mA fb: 15.3<br>ss 125C 2.5V 5mA drain: inf<br>ss 125C 2.5V 5mA fb: 32.6<br>ss 125C 3.3V 0mA drain: inf<br>ss 125C 3.3V 0mA fb: 15.1<br>ss 125C 3.3V 5mA drain: inf<br>ss 125C 3.3V 5mA fb: 32.5<br>ss 125C 5.5V 0mA drain: inf<br>ss 125C 5.5V 0mA fb: 15<br>ss 125C 5.5V 5mA drain: inf<br>ss 125C 5.5V 5mA fb: 32.2<br>ff -40C 2.5V 0mA drain: inf<br>ff -40C 2.5V 0mA fb: 15.2<br>ff -40C 2.5V 5mA drain: inf<br>ff -40C 2.5V 5mA fb: 31.8<br>ff -40C 3.3V 0mA drain: inf<br>ff -40C 3.3V 0mA fb: 15<br>ff -40C 3.3V 5mA drain: inf<br>ff -40C 3.3V 5mA fb: 31.8<br>ff -40C 5.5V 0mA drain: inf<br>ff -40C 5.5V 0mA fb: 14.1<br>ff -40C 5.5V 5mA drain: inf<br>ff -40C 5.5V 5mA fb: 31.2 |
+| ugf_mhz | tt 27C 2.5V 0mA drain: 1.31<br>tt 27C 2.5V 0mA fb: 0.273<br>tt 27C 2.5V 5mA drain: 19.1<br>tt 27C 2.5V 5mA fb: 0.269<br>tt 27C 3.3V 0mA drain: 1.32<br>tt 27C 3.3V 0mA fb: 0.278<br>tt 27C 3.3V 5mA drain: 20.8<br>tt 27C 3.3V 5mA fb: 0.275<br>tt 27C 5.5V 0mA drain: 1.37<br>tt 27C 5.5V 0mA fb: 0.303<br>tt 27C 5.5V 5mA drain: 22.3<br>tt 27C 5.5V 5mA fb: 0.313<br>ss 125C 2.5V 0mA drain: 1.03<br>ss 125C 2.5V 0mA fb: 0.242<br>ss 125C 2.5V 5mA drain: 16.8<br>ss 125C 2.5V 5mA fb: 0.239<br>ss 125C 3.3V 0mA drain: 1.03<br>ss 125C 3.3V 0mA fb: 0.247<br>ss 125C 3.3V 5mA drain: 18.5<br>ss 125C 3.3V 5mA fb: 0.245<br>ss 125C 5.5V 0mA drain: 1.07<br>ss 125C 5.5V 0mA fb: 0.254<br>ss 125C 5.5V 5mA drain: 20.1<br>ss 125C 5.5V 5mA fb: 0.273<br>ff -40C 2.5V 0mA drain: 1.56<br>ff -40C 2.5V 0mA fb: 0.312<br>ff -40C 2.5V 5mA drain: 21.5<br>ff -40C 2.5V 5mA fb: 0.308<br>ff -40C 3.3V 0mA drain: 1.58<br>ff -40C 3.3V 0mA fb: 0.319<br>ff -40C 3.3V 5mA drain: 23.2<br>ff -40C 3.3V 5mA fb: 0.316<br>ff -40C 5.5V 0mA drain: 1.64<br>ff -40C 5.5V 0mA fb: 0.361<br>ff -40C 5.5V 5mA drain: 24.7<br>ff -40C 5.5V 5mA fb: 0.366 |
+| ring_mv | tt 27C 2.5V 0->5mA: 0.116<br>tt 27C 3.3V 0->5mA: 0.0635<br>tt 27C 5.5V 0->5mA: 6.96<br>ss 125C 2.5V 0->5mA: 0.251<br>ss 125C 3.3V 0->5mA: 0.161<br>ss 125C 5.5V 0->5mA: 13.2<br>ff -40C 2.5V 0->5mA: 0.0723<br>ff -40C 3.3V 0->5mA: 0.0405<br>ff -40C 5.5V 0->5mA: 3.98 |
+| undershoot_mv | tt 27C 2.5V 5->0mA: 41.9<br>tt 27C 3.3V 5->0mA: 38.8<br>tt 27C 5.5V 5->0mA: 18.5<br>ss 125C 2.5V 5->0mA: 46.3<br>ss 125C 3.3V 5->0mA: 43.2<br>ss 125C 5.5V 5->0mA: 19.4<br>ff -40C 2.5V 5->0mA: 37.5<br>ff -40C 3.3V 5->0mA: 34.8<br>ff -40C 5.5V 5->0mA: 21.3 |
+| dip_fast_mv | tt 27C 2.5V 10ns: 211<br>tt 27C 3.3V 10ns: 208<br>tt 27C 5.5V 10ns: 204<br>ss 125C 2.5V 10ns: 250<br>ss 125C 3.3V 10ns: 247<br>ss 125C 5.5V 10ns: 243<br>ff -40C 2.5V 10ns: 182<br>ff -40C 3.3V 10ns: 180<br>ff -40C 5.5V 10ns: 176 |
+| overshoot_fast_mv | tt 27C 2.5V 10ns: 142<br>tt 27C 3.3V 10ns: 134<br>tt 27C 5.5V 10ns: 126<br>ss 125C 2.5V 10ns: 161<br>ss 125C 3.3V 10ns: 152<br>ss 125C 5.5V 10ns: 142<br>ff -40C 2.5V 10ns: 125<br>ff -40C 3.3V 10ns: 119<br>ff -40C 5.5V 10ns: 112 |
+| iq_3v3_ua | tt 27C 3.3V 0mA: 41.4<br>ss 125C 3.3V 0mA: 47.7<br>ff -40C 3.3V 0mA: 37.2 |
+| iq_bandgap_ua | tt 27C 5.5V: 9.35<br>ss 125C 5.5V: 9.55<br>ff -40C 5.5V: 9.52 |
+| vref_v | tt 27C 2.5V 0mA: 1.24<br>tt 27C 3.3V 0mA: 1.24<br>tt 27C 5.5V 0mA: 1.24<br>ss 125C 2.5V 0mA: 1.24<br>ss 125C 3.3V 0mA: 1.24<br>ss 125C 5.5V 0mA: 1.24<br>ff -40C 2.5V 0mA: 1.24<br>ff -40C 3.3V 0mA: 1.24<br>ff -40C 5.5V 0mA: 1.24 |
 | gain_vv | tt 27C 2.5V 0mA: 1.45<br>tt 27C 3.3V 0mA: 1.45<br>tt 27C 5.5V 0mA: 1.46<br>ss 125C 2.5V 0mA: 1.45<br>ss 125C 3.3V 0mA: 1.45<br>ss 125C 5.5V 0mA: 1.47<br>ff -40C 2.5V 0mA: 1.45<br>ff -40C 3.3V 0mA: 1.45<br>ff -40C 5.5V 0mA: 1.46 |
 | start_pass_peak_v | tt 27C 2.5V 5mA: 2.5<br>tt 27C 3.3V 0mA: 3.29<br>tt 27C 5.5V 0mA: 5.46<br>ss 125C 2.5V 5mA: 2.5<br>ss 125C 3.3V 0mA: 3.27<br>ss 125C 5.5V 0mA: 5.44<br>ff -40C 2.5V 5mA: 2.5<br>ff -40C 3.3V 0mA: 3.29<br>ff -40C 5.5V 0mA: 5.47 |
 | mc_vout_mean_v | mc_mm 27C 3.3V 0mA n=40: 1.8 |
-| mc_vout_sigma_pct | mc_mm 27C 3.3V 0mA n=40: 0.568 |
-| ramp_agree_mv | tt 27C 0mA: 1.04<br>tt 27C 5mA: 1.05<br>ss 125C 0mA: 1.24<br>ss 125C 5mA: 1.24<br>ff -40C 0mA: 0.932<br>ff -40C 5mA: 0.934 |
+| mc_vout_sigma_pct | mc_mm 27C 3.3V 0mA n=40: 0.594 |
+| ramp_agree_mv | tt 27C 0mA: 0.742<br>tt 27C 5mA: 0.745<br>ss 125C 0mA: 0.925<br>ss 125C 5mA: 0.932<br>ff -40C 0mA: 0.65<br>ff -40C 5mA: 0.655 |
 
 ## Hand analysis beside simulation
 
@@ -175,9 +175,9 @@ Kit data from `impar.ldo_hand` (pass device in dropout and at 3.3/5.5 V, input d
 
 | corner | W for 5 mA in dropout (have) | dX 0->5 mA | gm_p 0 / 5 mA | gm1 | gm cascode | UGF fb hand / sim | PM fb / drain sim, 0 mA | CC pole hand | local UGF 5 mA hand | PSRR LDO alone hand / combined sim (5.5 V, 0 mA) | dip: charge-sharing hand / sim (3.3 V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 27C | 508 um (600) | 493 mV | 0.29 / 22.8 mS | 40 uS | 190 uS | 0.26 / 0.279 MHz | 74.1 / 51.5 deg | 1.86 MHz | 441 MHz | 52 / 35.9 dB | 92 / 104 mV |
-| ss 125C | 558 um (600) | 600 mV | 0.22 / 19.0 mS | 35 uS | 164 uS | 0.22 / 0.245 MHz | 72.4 / 53 deg | 1.61 MHz | 369 MHz | 53 / 32.2 dB | 112 / 132 mV |
-| ff -40C | 450 um (600) | 417 mV | 0.36 / 27.1 mS | 47 uS | 223 uS | 0.30 / 0.315 MHz | 74.7 / 49.8 deg | 2.19 MHz | 524 MHz | 51 / 39.2 dB | 78 / 86.6 mV |
+| tt 27C | 508 um (600) | 493 mV | 0.29 / 22.8 mS | 40 uS | 190 uS | 0.26 / 0.278 MHz | 74.1 / 51.5 deg | 1.86 MHz | 441 MHz | 52 / 34.5 dB | 92 / 104 mV |
+| ss 125C | 558 um (600) | 600 mV | 0.22 / 19.0 mS | 35 uS | 164 uS | 0.22 / 0.247 MHz | 72.4 / 53 deg | 1.61 MHz | 369 MHz | 53 / 30.3 dB | 112 / 132 mV |
+| ff -40C | 450 um (600) | 417 mV | 0.36 / 27.1 mS | 47 uS | 223 uS | 0.30 / 0.319 MHz | 74.6 / 49.8 deg | 2.19 MHz | 524 MHz | 51 / 38.1 dB | 78 / 86.1 mV |
 
 ### Divider: VOUT = VREF (1 + R1/R2)
 
@@ -197,15 +197,15 @@ Simulated (the bandgap feeding the LDO, power-up bench, 0 mA):
 
 | condition | VREF (V) | VOUT (V) | VOUT / VREF | against 1 + n1/n2 |
 |---|---|---|---|---|
-| tt 27C 2.5V 0mA | 1.2378 | 1.7999 | 1.4540 | -0.035 % |
-| tt 27C 3.3V 0mA | 1.2381 | 1.8009 | 1.4546 | +0.001 % |
-| tt 27C 5.5V 0mA | 1.2374 | 1.8120 | 1.4643 | +0.673 % |
-| ss 125C 2.5V 0mA | 1.2351 | 1.7964 | 1.4544 | -0.010 % |
-| ss 125C 3.3V 0mA | 1.2354 | 1.7973 | 1.4548 | +0.020 % |
-| ss 125C 5.5V 0mA | 1.2335 | 1.8145 | 1.4711 | +1.135 % |
-| ff -40C 2.5V 0mA | 1.2319 | 1.7908 | 1.4536 | -0.064 % |
-| ff -40C 3.3V 0mA | 1.2323 | 1.7921 | 1.4543 | -0.017 % |
-| ff -40C 5.5V 0mA | 1.2322 | 1.8000 | 1.4608 | +0.431 % |
+| tt 27C 2.5V 0mA | 1.2373 | 1.7989 | 1.4539 | -0.043 % |
+| tt 27C 3.3V 0mA | 1.2375 | 1.8000 | 1.4546 | +0.001 % |
+| tt 27C 5.5V 0mA | 1.2380 | 1.8124 | 1.4640 | +0.647 % |
+| ss 125C 2.5V 0mA | 1.2381 | 1.8006 | 1.4543 | -0.014 % |
+| ss 125C 3.3V 0mA | 1.2383 | 1.8015 | 1.4548 | +0.016 % |
+| ss 125C 5.5V 0mA | 1.2385 | 1.8219 | 1.4711 | +1.135 % |
+| ff -40C 2.5V 0mA | 1.2363 | 1.7972 | 1.4537 | -0.059 % |
+| ff -40C 3.3V 0mA | 1.2365 | 1.7981 | 1.4542 | -0.021 % |
+| ff -40C 5.5V 0mA | 1.2367 | 1.8066 | 1.4608 | +0.433 % |
 
 ### Bias current from VREF
 
@@ -227,7 +227,7 @@ Tian double injection (tests/cases/ldo_probe.ctl) on the ideal two-pole loop of 
 
 ## Monte Carlo
 
-40 fixed seeds (mc_mm: process and mismatch, bandgap included), 27 C, VIN 3.3 V, 0 mA: VOUT mean 1.8032 V, sigma 10.24 mV (0.568 %); the LDO's own gain VOUT/VREF varies by 0.104 % (1 sigma).
+40 fixed seeds (mc_mm: process and mismatch, bandgap included), 27 C, VIN 3.3 V, 0 mA: VOUT mean 1.8033 V, sigma 10.71 mV (0.594 %); the LDO's own gain VOUT/VREF varies by 0.113 % (1 sigma).
 
 ## Plots
 
