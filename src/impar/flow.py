@@ -160,7 +160,9 @@ def mc_figures(dut: str, mc: int, which=("sigma", "yield"), progress: bool = Tru
     seeds = range(MC_SEEDS_START, MC_SEEDS_START + mc)
     tag = f"bgmc_{dut.replace(':', '_')}"
     if "sigma" in which:
-        if dut in OP_SIGMA_DUTS or dut.startswith("fault:"):
+        # by operating point only where proven equal to the transient (docs/bench-runner.md): on v3
+        # the planted fault pair_small differs by 0.06 mV at one seed (> 0.05 mV), so faults power up
+        if dut in OP_SIGMA_DUTS:
             from .benchrunner import monte_carlo_op
 
             data = monte_carlo_op(seeds, vdd=3.3, temp=27, dut=dut, tag=tag, progress=progress)

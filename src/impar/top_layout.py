@@ -437,7 +437,7 @@ def trim_vref(dut: Path, codes=TRIM_CODES, corner: str = "tt", temp: float = 27,
 def trim_verdicts(v: dict[int, float], cond: tuple = ("tt", 27)) -> tuple[list, int]:
     """From VREF at the codes run through the macro's pins at `cond` (corner, temp): the
     range rows of spec/bandgap.csv (trim_down_pct, trim_up_pct; their condition is tt 27 C,
-    3.3 V, so elsewhere none: the step is PTAT and the range smaller cold), and the number of
+    3.3 V, so elsewhere none; the step is a fraction of VREF since v3), and the number of
     steps between the codes (in code order) that do not raise VREF (trim_monotonic: every
     corner)."""
     from . import spec
@@ -757,8 +757,8 @@ def report(conds=CONDS_CORNERS, faults: bool = True) -> Path:
           f"VDD 3.3 V ramped in 10 us, read at {TRIM_READ * 1e6:g} us (settled: within 1 mV of {TRIM_EARLY * 1e6:g} us), "
           "the LDO unloaded (impar.top_layout.trim_vref).  Held to the range rows of spec/bandgap.csv (trim_down_pct "
           f"<= {bgrows['trim_down_pct'].active_max:g} %, trim_up_pct >= {bgrows['trim_up_pct'].active_min:g} %) at their "
-          "condition, tt 27 C, and to monotonic (trim_monotonic) at every corner; the step is PTAT, so the range is "
-          "smaller cold.", "",
+          "condition, tt 27 C, and to monotonic (trim_monotonic) at every corner; the step is a fraction of VREF (v3: the trim scales the divider Rc), so the range is "
+          "the same at every temperature.", "",
           "| corner | " + " | ".join(f"code {c:+d} sch / ext (V)" for c in TRIM_CODES)
           + " | down sch / ext (%) | up sch / ext (%) | rows, ext |",
           "|---|" + "---|" * (len(TRIM_CODES) + 3)]

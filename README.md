@@ -126,25 +126,25 @@ _bandgap, CI corners, measured 2026-12-17_
 
 | parameter | brief | active | worst measured | status |
 |---|---|---|---|---|
-| Output voltage | = 1.2 | 1.17 .. 1.25 | 1.238 V | PASS |
+| Output voltage | = 1.2 | 1.17 .. 1.25 | 1.239 V | PASS |
 | Nominal output voltage (centre of the yield window) | (added) | 1.228 .. 1.248 | 1.238 V | PASS |
-| Lowest supply with VREF within 1 % of its 3.3-V value | <= 2.5 | <= 2.5 | 1.818 V | PASS |
-| Output voltage at the top of the supply range | 1.17 .. 1.25 | 1.17 .. 1.25 | 1.238 V | PASS |
-| Quiescent current | <= 20 | <= 20 | 8.547 uA | PASS |
-| Temperature coefficient, box method | <= 50 | <= 50 | 25.69 ppm/C | PASS |
-| Line regulation | <= 2 | <= 2 | 0.5778 mV/V | PASS |
-| Power-supply rejection at 1 kHz | >= 40 | >= 40 | 47.31 dB | PASS |
-| Phase margin of the block's own loop (loop-gain probe at the mirror gate pg) | (added) | >= 60 | 73.29 deg | PASS |
-| Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | (added) | >= 10 | 16.71 dB | PASS |
-| VREF peak-to-peak at the end of every start-up transient | (added) | <= 1 | 0.02632 mV | PASS |
-| Start-up time to within 1 % of the settled VREF | <= 100 | <= 100 | 20.16 us | PASS |
-| Monte Carlo 1-sigma of VREF before trim | <= 1 | <= 1 | 0.5243 % | PASS |
+| Lowest supply with VREF within 1 % of its 3.3-V value | <= 2.5 | <= 2.5 | 1.972 V | PASS |
+| Output voltage at the top of the supply range | 1.17 .. 1.25 | 1.17 .. 1.25 | 1.239 V | PASS |
+| Quiescent current | <= 20 | <= 20 | 9.552 uA | PASS |
+| Temperature coefficient, box method | <= 50 | <= 50 | 5.236 ppm/C | PASS |
+| Line regulation | <= 2 | <= 2 | 0.1383 mV/V | PASS |
+| Power-supply rejection at 1 kHz | >= 40 | >= 40 | 62.4 dB | PASS |
+| Phase margin of the block's own loop (loop-gain probe at the mirror gate pg) | (added) | >= 60 | 64.61 deg | PASS |
+| Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | (added) | >= 10 | 14.24 dB | PASS |
+| VREF peak-to-peak at the end of every start-up transient | (added) | <= 1 | 0.03306 mV | PASS |
+| Start-up time to within 1 % of the settled VREF | <= 100 | <= 100 | 28.93 us | PASS |
+| Monte Carlo 1-sigma of VREF before trim | <= 1 | <= 1 | 0.5428 % | PASS |
 | Low-voltage yield (start-up and VREF within +-3 % of nominal) | >= 95 | >= 95 | 100 % | PASS |
-| Trim step (LSB) between neighbouring codes | (added) | 0.44 .. 0.52 | 0.4636 % | PASS |
-| Trim range down (code 100 against 000) | (added) | <= -1.45 | -1.892 % | PASS |
-| Trim range up (code 011 against 000) | (added) | >= 1.11 | 1.41 % | PASS |
+| Trim step (LSB) between neighbouring codes | (added) | 0.44 .. 0.52 | 0.4509 % | PASS |
+| Trim range down (code 100 against 000) | (added) | <= -1.45 | -1.964 % | PASS |
+| Trim range up (code 011 against 000) | (added) | >= 1.11 | 1.379 % | PASS |
 | Trim steps that do not raise VREF (codes -4..+3 in order) | (added) | <= 0 | 0 count | PASS |
-| Monte Carlo 1-sigma of VREF after trim | (added) | <= 0.15 | 0.1388 % | PASS |
+| Monte Carlo 1-sigma of VREF after trim | (added) | <= 0.15 | 0.1248 % | PASS |
 | Samples within +-0.5 % of the nominal after trim | (added) | >= 99 | 100 % | PASS |
 <!-- /status:bandgap -->
 
