@@ -130,31 +130,31 @@ def readback():
 
 def test_temp_bench_applies_each_temperature_after_reset(readback):
     """bandgap_temp.spice: reset at each supply, temperature set at each point; the
-    supply current (about PTAT) at -40 and 125 C differs from 27 C at both supplies
-    (the second supply is after a reset)."""
+    bench's thermometer (a diode at 1 uA; v3's supply current hardly moves with temperature)
+    at -40 and 125 C differs from 27 C at both supplies (the second supply is after a reset)."""
     r = readback["temp"][None]
     for v in (2.5, 5.5):
-        idd = {int(x["temp"]): x["idd"] for x in r.records if x.get("vdd") == v}
-        print(f"temp bench {v} V: idd " + ", ".join(f"{t} C {i * 1e6:.3f} uA" for t, i in idd.items()))
-        _differs(idd, f"bandgap_temp {v} V idd")
+        vth = {int(x["temp"]): x["vth"] for x in r.records if x.get("vdd") == v}
+        print(f"temp bench {v} V: thermometer " + ", ".join(f"{t} C {i:.4f} V" for t, i in vth.items()))
+        _differs(vth, f"bandgap_temp {v} V thermometer")
 
 
 @pytest.mark.parametrize("bench", ["settle", "start"])
 def test_supply_loop_benches_apply_the_temperature(readback, bench):
     """Benches that loop over the supply with reset: each supply's settled supply
-    current at -40 and 125 C differs from 27 C."""
+    thermometer (a diode at 1 uA) at -40 and 125 C differs from 27 C."""
     for v in (2.5, 5.5):
-        idd = {t: next(x["idd"] for x in r.records if x.get("vdd") == v) for t, r in readback[bench].items()}
-        print(f"bandgap_{bench} {v} V: idd " + ", ".join(f"{t} C {i * 1e6:.3f} uA" for t, i in idd.items()))
-        _differs(idd, f"bandgap_{bench} {v} V idd")
+        vth = {t: next(x["vth"] for x in r.records if x.get("vdd") == v) for t, r in readback[bench].items()}
+        print(f"bandgap_{bench} {v} V: thermometer " + ", ".join(f"{t} C {i:.4f} V" for t, i in vth.items()))
+        _differs(vth, f"bandgap_{bench} {v} V thermometer")
 
 
 def test_mc_loop_applies_the_temperature(readback):
     """bandgap_mc.spice: setseed + reset + option temp per sample."""
     for seed in (1, 2):
-        idd = {t: next(x["idd"] for x in r.records if x.get("seed") == seed) for t, r in readback["mc"].items()}
-        print(f"MC seed {seed}: idd " + ", ".join(f"{t} C {i * 1e6:.3f} uA" for t, i in idd.items()))
-        _differs(idd, f"bandgap_mc seed {seed} idd")
+        vth = {t: next(x["vth"] for x in r.records if x.get("seed") == seed) for t, r in readback["mc"].items()}
+        print(f"MC seed {seed}: thermometer " + ", ".join(f"{t} C {i:.4f} V" for t, i in vth.items()))
+        _differs(vth, f"bandgap_mc seed {seed} thermometer")
 
 
 def _parallel(fn, args):
@@ -170,7 +170,8 @@ def test_dose_points_apply_the_temperature():
     pts = _parallel(lambda t: dose.run_points([{}], temp=t, tag=f"aud_dose_{t}".replace("-", "m")), READ_TEMPS)
     vals = {t: p[0].values["vref"] for t, p in zip(READ_TEMPS, pts)}
     print("dose VREF: " + ", ".join(f"{t} C {v:.6f} V" for t, v in vals.items()))
-    _differs(vals, "dose_bg VREF", rel=1e-4)
+    # v3's VREF moves about 1 mV over -40..125 C: 25 uV (2e-5) is still 25 times the print resolution
+    _differs(vals, "dose_bg VREF", rel=2e-5)
 
 
 # ------------------------------------------------------------------ halving the step

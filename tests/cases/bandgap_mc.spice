@@ -10,6 +10,11 @@
 VDD vdd 0 pwl(0 0 10u {vfin})
 * TRIM[2:0] on VSS: code 000, the untrimmed centre (issue 14)
 XDUT vdd 0 vref 0 0 0 bandgap
+* thermometer of the bench audit (tests/test_bench_audit.py): a bench diode at 1 uA, whose voltage
+* shows the temperature each analysis ran at (v3's VREF and supply current hardly move with it)
+Ith 0 nth 1u
+Dth nth 0 dtherm
+.model dtherm D
 .control
 * uic: start from all nodes at 0 V with VDD = 0, as at power-up, and skip the
 * initial operating point (seen to iterate without end at ss -25 C).
@@ -23,7 +28,8 @@ while s <= {SEED1}
   * 4 us before the end, by time (a point count would follow the step)
   meas tran vmid find v(vref) at={TEARLY}
   let idd = i(VDD)[length(time)-1]
-  echo "@r seed=$&s vref=$&vend vref_prev=$&vmid idd=$&idd"
+  let vth = v(nth)[length(time)-1]
+  echo "@r seed=$&s vref=$&vend vref_prev=$&vmid idd=$&idd vth=$&vth"
   let s = s + 1
 end
 .endc

@@ -9,6 +9,11 @@
 VDD vdd 0 pwl(0 0 10u {vfin})
 * TRIM[2:0] on VSS: code 000, the untrimmed centre (issue 14)
 XDUT vdd 0 vref 0 0 0 bandgap
+* thermometer of the bench audit (tests/test_bench_audit.py): a bench diode at 1 uA, whose voltage
+* shows the temperature each analysis ran at (v3's VREF and supply current hardly move with it)
+Ith 0 nth 1u
+Dth nth 0 dtherm
+.model dtherm D
 .control
 set filetype=ascii
 foreach v {VDDS}
@@ -20,7 +25,8 @@ foreach v {VDDS}
   write {WORK}/{TAG}_settle_$v
   let vr = v(vref)[length(time)-1]
   let idd = i(VDD)[length(time)-1]
-  echo "@r vdd=$v vref_settled=$&vr idd=$&idd"
+  let vth = v(nth)[length(time)-1]
+  echo "@r vdd=$v vref_settled=$&vr idd=$&idd vth=$&vth"
 end
 .endc
 .end

@@ -12,6 +12,11 @@
 VDD vdd 0 pwl(0 0 10u {vfin})
 * TRIM[2:0] on VSS: code 000, the untrimmed centre (issue 14)
 XDUT vdd 0 vref 0 0 0 bandgap
+* thermometer of the bench audit (tests/test_bench_audit.py): a bench diode at 1 uA, whose voltage
+* shows the temperature each analysis ran at (v3's VREF and supply current hardly move with it)
+Ith 0 nth 1u
+Dth nth 0 dtherm
+.model dtherm D
 .control
 * uic: start from all nodes at 0 V with VDD = 0, as at power-up, and skip the
 * initial operating point (seen to iterate without end at ss -25 C).
@@ -27,7 +32,8 @@ foreach v {VDDS}
     meas tran vr50 find v(vref) at=50u
     * the supply current (about PTAT) shows the temperature really applied
     meas tran idd find i(VDD) at=59u
-    echo "@r vdd=$v temp=$t vref=$&vr59 vref_early=$&vr50 idd=$&idd"
+    meas tran vth find v(nth) at=59u
+    echo "@r vdd=$v temp=$t vref=$&vr59 vref_early=$&vr50 idd=$&idd vth=$&vth"
   end
 end
 .endc
