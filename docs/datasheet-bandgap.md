@@ -32,16 +32,16 @@ Brief = the figure the brief asked for; active = the limit held (spec/bandgap.cs
 | Line regulation | mV/V | <= 2 | <= 2 | 0.1383 | 1.862 | PASS | 0.14 | PASS |
 | Power-supply rejection at 1 kHz | dB | >= 40 | >= 40 | 62.4 | 22.4 | PASS | 60.45 | PASS |
 | Phase margin of the block's own loop (loop-gain probe at the mirror gate pg) | deg | (added) | >= 60 | 64.61 | 4.615 | PASS | 64.76 | PASS |
-| Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | dB | (added) | >= 10 | 14.24 | 4.242 | PASS | 14.39 | PASS |
+| Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | dB | (added) | >= 10 | 14.24 | 4.242 | PASS | 14.4 | PASS |
 | VREF peak-to-peak at the end of every start-up transient | mV | (added) | <= 1 | 0.03306 | 0.9669 | PASS | 0.03593 | PASS |
 | Start-up time to within 1 % of the settled VREF | us | <= 100 | <= 100 | 28.93 | 71.07 | PASS | 30.61 | PASS |
-| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | 0.5428 | 0.4572 | PASS | 0.5771 | PASS |
+| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | 0.5428 | 0.4572 | PASS | 0.577 | PASS |
 | Low-voltage yield (start-up and VREF within +-3 % of nominal) | % | >= 95 | >= 95 | 100 | 5 | PASS | 100 | PASS |
-| Trim step (LSB) between neighbouring codes | % | (added) | 0.44 .. 0.52 | 0.4509 | 0.01091 | PASS | 0.4482 | PASS |
-| Trim range down (code 100 against 000) | % | (added) | <= -1.45 | -1.964 | 0.5144 | PASS | -1.96 | PASS |
+| Trim step (LSB) between neighbouring codes | % | (added) | 0.44 .. 0.52 | 0.4509 | 0.01091 | PASS | 0.449 | PASS |
+| Trim range down (code 100 against 000) | % | (added) | <= -1.45 | -1.964 | 0.5144 | PASS | -1.961 | PASS |
 | Trim range up (code 011 against 000) | % | (added) | >= 1.11 | 1.379 | 0.2694 | PASS | 1.375 | PASS |
 | Trim steps that do not raise VREF (codes -4..+3 in order) | count | (added) | <= 0 | 0 | 0 | PASS | 0 | PASS |
-| Monte Carlo 1-sigma of VREF after trim | % | (added) | <= 0.15 | 0.1248 | 0.02522 | PASS | 0.1324 | PASS |
+| Monte Carlo 1-sigma of VREF after trim | % | (added) | <= 0.15 | 0.1248 | 0.02522 | PASS | 0.1323 | PASS |
 | Samples within +-0.5 % of the nominal after trim | % | (added) | >= 99 | 100 | 1 | PASS | 100 | PASS |
 
 ### Measured at each condition (pre-layout)
@@ -73,25 +73,25 @@ Brief = the figure the brief asked for; active = the limit held (spec/bandgap.cs
 
 | parameter | unit | brief | active | measured (condition: value) | worst margin | status |
 |---|---|---|---|---|---|---|
-| Output voltage | V | = 1.2 | 1.17 .. 1.25 | tt 27C 2.5V: 1.234<br>tt 27C 3.3V: 1.234<br>tt 27C 5.5V: 1.234<br>ss 125C 2.5V: 1.234<br>ss 125C 3.3V: 1.234<br>ss 125C 5.5V: 1.234<br>ff -40C 2.5V: 1.234<br>ff -40C 3.3V: 1.234<br>ff -40C 5.5V: 1.234 | 0.01585 | **PASS** |
-| Nominal output voltage (centre of the yield window) | V | (added) | 1.228 .. 1.248 | tt 27C 3.3V: 1.234 | 0.005936 | **PASS** |
+| Output voltage | V | = 1.2 | 1.17 .. 1.25 | tt 27C 2.5V: 1.234<br>tt 27C 3.3V: 1.234<br>tt 27C 5.5V: 1.234<br>ss 125C 2.5V: 1.234<br>ss 125C 3.3V: 1.234<br>ss 125C 5.5V: 1.234<br>ff -40C 2.5V: 1.234<br>ff -40C 3.3V: 1.234<br>ff -40C 5.5V: 1.234 | 0.01586 | **PASS** |
+| Nominal output voltage (centre of the yield window) | V | (added) | 1.228 .. 1.248 | tt 27C 3.3V: 1.234 | 0.005924 | **PASS** |
 | Lowest supply with VREF within 1 % of its 3.3-V value | V | <= 2.5 | <= 2.5 | tt 27C: 1.8<br>ss 125C: 1.8<br>ff -40C: 1.976 | 0.524 | **PASS** |
-| Output voltage at the top of the supply range | V | 1.17 .. 1.25 | 1.17 .. 1.25 | tt 27C 5.5V: 1.234<br>ss 125C 5.5V: 1.234<br>ff -40C 5.5V: 1.234 | 0.01585 | **PASS** |
+| Output voltage at the top of the supply range | V | 1.17 .. 1.25 | 1.17 .. 1.25 | tt 27C 5.5V: 1.234<br>ss 125C 5.5V: 1.234<br>ff -40C 5.5V: 1.234 | 0.01586 | **PASS** |
 | Quiescent current | uA | <= 20 | <= 20 | tt 27C 5.5V: 9.293<br>ss 125C 5.5V: 9.488<br>ff -40C 5.5V: 9.472 | 10.51 | **PASS** |
-| Temperature coefficient, box method | ppm/C | <= 50 | <= 50 | tt 2.5V: 9.726<br>tt 3.3V: 9.725<br>tt 5.5V: 9.036<br>ss 2.5V: 9.278<br>ss 3.3V: 9.179<br>ss 5.5V: 8.638<br>ff 2.5V: 10.47<br>ff 3.3V: 10.17<br>ff 5.5V: 9.534 | 39.53 | **PASS** |
+| Temperature coefficient, box method | ppm/C | <= 50 | <= 50 | tt 2.5V: 9.726<br>tt 3.3V: 9.775<br>tt 5.5V: 9.036<br>ss 2.5V: 9.278<br>ss 3.3V: 9.179<br>ss 5.5V: 8.638<br>ff 2.5V: 10.47<br>ff 3.3V: 10.12<br>ff 5.5V: 9.534 | 39.53 | **PASS** |
 | Line regulation | mV/V | <= 2 | <= 2 | tt 27C: 0.0964<br>ss 125C: 0.14<br>ff -40C: 0.07299 | 1.86 | **PASS** |
 | Power-supply rejection at 1 kHz | dB | >= 40 | >= 40 | tt 27C 2.5V: 68.83<br>tt 27C 5.5V: 64.76<br>ss 125C 2.5V: 66.1<br>ss 125C 5.5V: 60.45<br>ff -40C 2.5V: 71.46<br>ff -40C 5.5V: 68.63 | 20.45 | **PASS** |
 | Phase margin of the block's own loop (loop-gain probe at the mirror gate pg) | deg | (added) | >= 60 | tt 27C 2.5V (UGF 41.1 kHz, DC 48.0 dB): 71.19<br>tt 27C 5.5V (UGF 43.4 kHz, DC 48.1 dB): 71.07<br>ss 125C 2.5V (UGF 26.2 kHz, DC 44.9 dB): 75.21<br>ss 125C 5.5V (UGF 27.5 kHz, DC 45.0 dB): 75.09<br>ff -40C 2.5V (UGF 64.8 kHz, DC 50.9 dB): 65<br>ff -40C 5.5V (UGF 69.1 kHz, DC 51.0 dB): 64.76 | 4.756 | **PASS** |
-| Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | dB | (added) | >= 10 | tt 27C 2.5V: 17.84<br>tt 27C 5.5V: 17.43<br>ss 125C 2.5V: 19.94<br>ss 125C 5.5V: 19.63<br>ff -40C 2.5V: 14.89<br>ff -40C 5.5V: 14.39 | 4.395 | **PASS** |
-| VREF peak-to-peak at the end of every start-up transient | mV | (added) | <= 1 | tt 27C 2.5V 10us-ramp: 0.03014<br>tt 27C 5.5V 10us-ramp: 9.000e-05<br>tt 27C 2.5V 1ms-ramp: 8.000e-04<br>tt 27C 5.5V 1ms-ramp: 3.900e-04<br>ss 125C 2.5V 10us-ramp: 0.00812<br>ss 125C 5.5V 10us-ramp: 8.200e-04<br>ss 125C 2.5V 1ms-ramp: 8.000e-05<br>ss 125C 5.5V 1ms-ramp: 5.500e-04<br>ff -40C 2.5V 10us-ramp: 0.03593<br>ff -40C 5.5V 10us-ramp: 5.000e-05<br>ff -40C 2.5V 1ms-ramp: 0.00709<br>ff -40C 5.5V 1ms-ramp: 3.500e-04 | 0.9641 | **PASS** |
+| Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | dB | (added) | >= 10 | tt 27C 2.5V: 17.84<br>tt 27C 5.5V: 17.43<br>ss 125C 2.5V: 19.94<br>ss 125C 5.5V: 19.63<br>ff -40C 2.5V: 14.9<br>ff -40C 5.5V: 14.4 | 4.395 | **PASS** |
+| VREF peak-to-peak at the end of every start-up transient | mV | (added) | <= 1 | tt 27C 2.5V 10us-ramp: 0.03015<br>tt 27C 5.5V 10us-ramp: 9.000e-05<br>tt 27C 2.5V 1ms-ramp: 8.000e-04<br>tt 27C 5.5V 1ms-ramp: 3.900e-04<br>ss 125C 2.5V 10us-ramp: 0.00812<br>ss 125C 5.5V 10us-ramp: 8.100e-04<br>ss 125C 2.5V 1ms-ramp: 9.000e-05<br>ss 125C 5.5V 1ms-ramp: 5.500e-04<br>ff -40C 2.5V 10us-ramp: 0.03593<br>ff -40C 5.5V 10us-ramp: 4.000e-05<br>ff -40C 2.5V 1ms-ramp: 0.00708<br>ff -40C 5.5V 1ms-ramp: 3.400e-04 | 0.9641 | **PASS** |
 | Start-up time to within 1 % of the settled VREF | us | <= 100 | <= 100 | tt 27C 2.5V: 25.21<br>tt 27C 2.5V 1ms-ramp started: 0<br>tt 27C 5.5V: 15.68<br>tt 27C 5.5V 1ms-ramp started: 0<br>ss 125C 2.5V: 30.61<br>ss 125C 2.5V 1ms-ramp started: 0<br>ss 125C 5.5V: 21.92<br>ss 125C 5.5V 1ms-ramp started: 0<br>ff -40C 2.5V: 21.89<br>ff -40C 2.5V 1ms-ramp started: 0<br>ff -40C 5.5V: 11.73<br>ff -40C 5.5V 1ms-ramp started: 0 | 69.39 | **PASS** |
-| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | mc_mm 27C 3.3V n=20: 0.5771 | 0.4229 | **PASS** |
+| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | mc_mm 27C 3.3V n=20: 0.577 | 0.423 | **PASS** |
 | Low-voltage yield (start-up and VREF within +-3 % of nominal) | % | >= 95 | >= 95 | mc_mm -40C 2.5V n=20: 100 | 5 | **PASS** |
-| Trim step (LSB) between neighbouring codes | % | (added) | 0.44 .. 0.52 | tt 27C 3.3V code -4 -> -3: 0.5033<br>tt 27C 3.3V code -3 -> -2: 0.4968<br>tt 27C 3.3V code -2 -> -1: 0.4838<br>tt 27C 3.3V code -1 -> +0: 0.4765<br>tt 27C 3.3V code +0 -> +1: 0.4676<br>tt 27C 3.3V code +1 -> +2: 0.4595<br>tt 27C 3.3V code +2 -> +3: 0.4482 | 0.008176 | **PASS** |
-| Trim range down (code 100 against 000) | % | (added) | <= -1.45 | tt 27C 3.3V code -4 against 000: -1.96 | 0.5105 | **PASS** |
-| Trim range up (code 011 against 000) | % | (added) | >= 1.11 | tt 27C 3.3V code +3 against 000: 1.375 | 0.2653 | **PASS** |
-| Trim steps that do not raise VREF (codes -4..+3 in order) | count | (added) | <= 0 | tt 27C 3.3V all 8 codes: steps not rising (smallest 5.53 mV): 0<br>ss 125C 3.3V all 8 codes: steps not rising (smallest 5.53 mV): 0<br>ff -40C 3.3V all 8 codes: steps not rising (smallest 5.54 mV): 0 | 0 | **PASS** |
-| Monte Carlo 1-sigma of VREF after trim | % | (added) | <= 0.15 | mc_mm 27C 3.3V n=40 after trim: 0.1324 | 0.01764 | **PASS** |
+| Trim step (LSB) between neighbouring codes | % | (added) | 0.44 .. 0.52 | tt 27C 3.3V code -4 -> -3: 0.5033<br>tt 27C 3.3V code -3 -> -2: 0.496<br>tt 27C 3.3V code -2 -> -1: 0.4847<br>tt 27C 3.3V code -1 -> +0: 0.4774<br>tt 27C 3.3V code +0 -> +1: 0.4676<br>tt 27C 3.3V code +1 -> +2: 0.4579<br>tt 27C 3.3V code +2 -> +3: 0.449 | 0.00899 | **PASS** |
+| Trim range down (code 100 against 000) | % | (added) | <= -1.45 | tt 27C 3.3V code -4 against 000: -1.961 | 0.5113 | **PASS** |
+| Trim range up (code 011 against 000) | % | (added) | >= 1.11 | tt 27C 3.3V code +3 against 000: 1.375 | 0.2645 | **PASS** |
+| Trim steps that do not raise VREF (codes -4..+3 in order) | count | (added) | <= 0 | tt 27C 3.3V all 8 codes: steps not rising (smallest 5.54 mV): 0<br>ss 125C 3.3V all 8 codes: steps not rising (smallest 5.54 mV): 0<br>ff -40C 3.3V all 8 codes: steps not rising (smallest 5.55 mV): 0 | 0 | **PASS** |
+| Monte Carlo 1-sigma of VREF after trim | % | (added) | <= 0.15 | mc_mm 27C 3.3V n=40 after trim: 0.1323 | 0.01766 | **PASS** |
 | Samples within +-0.5 % of the nominal after trim | % | (added) | >= 99 | mc_mm 27C 3.3V n=40: within +-0.5 % of 1.238 V after trim: 100 | 1 | **PASS** |
 
 ### Reported figures (no limit)
@@ -112,7 +112,7 @@ Brief = the figure the brief asked for; active = the limit held (spec/bandgap.cs
 
 ## Trim (TRIM[2:0])
 
-TRIM[2:0] is a CMOS input referred to VDD, read as two's complement; all low (000) is the untrimmed centre. Each code shorts or opens binary segments (1, 2, 4 units) of res_high_po_0p69 at the bottom of R2, so the step is a step of the PTAT gain R2/R1 (about 5.91 mV at tt 27 C, larger hot). Trim at 27 C, 3.3 V with `python -m impar trim`: measure at 000, pick the code, check. Analysis: [trim-analysis.md](trim-analysis.md).
+TRIM[2:0] is a CMOS input referred to VDD, read as two's complement; all low (000) is the untrimmed centre. Each code shorts or opens binary segments (1, 2, 4 units) of res_high_po_0p69 at the foot of the output divider Rc, so the step scales VREF: the same fraction at every temperature (about 5.91 mV at tt 27 C), which leaves a trimmed part's TC as it was. Trim at 27 C, 3.3 V with `python -m impar trim`: measure at 000, pick the code, check. Analysis: [trim-analysis.md](trim-analysis.md).
 
 | code | TRIM[2:0] | VREF tt 27 C (mV) | VREF ss 125 C (mV) | VREF ff -40 C (mV) |
 |---|---|---|---|---|
@@ -154,7 +154,7 @@ Monte Carlo (mc_mm, 40 fixed seeds, 27 C, 3.3 V): sigma 0.543 % before trim, 0.1
 
 ## Layout
 
-Size 371.7 x 306.1 um (0.1138 mm2); full-deck DRC errors 0; LVS match; guard-ring and dummy check clean. Details: [layout-report.md](layout-report.md).
+Size 431.4 x 355.0 um (0.1532 mm2); full-deck DRC errors 0; LVS match; guard-ring and dummy check clean. Details: [layout-report.md](layout-report.md).
 
 ![bandgap layout](img/bandgap_layout.png)
 
@@ -178,28 +178,28 @@ The two blocks as one macro, impar_pm (blocks/top/: bandgap feeding the LDO on o
 
 | | sch tt 27C | sch ss 125C | sch ff -40C | ext tt 27C | ext ss 125C | ext ff -40C |
 |---|---|---|---|---|---|---|
-| nominal VREF (V) | 1.238211 | 1.235522 | 1.232425 | 1.237186 | 1.234224 | 1.231607 |
-| dVREF per -100 mV of dVth,n, all nfets (mV) | -0.0012 | -0.0026 | -0.0003 | +0.0056 | +0.0075 | +0.0063 |
-| dVREF per +100 mV of dVth,p, all pfets (mV) | +0.0209 | +0.0292 | +0.0194 | +0.0207 | +0.0293 | +0.0199 |
-| dVREF at 1 nA/um nfet leakage (mV; x10 per decade, linear) | +0.633 | +0.492 | +0.758 | +0.632 | +0.493 | +0.756 |
-| nfet leakage level where \|dVREF\| first exceeds 1 mV (A/um) | 1e-08 | 1e-08 | 1e-08 | 1e-08 | 1e-08 | 1e-08 |
-| dVREF at 1 nA/um nfet+pfet leakage (mV; x10 per decade, linear) | +1.456 | +1.199 | +1.786 | +1.422 | +1.173 | +1.743 |
-| nfet+pfet leakage level where \|dVREF\| first exceeds 1 mV (A/um) | 1e-09 | 1e-09 | 1e-09 | 1e-09 | 1e-09 | 1e-09 |
-| dVREF at pnpx = 0.1 (mV) | +44.95 | +48.56 | +35.09 | +45.00 | +48.62 | +35.13 |
-| dVREF with the PNP base current x3 (mV) | +64.1 (pnpx 0.131) | +36.1 (pnpx 0.064) | +82.8 (pnpx 0.239) | +64.1 (pnpx 0.131) | +36.1 (pnpx 0.064) | +82.9 (pnpx 0.239) |
+| nominal VREF (V) | 1.237501 | 1.238292 | 1.236728 | 1.233886 | 1.233595 | 1.233896 |
+| dVREF per -100 mV of dVth,n, all nfets (mV) | -0.0188 | -0.1647 | -0.0776 | -0.0085 | -0.1357 | -0.0016 |
+| dVREF per +100 mV of dVth,p, all pfets (mV) | +0.0468 | -0.0586 | +0.0276 | +0.0119 | -0.0298 | +0.0131 |
+| dVREF at 1 nA/um nfet leakage (mV; x10 per decade, linear) | -0.775 | -0.434 | -1.031 | -0.780 | -0.463 | -1.024 |
+| nfet leakage level where \|dVREF\| first exceeds 1 mV (A/um) | 1e-08 | 1e-07 | 1e-09 | 1e-08 | 1e-07 | 1e-09 |
+| dVREF at 1 nA/um nfet+pfet leakage (mV; x10 per decade, linear) | -0.453 | -0.079 | -0.816 | -0.440 | -0.054 | -0.758 |
+| nfet+pfet leakage level where \|dVREF\| first exceeds 1 mV (A/um) | 1e-08 | 1e-08 | 1e-08 | 1e-08 | 1e-08 | 1e-08 |
+| dVREF at pnpx = 0.1 (mV) | +48.17 | +51.31 | +37.74 | +48.11 | +51.30 | +37.66 |
+| dVREF with the PNP base current x3 (mV) | +68.3 (pnpx 0.131) | +38.1 (pnpx 0.064) | +87.2 (pnpx 0.239) | +68.1 (pnpx 0.131) | +38.1 (pnpx 0.064) | +87.0 (pnpx 0.239) |
 
 Leakage is linear in its level (x10 per decade) up to 1 nA/um; from 1e-08 A/um (nfets and pfets) or 1e-07 A/um (nfets alone) on, VREF no longer settles or moves by more than 10 %: the loop has lost regulation, a failure rather than a sensitivity. The per-device leakage column below shows why: the op-amp input pair (XMP1/XMP2, 150 um each) leaks in proportion to its width into high-impedance nodes.
 
 In short:
 
-- Uniform per-type threshold shifts (dVth,n to -200 mV, dVth,p +-100 mV, alone or together) move VREF by at most 0.043 mV at any corner, schematic or extracted.
-- Drain leakage moves VREF linearly with its level: +0.63 mV at 1 nA/um on every nfet (sch tt 27C), x10 per decade, until regulation is lost (above).
-- The PNP excess base current is the largest uniform effect: +64.1 mV (+5.2 %) for a base current x3 (sch tt 27C).
-- A shift on ONE device is what moves VREF: up to 1070 mV per 100 mV (the op-amp input pair XMP1/XMP2, then the mirror XM1-XM3 and the nfet load), i.e. about 10.7 mV of VREF per mV of shift difference inside the input pair.
+- Uniform per-type threshold shifts (dVth,n to -200 mV, dVth,p +-100 mV, alone or together) move VREF by at most 0.499 mV at any corner, schematic or extracted.
+- Drain leakage moves VREF linearly with its level: -0.77 mV at 1 nA/um on every nfet (sch tt 27C), x10 per decade, until regulation is lost (above).
+- The PNP excess base current is the largest uniform effect: +68.3 mV (+5.5 %) for a base current x3 (sch tt 27C).
+- A shift on ONE device is what moves VREF: up to 1079 mV per 100 mV (the op-amp input pair XMP1/XMP2, then the mirror XM1-XM3 and the nfet load), i.e. about 8.4 mV of VREF per mV of shift difference inside the input pair.
 
-Dominant devices (one device shifted alone, sch tt 27C): XMP1 +1069.8 mV per 100 mV, XMP2 -1069.8 mV per 100 mV, XM2 -997.2 mV per 100 mV, XM3 +674.6 mV per 100 mV.
+Dominant devices (one device shifted alone, sch tt 27C): XM2 -1078.5 mV per 100 mV, XM3 +849.9 mV per 100 mV, XMP2 -838.0 mV per 100 mV, XMP1 +838.0 mV per 100 mV.
 
-Uniform shifts nearly cancel: the per-device sensitivities of the nfets sum to -7.389 mV per 100 mV (pfets +4.718; the residue is the curvature of the +-20-mV differences), against single-device values up to 1070 mV per 100 mV: the matched pairs take equal shifts and the loop rejects them. What matters for this topology is a DIFFERENCE of shift between matched devices (different bias during irradiation, different geometry or layout), see the pair table.
+Uniform shifts nearly cancel: the per-device sensitivities of the nfets sum to +0.305 mV per 100 mV (pfets +3.502; the residue is the curvature of the +-20-mV differences), against single-device values up to 1079 mV per 100 mV: the matched pairs take equal shifts and the loop rejects them. What matters for this topology is a DIFFERENCE of shift between matched devices (different bias during irradiation, different geometry or layout), see the pair table.
 
 Model and full tables: [dose-report.md](dose-report.md). A sensitivity prediction under a stated model, not a dose rating.
 

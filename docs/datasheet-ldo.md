@@ -23,21 +23,21 @@ Brief = the figure the brief asked for; active = the limit held (spec/ldo.csv, w
 
 | parameter | unit | brief | active | pre-layout worst | margin | status | post-layout worst | status |
 |---|---|---|---|---|---|---|---|---|
-| Output voltage | V | = 1.8 | 1.764 .. 1.836 | 1.822 | 0.01362 | PASS | no layout yet | - |
-| Load current range (maximum tested with VOUT in window) | mA | >= 5 | >= 5 | 5 | 0 | PASS | no layout yet | - |
-| On-chip output capacitance (cap_mim_m3_1) | pF | >= 100 | >= 100 | 101.8 | 1.811 | PASS | no layout yet | - |
-| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | 192 | 108 | PASS | no layout yet | - |
-| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | 49.05 | 0.9539 | PASS | no layout yet | - |
-| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | 49.05 | 4.046 | PASS | no layout yet | - |
-| Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | 133.5 | 16.55 | PASS | no layout yet | - |
-| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | 1.668 | 0.01766 | PASS | no layout yet | - |
-| Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | 98.76 | 51.24 | PASS | no layout yet | - |
-| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | 3.208 | 1.792 | PASS | no layout yet | - |
-| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | 2.594 | 0.406 | PASS | no layout yet | - |
-| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | 30.27 | 0.2672 | PASS | no layout yet | - |
-| Peak VOUT during start-up | V | (added) | <= 1.95 | 1.822 | 0.1281 | PASS | no layout yet | - |
-| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | 44.12 | 55.88 | PASS | no layout yet | - |
-| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | 0.1133 | 0.2197 | PASS | no layout yet | - |
+| Output voltage | V | = 1.8 | 1.764 .. 1.836 | 1.822 | 0.01362 | PASS | 1.823 | PASS |
+| Load current range (maximum tested with VOUT in window) | mA | >= 5 | >= 5 | 5 | 0 | PASS | 5 | PASS |
+| On-chip output capacitance (cap_mim_m3_1) | pF | >= 100 | >= 100 | 101.8 | 1.811 | PASS | 101.8 | PASS |
+| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | 192 | 108 | PASS | 189.4 | PASS |
+| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | 49.05 | 0.9539 | PASS | 48.98 | PASS |
+| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | 49.05 | 4.046 | PASS | 53.14 | PASS |
+| Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | 133.5 | 16.55 | PASS | 141.6 | PASS |
+| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | 1.668 | 0.01766 | PASS | 1.66 | PASS |
+| Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | 98.76 | 51.24 | PASS | 105.2 | PASS |
+| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | 3.208 | 1.792 | PASS | 3.383 | PASS |
+| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | 2.594 | 0.406 | PASS | 2.586 | PASS |
+| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | 30.27 | 0.2672 | PASS | 30.25 | PASS |
+| Peak VOUT during start-up | V | (added) | <= 1.95 | 1.822 | 0.1281 | PASS | 1.822 | PASS |
+| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | 44.12 | 55.88 | PASS | 45.71 | PASS |
+| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | 0.1133 | 0.2197 | PASS | 0.1131 | PASS |
 
 ### Measured at each condition (pre-layout)
 
@@ -58,6 +58,26 @@ Brief = the figure the brief asked for; active = the limit held (spec/ldo.csv, w
 | Peak VOUT during start-up | V | (added) | <= 1.95 | tt 27C 2.5V 5mA: 1.799<br>tt 27C 3.3V 0mA: 1.8<br>tt 27C 5.5V 0mA: 1.812<br>ss 125C 2.5V 5mA: 1.801<br>ss 125C 3.3V 0mA: 1.802<br>ss 125C 5.5V 0mA: 1.822<br>ff -40C 2.5V 5mA: 1.798<br>ff -40C 3.3V 0mA: 1.799<br>ff -40C 5.5V 0mA: 1.807 | 0.1281 | **PASS** |
 | Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | tt 27C 2.5V 5mA: 42.28<br>tt 27C 3.3V 0mA: 35.38<br>tt 27C 5.5V 0mA: 26.95<br>ss 125C 2.5V 5mA: 38.72<br>ss 125C 3.3V 0mA: 29.94<br>ss 125C 5.5V 0mA: 21.47<br>ff -40C 2.5V 5mA: 44.12<br>ff -40C 3.3V 0mA: 40.82<br>ff -40C 5.5V 0mA: 34.89 | 55.88 | **PASS** |
 | Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | mc_mm 27C 3.3V 0mA n=40: 0.1133 | 0.2197 | **PASS** |
+
+### Measured at each condition (post-layout, RC-extracted)
+
+| parameter | unit | brief | active | measured (condition: value) | worst margin | status |
+|---|---|---|---|---|---|---|
+| Output voltage | V | = 1.8 | 1.764 .. 1.836 | tt 27C 0mA 2.5V: 1.799<br>tt 27C 1mA 2.5V: 1.8<br>tt 27C 5mA 2.5V: 1.8<br>tt 27C 0mA 3.3V: 1.8<br>tt 27C 1mA 3.3V: 1.801<br>tt 27C 5mA 3.3V: 1.801<br>tt 27C 0mA 5.5V: 1.813<br>tt 27C 1mA 5.5V: 1.809<br>tt 27C 5mA 5.5V: 1.806<br>tt 27C 0mA 2.5V ramp: 1.8<br>tt 27C 0mA 5.5V ramp: 1.813<br>tt 27C 5mA 2.5V ramp: 1.8<br>tt 27C 5mA 5.5V ramp: 1.807<br>ss 125C 0mA 2.5V: 1.801<br>ss 125C 1mA 2.5V: 1.801<br>ss 125C 5mA 2.5V: 1.801<br>ss 125C 0mA 3.3V: 1.802<br>ss 125C 1mA 3.3V: 1.802<br>ss 125C 5mA 3.3V: 1.802<br>ss 125C 0mA 5.5V: 1.822<br>ss 125C 1mA 5.5V: 1.814<br>ss 125C 5mA 5.5V: 1.809<br>ss 125C 0mA 2.5V ramp: 1.802<br>ss 125C 0mA 5.5V ramp: 1.823<br>ss 125C 5mA 2.5V ramp: 1.801<br>ss 125C 5mA 5.5V ramp: 1.81<br>ff -40C 0mA 2.5V: 1.797<br>ff -40C 1mA 2.5V: 1.799<br>ff -40C 5mA 2.5V: 1.799<br>ff -40C 0mA 3.3V: 1.798<br>ff -40C 1mA 3.3V: 1.799<br>ff -40C 5mA 3.3V: 1.799<br>ff -40C 0mA 5.5V: 1.807<br>ff -40C 1mA 5.5V: 1.805<br>ff -40C 5mA 5.5V: 1.803<br>ff -40C 0mA 2.5V ramp: 1.799<br>ff -40C 0mA 5.5V ramp: 1.808<br>ff -40C 5mA 2.5V ramp: 1.799<br>ff -40C 5mA 5.5V ramp: 1.804 | 0.01302 | **PASS** |
+| Load current range (maximum tested with VOUT in window) | mA | >= 5 | >= 5 | tt 27C: 5<br>ss 125C: 5<br>ff -40C: 5 | 0 | **PASS** |
+| On-chip output capacitance (cap_mim_m3_1) | pF | >= 100 | >= 100 | netlist: 101.8 | 1.811 | **PASS** |
+| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | tt 27C 5mA: 149.6<br>ss 125C 5mA: 189.4<br>ff -40C 5mA: 116.6 | 110.6 | **PASS** |
+| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | tt 27C 5.5V 0mA: 42.45<br>ss 125C 5.5V 0mA: 48.98<br>ff -40C 5.5V 0mA: 38.07 | 1.018 | **PASS** |
+| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | tt 27C 2.5V 0mA drain: 55.07<br>tt 27C 2.5V 0mA fb: 72.31<br>tt 27C 2.5V 5mA drain: 62.2<br>tt 27C 2.5V 5mA fb: 82.03<br>tt 27C 3.3V 0mA drain: 54.75<br>tt 27C 3.3V 0mA fb: 72.1<br>tt 27C 3.3V 5mA drain: 60.44<br>tt 27C 3.3V 5mA fb: 81.98<br>tt 27C 5.5V 0mA drain: 55.09<br>tt 27C 5.5V 0mA fb: 71.65<br>tt 27C 5.5V 5mA drain: 59.96<br>tt 27C 5.5V 5mA fb: 81.37<br>ss 125C 2.5V 0mA drain: 55.33<br>ss 125C 2.5V 0mA fb: 70.44<br>ss 125C 2.5V 5mA drain: 62.4<br>ss 125C 2.5V 5mA fb: 82<br>ss 125C 3.3V 0mA drain: 55<br>ss 125C 3.3V 0mA fb: 70.2<br>ss 125C 3.3V 5mA drain: 60.21<br>ss 125C 3.3V 5mA fb: 81.99<br>ss 125C 5.5V 0mA drain: 57.48<br>ss 125C 5.5V 0mA fb: 71.03<br>ss 125C 5.5V 5mA drain: 59.52<br>ss 125C 5.5V 5mA fb: 81.59<br>ff -40C 2.5V 0mA drain: 54.32<br>ff -40C 2.5V 0mA fb: 72.82<br>ff -40C 2.5V 5mA drain: 62.36<br>ff -40C 2.5V 5mA fb: 81.76<br>ff -40C 3.3V 0mA drain: 53.97<br>ff -40C 3.3V 0mA fb: 72.6<br>ff -40C 3.3V 5mA drain: 60.95<br>ff -40C 3.3V 5mA fb: 81.68<br>ff -40C 5.5V 0mA drain: 53.14<br>ff -40C 5.5V 0mA fb: 71.33<br>ff -40C 5.5V 5mA drain: 60.73<br>ff -40C 5.5V 5mA fb: 80.82 | 8.14 | **PASS** |
+| Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | tt 27C 2.5V: 112.5<br>tt 27C 3.3V: 111.2<br>tt 27C 5.5V: 109.3<br>ss 125C 2.5V: 141.6<br>ss 125C 3.3V: 140.4<br>ss 125C 5.5V: 138<br>ff -40C 2.5V: 93.49<br>ff -40C 3.3V: 92.33<br>ff -40C 5.5V: 90.77 | 8.409 | **PASS** |
+| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | tt 27C 2.5V min: 1.688<br>tt 27C 2.5V max: 1.889<br>tt 27C 3.3V min: 1.69<br>tt 27C 3.3V max: 1.884<br>tt 27C 5.5V min: 1.704<br>tt 27C 5.5V max: 1.885<br>ss 125C 2.5V min: 1.66<br>ss 125C 2.5V max: 1.907<br>ss 125C 3.3V min: 1.662<br>ss 125C 3.3V max: 1.901<br>ss 125C 5.5V min: 1.684<br>ss 125C 5.5V max: 1.903<br>ff -40C 2.5V min: 1.706<br>ff -40C 2.5V max: 1.875<br>ff -40C 3.3V min: 1.707<br>ff -40C 3.3V max: 1.871<br>ff -40C 5.5V min: 1.717<br>ff -40C 5.5V max: 1.871 | 0.01007 | **PASS** |
+| Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | tt 27C 2.5V 5->0mA: 88.88<br>tt 27C 3.3V 5->0mA: 83.66<br>tt 27C 5.5V 5->0mA: 78.77<br>ss 125C 2.5V 5->0mA: 105.2<br>ss 125C 3.3V 5->0mA: 99.02<br>ss 125C 5.5V 5->0mA: 93.67<br>ff -40C 2.5V 5->0mA: 76.46<br>ff -40C 3.3V 5->0mA: 72.15<br>ff -40C 5.5V 5->0mA: 67.96 | 44.75 | **PASS** |
+| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | tt 27C 2.5V 0->5mA: 0.6008<br>tt 27C 2.5V 5->0mA: 2.833<br>tt 27C 3.3V 0->5mA: 0.5621<br>tt 27C 3.3V 5->0mA: 2.683<br>tt 27C 5.5V 0->5mA: 0.4078<br>tt 27C 5.5V 5->0mA: 1.883<br>ss 125C 2.5V 0->5mA: 0.7891<br>ss 125C 2.5V 5->0mA: 3.383<br>ss 125C 3.3V 0->5mA: 0.744<br>ss 125C 3.3V 5->0mA: 3.208<br>ss 125C 5.5V 0->5mA: 0.5321<br>ss 125C 5.5V 5->0mA: 2.183<br>ff -40C 2.5V 0->5mA: 0.4539<br>ff -40C 2.5V 5->0mA: 2.408<br>ff -40C 3.3V 0->5mA: 0.4214<br>ff -40C 3.3V 5->0mA: 2.258<br>ff -40C 5.5V 0->5mA: 0.3116<br>ff -40C 5.5V 5->0mA: 1.783 | 1.617 | **PASS** |
+| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | tt 27C 2.5V: -0.212<br>tt 27C 3.3V: -0.04<br>tt 27C 5.5V: 1.35<br>ss 125C 2.5V: -0.078<br>ss 125C 3.3V: 0.024<br>ss 125C 5.5V: 2.586<br>ff -40C 2.5V: -0.322<br>ff -40C 3.3V: -0.174<br>ff -40C 5.5V: 0.708 | 0.414 | **PASS** |
+| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | tt 27C 2.5V 0mA: 51.19<br>tt 27C 2.5V 5mA: 50.98<br>tt 27C 3.3V 0mA: 51.7<br>tt 27C 3.3V 5mA: 51.68<br>tt 27C 5.5V 0mA: 34.43<br>tt 27C 5.5V 5mA: 39.29<br>ss 125C 2.5V 0mA: 50.17<br>ss 125C 2.5V 5mA: 49.83<br>ss 125C 3.3V 0mA: 50.65<br>ss 125C 3.3V 5mA: 50.65<br>ss 125C 5.5V 0mA: 30.25<br>ss 125C 5.5V 5mA: 36.4<br>ff -40C 2.5V 0mA: 52.1<br>ff -40C 2.5V 5mA: 51.96<br>ff -40C 3.3V 0mA: 52.7<br>ff -40C 3.3V 5mA: 52.68<br>ff -40C 5.5V 0mA: 38.06<br>ff -40C 5.5V 5mA: 41.98 | 0.2534 | **PASS** |
+| Peak VOUT during start-up | V | (added) | <= 1.95 | tt 27C 2.5V 5mA: 1.8<br>tt 27C 3.3V 0mA: 1.801<br>tt 27C 5.5V 0mA: 1.813<br>ss 125C 2.5V 5mA: 1.801<br>ss 125C 3.3V 0mA: 1.802<br>ss 125C 5.5V 0mA: 1.822<br>ff -40C 2.5V 5mA: 1.798<br>ff -40C 3.3V 0mA: 1.799<br>ff -40C 5.5V 0mA: 1.807 | 0.1275 | **PASS** |
+| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | tt 27C 2.5V 5mA: 43.84<br>tt 27C 3.3V 0mA: 36.8<br>tt 27C 5.5V 0mA: 28.54<br>ss 125C 2.5V 5mA: 40.61<br>ss 125C 3.3V 0mA: 31.97<br>ss 125C 5.5V 0mA: 23.98<br>ff -40C 2.5V 5mA: 45.71<br>ff -40C 3.3V 0mA: 42.35<br>ff -40C 5.5V 0mA: 36.57 | 54.29 | **PASS** |
+| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | mc_mm 27C 3.3V 0mA n=20: 0.1131 | 0.2199 | **PASS** |
 
 ### Reported figures (no limit)
 
