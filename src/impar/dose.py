@@ -65,7 +65,7 @@ VDD = 3.3
 T_STOP, T_READ, T_EARLY = 200e-6, 200e-6, 150e-6
 LDO_T_STOP, LDO_T_READ, LDO_T_EARLY = 120e-6, 120e-6, 100e-6
 LDO_LOAD = 1e-3
-T_MAX = 0.2e-6             # largest time step of every dose transient (explicit TMAX, halving-checked
+T_MAX = 0.1e-6             # (0.1 us since bandgap v3: docs/bench-audit-bandgap.md) largest time step of every dose transient (explicit TMAX, halving-checked
                            # by tests/test_bench_audit.py)
 SETTLE_V = 0.5e-3          # |V(TREAD) - V(TEARLY)| above this: point flagged unsettled
 T_RAMP = 10e-6             # supply ramp of the decks; the Vth shifts ramp in with it
