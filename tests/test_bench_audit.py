@@ -197,6 +197,11 @@ def _tol(key: str, a: float) -> float:
         return 2e-3                      # voltages: 2 mV
     if key == "tstart_us":
         return max(0.02 * abs(a), T_FLOOR_US)
+    if key in ("line_mv_per_v", "line_slope_mv_per_v"):
+        # v3's line figures are near zero (0.07-0.22 mV/V): the 1-V/ms sweep's step noise of a few
+        # microvolts over a 0.5-V span is 0.01 mV/V; converged is within 2 % or 1 % of the line
+        # row's 2-mV/V limit (measured at ff -40 C: 0.102 -> 0.090 and 0.0749 -> 0.0728 mV/V)
+        return max(0.02 * abs(a), 0.02)
     if key == "ring_mv":
         # a settled start-up leaves microvolts of step noise (0.03 -> 0.003 mV at half the
         # step, ff -40 C): converged is within 2 % or 10 % of the row's 1-mV limit
