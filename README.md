@@ -108,11 +108,14 @@ not measured and every other row is still measured. A loop that oscillates in th
 bench fails the PM row by name. Example and test: tests/cases/foreign_sldo.spice,
 tests/test_foreign_ldo.py. The bench audit (reset/temperature, time step): docs/bench-audit-bandgap.md.
 
-Run times, measured 2026-12-16 on a clean clone with `taskset -c 0,1` (2 cores; the other
-cores of the machine busy): `make test` 47.8 min (336 tests; the largest parts: the LDO on
-its extracted netlist 393 s, the LDO's CI benches 333 s, the extracted bandgap 245 s, the
-LDO's halved-step check 158 s, the bandgap's CI benches 141 s); `make` 30.6 min, its first
-spec table after 158 s. Over the 30-minute aim of issue 10 for `make test`: open there.
+Run times. Measured 2026-12-16 on bandgap v2, clean clone, `taskset -c 0,1` (2 cores): `make test`
+about 30 min (356 tests). Bandgap v3 (2026-12-17) simulates more slowly: 280 resistor units
+instead of 61, its start-up benches at TMAX 0.1 us (was 0.2 us) and its trim benches read at
+70 us. Measured on the session's 8-core machine shared with other runs: the bandgap
+characterisation with Monte Carlo, trim and both trim ends 383 s on 4 processes (v2: about 60 s),
+the extracted bandgap 908 s on 3 processes; pytest split into four groups of 2 processes each:
+the bandgap, audit and trim tests 16.6 min. Not re-measured on a clean 2-core clone: the 60-minute
+limit there is at risk (issue 10's aim), and the post-layout bandgap run is the first thing to cut.
 
 ## Status
 
