@@ -125,22 +125,7 @@ proc bg::mos_block {cell type rows pside {bnet ""}} {
         set bmap [bg::draw_tracks $bsegs [expr {$yb - $D0}] -1 $cell $cell:$r:b]
         set tmap [bg::draw_tracks $tsegs $ytop0 1 $cell $cell:$r:t]
         # devices, stubs, vias
-        foreach fi $fs {
-            lassign $fi f c ox sl sr gx dxr
-            lassign [bg::d $f nets] dn gn sn bn
-            set oy [expr {$yb - [lindex $geo($c,diff) 1]}]
-            bg::place $c ${f}_$k $ox $oy
-            lappend devs ${f}_$k
-            incr k
-            foreach {net xs} [list $sn $sl $dn $sr] {
-                set yt [dict get $bmap $net]
-                bg::stub $xs [expr {$yt - 32}] [expr {$yb + 60}]
-                bg::via1 $xs $yt
-            }
-            set yt [dict get $tmap $gn]
-            bg::stub $gx [expr {$oy + $geo($c,gtop) - 40}] [expr {$yt + 32}]
-            bg::via1 $gx $yt
-        }
+        bg::place_fingers $fs $yb $bmap $tmap k devs
         # tap columns between fingers, rung to rung
         for {set i 0} {$i < [llength $fs] - 1} {incr i} {
             set xc [expr {[lindex $fs $i 6] + $GAP/2}]
@@ -166,6 +151,30 @@ proc bg::mos_block {cell type rows pside {bnet ""}} {
     property devices $devs
     property blocktype mos$type
     set info($cell,ringnet) $bnet
+}
+
+# Place a row's fingers (fs: {device cell x source-x drain-x gate-x ...}) with the diffusion's
+# bottom at yb, and stub source and drain down to their tracks (bmap) and the gate up to its
+# track (tmap); instance names device_k from the caller's counter k, appended to its devs.
+proc bg::place_fingers {fs yb bmap tmap kvar devsvar} {
+    variable geo
+    upvar 1 $kvar k $devsvar devs
+    foreach fi $fs {
+        lassign $fi f c ox sl sr gx dxr
+        lassign [bg::d $f nets] dn gn sn bn
+        set oy [expr {$yb - [lindex $geo($c,diff) 1]}]
+        bg::place $c ${f}_$k $ox $oy
+        lappend devs ${f}_$k
+        incr k
+        foreach {net xs} [list $sn $sl $dn $sr] {
+            set yt [dict get $bmap $net]
+            bg::stub $xs [expr {$yt - 32}] [expr {$yb + 60}]
+            bg::via1 $xs $yt
+        }
+        set yt [dict get $tmap $gn]
+        bg::stub $gx [expr {$oy + $geo($c,gtop) - 40}] [expr {$yt + 32}]
+        bg::via1 $gx $yt
+    }
 }
 
 # ------------------------------------------------------------------ one row, a well per device
@@ -230,22 +239,7 @@ proc bg::wells_block {cell devs pside} {
     set tmap [bg::draw_tracks $tsegs $ytop0 1 $cell $cell:0:t]
     set devs {}
     set k 0
-    foreach fi $fs {
-        lassign $fi f c ox sl sr gx dxr
-        lassign [bg::d $f nets] dn gn sn bn
-        set oy [expr {$yb - [lindex $geo($c,diff) 1]}]
-        bg::place $c ${f}_$k $ox $oy
-        lappend devs ${f}_$k
-        incr k
-        foreach {net xs} [list $sn $sl $dn $sr] {
-            set yt [dict get $bmap $net]
-            bg::stub $xs [expr {$yt - 32}] [expr {$yb + 60}]
-            bg::via1 $xs $yt
-        }
-        set yt [dict get $tmap $gn]
-        bg::stub $gx [expr {$oy + $geo($c,gtop) - 40}] [expr {$yt + 32}]
-        bg::via1 $gx $yt
-    }
+    bg::place_fingers $fs $yb $bmap $tmap k devs
     set rings {}
     set wells {}
     foreach g $groups {
