@@ -166,12 +166,12 @@ def _parallel(fn, args):
 
 def test_dose_points_apply_the_temperature():
     """dose_bg.spice through dose.control(): every point starts with reset, then sets
-    the temperature; VREF at -40 and 125 C differs from 27 C."""
+    the temperature; the bench's thermometer (a diode at 1 uA) at -40 and 125 C differs
+    from 27 C (v3's VREF moves only 7 uV between -40 and 27 C: it cannot show it)."""
     pts = _parallel(lambda t: dose.run_points([{}], temp=t, tag=f"aud_dose_{t}".replace("-", "m")), READ_TEMPS)
-    vals = {t: p[0].values["vref"] for t, p in zip(READ_TEMPS, pts)}
-    print("dose VREF: " + ", ".join(f"{t} C {v:.6f} V" for t, v in vals.items()))
-    # v3's VREF moves about 1 mV over -40..125 C: 25 uV (2e-5) is still 25 times the print resolution
-    _differs(vals, "dose_bg VREF", rel=2e-5)
+    vals = {t: p[0].values["nth"] for t, p in zip(READ_TEMPS, pts)}
+    print("dose thermometer: " + ", ".join(f"{t} C {v:.4f} V" for t, v in vals.items()))
+    _differs(vals, "dose_bg thermometer")
 
 
 # ------------------------------------------------------------------ halving the step

@@ -285,7 +285,8 @@ def run_points(points: list[dict], corner: str = "tt", temp: float = 27, duts: l
     if ldo:
         nodes, t = ("vout", "vref"), (LDO_T_STOP, LDO_T_READ, LDO_T_EARLY)
     else:
-        nodes, t = ("vref",), (T_STOP, T_READ, T_EARLY)
+        # nth: the bench's diode thermometer (dose_bg.spice), for the bench audit
+        nodes, t = ("vref", "nth"), (T_STOP, T_READ, T_EARLY)
     params = param_block(duts)
     jobs = []
     chunks = [points[i:i + chunk] for i in range(0, len(points), chunk)]

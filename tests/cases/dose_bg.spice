@@ -17,6 +17,11 @@
 VDD vdd 0 pwl(0 0 10u {VDD})
 * TRIM[2:0] on VSS: code 000, the untrimmed centre (issue 14)
 XDUT vdd 0 vref 0 0 0 bandgap
+* thermometer of the bench audit (tests/test_bench_audit.py): a bench diode at 1 uA, read as
+* node nth beside VREF; v3's VREF moves only tens of microvolts between -40 and 27 C
+Ith 0 nth 1u
+Dth nth 0 dtherm
+.model dtherm D
 .control
 {POINTS}
 .endc
