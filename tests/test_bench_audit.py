@@ -193,20 +193,27 @@ VDD_GRID_V = bandgap.TMAX["supply"] * 1e3
 def _tol(key: str, a: float) -> float:
     if key == "vdd_min_v":
         return 2e-3 + VDD_GRID_V
-    if key.endswith("_v"):
-        return 2e-3                      # voltages: 2 mV
-    if key == "tstart_us":
-        return max(0.02 * abs(a), T_FLOOR_US)
+    # before the "_v" rule below: these keys end in "_v" too (mV/V)
     if key in ("line_mv_per_v", "line_slope_mv_per_v"):
         # v3's line figures are near zero (0.07-0.22 mV/V): the 1-V/ms sweep's step noise of a few
         # microvolts over a 0.5-V span is 0.01 mV/V; converged is within 2 % or 1 % of the line
         # row's 2-mV/V limit (measured at ff -40 C: 0.102 -> 0.090 and 0.0749 -> 0.0728 mV/V)
         return max(0.02 * abs(a), 0.02)
+    if key.endswith("_v"):
+        return 2e-3                      # voltages: 2 mV
+    if key == "tstart_us":
+        return max(0.02 * abs(a), T_FLOOR_US)
     if key == "ring_mv":
         # a settled start-up leaves microvolts of step noise (0.03 -> 0.003 mV at half the
         # step, ff -40 C): converged is within 2 % or 10 % of the row's 1-mV limit
         return max(0.02 * abs(a), 0.1)
     return 0.02 * abs(a)
+
+
+def test_tolerance_rules_reach_each_figure():
+    """The line figures end in "_v" as the voltages do: each key gets its own rule."""
+    assert _tol("line_mv_per_v", 0.07) == 0.02 and _tol("line_slope_mv_per_v", 3.0) == 0.06
+    assert _tol("vref_v", 1.2) == 2e-3 and _tol("vdd_min_v", 2.0) == 2e-3 + VDD_GRID_V
 
 
 def _compare(full: dict, half: dict, keys=None) -> list[tuple]:
