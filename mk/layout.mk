@@ -4,7 +4,7 @@
 
 BG_LAYOUT     := blocks/bandgap/layout
 BG_LAYOUT_GEN := build/layout/.generated
-BG_LAYOUT_SRC := $(wildcard $(BG_LAYOUT)/*.tcl) blocks/bandgap/bandgap.sch
+BG_LAYOUT_SRC := $(wildcard $(BG_LAYOUT)/*.tcl blocks/common/layout/*.tcl) blocks/bandgap/bandgap.sch
 LAYOUT_PY      = $(PYTHON) -c 'import sys; from impar.layout import main; sys.exit(main(sys.argv[1:]))'
 
 .PHONY: layout drc lvs extract ringcheck layout-faults layout-png layout-report layout-check

@@ -5,7 +5,7 @@
 
 LDO_LAYOUT     := blocks/ldo/layout
 LDO_LAYOUT_GEN := build/ldo_layout/.generated
-LDO_LAYOUT_SRC := $(wildcard $(LDO_LAYOUT)/*.tcl) $(wildcard blocks/ldo/*.sch)
+LDO_LAYOUT_SRC := $(wildcard $(LDO_LAYOUT)/*.tcl blocks/common/layout/*.tcl) $(wildcard blocks/ldo/*.sch)
 LDO_LAYOUT_PY   = $(PYTHON) -c 'import sys; from impar.ldo_layout import main; sys.exit(main(sys.argv[1:]))'
 
 .PHONY: ldo-layout ldo-drc ldo-lvs ldo-extract ldo-ringcheck ldo-layout-faults ldo-postlayout ldo-layout-png ldo-layout-report ldo-layout-check

@@ -6,7 +6,7 @@
 
 TOP_LAYOUT     := blocks/top/layout
 TOP_LAYOUT_GEN := build/top_layout/.generated
-TOP_LAYOUT_SRC := $(wildcard $(TOP_LAYOUT)/*.tcl) blocks/top/impar_pm.sch blocks/bandgap/layout/mag/bandgap.mag blocks/ldo/layout/mag/ldo.mag
+TOP_LAYOUT_SRC := $(wildcard $(TOP_LAYOUT)/*.tcl blocks/ldo/layout/ldolib.tcl blocks/common/layout/*.tcl) blocks/top/impar_pm.sch blocks/bandgap/layout/mag/bandgap.mag blocks/ldo/layout/mag/ldo.mag
 TOP_LAYOUT_PY   = $(PYTHON) -c 'import sys; from impar.top_layout import main; sys.exit(main(sys.argv[1:]))'
 
 .PHONY: top-layout top-drc top-lvs top-extract top-bench top-lef top-layout-faults top-layout-png top-layout-report top-layout-check

@@ -5,7 +5,7 @@
 
 VT_LAYOUT     := blocks/vthref/layout
 VT_LAYOUT_GEN := build/vthref_layout/.generated
-VT_LAYOUT_SRC := $(wildcard $(VT_LAYOUT)/*.tcl) $(wildcard blocks/vthref/*.sch)
+VT_LAYOUT_SRC := $(wildcard $(VT_LAYOUT)/*.tcl blocks/common/layout/*.tcl) $(wildcard blocks/vthref/*.sch)
 VT_LAYOUT_PY   = $(PYTHON) -c 'import sys; from impar.vthref_layout import main; sys.exit(main(sys.argv[1:]))'
 
 .PHONY: vthref-layout vthref-drc vthref-lvs vthref-extract vthref-ringcheck vthref-layout-faults \

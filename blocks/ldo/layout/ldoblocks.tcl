@@ -25,7 +25,7 @@ proc ld::draw_tracks {packed ybase dir cell ch} {
         lassign $seg net x0 x1 t
         set y [expr {$ybase + $dir * $t * $TP}]
         ld::hwire metal2 $x0 $x1 $y [ld::trackw $net]
-        ld::netlabel $net metal2 [expr {($x0 + $x1)/2}] $y
+        ld::netlabel $cell $net metal2 [expr {($x0 + $x1)/2}] $y
         dict set ymap $net $y
         if {[ld::is_global $net $ch]} { lappend ports($cell) [list $net $y] }
     }
@@ -46,7 +46,6 @@ proc ld::mos_row_nets {row} {
 # rows: top to bottom, each a list of device names (one entry per finger).
 # type: p (n-well, n-tap ring, body VIN) or n (p-tap ring, body VSS).
 proc ld::mos_block {cell type rows pside} {
-    set ld::cur $cell
     set ld::labels($cell) {}
     variable RW; variable EDGE; variable GAP; variable TP; variable D0; variable CM
     variable NWM; variable SP; variable geo; variable ports; variable side; variable info
@@ -156,7 +155,6 @@ proc ld::mos_block {cell type rows pside} {
 # ------------------------------------------------------------------ resistor rows
 # rows: top to bottom; a unit is {inst topnet botnet cell}.
 proc ld::res_block {cell rows pside} {
-    set ld::cur $cell
     set ld::labels($cell) {}
     variable RW; variable EDGE; variable TP; variable D0; variable CM; variable SP
     variable geo; variable ports; variable side; variable info
@@ -240,7 +238,6 @@ proc ld::res_block {cell rows pside} {
 # a column are strapped on metal4, the strap rises to its net's metal3 bus
 # above the array, which runs to the port edge.
 proc ld::cap_block {cell cols pside} {
-    set ld::cur $cell
     set ld::labels($cell) {}
     variable geo; variable ports; variable side; variable info
     set side($cell) $pside
@@ -297,7 +294,7 @@ proc ld::cap_block {cell cols pside} {
     }
     # metal3 buses to the port edge (metal2 from there)
     dict for {tn yb} $ybus {
-        ld::netlabel $tn metal3 600 $yb
+        ld::netlabel $cell $tn metal3 600 $yb
         if {$pside eq "L"} { ld::hwire metal3 240 [expr {[dict get $xfar $tn] + 80}] $yb 100 } else { ld::hwire metal3 [expr {$x0 + 100}] [expr {$sx1 + 300}] $yb 100 }
         set xv [expr {$pside eq "L" ? 300 : $sx1 + 300}]
         ld::via2 $xv $yb
@@ -338,7 +335,6 @@ proc ld::cap_block {cell cols pside} {
 # (res_generic_po) joins VOUT and sn above the array.
 #   args: device names; nc columns of the MIM array; pside (port edge: L)
 proc ld::pass_block {cell mp dums co csn rsn nc pside} {
-    set ld::cur $cell
     set ld::labels($cell) {}
     variable RW; variable EDGE; variable GAP; variable TP; variable D0; variable CM
     variable NWM; variable SP; variable geo; variable ports; variable side; variable info; variable em
@@ -457,7 +453,7 @@ proc ld::pass_block {cell mp dums co csn rsn nc pside} {
     ld::rect metal5 [expr {$xr - 160}] $yS0 [expr {$xr + 160}] $ysn
     set xsn0 [expr {$X0 + $ox2 + ($u0 + $u1)/2 - 1000}]
     ld::rect metal5 $xsn0 $yS0 [expr {$xr + 160}] $yS1
-    ld::netlabel $cst metal5 [expr {$xsn0 + 400}] [expr {($yS0 + $yS1)/2}]
+    ld::netlabel $cell $cst metal5 [expr {$xsn0 + 400}] [expr {($yS0 + $yS1)/2}]
     # top head: metal1 west and down to the VOUT bus, via stack onto it
     set yto [expr {$yr + ($rt0 + $rt1)/2}]
     set xo [expr {$xr - 900}]
