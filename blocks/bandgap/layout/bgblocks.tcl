@@ -1,49 +1,10 @@
-# bgblocks.tcl -- sub-block builders (MOS rows, resistor array, PNP array, MIM array).
-# Internal units throughout (200 = 1 um).  See bglib.tcl for the routing scheme.
-
-namespace eval bg {
-    variable RW   120   ;# guard-ring / rung band width (0.6 um)
-    variable EDGE 300   ;# ring inner edge to the first diffusion (1.5 um)
-    variable GAP  480   ;# diffusion to diffusion between fingers (2.4 um, tap column inside)
-    variable TP   180   ;# track pitch (0.9 um)
-    variable D0   200   ;# diffusion / gate contact to the nearest track (1.0 um)
-    variable CM   160   ;# rung to the nearest track centre (0.8 um)
-    variable NWM  120   ;# n-well beyond the n-tap ring (0.6 um)
-    variable SP   200   ;# end-to-end space of two segments on one track (1 um)
-    variable info       ;# info(cell,key): data for the top level, faults, ring check
-}
-
-# ------------------------------------------------------------------ helpers
-proc bg::draw_tracks {packed ybase dir cell ch} {
-    # dir = -1: track 0 at ybase, then downwards; +1: upwards.
-    # Returns dict net -> y of its track (one segment per net per channel).
-    variable TP
-    variable ports
-    set ymap {}
-    foreach seg $packed {
-        lassign $seg net x0 x1 t
-        set y [expr {$ybase + $dir * $t * $TP}]
-        bg::hwire metal2 $x0 $x1 $y [bg::trackw $net]
-        dict set ymap $net $y
-        if {[bg::is_global $net $ch]} {
-            lappend ports($cell) [list $net $y]          ;# named on its bus trunk
-        } else {
-            bg::netlabel $cell $net metal2 [expr {($x0 + $x1)/2}] $y
-        }
-    }
-    return $ymap
-}
-proc bg::stub {x ya yb} { bg::vwire metal1 $x $ya $yb 60 }
-
-# Channel pins of a MOS row: gate pins (top channel) and S/D pins (bottom).
-proc bg::mos_row_nets {row} {
-    set top {}; set bot {}
-    foreach f $row {
-        lassign [bg::d $f nets] dn gn sn bn
-        lappend top $gn; lappend bot $sn $dn
-    }
-    return [list $top $bot]
-}
+# bgblocks.tcl -- sub-block builders of the bandgap (MOS rows, wells row,
+# resistor array, PNP array, MIM array).  Internal units throughout (200 = 1 um).
+# The shared builders and layout rules (RW, EDGE, GAP, TP, ...; draw_tracks,
+# place_fingers, the MOS and resistor blocks) are in blocks/common/layout/
+# layblocks.tcl; see laylib.tcl there for the routing scheme.
+source [file join [file dirname [file normalize [info script]]] .. .. common layout layblocks.tcl]
+lay::adopt bg
 
 # ------------------------------------------------------------------ MOS block
 # rows: top to bottom, each a list of device names (one entry per finger).
@@ -52,129 +13,14 @@ proc bg::mos_row_nets {row} {
 # p, the block's n-well) is tied to; default VDD for p, VSS for n.  A p block
 # whose body is not VDD (e.g. an input pair on its tail) is an n-well of its
 # own potential: the top level keeps it 2 um from every other n-well (nwell.8).
+# The ring's net is recorded (property ringnet) for the ring check.
 proc bg::mos_block {cell type rows pside {bnet ""}} {
-    variable RW; variable EDGE; variable GAP; variable TP; variable D0; variable CM
-    variable NWM; variable SP; variable geo; variable ports; variable side; variable info
-    set side($cell) $pside
-    set ports($cell) {}
-    set kind [expr {$type eq "p" ? "pmos" : "nmos"}]
+    variable info
     if {$bnet eq ""} { set bnet [expr {$type eq "p" ? "VDD" : "VSS"}] }
     if {$type eq "n" && $bnet ne "VSS"} { error "mos_block $cell: an n block sits in the substrate, its body must be VSS (not $bnet)" }
-    set nr [llength $rows]
-    # ---- horizontal placement
-    set xmax 0
-    set R {}
-    foreach row $rows {
-        set x [expr {$RW + $EDGE}]
-        set fs {}
-        foreach f $row {
-            if {[bg::d $f model] ne "sky130_fd_pr__[expr {$type eq {p} ? {pfet} : {nfet}}]_g5v0d10v5"} {
-                error "mos_block $cell: $f is [bg::d $f model], not a $kind"
-            }
-            lassign [bg::d $f nets] dn gn sn bn
-            if {$bn ne $bnet} { error "mos_block $cell: body of $f is $bn, ring is $bnet" }
-            set c [bg::devcell $kind [bg::d $f W] [bg::d $f L]]
-            lassign $geo($c,diff) dx0 dy0 dx1 dy1
-            set ox [expr {$x - $dx0}]
-            lappend fs [list $f $c $ox [expr {$ox + $geo($c,sdl)}] [expr {$ox + $geo($c,sdr)}] \
-                            [expr {$ox + ($dx0 + $dx1)/2}] [expr {$ox + $dx1}]]
-            set x [expr {$ox + $dx1 + $GAP}]
-        }
-        set xmax [expr {max($xmax, $x - $GAP)}]
-        lappend R $fs
-    }
-    set rx1 [expr {$xmax + $EDGE + $RW}]
-    if {$type eq "p"} { set e0 [expr {-$NWM}]; set e1 [expr {$rx1 + $NWM}] } else { set e0 0; set e1 $rx1 }
-    set edge [expr {$pside eq "R" ? $e1 : $e0}]
-    # ---- channels (track packing)
-    set PK {}
-    for {set r 0} {$r < $nr} {incr r} {
-        set tp {}; set bp {}
-        foreach fi [lindex $R $r] {
-            lassign $fi f c ox sl sr gx
-            lassign [bg::d $f nets] dn gn sn bn
-            lappend tp [list $gn $gx]
-            lappend bp [list $sn $sl] [list $dn $sr]
-        }
-        set tk [bg::pack [bg::channel_ivs $tp $cell:$r:t $pside $edge] $SP]
-        set bk [bg::pack [bg::channel_ivs $bp $cell:$r:b $pside $edge] $SP]
-        lappend PK [list $tk $bk]
-    }
-    # ---- vertical placement and drawing (bottom row first)
-    load $cell
-    set y 0
-    set rungs [list 0]
-    set devs {}
-    set k 0    ;# finger number, unique in the block
-    for {set r [expr {$nr-1}]} {$r >= 0} {incr r -1} {
-        set fs [lindex $R $r]
-        lassign [lindex $PK $r] tk bk
-        lassign $tk tsegs nt
-        lassign $bk bsegs nb
-        set nb [expr {max($nb,1)}]; set nt [expr {max($nt,1)}]
-        set ylo [expr {$y + $RW}]
-        set yb [expr {$ylo + $CM + ($nb-1)*$TP + $D0}]
-        set hmax 0
-        foreach fi $fs {
-            set c [lindex $fi 1]
-            set hmax [expr {max($hmax, $geo($c,gtop) - [lindex $geo($c,diff) 1])}]
-        }
-        set ytop0 [expr {$yb + $hmax + $D0}]
-        set ymid [expr {$ytop0 + ($nt-1)*$TP + $CM}]
-        # tracks
-        set bmap [bg::draw_tracks $bsegs [expr {$yb - $D0}] -1 $cell $cell:$r:b]
-        set tmap [bg::draw_tracks $tsegs $ytop0 1 $cell $cell:$r:t]
-        # devices, stubs, vias
-        bg::place_fingers $fs $yb $bmap $tmap k devs
-        # tap columns between fingers, rung to rung
-        for {set i 0} {$i < [llength $fs] - 1} {incr i} {
-            set xc [expr {[lindex $fs $i 6] + $GAP/2}]
-            bg::tapband [expr {$type eq "p" ? "n" : "p"}] [expr {$xc-60}] [expr {$ylo - 60}] [expr {$xc+60}] [expr {$ymid + 60}] 0 160
-        }
-        set y $ymid
-        lappend rungs $y
-    }
-    set ytop [expr {$y + $RW}]
-    set tt [expr {$type eq "p" ? "n" : "p"}]
-    foreach yr $rungs { bg::tapband $tt 0 $yr $rx1 [expr {$yr + $RW}] 0 [expr {$RW + 100}] }
-    bg::ring $tt 0 0 $rx1 $ytop $RW
-    if {$type eq "p"} { bg::rect nwell [expr {-$NWM}] [expr {-$NWM}] [expr {$rx1+$NWM}] [expr {$ytop+$NWM}] }
-    # ring supply pads on the port side, one per rung
-    set xp [expr {$pside eq "R" ? $rx1 - $RW/2 : $RW/2}]
-    foreach yr $rungs { bg::ringpad $xp [expr {$yr + $RW/2}] $edge $bnet $cell }
-    set info($cell,edge) $edge
-    set info($cell,bbox) [list [expr {$type eq "p" ? -$NWM : 0}] [expr {$type eq "p" ? -$NWM : 0}] \
-                              [expr {$type eq "p" ? $rx1+$NWM : $rx1}] [expr {$type eq "p" ? $ytop+$NWM : $ytop}]]
-    set info($cell,fingers) $R
-    property ring "0 0 $rx1 $ytop $RW $tt mv"
+    lay::mos_block $cell $type $rows $pside $bnet
     property ringnet $bnet
-    property devices $devs
-    property blocktype mos$type
     set info($cell,ringnet) $bnet
-}
-
-# Place a row's fingers (fs: {device cell x source-x drain-x gate-x ...}) with the diffusion's
-# bottom at yb, and stub source and drain down to their tracks (bmap) and the gate up to its
-# track (tmap); instance names device_k from the caller's counter k, appended to its devs.
-proc bg::place_fingers {fs yb bmap tmap kvar devsvar} {
-    variable geo
-    upvar 1 $kvar k $devsvar devs
-    foreach fi $fs {
-        lassign $fi f c ox sl sr gx dxr
-        lassign [bg::d $f nets] dn gn sn bn
-        set oy [expr {$yb - [lindex $geo($c,diff) 1]}]
-        bg::place $c ${f}_$k $ox $oy
-        lappend devs ${f}_$k
-        incr k
-        foreach {net xs} [list $sn $sl $dn $sr] {
-            set yt [dict get $bmap $net]
-            bg::stub $xs [expr {$yt - 32}] [expr {$yb + 60}]
-            bg::via1 $xs $yt
-        }
-        set yt [dict get $tmap $gn]
-        bg::stub $gx [expr {$oy + $geo($c,gtop) - 40}] [expr {$yt + 32}]
-        bg::via1 $gx $yt
-    }
 }
 
 # ------------------------------------------------------------------ one row, a well per device
@@ -273,82 +119,14 @@ proc bg::wells_block {cell devs pside} {
 # rows: top to bottom; a unit is {inst topnet botnet L model} (model: the
 # netlist's resistor model, see bg::devcell res); dummies have inst RD*.
 proc bg::res_block {cell rows pside} {
-    variable RW; variable EDGE; variable TP; variable D0; variable CM; variable SP
-    variable geo; variable ports; variable side; variable info
-    set side($cell) $pside
-    set ports($cell) {}
-    set RGAP 240
-    set nr [llength $rows]
-    set xmax 0
-    set R {}
+    set cr {}
     foreach row $rows {
-        set x [expr {$RW + $EDGE}]
         set us {}
-        foreach un $row {
-            lassign $un inst tn bn L model
-            set c [bg::devcell res $model $L]
-            lassign $geo($c,bbox) bx0 by0 bx1 by1
-            set ox [expr {$x - $bx0}]
-            lappend us [list $inst $c $ox $tn $bn]
-            set x [expr {$ox + $bx1 + $RGAP}]
-        }
-        set xmax [expr {max($xmax, $x - $RGAP)}]
-        lappend R $us
+        foreach un $row { lassign $un inst tn bn L model; lappend us [list $inst $tn $bn [bg::devcell res $model $L]] }
+        lappend cr $us
     }
-    set rx1 [expr {$xmax + $EDGE + $RW}]
-    set edge [expr {$pside eq "R" ? $rx1 : 0}]
-    load $cell
-    set y 0
-    set rungs [list 0]
-    set devs {}
-    set rowinfo {}
-    for {set r [expr {$nr-1}]} {$r >= 0} {incr r -1} {
-        set us [lindex $R $r]
-        set tp {}; set bp {}
-        foreach u $us { lassign $u inst c ox tn bn; lappend tp [list $tn $ox]; lappend bp [list $bn $ox] }
-        lassign [bg::pack [bg::channel_ivs $tp $cell:$r:t $pside $edge] $SP] tsegs nt
-        lassign [bg::pack [bg::channel_ivs $bp $cell:$r:b $pside $edge] $SP] bsegs nb
-        set nb [expr {max($nb,1)}]; set nt [expr {max($nt,1)}]
-        set ylo [expr {$y + $RW}]
-        set yb [expr {$ylo + $CM + ($nb-1)*$TP + $D0}]
-        # common origin: lowest bottom head at yb
-        set lo 1e9; set hi -1e9
-        foreach u $us { set c [lindex $u 1]; set lo [expr {min($lo, [lindex $geo($c,bot) 0])}] }
-        set oy [expr {$yb - $lo}]
-        foreach u $us { set c [lindex $u 1]; set hi [expr {max($hi, $oy + [lindex $geo($c,top) 1])}] }
-        set ytop0 [expr {$hi + $D0}]
-        set ymid [expr {$ytop0 + ($nt-1)*$TP + $CM}]
-        set bmap [bg::draw_tracks $bsegs [expr {$yb - $D0}] -1 $cell $cell:$r:b]
-        set tmap [bg::draw_tracks $tsegs $ytop0 1 $cell $cell:$r:t]
-        set names {}
-        foreach u $us {
-            lassign $u inst c ox tn bn
-            bg::place $c $inst $ox $oy
-            lappend devs $inst; lappend names $inst
-            set yt [dict get $tmap $tn]
-            bg::stub $ox [expr {$oy + [lindex $geo($c,top) 1] - 60}] [expr {$yt + 32}]
-            bg::via1 $ox $yt
-            set yt [dict get $bmap $bn]
-            bg::stub $ox [expr {$yt - 32}] [expr {$oy + [lindex $geo($c,bot) 0] + 60}]
-            bg::via1 $ox $yt
-            set info($cell,unit,$inst) [list $ox [expr {$oy + [lindex $geo($c,top) 0]}] [expr {$oy + [lindex $geo($c,bot) 1]}]]
-        }
-        lappend rowinfo $names
-        set y $ymid
-        lappend rungs $y
-    }
-    set ytop [expr {$y + $RW}]
-    foreach yr $rungs { bg::tapband p 0 $yr $rx1 [expr {$yr + $RW}] 1 [expr {$RW + 100}] }
-    bg::ring p 0 0 $rx1 $ytop $RW 1
-    set xp [expr {$pside eq "R" ? $rx1 - $RW/2 : $RW/2}]
-    foreach yr $rungs { bg::ringpad $xp [expr {$yr + $RW/2}] $edge VSS $cell }
-    set info($cell,edge) $edge
-    set info($cell,bbox) [list 0 0 $rx1 $ytop]
-    property ring "0 0 $rx1 $ytop $RW p lv"
+    lay::res_block $cell $cr $pside
     property ringnet VSS
-    property devices $devs
-    property resrows $rowinfo
-    property blocktype res
 }
 
 # ------------------------------------------------------------------ PNP array

@@ -44,19 +44,20 @@ namespace eval lay {
     variable chnets     ;# chnets(net) = list of channel ids the net appears in
     variable labels     ;# labels(cell) = list of {net layer x y}: net names, painted by the top cell
     variable named {}   ;# dict net -> where its one label stands
+    # the state linked into each block's namespace (layblocks.tcl adds its own)
+    variable SHARED {dev devnames geo made ports side chnets labels named}
     namespace export u um rect sq via1 via2 via3 via4 mcon hwire vwire cutarray via1a via2a via3a via4a \
         read_netlist d has m_of fmt kitcell parse_geo bbox_of place pack is_global note_net channel_ivs \
         netlabel name_net toplabel paint_labels trackw tapband ring ringpad
 }
 
 # Link the generator state into a block's namespace and import the helpers
-# there (called by each block library: `lay::adopt bg`).
+# there (called by each block library, `lay::adopt bg`, and again by its
+# builders' file after layblocks.tcl).
 proc lay::adopt {ns} {
-    namespace eval ::$ns {
-        namespace upvar ::lay dev dev devnames devnames geo geo made made ports ports side side \
-            chnets chnets labels labels named named
-        namespace import ::lay::*
-    }
+    variable SHARED
+    foreach v $SHARED { namespace eval ::$ns [list namespace upvar ::lay $v $v] }
+    namespace eval ::$ns { namespace import ::lay::* }
 }
 
 proc lay::u {x} { return [expr {int(round($x * 200.0))}] }
