@@ -31,39 +31,7 @@ drc off
 set BLOCKS {bg_core bg_casc bg_mirror_p bg_opamp_p bg_start_p bg_start_n bg_opamp_n bg_trim_p bg_trim_n bg_res bg_tres bg_pnp}
 set problems {}
 proc problem {msg} { global problems; lappend problems $msg; puts "BG_RING_PROBLEM $msg" }
-proc um {i} { return [format %.2f [expr {$i / 200.0}]] }
-
-# first uncovered point of layer T on a line along a band (a sixth of its
-# width in from its edge `o`, clear of the contact stripe in its middle), or "".
-proc gap_on {T x0 y0 x1 y1 o} {
-    set vert [expr {($y1 - $y0) > ($x1 - $x0)}]
-    if {$vert} {
-        set q [expr {($x1 - $x0) / 6}]
-        set c [expr {$o eq "lo" ? $x0 + $q : $x1 - $q}]; set s $y0; set e $y1
-    } else {
-        set q [expr {($y1 - $y0) / 6}]
-        set c [expr {$o eq "lo" ? $y0 + $q : $y1 - $q}]; set s $x0; set e $x1
-    }
-    set p $s
-    while {$p < $e} {
-        if {$vert} { box $c $p $c $p } else { box $p $c $p $c }
-        select clear
-        select chunk $T
-        if {[lindex [what -list] 0] eq {}} { return $p }
-        lassign [select bbox] a b cc d
-        set n [expr {$vert ? $d : $cc}]
-        if {$n <= $p} { return $p }
-        set p $n
-    }
-    return ""
-}
-
-proc inst_bbox {inst} {
-    select clear
-    # `select cell` returns the instance's name when it exists
-    if {[catch {select cell $inst} got] || $got ne $inst} { return {} }
-    return [box values]
-}
+source [file join [file dirname [file normalize [info script]]] .. .. common layout ringlib.tcl]
 
 set checked 0
 array set RING {}
@@ -90,29 +58,10 @@ foreach cell $BLOCKS {
         set tag [expr {[llength $rl] > 1 ? "$cell ring $ri ($rnet)" : $cell}]
         lappend RING($cell) [list $x0 $y0 $w $t $rnet $cll $tag]
         incr ri
-        if {$kind eq "lv"} { set T [expr {$t eq "p" ? "psubdiff" : "nsubdiff"}] } else { set T [expr {$t eq "p" ? "mvpsubdiff" : "mvnsubdiff"}] }
-        set sides [list bottom [list $x0 $y0 $x1 [expr {$y0+$w}] lo] top [list $x0 [expr {$y1-$w}] $x1 $y1 hi] \
-                        left [list $x0 $y0 [expr {$x0+$w}] $y1 lo] right [list [expr {$x1-$w}] $y0 $x1 $y1 hi]]
-        foreach {name r} $sides {
-            foreach L [list $T locali] {
-                set g [gap_on $L {*}$r]
-                if {$g ne ""} {
-                    set where [expr {$name in {left right} ? "y=[um $g] um" : "x=[um $g] um"}]
-                    problem "$tag: guard ring ($T ring) open: $name side has no $L at $where"
-                    break
-                }
-            }
-        }
+        lay::check_ring_closed $tag $rg
         # devices inside the ring
         if {$rdevs eq ""} { problem "$tag: no devices recorded" }
-        foreach inst $rdevs {
-            set bb [inst_bbox $inst]
-            if {$bb eq ""} { problem "$tag: device $inst missing"; continue }
-            lassign $bb a b c d
-            if {$a < $x0 + $w || $b < $y0 + $w || $c > $x1 - $w || $d > $y1 - $w} {
-                problem "$tag: device $inst not inside its guard ring"
-            }
-        }
+        lay::check_inside $tag $rg $rdevs
     }
     # PNP array: complete ring of tied dummies
     set grid [property pnpgrid]
@@ -121,7 +70,7 @@ foreach cell $BLOCKS {
         lassign $grid gx gy P nr nc
         array unset at
         foreach inst $devs {
-            set bb [inst_bbox $inst]
+            set bb [lay::inst_bbox $inst]
             if {$bb ne ""} { set at([lindex $bb 0],[lindex $bb 1]) $inst }
         }
         for {set r 0} {$r < $nr} {incr r} {
@@ -146,7 +95,7 @@ foreach cell $BLOCKS {
         foreach row $rows {
             set xs {}
             foreach inst $row {
-                set bb [inst_bbox $inst]
+                set bb [lay::inst_bbox $inst]
                 if {$bb eq ""} { problem "bg_res: row $k (from the bottom): $inst missing"; continue }
                 lappend xs [list $inst [lindex $bb 0]]
             }

@@ -24,36 +24,7 @@ set DUMMY_ENDS {
 }
 set problems {}
 proc problem {msg} { global problems; lappend problems $msg; puts "LD_RING_PROBLEM $msg" }
-proc um {i} { return [format %.2f [expr {$i / 200.0}]] }
-
-proc gap_on {T x0 y0 x1 y1 o} {
-    set vert [expr {($y1 - $y0) > ($x1 - $x0)}]
-    if {$vert} {
-        set q [expr {($x1 - $x0) / 6}]
-        set c [expr {$o eq "lo" ? $x0 + $q : $x1 - $q}]; set s $y0; set e $y1
-    } else {
-        set q [expr {($y1 - $y0) / 6}]
-        set c [expr {$o eq "lo" ? $y0 + $q : $y1 - $q}]; set s $x0; set e $x1
-    }
-    set p $s
-    while {$p < $e} {
-        if {$vert} { box $c $p $c $p } else { box $p $c $p $c }
-        select clear
-        select chunk $T
-        if {[lindex [what -list] 0] eq {}} { return $p }
-        lassign [select bbox] a b cc d
-        set n [expr {$vert ? $d : $cc}]
-        if {$n <= $p} { return $p }
-        set p $n
-    }
-    return ""
-}
-
-proc inst_bbox {inst} {
-    select clear
-    if {[catch {select cell $inst} got] || $got ne $inst} { return {} }
-    return [box values]
-}
+source [file join [file dirname [file normalize [info script]]] .. .. common layout ringlib.tcl]
 
 set checked 0
 foreach cell $BLOCKS {
@@ -61,37 +32,17 @@ foreach cell $BLOCKS {
     incr checked
     set ring [property ring]
     if {$ring eq ""} { problem "$cell: no guard ring recorded"; continue }
-    lassign $ring x0 y0 x1 y1 w t kind
-    if {$kind eq "lv"} { set T [expr {$t eq "p" ? "psubdiff" : "nsubdiff"}] } else { set T [expr {$t eq "p" ? "mvpsubdiff" : "mvnsubdiff"}] }
-    set sides [list bottom [list $x0 $y0 $x1 [expr {$y0+$w}] lo] top [list $x0 [expr {$y1-$w}] $x1 $y1 hi] \
-                    left [list $x0 $y0 [expr {$x0+$w}] $y1 lo] right [list [expr {$x1-$w}] $y0 $x1 $y1 hi]]
-    foreach {name r} $sides {
-        foreach L [list $T locali] {
-            set g [gap_on $L {*}$r]
-            if {$g ne ""} {
-                set where [expr {$name in {left right} ? "y=[um $g] um" : "x=[um $g] um"}]
-                problem "$cell: guard ring ($T ring) open: $name side has no $L at $where"
-                break
-            }
-        }
-    }
+    lay::check_ring_closed $cell $ring
     set devs [property ringdevs]
     if {$devs eq ""} { set devs [property devices] }
     if {$devs eq ""} { problem "$cell: no devices recorded" }
-    foreach inst $devs {
-        set bb [inst_bbox $inst]
-        if {$bb eq ""} { problem "$cell: device $inst missing"; continue }
-        lassign $bb a b c d
-        if {$a < $x0 + $w || $b < $y0 + $w || $c > $x1 - $w || $d > $y1 - $w} {
-            problem "$cell: device $inst not inside its guard ring"
-        }
-    }
+    lay::check_inside $cell $ring $devs
     if {[dict exists $DUMMY_ENDS $cell]} {
         lassign [dict get $DUMMY_ENDS $cell] rowpat dumpat
         set xs {}
         foreach inst [property devices] {
             if {![regexp $rowpat $inst]} continue
-            set bb [inst_bbox $inst]
+            set bb [lay::inst_bbox $inst]
             if {$bb ne ""} { lappend xs [list $inst [lindex $bb 0]] }
         }
         set xs [lsort -integer -index 1 $xs]
