@@ -9,7 +9,7 @@ LAYOUT_PY      = $(PYTHON) -c 'import sys; from impar.layout import main; sys.ex
 
 .PHONY: layout drc lvs extract ringcheck layout-faults layout-png layout-report layout-check
 
-$(BG_LAYOUT_GEN): $(STAMP) $(BG_LAYOUT_SRC) src/impar/layout.py
+$(BG_LAYOUT_GEN): $(STAMP) $(BG_LAYOUT_SRC) src/impar/layout.py src/impar/layout_common.py
 	@mkdir -p $(@D)
 	$(LAYOUT_PY) layout
 	@touch $@

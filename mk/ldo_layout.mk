@@ -10,7 +10,7 @@ LDO_LAYOUT_PY   = $(PYTHON) -c 'import sys; from impar.ldo_layout import main; s
 
 .PHONY: ldo-layout ldo-drc ldo-lvs ldo-extract ldo-ringcheck ldo-layout-faults ldo-postlayout ldo-layout-png ldo-layout-report ldo-layout-check
 
-$(LDO_LAYOUT_GEN): $(STAMP) $(LDO_LAYOUT_SRC) src/impar/ldo_layout.py
+$(LDO_LAYOUT_GEN): $(STAMP) $(LDO_LAYOUT_SRC) src/impar/ldo_layout.py src/impar/layout_common.py
 	@mkdir -p $(@D)
 	$(LDO_LAYOUT_PY) layout
 	@touch $@

@@ -11,7 +11,7 @@ TOP_LAYOUT_PY   = $(PYTHON) -c 'import sys; from impar.top_layout import main; s
 
 .PHONY: top-layout top-drc top-lvs top-extract top-bench top-lef top-layout-faults top-layout-png top-layout-report top-layout-check
 
-$(TOP_LAYOUT_GEN): $(STAMP) $(TOP_LAYOUT_SRC) src/impar/top_layout.py
+$(TOP_LAYOUT_GEN): $(STAMP) $(TOP_LAYOUT_SRC) src/impar/top_layout.py src/impar/layout_common.py
 	@mkdir -p $(@D)
 	$(TOP_LAYOUT_PY) layout
 	@touch $@

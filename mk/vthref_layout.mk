@@ -11,7 +11,7 @@ VT_LAYOUT_PY   = $(PYTHON) -c 'import sys; from impar.vthref_layout import main;
 .PHONY: vthref-layout vthref-drc vthref-lvs vthref-extract vthref-ringcheck vthref-layout-faults \
         vthref-postlayout vthref-lef vthref-layout-png vthref-layout-report vthref-layout-check
 
-$(VT_LAYOUT_GEN): $(STAMP) $(VT_LAYOUT_SRC) src/impar/vthref_layout.py
+$(VT_LAYOUT_GEN): $(STAMP) $(VT_LAYOUT_SRC) src/impar/vthref_layout.py src/impar/layout_common.py
 	@mkdir -p $(@D)
 	$(VT_LAYOUT_PY) layout
 	@touch $@

@@ -22,15 +22,18 @@ VSS, fails LVS.  Nothing is waived.
 from __future__ import annotations
 
 import json
-import os
 import re
 import shutil
 import subprocess
+import sys
 import time
 from pathlib import Path
 
+from . import layout_common as common
+from .layout_common import LayoutError, tail_error as _tail_error
 from .ngspice import BUILD, ROOT, pdk_root
 
+CELL = "bandgap"
 LAYOUT = ROOT / "blocks" / "bandgap" / "layout"
 MAG = LAYOUT / "mag"
 OUT = BUILD / "layout"
@@ -55,42 +58,10 @@ FAULTS = {
 TIMES: dict[str, float] = {}
 
 
-class LayoutError(RuntimeError):
-    """A layout step could not run (not: a check that found errors)."""
+_magic = common.magic_runner(LAYOUT, TIMES)     # Magic in batch on blocks/bandgap/layout/<script>
 
 
-def _magicrc() -> Path:
-    return pdk_root() / "sky130A/libs.tech/magic/sky130A.magicrc"
-
-
-def _magic(script: str, cwd: Path, env: dict | None = None, timeout: float = 900,
-           what: str = "") -> tuple[subprocess.CompletedProcess, float]:
-    if shutil.which("magic") is None:
-        raise LayoutError("magic is not on PATH")
-    cwd.mkdir(parents=True, exist_ok=True)
-    e = dict(os.environ)
-    e.update(env or {})
-    t0 = time.time()
-    try:
-        p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(_magicrc()),
-                            str(LAYOUT / script)], cwd=cwd, env=e, capture_output=True,
-                           text=True, timeout=timeout, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise LayoutError(f"magic {script} timed out after {timeout:.0f} s") from None
-    dt = time.time() - t0
-    log = cwd / f"{Path(script).stem}.log"
-    log.write_text(p.stdout + p.stderr)
-    if what:
-        TIMES[what] = dt
-    return p, dt
-
-
-def _tail_error(p: subprocess.CompletedProcess) -> str:
-    lines = [l for l in (p.stdout + p.stderr).splitlines()
-             if re.search(r"error|invalid|can't|while executing", l, re.I)]
-    return lines[0].strip() if lines else "(no message)"
-
-
+# ------------------------------------------------------------------ netlists
 def lvs_netlist() -> Path:
     from .netlist import xschem_netlist
 
@@ -183,23 +154,10 @@ def build() -> Path:
     return MAG / "bandgap.mag"
 
 
-STAMP = 1700000000
-
-
 def _stable_timestamps() -> None:
-    """Give every generated cell (and every use of one) the same timestamp, so
-    that regenerating an unchanged layout leaves the committed files unchanged.
-    (Magic only compares a use's stamp with its cell's; the kit's PNP keeps its own.)"""
-    for f in MAG.glob("*.mag"):
-        text = f.read_text()
-        out, lines, use_kit = [], text.splitlines(), False
-        for line in lines:
-            if line.startswith("use "):
-                use_kit = not line.split()[1].startswith("bg_")
-            if line.startswith("timestamp ") and not use_kit:
-                line = f"timestamp {STAMP}"
-            out.append(line)
-        f.write_text("\n".join(out) + "\n")
+    """One timestamp for every generated cell and every use of one (the kit's PNP keeps
+    its own), so that an unchanged layout regenerates byte-identical files."""
+    common.stable_timestamps(MAG, "bg_")
 
 
 def gds(mag_dir: Path = MAG, out: Path = OUT / "bandgap.gds") -> Path:
@@ -264,27 +222,7 @@ def lvs_extract(mag_dir: Path = MAG, tag: str = "clean", caps: bool = False) -> 
 
 def parse_lvs(text: str, lay: str) -> list[str]:
     """Problems in a netgen report (empty = pass)."""
-    bad = []
-    if "Final result: Circuits match uniquely." not in text:
-        bad.append("circuits do not match uniquely")
-    if "Property errors were found" in text:
-        bad.append("property errors")
-    if re.search(r"do not match", text, re.I):
-        bad.append("netlists do not match")
-    if re.search(r"Pin mismatch|pins? .* (?:do not|don't) match|\(no matching pin\)", text, re.I):
-        bad.append("pins do not match")
-    boxes = set(re.findall(r"cell (\S+) is a placeholder, treated as a black box", text))
-    own = sorted(b for b in boxes if not b.startswith("sky130_fd_pr__"))
-    if own:
-        bad.append("black-boxed cells: " + ", ".join(own))
-    head = re.search(r"^\.subckt bandgap (.*)$", lay, re.M)
-    if not head or tuple(head.group(1).split()) != PINS:
-        bad.append(f"layout subckt pins {head.group(1).split() if head else None}, expected {list(PINS)}")
-    hier = sorted({m for m in re.findall(r"^X\S*\s.*?\s(\S+)(?:\s+\S+=\S+)*\s*$", lay, re.M)
-                   if not m.startswith("sky130_fd_pr__")})
-    if hier:
-        bad.append("layout netlist instantiates cells: " + ", ".join(hier))
-    return bad
+    return common.parse_lvs(text, lay, CELL, PINS)
 
 
 def lvs(mag_dir: Path = MAG, tag: str = "clean") -> tuple[bool, Path]:
@@ -292,25 +230,10 @@ def lvs(mag_dir: Path = MAG, tag: str = "clean") -> tuple[bool, Path]:
     if shutil.which("netgen") is None:
         raise LayoutError("netgen is not on PATH")
     lay = lvs_extract(mag_dir, tag)
-    work = lay.parent
-    ref = lvs_netlist()             # the schematic as xschem netlists it, nothing appended
-    rep = work / "lvs_report.txt"
-    if rep.exists():
-        rep.unlink()
-    setup = pdk_root() / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
-    t0 = time.time()
-    p = subprocess.run(["netgen", "-batch", "lvs", f"{lay} bandgap", f"{ref} bandgap", str(setup), str(rep)],
-                       cwd=work, capture_output=True, text=True, timeout=900, stdin=subprocess.DEVNULL)
-    TIMES[f"lvs_netgen_{tag}"] = time.time() - t0
-    (work / "netgen.log").write_text(p.stdout + p.stderr)
-    if not rep.is_file():
-        raise LayoutError(f"netgen wrote no report (see {work}/netgen.log)")
-    problems = parse_lvs(rep.read_text() + p.stdout, lay.read_text())
-    (work / "lvs_problems.txt").write_text("\n".join(problems) + "\n")
-    return (not problems, rep)
+    # the schematic as xschem netlists it, nothing appended
+    return common.netgen_lvs(lay, lvs_netlist(), CELL, parse_lvs, TIMES, tag)
 
 
-# ------------------------------------------------------------------ RC extraction
 def extract(mag_dir: Path = MAG, out: Path = RC_SPICE) -> Path:
     """R+C extraction (own Magic process) -> spice file defining
     `.subckt bandgap VDD VSS VREF`, includable by the benches."""
@@ -487,34 +410,14 @@ def ringcheck(mag_dir: Path = MAG, tag: str = "clean") -> list[str]:
     """Closed guard rings, each tied to its own net (traced to its bus trunk), full PNP dummy ring, resistor end dummies -> problems."""
     work = OUT / "ring" / tag
     p, _ = _magic("ringcheck.tcl", work, {"BG_MAG": str(mag_dir)}, what=f"ring_{tag}")
-    probs = re.findall(r"^BG_RING_PROBLEM (.*)$", p.stdout, re.M)
-    if "BG_RING_CHECKED" not in p.stdout:
-        raise LayoutError(f"ring check did not run: {_tail_error(p)}")
-    if p.returncode != 0 and not probs:
-        probs = [f"ring check exited {p.returncode}"]
-    if p.returncode == 0 and probs:
-        raise LayoutError("ring check printed problems but exited 0")
-    return probs
+    return common.ring_problems(p, "BG")
 
 
 # ------------------------------------------------------------------ faults
 def make_fault(name: str) -> Path:
     """A copy of the generated cells under build/layout/faults/<name>/ with the
     fault planted by fault.tcl; returns that folder."""
-    if name not in FAULTS:
-        raise LayoutError(f"unknown fault '{name}' (known: {', '.join(FAULTS)})")
-    if not (MAG / "bandgap.mag").is_file():
-        raise LayoutError(f"{MAG}/bandgap.mag missing: run build() (make layout) first")
-    d = OUT / "faults" / name
-    if d.exists():
-        shutil.rmtree(d)
-    d.mkdir(parents=True)
-    for f in MAG.glob("*.mag"):
-        shutil.copy2(f, d / f.name)
-    p, _ = _magic("fault.tcl", d, {"BG_FAULT": name}, what=f"fault_{name}")
-    if f"BG_FAULT_DONE {name}" not in p.stdout:
-        raise LayoutError(f"fault {name} not planted: {_tail_error(p)} (see {d}/fault.log)")
-    return d
+    return common.plant_fault(_magic, "BG", name, FAULTS, MAG, OUT, CELL, "layout")
 
 
 def check_fault(name: str) -> dict:
@@ -533,32 +436,12 @@ def check_fault(name: str) -> dict:
 
 
 def _check(d: Path, name: str, kind: str) -> dict:
-    if kind == "drc":
-        r = drc_details(d, tag=name)
-        return {"caught": r["count"] > 0, "detail": r}
-    if kind == "ring":
-        probs = ringcheck(d, tag=name)
-        return {"caught": bool(probs), "detail": probs}
-    ok, rep = lvs(d, tag=name)
-    probs = (rep.parent / "lvs_problems.txt").read_text().split("\n")
-    return {"caught": not ok, "detail": [p for p in probs if p], "report": str(rep)}
+    return common.check_one(sys.modules[__name__], d, name, kind)
 
 
 # ------------------------------------------------------------------ picture
 def png(gds_path: Path = OUT / "bandgap.gds", out: Path = PNG) -> Path:
-    if shutil.which("klayout") is None:
-        raise LayoutError("klayout is not on PATH")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lyp = pdk_root() / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-    t0 = time.time()
-    p = subprocess.run(["klayout", "-zz", "-r", str(LAYOUT / "render.py"), "-rd", f"gds={gds_path}",
-                        "-rd", f"png={out}", "-rd", f"lyp={lyp if lyp.is_file() else ''}", "-rd", "box=",
-                        "-rd", "width=1600", "-rd", "height=1200"], capture_output=True, text=True,
-                       timeout=300, stdin=subprocess.DEVNULL)
-    TIMES["png"] = time.time() - t0
-    if not out.is_file():
-        raise LayoutError(f"klayout wrote no PNG: {(p.stdout + p.stderr).strip()[-200:]}")
-    return out
+    return common.render_png(LAYOUT / "render.py", gds_path, out, 1200, TIMES)
 
 
 def pdk_modified() -> list[str]:
@@ -817,41 +700,13 @@ def report(faults: bool = True, sim: bool = True, benches: bool = True) -> Path:
 
 def main(argv: list[str] | None = None) -> int:
     """`python3 -c 'from impar.layout import main; main()' <step>` for the make targets."""
-    import sys
 
-    argv = sys.argv[1:] if argv is None else argv
-    step = argv[0] if argv else "layout"
-    if step == "layout":
-        build(); print(f"layout: {MAG}/bandgap.mag, {OUT}/bandgap.gds ({TIMES['generate']:.1f} s)"); return 0
-    if step == "drc":
-        r = drc_details()
-        for why, n in r["rules"].items():
-            print(f"  {n:5d}  {why}")
-        print(f"DRC: {r['count']} errors ({r['seconds']:.1f} s)")
-        return 0 if r["count"] == 0 else 1
-    if step == "lvs":
-        ok, rep = lvs()
-        print(f"LVS: {'match' if ok else 'FAIL'} ({rep})")
-        if not ok:
-            print((rep.parent / "lvs_problems.txt").read_text())
-        return 0 if ok else 1
-    if step == "extract":
-        out = extract(); print(f"RC: {out} {rc_stats(out)} ({TIMES['rc_extract']:.1f} s)"); return 0
-    if step == "ringcheck":
-        probs = ringcheck()
-        for p in probs:
-            print("  " + p)
-        print(f"ring check: {'ok' if not probs else str(len(probs)) + ' problems'}")
-        return 0 if not probs else 1
-    if step == "layout-faults":
+    def step_layout_faults() -> int:
         bad = 0
         for n in FAULTS:
             r = check_fault(n)
             print(f"fault {n:14s} -> {FAULTS[n]:5s}: {'caught' if r['caught'] else 'NOT CAUGHT'}")
             bad += not r["caught"]
         return 1 if bad else 0
-    if step == "png":
-        print(png()); return 0
-    if step == "report":
-        print(report()); return 0
-    raise SystemExit(f"unknown step {step}")
+
+    return common.main(sys.modules[__name__], argv, {"layout-faults": step_layout_faults})

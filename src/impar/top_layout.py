@@ -24,13 +24,15 @@ import functools
 import json
 import re
 import shutil
-import subprocess
+import sys
 import time
 from pathlib import Path
 
+from . import layout_common as common
 from . import ldo_layout
-from .layout import LayoutError, drop_negative_caps, full_drc, pdk_modified, rc_stats
-from .ngspice import BUILD, ROOT, pdk_root
+from .layout import drop_negative_caps, full_drc, pdk_modified, rc_stats
+from .layout_common import LayoutError, tail_error as _tail_error
+from .ngspice import BUILD, ROOT
 
 CELL = "impar_pm"
 PINS = ("VDD", "VSS", "VOUT", "VREF", "TRIM[2]", "TRIM[1]", "TRIM[0]")   # the symbol's order (blocks/top/impar_pm.sym)
@@ -47,7 +49,7 @@ OUT = BUILD / "top_layout"
 RC_SPICE = BUILD / "layout" / f"{CELL}_rc.spice"
 PNG = ROOT / "docs" / "img" / f"{CELL}_layout.png"
 REPORT = ROOT / "docs" / "top-layout-report.md"
-STAMP = 1700000000
+STAMP = common.STAMP            # the one timestamp of every generated cell (impar.layout_common)
 
 TIMES: dict[str, float] = {}
 
@@ -57,15 +59,7 @@ def _env(mag_dir: Path = MAG) -> dict:
             "TOP_LDO_LIB": str(ldo_layout.LAYOUT / "ldolib.tcl")}
 
 
-def _magic(script: str, cwd: Path, env: dict | None = None, what: str = "", timeout: float = 900):
-    """A Magic batch run of blocks/top/layout/<script> (impar.ldo_layout's runner)."""
-    p, dt = ldo_layout._magic(str(LAYOUT / script), cwd, env, timeout=timeout)
-    if what:
-        TIMES[what] = dt
-    return p, dt
-
-
-_tail_error = ldo_layout._tail_error
+_magic = common.magic_runner(LAYOUT, TIMES)     # Magic in batch on blocks/top/layout/<script>
 
 
 # ------------------------------------------------------------------ schematic
@@ -162,22 +156,11 @@ def lvs(mag_dir: Path = MAG, tag: str = "clean") -> tuple[bool, Path]:
     if shutil.which("netgen") is None:
         raise LayoutError("netgen is not on PATH")
     lay = lvs_extract(mag_dir, tag)
-    work = lay.parent
-    ref = lvs_netlist()
-    rep = work / "lvs_report.txt"
-    if rep.exists():
-        rep.unlink()
-    setup = pdk_root() / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
-    t0 = time.time()
-    p = subprocess.run(["netgen", "-batch", "lvs", f"{lay} {CELL}", f"{ref} {CELL}", str(setup), str(rep)],
-                       cwd=work, capture_output=True, text=True, timeout=900, stdin=subprocess.DEVNULL)
-    TIMES[f"lvs_netgen_{tag}"] = time.time() - t0
-    (work / "netgen.log").write_text(p.stdout + p.stderr)
-    if not rep.is_file():
-        raise LayoutError(f"netgen wrote no report (see {work}/netgen.log)")
-    problems = ldo_layout.parse_lvs(rep.read_text() + p.stdout, lay.read_text(), CELL, PINS)
-    (work / "lvs_problems.txt").write_text("\n".join(problems) + "\n")
-    return (not problems, rep)
+
+    def parse(text: str, lay_text: str) -> list[str]:
+        return common.parse_lvs(text, lay_text, CELL, PINS, pin_order=False)
+
+    return common.netgen_lvs(lay, lvs_netlist(), CELL, parse, TIMES, tag)
 
 
 # ------------------------------------------------------------------ RC extraction
@@ -797,27 +780,8 @@ def report(conds=CONDS_CORNERS, faults: bool = True) -> Path:
 
 def main(argv: list[str] | None = None) -> int:
     """`python3 -c 'from impar.top_layout import main; ...' <step>` for the make targets."""
-    import sys
 
-    argv = sys.argv[1:] if argv is None else argv
-    step = argv[0] if argv else "layout"
-    if step == "layout":
-        build(); print(f"layout: {MAG}/{CELL}.mag, {OUT}/{CELL}.gds ({TIMES['generate']:.1f} s)"); return 0
-    if step == "drc":
-        r = drc_details()
-        for why, n in r["rules"].items():
-            print(f"  {n:5d}  {why}")
-        print(f"DRC: {r['count']} errors ({r['seconds']:.1f} s)")
-        return 0 if r["count"] == 0 else 1
-    if step == "lvs":
-        ok, rep = lvs()
-        print(f"LVS: {'match' if ok else 'FAIL'} ({rep})")
-        if not ok:
-            print((rep.parent / "lvs_problems.txt").read_text())
-        return 0 if ok else 1
-    if step == "extract":
-        out = extract(); print(f"RC: {out} {rc_stats(out)} ({TIMES['rc_extract']:.1f} s)"); return 0
-    if step == "bench":
+    def step_bench() -> int:
         from . import spec
         if not RC_SPICE.is_file():
             extract()
@@ -832,17 +796,17 @@ def main(argv: list[str] | None = None) -> int:
         print(f"dip {dip:.2f} mV, halved step {half:.2f} mV: moved {moved * 100:.2f} %; "
               f"supply current <= {iq:.1f} uA (limit {iq_limit_ua():g} uA)")
         return 0 if spec.passed(vs) and moved < 0.02 and iq <= iq_limit_ua() else 1
-    if step == "lef":
-        p = lef(); print(f"LEF: {p}"); return 0
-    if step == "faults":
+
+    def step_lef() -> int:
+        print(f"LEF: {lef()}")
+        return 0
+
+    def step_faults() -> int:
         bad = 0
         for n in FAULTS:
             r = check_fault(n)
             print(f"fault {n:15s} -> {FAULTS[n]:9s}: {'caught' if r['caught'] else 'NOT CAUGHT'} ({'; '.join(r['detail'][:3])})")
             bad += not r["caught"]
         return 1 if bad else 0
-    if step == "png":
-        print(png()); return 0
-    if step == "report":
-        print(report()); return 0
-    raise SystemExit(f"unknown step {step}")
+
+    return common.main(sys.modules[__name__], argv, {"bench": step_bench, "lef": step_lef, "faults": step_faults})

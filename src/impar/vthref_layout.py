@@ -26,15 +26,16 @@ from __future__ import annotations
 
 import json
 import math
-import os
 import re
 import shutil
-import subprocess
+import sys
 import time
 from pathlib import Path
 
-from .layout import LayoutError, drop_negative_caps, full_drc, pdk_modified, rc_stats
-from .ngspice import BUILD, ROOT, pdk_root
+from . import layout_common as common
+from .layout import drop_negative_caps, full_drc, pdk_modified, rc_stats
+from .layout_common import LayoutError, tail_error as _tail_error
+from .ngspice import BUILD, ROOT
 
 CELL = "vthref"
 PREFIX = "vt_"
@@ -65,35 +66,7 @@ FAULT_ROWS = {"missized": ("vref_nom_v", "mp2_ratio")}
 TIMES: dict[str, float] = {}
 
 
-def _magicrc() -> Path:
-    return pdk_root() / "sky130A/libs.tech/magic/sky130A.magicrc"
-
-
-def _magic(script: str, cwd: Path, env: dict | None = None, timeout: float = 900,
-           what: str = "") -> tuple[subprocess.CompletedProcess, float]:
-    if shutil.which("magic") is None:
-        raise LayoutError("magic is not on PATH")
-    cwd.mkdir(parents=True, exist_ok=True)
-    e = dict(os.environ)
-    e.update(env or {})
-    t0 = time.time()
-    try:
-        p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(_magicrc()),
-                            str(LAYOUT / script)], cwd=cwd, env=e, capture_output=True,
-                           text=True, timeout=timeout, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise LayoutError(f"magic {script} timed out after {timeout:.0f} s") from None
-    dt = time.time() - t0
-    (cwd / f"{Path(script).stem}.log").write_text(p.stdout + p.stderr)
-    if what:
-        TIMES[what] = dt
-    return p, dt
-
-
-def _tail_error(p: subprocess.CompletedProcess) -> str:
-    lines = [l for l in (p.stdout + p.stderr).splitlines()
-             if re.search(r"error|invalid|can't|while executing", l, re.I)]
-    return lines[0].strip() if lines else "(no message)"
+_magic = common.magic_runner(LAYOUT, TIMES)     # Magic in batch on blocks/vthref/layout/<script>
 
 
 # ------------------------------------------------------------------ netlists
@@ -145,21 +118,10 @@ def generator_netlist(out: Path | None = None) -> Path:
 
 
 # ------------------------------------------------------------------ build
-STAMP = 1700000000
-
-
 def _stable_timestamps(mag: Path = MAG) -> None:
     """One timestamp for every generated cell and every use of one, so that an
     unchanged layout regenerates byte-identical files."""
-    for f in mag.glob("*.mag"):
-        out, use_kit = [], False
-        for line in f.read_text().splitlines():
-            if line.startswith("use "):
-                use_kit = not line.split()[1].startswith(PREFIX)
-            if line.startswith("timestamp ") and not use_kit:
-                line = f"timestamp {STAMP}"
-            out.append(line)
-        f.write_text("\n".join(out) + "\n")
+    common.stable_timestamps(mag, PREFIX)
 
 
 def build() -> Path:
@@ -219,27 +181,7 @@ def lvs_extract(mag_dir: Path = MAG, tag: str = "clean") -> Path:
 def parse_lvs(text: str, lay: str) -> list[str]:
     """Problems in a netgen report (empty = pass).  netgen exits 0 on a mismatch:
     only 'Circuits match uniquely.' without property errors passes."""
-    bad = []
-    if "Final result: Circuits match uniquely." not in text:
-        bad.append("circuits do not match uniquely")
-    if "Property errors were found" in text:
-        bad.append("property errors")
-    if re.search(r"do not match", text, re.I):
-        bad.append("netlists do not match")
-    if re.search(r"Pin mismatch|pins? .* (?:do not|don't) match|\(no matching pin\)", text, re.I):
-        bad.append("pins do not match")
-    boxes = set(re.findall(r"cell (\S+) is a placeholder, treated as a black box", text))
-    own = sorted(b for b in boxes if not b.startswith("sky130_fd_pr__"))
-    if own:
-        bad.append("black-boxed cells: " + ", ".join(own))
-    head = re.search(rf"^\.subckt {CELL} (.*)$", lay, re.M)
-    if not head or tuple(head.group(1).split()) != PINS:
-        bad.append(f"layout subckt pins {head.group(1).split() if head else None}, expected {list(PINS)}")
-    hier = sorted({m for m in re.findall(r"^X\S*\s.*?\s(\S+)(?:\s+\S+=\S+)*\s*$", lay, re.M)
-                   if not m.startswith("sky130_fd_pr__")})
-    if hier:
-        bad.append("layout netlist instantiates cells: " + ", ".join(hier))
-    return bad
+    return common.parse_lvs(text, lay, CELL, PINS)
 
 
 def lvs(mag_dir: Path = MAG, tag: str = "clean") -> tuple[bool, Path]:
@@ -247,22 +189,8 @@ def lvs(mag_dir: Path = MAG, tag: str = "clean") -> tuple[bool, Path]:
     if shutil.which("netgen") is None:
         raise LayoutError("netgen is not on PATH")
     lay = lvs_extract(mag_dir, tag)
-    work = lay.parent
-    ref = lvs_netlist()             # the schematic as xschem netlists it, nothing appended
-    rep = work / "lvs_report.txt"
-    if rep.exists():
-        rep.unlink()
-    setup = pdk_root() / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
-    t0 = time.time()
-    p = subprocess.run(["netgen", "-batch", "lvs", f"{lay} {CELL}", f"{ref} {CELL}", str(setup), str(rep)],
-                       cwd=work, capture_output=True, text=True, timeout=900, stdin=subprocess.DEVNULL)
-    TIMES[f"lvs_netgen_{tag}"] = time.time() - t0
-    (work / "netgen.log").write_text(p.stdout + p.stderr)
-    if not rep.is_file():
-        raise LayoutError(f"netgen wrote no report (see {work}/netgen.log)")
-    problems = parse_lvs(rep.read_text() + p.stdout, lay.read_text())
-    (work / "lvs_problems.txt").write_text("\n".join(problems) + "\n")
-    return (not problems, rep)
+    # the schematic as xschem netlists it, nothing appended
+    return common.netgen_lvs(lay, lvs_netlist(), CELL, parse_lvs, TIMES, tag)
 
 
 # ------------------------------------------------------------------ RC extraction
@@ -291,34 +219,14 @@ def ringcheck(mag_dir: Path = MAG, tag: str = "clean") -> list[str]:
     """Closed guard rings, devices inside them, dummies at the row ends and beside M1 -> problems."""
     work = OUT / "ring" / tag
     p, _ = _magic("ringcheck.tcl", work, {"VT_MAG": str(mag_dir)}, what=f"ring_{tag}")
-    probs = re.findall(r"^VT_RING_PROBLEM (.*)$", p.stdout, re.M)
-    if "VT_RING_CHECKED" not in p.stdout:
-        raise LayoutError(f"ring check did not run: {_tail_error(p)}")
-    if p.returncode != 0 and not probs:
-        probs = [f"ring check exited {p.returncode}"]
-    if p.returncode == 0 and probs:
-        raise LayoutError("ring check printed problems but exited 0")
-    return probs
+    return common.ring_problems(p, "VT")
 
 
 # ------------------------------------------------------------------ faults
 def make_fault(name: str) -> Path:
     """A copy of the generated cells under build/vthref_layout/faults/<name>/ with the
     fault planted by fault.tcl; returns that folder."""
-    if name not in FAULTS:
-        raise LayoutError(f"unknown fault '{name}' (known: {', '.join(FAULTS)})")
-    if not (MAG / f"{CELL}.mag").is_file():
-        raise LayoutError(f"{MAG}/{CELL}.mag missing: run build() (make vthref-layout) first")
-    d = OUT / "faults" / name
-    if d.exists():
-        shutil.rmtree(d)
-    d.mkdir(parents=True)
-    for f in MAG.glob("*.mag"):
-        shutil.copy2(f, d / f.name)
-    p, _ = _magic("fault.tcl", d, {"VT_FAULT": name}, what=f"fault_{name}")
-    if f"VT_FAULT_DONE {name}" not in p.stdout:
-        raise LayoutError(f"fault {name} not planted: {_tail_error(p)} (see {d}/fault.log)")
-    return d
+    return common.plant_fault(_magic, "VT", name, FAULTS, MAG, OUT, CELL, "vthref-layout")
 
 
 def check_fault(name: str, row: bool = False) -> dict:
@@ -339,15 +247,7 @@ def check_fault(name: str, row: bool = False) -> dict:
 
 
 def _check(d: Path, name: str, kind: str) -> dict:
-    if kind == "drc":
-        r = drc_details(d, tag=name)
-        return {"caught": r["count"] > 0, "detail": r}
-    if kind == "ring":
-        probs = ringcheck(d, tag=name)
-        return {"caught": bool(probs), "detail": probs}
-    ok, rep = lvs(d, tag=name)
-    probs = (rep.parent / "lvs_problems.txt").read_text().split("\n")
-    return {"caught": not ok, "detail": [p for p in probs if p], "report": str(rep)}
+    return common.check_one(sys.modules[__name__], d, name, kind)
 
 
 def fault_row(name: str, d: Path | None = None) -> dict:
@@ -384,19 +284,7 @@ def lef(out: Path = LEF, mag_dir: Path = MAG) -> Path:
 
 
 def png(gds_path: Path = OUT / "vthref.gds", out: Path = PNG) -> Path:
-    if shutil.which("klayout") is None:
-        raise LayoutError("klayout is not on PATH")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lyp = pdk_root() / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-    t0 = time.time()
-    p = subprocess.run(["klayout", "-zz", "-r", str(RENDER), "-rd", f"gds={gds_path}",
-                        "-rd", f"png={out}", "-rd", f"lyp={lyp if lyp.is_file() else ''}", "-rd", "box=",
-                        "-rd", "width=1600", "-rd", "height=1000"], capture_output=True, text=True,
-                       timeout=300, stdin=subprocess.DEVNULL)
-    TIMES["png"] = time.time() - t0
-    if not out.is_file():
-        raise LayoutError(f"klayout wrote no PNG: {(p.stdout + p.stderr).strip()[-200:]}")
-    return out
+    return common.render_png(RENDER, gds_path, out, 1000, TIMES)
 
 
 # ------------------------------------------------------------------ post-layout
@@ -615,50 +503,25 @@ def report(faults: bool = True, sim: bool = True, mc: int = 40) -> Path:
 
 def main(argv: list[str] | None = None) -> int:
     """`python3 -c 'from impar.vthref_layout import main; main()' <step>` for mk/vthref_layout.mk."""
-    import sys
 
-    argv = sys.argv[1:] if argv is None else argv
-    step = argv[0] if argv else "layout"
-    if step == "layout":
-        build(); print(f"layout: {MAG}/{CELL}.mag, {OUT}/{CELL}.gds ({TIMES['generate']:.1f} s)"); return 0
-    if step == "drc":
-        r = drc_details()
-        for why, n in r["rules"].items():
-            print(f"  {n:5d}  {why}")
-        print(f"DRC: {r['count']} errors ({r['seconds']:.1f} s)")
-        return 0 if r["count"] == 0 else 1
-    if step == "lvs":
-        ok, rep = lvs()
-        print(f"LVS: {'match' if ok else 'FAIL'} ({rep})")
-        if not ok:
-            print((rep.parent / "lvs_problems.txt").read_text())
-        return 0 if ok else 1
-    if step == "extract":
-        out = extract(); print(f"RC: {out} {rc_stats(out)} ({TIMES['rc_extract']:.1f} s)"); return 0
-    if step == "ringcheck":
-        probs = ringcheck()
-        for p in probs:
-            print("  " + p)
-        print(f"ring check: {'ok' if not probs else str(len(probs)) + ' problems'}")
-        return 0 if not probs else 1
-    if step == "faults":
+    def step_faults() -> int:
         bad = 0
         for n in FAULTS:
             r = check_fault(n, row=True)
             print(f"fault {n:14s} -> {FAULTS[n]:9s}: {'caught' if r['caught'] else 'NOT CAUGHT'}  {'; '.join(r['detail'])[:150]}")
             bad += not r["caught"]
         return 1 if bad else 0
-    if step == "lef":
-        p = lef(); print(f"LEF: {p}"); return 0
-    if step == "png":
-        print(png()); return 0
-    if step == "post":
+
+    def step_lef() -> int:
+        print(f"LEF: {lef()}")
+        return 0
+
+    def step_post() -> int:
         from . import spec
 
         pl = post_layout(save=True, sch=False)
         v = spec.check(spec.load("vthref"), pl["ext"][0])
         print(spec.table(v, "vthref (ext: RC-extracted layout), CI form"))
         return 0 if spec.passed(v) else 1
-    if step == "report":
-        print(report()); return 0
-    raise SystemExit(f"unknown step {step}")
+
+    return common.main(sys.modules[__name__], argv, {"faults": step_faults, "lef": step_lef, "post": step_post})
