@@ -66,16 +66,15 @@ set CAP_NX 7
 set CAPB CB
 
 # ------------------------------------------------------------------ expansion
-proc m_of {d} { return [expr {int([bg::d $d m])}] }
 proc expand_rows {spec} {
     set rows {}
     foreach item $spec {
         set kind [lindex $item 0]; set ds [lrange $item 1 end]
         switch -- $kind {
-            row { set r {}; foreach d $ds { for {set k 0} {$k < [m_of $d]} {incr k} { lappend r $d } }; lappend rows $r }
+            row { set r {}; foreach d $ds { for {set k 0} {$k < [bg::m_of $d]} {incr k} { lappend r $d } }; lappend rows $r }
             cc2 {
-                set m [m_of [lindex $ds 0]]
-                foreach d $ds { if {[m_of $d] != $m} { error "cc2: $ds need equal m" } }
+                set m [bg::m_of [lindex $ds 0]]
+                foreach d $ds { if {[bg::m_of $d] != $m} { error "cc2: $ds need equal m" } }
                 set seq {}
                 for {set k 0} {$k < $m} {incr k} {
                     if {$k % 2 == 0} { lappend seq {*}$ds } else { lappend seq {*}[lreverse $ds] }
@@ -89,8 +88,8 @@ proc expand_rows {spec} {
             abba {
                 set r {}
                 foreach {a b} $ds {
-                    set m [m_of $a]
-                    if {[m_of $b] != $m} { error "abba: $a $b need equal m" }
+                    set m [bg::m_of $a]
+                    if {[bg::m_of $b] != $m} { error "abba: $a $b need equal m" }
                     for {set k 0} {$k < $m} {incr k} {
                         if {$k % 2 == 0} { lappend r $a $b } else { lappend r $b $a }
                     }
@@ -101,7 +100,7 @@ proc expand_rows {spec} {
                 set k 0
                 foreach d $ds {
                     set add {}
-                    for {set j 0} {$j < [m_of $d]} {incr j} { lappend add $d }
+                    for {set j 0} {$j < [bg::m_of $d]} {incr j} { lappend add $d }
                     lset rows $k [concat $add [lindex $rows $k]]
                     incr k
                 }
@@ -122,7 +121,7 @@ proc chain {prefix} {
         if {[regexp "^${prefix}(_\\d+)?\$" $d]} {
             set model [bg::d $d model]
             if {![regexp {^sky130_fd_pr__res_x?high_po_} $model]} { error "$d is $model, not a res_high_po / res_xhigh_po" }
-            if {[m_of $d] != 1} { error "$d: m>1 not drawn" }
+            if {[bg::m_of $d] != 1} { error "$d: m>1 not drawn" }
             lassign [bg::d $d nets] a b s
             if {$s ne "VSS"} { error "$d: substrate terminal $s, not VSS" }
             lappend us [list $d $a $b [bg::d $d L] $model]
@@ -230,7 +229,7 @@ set TROWS [list [concat [list [list RD_T_L VSS VSS $LT $MT]] $TROW [list [list R
 set qcount {}
 foreach row $PNP_CORE { foreach e $row { if {$e ne "D"} { dict incr qcount $e } } }
 dict for {q n} $qcount {
-    if {[m_of $q] != $n} { error "PNP_CORE has $n x $q, the netlist has m=[m_of $q]: update the table" }
+    if {[bg::m_of $q] != $n} { error "PNP_CORE has $n x $q, the netlist has m=[bg::m_of $q]: update the table" }
     lassign [bg::d $q nets] c b e
     if {$c ne "VSS" || $b ne "VSS"} { error "$q: collector/base not VSS" }
 }
@@ -282,7 +281,7 @@ foreach {cell type spec} $MOS {
 # the wells block: one row; each device's body (its ring) leaves the block
 foreach {cell devs} $WELLS {
     set row {}
-    foreach d $devs { for {set k 0} {$k < [m_of $d]} {incr k} { lappend row $d } }
+    foreach d $devs { for {set k 0} {$k < [bg::m_of $d]} {incr k} { lappend row $d } }
     lassign [bg::mos_row_nets $row] tn bn
     foreach n $tn { bg::note_net $n $cell:0:t }
     foreach n $bn { bg::note_net $n $cell:0:b }
@@ -327,74 +326,22 @@ foreach {cell devs} $WELLS { bg::wells_block $cell $devs [side_of $cell] }
 bg::res_block bg_res $RROWS [side_of bg_res]
 bg::res_block bg_tres $TROWS [side_of bg_tres]
 bg::pnp_block bg_pnp $GRID $GNAMES [side_of bg_pnp]
-set cm [m_of $CAP]
+set cm [bg::m_of $CAP]
 if {$cm % $CAP_NX} { error "CC m=$cm is not a multiple of CAP_NX=$CAP_NX" }
 bg::cap_block bg_cap $CAP $CAP_NX [expr {$cm / $CAP_NX}] [side_of bg_cap]
-if {[m_of $CAPB] != 1} { error "$CAPB: m=[m_of $CAPB], one unit drawn" }
+if {[bg::m_of $CAPB] != 1} { error "$CAPB: m=[bg::m_of $CAPB], one unit drawn" }
 bg::cap_block bg_capb $CAPB 1 1 [side_of bg_capb]
 
 # ------------------------------------------------------------------ top: two columns and a bus
 set GAPB 600
 load bandgap
-set nets {}
-foreach cell [concat $LEFT $RIGHT] { foreach p $bg::ports($cell) { lappend nets [lindex $p 0] } }
-set nets [lsort -unique $nets]
+set nets [lay::port_nets [concat $LEFT $RIGHT]]
 # PTAT pair (e1, m) side by side in the middle of the bus
 set order [list VDD VREF]
 foreach n $nets { if {$n ni {VDD VSS VREF e1 m e2}} { lappend order $n } }
 lappend order e1 m e2 VSS
-set TX {}
-set x 800
-foreach n $order {
-    if {$n ni $nets} { error "bus: net $n has no port" }
-    dict set TX $n $x
-    incr x 320
-}
-set XR [expr {$x + 480}]
-set PY {}
-proc addport {net y} { global PY; dict lappend PY $net $y }
-set y 0
-set origin {}
-foreach cell $LEFT {
-    lassign $bg::info($cell,bbox) bx0 by0 bx1 by1
-    set ox [expr {0 - $bg::info($cell,edge)}]
-    set oy [expr {$y - $by1}]
-    bg::place $cell ${cell}_0 $ox $oy
-    dict set origin $cell [list $ox $oy]
-    bg::paint_labels $cell $ox $oy
-    foreach p $bg::ports($cell) {
-        lassign $p net py
-        set ya [expr {$oy + $py}]
-        set xt [dict get $TX $net]
-        bg::hwire metal2 0 [expr {$xt + 40}] $ya [bg::trackw $net]
-        bg::via2 $xt $ya
-        addport $net $ya
-    }
-    set y [expr {$oy + $by0 - $GAPB}]
-}
-set y 0
-foreach cell $RIGHT {
-    lassign $bg::info($cell,bbox) bx0 by0 bx1 by1
-    set ox [expr {$XR - $bg::info($cell,edge)}]
-    set oy [expr {$y - $by1}]
-    bg::place $cell ${cell}_0 $ox $oy
-    dict set origin $cell [list $ox $oy]
-    bg::paint_labels $cell $ox $oy
-    foreach p $bg::ports($cell) {
-        lassign $p net py
-        set ya [expr {$oy + $py}]
-        set xt [dict get $TX $net]
-        set xs [expr {$XR - 300}]
-        bg::hwire metal2 $xs $XR $ya [bg::trackw $net]
-        bg::via2 $xs $ya
-        bg::via3 $xs $ya
-        bg::rect metal3 [expr {$xs-70}] [expr {$ya-38}] [expr {$xs+70}] [expr {$ya+38}]  ;# lone metal3 island: met3.6 area
-        bg::hwire metal4 [expr {$xt - 40}] $xs $ya 80
-        bg::via3 $xt $ya
-        addport $net $ya
-    }
-    set y [expr {$oy + $by0 - $GAPB}]
-}
+lassign [lay::bus $order $nets] TX XR
+lassign [lay::columns $LEFT $RIGHT $TX $XR $GAPB 1] origin PY
 # pins: net -> {port index, label}; the trim inputs are TRIM_n in the generator's
 # netlist (no brackets in Tcl words) and TRIM[n] on the layout (the schematic's names)
 set PINS {VDD {1 VDD} VSS {2 VSS} VREF {3 VREF} TRIM_2 {4 TRIM[2]} TRIM_1 {5 TRIM[1]} TRIM_0 {6 TRIM[0]}}

@@ -287,3 +287,75 @@ proc lay::res_block {cell rows pside {rowsprop resrows}} {
     property $rowsprop $rowinfo
     property blocktype res
 }
+
+# ------------------------------------------------------------------ top cell: two columns and a bus
+# A block's top cell: its sub-blocks in two columns, the left one with its port
+# edge at x 0 and the right one at XR, and between them a bus of vertical metal3
+# trunks, one per net.  The left column's port lines run on metal2 into the bus,
+# the right column's on metal4 over it, so port lines of the two columns never touch.
+
+# The nets that leave the sub-blocks `cells` (their ports), sorted.
+proc lay::port_nets {cells} {
+    variable ports
+    set nets {}
+    foreach cell $cells { foreach p $ports($cell) { lappend nets [lindex $p 0] } }
+    return [lsort -unique $nets]
+}
+
+# Trunk positions: the nets of `order` left to right, 320 apart from x 800 ("-": an
+# empty slot); every net must have a port.  Returns {TX XR}: dict net -> trunk x,
+# and the right column's port edge.
+proc lay::bus {order nets} {
+    set TX {}
+    set x 800
+    foreach n $order {
+        if {$n ne "-"} {
+            if {$n ni $nets} { error "bus: net $n has no port" }
+            dict set TX $n $x
+        }
+        incr x 320
+    }
+    return [list $TX [expr {$x + 480}]]
+}
+
+# Place the columns LEFT and RIGHT top-down from y 0, each block `gap` below the one
+# above, and wire every port to its net's trunk (via2 / via3 onto it).  With
+# `labels` the blocks' net labels are painted (lay::paint_labels).
+# Returns {origin PY}: dict cell -> {ox oy}; dict net -> the y of its ports.
+proc lay::columns {LEFT RIGHT TX XR gap labels} {
+    variable info
+    variable ports
+    set origin {}
+    set PY {}
+    foreach col {L R} cells [list $LEFT $RIGHT] {
+        set y 0
+        foreach cell $cells {
+            lassign $info($cell,bbox) bx0 by0 bx1 by1
+            set ox [expr {($col eq "L" ? 0 : $XR) - $info($cell,edge)}]
+            set oy [expr {$y - $by1}]
+            lay::place $cell ${cell}_0 $ox $oy
+            dict set origin $cell [list $ox $oy]
+            if {$labels} { lay::paint_labels $cell $ox $oy }
+            foreach p $ports($cell) {
+                lassign $p net py
+                set ya [expr {$oy + $py}]
+                set xt [dict get $TX $net]
+                if {$col eq "L"} {
+                    lay::hwire metal2 0 [expr {$xt + 40}] $ya [lay::trackw $net]
+                    lay::via2 $xt $ya
+                } else {
+                    set xs [expr {$XR - 300}]
+                    lay::hwire metal2 $xs $XR $ya [lay::trackw $net]
+                    lay::via2 $xs $ya
+                    lay::via3 $xs $ya
+                    lay::rect metal3 [expr {$xs-70}] [expr {$ya-38}] [expr {$xs+70}] [expr {$ya+38}]  ;# lone metal3 island: met3.6 area
+                    lay::hwire metal4 [expr {$xt - 40}] $xs $ya 80
+                    lay::via3 $xt $ya
+                }
+                dict lappend PY $net $ya
+            }
+            set y [expr {$oy + $by0 - $gap}]
+        }
+    }
+    return [list $origin $PY]
+}

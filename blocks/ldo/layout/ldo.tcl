@@ -214,69 +214,14 @@ foreach c [concat $LEFT $RIGHT] { if {![info exists ld::info($c,edge)]} { error 
 # ------------------------------------------------------------------ top: two columns and a bus of metal3 trunks
 set GAPB 600
 load ldo
-set nets {}
-foreach cell [concat $LEFT $RIGHT] { foreach p $ld::ports($cell) { lappend nets [lindex $p 0] } }
-set nets [lsort -unique $nets]
+set nets [lay::port_nets [concat $LEFT $RIGHT]]
 # bus order: x beside VIN with an empty slot on its other side (coupling into x
 # loads the pass gate), the feedback node fb between VOUT and VSS
 set order [list VIN x - s4 s6 VREF]
 foreach n $nets { if {$n ni {VIN VSS VREF VOUT fb x s4 s6}} { lappend order $n } }
 lappend order VOUT fb VSS
-set TX {}
-set x 800
-foreach n $order {
-    if {$n ne "-"} {
-        if {$n ni $nets} { error "bus: net $n has no port" }
-        dict set TX $n $x
-    }
-    incr x 320
-}
-set XR [expr {$x + 480}]
-set PY {}
-proc addport {net y} { global PY; dict lappend PY $net $y }
-set y 0
-set origin {}
-foreach cell $LEFT {
-    lassign $ld::info($cell,bbox) bx0 by0 bx1 by1
-    set ox [expr {0 - $ld::info($cell,edge)}]
-    set oy [expr {$y - $by1}]
-    ld::place $cell ${cell}_0 $ox $oy
-    dict set origin $cell [list $ox $oy]
-    ld::paint_labels $cell $ox $oy
-    foreach p $ld::ports($cell) {
-        lassign $p net py
-        set ya [expr {$oy + $py}]
-        set xt [dict get $TX $net]
-        ld::hwire metal2 0 [expr {$xt + 40}] $ya [ld::trackw $net]
-        ld::via2 $xt $ya
-        addport $net $ya
-    }
-    set y [expr {$oy + $by0 - $GAPB}]
-}
-set ybot_left $y
-set y 0
-foreach cell $RIGHT {
-    lassign $ld::info($cell,bbox) bx0 by0 bx1 by1
-    set ox [expr {$XR - $ld::info($cell,edge)}]
-    set oy [expr {$y - $by1}]
-    ld::place $cell ${cell}_0 $ox $oy
-    dict set origin $cell [list $ox $oy]
-    ld::paint_labels $cell $ox $oy
-    foreach p $ld::ports($cell) {
-        lassign $p net py
-        set ya [expr {$oy + $py}]
-        set xt [dict get $TX $net]
-        set xs [expr {$XR - 300}]
-        ld::hwire metal2 $xs $XR $ya [ld::trackw $net]
-        ld::via2 $xs $ya
-        ld::via3 $xs $ya
-        ld::rect metal3 [expr {$xs-70}] [expr {$ya-38}] [expr {$xs+70}] [expr {$ya+38}]
-        ld::hwire metal4 [expr {$xt - 40}] $xs $ya 80
-        ld::via3 $xt $ya
-        addport $net $ya
-    }
-    set y [expr {$oy + $by0 - $GAPB}]
-}
+lassign [lay::bus $order $nets] TX XR
+lassign [lay::columns $LEFT $RIGHT $TX $XR $GAPB 1] origin PY
 set PINS {VIN 1 VREF 2 VOUT 3 VSS 4}
 dict for {net x} $TX {
     set ys [lsort -integer [dict get $PY $net]]

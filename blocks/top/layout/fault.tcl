@@ -25,7 +25,7 @@ set h [expr {$top::VREF_W / 2.0}]
 switch -- $f {
     vref_cut {
         set y [expr {$top::VREF_LABEL_Y - 50.0}]
-        box [ld::u [expr {$top::VREF_X - $h}]] [ld::u [expr {$y - 0.5}]] [ld::u [expr {$top::VREF_X + $h}]] [ld::u [expr {$y + 0.5}]]
+        box [lay::u [expr {$top::VREF_X - $h}]] [lay::u [expr {$y - 0.5}]] [lay::u [expr {$top::VREF_X + $h}]] [lay::u [expr {$y + 0.5}]]
         erase metal3
     }
     vref_vss_short {
@@ -38,7 +38,7 @@ switch -- $f {
     }
     well_spacing {
         select cell xbg
-        move s [ld::u [expr {$top::GAP - 1.5}]]
+        move s [lay::u [expr {$top::GAP - 1.5}]]
     }
     trim_bridge {
         set y1 [lindex $top::TRIM_Y 1]; set y2 [lindex $top::TRIM_Y 2]

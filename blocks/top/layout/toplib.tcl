@@ -1,7 +1,8 @@
 # toplib.tcl -- the floorplan and routes of the top macro impar_pm, in one place.
 # Sourced by impar_pm.tcl (which draws the cell) and fault.tcl (which plants the
-# faults on a copy).  Coordinates in microns; ld::u turns them into Magic internal
-# units (the LDO generator's helpers, blocks/ldo/layout/ldolib.tcl, are reused).
+# faults on a copy).  Coordinates in microns; lay::u turns them into Magic internal
+# units (the layout generators' shared helpers, blocks/common/layout/laylib.tcl, loaded with
+# the LDO's library, blocks/ldo/layout/ldolib.tcl).
 #
 # Floorplan: the LDO at the origin; the bandgap above it, mirrored top to bottom
 # (transform 1 0 0 0 -1 Y0), so that the two blocks' buses of metal3 trunks line
@@ -90,17 +91,17 @@ proc top::check_bandgap {} {
         set x [lindex $t 0]
         set ys [lsort -integer [lrange $t 1 end]]
         set w [expr {$net in {VDD VSS} ? 200 : 120}]
-        set got [list [ld::um [expr {$x - $w/2}]] [ld::um [expr {$x + $w - $w/2}]]]
-        if {[ld::u [lindex $got 0]] != [ld::u [lindex $xs 0]] || [ld::u [lindex $got 1]] != [ld::u [lindex $xs 1]]} {
+        set got [list [lay::um [expr {$x - $w/2}]] [lay::um [expr {$x + $w - $w/2}]]]
+        if {[lay::u [lindex $got 0]] != [lay::u [lindex $xs 0]] || [lay::u [lindex $got 1]] != [lay::u [lindex $xs 1]]} {
             lappend bad "$net trunk at x $got um, floorplan BG_${net}_X {$xs}"
         }
         set top [expr {[lindex $ys end] + 200}]
         if {[property trunktop_$net] ne ""} { set top [property trunktop_$net] }   ;# a pin's trunk: to the edge
-        if {$end ne "" && $top != [ld::u $end]} { lappend bad "$net trunk ends at y [ld::um $top] um, floorplan BG_${net}_END $end" }
+        if {$end ne "" && $top != [lay::u $end]} { lappend bad "$net trunk ends at y [lay::um $top] um, floorplan BG_${net}_END $end" }
         if {$net eq "VREF"} {
             set lo [expr {[lindex $ys 0] - 200}]
-            if {[ld::u $BG_VREF_JOG] < $lo + 80 || [ld::u $BG_VREF_JOG] > $top - 80} {
-                lappend bad "BG_VREF_JOG $BG_VREF_JOG um is off the VREF trunk ([ld::um $lo] .. [ld::um $top] um)"
+            if {[lay::u $BG_VREF_JOG] < $lo + 80 || [lay::u $BG_VREF_JOG] > $top - 80} {
+                lappend bad "BG_VREF_JOG $BG_VREF_JOG um is off the VREF trunk ([lay::um $lo] .. [lay::um $top] um)"
             }
         }
     }
@@ -110,16 +111,16 @@ proc top::check_bandgap {} {
 proc top::c {pair} { return [expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0}] }
 proc top::bg_y {y} { variable BG_Y0; return [expr {$BG_Y0 - $y}] }
 # rectangle in microns
-proc top::r {layer x1 y1 x2 y2} { ld::rect $layer [ld::u $x1] [ld::u $y1] [ld::u $x2] [ld::u $y2] }
-proc top::v3 {x y} { ld::via3 [ld::u $x] [ld::u $y] }
+proc top::r {layer x1 y1 x2 y2} { lay::rect $layer [lay::u $x1] [lay::u $y1] [lay::u $x2] [lay::u $y2] }
+proc top::v3 {x y} { lay::via3 [lay::u $x] [lay::u $y] }
 # metal4 + metal5 pad over an area of metal4 (a spine or our own), via4 array; returns the cut count
 proc top::m5pad {x1 y1 x2 y2} {
     top::r metal4 $x1 $y1 $x2 $y2
     top::r metal5 $x1 $y1 $x2 $y2
-    return [ld::via4a [ld::u $x1] [ld::u $y1] [ld::u $x2] [ld::u $y2]]
+    return [lay::via4a [lay::u $x1] [lay::u $y1] [lay::u $x2] [lay::u $y2]]
 }
 proc top::pin {name layer x1 y1 x2 y2 port} {
-    box [ld::u $x1] [ld::u $y1] [ld::u $x2] [ld::u $y2]
+    box [lay::u $x1] [lay::u $y1] [lay::u $x2] [lay::u $y2]
     label $name c $layer
     port make $port
 }
@@ -146,7 +147,7 @@ proc top::draw {} {
     box 0 0 0 0
     getcell ldo child 0 0 parent 0 0
     identify xldo
-    getcell bandgap v child 0 0 parent 0 [ld::u $BG_Y0]
+    getcell bandgap v child 0 0 parent 0 [lay::u $BG_Y0]
     identify xbg
 
     # ---- VDD: the bandgap's VDD trunk meets the LDO's VIN trunk across the gap
@@ -209,7 +210,7 @@ proc top::draw {} {
     # ---- pins
     set sxc [top::c $VSS_SLOT_X]
     set p1 [expr {$sxc - 2.5}]; set p2 [expr {$sxc + 2.5}]
-    ld::via3a [ld::u $sx1] [ld::u [expr {$VSS_PAD_Y - 2.5}]] [ld::u $sx2] [ld::u [expr {$VSS_PAD_Y + 2.5}]]
+    lay::via3a [lay::u $sx1] [lay::u [expr {$VSS_PAD_Y - 2.5}]] [lay::u $sx2] [lay::u [expr {$VSS_PAD_Y + 2.5}]]
     set nvss [top::m5pad $p1 [expr {$VSS_PAD_Y - 2.5}] $p2 [expr {$VSS_PAD_Y + 2.5}]]
     lassign $LD_VIN_SPINE a b
     set nvdd [top::m5pad [expr {$a + 0.3}] [expr {$SPINE_TOP - 8.5}] [expr {$b - 0.3}] [expr {$SPINE_TOP - 0.3}]]

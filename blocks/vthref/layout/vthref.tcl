@@ -112,62 +112,12 @@ vt::res_block vt_res $RROWS [expr {"vt_res" in $LEFT ? "R" : "L"}]
 # bus (so port lines of the two columns never touch); one metal3 trunk per net.
 set GAPB 600
 load vthref
-set nets {}
-foreach cell [concat $LEFT $RIGHT] { foreach p $vt::ports($cell) { lappend nets [lindex $p 0] } }
-set nets [lsort -unique $nets]
+set nets [lay::port_nets [concat $LEFT $RIGHT]]
 set order [list VDD VREF]
 foreach n $nets { if {$n ni {VDD VSS VREF}} { lappend order $n } }
 lappend order VSS
-set TX {}
-set x 800
-foreach n $order {
-    if {$n ni $nets} { error "bus: net $n has no port" }
-    dict set TX $n $x
-    incr x 320
-}
-set XR [expr {$x + 480}]
-set PY {}
-proc addport {net y} { global PY; dict lappend PY $net $y }
-set origin {}
-set y 0
-foreach cell $LEFT {
-    lassign $vt::info($cell,bbox) bx0 by0 bx1 by1
-    set ox [expr {0 - $vt::info($cell,edge)}]
-    set oy [expr {$y - $by1}]
-    vt::place $cell ${cell}_0 $ox $oy
-    dict set origin $cell [list $ox $oy]
-    foreach p $vt::ports($cell) {
-        lassign $p net py
-        set ya [expr {$oy + $py}]
-        set xt [dict get $TX $net]
-        vt::hwire metal2 0 [expr {$xt + 40}] $ya [vt::trackw $net]
-        vt::via2 $xt $ya
-        addport $net $ya
-    }
-    set y [expr {$oy + $by0 - $GAPB}]
-}
-set y 0
-foreach cell $RIGHT {
-    lassign $vt::info($cell,bbox) bx0 by0 bx1 by1
-    set ox [expr {$XR - $vt::info($cell,edge)}]
-    set oy [expr {$y - $by1}]
-    vt::place $cell ${cell}_0 $ox $oy
-    dict set origin $cell [list $ox $oy]
-    foreach p $vt::ports($cell) {
-        lassign $p net py
-        set ya [expr {$oy + $py}]
-        set xt [dict get $TX $net]
-        set xs [expr {$XR - 300}]
-        vt::hwire metal2 $xs $XR $ya [vt::trackw $net]
-        vt::via2 $xs $ya
-        vt::via3 $xs $ya
-        vt::rect metal3 [expr {$xs-70}] [expr {$ya-38}] [expr {$xs+70}] [expr {$ya+38}]  ;# lone metal3 island: met3.6 area
-        vt::hwire metal4 [expr {$xt - 40}] $xs $ya 80
-        vt::via3 $xt $ya
-        addport $net $ya
-    }
-    set y [expr {$oy + $by0 - $GAPB}]
-}
+lassign [lay::bus $order $nets] TX XR
+lassign [lay::columns $LEFT $RIGHT $TX $XR $GAPB 0] origin PY
 set PINS {VDD 1 VSS 2 VREF 3}
 dict for {net x} $TX {
     set ys [lsort -integer [dict get $PY $net]]
