@@ -267,13 +267,7 @@ set MOSROWS {}
 foreach {cell type spec} $MOS {
     set rows [expand_rows $spec]
     dict set MOSROWS $cell $rows
-    set r 0
-    foreach row $rows {
-        lassign [bg::mos_row_nets $row] tn bn
-        foreach n $tn { bg::note_net $n $cell:$r:t }
-        foreach n $bn { bg::note_net $n $cell:$r:b }
-        incr r
-    }
+    bg::note_mos_rows $cell $rows
     # the ring's net leaves the block at its ring pads: a channel's segment of it
     # must reach the port edge too (the bus joins them)
     bg::note_net [body_net $cell $rows] $cell:ring
@@ -287,16 +281,8 @@ foreach {cell devs} $WELLS {
     foreach n $bn { bg::note_net $n $cell:0:b }
     foreach d $devs { bg::note_net [lindex [bg::d $d nets] 3] $cell:ring }
 }
-set r 0
-foreach row $RROWS {
-    foreach u $row { lassign $u inst a b; bg::note_net $a bg_res:$r:t; bg::note_net $b bg_res:$r:b }
-    incr r
-}
-set r 0
-foreach row $TROWS {
-    foreach u $row { lassign $u inst a b; bg::note_net $a bg_tres:$r:t; bg::note_net $b bg_tres:$r:b }
-    incr r
-}
+bg::note_res_rows bg_res $RROWS
+bg::note_res_rows bg_tres $TROWS
 foreach row $GRID { foreach e $row { if {$e ne "-"} { bg::note_net $e bg_pnp } } }
 foreach n [bg::d $CAP nets] { bg::note_net $n bg_cap }
 foreach n [bg::d $CAPB nets] { bg::note_net $n bg_capb }

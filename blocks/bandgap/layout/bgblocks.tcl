@@ -48,11 +48,8 @@ proc bg::wells_block {cell devs pside} {
         set first [llength $fs]
         for {set k 0} {$k < [expr {int([bg::d $d m])}]} {incr k} {
             set c [bg::devcell pmos [bg::d $d W] [bg::d $d L]]
-            lassign $geo($c,diff) dx0 dy0 dx1 dy1
-            set ox [expr {$x - $dx0}]
-            lappend fs [list $d $c $ox [expr {$ox + $geo($c,sdl)}] [expr {$ox + $geo($c,sdr)}] \
-                            [expr {$ox + ($dx0 + $dx1)/2}] [expr {$ox + $dx1}]]
-            set x [expr {$ox + $dx1 + $GAP}]
+            lappend fs [lay::finger $d $c $x]
+            set x [expr {[lindex $fs end 6] + $GAP}]
         }
         set gx1 [expr {$x - $GAP + $EDGE + $RW}]
         set xband [expr {$pside eq "R" ? $gx1 - $RW/2 : $gx0 + $RW/2}]

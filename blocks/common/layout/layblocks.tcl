@@ -18,7 +18,7 @@ namespace eval lay {
     variable SP   200   ;# end-to-end space of two segments on one track (1 um)
     variable info       ;# info(cell,key): data for the top level, faults, ring check
     lappend SHARED RW EDGE GAP TP D0 CM NWM SP info
-    namespace export draw_tracks stub mos_row_nets place_fingers
+    namespace export draw_tracks stub mos_row_nets place_fingers note_mos_rows note_res_rows
 }
 
 # ------------------------------------------------------------------ helpers
@@ -53,6 +53,37 @@ proc lay::mos_row_nets {row} {
         lappend top $gn; lappend bot $sn $dn
     }
     return [list $top $bot]
+}
+
+# Net pre-pass (before any block is drawn): the channels each net appears in, so
+# that a net found in more than one channel runs to the port edge (lay::is_global).
+# A MOS block's rows: gates in row r's top channel, sources and drains in its bottom one.
+proc lay::note_mos_rows {cell rows} {
+    set r 0
+    foreach row $rows {
+        lassign [lay::mos_row_nets $row] tn bn
+        foreach n $tn { lay::note_net $n $cell:$r:t }
+        foreach n $bn { lay::note_net $n $cell:$r:b }
+        incr r
+    }
+}
+# A resistor block's rows of units {inst top-net bottom-net ...}.
+proc lay::note_res_rows {cell rows} {
+    set r 0
+    foreach row $rows {
+        foreach u $row { lassign $u inst a b; lay::note_net $a $cell:$r:t; lay::note_net $b $cell:$r:b }
+        incr r
+    }
+}
+
+# A finger of device f drawn as cell c with its diffusion's left edge at x:
+# {device cell origin-x source-x drain-x gate-x diffusion-right-x}.
+proc lay::finger {f c x} {
+    variable geo
+    lassign $geo($c,diff) dx0 dy0 dx1 dy1
+    set ox [expr {$x - $dx0}]
+    return [list $f $c $ox [expr {$ox + $geo($c,sdl)}] [expr {$ox + $geo($c,sdr)}] \
+                [expr {$ox + ($dx0 + $dx1)/2}] [expr {$ox + $dx1}]]
 }
 
 # Place a row's fingers (fs: {device cell x source-x drain-x gate-x ...}) with the diffusion's
@@ -106,11 +137,8 @@ proc lay::mos_block {cell type rows pside bnet} {
             lassign [lay::d $f nets] dn gn sn bn
             if {$bn ne $bnet} { error "mos_block $cell: body of $f is $bn, ring is $bnet" }
             set c [lay::devcell $kind [lay::d $f W] [lay::d $f L]]
-            lassign $geo($c,diff) dx0 dy0 dx1 dy1
-            set ox [expr {$x - $dx0}]
-            lappend fs [list $f $c $ox [expr {$ox + $geo($c,sdl)}] [expr {$ox + $geo($c,sdr)}] \
-                            [expr {$ox + ($dx0 + $dx1)/2}] [expr {$ox + $dx1}]]
-            set x [expr {$ox + $dx1 + $GAP}]
+            lappend fs [lay::finger $f $c $x]
+            set x [expr {[lindex $fs end 6] + $GAP}]
         }
         set xmax [expr {max($xmax, $x - $GAP)}]
         lappend R $fs

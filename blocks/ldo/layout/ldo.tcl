@@ -177,21 +177,9 @@ set MOSROWS {}
 foreach {cell type spec} $MOS {
     set rows [expand_rows $spec]
     dict set MOSROWS $cell $rows
-    set r 0
-    foreach row $rows {
-        lassign [ld::mos_row_nets $row] tn bn
-        foreach n $tn { ld::note_net $n $cell:$r:t }
-        foreach n $bn { ld::note_net $n $cell:$r:b }
-        incr r
-    }
+    ld::note_mos_rows $cell $rows
 }
-dict for {cell rows} $RESROWS {
-    set r 0
-    foreach row $rows {
-        foreach u $row { lassign $u inst a b; ld::note_net $a $cell:$r:t; ld::note_net $b $cell:$r:b }
-        incr r
-    }
-}
+dict for {cell rows} $RESROWS { ld::note_res_rows $cell $rows }
 foreach {cell cols} $CAPS { foreach col $cols { foreach n [ld::d [lindex $col 0] nets] { ld::note_net $n $cell } } }
 lassign $PASS pcell pmp pdums pco pcsn prsn pnc
 foreach d [list $pmp {*}$pdums $pco $pcsn $prsn] { foreach n [ld::d $d nets] { ld::note_net $n $pcell } }

@@ -42,11 +42,8 @@ proc vt::mos_block {cell type rows pside} {
             lassign [vt::d $f nets] dn gn sn bn
             if {$bn ne $bnet} { error "mos_block $cell: body of $f is $bn, ring is $bnet" }
             set c [vt::devcell $kind [vt::fingerw $f] [vt::d $f L]]
-            lassign $geo($c,diff) dx0 dy0 dx1 dy1
-            set ox [expr {$x - $dx0}]
-            lappend fs [list $f $c $ox [expr {$ox + $geo($c,sdl)}] [expr {$ox + $geo($c,sdr)}] \
-                            [expr {$ox + ($dx0 + $dx1)/2}] [expr {$ox + $dx1}]]
-            set x [expr {$ox + $dx1 + $GAP}]
+            lappend fs [lay::finger $f $c $x]
+            set x [expr {[lindex $fs end 6] + $GAP}]
         }
         set xmax [expr {max($xmax, $x - $GAP)}]
         lappend R $fs

@@ -86,20 +86,8 @@ proc res_row {} {
 set RROWS [res_row]
 
 # ------------------------------------------------------------------ net pre-pass
-foreach {cell type rows} $MOS {
-    set r 0
-    foreach row $rows {
-        lassign [vt::mos_row_nets $row] tn bn
-        foreach n $tn { vt::note_net $n $cell:$r:t }
-        foreach n $bn { vt::note_net $n $cell:$r:b }
-        incr r
-    }
-}
-set r 0
-foreach row $RROWS {
-    foreach u $row { lassign $u inst a b; vt::note_net $a vt_res:$r:t; vt::note_net $b vt_res:$r:b }
-    incr r
-}
+foreach {cell type rows} $MOS { vt::note_mos_rows $cell $rows }
+vt::note_res_rows vt_res $RROWS
 
 # ------------------------------------------------------------------ blocks
 foreach {cell type rows} $MOS {
