@@ -1,22 +1,35 @@
-"""Post-layout: every bandgap row with the RC-extracted netlist (CI corners, short MC)."""
+"""Post-layout: every bandgap row with the RC-extracted netlist at the CI corners.
+
+CI leaves out the extracted netlist's Monte Carlo (MC_ROWS): mismatch is the devices', which
+the extraction does not change, and CI measures those rows on the schematic (test_bandgap,
+test_trim); `make` measures them post-layout too (impar.flow.POST_MC seeds, docs/unmet.md).
+What the extraction adds, wiring R and C, moves the systematic figures, which CI reads here at
+every corner: VREF, TC, PSRR, line, loop margins, start-up, Iq and the trim's steps.  The
+extracted Monte Carlo took 5 of CI's 58 minutes on 2 cores (2026-12-17)."""
 import pytest
 
 from impar import spec
-from impar.flow import POST_MC, bandgap_figures, ensure_extracted
+from impar.flow import bandgap_figures, ensure_extracted
+
+MC_ROWS = {"mc_sigma_pct", "yield_pct", "trim_sigma_pct", "trim_yield_pct"}
 
 
 @pytest.fixture(scope="module")
 def bg_ext():
     ensure_extracted()
-    figs, extra, conds = bandgap_figures("ext", full=False, mc=POST_MC, plots=False)
+    figs, extra, conds = bandgap_figures("ext", full=False, mc=0, plots=False)
     return figs, extra, conds
 
 
 def test_extracted_meets_every_row(bg_ext):
+    """Every row but the Monte Carlo ones passes; those, and only those, are not measured."""
     figs, _, _ = bg_ext
     verdicts = spec.check(spec.load("bandgap"), figs)
-    print(spec.table(verdicts, "bandgap (ext: RC-extracted layout), CI short form"))
-    assert spec.passed(verdicts), [v.row.key for v in verdicts if v.status != "PASS"]
+    print(spec.table(verdicts, "bandgap (ext: RC-extracted layout), CI short form (Monte Carlo rows: make)"))
+    unmeasured = {v.row.key for v in verdicts if v.status == "NOT MEASURED"}
+    assert unmeasured == MC_ROWS, f"not measured: {sorted(unmeasured)}, expected only {sorted(MC_ROWS)}"
+    assert all(v.status == "PASS" for v in verdicts if v.row.key not in MC_ROWS), \
+        [v.row.key for v in verdicts if v.status != "PASS" and v.row.key not in MC_ROWS]
 
 
 def test_extracted_is_close_to_schematic(bg_ext, bg_sch):

@@ -179,14 +179,15 @@ def characterise(conditions=CI_CONDITIONS, dut="sch", tag: str = "bg",
     dut_path = _dut_path(dut)
     work = BUILD / "sim" / tag
     tm = {k: f"{v * step:g}" for k, v in TMAX.items()}
-    jobs, keys = [], []
-    tvdds = " ".join(f"{v:g}" for v in temp_vdds)
+    # the temperature sweeps are the long decks: one per supply, queued first, so that the
+    # pool's cores end together (one deck for all supplies left one core idle for minutes)
+    long_jobs, jobs, keys = [], [], []
     for corner, temp in conditions:
         name = f"{tag}_{corner}_{temp:g}".replace("-", "m")
         common = dict(corner=corner, dut=dut_path, temp=temp, tag=name)
         if "temp" in benches:
-            jobs.append((fill("bandgap_temp.spice", **common, vdds=tvdds, temps=temps, tmax=tm["temp"]),
-                         name + "_temp"))
+            long_jobs += [(fill("bandgap_temp.spice", **common, vdds=f"{v:g}", temps=temps, tmax=tm["temp"]),
+                           f"{name}_temp_{v:g}") for v in temp_vdds]
         # always: the DC reference
         jobs.append((fill("bandgap_supply.spice", **common, tmax=tm["supply"], tmax_start=tm["start"]),
                      name + "_supply"))
@@ -200,14 +201,15 @@ def characterise(conditions=CI_CONDITIONS, dut="sch", tag: str = "bg",
             jobs.append((fill("bandgap_start.spice", **{**common, "tag": name + "_slow"}, vdds="2.5 5.5",
                               tmax=tm["slow"], trise="1m", tstop="1.1m", tstep="1u"), name + "_slow"))
         keys.append((corner, temp, name))
-    results = run_many(jobs, work, label="bandgap", keep_going=True)
+    results = run_many(long_jobs + jobs, work, label="bandgap", keep_going=True)
     by_name = {r.deck.stem: r for r in results}
     out = []
     for corner, temp, name in keys:
         c = Condition(corner, temp)
         _read_supply(c, by_name[name + "_supply"], name)
         if "temp" in benches:
-            _read_temp(c, by_name[name + "_temp"], temp_vdds, len(temps.split()))
+            for v in temp_vdds:
+                _read_temp(c, by_name[f"{name}_temp_{v:g}"], (v,), len(temps.split()))
         for v in (2.5, 5.5):
             if "start" in benches:
                 _read_start(c, c.start, f"start {v:g}", by_name[name + "_start"], f"{name}_start_{v:g}", v,
