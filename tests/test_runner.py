@@ -63,3 +63,24 @@ def test_seed_loop_matches_separate_runs():
     single = run(fill("runner_bench.spice", dut=dut, seed0=3, seed1=3), "seed_single").one("vref")
     assert single == pytest.approx(loop[2], abs=1e-6)
     assert len(set(loop)) == 3, "seeds must draw different samples"
+
+
+@pytest.mark.parametrize("corner,case,fields", [
+    ("ss", "bandgap_settle.spice", dict(temp=125, vdds="2.5", tmax="0.1u", tag="lib_proof")),
+    ("mc_mm", "bandgap_mc_op.spice", dict(temp=27, vdd=3.3, seed0=1, seed1=3)),
+])
+def test_section_include_gives_the_kit_lib_results(corner, case, fields):
+    """lib_line includes the library's section as a file of its own (a fifth of a second to
+    load instead of about 5 s); the kit's own `.lib` line gives the same records to the last
+    printed digit: a corner transient and Monte Carlo seeds (process + mismatch)."""
+    from impar.netlist import dut_file
+
+    deck = fill(case, corner=corner, dut=dut_file("bandgap"), **fields)
+    kit = deck.replace(f"{{LIB:{corner}}}", ngspice.lib_line(corner, kit_lib=True))
+    assert kit != deck
+    a = run(deck, f"lib_section_{corner}")
+    b = run(kit, f"lib_kit_{corner}")
+    lib_lines = [[ln.split()[0] for ln in r.deck.read_text().splitlines() if ln.startswith((".lib ", ".include "))]
+                 for r in (a, b)]
+    assert ".lib" not in lib_lines[0] and ".lib" in lib_lines[1], lib_lines
+    assert a.records and a.records == b.records, (a.records, b.records)

@@ -18,6 +18,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -48,18 +49,65 @@ def pdk_root() -> Path:
     return Path(root)
 
 
-def lib_line(corner: str) -> str:
-    """`.lib` line of the combined library; `corner` is a section such as tt, ss_mm or mc.
+def lib_line(corner: str, kit_lib: bool = False) -> str:
+    """The library line of a deck for `corner`, a section of the combined library such as
+    tt, ss_mm or mc.
 
     `mc_mm` is the `mc` section (process variation) with mismatch switched on as
-    well, so one seed draws both (the library has no such section of its own)."""
+    well, so one seed draws both (the library has no such section of its own).
+
+    By default an `.include` of the section as a file of its own (section_file): ngspice
+    reads every section's files of a `.lib` file to use one, about 5 s of CPU per process
+    (a tenth of CI's time in 2026-12); the section alone loads the same models in 0.2 s and
+    gives the same results to the last digit (tests/test_runner.py).  kit_lib=True: the
+    kit's own `.lib` line, for that proof."""
     base = corner.removesuffix("_mm")
     if base not in CORNERS:
         raise NgspiceError(f"unknown corner '{corner}' (known: {', '.join(CORNERS)}, each with _mm)")
     lib = pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
+    section = "mc" if corner == "mc_mm" else corner
+    line = f".lib {lib} {section}" if kit_lib else f".include {section_file(section)}"
     if corner == "mc_mm":
-        return f".lib {lib} mc\n.param MC_MM_SWITCH=1"
-    return f".lib {lib} {corner}"
+        return f"{line}\n.param MC_MM_SWITCH=1"
+    return line
+
+
+_SECTIONS: dict = {}
+_SECTIONS_LOCK = threading.Lock()
+
+
+def section_file(section: str) -> Path:
+    """build/lib/sky130_<section>.spice: the lines between `.lib <section>` and `.endl` of the
+    kit's combined sky130.lib.spice, each relative include made absolute (the kit's files are
+    read where they lie; nothing is copied but this list).  Written once per Python process."""
+    with _SECTIONS_LOCK:
+        if section in _SECTIONS:
+            return _SECTIONS[section]
+        lib = pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
+        lines, inside = [], False
+        for ln in lib.read_text().splitlines():
+            if re.match(rf"\.lib\s+{re.escape(section)}\s*$", ln, re.I):
+                inside = True
+                continue
+            if inside and re.match(r"\.endl\b", ln, re.I):
+                break
+            if inside:
+                m = re.match(r'(\.include\s+)"?([^"\s]+)"?\s*$', ln, re.I)
+                if m and not os.path.isabs(m.group(2)):
+                    ln = f'{m.group(1)}"{os.path.normpath(lib.parent / m.group(2))}"'
+                elif re.match(r"\.lib\b", ln, re.I):
+                    raise NgspiceError(f"{lib}: section {section} nests a .lib line ({ln.strip()}); not handled")
+                lines.append(ln)
+        if not inside or not lines:
+            raise NgspiceError(f"{lib}: no section '.lib {section}'")
+        out = BUILD / "lib" / f"sky130_{section}.spice"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        tmp = out.with_suffix(f".{os.getpid()}.tmp")
+        tmp.write_text(f"* section {section} of {lib}, its include paths made absolute (impar.ngspice)\n"
+                       + "\n".join(lines) + "\n")
+        os.replace(tmp, out)
+        _SECTIONS[section] = out
+        return out
 
 
 CASES = ROOT / "tests" / "cases"
