@@ -38,8 +38,8 @@ def test_breakdown_is_measured_and_adds_up(breakdowns, kind):
     for part in ("load", "reset", "analysis", "python", "sample", "stamp_cost"):
         assert getattr(b, part) > 0, (part, b)
     assert b.add_up() == [], b.add_up()
-    # the library load is the large part of a process; the loop's sample is not
-    assert b.load > b.sample, b
+    # (no order between load and sample any more: since the runner includes the corner's
+    # section alone, loading takes about as long as one operating-point sample)
 
 
 def test_transient_split_is_measured(breakdowns):
