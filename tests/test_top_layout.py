@@ -43,8 +43,12 @@ def runs(built):
     """The bench on the extracted macro (tt 27 C 3.3 V), the same with the step halved,
     and on the extracted VREF-cut fault: three runs in parallel; then VREF of the extracted
     macro with the trim code at both ends of its range and at 000, driven on its TRIM pins."""
-    rc = T.extract()
-    cut = T.fault_rc("vref_cut")
+    from concurrent.futures import ThreadPoolExecutor
+
+    # the two extractions (one Magic process each, a minute apart on one core) side by side
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        rc_job, cut_job = pool.submit(T.extract), pool.submit(T.fault_rc, "vref_cut")
+        rc, cut = rc_job.result(), cut_job.result()
     res = T.benches({"ext": rc, "vref_cut": cut}, T.COND_CI, halve_on=("ext",))
     return {"rc": rc, "res": res, "trim": T.trim_vref(rc, tag="ext")}
 

@@ -74,7 +74,7 @@ VLK = 0.05                 # leakage saturation voltage (V)
 VBE1_27, VBE1_TC = 0.680, -1.92e-3   # one W3p40 unit at 1 uA (docs kit-notes)
 DEV_STEP = 0.02            # per-device sensitivity: central difference +-20 mV
 DEV_LEAK = 1e-9            # per-device leakage level for the per-device leakage table (A/um)
-POINTS_PER_DECK = 24       # one library load per deck (0.2 s since the section include; was ~4.5 s), ~1 s per point
+POINTS_PER_DECK = 8        # one library load per deck (0.2 s since the section include; was ~4.5 s, decks of 24), ~1-8 s per point: small decks share the cores
 LDO_POINTS_PER_DECK = 8    # the LDO deck is several times slower per point
 LEAK_FAIL = 1e-8           # from this level (A/um) on, nfet+pfet leakage may cost the bandgap its
                            # regulation (tt 27 C: VREF drifts up towards 2.4 V over 400 us): such a
