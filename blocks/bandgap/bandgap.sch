@@ -36,10 +36,10 @@ C {devices/lab_wire.sym} -560 -40 0 0 {name=l4 sig_type=std_logic lab=nd}
 N -680 40 -540 40 {}
 N -540 40 -390 40 {}
 C {devices/lab_wire.sym} -470 40 0 0 {name=l5 sig_type=std_logic lab=o1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -540 200 0 0 {name=CC model=cap_mim_m3_1 W=20 L=20 MF=28 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -540 200 0 0 {name=CC model=cap_mim_m3_1 W=20 L=20 MF=36 spiceprefix=X}
 N -540 40 -540 170 {}
 N -540 230 -540 500 {}
-T {CC: 28 x 20x20 um MIM (22.8 pF) on o1,
+T {CC: 36 x 20x20 um MIM (29.2 pF) on o1,
 the dominant pole of the loop} -500 240 0 0 0.3 0.3 {}
 N -110 -80 100 -80 {}
 N 100 -80 100 -290 {}
