@@ -558,10 +558,12 @@ def report(faults: bool = True, sim: bool = True, benches: bool = True) -> Path:
     L.append("| cell | content | instances |")
     L.append("|---|---|---|")
     desc = {
-        "bg_core": "core mirror M1/M2/M3: two rows, ABC CBA ABC and its mirror image (common centroid in x and y); n-tap ring with rungs and tap columns",
+        "bg_core": "core mirror legs M1/M2/M3, each two devices in series (Mx over MxS, the series node a bus trunk of its own): "
+                   "each finger of Mx beside one of MxS, the legs' finger pairs in three rows ABC / BCA / CAB (a Latin "
+                   "square: common centroid in x and y, for the legs and for all Mx and all MxS); n-tap ring with rungs and tap columns",
         "bg_casc": "the mirror legs' cascodes M1C, M2C, M3C side by side (same orientation), each in an n-well of its "
                    "own with its n-tap ring on its source (x1, x2, x3), the wells 2 um apart (nwell.8)",
-        "bg_mirror_p": "mirror diode M0, tail source M4 and the cascode bias diode MB (body VDD) side by side; n-tap ring on VDD",
+        "bg_mirror_p": "mirror diode M0, tail source M4 and the cascode bias diode MB with MBS, its series partner (body VDD), side by side; n-tap ring on VDD",
         "bg_opamp_p": "input pair MP1/MP2: rows ABBAAB / BAABBA (common centroid), bodies on the tail: "
                       "an n-well of its own, its n-tap ring on `tail` (at least 2 um from every other n-well, nwell.8)",
         "bg_start_p": "start-up MS2A-C; n-tap ring",

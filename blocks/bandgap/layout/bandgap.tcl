@@ -16,17 +16,26 @@ bg::read_netlist $env(BG_NETLIST)
 # ------------------------------------------------------------------ arrangement table
 # MOS blocks: rows top to bottom.  {cc2 A B C}: the devices' fingers in two
 # rows, ABC CBA ABC ... then the mirror image (common centroid in x and y);
-# {abba A B ...}: pairs A B interdigitated ABBA in one row; {row A B}: each
+# {abba A B ...}: pairs A B interdigitated ABBA in one row; {legs A AS B BS ...}:
+# legs of two devices in series (A over AS, m fingers each, m = the number of
+# legs), a leg's fingers as adjacent pairs A AS, one row per finger, the legs'
+# order rotated by one from row to row (a Latin square: each leg once in every
+# row and every pair column, so the legs share their centroid in x and y, and
+# so do all the A and all the AS); {row A B}: each
 # device's fingers side by side; {pre A B}: A's fingers at the left end of the
 # first row so far, B's of the second (same width: the centroids stay put).
 # Each block's ring (and a p block's n-well) is tied to the body net that its
 # devices share in the netlist (VDD for M1-M3, M0, M4 and the start-up p
 # devices; `tail` for the input pair MP1/MP2, whose n-well is its own).
 # M0 (mirror diode) and M4 (tail source) have their body on VDD: they sit in
-# their own VDD n-well (bg_mirror_p), not beside the pair.
+# their own VDD n-well (bg_mirror_p), not beside the pair; so does the cascode
+# bias diode MB with MBS, its series partner, beside it.
+# Mirror legs (sigma study): each leg M1/M2/M3 is two devices in series, Mx
+# (source VDD) over MxS (drain x1/x2/x3), 3 fingers each: bg_core is a 3 x 3
+# Latin square of the legs' finger pairs (kind legs).
 set MOS {
-    bg_core     p {{cc2 M1 M2 M3}}
-    bg_mirror_p p {{row M0 M4 MB}}
+    bg_core     p {{legs M1 M1S M2 M2S M3 M3S}}
+    bg_mirror_p p {{row M0 M4 MB MBS}}
     bg_opamp_p  p {{cc2 MP1 MP2}}
     bg_start_p p {{row MS2A MS2B MS2C}}
     bg_start_n n {{row MS3 MS1 MNB}}
@@ -61,7 +70,8 @@ set RES_LEFT  RC
 set RES_RIGHT RX
 set RES_DUMMY RC
 set CAP CC
-set CAP_NX 7
+# CC: 36 units as 9 x 4 (the old 7 x 4's height: the macro impar_pm keeps its size)
+set CAP_NX 9
 # the cascode bias capacitor: a MiM block of its own beside CC
 set CAPB CB
 
@@ -84,6 +94,19 @@ proc expand_rows {spec} {
                 set ok [expr {$m % 2 == 0}]
                 foreach d $ds { if {[llength [lsearch -all $r0 $d]] * 2 != $m} { set ok 0 } }
                 if {$ok} { lappend rows $r0 [lreverse $r0] } else { lappend rows $seq }
+            }
+            legs {
+                set legs {}
+                foreach {a b} $ds { lappend legs [list $a $b] }
+                set n [llength $legs]
+                foreach d $ds {
+                    if {[bg::m_of $d] != $n} { error "legs: $ds need m = $n (the number of legs) each" }
+                }
+                for {set k 0} {$k < $n} {incr k} {
+                    set r {}
+                    for {set c 0} {$c < $n} {incr c} { lappend r {*}[lindex $legs [expr {($c + $k) % $n}]] }
+                    lappend rows $r
+                }
             }
             abba {
                 set r {}

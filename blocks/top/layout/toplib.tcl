@@ -16,7 +16,7 @@
 # between two VSS shields from the bandgap's VREF trunk (x 5.3..5.9, reached by
 # a metal4 jog over the VDD trunk) to the LDO's VREF trunk (x 11.7..12.3, bottom
 # at y -283.9), and the shields are tied to the LDO's VSS trunk (x 37.1..38.1)
-# by a metal4 strap.  The bandgap's VSS trunk (x 61.1..62.1, over the LDO's
+# by a metal4 strap.  The bandgap's VSS trunk (x 65.9..66.9, over the LDO's
 # compensation capacitor) jogs west in the gap between the blocks to x 32.3..33.3
 # and continues down an empty slot of the LDO's bus to the top of the LDO's VSS trunk.
 # TRIM[2:0] (issue 14): the bandgap's trim trunks (x 6.9..10.7) end on its top edge,
@@ -39,7 +39,7 @@ namespace eval top {
     variable BG_VREF_JOG -18.0   ;# where the metal4 jog leaves its VREF trunk (trunk: up to its top edge, 0.7)
     variable BG_VDD_X {3.5 4.5}
     variable BG_VDD_END 0.7      ;# top end of its VDD trunk
-    variable BG_VSS_X {61.1 62.1}
+    variable BG_VSS_X {65.9 66.9}
     variable BG_VSS_END 0.7
     # its TRIM[0], TRIM[1], TRIM[2] trunks and their top end (issue 14)
     variable BG_TRIM_X {{6.9 7.5} {8.5 9.1} {10.1 10.7}}

@@ -3,812 +3,892 @@ tech sky130A
 magscale 1 2
 timestamp 1700000000
 << checkpaint >>
-rect -876 -302 42600 7047
+rect -876 238 28812 10534
 << nwell >>
-rect -120 -120 41844 6374
+rect -120 -120 28056 9861
 << mvnsubdiff >>
-rect 0 6211 41724 6254
-rect 0 6177 40 6211
-rect 41684 6177 41724 6211
-rect 0 6134 41724 6177
-rect 0 6034 120 6134
-rect 0 220 43 6034
-rect 77 3187 120 6034
-rect 4716 6034 4836 6134
-rect 4716 3287 4759 6034
-rect 4793 3287 4836 6034
-rect 4716 3187 4836 3287
-rect 9312 6034 9432 6134
-rect 9312 3287 9355 6034
-rect 9389 3287 9432 6034
-rect 9312 3187 9432 3287
-rect 13908 6034 14028 6134
-rect 13908 3287 13951 6034
-rect 13985 3287 14028 6034
-rect 13908 3187 14028 3287
-rect 18504 6034 18624 6134
-rect 18504 3287 18547 6034
-rect 18581 3287 18624 6034
-rect 18504 3187 18624 3287
-rect 23100 6034 23220 6134
-rect 23100 3287 23143 6034
-rect 23177 3287 23220 6034
-rect 23100 3187 23220 3287
-rect 27696 6034 27816 6134
-rect 27696 3287 27739 6034
-rect 27773 3287 27816 6034
-rect 27696 3187 27816 3287
-rect 32292 6034 32412 6134
-rect 32292 3287 32335 6034
-rect 32369 3287 32412 6034
-rect 32292 3187 32412 3287
-rect 36888 6034 37008 6134
-rect 36888 3287 36931 6034
-rect 36965 3287 37008 6034
-rect 36888 3187 37008 3287
-rect 41604 6034 41724 6134
-rect 41604 3187 41647 6034
-rect 77 3144 41647 3187
-rect 77 3110 220 3144
-rect 41504 3110 41647 3144
-rect 77 3067 41647 3110
-rect 77 220 120 3067
+rect 0 9698 27936 9741
+rect 0 9664 40 9698
+rect 27896 9664 27936 9698
+rect 0 9621 27936 9664
+rect 0 9521 120 9621
+rect 0 220 43 9521
+rect 77 6534 120 9521
+rect 4716 9521 4836 9621
+rect 4716 6634 4759 9521
+rect 4793 6634 4836 9521
+rect 4716 6534 4836 6634
+rect 9312 9521 9432 9621
+rect 9312 6634 9355 9521
+rect 9389 6634 9432 9521
+rect 9312 6534 9432 6634
+rect 13908 9521 14028 9621
+rect 13908 6634 13951 9521
+rect 13985 6634 14028 9521
+rect 13908 6534 14028 6634
+rect 18504 9521 18624 9621
+rect 18504 6634 18547 9521
+rect 18581 6634 18624 9521
+rect 18504 6534 18624 6634
+rect 23100 9521 23220 9621
+rect 23100 6634 23143 9521
+rect 23177 6634 23220 9521
+rect 23100 6534 23220 6634
+rect 27816 9521 27936 9621
+rect 27816 6534 27859 9521
+rect 77 6491 27859 6534
+rect 77 6457 220 6491
+rect 27716 6457 27859 6491
+rect 77 6414 27859 6457
+rect 77 3327 120 6414
+rect 4716 6314 4836 6414
+rect 4716 3427 4759 6314
+rect 4793 3427 4836 6314
+rect 4716 3327 4836 3427
+rect 9312 6314 9432 6414
+rect 9312 3427 9355 6314
+rect 9389 3427 9432 6314
+rect 9312 3327 9432 3427
+rect 13908 6314 14028 6414
+rect 13908 3427 13951 6314
+rect 13985 3427 14028 6314
+rect 13908 3327 14028 3427
+rect 18504 6314 18624 6414
+rect 18504 3427 18547 6314
+rect 18581 3427 18624 6314
+rect 18504 3327 18624 3427
+rect 23100 6314 23220 6414
+rect 23100 3427 23143 6314
+rect 23177 3427 23220 6314
+rect 23100 3327 23220 3427
+rect 27816 3327 27859 6414
+rect 77 3284 27859 3327
+rect 77 3250 220 3284
+rect 27716 3250 27859 3284
+rect 77 3207 27859 3250
+rect 77 220 120 3207
 rect 0 120 120 220
-rect 4716 2967 4836 3067
-rect 4716 220 4759 2967
-rect 4793 220 4836 2967
+rect 4716 3107 4836 3207
+rect 4716 220 4759 3107
+rect 4793 220 4836 3107
 rect 4716 120 4836 220
-rect 9312 2967 9432 3067
-rect 9312 220 9355 2967
-rect 9389 220 9432 2967
+rect 9312 3107 9432 3207
+rect 9312 220 9355 3107
+rect 9389 220 9432 3107
 rect 9312 120 9432 220
-rect 13908 2967 14028 3067
-rect 13908 220 13951 2967
-rect 13985 220 14028 2967
+rect 13908 3107 14028 3207
+rect 13908 220 13951 3107
+rect 13985 220 14028 3107
 rect 13908 120 14028 220
-rect 18504 2967 18624 3067
-rect 18504 220 18547 2967
-rect 18581 220 18624 2967
+rect 18504 3107 18624 3207
+rect 18504 220 18547 3107
+rect 18581 220 18624 3107
 rect 18504 120 18624 220
-rect 23100 2967 23220 3067
-rect 23100 220 23143 2967
-rect 23177 220 23220 2967
+rect 23100 3107 23220 3207
+rect 23100 220 23143 3107
+rect 23177 220 23220 3107
 rect 23100 120 23220 220
-rect 27696 2967 27816 3067
-rect 27696 220 27739 2967
-rect 27773 220 27816 2967
-rect 27696 120 27816 220
-rect 32292 2967 32412 3067
-rect 32292 220 32335 2967
-rect 32369 220 32412 2967
-rect 32292 120 32412 220
-rect 36888 2967 37008 3067
-rect 36888 220 36931 2967
-rect 36965 220 37008 2967
-rect 36888 120 37008 220
-rect 41604 220 41647 3067
-rect 41681 220 41724 6034
-rect 41604 120 41724 220
-rect 0 77 41724 120
+rect 27816 220 27859 3207
+rect 27893 220 27936 9521
+rect 27816 120 27936 220
+rect 0 77 27936 120
 rect 0 43 40 77
-rect 41684 43 41724 77
-rect 0 0 41724 43
+rect 27896 43 27936 77
+rect 0 0 27936 43
 << mvnsubdiffcont >>
-rect 40 6177 41684 6211
-rect 43 220 77 6034
-rect 4759 3287 4793 6034
-rect 9355 3287 9389 6034
-rect 13951 3287 13985 6034
-rect 18547 3287 18581 6034
-rect 23143 3287 23177 6034
-rect 27739 3287 27773 6034
-rect 32335 3287 32369 6034
-rect 36931 3287 36965 6034
-rect 220 3110 41504 3144
-rect 4759 220 4793 2967
-rect 9355 220 9389 2967
-rect 13951 220 13985 2967
-rect 18547 220 18581 2967
-rect 23143 220 23177 2967
-rect 27739 220 27773 2967
-rect 32335 220 32369 2967
-rect 36931 220 36965 2967
-rect 41647 220 41681 6034
-rect 40 43 41684 77
+rect 40 9664 27896 9698
+rect 43 220 77 9521
+rect 4759 6634 4793 9521
+rect 9355 6634 9389 9521
+rect 13951 6634 13985 9521
+rect 18547 6634 18581 9521
+rect 23143 6634 23177 9521
+rect 220 6457 27716 6491
+rect 4759 3427 4793 6314
+rect 9355 3427 9389 6314
+rect 13951 3427 13985 6314
+rect 18547 3427 18581 6314
+rect 23143 3427 23177 6314
+rect 220 3250 27716 3284
+rect 4759 220 4793 3107
+rect 9355 220 9389 3107
+rect 13951 220 13985 3107
+rect 18547 220 18581 3107
+rect 23143 220 23177 3107
+rect 27859 220 27893 9521
+rect 40 43 27896 77
 << locali >>
-rect 0 6211 41724 6254
-rect 0 6177 40 6211
-rect 41684 6177 41724 6211
-rect 0 6134 41724 6177
-rect 0 6034 120 6134
-rect 0 220 43 6034
-rect 77 3187 120 6034
-rect 4716 6034 4836 6134
-rect 4716 3287 4759 6034
-rect 4793 3287 4836 6034
-rect 4716 3187 4836 3287
-rect 9312 6034 9432 6134
-rect 9312 3287 9355 6034
-rect 9389 3287 9432 6034
-rect 9312 3187 9432 3287
-rect 13908 6034 14028 6134
-rect 13908 3287 13951 6034
-rect 13985 3287 14028 6034
-rect 13908 3187 14028 3287
-rect 18504 6034 18624 6134
-rect 18504 3287 18547 6034
-rect 18581 3287 18624 6034
-rect 18504 3187 18624 3287
-rect 23100 6034 23220 6134
-rect 23100 3287 23143 6034
-rect 23177 3287 23220 6034
-rect 23100 3187 23220 3287
-rect 27696 6034 27816 6134
-rect 27696 3287 27739 6034
-rect 27773 3287 27816 6034
-rect 27696 3187 27816 3287
-rect 32292 6034 32412 6134
-rect 32292 3287 32335 6034
-rect 32369 3287 32412 6034
-rect 32292 3187 32412 3287
-rect 36888 6034 37008 6134
-rect 36888 3287 36931 6034
-rect 36965 3287 37008 6034
-rect 36888 3187 37008 3287
-rect 41604 6034 41724 6134
-rect 41604 3187 41647 6034
-rect 77 3144 41647 3187
-rect 77 3110 220 3144
-rect 41504 3110 41647 3144
-rect 77 3067 41647 3110
-rect 77 220 120 3067
+rect 0 9698 27936 9741
+rect 0 9664 40 9698
+rect 27896 9664 27936 9698
+rect 0 9621 27936 9664
+rect 0 9521 120 9621
+rect 0 220 43 9521
+rect 77 6534 120 9521
+rect 4716 9521 4836 9621
+rect 4716 6634 4759 9521
+rect 4793 6634 4836 9521
+rect 4716 6534 4836 6634
+rect 9312 9521 9432 9621
+rect 9312 6634 9355 9521
+rect 9389 6634 9432 9521
+rect 9312 6534 9432 6634
+rect 13908 9521 14028 9621
+rect 13908 6634 13951 9521
+rect 13985 6634 14028 9521
+rect 13908 6534 14028 6634
+rect 18504 9521 18624 9621
+rect 18504 6634 18547 9521
+rect 18581 6634 18624 9521
+rect 18504 6534 18624 6634
+rect 23100 9521 23220 9621
+rect 23100 6634 23143 9521
+rect 23177 6634 23220 9521
+rect 23100 6534 23220 6634
+rect 27816 9521 27936 9621
+rect 27816 6534 27859 9521
+rect 77 6491 27859 6534
+rect 77 6457 220 6491
+rect 27716 6457 27859 6491
+rect 77 6414 27859 6457
+rect 77 3327 120 6414
+rect 4716 6314 4836 6414
+rect 4716 3427 4759 6314
+rect 4793 3427 4836 6314
+rect 4716 3327 4836 3427
+rect 9312 6314 9432 6414
+rect 9312 3427 9355 6314
+rect 9389 3427 9432 6314
+rect 9312 3327 9432 3427
+rect 13908 6314 14028 6414
+rect 13908 3427 13951 6314
+rect 13985 3427 14028 6314
+rect 13908 3327 14028 3427
+rect 18504 6314 18624 6414
+rect 18504 3427 18547 6314
+rect 18581 3427 18624 6314
+rect 18504 3327 18624 3427
+rect 23100 6314 23220 6414
+rect 23100 3427 23143 6314
+rect 23177 3427 23220 6314
+rect 23100 3327 23220 3427
+rect 27816 3327 27859 6414
+rect 77 3284 27859 3327
+rect 77 3250 220 3284
+rect 27716 3250 27859 3284
+rect 77 3207 27859 3250
+rect 77 220 120 3207
 rect 0 120 120 220
-rect 4716 2967 4836 3067
-rect 4716 220 4759 2967
-rect 4793 220 4836 2967
+rect 4716 3107 4836 3207
+rect 4716 220 4759 3107
+rect 4793 220 4836 3107
 rect 4716 120 4836 220
-rect 9312 2967 9432 3067
-rect 9312 220 9355 2967
-rect 9389 220 9432 2967
+rect 9312 3107 9432 3207
+rect 9312 220 9355 3107
+rect 9389 220 9432 3107
 rect 9312 120 9432 220
-rect 13908 2967 14028 3067
-rect 13908 220 13951 2967
-rect 13985 220 14028 2967
+rect 13908 3107 14028 3207
+rect 13908 220 13951 3107
+rect 13985 220 14028 3107
 rect 13908 120 14028 220
-rect 18504 2967 18624 3067
-rect 18504 220 18547 2967
-rect 18581 220 18624 2967
+rect 18504 3107 18624 3207
+rect 18504 220 18547 3107
+rect 18581 220 18624 3107
 rect 18504 120 18624 220
-rect 23100 2967 23220 3067
-rect 23100 220 23143 2967
-rect 23177 220 23220 2967
+rect 23100 3107 23220 3207
+rect 23100 220 23143 3107
+rect 23177 220 23220 3107
 rect 23100 120 23220 220
-rect 27696 2967 27816 3067
-rect 27696 220 27739 2967
-rect 27773 220 27816 2967
-rect 27696 120 27816 220
-rect 32292 2967 32412 3067
-rect 32292 220 32335 2967
-rect 32369 220 32412 2967
-rect 32292 120 32412 220
-rect 36888 2967 37008 3067
-rect 36888 220 36931 2967
-rect 36965 220 37008 2967
-rect 36888 120 37008 220
-rect 41604 220 41647 3067
-rect 41681 220 41724 6034
-rect 41604 120 41724 220
-rect 0 77 41724 120
+rect 27816 220 27859 3207
+rect 27893 220 27936 9521
+rect 27816 120 27936 220
+rect 0 77 27936 120
 rect 0 43 40 77
-rect 41684 43 41724 77
-rect 0 0 41724 43
+rect 27896 43 27936 77
+rect 0 0 27936 43
 << viali >>
-rect 41647 6177 41681 6211
-rect 41647 3110 41681 3144
-rect 41647 43 41681 77
+rect 27859 9664 27893 9698
+rect 27859 6457 27893 6491
+rect 27859 3250 27893 3284
+rect 27859 43 27893 77
 << metal1 >>
-rect 41628 6220 41700 6230
-rect 41628 6168 41638 6220
-rect 41690 6168 41700 6220
-rect 41628 6158 41700 6168
-rect 2442 6000 2514 6010
-rect 2442 5948 2452 6000
-rect 2504 5948 2514 6000
-rect 2442 5938 2514 5948
-rect 7038 6000 7110 6010
-rect 7038 5948 7048 6000
-rect 7100 5948 7110 6000
-rect 7038 5938 7110 5948
-rect 11634 6000 11706 6010
-rect 11634 5948 11644 6000
-rect 11696 5948 11706 6000
-rect 11634 5938 11706 5948
-rect 16230 6000 16302 6010
-rect 16230 5948 16240 6000
-rect 16292 5948 16302 6000
-rect 16230 5938 16302 5948
-rect 20826 6000 20898 6010
-rect 20826 5948 20836 6000
-rect 20888 5948 20898 6000
-rect 20826 5938 20898 5948
-rect 25422 6000 25494 6010
-rect 25422 5948 25432 6000
-rect 25484 5948 25494 6000
-rect 25422 5938 25494 5948
-rect 30018 6000 30090 6010
-rect 30018 5948 30028 6000
-rect 30080 5948 30090 6000
-rect 30018 5938 30090 5948
-rect 34614 6000 34686 6010
-rect 34614 5948 34624 6000
-rect 34676 5948 34686 6000
-rect 34614 5938 34686 5948
-rect 39210 6000 39282 6010
-rect 39210 5948 39220 6000
-rect 39272 5948 39282 6000
-rect 39210 5938 39282 5948
-rect 2448 5734 2508 5938
-rect 7044 5734 7104 5938
-rect 11640 5734 11700 5938
-rect 16236 5734 16296 5938
-rect 20832 5734 20892 5938
-rect 25428 5734 25488 5938
-rect 30024 5734 30084 5938
-rect 34620 5734 34680 5938
-rect 39216 5734 39276 5938
-rect 399 3923 459 4147
-rect 393 3913 465 3923
-rect 393 3861 403 3913
-rect 455 3861 465 3913
-rect 393 3851 465 3861
-rect 4497 3743 4557 4147
-rect 4995 3923 5055 4147
-rect 4989 3913 5061 3923
-rect 4989 3861 4999 3913
-rect 5051 3861 5061 3913
-rect 4989 3851 5061 3861
-rect 4491 3733 4563 3743
-rect 4491 3681 4501 3733
-rect 4553 3681 4563 3733
-rect 4491 3671 4563 3681
-rect 9093 3563 9153 4147
-rect 9591 3923 9651 4147
-rect 9585 3913 9657 3923
-rect 9585 3861 9595 3913
-rect 9647 3861 9657 3913
-rect 9585 3851 9657 3861
-rect 9087 3553 9159 3563
-rect 9087 3501 9097 3553
-rect 9149 3501 9159 3553
-rect 9087 3491 9159 3501
-rect 13689 3383 13749 4147
-rect 14187 3923 14247 4147
-rect 14181 3913 14253 3923
-rect 14181 3861 14191 3913
-rect 14243 3861 14253 3913
-rect 14181 3851 14253 3861
-rect 18285 3383 18345 4147
-rect 18783 3923 18843 4147
-rect 18777 3913 18849 3923
-rect 18777 3861 18787 3913
-rect 18839 3861 18849 3913
-rect 18777 3851 18849 3861
-rect 22881 3563 22941 4147
-rect 23379 3923 23439 4147
-rect 23373 3913 23445 3923
-rect 23373 3861 23383 3913
-rect 23435 3861 23445 3913
-rect 23373 3851 23445 3861
-rect 27477 3743 27537 4147
-rect 27975 3923 28035 4147
-rect 27969 3913 28041 3923
-rect 27969 3861 27979 3913
-rect 28031 3861 28041 3913
-rect 27969 3851 28041 3861
-rect 32073 3743 32133 4147
-rect 32571 3923 32631 4147
-rect 32565 3913 32637 3923
-rect 32565 3861 32575 3913
-rect 32627 3861 32637 3913
-rect 32565 3851 32637 3861
-rect 27471 3733 27543 3743
-rect 27471 3681 27481 3733
-rect 27533 3681 27543 3733
-rect 27471 3671 27543 3681
-rect 32067 3733 32139 3743
-rect 32067 3681 32077 3733
-rect 32129 3681 32139 3733
-rect 32067 3671 32139 3681
-rect 36669 3563 36729 4147
-rect 37167 3923 37227 4147
-rect 37161 3913 37233 3923
-rect 37161 3861 37171 3913
-rect 37223 3861 37233 3913
-rect 37161 3851 37233 3861
-rect 22875 3553 22947 3563
-rect 22875 3501 22885 3553
-rect 22937 3501 22947 3553
-rect 22875 3491 22947 3501
-rect 36663 3553 36735 3563
-rect 36663 3501 36673 3553
-rect 36725 3501 36735 3553
-rect 36663 3491 36735 3501
-rect 41265 3383 41325 4147
-rect 13683 3373 13755 3383
-rect 13683 3321 13693 3373
-rect 13745 3321 13755 3373
-rect 13683 3311 13755 3321
-rect 18279 3373 18351 3383
-rect 18279 3321 18289 3373
-rect 18341 3321 18351 3373
-rect 18279 3311 18351 3321
-rect 41259 3373 41331 3383
-rect 41259 3321 41269 3373
-rect 41321 3321 41331 3373
-rect 41259 3311 41331 3321
-rect 41628 3153 41700 3163
-rect 41628 3101 41638 3153
-rect 41690 3101 41700 3153
-rect 41628 3091 41700 3101
-rect 2442 2933 2514 2943
-rect 2442 2881 2452 2933
-rect 2504 2881 2514 2933
-rect 2442 2871 2514 2881
-rect 7038 2933 7110 2943
-rect 7038 2881 7048 2933
-rect 7100 2881 7110 2933
-rect 7038 2871 7110 2881
-rect 11634 2933 11706 2943
-rect 11634 2881 11644 2933
-rect 11696 2881 11706 2933
-rect 11634 2871 11706 2881
-rect 16230 2933 16302 2943
-rect 16230 2881 16240 2933
-rect 16292 2881 16302 2933
-rect 16230 2871 16302 2881
-rect 20826 2933 20898 2943
-rect 20826 2881 20836 2933
-rect 20888 2881 20898 2933
-rect 20826 2871 20898 2881
-rect 25422 2933 25494 2943
-rect 25422 2881 25432 2933
-rect 25484 2881 25494 2933
-rect 25422 2871 25494 2881
-rect 30018 2933 30090 2943
-rect 30018 2881 30028 2933
-rect 30080 2881 30090 2933
-rect 30018 2871 30090 2881
-rect 34614 2933 34686 2943
-rect 34614 2881 34624 2933
-rect 34676 2881 34686 2933
-rect 34614 2871 34686 2881
-rect 39210 2933 39282 2943
-rect 39210 2881 39220 2933
-rect 39272 2881 39282 2933
-rect 39210 2871 39282 2881
-rect 2448 2667 2508 2871
-rect 7044 2667 7104 2871
-rect 11640 2667 11700 2871
-rect 16236 2667 16296 2871
-rect 20832 2667 20892 2871
-rect 25428 2667 25488 2871
-rect 30024 2667 30084 2871
-rect 34620 2667 34680 2871
-rect 39216 2667 39276 2871
-rect 399 856 459 1080
-rect 393 846 465 856
-rect 393 794 403 846
-rect 455 794 465 846
-rect 393 784 465 794
-rect 4497 676 4557 1080
-rect 4995 856 5055 1080
-rect 4989 846 5061 856
-rect 4989 794 4999 846
-rect 5051 794 5061 846
-rect 4989 784 5061 794
-rect 4491 666 4563 676
-rect 4491 614 4501 666
-rect 4553 614 4563 666
-rect 4491 604 4563 614
-rect 9093 496 9153 1080
-rect 9591 856 9651 1080
-rect 9585 846 9657 856
-rect 9585 794 9595 846
-rect 9647 794 9657 846
-rect 9585 784 9657 794
-rect 9087 486 9159 496
-rect 9087 434 9097 486
-rect 9149 434 9159 486
-rect 9087 424 9159 434
-rect 13689 316 13749 1080
-rect 14187 856 14247 1080
+rect 27840 9707 27912 9717
+rect 27840 9655 27850 9707
+rect 27902 9655 27912 9707
+rect 27840 9645 27912 9655
+rect 2442 9487 2514 9497
+rect 2442 9435 2452 9487
+rect 2504 9435 2514 9487
+rect 2442 9425 2514 9435
+rect 7038 9487 7110 9497
+rect 7038 9435 7048 9487
+rect 7100 9435 7110 9487
+rect 7038 9425 7110 9435
+rect 11634 9487 11706 9497
+rect 11634 9435 11644 9487
+rect 11696 9435 11706 9487
+rect 11634 9425 11706 9435
+rect 16230 9487 16302 9497
+rect 16230 9435 16240 9487
+rect 16292 9435 16302 9487
+rect 16230 9425 16302 9435
+rect 20826 9487 20898 9497
+rect 20826 9435 20836 9487
+rect 20888 9435 20898 9487
+rect 20826 9425 20898 9435
+rect 25422 9487 25494 9497
+rect 25422 9435 25432 9487
+rect 25484 9435 25494 9487
+rect 25422 9425 25494 9435
+rect 2448 9221 2508 9425
+rect 7044 9221 7104 9425
+rect 11640 9221 11700 9425
+rect 16236 9221 16296 9425
+rect 20832 9221 20892 9425
+rect 25428 9221 25488 9425
+rect 399 7810 459 8034
+rect 393 7800 465 7810
+rect 393 7748 403 7800
+rect 455 7748 465 7800
+rect 393 7738 465 7748
+rect 4497 7630 4557 8034
+rect 4995 7630 5055 8034
+rect 4491 7620 4563 7630
+rect 4491 7568 4501 7620
+rect 4553 7568 4563 7620
+rect 4491 7558 4563 7568
+rect 4989 7620 5061 7630
+rect 4989 7568 4999 7620
+rect 5051 7568 5061 7620
+rect 4989 7558 5061 7568
+rect 9093 7450 9153 8034
+rect 9591 7810 9651 8034
+rect 9585 7800 9657 7810
+rect 9585 7748 9595 7800
+rect 9647 7748 9657 7800
+rect 9585 7738 9657 7748
+rect 9087 7440 9159 7450
+rect 9087 7388 9097 7440
+rect 9149 7388 9159 7440
+rect 9087 7378 9159 7388
+rect 13689 7270 13749 8034
+rect 14187 7270 14247 8034
+rect 13683 7260 13755 7270
+rect 13683 7208 13693 7260
+rect 13745 7208 13755 7260
+rect 13683 7198 13755 7208
+rect 14181 7260 14253 7270
+rect 14181 7208 14191 7260
+rect 14243 7208 14253 7260
+rect 14181 7198 14253 7208
+rect 18285 7090 18345 8034
+rect 18783 7810 18843 8034
+rect 18777 7800 18849 7810
+rect 18777 7748 18787 7800
+rect 18839 7748 18849 7800
+rect 18777 7738 18849 7748
+rect 18279 7080 18351 7090
+rect 18279 7028 18289 7080
+rect 18341 7028 18351 7080
+rect 18279 7018 18351 7028
+rect 22881 6910 22941 8034
+rect 23379 6910 23439 8034
+rect 22875 6900 22947 6910
+rect 22875 6848 22885 6900
+rect 22937 6848 22947 6900
+rect 22875 6838 22947 6848
+rect 23373 6900 23445 6910
+rect 23373 6848 23383 6900
+rect 23435 6848 23445 6900
+rect 23373 6838 23445 6848
+rect 27477 6730 27537 8034
+rect 27471 6720 27543 6730
+rect 27471 6668 27481 6720
+rect 27533 6668 27543 6720
+rect 27471 6658 27543 6668
+rect 27840 6500 27912 6510
+rect 27840 6448 27850 6500
+rect 27902 6448 27912 6500
+rect 27840 6438 27912 6448
+rect 2442 6280 2514 6290
+rect 2442 6228 2452 6280
+rect 2504 6228 2514 6280
+rect 2442 6218 2514 6228
+rect 7038 6280 7110 6290
+rect 7038 6228 7048 6280
+rect 7100 6228 7110 6280
+rect 7038 6218 7110 6228
+rect 11634 6280 11706 6290
+rect 11634 6228 11644 6280
+rect 11696 6228 11706 6280
+rect 11634 6218 11706 6228
+rect 16230 6280 16302 6290
+rect 16230 6228 16240 6280
+rect 16292 6228 16302 6280
+rect 16230 6218 16302 6228
+rect 20826 6280 20898 6290
+rect 20826 6228 20836 6280
+rect 20888 6228 20898 6280
+rect 20826 6218 20898 6228
+rect 25422 6280 25494 6290
+rect 25422 6228 25432 6280
+rect 25484 6228 25494 6280
+rect 25422 6218 25494 6228
+rect 2448 6014 2508 6218
+rect 7044 6014 7104 6218
+rect 11640 6014 11700 6218
+rect 16236 6014 16296 6218
+rect 20832 6014 20892 6218
+rect 25428 6014 25488 6218
+rect 399 4603 459 4827
+rect 393 4593 465 4603
+rect 393 4541 403 4593
+rect 455 4541 465 4593
+rect 393 4531 465 4541
+rect 4497 4423 4557 4827
+rect 4995 4423 5055 4827
+rect 4491 4413 4563 4423
+rect 4491 4361 4501 4413
+rect 4553 4361 4563 4413
+rect 4491 4351 4563 4361
+rect 4989 4413 5061 4423
+rect 4989 4361 4999 4413
+rect 5051 4361 5061 4413
+rect 4989 4351 5061 4361
+rect 9093 4243 9153 4827
+rect 9591 4603 9651 4827
+rect 9585 4593 9657 4603
+rect 9585 4541 9595 4593
+rect 9647 4541 9657 4593
+rect 9585 4531 9657 4541
+rect 9087 4233 9159 4243
+rect 9087 4181 9097 4233
+rect 9149 4181 9159 4233
+rect 9087 4171 9159 4181
+rect 13689 4063 13749 4827
+rect 14187 4063 14247 4827
+rect 13683 4053 13755 4063
+rect 13683 4001 13693 4053
+rect 13745 4001 13755 4053
+rect 13683 3991 13755 4001
+rect 14181 4053 14253 4063
+rect 14181 4001 14191 4053
+rect 14243 4001 14253 4053
+rect 14181 3991 14253 4001
+rect 18285 3883 18345 4827
+rect 18783 4603 18843 4827
+rect 18777 4593 18849 4603
+rect 18777 4541 18787 4593
+rect 18839 4541 18849 4593
+rect 18777 4531 18849 4541
+rect 18279 3873 18351 3883
+rect 18279 3821 18289 3873
+rect 18341 3821 18351 3873
+rect 18279 3811 18351 3821
+rect 22881 3703 22941 4827
+rect 23379 3703 23439 4827
+rect 22875 3693 22947 3703
+rect 22875 3641 22885 3693
+rect 22937 3641 22947 3693
+rect 22875 3631 22947 3641
+rect 23373 3693 23445 3703
+rect 23373 3641 23383 3693
+rect 23435 3641 23445 3693
+rect 23373 3631 23445 3641
+rect 27477 3523 27537 4827
+rect 27471 3513 27543 3523
+rect 27471 3461 27481 3513
+rect 27533 3461 27543 3513
+rect 27471 3451 27543 3461
+rect 27840 3293 27912 3303
+rect 27840 3241 27850 3293
+rect 27902 3241 27912 3293
+rect 27840 3231 27912 3241
+rect 2442 3073 2514 3083
+rect 2442 3021 2452 3073
+rect 2504 3021 2514 3073
+rect 2442 3011 2514 3021
+rect 7038 3073 7110 3083
+rect 7038 3021 7048 3073
+rect 7100 3021 7110 3073
+rect 7038 3011 7110 3021
+rect 11634 3073 11706 3083
+rect 11634 3021 11644 3073
+rect 11696 3021 11706 3073
+rect 11634 3011 11706 3021
+rect 16230 3073 16302 3083
+rect 16230 3021 16240 3073
+rect 16292 3021 16302 3073
+rect 16230 3011 16302 3021
+rect 20826 3073 20898 3083
+rect 20826 3021 20836 3073
+rect 20888 3021 20898 3073
+rect 20826 3011 20898 3021
+rect 25422 3073 25494 3083
+rect 25422 3021 25432 3073
+rect 25484 3021 25494 3073
+rect 25422 3011 25494 3021
+rect 2448 2807 2508 3011
+rect 7044 2807 7104 3011
+rect 11640 2807 11700 3011
+rect 16236 2807 16296 3011
+rect 20832 2807 20892 3011
+rect 25428 2807 25488 3011
+rect 399 1396 459 1620
+rect 393 1386 465 1396
+rect 393 1334 403 1386
+rect 455 1334 465 1386
+rect 393 1324 465 1334
+rect 4497 1216 4557 1620
+rect 4995 1216 5055 1620
+rect 4491 1206 4563 1216
+rect 4491 1154 4501 1206
+rect 4553 1154 4563 1206
+rect 4491 1144 4563 1154
+rect 4989 1206 5061 1216
+rect 4989 1154 4999 1206
+rect 5051 1154 5061 1206
+rect 4989 1144 5061 1154
+rect 9093 1036 9153 1620
+rect 9591 1396 9651 1620
+rect 9585 1386 9657 1396
+rect 9585 1334 9595 1386
+rect 9647 1334 9657 1386
+rect 9585 1324 9657 1334
+rect 9087 1026 9159 1036
+rect 9087 974 9097 1026
+rect 9149 974 9159 1026
+rect 9087 964 9159 974
+rect 13689 856 13749 1620
+rect 14187 856 14247 1620
+rect 13683 846 13755 856
+rect 13683 794 13693 846
+rect 13745 794 13755 846
+rect 13683 784 13755 794
 rect 14181 846 14253 856
 rect 14181 794 14191 846
 rect 14243 794 14253 846
 rect 14181 784 14253 794
-rect 18285 316 18345 1080
-rect 18783 856 18843 1080
-rect 18777 846 18849 856
-rect 18777 794 18787 846
-rect 18839 794 18849 846
-rect 18777 784 18849 794
-rect 22881 496 22941 1080
-rect 23379 856 23439 1080
-rect 23373 846 23445 856
-rect 23373 794 23383 846
-rect 23435 794 23445 846
-rect 23373 784 23445 794
-rect 27477 676 27537 1080
-rect 27975 856 28035 1080
-rect 27969 846 28041 856
-rect 27969 794 27979 846
-rect 28031 794 28041 846
-rect 27969 784 28041 794
-rect 32073 676 32133 1080
-rect 32571 856 32631 1080
-rect 32565 846 32637 856
-rect 32565 794 32575 846
-rect 32627 794 32637 846
-rect 32565 784 32637 794
-rect 27471 666 27543 676
-rect 27471 614 27481 666
-rect 27533 614 27543 666
-rect 27471 604 27543 614
-rect 32067 666 32139 676
-rect 32067 614 32077 666
-rect 32129 614 32139 666
-rect 32067 604 32139 614
-rect 36669 496 36729 1080
-rect 37167 856 37227 1080
-rect 37161 846 37233 856
-rect 37161 794 37171 846
-rect 37223 794 37233 846
-rect 37161 784 37233 794
+rect 18285 676 18345 1620
+rect 18783 1396 18843 1620
+rect 18777 1386 18849 1396
+rect 18777 1334 18787 1386
+rect 18839 1334 18849 1386
+rect 18777 1324 18849 1334
+rect 18279 666 18351 676
+rect 18279 614 18289 666
+rect 18341 614 18351 666
+rect 18279 604 18351 614
+rect 22881 496 22941 1620
+rect 23379 496 23439 1620
 rect 22875 486 22947 496
 rect 22875 434 22885 486
 rect 22937 434 22947 486
 rect 22875 424 22947 434
-rect 36663 486 36735 496
-rect 36663 434 36673 486
-rect 36725 434 36735 486
-rect 36663 424 36735 434
-rect 41265 316 41325 1080
-rect 13683 306 13755 316
-rect 13683 254 13693 306
-rect 13745 254 13755 306
-rect 13683 244 13755 254
-rect 18279 306 18351 316
-rect 18279 254 18289 306
-rect 18341 254 18351 306
-rect 18279 244 18351 254
-rect 41259 306 41331 316
-rect 41259 254 41269 306
-rect 41321 254 41331 306
-rect 41259 244 41331 254
-rect 41628 86 41700 96
-rect 41628 34 41638 86
-rect 41690 34 41700 86
-rect 41628 24 41700 34
+rect 23373 486 23445 496
+rect 23373 434 23383 486
+rect 23435 434 23445 486
+rect 23373 424 23445 434
+rect 27477 316 27537 1620
+rect 27471 306 27543 316
+rect 27471 254 27481 306
+rect 27533 254 27543 306
+rect 27471 244 27543 254
+rect 27840 86 27912 96
+rect 27840 34 27850 86
+rect 27902 34 27912 86
+rect 27840 24 27912 34
 << via1 >>
-rect 41638 6211 41690 6220
-rect 41638 6177 41647 6211
-rect 41647 6177 41681 6211
-rect 41681 6177 41690 6211
-rect 41638 6168 41690 6177
-rect 2452 5948 2504 6000
-rect 7048 5948 7100 6000
-rect 11644 5948 11696 6000
-rect 16240 5948 16292 6000
-rect 20836 5948 20888 6000
-rect 25432 5948 25484 6000
-rect 30028 5948 30080 6000
-rect 34624 5948 34676 6000
-rect 39220 5948 39272 6000
-rect 403 3861 455 3913
-rect 4999 3861 5051 3913
-rect 4501 3681 4553 3733
-rect 9595 3861 9647 3913
-rect 9097 3501 9149 3553
-rect 14191 3861 14243 3913
-rect 18787 3861 18839 3913
-rect 23383 3861 23435 3913
-rect 27979 3861 28031 3913
-rect 32575 3861 32627 3913
-rect 27481 3681 27533 3733
-rect 32077 3681 32129 3733
-rect 37171 3861 37223 3913
-rect 22885 3501 22937 3553
-rect 36673 3501 36725 3553
-rect 13693 3321 13745 3373
-rect 18289 3321 18341 3373
-rect 41269 3321 41321 3373
-rect 41638 3144 41690 3153
-rect 41638 3110 41647 3144
-rect 41647 3110 41681 3144
-rect 41681 3110 41690 3144
-rect 41638 3101 41690 3110
-rect 2452 2881 2504 2933
-rect 7048 2881 7100 2933
-rect 11644 2881 11696 2933
-rect 16240 2881 16292 2933
-rect 20836 2881 20888 2933
-rect 25432 2881 25484 2933
-rect 30028 2881 30080 2933
-rect 34624 2881 34676 2933
-rect 39220 2881 39272 2933
-rect 403 794 455 846
-rect 4999 794 5051 846
-rect 4501 614 4553 666
-rect 9595 794 9647 846
-rect 9097 434 9149 486
+rect 27850 9698 27902 9707
+rect 27850 9664 27859 9698
+rect 27859 9664 27893 9698
+rect 27893 9664 27902 9698
+rect 27850 9655 27902 9664
+rect 2452 9435 2504 9487
+rect 7048 9435 7100 9487
+rect 11644 9435 11696 9487
+rect 16240 9435 16292 9487
+rect 20836 9435 20888 9487
+rect 25432 9435 25484 9487
+rect 403 7748 455 7800
+rect 4501 7568 4553 7620
+rect 4999 7568 5051 7620
+rect 9595 7748 9647 7800
+rect 9097 7388 9149 7440
+rect 13693 7208 13745 7260
+rect 14191 7208 14243 7260
+rect 18787 7748 18839 7800
+rect 18289 7028 18341 7080
+rect 22885 6848 22937 6900
+rect 23383 6848 23435 6900
+rect 27481 6668 27533 6720
+rect 27850 6491 27902 6500
+rect 27850 6457 27859 6491
+rect 27859 6457 27893 6491
+rect 27893 6457 27902 6491
+rect 27850 6448 27902 6457
+rect 2452 6228 2504 6280
+rect 7048 6228 7100 6280
+rect 11644 6228 11696 6280
+rect 16240 6228 16292 6280
+rect 20836 6228 20888 6280
+rect 25432 6228 25484 6280
+rect 403 4541 455 4593
+rect 4501 4361 4553 4413
+rect 4999 4361 5051 4413
+rect 9595 4541 9647 4593
+rect 9097 4181 9149 4233
+rect 13693 4001 13745 4053
+rect 14191 4001 14243 4053
+rect 18787 4541 18839 4593
+rect 18289 3821 18341 3873
+rect 22885 3641 22937 3693
+rect 23383 3641 23435 3693
+rect 27481 3461 27533 3513
+rect 27850 3284 27902 3293
+rect 27850 3250 27859 3284
+rect 27859 3250 27893 3284
+rect 27893 3250 27902 3284
+rect 27850 3241 27902 3250
+rect 2452 3021 2504 3073
+rect 7048 3021 7100 3073
+rect 11644 3021 11696 3073
+rect 16240 3021 16292 3073
+rect 20836 3021 20888 3073
+rect 25432 3021 25484 3073
+rect 403 1334 455 1386
+rect 4501 1154 4553 1206
+rect 4999 1154 5051 1206
+rect 9595 1334 9647 1386
+rect 9097 974 9149 1026
+rect 13693 794 13745 846
 rect 14191 794 14243 846
-rect 18787 794 18839 846
-rect 23383 794 23435 846
-rect 27979 794 28031 846
-rect 32575 794 32627 846
-rect 27481 614 27533 666
-rect 32077 614 32129 666
-rect 37171 794 37223 846
+rect 18787 1334 18839 1386
+rect 18289 614 18341 666
 rect 22885 434 22937 486
-rect 36673 434 36725 486
-rect 13693 254 13745 306
-rect 18289 254 18341 306
-rect 41269 254 41321 306
-rect 41638 77 41690 86
-rect 41638 43 41647 77
-rect 41647 43 41681 77
-rect 41681 43 41690 77
-rect 41638 34 41690 43
+rect 23383 434 23435 486
+rect 27481 254 27533 306
+rect 27850 77 27902 86
+rect 27850 43 27859 77
+rect 27859 43 27893 77
+rect 27893 43 27902 77
+rect 27850 34 27902 43
 << metal2 >>
-rect 41664 6230 41844 6244
-rect 41628 6220 41844 6230
-rect 41628 6168 41638 6220
-rect 41690 6168 41844 6220
-rect 41628 6158 41844 6168
-rect 41664 6144 41844 6158
-rect 2442 6004 2514 6010
-rect 7038 6004 7110 6010
-rect 11634 6004 11706 6010
-rect 16230 6004 16302 6010
-rect 20826 6004 20898 6010
-rect 25422 6004 25494 6010
-rect 30018 6004 30090 6010
-rect 34614 6004 34686 6010
-rect 39210 6004 39282 6010
-rect 2418 6000 41844 6004
-rect 2418 5948 2452 6000
-rect 2504 5948 7048 6000
-rect 7100 5948 11644 6000
-rect 11696 5948 16240 6000
-rect 16292 5948 20836 6000
-rect 20888 5948 25432 6000
-rect 25484 5948 30028 6000
-rect 30080 5948 34624 6000
-rect 34676 5948 39220 6000
-rect 39272 5948 41844 6000
-rect 2418 5944 41844 5948
-rect 2442 5938 2514 5944
-rect 7038 5938 7110 5944
-rect 11634 5938 11706 5944
-rect 16230 5938 16302 5944
-rect 20826 5938 20898 5944
-rect 25422 5938 25494 5944
-rect 30018 5938 30090 5944
-rect 34614 5938 34686 5944
-rect 39210 5938 39282 5944
-rect 369 3913 41844 3937
-rect 369 3861 403 3913
-rect 455 3861 4999 3913
-rect 5051 3861 9595 3913
-rect 9647 3861 14191 3913
-rect 14243 3861 18787 3913
-rect 18839 3861 23383 3913
-rect 23435 3861 27979 3913
-rect 28031 3861 32575 3913
-rect 32627 3861 37171 3913
-rect 37223 3861 41844 3913
-rect 369 3837 41844 3861
-rect 4491 3737 4563 3743
-rect 27471 3737 27543 3743
-rect 32067 3737 32139 3743
-rect 4467 3733 41844 3737
-rect 4467 3681 4501 3733
-rect 4553 3681 27481 3733
-rect 27533 3681 32077 3733
-rect 32129 3681 41844 3733
-rect 4467 3677 41844 3681
-rect 4491 3671 4563 3677
-rect 27471 3671 27543 3677
-rect 32067 3671 32139 3677
-rect 9087 3557 9159 3563
-rect 22875 3557 22947 3563
-rect 36663 3557 36735 3563
-rect 9063 3553 41844 3557
-rect 9063 3501 9097 3553
-rect 9149 3501 22885 3553
-rect 22937 3501 36673 3553
-rect 36725 3501 41844 3553
-rect 9063 3497 41844 3501
-rect 9087 3491 9159 3497
-rect 22875 3491 22947 3497
-rect 36663 3491 36735 3497
-rect 13683 3377 13755 3383
-rect 18279 3377 18351 3383
-rect 41259 3377 41331 3383
-rect 13659 3373 41844 3377
-rect 13659 3321 13693 3373
-rect 13745 3321 18289 3373
-rect 18341 3321 41269 3373
-rect 41321 3321 41844 3373
-rect 13659 3317 41844 3321
-rect 13683 3311 13755 3317
-rect 18279 3311 18351 3317
-rect 41259 3311 41331 3317
-rect 41664 3163 41844 3177
-rect 41628 3153 41844 3163
-rect 41628 3101 41638 3153
-rect 41690 3101 41844 3153
-rect 41628 3091 41844 3101
-rect 41664 3077 41844 3091
-rect 2442 2937 2514 2943
-rect 7038 2937 7110 2943
-rect 11634 2937 11706 2943
-rect 16230 2937 16302 2943
-rect 20826 2937 20898 2943
-rect 25422 2937 25494 2943
-rect 30018 2937 30090 2943
-rect 34614 2937 34686 2943
-rect 39210 2937 39282 2943
-rect 2418 2933 41844 2937
-rect 2418 2881 2452 2933
-rect 2504 2881 7048 2933
-rect 7100 2881 11644 2933
-rect 11696 2881 16240 2933
-rect 16292 2881 20836 2933
-rect 20888 2881 25432 2933
-rect 25484 2881 30028 2933
-rect 30080 2881 34624 2933
-rect 34676 2881 39220 2933
-rect 39272 2881 41844 2933
-rect 2418 2877 41844 2881
-rect 2442 2871 2514 2877
-rect 7038 2871 7110 2877
-rect 11634 2871 11706 2877
-rect 16230 2871 16302 2877
-rect 20826 2871 20898 2877
-rect 25422 2871 25494 2877
-rect 30018 2871 30090 2877
-rect 34614 2871 34686 2877
-rect 39210 2871 39282 2877
-rect 369 846 41844 870
-rect 369 794 403 846
-rect 455 794 4999 846
-rect 5051 794 9595 846
-rect 9647 794 14191 846
-rect 14243 794 18787 846
-rect 18839 794 23383 846
-rect 23435 794 27979 846
-rect 28031 794 32575 846
-rect 32627 794 37171 846
-rect 37223 794 41844 846
-rect 369 770 41844 794
-rect 4491 670 4563 676
-rect 27471 670 27543 676
-rect 32067 670 32139 676
-rect 4467 666 41844 670
-rect 4467 614 4501 666
-rect 4553 614 27481 666
-rect 27533 614 32077 666
-rect 32129 614 41844 666
-rect 4467 610 41844 614
-rect 4491 604 4563 610
-rect 27471 604 27543 610
-rect 32067 604 32139 610
-rect 9087 490 9159 496
+rect 27876 9717 28056 9731
+rect 27840 9707 28056 9717
+rect 27840 9655 27850 9707
+rect 27902 9655 28056 9707
+rect 27840 9645 28056 9655
+rect 27876 9631 28056 9645
+rect 2442 9491 2514 9497
+rect 7038 9491 7110 9497
+rect 11634 9491 11706 9497
+rect 16230 9491 16302 9497
+rect 20826 9491 20898 9497
+rect 25422 9491 25494 9497
+rect 2418 9487 28056 9491
+rect 2418 9435 2452 9487
+rect 2504 9435 7048 9487
+rect 7100 9435 11644 9487
+rect 11696 9435 16240 9487
+rect 16292 9435 20836 9487
+rect 20888 9435 25432 9487
+rect 25484 9435 28056 9487
+rect 2418 9431 28056 9435
+rect 2442 9425 2514 9431
+rect 7038 9425 7110 9431
+rect 11634 9425 11706 9431
+rect 16230 9425 16302 9431
+rect 20826 9425 20898 9431
+rect 25422 9425 25494 9431
+rect 369 7800 28056 7824
+rect 369 7748 403 7800
+rect 455 7748 9595 7800
+rect 9647 7748 18787 7800
+rect 18839 7748 28056 7800
+rect 369 7724 28056 7748
+rect 4491 7624 4563 7630
+rect 4989 7624 5061 7630
+rect 4467 7620 28056 7624
+rect 4467 7568 4501 7620
+rect 4553 7568 4999 7620
+rect 5051 7568 28056 7620
+rect 4467 7564 28056 7568
+rect 4491 7558 4563 7564
+rect 4989 7558 5061 7564
+rect 9087 7444 9159 7450
+rect 9063 7440 28056 7444
+rect 9063 7388 9097 7440
+rect 9149 7388 28056 7440
+rect 9063 7384 28056 7388
+rect 9087 7378 9159 7384
+rect 13683 7264 13755 7270
+rect 14181 7264 14253 7270
+rect 13659 7260 28056 7264
+rect 13659 7208 13693 7260
+rect 13745 7208 14191 7260
+rect 14243 7208 28056 7260
+rect 13659 7204 28056 7208
+rect 13683 7198 13755 7204
+rect 14181 7198 14253 7204
+rect 18279 7084 18351 7090
+rect 18255 7080 28056 7084
+rect 18255 7028 18289 7080
+rect 18341 7028 28056 7080
+rect 18255 7024 28056 7028
+rect 18279 7018 18351 7024
+rect 22875 6904 22947 6910
+rect 23373 6904 23445 6910
+rect 22851 6900 28056 6904
+rect 22851 6848 22885 6900
+rect 22937 6848 23383 6900
+rect 23435 6848 28056 6900
+rect 22851 6844 28056 6848
+rect 22875 6838 22947 6844
+rect 23373 6838 23445 6844
+rect 27471 6724 27543 6730
+rect 27447 6720 28056 6724
+rect 27447 6668 27481 6720
+rect 27533 6668 28056 6720
+rect 27447 6664 28056 6668
+rect 27471 6658 27543 6664
+rect 27876 6510 28056 6524
+rect 27840 6500 28056 6510
+rect 27840 6448 27850 6500
+rect 27902 6448 28056 6500
+rect 27840 6438 28056 6448
+rect 27876 6424 28056 6438
+rect 2442 6284 2514 6290
+rect 7038 6284 7110 6290
+rect 11634 6284 11706 6290
+rect 16230 6284 16302 6290
+rect 20826 6284 20898 6290
+rect 25422 6284 25494 6290
+rect 2418 6280 28056 6284
+rect 2418 6228 2452 6280
+rect 2504 6228 7048 6280
+rect 7100 6228 11644 6280
+rect 11696 6228 16240 6280
+rect 16292 6228 20836 6280
+rect 20888 6228 25432 6280
+rect 25484 6228 28056 6280
+rect 2418 6224 28056 6228
+rect 2442 6218 2514 6224
+rect 7038 6218 7110 6224
+rect 11634 6218 11706 6224
+rect 16230 6218 16302 6224
+rect 20826 6218 20898 6224
+rect 25422 6218 25494 6224
+rect 369 4593 28056 4617
+rect 369 4541 403 4593
+rect 455 4541 9595 4593
+rect 9647 4541 18787 4593
+rect 18839 4541 28056 4593
+rect 369 4517 28056 4541
+rect 4491 4417 4563 4423
+rect 4989 4417 5061 4423
+rect 4467 4413 28056 4417
+rect 4467 4361 4501 4413
+rect 4553 4361 4999 4413
+rect 5051 4361 28056 4413
+rect 4467 4357 28056 4361
+rect 4491 4351 4563 4357
+rect 4989 4351 5061 4357
+rect 9087 4237 9159 4243
+rect 9063 4233 28056 4237
+rect 9063 4181 9097 4233
+rect 9149 4181 28056 4233
+rect 9063 4177 28056 4181
+rect 9087 4171 9159 4177
+rect 13683 4057 13755 4063
+rect 14181 4057 14253 4063
+rect 13659 4053 28056 4057
+rect 13659 4001 13693 4053
+rect 13745 4001 14191 4053
+rect 14243 4001 28056 4053
+rect 13659 3997 28056 4001
+rect 13683 3991 13755 3997
+rect 14181 3991 14253 3997
+rect 18279 3877 18351 3883
+rect 18255 3873 28056 3877
+rect 18255 3821 18289 3873
+rect 18341 3821 28056 3873
+rect 18255 3817 28056 3821
+rect 18279 3811 18351 3817
+rect 22875 3697 22947 3703
+rect 23373 3697 23445 3703
+rect 22851 3693 28056 3697
+rect 22851 3641 22885 3693
+rect 22937 3641 23383 3693
+rect 23435 3641 28056 3693
+rect 22851 3637 28056 3641
+rect 22875 3631 22947 3637
+rect 23373 3631 23445 3637
+rect 27471 3517 27543 3523
+rect 27447 3513 28056 3517
+rect 27447 3461 27481 3513
+rect 27533 3461 28056 3513
+rect 27447 3457 28056 3461
+rect 27471 3451 27543 3457
+rect 27876 3303 28056 3317
+rect 27840 3293 28056 3303
+rect 27840 3241 27850 3293
+rect 27902 3241 28056 3293
+rect 27840 3231 28056 3241
+rect 27876 3217 28056 3231
+rect 2442 3077 2514 3083
+rect 7038 3077 7110 3083
+rect 11634 3077 11706 3083
+rect 16230 3077 16302 3083
+rect 20826 3077 20898 3083
+rect 25422 3077 25494 3083
+rect 2418 3073 28056 3077
+rect 2418 3021 2452 3073
+rect 2504 3021 7048 3073
+rect 7100 3021 11644 3073
+rect 11696 3021 16240 3073
+rect 16292 3021 20836 3073
+rect 20888 3021 25432 3073
+rect 25484 3021 28056 3073
+rect 2418 3017 28056 3021
+rect 2442 3011 2514 3017
+rect 7038 3011 7110 3017
+rect 11634 3011 11706 3017
+rect 16230 3011 16302 3017
+rect 20826 3011 20898 3017
+rect 25422 3011 25494 3017
+rect 369 1386 28056 1410
+rect 369 1334 403 1386
+rect 455 1334 9595 1386
+rect 9647 1334 18787 1386
+rect 18839 1334 28056 1386
+rect 369 1310 28056 1334
+rect 4491 1210 4563 1216
+rect 4989 1210 5061 1216
+rect 4467 1206 28056 1210
+rect 4467 1154 4501 1206
+rect 4553 1154 4999 1206
+rect 5051 1154 28056 1206
+rect 4467 1150 28056 1154
+rect 4491 1144 4563 1150
+rect 4989 1144 5061 1150
+rect 9087 1030 9159 1036
+rect 9063 1026 28056 1030
+rect 9063 974 9097 1026
+rect 9149 974 28056 1026
+rect 9063 970 28056 974
+rect 9087 964 9159 970
+rect 13683 850 13755 856
+rect 14181 850 14253 856
+rect 13659 846 28056 850
+rect 13659 794 13693 846
+rect 13745 794 14191 846
+rect 14243 794 28056 846
+rect 13659 790 28056 794
+rect 13683 784 13755 790
+rect 14181 784 14253 790
+rect 18279 670 18351 676
+rect 18255 666 28056 670
+rect 18255 614 18289 666
+rect 18341 614 28056 666
+rect 18255 610 28056 614
+rect 18279 604 18351 610
 rect 22875 490 22947 496
-rect 36663 490 36735 496
-rect 9063 486 41844 490
-rect 9063 434 9097 486
-rect 9149 434 22885 486
-rect 22937 434 36673 486
-rect 36725 434 41844 486
-rect 9063 430 41844 434
-rect 9087 424 9159 430
+rect 23373 490 23445 496
+rect 22851 486 28056 490
+rect 22851 434 22885 486
+rect 22937 434 23383 486
+rect 23435 434 28056 486
+rect 22851 430 28056 434
 rect 22875 424 22947 430
-rect 36663 424 36735 430
-rect 13683 310 13755 316
-rect 18279 310 18351 316
-rect 41259 310 41331 316
-rect 13659 306 41844 310
-rect 13659 254 13693 306
-rect 13745 254 18289 306
-rect 18341 254 41269 306
-rect 41321 254 41844 306
-rect 13659 250 41844 254
-rect 13683 244 13755 250
-rect 18279 244 18351 250
-rect 41259 244 41331 250
-rect 41664 96 41844 110
-rect 41628 86 41844 96
-rect 41628 34 41638 86
-rect 41690 34 41844 86
-rect 41628 24 41844 34
-rect 41664 10 41844 24
-use bg_pfet_w8_l20  M1_2
+rect 23373 424 23445 430
+rect 27471 310 27543 316
+rect 27447 306 28056 310
+rect 27447 254 27481 306
+rect 27533 254 28056 306
+rect 27447 250 28056 254
+rect 27471 244 27543 250
+rect 27876 96 28056 110
+rect 27840 86 28056 96
+rect 27840 34 27850 86
+rect 27902 34 28056 86
+rect 27840 24 28056 34
+rect 27876 10 28056 24
+use bg_pfet_w6_l20  M1_2
 timestamp 1700000000
-transform 1 0 11670 0 1 1856
-box -2094 -898 2094 864
-use bg_pfet_w8_l20  M1_3
+transform 1 0 11670 0 1 2196
+box -2094 -698 2094 664
+use bg_pfet_w6_l20  M1_10
 timestamp 1700000000
-transform 1 0 16266 0 1 1856
-box -2094 -898 2094 864
-use bg_pfet_w8_l20  M1_8
+transform 1 0 20862 0 1 5403
+box -2094 -698 2094 664
+use bg_pfet_w6_l20  M1_12
 timestamp 1700000000
-transform 1 0 39246 0 1 1856
-box -2094 -898 2094 864
-use bg_pfet_w8_l20  M1_9
+transform 1 0 2478 0 1 8610
+box -2094 -698 2094 664
+use bg_pfet_w6_l20  M1S_3
 timestamp 1700000000
-transform 1 0 2478 0 1 4923
-box -2094 -898 2094 864
-use bg_pfet_w8_l20  M1_14
+transform 1 0 16266 0 1 2196
+box -2094 -698 2094 664
+use bg_pfet_w6_l20  M1S_11
 timestamp 1700000000
-transform 1 0 25458 0 1 4923
-box -2094 -898 2094 864
-use bg_pfet_w8_l20  M1_15
+transform 1 0 25458 0 1 5403
+box -2094 -698 2094 664
+use bg_pfet_w6_l20  M1S_13
 timestamp 1700000000
-transform 1 0 30054 0 1 4923
-box -2094 -898 2094 864
-use bg_pfet_w8_l20  M2_1
+transform 1 0 7074 0 1 8610
+box -2094 -698 2094 664
+use bg_pfet_w6_l20  M2_4
 timestamp 1700000000
-transform 1 0 7074 0 1 1856
-box -2094 -898 2094 864
-use bg_pfet_w8_l20  M2_4
+transform 1 0 20862 0 1 2196
+box -2094 -698 2094 664
+use bg_pfet_w6_l20  M2_6
 timestamp 1700000000
-transform 1 0 20862 0 1 1856
-box -2094 -898 2094 864
-use bg_pfet_w8_l20  M2_7
+transform 1 0 2478 0 1 5403
+box -2094 -698 2094 664
+use bg_pfet_w6_l20  M2_14
 timestamp 1700000000
-transform 1 0 34650 0 1 1856
-box -2094 -898 2094 864
-use bg_pfet_w8_l20  M2_10
+transform 1 0 11670 0 1 8610
+box -2094 -698 2094 664
+use bg_pfet_w6_l20  M2S_5
 timestamp 1700000000
-transform 1 0 7074 0 1 4923
-box -2094 -898 2094 864
-use bg_pfet_w8_l20  M2_13
+transform 1 0 25458 0 1 2196
+box -2094 -698 2094 664
+use bg_pfet_w6_l20  M2S_7
 timestamp 1700000000
-transform 1 0 20862 0 1 4923
-box -2094 -898 2094 864
-use bg_pfet_w8_l20  M2_16
+transform 1 0 7074 0 1 5403
+box -2094 -698 2094 664
+use bg_pfet_w6_l20  M2S_15
 timestamp 1700000000
-transform 1 0 34650 0 1 4923
-box -2094 -898 2094 864
-use bg_pfet_w8_l20  M3_0
+transform 1 0 16266 0 1 8610
+box -2094 -698 2094 664
+use bg_pfet_w6_l20  M3_0
 timestamp 1700000000
-transform 1 0 2478 0 1 1856
-box -2094 -898 2094 864
-use bg_pfet_w8_l20  M3_5
+transform 1 0 2478 0 1 2196
+box -2094 -698 2094 664
+use bg_pfet_w6_l20  M3_8
 timestamp 1700000000
-transform 1 0 25458 0 1 1856
-box -2094 -898 2094 864
-use bg_pfet_w8_l20  M3_6
+transform 1 0 11670 0 1 5403
+box -2094 -698 2094 664
+use bg_pfet_w6_l20  M3_16
 timestamp 1700000000
-transform 1 0 30054 0 1 1856
-box -2094 -898 2094 864
-use bg_pfet_w8_l20  M3_11
+transform 1 0 20862 0 1 8610
+box -2094 -698 2094 664
+use bg_pfet_w6_l20  M3S_1
 timestamp 1700000000
-transform 1 0 11670 0 1 4923
-box -2094 -898 2094 864
-use bg_pfet_w8_l20  M3_12
+transform 1 0 7074 0 1 2196
+box -2094 -698 2094 664
+use bg_pfet_w6_l20  M3S_9
 timestamp 1700000000
-transform 1 0 16266 0 1 4923
-box -2094 -898 2094 864
-use bg_pfet_w8_l20  M3_17
+transform 1 0 16266 0 1 5403
+box -2094 -698 2094 664
+use bg_pfet_w6_l20  M3S_17
 timestamp 1700000000
-transform 1 0 39246 0 1 4923
-box -2094 -898 2094 864
+transform 1 0 25458 0 1 8610
+box -2094 -698 2094 664
 << properties >>
 string blocktype mosp
-string devices M3_0 M2_1 M1_2 M1_3 M2_4 M3_5 M3_6 M2_7 M1_8 M1_9 M2_10 M3_11 M3_12 M2_13 M1_14 M1_15 M2_16 M3_17
-string ring 0 0 41724 6254 120 n mv
+string devices M3_0 M3S_1 M1_2 M1S_3 M2_4 M2S_5 M2_6 M2S_7 M3_8 M3S_9 M1_10 M1S_11 M1_12 M1S_13 M2_14 M2S_15 M3_16 M3S_17
+string ring 0 0 27936 9741 120 n mv
 string ringnet VDD
 << end >>

@@ -3,7 +3,7 @@ tech sky130A
 magscale 1 2
 timestamp 1700000000
 << checkpaint >>
-rect -43224 1280 45584 72920
+rect -38388 1280 55288 72843
 rect -66392 -130028 69189 1280
 << metal3 >>
 rect -65132 532 -60 540
@@ -38,11 +38,11 @@ rect 1700 268 1728 332
 rect 1792 268 1820 332
 rect 1700 260 1820 268
 rect 2020 132 2140 720
-rect 12220 260 12420 720
+rect 13180 260 13380 720
 rect 2020 68 2048 132
 rect 2112 68 2140 132
 rect 2020 60 2140 68
-rect 6460 60 12420 260
+rect 6460 60 13380 260
 rect 6460 -9548 6660 60
 rect 6460 -9612 6528 -9548
 rect 6592 -9612 6660 -9548
@@ -302,7 +302,7 @@ rect 22335 -22640 23215 -22538
 use bandgap  xbg
 timestamp 1700000000
 transform 1 0 0 0 -1 800
-box -41964 -70860 44324 140
+box -37128 -70783 54028 140
 use ldo  xldo
 timestamp 1700000000
 transform 1 0 0 0 1 0
