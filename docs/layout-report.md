@@ -8,9 +8,9 @@ Cell `bandgap` (blocks/bandgap/layout/mag/), drawn by blocks/bandgap/layout/band
 
 | cell | content | instances |
 |---|---|---|
-| `bg_core` | core mirror M1/M2/M3: two rows, ABC CBA ABC and its mirror image (common centroid in x and y); n-tap ring with rungs and tap columns | 18 |
+| `bg_core` | core mirror legs M1/M2/M3, each two devices in series (Mx over MxS, the series node a bus trunk of its own): each finger of Mx beside one of MxS, the legs' finger pairs in three rows ABC / BCA / CAB (a Latin square: common centroid in x and y, for the legs and for all Mx and all MxS); n-tap ring with rungs and tap columns | 18 |
 | `bg_casc` | the mirror legs' cascodes M1C, M2C, M3C side by side (same orientation), each in an n-well of its own with its n-tap ring on its source (x1, x2, x3), the wells 2 um apart (nwell.8) | 9 |
-| `bg_mirror_p` | mirror diode M0, tail source M4 and the cascode bias diode MB (body VDD) side by side; n-tap ring on VDD | 3 |
+| `bg_mirror_p` | mirror diode M0, tail source M4 and the cascode bias diode MB with MBS, its series partner (body VDD), side by side; n-tap ring on VDD | 4 |
 | `bg_opamp_p` | input pair MP1/MP2: rows ABBAAB / BAABBA (common centroid), bodies on the tail: an n-well of its own, its n-tap ring on `tail` (at least 2 um from every other n-well, nwell.8) | 12 |
 | `bg_start_p` | start-up MS2A-C; n-tap ring | 3 |
 | `bg_start_n` | start-up MS3, MS1 and the cascode bias sink MNB; p-tap ring | 3 |
@@ -20,39 +20,39 @@ Cell `bandgap` (blocks/bandgap/layout/mag/), drawn by blocks/bandgap/layout/band
 | `bg_res` | one R1 (PTAT) unit per row between the R2 units (interdigitated); Rc and Rx spread over the same rows (each string split evenly, Rc | R2 R1 R2 | Rx, every other row mirrored: common centroid in x and y); a dummy at each row end; units drawn by the kit's generator of the netlist's model (now res_high_po_0p69); p-tap ring | 271 |
 | `bg_tres` | the 7 trim units in string order (RT6 at rcb ... RT0 at VSS), a dummy at each end; p-tap ring | 9 |
 | `bg_pnp` | (left column, under bg_opamp_n) Q1 in the middle of the 8 Q2 (common centroid), Q3 beside; complete ring of dummies (emitter, base, collector tied to VSS); metal1 collector straps; p-tap ring | 30 |
-| `bg_cap` | CC: MiM units; bottom plates one metal3 sheet (VSS), top plates strapped on metal4 (o1) | 28 |
+| `bg_cap` | CC: MiM units; bottom plates one metal3 sheet (VSS), top plates strapped on metal4 (o1) | 36 |
 | `bg_capb` | CB (cascode bias filter): one MiM unit, bottom plate VDD, top plate pgc; left column, bottom | 1 |
 
-Size about 431 x 355 um.  Pins VDD, VSS, VREF, TRIM[2], TRIM[1], TRIM[0] are labels on their metal3 trunks.  Extracted: 451 devices, of which 30 dummies.
+Size about 456 x 355 um.  Pins VDD, VSS, VREF, TRIM[2], TRIM[1], TRIM[0] are labels on their metal3 trunks.  Extracted: 460 devices, of which 30 dummies.
 
 ## Sign-off
 
 | check | result | time |
 |---|---|---|
-| DRC, drc(full), flattened, `drc listall why` | 0 errors | 2.1 s |
-| LVS, netgen + sky130A_setup.tcl vs xschem LVS netlist | Circuits match uniquely, no property errors, pins match | 0.8 s |
-| Ring and dummy check | all rings closed, each ring reaches the trunk of its own net alone (the pair ring: tail), dummy ring and end dummies present | 2.5 s |
-| RC extraction -> build/layout/bandgap_rc.spice | 451 devices, 1930 R, 3144 C | 3.2 s |
-| Capacitance of every net, RC netlist against the plain extraction (3 % or 2 fF) | 291 of 291 nets within (VSS aside); worst o1: 1380.0 against 1380.0 fF; extresist's own output: 38 nets outside | 2.2 s |
-| Extracted netlist, tt 27 C 3.3 V, start-up transient | VREF = 1.2339 V (schematic 1.2375 V) | 8.9 s |
-| Extracted netlist, project start-up bench (tt 27 C, 10-us ramp, 150 us) | VREF 1.2338 V at 2.5 V, VREF 1.2341 V at 5.5 V | 25.1 s |
-| Layout generation (Tcl, gencells) | 32 cells | 2.0 s |
+| DRC, drc(full), flattened, `drc listall why` | 0 errors | 2.0 s |
+| LVS, netgen + sky130A_setup.tcl vs xschem LVS netlist | Circuits match uniquely, no property errors, pins match | 1.0 s |
+| Ring and dummy check | all rings closed, each ring reaches the trunk of its own net alone (the pair ring: tail), dummy ring and end dummies present | 2.4 s |
+| RC extraction -> build/layout/bandgap_rc.spice | 460 devices, 1931 R, 3179 C | 2.8 s |
+| Capacitance of every net, RC netlist against the plain extraction (3 % or 2 fF) | 295 of 295 nets within (VSS aside); worst o1: 1697.8 against 1697.8 fF; extresist's own output: 41 nets outside | 1.7 s |
+| Extracted netlist, tt 27 C 3.3 V, start-up transient | VREF = 1.2339 V (schematic 1.2376 V) | 4.0 s |
+| Extracted netlist, project start-up bench (tt 27 C, 10-us ramp, 150 us) | VREF 1.2339 V at 2.5 V, VREF 1.2341 V at 5.5 V | 13.7 s |
+| Layout generation (Tcl, gencells) | 32 cells | 1.4 s |
 
 The project's bandgap benches (impar.bandgap.characterise, tt 27 C) through the DUT switch:
 
 | DUT | VREF at 3.3 V | VREF over -40..125 C at 3.3 V | time |
 |---|---|---|---|
-| sch | 1.2375 V | 1.2371 .. 1.2381 V (1.0 mV) | 45 s |
-| ext | 1.2339 V | 1.2327 .. 1.2347 V (2.0 mV) | 315 s |
+| sch | 1.2376 V | 1.2372 .. 1.2381 V (0.9 mV) | 12 s |
+| ext | 1.2340 V | 1.2327 .. 1.2348 V (2.1 mV) | 79 s |
 
-netgen, after merging parallel/series devices: 44 vs 44 devices.
+netgen, after merging parallel/series devices: 48 vs 48 devices.
 
 ## Planted faults (each on a copy under build/layout/faults/)
 
 | fault | must fail | caught | what the check said |
 |---|---|---|---|
 | r1_short | lvs | yes | circuits do not match uniquely; netlists do not match |
-| well_spacing | drc | yes | N-well spacing < 1.27um (nwell.2a) (1), Metal2 width < 0.14um (met2.1) (4), Metal2 minimum area < 0.0676um^2 (met2.6) (2), Spacing of HV nwell to HV nwell < 2.0um (nwell.8) (2) |
+| well_spacing | drc | yes | N-well spacing < 1.27um (nwell.2a) (1), Metal2 width < 0.14um (met2.1) (4), Metal2 minimum area < 0.0676um^2 (met2.6) (2), Spacing of HV nwell to HV nwell < 2.0um (nwell.8) (3) |
 | no_guard_ring | ring | yes | bg_start_n: guard ring (mvpsubdiff ring) open: bottom side has no mvpsubdiff at x=0.00 um; bg_start_n: guard ring (mvpsubdiff ring) open: top side has no mvpsubdiff at x=0.00 um; bg_start_n: guard ring (mvpsubdiff ring) open: left side has no mvpsubdiff at y=0.00 um; bg_start_n: guard ring (mvpsubdiff ring) open: right side has no mvpsubdiff at y=0.00 um; bg_start_n: guard ring (p-tap, net VSS) reaches no bus trunk, not the VSS trunk alone |
 | missized | lvs | yes | property errors |
 | open_net | lvs | yes | circuits do not match uniquely; netlists do not match |
@@ -66,9 +66,9 @@ VREF (mV) at 3.3 V with TRIM[2:0] at 100 (-4), 000 (default) and 011 (+3), schem
 
 | corner | sch -4 | ext -4 | sch +0 | ext +0 | sch +3 | ext +3 |
 |---|---|---|---|---|---|---|
-| tt 27 C | 1213.19 | 1209.68 | 1237.50 | 1233.88 | 1254.57 | 1250.84 |
-| ss 125 C | 1214.00 | 1209.44 | 1238.28 | 1233.60 | 1255.36 | 1250.56 |
-| ff -40 C | 1212.42 | 1209.70 | 1236.69 | 1233.88 | 1253.75 | 1250.85 |
+| tt 27 C | 1213.26 | 1209.72 | 1237.57 | 1233.92 | 1254.65 | 1250.90 |
+| ss 125 C | 1213.88 | 1209.30 | 1238.16 | 1233.45 | 1255.24 | 1250.42 |
+| ff -40 C | 1212.53 | 1209.84 | 1236.81 | 1234.03 | 1253.87 | 1251.00 |
 
 ## Notes
 
@@ -77,11 +77,11 @@ VREF (mV) at 3.3 V with TRIM[2:0] at 100 (-4), 000 (default) and 011 (+3), schem
 - Schematic v2 (issue 11): the hierarchical schematic (bandgap_ea, bandgap_core, bandgap_mirror, bandgap_start, dummies drawn) was proven equal to the v1 flat schematic plus the 28 layout dummies that impar.layout used to append: netgen, 'Circuits match uniquely', no property errors (26 devices, 17 nets after merging parallel and series devices).
 - netgen merges the series resistor units before comparing L, with a 1 % tolerance, so a unit's error counts against its whole string (measured this run, layouts under build/layout/sens/): one R1 unit 1 um too long (28 um drawn as 29, 0.89 % of the 112-um string): NOT caught; one R1 unit 1.5 um too long (28 um drawn as 29.5, 1.34 % of the 112-um string): caught; one R2 unit 1 um too long (27.44 um drawn as 28.44, 0.05 % of the 1838.48-um string): NOT caught.
 - RC netlist: the VSS net (substrate and tap mesh, about 12000 resistors) is left lumped (`extresist ignore VSS`); measured on this layout (v2, high_po resistors): with it VREF moved by less than 1 uV and the start-up deck ran 2.4x slower. A negative share of extresist's capacitance to ground counts as zero in the rescale; negative capacitances still left are dropped (0 this run; listed at the top of the netlist): with one of -20 fF ngspice stalled at 138 us of the 2.5 V start-up bench.
-- PTAT path: e1 (M1 drain, Q1, MP2 gate) and m (M2 drain, R1, MP1 gate) run on neighbouring trunks of the bus with the same layers and vias; R1's units sit one per row in the middle of the R2 units.  The extracted VREF sits 3.6 mV below the schematic's (1.2339 against 1.2375 V); with every parasitic resistor of the RC netlist set to 1 mOhm it gives 1.2374 V, so the wiring resistance accounts for 3.5 mV of it.
-- Net names: every net of the layout (292) carries its schematic name, one label per net in the top cell (on its bus trunk, or on its track for a net local to one channel); extresist drops the coupling capacitors of an unnamed net it splits.  The RC netlist's capacitors to ground are rescaled to the plain extraction's (extresist writes a split net's capacitance twice; impar.ldo_layout.fix_extresist_caps, a negative share counted as zero).
+- PTAT path: e1 (M1 drain, Q1, MP2 gate) and m (M2 drain, R1, MP1 gate) run on neighbouring trunks of the bus with the same layers and vias; R1's units sit one per row in the middle of the R2 units.  The extracted VREF sits 3.6 mV below the schematic's (1.2339 against 1.2376 V); with every parasitic resistor of the RC netlist set to 1 mOhm it gives 1.2374 V, so the wiring resistance accounts for 3.5 mV of it.
+- Net names: every net of the layout (296) carries its schematic name, one label per net in the top cell (on its bus trunk, or on its track for a net local to one channel); extresist drops the coupling capacitors of an unnamed net it splits.  The RC netlist's capacitors to ground are rescaled to the plain extraction's (extresist writes a split net's capacitance twice; impar.ldo_layout.fix_extresist_caps, a negative share counted as zero).
 - The MiM array sits beside the other blocks, not over them.
 
-Total time of this report: 644 s.
+Total time of this report: 203 s.
 
 ![bandgap layout](img/bandgap_layout.png)
 
