@@ -19,8 +19,9 @@ PNP, RES, MIM = "sky130_fd_pr__pnp_05v5_w3p40l3p40", "sky130_fd_pr__res_high_po_
 # the trim (issue 14): 3 switches (m 12), 2 inverters, 7 units and 2 dummies (RTD);
 # v3: the mirror's cascodes M1C-M3C and bias MB, MNB, CB; R1 4, R2 67, Rx 68, Rc 124 units
 # and the layout's 8 row-end dummies (RD: 4 rows of the resistor array)
-COUNTS = {PFET: (16, 47), NFET: (14, 65), PNP: (23, 30), RES: (280, 280), MIM: (2, 29)}
-# (CC: 28 units since v3's tuning)
+# the sigma study (docs/sigma-study.md): each mirror leg and the cascode bias MB are two devices in
+# series (M1-M3: m 6 -> 3 + 3; MB: 1 -> 1 + 1); CC 28 -> 36 units
+COUNTS = {PFET: (20, 48), NFET: (14, 65), PNP: (23, 30), RES: (280, 280), MIM: (2, 37)}
 
 
 @pytest.fixture(scope="module")
@@ -69,17 +70,22 @@ def test_no_dangling_or_unnamed_net(sim):
 def test_loop_nets(sim):
     """The nets the loop-gain probe and the benches name: pg joins the output stage's
     drain to the mirror gates (the probe's break), e1/m are the amplifier's inputs; each leg
-    reaches its node through its cascode (gate pgc, body on its own source)."""
+    reaches its node through its cascode (gate pgc, body on its own source); since the sigma
+    study each leg is two devices in series on the gate pg (Mx from VDD to sx, MxS from sx to
+    x), and so is the cascode bias diode (MB from VDD to sb, MBS from sb to pgc)."""
     by = {i.name: i for i in flat.flatten(sim, "bandgap")}
     assert by["xea.xmcsa"].nodes[0] == "pg" and by["xmir.xm0"].nodes[:2] == ["pg", "pg"]
     assert all(by[f"xmir.{m}"].nodes[1] == "pg" for m in ("xm1", "xm2", "xm3", "xm4"))
     assert by["xea.xmp2"].nodes[1] == "e1" and by["xea.xmp1"].nodes[1] == "m"
     assert by["xcore.xq1"].nodes[2] == "e1"
     for leg, out in (("1", "e1"), ("2", "m"), ("3", "vref")):
-        top, casc = by[f"xmir.xm{leg}"], by[f"xmir.xm{leg}c"]
-        x = f"xmir.x{leg}"
-        assert top.nodes[0] == x and casc.nodes == [out, "xmir.pgc", x, x], (top.nodes, casc.nodes)
-    assert by["xmir.xmb"].nodes[:3] == ["xmir.pgc", "xmir.pgc", "vdd"] and by["xmir.xmnb"].nodes[:2] == ["xmir.pgc", "nd"]
+        top, low, casc = by[f"xmir.xm{leg}"], by[f"xmir.xm{leg}s"], by[f"xmir.xm{leg}c"]
+        x, mid = f"xmir.x{leg}", f"xmir.s{leg}"
+        assert top.nodes == [mid, "pg", "vdd", "vdd"] and low.nodes == [x, "pg", mid, "vdd"], (top.nodes, low.nodes)
+        assert casc.nodes == [out, "xmir.pgc", x, x], casc.nodes
+    assert by["xmir.xmb"].nodes == ["xmir.sb", "xmir.pgc", "vdd", "vdd"]
+    assert by["xmir.xmbs"].nodes == ["xmir.pgc", "xmir.pgc", "xmir.sb", "vdd"]
+    assert by["xmir.xmnb"].nodes[:2] == ["xmir.pgc", "nd"]
 
 
 def test_resistor_strings(sim):

@@ -51,6 +51,7 @@ N 430 -260 400 -260 {}
 N 360 -200 360 -120 {}
 N 360 -120 360 -100 {}
 N 400 -170 400 -130 {}
+C {devices/lab_wire.sym} 400 -150 0 0 {name=lM1s sig_type=std_logic lab=s1}
 N 400 -70 400 30 {}
 C {devices/lab_wire.sym} 400 -60 0 0 {name=lM1x sig_type=std_logic lab=x1}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 380 60 0 0 {name=M1C L=4 W=8 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -72,6 +73,7 @@ N 630 -260 600 -260 {}
 N 560 -200 560 -120 {}
 N 560 -120 560 -100 {}
 N 600 -170 600 -130 {}
+C {devices/lab_wire.sym} 600 -150 0 0 {name=lM2s sig_type=std_logic lab=s2}
 N 600 -70 600 30 {}
 C {devices/lab_wire.sym} 600 -60 0 0 {name=lM2x sig_type=std_logic lab=x2}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 580 60 0 0 {name=M2C L=4 W=8 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -93,6 +95,7 @@ N 830 -260 800 -260 {}
 N 760 -200 760 -120 {}
 N 760 -120 760 -100 {}
 N 800 -170 800 -130 {}
+C {devices/lab_wire.sym} 800 -150 0 0 {name=lM3s sig_type=std_logic lab=s3}
 N 800 -70 800 30 {}
 C {devices/lab_wire.sym} 800 -60 0 0 {name=lM3x sig_type=std_logic lab=x3}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 60 0 0 {name=M3C L=4 W=8 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -117,6 +120,7 @@ N 1060 -200 1060 -100 {}
 N 1060 -100 1060 -20 {}
 N 1060 -20 1100 -20 {}
 N 1100 -170 1100 -130 {}
+C {devices/lab_wire.sym} 1100 -150 0 0 {name=lMBs sig_type=std_logic lab=sb}
 N 1100 -70 1100 140 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1120 240 0 1 {name=MNB L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 1100 140 1100 210 {}
