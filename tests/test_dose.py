@@ -121,3 +121,19 @@ def test_short_sweeps_complete_and_settled(short):
                 assert abs(v - early[k]) <= dose.SETTLE_V, f"{s.label} {g} {x}: not settled"
         print(s.label, f"n: {-dose.slope_per_100mv(s, 'n'):+.4f} mV per -100 mV,",
               f"p: {dose.slope_per_100mv(s, 'p'):+.4f} mV per +100 mV")
+
+
+def test_pairs_name_whole_mirror_legs():
+    """The report's matched-pair table shifts whole groups: every name in dose.PAIRS is a MOS of
+    the schematic, and the mirror groups hold every device of the legs on the gate pg (since the
+    sigma study two in series per leg), so no half of a stack is left out."""
+    from impar import flat
+
+    insts = flat.flatten(xschem_netlist("bandgap").read_text(), "bandgap")
+    mos = {i.name.rsplit(".", 1)[-1].upper(): i for i in insts if dose._MOS.match(i.model)}
+    named = {n for a, b in dose.PAIRS for n in (*a, *b)}
+    assert named <= set(mos), sorted(named - set(mos))
+    legs = {n for n, i in mos.items() if i.nodes[1] == "pg" and n not in ("XM0", "XM4")}
+    assert legs == {n for n in named if n.startswith("XM") and n[2:3].isdigit()}, legs
+    d = {n: 1.0 for n in named}
+    assert dose.pair_difference(d, ("XM1", "XM1S"), ("XM2",)) == pytest.approx(5e-3)

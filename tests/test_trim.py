@@ -92,7 +92,10 @@ def test_drawn_step_follows_the_analysis(bg_sch):
     lsb = tr["lsb_v"] / vref_nominal() * 100
     assert not check_drawn_step(lsb, mc, vref_nominal()), check_drawn_step(lsb, mc, vref_nominal())
     assert check_drawn_step(1.2 * lsb, mc, vref_nominal())      # a unit 20 % long: too coarse
-    assert check_drawn_step(0.8 * lsb, mc, vref_nominal())      # 20 % short: out of reach
+    # 40 % short: out of reach.  Since the sigma study the untrimmed spread is 0.42 % (v3: 0.54 %) and 3
+    # sigma is reached from a step of about two thirds of the drawn one, so v3's 20 % short no longer
+    # fails; the drawn step is kept at the spec's 0.44-0.52 % (spec/bandgap.csv trim_step_pct)
+    assert check_drawn_step(0.6 * lsb, mc, vref_nominal())
 
 
 def test_command_line_trims_samples():

@@ -741,7 +741,19 @@ THESIS_FIGURES = [
     ("PNP base current increase (rad-hard process)", "factor 3", 1001),
 ]
 
-PAIRS = [("XM1", "XM2"), ("XM3", "XM2"), ("XMP1", "XMP2"), ("XMN1A", "XMN2A"), ("XMN1B", "XMN2B")]
+# Matched pairs as groups of devices that take the same shift: since the sigma study each mirror leg
+# is two devices in series (Mx from VDD, MxS above it), and a leg is matched as a whole, so a leg's
+# shift is applied to both (the sum of their per-device sensitivities, linear in the shift).
+PAIRS = [(("XM1", "XM1S"), ("XM2", "XM2S")), (("XM3", "XM3S"), ("XM2", "XM2S")), (("XMP1",), ("XMP2",)),
+         (("XMN1A",), ("XMN2A",)), (("XMN1B",), ("XMN2B",))]
+
+
+def pair_difference(d: dict, a: tuple, b: tuple, diff: float = 10e-3) -> float:
+    """dVREF (V) for +diff/2 on every device of group a and -diff/2 on every device of group b, from
+    the per-device sensitivities d (V of VREF per V of shift); nan if a device was not swept."""
+    if not all(n in d for n in (*a, *b)):
+        return math.nan
+    return (sum(d[n] for n in a) - sum(d[n] for n in b)) * diff / 2
 
 
 def pnpx_x3(beta: dict) -> float:
@@ -965,16 +977,17 @@ def write_report(sets: list[Set], meta: dict, path: Path = REPORT) -> Path:
         w("")
         w("### Matched pairs: dVREF per 10 mV of shift DIFFERENCE")
         w("")
-        w("A shift of +5 mV on the first device and -5 mV on the second (a 10-mV difference at equal mean):")
+        w("A shift of +5 mV on the first device and -5 mV on the second (a 10-mV difference at equal mean); a "
+          "mirror leg (two devices in series) takes its shift on both of its devices:")
         w("")
         w("| pair | " + " | ".join(f"{s.label} (mV)" for s in bg_sch) + " |")
         w("|---|" + "---|" * len(bg_sch))
         for a, b in PAIRS:
             cells = []
             for s in bg_sch:
-                d = s.device_sens()
-                cells.append(f"{(d[a] - d[b]) * 5e-3 * 1e3:+.3f}" if a in d and b in d else "")
-            w(f"| {a} - {b} | " + " | ".join(cells) + " |")
+                x = pair_difference(s.device_sens(), a, b)
+                cells.append(f"{x * 1e3:+.3f}" if math.isfinite(x) else "")
+            w(f"| {'+'.join(a)} - {'+'.join(b)} | " + " | ".join(cells) + " |")
         w("")
     # ---- post layout
     w("## Post-layout")

@@ -25,6 +25,16 @@ def _set(**kv):
     return edit
 
 
+def _scale(**kv):
+    """An edit that multiplies numeric instance parameters (W=, L=) by a factor, whatever the
+    schematic's value: a fault defined as a ratio follows a resize of its device."""
+    def edit(line: str) -> str:
+        for k, f in kv.items():
+            line = re.sub(rf"(?<=\s){k}=([0-9.eE+-]+)(?=\s|$)", lambda m: f"{k}={float(m.group(1)) * f:g}", line)
+        return line
+    return edit
+
+
 def _node(i: int, net: str):
     """An edit that moves node i (0 = first after the name) of an instance to `net`."""
     def edit(line: str) -> str:
@@ -67,19 +77,27 @@ FAULTS = {
                    "emitter ratio collapsed to 1:1 -> Vref window"),
         "nostart": ("XMS1", lambda l: "* start-up follower removed by fault 'nostart'",
                     "start-up device deleted -> start-up time"),
-        "m3half": ("XM3", lambda l: re.sub(r"\bW=8\b", "W=4", l),
-                   "output mirror M3 at half width -> Vref window and TC"),
+        # since the sigma study each leg is two devices in series (M3 over M3S, W6/L20 m3 each):
+        # both halved, so the leg is a half-width copy of M1/M2 (halving one alone leaves the
+        # other to carry the leg's Vsd: a different fault)
+        "m3half": (("XM3", "XM3S"), _scale(W=0.5),
+                   "output mirror leg M3 (M3 and M3S in series) at half width -> Vref window and TC"),
         # Issue 11 asked for CC halved; since v2 (pair bodies on the tail) the loop has 73 deg and
         # half of CC leaves 63.9 deg (tt 27 C, measured): a quarter is the fault that fails the row.
+        # (sigma study: CC 36 -> 9 units leaves 44.5 / 43.6 deg at tt 27 C 2.5 / 5.5 V; v3's 28 -> 7: 47.0 / 46.3)
         "cc_quarter": ("XCC", lambda l: re.sub(r"\bm=(\d+)\b", lambda k: f"m={int(k.group(1)) // 4}",
                                                re.sub(r"\bMF=(\d+)\b", lambda k: f"MF={int(k.group(1)) // 4}", l)),
                        "compensation capacitor CC at a quarter of its value -> loop phase margin"),
         # v2 needed x8 (x4 left 10.15 dB); v3's loop (CC 28, M4 W 8) is closer to the nd pole: x8 and
-        # more make it unstable (PM < 0, no phase crossing, GM 'inf'), x4 leaves 1.4-3.3 dB at tt 27 C
+        # more make it unstable (PM < 0, no phase crossing, GM 'inf'), x4 leaves 1.4-3.3 dB at tt 27 C.
+        # Since the sigma study (CC 36, M4 W 1.25) x4 leaves 8.3 / 9.0 dB at tt 27 C 2.5 / 5.5 V (PM 22 / 25
+        # deg): still under the 10-dB row, with less room; x6 gives 4.2 / 5.0 dB, x8 1.6 / 2.2 dB
         "load_x4": (("XMN1A", "XMN1B", "XMN2A", "XMN2B"), _set(m=8),
                     "amplifier load mirror four times larger: its pole at nd falls -> loop gain margin"),
-        "m0_wide": ("XM0", _set(W=240), "mirror diode M0 ten times wider: its branch draws ten times more "
-                    "-> quiescent current"),
+        # the ratio of v1-v3 (W 21.6 -> 240, x11.1) kept since the sigma study (W 3.78 -> 42): the
+        # same absolute W 240 would now be x63
+        "m0_wide": ("XM0", _scale(W=240 / 21.6), "mirror diode M0 eleven times wider: its branch draws about "
+                    "ten times more -> quiescent current"),
         "q3_quad": ("XQ3", _set(m=4), "three more PNP units in parallel with Q3: VBE3 loses Vt ln 4, a PTAT "
                     "term of -0.12 mV/K, so VREF tilts -> TC (one extra unit, -0.06 mV/K, stays under 50 ppm/C "
                     "since v2 centred the TC at 25 ppm/C)"),

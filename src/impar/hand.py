@@ -97,6 +97,22 @@ def _unit_length_for(r_target: float, model: str, l_now: float, r_now: float) ->
     return float(l_now + (r_target - r_now) * (l2 - l_now) / (r2 - r_now))
 
 
+def leg_small_signal(a: dict, b: dict) -> tuple[float, float]:
+    """Transconductance and output conductance of a mirror leg made of two devices in series
+    on one gate: `a` from the supply (source side), `b` on top of it (drain side, its drain held
+    by the cascode, its body on the supply).  Small-signal parameters as the runner reads them
+    (@m...[gm], [gds], [gmbs]; magnitudes).  With n the inner node:
+
+        gm_leg = gm_a + gds_a (gm_b - gm_a) / (gds_a + gm_b + gmbs_b + gds_b)
+        g_leg  = gds_a gds_b / (gds_a + gm_b + gmbs_b + gds_b)
+
+    (a short a, gds_a -> inf, gives b alone; a dead b, gds_a -> 0, gives a's gm)."""
+    gma, gdsa = abs(a["gm"]), abs(a["gds"])
+    gmb, gmbsb, gdsb = abs(b["gm"]), abs(b["gmbs"]), abs(b["gds"])
+    den = gdsa + gmb + gmbsb + gdsb
+    return gma + gdsa * (gmb - gma) / den, gdsa * gdsb / den
+
+
 def instance_paths(block: str) -> dict[str, str]:
     """Leaf instance name (lower case) -> its hierarchical path in the block's netlist
     (ngspice's form, e.g. xm1 -> xmir.xm1), for @m.xdut.<path>... device probes."""
@@ -224,12 +240,19 @@ def analyse(progress: bool = True) -> dict:
 
     devs = {"pair": device_params("bandgap", "XMP1"), "load": device_params("bandgap", "XMN1A"),
             "mirror": device_params("bandgap", "XM1")}
-    dev_names = {"xmp1": "pfet", "xmn1a": "nfet", "xm1": "pfet", "xm3": "pfet", "xm4": "pfet", "xm0": "pfet",
-                 "xmcsa": "nfet", "xm3c": "pfet", "xmb": "pfet"}
+    # each mirror leg is two equal devices in series since the sigma study (docs/sigma-study.md):
+    # Mx from VDD (source side) under MxS (drain side, on the cascode), one gate pg.  The pair deck
+    # stacks two such devices per side, and the leg's gm and output conductance are the stack's.
+    low = device_params("bandgap", "XM1S")
+    if any(low[k] != devs["mirror"][k] for k in ("w", "l", "m")):
+        raise RuntimeError("hand: XM1S differs from XM1; hand_pairs.spice stacks two equal devices per leg")
+    dev_names = {"xmp1": "pfet", "xmn1a": "nfet", "xm1": "pfet", "xm1s": "pfet", "xm3": "pfet", "xm3s": "pfet",
+                 "xm4": "pfet", "xm0": "pfet", "xmcsa": "nfet", "xm3c": "pfet", "xmb": "pfet"}
     path = instance_paths("bandgap")       # xm1 -> xmir.xm1 (the sub-block it sits in)
     probes = "\n".join(
         f'echo "@r dev={n} ' + " ".join(f"{q_}=$&@m.xdut.{path[n]}.msky130_fd_pr__{k_}_g5v0d10v5[{q_}]"
-                                         for q_ in ("id", "gm", "gds", "vds")) + '"' for n, k_ in dev_names.items())
+                                         for q_ in ("id", "gm", "gds", "gmbs", "vds")) + '"'
+        for n, k_ in dev_names.items())
     blk = run(fill("hand_block.spice", corner="tt", dut=dut_file("bandgap"), vdd=3.3, temp=27,
                    probes=probes, tmax=f"{T_MAX_BLOCK:g}"), "hand_block")
     opv = {r["dev"]: r for r in blk.records if "dev" in r}
@@ -295,7 +318,8 @@ def analyse(progress: bool = True) -> dict:
                   **{"in": i_load}, wm=devs["mirror"]["w"], lm=devs["mirror"]["l"], mm=devs["mirror"]["m"],
                   im=i_mir, rmodel=rmodel, rl=units["R1"]["l"], seeds=PAIR_SEEDS), "hand_pairs")
     s = {k_: float(np.std(pr.all(k_), ddof=1)) for k_ in ("dp", "dn", "dm", "dq", "dr")}
-    gm_p, gm_n, gm_m = abs(opv["xmp1"]["gm"]), abs(opv["xmn1a"]["gm"]), abs(opv["xm1"]["gm"])
+    gm_p, gm_n = abs(opv["xmp1"]["gm"]), abs(opv["xmn1a"]["gm"])
+    gm_m, _ = leg_small_signal(opv["xm1"], opv["xm1s"])
     v0 = core.vref(i27)[0]
 
     def gain(**kw):     # dVREF per unit of the perturbation (V/V or V per relative error)
@@ -307,7 +331,7 @@ def analyse(progress: bool = True) -> dict:
     g_r = {n: gain(dr={n: 1e-3}) for n in ("r1", "r2", "rx", "rc")}
     vos_pair = s["dp"]
     vos_load = s["dn"] * gm_n / gm_p          # the stack's Vgs spread referred through its gm
-    a_one = gm_m / i_mir * s["dm"] / math.sqrt(2)      # one mirror leg's current error (s["dm"]: a pair)
+    a_one = gm_m / i_mir * s["dm"] / math.sqrt(2)      # one mirror leg's current error (s["dm"]: a pair of stacks)
     r_one = s["dr"] / math.sqrt(2)                      # one resistor unit's error
     n_str = {"r1": counts["R1"], "r2": counts["R2"], "rx": counts["Rx"], "rc": counts["Rc"]}
     terms = {
@@ -326,7 +350,11 @@ def analyse(progress: bool = True) -> dict:
                      "terms_mv": {k_: v * 1e3 for k_, v in terms.items()},
                      "sigma_vref_mv": total * 1e3, "sigma_vref_pct": total / v0 * 100,
                      "target_pct": SIGMA_TARGET_PCT,
-                     "areas_um2": {k_: d["w"] * d["l"] * d["m"] for k_, d in devs.items()}}
+                     # the mirror leg and the load are stacks of two equal devices
+                     "areas_um2": {k_: d["w"] * d["l"] * d["m"] * (2 if k_ in ("mirror", "load") else 1)
+                                   for k_, d in devs.items()},
+                     "mirror_leg": {"w": devs["mirror"]["w"], "l": devs["mirror"]["l"], "m": devs["mirror"]["m"],
+                                    "devices": 2}}
 
     # 7. headroom at 2.5 V and -40 C, Iq budget, PSRR estimate, start-up
     jobs = []
@@ -359,11 +387,16 @@ def analyse(progress: bool = True) -> dict:
                  "iq_5v5_worst_ua": iq * 1e6 * float(max(1 / rf_t)) + max(chain.values()),
                  "measured_idd_ua": abs(blk.one("idd")) * 1e6}
     # The cascodes hold M1's and M3's drains (x1, x3) within millivolts of each other, so the
-    # mirror's ratio error (gds times the Vsd difference) that v2 had to design around is gone:
-    gds3 = abs(opv["xm3"]["gds"])
-    mirror_err = gds3 * (abs(opv["xm1"]["vds"]) - abs(opv["xm3"]["vds"])) / ids["xm3"]
+    # mirror's ratio error (gds times the Vsd difference) that v2 had to design around is gone.
+    # A leg's Vsd is its stack's (Mx + MxS), its output conductance the stack's:
+    _, gds3 = leg_small_signal(opv["xm3"], opv["xm3s"])
+    vsd1 = abs(opv["xm1"]["vds"]) + abs(opv["xm1s"]["vds"])
+    vsd3 = abs(opv["xm3"]["vds"]) + abs(opv["xm3s"]["vds"])
+    mirror_err = gds3 * (vsd1 - vsd3) / ids["xm3"]
     b["mirror_ratio_error_pct"] = mirror_err * 100
-    b["vsd_m1_m3_v"] = [abs(opv["xm1"]["vds"]), abs(opv["xm3"]["vds"])]
+    b["vsd_m1_m3_v"] = [vsd1, vsd3]
+    b["vsd_stack_v"] = {"m1": abs(opv["xm1"]["vds"]), "m1s": abs(opv["xm1s"]["vds"]),
+                        "m3": abs(opv["xm3"]["vds"]), "m3s": abs(opv["xm3s"]["vds"])}
     # output conductance at VREF: M3 under its cascode (body on source: no body effect)
     g_out = gds3 * abs(opv["xm3c"]["gds"]) / abs(opv["xm3c"]["gm"])
     re3 = float(vt(T0)) / ids["xm3"]

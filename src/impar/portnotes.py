@@ -39,6 +39,9 @@ def values(h: dict) -> dict:
         "vsd_diff_mv": abs(b["vsd_m1_m3_v"][0] - b["vsd_m1_m3_v"][1]) * 1e3,
         "r2_l_hand": b["r2_unit_l_for_min_k"],
         "gm_p": o["gm_us"]["pair"], "gm_n": o["gm_us"]["load"], "gm_m": o["gm_us"]["mirror"],
+        "mir_w": o["mirror_leg"]["w"], "mir_l": o["mirror_leg"]["l"], "mir_m": o["mirror_leg"]["m"],
+        "mir_area": o["areas_um2"]["mirror"], "leg_wl": o["mirror_leg"]["w"] * o["mirror_leg"]["m"] / (2 * o["mirror_leg"]["l"]),
+        "vsd_m1a": b["vsd_stack_v"]["m1"], "vsd_m1s": b["vsd_stack_v"]["m1s"],
     }
     v["terms"] = ", ".join(f"{k} {x:.2f} mV" for k, x in o["terms_mv"].items())
     v["term_rows"] = "\n".join(f"| {k} | {x:.2f} |" for k, x in o["terms_mv"].items())

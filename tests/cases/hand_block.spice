@@ -13,7 +13,11 @@ let n = length(v(vref)) - 1
 let vr = v(vref)[n]
 * 4 us before the end, by time (a point count would follow the step)
 meas tran vr2 find v(vref) at=56u
-let idd = i(VDD)[n]
+* the supply current averaged over the last 10 us: since the sigma study (stacked mirror legs) the
+* last point of i(VDD) alternates step to step by +-0.4 uA at TMAX 0.2 us (+-0.03 uA at 0.1 us) about a
+* mean that does not move (8.152 uA from 40 to 200 us, tt 27 C 3.3 V): trapezoidal ringing of a
+* capacitive current, not the circuit's; the average is the DC current at any step
+meas tran idd avg i(VDD) from=50u to=60u
 * the amplifier's input difference e1 - m as it settles (its systematic offset, for the core model)
 let voff = v(xdut.e1)[n] - v(xdut.m)[n]
 echo "@r vref=$&vr vref_early=$&vr2 idd=$&idd voff=$&voff"

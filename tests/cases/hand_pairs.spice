@@ -14,8 +14,12 @@ XN2A n2 n2 n2b 0 sky130_fd_pr__nfet_g5v0d10v5 W={WN} L={LN} m={MN} mult={MN}
 XN2B n2b n2 0 0 sky130_fd_pr__nfet_g5v0d10v5 W={WN} L={LN} m={MN} mult={MN}
 I3 vdd n1 {IN}
 I4 vdd n2 {IN}
-XM1 m1 m1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={WM} L={LM} m={MM} mult={MM}
-XM2 m2 m2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={WM} L={LM} m={MM} mult={MM}
+* each mirror leg is a stack of two devices on one gate, as in the block (the sigma study):
+* diode-connected at the top, the gate difference is the stack's offset
+XM1A m1s m1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={WM} L={LM} m={MM} mult={MM}
+XM1B m1 m1 m1s vdd sky130_fd_pr__pfet_g5v0d10v5 W={WM} L={LM} m={MM} mult={MM}
+XM2A m2s m2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W={WM} L={LM} m={MM} mult={MM}
+XM2B m2 m2 m2s vdd sky130_fd_pr__pfet_g5v0d10v5 W={WM} L={LM} m={MM} mult={MM}
 I5 m1 0 {IM}
 I6 m2 0 {IM}
 * unit pnp pair and unit resistor pair

@@ -83,6 +83,11 @@ so its halving tolerance is 2 % or 0.1 mV (10 % of its 1-mV limit), whichever is
 - **Read "earlier" by time, not by point count.** `bandgap_mc` and `hand_block` read their
   "4 µs earlier" VREF as the point 20 samples before the end, which follows the step. They
   now read it with `meas ... at=` (MC: 4 µs before the end; hand_block: at 56 µs).
+- **hand_block's IDD as an average (sigma study).** With the mirror legs stacked, the last point
+  of i(VDD) alternated from step to step by +-0.4 µA at 0.2 µs (+-0.03 µA at 0.1 µs) about a mean
+  that stays at 8.152 µA from 40 to 200 µs (tt 27 °C, 3.3 V; node voltages constant to 0.1 mV):
+  trapezoidal ringing of a capacitive current, which the halving check read as a 5.6 % change
+  (7.747 → 8.179 µA). The deck now reads IDD as its average over 50–60 µs.
 - **Supply-sweep reference at the start-up step.** The supply bench took its 3.3-V start-up
   reference (`vtran`, which the sweep must match within 2 mV) from the sweep's own transient
   at a 2-µs step. That is converged for this design. On the foreign test bandgap

@@ -14,7 +14,7 @@ Thesis = ../shared/references/000_c9c02ce4a5fe4b3d.txt, cited by line.
 | PTAT generator | self-cascode MOS pair at minimum L (1656, Table 4.9), which the thesis's own silicon blames for the +12 % dose shift (3403, 3411, 3415) and whose bias gives only -27 dB PSR (1820) | dVBE of a 1:8 pnp_05v5 pair across R1, forced by an error amplifier; mirrors referenced to VDD through a diode (M0) | dVBE = 54.04 mV at 27 C against kT/q ln8 = 53.43 mV (+1.15 %); no MOS threshold difference in the PTAT term, so the thesis's dominant dose mechanism (parasitic edge devices of a minimum-L self-cascode) is removed from it |
 | resistors | R_PTAT about 100 kOhm for 357 nA (1660) | res_high_po_0p69 units: R1 = 4 x L 28 um (54.9 kOhm), Rx = 68 x L 28 um (932 kOhm), R2 = 67 x L 27.44 um (901.1 kOhm), Rc = 124 x L 28 um plus 4 trim units of L 51.5 um at code 000 (1800 kOhm), 5304 um^2 of resistor | ratios of like units cancel the tempco, but the branch current does not: 1.22 / 1.32 / 1.45 uA at -40/27/125 C (R(T)/R(27) = 0.972 / 1.060, measured on the kit model) |
 | resistor tempco | (not an issue in the thesis) | v1 used res_xhigh_po, whose tc1/tc2 the combined library ignores under ngspice (kit notes): its TC depended on which of two models one believed (42 ppm/C at the compromise). Since v2 (issue 11) res_high_po, a plain R model whose tempco ngspice applies: one model | the VBE3 slope shifts by Vt*d ln(1/R)/dT: the first-order core (VBE3 + K dVBE) is best at K = 10.235, hand box TC 21.4 ppm/C (19.0 ppm/C if the current were truly PTAT): VBE's curvature, which v3 corrects (below) |
-| curvature (v3, issue 11) | (none in the thesis's bandgaps) | Rx from Q2's emitter to VSS: Q2 carries I - VBE2/Rx, so I R1 = Vt ln 8 - Vt ln(1 - VBE2/(Rx I)), a term convex in T; the output divider Rc brings the zero-TC point back near 1.24 V: VREF = (VBE3 + I R2)/(1 + R2/Rc) | hand core model (kit VBE(T, I) and R(T), an amplifier whose only error is the block's own systematic offset, 99.8 uV measured): 21.1 ppm/C without the correction (VREF 1.235 V), 4.1 ppm/C with Rx alone but only with R2 re-centred far from 1.24 V, 3.6 ppm/C with Rx and Rc at R2/R1 = 16.297; the schematic's 16.428: 8.6 ppm/C at VREF 1.2378 V (the block's start-up settles at 1.2374 V) |
+| curvature (v3, issue 11) | (none in the thesis's bandgaps) | Rx from Q2's emitter to VSS: Q2 carries I - VBE2/Rx, so I R1 = Vt ln 8 - Vt ln(1 - VBE2/(Rx I)), a term convex in T; the output divider Rc brings the zero-TC point back near 1.24 V: VREF = (VBE3 + I R2)/(1 + R2/Rc) | hand core model (kit VBE(T, I) and R(T), an amplifier whose only error is the block's own systematic offset, 96.5 uV measured): 21.1 ppm/C without the correction (VREF 1.235 V), 4.1 ppm/C with Rx alone but only with R2 re-centred far from 1.24 V, 3.6 ppm/C with Rx and Rc at R2/R1 = 16.296; the schematic's 16.428: 8.6 ppm/C at VREF 1.2378 V (the block's start-up settles at 1.2376 V) |
 | temperature range | -40 to 125 C (1727) | -40 to 125 C | same; box-method TC over 165 K |
 | regulator | VREF_9: zero-VTH NMOS pass device, 1 mA (1711) | PMOS pass (pfet_g5v0d10v5) capless LDO, 1.8 V, 0-5 mA, 100 pF cap_mim_m3_1 on chip | see the LDO section (docs/ldo-results.md) |
 | start-up | (self-biased current source, 1656-1660) | weak pull-up chain, release by the amplifier's load current, source follower into the amplifier output | chain current 0.18 to 2.39 uA over corners and 2.5-5.5 V; never injects when running (S held low by MS3) |
@@ -25,13 +25,13 @@ Thesis = ../shared/references/000_c9c02ce4a5fe4b3d.txt, cited by line.
 |---|---|---|---|
 | VREF | near 1.2 V | held to 1.17-1.25 V; nominal 1.238 V (+-10 mV) stated for the +-3 % yield window | the v3 core's zero-TC point is set by the divider Rc: 1.2378 V (hand) at the schematic's resistors; corners move it by a few mV; the window leaves 3 sigma of the hand mismatch estimate |
 | supply 2.5-5.5 V | confirmed | | amplifier headroom needs VBE(-40 C) + Vsg(pair, -40 C) + 0.2 V = 2.19 V worst corner, below 2.5 V |
-| Iq <= 20 uA | confirmed (design target 10 uA at 5.5 V) | | core 7.62 uA at 27 C (3 branches of 1.32 uA, M0 2.57 uA, tail 0.97 uA, cascode bias 0.12 uA) plus the start-up chain, at most 2.39 uA |
+| Iq <= 20 uA | confirmed (design target 10 uA at 5.5 V) | | core 7.63 uA at 27 C (3 branches of 1.32 uA, M0 2.57 uA, tail 0.98 uA, cascode bias 0.12 uA) plus the start-up chain, at most 2.39 uA |
 | TC <= 50 ppm/C | confirmed | | hand box TC 8.6 ppm/C at the schematic's resistors with the curvature correction (v3; the first-order core leaves 21.4 ppm/C) |
-| line regulation <= 2 mV/V | confirmed | | M1, M2 and M3 see the same change of Vsd with VDD, so the loop, which holds M1 and M2 at their current, cancels M3's change too; v2 kept an exponential remainder (impact ionisation at 4-5 V of Vsd), which v3's cascodes remove: they hold the legs' Vsd at 0.30 / 0.30 V (M1 / M3) |
-| PSRR >= 40 dB at 1 kHz | confirmed | | without the loop, M3's output conductance alone would give 24 dB (gds3 times VREF's impedance); under its cascode 79 dB; the gate of the mirror follows VDD through M0, and the loop adds its gain at 1 kHz on top |
+| line regulation <= 2 mV/V | confirmed | | M1, M2 and M3 see the same change of Vsd with VDD, so the loop, which holds M1 and M2 at their current, cancels M3's change too; v2 kept an exponential remainder (impact ionisation at 4-5 V of Vsd), which v3's cascodes remove: they hold the legs' Vsd at 0.52 / 0.52 V (M1 / M3, each leg's two devices together) |
+| PSRR >= 40 dB at 1 kHz | confirmed | | without the loop, M3's output conductance (its stack's) alone would give 34 dB (gds3 times VREF's impedance); under its cascode 89 dB; the gate of the mirror follows VDD through M0, and the loop adds its gain at 1 kHz on top |
 | start-up <= 100 us | confirmed | | |
-| MC sigma <= 1 % | confirmed (design target 0.5 %, issue 11) | | hand sigma 7.25 mV = 0.59 % from measured pair sigmas and the core model's gains (offset to VREF 8.47 V/V): amplifier pair 3.17 mV, amplifier load 2.62 mV, mirror M1 0.95 mV, mirror M2 -4.46 mV, mirror M3 3.52 mV, pnp Q1/Q2 0.68 mV, resistor strings 1.42 mV |
-| yield >= 95 % at 2.5 V, -40 C | confirmed | | +-3 % is 5.1 hand sigmas |
+| MC sigma <= 1 % | confirmed (design target 0.5 %, issue 11) | | hand sigma 5.26 mV = 0.42 % from measured pair sigmas and the core model's gains (offset to VREF 8.47 V/V): amplifier pair 3.17 mV, amplifier load 2.62 mV, mirror M1 0.46 mV, mirror M2 -2.16 mV, mirror M3 1.70 mV, pnp Q1/Q2 0.55 mV, resistor strings 1.62 mV |
+| yield >= 95 % at 2.5 V, -40 C | confirmed | | +-3 % is 7.1 hand sigmas |
 
 No active limit differs from the brief except where spec/ says so with its reason; after
 this milestone the table is fixed (tests/test_spec.py).
@@ -40,9 +40,16 @@ this milestone the table is fixed (tests/test_spec.py).
 
 - **Mirror ratio (v2 -> v3).** In v2 M3's drain sat at VREF and M1's at VBE1, so M3 carried
   1.7 % less than M1 and the resistor ratio was set for an effective K. v3's cascodes hold both
-  legs' Vsd within 1.0 mV of each other: the ratio error is +0.008 %.
-- **R2 from simulation.** The core model puts the min-TC R2/R1 at 16.297 (R2 unit L
-  27.212 um); the schematic's 67 units of 27.44 um (16.428) minimise the worst TC of the
+  legs' Vsd within 1.0 mV of each other: the ratio error is +0.002 %.
+- **Mirror legs as stacks (sigma study, docs/sigma-study.md).** Each leg M1, M2, M3 is two devices
+  of W 6 / L 20 um, m 3, in series on the gate pg (Mx from VDD, MxS above it on the
+  cascode): W/L 0.45 per leg on 720 um^2 of gate, against v3's single 6 x W8/L20. The
+  legs' current mismatch falls with their overdrive (gm/Id), which the stack lowers: the leg's gm is
+  5.97 uS at 1.32 uA (the stack's, from both devices' gm, gds and gmbs). M1 carries
+  0.11 V of the leg's 0.52 V and M1S the rest; the cascode bias diode is a stack of two
+  too (MB, MBS), which holds the legs out of triode.
+- **R2 from simulation.** The core model puts the min-TC R2/R1 at 16.296 (R2 unit L
+  27.211 um); the schematic's 67 units of 27.44 um (16.428) minimise the worst TC of the
   simulated block over the CI corners and the three supplies. The two optima are about 1 % of K apart
   (the model reads 8.6 ppm/C at the schematic's ratio, the block 4.5-5.3): the model's VREF at 27 C
   agrees with the block's within a millivolt, so what differs is the slope, about 6 ppm/C per % of K; a
@@ -90,8 +97,8 @@ offset gain but needs a 5x5 or larger array.
 ## Offset budget
 
 Pair sigmas measured by Monte Carlo of the kit models (tt_mm, 40 seeds) at the block's own
-currents: amplifier pair 0.374 mV, stacked load 0.391 mV, mirror 0.583 mV, unit PNP 0.107 mV,
-unit resistor 0.65 %; gm pair/load/mirror 8.50/6.74/13.83 uS. Each reaches VREF through the
+currents: amplifier pair 0.374 mV, stacked load 0.391 mV, stacked mirror leg 0.655 mV, unit PNP
+0.086 mV, unit resistor 0.74 %; gm pair/load/mirror leg 8.57/6.78/5.97 uS. Each reaches VREF through the
 core model's gain (VREF's change per mV of amplifier offset, per relative current error of each mirror leg,
 per relative error of each resistor string), not through K alone: M2 sets both the PTAT current (through
 R1) and, against M3, the output current, which is why it weighs most (v2's budget missed that and read
@@ -101,12 +108,12 @@ R1) and, against M3, the output current, which is why it weighs most (v2's budge
 |---|---|
 | amplifier pair | 3.17 |
 | amplifier load | 2.62 |
-| mirror M1 | 0.95 |
-| mirror M2 | -4.46 |
-| mirror M3 | 3.52 |
-| pnp Q1/Q2 | 0.68 |
-| resistor strings | 1.42 |
-| total (rss) | 7.25 (0.59 %) |
+| mirror M1 | 0.46 |
+| mirror M2 | -2.16 |
+| mirror M3 | 1.70 |
+| pnp Q1/Q2 | 0.55 |
+| resistor strings | 1.62 |
+| total (rss) | 5.26 (0.42 %) |
 
 ## Headroom at 2.5 V
 

@@ -27,8 +27,8 @@ Thesis = ../shared/references/000_c9c02ce4a5fe4b3d.txt, cited by line.
 | supply 2.5-5.5 V | confirmed | | amplifier headroom needs VBE(-40 C) + Vsg(pair, -40 C) + 0.2 V = {vdd_min:.2f} V worst corner, below 2.5 V |
 | Iq <= 20 uA | confirmed (design target 10 uA at 5.5 V) | | core {iq_core:.2f} uA at 27 C (3 branches of {ibranch:.2f} uA, M0 {im0:.2f} uA, tail {itail:.2f} uA, cascode bias {ibias:.2f} uA) plus the start-up chain, at most {chain_max:.2f} uA |
 | TC <= 50 ppm/C | confirmed | | hand box TC {tc_sch:.1f} ppm/C at the schematic's resistors with the curvature correction (v3; the first-order core leaves {tc_first:.1f} ppm/C) |
-| line regulation <= 2 mV/V | confirmed | | M1, M2 and M3 see the same change of Vsd with VDD, so the loop, which holds M1 and M2 at their current, cancels M3's change too; v2 kept an exponential remainder (impact ionisation at 4-5 V of Vsd), which v3's cascodes remove: they hold the legs' Vsd at {vsd_m1:.2f} / {vsd_m3:.2f} V (M1 / M3) |
-| PSRR >= 40 dB at 1 kHz | confirmed | | without the loop, M3's output conductance alone would give {psrr_dc_unc:.0f} dB (gds3 times VREF's impedance); under its cascode {psrr_dc:.0f} dB; the gate of the mirror follows VDD through M0, and the loop adds its gain at 1 kHz on top |
+| line regulation <= 2 mV/V | confirmed | | M1, M2 and M3 see the same change of Vsd with VDD, so the loop, which holds M1 and M2 at their current, cancels M3's change too; v2 kept an exponential remainder (impact ionisation at 4-5 V of Vsd), which v3's cascodes remove: they hold the legs' Vsd at {vsd_m1:.2f} / {vsd_m3:.2f} V (M1 / M3, each leg's two devices together) |
+| PSRR >= 40 dB at 1 kHz | confirmed | | without the loop, M3's output conductance (its stack's) alone would give {psrr_dc_unc:.0f} dB (gds3 times VREF's impedance); under its cascode {psrr_dc:.0f} dB; the gate of the mirror follows VDD through M0, and the loop adds its gain at 1 kHz on top |
 | start-up <= 100 us | confirmed | | |
 | MC sigma <= 1 % | confirmed (design target 0.5 %, issue 11) | | hand sigma {sigma_mv:.2f} mV = {sigma_pct:.2f} % from measured pair sigmas and the core model's gains (offset to VREF {g_vos:.2f} V/V): {terms} |
 | yield >= 95 % at 2.5 V, -40 C | confirmed | | +-3 % is {yield_sigmas:.1f} hand sigmas |
@@ -41,6 +41,13 @@ this milestone the table is fixed (tests/test_spec.py).
 - **Mirror ratio (v2 -> v3).** In v2 M3's drain sat at VREF and M1's at VBE1, so M3 carried
   1.7 % less than M1 and the resistor ratio was set for an effective K. v3's cascodes hold both
   legs' Vsd within {vsd_diff_mv:.1f} mV of each other: the ratio error is {mirror_err:+.3f} %.
+- **Mirror legs as stacks (sigma study, docs/sigma-study.md).** Each leg M1, M2, M3 is two devices
+  of W {mir_w:g} / L {mir_l:g} um, m {mir_m:g}, in series on the gate pg (Mx from VDD, MxS above it on the
+  cascode): W/L {leg_wl:.2f} per leg on {mir_area:.0f} um^2 of gate, against v3's single 6 x W8/L20. The
+  legs' current mismatch falls with their overdrive (gm/Id), which the stack lowers: the leg's gm is
+  {gm_m:.2f} uS at {ibranch:.2f} uA (the stack's, from both devices' gm, gds and gmbs). M1 carries
+  {vsd_m1a:.2f} V of the leg's {vsd_m1:.2f} V and M1S the rest; the cascode bias diode is a stack of two
+  too (MB, MBS), which holds the legs out of triode.
 - **R2 from simulation.** The core model puts the min-TC R2/R1 at {k_min:.3f} (R2 unit L
   {r2_l_hand:.3f} um); the schematic's {r2_units} units of {r2_l:g} um ({k_sch:.3f}) minimise the worst TC of the
   simulated block over the CI corners and the three supplies. The two optima are about 1 % of K apart
@@ -85,8 +92,8 @@ offset gain but needs a 5x5 or larger array.
 ## Offset budget
 
 Pair sigmas measured by Monte Carlo of the kit models (tt_mm, {seeds} seeds) at the block's own
-currents: amplifier pair {s_dp:.3f} mV, stacked load {s_dn:.3f} mV, mirror {s_dm:.3f} mV, unit PNP {s_dq:.3f} mV,
-unit resistor {s_dr:.2f} %; gm pair/load/mirror {gm_p:.2f}/{gm_n:.2f}/{gm_m:.2f} uS. Each reaches VREF through the
+currents: amplifier pair {s_dp:.3f} mV, stacked load {s_dn:.3f} mV, stacked mirror leg {s_dm:.3f} mV, unit PNP
+{s_dq:.3f} mV, unit resistor {s_dr:.2f} %; gm pair/load/mirror leg {gm_p:.2f}/{gm_n:.2f}/{gm_m:.2f} uS. Each reaches VREF through the
 core model's gain (VREF's change per mV of amplifier offset, per relative current error of each mirror leg,
 per relative error of each resistor string), not through K alone: M2 sets both the PTAT current (through
 R1) and, against M3, the output current, which is why it weighs most (v2's budget missed that and read
