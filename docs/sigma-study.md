@@ -148,6 +148,6 @@ Lessons:
 
 ## Reproduce
 
-- Worktree /work/wt-sigma; scripts in build/study (not committed).
+- Branch `sigma`; scripts in build/study (not committed).
 - `PYTHONPATH=src IMPAR_JOBS=4 taskset -c 4-7 python -c "from impar.flow import bandgap_figures; bandgap_figures('sch', mc=40)"`
 - `impar.flow.mc_figures('sch', 200, which=('sigma',))`
