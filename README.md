@@ -12,7 +12,9 @@ on the open SKY130 process (sky130A, thick-oxide g5v0d10v5 devices):
   input pair in its own n-well on the tail (PSRR). v3 (issue 11): a curvature correction (Rx
   from Q2's emitter to VSS) with an output divider Rc, VREF = (VBE3 + I R2)/(1 + R2/Rc): about
   5 ppm/C; each mirror leg cascoded in its own n-well (the legs' impact ionisation at 4-5 V of
-  Vsd had limited PSRR at 5.5 V and the line slope).
+  Vsd had limited PSRR at 5.5 V and the line slope); each mirror leg two L-20 devices in
+  series at a lower W/L (more overdrive, less current mismatch): VREF sigma before trim 0.42 %
+  (was 0.54 %; [docs/sigma-study.md](docs/sigma-study.md)).
   Drawn as a hierarchical xschem design (`bandgap_ea`, `bandgap_core`, `bandgap_mirror`,
   `bandgap_start`, layout dummies drawn; pictures `docs/img/bandgap*_sch.png`); its own loop
   is checked by a loop-gain probe at the mirror gate (issue 11). A 3-bit trim at the foot of the
@@ -131,23 +133,23 @@ _bandgap, CI corners, measured 2026-12-17_
 |---|---|---|---|---|
 | Output voltage | = 1.2 | 1.17 .. 1.25 | 1.239 V | PASS |
 | Nominal output voltage (centre of the yield window) | (added) | 1.228 .. 1.248 | 1.238 V | PASS |
-| Lowest supply with VREF within 1 % of its 3.3-V value | <= 2.5 | <= 2.5 | 1.972 V | PASS |
+| Lowest supply with VREF within 1 % of its 3.3-V value | <= 2.5 | <= 2.5 | 2.008 V | PASS |
 | Output voltage at the top of the supply range | 1.17 .. 1.25 | 1.17 .. 1.25 | 1.239 V | PASS |
-| Quiescent current | <= 20 | <= 20 | 9.552 uA | PASS |
-| Temperature coefficient, box method | <= 50 | <= 50 | 5.236 ppm/C | PASS |
-| Line regulation | <= 2 | <= 2 | 0.1383 mV/V | PASS |
-| Power-supply rejection at 1 kHz | >= 40 | >= 40 | 62.4 dB | PASS |
-| Phase margin of the block's own loop (loop-gain probe at the mirror gate pg) | (added) | >= 60 | 64.61 deg | PASS |
-| Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | (added) | >= 10 | 14.24 dB | PASS |
-| VREF peak-to-peak at the end of every start-up transient | (added) | <= 1 | 0.03306 mV | PASS |
-| Start-up time to within 1 % of the settled VREF | <= 100 | <= 100 | 28.93 us | PASS |
-| Monte Carlo 1-sigma of VREF before trim | <= 1 | <= 1 | 0.5428 % | PASS |
+| Quiescent current | <= 20 | <= 20 | 9.583 uA | PASS |
+| Temperature coefficient, box method | <= 50 | <= 50 | 4.845 ppm/C | PASS |
+| Line regulation | <= 2 | <= 2 | 0.1498 mV/V | PASS |
+| Power-supply rejection at 1 kHz | >= 40 | >= 40 | 60.99 dB | PASS |
+| Phase margin of the block's own loop (loop-gain probe at the mirror gate pg) | (added) | >= 60 | 64.5 deg | PASS |
+| Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | (added) | >= 10 | 13.93 dB | PASS |
+| VREF peak-to-peak at the end of every start-up transient | (added) | <= 1 | 0.03424 mV | PASS |
+| Start-up time to within 1 % of the settled VREF | <= 100 | <= 100 | 36 us | PASS |
+| Monte Carlo 1-sigma of VREF before trim | <= 1 | <= 1 | 0.4227 % | PASS |
 | Low-voltage yield (start-up and VREF within +-3 % of nominal) | >= 95 | >= 95 | 100 % | PASS |
-| Trim step (LSB) between neighbouring codes | (added) | 0.44 .. 0.52 | 0.4509 % | PASS |
+| Trim step (LSB) between neighbouring codes | (added) | 0.44 .. 0.52 | 0.4517 % | PASS |
 | Trim range down (code 100 against 000) | (added) | <= -1.45 | -1.964 % | PASS |
-| Trim range up (code 011 against 000) | (added) | >= 1.11 | 1.379 % | PASS |
+| Trim range up (code 011 against 000) | (added) | >= 1.11 | 1.38 % | PASS |
 | Trim steps that do not raise VREF (codes -4..+3 in order) | (added) | <= 0 | 0 count | PASS |
-| Monte Carlo 1-sigma of VREF after trim | (added) | <= 0.15 | 0.1248 % | PASS |
+| Monte Carlo 1-sigma of VREF after trim | (added) | <= 0.15 | 0.1457 % | PASS |
 | Samples within +-0.5 % of the nominal after trim | (added) | >= 99 | 100 % | PASS |
 <!-- /status:bandgap -->
 
@@ -159,18 +161,18 @@ _ldo, CI corners, measured 2026-12-17_
 | Output voltage | = 1.8 | 1.764 .. 1.836 | 1.822 V | PASS |
 | Load current range (maximum tested with VOUT in window) | >= 5 | >= 5 | 5 mA | PASS |
 | On-chip output capacitance (cap_mim_m3_1) | >= 100 | >= 100 | 101.8 pF | PASS |
-| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | <= 300 | <= 300 | 192 mV | PASS |
-| Quiescent current at no load (divider included; bandgap reported apart) | <= 50 | <= 50 | 49.05 uA | PASS |
+| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | <= 300 | <= 300 | 192.1 mV | PASS |
+| Quiescent current at no load (divider included; bandgap reported apart) | <= 50 | <= 50 | 49.04 uA | PASS |
 | Phase margin by loop-gain probe | >= 45 | >= 45 | 49.05 deg | PASS |
 | Output dip on a 0 to 5 mA step with a 100 ns edge | <= 150 | <= 150 | 133.5 mV | PASS |
 | VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | (added) | 1.65 .. 1.95 | 1.668 V | PASS |
-| Output overshoot on a 5 to 0 mA step with a 100 ns edge | (added) | <= 150 | 98.76 mV | PASS |
+| Output overshoot on a 5 to 0 mA step with a 100 ns edge | (added) | <= 150 | 98.77 mV | PASS |
 | Settling of VOUT to +-1 % of its DC value after either load step | (added) | <= 5 | 3.208 us | PASS |
-| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | (added) | <= 3 | 2.594 mV/mA | PASS |
-| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | (added) | >= 30 | 30.27 dB | PASS |
-| Peak VOUT during start-up | (added) | <= 1.95 | 1.822 V | PASS |
-| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | (added) | <= 100 | 44.12 us | PASS |
-| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | (added) | <= 0.333 | 0.1133 % | PASS |
+| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | (added) | <= 3 | 2.606 mV/mA | PASS |
+| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | (added) | >= 30 | 30.15 dB | PASS |
+| Peak VOUT during start-up | (added) | <= 1.95 | 1.924 V | PASS |
+| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | (added) | <= 100 | 40.01 us | PASS |
+| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | (added) | <= 0.333 | 0.1118 % | PASS |
 <!-- /status:ldo -->
 
 <!-- status:vthref -->

@@ -23,91 +23,91 @@ Brief = the figure the brief asked for; active = the limit held (spec/bandgap.cs
 
 | parameter | unit | brief | active | pre-layout worst | margin | status | post-layout worst | status |
 |---|---|---|---|---|---|---|---|---|
-| Output voltage | V | = 1.2 | 1.17 .. 1.25 | 1.239 | 0.01135 | PASS | 1.234 | PASS |
-| Nominal output voltage (centre of the yield window) | V | (added) | 1.228 .. 1.248 | 1.238 | 0.009523 | PASS | 1.234 | PASS |
-| Lowest supply with VREF within 1 % of its 3.3-V value | V | <= 2.5 | <= 2.5 | 1.972 | 0.528 | PASS | 1.976 | PASS |
-| Output voltage at the top of the supply range | V | 1.17 .. 1.25 | 1.17 .. 1.25 | 1.239 | 0.01135 | PASS | 1.234 | PASS |
-| Quiescent current | uA | <= 20 | <= 20 | 9.552 | 10.45 | PASS | 9.488 | PASS |
-| Temperature coefficient, box method | ppm/C | <= 50 | <= 50 | 5.236 | 44.76 | PASS | 10.47 | PASS |
-| Line regulation | mV/V | <= 2 | <= 2 | 0.1383 | 1.862 | PASS | 0.14 | PASS |
-| Power-supply rejection at 1 kHz | dB | >= 40 | >= 40 | 62.4 | 22.4 | PASS | 60.45 | PASS |
-| Phase margin of the block's own loop (loop-gain probe at the mirror gate pg) | deg | (added) | >= 60 | 64.61 | 4.615 | PASS | 64.76 | PASS |
-| Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | dB | (added) | >= 10 | 14.24 | 4.242 | PASS | 14.4 | PASS |
-| VREF peak-to-peak at the end of every start-up transient | mV | (added) | <= 1 | 0.03306 | 0.9669 | PASS | 0.03593 | PASS |
-| Start-up time to within 1 % of the settled VREF | us | <= 100 | <= 100 | 28.93 | 71.07 | PASS | 30.61 | PASS |
-| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | 0.5428 | 0.4572 | PASS | 0.577 | PASS |
+| Output voltage | V | = 1.2 | 1.17 .. 1.25 | 1.239 | 0.0114 | PASS | 1.234 | PASS |
+| Nominal output voltage (centre of the yield window) | V | (added) | 1.228 .. 1.248 | 1.238 | 0.009591 | PASS | 1.234 | PASS |
+| Lowest supply with VREF within 1 % of its 3.3-V value | V | <= 2.5 | <= 2.5 | 2.008 | 0.492 | PASS | 2.012 | PASS |
+| Output voltage at the top of the supply range | V | 1.17 .. 1.25 | 1.17 .. 1.25 | 1.239 | 0.0114 | PASS | 1.234 | PASS |
+| Quiescent current | uA | <= 20 | <= 20 | 9.583 | 10.42 | PASS | 9.522 | PASS |
+| Temperature coefficient, box method | ppm/C | <= 50 | <= 50 | 4.845 | 45.16 | PASS | 10.96 | PASS |
+| Line regulation | mV/V | <= 2 | <= 2 | 0.1498 | 1.85 | PASS | 0.1524 | PASS |
+| Power-supply rejection at 1 kHz | dB | >= 40 | >= 40 | 60.99 | 20.99 | PASS | 59.21 | PASS |
+| Phase margin of the block's own loop (loop-gain probe at the mirror gate pg) | deg | (added) | >= 60 | 64.5 | 4.498 | PASS | 64.62 | PASS |
+| Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | dB | (added) | >= 10 | 13.93 | 3.934 | PASS | 13.94 | PASS |
+| VREF peak-to-peak at the end of every start-up transient | mV | (added) | <= 1 | 0.03424 | 0.9658 | PASS | 0.00413 | PASS |
+| Start-up time to within 1 % of the settled VREF | us | <= 100 | <= 100 | 36 | 64 | PASS | 37.99 | PASS |
+| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | 0.4227 | 0.5773 | PASS | 0.421 | PASS |
 | Low-voltage yield (start-up and VREF within +-3 % of nominal) | % | >= 95 | >= 95 | 100 | 5 | PASS | 100 | PASS |
-| Trim step (LSB) between neighbouring codes | % | (added) | 0.44 .. 0.52 | 0.4509 | 0.01091 | PASS | 0.449 | PASS |
-| Trim range down (code 100 against 000) | % | (added) | <= -1.45 | -1.964 | 0.5144 | PASS | -1.961 | PASS |
-| Trim range up (code 011 against 000) | % | (added) | >= 1.11 | 1.379 | 0.2694 | PASS | 1.375 | PASS |
+| Trim step (LSB) between neighbouring codes | % | (added) | 0.44 .. 0.52 | 0.4517 | 0.01169 | PASS | 0.449 | PASS |
+| Trim range down (code 100 against 000) | % | (added) | <= -1.45 | -1.964 | 0.5143 | PASS | -1.961 | PASS |
+| Trim range up (code 011 against 000) | % | (added) | >= 1.11 | 1.38 | 0.2701 | PASS | 1.376 | PASS |
 | Trim steps that do not raise VREF (codes -4..+3 in order) | count | (added) | <= 0 | 0 | 0 | PASS | 0 | PASS |
-| Monte Carlo 1-sigma of VREF after trim | % | (added) | <= 0.15 | 0.1248 | 0.02522 | PASS | 0.1323 | PASS |
+| Monte Carlo 1-sigma of VREF after trim | % | (added) | <= 0.15 | 0.1457 | 0.004286 | PASS | 0.1341 | PASS |
 | Samples within +-0.5 % of the nominal after trim | % | (added) | >= 99 | 100 | 1 | PASS | 100 | PASS |
 
 ### Measured at each condition (pre-layout)
 
 | parameter | unit | brief | active | measured (condition: value) | worst margin | status |
 |---|---|---|---|---|---|---|
-| Output voltage | V | = 1.2 | 1.17 .. 1.25 | tt 27C 2.5V: 1.237<br>tt 27C 3.3V: 1.238<br>tt 27C 5.5V: 1.238<br>ss 125C 2.5V: 1.238<br>ss 125C 3.3V: 1.238<br>ss 125C 5.5V: 1.239<br>ff -40C 2.5V: 1.237<br>ff -40C 3.3V: 1.237<br>ff -40C 5.5V: 1.237 | 0.01135 | **PASS** |
-| Nominal output voltage (centre of the yield window) | V | (added) | 1.228 .. 1.248 | tt 27C 3.3V: 1.238 | 0.009523 | **PASS** |
-| Lowest supply with VREF within 1 % of its 3.3-V value | V | <= 2.5 | <= 2.5 | tt 27C: 1.8<br>ss 125C: 1.8<br>ff -40C: 1.972 | 0.528 | **PASS** |
-| Output voltage at the top of the supply range | V | 1.17 .. 1.25 | 1.17 .. 1.25 | tt 27C 5.5V: 1.238<br>ss 125C 5.5V: 1.239<br>ff -40C 5.5V: 1.237 | 0.01135 | **PASS** |
-| Quiescent current | uA | <= 20 | <= 20 | tt 27C 5.5V: 9.348<br>ss 125C 5.5V: 9.552<br>ff -40C 5.5V: 9.519 | 10.45 | **PASS** |
-| Temperature coefficient, box method | ppm/C | <= 50 | <= 50 | tt 2.5V: 4.506<br>tt 3.3V: 4.849<br>tt 5.5V: 5.044<br>ss 2.5V: 4.895<br>ss 3.3V: 4.992<br>ss 5.5V: 5.236<br>ff 2.5V: 4.852<br>ff 3.3V: 4.705<br>ff 5.5V: 4.802 | 44.76 | **PASS** |
-| Line regulation | mV/V | <= 2 | <= 2 | tt 27C: 0.09548<br>ss 125C: 0.1383<br>ff -40C: 0.0749 | 1.862 | **PASS** |
-| Power-supply rejection at 1 kHz | dB | >= 40 | >= 40 | tt 27C 2.5V: 72.36<br>tt 27C 5.5V: 67.03<br>ss 125C 2.5V: 69.66<br>ss 125C 5.5V: 62.4<br>ff -40C 2.5V: 74.82<br>ff -40C 5.5V: 71.18 | 22.4 | **PASS** |
-| Phase margin of the block's own loop (loop-gain probe at the mirror gate pg) | deg | (added) | >= 60 | tt 27C 2.5V (UGF 43.2 kHz, DC 48.0 dB): 70.98<br>tt 27C 5.5V (UGF 45.6 kHz, DC 48.1 dB): 70.82<br>ss 125C 2.5V (UGF 27.6 kHz, DC 44.9 dB): 75.03<br>ss 125C 5.5V (UGF 29 kHz, DC 45.0 dB): 74.87<br>ff -40C 2.5V (UGF 67.7 kHz, DC 50.9 dB): 64.86<br>ff -40C 5.5V (UGF 72 kHz, DC 51.0 dB): 64.61 | 4.615 | **PASS** |
-| Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | dB | (added) | >= 10 | tt 27C 2.5V: 17.2<br>tt 27C 5.5V: 16.89<br>ss 125C 2.5V: 19.07<br>ss 125C 5.5V: 18.83<br>ff -40C 2.5V: 14.64<br>ff -40C 5.5V: 14.24 | 4.242 | **PASS** |
-| VREF peak-to-peak at the end of every start-up transient | mV | (added) | <= 1 | tt 27C 2.5V 10us-ramp: 0.01408<br>tt 27C 5.5V 10us-ramp: 5.000e-05<br>tt 27C 2.5V 1ms-ramp: 0.00576<br>tt 27C 5.5V 1ms-ramp: 1.300e-04<br>ss 125C 2.5V 10us-ramp: 0.00424<br>ss 125C 5.5V 10us-ramp: 9.000e-05<br>ss 125C 2.5V 1ms-ramp: 8.100e-04<br>ss 125C 5.5V 1ms-ramp: 7.000e-04<br>ff -40C 2.5V 10us-ramp: 0.00856<br>ff -40C 5.5V 10us-ramp: 2.300e-04<br>ff -40C 2.5V 1ms-ramp: 0.03306<br>ff -40C 5.5V 1ms-ramp: 2.400e-04 | 0.9669 | **PASS** |
-| Start-up time to within 1 % of the settled VREF | us | <= 100 | <= 100 | tt 27C 2.5V: 23.85<br>tt 27C 2.5V 1ms-ramp started: 0<br>tt 27C 5.5V: 14.54<br>tt 27C 5.5V 1ms-ramp started: 0<br>ss 125C 2.5V: 28.93<br>ss 125C 2.5V 1ms-ramp started: 0<br>ss 125C 5.5V: 20.75<br>ss 125C 5.5V 1ms-ramp started: 0<br>ff -40C 2.5V: 23.08<br>ff -40C 2.5V 1ms-ramp started: 0<br>ff -40C 5.5V: 13.15<br>ff -40C 5.5V 1ms-ramp started: 0 | 71.07 | **PASS** |
-| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | mc_mm 27C 3.3V n=40: 0.5428 | 0.4572 | **PASS** |
+| Output voltage | V | = 1.2 | 1.17 .. 1.25 | tt 27C 2.5V: 1.238<br>tt 27C 3.3V: 1.238<br>tt 27C 5.5V: 1.238<br>ss 125C 2.5V: 1.238<br>ss 125C 3.3V: 1.238<br>ss 125C 5.5V: 1.239<br>ff -40C 2.5V: 1.237<br>ff -40C 3.3V: 1.237<br>ff -40C 5.5V: 1.237 | 0.0114 | **PASS** |
+| Nominal output voltage (centre of the yield window) | V | (added) | 1.228 .. 1.248 | tt 27C 3.3V: 1.238 | 0.009591 | **PASS** |
+| Lowest supply with VREF within 1 % of its 3.3-V value | V | <= 2.5 | <= 2.5 | tt 27C: 1.806<br>ss 125C: 1.8<br>ff -40C: 2.008 | 0.492 | **PASS** |
+| Output voltage at the top of the supply range | V | 1.17 .. 1.25 | 1.17 .. 1.25 | tt 27C 5.5V: 1.238<br>ss 125C 5.5V: 1.239<br>ff -40C 5.5V: 1.237 | 0.0114 | **PASS** |
+| Quiescent current | uA | <= 20 | <= 20 | tt 27C 5.5V: 9.357<br>ss 125C 5.5V: 9.583<br>ff -40C 5.5V: 9.532 | 10.42 | **PASS** |
+| Temperature coefficient, box method | ppm/C | <= 50 | <= 50 | tt 2.5V: 4.163<br>tt 3.3V: 4.31<br>tt 5.5V: 4.799<br>ss 2.5V: 4.454<br>ss 3.3V: 4.356<br>ss 5.5V: 4.845<br>ff 2.5V: 4.068<br>ff 3.3V: 4.312<br>ff 5.5V: 4.655 | 45.16 | **PASS** |
+| Line regulation | mV/V | <= 2 | <= 2 | tt 27C: 0.07894<br>ss 125C: 0.1498<br>ff -40C: 0.05287 | 1.85 | **PASS** |
+| Power-supply rejection at 1 kHz | dB | >= 40 | >= 40 | tt 27C 2.5V: 72.13<br>tt 27C 5.5V: 66.58<br>ss 125C 2.5V: 68.76<br>ss 125C 5.5V: 60.99<br>ff -40C 2.5V: 75.01<br>ff -40C 5.5V: 71.21 | 20.99 | **PASS** |
+| Phase margin of the block's own loop (loop-gain probe at the mirror gate pg) | deg | (added) | >= 60 | tt 27C 2.5V (UGF 37.5 kHz, DC 48.6 dB): 71.31<br>tt 27C 5.5V (UGF 39.4 kHz, DC 48.7 dB): 70.98<br>ss 125C 2.5V (UGF 23.6 kHz, DC 45.5 dB): 75.6<br>ss 125C 5.5V (UGF 25 kHz, DC 45.6 dB): 75.33<br>ff -40C 2.5V (UGF 59.8 kHz, DC 51.4 dB): 65.02<br>ff -40C 5.5V (UGF 62.7 kHz, DC 51.5 dB): 64.5 | 4.498 | **PASS** |
+| Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | dB | (added) | >= 10 | tt 27C 2.5V: 16.94<br>tt 27C 5.5V: 16.66<br>ss 125C 2.5V: 19.17<br>ss 125C 5.5V: 18.87<br>ff -40C 2.5V: 14.23<br>ff -40C 5.5V: 13.93 | 3.934 | **PASS** |
+| VREF peak-to-peak at the end of every start-up transient | mV | (added) | <= 1 | tt 27C 2.5V 10us-ramp: 0.01399<br>tt 27C 5.5V 10us-ramp: 0.00208<br>tt 27C 2.5V 1ms-ramp: 0.00151<br>tt 27C 5.5V 1ms-ramp: 2.600e-04<br>ss 125C 2.5V 10us-ramp: 0.03207<br>ss 125C 5.5V 10us-ramp: 5.400e-04<br>ss 125C 2.5V 1ms-ramp: 2.500e-04<br>ss 125C 5.5V 1ms-ramp: 1.600e-04<br>ff -40C 2.5V 10us-ramp: 0.03424<br>ff -40C 5.5V 10us-ramp: 8.000e-05<br>ff -40C 2.5V 1ms-ramp: 0.00375<br>ff -40C 5.5V 1ms-ramp: 8.100e-04 | 0.9658 | **PASS** |
+| Start-up time to within 1 % of the settled VREF | us | <= 100 | <= 100 | tt 27C 2.5V: 30.42<br>tt 27C 2.5V 1ms-ramp started: 0<br>tt 27C 5.5V: 16.49<br>tt 27C 5.5V 1ms-ramp started: 0<br>ss 125C 2.5V: 36<br>ss 125C 2.5V 1ms-ramp started: 0<br>ss 125C 5.5V: 24.45<br>ss 125C 5.5V 1ms-ramp started: 0<br>ff -40C 2.5V: 31.13<br>ff -40C 2.5V 1ms-ramp started: 0<br>ff -40C 5.5V: 15.93<br>ff -40C 5.5V 1ms-ramp started: 0 | 64 | **PASS** |
+| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | mc_mm 27C 3.3V n=40: 0.4227 | 0.5773 | **PASS** |
 | Low-voltage yield (start-up and VREF within +-3 % of nominal) | % | >= 95 | >= 95 | mc_mm -40C 2.5V n=40: 100 | 5 | **PASS** |
-| Trim step (LSB) between neighbouring codes | % | (added) | 0.44 .. 0.52 | tt 27C 3.3V code -4 -> -3: 0.5042<br>tt 27C 3.3V code -3 -> -2: 0.4962<br>tt 27C 3.3V code -2 -> -1: 0.4857<br>tt 27C 3.3V code -1 -> +0: 0.4784<br>tt 27C 3.3V code +0 -> +1: 0.4679<br>tt 27C 3.3V code +1 -> +2: 0.4606<br>tt 27C 3.3V code +2 -> +3: 0.4509 | 0.01091 | **PASS** |
-| Trim range down (code 100 against 000) | % | (added) | <= -1.45 | tt 27C 3.3V code -4 against 000: -1.964 | 0.5144 | **PASS** |
-| Trim range up (code 011 against 000) | % | (added) | >= 1.11 | tt 27C 3.3V code +3 against 000: 1.379 | 0.2694 | **PASS** |
-| Trim steps that do not raise VREF (codes -4..+3 in order) | count | (added) | <= 0 | tt 27C 3.3V all 8 codes: steps not rising (smallest 5.58 mV): 0<br>ss 125C 3.3V all 8 codes: steps not rising (smallest 5.58 mV): 0<br>ff -40C 3.3V all 8 codes: steps not rising (smallest 5.58 mV): 0 | 0 | **PASS** |
-| Monte Carlo 1-sigma of VREF after trim | % | (added) | <= 0.15 | mc_mm 27C 3.3V n=40 after trim: 0.1248 | 0.02522 | **PASS** |
+| Trim step (LSB) between neighbouring codes | % | (added) | 0.44 .. 0.52 | tt 27C 3.3V code -4 -> -3: 0.5042<br>tt 27C 3.3V code -3 -> -2: 0.4961<br>tt 27C 3.3V code -2 -> -1: 0.4856<br>tt 27C 3.3V code -1 -> +0: 0.4784<br>tt 27C 3.3V code +0 -> +1: 0.4679<br>tt 27C 3.3V code +1 -> +2: 0.4606<br>tt 27C 3.3V code +2 -> +3: 0.4517 | 0.01169 | **PASS** |
+| Trim range down (code 100 against 000) | % | (added) | <= -1.45 | tt 27C 3.3V code -4 against 000: -1.964 | 0.5143 | **PASS** |
+| Trim range up (code 011 against 000) | % | (added) | >= 1.11 | tt 27C 3.3V code +3 against 000: 1.38 | 0.2701 | **PASS** |
+| Trim steps that do not raise VREF (codes -4..+3 in order) | count | (added) | <= 0 | tt 27C 3.3V all 8 codes: steps not rising (smallest 5.59 mV): 0<br>ss 125C 3.3V all 8 codes: steps not rising (smallest 5.59 mV): 0<br>ff -40C 3.3V all 8 codes: steps not rising (smallest 5.58 mV): 0 | 0 | **PASS** |
+| Monte Carlo 1-sigma of VREF after trim | % | (added) | <= 0.15 | mc_mm 27C 3.3V n=40 after trim: 0.1457 | 0.004286 | **PASS** |
 | Samples within +-0.5 % of the nominal after trim | % | (added) | >= 99 | mc_mm 27C 3.3V n=40: within +-0.5 % of 1.238 V after trim: 100 | 1 | **PASS** |
 
 ### Measured at each condition (post-layout, RC-extracted)
 
 | parameter | unit | brief | active | measured (condition: value) | worst margin | status |
 |---|---|---|---|---|---|---|
-| Output voltage | V | = 1.2 | 1.17 .. 1.25 | tt 27C 2.5V: 1.234<br>tt 27C 3.3V: 1.234<br>tt 27C 5.5V: 1.234<br>ss 125C 2.5V: 1.234<br>ss 125C 3.3V: 1.234<br>ss 125C 5.5V: 1.234<br>ff -40C 2.5V: 1.234<br>ff -40C 3.3V: 1.234<br>ff -40C 5.5V: 1.234 | 0.01586 | **PASS** |
-| Nominal output voltage (centre of the yield window) | V | (added) | 1.228 .. 1.248 | tt 27C 3.3V: 1.234 | 0.005924 | **PASS** |
-| Lowest supply with VREF within 1 % of its 3.3-V value | V | <= 2.5 | <= 2.5 | tt 27C: 1.8<br>ss 125C: 1.8<br>ff -40C: 1.976 | 0.524 | **PASS** |
-| Output voltage at the top of the supply range | V | 1.17 .. 1.25 | 1.17 .. 1.25 | tt 27C 5.5V: 1.234<br>ss 125C 5.5V: 1.234<br>ff -40C 5.5V: 1.234 | 0.01586 | **PASS** |
-| Quiescent current | uA | <= 20 | <= 20 | tt 27C 5.5V: 9.293<br>ss 125C 5.5V: 9.488<br>ff -40C 5.5V: 9.472 | 10.51 | **PASS** |
-| Temperature coefficient, box method | ppm/C | <= 50 | <= 50 | tt 2.5V: 9.726<br>tt 3.3V: 9.775<br>tt 5.5V: 9.036<br>ss 2.5V: 9.278<br>ss 3.3V: 9.179<br>ss 5.5V: 8.638<br>ff 2.5V: 10.47<br>ff 3.3V: 10.12<br>ff 5.5V: 9.534 | 39.53 | **PASS** |
-| Line regulation | mV/V | <= 2 | <= 2 | tt 27C: 0.0964<br>ss 125C: 0.14<br>ff -40C: 0.07299 | 1.86 | **PASS** |
-| Power-supply rejection at 1 kHz | dB | >= 40 | >= 40 | tt 27C 2.5V: 68.83<br>tt 27C 5.5V: 64.76<br>ss 125C 2.5V: 66.1<br>ss 125C 5.5V: 60.45<br>ff -40C 2.5V: 71.46<br>ff -40C 5.5V: 68.63 | 20.45 | **PASS** |
-| Phase margin of the block's own loop (loop-gain probe at the mirror gate pg) | deg | (added) | >= 60 | tt 27C 2.5V (UGF 41.1 kHz, DC 48.0 dB): 71.19<br>tt 27C 5.5V (UGF 43.4 kHz, DC 48.1 dB): 71.07<br>ss 125C 2.5V (UGF 26.2 kHz, DC 44.9 dB): 75.21<br>ss 125C 5.5V (UGF 27.5 kHz, DC 45.0 dB): 75.09<br>ff -40C 2.5V (UGF 64.8 kHz, DC 50.9 dB): 65<br>ff -40C 5.5V (UGF 69.1 kHz, DC 51.0 dB): 64.76 | 4.756 | **PASS** |
-| Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | dB | (added) | >= 10 | tt 27C 2.5V: 17.84<br>tt 27C 5.5V: 17.43<br>ss 125C 2.5V: 19.94<br>ss 125C 5.5V: 19.63<br>ff -40C 2.5V: 14.9<br>ff -40C 5.5V: 14.4 | 4.395 | **PASS** |
-| VREF peak-to-peak at the end of every start-up transient | mV | (added) | <= 1 | tt 27C 2.5V 10us-ramp: 0.03015<br>tt 27C 5.5V 10us-ramp: 9.000e-05<br>tt 27C 2.5V 1ms-ramp: 8.000e-04<br>tt 27C 5.5V 1ms-ramp: 3.900e-04<br>ss 125C 2.5V 10us-ramp: 0.00812<br>ss 125C 5.5V 10us-ramp: 8.100e-04<br>ss 125C 2.5V 1ms-ramp: 9.000e-05<br>ss 125C 5.5V 1ms-ramp: 5.500e-04<br>ff -40C 2.5V 10us-ramp: 0.03593<br>ff -40C 5.5V 10us-ramp: 4.000e-05<br>ff -40C 2.5V 1ms-ramp: 0.00708<br>ff -40C 5.5V 1ms-ramp: 3.400e-04 | 0.9641 | **PASS** |
-| Start-up time to within 1 % of the settled VREF | us | <= 100 | <= 100 | tt 27C 2.5V: 25.21<br>tt 27C 2.5V 1ms-ramp started: 0<br>tt 27C 5.5V: 15.68<br>tt 27C 5.5V 1ms-ramp started: 0<br>ss 125C 2.5V: 30.61<br>ss 125C 2.5V 1ms-ramp started: 0<br>ss 125C 5.5V: 21.92<br>ss 125C 5.5V 1ms-ramp started: 0<br>ff -40C 2.5V: 21.89<br>ff -40C 2.5V 1ms-ramp started: 0<br>ff -40C 5.5V: 11.73<br>ff -40C 5.5V 1ms-ramp started: 0 | 69.39 | **PASS** |
-| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | mc_mm 27C 3.3V n=20: 0.577 | 0.423 | **PASS** |
+| Output voltage | V | = 1.2 | 1.17 .. 1.25 | tt 27C 2.5V: 1.234<br>tt 27C 3.3V: 1.234<br>tt 27C 5.5V: 1.234<br>ss 125C 2.5V: 1.233<br>ss 125C 3.3V: 1.233<br>ss 125C 5.5V: 1.234<br>ff -40C 2.5V: 1.234<br>ff -40C 3.3V: 1.234<br>ff -40C 5.5V: 1.234 | 0.01585 | **PASS** |
+| Nominal output voltage (centre of the yield window) | V | (added) | 1.228 .. 1.248 | tt 27C 3.3V: 1.234 | 0.005942 | **PASS** |
+| Lowest supply with VREF within 1 % of its 3.3-V value | V | <= 2.5 | <= 2.5 | tt 27C: 1.806<br>ss 125C: 1.8<br>ff -40C: 2.012 | 0.488 | **PASS** |
+| Output voltage at the top of the supply range | V | 1.17 .. 1.25 | 1.17 .. 1.25 | tt 27C 5.5V: 1.234<br>ss 125C 5.5V: 1.234<br>ff -40C 5.5V: 1.234 | 0.01585 | **PASS** |
+| Quiescent current | uA | <= 20 | <= 20 | tt 27C 5.5V: 9.305<br>ss 125C 5.5V: 9.522<br>ff -40C 5.5V: 9.49 | 10.48 | **PASS** |
+| Temperature coefficient, box method | ppm/C | <= 50 | <= 50 | tt 2.5V: 10.36<br>tt 3.3V: 10.61<br>tt 5.5V: 9.577<br>ss 2.5V: 9.818<br>ss 3.3V: 10.31<br>ss 5.5V: 9.375<br>ff 2.5V: 10.86<br>ff 3.3V: 10.96<br>ff 5.5V: 9.976 | 39.04 | **PASS** |
+| Line regulation | mV/V | <= 2 | <= 2 | tt 27C: 0.0801<br>ss 125C: 0.1524<br>ff -40C: 0.05217 | 1.848 | **PASS** |
+| Power-supply rejection at 1 kHz | dB | >= 40 | >= 40 | tt 27C 2.5V: 68.17<br>tt 27C 5.5V: 64.2<br>ss 125C 2.5V: 65.01<br>ss 125C 5.5V: 59.21<br>ff -40C 2.5V: 71.06<br>ff -40C 5.5V: 68.36 | 19.21 | **PASS** |
+| Phase margin of the block's own loop (loop-gain probe at the mirror gate pg) | deg | (added) | >= 60 | tt 27C 2.5V (UGF 35.9 kHz, DC 48.6 dB): 71.62<br>tt 27C 5.5V (UGF 37.6 kHz, DC 48.7 dB): 71.25<br>ss 125C 2.5V (UGF 22.5 kHz, DC 45.5 dB): 75.89<br>ss 125C 5.5V (UGF 23.8 kHz, DC 45.6 dB): 75.59<br>ff -40C 2.5V (UGF 57.5 kHz, DC 51.4 dB): 65.2<br>ff -40C 5.5V (UGF 60.3 kHz, DC 51.5 dB): 64.62 | 4.62 | **PASS** |
+| Gain margin of the block's own loop (loop-gain probe at the mirror gate pg) | dB | (added) | >= 10 | tt 27C 2.5V: 17.33<br>tt 27C 5.5V: 16.99<br>ss 125C 2.5V: 19.83<br>ss 125C 5.5V: 19.46<br>ff -40C 2.5V: 14.29<br>ff -40C 5.5V: 13.94 | 3.943 | **PASS** |
+| VREF peak-to-peak at the end of every start-up transient | mV | (added) | <= 1 | tt 27C 2.5V 10us-ramp: 0.00413<br>tt 27C 5.5V 10us-ramp: 0.00333<br>tt 27C 2.5V 1ms-ramp: 3.600e-04<br>tt 27C 5.5V 1ms-ramp: 5.300e-04<br>ss 125C 2.5V 10us-ramp: 5.600e-04<br>ss 125C 5.5V 10us-ramp: 0.00132<br>ss 125C 2.5V 1ms-ramp: 1.700e-04<br>ss 125C 5.5V 1ms-ramp: 4.600e-04<br>ff -40C 2.5V 10us-ramp: 0.00344<br>ff -40C 5.5V 10us-ramp: 4.000e-05<br>ff -40C 2.5V 1ms-ramp: 4.200e-04<br>ff -40C 5.5V 1ms-ramp: 6.100e-04 | 0.9959 | **PASS** |
+| Start-up time to within 1 % of the settled VREF | us | <= 100 | <= 100 | tt 27C 2.5V: 31.64<br>tt 27C 2.5V 1ms-ramp started: 0<br>tt 27C 5.5V: 17.93<br>tt 27C 5.5V 1ms-ramp started: 0<br>ss 125C 2.5V: 37.99<br>ss 125C 2.5V 1ms-ramp started: 0<br>ss 125C 5.5V: 26.35<br>ss 125C 5.5V 1ms-ramp started: 0<br>ff -40C 2.5V: 32.03<br>ff -40C 2.5V 1ms-ramp started: 0<br>ff -40C 5.5V: 15.85<br>ff -40C 5.5V 1ms-ramp started: 0 | 62.01 | **PASS** |
+| Monte Carlo 1-sigma of VREF before trim | % | <= 1 | <= 1 | mc_mm 27C 3.3V n=20: 0.421 | 0.579 | **PASS** |
 | Low-voltage yield (start-up and VREF within +-3 % of nominal) | % | >= 95 | >= 95 | mc_mm -40C 2.5V n=20: 100 | 5 | **PASS** |
-| Trim step (LSB) between neighbouring codes | % | (added) | 0.44 .. 0.52 | tt 27C 3.3V code -4 -> -3: 0.5033<br>tt 27C 3.3V code -3 -> -2: 0.496<br>tt 27C 3.3V code -2 -> -1: 0.4847<br>tt 27C 3.3V code -1 -> +0: 0.4774<br>tt 27C 3.3V code +0 -> +1: 0.4676<br>tt 27C 3.3V code +1 -> +2: 0.4579<br>tt 27C 3.3V code +2 -> +3: 0.449 | 0.00899 | **PASS** |
+| Trim step (LSB) between neighbouring codes | % | (added) | 0.44 .. 0.52 | tt 27C 3.3V code -4 -> -3: 0.5041<br>tt 27C 3.3V code -3 -> -2: 0.4968<br>tt 27C 3.3V code -2 -> -1: 0.483<br>tt 27C 3.3V code -1 -> +0: 0.4774<br>tt 27C 3.3V code +0 -> +1: 0.4684<br>tt 27C 3.3V code +1 -> +2: 0.4587<br>tt 27C 3.3V code +2 -> +3: 0.449 | 0.008987 | **PASS** |
 | Trim range down (code 100 against 000) | % | (added) | <= -1.45 | tt 27C 3.3V code -4 against 000: -1.961 | 0.5113 | **PASS** |
-| Trim range up (code 011 against 000) | % | (added) | >= 1.11 | tt 27C 3.3V code +3 against 000: 1.375 | 0.2645 | **PASS** |
-| Trim steps that do not raise VREF (codes -4..+3 in order) | count | (added) | <= 0 | tt 27C 3.3V all 8 codes: steps not rising (smallest 5.54 mV): 0<br>ss 125C 3.3V all 8 codes: steps not rising (smallest 5.54 mV): 0<br>ff -40C 3.3V all 8 codes: steps not rising (smallest 5.55 mV): 0 | 0 | **PASS** |
-| Monte Carlo 1-sigma of VREF after trim | % | (added) | <= 0.15 | mc_mm 27C 3.3V n=40 after trim: 0.1323 | 0.01766 | **PASS** |
+| Trim range up (code 011 against 000) | % | (added) | >= 1.11 | tt 27C 3.3V code +3 against 000: 1.376 | 0.2661 | **PASS** |
+| Trim steps that do not raise VREF (codes -4..+3 in order) | count | (added) | <= 0 | tt 27C 3.3V all 8 codes: steps not rising (smallest 5.54 mV): 0<br>ss 125C 3.3V all 8 codes: steps not rising (smallest 5.54 mV): 0<br>ff -40C 3.3V all 8 codes: steps not rising (smallest 5.54 mV): 0 | 0 | **PASS** |
+| Monte Carlo 1-sigma of VREF after trim | % | (added) | <= 0.15 | mc_mm 27C 3.3V n=40 after trim: 0.1341 | 0.01585 | **PASS** |
 | Samples within +-0.5 % of the nominal after trim | % | (added) | >= 99 | mc_mm 27C 3.3V n=40: within +-0.5 % of 1.238 V after trim: 100 | 1 | **PASS** |
 
 ### Reported figures (no limit)
 
 | figure | condition: value |
 |---|---|
-| dose_leak_regulates | tt 27C 3.3V 1e-08 A/um (VREF 0.776 V): 0<br>ss 125C 3.3V 1e-08 A/um (VREF 0.691 V): 0<br>ff -40C 3.3V 1e-08 A/um (VREF 0.829 V): 0 |
-| dose_pnp_x3_pct | tt 27C 3.3V pnpx 0.131: 5.026<br>ss 125C 3.3V pnpx 0.064: 2.684<br>ff -40C 3.3V pnpx 0.239: 6.693 |
-| iq_max_ua | tt 5.5V -40..125C: 9.575<br>ss 5.5V -40..125C: 9.55<br>ff 5.5V -40..125C: 9.605 |
-| line_slope_mv_per_v | tt 27C: 0.1326<br>ss 125C: 0.2199<br>ff -40C: 0.102 |
-| trim_tc_ppm | mc_mm seed 1 code +1 3.3V -40..125C: 1.956<br>mc_mm seed 2 code -1 3.3V -40..125C: 5.543<br>mc_mm seed 3 code -1 3.3V -40..125C: 1.325<br>mc_mm seed 4 code -1 3.3V -40..125C: 10.28<br>mc_mm seed 5 code +1 3.3V -40..125C: 1.325<br>mc_mm seed 6 code +1 3.3V -40..125C: 6.752<br>mc_mm seed 7 code -3 3.3V -40..125C: 34.76<br>mc_mm seed 11 code -1 3.3V -40..125C: 4.793<br>mc_mm seed 12 code -1 3.3V -40..125C: 13.75<br>mc_mm seed 13 code +1 3.3V -40..125C: 2.84<br>mc_mm seed 14 code +1 3.3V -40..125C: 15.6<br>mc_mm seed 15 code +1 3.3V -40..125C: 2.252<br>mc_mm seed 16 code -2 3.3V -40..125C: 7.878<br>mc_mm seed 18 code -2 3.3V -40..125C: 3.037<br>mc_mm seed 19 code -2 3.3V -40..125C: 9.078<br>mc_mm seed 20 code -1 3.3V -40..125C: 4.755<br>mc_mm seed 21 code -1 3.3V -40..125C: 0.7841<br>mc_mm seed 22 code +1 3.3V -40..125C: 14.91<br>mc_mm seed 23 code +1 3.3V -40..125C: 6.318<br>mc_mm seed 24 code -2 3.3V -40..125C: 14.08<br>mc_mm seed 25 code +1 3.3V -40..125C: 6.963<br>mc_mm seed 26 code -1 3.3V -40..125C: 3.325<br>mc_mm seed 27 code -1 3.3V -40..125C: 15.59<br>mc_mm seed 28 code +1 3.3V -40..125C: 15.97<br>mc_mm seed 29 code -1 3.3V -40..125C: 1.716<br>mc_mm seed 31 code -1 3.3V -40..125C: 8.538<br>mc_mm seed 32 code -1 3.3V -40..125C: 7.59<br>mc_mm seed 33 code -1 3.3V -40..125C: 1.374<br>mc_mm seed 35 code -2 3.3V -40..125C: 15.86<br>mc_mm seed 36 code -1 3.3V -40..125C: 12.26<br>mc_mm seed 39 code +1 3.3V -40..125C: 15.02<br>mc_mm seed 40 code -2 3.3V -40..125C: 10.04 |
+| dose_leak_regulates | tt 27C 3.3V 1e-08 A/um (VREF 0.685 V): 0<br>ss 125C 3.3V 1e-08 A/um (VREF 0.580 V): 0<br>ff -40C 3.3V 1e-08 A/um (VREF 0.757 V): 0 |
+| dose_pnp_x3_pct | tt 27C 3.3V pnpx 0.131: 5.023<br>ss 125C 3.3V pnpx 0.064: 2.689<br>ff -40C 3.3V pnpx 0.239: 6.691 |
+| iq_max_ua | tt 5.5V -40..125C: 9.638<br>ss 5.5V -40..125C: 9.582<br>ff 5.5V -40..125C: 9.697 |
+| line_slope_mv_per_v | tt 27C: 0.1836<br>ss 125C: 0.4118<br>ff -40C: 0.1075 |
+| trim_tc_ppm | mc_mm seed 1 code -1 3.3V -40..125C: 4.02<br>mc_mm seed 5 code -1 3.3V -40..125C: 9.659<br>mc_mm seed 6 code -1 3.3V -40..125C: 0.5387<br>mc_mm seed 7 code -2 3.3V -40..125C: 4.857<br>mc_mm seed 8 code +1 3.3V -40..125C: 16.42<br>mc_mm seed 11 code -1 3.3V -40..125C: 21.77<br>mc_mm seed 12 code +1 3.3V -40..125C: 3.664<br>mc_mm seed 13 code -1 3.3V -40..125C: 6.811<br>mc_mm seed 14 code +1 3.3V -40..125C: 15.45<br>mc_mm seed 15 code -2 3.3V -40..125C: 6.669<br>mc_mm seed 20 code -1 3.3V -40..125C: 1.859<br>mc_mm seed 21 code -1 3.3V -40..125C: 9.318<br>mc_mm seed 22 code +2 3.3V -40..125C: 23.71<br>mc_mm seed 24 code +1 3.3V -40..125C: 3.717<br>mc_mm seed 25 code -1 3.3V -40..125C: 2.055<br>mc_mm seed 26 code -1 3.3V -40..125C: 2.444<br>mc_mm seed 27 code -2 3.3V -40..125C: 22.17<br>mc_mm seed 33 code -1 3.3V -40..125C: 10.35<br>mc_mm seed 34 code +1 3.3V -40..125C: 1.712<br>mc_mm seed 35 code -1 3.3V -40..125C: 14.03<br>mc_mm seed 36 code +1 3.3V -40..125C: 14.03<br>mc_mm seed 37 code +1 3.3V -40..125C: 12.21<br>mc_mm seed 38 code +1 3.3V -40..125C: 7<br>mc_mm seed 39 code +1 3.3V -40..125C: 9.886 |
 
 ## Monte Carlo and yield
 
-- VREF, mc_mm (process and mismatch), 27 C, 3.3 V, fixed seeds: n = 40, mean 1.2398 V, sigma 0.006729 V (0.543 %), min 1.2294, max 1.2545.
-- Start-up yield run, 2.5 V, -40 C, 10-us ramp: VREF n = 40, mean 1.2398 V, sigma 0.00625 V (0.504 %), min 1.2293, max 1.252; yield 100 %.
+- VREF, mc_mm (process and mismatch), 27 C, 3.3 V, fixed seeds: n = 40, mean 1.2387 V, sigma 0.005236 V (0.423 %), min 1.2282, max 1.2506.
+- Start-up yield run, 2.5 V, -40 C, 10-us ramp: VREF n = 40, mean 1.2388 V, sigma 0.004636 V (0.374 %), min 1.2301, max 1.2488; yield 100 %.
 - Yield against supply (500 samples, -40 C, `make yield`): 2.0V 100.0 %, 2.1V 100.0 %, 2.2V 100.0 %, 2.3V 100.0 %, 2.4V 100.0 %, 2.5V 100.0 %, 2.6V 100.0 %, 2.7V 100.0 %, 2.8V 100.0 %, 2.9V 100.0 %, 3.0V 100.0 %, 3.1V 100.0 %, 3.2V 100.0 %, 3.3V 100.0 %.
 
 ## Trim (TRIM[2:0])
@@ -116,16 +116,16 @@ TRIM[2:0] is a CMOS input referred to VDD, read as two's complement; all low (00
 
 | code | TRIM[2:0] | VREF tt 27 C (mV) | VREF ss 125 C (mV) | VREF ff -40 C (mV) |
 |---|---|---|---|---|
-| -4 | 100 | 1213.19 | 1214.00 | 1212.42 |
-| -3 | 101 | 1219.43 | 1220.23 | 1218.66 |
-| -2 | 110 | 1225.57 | 1226.36 | 1224.78 |
-| -1 | 111 | 1231.58 | 1232.36 | 1230.79 |
-| +0 | 000 | 1237.50 | 1238.28 | 1236.69 |
-| +1 | 001 | 1243.29 | 1244.08 | 1242.48 |
-| +2 | 010 | 1248.99 | 1249.78 | 1248.17 |
-| +3 | 011 | 1254.57 | 1255.36 | 1253.75 |
+| -4 | 100 | 1213.26 | 1213.88 | 1212.53 |
+| -3 | 101 | 1219.50 | 1220.11 | 1218.76 |
+| -2 | 110 | 1225.64 | 1226.24 | 1224.89 |
+| -1 | 111 | 1231.65 | 1232.24 | 1230.90 |
+| +0 | 000 | 1237.57 | 1238.16 | 1236.81 |
+| +1 | 001 | 1243.36 | 1243.96 | 1242.59 |
+| +2 | 010 | 1249.06 | 1249.65 | 1248.29 |
+| +3 | 011 | 1254.65 | 1255.24 | 1253.87 |
 
-Monte Carlo (mc_mm, 40 fixed seeds, 27 C, 3.3 V): sigma 0.543 % before trim, 0.125 % after; codes used -3, -2, -1, +0, +1.
+Monte Carlo (mc_mm, 40 fixed seeds, 27 C, 3.3 V): sigma 0.423 % before trim, 0.146 % after; codes used -2, -1, +0, +1, +2.
 
 ![post-trim histogram](img/bandgap_trim_hist.png)
 
@@ -154,7 +154,7 @@ Monte Carlo (mc_mm, 40 fixed seeds, 27 C, 3.3 V): sigma 0.543 % before trim, 0.1
 
 ## Layout
 
-Size 431.4 x 355.0 um (0.1532 mm2); full-deck DRC errors 0; LVS match; guard-ring and dummy check clean. Details: [layout-report.md](layout-report.md).
+Size 455.8 x 354.6 um (0.1616 mm2); full-deck DRC errors 0; LVS match; guard-ring and dummy check clean. Details: [layout-report.md](layout-report.md).
 
 ![bandgap layout](img/bandgap_layout.png)
 
@@ -213,7 +213,7 @@ Model and full tables: [dose-report.md](dose-report.md). A sensitivity predictio
 | PTAT generator | self-cascode MOS pair at minimum L (1656, Table 4.9), which the thesis's own silicon blames for the +12 % dose shift (3403, 3411, 3415) and whose bias gives only -27 dB PSR (1820) | dVBE of a 1:8 pnp_05v5 pair across R1, forced by an error amplifier; mirrors referenced to VDD through a diode (M0) | dVBE = 54.04 mV at 27 C against kT/q ln8 = 53.43 mV (+1.15 %); no MOS threshold difference in the PTAT term, so the thesis's dominant dose mechanism (parasitic edge devices of a minimum-L self-cascode) is removed from it |
 | resistors | R_PTAT about 100 kOhm for 357 nA (1660) | res_high_po_0p69 units: R1 = 4 x L 28 um (54.9 kOhm), Rx = 68 x L 28 um (932 kOhm), R2 = 67 x L 27.44 um (901.1 kOhm), Rc = 124 x L 28 um plus 4 trim units of L 51.5 um at code 000 (1800 kOhm), 5304 um^2 of resistor | ratios of like units cancel the tempco, but the branch current does not: 1.22 / 1.32 / 1.45 uA at -40/27/125 C (R(T)/R(27) = 0.972 / 1.060, measured on the kit model) |
 | resistor tempco | (not an issue in the thesis) | v1 used res_xhigh_po, whose tc1/tc2 the combined library ignores under ngspice (kit notes): its TC depended on which of two models one believed (42 ppm/C at the compromise). Since v2 (issue 11) res_high_po, a plain R model whose tempco ngspice applies: one model | the VBE3 slope shifts by Vt*d ln(1/R)/dT: the first-order core (VBE3 + K dVBE) is best at K = 10.235, hand box TC 21.4 ppm/C (19.0 ppm/C if the current were truly PTAT): VBE's curvature, which v3 corrects (below) |
-| curvature (v3, issue 11) | (none in the thesis's bandgaps) | Rx from Q2's emitter to VSS: Q2 carries I - VBE2/Rx, so I R1 = Vt ln 8 - Vt ln(1 - VBE2/(Rx I)), a term convex in T; the output divider Rc brings the zero-TC point back near 1.24 V: VREF = (VBE3 + I R2)/(1 + R2/Rc) | hand core model (kit VBE(T, I) and R(T), an amplifier whose only error is the block's own systematic offset, 99.8 uV measured): 21.1 ppm/C without the correction (VREF 1.235 V), 4.1 ppm/C with Rx alone but only with R2 re-centred far from 1.24 V, 3.6 ppm/C with Rx and Rc at R2/R1 = 16.297; the schematic's 16.428: 8.6 ppm/C at VREF 1.2378 V (the block's start-up settles at 1.2374 V) |
+| curvature (v3, issue 11) | (none in the thesis's bandgaps) | Rx from Q2's emitter to VSS: Q2 carries I - VBE2/Rx, so I R1 = Vt ln 8 - Vt ln(1 - VBE2/(Rx I)), a term convex in T; the output divider Rc brings the zero-TC point back near 1.24 V: VREF = (VBE3 + I R2)/(1 + R2/Rc) | hand core model (kit VBE(T, I) and R(T), an amplifier whose only error is the block's own systematic offset, 96.5 uV measured): 21.1 ppm/C without the correction (VREF 1.235 V), 4.1 ppm/C with Rx alone but only with R2 re-centred far from 1.24 V, 3.6 ppm/C with Rx and Rc at R2/R1 = 16.296; the schematic's 16.428: 8.6 ppm/C at VREF 1.2378 V (the block's start-up settles at 1.2376 V) |
 | temperature range | -40 to 125 C (1727) | -40 to 125 C | same; box-method TC over 165 K |
 | regulator | VREF_9: zero-VTH NMOS pass device, 1 mA (1711) | PMOS pass (pfet_g5v0d10v5) capless LDO, 1.8 V, 0-5 mA, 100 pF cap_mim_m3_1 on chip | see the LDO section (docs/ldo-results.md) |
 | start-up | (self-biased current source, 1656-1660) | weak pull-up chain, release by the amplifier's load current, source follower into the amplifier output | chain current 0.18 to 2.39 uA over corners and 2.5-5.5 V; never injects when running (S held low by MS3) |

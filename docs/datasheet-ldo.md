@@ -23,85 +23,85 @@ Brief = the figure the brief asked for; active = the limit held (spec/ldo.csv, w
 
 | parameter | unit | brief | active | pre-layout worst | margin | status | post-layout worst | status |
 |---|---|---|---|---|---|---|---|---|
-| Output voltage | V | = 1.8 | 1.764 .. 1.836 | 1.822 | 0.01362 | PASS | 1.823 | PASS |
+| Output voltage | V | = 1.8 | 1.764 .. 1.836 | 1.822 | 0.0137 | PASS | 1.823 | PASS |
 | Load current range (maximum tested with VOUT in window) | mA | >= 5 | >= 5 | 5 | 0 | PASS | 5 | PASS |
 | On-chip output capacitance (cap_mim_m3_1) | pF | >= 100 | >= 100 | 101.8 | 1.811 | PASS | 101.8 | PASS |
-| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | 192 | 108 | PASS | 189.4 | PASS |
-| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | 49.05 | 0.9539 | PASS | 48.98 | PASS |
-| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | 49.05 | 4.046 | PASS | 53.14 | PASS |
-| Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | 133.5 | 16.55 | PASS | 141.6 | PASS |
-| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | 1.668 | 0.01766 | PASS | 1.66 | PASS |
-| Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | 98.76 | 51.24 | PASS | 105.2 | PASS |
+| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | 192.1 | 107.9 | PASS | 189.6 | PASS |
+| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | 49.04 | 0.9583 | PASS | 48.98 | PASS |
+| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | 49.05 | 4.047 | PASS | 53.14 | PASS |
+| Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | 133.5 | 16.53 | PASS | 141.6 | PASS |
+| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | 1.668 | 0.01751 | PASS | 1.66 | PASS |
+| Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | 98.77 | 51.23 | PASS | 105.3 | PASS |
 | Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | 3.208 | 1.792 | PASS | 3.383 | PASS |
-| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | 2.594 | 0.406 | PASS | 2.586 | PASS |
-| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | 30.27 | 0.2672 | PASS | 30.25 | PASS |
-| Peak VOUT during start-up | V | (added) | <= 1.95 | 1.822 | 0.1281 | PASS | 1.822 | PASS |
-| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | 44.12 | 55.88 | PASS | 45.71 | PASS |
-| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | 0.1133 | 0.2197 | PASS | 0.1131 | PASS |
+| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | 2.606 | 0.394 | PASS | 2.604 | PASS |
+| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | 30.15 | 0.1514 | PASS | 30.14 | PASS |
+| Peak VOUT during start-up | V | (added) | <= 1.95 | 1.924 | 0.02569 | PASS | 1.871 | PASS |
+| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | 40.01 | 59.99 | PASS | 41.39 | PASS |
+| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | 0.1118 | 0.2212 | PASS | 0.1233 | PASS |
 
 ### Measured at each condition (pre-layout)
 
 | parameter | unit | brief | active | measured (condition: value) | worst margin | status |
 |---|---|---|---|---|---|---|
-| Output voltage | V | = 1.8 | 1.764 .. 1.836 | tt 27C 0mA 2.5V: 1.799<br>tt 27C 1mA 2.5V: 1.8<br>tt 27C 5mA 2.5V: 1.8<br>tt 27C 0mA 3.3V: 1.8<br>tt 27C 1mA 3.3V: 1.8<br>tt 27C 5mA 3.3V: 1.8<br>tt 27C 0mA 5.5V: 1.812<br>tt 27C 1mA 5.5V: 1.808<br>tt 27C 5mA 5.5V: 1.806<br>tt 27C 0mA 2.5V ramp: 1.8<br>tt 27C 0mA 5.5V ramp: 1.813<br>tt 27C 5mA 2.5V ramp: 1.8<br>tt 27C 5mA 5.5V ramp: 1.806<br>ss 125C 0mA 2.5V: 1.801<br>ss 125C 1mA 2.5V: 1.801<br>ss 125C 5mA 2.5V: 1.801<br>ss 125C 0mA 3.3V: 1.801<br>ss 125C 1mA 3.3V: 1.801<br>ss 125C 5mA 3.3V: 1.801<br>ss 125C 0mA 5.5V: 1.822<br>ss 125C 1mA 5.5V: 1.813<br>ss 125C 5mA 5.5V: 1.809<br>ss 125C 0mA 2.5V ramp: 1.801<br>ss 125C 0mA 5.5V ramp: 1.822<br>ss 125C 5mA 2.5V ramp: 1.801<br>ss 125C 5mA 5.5V ramp: 1.809<br>ff -40C 0mA 2.5V: 1.797<br>ff -40C 1mA 2.5V: 1.798<br>ff -40C 5mA 2.5V: 1.798<br>ff -40C 0mA 3.3V: 1.798<br>ff -40C 1mA 3.3V: 1.799<br>ff -40C 5mA 3.3V: 1.799<br>ff -40C 0mA 5.5V: 1.807<br>ff -40C 1mA 5.5V: 1.804<br>ff -40C 5mA 5.5V: 1.803<br>ff -40C 0mA 2.5V ramp: 1.799<br>ff -40C 0mA 5.5V ramp: 1.807<br>ff -40C 5mA 2.5V ramp: 1.798<br>ff -40C 5mA 5.5V ramp: 1.803 | 0.01362 | **PASS** |
+| Output voltage | V | = 1.8 | 1.764 .. 1.836 | tt 27C 0mA 2.5V: 1.799<br>tt 27C 1mA 2.5V: 1.8<br>tt 27C 5mA 2.5V: 1.8<br>tt 27C 0mA 3.3V: 1.8<br>tt 27C 1mA 3.3V: 1.8<br>tt 27C 5mA 3.3V: 1.8<br>tt 27C 0mA 5.5V: 1.813<br>tt 27C 1mA 5.5V: 1.808<br>tt 27C 5mA 5.5V: 1.806<br>tt 27C 0mA 2.5V ramp: 1.8<br>tt 27C 0mA 5.5V ramp: 1.813<br>tt 27C 5mA 2.5V ramp: 1.8<br>tt 27C 5mA 5.5V ramp: 1.806<br>ss 125C 0mA 2.5V: 1.801<br>ss 125C 1mA 2.5V: 1.801<br>ss 125C 5mA 2.5V: 1.801<br>ss 125C 0mA 3.3V: 1.801<br>ss 125C 1mA 3.3V: 1.801<br>ss 125C 5mA 3.3V: 1.801<br>ss 125C 0mA 5.5V: 1.822<br>ss 125C 1mA 5.5V: 1.813<br>ss 125C 5mA 5.5V: 1.809<br>ss 125C 0mA 2.5V ramp: 1.801<br>ss 125C 0mA 5.5V ramp: 1.822<br>ss 125C 5mA 2.5V ramp: 1.801<br>ss 125C 5mA 5.5V ramp: 1.809<br>ff -40C 0mA 2.5V: 1.798<br>ff -40C 1mA 2.5V: 1.799<br>ff -40C 5mA 2.5V: 1.799<br>ff -40C 0mA 3.3V: 1.799<br>ff -40C 1mA 3.3V: 1.799<br>ff -40C 5mA 3.3V: 1.799<br>ff -40C 0mA 5.5V: 1.807<br>ff -40C 1mA 5.5V: 1.805<br>ff -40C 5mA 5.5V: 1.803<br>ff -40C 0mA 2.5V ramp: 1.799<br>ff -40C 0mA 5.5V ramp: 1.807<br>ff -40C 5mA 2.5V ramp: 1.799<br>ff -40C 5mA 5.5V ramp: 1.803 | 0.0137 | **PASS** |
 | Load current range (maximum tested with VOUT in window) | mA | >= 5 | >= 5 | tt 27C: 5<br>ss 125C: 5<br>ff -40C: 5 | 0 | **PASS** |
 | On-chip output capacitance (cap_mim_m3_1) | pF | >= 100 | >= 100 | netlist: 101.8 | 1.811 | **PASS** |
-| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | tt 27C 5mA: 150<br>ss 125C 5mA: 192<br>ff -40C 5mA: 115.2 | 108 | **PASS** |
-| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | tt 27C 5.5V 0mA: 42.51<br>ss 125C 5.5V 0mA: 49.05<br>ff -40C 5.5V 0mA: 38.13 | 0.9539 | **PASS** |
-| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | tt 27C 2.5V 0mA drain: 51.83<br>tt 27C 2.5V 0mA fb: 74.31<br>tt 27C 2.5V 5mA drain: 55.39<br>tt 27C 2.5V 5mA fb: 83.01<br>tt 27C 3.3V 0mA drain: 51.49<br>tt 27C 3.3V 0mA fb: 74.13<br>tt 27C 3.3V 5mA drain: 55.24<br>tt 27C 3.3V 5mA fb: 82.97<br>tt 27C 5.5V 0mA drain: 51.82<br>tt 27C 5.5V 0mA fb: 73.7<br>tt 27C 5.5V 5mA drain: 55.97<br>tt 27C 5.5V 5mA fb: 82.43<br>ss 125C 2.5V 0mA drain: 53.29<br>ss 125C 2.5V 0mA fb: 72.58<br>ss 125C 2.5V 5mA drain: 55.17<br>ss 125C 2.5V 5mA fb: 82.96<br>ss 125C 3.3V 0mA drain: 52.97<br>ss 125C 3.3V 0mA fb: 72.37<br>ss 125C 3.3V 5mA drain: 54.78<br>ss 125C 3.3V 5mA fb: 82.95<br>ss 125C 5.5V 0mA drain: 55.29<br>ss 125C 5.5V 0mA fb: 73.07<br>ss 125C 5.5V 5mA drain: 55.49<br>ss 125C 5.5V 5mA fb: 82.6<br>ff -40C 2.5V 0mA drain: 50.21<br>ff -40C 2.5V 0mA fb: 74.79<br>ff -40C 2.5V 5mA drain: 56.25<br>ff -40C 2.5V 5mA fb: 82.78<br>ff -40C 3.3V 0mA drain: 49.84<br>ff -40C 3.3V 0mA fb: 74.6<br>ff -40C 3.3V 5mA drain: 56.33<br>ff -40C 3.3V 5mA fb: 82.71<br>ff -40C 5.5V 0mA drain: 49.05<br>ff -40C 5.5V 0mA fb: 73.45<br>ff -40C 5.5V 5mA drain: 57.1<br>ff -40C 5.5V 5mA fb: 81.95 | 4.046 | **PASS** |
-| Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | tt 27C 2.5V: 105.8<br>tt 27C 3.3V: 104.1<br>tt 27C 5.5V: 101.9<br>ss 125C 2.5V: 133.5<br>ss 125C 3.3V: 131.8<br>ss 125C 5.5V: 129.3<br>ff -40C 2.5V: 87.62<br>ff -40C 3.3V: 86.08<br>ff -40C 5.5V: 84.32 | 16.55 | **PASS** |
-| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | tt 27C 2.5V min: 1.694<br>tt 27C 2.5V max: 1.883<br>tt 27C 3.3V min: 1.696<br>tt 27C 3.3V max: 1.878<br>tt 27C 5.5V min: 1.711<br>tt 27C 5.5V max: 1.879<br>ss 125C 2.5V min: 1.668<br>ss 125C 2.5V max: 1.9<br>ss 125C 3.3V min: 1.67<br>ss 125C 3.3V max: 1.895<br>ss 125C 5.5V min: 1.693<br>ss 125C 5.5V max: 1.897<br>ff -40C 2.5V min: 1.711<br>ff -40C 2.5V max: 1.869<br>ff -40C 3.3V min: 1.713<br>ff -40C 3.3V max: 1.866<br>ff -40C 5.5V min: 1.723<br>ff -40C 5.5V max: 1.866 | 0.01766 | **PASS** |
-| Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | tt 27C 2.5V 5->0mA: 82.81<br>tt 27C 3.3V 5->0mA: 78.12<br>tt 27C 5.5V 5->0mA: 73.69<br>ss 125C 2.5V 5->0mA: 98.76<br>ss 125C 3.3V 5->0mA: 93.27<br>ss 125C 5.5V 5->0mA: 88.59<br>ff -40C 2.5V 5->0mA: 70.87<br>ff -40C 3.3V 5->0mA: 66.95<br>ff -40C 5.5V 5->0mA: 63.07 | 51.24 | **PASS** |
-| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | tt 27C 2.5V 0->5mA: 0.562<br>tt 27C 2.5V 5->0mA: 2.708<br>tt 27C 3.3V 0->5mA: 0.5231<br>tt 27C 3.3V 5->0mA: 2.558<br>tt 27C 5.5V 0->5mA: 0.3665<br>tt 27C 5.5V 5->0mA: 1.758<br>ss 125C 2.5V 0->5mA: 0.7471<br>ss 125C 2.5V 5->0mA: 3.208<br>ss 125C 3.3V 0->5mA: 0.7024<br>ss 125C 3.3V 5->0mA: 3.033<br>ss 125C 5.5V 0->5mA: 0.483<br>ss 125C 5.5V 5->0mA: 2.033<br>ff -40C 2.5V 0->5mA: 0.418<br>ff -40C 2.5V 5->0mA: 2.308<br>ff -40C 3.3V 0->5mA: 0.386<br>ff -40C 3.3V 5->0mA: 2.183<br>ff -40C 5.5V 0->5mA: 0.276<br>ff -40C 5.5V 5->0mA: 1.683 | 1.792 | **PASS** |
-| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | tt 27C 2.5V: -0.136<br>tt 27C 3.3V: -0.018<br>tt 27C 5.5V: 1.36<br>ss 125C 2.5V: -0.024<br>ss 125C 3.3V: 0.038<br>ss 125C 5.5V: 2.594<br>ff -40C 2.5V: -0.22<br>ff -40C 3.3V: -0.112<br>ff -40C 5.5V: 0.738 | 0.406 | **PASS** |
-| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | tt 27C 2.5V 0mA: 52.3<br>tt 27C 2.5V 5mA: 52.05<br>tt 27C 3.3V 0mA: 52.81<br>tt 27C 3.3V 5mA: 52.79<br>tt 27C 5.5V 0mA: 34.45<br>tt 27C 5.5V 5mA: 39.38<br>ss 125C 2.5V 0mA: 51.15<br>ss 125C 2.5V 5mA: 50.76<br>ss 125C 3.3V 0mA: 51.65<br>ss 125C 3.3V 5mA: 51.65<br>ss 125C 5.5V 0mA: 30.27<br>ss 125C 5.5V 5mA: 36.47<br>ff -40C 2.5V 0mA: 53.36<br>ff -40C 2.5V 5mA: 53.19<br>ff -40C 3.3V 0mA: 53.93<br>ff -40C 3.3V 5mA: 53.91<br>ff -40C 5.5V 0mA: 38.11<br>ff -40C 5.5V 5mA: 42.1 | 0.2672 | **PASS** |
-| Peak VOUT during start-up | V | (added) | <= 1.95 | tt 27C 2.5V 5mA: 1.799<br>tt 27C 3.3V 0mA: 1.8<br>tt 27C 5.5V 0mA: 1.812<br>ss 125C 2.5V 5mA: 1.801<br>ss 125C 3.3V 0mA: 1.802<br>ss 125C 5.5V 0mA: 1.822<br>ff -40C 2.5V 5mA: 1.798<br>ff -40C 3.3V 0mA: 1.799<br>ff -40C 5.5V 0mA: 1.807 | 0.1281 | **PASS** |
-| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | tt 27C 2.5V 5mA: 42.28<br>tt 27C 3.3V 0mA: 35.38<br>tt 27C 5.5V 0mA: 26.95<br>ss 125C 2.5V 5mA: 38.72<br>ss 125C 3.3V 0mA: 29.94<br>ss 125C 5.5V 0mA: 21.47<br>ff -40C 2.5V 5mA: 44.12<br>ff -40C 3.3V 0mA: 40.82<br>ff -40C 5.5V 0mA: 34.89 | 55.88 | **PASS** |
-| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | mc_mm 27C 3.3V 0mA n=40: 0.1133 | 0.2197 | **PASS** |
+| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | tt 27C 5mA: 149.9<br>ss 125C 5mA: 192.1<br>ff -40C 5mA: 114.5 | 107.9 | **PASS** |
+| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | tt 27C 5.5V 0mA: 42.52<br>ss 125C 5.5V 0mA: 49.04<br>ff -40C 5.5V 0mA: 38.14 | 0.9583 | **PASS** |
+| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | tt 27C 2.5V 0mA drain: 51.83<br>tt 27C 2.5V 0mA fb: 74.3<br>tt 27C 2.5V 5mA drain: 55.39<br>tt 27C 2.5V 5mA fb: 83.01<br>tt 27C 3.3V 0mA drain: 51.49<br>tt 27C 3.3V 0mA fb: 74.13<br>tt 27C 3.3V 5mA drain: 55.24<br>tt 27C 3.3V 5mA fb: 82.97<br>tt 27C 5.5V 0mA drain: 51.82<br>tt 27C 5.5V 0mA fb: 73.7<br>tt 27C 5.5V 5mA drain: 55.97<br>tt 27C 5.5V 5mA fb: 82.43<br>ss 125C 2.5V 0mA drain: 53.29<br>ss 125C 2.5V 0mA fb: 72.58<br>ss 125C 2.5V 5mA drain: 55.17<br>ss 125C 2.5V 5mA fb: 82.96<br>ss 125C 3.3V 0mA drain: 52.97<br>ss 125C 3.3V 0mA fb: 72.37<br>ss 125C 3.3V 5mA drain: 54.78<br>ss 125C 3.3V 5mA fb: 82.95<br>ss 125C 5.5V 0mA drain: 55.29<br>ss 125C 5.5V 0mA fb: 73.07<br>ss 125C 5.5V 5mA drain: 55.49<br>ss 125C 5.5V 5mA fb: 82.6<br>ff -40C 2.5V 0mA drain: 50.21<br>ff -40C 2.5V 0mA fb: 74.79<br>ff -40C 2.5V 5mA drain: 56.25<br>ff -40C 2.5V 5mA fb: 82.78<br>ff -40C 3.3V 0mA drain: 49.84<br>ff -40C 3.3V 0mA fb: 74.59<br>ff -40C 3.3V 5mA drain: 56.33<br>ff -40C 3.3V 5mA fb: 82.71<br>ff -40C 5.5V 0mA drain: 49.05<br>ff -40C 5.5V 0mA fb: 73.45<br>ff -40C 5.5V 5mA drain: 57.1<br>ff -40C 5.5V 5mA fb: 81.95 | 4.047 | **PASS** |
+| Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | tt 27C 2.5V: 105.8<br>tt 27C 3.3V: 104.1<br>tt 27C 5.5V: 101.9<br>ss 125C 2.5V: 133.5<br>ss 125C 3.3V: 131.8<br>ss 125C 5.5V: 129.3<br>ff -40C 2.5V: 87.6<br>ff -40C 3.3V: 86.06<br>ff -40C 5.5V: 84.31 | 16.53 | **PASS** |
+| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | tt 27C 2.5V min: 1.694<br>tt 27C 2.5V max: 1.883<br>tt 27C 3.3V min: 1.696<br>tt 27C 3.3V max: 1.878<br>tt 27C 5.5V min: 1.711<br>tt 27C 5.5V max: 1.879<br>ss 125C 2.5V min: 1.668<br>ss 125C 2.5V max: 1.899<br>ss 125C 3.3V min: 1.67<br>ss 125C 3.3V max: 1.895<br>ss 125C 5.5V min: 1.693<br>ss 125C 5.5V max: 1.897<br>ff -40C 2.5V min: 1.711<br>ff -40C 2.5V max: 1.87<br>ff -40C 3.3V min: 1.713<br>ff -40C 3.3V max: 1.866<br>ff -40C 5.5V min: 1.723<br>ff -40C 5.5V max: 1.866 | 0.01751 | **PASS** |
+| Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | tt 27C 2.5V 5->0mA: 82.8<br>tt 27C 3.3V 5->0mA: 78.11<br>tt 27C 5.5V 5->0mA: 73.69<br>ss 125C 2.5V 5->0mA: 98.77<br>ss 125C 3.3V 5->0mA: 93.28<br>ss 125C 5.5V 5->0mA: 88.6<br>ff -40C 2.5V 5->0mA: 70.86<br>ff -40C 3.3V 5->0mA: 66.94<br>ff -40C 5.5V 5->0mA: 63.06 | 51.23 | **PASS** |
+| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | tt 27C 2.5V 0->5mA: 0.5629<br>tt 27C 2.5V 5->0mA: 2.708<br>tt 27C 3.3V 0->5mA: 0.524<br>tt 27C 3.3V 5->0mA: 2.558<br>tt 27C 5.5V 0->5mA: 0.3673<br>tt 27C 5.5V 5->0mA: 1.758<br>ss 125C 2.5V 0->5mA: 0.7481<br>ss 125C 2.5V 5->0mA: 3.208<br>ss 125C 3.3V 0->5mA: 0.7029<br>ss 125C 3.3V 5->0mA: 3.033<br>ss 125C 5.5V 0->5mA: 0.484<br>ss 125C 5.5V 5->0mA: 2.033<br>ff -40C 2.5V 0->5mA: 0.4189<br>ff -40C 2.5V 5->0mA: 2.308<br>ff -40C 3.3V 0->5mA: 0.3865<br>ff -40C 3.3V 5->0mA: 2.183<br>ff -40C 5.5V 0->5mA: 0.276<br>ff -40C 5.5V 5->0mA: 1.683 | 1.792 | **PASS** |
+| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | tt 27C 2.5V: -0.076<br>tt 27C 3.3V: 0.012<br>tt 27C 5.5V: 1.366<br>ss 125C 2.5V: 0.036<br>ss 125C 3.3V: 0.06<br>ss 125C 5.5V: 2.606<br>ff -40C 2.5V: -0.096<br>ff -40C 3.3V: -0.012<br>ff -40C 5.5V: 0.776 | 0.394 | **PASS** |
+| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | tt 27C 2.5V 0mA: 52.23<br>tt 27C 2.5V 5mA: 52<br>tt 27C 3.3V 0mA: 52.88<br>tt 27C 3.3V 5mA: 52.86<br>tt 27C 5.5V 0mA: 34.39<br>tt 27C 5.5V 5mA: 39.28<br>ss 125C 2.5V 0mA: 50.96<br>ss 125C 2.5V 5mA: 50.58<br>ss 125C 3.3V 0mA: 51.69<br>ss 125C 3.3V 5mA: 51.69<br>ss 125C 5.5V 0mA: 30.15<br>ss 125C 5.5V 5mA: 36.23<br>ff -40C 2.5V 0mA: 53.36<br>ff -40C 2.5V 5mA: 53.19<br>ff -40C 3.3V 0mA: 54.01<br>ff -40C 3.3V 5mA: 53.99<br>ff -40C 5.5V 0mA: 38.08<br>ff -40C 5.5V 5mA: 42.06 | 0.1514 | **PASS** |
+| Peak VOUT during start-up | V | (added) | <= 1.95 | tt 27C 2.5V 5mA: 1.8<br>tt 27C 3.3V 0mA: 1.8<br>tt 27C 5.5V 0mA: 1.813<br>ss 125C 2.5V 5mA: 1.801<br>ss 125C 3.3V 0mA: 1.801<br>ss 125C 5.5V 0mA: 1.924<br>ff -40C 2.5V 5mA: 1.798<br>ff -40C 3.3V 0mA: 1.799<br>ff -40C 5.5V 0mA: 1.807 | 0.02569 | **PASS** |
+| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | tt 27C 2.5V 5mA: 39.71<br>tt 27C 3.3V 0mA: 30.47<br>tt 27C 5.5V 0mA: 20<br>ss 125C 2.5V 5mA: 35.09<br>ss 125C 3.3V 0mA: 21.84<br>ss 125C 5.5V 0mA: 23.93<br>ff -40C 2.5V 5mA: 40.01<br>ff -40C 3.3V 0mA: 33.03<br>ff -40C 5.5V 0mA: 25.67 | 59.99 | **PASS** |
+| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | mc_mm 27C 3.3V 0mA n=40: 0.1118 | 0.2212 | **PASS** |
 
 ### Measured at each condition (post-layout, RC-extracted)
 
 | parameter | unit | brief | active | measured (condition: value) | worst margin | status |
 |---|---|---|---|---|---|---|
-| Output voltage | V | = 1.8 | 1.764 .. 1.836 | tt 27C 0mA 2.5V: 1.799<br>tt 27C 1mA 2.5V: 1.8<br>tt 27C 5mA 2.5V: 1.8<br>tt 27C 0mA 3.3V: 1.8<br>tt 27C 1mA 3.3V: 1.801<br>tt 27C 5mA 3.3V: 1.801<br>tt 27C 0mA 5.5V: 1.813<br>tt 27C 1mA 5.5V: 1.809<br>tt 27C 5mA 5.5V: 1.806<br>tt 27C 0mA 2.5V ramp: 1.8<br>tt 27C 0mA 5.5V ramp: 1.813<br>tt 27C 5mA 2.5V ramp: 1.8<br>tt 27C 5mA 5.5V ramp: 1.807<br>ss 125C 0mA 2.5V: 1.801<br>ss 125C 1mA 2.5V: 1.801<br>ss 125C 5mA 2.5V: 1.801<br>ss 125C 0mA 3.3V: 1.802<br>ss 125C 1mA 3.3V: 1.802<br>ss 125C 5mA 3.3V: 1.802<br>ss 125C 0mA 5.5V: 1.822<br>ss 125C 1mA 5.5V: 1.814<br>ss 125C 5mA 5.5V: 1.809<br>ss 125C 0mA 2.5V ramp: 1.802<br>ss 125C 0mA 5.5V ramp: 1.823<br>ss 125C 5mA 2.5V ramp: 1.801<br>ss 125C 5mA 5.5V ramp: 1.81<br>ff -40C 0mA 2.5V: 1.797<br>ff -40C 1mA 2.5V: 1.799<br>ff -40C 5mA 2.5V: 1.799<br>ff -40C 0mA 3.3V: 1.798<br>ff -40C 1mA 3.3V: 1.799<br>ff -40C 5mA 3.3V: 1.799<br>ff -40C 0mA 5.5V: 1.807<br>ff -40C 1mA 5.5V: 1.805<br>ff -40C 5mA 5.5V: 1.803<br>ff -40C 0mA 2.5V ramp: 1.799<br>ff -40C 0mA 5.5V ramp: 1.808<br>ff -40C 5mA 2.5V ramp: 1.799<br>ff -40C 5mA 5.5V ramp: 1.804 | 0.01302 | **PASS** |
+| Output voltage | V | = 1.8 | 1.764 .. 1.836 | tt 27C 0mA 2.5V: 1.8<br>tt 27C 1mA 2.5V: 1.8<br>tt 27C 5mA 2.5V: 1.8<br>tt 27C 0mA 3.3V: 1.801<br>tt 27C 1mA 3.3V: 1.801<br>tt 27C 5mA 3.3V: 1.801<br>tt 27C 0mA 5.5V: 1.813<br>tt 27C 1mA 5.5V: 1.809<br>tt 27C 5mA 5.5V: 1.806<br>tt 27C 0mA 2.5V ramp: 1.801<br>tt 27C 0mA 5.5V ramp: 1.814<br>tt 27C 5mA 2.5V ramp: 1.8<br>tt 27C 5mA 5.5V ramp: 1.807<br>ss 125C 0mA 2.5V: 1.801<br>ss 125C 1mA 2.5V: 1.801<br>ss 125C 5mA 2.5V: 1.801<br>ss 125C 0mA 3.3V: 1.802<br>ss 125C 1mA 3.3V: 1.802<br>ss 125C 5mA 3.3V: 1.802<br>ss 125C 0mA 5.5V: 1.822<br>ss 125C 1mA 5.5V: 1.814<br>ss 125C 5mA 5.5V: 1.809<br>ss 125C 0mA 2.5V ramp: 1.802<br>ss 125C 0mA 5.5V ramp: 1.823<br>ss 125C 5mA 2.5V ramp: 1.801<br>ss 125C 5mA 5.5V ramp: 1.81<br>ff -40C 0mA 2.5V: 1.798<br>ff -40C 1mA 2.5V: 1.799<br>ff -40C 5mA 2.5V: 1.799<br>ff -40C 0mA 3.3V: 1.799<br>ff -40C 1mA 3.3V: 1.799<br>ff -40C 5mA 3.3V: 1.799<br>ff -40C 0mA 5.5V: 1.807<br>ff -40C 1mA 5.5V: 1.805<br>ff -40C 5mA 5.5V: 1.804<br>ff -40C 0mA 2.5V ramp: 1.799<br>ff -40C 0mA 5.5V ramp: 1.808<br>ff -40C 5mA 2.5V ramp: 1.799<br>ff -40C 5mA 5.5V ramp: 1.804 | 0.0131 | **PASS** |
 | Load current range (maximum tested with VOUT in window) | mA | >= 5 | >= 5 | tt 27C: 5<br>ss 125C: 5<br>ff -40C: 5 | 0 | **PASS** |
 | On-chip output capacitance (cap_mim_m3_1) | pF | >= 100 | >= 100 | netlist: 101.8 | 1.811 | **PASS** |
-| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | tt 27C 5mA: 149.6<br>ss 125C 5mA: 189.4<br>ff -40C 5mA: 116.6 | 110.6 | **PASS** |
-| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | tt 27C 5.5V 0mA: 42.45<br>ss 125C 5.5V 0mA: 48.98<br>ff -40C 5.5V 0mA: 38.07 | 1.018 | **PASS** |
-| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | tt 27C 2.5V 0mA drain: 55.07<br>tt 27C 2.5V 0mA fb: 72.31<br>tt 27C 2.5V 5mA drain: 62.2<br>tt 27C 2.5V 5mA fb: 82.03<br>tt 27C 3.3V 0mA drain: 54.75<br>tt 27C 3.3V 0mA fb: 72.1<br>tt 27C 3.3V 5mA drain: 60.44<br>tt 27C 3.3V 5mA fb: 81.98<br>tt 27C 5.5V 0mA drain: 55.09<br>tt 27C 5.5V 0mA fb: 71.65<br>tt 27C 5.5V 5mA drain: 59.96<br>tt 27C 5.5V 5mA fb: 81.37<br>ss 125C 2.5V 0mA drain: 55.33<br>ss 125C 2.5V 0mA fb: 70.44<br>ss 125C 2.5V 5mA drain: 62.4<br>ss 125C 2.5V 5mA fb: 82<br>ss 125C 3.3V 0mA drain: 55<br>ss 125C 3.3V 0mA fb: 70.2<br>ss 125C 3.3V 5mA drain: 60.21<br>ss 125C 3.3V 5mA fb: 81.99<br>ss 125C 5.5V 0mA drain: 57.48<br>ss 125C 5.5V 0mA fb: 71.03<br>ss 125C 5.5V 5mA drain: 59.52<br>ss 125C 5.5V 5mA fb: 81.59<br>ff -40C 2.5V 0mA drain: 54.32<br>ff -40C 2.5V 0mA fb: 72.82<br>ff -40C 2.5V 5mA drain: 62.36<br>ff -40C 2.5V 5mA fb: 81.76<br>ff -40C 3.3V 0mA drain: 53.97<br>ff -40C 3.3V 0mA fb: 72.6<br>ff -40C 3.3V 5mA drain: 60.95<br>ff -40C 3.3V 5mA fb: 81.68<br>ff -40C 5.5V 0mA drain: 53.14<br>ff -40C 5.5V 0mA fb: 71.33<br>ff -40C 5.5V 5mA drain: 60.73<br>ff -40C 5.5V 5mA fb: 80.82 | 8.14 | **PASS** |
-| Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | tt 27C 2.5V: 112.5<br>tt 27C 3.3V: 111.2<br>tt 27C 5.5V: 109.3<br>ss 125C 2.5V: 141.6<br>ss 125C 3.3V: 140.4<br>ss 125C 5.5V: 138<br>ff -40C 2.5V: 93.49<br>ff -40C 3.3V: 92.33<br>ff -40C 5.5V: 90.77 | 8.409 | **PASS** |
-| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | tt 27C 2.5V min: 1.688<br>tt 27C 2.5V max: 1.889<br>tt 27C 3.3V min: 1.69<br>tt 27C 3.3V max: 1.884<br>tt 27C 5.5V min: 1.704<br>tt 27C 5.5V max: 1.885<br>ss 125C 2.5V min: 1.66<br>ss 125C 2.5V max: 1.907<br>ss 125C 3.3V min: 1.662<br>ss 125C 3.3V max: 1.901<br>ss 125C 5.5V min: 1.684<br>ss 125C 5.5V max: 1.903<br>ff -40C 2.5V min: 1.706<br>ff -40C 2.5V max: 1.875<br>ff -40C 3.3V min: 1.707<br>ff -40C 3.3V max: 1.871<br>ff -40C 5.5V min: 1.717<br>ff -40C 5.5V max: 1.871 | 0.01007 | **PASS** |
-| Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | tt 27C 2.5V 5->0mA: 88.88<br>tt 27C 3.3V 5->0mA: 83.66<br>tt 27C 5.5V 5->0mA: 78.77<br>ss 125C 2.5V 5->0mA: 105.2<br>ss 125C 3.3V 5->0mA: 99.02<br>ss 125C 5.5V 5->0mA: 93.67<br>ff -40C 2.5V 5->0mA: 76.46<br>ff -40C 3.3V 5->0mA: 72.15<br>ff -40C 5.5V 5->0mA: 67.96 | 44.75 | **PASS** |
-| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | tt 27C 2.5V 0->5mA: 0.6008<br>tt 27C 2.5V 5->0mA: 2.833<br>tt 27C 3.3V 0->5mA: 0.5621<br>tt 27C 3.3V 5->0mA: 2.683<br>tt 27C 5.5V 0->5mA: 0.4078<br>tt 27C 5.5V 5->0mA: 1.883<br>ss 125C 2.5V 0->5mA: 0.7891<br>ss 125C 2.5V 5->0mA: 3.383<br>ss 125C 3.3V 0->5mA: 0.744<br>ss 125C 3.3V 5->0mA: 3.208<br>ss 125C 5.5V 0->5mA: 0.5321<br>ss 125C 5.5V 5->0mA: 2.183<br>ff -40C 2.5V 0->5mA: 0.4539<br>ff -40C 2.5V 5->0mA: 2.408<br>ff -40C 3.3V 0->5mA: 0.4214<br>ff -40C 3.3V 5->0mA: 2.258<br>ff -40C 5.5V 0->5mA: 0.3116<br>ff -40C 5.5V 5->0mA: 1.783 | 1.617 | **PASS** |
-| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | tt 27C 2.5V: -0.212<br>tt 27C 3.3V: -0.04<br>tt 27C 5.5V: 1.35<br>ss 125C 2.5V: -0.078<br>ss 125C 3.3V: 0.024<br>ss 125C 5.5V: 2.586<br>ff -40C 2.5V: -0.322<br>ff -40C 3.3V: -0.174<br>ff -40C 5.5V: 0.708 | 0.414 | **PASS** |
-| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | tt 27C 2.5V 0mA: 51.19<br>tt 27C 2.5V 5mA: 50.98<br>tt 27C 3.3V 0mA: 51.7<br>tt 27C 3.3V 5mA: 51.68<br>tt 27C 5.5V 0mA: 34.43<br>tt 27C 5.5V 5mA: 39.29<br>ss 125C 2.5V 0mA: 50.17<br>ss 125C 2.5V 5mA: 49.83<br>ss 125C 3.3V 0mA: 50.65<br>ss 125C 3.3V 5mA: 50.65<br>ss 125C 5.5V 0mA: 30.25<br>ss 125C 5.5V 5mA: 36.4<br>ff -40C 2.5V 0mA: 52.1<br>ff -40C 2.5V 5mA: 51.96<br>ff -40C 3.3V 0mA: 52.7<br>ff -40C 3.3V 5mA: 52.68<br>ff -40C 5.5V 0mA: 38.06<br>ff -40C 5.5V 5mA: 41.98 | 0.2534 | **PASS** |
-| Peak VOUT during start-up | V | (added) | <= 1.95 | tt 27C 2.5V 5mA: 1.8<br>tt 27C 3.3V 0mA: 1.801<br>tt 27C 5.5V 0mA: 1.813<br>ss 125C 2.5V 5mA: 1.801<br>ss 125C 3.3V 0mA: 1.802<br>ss 125C 5.5V 0mA: 1.822<br>ff -40C 2.5V 5mA: 1.798<br>ff -40C 3.3V 0mA: 1.799<br>ff -40C 5.5V 0mA: 1.807 | 0.1275 | **PASS** |
-| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | tt 27C 2.5V 5mA: 43.84<br>tt 27C 3.3V 0mA: 36.8<br>tt 27C 5.5V 0mA: 28.54<br>ss 125C 2.5V 5mA: 40.61<br>ss 125C 3.3V 0mA: 31.97<br>ss 125C 5.5V 0mA: 23.98<br>ff -40C 2.5V 5mA: 45.71<br>ff -40C 3.3V 0mA: 42.35<br>ff -40C 5.5V 0mA: 36.57 | 54.29 | **PASS** |
-| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | mc_mm 27C 3.3V 0mA n=20: 0.1131 | 0.2199 | **PASS** |
+| Dropout at 5 mA (VIN - VOUT where VOUT is 1 % below its 3.3-V value) | mV | <= 300 | <= 300 | tt 27C 5mA: 149.6<br>ss 125C 5mA: 189.6<br>ff -40C 5mA: 115.4 | 110.4 | **PASS** |
+| Quiescent current at no load (divider included; bandgap reported apart) | uA | <= 50 | <= 50 | tt 27C 5.5V 0mA: 42.45<br>ss 125C 5.5V 0mA: 48.98<br>ff -40C 5.5V 0mA: 38.08 | 1.023 | **PASS** |
+| Phase margin by loop-gain probe | deg | >= 45 | >= 45 | tt 27C 2.5V 0mA drain: 55.07<br>tt 27C 2.5V 0mA fb: 72.31<br>tt 27C 2.5V 5mA drain: 62.2<br>tt 27C 2.5V 5mA fb: 82.03<br>tt 27C 3.3V 0mA drain: 54.75<br>tt 27C 3.3V 0mA fb: 72.1<br>tt 27C 3.3V 5mA drain: 60.44<br>tt 27C 3.3V 5mA fb: 81.98<br>tt 27C 5.5V 0mA drain: 55.09<br>tt 27C 5.5V 0mA fb: 71.65<br>tt 27C 5.5V 5mA drain: 59.96<br>tt 27C 5.5V 5mA fb: 81.37<br>ss 125C 2.5V 0mA drain: 55.33<br>ss 125C 2.5V 0mA fb: 70.44<br>ss 125C 2.5V 5mA drain: 62.4<br>ss 125C 2.5V 5mA fb: 82.01<br>ss 125C 3.3V 0mA drain: 55<br>ss 125C 3.3V 0mA fb: 70.2<br>ss 125C 3.3V 5mA drain: 60.21<br>ss 125C 3.3V 5mA fb: 81.99<br>ss 125C 5.5V 0mA drain: 57.48<br>ss 125C 5.5V 0mA fb: 71.03<br>ss 125C 5.5V 5mA drain: 59.52<br>ss 125C 5.5V 5mA fb: 81.59<br>ff -40C 2.5V 0mA drain: 54.32<br>ff -40C 2.5V 0mA fb: 72.82<br>ff -40C 2.5V 5mA drain: 62.35<br>ff -40C 2.5V 5mA fb: 81.76<br>ff -40C 3.3V 0mA drain: 53.97<br>ff -40C 3.3V 0mA fb: 72.6<br>ff -40C 3.3V 5mA drain: 60.94<br>ff -40C 3.3V 5mA fb: 81.68<br>ff -40C 5.5V 0mA drain: 53.14<br>ff -40C 5.5V 0mA fb: 71.33<br>ff -40C 5.5V 5mA drain: 60.73<br>ff -40C 5.5V 5mA fb: 80.82 | 8.141 | **PASS** |
+| Output dip on a 0 to 5 mA step with a 100 ns edge | mV | <= 150 | <= 150 | tt 27C 2.5V: 112.5<br>tt 27C 3.3V: 111.2<br>tt 27C 5.5V: 109.3<br>ss 125C 2.5V: 141.6<br>ss 125C 3.3V: 140.4<br>ss 125C 5.5V: 138<br>ff -40C 2.5V: 93.47<br>ff -40C 3.3V: 92.31<br>ff -40C 5.5V: 90.76 | 8.396 | **PASS** |
+| VOUT at every instant of either load step (0 -> 5 mA and 5 -> 0 mA, 100-ns edges) | V | (added) | 1.65 .. 1.95 | tt 27C 2.5V min: 1.688<br>tt 27C 2.5V max: 1.889<br>tt 27C 3.3V min: 1.69<br>tt 27C 3.3V max: 1.884<br>tt 27C 5.5V min: 1.704<br>tt 27C 5.5V max: 1.885<br>ss 125C 2.5V min: 1.66<br>ss 125C 2.5V max: 1.907<br>ss 125C 3.3V min: 1.662<br>ss 125C 3.3V max: 1.901<br>ss 125C 5.5V min: 1.684<br>ss 125C 5.5V max: 1.903<br>ff -40C 2.5V min: 1.706<br>ff -40C 2.5V max: 1.876<br>ff -40C 3.3V min: 1.707<br>ff -40C 3.3V max: 1.872<br>ff -40C 5.5V min: 1.717<br>ff -40C 5.5V max: 1.871 | 0.00992 | **PASS** |
+| Output overshoot on a 5 to 0 mA step with a 100 ns edge | mV | (added) | <= 150 | tt 27C 2.5V 5->0mA: 88.87<br>tt 27C 3.3V 5->0mA: 83.65<br>tt 27C 5.5V 5->0mA: 78.77<br>ss 125C 2.5V 5->0mA: 105.3<br>ss 125C 3.3V 5->0mA: 99.03<br>ss 125C 5.5V 5->0mA: 93.67<br>ff -40C 2.5V 5->0mA: 76.45<br>ff -40C 3.3V 5->0mA: 72.14<br>ff -40C 5.5V 5->0mA: 67.95 | 44.75 | **PASS** |
+| Settling of VOUT to +-1 % of its DC value after either load step | us | (added) | <= 5 | tt 27C 2.5V 0->5mA: 0.6018<br>tt 27C 2.5V 5->0mA: 2.833<br>tt 27C 3.3V 0->5mA: 0.5629<br>tt 27C 3.3V 5->0mA: 2.683<br>tt 27C 5.5V 0->5mA: 0.4078<br>tt 27C 5.5V 5->0mA: 1.883<br>ss 125C 2.5V 0->5mA: 0.79<br>ss 125C 2.5V 5->0mA: 3.383<br>ss 125C 3.3V 0->5mA: 0.744<br>ss 125C 3.3V 5->0mA: 3.208<br>ss 125C 5.5V 0->5mA: 0.5329<br>ss 125C 5.5V 5->0mA: 2.183<br>ff -40C 2.5V 0->5mA: 0.4551<br>ff -40C 2.5V 5->0mA: 2.408<br>ff -40C 3.3V 0->5mA: 0.4225<br>ff -40C 3.3V 5->0mA: 2.283<br>ff -40C 5.5V 0->5mA: 0.3116<br>ff -40C 5.5V 5->0mA: 1.783 | 1.617 | **PASS** |
+| Load regulation (DC, VOUT at 0 mA minus VOUT at 5 mA, per mA) | mV/mA | (added) | <= 3 | tt 27C 2.5V: -0.124<br>tt 27C 3.3V: 0<br>tt 27C 5.5V: 1.36<br>ss 125C 2.5V: -0.01<br>ss 125C 3.3V: 0.05<br>ss 125C 5.5V: 2.604<br>ff -40C 2.5V: -0.144<br>ff -40C 3.3V: -0.03<br>ff -40C 5.5V: 0.77 | 0.396 | **PASS** |
+| Power-supply rejection at 1 kHz (bandgap and LDO on one supply) | dB | (added) | >= 30 | tt 27C 2.5V 0mA: 51.13<br>tt 27C 2.5V 5mA: 50.92<br>tt 27C 3.3V 0mA: 51.76<br>tt 27C 3.3V 5mA: 51.74<br>tt 27C 5.5V 0mA: 34.37<br>tt 27C 5.5V 5mA: 39.19<br>ss 125C 2.5V 0mA: 49.99<br>ss 125C 2.5V 5mA: 49.67<br>ss 125C 3.3V 0mA: 50.68<br>ss 125C 3.3V 5mA: 50.68<br>ss 125C 5.5V 0mA: 30.14<br>ss 125C 5.5V 5mA: 36.17<br>ff -40C 2.5V 0mA: 52.1<br>ff -40C 2.5V 5mA: 51.96<br>ff -40C 3.3V 0mA: 52.77<br>ff -40C 3.3V 5mA: 52.74<br>ff -40C 5.5V 0mA: 38.04<br>ff -40C 5.5V 5mA: 41.94 | 0.1378 | **PASS** |
+| Peak VOUT during start-up | V | (added) | <= 1.95 | tt 27C 2.5V 5mA: 1.8<br>tt 27C 3.3V 0mA: 1.801<br>tt 27C 5.5V 0mA: 1.813<br>ss 125C 2.5V 5mA: 1.801<br>ss 125C 3.3V 0mA: 1.802<br>ss 125C 5.5V 0mA: 1.871<br>ff -40C 2.5V 5mA: 1.799<br>ff -40C 3.3V 0mA: 1.799<br>ff -40C 5.5V 0mA: 1.807 | 0.07932 | **PASS** |
+| Start-up: time after the supply ramp until VOUT stays within 1 % of its final value | us | (added) | <= 100 | tt 27C 2.5V 5mA: 41.28<br>tt 27C 3.3V 0mA: 32.27<br>tt 27C 5.5V 0mA: 22.69<br>ss 125C 2.5V 5mA: 37.57<br>ss 125C 3.3V 0mA: 25.73<br>ss 125C 5.5V 0mA: 21.9<br>ff -40C 2.5V 5mA: 41.39<br>ff -40C 3.3V 0mA: 34.6<br>ff -40C 5.5V 0mA: 27.12 | 58.61 | **PASS** |
+| Monte Carlo 1-sigma of the LDO's own gain error VOUT/VREF (offset and divider mismatch) | % | (added) | <= 0.333 | mc_mm 27C 3.3V 0mA n=20: 0.1233 | 0.2097 | **PASS** |
 
 ### Reported figures (no limit)
 
 | figure | condition: value |
 |---|---|
-| dip_fast_mv | tt 27C 2.5V 10ns: 211<br>tt 27C 3.3V 10ns: 208.3<br>tt 27C 5.5V 10ns: 204.3<br>ss 125C 2.5V 10ns: 250.4<br>ss 125C 3.3V 10ns: 247.5<br>ss 125C 5.5V 10ns: 243.5<br>ff -40C 2.5V 10ns: 182.5<br>ff -40C 3.3V 10ns: 179.8<br>ff -40C 5.5V 10ns: 175.8 |
-| gain_vv | tt 27C 2.5V 0mA: 1.454<br>tt 27C 3.3V 0mA: 1.455<br>tt 27C 5.5V 0mA: 1.464<br>ss 125C 2.5V 0mA: 1.454<br>ss 125C 3.3V 0mA: 1.455<br>ss 125C 5.5V 0mA: 1.471<br>ff -40C 2.5V 0mA: 1.454<br>ff -40C 3.3V 0mA: 1.454<br>ff -40C 5.5V 0mA: 1.461 |
-| gm_db | tt 27C 2.5V 0mA drain: inf<br>tt 27C 2.5V 0mA fb: 15.43<br>tt 27C 2.5V 5mA drain: inf<br>tt 27C 2.5V 5mA fb: 32.18<br>tt 27C 3.3V 0mA drain: inf<br>tt 27C 3.3V 0mA fb: 15.28<br>tt 27C 3.3V 5mA drain: inf<br>tt 27C 3.3V 5mA fb: 32.14<br>tt 27C 5.5V 0mA drain: inf<br>tt 27C 5.5V 0mA fb: 14.71<br>tt 27C 5.5V 5mA drain: inf<br>tt 27C 5.5V 5mA fb: 31.66<br>ss 125C 2.5V 0mA drain: inf<br>ss 125C 2.5V 0mA fb: 15.26<br>ss 125C 2.5V 5mA drain: inf<br>ss 125C 2.5V 5mA fb: 32.58<br>ss 125C 3.3V 0mA drain: inf<br>ss 125C 3.3V 0mA fb: 15.11<br>ss 125C 3.3V 5mA drain: inf<br>ss 125C 3.3V 5mA fb: 32.49<br>ss 125C 5.5V 0mA drain: inf<br>ss 125C 5.5V 0mA fb: 15.04<br>ss 125C 5.5V 5mA drain: inf<br>ss 125C 5.5V 5mA fb: 32.17<br>ff -40C 2.5V 0mA drain: inf<br>ff -40C 2.5V 0mA fb: 15.21<br>ff -40C 2.5V 5mA drain: inf<br>ff -40C 2.5V 5mA fb: 31.84<br>ff -40C 3.3V 0mA drain: inf<br>ff -40C 3.3V 0mA fb: 15.04<br>ff -40C 3.3V 5mA drain: inf<br>ff -40C 3.3V 5mA fb: 31.82<br>ff -40C 5.5V 0mA drain: inf<br>ff -40C 5.5V 0mA fb: 14.1<br>ff -40C 5.5V 5mA drain: inf<br>ff -40C 5.5V 5mA fb: 31.19 |
-| iq_3v3_ua | tt 27C 3.3V 0mA: 41.36<br>ss 125C 3.3V 0mA: 47.69<br>ff -40C 3.3V 0mA: 37.24 |
-| iq_bandgap_ua | tt 27C 5.5V: 9.348<br>ss 125C 5.5V: 9.552<br>ff -40C 5.5V: 9.518 |
-| line_mv_per_v | tt 27C 0mA: 4.334<br>tt 27C 5mA: 2.144<br>ss 125C 0mA: 7.09<br>ss 125C 5mA: 2.923<br>ff -40C 0mA: 2.875<br>ff -40C 5mA: 1.627 |
-| mc_vout_mean_v | mc_mm 27C 3.3V 0mA n=40: 1.803 |
-| mc_vout_sigma_pct | mc_mm 27C 3.3V 0mA n=40: 0.5939 |
-| overshoot_fast_mv | tt 27C 2.5V 10ns: 141.5<br>tt 27C 3.3V 10ns: 133.6<br>tt 27C 5.5V 10ns: 125.6<br>ss 125C 2.5V 10ns: 161<br>ss 125C 3.3V 10ns: 151.6<br>ss 125C 5.5V 10ns: 142.5<br>ff -40C 2.5V 10ns: 125.3<br>ff -40C 3.3V 10ns: 118.6<br>ff -40C 5.5V 10ns: 111.9 |
-| ramp_agree_mv | tt 27C 0mA: 0.7419<br>tt 27C 5mA: 0.7452<br>ss 125C 0mA: 0.9254<br>ss 125C 5mA: 0.9323<br>ff -40C 0mA: 0.6503<br>ff -40C 5mA: 0.6548 |
-| ring_mv | tt 27C 2.5V 0->5mA: 0.116<br>tt 27C 3.3V 0->5mA: 0.06349<br>tt 27C 5.5V 0->5mA: 6.962<br>ss 125C 2.5V 0->5mA: 0.2509<br>ss 125C 3.3V 0->5mA: 0.1614<br>ss 125C 5.5V 0->5mA: 13.25<br>ff -40C 2.5V 0->5mA: 0.07227<br>ff -40C 3.3V 0->5mA: 0.04053<br>ff -40C 5.5V 0->5mA: 3.982 |
-| start_pass_peak_v | tt 27C 2.5V 5mA: 2.5<br>tt 27C 3.3V 0mA: 3.286<br>tt 27C 5.5V 0mA: 5.463<br>ss 125C 2.5V 5mA: 2.5<br>ss 125C 3.3V 0mA: 3.274<br>ss 125C 5.5V 0mA: 5.435<br>ff -40C 2.5V 5mA: 2.5<br>ff -40C 3.3V 0mA: 3.289<br>ff -40C 5.5V 0mA: 5.473 |
-| ugf_mhz | tt 27C 2.5V 0mA drain: 1.305<br>tt 27C 2.5V 0mA fb: 0.2727<br>tt 27C 2.5V 5mA drain: 19.07<br>tt 27C 2.5V 5mA fb: 0.2689<br>tt 27C 3.3V 0mA drain: 1.317<br>tt 27C 3.3V 0mA fb: 0.2781<br>tt 27C 3.3V 5mA drain: 20.75<br>tt 27C 3.3V 5mA fb: 0.2753<br>tt 27C 5.5V 0mA drain: 1.372<br>tt 27C 5.5V 0mA fb: 0.3027<br>tt 27C 5.5V 5mA drain: 22.33<br>tt 27C 5.5V 5mA fb: 0.3132<br>ss 125C 2.5V 0mA drain: 1.027<br>ss 125C 2.5V 0mA fb: 0.2424<br>ss 125C 2.5V 5mA drain: 16.82<br>ss 125C 2.5V 5mA fb: 0.2394<br>ss 125C 3.3V 0mA drain: 1.031<br>ss 125C 3.3V 0mA fb: 0.2465<br>ss 125C 3.3V 5mA drain: 18.53<br>ss 125C 3.3V 5mA fb: 0.2449<br>ss 125C 5.5V 0mA drain: 1.07<br>ss 125C 5.5V 0mA fb: 0.2536<br>ss 125C 5.5V 5mA drain: 20.12<br>ss 125C 5.5V 5mA fb: 0.2726<br>ff -40C 2.5V 0mA drain: 1.562<br>ff -40C 2.5V 0mA fb: 0.3124<br>ff -40C 2.5V 5mA drain: 21.45<br>ff -40C 2.5V 5mA fb: 0.3077<br>ff -40C 3.3V 0mA drain: 1.58<br>ff -40C 3.3V 0mA fb: 0.3194<br>ff -40C 3.3V 5mA drain: 23.17<br>ff -40C 3.3V 5mA fb: 0.3156<br>ff -40C 5.5V 0mA drain: 1.64<br>ff -40C 5.5V 0mA fb: 0.3606<br>ff -40C 5.5V 5mA drain: 24.72<br>ff -40C 5.5V 5mA fb: 0.366 |
-| undershoot_mv | tt 27C 2.5V 5->0mA: 41.94<br>tt 27C 3.3V 5->0mA: 38.77<br>tt 27C 5.5V 5->0mA: 18.52<br>ss 125C 2.5V 5->0mA: 46.35<br>ss 125C 3.3V 5->0mA: 43.24<br>ss 125C 5.5V 5->0mA: 19.4<br>ff -40C 2.5V 5->0mA: 37.51<br>ff -40C 3.3V 5->0mA: 34.76<br>ff -40C 5.5V 5->0mA: 21.35 |
-| vref_v | tt 27C 2.5V 0mA: 1.237<br>tt 27C 3.3V 0mA: 1.237<br>tt 27C 5.5V 0mA: 1.238<br>ss 125C 2.5V 0mA: 1.238<br>ss 125C 3.3V 0mA: 1.238<br>ss 125C 5.5V 0mA: 1.238<br>ff -40C 2.5V 0mA: 1.236<br>ff -40C 3.3V 0mA: 1.236<br>ff -40C 5.5V 0mA: 1.237 |
+| dip_fast_mv | tt 27C 2.5V 10ns: 211<br>tt 27C 3.3V 10ns: 208.3<br>tt 27C 5.5V 10ns: 204.3<br>ss 125C 2.5V 10ns: 250.5<br>ss 125C 3.3V 10ns: 247.5<br>ss 125C 5.5V 10ns: 243.5<br>ff -40C 2.5V 10ns: 182.4<br>ff -40C 3.3V 10ns: 179.8<br>ff -40C 5.5V 10ns: 175.8 |
+| gain_vv | tt 27C 2.5V 0mA: 1.454<br>tt 27C 3.3V 0mA: 1.455<br>tt 27C 5.5V 0mA: 1.464<br>ss 125C 2.5V 0mA: 1.455<br>ss 125C 3.3V 0mA: 1.455<br>ss 125C 5.5V 0mA: 1.471<br>ff -40C 2.5V 0mA: 1.454<br>ff -40C 3.3V 0mA: 1.455<br>ff -40C 5.5V 0mA: 1.461 |
+| gm_db | tt 27C 2.5V 0mA drain: inf<br>tt 27C 2.5V 0mA fb: 15.43<br>tt 27C 2.5V 5mA drain: inf<br>tt 27C 2.5V 5mA fb: 32.18<br>tt 27C 3.3V 0mA drain: inf<br>tt 27C 3.3V 0mA fb: 15.28<br>tt 27C 3.3V 5mA drain: inf<br>tt 27C 3.3V 5mA fb: 32.14<br>tt 27C 5.5V 0mA drain: inf<br>tt 27C 5.5V 0mA fb: 14.71<br>tt 27C 5.5V 5mA drain: inf<br>tt 27C 5.5V 5mA fb: 31.66<br>ss 125C 2.5V 0mA drain: inf<br>ss 125C 2.5V 0mA fb: 15.26<br>ss 125C 2.5V 5mA drain: inf<br>ss 125C 2.5V 5mA fb: 32.58<br>ss 125C 3.3V 0mA drain: inf<br>ss 125C 3.3V 0mA fb: 15.11<br>ss 125C 3.3V 5mA drain: inf<br>ss 125C 3.3V 5mA fb: 32.49<br>ss 125C 5.5V 0mA drain: inf<br>ss 125C 5.5V 0mA fb: 15.04<br>ss 125C 5.5V 5mA drain: inf<br>ss 125C 5.5V 5mA fb: 32.17<br>ff -40C 2.5V 0mA drain: inf<br>ff -40C 2.5V 0mA fb: 15.2<br>ff -40C 2.5V 5mA drain: inf<br>ff -40C 2.5V 5mA fb: 31.84<br>ff -40C 3.3V 0mA drain: inf<br>ff -40C 3.3V 0mA fb: 15.04<br>ff -40C 3.3V 5mA drain: inf<br>ff -40C 3.3V 5mA fb: 31.82<br>ff -40C 5.5V 0mA drain: inf<br>ff -40C 5.5V 0mA fb: 14.1<br>ff -40C 5.5V 5mA drain: inf<br>ff -40C 5.5V 5mA fb: 31.19 |
+| iq_3v3_ua | tt 27C 3.3V 0mA: 41.07<br>ss 125C 3.3V 0mA: 47.83<br>ff -40C 3.3V 0mA: 36.27 |
+| iq_bandgap_ua | tt 27C 5.5V: 9.357<br>ss 125C 5.5V: 9.583<br>ff -40C 5.5V: 9.532 |
+| line_mv_per_v | tt 27C 0mA: 4.311<br>tt 27C 5mA: 2.121<br>ss 125C 0mA: 7.11<br>ss 125C 5mA: 2.943<br>ff -40C 0mA: 2.845<br>ff -40C 5mA: 1.597 |
+| mc_vout_mean_v | mc_mm 27C 3.3V 0mA n=40: 1.802 |
+| mc_vout_sigma_pct | mc_mm 27C 3.3V 0mA n=40: 0.4447 |
+| overshoot_fast_mv | tt 27C 2.5V 10ns: 141.5<br>tt 27C 3.3V 10ns: 133.6<br>tt 27C 5.5V 10ns: 125.6<br>ss 125C 2.5V 10ns: 161.1<br>ss 125C 3.3V 10ns: 151.6<br>ss 125C 5.5V 10ns: 142.5<br>ff -40C 2.5V 10ns: 125.3<br>ff -40C 3.3V 10ns: 118.6<br>ff -40C 5.5V 10ns: 111.8 |
+| ramp_agree_mv | tt 27C 0mA: 0.7427<br>tt 27C 5mA: 0.749<br>ss 125C 0mA: 0.927<br>ss 125C 5mA: 0.934<br>ff -40C 0mA: 0.65<br>ff -40C 5mA: 0.6544 |
+| ring_mv | tt 27C 2.5V 0->5mA: 0.1161<br>tt 27C 3.3V 0->5mA: 0.06347<br>tt 27C 5.5V 0->5mA: 6.962<br>ss 125C 2.5V 0->5mA: 0.251<br>ss 125C 3.3V 0->5mA: 0.1616<br>ss 125C 5.5V 0->5mA: 13.25<br>ff -40C 2.5V 0->5mA: 0.07203<br>ff -40C 3.3V 0->5mA: 0.04038<br>ff -40C 5.5V 0->5mA: 3.982 |
+| start_pass_peak_v | tt 27C 2.5V 5mA: 2.5<br>tt 27C 3.3V 0mA: 3.286<br>tt 27C 5.5V 0mA: 5.456<br>ss 125C 2.5V 5mA: 2.5<br>ss 125C 3.3V 0mA: 3.274<br>ss 125C 5.5V 0mA: 5.435<br>ff -40C 2.5V 5mA: 2.5<br>ff -40C 3.3V 0mA: 3.287<br>ff -40C 5.5V 0mA: 5.466 |
+| ugf_mhz | tt 27C 2.5V 0mA drain: 1.305<br>tt 27C 2.5V 0mA fb: 0.2728<br>tt 27C 2.5V 5mA drain: 19.08<br>tt 27C 2.5V 5mA fb: 0.2689<br>tt 27C 3.3V 0mA drain: 1.317<br>tt 27C 3.3V 0mA fb: 0.2781<br>tt 27C 3.3V 5mA drain: 20.76<br>tt 27C 3.3V 5mA fb: 0.2753<br>tt 27C 5.5V 0mA drain: 1.372<br>tt 27C 5.5V 0mA fb: 0.3027<br>tt 27C 5.5V 5mA drain: 22.33<br>tt 27C 5.5V 5mA fb: 0.3133<br>ss 125C 2.5V 0mA drain: 1.027<br>ss 125C 2.5V 0mA fb: 0.2424<br>ss 125C 2.5V 5mA drain: 16.82<br>ss 125C 2.5V 5mA fb: 0.2393<br>ss 125C 3.3V 0mA drain: 1.031<br>ss 125C 3.3V 0mA fb: 0.2465<br>ss 125C 3.3V 5mA drain: 18.53<br>ss 125C 3.3V 5mA fb: 0.2448<br>ss 125C 5.5V 0mA drain: 1.07<br>ss 125C 5.5V 0mA fb: 0.2535<br>ss 125C 5.5V 5mA drain: 20.12<br>ss 125C 5.5V 5mA fb: 0.2726<br>ff -40C 2.5V 0mA drain: 1.562<br>ff -40C 2.5V 0mA fb: 0.3125<br>ff -40C 2.5V 5mA drain: 21.46<br>ff -40C 2.5V 5mA fb: 0.3079<br>ff -40C 3.3V 0mA drain: 1.58<br>ff -40C 3.3V 0mA fb: 0.3195<br>ff -40C 3.3V 5mA drain: 23.17<br>ff -40C 3.3V 5mA fb: 0.3158<br>ff -40C 5.5V 0mA drain: 1.64<br>ff -40C 5.5V 0mA fb: 0.3607<br>ff -40C 5.5V 5mA drain: 24.72<br>ff -40C 5.5V 5mA fb: 0.3661 |
+| undershoot_mv | tt 27C 2.5V 5->0mA: 41.94<br>tt 27C 3.3V 5->0mA: 38.77<br>tt 27C 5.5V 5->0mA: 18.52<br>ss 125C 2.5V 5->0mA: 46.35<br>ss 125C 3.3V 5->0mA: 43.24<br>ss 125C 5.5V 5->0mA: 19.4<br>ff -40C 2.5V 5->0mA: 37.51<br>ff -40C 3.3V 5->0mA: 34.76<br>ff -40C 5.5V 5->0mA: 21.34 |
+| vref_v | tt 27C 2.5V 0mA: 1.237<br>tt 27C 3.3V 0mA: 1.238<br>tt 27C 5.5V 0mA: 1.238<br>ss 125C 2.5V 0mA: 1.238<br>ss 125C 3.3V 0mA: 1.238<br>ss 125C 5.5V 0mA: 1.238<br>ff -40C 2.5V 0mA: 1.237<br>ff -40C 3.3V 0mA: 1.237<br>ff -40C 5.5V 0mA: 1.237 |
 
 ## Monte Carlo and yield
 
-- VOUT, mc_mm (process and mismatch, bandgap included), 27 C, 3.3 V, 0 mA: n = 40, mean 1.8033 V, sigma 0.01071 V (0.594 %), min 1.7874, max 1.8265.
+- VOUT, mc_mm (process and mismatch, bandgap included), 27 C, 3.3 V, 0 mA: n = 40, mean 1.8021 V, sigma 0.008014 V (0.445 %), min 1.7858, max 1.8219.
 
 ## Plots
 
@@ -150,7 +150,7 @@ The two blocks as one macro, impar_pm (blocks/top/: bandgap feeding the LDO on o
 | PTAT generator | self-cascode MOS pair at minimum L (1656, Table 4.9), which the thesis's own silicon blames for the +12 % dose shift (3403, 3411, 3415) and whose bias gives only -27 dB PSR (1820) | dVBE of a 1:8 pnp_05v5 pair across R1, forced by an error amplifier; mirrors referenced to VDD through a diode (M0) | dVBE = 54.04 mV at 27 C against kT/q ln8 = 53.43 mV (+1.15 %); no MOS threshold difference in the PTAT term, so the thesis's dominant dose mechanism (parasitic edge devices of a minimum-L self-cascode) is removed from it |
 | resistors | R_PTAT about 100 kOhm for 357 nA (1660) | res_high_po_0p69 units: R1 = 4 x L 28 um (54.9 kOhm), Rx = 68 x L 28 um (932 kOhm), R2 = 67 x L 27.44 um (901.1 kOhm), Rc = 124 x L 28 um plus 4 trim units of L 51.5 um at code 000 (1800 kOhm), 5304 um^2 of resistor | ratios of like units cancel the tempco, but the branch current does not: 1.22 / 1.32 / 1.45 uA at -40/27/125 C (R(T)/R(27) = 0.972 / 1.060, measured on the kit model) |
 | resistor tempco | (not an issue in the thesis) | v1 used res_xhigh_po, whose tc1/tc2 the combined library ignores under ngspice (kit notes): its TC depended on which of two models one believed (42 ppm/C at the compromise). Since v2 (issue 11) res_high_po, a plain R model whose tempco ngspice applies: one model | the VBE3 slope shifts by Vt*d ln(1/R)/dT: the first-order core (VBE3 + K dVBE) is best at K = 10.235, hand box TC 21.4 ppm/C (19.0 ppm/C if the current were truly PTAT): VBE's curvature, which v3 corrects (below) |
-| curvature (v3, issue 11) | (none in the thesis's bandgaps) | Rx from Q2's emitter to VSS: Q2 carries I - VBE2/Rx, so I R1 = Vt ln 8 - Vt ln(1 - VBE2/(Rx I)), a term convex in T; the output divider Rc brings the zero-TC point back near 1.24 V: VREF = (VBE3 + I R2)/(1 + R2/Rc) | hand core model (kit VBE(T, I) and R(T), an amplifier whose only error is the block's own systematic offset, 99.8 uV measured): 21.1 ppm/C without the correction (VREF 1.235 V), 4.1 ppm/C with Rx alone but only with R2 re-centred far from 1.24 V, 3.6 ppm/C with Rx and Rc at R2/R1 = 16.297; the schematic's 16.428: 8.6 ppm/C at VREF 1.2378 V (the block's start-up settles at 1.2374 V) |
+| curvature (v3, issue 11) | (none in the thesis's bandgaps) | Rx from Q2's emitter to VSS: Q2 carries I - VBE2/Rx, so I R1 = Vt ln 8 - Vt ln(1 - VBE2/(Rx I)), a term convex in T; the output divider Rc brings the zero-TC point back near 1.24 V: VREF = (VBE3 + I R2)/(1 + R2/Rc) | hand core model (kit VBE(T, I) and R(T), an amplifier whose only error is the block's own systematic offset, 96.5 uV measured): 21.1 ppm/C without the correction (VREF 1.235 V), 4.1 ppm/C with Rx alone but only with R2 re-centred far from 1.24 V, 3.6 ppm/C with Rx and Rc at R2/R1 = 16.296; the schematic's 16.428: 8.6 ppm/C at VREF 1.2378 V (the block's start-up settles at 1.2376 V) |
 | temperature range | -40 to 125 C (1727) | -40 to 125 C | same; box-method TC over 165 K |
 | regulator | VREF_9: zero-VTH NMOS pass device, 1 mA (1711) | PMOS pass (pfet_g5v0d10v5) capless LDO, 1.8 V, 0-5 mA, 100 pF cap_mim_m3_1 on chip | see the LDO section (docs/ldo-results.md) |
 | start-up | (self-biased current source, 1656-1660) | weak pull-up chain, release by the amplifier's load current, source follower into the amplifier output | chain current 0.18 to 2.39 uA over corners and 2.5-5.5 V; never injects when running (S held low by MS3) |

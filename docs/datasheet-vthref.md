@@ -98,12 +98,12 @@ Both blocks' worst over their CI corners (bandgap: build/results/bandgap_sch.jso
 | figure | vthref | bandgap |
 |---|---|---|
 | VREF, tt 27 C 3.3 V (V) | 0.8091 | 1.238 |
-| supply current, worst (uA) | 1.705 | 9.552 |
-| box TC -40..125 C, worst (ppm/C) | 59.89 | 5.236 |
-| line regulation, worst (mV/V) | 1.47 | 0.1383 |
-| PSRR at 1 kHz, worst (dB) | 55.78 | 62.4 |
-| MC 1-sigma before trim (%) | 0.174 | 0.5428 |
-| lowest supply holding VREF within 1 %, worst (V; vthref's sweep starts at 2.4 V) | 2.4 | 1.972 |
+| supply current, worst (uA) | 1.705 | 9.583 |
+| box TC -40..125 C, worst (ppm/C) | 59.89 | 4.845 |
+| line regulation, worst (mV/V) | 1.47 | 0.1498 |
+| PSRR at 1 kHz, worst (dB) | 55.78 | 60.99 |
+| MC 1-sigma before trim (%) | 0.174 | 0.4227 |
+| lowest supply holding VREF within 1 %, worst (V; vthref's sweep starts at 2.4 V) | 2.4 | 2.008 |
 
 Supply: vthref is specified for VDD up to 3.6 V (spec/vthref.csv: the nvt device is a 3.3-V device), the bandgap from 2.5 V up to 5.5 V (spec/bandgap.csv). On a 5-V rail, or below 3.0 V, only the bandgap applies.
 

@@ -6,14 +6,14 @@ Measured in: bandgap code_-4: build/results/bandgap_code_-4.json; bandgap code_3
 
 | block | figure | target | measured worst | where | issue | why not met yet |
 |---|---|---|---|---|---|---|
-| bandgap | mc_sigma_pct | <= 0.5 % | 0.577 % (mc_mm 27C 3.3V n=20) | post-layout, every corner | #11 | As pre-layout (the mirror legs' and the amplifier's mismatch). The extracted figure (0.577 % on 20 seeds) is of the v3 layout, single-device legs; the stacked legs of the sigma study are being drawn (branch sigma), then this row is measured again. |
+| bandgap | psrr_1k_db | >= 60 dB | 59.21 dB (ss 125C 5.5V) | post-layout, every corner | #11 | With the stacked mirror legs (the sigma change, docs/sigma-study.md) CC grew from 28 to 36 units to hold the phase margin, and the loop has less gain left at 1 kHz: at ss 125 C, 5.5 V 60.99 dB pre-layout (v3 62.40) and 59.21 dB post-layout (v3 60.45); the extracted wiring takes the same 1.8 dB as before. The study's CC 32 kept more PSRR but missed the 60-deg margin at hl -40 C; buying the margin otherwise (a faster mirror pole, M0 wider with its own mismatch weight) is open (issue 11). |
 | bandgap | dose_pnp_x3_pct | <= 1 % | 6.691 % (ff -40C 3.3V pnpx 0.239) | pre-layout, every corner | #11 | The dose model's excess base current is recombination-like (exp(VEB/2Vt), per unit), so it takes a larger share of the emitter current in Q1 (one unit at the full current density) than in Q2 (eight units): dVBE, and VREF through the core's gain, move: v3 2.7-6.7 % over the CI corners with each corner's own beta (v2: 2.5-6.4 %; make dose, docs/dose-report.md). Measured at every `make` and `make test` run (impar.dose.target_figures). Base-current compensation does not reach it (it is not a base current into the network); a higher current density or a smaller PTAT gain would: not designed yet (issue 11). |
 | bandgap | dose_leak_regulates | >= 1 | 0  (tt 27C 3.3V 1e-08 A/um (VREF 0.685 V)) | pre-layout, every corner | #11 | With 1e-8 A/um of drain leakage on every nfet and pfet the loop loses regulation at every CI corner (v3: VREF falls to 0.69-0.83 V; v2 rose to VDD): the input pair (2 x 150 um) and the mirror legs leak as much as their sub-microampere currents. Measured at every run (impar.dose.target_figures); needs narrower devices at these currents, which the sigma target forbids, or more current (Iq): not designed yet (issue 11). |
 | ldo | pm_deg | >= 55 deg | 49.05 deg (ff -40C 5.5V 0mA drain) | pre-layout, every corner | #15 | The worse of the two breaks is the pass-drain break at 0 mA (every loop opened): the current-buffer paths (CCN into the NMOS cascode source, CCP into the PMOS one) add a pole at gm/C of the cascode near the local loop's crossover; more cascode current (Iq) or less compensation capacitance (dip) would buy it: MP3/MP4 at 17 units instead of 15 (issue 12) raised it from 46.9 to 49.4 deg at ff -40 C, 5.5 V and took Iq to 48.2 of 50 uA (bandgap v1, VREF 1.22 V). With bandgap v2's VREF 1.238 V, the 10/22 divider and RB L 34 (the bias current restored): 49.0 deg, Iq 48.6 uA. |
 | ldo | dip_mv | <= 100 mV | 133.5 mV (ss 125C 2.5V) | pre-layout, every corner | #15 | The dip is set by how fast the current-buffer path (CCN into the NMOS cascode's source) can pull the pass gate down; at the slow hot corner its gm and the pass device's gm are lowest. Meeting 100 mV there needs more cascode current than the 50-uA quiescent budget leaves (17 units of MP3/MP4 gave 142 -> 134 mV at 48.2 uA; 133.8 mV at 48.6 uA with bandgap v2, the 10/22 divider and RB L 34), or a class-B accelerator; more CCN costs phase margin (CCN 16: 43 deg) and more output capacitance does not help (CO 84: 143 mV). |
-| ldo | psrr_1k_db | >= 40 dB | 30.27 dB (ss 125C 5.5V 0mA) | pre-layout, every corner | #15 | At 0 mA and 5.5 V the output branch's NMOS cascode (MNC6, L 2) sees 4.5 V and loses output resistance, so the pass gate does not follow VIN and the loop must cancel the difference; the hand analysis without that effect predicts 53 dB for the LDO alone. A longer cascode (L 4) gave 36 dB but a 160-mV dip; a protected (stacked) cascode is the next step. |
+| ldo | psrr_1k_db | >= 40 dB | 30.15 dB (ss 125C 5.5V 0mA) | pre-layout, every corner | #15 | At 0 mA and 5.5 V the output branch's NMOS cascode (MNC6, L 2) sees 4.5 V and loses output resistance, so the pass gate does not follow VIN and the loop must cancel the difference; the hand analysis without that effect predicts 53 dB for the LDO alone. A longer cascode (L 4) gave 36 dB but a 160-mV dip; a protected (stacked) cascode is the next step. |
 | ldo | pm_deg | >= 55 deg | 53.14 deg (ff -40C 5.5V 0mA drain) | post-layout, every corner | #12 | As pre-layout (issue 15): the pass-drain break at 0 mA, ff -40 C, has the least margin; the extracted wiring adds capacitance on the pass gate x and the cascode sources, which lowers it further. Not redesigned in the layout issue. |
 | ldo | dip_mv | <= 100 mV | 141.6 mV (ss 125C 2.5V) | post-layout, every corner | #12 | As pre-layout (issue 15): the current-buffer path's current sets the dip at ss 125 C, 2.5 V; the extracted pass-gate capacitance (x, about 0.2 pF of wiring) slows it a little more. |
-| ldo | overshoot_mv | <= 100 mV | 105.2 mV (ss 125C 2.5V 5->0mA) | post-layout, every corner | #12 | As pre-layout (issue 15): the pass gate's pull-up on a load release is slowest at ss 125 C and 2.5 V. |
+| ldo | overshoot_mv | <= 100 mV | 105.3 mV (ss 125C 2.5V 5->0mA) | post-layout, every corner | #12 | As pre-layout (issue 15): the pass gate's pull-up on a load release is slowest at ss 125 C and 2.5 V. |
 
 9 of 36 targets not met (27 met).
