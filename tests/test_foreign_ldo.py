@@ -2,7 +2,8 @@
 
 tests/cases/foreign_sldo.spice (sldo) is a one-stage LDO in another pin order (AGND VO
 AVDD VREFIN EN) with its feedback net named EFB; weak on purpose (low loop gain, no
-start-up hold, supply-dependent bias, an oscillation at 5.5 V and no load).  It is
+start-up hold, supply-dependent bias; at 3.3 and 5.5 V and no load its output, left above
+regulation by the power-up, is still coming down through the divider at the read).  It is
 renamed into our pin order (impar.foreign.wrap_ldo), run through every bench at tt 27 C
 and every supply, and its figures are held against hand values from its equations and
 kit data of its bias branch and divider (tests/cases/foreign_sldo_hand.spice).
@@ -66,11 +67,30 @@ def test_every_bench_measured_and_the_weak_rows_fail(sldo):
     assert note is None
 
 
-def test_oscillation_is_named_in_the_stability_row(sldo):
+def test_unsettled_power_up_is_named_in_the_stability_row(sldo):
+    """No start-up hold and no load: the power-up leaves VOUT near VIN and only the divider
+    discharges it (about 35 mV/us), so at 5.5 V it has not reached regulation by the read (at
+    3.3 V it reaches it 3 us before and still rings, 35 mV, with the stacked-leg bandgap): the
+    stability row names that instead of a margin (5.5 V was read as an oscillation before the
+    swing's kind was told apart)."""
     figs, _, _ = sldo
-    osc = [lab for lab, val in figs["pm_deg"] if "5.5V 0mA" in lab]
-    assert osc and all("oscillates" in lab for lab in osc), osc
-    assert all(math.isfinite(val) for lab, val in figs["pm_deg"] if "5.5V" not in lab), "other margins kept"
+    lost = [lab for lab, val in figs["pm_deg"] if "5.5V 0mA" in lab]
+    assert lost and all("has not settled" in lab for lab in lost), lost
+    for lab, val in figs["pm_deg"]:
+        assert math.isfinite(val) or "VOUT swings" in lab, (lab, val)
+    assert all(math.isfinite(val) for lab, val in figs["pm_deg"] if "5mA" in lab or "2.5V" in lab), \
+        "the loaded and the 2.5-V margins are kept"
+
+
+@pytest.mark.parametrize("shape,kind", [("ring", "rings or oscillates"), ("tail", "has not settled"),
+                                        ("tail_up", "has not settled")])
+def test_swing_kind_tells_an_oscillation_from_a_tail(shape, kind):
+    t = np.linspace(0, 5e-6, 501)
+    v = {"ring": 1.8 + 0.08 * np.sin(2 * np.pi * t / 1.3e-6),          # 160 mV p-p, period 1.3 us
+         "tail": 1.8 + 0.2 * np.exp(-t / 3e-6),                         # a falling one-way tail
+         "tail_up": 1.8 - 0.2 * np.exp(-t / 3e-6) + 0.002 * np.sin(2 * np.pi * t / 0.2e-6)}[shape]
+    assert np.ptp(v) > ldo.OSC_PTP_V
+    assert ldo.swing_kind(v) == kind
 
 
 def test_figures_against_hand_values(sldo, hand):
@@ -84,7 +104,7 @@ def test_figures_against_hand_values(sldo, hand):
     r1, r2 = 1 / abs(h["ir1"]), 1 / abs(h["ir2"])
     assert n["vout"] / n["xldo.fb"] == pytest.approx((r1 + r2) / r2, rel=0.002)
     assert abs(n["xldo.fb"] - n["vref"]) < 0.02, "systematic offset of a one-stage amplifier"
-    for vin in (2.5, 3.3):               # (at 5.5 V and no load it oscillates: no DC current to hold)
+    for vin in (2.5, 3.3):               # (at 5.5 V and no load it has not settled by the read)
         h = hand[vin]
         iq_hand = 3 * abs(h["irb"]) + c.vout(vin, 0.0) / (r1 + r2)
         iq = -(c.power[vin]["ivin0"] + c.power[vin]["ibg0"])

@@ -72,7 +72,8 @@ DC_UP = (20e-6, 3.02e-3)  # ldo_dc.spice: rising ramp 2.5 -> 5.5 V
 DC_DOWN = 3.08e-3        # falling ramp 5.5 -> 1.8 V from here
 OP_CHECK_V = 10e-3       # AC operating point within 10 mV of the power-up (a false DC solution is volts off; the power-up is within a few mV of DC at t0)
 OSC_WINDOW = 5e-6        # power-up: VOUT's swing over the 5 us before each read ...
-OSC_PTP_V = 0.05         # ... above 50 mV p-p is an oscillation, not a settling tail
+OSC_PTP_V = 0.05         # ... above 50 mV p-p the power-up has no operating point to read: it
+                         # oscillates (VOUT both rises and falls by half that) or has not settled
 SETTLE_BAND = 0.01       # settling: within 1 % of the final value
 PROBE_PTS = 40
 BREAKS = ("fb", "drain")
@@ -313,6 +314,7 @@ class Condition:
     psrr_1k: dict = field(default_factory=dict)     # (vin, load) -> dB (positive = rejection)
     thermo: dict = field(default_factory=dict)      # bench -> thermometer VBE (V)
     osc: dict = field(default_factory=dict)         # (vin, load mA) -> VOUT peak-to-peak (V) before the read
+    osc_kind: dict = field(default_factory=dict)    # (vin, load mA) -> swing_kind(): "rings or oscillates" / "has not settled"
 
     @property
     def label(self) -> str:
@@ -418,6 +420,20 @@ def _read_power(c, res, tag):
         for load, at in ((0.0, T0), (5.0, T1)):
             sel = (t >= at - OSC_WINDOW) & (t <= at)
             c.osc[(vin, load)] = float(np.ptp(vo[sel]))
+            c.osc_kind[(vin, load)] = swing_kind(vo[sel])
+
+
+def swing_kind(v: np.ndarray) -> str:
+    """What a VOUT swing above OSC_PTP_V before a read is: "rings or oscillates" when VOUT both
+    rises and falls by half of OSC_PTP_V within the window (one window cannot tell a ring that
+    dies out later from one that does not), else "has not settled" (a one-way tail, e.g. an
+    output capacitor left above regulation with no load to discharge it)."""
+    v = np.asarray(v, float)
+    if len(v) < 2:
+        return "has not settled"
+    rise = float(np.max(v - np.minimum.accumulate(v)))
+    fall = float(np.max(np.maximum.accumulate(v) - v))
+    return "rings or oscillates" if min(rise, fall) > OSC_PTP_V / 2 else "has not settled"
 
 
 def load_pwl(edge: float, grid: float) -> str:
@@ -508,12 +524,14 @@ def _read_ac(c, res, tag, vin, load):
     c.vop[(vin, load)] = vop
     ref = c.vout(vin, load)
     if c.osc.get((vin, load), 0.0) > OSC_PTP_V:
-        # the loop oscillates in the power-up bench: there is no operating point to linearise
-        # about, so the margins are not measured and the stability row fails by name
+        # the loop oscillates or has not settled in the power-up bench: there is no operating point
+        # to linearise about, so the margins are not measured and the stability row fails by name
+        kind = c.osc_kind.get((vin, load), "rings or oscillates")
         for brk in BREAKS:
             c.lgm[(vin, load, brk)] = {"pm": float("nan"), "gm": float("nan"), "ugf": float("nan"),
-                                       "why": f"oscillates: VOUT swings {c.osc[(vin, load)]:.2f} V p-p at "
-                                              f"{vin:g} V {load:g} mA in the power-up bench"}
+                                       "why": f"{kind}: VOUT swings {c.osc[(vin, load)]:.2f} V p-p over the "
+                                              f"{OSC_WINDOW * 1e6:g} us before the read at {vin:g} V {load:g} mA "
+                                              "in the power-up bench"}
         c.psrr_1k[(vin, load)] = float("nan")
         return
     if abs(vop - ref) > OP_CHECK_V:

@@ -106,7 +106,7 @@ python -m impar char --block ldo --netlist FILE [--subckt NAME] \
 The cell is renamed `ldo` in our pin order (its nets renamed inside it, nothing else edited);
 `--fb` names its feedback net (the divider tap on the error amplifier's input) so the
 loop-gain probe can break the loop there; without it the PM and PSRR rows say why they were
-not measured and every other row is still measured. A loop that oscillates in the power-up
+not measured and every other row is still measured. A loop that rings, oscillates or has not settled in the power-up
 bench fails the PM row by name. Example and test: tests/cases/foreign_sldo.spice,
 tests/test_foreign_ldo.py. The bench audit (reset/temperature, time step): docs/bench-audit-bandgap.md.
 
