@@ -16,11 +16,11 @@ Cell `impar_pm` (blocks/top/layout/mag/impar_pm.mag), drawn by blocks/top/layout
 
 | check | result | time |
 |---|---|---|
-| DRC, drc(full), whole macro flattened, `drc listall why` | 0 errors | 2.9 s |
+| DRC, drc(full), whole macro flattened, `drc listall why` | 0 errors | 3.8 s |
 | LVS, netgen + sky130A_setup.tcl vs the xschem LVS netlist of impar_pm.sch as netlisted | Circuits match uniquely, no property errors, pins VDD VSS VOUT VREF TRIM[2] TRIM[1] TRIM[0] match (90 vs 90 devices after netgen merges parallel and series devices) | 1.6 s |
-| RC extraction -> build/layout/impar_pm_rc.spice | 809 devices, 2497 R, 4159 C (2 negative C dropped) | 6.3 s |
-| LEF (Magic `lef write -hide`) -> blocks/top/impar_pm.lef | macro impar_pm, pins VDD met5, VSS met5, VOUT met5, VREF met3, TRIM[2] met3, TRIM[1] met3, TRIM[0] met3 | 0.9 s |
-| Layout generation (Tcl) + GDS | 1 cell written (impar_pm) | 2.1 s |
+| RC extraction -> build/layout/impar_pm_rc.spice | 809 devices, 2489 R, 4168 C (1 negative C dropped) | 7.3 s |
+| LEF (Magic `lef write -hide`) -> blocks/top/impar_pm.lef | macro impar_pm, pins VDD met5, VSS met5, VOUT met5, VREF met3, TRIM[2] met3, TRIM[1] met3, TRIM[0] met3 | 1.4 s |
+| Layout generation (Tcl) + GDS | 1 cell written (impar_pm) | 2.2 s |
 
 ## The top-level bench on the extracted macro
 
@@ -28,24 +28,24 @@ Stimulus of tests/cases/top_bg_ldo.sch (impar.handover.top_bench): VDD ramps 0 -
 
 | condition | VREF sch / ext (V) | VOUT 0 mA sch / ext (V) | VOUT 5 mA sch / ext (V) | dip sch / ext (mV) | supply current sch / ext (uA) |
 |---|---|---|---|---|---|
-| tt 27 C 3.3 V | 1.2376 / 1.2339 | 1.8003 / 1.7956 | 1.8002 / 1.7954 | 104.1 / 111.7 | 49.4 / 48.9 |
-| ss 125 C 2.5 V | 1.2381 / 1.2333 | 1.8010 / 1.7947 | 1.8006 / 1.7943 | 133.5 / 142.2 | 55.7 / 55.2 |
-| ss 125 C 5.5 V | 1.2384 / 1.2337 | 1.8218 / 1.8156 | 1.8089 / 1.8027 | 129.3 / 138.7 | 58.6 / 58.1 |
-| ff -40 C 2.5 V | 1.2367 / 1.2339 | 1.7987 / 1.7952 | 1.7986 / 1.7951 | 87.6 / 93.8 | 44.1 / 43.8 |
-| ff -40 C 5.5 V | 1.2369 / 1.2341 | 1.8070 / 1.8035 | 1.8031 / 1.7996 | 84.3 / 91.1 | 47.7 / 47.3 |
+| tt 27 C 3.3 V | 1.2376 / 1.2339 | 1.8003 / 1.7955 | 1.8002 / 1.7953 | 104.1 / 111.7 | 49.4 / 48.9 |
+| ss 125 C 2.5 V | 1.2381 / 1.2333 | 1.8010 / 1.7946 | 1.8006 / 1.7942 | 133.5 / 142.2 | 55.7 / 55.1 |
+| ss 125 C 5.5 V | 1.2384 / 1.2337 | 1.8218 / 1.8155 | 1.8089 / 1.8026 | 129.3 / 138.7 | 58.6 / 58.1 |
+| ff -40 C 2.5 V | 1.2367 / 1.2339 | 1.7987 / 1.7951 | 1.7986 / 1.7950 | 87.6 / 93.8 | 44.1 / 43.7 |
+| ff -40 C 5.5 V | 1.2369 / 1.2341 | 1.8070 / 1.8034 | 1.8031 / 1.7995 | 84.3 / 91.1 | 47.7 / 47.3 |
 
 | row | limit | schematic worst | extracted worst | extracted |
 |---|---|---|---|---|
 | vref_v | 1.17 .. 1.25 V | 1.238 | 1.234 | **PASS** |
 | vout_v | 1.764 .. 1.836 V | 1.822 | 1.816 | **PASS** |
 | dip_mv | <= 150 mV | 133.5 | 142.2 | **PASS** |
-| iq_total_ua (bandgap + LDO) | <= 70 uA | 58.61 | 58.08 | **PASS** |
+| iq_total_ua (bandgap + LDO) | <= 70 uA | 58.61 | 58.07 | **PASS** |
 
-Convergence (extracted, tt 27 C 3.3 V): dip 111.72 mV with the 25-ns maximum step and 2-ns grid, 111.72 mV with both halved (12.5 ns, 1 ns): moved 0.00 % (< 2 %).
+Convergence (extracted, tt 27 C 3.3 V): dip 111.73 mV with the 25-ns maximum step and 2-ns grid, 111.73 mV with both halved (12.5 ns, 1 ns): moved 0.00 % (< 2 %).
 
 Time step: every run here takes the bench's maximum step divided by 2 (25 ns instead of tests/cases/top_bg_ldo.sch's 50 ns).  Measured while this flow was built: with 50 ns the extracted macro did not start at ss 125 C 5.5 V: at the end of the supply ramp ngspice's trapezoidal step put the LDO's hold-off node xldo.m at -88 V (non-physical; the hold-off's res_xhigh_po chain, cf. kit-notes on false operating points), the hold-off latched and VOUT stayed near 0 V (supply current 1.18 mA).  With 25 ns, or with Gear integration at 50 ns, it starts as the schematic does.  The schematic bench (impar.handover.top_bench) keeps its 50 ns.
 
-Bench time: 124 s for 11 runs on 3 cores (one run of the extracted macro at tt 27 C 3.3 V: 38 s).
+Bench time: 118 s for 11 runs on 6 cores (one run of the extracted macro at tt 27 C 3.3 V: 55 s).
 
 ## The trim code through the macro's pins (issue 14)
 
@@ -53,11 +53,11 @@ VREF on the macro's VREF pin with TRIM[2:0] driven on its pins (CMOS levels of V
 
 | corner | code -4 sch / ext (V) | code +0 sch / ext (V) | code +3 sch / ext (V) | down sch / ext (%) | up sch / ext (%) | rows, ext |
 |---|---|---|---|---|---|---|
-| tt 27 C | 1.2133 / 1.2097 | 1.2375 / 1.2339 | 1.2546 / 1.2509 | -1.96 / -1.96 | 1.38 / 1.38 | **PASS (range rows and monotonic)** |
-| ss 125 C | 1.2138 / 1.2092 | 1.2381 / 1.2334 | 1.2552 / 1.2504 | -1.96 / -1.96 | 1.38 / 1.38 | **PASS (monotonic; the range rows are tt 27 C)** |
-| ff -40 C | 1.2125 / 1.2098 | 1.2368 / 1.2340 | 1.2538 / 1.2510 | -1.96 / -1.96 | 1.38 / 1.38 | **PASS (monotonic; the range rows are tt 27 C)** |
+| tt 27 C | 1.2133 / 1.2097 | 1.2375 / 1.2339 | 1.2546 / 1.2508 | -1.96 / -1.96 | 1.38 / 1.38 | **PASS (range rows and monotonic)** |
+| ss 125 C | 1.2138 / 1.2092 | 1.2381 / 1.2333 | 1.2552 / 1.2503 | -1.96 / -1.96 | 1.38 / 1.38 | **PASS (monotonic; the range rows are tt 27 C)** |
+| ff -40 C | 1.2125 / 1.2098 | 1.2368 / 1.2340 | 1.2538 / 1.2509 | -1.96 / -1.96 | 1.38 / 1.38 | **PASS (monotonic; the range rows are tt 27 C)** |
 
-Time: 53 s for 18 runs.
+Time: 61 s for 18 runs.
 
 ## Planted faults (each on a copy under build/top_layout/faults/)
 
@@ -75,6 +75,6 @@ Time: 53 s for 18 runs.
 - Found here: on a net whose devices name it by several terminals (the bandgap's PNP array: the emitters Q2_0 .. Q2_7, declared `equiv` in the .ext file), extresist names a sub-node after each terminal and ext2spice writes them all as one node (the canonical name): the wiring between the eight emitters is shorted in the RC netlist (the bandgap's own extraction does the same).  fix_extresist_caps now maps such sub-nodes to that node (it stopped on them before).  The emitters carry about 1 uA each through ohms: microvolts.
 - The bandgap is mirrored top to bottom; its matched groups (common-centroid core mirror, input pair, PNP array with its dummy ring, interdigitated resistors) are symmetric under the mirror.
 
-Total time of this report: 269 s.
+Total time of this report: 275 s.
 
 ![impar_pm layout](img/impar_pm_layout.png)

@@ -15,31 +15,31 @@ Hand (small signal, the mirror current I held): VREF = VBE3 + I_R2 R2, I = I_R2 
 - R2 (ratio trim, at e3): dV/dR = I_R2 Rc/(Rc + R2 + re) rf: the R2 current, nearly PTAT ((VREF - VBE3)/R2), attenuated by the divider;
 - Rc (divider trim, at rcb): dV/dR = VREF (R2 + re)/(Rc (Rc + R2 + re)) rf: a fixed fraction of VREF (a ratio of like resistors).
 
-Typical circuit (tt, 3.3 V, code 000) at -40/27/125 C: VREF 1237.51 / 1237.50 / 1237.35 mV, VBE3 790.5 / 667.6 / 476.7 mV, rcb 68.2 / 68.2 / 68.1 mV; I_R2 0.510 / 0.632 / 0.797 uA, string current VREF/Rc 0.707 / 0.688 / 0.649 uA, re 39.4 / 40.9 / 43.1 kOhm.
+Typical circuit (tt, 3.3 V, code 000) at -40/27/125 C: VREF 1237.61 / 1237.57 / 1237.30 mV, VBE3 790.5 / 667.6 / 476.7 mV, rcb 68.2 / 68.2 / 68.1 mV; I_R2 0.510 / 0.633 / 0.797 uA, string current VREF/Rc 0.707 / 0.688 / 0.649 uA, re 39.4 / 40.9 / 43.1 kOhm.
 
 | place | simulated dV/dR (uV/kOhm) | hand (uV/kOhm) | shape over temperature |
 |---|---|---|---|
-| R2 at e3 (ratio) | 325.5 / 415.3 / 554.0 | 325.7 / 415.2 / 554.1 | 0.784 / 1.000 / 1.334 of 27 C (T/T0: 0.777 / 1.000 / 1.327): PTAT-like |
+| R2 at e3 (ratio) | 325.5 / 415.3 / 554.0 | 325.8 / 415.2 / 554.1 | 0.784 / 1.000 / 1.334 of 27 C (T/T0: 0.777 / 1.000 / 1.327): PTAT-like |
 | Rc at rcb (divider) | 236.5 / 236.6 / 236.6 | 236.2 / 236.3 / 236.2 | fraction of VREF 1.000 / 1.000 / 1.000 of 27 C: constant |
 
 One drawn trim unit (24.78 kOhm) in Rc moves VREF by 0.474 / 0.474 / 0.474 % at -40/27/125 C.
 
 ## 2. The untrimmed spread, the step and the range
 
-- VREF at 27 C: mean 1239.80 mV (+0.14 % from the target), sigma 6.73 mV = 0.543 %, range 1229.4 to 1254.5 mV; at its 95 % upper confidence bound (chi-square, n = 40) sigma is 0.668 %.
-- Codes: TRIM[2:0] read as two's complement, -4 .. +3 LSB; 000 is the untrimmed centre. A sample 3 sigma away reaches the +-LSB/2 window when 4.5 LSB (down) and 3.5 LSB (up) cover it, the mean error counted on its side: LSB >= **0.424 %** at the point estimate of sigma, **0.531 %** at its 95 % bound.
-- With the centre tuned onto the target (mean error 0, the same sigma): LSB >= 0.465 % (point) / 0.573 % (95 % bound).
-- Resolution: a residual uniform over one LSB has sigma LSB/sqrt(12) <= 0.15 %, and LSB/2 must fit in +-0.5 %: LSB <= **0.520 %**. **Reach at the 95 % bound and resolution conflict: no 3-bit step meets both.**
-- Drawn: one unit of L 51.5 um = **0.474 %** (5.87 mV); range -1.90 % .. +1.42 %. For the chosen step the unit would be L 57.9 um (res_high_po_0p69: 471.0 Ohm/um plus 526 Ohm of heads, measured with the kit).
+- VREF at 27 C: mean 1238.74 mV (+0.06 % from the target), sigma 5.24 mV = 0.423 %, range 1228.2 to 1250.6 mV; at its 95 % upper confidence bound (chi-square, n = 40) sigma is 0.521 %.
+- Codes: TRIM[2:0] read as two's complement, -4 .. +3 LSB; 000 is the untrimmed centre. A sample 3 sigma away reaches the +-LSB/2 window when 4.5 LSB (down) and 3.5 LSB (up) cover it, the mean error counted on its side: LSB >= **0.345 %** at the point estimate of sigma, **0.429 %** at its 95 % bound.
+- With the centre tuned onto the target (mean error 0, the same sigma): LSB >= 0.362 % (point) / 0.446 % (95 % bound).
+- Resolution: a residual uniform over one LSB has sigma LSB/sqrt(12) <= 0.15 %, and LSB/2 must fit in +-0.5 %: LSB <= **0.520 %**. Reach (95 % bound) and resolution both hold.
+- Drawn: one unit of L 51.5 um = **0.474 %** (5.87 mV); range -1.90 % .. +1.42 %. For the chosen step the unit would be L 46.6 um (res_high_po_0p69: 471.0 Ohm/um plus 526 Ohm of heads, measured with the kit).
 - The samples were trimmed with a step of **0.474 %** (the drawn one); out of reach: 0 of 40. In R2 the same step would be 14.12 kOhm, in Rc it is 24.78 kOhm.
 
 The trim rows of spec/bandgap.csv against this spread:
 
 | row | limit | v3 needs (3 sigma, the mean error, less half the drawn step) | drawn trim gives |
 |---|---|---|---|
-| trim_step_pct | 0.44 .. 0.52 | reach 0.424 % (centred 0.465 %) .. resolution 0.520 % | 0.474 % |
-| trim_down_pct | <= -1.45 | -1.54 % | -1.90 % |
-| trim_up_pct | >= 1.11 | +1.25 % | +1.42 % |
+| trim_step_pct | 0.44 .. 0.52 | reach 0.345 % (centred 0.362 %) .. resolution 0.520 % | 0.474 % |
+| trim_down_pct | <= -1.45 | -1.09 % | -1.90 % |
+| trim_up_pct | >= 1.11 | +0.97 % | +1.42 % |
 
 The rows' notes were written from v2's spread (sigma 0.51 %, mean +0.17 %); the needs above are v3's.
 
@@ -49,16 +49,16 @@ Error model per sample e(T) = a + p T/T0: a constant part a (a threshold mismatc
 
 | temperature | slope of e(T) on e(27) | if all PTAT | PTAT share s |
 |---|---|---|---|
-| -40 C | 0.925 | 0.777 | 0.33 |
-| 125 C | 1.128 | 1.327 | 0.39 |
+| -40 C | 0.878 | 0.777 | 0.55 |
+| 125 C | 1.160 | 1.327 | 0.49 |
 
-Simulated PTAT share **0.36** (cold 0.33, hot 0.39): **the untrimmed spread is mostly a constant error** (64 % of the variance constant, 36 % PTAT). Hand offset budget (build/hand.json (make hand)): constant terms 4.11 mV, PTAT terms 5.97 mV, PTAT share 0.68.
+Simulated PTAT share **0.52** (cold 0.55, hot 0.49): **the untrimmed spread is mostly PTAT** (48 % of the variance constant, 52 % PTAT). (The hand offset budget was not run for this report.)
 
 ## 4. What each trim does to the TC
 
 Hand (sympy, `hand_symbolic`): an error e(T) = a u(T) + p s(T): an amplifier offset a of shape u(T) and an R2 error p of the ratio trim's own shape s(T) (PTAT: s = T/T0), u(T0) = s(T0) = 1; v(T) = V(T)/V(T0) is VREF's own relative curve. A trim removes e(T0); the residual is
 
-- ratio (in series with R2): r(T) = `a*(-s(T) + u(T))` (PTAT s: `a*(-T + T0)/T0`): a constant error becomes a slope of `(-a - p)/T0`, i.e. each code tilts VREF by LSB/T0;
+- ratio (in series with R2): r(T) = `a*(-s(T) + u(T))` (PTAT s: `-a*(T - T0)/T0`): a constant error becomes a slope of `(-a - p)/T0`, i.e. each code tilts VREF by LSB/T0;
 - offset (a voltage in series with the amplifier input): r(T) = `p*(s(T) - u(T))`: an amplifier offset is removed at every temperature, an R2 error leaves p (s - u);
 - divider (in series with Rc, dV(T) = g V(T)): r(T) = `a*(u(T) - v(T)) + p*(s(T) - v(T))`; the trimmed curve is g times the untrimmed one, so its relative slope, and its box TC, is the sample's own: checked symbolically ((g W)'/(g W) = W'/W).
 
@@ -66,40 +66,40 @@ In v3 an amplifier offset does not reach VREF as a constant: simulated dVREF/dVo
 
 One LSB (0.474 %) of ratio trim is a tilt of LSB/T0 = 15.8 ppm/C (linear, end point); one LSB of divider trim changes a sample's relative slope by nothing, and its absolute slope by LSB times its own (small) slope.
 
-Planted on the typical circuit (tt), an error of 13.45 mV (2 sigma) at 27 C, an amplifier offset (planted low, shape u) or an R2 error (planted high, shape s); each trim removes the error measured at 27 C (ratio and offset by their secants from these runs, the divider by its large-signal form); residual VREF - typical at -40/27/125 C (mV), simulated and hand:
+Planted on the typical circuit (tt), an error of 10.47 mV (2 sigma) at 27 C, an amplifier offset (planted low, shape u) or an R2 error (planted high, shape s); each trim removes the error measured at 27 C (ratio and offset by their secants from these runs, the divider by its large-signal form); residual VREF - typical at -40/27/125 C (mV), simulated and hand:
 
-| planted error | trim | simulated | hand | box TC (ppm/C; typical 0.8) | end-point slope (ppm/C) |
+| planted error | trim | simulated | hand | box TC (ppm/C; typical 1.5) | end-point slope (ppm/C) |
 |---|---|---|---|---|---|
-| offset error | untrimmed | -11.10 / -13.39 / -15.56 | -11.16 / -13.39 / -15.52 | 22.9 | -22.9 |
-| ratio error | untrimmed | 10.42 / 13.28 / 17.74 | 10.42 / 13.28 / 17.73 | 34.6 | +34.6 |
-| offset error | ratio | -0.85 / -0.30 / 1.96 | -0.66 / 0.00 / 2.35 | 12.9 | +12.9 |
-| offset error | offset | 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 0.8 | -0.8 |
-| offset error | divider | 2.31 / 0.01 / -2.18 | 2.23 / 0.00 / -2.14 | 22.8 | -22.8 |
-| ratio error | ratio | 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 0.8 | -0.8 |
-| ratio error | offset | -0.84 / -0.30 / 1.95 | -0.65 / 0.00 / 2.33 | 12.8 | +12.8 |
-| ratio error | divider | -3.13 / -0.30 / 4.11 | -2.86 / 0.00 / 4.45 | 34.6 | +34.6 |
+| offset error | untrimmed | -8.67 / -10.43 / -12.13 | -8.70 / -10.43 / -12.09 | 18.6 | -18.6 |
+| ratio error | untrimmed | 8.13 / 10.37 / 13.83 | 8.14 / 10.37 / 13.84 | 26.2 | +26.2 |
+| offset error | ratio | -0.64 / -0.19 / 1.57 | -0.51 / 0.00 / 1.83 | 9.3 | +9.3 |
+| offset error | offset | 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 1.5 | -1.5 |
+| offset error | divider | 1.77 / 0.00 / -1.71 | 1.73 / 0.00 / -1.66 | 18.6 | -18.6 |
+| ratio error | ratio | 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 1.5 | -1.5 |
+| ratio error | offset | -0.64 / -0.19 / 1.56 | -0.51 / 0.00 / 1.82 | 9.3 | +9.3 |
+| ratio error | divider | -2.40 / -0.19 / 3.25 | -2.23 / 0.00 / 3.47 | 26.2 | +26.2 |
 
-On the Monte Carlo samples, each trimmed with the step of 0.474 % at 27 C, 3.3 V to the code the trim picks (codes used: [-3, -2, -1, 0, 1]), the same samples and codes each way (drawn: the real trim, codes on TRIM[2:0]):
+On the Monte Carlo samples, each trimmed with the step of 0.474 % at 27 C, 3.3 V to the code the trim picks (codes used: [-2, -1, 0, 1, 2]), the same samples and codes each way (drawn: the real trim, codes on TRIM[2:0]):
 
 | trim | sigma at 27 C (%) | in +-0.5 % | box TC median / worst (ppm/C) | over 50 ppm/C | box TC change per code (ppm/C) | relative slope change per code (ppm/C) | worst relative slope change (ppm/C) | hand superposition, worst TC / VREF difference |
 |---|---|---|---|---|---|---|---|---|
-| untrimmed | 0.543 | | 7.8 / 34.6 | 0 | | | | |
-| ratio | 0.125 | 100 % | 12.7 / 41.7 | 0 | -3.87 | +15.98 | 49.10 | 2.17 ppm/C / 1.15 mV |
-| offset | 0.125 | 100 % | 8.3 / 29.0 | 0 | -0.33 | +9.39 | 27.88 | 0.35 ppm/C / 0.12 mV |
-| divider | 0.125 | 100 % | 7.8 / 34.5 | 0 | -0.00 | +0.02 | 0.10 | 0.07 ppm/C / 0.13 mV |
-| drawn | 0.125 | 100 % | 7.9 / 34.8 | 0 | -0.03 | -0.05 | 0.17 |  |
+| untrimmed | 0.423 | | 7.2 / 26.6 | 0 | | | | |
+| ratio | 0.147 | 100 % | 8.6 / 36.3 | 0 | -5.21 | +15.87 | 32.23 | 0.89 ppm/C / 0.52 mV |
+| offset | 0.146 | 100 % | 6.6 / 26.6 | 0 | -2.71 | +9.38 | 18.77 | 0.28 ppm/C / 0.14 mV |
+| divider | 0.147 | 100 % | 7.2 / 26.6 | 0 | -0.01 | +0.02 | 0.07 | 0.07 ppm/C / 0.07 mV |
+| drawn | 0.146 | 100 % | 7.2 / 26.6 | 0 | -0.01 | -0.04 | 0.16 |  |
 
 ## 5. Where the trim acts: the choice for v3
 
 | option | moves VREF | TC of a trimmed sample | cost | verdict |
 |---|---|---|---|---|
 | output divider: segments (4, 2, 1 units) at the foot of Rc, each shorted by a switch (drawn) | both ways about code 000 (Rc longer or shorter) | unchanged: the curve is scaled (+0.02 ppm/C per code simulated) | 7 units, 3 switches carrying VREF/Rc (about 0.69 uA) with their sources near VSS | **chosen (drawn)** |
-| R2 ratio (v2's trim): segments in series with R2 at e3 | both ways | a constant error becomes a tilt: +15.98 ppm/C per code simulated (LSB/T0 = 15.8) | switches at VBE3 (less gate drive), in the PTAT current | rejected: it corrects a PTAT error, and the spread is mostly constant |
+| R2 ratio (v2's trim): segments in series with R2 at e3 | both ways | a constant error becomes a tilt: +15.87 ppm/C per code simulated (LSB/T0 = 15.8) | switches at VBE3 (less gate drive), in the PTAT current | rejected: it corrects a PTAT error, and the spread is mostly constant |
 | an offset trim of the amplifier | both ways | kept (constant shift) | needs a constant voltage in series with an input | not realisable with the block's own quantities; the divider does the same to the TC |
 
-Why the divider: on these samples the untrimmed spread is 64 % constant and 36 % PTAT by the regression of section 3 (in v3 even an amplifier offset is partly PTAT at VREF, u(T) above). A scale trim removes the error at 27 C and leaves each sample's TC as it was, whatever the error's shape (relative slope moved by 0.10 ppm/C at worst here, drawn trim 0.17 ppm/C with its real units and switches). The ratio trim removes the error by tilting the sample by LSB/T0 per code (+16.0 ppm/C per code simulated; about 10 ppm/C per code in v2): it corrects the TC of the part of the error that has R2's shape and tilts every other part, which is what spec/targets.csv's trim_tc_ppm and code -4/+3 tc_ppm entries recorded on v2.
+Why the divider: on these samples the untrimmed spread is 48 % constant and 52 % PTAT by the regression of section 3 (in v3 even an amplifier offset is partly PTAT at VREF, u(T) above). A scale trim removes the error at 27 C and leaves each sample's TC as it was, whatever the error's shape (relative slope moved by 0.07 ppm/C at worst here, drawn trim 0.16 ppm/C with its real units and switches). The ratio trim removes the error by tilting the sample by LSB/T0 per code (+15.9 ppm/C per code simulated; about 10 ppm/C per code in v2): it corrects the TC of the part of the error that has R2's shape and tilts every other part, which is what spec/targets.csv's trim_tc_ppm and code -4/+3 tc_ppm entries recorded on v2.
 
-A caution on reading the table: here the ratio trim lowers the median TC (7.8 -> 12.7 ppm/C) because the untuned v3 is both high (mean +0.14 %, every code used is <= 0) and rising (typical end-point slope -0.8 ppm/C): each negative code tilts the sample down and cancels part of the core's own slope. That is a centring coincidence, not a property of the trim: once VREF and the TC are tuned the codes are spread both ways and a ratio trim tilts half the samples away from zero TC. With the divider, the trimmed TC is the untrimmed one, so the TC row is the core's to meet (tuning), and the trim never spends it.
+A caution on reading the table: here the ratio trim lowers the median TC (7.2 -> 8.6 ppm/C) because the untuned v3 is both high (mean +0.06 %, every code used is <= 0) and rising (typical end-point slope -1.5 ppm/C): each negative code tilts the sample down and cancels part of the core's own slope. That is a centring coincidence, not a property of the trim: once VREF and the TC are tuned the codes are spread both ways and a ratio trim tilts half the samples away from zero TC. With the divider, the trimmed TC is the untrimmed one, so the TC row is the core's to meet (tuning), and the trim never spends it.
 
 ## 6. The switches at the foot of Rc (nfet_g5v0d10v5, L 0.5 um)
 
