@@ -29,21 +29,21 @@ Size about 456 x 355 um.  Pins VDD, VSS, VREF, TRIM[2], TRIM[1], TRIM[0] are lab
 
 | check | result | time |
 |---|---|---|
-| DRC, drc(full), flattened, `drc listall why` | 0 errors | 2.0 s |
-| LVS, netgen + sky130A_setup.tcl vs xschem LVS netlist | Circuits match uniquely, no property errors, pins match | 1.0 s |
-| Ring and dummy check | all rings closed, each ring reaches the trunk of its own net alone (the pair ring: tail), dummy ring and end dummies present | 2.4 s |
-| RC extraction -> build/layout/bandgap_rc.spice | 460 devices, 1931 R, 3179 C | 2.8 s |
-| Capacitance of every net, RC netlist against the plain extraction (3 % or 2 fF) | 295 of 295 nets within (VSS aside); worst o1: 1697.8 against 1697.8 fF; extresist's own output: 41 nets outside | 1.7 s |
-| Extracted netlist, tt 27 C 3.3 V, start-up transient | VREF = 1.2339 V (schematic 1.2376 V) | 4.0 s |
-| Extracted netlist, project start-up bench (tt 27 C, 10-us ramp, 150 us) | VREF 1.2339 V at 2.5 V, VREF 1.2341 V at 5.5 V | 13.7 s |
-| Layout generation (Tcl, gencells) | 32 cells | 1.4 s |
+| DRC, drc(full), flattened, `drc listall why` | 0 errors | 2.6 s |
+| LVS, netgen + sky130A_setup.tcl vs xschem LVS netlist | Circuits match uniquely, no property errors, pins match | 0.9 s |
+| Ring and dummy check | all rings closed, each ring reaches the trunk of its own net alone (the pair ring: tail), dummy ring and end dummies present | 2.3 s |
+| RC extraction -> build/layout/bandgap_rc.spice | 460 devices, 1947 R, 3205 C | 2.9 s |
+| Capacitance of every net, RC netlist against the plain extraction (3 % or 2 fF) | 295 of 295 nets within (VSS aside); worst o1: 1697.5 against 1697.5 fF; extresist's own output: 41 nets outside | 2.4 s |
+| Extracted netlist, tt 27 C 3.3 V, start-up transient | VREF = 1.2341 V (schematic 1.2376 V) | 3.8 s |
+| Extracted netlist, project start-up bench (tt 27 C, 10-us ramp, 150 us) | VREF 1.2341 V at 2.5 V, VREF 1.2343 V at 5.5 V | 17.4 s |
+| Layout generation (Tcl, gencells) | 32 cells | 1.9 s |
 
 The project's bandgap benches (impar.bandgap.characterise, tt 27 C) through the DUT switch:
 
 | DUT | VREF at 3.3 V | VREF over -40..125 C at 3.3 V | time |
 |---|---|---|---|
-| sch | 1.2376 V | 1.2372 .. 1.2381 V (0.9 mV) | 12 s |
-| ext | 1.2340 V | 1.2327 .. 1.2348 V (2.1 mV) | 79 s |
+| sch | 1.2376 V | 1.2372 .. 1.2381 V (0.9 mV) | 10 s |
+| ext | 1.2342 V | 1.2329 .. 1.2350 V (2.0 mV) | 81 s |
 
 netgen, after merging parallel/series devices: 48 vs 48 devices.
 
@@ -66,9 +66,9 @@ VREF (mV) at 3.3 V with TRIM[2:0] at 100 (-4), 000 (default) and 011 (+3), schem
 
 | corner | sch -4 | ext -4 | sch +0 | ext +0 | sch +3 | ext +3 |
 |---|---|---|---|---|---|---|
-| tt 27 C | 1213.26 | 1209.72 | 1237.57 | 1233.92 | 1254.65 | 1250.90 |
-| ss 125 C | 1213.88 | 1209.30 | 1238.16 | 1233.45 | 1255.24 | 1250.42 |
-| ff -40 C | 1212.53 | 1209.84 | 1236.81 | 1234.03 | 1253.87 | 1251.00 |
+| tt 27 C | 1213.26 | 1209.91 | 1237.57 | 1234.11 | 1254.65 | 1251.10 |
+| ss 125 C | 1213.88 | 1209.53 | 1238.16 | 1233.70 | 1255.24 | 1250.66 |
+| ff -40 C | 1212.53 | 1209.97 | 1236.81 | 1234.17 | 1253.87 | 1251.14 |
 
 ## Notes
 
@@ -77,11 +77,11 @@ VREF (mV) at 3.3 V with TRIM[2:0] at 100 (-4), 000 (default) and 011 (+3), schem
 - Schematic v2 (issue 11): the hierarchical schematic (bandgap_ea, bandgap_core, bandgap_mirror, bandgap_start, dummies drawn) was proven equal to the v1 flat schematic plus the 28 layout dummies that impar.layout used to append: netgen, 'Circuits match uniquely', no property errors (26 devices, 17 nets after merging parallel and series devices).
 - netgen merges the series resistor units before comparing L, with a 1 % tolerance, so a unit's error counts against its whole string (measured this run, layouts under build/layout/sens/): one R1 unit 1 um too long (28 um drawn as 29, 0.89 % of the 112-um string): NOT caught; one R1 unit 1.5 um too long (28 um drawn as 29.5, 1.34 % of the 112-um string): caught; one R2 unit 1 um too long (27.44 um drawn as 28.44, 0.05 % of the 1838.48-um string): NOT caught.
 - RC netlist: the VSS net (substrate and tap mesh, about 12000 resistors) is left lumped (`extresist ignore VSS`); measured on this layout (v2, high_po resistors): with it VREF moved by less than 1 uV and the start-up deck ran 2.4x slower. A negative share of extresist's capacitance to ground counts as zero in the rescale; negative capacitances still left are dropped (0 this run; listed at the top of the netlist): with one of -20 fF ngspice stalled at 138 us of the 2.5 V start-up bench.
-- PTAT path: e1 (M1 drain, Q1, MP2 gate) and m (M2 drain, R1, MP1 gate) run on neighbouring trunks of the bus with the same layers and vias; R1's units sit one per row in the middle of the R2 units.  The extracted VREF sits 3.6 mV below the schematic's (1.2339 against 1.2376 V); with every parasitic resistor of the RC netlist set to 1 mOhm it gives 1.2374 V, so the wiring resistance accounts for 3.5 mV of it.
+- PTAT path: e1 (M1 drain, Q1, MP2 gate) and m (M2 drain, R1, MP1 gate) run on neighbouring trunks of the bus with the same layers and vias; R1's units sit one per row in the middle of the R2 units.  The extracted VREF sits 3.5 mV below the schematic's (1.2341 against 1.2376 V); with every parasitic resistor of the RC netlist set to 1 mOhm it gives 1.2374 V, so the wiring resistance accounts for 3.3 mV of it.
 - Net names: every net of the layout (296) carries its schematic name, one label per net in the top cell (on its bus trunk, or on its track for a net local to one channel); extresist drops the coupling capacitors of an unnamed net it splits.  The RC netlist's capacitors to ground are rescaled to the plain extraction's (extresist writes a split net's capacitance twice; impar.ldo_layout.fix_extresist_caps, a negative share counted as zero).
 - The MiM array sits beside the other blocks, not over them.
 
-Total time of this report: 203 s.
+Total time of this report: 218 s.
 
 ![bandgap layout](img/bandgap_layout.png)
 
