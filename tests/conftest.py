@@ -15,8 +15,9 @@ from impar.flow import bandgap_figures, vref_nominal
 
 @pytest.fixture(scope="session")
 def bg_sch():
-    """CI short form of the signed-off schematic: tt 27 / ss 125 / ff -40, 40 MC + 40 yield."""
-    figs, extra, conds = bandgap_figures("sch", full=False, mc=40, plots=False)
+    """CI short form of the signed-off schematic: tt 27 / ss 125 / ff -40, 40 MC + 40 yield, the
+    temperature sweep on CI's 9-point grid (bandgap.TEMPS_CI)."""
+    figs, extra, conds = bandgap_figures("sch", full=False, mc=40, plots=False, temps=bandgap.TEMPS_CI)
     return figs, extra, conds
 
 

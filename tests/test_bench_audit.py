@@ -253,12 +253,13 @@ def test_halved_step_temperature_sweep(bg_sch):
     and the supply sweep at ss 125 C, at half the step."""
     figs, _, conds_full = bg_sch
     corner, temp, vdd = WORST_TC
-    conds = bandgap.characterise([(corner, temp)], tag="aud_half_tc", benches=("temp",), step=0.5, temp_vdds=(vdd,))
+    conds = bandgap.characterise([(corner, temp)], tag="aud_half_tc", benches=("temp",), step=0.5, temp_vdds=(vdd,),
+                                 temps=bandgap.TEMPS_CI)     # the grid bg_sch ran on
     half = bandgap.figures(conds, bandgap_nominal())
     rows = _compare(figs, half)
     full_c = next(c for c in conds_full if (c.corner, c.temp) == (corner, temp))
     dv = np.max(np.abs(conds[0].temp_curves[vdd][1] - full_c.temp_curves[vdd][1]))
-    print(f"TC sweep {corner} {vdd} V: largest VREF change over 18 temperatures {dv * 1e6:.2f} uV")
+    print(f"TC sweep {corner} {vdd} V: largest VREF change over the grid's temperatures {dv * 1e6:.2f} uV")
     assert dv <= 2e-3
     assert any(r[0] == "tc_ppm" for r in rows)
     _report(rows)

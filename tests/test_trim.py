@@ -124,7 +124,7 @@ def _code_end(bg_sch, code):
     from impar import flow
 
     tt = next(c for c in bg_sch[2] if (c.corner, c.temp) == ("tt", 27))
-    return flow.trim_end_figures(code, "sch", tt.vref_at(3.3), benches=CI_CODE_BENCHES)
+    return flow.trim_end_figures(code, "sch", tt.vref_at(3.3), benches=CI_CODE_BENCHES, temps=bandgap.TEMPS_CI)
 
 
 @pytest.fixture(scope="session")

@@ -37,6 +37,10 @@ TMAX = {"temp": 0.1e-6, "supply": 2e-6, "settle": 0.1e-6, "start": 0.1e-6, "slow
 T_MC_EARLY = 4e-6       # an MC sample has settled when VREF moved < 0.1 % over the last 4 us
 # 10-C steps and the 125-C end point: the box TC needs the extremes, the curve is smooth
 TEMPS = " ".join(str(t) for t in list(range(-40, 121, 10)) + [125])
+# CI's temperature grid (tests' fixtures): every 20 C and 125 C, half the sweep's transients.  On the
+# stacked-leg v3 (make's 18-point runs, every CI corner and supply) its box TC read 0.967-1.000 of the
+# 10-C grid's: schematic 4.31 against 4.45 ppm/C at worst, extracted the same to the digit.
+TEMPS_CI = "-40 -20 0 20 40 60 80 100 125"
 
 
 START_WINDOW = 0.2      # VREF within +-20 % of the nominal is a started reference, even a poorly

@@ -30,9 +30,12 @@ def conds_of(full: bool):
     return bandgap.FULL_CONDITIONS if full else bandgap.CI_CONDITIONS
 
 
-def bandgap_figures(dut: str = "sch", full: bool = False, mc: int = 40, plots: bool = False):
+def bandgap_figures(dut: str = "sch", full: bool = False, mc: int = 40, plots: bool = False,
+                    temps: str = bandgap.TEMPS):
+    """Every bandgap row for a DUT variant; `temps`: the temperature sweep's grid (the tests
+    pass bandgap.TEMPS_CI)."""
     conds = bandgap.characterise(conds_of(full),
-                                 dut=dut, tag=f"bg_{dut.replace(':', '_')}")
+                                 dut=dut, tag=f"bg_{dut.replace(':', '_')}", temps=temps)
     figs = bandgap.figures(conds, vref_nominal())
     extra = {}
     if mc:
@@ -100,10 +103,11 @@ def code_view(figs: dict, conds, v000: float) -> tuple[dict, float]:
 
 
 def trim_end_figures(code: int, stage: str, v000: float, full: bool = False,
-                     benches=bandgap.BENCHES) -> tuple[dict, float]:
+                     benches=bandgap.BENCHES, temps: str = bandgap.TEMPS) -> tuple[dict, float]:
     """Every applicable row at trim code `code`: stage "sch" (pre-layout) or "ext"."""
     dut = f"{'ext' if stage == 'ext' else ''}code:{code}"
-    conds = bandgap.characterise(conds_of(full), dut=dut, tag=f"bg_{dut.replace(':', '_')}", benches=benches)
+    conds = bandgap.characterise(conds_of(full), dut=dut, tag=f"bg_{dut.replace(':', '_')}", benches=benches,
+                                 temps=temps)
     figs = bandgap.figures(conds, vref_nominal())
     return code_view(figs, conds, v000)
 
