@@ -131,3 +131,20 @@ trim benches also read later (70 µs, settled from 60 µs; was 44/35 µs): a sam
 extracted netlist at ss 125 °C had moved 1.05 mV between 35 and 44 µs (v3 starts in up to
 31 µs). Whether each figure holds at half the step is what `tests/test_bench_audit.py`
 measures on every `make test`.
+
+## CI short form and the library line (2026-12-17)
+
+- The tests' fixtures run the temperature sweep on a 9-point grid (`bandgap.TEMPS_CI`: every 20 °C
+  and 125 °C) to halve CI's transients; `make` keeps the 18-point grid. On `make`'s runs of the
+  stacked-leg v3 (every CI corner and supply, schematic and extracted) the 9-point box TC read 0.967
+  to 1.000 of the 18-point one (worst: schematic ss 125 °C, 2.5 V, 4.31 against 4.45 ppm/°C).
+  The halved-step check of the sweep runs on the same grid as the fixture it compares with.
+- Every deck includes its corner's section of the combined library as a file of its own
+  (`impar.ngspice.section_file`, build/lib/) instead of the kit's `.lib` line: ngspice reads the
+  files of every section of a `.lib` file to use one (about 5 s of CPU per deck); the section alone
+  loads in 0.2 s. `tests/test_runner.py` runs a corner transient and three Monte Carlo seeds both
+  ways: the same records to the last printed digit.
+- Tried for the temperature sweep and not used: `dc temp` (at tt, 2.5 V the schematic's VREF
+  alternated by ±40 mV between successive points: no converged DC path), and an `op` per
+  temperature from a `.nodeset` of the settled transient (up to 0.8 mV from the transient, and no
+  faster on the extracted netlist).
