@@ -110,14 +110,17 @@ not measured and every other row is still measured. A loop that rings, oscillate
 bench fails the PM row by name. Example and test: tests/cases/foreign_sldo.spice,
 tests/test_foreign_ldo.py. The bench audit (reset/temperature, time step): docs/bench-audit-bandgap.md.
 
-Run times. Measured 2026-12-16 on bandgap v2, clean clone, `taskset -c 0,1` (2 cores): `make test`
-about 30 min (356 tests). Bandgap v3 (2026-12-17) simulates more slowly: 280 resistor units
-instead of 61, its start-up benches at TMAX 0.1 us (was 0.2 us) and its trim benches read at
-70 us. Measured on the session's 8-core machine shared with other runs: the bandgap
-characterisation with Monte Carlo, trim and both trim ends 383 s on 4 processes (v2: about 60 s),
-the extracted bandgap 908 s on 3 processes; pytest split into four groups of 2 processes each:
-the bandgap, audit and trim tests 16.6 min. Not re-measured on a clean 2-core clone: the 60-minute
-limit there is at risk (issue 10's aim), and the post-layout bandgap run is the first thing to cut.
+Run times. Measured 2026-12-17 on a clean clone with `taskset -c 0,1` (2 cores), CI=true:
+`make test` 38.8 min, 379 tests (another 2-core run shared the machine for its first quarter).
+The largest parts: the extracted LDO's characterisation 5.6 min, the extracted bandgap's 5.5 min,
+the top macro's RC extraction and benches 3.3 min, the dose short form 3.0 min, the LDO's CI
+benches 2.3 min, the bandgap's 1.9 min. What brought it down from 58 min: the runner includes each
+corner's section of the combined library as a file of its own instead of the kit's `.lib` line
+(ngspice read every section's files, about 5 s per deck; now 0.2 s, the same results:
+tests/test_runner.py); CI leaves the extracted bandgap's Monte Carlo rows to `make` (mismatch is the
+devices'; CI reads those rows on the schematic) and runs the tests' temperature sweeps on a 9-point
+grid (docs/bench-audit-bandgap.md). The stacked mirror legs made every bandgap transient about a
+third slower. `make` (every block, pre- and post-layout, with plots) took about 15 min on 6 cores.
 
 ## Status
 
