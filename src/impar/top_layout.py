@@ -450,19 +450,13 @@ FAULTS = {
 
 
 def make_fault(name: str) -> Path:
-    """A copy of impar_pm.mag under build/top_layout/faults/<name>/ with the fault planted."""
-    if name not in FAULTS:
-        raise LayoutError(f"unknown fault '{name}' (known: {', '.join(FAULTS)})")
-    if not (MAG / f"{CELL}.mag").is_file():
-        raise LayoutError(f"{MAG}/{CELL}.mag missing: run build() (make top-layout) first")
-    d = OUT / "faults" / name
-    if d.exists():
-        shutil.rmtree(d)
-    d.mkdir(parents=True)
-    shutil.copy2(MAG / f"{CELL}.mag", d / f"{CELL}.mag")
-    p, _ = _magic("fault.tcl", d, _env(d) | {"TOP_FAULT": name}, what=f"fault_{name}")
-    if f"TOP_FAULT_DONE {name}" not in p.stdout:
-        raise LayoutError(f"fault {name} not planted: {_tail_error(p)} (see {d}/fault.log)")
+    """A copy of impar_pm.mag (the only cell of blocks/top/layout/mag) under
+    build/top_layout/faults/<name>/ with the fault planted (impar.layout_common.plant_fault; the
+    macro's fault.tcl also needs the blocks' cell folders: _env)."""
+    def magic(script, cwd, env, what=""):
+        return _magic(script, cwd, _env(cwd) | env, what=what)
+
+    d = common.plant_fault(magic, "TOP", name, FAULTS, MAG, OUT, CELL, "top-layout")
     written = sorted(f.name for f in d.glob("*.mag"))
     if written != [f"{CELL}.mag"]:
         raise LayoutError(f"fault {name} wrote cells other than {CELL}: {written}")
